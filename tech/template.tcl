@@ -1,0 +1,33 @@
+# tech/template.tcl -- the ICARY row template, as data.
+#
+# Microns, origin at the cell's lower-left corner (prBoundary 0,0).  Each entry
+# has a value and its source: "kit:" entries are measured from the sky130hs
+# platform views ($FLOW_HOME/platforms/sky130hs: merged LEF, tech LEF,
+# make_tracks.tcl, GDS) and must stay equal to them for abutment; `make
+# template-check` re-measures them by command (reports/template-measured.txt).
+# "ours:" entries are ICARY choices, justified in docs/template.md.
+
+namespace eval ::icary::template {
+  variable data {
+    row_height      {value 3.330 source "kit: SITE unit SIZE 0.48 BY 3.33 (sky130_fd_sc_hs.tlef)"}
+    site_width      {value 0.480 source "kit: SITE unit SIZE 0.48 BY 3.33 (sky130_fd_sc_hs.tlef)"}
+    met1_pitch      {value 0.370 source "kit: make_tracks met1 -x_pitch 0.37 -y_pitch 0.37"}
+    met1_offset     {value 0.185 source "kit: make_tracks met1 -x_offset 0.185"}
+    li1_xpitch      {value 0.480 source "kit: make_tracks li1 -x_pitch 0.48 -x_offset 0.24"}
+    li1_xoffset     {value 0.240 source "kit: make_tracks li1 -x_offset 0.24"}
+    li1_ypitch      {value 0.370 source "kit: make_tracks li1 -y_pitch 0.37 -y_offset 0.185"}
+    li1_yoffset     {value 0.185 source "kit: make_tracks li1 -y_offset 0.185"}
+    met2_pitch      {value 0.480 source "kit: make_tracks met2 -x_pitch 0.48 -y_pitch 0.48"}
+    met2_offset     {value 0.240 source "kit: make_tracks met2 -x_offset 0.24 -y_offset 0.24"}
+    rail_m1_half    {value 0.245 source "kit: tapvpwrvgnd_1 VGND RECT 0 -0.245 0.48 0.245 (met1)"}
+    rail_li_half    {value 0.085 source "kit: tapvpwrvgnd_1 OBS li1 RECT 0 -0.085 0.48 0.085"}
+    nwell_bottom    {value 1.660 source "kit: inv_1 GDS 64/20 y 1.660..3.520"}
+    nwell_top       {value 3.520 source "kit: inv_1 GDS 64/20 y 1.660..3.520"}
+    nwell_xext      {value 0.190 source "kit: inv_1 GDS 64/20 x -0.190..w+0.190"}
+    implant_edge    {value 1.660 source "kit: inv_1 GDS nsdm 93/44 top = psdm 94/20 bottom = 1.660"}
+    kapwr_m2_bottom {value 2.400 source "ours: met2 y-track 2.64 (0.24+5*0.48) +/- 0.24, below VPWR"}
+    kapwr_m2_top    {value 2.880 source "ours: met2 y-track 2.64 (0.24+5*0.48) +/- 0.24, below VPWR"}
+    pmos_band_bottom {value 1.840 source "ours: pdiff window bottom = nwell_bottom + difftap.8"}
+    nmos_band_top    {value 1.300 source "ours: ndiff window top, difftap.9 (0.34) below nwell_bottom + margin"}
+  }
+}
