@@ -82,6 +82,11 @@ proc ::icary::checkparams {who spec given} {
           fail [list PARAM ENUM $k] "$who: parameter $k=\"$v\" is not one of: [join [dict get $s values] {, }]"
         }
       }
+      name {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $v]} {
+          fail [list PARAM NAME $k] "$who: parameter $k=\"$v\" is not a name (a letter, then letters, digits or _)"
+        }
+      }
       bool {
         if {![string is boolean -strict $v]} {
           fail [list PARAM TYPE $k] "$who: parameter $k=\"$v\" is not a boolean"
@@ -100,6 +105,7 @@ proc ::icary::_range {s} {
   set t [dict get $s type]
   if {$t eq "enum"} { return "one of [join [dict get $s values] {, }]" }
   if {$t eq "bool"} { return "0 or 1" }
+  if {$t eq "name"} { return "a name" }
   set lo [expr {[dict exists $s min] ? [dict get $s min] : "-inf"}]
   set hi [expr {[dict exists $s max] ? [dict get $s max] : "inf"}]
   set r "$lo..$hi"
