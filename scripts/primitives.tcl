@@ -19,7 +19,7 @@ if {[catch {
   set devs [::icary::build::array $items]
   ::icary::build::finish $top $out $devs
 } msg opts]} {
-  puts stderr "ERROR primitives.tcl: $msg\n[dict get $opts -errorinfo]"
+  puts stderr "ERROR primitives.tcl: $msg\n$::errorInfo"
   exit 1
 }
 exit 0

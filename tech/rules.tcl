@@ -26,6 +26,7 @@ namespace eval ::icary::rules {
     difftap.9  {kind spacing   value 0.340 layer ndiff/nwell desc "ndiff spacing to nwell"}
     difftap.10 {kind enclosure value 0.180 layer nwell/ntap  desc "nwell enclosure of ntap"}
     difftap.11 {kind spacing   value 0.130 layer ptap/nwell  desc "ptap spacing to nwell"}
+    nsd.10b    {kind area      value 0.07011 layer tap       desc "n/p tap implant area (psd.10b alike)"}
     poly.1a    {kind width     value 0.150 layer poly        desc "poly width (gate length)"}
     poly.2     {kind spacing   value 0.210 layer poly        desc "poly spacing"}
     poly.4     {kind spacing   value 0.075 layer poly/diff   desc "field poly spacing to diff"}

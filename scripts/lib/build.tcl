@@ -51,9 +51,11 @@ proc ::icary::build::sweep {kind mode} {
       foreach type {ptap ntap} {
         foreach len {0.9 1.5 4.0} {
           foreach met1 {0 1} {
+           foreach orient {h v} {
             incr i
             set name [expr {$type eq "ptap" ? "VNB" : "T$i"}]
-            lappend items [list tapstrip [list type $type len $len met1 $met1 name $name]]
+            lappend items [list tapstrip [list type $type len $len met1 $met1 orient $orient name $name]]
+           }
           }
         }
       }
@@ -185,7 +187,11 @@ proc ::icary::build::finish {top out devs} {
   select top cell
   set ports {}
   foreach l [::icary::build::labels] { lappend ports $l }
+  # save by name from inside $out: "save /path/x" would name the cell by its path
+  set here [pwd]
+  cd $out
   save $top
+  cd $here
   set gds [file join $out $top.gds]
   gds write $gds.tmp
   file rename -force $gds.tmp $gds

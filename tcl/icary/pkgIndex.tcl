@@ -1,12 +1,12 @@
 # ICARY Tcl packages.  One package; files are sourced in dependency order.
 package ifneeded icary 0.1 [list apply {{dir} {
-  foreach f {util.tcl rules.tcl template.tcl geom.tcl gds.tcl} {
+  foreach f {util.tcl rules.tcl template.tcl geom.tcl gds.tcl check.tcl tools.tcl} {
     source [file join $dir $f]
   }
   package provide icary 0.1
 }} $dir]
 package ifneeded icary::draw 0.1 [list apply {{dir} {
   package require icary
-  foreach f {draw.tcl prim.tcl} { source [file join $dir $f] }
+  foreach f {draw.tcl prim.tcl cell.tcl} { source [file join $dir $f] }
   package provide icary::draw 0.1
 }} $dir]

@@ -103,7 +103,7 @@ proc ::icary::prim::mos {kind params} {
   set dbus2 [expr {$dbus1 + $liw}]
 
   # Gate bar and its poly contacts.
-  set pcy1 [expr {max($w + [R [dict get $m pcdiff]], $dbus2 + [R li.3] - ($liw - $c) / 2)}]
+  set pcy1 [expr {max($w + [R [dict get $m pcdiff]], $dbus2 + [R li.3] + [::icary::draw::snapup [expr {($liw - $c) / 2}]])}]
   set bary1 [expr {$pcy1 - [R licon.8]}]
   set bary2 [expr {$pcy1 + $c + [R licon.8]}]
   set bx1 [lindex $gx 0]
@@ -263,75 +263,135 @@ proc ::icary::prim::guardring {params} {
 }
 
 # ::icary::prim::tapstrip --
-#   A horizontal tap strip (ptap or ntap) of length len at x,y (lower-left,
-#   um) with one row of cuts, li on top and, with met1 1, mcons and a met1
-#   strip over it (a rail connection).  ntap strips bring their nwell.
+#   A tap strip (ptap or ntap) of length len at x,y (lower-left, um), running
+#   along x (orient h) or y (orient v), one row of cuts (licon.7 at the ends;
+#   the tap is one cut wide, as the kit's taps are), li on top and, with
+#   met1 1, mcons and a met1 strip over it.  ntap strips bring their nwell
+#   (difftap.10 around, at least nwell.1 wide).
 proc ::icary::prim::tapstrip {params} {
   set who prim::tapstrip
   set c [R licon.1]
   set e7 [R licon.7]
   set need [::icary::rules::mincuts]
-  set lmin [expr {2 * $e7 + $need * $c + ($need - 1) * [R licon.2]}]
+  set tw [expr {max([R difftap.1], $c)}]
+  # shortest strip: the cuts with licon.7 at both ends, and the tap area rule
+  set lmin [expr {max(2 * $e7 + $need * $c + ($need - 1) * [R licon.2], \
+                      [::icary::draw::snapup [expr {ceil(double([R nsd.10b]) / $tw)}]])}]
   set p [checkparams $who [list \
     x {default 0 type double grid 0.005 desc "lower-left x (um)"} \
     y {default 0 type double grid 0.005 desc "lower-left y (um)"} \
-    len [list default 1.0 type double min [um $lmin] max 1000 grid 0.005 rule licon.7 \
+    len [list default 1.0 type double min [um $lmin] max 1000 grid 0.005 rule "licon.7, nsd.10b" \
       desc "strip length (um)"] \
+    orient {default h type enum values {h v} desc "h: along x, v: along y"} \
     type {default ptap type enum values {ptap ntap} desc "tap kind"} \
     met1 {default 1 type bool desc "add mcons and a met1 strip"} \
     name {default B type name desc "label"} \
+    label {default 1 type bool desc "put a port label on it"} \
   ] $params]
   set name [dict get $p name]
   set x0 [nm [dict get $p x]]; set y0 [nm [dict get $p y]]
   set len [nm [dict get $p len]]
   set type [dict get $p type]
   set cont [expr {$type eq "ptap" ? "psc" : "nsc"}]
-  set tw [expr {max([R difftap.1], $c + 2 * [R licon.5a])}]
   set liw [expr {max($c, [R li.1])}]
   set met1 [dict get $p met1]
+  # u runs along the strip, v across it; T maps a {u1 v1 u2 v2} box to x,y
+  if {[dict get $p orient] eq "h"} {
+    set T [list apply {{x0 y0 b} {lassign $b u1 v1 u2 v2
+      list [expr {$x0 + $u1}] [expr {$y0 + $v1}] [expr {$x0 + $u2}] [expr {$y0 + $v2}]}} $x0 $y0]
+  } else {
+    set T [list apply {{x0 y0 b} {lassign $b u1 v1 u2 v2
+      list [expr {$x0 + $v1}] [expr {$y0 + $u1}] [expr {$x0 + $v2}] [expr {$y0 + $u2}]}} $x0 $y0]
+  }
+  set span $tw
   if {$met1} {
-    # met1 over an mcon row: enclosure m1.4 across, m1.5 along
+    # mcon row: li covers it (ct.4), met1 m1.4 across and m1.5 along
     set m1w [expr {max([R m1.1], [R ct.1] + 2 * [R m1.4])}]
     set liw [expr {max($liw, [R ct.1] + 2 * [R ct.4])}]
-    set tw [expr {max($tw, $m1w)}]
+    set span [expr {max($tw, $m1w, $liw)}]
+    set e15 [R m1.5]
+    set lmin2 [expr {2 * $e15 + $need * [R ct.1] + ($need - 1) * [R ct.2]}]
+    if {$len < $lmin2} {
+      fail [list PARAM RANGE len] "$who: parameter len=[dict get $p len] is below the minimum [um $lmin2] for $need mcon(s) in [::icary::rules::mode] mode (m1.5, ct.2)"
+    }
   }
+  set mid [::icary::draw::snap [expr {$span / 2}]]
+  set tv1 [expr {$mid - $tw / 2}]
+  set tv1 [::icary::draw::snap $tv1]
   set start [::icary::draw::mark]
   if {$type eq "ntap"} {
-    # nwell: difftap.10 around the tap, and at least nwell.1 wide
     set e [R difftap.10]
-    set ey [expr {max($e, [::icary::draw::snapup [expr {([R nwell.1] - $tw + 1) / 2}]])}]
-    ::icary::draw::rect nwell [expr {$x0 - $e}] [expr {$y0 - $ey}] [expr {$x0 + $len + $e}] [expr {$y0 + $tw + $ey}]
+    set ev [expr {max($e, [::icary::draw::snapup [expr {([R nwell.1] - $tw + 1) / 2}]])}]
+    ::icary::draw::rect nwell {*}[{*}$T [list [expr {-$e}] [expr {$tv1 - $ev}] [expr {$len + $e}] [expr {$tv1 + $tw + $ev}]]]
   }
-  ::icary::draw::rect $type $x0 $y0 [expr {$x0 + $len}] [expr {$y0 + $tw}]
-  set cy [expr {$y0 + [::icary::draw::snap [expr {($tw - $c) / 2}]]}]
-  set cuts [::icary::draw::cutarray $cont [expr {$x0 + $e7}] $cy [expr {$x0 + $len - $e7}] [expr {$cy + $c}] [R licon.2]]
-  set ly [expr {$y0 + [::icary::draw::snap [expr {($tw - $liw) / 2}]]}]
-  set lb [list $x0 $ly [expr {$x0 + $len}] [expr {$ly + $liw}]]
+  ::icary::draw::rect $type {*}[{*}$T [list 0 $tv1 $len [expr {$tv1 + $tw}]]]
+  # cuts: one row along u, centred
+  set cv1 [::icary::draw::snap [expr {$mid - $c / 2}]]
+  lassign [::icary::draw::fit [expr {$len - 2 * $e7}] $c [R licon.2]] n off pitch
+  set cuts {}
+  for {set k 0} {$k < $n} {incr k} {
+    set u [expr {$e7 + $off + $k * $pitch}]
+    lappend cuts [::icary::draw::cut $cont {*}[lrange [{*}$T [list $u $cv1 0 0]] 0 1]]
+  }
+  set lv1 [::icary::draw::snap [expr {$mid - $liw / 2}]]
+  set lb [{*}$T [list 0 $lv1 $len [expr {$lv1 + $liw}]]]
   ::icary::draw::rect li {*}$lb
   set port [list li $lb]
   set mcuts {}
   if {$met1} {
-    set my [expr {$y0 + [::icary::draw::snap [expr {($tw - $m1w) / 2}]]}]
-    set mb [list $x0 $my [expr {$x0 + $len}] [expr {$my + $m1w}]]
-    set e15 [R m1.5]
-    set mcuts [::icary::draw::cutarray mcon [expr {$x0 + $e15}] $ly [expr {$x0 + $len - $e15}] [expr {$ly + $liw}] [R ct.2] 0 1]
-    if {[llength $mcuts] < $need} {
-      set lmin2 [expr {2 * $e15 + $need * [R ct.1] + ($need - 1) * [R ct.2]}]
-      fail [list PARAM RANGE len] "$who: parameter len=[dict get $p len] is below the minimum [um $lmin2] for $need mcon(s) in [::icary::rules::mode] mode (m1.5, ct.2)"
+    set mv1 [::icary::draw::snap [expr {$mid - $m1w / 2}]]
+    set mb [{*}$T [list 0 $mv1 $len [expr {$mv1 + $m1w}]]]
+    set mcv1 [::icary::draw::snap [expr {$mid - [R ct.1] / 2}]]
+    lassign [::icary::draw::fit [expr {$len - 2 * $e15}] [R ct.1] [R ct.2]] n off pitch
+    for {set k 0} {$k < $n} {incr k} {
+      set u [expr {$e15 + $off + $k * $pitch}]
+      lappend mcuts [::icary::draw::cut mcon {*}[lrange [{*}$T [list $u $mcv1 0 0]] 0 1]]
     }
     ::icary::draw::rect met1 {*}$mb
     set port [list met1 $mb]
   }
-  ::icary::draw::label $name [lindex $port 0] {*}[lindex $port 1]
+  if {[dict get $p label]} {
+    ::icary::draw::label $name [lindex $port 0] {*}[lindex $port 1]
+  }
   return [dict create kind tapstrip bbox [::icary::draw::extent $start] ports [list $name $port] \
-    cuts [list $name $cuts ${name}_mcon $mcuts] devices {}]
+    cuts [list $name $cuts ${name}_mcon $mcuts] devices {} width $span]
+}
+
+# ::icary::prim::viastack_levels --  per cut level of the stack: type,
+#   spacing, enclosure on all sides, enclosure in one direction, {lower upper}
+#   layers, the upper metal's width and area rules (current mode, nm).
+proc ::icary::prim::viastack_levels {} {
+  return [list \
+    [list mcon [R ct.2] [expr {max([R ct.4], [R m1.4])}] [expr {max([R ct.4], [R m1.5])}] \
+      {li met1} m1.1 m1.6] \
+    [list via1 [R via.2] [expr {max([R via.4a], [R m2.4])}] [expr {max([R via.5a], [R m2.5])}] \
+      {met1 met2} m2.1 m2.6] \
+    [list via2 [R via2.2] [expr {max([R via2.4], [R m3.4])}] [expr {max([R via2.5], [R m3.4])}] \
+      {met2 met3} m3.1 m3.6] \
+  ]
+}
+
+# ::icary::prim::viastack_minlen --  shortest long side (nm) of a stack from
+#   BOTTOM to TOP holding the mode's cut count on every level.
+proc ::icary::prim::viastack_minlen {bottom top} {
+  set lev0 [dict get {li 0 met1 1 met2 2} $bottom]
+  set nlev [dict get {met1 1 met2 2 met3 3} $top]
+  set need [::icary::rules::mincuts]
+  set len 0
+  foreach lev [lrange [viastack_levels] $lev0 $nlev-1] {
+    lassign $lev type sp eall edir
+    set s [::icary::draw::cutsize $type]
+    set len [expr {max($len, 2 * $edir + $need * $s + ($need - 1) * $sp)}]
+  }
+  return $len
 }
 
 # ::icary::prim::viastack --
-#   li1 -> mcon -> met1 -> via -> met2 -> via2 -> met3 over a w x h footprint
-#   at x,y (lower-left, um); top picks the last metal.  Each level holds a
-#   full array of cuts, enclosed on every side by the larger of the two
-#   enclosure rules of each metal.  Port <name> on the top metal.
+#   bottom (li1 by default) -> mcon -> met1 -> via -> met2 -> via2 -> met3 over
+#   a w x h footprint at x,y (lower-left, um); top picks the last metal.  Each
+#   level holds a full array of cuts; each metal encloses its cuts by the
+#   all-sides rule across the footprint and by the one-direction rule along
+#   its longer side.  Port <name> on the top metal.
 proc ::icary::prim::viastack {params} {
   set who prim::viastack
   set p [checkparams $who [list \
@@ -339,53 +399,57 @@ proc ::icary::prim::viastack {params} {
     y {default 0 type double grid 0.005 desc "lower-left y (um)"} \
     w {default 0.6 type double min 0.14 max 100 grid 0.005 desc "footprint width (um)"} \
     h {default 0.6 type double min 0.14 max 100 grid 0.005 desc "footprint height (um)"} \
+    bottom {default li type enum values {li met1 met2} desc "bottom layer"} \
     top {default met3 type enum values {met1 met2 met3} desc "top metal"} \
     name {default V type name desc "label"} \
+    label {default 1 type bool desc "put a port label on it"} \
   ] $params]
   set name [dict get $p name]
   set x0 [nm [dict get $p x]]; set y0 [nm [dict get $p y]]
   set w [nm [dict get $p w]]; set h [nm [dict get $p h]]
   set top [dict get $p top]
-  set levels [list \
-    [list mcon [R ct.2] [expr {max([R ct.4], [R m1.4], [R m1.5])}] {li met1} {li.1 m1.1} {li.6 m1.6}] \
-    [list via1 [R via.2] [expr {max([R via.4a], [R via.5a], [R m2.4], [R m2.5])}] {met1 met2} {m1.1 m2.1} {m1.6 m2.6}] \
-    [list via2 [R via2.2] [expr {max([R via2.4], [R via2.5], [R m3.4])}] {met2 met3} {m2.1 m3.1} {m2.6 m3.6}] \
-  ]
+  set levels [viastack_levels]
   set nlev [dict get {met1 1 met2 2 met3 3} $top]
+  set lev0 [dict get {li 0 met1 1 met2 2} [dict get $p bottom]]
+  if {$lev0 >= $nlev} {
+    fail [list PARAM RANGE bottom] "$who: parameter bottom=[dict get $p bottom] must lie below top=$top"
+  }
   set need [::icary::rules::mincuts]
-  # check the footprint against every level's needs before painting anything
-  foreach lev [lrange $levels 0 $nlev-1] {
-    lassign $lev type sp enc layers wrules arules
+  set along [expr {$h >= $w ? "h" : "w"}]
+  # check the footprint against every level before painting anything
+  foreach lev [lrange $levels $lev0 $nlev-1] {
+    lassign $lev type sp eall edir layers wrule arule
     set s [::icary::draw::cutsize $type]
-    set one [expr {2 * $enc + $s}]
-    set two [expr {2 * $enc + $need * $s + ($need - 1) * $sp}]
-    set wmin [expr {max($one, [R [lindex $wrules 1]])}]
-    foreach {k v} [list w $w h $h] {
-      if {$v < $wmin} {
-        fail [list PARAM RANGE $k] "$who: parameter $k=[um $v] is below the minimum [um $wmin] for a $type level in [::icary::rules::mode] mode ([lindex $wrules 1]); allowed [um $wmin]..100 on a 0.005 um grid"
+    foreach k {w h} {
+      set e [expr {$k eq $along ? $edir : $eall}]
+      set vmin [expr {max(2 * $e + $s, [R $wrule])}]
+      if {[set $k] < $vmin} {
+        fail [list PARAM RANGE $k] "$who: parameter $k=[um [set $k]] is below the minimum [um $vmin] for a $type level in [::icary::rules::mode] mode ($wrule and enclosures); allowed [um $vmin]..100 on a 0.005 um grid"
       }
     }
-    if {$w < $two && $h < $two} {
-      fail [list PARAM RANGE w] "$who: parameter w=[um $w] (and h=[um $h]) hold fewer than $need $type cut(s) in [::icary::rules::mode] mode; make w or h at least [um $two]"
+    set lon [set $along]
+    set two [expr {2 * $edir + $need * $s + ($need - 1) * $sp}]
+    if {$lon < $two} {
+      fail [list PARAM RANGE $along] "$who: parameter $along=[um $lon] holds fewer than $need $type cut(s) in [::icary::rules::mode] mode; allowed [um $two]..100"
     }
-    set amin [R [lindex $arules 1]]
+    set amin [R $arule]
     if {1.0 * $w * $h < $amin} {
-      fail [list PARAM RANGE w] "$who: footprint [um $w] x [um $h] is below the [lindex $arules 1] area [format %.4f [expr {$amin / 1e6}]] um^2 in [::icary::rules::mode] mode"
+      fail [list PARAM RANGE w] "$who: footprint [um $w] x [um $h] is below the $arule area [format %.4f [expr {$amin / 1e6}]] um^2 in [::icary::rules::mode] mode"
     }
   }
   set start [::icary::draw::mark]
-  set box [list $x0 $y0 [expr {$x0 + $w}] [expr {$y0 + $h}]]
+  lassign [list $x0 $y0 [expr {$x0 + $w}] [expr {$y0 + $h}]] a b cc d
+  set box [list $a $b $cc $d]
   set cuts {}
-  ::icary::draw::rect li {*}$box
-  foreach lev [lrange $levels 0 $nlev-1] {
-    lassign $lev type sp enc layers
+  ::icary::draw::rect [lindex $levels $lev0 4 0] {*}$box
+  foreach lev [lrange $levels $lev0 $nlev-1] {
+    lassign $lev type sp eall edir layers
     ::icary::draw::rect [lindex $layers 1] {*}$box
-    set s [::icary::draw::cutsize $type]
-    lassign $box a b cc d
-    dict set cuts $type [::icary::draw::cutarray $type [expr {$a + $enc}] [expr {$b + $enc}] \
-      [expr {$cc - $enc}] [expr {$d - $enc}] $sp]
+    lassign [expr {$along eq "h" ? [list $eall $edir] : [list $edir $eall]}] ex ey
+    dict set cuts $type [::icary::draw::cutarray $type [expr {$a + $ex}] [expr {$b + $ey}] \
+      [expr {$cc - $ex}] [expr {$d - $ey}] $sp]
   }
-  ::icary::draw::label $name $top {*}$box
+  if {[dict get $p label]} { ::icary::draw::label $name $top {*}$box }
   return [dict create kind viastack bbox [::icary::draw::extent $start] ports [list $name [list $top $box]] \
     cuts $cuts devices {}]
 }

@@ -1,0 +1,101 @@
+# ICARY -- retention and standby cells for SKY130 on 3.33 um hs rows.
+# One Makefile drives everything.  `make` sets up and builds; `make test` checks.
+# Every cell / array is a pattern target, so `make -j` runs them in parallel.
+
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
+.DELETE_ON_ERROR:
+.SUFFIXES:
+MAKEFLAGS += --no-builtin-rules
+
+include mk/config.mk
+
+.PHONY: all setup refs primitives cells drc lvs checks test clean images help
+all: setup refs primitives cells
+
+help:
+	@echo "make            set up (refs, fixtures, tool check) and build primitives and cells"
+	@echo "make test       build, run every check (DRC, LVS, cut counts, mutants) and the tcltest suite"
+	@echo "make primitives arrays of every primitive, both rule modes -> build/gds"
+	@echo "make cells      library cells -> build/gds"
+	@echo "make drc lvs    per-layout reports -> build/reports"
+	@echo "make images     PNGs of the cells -> build/images"
+	@echo "make clean      remove build/"
+
+# ---- setup ---------------------------------------------------------------
+setup: $(B)/nodeinfo.txt
+$(B)/nodeinfo.txt: scripts/setup.sh
+	@bash scripts/setup.sh $@
+
+refs: docs/references/INDEX.md tests/fixtures/iscas85/c432.v
+docs/references/INDEX.md: $(SHARED)/references/INDEX.md
+	rm -rf docs/references && mkdir -p docs && cp -r $(SHARED)/references docs/references
+tests/fixtures/iscas85/c432.v: $(SHARED)/fixtures/iscas85/c432.v
+	rm -rf tests/fixtures/iscas85 && mkdir -p tests/fixtures && cp -r $(SHARED)/fixtures/iscas85 tests/fixtures/iscas85
+
+# ---- layout --------------------------------------------------------------
+primitives: $(PRIM_GDS)
+cells: $(CELL_GDS) $(ROW_GDS)
+
+$(B)/gds/prim_%.gds: scripts/primitives.tcl $(TCL_SRC) | $(B)/gds $(B)/logs
+	ICARY_KIND=$(word 1,$(subst _, ,$*)) ICARY_MODE=$(word 2,$(subst _, ,$*)) ICARY_OUT=$(abspath $(B)/gds) \
+	  $(MAGIC) scripts/primitives.tcl </dev/null > $(B)/logs/prim_$*.log 2>&1 \
+	  || { tail -20 $(B)/logs/prim_$*.log; exit 1; }
+
+$(B)/gds/$(LIB)__%.gds: scripts/cell.tcl cells/cells.tcl $(TCL_SRC) $(wildcard cells/*/layout.tcl) | $(B)/gds $(B)/logs
+	ICARY_CELL=$(LIB)__$* ICARY_OUT=$(abspath $(B)/gds) \
+	  $(MAGIC) scripts/cell.tcl </dev/null > $(B)/logs/$(LIB)__$*.log 2>&1 \
+	  || { tail -20 $(B)/logs/$(LIB)__$*.log; exit 1; }
+
+# rows: our cells between taps and next to kit hs cells (tests/cases/rows/*.tcl)
+$(B)/gds/row_%.gds: tests/cases/rows/%.tcl scripts/row.tcl $(CELL_GDS) | $(B)/gds $(B)/logs
+	ICARY_ROW=$(abspath $<) ICARY_OUT=$(abspath $(B)/gds) ICARY_GDSDIR=$(abspath $(B)/gds) \
+	  $(MAGIC) scripts/row.tcl </dev/null > $(B)/logs/row_$*.log 2>&1 \
+	  || { tail -20 $(B)/logs/row_$*.log; exit 1; }
+
+$(B)/gds $(B)/logs $(B)/reports:
+	mkdir -p $@
+
+# ---- checks --------------------------------------------------------------
+# name of a layout = its GDS basename; every layout gets both DRC decks,
+# primitives and cells get LVS, relaxed arrays get the cut count.
+LAYOUTS := $(notdir $(basename $(PRIM_GDS) $(CELL_GDS) $(ROW_GDS)))
+DRC_RPT := $(foreach n,$(LAYOUTS),$(R)/drc/$(n).magic.txt $(R)/drc/$(n).klayout.txt)
+LVS_RPT := $(foreach n,$(notdir $(basename $(PRIM_GDS) $(CELL_GDS))),$(R)/lvs/$(n).txt)
+CUT_RPT := $(foreach n,$(notdir $(basename $(PRIM_GDS) $(CELL_GDS))),$(R)/cuts/$(n).txt)
+
+drc: $(DRC_RPT)
+lvs: $(LVS_RPT)
+checks: drc lvs $(CUT_RPT) reports/primitives.txt reports/minedges.txt
+
+$(R)/drc/%.magic.txt: $(B)/gds/%.gds scripts/magic_drc.tcl scripts/check.tcl
+	$(TCLSH) scripts/check.tcl magic-drc $(abspath $<) $* $(abspath $@)
+$(R)/drc/%.klayout.txt: $(B)/gds/%.gds scripts/check.tcl
+	$(TCLSH) scripts/check.tcl klayout-drc $(abspath $<) $* $(abspath $@)
+$(R)/lvs/%.txt: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/check.tcl
+	$(TCLSH) scripts/check.tcl lvs $(abspath $<) $* $(abspath $@)
+$(R)/cuts/%.txt: $(B)/gds/%.gds scripts/check.tcl $(TCL_SRC)
+	$(TCLSH) scripts/check.tcl cuts $(abspath $<) $* $(abspath $@)
+$(R)/minedges/%.txt: $(B)/gds/%.gds scripts/check.tcl $(TCL_SRC)
+	$(TCLSH) scripts/check.tcl minedges $(abspath $<) $* $(abspath $@)
+
+# short tables a reviewer reads in a diff (committed)
+reports/primitives.txt: $(DRC_RPT) $(LVS_RPT) $(CUT_RPT) scripts/summary.tcl
+	$(TCLSH) scripts/summary.tcl primitives $(abspath $(R)) $@ $(LAYOUTS)
+reports/minedges.txt: $(foreach n,$(notdir $(basename $(PRIM_GDS))),$(R)/minedges/$(n).txt) scripts/summary.tcl
+	$(TCLSH) scripts/summary.tcl minedges $(abspath $(R)) $@ $(notdir $(basename $(PRIM_GDS)))
+
+# ---- pictures ------------------------------------------------------------
+images: $(foreach n,$(LAYOUTS),$(B)/images/$(n).png) docs/template.png
+$(B)/images/%.png: $(B)/gds/%.gds scripts/klayout_png.rb
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -zz -rd gds=$(abspath $<) -rd png=$(abspath $@) -r scripts/klayout_png.rb
+docs/template.png: $(B)/gds/row_template.gds scripts/klayout_png.rb
+	$(KLAYOUT) -zz -rd gds=$(abspath $<) -rd png=$(abspath $@) -rd size=900 -r scripts/klayout_png.rb
+
+# ---- tests ---------------------------------------------------------------
+test: all checks
+	$(TCLSH) tests/all.tcl
+
+clean:
+	rm -rf $(B)

@@ -1,0 +1,125 @@
+# scripts/check.tcl -- one check on one layout, report to a file (tclsh).
+#   tclsh scripts/check.tcl ACTION GDS TOP REPORT
+# ACTION: magic-drc | klayout-drc | lvs | cuts | minedges
+# Reports are short text ("key value" lines first, then detail); the verdict
+# is always read from the tool's own report (see tcl/icary/tools.tcl).
+# Exit 0 when the report was written (whatever it says), 1 on a tool error.
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require icary
+source [file join $::icary::root cells cells.tcl]
+
+proc usage {} {
+  return "usage: tclsh scripts/check.tcl magic-drc|klayout-drc|lvs|cuts|minedges GDS TOP REPORT"
+}
+
+# The rule mode a layout was drawn in: primitives carry it in their name,
+# cells in cells/cells.tcl.
+proc layout_mode {top} {
+  if {[regexp {^prim_[a-z]+_(min|relaxed)$} $top -> m]} { return $m }
+  foreach {n f m p} $::icary::cells { if {$n eq $top} { return $m } }
+  return min
+}
+
+# The reference netlist of a layout: primitives -> written from their
+# parameters next to the GDS; cells -> the hand schematic.
+proc reference {gds top} {
+  foreach {n f m p} $::icary::cells {
+    if {$n eq $top} { return [file join $::icary::root cells $f $n.spice] }
+  }
+  return [file rootname $gds].ref.spice
+}
+
+# Device tally {model w l} -> count from a SPICE netlist (X lines).
+proc tally {file} {
+  set t {}
+  foreach line [split [::icary::readfile $file] \n] {
+    if {![regexp {^[Xx]\S*\s.*?(sky130_fd_pr__\S+)(.*)$} $line -> model rest]} continue
+    regexp {\mw=(\S+)} $rest -> w
+    regexp {\ml=(\S+)} $rest -> l
+    dict incr t [list $model [format %.3f $w] [format %.3f $l]]
+  }
+  return $t
+}
+
+# Port names of cell TOP in a SPICE file (.subckt line with + continuations).
+proc ports {file top} {
+  set text [string map [list "\n+" " "] [::icary::readfile $file]]
+  if {![regexp -line "^\\.subckt\\s+[string map {. \\.} $top]\\s+(.*)$" $text -> p]} {
+    return -code error "no .subckt $top in $file"
+  }
+  return [lsort [regexp -all -inline {\S+} $p]]
+}
+
+proc kv {d} {
+  set s ""
+  dict for {k v} $d { append s "$k $v\n" }
+  return $s
+}
+
+proc table {d} {
+  set s ""
+  dict for {k v} $d { append s "$v\t$k\n" }
+  return $s
+}
+
+if {[llength $argv] != 4} { puts stderr [usage]; exit 2 }
+lassign $argv action gds top report
+try {
+  switch -- $action {
+    magic-drc {
+      set r [::icary::tools::magic_drc $gds $top $report.raw]
+      file delete $report.raw
+      set text "total [dict get $r total]\n[table [dict get $r rules]]"
+    }
+    klayout-drc {
+      set r [::icary::tools::klayout_drc $gds $report.lyrdb $top]
+      set text "total [dict get $r total]\n[table [dict get $r rules]]"
+    }
+    lvs {
+      set ext [::icary::tools::extract $gds $top [file join $::icary::root build ext $top]]
+      set ref [reference $gds $top]
+      set tl [tally [dict get $ext lvs]]
+      set tr [tally $ref]
+      set same [expr {[lsort -stride 2 $tl] eq [lsort -stride 2 $tr]}]
+      if {[dict size $tr] == 0} {
+        # no devices: netgen has nothing to compare ("Not checked"), so compare
+        # the port sets -- a short merges two labels into one port, a lost
+        # label drops one; opens inside a net are the cut check's job
+        set pl [ports [dict get $ext lvs] $top]
+        set pr [ports $ref $top]
+        set ok [expr {$pl eq $pr && [dict size $tl] == 0}]
+        set r [dict create match $ok devices {0 0} nets [list [llength $pl] [llength $pr]] \
+          reason [expr {$ok ? "no devices; ports equal: $pl" : "ports differ: layout {$pl} reference {$pr}"}]]
+      } else {
+        set r [::icary::tools::lvs [dict get $ext lvs] $top $ref $top [file rootname $report].netgen]
+      }
+      set text "match [dict get $r match]\ntally $same\nreason [dict get $r reason]\n"
+      append text "devices [dict get $r devices]\nnets [dict get $r nets]\n"
+      append text "# model w l : extracted reference\n"
+      foreach k [lsort -unique [concat [dict keys $tl] [dict keys $tr]]] {
+        set a [expr {[dict exists $tl $k] ? [dict get $tl $k] : 0}]
+        set b [expr {[dict exists $tr $k] ? [dict get $tr $k] : 0}]
+        append text "$k : $a $b\n"
+      }
+    }
+    cuts {
+      set need [expr {[layout_mode $top] eq "relaxed" ? [set ::icary::rules::relaxed_min_cuts] : 1}]
+      set flat [::icary::gds::flatten [::icary::gds::read $gds] $top]
+      set all [::icary::check::cuts $flat]
+      set few [::icary::check::cuts $flat $need]
+      set text "mincuts $need\nnodes [llength $all]\nfew [llength $few]\n[::icary::check::report $few]\n"
+    }
+    minedges {
+      set flat [::icary::gds::flatten [::icary::gds::read $gds] $top]
+      set r [::icary::check::minedges $flat]
+      set text "mode [layout_mode $top]\nexact [llength [dict get $r exact]]\nbelow [llength [dict get $r below]]\n"
+      append text "# exact\n[::icary::check::report [dict get $r exact]]\n# below\n[::icary::check::report [dict get $r below]]\n"
+    }
+    default { puts stderr [usage]; exit 2 }
+  }
+  ::icary::writefile $report $text
+} on error {msg opts} {
+  puts stderr "ERROR check.tcl $action $top: $msg"
+  exit 1
+}
+exit 0

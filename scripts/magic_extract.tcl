@@ -1,0 +1,74 @@
+# magic_extract.tcl -- extract one top cell of a GDS file twice:
+#   (a) an LVS netlist: devices and connectivity only (ext2spice lvs);
+#   (b) an RC netlist: devices + parasitic C (to substrate and coupling,
+#       cthresh 0) + resistance networks (extresist).
+#
+# Run (arguments through the environment; all paths absolute):
+#   ICARY_GDS=/abs/x.gds ICARY_TOP=cell ICARY_WORKDIR=/abs/build/ext/cell \
+#   ICARY_LVS=/abs/cell_lvs.spice ICARY_RC=/abs/cell_rc.spice \
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#         scripts/magic_extract.tcl </dev/null
+#
+# All .ext/.sim/.nodes/.res.ext files go into ICARY_WORKDIR (the script cd's
+# there; cells read from GDS have no file path, so Magic writes to the cwd).
+# Both netlists are written to temp names and renamed only when both exist.
+# Magic exits 0 after a Tcl error: the body is caught and ends in `exit 1`.
+
+if {[catch {
+  set t0 [::tcl::clock::milliseconds]
+  foreach v {ICARY_GDS ICARY_TOP ICARY_WORKDIR ICARY_LVS ICARY_RC} {
+    if {![info exists ::env($v)] || $::env($v) eq ""} {
+      error "magic_extract.tcl: environment variable $v is not set"
+    }
+  }
+  set gds $::env(ICARY_GDS)
+  set top $::env(ICARY_TOP)
+  set work $::env(ICARY_WORKDIR)
+  set lvs $::env(ICARY_LVS)
+  set rc $::env(ICARY_RC)
+  if {![file readable $gds]} { error "magic_extract.tcl: cannot read GDS \"$gds\"" }
+  file mkdir $work [file dirname $lvs] [file dirname $rc]
+  cd $work
+
+  drc off
+  gds read $gds
+  if {$top ni [cellname list allcells]} {
+    error "magic_extract.tcl: top cell \"$top\" not found in $gds"
+  }
+  load $top -silent
+  select top cell
+
+  # (a) LVS: connectivity and devices only (no C, no R: fast and exact).
+  extract no all
+  extract all
+  ext2spice lvs
+  set tlvs $lvs.tmp[pid]
+  ext2spice -o $tlvs
+  if {![file exists $tlvs]} { error "magic_extract.tcl: ext2spice wrote no LVS netlist" }
+
+  # (b) RC: capacitance + coupling + resistance, then resistance networks.
+  extract do capacitance
+  extract do coupling
+  extract do resistance
+  extract do adjustment
+  extract all
+  ext2sim labels on
+  ext2sim
+  extresist tolerance 10
+  extresist all
+  ext2spice lvs
+  ext2spice cthresh 0
+  ext2spice extresist on
+  set trc $rc.tmp[pid]
+  ext2spice -o $trc
+  if {![file exists $trc]} { error "magic_extract.tcl: ext2spice wrote no RC netlist" }
+
+  file rename -force $tlvs $lvs
+  file rename -force $trc $rc
+  puts "magic_extract.tcl: $top done ([expr {[::tcl::clock::milliseconds] - $t0}] ms)"
+} msg]} {
+  puts stderr "magic_extract.tcl: ERROR: $msg"
+  foreach v {tlvs trc} { if {[info exists $v]} { catch {file delete [set $v]} } }
+  exit 1
+}
+quit -noprompt

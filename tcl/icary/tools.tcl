@@ -1,0 +1,442 @@
+# tools.tcl -- ICARY wrappers that drive the EDA tools with exec (pure Tcl 8.6).
+#
+#   ::icary::tools::magic_drc   gds top report              -> {total N rules {why count ...}}
+#   ::icary::tools::klayout_drc gds report ?top?            -> {total N rules {category count ...}}
+#   ::icary::tools::extract     gds top outdir              -> {lvs path rc path}
+#   ::icary::tools::lvs         lspice lcell rspice rcell outprefix
+#                               -> {match 0|1 reason text devices {n1 n2} nets {n1 n2}}
+#   ::icary::tools::ngspice     deck ?required?             -> {name value ...}
+#
+# Rules kept here (see /work/shared/notes/toolchain-facts.md):
+# - Every verdict is read from the report a tool writes, never from its exit
+#   code: Magic, netgen and KLayout exit 0 on failure.  A missing or malformed
+#   report is an error.  Stale reports are deleted before each run.
+# - All paths handed to a tool are absolute (file normalize): KLayout writes a
+#   relative report next to the input GDS.
+# - Outputs appear atomically (temp name + rename) or not at all.
+# - The wall time of the last call of each wrapper is kept in
+#   ::icary::tools::last_ms(<proc>) (milliseconds).
+# - Tool output is kept in a log next to the report (<report>.log) for
+#   diagnosis; error messages quote its tail.
+
+namespace eval ::icary::tools {
+  variable scripts [file join $::icary::root scripts]
+  variable last_ms
+  array set last_ms {}
+}
+
+# ---------------------------------------------------------------- helpers
+
+# _pdk --  absolute path under $PDK_ROOT/sky130A; fails if PDK_ROOT is unset
+# or the file is missing.
+proc ::icary::tools::_pdk {who rel} {
+  if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    ::icary::fail [list TOOLS ENV PDK_ROOT] "$who: environment variable PDK_ROOT is not set (expected the open_pdks root holding sky130A)"
+  }
+  set p [file join $::env(PDK_ROOT) sky130A $rel]
+  if {![file readable $p]} {
+    ::icary::fail [list TOOLS PDK $rel] "$who: PDK file $p is missing or unreadable"
+  }
+  return $p
+}
+
+# _infile --  normalize an input file argument; fail if unreadable.
+proc ::icary::tools::_infile {who arg path what} {
+  if {$path eq ""} {
+    ::icary::fail [list TOOLS ARG $arg] "$who: argument $arg is empty; expected $what"
+  }
+  set p [file normalize $path]
+  if {![file isfile $p] || ![file readable $p]} {
+    ::icary::fail [list TOOLS ARG $arg] "$who: argument $arg=\"$path\" is not a readable file; expected $what"
+  }
+  return $p
+}
+
+# _name --  check a cell name argument (non-empty, no whitespace).
+proc ::icary::tools::_name {who arg name} {
+  if {$name eq "" || [regexp {\s} $name]} {
+    ::icary::fail [list TOOLS ARG $arg] "$who: argument $arg=\"$name\" is not a cell name; expected a non-empty name without spaces"
+  }
+  return $name
+}
+
+# _outfile --  normalize an output path; create its directory.
+proc ::icary::tools::_outfile {who arg path what} {
+  if {$path eq ""} {
+    ::icary::fail [list TOOLS ARG $arg] "$who: argument $arg is empty; expected $what"
+  }
+  set p [file normalize $path]
+  if {[file isdirectory $p]} {
+    ::icary::fail [list TOOLS ARG $arg] "$who: argument $arg=\"$path\" is a directory; expected $what"
+  }
+  file mkdir [file dirname $p]
+  return $p
+}
+
+# _run --  run a command (list) with stdin from /dev/null, stdout+stderr
+# captured; optional env overrides (dict) and working directory.  The output
+# is written to log (atomically).  Returns {rc N out text ms M}; never raises
+# for a non-zero exit (the caller decides).
+proc ::icary::tools::_run {who cmd log {envs {}} {cwd ""}} {
+  set saved {}
+  dict for {k v} $envs {
+    if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
+    set ::env($k) $v
+  }
+  set here [pwd]
+  set t0 [clock milliseconds]
+  try {
+    if {$cwd ne ""} { cd $cwd }
+    set rc 0
+    if {[catch {exec -ignorestderr -- {*}$cmd </dev/null 2>@1} out opts]} {
+      set ec [dict get $opts -errorcode]
+      if {[lindex $ec 0] eq "CHILDSTATUS"} {
+        set rc [lindex $ec 2]
+      } elseif {[lindex $ec 0] eq "POSIX"} {
+        ::icary::fail [list TOOLS EXEC [lindex $cmd 0]] "$who: cannot run [lindex $cmd 0]: $out"
+      } else {
+        set rc -1
+      }
+    }
+  } finally {
+    cd $here
+    dict for {k v} $envs {
+      if {[dict exists $saved $k]} { set ::env($k) [dict get $saved $k] } else { unset -nocomplain ::env($k) }
+    }
+  }
+  set ms [expr {[clock milliseconds] - $t0}]
+  if {$log ne ""} { ::icary::writefile $log $out\n }
+  return [dict create rc $rc out $out ms $ms]
+}
+
+# _tail --  last n lines of a text (for error messages).
+proc ::icary::tools::_tail {text {n 8}} {
+  return [join [lrange [split [string trimright $text] \n] end-[expr {$n - 1}] end] \n]
+}
+
+proc ::icary::tools::_magic {who script envs log {cwd ""}} {
+  variable scripts
+  set rcfile [_pdk $who libs.tech/magic/sky130A.magicrc]
+  set sf [file join $scripts $script]
+  return [_run $who [list magic -dnull -noconsole -rcfile $rcfile $sf] $log $envs $cwd]
+}
+
+# ---------------------------------------------------------------- Magic DRC
+
+# ::icary::tools::magic_drc --
+#   Full Magic DRC (style drc(full)) of cell top of a GDS file, counted in
+#   hierarchical context (errors inside subcell instances included; see
+#   scripts/magic_drc.tcl for how `drc listall why` is used).
+# Arguments:
+#   gds     GDS file (any path; normalized to absolute)
+#   top     top cell name in that GDS
+#   report  report file to write: "total N" then "count<TAB>why" lines
+#   flat    optional, 1 = flatten the top first (slower cross-check)
+# Results: dict {total N rules {why count ...}}
+# Errors: bad arguments; Magic failed (exit != 0); report missing or
+#   malformed, or its total differs from the sum of the rule lines.
+proc ::icary::tools::magic_drc {gds top report {flat 0}} {
+  variable last_ms
+  set who ::icary::tools::magic_drc
+  set gds [_infile $who gds $gds "a GDS file"]
+  _name $who top $top
+  set report [_outfile $who report $report "a report file path"]
+  if {![string is boolean -strict $flat]} {
+    ::icary::fail [list TOOLS ARG flat] "$who: argument flat=\"$flat\" is not a boolean; expected 0 or 1"
+  }
+  file delete -force $report
+  set r [_magic $who magic_drc.tcl \
+      [dict create ICARY_GDS $gds ICARY_TOP $top ICARY_REPORT $report ICARY_FLAT [expr {$flat ? 1 : 0}]] \
+      $report.log]
+  set last_ms(magic_drc) [dict get $r ms]
+  if {[dict get $r rc] != 0} {
+    file delete -force $report
+    ::icary::fail [list TOOLS MAGIC RC] "$who: Magic failed on $gds top $top (exit [dict get $r rc]):\n[_tail [dict get $r out]]"
+  }
+  return [_parse_magic_report $who $report]
+}
+
+proc ::icary::tools::_parse_magic_report {who report} {
+  if {![file isfile $report]} {
+    ::icary::fail [list TOOLS REPORT MISSING] "$who: Magic wrote no report $report (see $report.log)"
+  }
+  set lines [split [string trimright [::icary::readfile $report] \n] \n]
+  if {![regexp {^total (\d+)$} [lindex $lines 0] -> total]} {
+    ::icary::fail [list TOOLS REPORT FORMAT] "$who: report $report line 1 is \"[lindex $lines 0]\"; expected \"total N\""
+  }
+  set rules [dict create]
+  set sum 0
+  set ln 1
+  foreach l [lrange $lines 1 end] {
+    incr ln
+    if {![regexp {^(\d+)\t(.+)$} $l -> n why]} {
+      ::icary::fail [list TOOLS REPORT FORMAT] "$who: report $report line $ln is \"$l\"; expected \"count<TAB>why\""
+    }
+    dict incr rules $why $n
+    incr sum $n
+  }
+  if {$sum != $total} {
+    ::icary::fail [list TOOLS REPORT FORMAT] "$who: report $report says total $total but its rule lines sum to $sum"
+  }
+  return [dict create total $total rules $rules]
+}
+
+# ---------------------------------------------------------------- KLayout DRC
+
+# ::icary::tools::klayout_drc --
+#   KLayout DRC with the PDK deck sky130A_mr.drc, FEOL + BEOL + off-grid.
+# Arguments:
+#   gds     GDS file
+#   report  lyrdb file to write (temp name while KLayout runs, then renamed)
+#   top     optional top cell (default: the deck's choice, the GDS top cell)
+#   thr     optional thread count (default 2)
+# Results: dict {total N rules {category count ...}}; N counts <item>s.
+# Errors: bad arguments; no lyrdb written; the lyrdb lists no rule categories
+#   ("checked nothing": the deck ran no rules); top_cell mismatch.
+proc ::icary::tools::klayout_drc {gds report {top ""} {thr 2}} {
+  variable last_ms
+  set who ::icary::tools::klayout_drc
+  set gds [_infile $who gds $gds "a GDS file"]
+  set report [_outfile $who report $report "a .lyrdb report file path"]
+  if {$top ne ""} { _name $who top $top }
+  if {![string is integer -strict $thr] || $thr < 1} {
+    ::icary::fail [list TOOLS ARG thr] "$who: argument thr=\"$thr\" is not a positive integer"
+  }
+  set deck [_pdk $who libs.tech/klayout/drc/sky130A_mr.drc]
+  file delete -force $report
+  set tmp $report.tmp[pid].lyrdb
+  file delete -force $tmp
+  set cmd [list klayout -b -r $deck -rd input=$gds -rd report=$tmp \
+      -rd feol=1 -rd beol=1 -rd offgrid=1]
+  if {$top ne ""} { lappend cmd -rd top_cell=$top }
+  lappend cmd -rd thr=$thr
+  set r [_run $who $cmd $report.log]
+  set last_ms(klayout_drc) [dict get $r ms]
+  try {
+    if {![file isfile $tmp]} {
+      ::icary::fail [list TOOLS REPORT MISSING] "$who: KLayout wrote no report for $gds (exit [dict get $r rc]):\n[_tail [dict get $r out]]"
+    }
+    set res [_parse_lyrdb $who $tmp $gds $top]
+    file rename -force $tmp $report
+  } finally {
+    file delete -force $tmp
+  }
+  return $res
+}
+
+proc ::icary::tools::_parse_lyrdb {who file gds top} {
+  set x [::icary::readfile $file]
+  if {![regexp {<report-database>} $x] || ![regexp {</report-database>} $x]} {
+    ::icary::fail [list TOOLS REPORT FORMAT] "$who: $file is not a complete KLayout report database"
+  }
+  # Plain index scanning: Tcl's non-greedy regexps over the whole file take
+  # seconds on a 40 kB lyrdb (measured 3 s), so no (.*?) here.
+  set ci [string first <categories> $x]
+  set ii [string first <items> $x]
+  if {$ii < 0} { set ii [string length $x] }
+  # Rule categories the deck declared (= rules it ran).
+  set ncat 0
+  if {$ci >= 0 && $ci < $ii} {
+    set ncat [regexp -all {<category>\s*<name>} [string range $x $ci $ii]]
+  }
+  if {$ncat == 0} {
+    ::icary::fail [list TOOLS KLAYOUT NOTHING] "$who: KLayout DRC of $gds checked nothing (0 rule categories in the report; were feol/beol passed?)"
+  }
+  if {$top ne "" && [regexp {<top-cell>([^<]*)</top-cell>} $x -> tc] && $tc ne $top} {
+    ::icary::fail [list TOOLS KLAYOUT TOP] "$who: report top cell \"$tc\" is not the requested top \"$top\""
+  }
+  set rules [dict create]
+  set total 0
+  set i [string first <item> $x $ii]
+  while {$i >= 0} {
+    set j [string first </item> $x $i]
+    if {$j < 0} {
+      ::icary::fail [list TOOLS REPORT FORMAT] "$who: an <item> in $file is not closed"
+    }
+    if {![regexp {<category>([^<]*)</category>} [string range $x $i $j] -> cat]} {
+      ::icary::fail [list TOOLS REPORT FORMAT] "$who: an <item> in $file has no <category>"
+    }
+    set cat [string trim $cat ']
+    dict incr rules $cat
+    incr total
+    set i [string first <item> $x $j]
+  }
+  return [dict create total $total rules $rules]
+}
+
+# ---------------------------------------------------------------- extraction
+
+# ::icary::tools::extract --
+#   Magic extraction of cell top of a GDS file into two netlists:
+#   an LVS netlist (devices + connectivity) and an RC netlist (devices,
+#   parasitic C incl. coupling with cthresh 0, and extresist R networks).
+# Arguments:
+#   gds     GDS file
+#   top     top cell
+#   outdir  output directory (conventionally build/ext/<top>); netlists go to
+#           outdir/<top>.lvs.spice and outdir/<top>.rc.spice, Magic's
+#           .ext/.sim/.nodes/.res.ext files to outdir/work/
+# Results: dict {lvs <abs path> rc <abs path>}
+# Errors: bad arguments; Magic failed; a netlist missing or without a
+#   .subckt <top>.
+proc ::icary::tools::extract {gds top outdir} {
+  variable last_ms
+  set who ::icary::tools::extract
+  set gds [_infile $who gds $gds "a GDS file"]
+  _name $who top $top
+  if {$outdir eq ""} {
+    ::icary::fail [list TOOLS ARG outdir] "$who: argument outdir is empty; expected a directory (e.g. build/ext/<top>)"
+  }
+  set outdir [file normalize $outdir]
+  if {[file exists $outdir] && ![file isdirectory $outdir]} {
+    ::icary::fail [list TOOLS ARG outdir] "$who: argument outdir=\"$outdir\" is a file; expected a directory"
+  }
+  set work [file join $outdir work]
+  file mkdir $work
+  set lvs [file join $outdir $top.lvs.spice]
+  set rc [file join $outdir $top.rc.spice]
+  file delete -force $lvs $rc
+  set r [_magic $who magic_extract.tcl \
+      [dict create ICARY_GDS $gds ICARY_TOP $top ICARY_WORKDIR $work ICARY_LVS $lvs ICARY_RC $rc] \
+      [file join $outdir $top.extract.log] $work]
+  set last_ms(extract) [dict get $r ms]
+  if {[dict get $r rc] != 0} {
+    file delete -force $lvs $rc
+    ::icary::fail [list TOOLS MAGIC RC] "$who: Magic extraction failed on $gds top $top (exit [dict get $r rc]):\n[_tail [dict get $r out]]"
+  }
+  foreach {k p} [list lvs $lvs rc $rc] {
+    if {![file isfile $p]} {
+      file delete -force $lvs $rc
+      ::icary::fail [list TOOLS EXTRACT MISSING] "$who: Magic wrote no $k netlist $p"
+    }
+    if {![regexp -line "^\\.subckt [string map {. \\.} $top](\\s|\$)" [::icary::readfile $p]]} {
+      file delete -force $lvs $rc
+      ::icary::fail [list TOOLS EXTRACT FORMAT] "$who: $k netlist $p has no .subckt $top"
+    }
+  }
+  return [dict create lvs $lvs rc $rc]
+}
+
+# ---------------------------------------------------------------- LVS
+
+# ::icary::tools::lvs --
+#   netgen LVS with the PDK setup file, text + JSON reports.
+# Arguments:
+#   layout_spice layout_cell  layout netlist and its cell
+#   ref_spice ref_cell        reference netlist and its cell
+#   outprefix                 reports go to <outprefix>.out and <outprefix>.json
+# Results: dict {match 0|1 reason text devices {n1 n2} nets {n1 n2}}
+#   match is 1 only if the LAST "Final result:" line says "Circuits match
+#   uniquely.", no "Property errors were found." appears, and the JSON's top
+#   cell has empty badnets/badelements/properties and no unmatched pins.
+#   devices/nets are from the last "Number of devices/nets:" lines (top cell).
+# Errors: bad arguments; netgen produced no "Final result:" (no verdict).
+proc ::icary::tools::lvs {layout_spice layout_cell ref_spice ref_cell outprefix} {
+  variable last_ms
+  set who ::icary::tools::lvs
+  set ls [_infile $who layout_spice $layout_spice "a SPICE netlist"]
+  _name $who layout_cell $layout_cell
+  set rs [_infile $who ref_spice $ref_spice "a SPICE netlist"]
+  _name $who ref_cell $ref_cell
+  set prefix [_outfile $who outprefix $outprefix "an output path prefix"]
+  set setup [_pdk $who libs.tech/netgen/sky130A_setup.tcl]
+  set out $prefix.out
+  set json $prefix.json
+  file delete -force $out $json
+  set r [_run $who [list netgen -batch lvs "$ls $layout_cell" "$rs $ref_cell" $setup $out -json] $prefix.log]
+  set last_ms(lvs) [dict get $r ms]
+  if {![file isfile $out]} {
+    ::icary::fail [list TOOLS LVS MISSING] "$who: netgen wrote no report $out (exit [dict get $r rc]):\n[_tail [dict get $r out]]"
+  }
+  set text [::icary::readfile $out]
+  set finals [regexp -all -inline -line {^Final result:\s*(.*)$} $text]
+  if {![llength $finals]} {
+    ::icary::fail [list TOOLS LVS NOVERDICT] "$who: netgen report $out has no \"Final result:\" line (cells $layout_cell / $ref_cell not compared?):\n[_tail [dict get $r out]]"
+  }
+  set final [string trim [lindex $finals end]]
+  set devices {}
+  set nets {}
+  foreach l [split $text \n] {
+    if {[regexp {^Number of devices:\s*(\d+)[^|]*\|Number of devices:\s*(\d+)} $l -> a b]} { set devices [list $a $b] }
+    if {[regexp {^Number of nets:\s*(\d+)[^|]*\|Number of nets:\s*(\d+)} $l -> a b]} { set nets [list $a $b] }
+  }
+  set match 1
+  set reasons {}
+  if {$final ne "Circuits match uniquely."} {
+    set match 0
+    lappend reasons "final result: $final"
+  }
+  if {[string first "Property errors were found." $text] >= 0} {
+    set match 0
+    lappend reasons "property errors were found"
+  }
+  if {[file isfile $json]} {
+    set j [::icary::readfile $json]
+    # The last element of the JSON list is the top cell.
+    set k [string last "\"name\":" $j]
+    set topj [expr {$k >= 0 ? [string range $j $k end] : ""}]
+    foreach key {badnets badelements properties} {
+      set re [format {"%s":\s*\[([^\]]*)\]} $key]
+      if {[regexp $re $topj -> body] && [string trim $body] ne ""} {
+        set match 0
+        lappend reasons "json $key not empty"
+      }
+    }
+    if {[string first "(no matching pin)" $topj] >= 0} {
+      set match 0
+      lappend reasons "json pins unmatched"
+    }
+    if {$topj eq ""} {
+      set match 0
+      lappend reasons "json has no top cell entry"
+    }
+  }
+  if {$match} { set reasons [list $final] }
+  return [dict create match $match reason [join $reasons {; }] devices $devices nets $nets]
+}
+
+# ---------------------------------------------------------------- ngspice
+
+# ::icary::tools::ngspice --
+#   Run `ngspice -b deck` in the deck's directory and collect every output
+#   line "RESULT name=value ..." (print them with
+#   `meas ...` + `echo "RESULT x=$&x"` inside .control).
+# Arguments:
+#   deck      SPICE deck
+#   required  optional list of names that must be present with numeric values
+# Results: dict name -> value for every pair with a numeric value (pairs
+#   whose value is empty or not a number -- a failed meas -- are left out).
+#   The log is written to <deck>.log.
+# Errors: bad arguments; ngspice exit != 0; a required name missing.
+proc ::icary::tools::ngspice {deck {required {}}} {
+  variable last_ms
+  set who ::icary::tools::ngspice
+  set deck [_infile $who deck $deck "a SPICE deck"]
+  set log [file rootname $deck].log
+  set r [_run $who [list ngspice -b $deck] $log {} [file dirname $deck]]
+  set last_ms(ngspice) [dict get $r ms]
+  set out [dict get $r out]
+  if {[dict get $r rc] != 0} {
+    ::icary::fail [list TOOLS NGSPICE RC] "$who: ngspice failed on $deck (exit [dict get $r rc]):\n[_tail $out]"
+  }
+  set res [dict create]
+  set bad {}
+  foreach l [split $out \n] {
+    if {![regexp {^\s*RESULT\s+(.*)$} $l -> rest]} continue
+    foreach pair [regexp -all -inline {\S+} $rest] {
+      if {![regexp {^([^=]+)=(.*)$} $pair -> k v]} continue
+      if {[string is double -strict $v]} {
+        dict set res $k $v
+      } else {
+        lappend bad $k
+      }
+    }
+  }
+  foreach k $required {
+    if {![dict exists $res $k]} {
+      set errs [lsearch -all -inline -regexp [split $out \n] {^\s*Error|failed}]
+      ::icary::fail [list TOOLS NGSPICE MISSING $k] "$who: required RESULT \"$k\" is missing or not a number in the output of $deck\n[join [lrange $errs 0 5] \n]"
+    }
+  }
+  return $res
+}

@@ -1,0 +1,241 @@
+# tools.test -- ::icary::tools wrappers (Magic DRC, KLayout DRC, extraction,
+# netgen LVS, ngspice), each shown passing and catching a planted fault.
+# Kit cells are read where they lie ($PDK_ROOT/sky130A/libs.ref/...); every
+# generated file goes into build/test-tools/ (cleaned at the start).
+#
+# Run alone:  tclsh tests/tools.test      (exit 1 on any failure)
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require icary
+
+set ::T [file join $::icary::root build test-tools]
+file delete -force $::T
+file mkdir $::T
+
+set ::HDGDS [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds]
+set ::HDSPICE [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set ::INV sky130_fd_sc_hd__inv_1
+set ::times {}
+
+# timed name script -- run script in the caller, record the wrapper's wall time.
+proc timed {name script} {
+  set t0 [clock milliseconds]
+  set r [uplevel 1 $script]
+  lappend ::times $name [expr {[clock milliseconds] - $t0}]
+  return $r
+}
+
+# Fixtures: one Magic session reads the hd library GDS where it lies and
+# writes two rows (tap | inv_1 | tap):
+#   row_ok  -- clean;
+#   row_bad -- plus an instance of cell met1_sliver holding a 0.10 x 2.00 um
+#              met1 rectangle (m1.1 width < 0.14 um) inside a SUBCELL.
+set ::MKGDS [file join $::T mkrows.tcl]
+::icary::writefile $::MKGDS [string map [list @HDGDS@ $::HDGDS @T@ $::T] {
+if {[catch {
+  drc off
+  gds read @HDGDS@
+  snap internal
+  load met1_sliver -silent
+  box values 0 0 20 400
+  paint met1
+  foreach {name bad} {row_ok 0 row_bad 1} {
+    load $name -silent
+    set x 0
+    foreach sub {sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__tapvpwrvgnd_1} {
+      load $sub -silent
+      set fb [property FIXED_BBOX]
+      load $name -silent
+      box $x 0 $x 0
+      getcell $sub child [lindex $fb 0] [lindex $fb 1]
+      set x [expr {$x + [lindex $fb 2] - [lindex $fb 0]}]
+    }
+    if {$bad} { box 60 100 60 100; getcell met1_sliver child 0 0 }
+    gds write @T@/$name.gds
+  }
+} m]} { puts stderr "mkrows: $m"; exit 1 }
+quit -noprompt
+}]
+set ::fixlog ""
+set r [::icary::tools::_run mkrows [list magic -dnull -noconsole -rcfile \
+    [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] $::MKGDS] \
+    [file join $::T mkrows.log]]
+testConstraint rows [expr {[dict get $r rc] == 0 && [file isfile $::T/row_ok.gds] && [file isfile $::T/row_bad.gds]}]
+
+test tools-0.1 {fixture rows were written} -body {
+  list [file isfile $::T/row_ok.gds] [file isfile $::T/row_bad.gds]
+} -result {1 1}
+
+# ------------------------------------------------------------ Magic DRC
+
+test tools-1.1 {magic_drc: tap|inv_1|tap row is clean} -constraints rows -body {
+  timed magic_drc/ok {::icary::tools::magic_drc $::T/row_ok.gds row_ok $::T/drc/row_ok.magic.drc}
+} -result {total 0 rules {}}
+
+test tools-1.2 {magic_drc: met1 sliver inside a subcell instance is counted (m1.1)} -constraints rows -body {
+  set d [timed magic_drc/bad {::icary::tools::magic_drc $::T/row_bad.gds row_bad $::T/drc/row_bad.magic.drc}]
+  set why [dict keys [dict get $d rules]]
+  list [dict get $d total] [llength $why] [string match *(met1.1)* [lindex $why 0]]
+} -result {1 1 1}
+
+test tools-1.3 {magic_drc: hierarchical count equals the flattened count} -constraints rows -body {
+  set h [::icary::tools::magic_drc $::T/row_bad.gds row_bad $::T/drc/row_bad.magic.drc]
+  set f [timed magic_drc/flat {::icary::tools::magic_drc $::T/row_bad.gds row_bad $::T/drc/row_bad.flat.drc 1}]
+  expr {$h eq $f}
+} -result 1
+
+test tools-1.4 {magic_drc: report file format} -constraints rows -body {
+  ::icary::readfile $::T/drc/row_bad.magic.drc
+} -match regexp -result {^total 1\n1\tMetal1 width < 0\.14um \(met1\.1\)\n$}
+
+test tools-1.5 {magic_drc: unknown top cell is an error, no report left} -constraints rows -body {
+  set rep $::T/drc/nocell.drc
+  list [catch {::icary::tools::magic_drc $::T/row_ok.gds no_such_cell $rep} m] \
+    [string match {*magic_drc: Magic failed*no_such_cell*not found*} $m] [file exists $rep]
+} -result {1 1 0}
+
+test tools-1.6 {magic_drc: missing GDS is an argument error} -body {
+  catch {::icary::tools::magic_drc $::T/nothere.gds x $::T/drc/x.drc} m
+  set m
+} -match glob -result {::icary::tools::magic_drc: argument gds=* is not a readable file; expected a GDS file}
+
+test tools-1.7 {magic_drc: malformed reports are rejected} -body {
+  set bad1 $::T/drc/bad1.drc; ::icary::writefile $bad1 "totl 0\n"
+  set bad2 $::T/drc/bad2.drc; ::icary::writefile $bad2 "total 2\n1\tsomething\n"
+  set bad3 $::T/drc/bad3.drc; ::icary::writefile $bad3 "total 1\none\tsomething\n"
+  list [catch {::icary::tools::_parse_magic_report magic_drc $bad1} m1] \
+       [catch {::icary::tools::_parse_magic_report magic_drc $bad2} m2] \
+       [catch {::icary::tools::_parse_magic_report magic_drc $bad3} m3] \
+       [catch {::icary::tools::_parse_magic_report magic_drc $::T/drc/none.drc} m4] \
+       [string match {*expected "total N"*} $m1] [string match {*sum to 1*} $m2] \
+       [string match {*expected "count<TAB>why"*} $m3] [string match {*wrote no report*} $m4]
+} -result {1 1 1 1 1 1 1 1}
+
+# ------------------------------------------------------------ KLayout DRC
+
+test tools-2.1 {klayout_drc: tap|inv_1|tap row is clean} -constraints rows -body {
+  timed klayout_drc/ok {::icary::tools::klayout_drc $::T/row_ok.gds $::T/drc/row_ok.lyrdb row_ok}
+} -result {total 0 rules {}}
+
+test tools-2.2 {klayout_drc: met1 sliver in a subcell reported as m1.1} -constraints rows -body {
+  set d [timed klayout_drc/bad {::icary::tools::klayout_drc $::T/row_bad.gds $::T/drc/row_bad.lyrdb}]
+  list $d [file isfile $::T/drc/row_bad.lyrdb] [llength [glob -nocomplain $::T/drc/*.tmp*]]
+} -result {{total 1 rules {m1.1 1}} 1 0}
+
+test tools-2.3 {klayout_drc: a report with no rule categories means "checked nothing"} -body {
+  set f $::T/drc/empty.lyrdb
+  ::icary::writefile $f "<?xml version=\"1.0\" encoding=\"utf-8\"?>\n<report-database>\n <categories>\n </categories>\n <cells>\n </cells>\n <items>\n </items>\n</report-database>\n"
+  list [catch {::icary::tools::_parse_lyrdb klayout_drc $f x.gds ""} m] [string match {*checked nothing*} $m]
+} -result {1 1}
+
+test tools-2.4 {klayout_drc: wrong top cell is caught} -constraints rows -body {
+  list [catch {::icary::tools::klayout_drc $::T/row_ok.gds $::T/drc/wrongtop.lyrdb no_such_cell} m] \
+    [file exists $::T/drc/wrongtop.lyrdb]
+} -result {1 0}
+
+# ------------------------------------------------------------ extraction
+
+test tools-3.1 {extract: hd inv_1 read where it lies -> LVS and RC netlists} -body {
+  set ::EXT [timed extract/inv_1 {::icary::tools::extract $::HDGDS $::INV $::T/ext/$::INV}]
+  set lvs [::icary::readfile [dict get $::EXT lvs]]
+  set rc [::icary::readfile [dict get $::EXT rc]]
+  list [regexp -all -line {^X\d+ .*sky130_fd_pr__(nfet_01v8|pfet_01v8_hvt) } $lvs] \
+       [regexp -all -line {^[RC]\d+ } $lvs] \
+       [expr {[regexp -all -line {^R\d+ } $rc] > 0}] [expr {[regexp -all -line {^C\d+ } $rc] > 0}] \
+       [file isfile $::T/ext/$::INV/work/$::INV.ext] \
+       [llength [glob -nocomplain -directory $::T *.ext]]
+} -result {2 0 1 1 1 0}
+
+test tools-3.2 {extract: unknown top cell is an error, no netlist left} -body {
+  list [catch {::icary::tools::extract $::HDGDS no_such_cell $::T/ext/none} m] \
+    [string match {*extract: Magic extraction failed*} $m] \
+    [glob -nocomplain $::T/ext/none/*.spice]
+} -result {1 1 {}}
+
+# ------------------------------------------------------------ LVS
+
+proc refcell {file map} {
+  # The kit inv_1 subckt, damaged by string map, written to the temp dir.
+  set t [::icary::readfile $::HDSPICE]
+  if {![regexp "\n(\\.subckt $::INV .*?\n\\.ends)" $t -> sub]} { error "refcell: $::INV not in $::HDSPICE" }
+  ::icary::writefile $file [string map $map $sub]\n
+  return $file
+}
+
+test tools-4.1 {lvs: extracted inv_1 vs kit SPICE matches} -body {
+  set r [timed lvs/match {::icary::tools::lvs [dict get $::EXT lvs] $::INV $::HDSPICE $::INV $::T/lvs/match}]
+  list [dict get $r match] [dict get $r devices] [dict get $r nets] [file isfile $::T/lvs/match.json]
+} -result {1 {2 2} {6 6} 1}
+
+test tools-4.2 {lvs: reference with a different pfet w -> property mismatch caught} -body {
+  set ref [refcell $::T/lvs/ref_w.spice {w=1e+06u w=900000u}]
+  set r [timed lvs/property {::icary::tools::lvs [dict get $::EXT lvs] $::INV $ref $::INV $::T/lvs/prop}]
+  list [dict get $r match] [string match *property* [dict get $r reason]]
+} -result {0 1}
+
+test tools-4.3 {lvs: reference with A and Y swapped -> mismatch caught} -body {
+  set ref [refcell $::T/lvs/ref_swap.spice {{VGND A Y} {VGND Y A} {VPWR A Y} {VPWR Y A}}]
+  set r [timed lvs/swap {::icary::tools::lvs [dict get $::EXT lvs] $::INV $ref $::INV $::T/lvs/swap}]
+  list [dict get $r match] [regexp {^final result: (?!Circuits match uniquely)} [dict get $r reason]]
+} -result {0 1}
+
+test tools-4.4 {lvs: reference missing a device -> netlists do not match} -body {
+  set ref [refcell $::T/lvs/ref_dev.spice [list "X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n" ""]]
+  set r [::icary::tools::lvs [dict get $::EXT lvs] $::INV $ref $::INV $::T/lvs/dev]
+  list [dict get $r match] [dict get $r devices] [dict get $r nets] [dict get $r reason]
+} -result {0 {2 1} {6 4} {final result: Netlists do not match.; json badnets not empty; json badelements not empty}}
+
+test tools-4.5 {lvs: unknown cell gives no verdict -> error} -body {
+  list [catch {::icary::tools::lvs [dict get $::EXT lvs] no_such_cell $::HDSPICE $::INV $::T/lvs/nocell} m] \
+    [string match {::icary::tools::lvs: netgen wrote no report*} $m]
+} -result {1 1}
+
+# ------------------------------------------------------------ ngspice
+
+set ::RCDECK {* RC step: tau = R*C = 1 ns
+V1 in 0 PWL(0 0 1n 0 1.001n 1)
+R1 in out 1k
+C1 out 0 1p
+.tran 10p 10n
+.control
+run
+meas tran t63 when v(out)=0.632 rise=1
+meas tran vmax max v(out)
+@MEAS@
+echo "RESULT t63=$&t63 vmax=$&vmax @ECHO@"
+.endc
+.end
+}
+
+test tools-5.1 {ngspice: RC deck, RESULT line parsed} -body {
+  set deck $::T/sim/rc_ok.sp
+  ::icary::writefile $deck [string map {@MEAS@ "" @ECHO@ ""} $::RCDECK]
+  set r [timed ngspice/ok {::icary::tools::ngspice $deck {t63 vmax}}]
+  # t63 is 1 ns after the 1 ns step.
+  list [lsort [dict keys $r]] [expr {abs([dict get $r t63] - 2e-9) < 2e-11}] [expr {[dict get $r vmax] > 0.99}]
+} -result {{t63 vmax} 1 1}
+
+test tools-5.2 {ngspice: a meas that fails -> required RESULT missing error} -body {
+  set deck $::T/sim/rc_badmeas.sp
+  ::icary::writefile $deck [string map {@MEAS@ "meas tran never when v(out)=5 rise=1" @ECHO@ "never=$&never"} $::RCDECK]
+  set d [::icary::tools::ngspice $deck]
+  list [dict exists $d never] [catch {timed ngspice/missing {::icary::tools::ngspice $deck {t63 never}}} m] \
+    [string match {*ngspice: required RESULT "never" is missing*} $m]
+} -result {0 1 1}
+
+test tools-5.3 {ngspice: netlist error -> non-zero exit caught} -body {
+  set deck $::T/sim/rc_err.sp
+  ::icary::writefile $deck "* broken\nX1 a b no_such_subckt\n.tran 1n 10n\n.end\n"
+  list [catch {::icary::tools::ngspice $deck} m] [string match {*ngspice failed on*exit*} $m]
+} -result {1 1}
+
+# ------------------------------------------------------------ summary
+
+puts "wall time per wrapper call (ms):"
+foreach {k v} $::times { puts [format "  %-20s %6d" $k $v] }
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
