@@ -24,7 +24,7 @@ proc ::icary::prim::R {id} { return [::icary::rules::get $id] }
 
 # Parameter spec shared by the two MOS primitives.
 proc ::icary::prim::mos_spec {} {
-  set mingrid 0.005
+  set mingrid [::icary::um $::icary::grid_nm]
   return [list \
     x    [list default 0 type double grid $mingrid desc "lower-left x of the diffusion (um)"] \
     y    [list default 0 type double grid $mingrid desc "lower-left y of the diffusion (um)"] \
@@ -252,10 +252,6 @@ proc ::icary::prim::guardring {params} {
     lappend cuts {*}[::icary::draw::cutarray $cont $cxx [expr {$iy1 + $e7}] [expr {$cxx + $c}] [expr {$iy2 - $e7}] $sp]
     ::icary::draw::rect li [expr {$cxx - $d}] $oy1 [expr {$cxx - $d + $liw}] $oy2
   }
-  set need [::icary::rules::mincuts]
-  if {[llength $cuts] < $need} {
-    fail [list PARAM RANGE x2] "$who: the ring holds [llength $cuts] cut(s), [::icary::rules::mode] mode needs $need; make the inner box larger"
-  }
   set lb [list $ox1 [expr {$oy1 + [::icary::draw::snap $lo] - $d}] $ox2 [expr {$oy1 + [::icary::draw::snap $lo] - $d + $liw}]]
   ::icary::draw::label $name li {*}$lb
   return [dict create kind guardring bbox [::icary::draw::extent $start] ports [list $name [list li $lb]] \
@@ -433,7 +429,7 @@ proc ::icary::prim::viastack {params} {
       fail [list PARAM RANGE $along] "$who: parameter $along=[um $lon] holds fewer than $need $type cut(s) in [::icary::rules::mode] mode; allowed [um $two]..100"
     }
     set amin [R $arule]
-    if {1.0 * $w * $h < $amin} {
+    if {double($w) * $h < $amin} {
       fail [list PARAM RANGE w] "$who: footprint [um $w] x [um $h] is below the $arule area [format %.4f [expr {$amin / 1e6}]] um^2 in [::icary::rules::mode] mode"
     }
   }

@@ -106,8 +106,10 @@ proc ::icary::_range {s} {
   if {$t eq "enum"} { return "one of [join [dict get $s values] {, }]" }
   if {$t eq "bool"} { return "0 or 1" }
   if {$t eq "name"} { return "a name" }
-  set lo [expr {[dict exists $s min] ? [dict get $s min] : "-inf"}]
-  set hi [expr {[dict exists $s max] ? [dict get $s max] : "inf"}]
+  set lo -inf
+  set hi inf
+  if {[dict exists $s min]} { set lo [dict get $s min] }
+  if {[dict exists $s max]} { set hi [dict get $s max] }
   set r "$lo..$hi"
   if {[dict exists $s grid]} { append r " on a [dict get $s grid] um grid" }
   if {$t eq "int"} { append r " (integer)" }
