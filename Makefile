@@ -10,7 +10,7 @@ MAKEFLAGS += --no-builtin-rules
 
 include mk/config.mk
 
-.PHONY: all setup refs primitives cells drc lvs checks test clean images help
+.PHONY: all setup refs primitives cells drc lvs checks mutants test clean images help
 all: setup refs primitives cells
 
 help:
@@ -53,6 +53,12 @@ $(B)/gds/row_%.gds: tests/cases/rows/%.tcl scripts/row.tcl $(CELL_GDS) | $(B)/gd
 	  $(MAGIC) scripts/row.tcl </dev/null > $(B)/logs/row_$*.log 2>&1 \
 	  || { tail -20 $(B)/logs/row_$*.log; exit 1; }
 
+# damaged copies for the checker tests (tests/cases/mutants/*.tcl)
+$(B)/gds/mut_%.gds: tests/cases/mutants/%.tcl scripts/mutant.tcl $(TCL_SRC) | $(B)/gds $(B)/logs
+	ICARY_MUTANT=$(abspath $<) ICARY_OUT=$(abspath $(B)/gds) \
+	  $(MAGIC) scripts/mutant.tcl </dev/null > $(B)/logs/mut_$*.log 2>&1 \
+	  || { tail -20 $(B)/logs/mut_$*.log; exit 1; }
+
 $(B)/gds $(B)/logs $(B)/reports:
 	mkdir -p $@
 
@@ -62,11 +68,23 @@ $(B)/gds $(B)/logs $(B)/reports:
 LAYOUTS := $(notdir $(basename $(PRIM_GDS) $(CELL_GDS) $(ROW_GDS)))
 DRC_RPT := $(foreach n,$(LAYOUTS),$(R)/drc/$(n).magic.txt $(R)/drc/$(n).klayout.txt)
 LVS_RPT := $(foreach n,$(notdir $(basename $(PRIM_GDS) $(CELL_GDS))),$(R)/lvs/$(n).txt)
-CUT_RPT := $(foreach n,$(notdir $(basename $(PRIM_GDS) $(CELL_GDS))),$(R)/cuts/$(n).txt)
+CUT_RPT := $(foreach n,$(notdir $(basename $(PRIM_GDS))) row_taps,$(R)/cuts/$(n).txt)
+
+MUT_RPT := $(foreach n,$(MUTANTS),$(R)/drc/mut_$(n).magic.txt $(R)/drc/mut_$(n).klayout.txt \
+             $(R)/lvs/mut_$(n).txt $(R)/cuts/mut_$(n).txt)
 
 drc: $(DRC_RPT)
+mutants: $(MUT_RPT)
 lvs: $(LVS_RPT)
-checks: drc lvs $(CUT_RPT) reports/primitives.txt reports/minedges.txt
+checks: drc lvs $(CUT_RPT) mutants reports/primitives.txt reports/minedges.txt reports/template-measured.txt
+
+# the template's kit: values re-measured from the kit views where they lie
+.PHONY: template-check
+template-check: reports/template-measured.txt
+reports/template-measured.txt: scripts/template_measure.tcl tech/template.tcl $(TCL_SRC) \
+    $(KIT)/lef/sky130_fd_sc_hs.tlef $(KIT)/lef/sky130_fd_sc_hs_merged.lef \
+    $(KIT)/gds/sky130_fd_sc_hs.gds $(KIT)/make_tracks.tcl
+	$(TCLSH) scripts/template_measure.tcl $@
 
 $(R)/drc/%.magic.txt: $(B)/gds/%.gds scripts/magic_drc.tcl scripts/check.tcl
 	$(TCLSH) scripts/check.tcl magic-drc $(abspath $<) $* $(abspath $@)

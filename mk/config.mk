@@ -3,6 +3,7 @@ B       ?= build
 R       ?= $(B)/reports
 SHARED  ?= $(abspath ../shared)
 LIB     := sky130_icary_sc_hsr
+KIT     ?= $(FLOW_HOME)/platforms/sky130hs
 PDK     ?= sky130A
 export PDK
 MAGICRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -17,3 +18,4 @@ CELLS   := $(shell sed -n 's/^ *\($(LIB)__[a-z0-9_]*\) .*/\1/p' cells/cells.tcl)
 CELL_GDS := $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
 ROWS    := $(basename $(notdir $(wildcard tests/cases/rows/*.tcl)))
 ROW_GDS := $(foreach r,$(ROWS),$(B)/gds/row_$(r).gds)
+MUTANTS := $(basename $(notdir $(wildcard tests/cases/mutants/*.tcl)))

@@ -12,12 +12,12 @@ proc usage {} {
   return "usage: tclsh scripts/check.tcl magic-drc|klayout-drc|lvs|cuts|minedges GDS TOP REPORT"
 }
 
-# The rule mode a layout was drawn in: primitives carry it in their name,
-# cells in cells/cells.tcl.
-proc layout_mode {top} {
-  if {[regexp {^prim_[a-z]+_(min|relaxed)$} $top -> m]} { return $m }
-  foreach {n f m p} $::icary::cells { if {$n eq $top} { return $m } }
-  return min
+# The rule mode a layout was drawn in: every generator writes it beside
+# the GDS (<name>.mode).
+proc layout_mode {gds} {
+  set f [file rootname $gds].mode
+  if {![file isfile $f]} { return -code error "no rule-mode file $f beside $gds" }
+  return [string trim [::icary::readfile $f]]
 }
 
 # The reference netlist of a layout: primitives -> written from their
@@ -103,7 +103,7 @@ try {
       }
     }
     cuts {
-      set need [expr {[layout_mode $top] eq "relaxed" ? [set ::icary::rules::relaxed_min_cuts] : 1}]
+      set need [expr {[layout_mode $gds] eq "relaxed" ? [set ::icary::rules::relaxed_min_cuts] : 1}]
       set flat [::icary::gds::flatten [::icary::gds::read $gds] $top]
       set all [::icary::check::cuts $flat]
       set few [::icary::check::cuts $flat $need]
@@ -112,7 +112,7 @@ try {
     minedges {
       set flat [::icary::gds::flatten [::icary::gds::read $gds] $top]
       set r [::icary::check::minedges $flat]
-      set text "mode [layout_mode $top]\nexact [llength [dict get $r exact]]\nbelow [llength [dict get $r below]]\n"
+      set text "mode [layout_mode $gds]\nexact [llength [dict get $r exact]]\nbelow [llength [dict get $r below]]\n"
       append text "# exact\n[::icary::check::report [dict get $r exact]]\n# below\n[::icary::check::report [dict get $r below]]\n"
     }
     default { puts stderr [usage]; exit 2 }

@@ -57,6 +57,8 @@ if {[catch {
   file mkdir $out
   gds write [file join $out $top.gds.tmp]
   file rename -force [file join $out $top.gds.tmp] [file join $out $top.gds]
+  # rule mode of the row for the cut check: the row file may set `mode`
+  ::icary::writefile [file join $out $top.mode] "[expr {[info exists mode] ? $mode : "min"}]\n"
 } msg opts]} {
   puts stderr "ERROR row.tcl: $msg\n$::errorInfo"
   exit 1

@@ -141,7 +141,7 @@ proc ::icary::tmeasure::rails {lef} {
       if {$x1 == 0 && $x2 == $W && $y1 + $y2 == 2 * $yc} {
         lappend wm [list $pin [expr {($y2 - $y1) / 2}]]
       } else {
-        lappend wm [list "$pin(off-centre)" [expr {($y2 - $y1) / 2}]]
+        lappend wm [list "${pin}(off-centre)" [expr {($y2 - $y1) / 2}]]
       }
     }
   }

@@ -98,7 +98,7 @@ proc ::icary::build::array {items {pitch_um 2.0} {rowlen_um 60}} {
     set sz [size $kind $params]
     lassign $sz w h
     if {$x > 0 && $x + $w > $rowlen} { set x 0; set y [expr {$y + $rowh + $gap}]; set rowh 0 }
-    lappend devs {*}[place $kind $params $x $y]
+    lappend devs {*}[dict get [place $kind $params $x $y] devices]
     set x [expr {$x + $w + $gap}]
     set rowh [expr {max($rowh, $h)}]
   }
@@ -122,7 +122,8 @@ proc ::icary::build::size {kind params} {
   return [list [expr {$c - $a}] [expr {$d - $b}]]
 }
 
-# Draw KIND with its lower-left bbox corner at x,y (nm).
+# Draw KIND with its lower-left bbox corner at x,y (nm); returns the
+# primitive's info dict (devices with absolute net names).
 proc ::icary::build::place {kind params x y} {
   # first pass at 0,0 without painting to find the bbox offset
   set en $::icary::draw::enabled
@@ -162,7 +163,8 @@ proc ::icary::build::_draw {kind params {dx 0} {dy 0}} {
         lassign $d model w l nf ports
         lappend devs [list $model $w $l $nf [dict merge $ports [list B $body]]]
       }
-      return $devs
+      dict set info devices $devs
+      return $info
     }
     default {
       set x [expr {([dict exists $params x] ? [::icary::nm [dict get $params x]] : 0) + $dx}]
@@ -172,13 +174,18 @@ proc ::icary::build::_draw {kind params {dx 0} {dy 0}} {
         foreach {k v} {x1 x x2 x y1 y y2 y} {
           dict set p $k [$um [expr {[::icary::nm [dict get $params $k]] + [set $v]}]]
         }
-        ::icary::prim::guardring $p
-      } else {
-        ::icary::prim::$kind [dict merge $params [list x [$um $x] y [$um $y]]]
+        return [::icary::prim::guardring $p]
       }
-      return {}
+      return [::icary::prim::$kind [dict merge $params [list x [$um $x] y [$um $y]]]]
     }
   }
+}
+
+# Damage for mutants: remove one cut (Magic contact TYPE over BOX) and
+# repaint the layers it joined, so only the connection is lost.
+proc ::icary::build::remove_cut {type box args} {
+  ::icary::draw::erase $type {*}$box
+  foreach layer $args { ::icary::draw::rect $layer {*}$box }
 }
 
 # Write GDS and the reference netlist of the devices (one line per finger).
@@ -206,6 +213,8 @@ proc ::icary::build::finish {top out devs} {
   }
   append sp ".ends\n"
   ::icary::writefile [file join $out $top.ref.spice] $sp
+  # the rule mode the layout was drawn in, read by the checks (cut count)
+  ::icary::writefile [file join $out $top.mode] "[::icary::rules::mode]\n"
 }
 
 # Port names of the edit cell.
