@@ -10,7 +10,7 @@ MAKEFLAGS += --no-builtin-rules
 
 include mk/config.mk
 
-.PHONY: all setup refs primitives cells drc lvs checks mutants test clean images help
+.PHONY: all setup refs primitives cells drc lvs checks mutants wellbias test clean images help
 all: setup refs primitives cells
 
 help:
@@ -76,7 +76,9 @@ MUT_RPT := $(foreach n,$(MUTANTS),$(R)/drc/mut_$(n).magic.txt $(R)/drc/mut_$(n).
 drc: $(DRC_RPT)
 mutants: $(MUT_RPT)
 lvs: $(LVS_RPT)
-checks: drc lvs $(CUT_RPT) mutants reports/primitives.txt reports/minedges.txt reports/template-measured.txt
+WELL_RPT := $(R)/wellbias/row_template.txt $(R)/wellbias/row_kittap.txt
+wellbias: $(WELL_RPT)
+checks: drc lvs $(CUT_RPT) $(WELL_RPT) mutants reports/primitives.txt reports/minedges.txt reports/template-measured.txt
 
 # the template's kit: values re-measured from the kit views where they lie
 .PHONY: template-check
@@ -94,6 +96,8 @@ $(R)/lvs/%.txt: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/check.tcl
 	$(TCLSH) scripts/check.tcl lvs $(abspath $<) $* $(abspath $@)
 $(R)/cuts/%.txt: $(B)/gds/%.gds scripts/check.tcl $(TCL_SRC)
 	$(TCLSH) scripts/check.tcl cuts $(abspath $<) $* $(abspath $@)
+$(R)/wellbias/%.txt: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/check.tcl
+	$(TCLSH) scripts/check.tcl wellbias $(abspath $<) $* $(abspath $@)
 $(R)/minedges/%.txt: $(B)/gds/%.gds scripts/check.tcl $(TCL_SRC)
 	$(TCLSH) scripts/check.tcl minedges $(abspath $<) $* $(abspath $@)
 

@@ -1,6 +1,6 @@
 # scripts/check.tcl -- one check on one layout, report to a file (tclsh).
 #   tclsh scripts/check.tcl ACTION GDS TOP REPORT
-# ACTION: magic-drc | klayout-drc | lvs | cuts | minedges
+# ACTION: magic-drc | klayout-drc | lvs | cuts | minedges | wellbias
 # Reports are short text ("key value" lines first, then detail); the verdict
 # is always read from the tool's own report (see tcl/icary/tools.tcl).
 # Exit 0 when the report was written (whatever it says), 1 on a tool error.
@@ -9,7 +9,7 @@ package require icary
 source [file join $::icary::root cells cells.tcl]
 
 proc usage {} {
-  return "usage: tclsh scripts/check.tcl magic-drc|klayout-drc|lvs|cuts|minedges GDS TOP REPORT"
+  return "usage: tclsh scripts/check.tcl magic-drc|klayout-drc|lvs|cuts|minedges|wellbias GDS TOP REPORT"
 }
 
 # The rule mode a layout was drawn in: every generator writes it beside
@@ -108,6 +108,22 @@ try {
       set all [::icary::check::cuts $flat]
       set few [::icary::check::cuts $flat $need]
       set text "mincuts $need\nnodes [llength $all]\nfew [llength $few]\n[::icary::check::report $few]\n"
+    }
+    wellbias {
+      # gated-row well bias: every pfet's body (its nwell) must be on KAPWR,
+      # and KAPWR must stay a net of its own, apart from VPWR (some pfet
+      # source/drain on VPWR shows the two were not merged through the well)
+      set ext [::icary::tools::extract $gds $top [file join $::icary::root build ext $top] 1]
+      set text [string map [list "\n+" " "] [::icary::readfile [dict get $ext lvs]]]
+      set pf 0; set onk 0; set vp 0; set bad {}
+      foreach line [split $text \n] {
+        if {![regexp {^[Xx]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__pfet\S*)} $line -> d g sr b model]} continue
+        incr pf
+        if {$b eq "KAPWR"} { incr onk } else { lappend bad "$model body on $b" }
+        if {$d eq "VPWR" || $sr eq "VPWR"} { incr vp }
+      }
+      set ok [expr {$pf > 0 && $onk == $pf && $vp > 0}]
+      set text "ok $ok\npfets $pf\nbody_kapwr $onk\nvpwr_terminals $vp\n[join [lsort -unique $bad] \n]\n"
     }
     minedges {
       set flat [::icary::gds::flatten [::icary::gds::read $gds] $top]

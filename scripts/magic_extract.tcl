@@ -39,9 +39,15 @@ if {[catch {
   select top cell
 
   # (a) LVS: connectivity and devices only (no C, no R: fast and exact).
+  # ICARY_FLAT=1 writes it flat (ext2spice hierarchy off), for checks that
+  # look at every device's terminals (well bias of a row).
   extract no all
   extract all
   ext2spice lvs
+  if {[info exists ::env(ICARY_FLAT)] && $::env(ICARY_FLAT)} {
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+  }
   set tlvs $lvs.tmp[pid]
   ext2spice -o $tlvs
   if {![file exists $tlvs]} { error "magic_extract.tcl: ext2spice wrote no LVS netlist" }
@@ -57,6 +63,7 @@ if {[catch {
   extresist tolerance 10
   extresist all
   ext2spice lvs
+  ext2spice hierarchy on
   ext2spice cthresh 0
   ext2spice extresist on
   set trc $rc.tmp[pid]

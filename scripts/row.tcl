@@ -53,6 +53,26 @@ if {[catch {
     }
     set y [expr {$y + $H}]
   }
+  # power labels at the top level (ports of the row), on the first cell of
+  # the bottom row, which row files that ask for them (set power_labels 1)
+  # make our well tap: KAPWR on its met2 track, VPWR and VGND on the rails
+  if {[info exists power_labels] && $power_labels} {
+    set first [lindex $rows 0 1 0]
+    if {![string match *__tapkapwrvgnd_* $first]} {
+      ::icary::fail [list ROW LABELS] "row.tcl: power_labels needs our tap cell first in the bottom row, not $first"
+    }
+    set T ::icary::template::get
+    set xc [$T li1_xoffset]
+    set yk [expr {([$T kapwr_m2_bottom] + [$T kapwr_m2_top]) / 2}]
+    # a small square of the same metal under each label: Magic attaches a
+    # top-level label only to top-level paint (it lies inside the cell's own)
+    set h [expr {[::icary::rules::min m2.1] / 2}]
+    foreach {net layer y} [list KAPWR met2 $yk VPWR met1 [$T row_height] VGND met1 0] {
+      set b [list [expr {$xc - $h}] [expr {$y - $h}] [expr {$xc + $h}] [expr {$y + $h}]]
+      ::icary::draw::rect $layer {*}$b
+      ::icary::draw::label $net $layer {*}$b inout [expr {$net eq "VGND" ? "ground" : "power"}]
+    }
+  }
   select top cell
   file mkdir $out
   gds write [file join $out $top.gds.tmp]

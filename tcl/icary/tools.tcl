@@ -273,13 +273,14 @@ proc ::icary::tools::_parse_lyrdb {who file gds top} {
 # Arguments:
 #   gds     GDS file
 #   top     top cell
+#   flat    optional, 1 = write the LVS netlist flat (hierarchy off)
 #   outdir  output directory (conventionally build/ext/<top>); netlists go to
 #           outdir/<top>.lvs.spice and outdir/<top>.rc.spice, Magic's
 #           .ext/.sim/.nodes/.res.ext files to outdir/work/
 # Results: dict {lvs <abs path> rc <abs path>}
 # Errors: bad arguments; Magic failed; a netlist missing or without a
 #   .subckt <top>.
-proc ::icary::tools::extract {gds top outdir} {
+proc ::icary::tools::extract {gds top outdir {flat 0}} {
   variable last_ms
   set who ::icary::tools::extract
   set gds [_infile $who gds $gds "a GDS file"]
@@ -297,7 +298,8 @@ proc ::icary::tools::extract {gds top outdir} {
   set rc [file join $outdir $top.rc.spice]
   file delete -force $lvs $rc
   set r [_magic $who magic_extract.tcl \
-      [dict create ICARY_GDS $gds ICARY_TOP $top ICARY_WORKDIR $work ICARY_LVS $lvs ICARY_RC $rc] \
+      [dict create ICARY_GDS $gds ICARY_TOP $top ICARY_WORKDIR $work ICARY_LVS $lvs ICARY_RC $rc \
+        ICARY_FLAT [expr {$flat ? 1 : 0}]] \
       [file join $outdir $top.extract.log] $work]
   set last_ms(extract) [dict get $r ms]
   if {[dict get $r rc] != 0} {
