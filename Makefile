@@ -7,6 +7,9 @@ SHELL := bash
 .DELETE_ON_ERROR:
 .SUFFIXES:
 MAKEFLAGS += --no-builtin-rules
+# parallel by default on every core (JOBS=2 make test to limit)
+JOBS ?= $(shell nproc)
+MAKEFLAGS += -j$(JOBS)
 
 include mk/config.mk
 
@@ -27,10 +30,14 @@ setup: $(B)/nodeinfo.txt
 $(B)/nodeinfo.txt: scripts/setup.sh
 	@bash scripts/setup.sh $@
 
-refs: docs/references/INDEX.md tests/fixtures/iscas85/c432.v
-docs/references/INDEX.md: $(SHARED)/references/INDEX.md
+# shared project documents, copied by command (never retyped): the reference
+# papers, the team's tool notes, and the third-party test designs
+refs: docs/references/INDEX.md docs/notes/toolchain-facts.md tests/fixtures/iscas85/c432.v
+docs/references/INDEX.md: $(wildcard $(SHARED)/references/*)
 	rm -rf docs/references && mkdir -p docs && cp -r $(SHARED)/references docs/references
-tests/fixtures/iscas85/c432.v: $(SHARED)/fixtures/iscas85/c432.v
+docs/notes/toolchain-facts.md: $(wildcard $(SHARED)/notes/*)
+	rm -rf docs/notes && mkdir -p docs && cp -r $(SHARED)/notes docs/notes
+tests/fixtures/iscas85/c432.v: $(wildcard $(SHARED)/fixtures/iscas85/*)
 	rm -rf tests/fixtures/iscas85 && mkdir -p tests/fixtures && cp -r $(SHARED)/fixtures/iscas85 tests/fixtures/iscas85
 
 # ---- layout --------------------------------------------------------------
@@ -117,7 +124,7 @@ docs/template.png: $(B)/gds/row_template.gds scripts/klayout_png.rb
 
 # ---- tests ---------------------------------------------------------------
 test: all checks
-	$(TCLSH) tests/all.tcl
+	ICARY_JOBS=$(JOBS) $(TCLSH) tests/all.tcl
 
 clean:
 	rm -rf $(B)

@@ -1,0 +1,80 @@
+```
+make
+make test
+```
+
+# ICARY — retention and standby cells for SKY130 hs rows
+
+`make` checks the tools and kit files, copies the shared documents, and builds
+every primitive array and library cell (GDS in `build/gds/`). `make test` runs
+every check (DRC in both decks, LVS, cut counts, well bias, damaged copies)
+and the tcltest suite, and ends with a line `N passed, N failed`; it exits
+non-zero on any failure. `.ci/run` calls `make test`. Both use `make -j` on
+all cores (`JOBS=2 make test` to limit).
+
+The library is **`sky130_icary_sc_hsr`** (source `icary`, type `sc`, name
+`hsr`: hs-compatible retention); cells are named `sky130_icary_sc_hsr__<func>_<drive>`.
+It uses the kit `sky130A` under `$PDK_ROOT` only, and the kit's hs views where
+they lie (`$FLOW_HOME/platforms/sky130hs`); nothing of the kit is copied.
+
+## What is here (release 1, first part)
+
+| piece | where | status |
+|---|---|---|
+| row template (3.33 um, 0.48 um site, rails, tracks, wells, KAPWR met2 track) | `tech/template.tcl`, [docs/template.md](docs/template.md) | kit values re-measured by `make template-check` (`reports/template-measured.txt`) |
+| design rules with kit names, relaxed-rule margin | `tech/rules.tcl` | relaxed = kit minimum + 0.020 um on every width/spacing/enclosure/extension, cut sizes exact, 2 cuts on every node |
+| primitives (Magic Tcl, one proc each) | `tcl/icary/prim.tcl` | fingered `nfet_01v8` and `pfet_01v8_hvt`, tap strip (h/v), guard ring, li1→met3 via stack |
+| cell frame | `tcl/icary/cell.tcl` | rails, li rails with mcons on the li tracks, nwell band, KAPWR track, prBoundary/areaid.sc |
+| well tap for gated rows | `cells/tapkapwrvgnd/` | `sky130_icary_sc_hsr__tapkapwrvgnd_1`: nwell → KAPWR, substrate → VGND |
+| checks | `tcl/icary/{tools,gds,geom,check}.tcl`, `scripts/check.tcl` | Magic drc(full), KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen LVS, cut count, min-edge report, well bias |
+
+Headers, always-on buffers, isolation clamps and tie cells (issue 3), the routed
+block (issue 4) and Liberty/LEF views are not built yet.
+
+## Layout of the project
+
+```
+Makefile, mk/config.mk      one Makefile; every layout is a pattern target (make -j)
+tech/rules.tcl              every rule value the drawing code uses, with its kit name
+tech/template.tcl           the row template as data, each value with its source
+tcl/icary/                  package icary: util (checked parameters), rules, template,
+                            geom, gds (GDSII reader/writer), check (cuts, min edges),
+                            tools (Magic/KLayout/netgen/ngspice wrappers);
+                            package icary::draw: draw (painting), prim, cell
+cells/cells.tcl             the cell list (name, function, rule mode, parameters)
+cells/<func>/               layout.tcl (places primitives) and the hand-written SPICE
+scripts/                    Magic batch entry points, check.tcl, summary.tcl, setup.sh,
+                            klayout_png.rb (Ruby: KLayout's screenshot API has no Tcl)
+tests/*.test                tcltest, one file per concern, each runnable alone
+tests/cases/                rows and damaged copies (mutants) the project writes
+tests/fixtures/iscas85/     ISCAS-85 c432, copied by `make refs` (source in SOURCE)
+docs/references, docs/notes copied from ../shared by `make refs`, never edited
+reports/                    short tables a reviewer reads in a diff
+build/                      everything generated (git-ignored)
+```
+
+## Make targets
+
+`make primitives` (arrays of every primitive over a parameter sweep, both rule
+modes), `make cells`, `make drc`, `make lvs`, `make wellbias`, `make mutants`,
+`make checks` (all reports plus `reports/primitives.txt`,
+`reports/minedges.txt`, `reports/template-measured.txt`), `make images` (PNGs
+in `build/images/` and `docs/template.png`), `make test`, `make clean`.
+
+## How a check decides
+
+Magic, netgen and KLayout exit 0 on failure, so every verdict is read from the
+tool's report: Magic `drc listall why` in context, KLayout `<item>` count in the
+lyrdb (and an error if no rule category ran), netgen's last `Final result:` plus
+no `Property errors` plus the JSON. Each checker has a damaged copy in
+`tests/cases/mutants/` that it must catch (`tests/mutants.test`):
+a met1 gap cut below m1.2 (both decks), the only contact of a drain removed
+(LVS), a relaxed-mode node left with one cut (the cut check); and
+`tests/cases/rows/kittap.tcl` (a kit tap sharing our nwell) fails the well-bias
+check.
+
+## Tools
+
+Magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45, Tcl 8.6 with tcltest, make —
+all already on the machine; `scripts/setup.sh` checks them and records the
+versions in `build/nodeinfo.txt`. No tcllib and no Python packages are used.
