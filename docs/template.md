@@ -106,7 +106,7 @@ is at 3.78..4.26. That leaves 0.90 between the two tracks, more than m2.2
 (0.14). Note that the mirrored track centre (4.02) is *not* on the met2 grid,
 because 3.33 is not a multiple of 0.48. Routers see KAPWR through the cell pins
 and through the PDN straps described in
-`/work/shared/notes/power-switch-facts.md` 2b.
+`docs/notes/power-switch-facts.md` 2b.
 
 ## Well bias in gated rows
 
@@ -140,6 +140,11 @@ So in gated rows:
   (`add_global_connection -net KAPWR -pin_pattern {^VPB$}`; power-switch-facts
   2b). That also holds for buffers and fillers added later by the resizer and
   CTS.
+
+This is checked, not only stated: `make wellbias` extracts the template row
+flat and requires every pfet body (kit hs cells included, N and MX rows) on
+KAPWR while KAPWR stays a net apart from VPWR; `tests/cases/rows/kittap.tcl`
+(a kit tap in our nwell) must fail it (`tests/wellbias.test`).
 
 ### Tap spacing
 
