@@ -93,8 +93,6 @@ proc ::icary::build::array {items {pitch_um 2.0} {rowlen_um 60}} {
   set devs {}
   foreach it $items {
     lassign $it kind params
-    # draw once to learn the size, then undo by re-drawing at the right place:
-    # sizes are computed without painting (Magic painting disabled)
     set sz [size $kind $params]
     lassign $sz w h
     if {$x > 0 && $x + $w > $rowlen} { set x 0; set y [expr {$y + $rowh + $gap}]; set rowh 0 }
@@ -105,42 +103,35 @@ proc ::icary::build::array {items {pitch_um 2.0} {rowlen_um 60}} {
   return $devs
 }
 
-# Draw KIND at origin with painting off, return {w h} of what place would draw.
-proc ::icary::build::size {kind params} {
+# Draw KIND at its own coordinates with painting off and return the bbox
+# {x1 y1 x2 y2} (nm) of what it would paint; the log is left as it was.
+proc ::icary::build::_dry {kind params} {
   set en $::icary::draw::enabled
   set ::icary::draw::enabled 0
   set n0 [::icary::draw::mark]
   set idx $::icary::draw::portidx
   try {
-    place $kind $params 0 0
-    lassign [::icary::draw::extent $n0] a b c d
+    _draw $kind $params
+    set bb [::icary::draw::extent $n0]
   } finally {
     set ::icary::draw::enabled $en
     set ::icary::draw::log [lrange $::icary::draw::log 0 $n0-1]
     set ::icary::draw::portidx $idx
   }
+  return $bb
+}
+
+# {w h} (nm) of KIND as place would draw it.
+proc ::icary::build::size {kind params} {
+  lassign [_dry $kind $params] a b c d
   return [list [expr {$c - $a}] [expr {$d - $b}]]
 }
 
 # Draw KIND with its lower-left bbox corner at x,y (nm); returns the
 # primitive's info dict (devices with absolute net names).
 proc ::icary::build::place {kind params x y} {
-  # first pass at 0,0 without painting to find the bbox offset
-  set en $::icary::draw::enabled
-  set ::icary::draw::enabled 0
-  set n0 [::icary::draw::mark]
-  set idx $::icary::draw::portidx
-  try {
-    set info [_draw $kind $params]
-    lassign [::icary::draw::extent $n0] bx by
-  } finally {
-    set ::icary::draw::enabled $en
-    set ::icary::draw::log [lrange $::icary::draw::log 0 $n0-1]
-    set ::icary::draw::portidx $idx
-  }
-  set dx [expr {$x - $bx}]
-  set dy [expr {$y - $by}]
-  return [_draw $kind $params $dx $dy]
+  lassign [_dry $kind $params] bx by
+  return [_draw $kind $params [expr {$x - $bx}] [expr {$y - $by}]]
 }
 
 # Draw one item offset by dx,dy (nm); MOS kinds get a guard ring.
