@@ -67,13 +67,19 @@ $(B)/gds/mut_%.gds: tests/cases/mutants/%.tcl scripts/mutant.tcl $(TCL_SRC) | $(
 	  $(MAGIC) scripts/mutant.tcl </dev/null > $(B)/logs/mut_$*.log 2>&1 \
 	  || { tail -20 $(B)/logs/mut_$*.log; exit 1; }
 
+# each cell between two of our well taps, normal and flipped (for DRC)
+$(B)/gds/tapped_%.gds: $(B)/gds/%.gds $(B)/gds/$(LIB)__tapkapwrvgnd_1.gds scripts/row.tcl | $(B)/gds $(B)/logs
+	ICARY_TAPPED=$* ICARY_OUT=$(abspath $(B)/gds) ICARY_GDSDIR=$(abspath $(B)/gds) \
+	  $(MAGIC) scripts/row.tcl </dev/null > $(B)/logs/tapped_$*.log 2>&1 \
+	  || { tail -20 $(B)/logs/tapped_$*.log; exit 1; }
+
 $(B)/gds $(B)/logs $(B)/reports:
 	mkdir -p $@
 
 # ---- checks --------------------------------------------------------------
 # name of a layout = its GDS basename; every layout gets both DRC decks,
 # primitives and cells get LVS, relaxed arrays get the cut count.
-LAYOUTS := $(notdir $(basename $(PRIM_GDS) $(CELL_GDS) $(ROW_GDS)))
+LAYOUTS := $(notdir $(basename $(PRIM_GDS) $(ROW_GDS))) $(foreach c,$(CELLS),tapped_$(c))
 DRC_RPT := $(foreach n,$(LAYOUTS),$(R)/drc/$(n).magic.txt $(R)/drc/$(n).klayout.txt)
 LVS_RPT := $(foreach n,$(notdir $(basename $(PRIM_GDS) $(CELL_GDS))),$(R)/lvs/$(n).txt)
 CUT_RPT := $(foreach n,$(notdir $(basename $(PRIM_GDS))) row_taps,$(R)/cuts/$(n).txt)
@@ -100,7 +106,7 @@ $(R)/drc/%.magic.txt: $(B)/gds/%.gds scripts/magic_drc.tcl scripts/check.tcl
 	$(TCLSH) scripts/check.tcl magic-drc $(abspath $<) $* $(abspath $@)
 $(R)/drc/%.klayout.txt: $(B)/gds/%.gds scripts/check.tcl
 	$(TCLSH) scripts/check.tcl klayout-drc $(abspath $<) $* $(abspath $@)
-$(R)/lvs/%.txt: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/check.tcl
+$(R)/lvs/%.txt: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/check.tcl $(wildcard cells/*/*.spice)
 	$(TCLSH) scripts/check.tcl lvs $(abspath $<) $* $(abspath $@)
 $(R)/cuts/%.txt: $(B)/gds/%.gds scripts/check.tcl $(TCL_SRC)
 	$(TCLSH) scripts/check.tcl cuts $(abspath $<) $* $(abspath $@)

@@ -33,7 +33,7 @@ proc reference {gds top} {
 proc tally {file} {
   set t {}
   foreach line [split [::icary::readfile $file] \n] {
-    if {![regexp {^[Xx]\S*\s.*?(sky130_fd_pr__\S+)(.*)$} $line -> model rest]} continue
+    if {![regexp {^[XxMm]\S*\s.*?(sky130_fd_pr__\S+)(.*)$} $line -> model rest]} continue
     regexp {\mw=(\S+)} $rest -> w
     regexp {\ml=(\S+)} $rest -> l
     dict incr t [list $model [format %.3f $w] [format %.3f $l]]

@@ -2,6 +2,8 @@
 #   ICARY_ROW     a row file (tests/cases/rows/NAME.tcl) setting `rows`, a list of
 #                 {orient {cell cell ...}} from the bottom row up; orient N or MX
 #                 (MX rows are flipped and share the rail of the row below)
+#                 -- or ICARY_TAPPED=CELL: the cell between two of our well taps,
+#                 in a normal and a flipped row (top cell tapped_CELL)
 #   ICARY_GDSDIR  where our cells' GDS are (each <cell>.gds)
 #   ICARY_OUT     output directory; writes row_NAME.gds (top cell row_NAME)
 # Kit hs cells are read from $FLOW_HOME/platforms/sky130hs/gds where they lie.
@@ -9,11 +11,19 @@ if {[catch {
   lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
   package require icary::draw
   source [file join $::icary::root scripts lib build.tcl]
-  set rowfile [::icary::build::env ICARY_ROW]
   set gdsdir [::icary::build::env ICARY_GDSDIR]
   set out [::icary::build::env ICARY_OUT]
-  set top row_[file rootname [file tail $rowfile]]
-  source $rowfile
+  if {[info exists ::env(ICARY_TAPPED)] && $::env(ICARY_TAPPED) ne ""} {
+    set c $::env(ICARY_TAPPED)
+    set tap sky130_icary_sc_hsr__tapkapwrvgnd_1
+    set top tapped_$c
+    set rowfile "tapped $c"
+    set rows [list [list N [list $tap $c $tap]] [list MX [list $tap $c $tap]]]
+  } else {
+    set rowfile [::icary::build::env ICARY_ROW]
+    set top row_[file rootname [file tail $rowfile]]
+    source $rowfile
+  }
   drc off
   snap internal
   gds read $::env(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds

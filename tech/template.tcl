@@ -27,7 +27,8 @@ namespace eval ::icary::template {
     implant_edge    {value 1.660 source "kit: inv_1 GDS nsdm 93/44 top = psdm 94/20 bottom = 1.660"}
     kapwr_m2_bottom {value 2.400 source "ours: met2 y-track 2.64 (0.24+5*0.48) +/- 0.24, below VPWR"}
     kapwr_m2_top    {value 2.880 source "ours: met2 y-track 2.64 (0.24+5*0.48) +/- 0.24, below VPWR"}
-    pmos_band_bottom {value 1.840 source "ours: pdiff window bottom = nwell_bottom + difftap.8"}
-    nmos_band_top    {value 1.300 source "ours: ndiff window top, difftap.9 (0.34) below nwell_bottom + margin"}
+    pmos_band_bottom {value 1.840 source "ours: pdiff bottom = nwell_bottom + difftap.8 (as the kit's hs pfets)"}
+    nmos_band_bottom {value 0.370 source "ours: ndiff bottom (as the kit's hs nfets); n-strip li clears the VGND li rail by li.3"}
+    nmos_band_top    {value 1.300 source "ours: highest ndiff top, difftap.9 (0.34) below nwell_bottom + 0.02"}
   }
 }

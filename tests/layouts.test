@@ -9,8 +9,9 @@ set prims {}
 foreach k {nfet pfet tap ring via} { foreach m {min relaxed} { lappend prims prim_${k}_$m } }
 set cells [lmap {n f m p} $::icary::cells {set n}]
 set rows [lmap f [glob $::t::root/tests/cases/rows/*.tcl] {string cat row_ [file rootname [file tail $f]]}]
+set tapped [lmap c $cells {string cat tapped_ $c}]
 set need {}
-foreach n [concat $prims $cells $rows] {
+foreach n [concat $prims $tapped $rows] {
   lappend need build/reports/drc/$n.magic.txt build/reports/drc/$n.klayout.txt
 }
 foreach n [concat $prims $cells] { lappend need build/reports/lvs/$n.txt }
@@ -19,7 +20,7 @@ foreach n $prims { lappend need build/reports/minedges/$n.txt }
 ::t::need {*}$need
 
 set i 0
-foreach n [concat $prims $cells $rows] {
+foreach n [concat $prims $tapped $rows] {
   test layouts-1.[incr i] "$n: Magic drc(full) and KLayout sky130A_mr.drc report zero errors" -body {
     list [dict get [::t::report [::t::rpt drc $n.magic]] total] \
          [dict get [::t::report [::t::rpt drc $n.klayout]] total]

@@ -10,7 +10,7 @@ proc ::icary::cells::tapkapwrvgnd {params} {
   set p [::icary::checkparams cells::tapkapwrvgnd {
     sites {default 1 type int min 1 max 1 desc "width in sites"}
   } $params]
-  set f [::icary::cell::frame [list sites [dict get $p sites] kapwr 1]]
+  set f [::icary::cell::frame [list sites [dict get $p sites] kapwr 1 bodies 0]]
   set T ::icary::template::get
   set um ::icary::um
   set xc [lindex [dict get $f tracks] 0]

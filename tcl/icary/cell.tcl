@@ -4,6 +4,7 @@
 #   sites   cell width in 0.48 um sites
 #   kapwr   1: add the KAPWR met2 track across the cell (port KAPWR)
 #   nwell   1: draw the row's nwell band (kit edges, extended past the sides)
+#   bodies  1: VPB port on the nwell, VNB port on a pwell strip (substrate)
 # Draws the VGND/VPWR met1 rails and li rails with mcons on the li tracks,
 # the nwell band, sets prBoundary (FIXED_BBOX) and areaid.sc
 # (MASKHINTS_STDCELL), and labels the power ports.  Returns
@@ -28,6 +29,7 @@ proc ::icary::cell::frame {params} {
     sites {default 1 type int min 1 max 200 desc "width in sites"}
     kapwr {default 0 type bool desc "KAPWR met2 track"}
     nwell {default 1 type bool desc "nwell band"}
+    bodies {default 1 type bool desc "VPB (nwell) and VNB (substrate) body ports"}
   } $params]
   set W [expr {[dict get $p sites] * [T site_width]}]
   set H [T row_height]
@@ -50,6 +52,17 @@ proc ::icary::cell::frame {params} {
     }
     ::icary::draw::label $net met1 {*}$mb inout $use
     dict set ports $net [list met1 $mb]
+  }
+  if {[dict get $p bodies]} {
+    # body ports as the kit draws them: VPB on the nwell, VNB on a pwell
+    # strip under the VGND rail (Magic then names the substrate VNB)
+    set nb [list 0 [T nwell_bottom] $W $H]
+    ::icary::draw::label VPB nwell {*}$nb inout power
+    set pb [list 0 0 $W $rm]
+    ::icary::draw::rect pwell {*}$pb
+    ::icary::draw::label VNB pwell {*}$pb inout ground
+    dict set ports VPB [list nwell $nb]
+    dict set ports VNB [list pwell $pb]
   }
   if {[dict get $p kapwr]} {
     set kb [list 0 [T kapwr_m2_bottom] $W [T kapwr_m2_top]]

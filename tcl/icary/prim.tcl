@@ -39,6 +39,18 @@ proc ::icary::prim::mos_spec {} {
   ]
 }
 
+# ::icary::prim::sd_widths --  widths (nm) of a contacted source/drain strip
+#   between two gates of length l (nm) and at a diffusion end, current mode:
+#   cut + licon.11 each side, poly.2 between gates, li strips li.3 apart;
+#   poly.7 and licon.5c at the ends.
+proc ::icary::prim::sd_widths {l} {
+  set c [R licon.1]
+  set liw [expr {max($c, [R li.1])}]
+  set sdin [expr {max(2 * [R licon.11] + $c, [R poly.2], $liw + [R li.3] - $l)}]
+  set sdend [expr {max([R poly.7], [R licon.11] + $c + [R licon.5c])}]
+  return [list $sdin $sdend]
+}
+
 # ::icary::prim::nfet --  fingered sky130_fd_pr__nfet_01v8 (see mos).
 proc ::icary::prim::nfet {params} { return [mos nfet $params] }
 
@@ -78,8 +90,7 @@ proc ::icary::prim::mos {kind params} {
   if {[dict get $p contacts] eq "min"} { set ncut $need }
 
   # Along x: end strips, inner strips, gates.
-  set sdin [expr {max(2 * [R licon.11] + $c, [R poly.2], $liw + [R li.3] - $l)}]
-  set sdend [expr {max([R poly.7], [R licon.11] + $c + [R licon.5c])}]
+  lassign [sd_widths $l] sdin sdend
   set pitch [expr {$l + $sdin}]
   set len [expr {2 * $sdend + $nf * $l + ($nf - 1) * $sdin}]
   set gx {}

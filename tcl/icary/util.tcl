@@ -82,6 +82,11 @@ proc ::icary::checkparams {who spec given} {
           fail [list PARAM ENUM $k] "$who: parameter $k=\"$v\" is not one of: [join [dict get $s values] {, }]"
         }
       }
+      list {
+        if {[catch {llength $v}]} {
+          fail [list PARAM TYPE $k] "$who: parameter $k is not a well-formed list"
+        }
+      }
       name {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $v]} {
           fail [list PARAM NAME $k] "$who: parameter $k=\"$v\" is not a name (a letter, then letters, digits or _)"
@@ -106,6 +111,7 @@ proc ::icary::_range {s} {
   if {$t eq "enum"} { return "one of [join [dict get $s values] {, }]" }
   if {$t eq "bool"} { return "0 or 1" }
   if {$t eq "name"} { return "a name" }
+  if {$t eq "list"} { return "a list" }
   set lo -inf
   set hi inf
   if {[dict exists $s min]} { set lo [dict get $s min] }

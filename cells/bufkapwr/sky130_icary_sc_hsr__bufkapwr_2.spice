@@ -1,0 +1,13 @@
+* sky130_icary_sc_hsr__bufkapwr_2 -- hand-written LVS schematic: always-on buffer
+* on KAPWR.  Stage 1 (1 finger(s)) A -> Y, stage 2 (2 fingers) Y -> X; nfet
+* 0.74/0.15, pfet_hvt 1.12/0.15 per finger.  VPWR (the virtual rail) passes
+* through and touches no device.  (Instance names are plain X<n>: netgen
+* misreads names such as XP1 here.)
+.subckt sky130_icary_sc_hsr__bufkapwr_2 A X KAPWR VPWR VGND VPB VNB
+X1 Y A KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X3 X Y KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X4 X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X5 X Y KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X6 X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+.ends

@@ -1,0 +1,31 @@
+* sky130_icary_sc_hsr__bufkapwr_8 -- hand-written LVS schematic: always-on buffer
+* on KAPWR.  Stage 1 (4 finger(s)) A -> Y, stage 2 (8 fingers) Y -> X; nfet
+* 0.74/0.15, pfet_hvt 1.12/0.15 per finger.  VPWR (the virtual rail) passes
+* through and touches no device.  (Instance names are plain X<n>: netgen
+* misreads names such as XP1 here.)
+.subckt sky130_icary_sc_hsr__bufkapwr_8 A X KAPWR VPWR VGND VPB VNB
+X1 Y A KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X3 Y A KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X4 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X5 Y A KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X6 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X7 Y A KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X8 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X9 X Y KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X10 X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X11 X Y KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X12 X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X13 X Y KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X14 X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X15 X Y KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X16 X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X17 X Y KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X18 X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X19 X Y KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X20 X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X21 X Y KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X22 X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X23 X Y KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X24 X Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+.ends
