@@ -1,11 +1,20 @@
 # cells/cells.tcl -- the ICARY cell list: name, function folder, rule mode,
 # parameters of the function's layout proc.  A new drive strength is a new
-# line here, not a new file.
+# line here, not a new file.  Each function folder holds layout.tcl (places
+# primitives, routes), definition.tcl (pins, function, supplies, Liberty
+# attributes) and one hand-written SPICE schematic per cell.
 set ::icary::library sky130_icary_sc_hsr
 set ::icary::cells {
   sky130_icary_sc_hsr__tapkapwrvgnd_1 tapkapwrvgnd relaxed {}
+  sky130_icary_sc_hsr__bufkapwr_2     bufkapwr     min     {drive 2}
+  sky130_icary_sc_hsr__bufkapwr_4     bufkapwr     min     {drive 4}
+  sky130_icary_sc_hsr__bufkapwr_8     bufkapwr     min     {drive 8}
 }
 lappend ::icary::cells \
-  sky130_icary_sc_hsr__bufkapwr_2 bufkapwr min {drive 2} \
-  sky130_icary_sc_hsr__bufkapwr_4 bufkapwr min {drive 4} \
-  sky130_icary_sc_hsr__bufkapwr_8 bufkapwr min {drive 8}
+  sky130_icary_sc_hsr__iso0n_1    iso0n  min {} \
+  sky130_icary_sc_hsr__iso1p_1    iso1p  min {} \
+  sky130_icary_sc_hsr__tiehi_1    tiehi  min {} \
+  sky130_icary_sc_hsr__tielo_1    tielo  min {} \
+  sky130_icary_sc_hsr__hvthdr_4   hvthdr min {fingers 4} \
+  sky130_icary_sc_hsr__hvthdr_8   hvthdr min {fingers 8} \
+  sky130_icary_sc_hsr__hvthdr_16  hvthdr min {fingers 16}

@@ -41,9 +41,11 @@ proc ::icary::logic::_spec {who spec} {
   set segs [dict get $p segments]
   if {![llength $segs]} { fail [list PARAM RANGE segments] "$who: parameter segments is empty; give at least one segment" }
   set i 0
+  set norm {}
   foreach s $segs {
     incr i
     foreach k {gates n p} { if {![dict exists $s $k]} { dict set s $k {} } }
+    lappend norm $s
     set G [llength [dict get $s gates]]
     if {$G < 1} { fail [list PARAM RANGE segments] "$who: segment $i has no gates" }
     foreach side {n p} {
@@ -63,6 +65,7 @@ proc ::icary::logic::_spec {who spec} {
       fail [list PARAM RANGE segments] "$who: segment $i: gates [dict get $s gates] form [llength $groups] groups; at most 2 (pads left and right)"
     }
   }
+  dict set p segments $norm
   return $p
 }
 

@@ -1,0 +1,9 @@
+* sky130_icary_sc_hsr__hvthdr_4 -- hand-written LVS schematic.
+* Header switch: 4 pfet_01v8_hvt fingers of 1.12/0.15 from KAPWR to the
+* virtual VPWR, gates on SLEEP; VGND and VNB pass through.
+.subckt sky130_icary_sc_hsr__hvthdr_4 SLEEP KAPWR VPWR VGND VPB VNB
+X1 VPWR SLEEP KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X2 VPWR SLEEP KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X3 VPWR SLEEP KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X4 VPWR SLEEP KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+.ends
