@@ -13,6 +13,11 @@ JOBS ?= $(shell nproc)
 MAKEFLAGS += -j$(JOBS)
 
 include mk/config.mk
+# areas with their own rules (views, simulation, characterisation); each
+# appends its report targets to CHECK_TARGETS
+CHECK_TARGETS :=
+.DEFAULT_GOAL := all
+-include mk/views.mk mk/sim.mk mk/char.mk
 
 .PHONY: all setup refs primitives cells drc lvs checks mutants wellbias test clean images help
 all: setup refs primitives cells
@@ -92,7 +97,7 @@ mutants: $(MUT_RPT)
 lvs: $(LVS_RPT)
 WELL_RPT := $(R)/wellbias/row_template.txt $(R)/wellbias/row_kittap.txt
 wellbias: $(WELL_RPT)
-checks: drc lvs $(CUT_RPT) $(WELL_RPT) mutants reports/primitives.txt reports/minedges.txt reports/template-measured.txt
+checks: drc lvs $(CUT_RPT) $(WELL_RPT) mutants $(CHECK_TARGETS) reports/primitives.txt reports/minedges.txt reports/template-measured.txt
 
 # the template's kit: values re-measured from the kit views where they lie
 .PHONY: template-check
