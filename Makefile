@@ -135,8 +135,10 @@ docs/template.png: $(B)/gds/row_template.gds scripts/klayout_png.rb
 	$(KLAYOUT) -zz -rd gds=$(abspath $<) -rd png=$(abspath $@) -rd size=900 -r scripts/klayout_png.rb
 
 # ---- tests ---------------------------------------------------------------
-test: all checks
-	ICARY_JOBS=$(JOBS) $(TCLSH) tests/all.tcl
+# staged, timed (reports/ci-times.txt); ends with "N passed, N failed"
+CI_STAGES ?= setup refs primitives cells drc lvs checks
+test:
+	@$(TCLSH) scripts/ci.tcl $(JOBS) $(CI_STAGES)
 
 clean:
 	rm -rf $(B)

@@ -41,8 +41,8 @@ proc ::icary::checkparams {who spec given} {
   }
   dict for {k v} $given {
     if {![dict exists $spec $k]} {
-      fail [list PARAM UNKNOWN $k] \
-        "$who: unknown parameter \"$k\"; allowed: [join [lsort [dict keys $spec]] {, }]"
+      set allowed [expr {[dict size $spec] ? "allowed: [join [lsort [dict keys $spec]] {, }]" : "it takes no parameters"}]
+      fail [list PARAM UNKNOWN $k] "$who: unknown parameter \"$k\"; $allowed"
     }
   }
   set out {}
