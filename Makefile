@@ -113,11 +113,11 @@ $(R)/drc/%.klayout.txt: $(B)/gds/%.gds scripts/check.tcl
 	$(TCLSH) scripts/check.tcl klayout-drc $(abspath $<) $* $(abspath $@)
 $(R)/lvs/%.txt: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/check.tcl $(wildcard cells/*/*.spice)
 	$(TCLSH) scripts/check.tcl lvs $(abspath $<) $* $(abspath $@)
-$(R)/cuts/%.txt: $(B)/gds/%.gds scripts/check.tcl $(TCL_SRC)
+$(R)/cuts/%.txt: $(B)/gds/%.gds $(CHECK_SRC)
 	$(TCLSH) scripts/check.tcl cuts $(abspath $<) $* $(abspath $@)
 $(R)/wellbias/%.txt: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/check.tcl
 	$(TCLSH) scripts/check.tcl wellbias $(abspath $<) $* $(abspath $@)
-$(R)/minedges/%.txt: $(B)/gds/%.gds scripts/check.tcl $(TCL_SRC)
+$(R)/minedges/%.txt: $(B)/gds/%.gds $(CHECK_SRC)
 	$(TCLSH) scripts/check.tcl minedges $(abspath $<) $* $(abspath $@)
 
 # short tables a reviewer reads in a diff (committed)

@@ -12,7 +12,11 @@ TCLSH   ?= tclsh
 KLAYOUT ?= klayout
 MODES   := min relaxed
 KINDS   := nfet pfet tap ring via
-TCL_SRC := $(wildcard tcl/icary/*.tcl) tech/rules.tcl tech/template.tcl scripts/lib/build.tcl
+# the code that draws layouts: a change here rebuilds every layout (check,
+# tool, simulation and characterisation code does not)
+TCL_SRC := $(addprefix tcl/icary/,util.tcl rules.tcl template.tcl draw.tcl prim.tcl cell.tcl logic.tcl) \
+           tech/rules.tcl tech/template.tcl scripts/lib/build.tcl
+CHECK_SRC := $(addprefix tcl/icary/,geom.tcl gds.tcl check.tcl tools.tcl) scripts/check.tcl
 PRIM_GDS := $(foreach k,$(KINDS),$(foreach m,$(MODES),$(B)/gds/prim_$(k)_$(m).gds))
 CELLS   := $(shell sed -n 's/^ *\($(LIB)__[a-z0-9_]*\) .*/\1/p' cells/cells.tcl)
 CELL_GDS := $(foreach c,$(CELLS),$(B)/gds/$(c).gds)

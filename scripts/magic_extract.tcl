@@ -53,10 +53,10 @@ if {[catch {
   if {![file exists $tlvs]} { error "magic_extract.tcl: ext2spice wrote no LVS netlist" }
 
   # (b) RC: capacitance + coupling + resistance, then resistance networks.
-  extract do capacitance
-  extract do coupling
-  extract do resistance
-  extract do adjustment
+  # `extract do all` (not the four options one by one after `extract no
+  # all`): in Magic 8.3.629 the latter gives capacitances 100-200x too large
+  # (VPWR-KAPWR 54 fF instead of 0.27 fF; see tests/tools.test)
+  extract do all
   extract all
   ext2sim labels on
   ext2sim

@@ -54,6 +54,11 @@ if {[catch {
       if {[catch {magic::property FIXED_BBOX} fb] || [llength $fb] != 4} {
         ::icary::fail [list ROW BBOX $c] "row.tcl: $c has no FIXED_BBOX (prBoundary)"
       }
+      if {$c in $loaded} {
+        # Magic 8.3 saves MASKHINTS_STDCELL into the .mag without its value
+        # and skips it on reading: restore areaid.sc from the prBoundary
+        magic::property MASKHINTS_STDCELL $fb
+      }
       load $top
       magic::box values $x $y $x $y
       getcell $c child [lindex $fb 0] [lindex $fb 1]

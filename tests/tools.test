@@ -148,6 +148,23 @@ test tools-3.1 {extract: hd inv_1 read where it lies -> LVS and RC netlists} -bo
        [llength [glob -nocomplain -directory $::T *.ext]]
 } -result {2 0 1 1 1 0}
 
+# Magic 8.3.629 inflates capacitances 100-200x when RC extraction turns the
+# options on one by one after `extract no all`: the hd inv_1 input must stay
+# a few fF (kit Liberty: 2.4 fF), not the ~150 fF the broken order gave.
+test tools-3.1b {extract: RC netlist capacitance on the inverter input is a few fF} -body {
+  set total 0.0
+  foreach line [split [::icary::readfile [dict get $::EXT rc]] \n] {
+    if {[regexp {^C\d+\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v]} {
+      if {[string match A* $a] || [string match A* $b]} {
+        regexp {^([0-9.eE+-]+)(f|a|p)?$} $v -> num unit
+        set k [dict get {f 1e-15 a 1e-18 p 1e-12 {} 1} $unit]
+        set total [expr {$total + $num * $k}]
+      }
+    }
+  }
+  list [expr {$total > 0.2e-15}] [expr {$total < 10e-15}]
+} -result {1 1}
+
 test tools-3.2 {extract: unknown top cell is an error, no netlist left} -body {
   list [catch {::icary::tools::extract $::HDGDS no_such_cell $::T/ext/none} m] \
     [string match {*extract: Magic extraction failed*} $m] \

@@ -1,5 +1,6 @@
 # Header switch: pfet_01v8_hvt fingers, source on KAPWR (met2 track), drain on
 # the row's virtual VPWR rail, gate on SLEEP (1 = off).  Its nwell is KAPWR.
+# Liberty's switch_function is the condition under which the switch is off.
 set definition {
   description "hvt header power switch KAPWR -> virtual VPWR, SLEEP high = off"
   class switch
@@ -8,7 +9,7 @@ set definition {
   pins {
     SLEEP {direction input switch_pin true}
   }
-  power {KAPWR primary_power VPWR internal_power VGND primary_ground VPB nwell}
-  liberty {switch_cell_type coarse_grain switch_function "!SLEEP" pg_function "KAPWR"}
+  power {KAPWR primary_power VPWR internal_power VGND primary_ground VPB nwell VNB pwell}
+  liberty {switch_cell_type coarse_grain switch_function "SLEEP" pg_function "KAPWR"}
   compare {}
 }

@@ -1,0 +1,79 @@
+# char/config.tcl -- characterisation settings of sky130_icary_sc_hsr (Tcl data).
+# Read by ::icary::char::config (tcl/icary/char.tcl); every value is used
+# from there, nothing is repeated in code.  Units: ns, pF, V, degC.
+#
+# corners     name -> {section <models section of combined/sky130.lib.spice>
+#                      temp <degC> vdd <V> process <Liberty nom_process>}
+# thresholds  percent of VDD: delays at 50 %, slews between 20 % and 80 %
+#             (the kit's hs/hd Liberty use the same numbers).
+# slews       index_1 of every table (input transition, 20-80 %, ns).
+#             5 points spanning the kit hs range (0.01 ... 1.5 ns, 13 points
+#             there), roughly geometric so that bilinear interpolation stays
+#             within a few percent (checked by `make resim`).
+# loads       index_2 (output load, pF) per cell; the last value is the
+#             pin's max_capacitance.  Chosen as ~ the kit's range for the same
+#             drive: hs buf_2 / buf_4 / buf_8 tables end at 0.355 / 0.757 /
+#             1.37 pF, hd lpflow_inputiso*_1 at 0.158 pF.  First point 0.5 fF
+#             (the kit's hd tables start there), then roughly geometric.
+# settle      ns of settling allowed per pF of load after each input edge
+#             (the transient holds each input level for ramp + 0.5 ns +
+#             settle * load); every run checks that the output really settled
+#             to within 1 % of its rail, so too small a value is an error, not
+#             a wrong number.
+# cappoint    {slew load} where input pin capacitance is measured (charge
+#             into the pin over a full edge / VDD) -- the kit-compare point.
+# compare_tolerance  relative tolerance of "committed lib == regenerated lib"
+#             (structure is always exact): 0, because ngspice is deterministic
+#             here -- two full regenerations gave byte-identical libraries.
+# tstep       transient max step (ns) for fast outputs; tstep_max for slow
+#             ones (step = 0.3 * settle * load / 100, clamped): checked against
+#             a 0.5 ps step, delays and slews agree within 1 %.
+# gmin        ngspice gmin for every analysis (1e-15: the default 1e-12 adds
+#             ~1.8 pA per junction at 1.8 V and swamps hvt leakage;
+#             toolchain-facts.md, pitfall 8).
+# parasitic_limit  pF per um of cell width: largest believable extracted
+#             wiring capacitance of a signal pin (its wires span at most the
+#             cell); correct extractions give <= 0.5 fF/um here, the faulty
+#             Magic option sequence ~38 fF/um.  Above it the run stops.
+# overrides   Liberty attributes replacing a definition.tcl value for a cell
+#             pattern, each with its reason (none at present).
+set config {
+  corners {
+    tt_025C_1v80 {section tt temp 25 vdd 1.80 process 1.0}
+    ss_100C_1v60 {section ss temp 100 vdd 1.60 process 1.0}
+  }
+  thresholds {delay 50 slew_lower 20 slew_upper 80}
+  slews {0.01 0.04 0.15 0.5 1.5}
+  loads {
+    sky130_icary_sc_hsr__bufkapwr_2 {0.0005 0.01 0.04 0.12 0.35}
+    sky130_icary_sc_hsr__bufkapwr_4 {0.0005 0.02 0.08 0.24 0.70}
+    sky130_icary_sc_hsr__bufkapwr_8 {0.0005 0.04 0.16 0.48 1.40}
+    sky130_icary_sc_hsr__iso0n_1    {0.0005 0.005 0.02 0.06 0.15}
+    sky130_icary_sc_hsr__iso1p_1    {0.0005 0.005 0.02 0.06 0.15}
+  }
+  settle {
+    sky130_icary_sc_hsr__bufkapwr_2 24
+    sky130_icary_sc_hsr__bufkapwr_4 12
+    sky130_icary_sc_hsr__bufkapwr_8 6
+    sky130_icary_sc_hsr__iso0n_1    40
+    sky130_icary_sc_hsr__iso1p_1    40
+  }
+  cappoint {0.1 0.01}
+  compare_tolerance 0
+  tstep 0.002
+  tstep_max 0.01
+  gmin 1e-15
+  parasitic_limit 0.001
+  max_transition 1.5
+  overrides {}
+  dont_use {switch tap tie}
+  resim {
+    slew_between {1 2}
+    load_between {2 3}
+    tolerance 0.10
+  }
+  kitcompare {
+    point {0.1 0.01}
+    corner tt_025C_1v80
+  }
+}

@@ -1,0 +1,73 @@
+# mk/char.mk -- characterisation and Liberty (included by the Makefile).
+#   make lib         characterise every (cell, corner) -- one ngspice job each,
+#                    fragment $(B)/char/<cell>.<corner>.lib (+ .dat .sp .log)
+#                    -- merge into $(B)/char/$(LIB)__<corner>.lib and copy those
+#                    to the committed lib/ (then commit them)
+#   make libcheck    OpenSTA + yosys read the committed lib/*.lib (errors and
+#                    warnings listed), committed == regenerated, damaged copies
+#                    caught -> $(R)/char/libcheck.txt
+#   make resim       every arc re-simulated at an off-grid (slew, load) point
+#                    against the committed tables, and a damaged copy with one
+#                    delay halved that must fail -> $(R)/char/resim.txt
+#   make kitcompare  reports/kit-compare.txt (committed): our cells beside the
+#                    nearest kit cells, kit figures parsed from the kit Liberty
+# Corners come from char/config.tcl (the lines "NAME {section ...").
+CB            := $(B)/char
+CHAR_CORNERS  := $(shell sed -n 's/^ *\([A-Za-z0-9_]*\) {section .*/\1/p' char/config.tcl)
+CHAR_SRC      := scripts/char.tcl tcl/icary/char.tcl char/config.tcl cells/cells.tcl \
+                 $(wildcard cells/*/definition.tcl) tcl/icary/tools.tcl tcl/icary/gds.tcl
+# cells with timing arcs: those of a family whose definition says class logic
+CHAR_LOGIC_FAMS := $(notdir $(patsubst %/,%,$(dir $(shell grep -l '^ *class logic' cells/*/definition.tcl))))
+CHAR_ARC_CELLS  := $(shell sed -n 's/^ *\($(LIB)__[a-z0-9_]*\) *\([a-z0-9]*\) .*/\1 \2/p' cells/cells.tcl \
+                     | awk '{print $$2, $$1}' | grep -E '^($(subst $() ,|,$(strip $(CHAR_LOGIC_FAMS)))) ' | cut -d' ' -f2)
+CHAR_LIBS     := $(foreach k,$(CHAR_CORNERS),$(CB)/$(LIB)__$(k).lib)
+CHAR_COMMITTED := $(foreach k,$(CHAR_CORNERS),lib/$(LIB)__$(k).lib)
+CHAR_RESIM    := $(foreach c,$(CHAR_ARC_CELLS),$(foreach k,$(CHAR_CORNERS),$(R)/char/resim/$(c).$(k).txt))
+KIT_HS_LIB    := $(KIT)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+KIT_HD_LIB    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# ngspice: one thread per job, make -j provides the parallelism
+CHAR_ENV      := OMP_NUM_THREADS=1
+
+.PHONY: lib libcheck resim kitcompare
+lib: $(CHAR_LIBS)
+	mkdir -p lib
+	$(foreach k,$(CHAR_CORNERS),cmp -s $(CB)/$(LIB)__$(k).lib lib/$(LIB)__$(k).lib || cp $(CB)/$(LIB)__$(k).lib lib/$(LIB)__$(k).lib;)
+libcheck: $(R)/char/libcheck.txt
+resim: $(R)/char/resim.txt
+kitcompare: reports/kit-compare.txt
+CHECK_TARGETS += $(R)/char/libcheck.txt $(R)/char/resim.txt reports/kit-compare.txt
+
+# RC extraction for characterisation, in a directory of its own (no race with
+# the LVS or simulation extractions of the same cell)
+$(CB)/ext/%.rc.spice: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/char.tcl tcl/icary/tools.tcl
+	$(TCLSH) scripts/char.tcl extract $* $(abspath $<) $(abspath $(CB)/ext/$*)
+	cp $(CB)/ext/$*/$*.rc.spice $@
+
+# one job per (cell, corner): $(CB)/<cell>.<corner>.lib (+ .dat, .sp, .log)
+define CHAR_CORNER_RULE
+$(CB)/%.$(1).lib: $(CB)/ext/%.rc.spice $(B)/gds/%.gds $(CHAR_SRC)
+	$(CHAR_ENV) $(TCLSH) scripts/char.tcl cell $$* $(1) $$(abspath $(B)/gds/$$*.gds) $$(abspath $$<) $$(abspath $(CB))
+
+$(CB)/$(LIB)__$(1).lib: $(foreach c,$(CELLS),$(CB)/$(c).$(1).lib) scripts/char.tcl tcl/icary/char.tcl char/config.tcl
+	$(TCLSH) scripts/char.tcl merge $(1) $$(abspath $$@) $(foreach c,$(CELLS),$(abspath $(CB)/$(c).$(1).lib))
+
+$(R)/char/resim/%.$(1).txt: $(CB)/ext/%.rc.spice $(B)/gds/%.gds lib/$(LIB)__$(1).lib $(CHAR_SRC)
+	mkdir -p $$(dir $$@)
+	$(CHAR_ENV) $(TCLSH) scripts/char.tcl resim $$* $(1) $$(abspath $(B)/gds/$$*.gds) $$(abspath $$<) $$(abspath lib/$(LIB)__$(1).lib) $$(abspath $$@)
+endef
+$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CORNER_RULE,$(k))))
+
+# the committed files are read as they are (no rule writes lib/*.lib except
+# `make lib`, so a check can never overwrite what it checks)
+$(R)/char/libcheck.txt: $(CHAR_LIBS) $(wildcard $(CHAR_COMMITTED)) $(CHAR_SRC)
+	mkdir -p $(dir $@)
+	$(TCLSH) scripts/char.tcl libcheck $(abspath $@) \
+	  $(foreach k,$(CHAR_CORNERS),$(k):$(abspath lib/$(LIB)__$(k).lib):$(abspath $(CB)/$(LIB)__$(k).lib))
+
+$(R)/char/resim.txt: $(CHAR_RESIM) $(CHAR_LIBS) scripts/char.tcl
+	$(TCLSH) scripts/char.tcl resim-summary $(abspath $@) $(abspath $(CB)/mutant) $(abspath $(CB)) $(abspath $(CHAR_RESIM))
+
+# (the headers' Ron/Ion/Ioff come from the .dat of every corner)
+reports/kit-compare.txt: $(wildcard $(CHAR_COMMITTED)) $(foreach k,$(CHAR_CORNERS),$(foreach c,$(CELLS),$(CB)/$(c).$(k).lib)) \
+    scripts/kitcompare.tcl $(CHAR_SRC) $(KIT_HS_LIB) $(KIT_HD_LIB)
+	$(TCLSH) scripts/char.tcl kitcompare $(abspath $@) $(abspath lib/$(LIB)__tt_025C_1v80.lib) $(abspath $(CB))
