@@ -61,9 +61,9 @@ $(B)/gds/$(LIB)__%.gds: scripts/cell.tcl cells/cells.tcl $(TCL_SRC) $(wildcard c
 	  || { tail -20 $(B)/logs/$(LIB)__$*.log; exit 1; }
 
 # rows: our cells between taps and next to kit hs cells (tests/cases/rows/*.tcl)
-$(B)/gds/row_%.gds: tests/cases/rows/%.tcl scripts/row.tcl $(CELL_GDS) | $(B)/gds $(B)/logs
+$(B)/gds/row_%.gds: tests/cases/rows/%.tcl scripts/row.tcl scripts/row.rb $(CELL_GDS) | $(B)/gds $(B)/logs
 	ICARY_ROW=$(abspath $<) ICARY_OUT=$(abspath $(B)/gds) ICARY_GDSDIR=$(abspath $(B)/gds) \
-	  $(MAGIC) scripts/row.tcl </dev/null > $(B)/logs/row_$*.log 2>&1 \
+	  $(TCLSH) scripts/row.tcl > $(B)/logs/row_$*.log 2>&1 \
 	  || { tail -20 $(B)/logs/row_$*.log; exit 1; }
 
 # damaged copies for the checker tests (tests/cases/mutants/*.tcl)
@@ -73,9 +73,9 @@ $(B)/gds/mut_%.gds: tests/cases/mutants/%.tcl scripts/mutant.tcl $(TCL_SRC) | $(
 	  || { tail -20 $(B)/logs/mut_$*.log; exit 1; }
 
 # each cell between two of our well taps, normal and flipped (for DRC)
-$(B)/gds/tapped_%.gds: $(B)/gds/%.gds $(B)/gds/$(LIB)__tapkapwrvgnd_1.gds scripts/row.tcl | $(B)/gds $(B)/logs
+$(B)/gds/tapped_%.gds: $(B)/gds/%.gds $(B)/gds/$(LIB)__tapkapwrvgnd_1.gds scripts/row.tcl scripts/row.rb | $(B)/gds $(B)/logs
 	ICARY_TAPPED=$* ICARY_OUT=$(abspath $(B)/gds) ICARY_GDSDIR=$(abspath $(B)/gds) \
-	  $(MAGIC) scripts/row.tcl </dev/null > $(B)/logs/tapped_$*.log 2>&1 \
+	  $(TCLSH) scripts/row.tcl > $(B)/logs/tapped_$*.log 2>&1 \
 	  || { tail -20 $(B)/logs/tapped_$*.log; exit 1; }
 
 $(B)/gds $(B)/logs $(B)/reports:
@@ -87,7 +87,7 @@ $(B)/gds $(B)/logs $(B)/reports:
 LAYOUTS := $(notdir $(basename $(PRIM_GDS) $(ROW_GDS))) $(foreach c,$(CELLS),tapped_$(c))
 DRC_RPT := $(foreach n,$(LAYOUTS),$(R)/drc/$(n).magic.txt $(R)/drc/$(n).klayout.txt)
 LVS_RPT := $(foreach n,$(notdir $(basename $(PRIM_GDS) $(CELL_GDS))),$(R)/lvs/$(n).txt)
-CUT_RPT := $(foreach n,$(notdir $(basename $(PRIM_GDS))) row_taps,$(R)/cuts/$(n).txt)
+CUT_RPT := $(foreach n,$(notdir $(basename $(PRIM_GDS))) row_taps $(foreach c,$(CELLS),tapped_$(c)),$(R)/cuts/$(n).txt)
 
 MUT_RPT := $(foreach n,$(MUTANTS),$(R)/drc/mut_$(n).magic.txt $(R)/drc/mut_$(n).klayout.txt \
              $(R)/lvs/mut_$(n).txt $(R)/cuts/mut_$(n).txt)

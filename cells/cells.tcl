@@ -5,7 +5,7 @@
 # attributes) and one hand-written SPICE schematic per cell.
 set ::icary::library sky130_icary_sc_hsr
 set ::icary::cells {
-  sky130_icary_sc_hsr__tapkapwrvgnd_1 tapkapwrvgnd relaxed {}
+  sky130_icary_sc_hsr__tapkapwrvgnd_1 tapkapwrvgnd min     {}
   sky130_icary_sc_hsr__bufkapwr_2     bufkapwr     min     {drive 2}
   sky130_icary_sc_hsr__bufkapwr_4     bufkapwr     min     {drive 4}
   sky130_icary_sc_hsr__bufkapwr_8     bufkapwr     min     {drive 8}

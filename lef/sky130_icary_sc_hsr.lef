@@ -32,16 +32,20 @@ MACRO sky130_icary_sc_hsr__tapkapwrvgnd_1
     USE POWER ;
     PORT
       LAYER met2 ;
+        RECT 0.070 2.880 0.410 2.945 ;
         RECT 0.000 2.400 0.480 2.880 ;
     END
   END KAPWR
   OBS
-      LAYER nwell ;
-        RECT -0.190 1.660 0.670 3.520 ;
       LAYER li1 ;
-        RECT 0.000 -0.085 0.480 3.415 ;
+        RECT 0.000 3.245 0.480 3.415 ;
+        RECT 0.155 2.945 0.325 3.015 ;
+        RECT 0.085 2.400 0.395 2.945 ;
+        RECT 0.155 2.165 0.325 2.400 ;
+        RECT 0.155 0.085 0.325 1.155 ;
+        RECT 0.000 -0.085 0.480 0.085 ;
       LAYER met1 ;
-        RECT 0.080 2.215 0.400 2.805 ;
+        RECT 0.070 2.400 0.410 2.945 ;
   END
 END sky130_icary_sc_hsr__tapkapwrvgnd_1
 
@@ -98,7 +102,7 @@ MACRO sky130_icary_sc_hsr__bufkapwr_2
     ANTENNAGATEAREA 0.279000 ;
     PORT
       LAYER li1 ;
-        RECT 0.185 1.310 0.355 1.640 ;
+        RECT 0.185 0.385 0.355 2.260 ;
     END
   END A
   PIN X
@@ -183,7 +187,7 @@ MACRO sky130_icary_sc_hsr__bufkapwr_4
     ANTENNAGATEAREA 0.558000 ;
     PORT
       LAYER li1 ;
-        RECT 0.185 1.310 0.355 1.640 ;
+        RECT 0.185 0.385 0.355 2.260 ;
     END
   END A
   PIN X
@@ -276,7 +280,7 @@ MACRO sky130_icary_sc_hsr__bufkapwr_8
     ANTENNAGATEAREA 1.116000 ;
     PORT
       LAYER li1 ;
-        RECT 0.185 1.310 0.355 1.640 ;
+        RECT 0.185 0.385 0.355 2.260 ;
     END
   END A
   PIN X
@@ -381,7 +385,7 @@ MACRO sky130_icary_sc_hsr__iso0n_1
     ANTENNAGATEAREA 0.279000 ;
     PORT
       LAYER li1 ;
-        RECT 0.185 1.310 0.355 1.640 ;
+        RECT 0.185 0.385 0.355 2.260 ;
     END
   END A
   PIN SLEEP_B
@@ -390,7 +394,7 @@ MACRO sky130_icary_sc_hsr__iso0n_1
     ANTENNAGATEAREA 0.279000 ;
     PORT
       LAYER li1 ;
-        RECT 1.725 1.310 1.895 1.640 ;
+        RECT 1.725 0.385 1.895 2.260 ;
     END
   END SLEEP_B
   PIN X
@@ -475,7 +479,7 @@ MACRO sky130_icary_sc_hsr__iso1p_1
     ANTENNAGATEAREA 0.279000 ;
     PORT
       LAYER li1 ;
-        RECT 0.185 1.310 0.355 1.640 ;
+        RECT 0.185 0.385 0.355 2.260 ;
     END
   END A
   PIN SLEEP
@@ -484,7 +488,7 @@ MACRO sky130_icary_sc_hsr__iso1p_1
     ANTENNAGATEAREA 0.279000 ;
     PORT
       LAYER li1 ;
-        RECT 1.725 1.310 1.895 1.640 ;
+        RECT 1.725 0.385 1.895 2.260 ;
     END
   END SLEEP
   PIN X
@@ -648,8 +652,8 @@ MACRO sky130_icary_sc_hsr__tielo_1
   OBS
       LAYER li1 ;
         RECT 0.000 3.245 2.880 3.415 ;
+        RECT 0.185 0.385 0.355 2.260 ;
         RECT 0.525 1.895 0.695 2.905 ;
-        RECT 0.185 1.310 0.355 1.640 ;
         RECT 0.955 1.020 1.125 2.905 ;
         RECT 1.475 1.020 1.645 1.640 ;
         RECT 1.815 0.085 1.985 1.075 ;
@@ -714,7 +718,7 @@ MACRO sky130_icary_sc_hsr__hvthdr_4
     ANTENNAGATEAREA 0.672000 ;
     PORT
       LAYER li1 ;
-        RECT 0.185 1.310 0.355 1.640 ;
+        RECT 0.185 0.385 0.355 2.260 ;
     END
   END SLEEP
   OBS
@@ -786,7 +790,7 @@ MACRO sky130_icary_sc_hsr__hvthdr_8
     ANTENNAGATEAREA 1.344000 ;
     PORT
       LAYER li1 ;
-        RECT 0.185 1.310 0.355 1.640 ;
+        RECT 0.185 0.385 0.355 2.260 ;
     END
   END SLEEP
   OBS
@@ -864,7 +868,7 @@ MACRO sky130_icary_sc_hsr__hvthdr_16
     ANTENNAGATEAREA 2.688000 ;
     PORT
       LAYER li1 ;
-        RECT 0.185 1.310 0.355 1.640 ;
+        RECT 0.185 0.385 0.355 2.260 ;
     END
   END SLEEP
   OBS

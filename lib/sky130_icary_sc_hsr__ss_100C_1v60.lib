@@ -114,9 +114,9 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00277284;
-      rise_capacitance : 0.00277302;
-      fall_capacitance : 0.00277267;
+      capacitance : 0.0030949;
+      rise_capacitance : 0.00309512;
+      fall_capacitance : 0.00309468;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -135,38 +135,38 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
         cell_rise ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.01, 0.04, 0.12, 0.35");
-          values ("0.0817474, 0.133704, 0.279447, 0.663033, 1.76572", \
-            "0.0940435, 0.145883, 0.291776, 0.675726, 1.77852", \
-            "0.138314, 0.189748, 0.335959, 0.720504, 1.82354", \
-            "0.223878, 0.278871, 0.425913, 0.81074, 1.91409", \
-            "0.335232, 0.403042, 0.551544, 0.936775, 2.04054");
+          values ("0.0820745, 0.134043, 0.27979, 0.663383, 1.76605", \
+            "0.0943501, 0.146203, 0.292101, 0.676051, 1.77885", \
+            "0.138639, 0.190084, 0.336298, 0.720844, 1.82388", \
+            "0.224348, 0.279363, 0.426406, 0.811233, 1.91458", \
+            "0.335945, 0.403796, 0.552317, 0.937547, 2.04132");
         }
         cell_fall ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.01, 0.04, 0.12, 0.35");
-          values ("0.1146, 0.150464, 0.225594, 0.405707, 0.919786", \
-            "0.128091, 0.163939, 0.239133, 0.419491, 0.934044", \
-            "0.181426, 0.217106, 0.292443, 0.473165, 0.988093", \
-            "0.334964, 0.37505, 0.453167, 0.634333, 1.14983", \
-            "0.615415, 0.673049, 0.764035, 0.949578, 1.46615");
+          values ("0.115016, 0.150921, 0.226087, 0.406245, 0.920315", \
+            "0.128487, 0.164374, 0.239607, 0.419975, 0.934531", \
+            "0.181812, 0.217532, 0.292906, 0.473637, 0.988566", \
+            "0.33545, 0.375566, 0.453714, 0.634895, 1.15039", \
+            "0.616172, 0.67387, 0.764903, 0.950472, 1.46705");
         }
         rise_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.01, 0.04, 0.12, 0.35");
-          values ("0.027424, 0.0900361, 0.29455, 0.842452, 2.4176", \
-            "0.027423, 0.0900382, 0.294548, 0.842441, 2.4176", \
-            "0.0281649, 0.0902114, 0.294553, 0.84245, 2.4176", \
-            "0.035655, 0.0940698, 0.295646, 0.842458, 2.4176", \
-            "0.0560045, 0.107045, 0.298617, 0.844372, 2.41815");
+          values ("0.0274318, 0.0900436, 0.294549, 0.842452, 2.41759", \
+            "0.0274481, 0.0900511, 0.29455, 0.842439, 2.4176", \
+            "0.028165, 0.0902228, 0.294552, 0.842449, 2.4176", \
+            "0.0356539, 0.0940914, 0.295646, 0.842455, 2.4176", \
+            "0.0560526, 0.107077, 0.298614, 0.844369, 2.41814");
         }
         fall_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.01, 0.04, 0.12, 0.35");
-          values ("0.0241283, 0.0531991, 0.13853, 0.375722, 1.06965", \
-            "0.0241323, 0.0532172, 0.138528, 0.375728, 1.06965", \
-            "0.0241898, 0.0533297, 0.138537, 0.375736, 1.06965", \
-            "0.0320262, 0.0592891, 0.141284, 0.376033, 1.06965", \
-            "0.0555884, 0.0843706, 0.158132, 0.382857, 1.07145");
+          values ("0.0241657, 0.0532587, 0.138566, 0.375735, 1.06965", \
+            "0.0241507, 0.0532643, 0.138563, 0.37574, 1.06965", \
+            "0.0242211, 0.0533688, 0.138579, 0.375744, 1.06965", \
+            "0.0320313, 0.0593314, 0.141306, 0.376039, 1.06965", \
+            "0.0556083, 0.084421, 0.158201, 0.382882, 1.07144");
         }
       }
       internal_power () {
@@ -174,20 +174,20 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
         rise_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.01, 0.04, 0.12, 0.35");
-          values ("0.0105687, 0.0235363, 0.0623274, 0.16471, 0.458419", \
-            "0.0104085, 0.0233386, 0.0621766, 0.16457, 0.458352", \
-            "0.0100021, 0.0227451, 0.0616739, 0.164251, 0.458155", \
-            "0.00975606, 0.0223067, 0.0612126, 0.163984, 0.45829", \
-            "0.0102157, 0.0225677, 0.0613458, 0.16416, 0.458848");
+          values ("0.0104535, 0.0234205, 0.0622123, 0.164598, 0.458306", \
+            "0.0102945, 0.023224, 0.0620629, 0.164456, 0.458237", \
+            "0.00988909, 0.0226318, 0.0615606, 0.164138, 0.458042", \
+            "0.00964299, 0.0221925, 0.061099, 0.16387, 0.458178", \
+            "0.0101021, 0.0224534, 0.061231, 0.164046, 0.458734");
         }
         fall_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.01, 0.04, 0.12, 0.35");
-          values ("0.0158445, 0.0045104, -0.0334874, -0.135743, -0.430147", \
-            "0.0156272, 0.00428992, -0.0336987, -0.13598, -0.430313", \
-            "0.015343, 0.00389328, -0.0340362, -0.136242, -0.430495", \
-            "0.0151474, 0.00349744, -0.0343381, -0.136423, -0.430557", \
-            "0.0156584, 0.0037328, -0.0341794, -0.136162, -0.430297");
+          values ("0.015995, 0.00466112, -0.0333368, -0.135589, -0.429993", \
+            "0.015779, 0.00444208, -0.0335464, -0.135827, -0.43016", \
+            "0.0154955, 0.00404512, -0.0338835, -0.136089, -0.430342", \
+            "0.0152998, 0.0036496, -0.0341859, -0.13627, -0.430404", \
+            "0.015811, 0.00388656, -0.0340275, -0.13601, -0.430144");
         }
       }
     }
@@ -232,9 +232,9 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00530893;
-      rise_capacitance : 0.0053084;
-      fall_capacitance : 0.00530946;
+      capacitance : 0.00563111;
+      rise_capacitance : 0.00563065;
+      fall_capacitance : 0.00563157;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -253,38 +253,38 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
         cell_rise ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.02, 0.08, 0.24, 0.7");
-          values ("0.0790317, 0.134591, 0.28401, 0.677201, 1.80742", \
-            "0.0912143, 0.146622, 0.296225, 0.689741, 1.82018", \
-            "0.134517, 0.189492, 0.339531, 0.733678, 1.86434", \
-            "0.21554, 0.273846, 0.424789, 0.819244, 1.95019", \
-            "0.319212, 0.389752, 0.541794, 0.93672, 2.06811");
+          values ("0.0795266, 0.135092, 0.284519, 0.677747, 1.80793", \
+            "0.0916464, 0.147064, 0.296669, 0.690185, 1.82062", \
+            "0.134953, 0.189935, 0.339976, 0.734126, 1.86479", \
+            "0.21609, 0.274411, 0.425357, 0.819811, 1.95076", \
+            "0.319932, 0.390508, 0.542561, 0.937487, 2.06888");
         }
         cell_fall ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.02, 0.08, 0.24, 0.7");
-          values ("0.108848, 0.146075, 0.222407, 0.407156, 0.933923", \
-            "0.122343, 0.159544, 0.23595, 0.42082, 0.948168", \
-            "0.175794, 0.21281, 0.289381, 0.474672, 1.00249", \
-            "0.325833, 0.367327, 0.446761, 0.63253, 1.16109", \
-            "0.597827, 0.656435, 0.747079, 0.936603, 1.46648");
+          values ("0.109413, 0.146664, 0.223025, 0.407853, 0.934628", \
+            "0.122834, 0.160067, 0.236498, 0.421374, 0.948724", \
+            "0.17626, 0.213306, 0.289902, 0.475198, 1.00301", \
+            "0.326373, 0.367882, 0.447339, 0.633114, 1.16168", \
+            "0.598537, 0.657178, 0.74786, 0.937404, 1.46727");
         }
         rise_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.02, 0.08, 0.24, 0.7");
-          values ("0.0272529, 0.0938751, 0.304287, 0.867755, 2.4878", \
-            "0.0272428, 0.0938905, 0.304288, 0.86777, 2.4878", \
-            "0.0281631, 0.0940612, 0.304288, 0.867755, 2.4878", \
-            "0.035363, 0.097771, 0.305461, 0.867788, 2.4878", \
-            "0.0556515, 0.10971, 0.308267, 0.869765, 2.48837");
+          values ("0.027276, 0.0938865, 0.304289, 0.867756, 2.4878", \
+            "0.0272381, 0.0938929, 0.304286, 0.86777, 2.4878", \
+            "0.0281406, 0.09407, 0.30429, 0.867758, 2.4878", \
+            "0.0353669, 0.0977715, 0.305458, 0.867787, 2.4878", \
+            "0.0556824, 0.109737, 0.308265, 0.869764, 2.48837");
         }
         fall_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.02, 0.08, 0.24, 0.7");
-          values ("0.0239331, 0.0547483, 0.144057, 0.390902, 1.1106", \
-            "0.0239207, 0.0547519, 0.144054, 0.390901, 1.1106", \
-            "0.0239519, 0.0548356, 0.144058, 0.390885, 1.1106", \
-            "0.0322804, 0.060968, 0.146959, 0.391201, 1.1106", \
-            "0.056229, 0.085186, 0.162337, 0.397603, 1.11251");
+          values ("0.0239397, 0.0547743, 0.144075, 0.390905, 1.1106", \
+            "0.0239117, 0.0547781, 0.144072, 0.390903, 1.1106", \
+            "0.0239524, 0.0548701, 0.144082, 0.390883, 1.1106", \
+            "0.0323075, 0.0609847, 0.146974, 0.391207, 1.1106", \
+            "0.0562498, 0.0852243, 0.162377, 0.397629, 1.11251");
         }
       }
       internal_power () {
@@ -292,20 +292,20 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
         rise_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.02, 0.08, 0.24, 0.7");
-          values ("0.0196512, 0.0463691, 0.123848, 0.328472, 0.915344", \
-            "0.0193304, 0.0459522, 0.123542, 0.328194, 0.915232", \
-            "0.0185659, 0.0447691, 0.122598, 0.327638, 0.91496", \
-            "0.0181582, 0.0439496, 0.121758, 0.327251, 0.915568", \
-            "0.0191622, 0.0445328, 0.122099, 0.327715, 0.917008");
+          values ("0.0195344, 0.0462496, 0.123731, 0.328363, 0.915232", \
+            "0.0192149, 0.0458358, 0.123429, 0.328075, 0.91512", \
+            "0.0184518, 0.0446558, 0.122485, 0.327525, 0.914848", \
+            "0.0180454, 0.0438355, 0.121645, 0.327139, 0.915456", \
+            "0.019049, 0.0444187, 0.121986, 0.327602, 0.916896");
         }
         fall_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.02, 0.08, 0.24, 0.7");
-          values ("0.0305376, 0.00735536, -0.0687118, -0.273219, -0.862024", \
-            "0.030148, 0.006948, -0.0690901, -0.273665, -0.862323", \
-            "0.0296197, 0.0061648, -0.0697173, -0.274132, -0.862587", \
-            "0.0292918, 0.00540784, -0.0702685, -0.274457, -0.862645", \
-            "0.030397, 0.00592064, -0.069892, -0.273876, -0.862138");
+          values ("0.0306858, 0.00750448, -0.0685634, -0.273055, -0.861857", \
+            "0.030299, 0.0070992, -0.0689387, -0.273513, -0.86217", \
+            "0.029769, 0.00631648, -0.0695635, -0.273979, -0.862434", \
+            "0.0294454, 0.00556016, -0.0701162, -0.274305, -0.862491", \
+            "0.0305504, 0.00607488, -0.06974, -0.273724, -0.861986");
         }
       }
     }
@@ -350,9 +350,9 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.010395;
-      rise_capacitance : 0.0103946;
-      fall_capacitance : 0.0103953;
+      capacitance : 0.0107172;
+      rise_capacitance : 0.010717;
+      fall_capacitance : 0.0107174;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -371,38 +371,38 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
         cell_rise ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.04, 0.16, 0.48, 1.4");
-          values ("0.083868, 0.143505, 0.296417, 0.697262, 1.84847", \
-            "0.0956116, 0.155127, 0.308207, 0.709163, 1.86065", \
-            "0.138489, 0.197585, 0.351175, 0.752751, 1.90445", \
-            "0.219507, 0.282031, 0.436812, 0.838715, 1.99068", \
-            "0.324242, 0.398658, 0.554749, 0.957303, 2.10976");
+          values ("0.0848522, 0.144494, 0.297415, 0.698336, 1.84956", \
+            "0.0964017, 0.155928, 0.309015, 0.709975, 1.86146", \
+            "0.139236, 0.198342, 0.351934, 0.753508, 1.90521", \
+            "0.220386, 0.282927, 0.437706, 0.839611, 1.99158", \
+            "0.325286, 0.399758, 0.555849, 0.958401, 2.11086");
         }
         cell_fall ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.04, 0.16, 0.48, 1.4");
-          values ("0.112893, 0.152649, 0.231276, 0.420763, 0.959367", \
-            "0.125974, 0.165734, 0.244432, 0.433789, 0.972785", \
-            "0.179228, 0.218845, 0.297774, 0.487665, 1.02723", \
-            "0.329159, 0.373153, 0.455052, 0.645646, 1.18634", \
-            "0.602514, 0.663397, 0.756129, 0.950673, 1.49306");
+          values ("0.113976, 0.153758, 0.232414, 0.421937, 0.960702", \
+            "0.126843, 0.166627, 0.245351, 0.43472, 0.973716", \
+            "0.18001, 0.219653, 0.298606, 0.4885, 1.02807", \
+            "0.32998, 0.373993, 0.455912, 0.646518, 1.18721", \
+            "0.60347, 0.664388, 0.757178, 0.951716, 1.49411");
         }
         rise_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.04, 0.16, 0.48, 1.4");
-          values ("0.0283883, 0.09859, 0.314895, 0.894024, 2.5593", \
-            "0.0283917, 0.0985998, 0.3149, 0.894023, 2.5593", \
-            "0.0292965, 0.0988195, 0.314909, 0.894023, 2.5593", \
-            "0.036491, 0.102728, 0.31624, 0.894037, 2.5593", \
-            "0.0572535, 0.114483, 0.319198, 0.896163, 2.5599");
+          values ("0.0284236, 0.0986012, 0.314898, 0.894026, 2.5593", \
+            "0.0284211, 0.0986111, 0.314901, 0.894021, 2.5593", \
+            "0.0293289, 0.0988208, 0.314908, 0.894025, 2.55929", \
+            "0.0364639, 0.102737, 0.316236, 0.894042, 2.5593", \
+            "0.0572675, 0.114494, 0.319204, 0.896155, 2.5599");
         }
         fall_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.04, 0.16, 0.48, 1.4");
-          values ("0.0253393, 0.0580819, 0.152267, 0.411591, 1.16542", \
-            "0.0253445, 0.0580943, 0.152262, 0.411594, 1.16541", \
-            "0.0253821, 0.0582194, 0.152327, 0.411607, 1.16542", \
-            "0.0340942, 0.0645091, 0.155459, 0.412094, 1.16542", \
-            "0.0593163, 0.0889106, 0.170877, 0.418813, 1.16746");
+          values ("0.0253798, 0.0581089, 0.152284, 0.411582, 1.16542", \
+            "0.0253876, 0.058117, 0.152289, 0.411589, 1.16541", \
+            "0.0254122, 0.0582646, 0.152355, 0.411623, 1.16542", \
+            "0.0341124, 0.0645202, 0.15547, 0.412092, 1.16543", \
+            "0.0593273, 0.0889394, 0.170914, 0.418827, 1.16746");
         }
       }
       internal_power () {
@@ -410,20 +410,20 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
         rise_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.04, 0.16, 0.48, 1.4");
-          values ("0.0382189, 0.092389, 0.247194, 0.656075, 1.82816", \
-            "0.0375965, 0.091611, 0.24664, 0.655477, 1.82782", \
-            "0.0363042, 0.0894318, 0.244989, 0.654718, 1.82782", \
-            "0.0357142, 0.0879486, 0.243507, 0.654338, 1.82994", \
-            "0.037876, 0.0892389, 0.24433, 0.655478, 1.83379");
+          values ("0.0380907, 0.0922509, 0.247074, 0.655947, 1.82808", \
+            "0.037475, 0.0914846, 0.246522, 0.65535, 1.82768", \
+            "0.0361918, 0.0893166, 0.244875, 0.654603, 1.82771", \
+            "0.0355992, 0.087836, 0.243394, 0.654224, 1.82982", \
+            "0.0377642, 0.0891259, 0.244219, 0.655366, 1.83368");
         }
         fall_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.04, 0.16, 0.48, 1.4");
-          values ("0.0609224, 0.013975, -0.138225, -0.547143, -1.72457", \
-            "0.0602282, 0.0132541, -0.138867, -0.54797, -1.72521", \
-            "0.059277, 0.011817, -0.13999, -0.54875, -1.72549", \
-            "0.0588045, 0.0103992, -0.140997, -0.549384, -1.72544", \
-            "0.0612384, 0.0115275, -0.14013, -0.548152, -1.7246");
+          values ("0.061049, 0.0141058, -0.138081, -0.547019, -1.72437", \
+            "0.0603653, 0.0133968, -0.138721, -0.547818, -1.72505", \
+            "0.0594299, 0.0119709, -0.139836, -0.548598, -1.72533", \
+            "0.0589541, 0.0105499, -0.140844, -0.549232, -1.72529", \
+            "0.0613941, 0.0116816, -0.139973, -0.548001, -1.72445");
         }
       }
     }
@@ -476,9 +476,9 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00278278;
-      rise_capacitance : 0.00280135;
-      fall_capacitance : 0.00276422;
+      capacitance : 0.0031041;
+      rise_capacitance : 0.00312276;
+      fall_capacitance : 0.00308543;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -486,9 +486,9 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
     }
     pin ("SLEEP_B") {
       direction : input;
-      capacitance : 0.00286372;
-      rise_capacitance : 0.00286361;
-      fall_capacitance : 0.00286384;
+      capacitance : 0.00318655;
+      rise_capacitance : 0.00318645;
+      fall_capacitance : 0.00318666;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -510,38 +510,38 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
         cell_rise ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.117024, 0.166231, 0.311805, 0.693439, 1.55074", \
-            "0.128322, 0.177509, 0.323145, 0.704983, 1.56277", \
-            "0.164187, 0.21319, 0.358885, 0.740943, 1.5987", \
-            "0.245785, 0.297293, 0.444386, 0.826814, 1.68483", \
-            "0.360467, 0.419999, 0.569571, 0.953071, 1.8119");
+          values ("0.118516, 0.167798, 0.313414, 0.695068, 1.55236", \
+            "0.129805, 0.179069, 0.324745, 0.706592, 1.56439", \
+            "0.165692, 0.214775, 0.360506, 0.742574, 1.60033", \
+            "0.247868, 0.299461, 0.446584, 0.829017, 1.68704", \
+            "0.363991, 0.423614, 0.57328, 0.956783, 1.81562");
         }
         cell_fall ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.113584, 0.142367, 0.214451, 0.393204, 0.792203", \
-            "0.12732, 0.156114, 0.22825, 0.407328, 0.80705", \
-            "0.180737, 0.209429, 0.281711, 0.461349, 0.861971", \
-            "0.333036, 0.364539, 0.439235, 0.61944, 1.0214", \
-            "0.611884, 0.654716, 0.738297, 0.921362, 1.32519");
+          values ("0.115025, 0.143947, 0.216171, 0.394953, 0.793974", \
+            "0.128754, 0.157684, 0.229961, 0.409062, 0.808781", \
+            "0.182165, 0.210992, 0.283413, 0.463072, 0.86369", \
+            "0.335052, 0.366681, 0.441495, 0.62172, 1.02369", \
+            "0.615439, 0.658483, 0.74236, 0.925528, 1.32934");
         }
         rise_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0405894, 0.098048, 0.297678, 0.836901, 2.0507", \
-            "0.0405839, 0.0980488, 0.297675, 0.836906, 2.0507", \
-            "0.040783, 0.0981583, 0.297685, 0.836897, 2.0507", \
-            "0.0460966, 0.101808, 0.298941, 0.836934, 2.0507", \
-            "0.0618001, 0.112696, 0.302018, 0.838807, 2.05151");
+          values ("0.0408607, 0.0982813, 0.297819, 0.83703, 2.05082", \
+            "0.0408628, 0.0982841, 0.297818, 0.83703, 2.05082", \
+            "0.0410541, 0.0983901, 0.297827, 0.837026, 2.05082", \
+            "0.046352, 0.102053, 0.299078, 0.837053, 2.05082", \
+            "0.0620122, 0.112976, 0.302202, 0.838919, 2.05162");
         }
         fall_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0254955, 0.0516791, 0.137061, 0.373824, 0.912001", \
-            "0.0254923, 0.0516704, 0.137054, 0.373832, 0.911997", \
-            "0.0255722, 0.0517585, 0.13707, 0.373826, 0.911981", \
-            "0.0314609, 0.0564684, 0.139398, 0.374087, 0.912016", \
-            "0.0508554, 0.0748624, 0.15059, 0.378632, 0.914193");
+          values ("0.0257065, 0.0519416, 0.137246, 0.373907, 0.912048", \
+            "0.0257475, 0.0519216, 0.137238, 0.373894, 0.912042", \
+            "0.0258111, 0.0520286, 0.137247, 0.373885, 0.912047", \
+            "0.0316631, 0.0567111, 0.139552, 0.374148, 0.912061", \
+            "0.0511583, 0.0752633, 0.15094, 0.378751, 0.914212");
         }
       }
       internal_power () {
@@ -549,20 +549,20 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
         rise_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.00656173, 0.0126246, 0.0320632, 0.0831342, 0.197512", \
-            "0.00639822, 0.0124581, 0.0319082, 0.0829987, 0.197373", \
-            "0.00610173, 0.0121235, 0.0315864, 0.082804, 0.197395", \
-            "0.00584982, 0.011805, 0.0312688, 0.0826341, 0.197624", \
-            "0.00593462, 0.011813, 0.031225, 0.0826376, 0.19795");
+          values ("0.00647187, 0.0125325, 0.0319728, 0.0830462, 0.197422", \
+            "0.00631344, 0.0123706, 0.0318214, 0.0829128, 0.19729", \
+            "0.00601794, 0.0120378, 0.0315013, 0.0827202, 0.19731", \
+            "0.0057653, 0.0117197, 0.0311826, 0.0825485, 0.197539", \
+            "0.00584746, 0.011725, 0.0311362, 0.082549, 0.197862");
         }
         fall_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0149764, 0.00957042, -0.00938112, -0.0604306, -0.175572", \
-            "0.0148072, 0.00939917, -0.0095496, -0.0606112, -0.175715", \
-            "0.0145741, 0.00912042, -0.00981109, -0.0608375, -0.175841", \
-            "0.014458, 0.008932, -0.00996978, -0.0609709, -0.175919", \
-            "0.0149232, 0.00929685, -0.00964667, -0.0606152, -0.175657");
+          values ("0.0152966, 0.00989264, -0.00905696, -0.0601056, -0.175244", \
+            "0.0151306, 0.00972272, -0.00922416, -0.0602843, -0.175389", \
+            "0.0149023, 0.00944613, -0.0094848, -0.0605102, -0.175513", \
+            "0.0147832, 0.00925664, -0.00964539, -0.0606459, -0.175592", \
+            "0.0152472, 0.0096192, -0.00932464, -0.0602931, -0.175334");
         }
       }
       timing () {
@@ -572,38 +572,38 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
         cell_rise ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.108631, 0.157986, 0.30345, 0.68491, 1.54208", \
-            "0.119229, 0.168483, 0.314024, 0.695662, 1.5532", \
-            "0.159934, 0.208761, 0.354458, 0.73664, 1.59446", \
-            "0.241478, 0.292493, 0.440296, 0.822911, 1.68107", \
-            "0.344949, 0.403421, 0.551791, 0.936023, 1.79582");
+          values ("0.11008, 0.159497, 0.304944, 0.686372, 1.54351", \
+            "0.120675, 0.169998, 0.315528, 0.697128, 1.55464", \
+            "0.16145, 0.210348, 0.35605, 0.738196, 1.59598", \
+            "0.243959, 0.295068, 0.442857, 0.825449, 1.68359", \
+            "0.349132, 0.407788, 0.556263, 0.940462, 1.80021");
         }
         cell_fall ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0992378, 0.127434, 0.198689, 0.376867, 0.775843", \
-            "0.11244, 0.140635, 0.211955, 0.390465, 0.789846", \
-            "0.165083, 0.193231, 0.264806, 0.443909, 0.844176", \
-            "0.304487, 0.336855, 0.412015, 0.591981, 0.993512", \
-            "0.551753, 0.597362, 0.683303, 0.866593, 1.27031");
+          values ("0.100708, 0.129027, 0.200403, 0.378585, 0.777587", \
+            "0.113898, 0.142221, 0.213659, 0.392179, 0.79155", \
+            "0.166521, 0.194798, 0.266494, 0.445603, 0.845857", \
+            "0.306776, 0.339264, 0.414547, 0.594503, 0.996023", \
+            "0.555863, 0.60166, 0.6879, 0.871302, 1.27499");
         }
         rise_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0405265, 0.0980022, 0.297675, 0.836896, 2.0507", \
-            "0.0405107, 0.0980069, 0.297675, 0.836896, 2.0507", \
-            "0.0408473, 0.0981942, 0.297687, 0.836907, 2.0507", \
-            "0.04633, 0.102036, 0.299915, 0.836968, 2.0507", \
-            "0.0639322, 0.112186, 0.302046, 0.840544, 2.05253");
+          values ("0.0407982, 0.098235, 0.297815, 0.837027, 2.05082", \
+            "0.0407822, 0.0982417, 0.297815, 0.837026, 2.05082", \
+            "0.0411112, 0.0984262, 0.29783, 0.837029, 2.05082", \
+            "0.0466181, 0.102261, 0.30001, 0.837091, 2.05082", \
+            "0.064262, 0.112552, 0.302208, 0.840579, 2.0526");
         }
         fall_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.024469, 0.0506793, 0.136181, 0.373134, 0.911427", \
-            "0.0244605, 0.0506808, 0.136179, 0.373139, 0.911425", \
-            "0.0246813, 0.0508274, 0.136197, 0.373136, 0.911441", \
-            "0.0329842, 0.0576011, 0.139929, 0.373646, 0.911427", \
-            "0.0544575, 0.0792849, 0.153195, 0.378963, 0.914029");
+          values ("0.0247336, 0.0509597, 0.136371, 0.373208, 0.911491", \
+            "0.0247341, 0.0509513, 0.136363, 0.373221, 0.911481", \
+            "0.0249197, 0.0511012, 0.136378, 0.373218, 0.911501", \
+            "0.033179, 0.0578287, 0.140079, 0.373715, 0.911497", \
+            "0.0547233, 0.0796584, 0.153553, 0.379112, 0.914061");
         }
       }
       internal_power () {
@@ -611,20 +611,20 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
         rise_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.00655448, 0.0126434, 0.0320594, 0.0831152, 0.197496", \
-            "0.00635246, 0.0124264, 0.0318622, 0.0829323, 0.197371", \
-            "0.0059828, 0.0119774, 0.0314411, 0.0826739, 0.197275", \
-            "0.00581035, 0.0117338, 0.0311781, 0.0825634, 0.197578", \
-            "0.00627768, 0.0121277, 0.0315131, 0.0829224, 0.198251");
+          values ("0.00642726, 0.012511, 0.0319206, 0.082968, 0.197347", \
+            "0.00622795, 0.0122978, 0.0317277, 0.0827917, 0.197224", \
+            "0.0058577, 0.0118494, 0.0313094, 0.0825368, 0.197133", \
+            "0.0056772, 0.0115994, 0.0310419, 0.0824245, 0.197435", \
+            "0.00613779, 0.0119869, 0.0313707, 0.082779, 0.198106");
         }
         fall_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0126935, 0.0072651, -0.0117869, -0.0629226, -0.17808", \
-            "0.0124317, 0.00700262, -0.0120411, -0.0631853, -0.178346", \
-            "0.0120168, 0.00655528, -0.0124296, -0.0635185, -0.178588", \
-            "0.0118331, 0.00630901, -0.0126169, -0.0636609, -0.178662", \
-            "0.0122894, 0.00666974, -0.0122754, -0.0632693, -0.178349");
+          values ("0.0130775, 0.00764558, -0.011414, -0.062554, -0.17771", \
+            "0.0128191, 0.00738618, -0.011664, -0.0628115, -0.177974", \
+            "0.0124062, 0.00694016, -0.0120503, -0.0631441, -0.178216", \
+            "0.0122154, 0.00668978, -0.0122391, -0.0632872, -0.178292", \
+            "0.0126669, 0.00704602, -0.0119012, -0.0628972, -0.17798");
         }
       }
     }
@@ -648,7 +648,7 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
       when : "!A&SLEEP";
     }
     leakage_power () {
-      value : 0.0105292;
+      value : 0.0105291;
       when : "A&SLEEP";
     }
     pg_pin ("KAPWR") {
@@ -677,9 +677,9 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00279567;
-      rise_capacitance : 0.00279567;
-      fall_capacitance : 0.00279567;
+      capacitance : 0.00311758;
+      rise_capacitance : 0.00311757;
+      fall_capacitance : 0.0031176;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -687,9 +687,9 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0028631;
-      rise_capacitance : 0.00286319;
-      fall_capacitance : 0.00286301;
+      capacitance : 0.00321359;
+      rise_capacitance : 0.00321366;
+      fall_capacitance : 0.00321352;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -711,38 +711,38 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
         cell_rise ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0867056, 0.133556, 0.278693, 0.660458, 1.51799", \
-            "0.0990206, 0.14578, 0.291, 0.672967, 1.5308", \
-            "0.143506, 0.18981, 0.335257, 0.717745, 1.57586", \
-            "0.229087, 0.276622, 0.422682, 0.805512, 1.66394", \
-            "0.342775, 0.395727, 0.541939, 0.925437, 1.78458");
+          values ("0.0875142, 0.134367, 0.27951, 0.661289, 1.51881", \
+            "0.0998114, 0.146573, 0.2918, 0.67377, 1.5316", \
+            "0.144381, 0.190691, 0.336137, 0.718625, 1.57674", \
+            "0.230516, 0.278075, 0.424134, 0.806958, 1.66538", \
+            "0.345173, 0.398207, 0.544446, 0.927938, 1.78708");
         }
         cell_fall ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.18677, 0.224841, 0.308809, 0.492939, 0.892348", \
-            "0.19909, 0.237071, 0.321024, 0.505379, 0.905808", \
-            "0.245423, 0.283263, 0.367222, 0.552068, 0.953435", \
-            "0.378866, 0.418588, 0.50403, 0.689384, 1.092", \
-            "0.647367, 0.696763, 0.794737, 0.987758, 1.39293");
+          values ("0.188688, 0.226915, 0.311133, 0.495418, 0.894872", \
+            "0.200998, 0.239137, 0.323337, 0.507847, 0.908296", \
+            "0.247303, 0.285303, 0.369508, 0.55451, 0.955889", \
+            "0.381001, 0.420836, 0.506452, 0.691948, 1.09458", \
+            "0.650623, 0.700107, 0.798276, 0.991471, 1.39666");
         }
         rise_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0359577, 0.0952723, 0.297088, 0.836446, 2.05015", \
-            "0.0359407, 0.0952742, 0.297087, 0.836441, 2.05015", \
-            "0.0362154, 0.0952586, 0.297062, 0.836436, 2.05014", \
-            "0.040632, 0.0973872, 0.297957, 0.836494, 2.05016", \
-            "0.054488, 0.104504, 0.299401, 0.838209, 2.05097");
+          values ("0.0361027, 0.0954156, 0.297214, 0.836572, 2.05027", \
+            "0.0361093, 0.095408, 0.297213, 0.836565, 2.05028", \
+            "0.036353, 0.0953961, 0.297188, 0.83656, 2.05027", \
+            "0.0408407, 0.0975432, 0.298077, 0.83662, 2.05029", \
+            "0.0547511, 0.104746, 0.299536, 0.838328, 2.05109");
         }
         fall_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0363669, 0.0658098, 0.150469, 0.379306, 0.913631", \
-            "0.0363738, 0.0658211, 0.15047, 0.379303, 0.913631", \
-            "0.0363866, 0.0658705, 0.150482, 0.379284, 0.913623", \
-            "0.0400714, 0.0693066, 0.152125, 0.379618, 0.913626", \
-            "0.0555705, 0.086915, 0.169143, 0.389165, 0.916621");
+          values ("0.0366801, 0.0661599, 0.150832, 0.379522, 0.913693", \
+            "0.0366807, 0.0661745, 0.150831, 0.379504, 0.913695", \
+            "0.0366991, 0.0662229, 0.150845, 0.379486, 0.913704", \
+            "0.0403334, 0.0695705, 0.152428, 0.379794, 0.913712", \
+            "0.0558151, 0.0871839, 0.169467, 0.389423, 0.916691");
         }
       }
       internal_power () {
@@ -750,20 +750,20 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
         rise_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.00775222, 0.0138486, 0.0332803, 0.0844064, 0.198822", \
-            "0.00761192, 0.0136923, 0.0331416, 0.0842624, 0.198768", \
-            "0.0073311, 0.0133408, 0.0328232, 0.0841008, 0.19876", \
-            "0.00713106, 0.0130725, 0.0325294, 0.083936, 0.198987", \
-            "0.007492, 0.0133616, 0.0327573, 0.0841728, 0.199523");
+          values ("0.00766059, 0.0137558, 0.0331886, 0.0843152, 0.198731", \
+            "0.00752189, 0.0136013, 0.0330509, 0.0841728, 0.198677", \
+            "0.00724382, 0.0132526, 0.0327347, 0.0840128, 0.198672", \
+            "0.00704392, 0.0129846, 0.032441, 0.083848, 0.198899", \
+            "0.0074023, 0.013271, 0.0326664, 0.0840816, 0.199432");
         }
         fall_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0144544, 0.00904414, -0.00985637, -0.0608886, -0.176002", \
-            "0.0142736, 0.00884808, -0.0100577, -0.0610925, -0.176183", \
-            "0.0141104, 0.00865472, -0.0102632, -0.0612944, -0.176299", \
-            "0.0139791, 0.00846387, -0.0104416, -0.0614772, -0.17646", \
-            "0.0140224, 0.00840883, -0.0105266, -0.0615197, -0.176602");
+          values ("0.0147224, 0.00930965, -0.0095888, -0.060619, -0.175732", \
+            "0.014544, 0.00911554, -0.00978925, -0.0608219, -0.175911", \
+            "0.0143776, 0.00892194, -0.00999453, -0.061025, -0.176029", \
+            "0.0142486, 0.00873171, -0.0101733, -0.0612086, -0.176191", \
+            "0.0142913, 0.00867693, -0.0102589, -0.0612519, -0.176333");
         }
       }
       timing () {
@@ -773,38 +773,38 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
         cell_rise ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0790302, 0.125512, 0.269811, 0.650931, 1.50821", \
-            "0.0914522, 0.137795, 0.282335, 0.663707, 1.52119", \
-            "0.132982, 0.179029, 0.324051, 0.706069, 1.56382", \
-            "0.20604, 0.253704, 0.399486, 0.782016, 1.64008", \
-            "0.295394, 0.350475, 0.496695, 0.879844, 1.73871");
+          values ("0.0798603, 0.126314, 0.270556, 0.651652, 1.5089", \
+            "0.0922577, 0.138585, 0.283078, 0.664404, 1.52188", \
+            "0.133916, 0.179954, 0.324952, 0.706936, 1.56466", \
+            "0.207623, 0.255303, 0.401046, 0.783552, 1.64159", \
+            "0.298117, 0.35326, 0.499503, 0.882617, 1.74144");
         }
         cell_fall ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.169191, 0.206946, 0.290277, 0.473828, 0.872715", \
-            "0.178272, 0.215964, 0.299318, 0.482983, 0.882829", \
-            "0.224005, 0.261527, 0.344914, 0.529023, 0.929682", \
-            "0.370879, 0.410262, 0.495619, 0.680502, 1.08247", \
-            "0.645704, 0.697297, 0.792824, 0.98395, 1.3903");
+          values ("0.171052, 0.208958, 0.292507, 0.476185, 0.875137", \
+            "0.180132, 0.217976, 0.301552, 0.485354, 0.885198", \
+            "0.225842, 0.263515, 0.347127, 0.53137, 0.93203", \
+            "0.373101, 0.412612, 0.498125, 0.68313, 1.0851", \
+            "0.649434, 0.70119, 0.797015, 0.988343, 1.39466");
         }
         rise_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0351247, 0.0945037, 0.296461, 0.835927, 2.04971", \
-            "0.035136, 0.0945102, 0.296463, 0.83593, 2.04971", \
-            "0.0361039, 0.0946661, 0.296463, 0.835922, 2.0497", \
-            "0.0415274, 0.0973738, 0.297606, 0.836019, 2.04971", \
-            "0.0588858, 0.10685, 0.299231, 0.837863, 2.05058");
+          values ("0.0352847, 0.0946449, 0.296593, 0.836057, 2.04984", \
+            "0.0353004, 0.0946505, 0.296591, 0.836057, 2.04984", \
+            "0.0362442, 0.0948103, 0.296595, 0.836054, 2.04983", \
+            "0.0417145, 0.0975149, 0.297694, 0.836144, 2.04984", \
+            "0.0591257, 0.107076, 0.299345, 0.837911, 2.05068");
         }
         fall_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0363764, 0.0658009, 0.150468, 0.379317, 0.91363", \
-            "0.0363756, 0.0657974, 0.15047, 0.3793, 0.913632", \
-            "0.036398, 0.0659, 0.150502, 0.379274, 0.913616", \
-            "0.0411053, 0.0698886, 0.152607, 0.379725, 0.913629", \
-            "0.063594, 0.0906746, 0.167401, 0.389444, 0.918652");
+          values ("0.0366788, 0.0661604, 0.150844, 0.379516, 0.913692", \
+            "0.0366787, 0.066157, 0.150845, 0.379517, 0.91371", \
+            "0.0367018, 0.0662587, 0.150874, 0.3795, 0.913693", \
+            "0.0413562, 0.070159, 0.152885, 0.379906, 0.913721", \
+            "0.0638761, 0.091053, 0.167821, 0.389688, 0.918697");
         }
       }
       internal_power () {
@@ -812,20 +812,20 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
         rise_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.00649227, 0.0126013, 0.0319442, 0.0829686, 0.197382", \
-            "0.00637416, 0.0124595, 0.0318435, 0.0828998, 0.19737", \
-            "0.00592488, 0.0119408, 0.0314019, 0.082627, 0.197218", \
-            "0.00562365, 0.011565, 0.031017, 0.0823952, 0.197413", \
-            "0.0060176, 0.0118816, 0.0312778, 0.0826864, 0.198011");
+          values ("0.0064475, 0.0125502, 0.0318856, 0.0829042, 0.197314", \
+            "0.00633109, 0.012412, 0.0317888, 0.0828378, 0.197306", \
+            "0.00588026, 0.0118934, 0.0313507, 0.0825693, 0.197157", \
+            "0.00557283, 0.011513, 0.030963, 0.0823387, 0.197352", \
+            "0.00596074, 0.0118237, 0.0312187, 0.0826262, 0.197949");
         }
         fall_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0127895, 0.00736218, -0.0115778, -0.0626466, -0.177815", \
-            "0.0125389, 0.00710173, -0.0118371, -0.0629125, -0.178032", \
-            "0.0123043, 0.00682915, -0.0121097, -0.0631626, -0.178198", \
-            "0.0122245, 0.0066711, -0.012248, -0.0632723, -0.178263", \
-            "0.0126954, 0.00704395, -0.0119169, -0.0629025, -0.177971");
+          values ("0.0130374, 0.0076051, -0.0113428, -0.0624173, -0.177584", \
+            "0.0127867, 0.00734658, -0.0116002, -0.0626808, -0.177803", \
+            "0.012553, 0.00707477, -0.0118709, -0.0629304, -0.177969", \
+            "0.0124683, 0.00691278, -0.0120098, -0.0630386, -0.178033", \
+            "0.0129344, 0.00728208, -0.0116809, -0.0626689, -0.177741");
         }
       }
     }
@@ -953,9 +953,9 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.00545079;
-      rise_capacitance : 0.00545426;
-      fall_capacitance : 0.00544733;
+      capacitance : 0.00568348;
+      rise_capacitance : 0.00568711;
+      fall_capacitance : 0.00567984;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -1003,9 +1003,9 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0107132;
-      rise_capacitance : 0.010721;
-      fall_capacitance : 0.0107054;
+      capacitance : 0.0109455;
+      rise_capacitance : 0.0109537;
+      fall_capacitance : 0.0109373;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -1053,9 +1053,9 @@ library ("sky130_icary_sc_hsr__ss_100C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0212382;
-      rise_capacitance : 0.0212577;
-      fall_capacitance : 0.0212188;
+      capacitance : 0.0214703;
+      rise_capacitance : 0.0214902;
+      fall_capacitance : 0.0214504;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";

@@ -114,9 +114,9 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00283065;
-      rise_capacitance : 0.00283074;
-      fall_capacitance : 0.00283056;
+      capacitance : 0.00315267;
+      rise_capacitance : 0.00315276;
+      fall_capacitance : 0.00315258;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -135,38 +135,38 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
         cell_rise ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.01, 0.04, 0.12, 0.35");
-          values ("0.0555868, 0.0937482, 0.201469, 0.48466, 1.29872", \
-            "0.0665703, 0.104496, 0.212363, 0.496042, 1.3102", \
-            "0.0991441, 0.137405, 0.245383, 0.529498, 1.34386", \
-            "0.141668, 0.183299, 0.291473, 0.575984, 1.39054", \
-            "0.15645, 0.211552, 0.321489, 0.60541, 1.42049");
+          values ("0.0558725, 0.0940394, 0.201762, 0.484949, 1.29899", \
+            "0.0668379, 0.104772, 0.212639, 0.496314, 1.31048", \
+            "0.0994593, 0.137728, 0.245707, 0.529823, 1.34419", \
+            "0.142113, 0.183762, 0.29194, 0.57645, 1.39101", \
+            "0.157081, 0.212226, 0.322182, 0.606102, 1.42118");
         }
         cell_fall ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.01, 0.04, 0.12, 0.35");
-          values ("0.079864, 0.105166, 0.156834, 0.278739, 0.626157", \
-            "0.0925355, 0.117781, 0.169503, 0.291585, 0.639446", \
-            "0.142856, 0.168034, 0.219913, 0.342238, 0.690211", \
-            "0.263518, 0.295742, 0.352002, 0.475718, 0.823536", \
-            "0.478488, 0.524988, 0.595623, 0.723887, 1.07231");
+          values ("0.0802064, 0.105541, 0.157241, 0.279186, 0.626595", \
+            "0.0928574, 0.118138, 0.169891, 0.291981, 0.639845", \
+            "0.143177, 0.168384, 0.220298, 0.342629, 0.6906", \
+            "0.263963, 0.296213, 0.352506, 0.476226, 0.824053", \
+            "0.479125, 0.525683, 0.596367, 0.724669, 1.0731");
         }
         rise_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.01, 0.04, 0.12, 0.35");
-          values ("0.0192637, 0.0665166, 0.220594, 0.632946, 1.81837", \
-            "0.0192651, 0.0665267, 0.220594, 0.632926, 1.81837", \
-            "0.0211336, 0.06727, 0.22061, 0.632946, 1.81837", \
-            "0.0293541, 0.0708723, 0.221707, 0.633372, 1.81837", \
-            "0.0468171, 0.0853288, 0.224439, 0.634324, 1.81913");
+          values ("0.0192732, 0.0665255, 0.220594, 0.632945, 1.81837", \
+            "0.0192758, 0.0665368, 0.220594, 0.632925, 1.81837", \
+            "0.021159, 0.0672707, 0.220612, 0.632947, 1.81836", \
+            "0.0293567, 0.070884, 0.221708, 0.633371, 1.81837", \
+            "0.0468158, 0.0853559, 0.224441, 0.634318, 1.81913");
         }
         fall_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.01, 0.04, 0.12, 0.35");
-          values ("0.0173117, 0.0369039, 0.0939397, 0.252361, 0.71756", \
-            "0.0172988, 0.0369086, 0.093939, 0.252357, 0.717582", \
-            "0.0175919, 0.0371254, 0.0939964, 0.252365, 0.71758", \
-            "0.0280702, 0.0466833, 0.0995088, 0.254, 0.7176", \
-            "0.0467584, 0.070625, 0.118398, 0.261249, 0.720122");
+          values ("0.0173298, 0.0369433, 0.0939751, 0.252366, 0.717562", \
+            "0.017337, 0.0369567, 0.0939617, 0.252363, 0.717582", \
+            "0.0175931, 0.0371704, 0.0940218, 0.252373, 0.717581", \
+            "0.0280796, 0.0467117, 0.0995423, 0.254015, 0.7176", \
+            "0.0467757, 0.0706657, 0.118449, 0.261289, 0.720116");
         }
       }
       internal_power () {
@@ -174,20 +174,20 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
         rise_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.01, 0.04, 0.12, 0.35");
-          values ("0.0128807, 0.029351, 0.0785495, 0.208359, 0.580993", \
-            "0.0126258, 0.0289678, 0.078246, 0.208161, 0.580779", \
-            "0.0121161, 0.0281615, 0.0775073, 0.207569, 0.580325", \
-            "0.012197, 0.02794, 0.0771617, 0.207329, 0.580255", \
-            "0.013995, 0.0294151, 0.0783866, 0.208525, 0.581612");
+          values ("0.0127346, 0.0292036, 0.078404, 0.208213, 0.580846", \
+            "0.0124817, 0.0288232, 0.0781018, 0.208019, 0.58064", \
+            "0.0119733, 0.0280181, 0.0773638, 0.207425, 0.580183", \
+            "0.0120536, 0.0277958, 0.0770173, 0.207184, 0.580111", \
+            "0.0138505, 0.0292702, 0.078241, 0.208379, 0.581467");
         }
         fall_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.01, 0.04, 0.12, 0.35");
-          values ("0.0199139, 0.0055395, -0.0425531, -0.17196, -0.5446", \
-            "0.01958, 0.0051723, -0.0428971, -0.17236, -0.544919", \
-            "0.0192278, 0.00463464, -0.0433139, -0.172665, -0.545162", \
-            "0.0194699, 0.00452844, -0.0433778, -0.172543, -0.544933", \
-            "0.0214884, 0.00604674, -0.0420527, -0.171135, -0.543418");
+          values ("0.0201053, 0.00573012, -0.0423623, -0.171762, -0.544403", \
+            "0.0197723, 0.00536472, -0.0427045, -0.172167, -0.544725", \
+            "0.0194204, 0.00482706, -0.0431206, -0.172472, -0.54497", \
+            "0.0196632, 0.00472086, -0.0431854, -0.172351, -0.54474", \
+            "0.0216814, 0.00624006, -0.041861, -0.170944, -0.543226");
         }
       }
     }
@@ -232,9 +232,9 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00542492;
-      rise_capacitance : 0.00542456;
-      fall_capacitance : 0.00542528;
+      capacitance : 0.00574689;
+      rise_capacitance : 0.00574661;
+      fall_capacitance : 0.00574717;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -253,38 +253,38 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
         cell_rise ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.02, 0.08, 0.24, 0.7");
-          values ("0.0547165, 0.0959208, 0.206866, 0.498369, 1.33653", \
-            "0.0656263, 0.106543, 0.217692, 0.509697, 1.34794", \
-            "0.0965702, 0.137835, 0.249199, 0.541664, 1.38014", \
-            "0.136049, 0.180257, 0.291889, 0.584829, 1.42348", \
-            "0.146103, 0.203303, 0.316287, 0.608728, 1.44794");
+          values ("0.0551787, 0.0963907, 0.20734, 0.498858, 1.33697", \
+            "0.06603, 0.106959, 0.218107, 0.510114, 1.34835", \
+            "0.0970213, 0.138292, 0.249656, 0.542122, 1.3806", \
+            "0.136614, 0.180843, 0.292474, 0.585414, 1.42407", \
+            "0.146822, 0.204057, 0.317055, 0.609492, 1.44871");
         }
         cell_fall ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.02, 0.08, 0.24, 0.7");
-          values ("0.076804, 0.103332, 0.156278, 0.282426, 0.641408", \
-            "0.0895626, 0.116031, 0.169031, 0.295208, 0.654715", \
-            "0.139849, 0.16625, 0.219426, 0.345844, 0.705459", \
-            "0.257394, 0.290671, 0.347834, 0.475638, 0.83512", \
-            "0.467694, 0.515159, 0.585146, 0.716525, 1.07667");
+          values ("0.0773194, 0.10386, 0.156833, 0.283047, 0.642045", \
+            "0.090016, 0.116503, 0.169524, 0.295707, 0.655218", \
+            "0.140278, 0.166703, 0.2199, 0.346328, 0.705941", \
+            "0.257919, 0.291219, 0.348403, 0.476215, 0.835699", \
+            "0.46836, 0.515867, 0.585888, 0.71729, 1.07744");
         }
         rise_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.02, 0.08, 0.24, 0.7");
-          values ("0.019266, 0.0698624, 0.229314, 0.656069, 1.88301", \
-            "0.019261, 0.0698698, 0.229316, 0.656072, 1.883", \
-            "0.0211309, 0.0706461, 0.22934, 0.656077, 1.88301", \
-            "0.0290927, 0.0739426, 0.230512, 0.656523, 1.883", \
-            "0.0465117, 0.0872373, 0.233038, 0.657508, 1.8838");
+          values ("0.0193078, 0.06987, 0.229316, 0.656066, 1.88301", \
+            "0.0192836, 0.069881, 0.229317, 0.656074, 1.883", \
+            "0.0211302, 0.0706492, 0.22934, 0.656077, 1.88301", \
+            "0.0290868, 0.0739528, 0.230516, 0.656524, 1.883", \
+            "0.0465134, 0.0872563, 0.233036, 0.657494, 1.8838");
         }
         fall_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.02, 0.08, 0.24, 0.7");
-          values ("0.0172919, 0.0382931, 0.0988544, 0.265984, 0.755037", \
-            "0.017289, 0.0383, 0.0988549, 0.265976, 0.755039", \
-            "0.0176845, 0.0385224, 0.0989018, 0.265978, 0.755039", \
-            "0.0284563, 0.0477755, 0.104154, 0.267676, 0.755047", \
-            "0.0473825, 0.0713269, 0.121257, 0.27404, 0.757607");
+          values ("0.0173162, 0.038312, 0.0988795, 0.266002, 0.755034", \
+            "0.0172983, 0.0383139, 0.0988698, 0.265991, 0.755039", \
+            "0.017734, 0.0385358, 0.0989213, 0.265973, 0.755039", \
+            "0.0284569, 0.0477834, 0.104168, 0.267684, 0.755051", \
+            "0.0473788, 0.0713651, 0.1213, 0.274044, 0.757602");
         }
       }
       internal_power () {
@@ -292,20 +292,20 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
         rise_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.02, 0.08, 0.24, 0.7");
-          values ("0.0239501, 0.0578763, 0.156127, 0.415721, 1.16078", \
-            "0.023472, 0.0570967, 0.155547, 0.415265, 1.16039", \
-            "0.0225886, 0.0555727, 0.154224, 0.414247, 1.1596", \
-            "0.0228832, 0.0552254, 0.153673, 0.413948, 1.15969", \
-            "0.0266441, 0.058297, 0.156276, 0.416536, 1.16264");
+          values ("0.0238016, 0.0577235, 0.155977, 0.415577, 1.16064", \
+            "0.0233253, 0.0569502, 0.155401, 0.415125, 1.16026", \
+            "0.0224456, 0.0554287, 0.15408, 0.414104, 1.15947", \
+            "0.0227407, 0.0550816, 0.153529, 0.413804, 1.15954", \
+            "0.0265014, 0.0581531, 0.15613, 0.416392, 1.16249");
         }
         fall_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.02, 0.08, 0.24, 0.7");
-          values ("0.0385288, 0.00909918, -0.0871877, -0.345969, -1.09125", \
-            "0.0379793, 0.00846198, -0.0877594, -0.346713, -1.09184", \
-            "0.0373464, 0.00743616, -0.0884988, -0.347239, -1.09223", \
-            "0.0379456, 0.00728712, -0.088531, -0.346901, -1.09169", \
-            "0.0421225, 0.0104227, -0.0857651, -0.34395, -1.08854");
+          values ("0.0387124, 0.00928224, -0.0870005, -0.345764, -1.09103", \
+            "0.0381676, 0.00865026, -0.0875671, -0.34652, -1.09165", \
+            "0.0375381, 0.00762894, -0.0883058, -0.347045, -1.09204", \
+            "0.0381389, 0.00747936, -0.0883386, -0.346708, -1.0915", \
+            "0.0423162, 0.0106184, -0.0855727, -0.343757, -1.08835");
         }
       }
     }
@@ -314,14 +314,14 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
   cell ("sky130_icary_sc_hsr__bufkapwr_8") {
     area : 23.976;
     cell_footprint : "sky130_icary_sc_hsr__bufkapwr";
-    cell_leakage_power : 0.0174889;
+    cell_leakage_power : 0.0174905;
     always_on : "true";
     leakage_power () {
       value : 0.02227;
       when : "!A";
     }
     leakage_power () {
-      value : 0.0127078;
+      value : 0.012711;
       when : "A";
     }
     pg_pin ("KAPWR") {
@@ -350,9 +350,9 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0106265;
-      rise_capacitance : 0.0106269;
-      fall_capacitance : 0.0106262;
+      capacitance : 0.0109486;
+      rise_capacitance : 0.0109489;
+      fall_capacitance : 0.0109482;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -371,38 +371,38 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
         cell_rise ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.04, 0.16, 0.48, 1.4");
-          values ("0.0600707, 0.10468, 0.218797, 0.517485, 1.37553", \
-            "0.0705243, 0.114927, 0.229225, 0.528202, 1.38644", \
-            "0.100761, 0.145616, 0.260256, 0.559744, 1.41821", \
-            "0.140789, 0.188447, 0.303649, 0.603722, 1.46234", \
-            "0.152737, 0.212861, 0.329575, 0.629253, 1.48854");
+          values ("0.0609907, 0.105601, 0.219727, 0.518473, 1.37651", \
+            "0.0712815, 0.115691, 0.229991, 0.52897, 1.38721", \
+            "0.101561, 0.14642, 0.26106, 0.560546, 1.41901", \
+            "0.141737, 0.189416, 0.304617, 0.60469, 1.46331", \
+            "0.153865, 0.214036, 0.330767, 0.630443, 1.48973");
         }
         cell_fall ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.04, 0.16, 0.48, 1.4");
-          values ("0.0809584, 0.109712, 0.164785, 0.295287, 0.665956", \
-            "0.0934042, 0.122132, 0.177271, 0.307647, 0.678496", \
-            "0.143381, 0.17209, 0.227489, 0.358182, 0.72916", \
-            "0.26146, 0.296729, 0.356093, 0.488368, 0.859347", \
-            "0.47411, 0.523371, 0.594992, 0.730884, 1.10273");
+          values ("0.0819628, 0.110738, 0.16584, 0.29635, 0.667175", \
+            "0.0942314, 0.122972, 0.178133, 0.308526, 0.679371", \
+            "0.144131, 0.172858, 0.22828, 0.358982, 0.729965", \
+            "0.262309, 0.2976, 0.356981, 0.48927, 0.860243", \
+            "0.4751, 0.524394, 0.596069, 0.731977, 1.10382");
         }
         rise_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.04, 0.16, 0.48, 1.4");
-          values ("0.0204722, 0.0739061, 0.239162, 0.681561, 1.95363", \
-            "0.020502, 0.0739348, 0.239166, 0.681555, 1.95362", \
-            "0.0222342, 0.0748263, 0.239219, 0.681575, 1.95363", \
-            "0.0298962, 0.0782304, 0.240607, 0.68209, 1.95362", \
-            "0.0477109, 0.0909675, 0.243238, 0.683116, 1.95451");
+          values ("0.0205037, 0.0739145, 0.239158, 0.681567, 1.95363", \
+            "0.0204727, 0.0739385, 0.239164, 0.681554, 1.95362", \
+            "0.0222678, 0.0748339, 0.239217, 0.681573, 1.95363", \
+            "0.0298717, 0.078227, 0.240604, 0.682088, 1.95362", \
+            "0.0477237, 0.090991, 0.24323, 0.683117, 1.95451");
         }
         fall_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.04, 0.16, 0.48, 1.4");
-          values ("0.0185332, 0.0411565, 0.106206, 0.285412, 0.808436", \
-            "0.0185296, 0.0411757, 0.106229, 0.285408, 0.80842", \
-            "0.0189818, 0.0414753, 0.106356, 0.285445, 0.808436", \
-            "0.0301198, 0.0506661, 0.111728, 0.287384, 0.808494", \
-            "0.0500455, 0.0744638, 0.128411, 0.293765, 0.811147");
+          values ("0.0185616, 0.04117, 0.10624, 0.285428, 0.808442", \
+            "0.018567, 0.0411927, 0.106241, 0.285425, 0.808427", \
+            "0.0189939, 0.0414898, 0.10639, 0.285468, 0.80843", \
+            "0.0301106, 0.0506711, 0.111739, 0.287387, 0.808489", \
+            "0.05004, 0.0744903, 0.128463, 0.293807, 0.811147");
         }
       }
       internal_power () {
@@ -410,20 +410,20 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
         rise_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.04, 0.16, 0.48, 1.4");
-          values ("0.0464827, 0.11506, 0.311339, 0.830315, 2.31993", \
-            "0.045599, 0.113712, 0.31034, 0.829548, 2.31941", \
-            "0.0442764, 0.111045, 0.308149, 0.827863, 2.31809", \
-            "0.0451874, 0.110639, 0.307413, 0.827728, 2.31881", \
-            "0.0529798, 0.116971, 0.312881, 0.833249, 2.32517");
+          values ("0.0463154, 0.114869, 0.311177, 0.830137, 2.3198", \
+            "0.0454433, 0.113557, 0.310189, 0.82939, 2.31925", \
+            "0.0441313, 0.110901, 0.308005, 0.827712, 2.31795", \
+            "0.0450481, 0.110498, 0.307271, 0.827586, 2.31867", \
+            "0.0528442, 0.116833, 0.312739, 0.83311, 2.32504");
         }
         fall_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.04, 0.16, 0.48, 1.4");
-          values ("0.0769023, 0.0171698, -0.175537, -0.693131, -2.1833", \
-            "0.0759983, 0.0161366, -0.176424, -0.694357, -2.18455", \
-            "0.074993, 0.0143186, -0.177665, -0.695182, -2.18515", \
-            "0.0765373, 0.0142124, -0.177523, -0.694365, -2.18392", \
-            "0.0853942, 0.0207191, -0.17174, -0.688215, -2.17746");
+          values ("0.0770854, 0.0173444, -0.175354, -0.693019, -2.18305", \
+            "0.07619, 0.016319, -0.176236, -0.694165, -2.18436", \
+            "0.0751824, 0.014508, -0.177473, -0.694986, -2.18495", \
+            "0.0767288, 0.0144121, -0.177329, -0.694165, -2.18372", \
+            "0.0855927, 0.0209156, -0.171536, -0.688017, -2.17727");
         }
       }
     }
@@ -476,9 +476,9 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0028437;
-      rise_capacitance : 0.00286221;
-      fall_capacitance : 0.0028252;
+      capacitance : 0.00316494;
+      rise_capacitance : 0.00318342;
+      fall_capacitance : 0.00314646;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -486,9 +486,9 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
     }
     pin ("SLEEP_B") {
       direction : input;
-      capacitance : 0.00292174;
-      rise_capacitance : 0.00292183;
-      fall_capacitance : 0.00292166;
+      capacitance : 0.00324457;
+      rise_capacitance : 0.00324468;
+      fall_capacitance : 0.00324446;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -510,38 +510,38 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
         cell_rise ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0748977, 0.110594, 0.217643, 0.498316, 1.12913", \
-            "0.0841544, 0.119779, 0.226856, 0.507818, 1.13881", \
-            "0.111887, 0.147783, 0.254932, 0.536182, 1.16727", \
-            "0.15434, 0.192345, 0.300226, 0.582112, 1.21341", \
-            "0.17162, 0.218804, 0.329099, 0.610888, 1.24303");
+          values ("0.0759154, 0.111646, 0.218711, 0.499412, 1.13017", \
+            "0.0851582, 0.12082, 0.227916, 0.508884, 1.13988", \
+            "0.113018, 0.148946, 0.256105, 0.537359, 1.16846", \
+            "0.156066, 0.194131, 0.302036, 0.583925, 1.21522", \
+            "0.174512, 0.221745, 0.332114, 0.613901, 1.24605");
         }
         cell_fall ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0792138, 0.099374, 0.148571, 0.269434, 0.539592", \
-            "0.0920403, 0.112183, 0.16142, 0.282435, 0.553144", \
-            "0.142303, 0.162416, 0.211803, 0.33302, 0.603908", \
-            "0.26193, 0.28662, 0.33936, 0.461825, 0.732817", \
-            "0.474862, 0.510466, 0.573768, 0.698789, 0.970469");
+          values ("0.0802554, 0.100527, 0.149841, 0.270717, 0.54091", \
+            "0.0930713, 0.113327, 0.16268, 0.28372, 0.554423", \
+            "0.143345, 0.163568, 0.213066, 0.334307, 0.605194", \
+            "0.263613, 0.288427, 0.341317, 0.463808, 0.734807", \
+            "0.477598, 0.513387, 0.577015, 0.702196, 0.973879");
         }
         rise_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0278064, 0.0710638, 0.220936, 0.62423, 1.53182", \
-            "0.0278097, 0.0710701, 0.22094, 0.624234, 1.53181", \
-            "0.0290284, 0.0717167, 0.220974, 0.624234, 1.53181", \
-            "0.034615, 0.074959, 0.222217, 0.62468, 1.53181", \
-            "0.0508072, 0.0871262, 0.224867, 0.62551, 1.53274");
+          values ("0.0279773, 0.0712137, 0.221038, 0.624314, 1.53191", \
+            "0.0279579, 0.0712228, 0.221036, 0.624322, 1.5319", \
+            "0.0292193, 0.0718663, 0.221076, 0.624324, 1.5319", \
+            "0.0347788, 0.0751375, 0.222323, 0.62477, 1.5319", \
+            "0.0509714, 0.0873362, 0.225008, 0.625592, 1.53283");
         }
         fall_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0176554, 0.0351833, 0.0918748, 0.249592, 0.609127", \
-            "0.0176383, 0.0351841, 0.0918724, 0.249581, 0.609133", \
-            "0.0179749, 0.0353547, 0.0919064, 0.249585, 0.609132", \
-            "0.0267841, 0.0426638, 0.0959957, 0.250967, 0.609235", \
-            "0.0439092, 0.0618308, 0.109025, 0.255098, 0.611635");
+          values ("0.0178558, 0.0353942, 0.0920306, 0.249641, 0.609154", \
+            "0.0178689, 0.0353999, 0.0920308, 0.249617, 0.609165", \
+            "0.0180922, 0.0355687, 0.0920619, 0.249646, 0.609163", \
+            "0.0269556, 0.0428891, 0.0961817, 0.251013, 0.609272", \
+            "0.0441491, 0.0621907, 0.10943, 0.255265, 0.611657");
         }
       }
       internal_power () {
@@ -549,20 +549,20 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
         rise_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.00782793, 0.0155486, 0.040216, 0.105133, 0.250803", \
-            "0.00755676, 0.0152575, 0.0399308, 0.104816, 0.250639", \
-            "0.00714206, 0.0147521, 0.0394312, 0.104438, 0.250267", \
-            "0.00698175, 0.0144761, 0.0391167, 0.1042, 0.250121", \
-            "0.00792621, 0.0152935, 0.039823, 0.104913, 0.250925");
+          values ("0.00771691, 0.0154328, 0.0401038, 0.105023, 0.250697", \
+            "0.00744982, 0.0151468, 0.0398218, 0.10471, 0.250528", \
+            "0.0070364, 0.0146448, 0.0393235, 0.104332, 0.250157", \
+            "0.00687361, 0.0143665, 0.0390058, 0.10409, 0.250013", \
+            "0.00780908, 0.0151756, 0.0397035, 0.104792, 0.250807");
         }
         fall_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0187447, 0.011902, -0.012105, -0.076754, -0.222534", \
-            "0.0184624, 0.0116071, -0.0123901, -0.0770836, -0.222832", \
-            "0.0181597, 0.0112306, -0.0127141, -0.077339, -0.223044", \
-            "0.0183674, 0.0113134, -0.0126198, -0.0771628, -0.222819", \
-            "0.0200905, 0.0128749, -0.0111483, -0.0756612, -0.221282");
+          values ("0.0191531, 0.0123089, -0.0116946, -0.0763459, -0.222118", \
+            "0.0188739, 0.0120157, -0.0119774, -0.0766703, -0.222418", \
+            "0.0185722, 0.0116433, -0.0123017, -0.0769266, -0.222634", \
+            "0.018779, 0.0117225, -0.0122108, -0.0767542, -0.222408", \
+            "0.0204957, 0.0132793, -0.0107456, -0.0752582, -0.220879");
         }
       }
       timing () {
@@ -572,38 +572,38 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
         cell_rise ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0693921, 0.105178, 0.212116, 0.492705, 1.12331", \
-            "0.0791738, 0.114736, 0.221739, 0.502631, 1.13353", \
-            "0.109522, 0.145532, 0.252672, 0.53403, 1.16519", \
-            "0.148867, 0.186233, 0.2941, 0.576582, 1.20796", \
-            "0.159435, 0.205619, 0.314592, 0.596528, 1.2295");
+          values ("0.0703706, 0.106183, 0.213096, 0.493663, 1.12424", \
+            "0.0801372, 0.115738, 0.222724, 0.503581, 1.13445", \
+            "0.110761, 0.146789, 0.253925, 0.535264, 1.16641", \
+            "0.150893, 0.188339, 0.296212, 0.578656, 1.21003", \
+            "0.16269, 0.209021, 0.318086, 0.600003, 1.23294");
         }
         cell_fall ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.068612, 0.0883168, 0.136949, 0.257437, 0.527747", \
-            "0.0809145, 0.100577, 0.149256, 0.269944, 0.540501", \
-            "0.129672, 0.149654, 0.198655, 0.319568, 0.59026", \
-            "0.235741, 0.261371, 0.314701, 0.437263, 0.70799", \
-            "0.425681, 0.462498, 0.52814, 0.653765, 0.925233");
+          values ("0.0696973, 0.089496, 0.13823, 0.258723, 0.529059", \
+            "0.0819756, 0.101737, 0.150515, 0.271215, 0.54176", \
+            "0.130811, 0.150871, 0.199968, 0.320891, 0.591574", \
+            "0.237667, 0.263409, 0.316889, 0.439468, 0.710184", \
+            "0.42881, 0.465791, 0.531752, 0.657552, 0.929013");
         }
         rise_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0277532, 0.0710271, 0.220938, 0.624219, 1.53181", \
-            "0.0277149, 0.0710462, 0.220939, 0.624224, 1.53182", \
-            "0.029227, 0.0720751, 0.220994, 0.624224, 1.53181", \
-            "0.0350303, 0.0747977, 0.222909, 0.625231, 1.53182", \
-            "0.0516861, 0.0864406, 0.224499, 0.626265, 1.5337");
+          values ("0.0279144, 0.0711872, 0.221035, 0.624315, 1.5319", \
+            "0.027938, 0.0712041, 0.221037, 0.624311, 1.53191", \
+            "0.0294179, 0.0722075, 0.221097, 0.624324, 1.5319", \
+            "0.0352314, 0.0749829, 0.222979, 0.625285, 1.53191", \
+            "0.051926, 0.0867484, 0.224634, 0.626296, 1.53374");
         }
         fall_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0167624, 0.0343688, 0.0912741, 0.24919, 0.608859", \
-            "0.0167683, 0.0343824, 0.091271, 0.249167, 0.608855", \
-            "0.0179984, 0.0350205, 0.091428, 0.249216, 0.608849", \
-            "0.02773, 0.0439738, 0.0966432, 0.251015, 0.608991", \
-            "0.044519, 0.0644372, 0.111913, 0.255865, 0.611649");
+          values ("0.016941, 0.0345952, 0.0914302, 0.249223, 0.608892", \
+            "0.0169371, 0.0346012, 0.0914316, 0.249246, 0.608895", \
+            "0.0181801, 0.0351917, 0.0915611, 0.249269, 0.608893", \
+            "0.0278939, 0.0441943, 0.0968274, 0.251095, 0.609016", \
+            "0.0447452, 0.0647803, 0.112322, 0.25604, 0.611675");
         }
       }
       internal_power () {
@@ -611,20 +611,20 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
         rise_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0078057, 0.0155565, 0.0401859, 0.105102, 0.250781", \
-            "0.00749293, 0.0151846, 0.0398378, 0.104765, 0.250562", \
-            "0.00702893, 0.0145985, 0.0392695, 0.10429, 0.250151", \
-            "0.00714038, 0.0145949, 0.0392018, 0.104294, 0.25024", \
-            "0.00882018, 0.0161566, 0.0406507, 0.105727, 0.25175");
+          values ("0.00764541, 0.0153895, 0.0400117, 0.104918, 0.250596", \
+            "0.00733693, 0.0150237, 0.03967, 0.104587, 0.25038", \
+            "0.00686646, 0.0144326, 0.0390998, 0.104119, 0.249968", \
+            "0.00696719, 0.0144198, 0.0390245, 0.104116, 0.250056", \
+            "0.00863408, 0.0159692, 0.0404609, 0.105536, 0.251557");
         }
         fall_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0158032, 0.00894802, -0.0151614, -0.0799047, -0.225666", \
-            "0.0153628, 0.00848655, -0.0156031, -0.0803733, -0.226157", \
-            "0.0148957, 0.00796536, -0.0160237, -0.0806986, -0.226451", \
-            "0.0150823, 0.00804285, -0.0159065, -0.0804943, -0.226196", \
-            "0.0168408, 0.00964771, -0.0143635, -0.0788985, -0.224555");
+          values ("0.0162928, 0.00943108, -0.0146882, -0.0794393, -0.225193", \
+            "0.0158547, 0.00897343, -0.0151244, -0.0799004, -0.225689", \
+            "0.0153844, 0.0084506, -0.015546, -0.0802293, -0.225987", \
+            "0.015563, 0.00852035, -0.0154317, -0.0800242, -0.225731", \
+            "0.0173126, 0.0101169, -0.0138964, -0.0784336, -0.224094");
         }
       }
     }
@@ -677,9 +677,9 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00285369;
-      rise_capacitance : 0.00285389;
-      fall_capacitance : 0.00285349;
+      capacitance : 0.00317553;
+      rise_capacitance : 0.00317574;
+      fall_capacitance : 0.00317532;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -687,9 +687,9 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.00292109;
-      rise_capacitance : 0.00292111;
-      fall_capacitance : 0.00292108;
+      capacitance : 0.00327155;
+      rise_capacitance : 0.00327154;
+      fall_capacitance : 0.00327155;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -711,38 +711,38 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
         cell_rise ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0588459, 0.0932906, 0.200113, 0.480864, 1.11173", \
-            "0.0699057, 0.104136, 0.211044, 0.492149, 1.12325", \
-            "0.102437, 0.136652, 0.243631, 0.52513, 1.15641", \
-            "0.144836, 0.179941, 0.286987, 0.569004, 1.20054", \
-            "0.160267, 0.20202, 0.309335, 0.591086, 1.22331");
+          values ("0.0594521, 0.0938959, 0.200721, 0.481474, 1.1123", \
+            "0.0704935, 0.104726, 0.211634, 0.492738, 1.12385", \
+            "0.103211, 0.137423, 0.2444, 0.525899, 1.15718", \
+            "0.146061, 0.1812, 0.288241, 0.570257, 1.2018", \
+            "0.162242, 0.204076, 0.311423, 0.593173, 1.2254");
         }
         cell_fall ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.124102, 0.150301, 0.207682, 0.332709, 0.603034", \
-            "0.135723, 0.161845, 0.219227, 0.344273, 0.615421", \
-            "0.178598, 0.204621, 0.262031, 0.38726, 0.658639", \
-            "0.290091, 0.319243, 0.380304, 0.507411, 0.778935", \
-            "0.503685, 0.541938, 0.614846, 0.749168, 1.02243");
+          values ("0.125448, 0.151757, 0.209316, 0.334437, 0.604847", \
+            "0.137042, 0.163277, 0.22084, 0.346006, 0.61717", \
+            "0.179902, 0.206038, 0.263624, 0.388974, 0.660368", \
+            "0.291765, 0.321, 0.382206, 0.509413, 0.780949", \
+            "0.506296, 0.544625, 0.61768, 0.752168, 1.02548");
         }
         rise_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0251622, 0.0696358, 0.220615, 0.623934, 1.53148", \
-            "0.0251264, 0.0696304, 0.220612, 0.623935, 1.53148", \
-            "0.0261587, 0.0700467, 0.220617, 0.623928, 1.53147", \
-            "0.0309594, 0.0717825, 0.221466, 0.624383, 1.53151", \
-            "0.0448204, 0.0801002, 0.222577, 0.625149, 1.53238");
+          values ("0.0252829, 0.0697342, 0.220708, 0.624031, 1.53157", \
+            "0.0252519, 0.0697242, 0.220705, 0.624032, 1.53158", \
+            "0.0262696, 0.0701528, 0.220714, 0.624019, 1.53157", \
+            "0.0311255, 0.071919, 0.221563, 0.624474, 1.53161", \
+            "0.0450391, 0.0803154, 0.222687, 0.625233, 1.53249");
         }
         fall_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0247274, 0.0446796, 0.101648, 0.254041, 0.610449", \
-            "0.0247345, 0.044696, 0.101654, 0.254043, 0.610453", \
-            "0.0247879, 0.0447693, 0.101683, 0.254012, 0.610447", \
-            "0.0302563, 0.0505088, 0.106472, 0.255962, 0.610634", \
-            "0.0448462, 0.0679537, 0.123051, 0.265512, 0.614574");
+          values ("0.024947, 0.0449323, 0.101922, 0.254205, 0.610521", \
+            "0.0249501, 0.0449449, 0.101917, 0.254203, 0.610498", \
+            "0.0250123, 0.0450305, 0.101948, 0.254196, 0.610519", \
+            "0.030435, 0.0507185, 0.106694, 0.256098, 0.610681", \
+            "0.0450355, 0.0681649, 0.12331, 0.265714, 0.614624");
         }
       }
       internal_power () {
@@ -750,20 +750,20 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
         rise_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.00924345, 0.016994, 0.0416329, 0.106578, 0.252385", \
-            "0.009027, 0.0167206, 0.0413881, 0.106357, 0.252162", \
-            "0.00863222, 0.0162198, 0.0409061, 0.105953, 0.251899", \
-            "0.00861334, 0.0160952, 0.0407142, 0.105826, 0.251804", \
-            "0.00998431, 0.0173524, 0.0418666, 0.106949, 0.252992");
+          values ("0.00912751, 0.0168755, 0.0415175, 0.106457, 0.25227", \
+            "0.00891383, 0.0166063, 0.0412744, 0.106245, 0.252052", \
+            "0.00852152, 0.016108, 0.0407941, 0.105844, 0.251789", \
+            "0.00850133, 0.0159827, 0.0406003, 0.105712, 0.251689", \
+            "0.00986816, 0.0172352, 0.0417481, 0.10683, 0.252873");
         }
         fall_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.018166, 0.0112981, -0.0126482, -0.0772902, -0.223054", \
-            "0.0178819, 0.0109966, -0.0129528, -0.0776228, -0.223381", \
-            "0.0176693, 0.0107388, -0.013205, -0.0778406, -0.223559", \
-            "0.0175541, 0.0105158, -0.0134183, -0.0779954, -0.223683", \
-            "0.0183191, 0.0111202, -0.0128952, -0.0774315, -0.223096");
+          values ("0.0185063, 0.0116352, -0.0123095, -0.0769536, -0.22271", \
+            "0.0182225, 0.011336, -0.0126128, -0.0772805, -0.22304", \
+            "0.0180086, 0.0110774, -0.012865, -0.0775006, -0.223217", \
+            "0.0178949, 0.0108558, -0.0130795, -0.0776558, -0.223343", \
+            "0.0186563, 0.0114554, -0.0125602, -0.0770969, -0.222761");
         }
       }
       timing () {
@@ -773,38 +773,38 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
         cell_rise ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0538504, 0.0881771, 0.194529, 0.47487, 1.10581", \
-            "0.0648318, 0.098877, 0.205524, 0.486307, 1.11713", \
-            "0.0928561, 0.127027, 0.23392, 0.515208, 1.14628", \
-            "0.12488, 0.160341, 0.267271, 0.549186, 1.18052", \
-            "0.121565, 0.165975, 0.27374, 0.555318, 1.18739");
+          values ("0.05448, 0.0887814, 0.195096, 0.475419, 1.10632", \
+            "0.0654409, 0.0994688, 0.206081, 0.486848, 1.11766", \
+            "0.0936947, 0.127853, 0.234725, 0.515987, 1.14705", \
+            "0.126247, 0.161734, 0.268641, 0.55052, 1.18185", \
+            "0.123777, 0.168249, 0.276048, 0.557607, 1.18963");
         }
         cell_fall ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.110691, 0.136755, 0.193826, 0.318482, 0.58862", \
-            "0.12018, 0.146148, 0.203213, 0.327889, 0.59871", \
-            "0.165554, 0.191369, 0.248495, 0.37337, 0.644413", \
-            "0.286709, 0.316384, 0.376927, 0.504263, 0.775429", \
-            "0.502605, 0.543576, 0.615747, 0.747419, 1.02096");
+          values ("0.111977, 0.13815, 0.195386, 0.32011, 0.590357", \
+            "0.121451, 0.147532, 0.204762, 0.329547, 0.60038", \
+            "0.166799, 0.192725, 0.250018, 0.375002, 0.646048", \
+            "0.288524, 0.318297, 0.379014, 0.506423, 0.777599", \
+            "0.505443, 0.546557, 0.619012, 0.750906, 1.02447");
         }
         rise_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0246089, 0.0692125, 0.220329, 0.623714, 1.53129", \
-            "0.0246245, 0.0692134, 0.22033, 0.623714, 1.53129", \
-            "0.0261729, 0.0699143, 0.220344, 0.623713, 1.53129", \
-            "0.0323071, 0.0720723, 0.221294, 0.624223, 1.53129", \
-            "0.0488702, 0.0833334, 0.22291, 0.624986, 1.53223");
+          values ("0.0247454, 0.0693218, 0.220426, 0.62381, 1.53138", \
+            "0.024762, 0.0693271, 0.220426, 0.623809, 1.53138", \
+            "0.026245, 0.0699992, 0.220442, 0.623808, 1.53138", \
+            "0.0324304, 0.0722049, 0.221346, 0.624284, 1.53139", \
+            "0.0490443, 0.0835268, 0.223005, 0.625024, 1.53228");
         }
         fall_transition ("del_1_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0247263, 0.0446755, 0.101651, 0.254043, 0.610464", \
-            "0.024729, 0.0446829, 0.101658, 0.254024, 0.610456", \
-            "0.0247551, 0.0447887, 0.101693, 0.254011, 0.610462", \
-            "0.0333496, 0.0517099, 0.106993, 0.256708, 0.610704", \
-            "0.0512164, 0.0729854, 0.122216, 0.26396, 0.616341");
+          values ("0.0249408, 0.0449329, 0.10193, 0.254209, 0.61051", \
+            "0.0249443, 0.0449434, 0.101934, 0.254206, 0.610524", \
+            "0.0249744, 0.0450445, 0.101967, 0.254202, 0.610508", \
+            "0.0335238, 0.0519446, 0.107243, 0.256828, 0.610768", \
+            "0.0514405, 0.0733044, 0.122634, 0.264234, 0.616368");
         }
       }
       internal_power () {
@@ -812,20 +812,20 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
         rise_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.00779078, 0.0155806, 0.0401258, 0.10501, 0.250771", \
-            "0.00754925, 0.0152635, 0.0398885, 0.104769, 0.250477", \
-            "0.00697565, 0.0145753, 0.0392546, 0.104281, 0.250034", \
-            "0.00692068, 0.0143993, 0.0390227, 0.104112, 0.250051", \
-            "0.00848057, 0.0158348, 0.0403466, 0.105428, 0.251447");
+          values ("0.00773559, 0.0155178, 0.0400531, 0.104926, 0.25069", \
+            "0.00749626, 0.0152042, 0.0398209, 0.104695, 0.250405", \
+            "0.0069158, 0.0145125, 0.0391883, 0.104206, 0.249962", \
+            "0.00685193, 0.0143293, 0.0389502, 0.104038, 0.249973", \
+            "0.00840161, 0.015755, 0.0402653, 0.105345, 0.251363");
         }
         fall_power ("power_outputs_5_5") {
           index_1 ("0.01, 0.04, 0.15, 0.5, 1.5");
           index_2 ("0.0005, 0.005, 0.02, 0.06, 0.15");
-          values ("0.0158975, 0.00902016, -0.0149619, -0.0796341, -0.225444", \
-            "0.0155266, 0.00863392, -0.0153478, -0.0800427, -0.225817", \
-            "0.015294, 0.00832765, -0.0156312, -0.0802754, -0.226004", \
-            "0.015534, 0.00844294, -0.0155134, -0.080077, -0.22576", \
-            "0.0171754, 0.00992196, -0.0141251, -0.0786564, -0.224302");
+          values ("0.0162107, 0.00932746, -0.0146638, -0.0793482, -0.225148", \
+            "0.0158432, 0.00894262, -0.0150484, -0.0797502, -0.225527", \
+            "0.015608, 0.00863725, -0.0153297, -0.0799822, -0.225716", \
+            "0.0158394, 0.0087457, -0.0152142, -0.0797828, -0.225471", \
+            "0.0174742, 0.010219, -0.0138305, -0.0783643, -0.224013");
         }
       }
     }
@@ -916,11 +916,11 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
   cell ("sky130_icary_sc_hsr__hvthdr_4") {
     area : 9.5904;
     cell_footprint : "sky130_icary_sc_hsr__hvthdr";
-    cell_leakage_power : 0.0106097;
+    cell_leakage_power : 0.0106129;
     dont_use : true;
     switch_cell_type : coarse_grain;
     leakage_power () {
-      value : 0.0106097;
+      value : 0.0106129;
       when : "SLEEP";
     }
     pg_pin ("KAPWR") {
@@ -953,9 +953,9 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.00551325;
-      rise_capacitance : 0.00551665;
-      fall_capacitance : 0.00550986;
+      capacitance : 0.00574608;
+      rise_capacitance : 0.0057495;
+      fall_capacitance : 0.00574267;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -1003,9 +1003,9 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0108388;
-      rise_capacitance : 0.0108452;
-      fall_capacitance : 0.0108324;
+      capacitance : 0.0110716;
+      rise_capacitance : 0.0110777;
+      fall_capacitance : 0.0110656;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -1053,9 +1053,9 @@ library ("sky130_icary_sc_hsr__tt_025C_1v80") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.0214885;
-      rise_capacitance : 0.0215021;
-      fall_capacitance : 0.0214749;
+      capacitance : 0.0217213;
+      rise_capacitance : 0.0217361;
+      fall_capacitance : 0.0217066;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";

@@ -23,16 +23,38 @@ if {[catch {
   set gdsdir [::icary::build::env ICARY_GDSDIR]
   set out [::icary::build::env ICARY_OUT]
 
-  # lef write options per cell class.  -toplayer: a port's pin geometry only
-  # on the top layer of its net, the rest goes to OBS (kit style: rails on
-  # met1, li1 rails as OBS; a signal that reaches met1 is a met1 pin).  The
-  # tap's nwell is tied to KAPWR inside the cell, so Magic would make the nwell
-  # (and the via landings) part of the KAPWR pin; -hide keeps KAPWR to its met2
-  # track and writes the rest as one blockage per layer, harmless in a
-  # one-site tap (the kit tap's li1 OBS covers it nearly whole too).  Not
-  # -hide elsewhere: the router could then not use met1 over a logic cell.
-  # Not -pinonly: it leaves pin and OBS pieces cut around each other.
-  set options {logic {-toplayer} switch {-toplayer} tie {-toplayer} tap {-hide -toplayer}}
+  # lef write options: -toplayer: a port's pin geometry only on the top layer
+  # of its net, the rest goes to OBS (kit style: rails on met1, li1 rails as
+  # OBS; a signal that reaches met1 is a met1 pin).  Not -hide: it wrote the
+  # tap's met1 blockage 0.12 um short of the met1 in the GDS, and the router
+  # then ran signals into it (block LVS short).  Not -pinonly: it leaves pin
+  # and OBS pieces cut around each other.
+  set options {logic {-toplayer} switch {-toplayer} tie {-toplayer} tap {-toplayer}}
+
+  # The hs tech LEF has no nwell/pwell layers: OpenROAD drops a whole OBS
+  # block that names one (ODB-0176), losing its li1/met1 blockages.  Well
+  # geometry is kept only in the VPB/VNB body pins (read, with a warning, as
+  # pins without shapes); elsewhere (OBS, the tap's KAPWR pin, whose nwell
+  # Magic includes because the well is tied to it) it is dropped.
+  proc strip_wells {block} {
+    set out {}
+    set pin ""
+    set skip 0
+    foreach line [split $block \n] {
+      if {[regexp {^  PIN (\S+)} $line -> pin]} {}
+      if {[regexp {^  OBS} $line]} { set pin OBS }
+      if {[regexp {^\s+LAYER (\S+) ;} $line -> layer]} {
+        set skip [expr {$layer in {nwell pwell} && $pin ni {VPB VNB}}]
+        if {$skip} continue
+      } elseif {$skip && [regexp {^\s+(RECT|POLYGON)} $line]} {
+        continue
+      } else {
+        set skip 0
+      }
+      lappend out $line
+    }
+    return [join $out \n]
+  }
 
   # a definition.tcl sets `definition`; read it in a scratch namespace
   proc definition {func} {
@@ -99,7 +121,7 @@ if {[catch {
     if {![regexp "\n(MACRO $cell\n.*\nEND $cell)\n" $text -> block]} {
       ::icary::fail [list LEF WRITE $cell] "lef.tcl: $f has no MACRO $cell ... END $cell block"
     }
-    append macros $block \n\n
+    append macros [strip_wells $block] \n\n
   }
   set hdr "# $::icary::library -- ICARY retention/standby cells on sky130 hs rows (site unit 0.48 x 3.33).\n"
   append hdr "# Written by Magic `lef write` (scripts/lef.tcl, `make lef`) from build/gds/<cell>.mag; do not edit.\n"

@@ -13,6 +13,7 @@
 #   ::icary::tmeasure::tracks   tracksfile   dict met1_pitch ... met2_offset
 #   ::icary::tmeasure::rails    lef          dict rail_m1_half rail_li_half
 #   ::icary::tmeasure::wells    gds ?cells?  dict nwell_bottom nwell_top nwell_xext implant_edge
+#                                            nsdm_bottom psdm_top
 #   ::icary::tmeasure::all                   all of the above merged
 #   ::icary::tmeasure::compare  data meas    rows {key template measured source status}
 #   ::icary::tmeasure::table    rows         text
@@ -166,7 +167,7 @@ proc ::icary::tmeasure::rails {lef} {
 proc ::icary::tmeasure::wells {gds {cells ""}} {
   variable gdscells
   if {$cells eq ""} { set cells $gdscells }
-  foreach k {nwell_bottom nwell_top nwell_xext implant_edge} { set w($k) {} }
+  foreach k {nwell_bottom nwell_top nwell_xext implant_edge nsdm_bottom psdm_top} { set w($k) {} }
   foreach c $cells {
     set f [::icary::gds::flatten $gds sky130_fd_sc_hs__$c]
     set get [list apply {{f k} { expr {[dict exists $f $k] ? [dict get $f $k] : {}} }} $f]
@@ -188,6 +189,8 @@ proc ::icary::tmeasure::wells {gds {cells ""}} {
     if {[llength $ns] && [llength $ps]} {
       lappend w(implant_edge) [list $c:nsdm_top [tcl::mathfunc::max {*}[lmap r $ns { lindex $r 3 }]]]
       lappend w(implant_edge) [list $c:psdm_bottom [tcl::mathfunc::min {*}[lmap r $ps { lindex $r 1 }]]]
+      lappend w(nsdm_bottom) [list $c [tcl::mathfunc::min {*}[lmap r $ns { lindex $r 1 }]]]
+      lappend w(psdm_top) [list $c [tcl::mathfunc::max {*}[lmap r $ps { lindex $r 3 }]]]
     }
   }
   set cl [join $cells ,]
@@ -195,7 +198,9 @@ proc ::icary::tmeasure::wells {gds {cells ""}} {
     nwell_bottom [list [agree "64/20 in $cl" $w(nwell_bottom)] "hs.gds 64/20 min y ($cl)"] \
     nwell_top    [list [agree "64/20 in $cl" $w(nwell_top)] "hs.gds 64/20 max y ($cl)"] \
     nwell_xext   [list [agree "64/20 past 236/0 in $cl" $w(nwell_xext)] "hs.gds 64/20 x past prBoundary 236/0, both sides ($cl)"] \
-    implant_edge [list [agree "93/44 top, 94/20 bottom in $cl" $w(implant_edge)] "hs.gds nsdm 93/44 max y = psdm 94/20 min y ($cl)"]]
+    implant_edge [list [agree "93/44 top, 94/20 bottom in $cl" $w(implant_edge)] "hs.gds nsdm 93/44 max y = psdm 94/20 min y ($cl)"] \
+    nsdm_bottom  [list [agree "93/44 in $cl" $w(nsdm_bottom)] "hs.gds nsdm 93/44 min y ($cl)"] \
+    psdm_top     [list [agree "94/20 in $cl" $w(psdm_top)] "hs.gds psdm 94/20 max y ($cl)"]]
 }
 
 proc ::icary::tmeasure::all {} {

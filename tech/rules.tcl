@@ -26,6 +26,10 @@ namespace eval ::icary::rules {
     difftap.9  {kind spacing   value 0.340 layer ndiff/nwell desc "ndiff spacing to nwell"}
     difftap.10 {kind enclosure value 0.180 layer nwell/ntap  desc "nwell enclosure of ntap"}
     difftap.11 {kind spacing   value 0.130 layer ptap/nwell  desc "ptap spacing to nwell"}
+    nsd.1      {kind width     value 0.380 layer nsdm        desc "nsdm width"}
+    psd.1      {kind width     value 0.380 layer psdm        desc "psdm width"}
+    nsd.2      {kind spacing   value 0.380 layer nsdm        desc "nsdm spacing (psd.2 alike)"}
+    nsd.5a     {kind enclosure value 0.125 layer nsdm/tap    desc "implant enclosure of diff/tap (nsd.5a, psd.5a)"}
     nsd.10b    {kind area      value 0.07011 layer tap       desc "n/p tap implant area (psd.10b alike)"}
     poly.1a    {kind width     value 0.150 layer poly        desc "poly width (gate length)"}
     poly.2     {kind spacing   value 0.210 layer poly        desc "poly spacing"}
@@ -43,6 +47,8 @@ namespace eval ::icary::rules {
     licon.9    {kind spacing   value 0.235 layer pc/pdiff    desc "poly licon spacing to pdiff (licon.9 + psdm.5a)"}
     licon.11   {kind spacing   value 0.055 layer licon/gate  desc "diff licon spacing to gate"}
     licon.14   {kind spacing   value 0.190 layer pc/diff     desc "poly licon spacing to diff"}
+    licon.15   {kind enclosure value 0.100 layer npc/pc      desc "npc enclosure of a poly licon"}
+    npc.1      {kind width     value 0.270 layer npc         desc "npc width"}
     li.1       {kind width     value 0.170 layer li          desc "li width"}
     li.3       {kind spacing   value 0.170 layer li          desc "li spacing"}
     li.5       {kind enclosure value 0.080 layer li/licon    desc "li enclosure of licon, one direction"}

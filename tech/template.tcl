@@ -25,6 +25,8 @@ namespace eval ::icary::template {
     nwell_top       {value 3.520 source "kit: inv_1 GDS 64/20 y 1.660..3.520"}
     nwell_xext      {value 0.190 source "kit: inv_1 GDS 64/20 x -0.190..w+0.190"}
     implant_edge    {value 1.660 source "kit: inv_1 GDS nsdm 93/44 top = psdm 94/20 bottom = 1.660"}
+    nsdm_bottom     {value -0.190 source "kit: inv_1 GDS nsdm 93/44 full-width band from y -0.190"}
+    psdm_top        {value 3.520 source "kit: inv_1 GDS psdm 94/20 full-width band up to y 3.520"}
     kapwr_m2_bottom {value 2.400 source "ours: met2 y-track 2.64 (0.24+5*0.48) +/- 0.24, below VPWR"}
     kapwr_m2_top    {value 2.880 source "ours: met2 y-track 2.64 (0.24+5*0.48) +/- 0.24, below VPWR"}
     pmos_band_bottom {value 1.840 source "ours: pdiff bottom = nwell_bottom + difftap.8 (as the kit's hs pfets)"}

@@ -15,7 +15,7 @@ foreach n [concat $prims $tapped $rows] {
   lappend need build/reports/drc/$n.magic.txt build/reports/drc/$n.klayout.txt
 }
 foreach n [concat $prims $cells] { lappend need build/reports/lvs/$n.txt }
-foreach n [concat $prims row_taps] { lappend need build/reports/cuts/$n.txt }
+foreach n [concat $prims row_taps $tapped] { lappend need build/reports/cuts/$n.txt }
 foreach n $prims { lappend need build/reports/minedges/$n.txt }
 ::t::need {*}$need
 
@@ -53,12 +53,11 @@ test layouts-2.90 {MOS arrays: the extracted devices are the intended ones (name
 } -result {}
 
 set i 0
-foreach n [concat $prims row_taps] {
-  test layouts-3.[incr i] "$n: every node has the mode's number of cuts" -body {
+foreach n [concat $prims row_taps $tapped] {
+  test layouts-3.[incr i] "$n: every node has the mode's number of cuts, no cut lands on nothing" -body {
     set r [::t::report [::t::rpt cuts $n]]
-    set want [expr {[string match *relaxed* $n] || $n eq "row_taps" ? 2 : 1}]
     list [dict get $r mincuts] [dict get $r few] [expr {[dict get $r nodes] > 0}]
-  } -result [list [expr {[string match *relaxed* $n] || $n eq "row_taps" ? 2 : 1}] 0 1]
+  } -result [list [expr {[string match *relaxed* $n] ? 2 : 1}] 0 1]
 }
 
 test layouts-4.1 {relaxed arrays: no edge below a minimum, none at one without a stated reason} -body {

@@ -74,13 +74,15 @@ namespace eval ::templatetest {
   test template-2.2 {measured values (microns)} kit {
     lmap k {row_height site_width met1_pitch met1_offset li1_xpitch li1_xoffset li1_ypitch
             li1_yoffset met2_pitch met2_offset rail_m1_half rail_li_half nwell_bottom
-            nwell_top nwell_xext implant_edge} { lindex [dict get $meas $k] 0 }
-  } {3.330 0.480 0.370 0.185 0.480 0.240 0.370 0.185 0.480 0.240 0.245 0.085 1.660 3.520 0.190 1.660}
+            nwell_top nwell_xext implant_edge nsdm_bottom psdm_top} { lindex [dict get $meas $k] 0 }
+  } {3.330 0.480 0.370 0.185 0.480 0.240 0.370 0.185 0.480 0.240 0.245 0.085 1.660 3.520 0.190 1.660 -0.190 3.520}
   test template-2.3 {script run: writes the table, exit 0, no DIFF} kit {
     set out [file join $tmp measured.txt]
     set rc [catch {exec [info nameofexecutable] [file join $::icary::root scripts template_measure.tcl] $out} msg]
     set t [::icary::readfile $out]
-    list $rc [regexp {\n16 kit: values, 0 DIFF\n} $t] [regexp {\nnwell_bottom +1\.660 +1\.660 .* ok\n} $t]
+    set nkit [llength [lmap {k v} $::icary::template::data {
+      if {![string match kit:* [dict get $v source]]} continue; set k }]]
+    list $rc [regexp "\n$nkit kit: values, 0 DIFF\n" $t] [regexp {\nnwell_bottom +1\.660 +1\.660 .* ok\n} $t]
   } {0 1 1}
 
   # ---- (c) the comparison and the measurers catch faults -----------------

@@ -24,6 +24,7 @@ proc ::icary::build::newcell {name} {
   catch {erase *}
   set ::icary::draw::log {}
   set ::icary::draw::portidx 0
+  set ::icary::draw::hints {}
 }
 
 # The parameter sweep of each primitive kind in each mode: a list of
@@ -185,14 +186,16 @@ proc ::icary::build::finish {top out devs} {
   select top cell
   set ports {}
   foreach l [::icary::build::labels] { lappend ports $l }
+  # GDS first: Magic 8.3's .mag save garbles the mask hints (implant bands)
+  # of the cell in memory, and a GDS written after it would lose them
+  set gds [file join $out $top.gds]
+  gds write $gds.tmp
+  file rename -force $gds.tmp $gds
   # save by name from inside $out: "save /path/x" would name the cell by its path
   set here [pwd]
   cd $out
   save $top
   cd $here
-  set gds [file join $out $top.gds]
-  gds write $gds.tmp
-  file rename -force $gds.tmp $gds
   set sp "* $top: reference netlist written from the primitive parameters\n"
   append sp ".subckt $top [join [lsort -unique $ports] { }]\n"
   set i 0
@@ -204,6 +207,8 @@ proc ::icary::build::finish {top out devs} {
   }
   append sp ".ends\n"
   ::icary::writefile [file join $out $top.ref.spice] $sp
+  # mask hints (implant bands, areaid.sc) for whoever reloads the .mag
+  ::icary::writefile [file join $out $top.hints] "$::icary::draw::hints\n"
   # the rule mode the layout was drawn in, read by the checks (cut count)
   ::icary::writefile [file join $out $top.mode] "[::icary::rules::mode]\n"
 }

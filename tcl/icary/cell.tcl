@@ -5,6 +5,7 @@
 #   kapwr   1: add the KAPWR met2 track across the cell (port KAPWR)
 #   nwell   1: draw the row's nwell band (kit edges, extended past the sides)
 #   bodies  1: VPB port on the nwell, VNB port on a pwell strip (substrate)
+#   implants 1: nsdm/psdm as full-width bands split at the implant edge
 # Draws the VGND/VPWR met1 rails and li rails with mcons on the li tracks,
 # the nwell band, sets prBoundary (FIXED_BBOX) and areaid.sc
 # (MASKHINTS_STDCELL), and labels the power ports.  Returns
@@ -30,6 +31,7 @@ proc ::icary::cell::frame {params} {
     kapwr {default 0 type bool desc "KAPWR met2 track"}
     nwell {default 1 type bool desc "nwell band"}
     bodies {default 1 type bool desc "VPB (nwell) and VNB (substrate) body ports"}
+    implants {default 1 type bool desc "full-width nsdm/psdm bands as the kit's cells"}
   } $params]
   set W [expr {[dict get $p sites] * [T site_width]}]
   set H [T row_height]
@@ -69,6 +71,12 @@ proc ::icary::cell::frame {params} {
     ::icary::draw::rect met2 {*}$kb
     ::icary::draw::label KAPWR met2 {*}$kb inout power
     dict set ports KAPWR [list met2 $kb]
+  }
+  if {[dict get $p implants]} {
+    # full-width implant bands like the kit's cells, so that abutting
+    # implants merge instead of leaving slivers (nsd.1/psd.1)
+    ::icary::draw::hint NSDM [list [list 0 [T nsdm_bottom] $W [T implant_edge]]]
+    ::icary::draw::hint PSDM [list [list 0 [T implant_edge] $W [T psdm_top]]]
   }
   if {$::icary::draw::enabled} {
     # prBoundary and areaid.sc, in Magic's internal units

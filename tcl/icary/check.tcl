@@ -62,6 +62,12 @@ namespace eval ::icary::check {
     licon.9 "poly licon to pdiff: needs implant layers"
     nsd.10b "tap implant area: needs implant layers"
     hvtp.4 "pfet to hvtp: needs implant layers"
+    nsd.1 "nsdm width: implant layers, drawn by Magic (DRC checks them)"
+    psd.1 "psdm width: implant layers, drawn by Magic (DRC checks them)"
+    nsd.5a "implant enclosure of tap: implant layers, drawn by Magic"
+    nsd.2 "implant spacing: implant layers, drawn by Magic"
+    licon.15 "npc enclosure of poly licon: npc, drawn by Magic"
+    npc.1 "npc width: npc, drawn by Magic"
   }
 }
 

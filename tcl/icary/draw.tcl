@@ -13,6 +13,7 @@
 namespace eval ::icary::draw {
   variable log {}
   variable portidx 0
+  variable hints {}
   variable enabled [expr {[info commands ::paint] ne ""}]
   # Magic contact types by cut kind.
   variable cutkind {
@@ -108,6 +109,31 @@ proc ::icary::draw::cutarray {type x1 y1 x2 y2 sp {maxx 0} {maxy 0}} {
 proc ::icary::draw::snap {v} {
   set g $::icary::grid_nm
   return [expr {int(floor(double($v) / $g)) * $g}]
+}
+
+# ::icary::draw::hint --  add rectangles (nm) to a Magic mask-hint layer
+#   (MASKHINTS_<layer>: NSDM, PSDM, STDCELL ...), drawn as that GDS layer on
+#   output.  Kept in ::icary::draw::hints too: Magic 8.3 saves mask hints into
+#   a .mag without their values, so whoever reloads a .mag re-applies them.
+proc ::icary::draw::hint {layer rects} {
+  variable hints
+  variable enabled
+  set all [expr {[dict exists $hints $layer] ? [dict get $hints $layer] : {}}]
+  lappend all {*}$rects
+  dict set hints $layer $all
+  if {$enabled} { applyhint $layer $all }
+}
+
+# ::icary::draw::applyhint --  set MASKHINTS_<layer> of the edit cell to the
+#   rectangles (nm), converted to Magic's internal units.
+proc ::icary::draw::applyhint {layer rects} {
+  magic::box values 0um 0um 1um 1um
+  set upu [lindex [magic::box values] 2]
+  set v {}
+  foreach r $rects {
+    foreach c $r { lappend v [expr {round([::icary::um $c] * $upu)}] }
+  }
+  magic::property MASKHINTS_$layer $v
 }
 
 # ::icary::draw::snapup --  round up to the manufacturing grid.

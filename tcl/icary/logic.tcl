@@ -221,6 +221,11 @@ proc ::icary::logic::draw {spec} {
 
   # ---- frame, then paint
   set frame [::icary::cell::frame [list sites $sites kapwr 1]]
+  # npc as one full-width band over the poly contacts (the kit's cells draw
+  # such bands; separate npc islands next to a neighbour's band break npc.2)
+  set e15 [R licon.15]
+  set npc [list 0 [expr {$pcy1 - $e15}] $W [expr {$pcy1 + $c + $e15}]]
+  ::icary::draw::hint NPC [list $npc]
   set elems {}   ;# net -> list of {x1 x2 ylo yhi rlo rhi kind}
   set devices {}
   foreach pl $plan off $offs {
@@ -386,6 +391,13 @@ proc ::icary::logic::draw {spec} {
       }
     }
     lassign $pick a b lo hi
+    if {[lindex $pick 6] eq "pad"} {
+      # an input pad's li runs the height of its pad region (nothing else is
+      # there), so the router finds access points clear of the cell's met1
+      set lo [expr {min($lo, $ymin - $tw / 2)}]
+      set hi [expr {max($hi, $ymax + $tw / 2)}]
+      ::icary::draw::rect li $a $lo $b $hi
+    }
     ::icary::draw::label $net li $a $lo $b $hi $dir signal
     dict set pins $net [list li [list $a $lo $b $hi]]
   }
