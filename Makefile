@@ -17,7 +17,7 @@ include mk/config.mk
 # appends its report targets to CHECK_TARGETS
 CHECK_TARGETS :=
 .DEFAULT_GOAL := all
--include mk/views.mk mk/sim.mk mk/char.mk
+-include mk/views.mk mk/sim.mk mk/char.mk mk/block.mk
 
 .PHONY: all setup refs primitives cells drc lvs checks mutants wellbias test clean images help
 all: setup refs primitives cells
@@ -136,7 +136,7 @@ docs/template.png: $(B)/gds/row_template.gds scripts/klayout_png.rb
 
 # ---- tests ---------------------------------------------------------------
 # staged, timed (reports/ci-times.txt); ends with "N passed, N failed"
-CI_STAGES ?= setup refs primitives cells drc lvs checks
+CI_STAGES ?= setup refs primitives cells drc lvs sim block checks
 test:
 	@$(TCLSH) scripts/ci.tcl $(JOBS) $(CI_STAGES)
 

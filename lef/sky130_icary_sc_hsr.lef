@@ -42,7 +42,7 @@ MACRO sky130_icary_sc_hsr__tapkapwrvgnd_1
         RECT 0.155 2.945 0.325 3.015 ;
         RECT 0.085 2.400 0.395 2.945 ;
         RECT 0.155 2.165 0.325 2.400 ;
-        RECT 0.155 0.085 0.325 1.155 ;
+        RECT 0.155 0.085 0.325 1.150 ;
         RECT 0.000 -0.085 0.480 0.085 ;
       LAYER met1 ;
         RECT 0.070 2.400 0.410 2.945 ;

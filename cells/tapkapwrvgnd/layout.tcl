@@ -18,15 +18,16 @@ proc ::icary::cells::tapkapwrvgnd {params} {
   set x [::icary::draw::snap [expr {$xc - $c / 2}]]
   # substrate tap below the implant edge, its li running down into the VGND
   # li rail.  Implants as full-width bands (hints below): psdm around the
-  # ptap ending nsd.2 below the neighbours' psdm band (which starts at the
-  # implant edge), nsdm around the ntap starting nsd.2 above their nsdm band.
+  # ptap ending nsd.2 below the lowest psdm band edge of the kit cells it may
+  # abut (psdm_low_edge), nsdm around the ntap starting nsd.2 above the
+  # neighbours' nsdm band.
   # The ptap starts where the kit tap's does, nsd.1 + nsd.5a above the
   # bottom of the nsdm band, so the psdm leaves the band's corner whole.
   set enc [::icary::rules::get nsd.5a]
   set py1 [expr {max([$T rail_li_half] + [::icary::rules::get li.3], \
     [$T nsdm_bottom] + [::icary::rules::get nsd.1] + $enc)}]
   set py2 [expr {min([$T implant_edge] - [::icary::rules::get difftap.11] - [::icary::rules::get difftap.3], \
-    [$T implant_edge] - [::icary::rules::get nsd.2] - $enc)}]
+    [$T psdm_low_edge] - [::icary::rules::get nsd.2] - $enc)}]
   set pt [::icary::prim::tapstrip [list x [$um $x] y [$um $py1] len [$um [expr {$py2 - $py1}]] \
     orient v type ptap met1 0 label 0]]
   lassign [lindex [dict get $pt ports B] 1] a b cc d

@@ -1,0 +1,27 @@
+# block/sta.tcl -- OpenSTA: timing of the routed block at tt (025C 1v80),
+# reading our Liberty and the kit hs Liberty, the final netlist, SDC and SPEF.
+#   ICARY_HSLIB ICARY_LIB ICARY_V ICARY_SDC ICARY_SPEF ICARY_TOP
+#   [ICARY_PERIOD: override the clock period (the checker's fault case)]
+#   sta -no_init -exit block/sta.tcl
+# Prints "RESULT key=value" lines for scripts/block_check.tcl.
+read_liberty $::env(ICARY_HSLIB)
+read_liberty $::env(ICARY_LIB)
+read_verilog $::env(ICARY_V)
+link_design $::env(ICARY_TOP)
+read_sdc $::env(ICARY_SDC)
+if {[info exists ::env(ICARY_PERIOD)] && $::env(ICARY_PERIOD) ne ""} {
+  create_clock -name vclk -period $::env(ICARY_PERIOD)
+  set_input_delay  [expr {0.2 * $::env(ICARY_PERIOD)}] -clock vclk [all_inputs]
+  set_output_delay [expr {0.2 * $::env(ICARY_PERIOD)}] -clock vclk [all_outputs]
+}
+read_spef $::env(ICARY_SPEF)
+report_checks -path_delay max -fields {slew cap input_pins} -digits 3
+report_checks -path_delay min -digits 3
+set period [get_property [get_clocks vclk] period]
+set wns [sta::worst_slack -max]
+set whs [sta::worst_slack -min]
+set tns [sta::total_negative_slack -max]
+puts "RESULT period=$period wns=[format %.4f $wns] tns=[format %.4f $tns] whs=[format %.4f $whs]"
+# the worst path: its startpoint and endpoint
+set p [find_timing_paths -path_delay max]
+puts "RESULT_PATH [get_full_name [get_property $p startpoint]] [get_full_name [get_property $p endpoint]] [format %.4f [get_property $p slack]]"

@@ -1,0 +1,32 @@
+# block/stats.tcl -- openroad: what the routed block is made of, from the
+# final odb.  Prints "STAT key value" lines for scripts/block_check.tcl:
+#   die/core size, rows, sites per row, instance counts and areas by master,
+#   by group (kit logic, kit fill, ICARY cells by function), utilisation.
+#   ICARY_ODB=/abs/6_final.odb openroad -no_init -exit block/stats.tcl
+read_db $::env(ICARY_ODB)
+set b [ord::get_db_block]
+set dbu [$b getDbUnitsPerMicron]
+proc um {v} { return [format %.3f [expr {double($v) / $::dbu}]] }
+set d [$b getDieArea]
+set c [$b getCoreArea]
+puts "STAT die [um [$d dx]]x[um [$d dy]]"
+puts "STAT core [um [$c dx]]x[um [$c dy]]"
+set rows [$b getRows]
+puts "STAT rows [llength $rows]"
+puts "STAT sites_per_row [[lindex $rows 0] getSiteCount]"
+array set n {}; array set a {}
+foreach i [$b getInsts] {
+  set m [$i getMaster]
+  set k [$m getName]
+  incr n($k)
+  if {![info exists a($k)]} { set a($k) 0.0 }
+  set a($k) [expr {$a($k) + double([$m getWidth]) * [$m getHeight] / $dbu / $dbu}]
+}
+foreach k [lsort [array names n]] { puts "STAT master $k $n($k) [format %.3f $a($k)]" }
+puts "STAT core_area [format %.3f [expr {double([$c dx]) * [$c dy] / $dbu / $dbu}]]"
+# nets: signal nets and the supply nets with their iterm counts
+foreach net {KAPWR VPWR VGND sleep_hdr sleep_iso sleepb_iso} {
+  set nn [$b findNet $net]
+  if {$nn eq "NULL"} { puts "STAT net $net missing"; continue }
+  puts "STAT net $net [llength [$nn getITerms]] [$nn getSigType] dont_touch=[$nn isDoNotTouch]"
+}

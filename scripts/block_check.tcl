@@ -1,0 +1,529 @@
+# scripts/block_check.tcl -- the checks of the routed ICARY block (mk/block.mk).
+#   tclsh scripts/block_check.tcl ?-expect pass|fail? COMMAND ARGS...
+# Every check writes a short text result file ending in "verdict pass|fail"
+# and "expect pass|fail" (-expect, default pass) and exits 0: the same
+# checker proves a good block and, with -expect fail, that it catches a
+# damaged copy.  The results are kept whatever they say, so the reports show
+# every failure; `gate` then fails (exit 1) if any verdict differs from its
+# expectation.  A tool that gives no verdict at all is an error (exit 1).
+#
+# Commands (paths absolute or relative to the repo root):
+#   layers GDS TOP OUT               routing shapes of TOP on met1..met5 (68/20..72/20)
+#   drc-klayout GDS TOP OUT          KLayout sky130A_mr.drc feol+beol+offgrid (0 items)
+#   drc-magic GDS TOP OUT            Magic drc(full) in hierarchical context (0)
+#   lvs EXT PWRV HSREF TOP OUT       netgen: extracted layout vs powered netlist
+#   mutate-netlist KIND IN OUT       damaged copy of a powered netlist (KIND swap|hdr)
+#   mutate-gds GDS TOP OUT           damaged copy of the merged GDS (a met1 gap)
+#   stats ODB OUT                    instance counts/areas/rows (openroad)
+#   sta V SDC SPEF LIB TOP OUT ?PERIOD?  OpenSTA at tt: wns >= 0
+#   standby EXT TOP CORNER OUTDIR OUT    ngspice: KAPWR current headers on/off, VPWR off
+#   gate FILES...                    exit 1 unless every verdict is as expected
+#   report OUT PIECES...             reports/block.txt from the result files
+#   report-standby OUT PAPER PIECES...   reports/block-standby.txt
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require icary
+
+namespace eval ::blk {
+  variable root $::icary::root
+  variable expect pass
+}
+
+proc ::blk::die {msg} { puts stderr "block_check.tcl: $msg"; exit 1 }
+
+# write a result file: lines of "key value", then "verdict pass|fail";
+# exit according to -expect
+proc ::blk::finish {out lines ok} {
+  variable expect
+  set verdict [expr {$ok ? "pass" : "fail"}]
+  lappend lines "verdict $verdict" "expect $expect"
+  file mkdir [file dirname $out]
+  ::icary::writefile $out.tmp [join $lines \n]\n
+  file rename -force $out.tmp $out
+  puts "[file tail $out]: verdict $verdict (expected $expect)"
+  exit 0
+}
+
+proc ::blk::run {cmd log {envs {}}} {
+  set r [::icary::tools::_run block_check $cmd $log $envs]
+  return $r
+}
+
+# ---------------------------------------------------------------- layers
+# The ORFS merge writes routing with the platform .lyt; with the kit's
+# unreadable keys it lands on 68/0..72/0 (toolchain-facts.md 6).  Count the
+# top cell's own shapes (the routing; cells are references) per layer.
+proc ::blk::layers {gds top out} {
+  set g [::icary::gds::read $gds]
+  if {![dict exists $g cells $top]} { die "layers: no cell $top in $gds" }
+  set c [dict get $g cells $top]
+  set n [dict create]
+  foreach key {boundaries boxes} {
+    foreach e [dict get $c $key] { dict incr n [lindex $e 0]/[lindex $e 1] }
+  }
+  foreach e [dict get $c paths] { dict incr n [lindex $e 0]/[lindex $e 1] }
+  set lines [list "gds $gds" "top $top"]
+  set ok 1
+  foreach {name l} {met1 68 met2 69 met3 70 met4 71 met5 72} {
+    set k [expr {[dict exists $n $l/20] ? [dict get $n $l/20] : 0}]
+    set k0 [expr {[dict exists $n $l/0] ? [dict get $n $l/0] : 0}]
+    lappend lines "$name $l/20 $k shapes ($l/0: $k0)"
+    if {$k == 0} { set ok 0 }
+  }
+  finish $out $lines $ok
+}
+
+# ---------------------------------------------------------------- DRC
+proc ::blk::drc_klayout {gds top out} {
+  set thr [expr {[info exists ::env(BLK_CORES)] ? $::env(BLK_CORES) : 2}]
+  set r [::icary::tools::klayout_drc $gds $out.lyrdb $top $thr]
+  set lines [list "tool klayout sky130A_mr.drc feol beol offgrid" "gds $gds" "total [dict get $r total]" \
+      "ms $::icary::tools::last_ms(klayout_drc)"]
+  dict for {k v} [dict get $r rules] { lappend lines "rule $k $v" }
+  finish $out $lines [expr {[dict get $r total] == 0}]
+}
+proc ::blk::drc_magic {gds top out} {
+  set r [::icary::tools::magic_drc $gds $top $out.magic]
+  set lines [list "tool magic drc(full)" "gds $gds" "total [dict get $r total]" \
+      "ms $::icary::tools::last_ms(magic_drc)"]
+  dict for {k v} [dict get $r rules] { lappend lines "rule {$k} $v" }
+  finish $out $lines [expr {[dict get $r total] == 0}]
+}
+
+# ---------------------------------------------------------------- LVS
+# netgen decides nothing by exit code: the verdict is the last "Final
+# result:", no "Property errors", and the JSON top cell without bad nets,
+# bad elements, property errors or unmatched pins (as ::icary::tools::lvs).
+proc ::blk::lvs {ext pwrv hsref top out} {
+  variable root
+  set refs [lsort [glob -directory [file join $root cells] */sky130_icary_sc_hsr__*.spice]]
+  set prefix [file rootname $out]
+  file delete -force $prefix.out $prefix.json
+  set r [run [list netgen -batch source [file join $root block lvs.tcl]] $prefix.log \
+      [dict create ICARY_EXT [file normalize $ext] ICARY_HSREF [file normalize $hsref] \
+         ICARY_CELLREFS $refs ICARY_PWRV [file normalize $pwrv] ICARY_TOP $top ICARY_OUT $prefix]]
+  if {![file isfile $prefix.out]} { die "lvs: netgen wrote no $prefix.out (see $prefix.log)" }
+  set text [::icary::readfile $prefix.out]
+  set finals [regexp -all -inline -line {^Final result:\s*(.*)$} $text]
+  if {![llength $finals]} { die "lvs: no \"Final result:\" in $prefix.out" }
+  set final [string trim [lindex $finals end]]
+  if {$final eq ""} {
+    # netgen prints "Final result: " then the reason on the next line
+    set i [string last "Final result:" $text]
+    set final [string trim [lindex [split [string range $text $i end] \n] 1]]
+  }
+  # the top cell's device/net counts: the last pair in the report
+  set dev {}; set nets {}
+  foreach l [split $text \n] {
+    if {[regexp {^Number of devices:\s*(\d+)[^|]*\|Number of devices:\s*(\d+)} $l -> a b]} { set dev "$a $b" }
+    if {[regexp {^Number of nets:\s*(\d+)[^|]*\|Number of nets:\s*(\d+)} $l -> a b]} { set nets "$a $b" }
+  }
+  set ok [expr {$final eq "Circuits match uniquely."}]
+  set why {}
+  if {!$ok} { lappend why "final: $final" }
+  if {[string first "Property errors were found." $text] >= 0} { set ok 0; lappend why "property errors" }
+  if {![file isfile $prefix.json]} { set ok 0; lappend why "no json" } else {
+    set j [::icary::readfile $prefix.json]
+    set k [string last "\"name\":" $j]
+    set topj [expr {$k >= 0 ? [string range $j $k end] : ""}]
+    if {$topj eq ""} { set ok 0; lappend why "json has no top cell" }
+    foreach key {badnets badelements properties} {
+      if {[regexp [format {"%s":\s*\[([^\]]*)\]} $key] $topj -> body] && [string trim $body] ne ""} {
+        set ok 0; lappend why "json $key not empty"
+      }
+    }
+    if {[string first "(no matching pin)" $topj] >= 0} { set ok 0; lappend why "json pins unmatched" }
+  }
+  # cells compared on the way (hs cells vs themselves, ours vs hand SPICE)
+  set ncells [regexp -all -line {^(Circuits|Netlists) match uniquely\.} $text]
+  set lines [list "layout $ext" "reference $pwrv + $hsref + [llength $refs] ICARY hand schematics" \
+      "final $final" "devices $dev" "nets $nets" "subcircuits_matched $ncells" \
+      "ms [dict get $r ms]"]
+  if {[llength $why]} { lappend lines "reason [join $why {; }]" }
+  finish $out $lines $ok
+}
+
+# Damaged copies of the powered netlist (write_verilog -include_pwr_gnd).
+#   swap  the always-on header driver u_aon_hdr with its A and X nets swapped
+#   hdr   header u_hdr_03 on the wrong control net (the clamp's sleepb_iso)
+proc ::blk::mutate_netlist {kind in out} {
+  set t [::icary::readfile $in]
+  # one instance statement: "<master> <name> ( ... );"
+  switch -- $kind {
+    swap { set inst u_aon_hdr }
+    hdr  { set inst u_hdr_03 }
+    default { die "mutate-netlist: kind $kind is not swap or hdr" }
+  }
+  if {![regexp -indices "\\s$inst \\(\[^;\]*\\);" $t r]} { die "mutate-netlist: no instance $inst in $in" }
+  set s [string range $t {*}$r]
+  switch -- $kind {
+    swap {
+      if {![regexp {\.A\(([^)]*)\)} $s -> a] || ![regexp {\.X\(([^)]*)\)} $s -> x]} { die "mutate-netlist: $inst has no .A/.X" }
+      set s2 [string map [list ".A($a)" ".A($x)" ".X($x)" ".X($a)"] $s]
+      set what "$inst: .A($a) .X($x) swapped"
+    }
+    hdr {
+      if {![regexp {\.SLEEP\(([^)]*)\)} $s -> a]} { die "mutate-netlist: $inst has no .SLEEP" }
+      if {![regexp {\.X\(sleepb_iso\)} $t]} { die "mutate-netlist: no net sleepb_iso driven in $in" }
+      set s2 [string map [list ".SLEEP($a)" ".SLEEP(sleepb_iso)"] $s]
+      set what "$inst: .SLEEP($a) -> .SLEEP(sleepb_iso)"
+    }
+  }
+  if {$s2 eq $s} { die "mutate-netlist: $kind changed nothing" }
+  set t [string replace $t {*}$r $s2]
+  ::icary::writefile $out.tmp $t
+  file rename -force $out.tmp $out
+  ::icary::writefile [file rootname $out].what "$what\n"
+  puts "mutate-netlist: $what"
+}
+
+# Damaged copy of the merged GDS for the DRC checkers: two met1 squares
+# 0.30 x 0.30 um, 0.10 um apart (m1.2 asks 0.14), added to the top cell in
+# the empty die corner; everything else is copied unchanged.
+proc ::blk::mutate_gds {in top out} {
+  set g [::icary::gds::read $in]
+  if {![dict exists $g cells $top]} { die "mutate-gds: no cell $top in $in" }
+  if {[dict get $g dbu] != 1} { die "mutate-gds: dbu [dict get $g dbu] nm, expected 1" }
+  set c [dict get $g cells $top]
+  set b [dict get $c boundaries]
+  lappend b {68 20 {1000 1000 1300 1000 1300 1300 1000 1300}} {68 20 {1400 1000 1700 1000 1700 1300 1400 1300}}
+  dict set c boundaries $b
+  dict set g cells $top $c
+  ::icary::gds::writedict $out.tmp $g
+  file rename -force $out.tmp $out
+  puts "mutate-gds: met1 squares at (1.0,1.0) and (1.4,1.0) um, 0.10 um apart"
+}
+
+# ---------------------------------------------------------------- stats
+proc ::blk::stats {odb out} {
+  variable root
+  set r [run [list openroad -no_init -exit [file join $root block stats.tcl]] $out.log \
+      [dict create ICARY_ODB [file normalize $odb]]]
+  set lines {}
+  foreach l [split [dict get $r out] \n] {
+    if {[regexp {^STAT (.*)$} $l -> rest]} { lappend lines $rest }
+  }
+  if {[dict get $r rc] != 0 || ![llength $lines]} { die "stats: openroad failed (see $out.log)" }
+  finish $out $lines 1
+}
+
+# ---------------------------------------------------------------- STA
+proc ::blk::sta {v sdc spef lib top out {period ""}} {
+  variable root
+  set hslib [file join $::env(FLOW_HOME) platforms sky130hs lib sky130_fd_sc_hs__tt_025C_1v80.lib]
+  set r [run [list sta -no_init -exit [file join $root block sta.tcl]] $out.log \
+      [dict create ICARY_HSLIB $hslib ICARY_LIB [file normalize $lib] ICARY_V [file normalize $v] \
+         ICARY_SDC [file normalize $sdc] ICARY_SPEF [file normalize $spef] ICARY_TOP $top \
+         ICARY_PERIOD $period]]
+  set o [dict get $r out]
+  if {![regexp -line {^RESULT period=(\S+) wns=(\S+) tns=(\S+) whs=(\S+)$} $o -> p wns tns whs]} {
+    die "sta: no RESULT line (see $out.log)"
+  }
+  regexp -line {^RESULT_PATH (\S+) (\S+) (\S+)$} $o -> from to sl
+  set warn [regexp -all -line {^Warning} $o]
+  set lines [list "corner tt_025C_1v80 (hs tt Liberty + [file tail $lib])" "period_ns $p" \
+      "wns_ns $wns" "tns_ns $tns" "hold_wns_ns $whs" "worst_path $from -> $to" "sta_warnings $warn" \
+      "ms [dict get $r ms]"]
+  finish $out $lines [expr {$wns >= 0 && $whs >= 0}]
+}
+
+# ---------------------------------------------------------------- standby
+# ngspice on the LVS-extracted netlist of the whole block (devices with
+# their drawn sizes and junction areas; no wiring R/C -- irrelevant for DC).
+# The virtual VPWR net (drain side of the headers) has no pin: it is found
+# as the net on the VPWR port of the header instances and renamed vpwr_virt.
+# Two runs, inputs static:
+#   on   sleep=0 sleep_b=VDD: headers on; an operating point
+#   off  sleep=VDD sleep_b=0: headers off.  A plain operating point with the
+#        rail floating is ill-conditioned at gmin 1e-15 (ngspice falls back
+#        to a pseudo-transient and returned non-physical points, e.g. a
+#        negative KAPWR current, that moved with the tolerances).  So the
+#        rail is driven by a source Vv swept 0..VDD in 10 mV steps: where
+#        the source current crosses zero the rail is at its own floating
+#        level (header leakage in = domain leakage out); meas interpolates
+#        the rail voltage and the KAPWR current there.
+# ICARY_STANDBY_HOLD_ON=1 keeps the headers on in the "off" run (the
+# checker's fault case: a block whose headers never switch off).
+proc ::blk::_join {text} { string map [list "\n+" " "] $text }
+
+proc ::blk::standby {ext top corner outdir out} {
+  set outdir [file normalize $outdir]
+  if {![regexp {^(tt|ss|ff|sf|fs)_(\d+)C_(\d)v(\d\d)$} $corner -> model t v1 v2]} {
+    die "standby: corner $corner is not like tt_025C_1v80"
+  }
+  set temp [scan $t %d]
+  set vdd [expr {$v1 + [scan $v2 %d] / 100.0}]
+  file mkdir $outdir
+  set text [_join [::icary::readfile $ext]]
+  # subckt port lists
+  set ports [dict create]
+  foreach {- name plist} [regexp -all -inline -line {^\.subckt\s+(\S+)\s+(.*)$} $text] {
+    dict set ports $name [regexp -all -inline {\S+} $plist]
+  }
+  if {![dict exists $ports $top]} { die "standby: no .subckt $top in $ext" }
+  # top body
+  set i0 [string first ".subckt $top " $text]
+  set i1 [string first "\n.ends" $text $i0]
+  set body [string range $text $i0 $i1]
+  # the virtual VPWR: VPWR port net of every header instance (all equal)
+  set vnets {}
+  set nhdr 0
+  foreach l [split $body \n] {
+    set w [regexp -all -inline {\S+} $l]
+    set m [lindex $w end]
+    if {![string match sky130_icary_sc_hsr__hvthdr_* $m]} continue
+    set k [lsearch -exact [dict get $ports $m] VPWR]
+    lappend vnets [lindex $w [expr {$k + 1}]]
+    incr nhdr
+  }
+  set vnets [lsort -unique $vnets]
+  if {$nhdr == 0 || [llength $vnets] != 1} { die "standby: $nhdr headers, VPWR nets {$vnets} (expected one net)" }
+  set vnet [lindex $vnets 0]
+  # rename it in the top body (whole tokens) and add it as a port
+  set nb {}
+  foreach l [split $body \n] {
+    lappend nb [join [lmap w [split $l " "] { expr {$w eq $vnet ? "vpwr_virt" : $w} }] " "]
+  }
+  set nb [join $nb \n]
+  set tp [dict get $ports $top]
+  regsub "^\\.subckt $top \[^\n\]*" $nb ".subckt $top [join $tp { }] vpwr_virt" nb
+  set net [string replace $text $i0 $i1 $nb]
+  set simnet [file join $outdir $top.sim.spice]
+  ::icary::writefile $simnet $net
+  # sources
+  set ins [lsearch -all -inline -regexp $tp {^in\d+$}]
+  set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+  set hold [expr {[info exists ::env(ICARY_STANDBY_HOLD_ON)] && $::env(ICARY_STANDBY_HOLD_ON)}]
+  set head "* ICARY block standby: $top at $corner (scripts/block_check.tcl)\n"
+  append head ".lib \"$lib\" $model\n.include \"$simnet\"\n.temp $temp\n"
+  append head ".option gmin=1e-15 noinit\n"
+  append head "X1 [join $tp { }] vpwr_virt $top\n"
+  append head "VK KAPWR 0 $vdd\nVG VGND 0 0\n"
+  # static inputs: a fixed pattern (about 2 in 5 inputs high)
+  set pattern {}
+  set k 0
+  foreach p [lsort -dictionary $ins] {
+    set b [expr {(($k * 7 + 3) % 5) < 2 ? 1 : 0}]
+    append head "V$p $p 0 [expr {$b * $vdd}]\n"
+    lappend pattern "$p=$b"
+    incr k
+  }
+  # on: operating point
+  set d $head
+  append d "Vsleep sleep 0 0\nVsleepb sleep_b 0 $vdd\n.control\nop\n"
+  append d "let i_on = -i(VK)\nlet v_on = v(vpwr_virt)\necho \"RESULT i_on=\$&i_on v_on=\$&v_on\"\n.endc\n.end\n"
+  set deck_on [file join $outdir standby_${corner}_on.spice]
+  ::icary::writefile $deck_on $d
+  set r [::icary::tools::ngspice $deck_on {i_on v_on}]
+  set ms $::icary::tools::last_ms(ngspice)
+  set ion [dict get $r i_on]; set von [dict get $r v_on]
+  # off: rail swept, zero crossing of its source current
+  set d $head
+  if {$hold} {
+    append d "* fault case: headers held on (sleep stays 0)\nVsleep sleep 0 0\nVsleepb sleep_b 0 0\n"
+  } else {
+    append d "Vsleep sleep 0 $vdd\nVsleepb sleep_b 0 0\n"
+  }
+  append d "Vv vpwr_virt 0 0\n.control\ndc Vv 0 $vdd 0.01\n"
+  append d "let ik = -i(VK)\nlet iv = -i(Vv)\n"
+  append d "meas dc v_off when iv=0\nmeas dc i_off find ik when iv=0\n"
+  append d "let iv0 = iv\[0\]\nlet ivn = iv\[length(iv)-1\]\n"
+  append d "echo \"RESULT iv_at_0=\$&iv0 iv_at_vdd=\$&ivn\"\n"
+  append d "echo \"RESULT v_off=\$&v_off i_off=\$&i_off\"\n.endc\n.end\n"
+  set deck_off [file join $outdir standby_${corner}_off.spice]
+  ::icary::writefile $deck_off $d
+  set r [::icary::tools::ngspice $deck_off {iv_at_0 iv_at_vdd}]
+  incr ms $::icary::tools::last_ms(ngspice)
+  set crossing [expr {[dict exists $r v_off] && [dict exists $r i_off]}]
+  set lines [list "corner $corner" "model $model" "temp_C $temp" "vdd_V $vdd" "headers $nhdr" \
+      "devices [_devices $net $top]" \
+      "i_kapwr_on_A [format %.4g $ion]" "v_vpwr_on_V [format %.4f $von]"]
+  if {$crossing} {
+    set ioff [dict get $r i_off]; set voff [dict get $r v_off]
+    set red [expr {$ion > 0 ? 100.0 * (1.0 - $ioff / $ion) : 0}]
+    lappend lines "i_kapwr_off_A [format %.4g $ioff]" "v_vpwr_off_V [format %.4f $voff]" \
+        "reduction_pct [format %.2f $red]"
+  } else {
+    lappend lines "i_kapwr_off_A none" "v_vpwr_off_V none" "reduction_pct none" \
+        "off_note no floating level in 0..$vdd V (rail source current [dict get $r iv_at_0] .. [dict get $r iv_at_vdd] A)"
+  }
+  lappend lines "inputs [join $pattern { }]" "ms $ms"
+  if {$hold} { lappend lines "fault headers_held_on" }
+  # pass: headers off cut the KAPWR current by at least 10x and the rail
+  # floats below half VDD; headers on: the rail within 2 % of VDD
+  set ok [expr {$crossing && $ion > 0 && $ioff > 0 && $ioff * 10 < $ion && $voff < 0.5 * $vdd && $von > 0.98 * $vdd}]
+  finish $out $lines $ok
+}
+
+# number of devices of the flattened top cell
+proc ::blk::_devices {text top} {
+  set cnt [dict create]
+  set cur ""
+  foreach l [split $text \n] {
+    if {[regexp {^\.subckt\s+(\S+)} $l -> cur]} { dict set cnt $cur {dev 0 inst {}}; continue }
+    if {[regexp {^\.ends} $l]} { set cur ""; continue }
+    if {$cur eq "" || ![regexp {^X} $l]} continue
+    set m [lindex [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $l] *=*] end]
+    if {[string match sky130_fd_pr__* $m]} {
+      dict set cnt $cur dev [expr {[dict get $cnt $cur dev] + 1}]
+    } else {
+      dict set cnt $cur inst [concat [dict get $cnt $cur inst] [list $m]]
+    }
+  }
+  proc ::blk::_n {cnt c} {
+    if {![dict exists $cnt $c]} { return 0 }
+    set n [dict get $cnt $c dev]
+    foreach s [dict get $cnt $c inst] { incr n [_n $cnt $s] }
+    return $n
+  }
+  return [_n $cnt $top]
+}
+
+# ---------------------------------------------------------------- reports
+proc ::blk::kv {file} {
+  set d [dict create]
+  foreach l [split [string trimright [::icary::readfile $file] \n] \n] {
+    if {[regexp {^(\S+) ?(.*)$} $l -> k v]} { dict lappend d $k $v }
+  }
+  return $d
+}
+proc ::blk::one {d k} { expr {[dict exists $d $k] ? [lindex [dict get $d $k] 0] : "?"} }
+
+# reports/block.txt: PIECES are name=file pairs
+proc ::blk::report {out args} {
+  set p [dict create]
+  foreach a $args { lassign [split $a =] k f; dict set p $k [kv $f] }
+  set st [dict get $p stats]
+  set L {}
+  lappend L "# ICARY block: ISCAS-85 c432 in a header-gated domain on sky130hs rows"
+  lappend L "# written by scripts/block_check.tcl report (make block-check); see block/README.md"
+  # a run on other views than the repo's, or with ORFS overrides, says so first
+  if {[dict exists $p orfs]} {
+    set o [dict get $p orfs]
+    set std [list lef [file join $::blk::root lef sky130_icary_sc_hsr.lef] lib [file join $::blk::root lib sky130_icary_sc_hsr__tt_025C_1v80.lib]]
+    foreach {k v} $std {
+      if {[lindex [dict get $o $k] 0 0] ne $v} { lappend L "# NOT THE REPO VIEWS: $k [lindex [dict get $o $k] 0 0]" }
+    }
+    if {[lindex [dict get $o orfs_args] 0] ne "none"} { lappend L "# ORFS OVERRIDES: [lindex [dict get $o orfs_args] 0]" }
+  }
+  lappend L ""
+  lappend L "die_um [one $st die]   core_um [one $st core]   rows [one $st rows] x [one $st sites_per_row] sites"
+  # cells by type
+  set groups [dict create]
+  set tot 0; set totn 0; set logic 0; set logicn 0
+  lappend L "" "cells by type (count, total area um^2):"
+  foreach m [dict get $st master] {
+    lassign $m name n a
+    lappend L [format "  %-36s %4d %9.2f" $name $n $a]
+    incr totn $n; set tot [expr {$tot + $a}]
+    if {![string match *__fill_* $name] && ![string match *__tap* $name]} { set logic [expr {$logic + $a}]; incr logicn $n }
+  }
+  set core [one $st core_area]
+  lappend L [format "  %-36s %4d %9.2f" total $totn $tot]
+  lappend L [format "cells without fill/taps: %d, %.2f um^2 = %.1f %% of the core (%.2f um^2)" $logicn $logic [expr {100.0 * $logic / $core}] $core]
+  foreach n [dict get $st net] { lappend L "net $n" }
+  if {[dict exists $p orfs]} {
+    set o [dict get $p orfs]
+    lappend L "" [format "ORFS run: %.0f s wall, NUM_CORES %s (%s cores visible)" [one $o orfs_wall_s] [one $o cores] [one $o nproc]]
+    foreach k {lef lib orfs_args} { lappend L "  $k [lindex [dict get $o $k] 0]" }
+  }
+  lappend L "" "timing (OpenSTA, tt_025C_1v80, SPEF from the routed block):"
+  set s [dict get $p sta]
+  lappend L "  period [one $s period_ns] ns  wns [one $s wns_ns] ns  tns [one $s tns_ns] ns  hold wns [one $s hold_wns_ns] ns  -> [one $s verdict]"
+  lappend L "  worst path [lindex [dict get $s worst_path] 0]"
+  lappend L "" "layers of 6_final.gds (routing in the top cell):"
+  foreach k {met1 met2 met3 met4 met5} { lappend L "  $k [one [dict get $p layers] $k]" }
+  lappend L "  -> [one [dict get $p layers] verdict]"
+  lappend L "" "checks on the merged GDS (each with its fault case, which must fail):"
+  foreach {k label} {drck "KLayout DRC sky130A_mr (feol beol offgrid)" drcm "Magic DRC drc(full)"} {
+    lappend L [format "  %-44s %s items -> %s" $label [one [dict get $p $k] total] [one [dict get $p $k] verdict]]
+  }
+  set lv [dict get $p lvs]
+  lappend L [format "  %-44s %s (devices %s, nets %s) -> %s" "netgen LVS (Magic extract vs odb netlist)" \
+      [lindex [dict get $lv final] 0] [lindex [dict get $lv devices] 0] [lindex [dict get $lv nets] 0] [one $lv verdict]]
+  foreach k [lsort [dict keys $p mut*]] {
+    set m [dict get $p $k]
+    if {[dict exists $m final]} { set det [lindex [dict get $m final] 0]
+    } elseif {[dict exists $m total]} { set det "[one $m total] items"
+    } elseif {[dict exists $m wns_ns]} { set det "wns [one $m wns_ns] ns"
+    } elseif {[dict exists $m met1]} { set det "shapes on 68/20..72/20: [lmap l {met1 met2 met3 met4 met5} { lindex [dict get $m $l] 0 1 }]"
+    } else { set det "" }
+    lappend L [format "  fault %-38s %s -> %s (expected fail)" $k $det [one $m verdict]]
+  }
+  ::icary::writefile $out.tmp [join $L \n]\n
+  file rename -force $out.tmp $out
+  puts "wrote $out"
+}
+
+# reports/block-standby.txt: PIECES are corner=file pairs
+proc ::blk::report_standby {out paper args} {
+  set L {}
+  lappend L "# ICARY block standby: KAPWR supply current with the headers on and off"
+  lappend L "# ngspice on the LVS-extracted netlist of the whole routed block (kit hs cells,"
+  lappend L "# ICARY cells), sky130 device models, .option gmin=1e-15, inputs static;"
+  lappend L "# written by scripts/block_check.tcl report-standby (make block-check)"
+  lappend L ""
+  lappend L [format "%-14s %6s %5s %14s %14s %9s %14s %12s" corner temp_C vdd_V I_on_A I_off_A reduct_% V_vpwr_off_V verdict]
+  foreach a $args {
+    lassign [split $a =] c f
+    set d [kv $f]
+    lappend L [format "%-14s %6s %5s %14s %14s %9s %14s %12s" $c [one $d temp_C] [one $d vdd_V] \
+        [one $d i_kapwr_on_A] [one $d i_kapwr_off_A] [one $d reduction_pct] [one $d v_vpwr_off_V] [one $d verdict]]
+  }
+  set d [kv [lindex [split [lindex $args 0] =] 1]]
+  lappend L "" "static input pattern: [dict get $d inputs]"
+  lappend L "devices simulated: [one $d devices]; headers: [one $d headers]"
+  lappend L "" "Context only (different process, method and circuit style): the second reference"
+  lappend L "paper ([file tail $paper]), Table II, 32 nm BPTM, TT, 0.9 V, random vectors,"
+  lappend L "leakage of ISCAS-85 benchmarks without and with its optimal reverse body bias:"
+  # the table rows as printed in the paper, read from the file
+  set t [::icary::readfile $paper]
+  set i [string first "TABLE II" $t]
+  set j [string first "TABLE III" $t $i]
+  set rows 0
+  foreach l [split [string range $t $i $j] \n] {
+    if {[regexp {^(C\d+)\t(\d+)\t[^\t]*\t(.*)$} $l -> ckt ng rest]} {
+      set f [split $rest \t]
+      lappend L [format "  %-6s gates %-4s non-optimized uW (25/50/100 C) %s  optimized nW %s  reduction %s" \
+          $ckt $ng [join [lrange $f 0 2] /] [join [lrange $f 3 5] /] [join [lmap x [lrange $f 6 8] {string trim $x}] /]]
+      incr rows
+    }
+  }
+  if {$rows == 0} { die "report-standby: Table II rows not found in $paper" }
+  lappend L "" "The paper's c432 row (98.7 % at 25 C) compares body-biased against unbiased"
+  lappend L "leakage; this block compares a header-gated domain off against on."
+  ::icary::writefile $out.tmp [join $L \n]\n
+  file rename -force $out.tmp $out
+  puts "wrote $out"
+}
+
+proc ::blk::gate {args} {
+  set bad {}
+  foreach f $args {
+    set d [kv $f]
+    if {![dict exists $d verdict] || ![dict exists $d expect]} { lappend bad "[file tail $f] (no verdict)"; continue }
+    if {[one $d verdict] ne [one $d expect]} { lappend bad "[file tail $f] ([one $d verdict], expected [one $d expect])" }
+  }
+  if {[llength $bad]} {
+    puts "block checks failed: [join $bad {, }]"
+    exit 1
+  }
+  puts "block checks: all [llength $args] verdicts as expected"
+}
+
+# ---------------------------------------------------------------- main
+set args $argv
+if {[lindex $args 0] eq "-expect"} {
+  set ::blk::expect [lindex $args 1]
+  if {$::blk::expect ni {pass fail}} { ::blk::die "-expect must be pass or fail" }
+  set args [lrange $args 2 end]
+}
+set cmd [lindex $args 0]
+set args [lrange $args 1 end]
+set map {layers layers drc-klayout drc_klayout drc-magic drc_magic lvs lvs mutate-netlist mutate_netlist
+         mutate-gds mutate_gds stats stats sta sta standby standby report report report-standby report_standby gate gate}
+if {![dict exists $map $cmd]} { ::blk::die "unknown command \"$cmd\"; one of: [dict keys $map]" }
+if {[catch {::blk::[dict get $map $cmd] {*}$args} msg opts]} {
+  if {[string match "wrong # args*" $msg]} { ::blk::die "$cmd: $msg" }
+  puts stderr [dict get $opts -errorinfo]
+  ::blk::die "$cmd: $msg"
+}
