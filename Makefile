@@ -97,7 +97,7 @@ mutants: $(MUT_RPT)
 lvs: $(LVS_RPT)
 WELL_RPT := $(R)/wellbias/row_template.txt $(R)/wellbias/row_kittap.txt
 wellbias: $(WELL_RPT)
-checks: drc lvs $(CUT_RPT) $(WELL_RPT) mutants $(CHECK_TARGETS) reports/primitives.txt reports/minedges.txt reports/template-measured.txt
+checks: drc lvs $(CUT_RPT) $(WELL_RPT) mutants $(CHECK_TARGETS) reports/mutants.txt reports/primitives.txt reports/minedges.txt reports/template-measured.txt
 
 # the template's kit: values re-measured from the kit views where they lie
 .PHONY: template-check
@@ -119,6 +119,11 @@ $(R)/wellbias/%.txt: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/check.tcl
 	$(TCLSH) scripts/check.tcl wellbias $(abspath $<) $* $(abspath $@)
 $(R)/minedges/%.txt: $(B)/gds/%.gds $(CHECK_SRC)
 	$(TCLSH) scripts/check.tcl minedges $(abspath $<) $* $(abspath $@)
+
+# every damaged copy, the check that caught it and its message (committed)
+reports/mutants.txt: $(MUT_RPT) $(filter $(R)/sim/mut_%,$(SIM_MUT_RPT)) $(LEF_RPT) $(XOR_RPT) \
+    $(R)/char/libcheck.txt $(R)/char/resim.txt $(BLK_FAULTS) $(BLK_STANDBY_FAULT) scripts/mutants_report.tcl
+	$(TCLSH) scripts/mutants_report.tcl $(abspath $(R)) $(abspath $(BB)) $@
 
 # short tables a reviewer reads in a diff (committed)
 reports/primitives.txt: $(DRC_RPT) $(LVS_RPT) $(CUT_RPT) scripts/summary.tcl

@@ -48,4 +48,16 @@ test mutants-3.2 {... which DRC and LVS both pass (only the relaxed check can se
        [dict get [::t::report [::t::rpt lvs mut_relaxed]] match]
 } -result {0 0 1}
 
+test mutants-4.1 {every damaged copy of the suite (layouts, cells, views, Liberty, block) is caught} -body {
+  ::t::need reports/mutants.txt
+  set rows 0
+  set missed {}
+  foreach line [lrange [split [::icary::readfile $::t::root/reports/mutants.txt] \n] 2 end] {
+    if {$line eq ""} continue
+    incr rows
+    if {[string match *MISSED* $line]} { lappend missed $line }
+  }
+  list [expr {$rows >= 20}] $missed
+} -result {1 {}}
+
 ::t::finish

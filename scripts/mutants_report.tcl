@@ -1,0 +1,53 @@
+# scripts/mutants_report.tcl -- one table of every damaged copy (mutant) the
+# checks are run on, the check that must catch it, whether it did, and the
+# check's message (from the reports the make rules wrote).
+#   tclsh scripts/mutants_report.tcl BUILD_REPORTS_DIR BLOCK_DIR OUT
+# A row whose report is missing or whose check passed is "MISSED"; the script
+# then exits 1 (tests/mutants.test asserts none is missed).
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require icary
+lassign $argv R BB out
+
+# damage | report file | check | regexp that means "caught" | regexp whose
+# first group is the message
+set rows [list \
+  "met1 gap cut below m1.2 (primitive)"      $R/drc/mut_spacing.klayout.txt  "KLayout DRC" {total [1-9]} {\n\d+\t(\S+)} \
+  "met1 gap cut below m1.2 (primitive)"      $R/drc/mut_spacing.magic.txt    "Magic DRC"   {total [1-9]} {\n\d+\t([^\n]+)} \
+  "only contact of a drain removed"          $R/lvs/mut_contact.txt          "netgen LVS"  {match 0} {reason ([^\n]+)} \
+  "relaxed node left with one cut"           $R/cuts/mut_relaxed.txt         "cut count"   {few [1-9]} {few (\d+)} \
+  "iso0n inputs A and SLEEP_B swapped"       $R/sim/mut_iso0n_swap.txt       "netgen LVS"  {lvs_match 0} {lvs_reason ([^\n]+)} \
+  "iso0n output label on the inner node"     $R/sim/mut_iso0n_outy.txt       "simulation"  {sim_ok 0} {\n(fails \d+)} \
+  "iso0n SLEEP_B series nfet removed"        $R/sim/mut_iso0n_nostack.txt    "simulation"  {sim_ok 0} {\n(fails \d+)} \
+  "hvthdr_4 drain strip cut (inner node)"    $R/sim/mut_hvthdr4_cut.txt      "header Ron"  {sim_ok 0} {\n(ron \S+)} \
+  "hvthdr_4 drain strip cut (inner node)"    $R/sim/mut_hvthdr4_cut.txt      "netgen LVS"  {lvs_match 0} {lvs_reason ([^\n]+)} \
+  "LEF pin A moved off its shape"            $R/views/mut_lef_pinshift.txt   "LEF check"   {errors [1-9]} {\nERROR ([^\n]+)} \
+  "LEF VPB moved"                            $R/views/mut_lef_vpbshift.txt   "LEF check"   {errors [1-9]} {\nERROR ([^\n]+)} \
+  "LEF output declared INPUT"                $R/views/mut_lef_direction.txt  "LEF check"   {errors [1-9]} {\nERROR ([^\n]+)} \
+  "kit hs inv_1 copied as our cell"          $R/views/mut_xor_kitcopy_hs.txt "kit XOR"     {equal [1-9]} {(equal \d+)} \
+  "kit hd nand2_1 copied as our cell"        $R/views/mut_xor_kitcopy_hd.txt "kit XOR"     {equal [1-9]} {(equal \d+)} \
+  "Liberty delay halved"                     $R/char/resim.txt               "re-simulation" {mutant_caught 1} {\n(mutant [^\n]+)} \
+  "Liberty number halved / brace removed"    $R/char/libcheck.txt            "equality, OpenSTA, yosys" {mutant_number equality_caught 1} {(mutant_syntax [^\n]+)} \
+  "block: routing on the kit's wrong layers" $BB/mut-layers.txt              "layer check" {verdict fail} {\n(shapes[^\n]*|[^\n]*68/20[^\n]*)} \
+  "block: met1 gap 0.10 um"                  $BB/mut-drc-klayout.txt         "KLayout DRC" {verdict fail} {(rule [^\n]+)} \
+  "block: met1 gap 0.10 um"                  $BB/mut-drc-magic.txt           "Magic DRC"   {verdict fail} {(total \d+)} \
+  "block: two nets swapped"                  $BB/mut-lvs-swap.txt            "netgen LVS"  {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \
+  "block: header on the wrong control"       $BB/mut-lvs-hdr.txt             "netgen LVS"  {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \
+  "block: 0.5 ns clock"                      $BB/mut-sta.txt                 "OpenSTA"     {verdict fail} {(wns_ns \S+)} \
+  "block: headers held on in standby"        $BB/mut-standby.txt             "standby"     {verdict fail} {(reduction[^\n]*|[^\n]*reduct[^\n]*)} \
+]
+set text "# Damaged copies made at run time and the check that must catch each (make checks)\n"
+append text [format "%-42s %-26s %-7s %s\n" damage check caught message]
+set missed 0
+foreach {what file check caught msgre} $rows {
+  set ok 0
+  set msg "(no report $file)"
+  if {[file isfile $file]} {
+    set t [::icary::readfile $file]
+    set ok [regexp $caught $t]
+    set msg [expr {[regexp $msgre $t -> m] ? [string range [string trim $m] 0 70] : "-"}]
+  }
+  if {!$ok} { incr missed }
+  append text [format "%-42s %-26s %-7s %s\n" $what $check [expr {$ok ? "yes" : "MISSED"}] $msg]
+}
+::icary::writefile $out $text
+exit [expr {$missed > 0}]

@@ -17,19 +17,20 @@ The library is **`sky130_icary_sc_hsr`** (source `icary`, type `sc`, name
 It uses the kit `sky130A` under `$PDK_ROOT` only, and the kit's hs views where
 they lie (`$FLOW_HOME/platforms/sky130hs`); nothing of the kit is copied.
 
-## What is here (release 1, first part)
+## What is here (release 1)
 
 | piece | where | status |
 |---|---|---|
-| row template (3.33 um, 0.48 um site, rails, tracks, wells, KAPWR met2 track) | `tech/template.tcl`, [docs/template.md](docs/template.md) | kit values re-measured by `make template-check` (`reports/template-measured.txt`) |
+| row template (3.33 um, 0.48 um site, rails, tracks, wells, implant bands, KAPWR met2 track) | `tech/template.tcl`, [docs/template.md](docs/template.md) | kit values re-measured by `make template-check` (`reports/template-measured.txt`) |
 | design rules with kit names, relaxed-rule margin | `tech/rules.tcl` | relaxed = kit minimum + 0.020 um on every width/spacing/enclosure/extension, cut sizes exact, 2 cuts on every node |
-| primitives (Magic Tcl, one proc each) | `tcl/icary/prim.tcl` | fingered `nfet_01v8` and `pfet_01v8_hvt`, tap strip (h/v), guard ring, li1→met3 via stack |
-| cell frame | `tcl/icary/cell.tcl` | rails, li rails with mcons on the li tracks, nwell band, KAPWR track, prBoundary/areaid.sc |
-| well tap for gated rows | `cells/tapkapwrvgnd/` | `sky130_icary_sc_hsr__tapkapwrvgnd_1`: nwell → KAPWR, substrate → VGND |
-| checks | `tcl/icary/{tools,gds,geom,check}.tcl`, `scripts/check.tcl` | Magic drc(full), KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen LVS, cut count, min-edge report, well bias |
+| primitives (Magic Tcl, one proc each) | `tcl/icary/prim.tcl` | fingered `nfet_01v8` and `pfet_01v8_hvt`, tap strip (h/v), guard ring, li1->met3 via stack; min-edge report `reports/minedges.txt` |
+| cell frame and logic generator | `tcl/icary/cell.tcl`, `tcl/icary/logic.tcl` | rails, bodies, implant/npc bands, KAPWR track; static CMOS columns routed in li/met1 |
+| release 1 cells | `cells/`, [docs/cells.md](docs/cells.md) | well tap, hvt headers 4/8/16 fingers, always-on buffers x2/x4/x8, isolation clamps to 0 and 1, tie-high/low |
+| views | `lef/`, `lib/`, `cells/*/*.v` | LEF by Magic; Liberty tt_025C_1v80 and ss_100C_1v60 by our ngspice characteriser; Verilog models |
+| checks | `tcl/icary/{tools,gds,geom,check,sim,char}.tcl`, `scripts/` | Magic drc(full), KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen LVS against hand schematics, cut count, well bias, post-extraction simulation, OpenSTA/yosys, kit XOR, each with damaged copies |
+| routed block | `block/`, `mk/block.mk` | ISCAS-85 c432 on kit hs cells behind our headers (ORFS); merged GDS DRC/LVS, STA, standby current (`reports/block*.txt`) |
 
-Headers, always-on buffers, isolation clamps and tie cells (issue 3), the routed
-block (issue 4) and Liberty/LEF views are not built yet.
+Not done yet: release 2 (retention flip-flops) and release 3 (canary banks).
 
 ## Layout of the project
 
@@ -57,9 +58,11 @@ build/                      everything generated (git-ignored)
 
 `make primitives` (arrays of every primitive over a parameter sweep, both rule
 modes), `make cells`, `make drc`, `make lvs`, `make wellbias`, `make mutants`,
-`make checks` (all reports plus `reports/primitives.txt`,
-`reports/minedges.txt`, `reports/template-measured.txt`), `make images` (PNGs
-in `build/images/` and `docs/template.png`), `make test`, `make clean`.
+`make sim`, `make lef` and `make lib` (regenerate the committed views),
+`make lefcheck`, `make libcheck`, `make resim`, `make xor`, `make kitcompare`,
+`make block` / `make block-check`, `make checks` (every report), `make images`
+(PNGs in `build/images/`, `docs/template.png`, `build/block/icary_block.png`),
+`make test` (timed stages, `reports/ci-times.txt`), `make clean`.
 
 ## How a check decides
 
@@ -75,6 +78,16 @@ check.
 
 ## Tools
 
-Magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45, Tcl 8.6 with tcltest, make —
-all already on the machine; `scripts/setup.sh` checks them and records the
-versions in `build/nodeinfo.txt`. No tcllib and no Python packages are used.
+Magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45, yosys, OpenROAD and OpenSTA,
+OpenROAD-flow-scripts (sky130hs), Tcl 8.6 with tcltest, make — all already on
+the machine; `scripts/setup.sh` checks them and records the versions in
+`build/nodeinfo.txt`. No tcllib and no Python packages are used. Ruby appears
+twice, for KLayout's batch API only (`scripts/klayout_png.rb` pictures,
+`scripts/row.rb` row assembly), where KLayout offers no Tcl.
+
+Tool traps met on the way (beyond `docs/notes/toolchain-facts.md`):
+Magic 8.3.629's RC extraction gives capacitances 100x too large unless it
+uses `extract do all` (`tests/tools.test` tools-3.1b); its `.mag` save drops
+mask-hint values (we write GDS first and keep the hints beside it); netgen
+misreads SPICE instance names like `XP1` (our schematics use `X<n>`); KLayout's
+`sky130A_mr.drc` checks nothing without feol/beol.
