@@ -135,6 +135,15 @@ test tools-2.4 {klayout_drc: wrong top cell is caught} -constraints rows -body {
     [file exists $::T/drc/wrongtop.lyrdb]
 } -result {1 0}
 
+test tools-1.9 {tools run without the make jobserver (ngspice spins a thread on it)} -body {
+  set save [expr {[info exists ::env(MAKEFLAGS)] ? $::env(MAKEFLAGS) : ""}]
+  set ::env(MAKEFLAGS) "r -j2 --jobserver-auth=fifo:/tmp/none"
+  set r [::icary::tools::_run test [list env] ""]
+  set after [info exists ::env(MAKEFLAGS)]
+  if {$save eq ""} { unset ::env(MAKEFLAGS) } else { set ::env(MAKEFLAGS) $save }
+  list [regexp -line {^MAKEFLAGS=} [dict get $r out]] $after
+} -result {0 1}
+
 # ------------------------------------------------------------ extraction
 
 test tools-3.1 {extract: hd inv_1 read where it lies -> LVS and RC netlists} -body {

@@ -79,9 +79,19 @@ proc ::icary::tools::_outfile {who arg path what} {
 # for a non-zero exit (the caller decides).
 proc ::icary::tools::_run {who cmd log {envs {}} {cwd ""}} {
   set saved {}
+  # No make jobserver for the tools: with MAKEFLAGS' --jobserver-auth in its
+  # environment ngspice 45 starts a second thread that spins on the fifo,
+  # which made characterisation 20x slower on two cores.
+  foreach k {MAKEFLAGS MFLAGS MAKELEVEL} {
+    if {![dict exists $envs $k]} { dict set envs $k "" }
+  }
   dict for {k v} $envs {
     if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
-    set ::env($k) $v
+    if {$v eq "" && $k in {MAKEFLAGS MFLAGS MAKELEVEL}} {
+      unset -nocomplain ::env($k)
+    } else {
+      set ::env($k) $v
+    }
   }
   set here [pwd]
   set t0 [clock milliseconds]
