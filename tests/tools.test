@@ -135,7 +135,7 @@ test tools-2.4 {klayout_drc: wrong top cell is caught} -constraints rows -body {
     [file exists $::T/drc/wrongtop.lyrdb]
 } -result {1 0}
 
-test tools-1.9 {tools run without the make jobserver (ngspice spins a thread on it)} -body {
+test tools-1.9 {tools run without the make jobserver} -body {
   set save [expr {[info exists ::env(MAKEFLAGS)] ? $::env(MAKEFLAGS) : ""}]
   set ::env(MAKEFLAGS) "r -j2 --jobserver-auth=fifo:/tmp/none"
   set r [::icary::tools::_run test [list env] ""]
@@ -250,6 +250,16 @@ test tools-5.2 {ngspice: a meas that fails -> required RESULT missing error} -bo
   list [dict exists $d never] [catch {timed ngspice/missing {::icary::tools::ngspice $deck {t63 never}}} m] \
     [string match {*ngspice: required RESULT "never" is missing*} $m]
 } -result {0 1 1}
+
+test tools-5.2b {ngspice runs single-threaded (a .spiceinit with num_threads=1 beside the deck)} -body {
+  set d [file join $::T ngthreads]
+  file mkdir $d
+  set f [open $d/t.sp w]
+  puts $f "* thread count\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"RESULT i=\$&v1#branch\"\n.endc\n.end"
+  close $f
+  set r [::icary::tools::ngspice $d/t.sp i]
+  list [dict exists $r i] [string trim [::icary::readfile $d/.spiceinit]]
+} -result {1 {set num_threads=1}}
 
 test tools-5.3 {ngspice: netlist error -> non-zero exit caught} -body {
   set deck $::T/sim/rc_err.sp

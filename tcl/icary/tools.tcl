@@ -79,9 +79,8 @@ proc ::icary::tools::_outfile {who arg path what} {
 # for a non-zero exit (the caller decides).
 proc ::icary::tools::_run {who cmd log {envs {}} {cwd ""}} {
   set saved {}
-  # No make jobserver for the tools: with MAKEFLAGS' --jobserver-auth in its
-  # environment ngspice 45 starts a second thread that spins on the fifo,
-  # which made characterisation 20x slower on two cores.
+  # No make jobserver for the tools: they run one job each and must not
+  # take part in (or block on) the parent make's jobserver.
   foreach k {MAKEFLAGS MFLAGS MAKELEVEL} {
     if {![dict exists $envs $k]} { dict set envs $k "" }
   }
@@ -425,7 +424,12 @@ proc ::icary::tools::ngspice {deck {required {}}} {
   set who ::icary::tools::ngspice
   set deck [_infile $who deck $deck "a SPICE deck"]
   set log [file rootname $deck].log
-  set r [_run $who [list ngspice -b $deck] $log {} [file dirname $deck]]
+  # one thread per ngspice: its OpenMP default is 2 (num_threads), and two
+  # runs on two cores then oversubscribe and spin at every barrier (30x
+  # slower characterisation).  make -j gives the parallelism instead.
+  set init [file join [file dirname $deck] .spiceinit]
+  if {![file exists $init]} { ::icary::writefile $init "set num_threads=1\n" }
+  set r [_run $who [list ngspice -b $deck] $log {OMP_WAIT_POLICY PASSIVE} [file dirname $deck]]
   set last_ms(ngspice) [dict get $r ms]
   set out [dict get $r out]
   if {[dict get $r rc] != 0} {
