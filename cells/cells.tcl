@@ -18,3 +18,7 @@ lappend ::icary::cells \
   sky130_icary_sc_hsr__hvthdr_4   hvthdr min {fingers 4} \
   sky130_icary_sc_hsr__hvthdr_8   hvthdr min {fingers 8} \
   sky130_icary_sc_hsr__hvthdr_16  hvthdr min {fingers 16}
+# Release 2: retention flip-flops (slave latch and its clock gate on KAPWR)
+lappend ::icary::cells \
+  sky130_icary_sc_hsr__srdfxtp_1  srdfxtp min {} \
+  sky130_icary_sc_hsr__srdfrtp_1  srdfrtp min {}

@@ -155,6 +155,15 @@ proc ::icary::draw::label {name layer x1 y1 x2 y2 {dir inout} {use signal}} {
   magic::port $name use $use
 }
 
+# ::icary::draw::text --  a text label NAME on LAYER over the box, not a port:
+#   names an internal node in the extracted netlist (for probing).
+proc ::icary::draw::text {name layer x1 y1 x2 y2} {
+  variable enabled
+  if {!$enabled} { return }
+  magic::box values [_um $x1] [_um $y1] [_um $x2] [_um $y2]
+  magic::label $name c $layer
+}
+
 # ::icary::draw::extent --  bounding box of the log entries from index START on,
 #   optionally only for the given layers.
 proc ::icary::draw::extent {start {layers {}}} {

@@ -31,13 +31,17 @@ proc ::icary::logic::T {k} { return [::icary::template::get $k] }
 
 # Check the spec; returns {segments wn wp l pins} in nm.
 proc ::icary::logic::_spec {who spec} {
-  set p [checkparams $who {
-    segments {required 1 type list desc "list of {gates .. n .. p ..} segments"}
+  set spec_w {
     wn {default 0.74 type double min 0.42 max 0.93 grid 0.005 rule "difftap.2, nmos band" desc "nfet finger width (um)"}
     wp {default 1.12 type double min 0.42 max 1.12 grid 0.005 rule "difftap.2, VPWR li rail" desc "pfet finger width (um)"}
+  }
+  set p [checkparams $who [concat {
+    segments {required 1 type list desc "list of {gates .. n .. p ..} segments"}
+  } $spec_w {
     l  {default 0.15 type double min 0.15 max 1 grid 0.005 rule poly.1a desc "gate length (um)"}
     pins {default {} type list desc "NET input|output ... to label"}
-  } $spec]
+    labels {default {} type list desc "internal nets to name by a text label (no port)"}
+  }] $spec]
   set segs [dict get $p segments]
   if {![llength $segs]} { fail [list PARAM RANGE segments] "$who: parameter segments is empty; give at least one segment" }
   set i 0
@@ -45,6 +49,17 @@ proc ::icary::logic::_spec {who spec} {
   foreach s $segs {
     incr i
     foreach k {gates n p} { if {![dict exists $s $k]} { dict set s $k {} } }
+    # per-segment finger widths (a storage loop sized apart from the rest)
+    foreach k {wn wp} {
+      if {[dict exists $s $k]} {
+        dict set s $k [dict get [checkparams "$who: segment $i" [list $k [dict get $spec_w $k]] [list $k [dict get $s $k]]] $k]
+      } else {
+        dict set s $k [dict get $p $k]
+      }
+    }
+    foreach k [dict keys $s] {
+      if {$k ni {gates n p wn wp}} { fail [list PARAM RANGE segments] "$who: segment $i: unknown key \"$k\"; allowed gates, n, p, wn, wp" }
+    }
     lappend norm $s
     set G [llength [dict get $s gates]]
     if {$G < 1} { fail [list PARAM RANGE segments] "$who: segment $i has no gates" }
@@ -90,8 +105,8 @@ proc ::icary::logic::draw {spec} {
   set who logic::draw
   set p [_spec $who $spec]
   set segs [dict get $p segments]
-  set wn [nm [dict get $p wn]]
-  set wp [nm [dict get $p wp]]
+  set wn [nm [tcl::mathfunc::max {*}[lmap s $segs {dict get $s wn}]]]
+  set wp [nm [tcl::mathfunc::max {*}[lmap s $segs {dict get $s wp}]]]
   set l  [nm [dict get $p l]]
   set c  [R licon.1]
   set cm [R ct.1]
@@ -110,13 +125,7 @@ proc ::icary::logic::draw {spec} {
   }
   set ymid [::icary::draw::snap [expr {($ny2 + $py1) / 2}]]
   # cut rows of the strips, li extents
-  foreach {side y1 y2} [list n $ny1 $ny2 p $py1 $py2] {
-    lassign [::icary::draw::fit [expr {$y2 - $y1 - 2 * $e5a}] $c $csp] ncut($side) off
-    set clo($side) [expr {$y1 + $e5a + $off}]
-    set chi($side) [expr {$clo($side) + $ncut($side) * $c + ($ncut($side) - 1) * $csp}]
-    set lilo($side) [expr {$clo($side) - [R li.5]}]
-    set lihi($side) [expr {$chi($side) + [R li.5]}]
-  }
+  _strips $ny1 $ny2 $py1 $py2
   set railtop [expr {[T row_height] - [T rail_li_half] - [R li.3]}]
   if {$lihi(p) > $railtop} {
     fail [list PARAM RANGE wp] "$who: parameter wp=[dict get $p wp] brings the p strips' li within li.3 of the VPWR li rail"
@@ -220,6 +229,7 @@ proc ::icary::logic::draw {spec} {
   set W [expr {$sites * $site}]
 
   # ---- frame, then paint
+  set mark0 [::icary::draw::mark]
   set frame [::icary::cell::frame [list sites $sites kapwr 1]]
   # npc as one full-width band over the poly contacts (the kit's cells draw
   # such bands; separate npc islands next to a neighbour's band break npc.2)
@@ -235,6 +245,10 @@ proc ::icary::logic::draw {spec} {
     set pS [dict get $s p]
     set dx [expr {[dict get $pl dx] + $off}]
     set dx2 [expr {[dict get $pl dx2] + $off}]
+    # this segment's widths: its own cut rows and li extents
+    set ny2 [expr {$ny1 + [nm [dict get $s wn]]}]
+    set py2 [expr {$py1 + [nm [dict get $s wp]]}]
+    _strips $ny1 $ny2 $py1 $py2
     if {[llength $nS]} { ::icary::draw::rect ndiff $dx $ny1 $dx2 $ny2 }
     if {[llength $pS]} { ::icary::draw::rect pdiff $dx $py1 $dx2 $py2 }
     set gy1 [expr {[llength $nS] ? $ny1 - [R poly.8] : $bary1}]
@@ -312,7 +326,7 @@ proc ::icary::logic::draw {spec} {
       incr j
     }
     # devices (for the caller's bookkeeping; LVS uses the hand schematic)
-    foreach side {n p} model {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} w [list $wn $wp] {
+    foreach side {n p} model {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} w [list [nm [dict get $s wn]] [nm [dict get $s wp]]] {
       set S [dict get $s $side]
       if {![llength $S]} continue
       for {set i 0} {$i < [llength $gates]} {incr i} {
@@ -321,54 +335,50 @@ proc ::icary::logic::draw {spec} {
     }
   }
 
-  # ---- route signal nets on met1 tracks
-  set tracks {}
-  set taken {}   ;# {y x1 x2}
-  set order [lsort -decreasing -command {apply {{a b} {
-    expr {[llength [lindex $a 1]] - [llength [lindex $b 1]]}}}} [lmap {k v} $elems {list $k $v}]]
-  foreach nv $order {
-    lassign $nv net parts
-    if {[llength $parts] < 2} continue
-    set xs [concat {*}[lmap e $parts {lrange $e 0 1}]]
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - [R m1.5]}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + [R m1.5]}]
-    set best {}
-    set cands {}
-    for {set y $ymin} {$y <= $ymax} {incr y $::icary::grid_nm} { lappend cands $y }
-    set cands [lsort -integer -command [list apply {{m a b} {
-      expr {abs($a - $m) - abs($b - $m)}}} $ymid] $cands]
-    foreach y $cands {
-      set ok 1
-      foreach e $parts {
-        lassign $e a b lo hi rlo rhi
-        if {$y - $cm / 2 < $rlo || $y + $cm / 2 > $rhi} { set ok 0; break }
-      }
-      if {!$ok} continue
-      foreach t $taken {
-        lassign $t ty tx1 tx2
-        if {$x1 < $tx2 + [R m1.2] && $tx1 < $x2 + [R m1.2] && abs($y - $ty) < $tpitch} { set ok 0; break }
-      }
-      if {$ok} { set best $y; break }
+  # ---- route signal nets: a met1 track each where one fits, else a met2
+  # track with a landing (mcon, met1 pad, via1) on every part.  Nets that
+  # failed go first on the next try, on met2 (at most one try per net).
+  set fixed {}
+  foreach e [lrange $::icary::draw::log $mark0 end] {
+    lassign $e layer a b c d
+    switch -- $layer {
+      met1 - mcon { lappend fixed [list met1 $a $b $c $d] }
+      met2 { lappend fixed [list met2 $a $b $c $d] }
+      via1 { lappend fixed [list met1 $a $b $c $d] [list met2 $a $b $c $d] }
     }
-    if {$best eq ""} {
-      fail [list LOGIC ROUTE $net] "$who: no met1 track reaches every part of net $net"
+  }
+  set multi [lmap {k v} $elems {expr {[llength $v] > 1 ? $k : [continue]}}]
+  set on2 {}
+  # first all on met1; then the k nets of longest span on met2 (k = 1, 2,
+  # ...), and failing that the nets that failed, added one by one
+  set spans [lsort -decreasing -real -index 1 [lmap n $multi {
+    set xs [concat {*}[lmap e [dict get $elems $n] {lrange $e 0 1}]]
+    list $n [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+  }]]
+  set longest [lmap sp $spans {lindex $sp 0}]
+  set res {}
+  for {set k 0} {$k <= [llength $longest]} {incr k} {
+    set res [_route $elems $multi [lrange $longest 0 $k-1] $fixed $W $ymid $ymin $ymax $tw]
+    if {[dict get $res failed] eq ""} break
+  }
+  set on2 {}
+  while {[dict get $res failed] ne ""} {
+    set f [dict get $res failed]
+    if {$f in $on2} {
+      fail [list LOGIC ROUTE $f] "$who: no met1 or met2 track reaches every part of net $f"
     }
-    set y $best
-    set y1 [::icary::draw::snap [expr {$y - $cm / 2}]]
-    set newparts {}
-    foreach e $parts {
-      lassign $e a b lo hi rlo rhi kind
-      set lo [expr {min($lo, $y1)}]
-      set hi [expr {max($hi, $y1 + $cm)}]
-      set mx [::icary::draw::snap [expr {($a + $b - $cm) / 2}]]
-      ::icary::draw::cut mcon $mx $y1
-      lappend newparts [list $a $b $lo $hi $rlo $rhi $kind]
+    lappend on2 $f
+    set res [_route $elems $multi $on2 $fixed $W $ymid $ymin $ymax $tw]
+  }
+  set elems [dict get $res elems]
+  set tracks [dict get $res tracks]
+  foreach s [dict get $res shapes] {
+    lassign $s kind a b c d
+    if {$kind in {mcon via1}} {
+      ::icary::draw::cut $kind $a $b
+    } else {
+      ::icary::draw::rect $kind $a $b $c $d
     }
-    dict set elems $net $newparts
-    set ty1 [::icary::draw::snap [expr {$y - $tw / 2}]]
-    ::icary::draw::rect met1 $x1 $ty1 $x2 [expr {$ty1 + $tw}]
-    lappend taken [list $y $x1 $x2]
-    dict set tracks $net $y
   }
   # li of every signal part, pins
   set pins {}
@@ -401,6 +411,13 @@ proc ::icary::logic::draw {spec} {
     ::icary::draw::label $net li $a $lo $b $hi $dir signal
     dict set pins $net [list li [list $a $lo $b $hi]]
   }
+  foreach net [dict get $p labels] {
+    if {![dict exists $elems $net]} {
+      fail [list PARAM RANGE labels] "$who: label $net is not a net of the segments"
+    }
+    lassign [lindex [dict get $elems $net] 0] a b lo hi
+    ::icary::draw::text $net li $a $lo $b $hi
+  }
   return [dict create width $W sites $sites pins $pins tracks $tracks devices $devices frame $frame]
 }
 
@@ -428,5 +445,112 @@ proc ::icary::logic::_kapwr {lx1 lx2 lilo lihi y1 h w} {
   set vx [::icary::draw::snap [expr {$xc - $v / 2}]]
   for {set k 0} {$k < $need} {incr k} {
     ::icary::draw::cut via1 $vx [expr {$vy + $k * ($v + [R via.2])}]
+  }
+}
+
+# Route every net of NETS with two or more parts: nets in ON2 first, on met2,
+# then the rest on met1 (most parts first), each at the free height nearest
+# YMID that every part's li can reach.  Returns {elems tracks shapes failed}:
+# the parts with their li stretched to the track, {net {layer y}}, the shapes
+# to paint ({met1|met2 box} or {mcon|via1 x y}), and the first net that found
+# no track ("" when all are routed).
+proc ::icary::logic::_route {elems nets on2 fixed W ymid ymin ymax tw} {
+  set cm [R ct.1]
+  set v [R via.1a]
+  set obs $fixed   ;# {layer x1 y1 x2 y2 ?net?}
+  set shapes {}
+  set tracks {}
+  # landing pad: met1 around the mcon and the via (via.4a/via.5a; m1.6 area)
+  set padw [expr {$v + 2 * [R via.4a]}]
+  set padh [expr {max($v + 2 * [R via.5a], $cm + 2 * [R m1.5], \
+                      [::icary::draw::snapup [expr {double([R m1.6]) / $padw}]])}]
+  set m2h [expr {$v + 2 * [R m2.4]}]
+  set m2end [expr {$v / 2 + [R m2.5]}]
+  set e2 [::icary::cell::edge m2.2]
+  set rest [lsort -decreasing -command [list apply {{el a b} {
+    expr {[llength [dict get $el $a]] - [llength [dict get $el $b]]}}} $elems] \
+    [lmap n $nets {expr {$n in $on2 ? [continue] : $n}}]]
+  set order [concat [lmap n $on2 {list $n met2}] [lmap n $rest {list $n met1}]]
+  set cands {}
+  for {set y $ymin} {$y <= $ymax} {incr y $::icary::grid_nm} { lappend cands $y }
+  set cands [lsort -integer -command [list apply {{m a b} {
+    expr {abs($a - $m) - abs($b - $m)}}} $ymid] $cands]
+  foreach item $order {
+    lassign $item net layer
+    set parts [dict get $elems $net]
+    set xc [lmap e $parts {expr {([lindex $e 0] + [lindex $e 1]) / 2}}]
+    set best {}
+    foreach y $cands {
+      set ok 1
+      foreach e $parts {
+        lassign $e a b lo hi rlo rhi
+        if {$y - $cm / 2 < $rlo || $y + $cm / 2 > $rhi} { set ok 0; break }
+      }
+      if {!$ok} continue
+      set new {}
+      if {$layer eq "met1"} {
+        set xs [concat {*}[lmap e $parts {lrange $e 0 1}]]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - [R m1.5]}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + [R m1.5]}]
+        set ty1 [::icary::draw::snap [expr {$y - $tw / 2}]]
+        lappend new [list met1 $x1 $ty1 $x2 [expr {$ty1 + $tw}]]
+      } else {
+        set x1 [::icary::draw::snap [expr {[tcl::mathfunc::min {*}$xc] - $m2end}]]
+        set x2 [::icary::draw::snapup [expr {[tcl::mathfunc::max {*}$xc] + $m2end}]]
+        if {$x1 < $e2 || $x2 > $W - $e2} continue
+        set ty1 [::icary::draw::snap [expr {$y - $m2h / 2}]]
+        lappend new [list met2 $x1 $ty1 $x2 [expr {$ty1 + $m2h}]]
+        foreach x $xc {
+          set px [::icary::draw::snap [expr {$x - $padw / 2}]]
+          set py [::icary::draw::snap [expr {$y - $padh / 2}]]
+          lappend new [list met1 $px $py [expr {$px + $padw}] [expr {$py + $padh}]]
+        }
+      }
+      foreach r $new {
+        lassign $r l a b c d
+        set s [R [expr {$l eq "met1" ? "m1.2" : "m2.2"}]]
+        foreach o $obs {
+          lassign $o ol oa ob oc od on
+          if {$ol ne $l || $on eq $net} continue
+          if {$a < $oc + $s && $oa < $c + $s && $b < $od + $s && $ob < $d + $s} { set ok 0; break }
+        }
+        if {!$ok} break
+      }
+      if {$ok} { set best $y; break }
+    }
+    if {$best eq ""} {
+      return [dict create elems $elems tracks $tracks shapes $shapes failed $net]
+    }
+    set y $best
+    foreach r $new { lappend obs [concat $r [list $net]]; lappend shapes $r }
+    set y1 [::icary::draw::snap [expr {$y - $cm / 2}]]
+    set newparts {}
+    foreach e $parts x $xc {
+      lassign $e a b lo hi rlo rhi kind
+      lappend newparts [list $a $b [expr {min($lo, $y1)}] [expr {max($hi, $y1 + $cm)}] $rlo $rhi $kind]
+      lappend shapes [list mcon [::icary::draw::snap [expr {$x - $cm / 2}]] $y1]
+      if {$layer eq "met2"} {
+        lappend shapes [list via1 [::icary::draw::snap [expr {$x - $v / 2}]] [::icary::draw::snap [expr {$y - $v / 2}]]]
+      }
+    }
+    dict set elems $net $newparts
+    dict set tracks $net [list $layer $y]
+  }
+  return [dict create elems $elems tracks $tracks shapes $shapes failed ""]
+}
+
+# Cut rows and li extents of the n and p strips for diffusions y1..y2 (nm),
+# set in the caller's arrays ncut, clo, chi, lilo, lihi (indexed n, p).
+proc ::icary::logic::_strips {ny1 ny2 py1 py2} {
+  upvar 1 ncut ncut clo clo chi chi lilo lilo lihi lihi
+  set c [R licon.1]
+  set csp [R licon.2]
+  set e5a [R licon.5a]
+  foreach {side y1 y2} [list n $ny1 $ny2 p $py1 $py2] {
+    lassign [::icary::draw::fit [expr {$y2 - $y1 - 2 * $e5a}] $c $csp] ncut($side) off
+    set clo($side) [expr {$y1 + $e5a + $off}]
+    set chi($side) [expr {$clo($side) + $ncut($side) * $c + ($ncut($side) - 1) * $csp}]
+    set lilo($side) [expr {$clo($side) - [R li.5]}]
+    set lihi($side) [expr {$chi($side) + [R li.5]}]
   }
 }

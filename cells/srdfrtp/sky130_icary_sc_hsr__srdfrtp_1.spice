@@ -1,0 +1,75 @@
+* sky130_icary_sc_hsr__srdfrtp_1 -- hand-written LVS schematic: retention
+* master-slave D flip-flop, rising edge, asynchronous active-low RESET_B
+* (master: mb = !(b & m & RESET_B); slave: qbs = !(rb & qs & rs) with
+* rs = !(rst & SLEEP_B), rst = !RESET_B, so a reset in retention is ignored).  Slave clock gate (ckn, cks), slave
+* gating NANDs (sb, rb) and the storage loop (qs, qbs) on KAPWR; master,
+* master clock (ckm) and the output driver on the virtual VPWR.  Gates:
+* nfet_01v8 0.74/0.15 and pfet_01v8_hvt 1.12/0.15 per finger; the storage
+* loop NANDs 0.42/0.42 (balanced, see reports/retention.txt).  Series
+* nfets are listed in their order from VGND.
+.subckt sky130_icary_sc_hsr__srdfrtp_1 CLK D RESET_B SLEEP_B Q KAPWR VPWR VGND VPB VNB
+* ckn = !(CLK & SLEEP_B)  (KAPWR)
+X1 ckn CLK KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X2 ckn SLEEP_B KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X3 n1 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X4 ckn SLEEP_B n1 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+* cks = !ckn  (KAPWR)
+X5 cks ckn KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X6 cks ckn VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+* ckm = !cks  (VPWR)
+X7 ckm cks VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X8 ckm cks VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+* db = !D, a = !(D & ckm)  (VPWR)
+X9 db D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X10 db D VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X11 a D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X12 a ckm VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X13 n2 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X14 a ckm n2 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+* b = !(db & ckm)  (VPWR)
+X15 b db VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X16 b ckm VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X17 n3 db VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X18 b ckm n3 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+* master latch m = !(a & mb), mb = !(b & m & RESET_B)  (VPWR)
+X19 m a VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X20 m mb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X21 n4 a VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X22 m mb n4 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X23 mb b VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X24 mb m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X25 n5 b VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X26 xm m n5 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X45 mb RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X46 mb RESET_B xm VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+* rst = !RESET_B  (VPWR), rs = !(rst & SLEEP_B)  (KAPWR)
+X47 rst RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X48 rst RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X49 rs rst KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X50 rs SLEEP_B KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X51 n10 rst VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X52 rs SLEEP_B n10 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+* slave gating sb = !(m & cks), rb = !(mb & cks)  (KAPWR)
+X27 sb m KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X28 sb cks KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X29 n6 m VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X30 sb cks n6 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X31 rb mb KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X32 rb cks KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X33 n7 mb VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X34 rb cks n7 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+* storage loop qs = !(sb & qbs), qbs = !(rb & qs & rs)  (KAPWR)
+X35 qs sb KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X36 qs qbs KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X37 n8 sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X38 qs qbs n8 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X39 qbs rb KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X40 qbs qs KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X41 n9 rb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X42 xs qs n9 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X53 qbs rs KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X54 qbs rs xs VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* output Q = !qbs  (VPWR)
+X43 Q qbs VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
+X44 Q qbs VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+.ends
