@@ -2,7 +2,9 @@
 #   make sim          every (cell, corner) report, the damaged copies, and the
 #                     committed tables reports/sim.txt, reports/headers.txt
 # One job per (cell, corner): $(R)/sim/<cell>.<corner>.txt ("ok 0|1" first),
-# each one ngspice deck on the cell's RC extraction ($(B)/sim/ext/<cell>.rc.spice).
+# each one ngspice deck on the cell's RC extraction ($(B)/sim/ext/<cell>.rc.spice);
+# retention flip-flops (class seq) also run their functional.pp.v model in
+# iverilog on the same stimulus for the expected values.
 # Damaged copies (tests/cases/mutants-sim/NAME.tcl, drawn from the cell GDS at
 # build time, never committed): $(R)/sim/mut_NAME.txt with sim_ok and lvs_match.
 SIM_CORNERS  := tt_025C_1v80 ss_100C_1v60

@@ -6,7 +6,8 @@
 #   make xor       KLayout XOR of every cell against the kit cells of its width
 #                  (reports/kit-xor.txt) and the planted kit copies
 # The abutment row (tests/cases/rows/abut.tcl) is a row like the others: its
-# DRC reports come from the Makefile's row and DRC rules.
+# DRC reports come from the Makefile's row and DRC rules.  Its row file also
+# reads the definitions (flip-flops: class seq) and the kit LEF (widths).
 OPENROAD ?= openroad -no_init -no_splash -exit
 LEF_OUT  := lef/$(LIB).lef
 LEF_GEN  := $(B)/lef/$(LIB).lef
@@ -54,9 +55,12 @@ $(V)/mut_lef_%.txt: $(B)/lef/mut_lef_%.lef scripts/lefcheck.tcl cells/cells.tcl 
 # XOR against the kit (committed table) and renamed kit copies (must be equal)
 reports/kit-xor.txt: scripts/xor.tcl cells/cells.tcl $(DEFS) $(CELL_GDS) $(TCL_SRC)
 	$(TCLSH) scripts/xor.tcl library $(abspath $@)
-$(V)/mut_xor_%.txt: tests/cases/mutants-views/xor_%.tcl scripts/xor.tcl $(TCL_SRC)
+# (a spec with `set library 1` XORs the library cells too)
+$(V)/mut_xor_%.txt: tests/cases/mutants-views/xor_%.tcl scripts/xor.tcl cells/cells.tcl $(DEFS) $(CELL_GDS) $(TCL_SRC)
 	mkdir -p $(dir $@)
 	$(TCLSH) scripts/xor.tcl mutant $(abspath $<) $(abspath $@)
+
+$(B)/gds/row_abut.gds: cells/cells.tcl $(DEFS) $(KIT)/lef/sky130_fd_sc_hs_merged.lef
 
 # a picture of every cell (the Makefile draws the layouts it checks)
 images: $(foreach c,$(CELLS),$(B)/images/$(c).png)

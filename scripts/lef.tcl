@@ -29,7 +29,7 @@ if {[catch {
   # tap's met1 blockage 0.12 um short of the met1 in the GDS, and the router
   # then ran signals into it (block LVS short).  Not -pinonly: it leaves pin
   # and OBS pieces cut around each other.
-  set options {logic {-toplayer} switch {-toplayer} tie {-toplayer} tap {-toplayer}}
+  set options {logic {-toplayer} seq {-toplayer} switch {-toplayer} tie {-toplayer} tap {-toplayer}}
 
   # The hs tech LEF has no nwell/pwell layers: OpenROAD drops a whole OBS
   # block that names one (ODB-0176), losing its li1/met1 blockages.  Well
@@ -85,7 +85,7 @@ if {[catch {
     set class [dict get $def class]
     set pins [dict get $def pins]
     switch -- $class {
-      logic - switch { set lefclass CORE }
+      logic - switch - seq { set lefclass CORE }
       tap { set lefclass "CORE WELLTAP" }
       tie {
         # tie-high drives "1", tie-low "0"

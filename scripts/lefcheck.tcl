@@ -15,13 +15,21 @@
 #     covered by the connected shapes, on the pin's layer, that carry the pin's
 #     label (LEF nwell/pwell pins: the hs tech LEF has no such layers, so
 #     OpenROAD keeps them without shapes; they are checked here from the text).
-#     The LEF text is cross-checked against OpenROAD's shapes on routing layers.
-#     Report: "key value" lines (macros pins rects errors) then one line per
+#     The LEF text is cross-checked against OpenROAD's shapes on routing layers
+#     (pins and OBS).  Every drawn li1/met1/met2/met3 shape of the GDS must be
+#     covered by the LEF (pin or OBS rectangles of its layer): internal
+#     routing, e.g. a flip-flop's met2, is an obstruction to the router.
+#     Report: "key value" lines (macros pins rects obs gds_shapes errors) then one line per
 #     error and per cell.  Exit 0 when the check ran, 1 on a script error.
 #   tclsh scripts/lefcheck.tcl damage SPEC IN OUT
 #     Write a damaged copy of LEF IN to OUT as tests/cases/mutants-views/lef_*.tcl
 #     SPEC says: `set damage {cell C pin P shift {dx dy}}` (um; every RECT of
-#     the pin) or `set damage {cell C pin P direction D}`.
+#     the pin), `set damage {cell C pin P direction D}`, `set damage {cell C
+#     pin OBS dropobs LAYER}` (the OBS rectangles on LAYER removed) or
+#     `set damage {cell C pin P addpin {LAYER x1 y1 x2 y2}}` (a new INOUT
+#     signal pin P, e.g. an internal node's label, inserted before the OBS)
+#     or `set damage {cell C pin OBS addobs {LAYER x1 y1 x2 y2}}` (a rectangle
+#     added at the top of the OBS).
 if {[catch {
   lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
   package require icary
@@ -142,7 +150,9 @@ if {[catch {
 
   # parse a LEF text: dict macro -> dict pin -> {{layer x1 y1 x2 y2} ...} (nm)
   # plus macro -> direction dict (from the text, used by `damage`)
+  # (the OBS rectangles go to ::obs: macro -> {{layer x1 y1 x2 y2} ...})
   proc parselef {text} {
+    set ::obs {}
     set out {}
     set macro ""; set pin ""; set layer ""; set inobs 0
     foreach line [split $text \n] {
@@ -153,7 +163,12 @@ if {[catch {
         OBS { set inobs 1 }
         LAYER { set layer [lindex $w 1] }
         RECT {
-          if {$inobs || $pin eq ""} continue
+          if {$inobs} {
+            lassign [lrange $w 1 4] a b c d
+            dict lappend ::obs $macro [list $layer [::icary::nm $a] [::icary::nm $b] [::icary::nm $c] [::icary::nm $d]]
+            continue
+          }
+          if {$pin eq ""} continue
           lassign [lrange $w 1 4] a b c d
           set rs [dict get $out $macro $pin]
           lappend rs [list $layer [::icary::nm $a] [::icary::nm $b] [::icary::nm $c] [::icary::nm $d]]
@@ -180,6 +195,26 @@ if {[catch {
     set res {}
     foreach line $lines {
       if {[regexp "^MACRO $cell\$" $line]} { set state 1 }
+      if {$state == 1 && [dict exists $damage addpin] && $line eq "  OBS"} {
+        lassign [dict get $damage addpin] l a b c d
+        lappend res "  PIN $pin" "    DIRECTION INOUT ;" "    USE SIGNAL ;" "    PORT" "      LAYER $l ;" \
+          [format "        RECT %.3f %.3f %.3f %.3f ;" $a $b $c $d] "    END" "  END $pin"
+        incr n
+        set state 3
+      }
+      if {$state == 1 && [dict exists $damage addobs] && $line eq "  OBS"} {
+        lassign [dict get $damage addobs] l a b c d
+        lappend res $line "      LAYER $l ;" [format "        RECT %.3f %.3f %.3f %.3f ;" $a $b $c $d]
+        incr n
+        set state 3
+        continue
+      }
+      if {$state == 1 && [dict exists $damage dropobs] && $line eq "  OBS"} { set state 4; set ol "" }
+      if {$state == 4} {
+        if {[regexp {^\s+LAYER (\S+) ;} $line -> ol]} {}
+        if {$ol eq [dict get $damage dropobs] && [regexp {^\s+RECT } $line]} { incr n; continue }
+        if {$line eq "  END"} { set state 3 }
+      }
       if {$state == 1 && [regexp "^  PIN $pin\$" $line]} { set state 2 }
       if {$state == 2 && [regexp "^  END $pin\$" $line]} { set state 3 }
       if {$state == 2} {
@@ -209,12 +244,13 @@ if {[catch {
   read_lef $::env(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
   read_lef $lef
   set db [ord::get_db]
-  set dbu [[$db getTech] getDbUnitsPerMicron]
+  set tech [$db getTech]
+  set dbu [$tech getDbUnitsPerMicron]
   proc um2db {v} { return [expr {round($v * $::dbu)}] }
   set text [parselef [::icary::readfile $lef]]
   set errors {}
   set lines {}
-  set npins 0; set nrects 0
+  set npins 0; set nrects 0; set nobs 0; set nshapes 0
   proc err {msg} { lappend ::errors $msg }
 
   set mine [lmap {n f m p} $::icary::cells {set n}]
@@ -243,7 +279,7 @@ if {[catch {
     set class [dict get $def class]
     set pins [dict get $def pins]
     switch -- $class {
-      logic - switch { set want CORE }
+      logic - switch - seq { set want CORE }
       tap { set want CORE_WELLTAP }
       tie {
         set fns [lmap {p a} $pins {expr {[dict exists $a function] ? [dict get $a function] : ""}}]
@@ -288,12 +324,27 @@ if {[catch {
       if {[lsort $orr] ne [lsort $txt]} { err "$cell $p: LEF text shapes {$txt} differ from OpenROAD's {$orr}" }
     }
     dict for {p dt} $exp {
-      if {![dict exists $got $p]} { err "$cell: pin $p of the definition is missing"; continue }
+      if {![dict exists $got $p]} { err "$cell $p: pin of the definition is missing"; continue }
       if {[dict get $got $p] ne $dt} { err "$cell $p: [dict get $got $p], want $dt" }
     }
     dict for {p dt} $got {
-      if {![dict exists $exp $p]} { err "$cell: pin $p ([join $dt /]) is not in cells/$func/definition.tcl" }
+      if {![dict exists $exp $p]} { err "$cell $p: pin ([join $dt /]) is not in cells/$func/definition.tcl (an internal node's label made a port?)" }
     }
+    # OBS: OpenROAD's obstructions (routing layers) against the text
+    set orr {}
+    foreach b [$m getObstructions] {
+      set l [$b getTechLayer]
+      if {$l eq "NULL" || $l eq ""} continue
+      lappend orr [list [$l getName] [$b xMin] [$b yMin] [$b xMax] [$b yMax]]
+    }
+    set txt {}
+    foreach r [expr {[dict exists $::obs $cell] ? [dict get $::obs $cell] : {}}] {
+      lassign $r l a b c d
+      if {[$tech findLayer $l] eq "NULL"} { err "$cell OBS: layer $l is not in the tech LEF (OpenROAD drops the OBS block)"; continue }
+      lappend txt [list $l [um2db [expr {$a / 1000.0}]] [um2db [expr {$b / 1000.0}]] [um2db [expr {$c / 1000.0}]] [um2db [expr {$d / 1000.0}]]]
+    }
+    incr nobs [llength $txt]
+    if {[lsort $orr] ne [lsort $txt]} { err "$cell OBS: LEF text shapes ([llength $txt]) differ from OpenROAD's ([llength $orr])" }
     # pin rectangles on the GDS geometry of their net
     set gf [file join $::env(ICARY_GDSDIR) $cell.gds]
     set g [::icary::gds::read $gf]
@@ -316,10 +367,29 @@ if {[catch {
         }
       }
     }
+    # every drawn routing-layer shape of the GDS is under a LEF rectangle
+    # (pin or OBS) of its layer
+    set leff {}
+    foreach {p rs} [expr {[dict exists $text $cell] ? [dict get $text $cell] : {}}] { lappend leff {*}$rs }
+    lappend leff {*}[expr {[dict exists $::obs $cell] ? [dict get $::obs $cell] : {}}]
+    foreach l {li1 met1 met2 met3} {
+      set dl [lindex [dict get $GDSLAYER $l] 0]
+      if {![dict exists $shapes $dl]} continue
+      set on [lmap r $leff {expr {[lindex $r 0] eq $l ? [lrange $r 1 4] : [continue]}}]
+      foreach r [dict get $shapes $dl] {
+        incr nshapes
+        lassign $r x1 y1 x2 y2
+        set near [lmap q $on {expr {[::icary::lefcheck::touch $r $q 1] ? $q : [continue]}}]
+        set un [::icary::lefcheck::uncovered $r $near]
+        if {$un > 0} {
+          err "$cell OBS: $dl shape [::icary::um $x1] [::icary::um $y1] [::icary::um $x2] [::icary::um $y2]: [format %.4f [expr {$un / 1e6}]] um2 not under a $l pin or OBS rectangle"
+        }
+      }
+    }
     lappend lines [format "%-36s %s w %s site %s pins %s" $cell [$m getType] [::icary::um [expr {$w * 1000 / $dbu}]] $sname \
       [join [lmap {p dt} $got {string cat $p : [join $dt /]}] " "]]
   }
-  set rpt "macros [llength $mine]\npins $npins\nrects $nrects\nerrors [llength $errors]\n"
+  set rpt "macros [llength $mine]\npins $npins\nrects $nrects\nobs $nobs\ngds_shapes $nshapes\nerrors [llength $errors]\n"
   foreach e $errors { append rpt "ERROR $e\n" }
   append rpt [join $lines \n] \n
   ::icary::writefile $::env(ICARY_OUT) $rpt

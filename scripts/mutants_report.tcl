@@ -20,6 +20,8 @@ set rows [list \
   "iso0n SLEEP_B series nfet removed"        $R/sim/mut_iso0n_nostack.txt    "simulation"  {sim_ok 0} {\n(fails \d+)} \
   "hvthdr_4 drain strip cut (inner node)"    $R/sim/mut_hvthdr4_cut.txt      "header Ron"  {sim_ok 0} {\n(ron \S+)} \
   "hvthdr_4 drain strip cut (inner node)"    $R/sim/mut_hvthdr4_cut.txt      "netgen LVS"  {lvs_match 0} {lvs_reason ([^\n]+)} \
+  "srdfxtp inputs D and CLK swapped"         $R/sim/mut_srdfxtp_swap.txt     "netgen LVS"  {lvs_match 0} {lvs_reason ([^\n]+)} \
+  "srdfxtp inputs D and CLK swapped"         $R/sim/mut_srdfxtp_swap.txt     "simulation vs Verilog" {sim_ok 0} {\n(fails \d+)} \
   "LEF pin A moved off its shape"            $R/views/mut_lef_pinshift.txt   "LEF check"   {errors [1-9]} {\nERROR ([^\n]+)} \
   "LEF VPB moved"                            $R/views/mut_lef_vpbshift.txt   "LEF check"   {errors [1-9]} {\nERROR ([^\n]+)} \
   "LEF output declared INPUT"                $R/views/mut_lef_direction.txt  "LEF check"   {errors [1-9]} {\nERROR ([^\n]+)} \

@@ -1,6 +1,6 @@
 # scripts/sim.tcl -- post-layout simulation of the library cells (tclsh).
 #   tclsh scripts/sim.tcl list
-#       cells with something to simulate (class logic, tie, switch)
+#       cells with something to simulate (class logic, tie, switch, seq)
 #   tclsh scripts/sim.tcl extract GDS TOP OUTDIR
 #       RC + LVS extraction into OUTDIR; copies to OUTDIR.rc.spice and
 #       OUTDIR.lvs.spice (the make targets)
@@ -60,7 +60,7 @@ try {
   switch -- $action {
     list {
       foreach {n f m p} $::icary::cells {
-        if {[dict get [::icary::sim::cellinfo $n] class] in {logic tie switch}} { puts $n }
+        if {[dict get [::icary::sim::cellinfo $n] class] in {logic tie switch seq}} { puts $n }
       }
     }
     extract {
@@ -102,6 +102,7 @@ try {
       append s [format "%-34s %-13s %7s %4s %9s\n" cell corner vectors pass worst]
       set iso ""
       set hdr ""
+      set seq ""
       foreach {n f m p} $::icary::cells {
         foreach c $corners {
           set r [head [file join $dir $n.$c.txt]]
@@ -117,6 +118,12 @@ try {
                     [format %.2g [get $r crowbar_ratio]] "[get $r clamp_dev_mv] mV"]
               }
             }
+            seq {
+              append seq [format "%-34s %-13s %6s %7s %5s %7s %-8s %4s %6s %6s\n" $n $c [get $r cycles] \
+                  [get $r ignored_edges] [get $r resets] "[get $r q_checked]/[get $r qs_checked]" \
+                  [join [get $r retained] ,] [expr {[get $r ok] ? "yes" : "NO"}] \
+                  [format "%.3f" [get $r hi_min_v]] [format "%.3f" [get $r lo_max_v]]]
+            }
             switch {
               append hdr [format "%-32s %6s %-13s %9s %9s %9s %10s %9s %5s\n" $n [get $r w] $c \
                   [si [get $r ron] Ω] [si [get $r ioff] A] [format %.3g [get $r on_off]] \
@@ -130,6 +137,22 @@ try {
       append s "# and X within 10 % of the clamp value over the sweep (gmin 1e-15)\n"
       append s [format "%-34s %-13s %-8s %12s %12s %9s %9s\n" cell corner enable "I asserted" "I released" ratio "X dev"]
       append s $iso
+      namespace upvar ::icary::sim seq_seed sd seq_period_ns per load_ff ld seq_ramp_ns rmp \
+          seq_hold_ns hld seq_settle_ns stl seq_sample_ns smp seq_restore_ns rst seq_hi hi seq_lo lo
+      append s "\n# retention flip-flops (class seq): one deck per corner, seeded random data\n"
+      append s "# (tcl/icary/sim.tcl seqstim, seed $sd), $per ns clock, $ld fF on Q: captures,\n"
+      append s "# reset (srdfrtp), then twice save (SLEEP_B falls, CLK low) / CLK, D, RESET_B\n"
+      append s "# toggling / VPWR ramped to 0 over $rmp ns by a PWL source and held $hld ns / ramp\n"
+      append s "# up / SLEEP_B rises $stl ns later with CLK low / captures.  Expected values from\n"
+      append s "# the same stimulus through functional.pp.v in iverilog.  Samples $smp ns after a\n"
+      append s "# CLK edge starts, $rst ns after SLEEP_B rises, and inside save and hold; Q where\n"
+      append s "# the model's Q is 0/1, the storage node qs where its IQ is 0/1 (Q is x while\n"
+      append s "# VPWR is off).  1 = above $hi VDD, 0 = below $lo VDD.  cycles = rising CLK\n"
+      append s "# with SLEEP_B = 1, ignored = with SLEEP_B = 0, reset = RESET_B pulses;\n"
+      append s "# checked = Q/qs samples; retained = the saved bits; hi min / lo max = the\n"
+      append s "# worst 1 and 0 levels seen (V).\n"
+      append s [format "%-34s %-13s %6s %7s %5s %7s %-8s %4s %6s %6s\n" cell corner cycles ignored reset checked retained pass "hi min" "lo max"]
+      append s $seq
       set h "# Header switches, RC-extracted (make sim; tcl/icary/sim.tcl).  Ron at |Vds| = 50 mV,\n"
       append h "# SLEEP = 0; Ion at |Vds| = VDD; Ioff into VPWR at |Vds| = VDD, SLEEP = VDD (gmin 1e-15).\n"
       append h "# ext/sch = Ron of the extraction / Ron of the hand schematic (intended W) in the\n"

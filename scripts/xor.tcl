@@ -2,12 +2,14 @@
 # the same width: no ICARY cell may be a kit cell (renamed or not).
 #   tclsh scripts/xor.tcl library OUT            every cell of cells/cells.tcl
 #   tclsh scripts/xor.tcl mutant SPEC OUT        a renamed copy of a kit cell
-#                                                (tests/cases/mutants-views/xor_*.tcl),
+#                                                (tests/cases/mutants-views/xor_*.tcl; with
+#                                                `set library 1` the library cells too),
 #                                                built here in build/xor; it must come out equal
 # For each ICARY cell (its GDS in build/gds) and each cell of the kit hs GDS
 # ($FLOW_HOME/platforms/sky130hs/gds) and hd GDS ($PDK_ROOT/sky130A/libs.ref/
 # sky130_fd_sc_hd/gds) whose width is the same -- plus the kit cells named in
-# the definition's `compare` field, whatever their width -- KLayout's strmxor
+# the `compare` field of any definition of the cell's class, whatever their
+# width -- KLayout's strmxor
 # XORs diffusion 65/20, poly 66/20 and met1 68/20 (-l: a layer missing on one
 # side is all difference).  A pair is equal when no layer differs.
 # Widths: kit cells from the kit LEF SIZE; ICARY cells from prBoundary 235/4
@@ -33,6 +35,34 @@ if {[catch {
   set work [file join $root build xor [file rootname [file tail [lindex $argv end]]]]
   file delete -force $work
   file mkdir $work
+  # The library cells: dict name -> {gds file, compare names}.  A cell is
+  # compared with the kit cells named in the `compare` field of every
+  # definition of its class ({drive} = the cell's drive), so each flip-flop
+  # meets both kit dfxtp_1 and dfrtp_1, hs and hd.
+  proc libcells {} {
+    set root $::icary::root
+    set bycls {}; set defs {}
+    foreach {cell func m p} $::icary::cells {
+      namespace eval ::xordef [list source [file join $root cells $func definition.tcl]]
+      set d $::xordef::definition
+      namespace delete ::xordef
+      dict set defs $cell $d
+      dict lappend bycls [dict get $d class] {*}[dict get $d compare]
+    }
+    set ours {}
+    dict for {cell d} $defs {
+      set drive [expr {[regexp {_(\d+)$} $cell -> n] ? $n : 1}]
+      set cmp {}
+      foreach {lib name} [dict get $bycls [dict get $d class]] {
+        set name [string map [list \{drive\} $drive] $name]
+        set seen 0
+        foreach {l n} $cmp { if {$l eq $lib && $n eq $name} { set seen 1 } }
+        if {!$seen} { lappend cmp $lib $name }
+      }
+      dict set ours $cell [list gds [file join $root build gds $cell.gds] compare $cmp]
+    }
+    return $ours
+  }
   # ours: dict name -> {gds file, compare names}
   set ours {}
   set kitgds {}
@@ -40,16 +70,7 @@ if {[catch {
     library {
       lassign $argv - out
       if {$out eq ""} { error "usage: xor.tcl library OUT" }
-      foreach {cell func m p} $::icary::cells {
-        namespace eval ::xordef [list source [file join $root cells $func definition.tcl]]
-        set cmp {}
-        foreach {lib name} [dict get $::xordef::definition compare] {
-          set drive [expr {[regexp {_(\d+)$} $cell -> d] ? $d : 1}]
-          lappend cmp $lib [string map [list \{drive\} $drive] $name]
-        }
-        namespace delete ::xordef
-        dict set ours $cell [list gds [file join $root build gds $cell.gds] compare $cmp]
-      }
+      set ours [libcells]
       set tag library
     }
     mutant {
@@ -65,9 +86,13 @@ if {[catch {
       # the copy, flattened to rectangles under its new name
       set copy [file join $work mut_[file rootname [file tail $spec]].gds]
       ::icary::gds::write $copy $new [::icary::gds::flatten $g $src]
+      # `library 1` in the spec: the library cells go through the same run
+      # (the copy must still be found among wide cells and many slots)
+      if {[info exists library] && $library} { set ours [libcells] }
       dict set ours $new [list gds $copy compare {}]
       dict set kitgds $lib $g
       set tag "mutant [file tail $spec]: $src copied as $new"
+      if {[info exists library] && $library} { append tag ", with the library cells" }
     }
     default { error "usage: xor.tcl library OUT | mutant SPEC OUT" }
   }
@@ -114,11 +139,19 @@ if {[catch {
     }
   }
   # One strmxor run for all pairs: pair j gets slot j (a 20 x 10 um grid
-  # square); top cell A places the ICARY cell there, top cell B the kit cell.
+  # square, wider for wide cells); top cell A places the ICARY cell there, top cell B the kit cell.
   # The XOR output is read back (::icary::gds) and its shapes binned by slot:
   # an empty slot is an equal pair.  Each side's file holds the cells it
   # places (kit cells copied with what they reference).
-  set PX 20000; set PY 10000; set NX 20
+  # The slot is at least 20 um wide, and 4 um wider than the widest cell of
+  # any pair (wells and rails overhang the outline), rounded up to 1 um.
+  set maxw 0
+  foreach p $pairs {
+    lassign $p cell lib k
+    set maxw [expr {max($maxw, [dict get $ours $cell width], [dict get $kitw $lib $k])}]
+  }
+  set PX [expr {max(20000, (($maxw + 4000 + 999) / 1000) * 1000)}]
+  set PY 10000; set NX 20
   # the cell origin sits 2 um into its slot (rails and wells reach below and left of it)
   proc slot {j} { list [expr {($j % $::NX) * $::PX + 2000}] [expr {($j / $::NX) * $::PY + 2000}] }
   proc withrefs {g names} {
@@ -214,12 +247,15 @@ if {[catch {
       append line " $lib $n"
       if {[llength $eq]} { append line " EQUAL to [join $eq ,]" }
     }
+    set named [lmap {l k} [dict get $d compare] {string map {sky130_fd_sc_ ""} $k}]
+    if {[llength $named]} { append line " named [join $named ,]" }
     append body $line \n
   }
   set hdr "cells [dict size $ours]\nkit_hs [dict size [dict get $cnt hs]]\nkit_hd [dict size [dict get $cnt hd]]\n"
   append hdr "pairs [llength $pairs]\nequal $nequal\n"
   append hdr "# $tag: XOR of [join $LAYERS { }] (strmxor -l) with every kit cell of the same width\n"
-  append hdr "# and the kit cells named in the definition (compare); per cell: width, pairs per kit\n"
+  append hdr "# and the kit cells named (compare) by the definitions of its class; per cell: width,\n"
+  append hdr "# pairs per kit, the named kit cells\n"
   ::icary::writefile $out $hdr$body
 } msg]} {
   puts stderr "ERROR xor.tcl: $msg\n$::errorInfo"

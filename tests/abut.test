@@ -1,13 +1,14 @@
 # abut.test -- the abutment rows (tests/cases/rows/abut.tcl): every ICARY cell
 # next to every other, to the kit's hs inv_1 and to the kit's tap, on both
-# sides, in a normal and a flipped row sharing a rail; clean in both DRC decks,
-# every non-tap cell within 15 um of a well tap.  The rows are read back from
-# the built GDS (instances, positions, mirror), not from the row file.
+# sides, each flip-flop next to the kit's hs dfxtp_1 on both sides, in a
+# normal and a flipped row sharing a rail; clean in both DRC decks, every
+# non-tap cell within 15 um of a well tap of its own row or of the row that
+# shares its well (LU.2/LU.3).  The rows are read back from the built GDS
+# (instances, positions, mirror), not from the row file.
 # Run: tclsh tests/abut.test
 source [file join [file dirname [file normalize [info script]]] lib testlib.tcl]
-source [file join $::t::root tests cases rows abut.tcl]
-
 ::t::need build/gds/row_abut.gds build/reports/drc/row_abut.magic.txt build/reports/drc/row_abut.klayout.txt
+source [file join $::t::root tests cases rows abut.tcl]
 
 namespace eval ::ab {
   variable H 3330
@@ -44,7 +45,8 @@ proc ::ab::rows {gdsfile top} {
 }
 
 # the required ordered pairs: both sides of every ICARY cell against every
-# ICARY cell, the kit inv_1 and the kit tap
+# ICARY cell, the kit inv_1 and the kit tap; both sides of every flip-flop
+# against the kit dfxtp_1
 proc ::ab::required {} {
   set all [concat $::abut::cells [list $::abut::kitcell $::abut::kittap]]
   set req {}
@@ -52,6 +54,9 @@ proc ::ab::required {} {
     foreach b $all {
       if {$a in $::abut::cells || $b in $::abut::cells} { lappend req [list $a $b] }
     }
+  }
+  foreach f $::abut::flops {
+    lappend req [list $f $::abut::kitflop] [list $::abut::kitflop $f]
   }
   return $req
 }
@@ -92,38 +97,73 @@ proc ::ab::placement {rows} {
   return $bad
 }
 
-# cells of ROWS farther than LU from every well tap of their row (the
-# farthest point of the cell's outline, not just its diffusion: conservative)
+# cells of ROWS farther than LU from the well taps that can serve them (the
+# outline of the cell, not just its diffusion: conservative).  A point of a
+# cell is served, for each well (LU.3: pdiff to an n tap, in the nwell; LU.2:
+# ndiff to a p tap, in the pwell), by a tap of its own row at the horizontal
+# distance, or by a tap of the row sharing that well at sqrt(dx^2 + (2H)^2)
+# (the diffusion and the tap may each be a row height from the shared edge).
+# An N row has its nwell at the top (shared with the row above) and its pwell
+# at the bottom; an MX row the other way round.  Both our tap and the kit tap
+# have an n and a p tap.  The cell is sampled every 0.1 um and at its ends;
+# a point must be within LU - 0.05 um (the sampling error).
 proc ::ab::lu {rows} {
-  set bad {}
+  set tp {}
   foreach r $rows {
-    lassign $r o y cells
-    set tp {}
-    foreach c $cells { if {[lindex $c 0] in $::ab::taps} { lappend tp [lrange $c 1 2] } }
+    set t {}
+    foreach c [lindex $r 2] { if {[lindex $c 0] in $::ab::taps} { lappend t [lrange $c 1 2] } }
+    lappend tp $t
+  }
+  set nr [llength $rows]
+  set lim [expr {$::ab::LU - 50}]
+  set bad {}
+  for {set i 0} {$i < $nr} {incr i} {
+    lassign [lindex $rows $i] o y cells
+    set up [expr {$i + 1 < $nr ? $i + 1 : -1}]
+    set dn [expr {$i - 1}]
+    # neighbour row sharing the nwell, the pwell (-1: none)
+    if {$o eq "N"} { set nb [list $up $dn] } else { set nb [list $dn $up] }
     foreach c $cells {
       lassign $c n x1 x2
       if {$n in $::ab::taps} continue
-      # farthest point of [x1,x2] from the nearest tap: check the ends and
-      # the midpoints between consecutive taps that fall inside
-      set pts [list $x1 $x2]
-      for {set k 0} {$k < [llength $tp] - 1} {incr k} {
-        set m [expr {([lindex $tp $k 1] + [lindex $tp $k+1 0]) / 2.0}]
-        if {$m > $x1 && $m < $x2} { lappend pts $m }
-      }
       set worst 0
-      foreach p $pts {
-        set d Inf
-        foreach t $tp {
-          lassign $t a b
-          set dd [expr {$p < $a ? $a - $p : ($p > $b ? $p - $b : 0)}]
-          set d [expr {min($d, $dd)}]
-        }
-        set worst [expr {max($worst, $d)}]
+      set pts [list $x1 $x2]
+      for {set p [expr {$x1 + 100}]} {$p < $x2} {incr p 100} { lappend pts $p }
+      # only taps that can be within LU of the cell
+      set near {}
+      foreach j [concat $i $nb] {
+        if {$j < 0} continue
+        dict set near $j [lmap t [lindex $tp $j] {
+          expr {[lindex $t 1] > $x1 - $::ab::LU && [lindex $t 0] < $x2 + $::ab::LU ? $t : [continue]}
+        }]
       }
-      if {$worst >= $::ab::LU} { lappend bad "y $y: $n at $x1..$x2 is [::icary::um [expr {round($worst)}]] um from a tap" }
+      foreach p $pts {
+        set own [::ab::dx $p [dict get $near $i]]
+        foreach j $nb {
+          set d $own
+          if {$j >= 0} {
+            set dxn [::ab::dx $p [dict get $near $j]]
+            set d [expr {min($d, hypot($dxn, 2 * $::ab::H))}]
+          }
+          set worst [expr {max($worst, $d)}]
+        }
+      }
+      if {$worst >= $lim} {
+        set far [expr {$worst > 1e9 ? "more than [::icary::um $::ab::LU]" : [::icary::um [expr {round($worst)}]]}]
+        lappend bad "y $y: $n at $x1..$x2 is $far um from a tap"
+      }
     }
   }
   return $bad
+}
+# horizontal distance from P to the nearest of the intervals TAPS (Inf: none)
+proc ::ab::dx {p taps} {
+  set d Inf
+  foreach t $taps {
+    lassign $t a b
+    set d [expr {min($d, $p < $a ? $a - $p : ($p > $b ? $p - $b : 0))}]
+  }
+  return $d
 }
 
 set rows [::ab::rows [::t::gds row_abut] row_abut]
@@ -134,8 +174,8 @@ test abut-1.1 {row_abut: Magic drc(full) and KLayout sky130A_mr.drc (feol, beol,
 } -result {0 0}
 
 test abut-2.1 {rows abut without gap or overlap, stacked on 3.33 um, N and MX alternating (shared rails)} -body {
-  list [llength $rows] [::ab::placement $rows]
-} -result {4 {}}
+  list [expr {[llength $rows] == [llength [::abut::rows]] && [llength $rows] >= 4}] [::ab::placement $rows]
+} -result {1 {}}
 
 test abut-2.2 {the GDS holds the rows the row file asks for} -body {
   set got [lmap r $rows {list [lindex $r 0] [lmap c [lindex $r 2] {lindex $c 0}]}]
@@ -147,29 +187,52 @@ test abut-2.3 {every ICARY cell abuts every ICARY cell, kit inv_1 and kit tap on
 } -result {}
 
 test abut-2.4 {the coverage check catches a damaged copy: one cell taken out of a row} -body {
-  set r1 [lindex $rows 1]
-  set cells [lindex $r1 2]
-  # drop the first iso1p_1 of the first MX row
-  set i [lsearch -exact [lmap c $cells {lindex $c 0}] sky130_icary_sc_hsr__iso1p_1]
-  set damaged [lreplace $rows 1 1 [list MX [lindex $r1 1] [lreplace $cells $i $i]]]
-  expr {[llength [::ab::missing $damaged]] > 0}
-} -result 1
+  # drop the first iso1p_1 of the first MX row that has one, and (second
+  # copy) the first kit dfxtp_1 of the first N row that has one
+  set out {}
+  foreach {o victim} [list MX sky130_icary_sc_hsr__iso1p_1 N $::abut::kitflop] {
+    set k 0
+    foreach r $rows {
+      set cells [lindex $r 2]
+      set i [lsearch -exact [lmap c $cells {lindex $c 0}] $victim]
+      if {[lindex $r 0] eq $o && $i >= 0} break
+      incr k
+    }
+    set damaged [lreplace $rows $k $k [list $o [lindex $r 1] [lreplace $cells $i $i]]]
+    lappend out [expr {$k < [llength $rows] && [llength [::ab::missing $damaged]] > 0}]
+  }
+  set out
+} -result {1 1}
 
 test abut-3.1 {every non-tap cell is within 15 um of a well tap in its row (LU.2/LU.3)} -body {
   ::ab::lu $rows
 } -result {}
 
-test abut-3.2 {the tap-distance check catches a damaged copy: taps taken out of a row} -body {
-  lassign [lindex $rows 0] o y cells
-  set notaps [lmap c $cells {expr {[lindex $c 0] in $::ab::taps && [lindex $c 1] > 0 ? [continue] : $c}}]
-  expr {[llength [::ab::lu [list [list $o $y $notaps]]]] > 0}
-} -result 1
+test abut-3.2 {the tap-distance check catches damaged copies: taps taken out of the bottom row; taps taken out of the row above a flipped wide row} -body {
+  # taps out of a row (all but one at its left end)
+  proc notaps {rows k} {
+    lassign [lindex $rows $k] o y cells
+    set cells [lmap c $cells {expr {[lindex $c 0] in $::ab::taps && [lindex $c 1] > 0 ? [continue] : $c}}]
+    lreplace $rows $k $k [list $o $y $cells]
+  }
+  # the first MX row with a flip-flop, and the row above it (which shares its pwell)
+  set k 0
+  foreach r $rows {
+    if {[lindex $r 0] eq "MX" && [lsearch -glob [lmap c [lindex $r 2] {lindex $c 0}] *__srdf*] >= 0} break
+    incr k
+  }
+  set bottom [::ab::lu [notaps $rows 0]]
+  set above [::ab::lu [notaps $rows [expr {$k + 1}]]]
+  # the wide row itself must be reported, not only the damaged one
+  set wy [lindex $rows $k 1]
+  list [expr {[llength $bottom] > 0}] [expr {[llength [lsearch -all -glob $above "y $wy: *"]] > 0}]
+} -result {1 1}
 
-test abut-4.1 {size of the row set (kept small): instances, widest row in um} -body {
+test abut-4.1 {size of the row set (kept small: under 2500 instances, rows under 700 um)} -body {
   set n 0; set w 0
   foreach r $rows { incr n [llength [lindex $r 2]]; set w [expr {max($w, [lindex $r 2 end 2])}] }
   puts "row_abut: [llength $rows] rows, $n instances, widest [::icary::um $w] um"
-  expr {$n < 1000 && $w < 700000}
+  expr {$n < 2500 && $w < 700000}
 } -result 1
 
 ::t::finish

@@ -1,5 +1,6 @@
 # sim.tcl -- ICARY post-layout simulation: truth tables, tie levels, header
-# on-resistance and leakage, isolation crowbar, on the RC-extracted netlists.
+# on-resistance and leakage, isolation crowbar, retention flip-flop
+# sequences against the Verilog model, on the RC-extracted netlists.
 #
 #   ::icary::sim::corner name              -> {model tt temp 25 vdd 1.8}
 #   ::icary::sim::cellinfo top             -> {func F class C pins {..} power {..}}
@@ -15,6 +16,10 @@
 #   ::icary::sim::modules vfile            -> {module {ports} ...} of a Verilog file
 #   ::icary::sim::state inputs k           -> {input 0|1 ...} of combination k
 #   ::icary::sim::mutate file gdsdir out   -> base cell; writes a damaged copy
+#   ::icary::sim::seqstim top ?seed?       -> stimulus of a retention flip-flop (data)
+#   ::icary::sim::seqpwl stim pin vdd      -> PWL source text of one input
+#   ::icary::sim::seqtb stim ports         -> Verilog testbench of the stimulus
+#   ::icary::sim::vsim tb model dir n      -> {Q IQ} per sample from iverilog/vvp
 #
 # Rules (see docs/notes/toolchain-facts.md section 5):
 # - one ngspice deck per (cell, corner); every analysis of that cell and
@@ -81,8 +86,10 @@ proc ::icary::sim::cellinfo {top} {
     namespace eval ::icary::sim::def { variable definition }
     namespace eval ::icary::sim::def [list source [file join $::icary::root cells $f definition.tcl]]
     set d $::icary::sim::def::definition
-    return [dict create func $f class [dict get $d class] pins [dict get $d pins] \
+    set r [dict create func $f class [dict get $d class] pins [dict get $d pins] \
         power [dict get $d power] params $p]
+    if {[dict exists $d retention]} { dict set r retention [dict get $d retention] }
+    return $r
   }
   ::icary::fail [list SIM CELL $top] "::icary::sim::cellinfo: \"$top\" is not a cell of cells/cells.tcl"
 }
@@ -278,6 +285,7 @@ proc ::icary::sim::run {top rc corner dir} {
     logic  { set r [_logic $top $ci $rc $corner $dir] }
     tie    { set r [_tie $top $ci $rc $corner $dir] }
     switch { set r [_switch $top $ci $rc $corner $dir] }
+    seq    { set r [_seq $top $ci $rc $corner $dir] }
     default {
       ::icary::fail [list SIM CLASS] "::icary::sim::run: $top is of class [dict get $ci class]; nothing to simulate"
     }
@@ -508,6 +516,351 @@ proc ::icary::sim::_switch {top ci rc corner dir} {
       fail_list $fails detail {}]
 }
 
+# ---------------------------------------------------------------- sequential
+
+# Retention flip-flops (class seq).  One stimulus, written once as data
+# (::icary::sim::seqstim), is turned into a PWL ngspice deck on the RC
+# extraction and into a Verilog testbench of the cell's functional.pp.v
+# model (iverilog); the model's Q (and its state IQ) at every sample point
+# is the expected value.  Pass criteria, stated before any measurement:
+#   a sample expecting 1 needs v > 0.8 VDD, one expecting 0 needs v < 0.2 VDD;
+#   Q (pin) is compared where the model's Q is 0/1, the storage node qs
+#   (x1.qs, Q = qs) where the model's IQ is 0/1 -- during power-down the
+#   model's Q is x and only qs is compared;
+#   every retention hold keeps VPWR below 0.05 VDD for at least seq_hold_ns.
+namespace eval ::icary::sim {
+  variable seq_seed 1729         ;# srand seed of the random data
+  variable seq_period_ns 10      ;# clock period (D at 0, CLK rise 3, fall 8)
+  variable seq_sample_ns 3       ;# sample this long after a CLK edge starts
+  variable seq_restore_ns 5      ;# ... and this long after SLEEP_B rises
+  variable seq_cycles 8          ;# random capture cycles at the start
+  variable seq_after 3           ;# random capture cycles after each restore
+  variable seq_ramp_ns 20        ;# VPWR ramp down / up
+  variable seq_hold_ns 220       ;# VPWR held at 0 (>= 200 ns)
+  variable seq_settle_ns 10      ;# VPWR at 100 % to SLEEP_B rising
+  variable seq_hi 0.8            ;# a 1 is above 0.8 VDD
+  variable seq_lo 0.2            ;# a 0 is below 0.2 VDD
+  variable seq_vpwr_off 0.05     ;# VPWR "at 0": below 0.05 VDD
+  variable seq_tstep_ps 250      ;# tran step (and max step); 10 ps moved no sample by > 6 mV
+}
+
+# ::icary::sim::seqstim --
+#   The stimulus of a retention flip-flop as data (times in ps):
+#   inputs {pin ...}, init {pin value ...}, events {{t pin value} ...} (an
+#   input edge starts at t and lasts edge_ps), vpwr {{t fraction} ...} (PWL
+#   of VPWR in units of VDD), vdig {{t 0|1} ...} (VPWR as the Verilog model
+#   sees it: 0 from the start of the ramp down to the end of the ramp up),
+#   samples {{t label} ...}, holds {{t0 t1} ...} (VPWR at 0), and counts.
+proc ::icary::sim::seqstim {top {seed ""}} {
+  variable edge_ps; variable seq_seed; variable seq_period_ns; variable seq_sample_ns
+  variable seq_restore_ns; variable seq_cycles; variable seq_after; variable seq_ramp_ns
+  variable seq_hold_ns; variable seq_settle_ns
+  if {$seed eq ""} { set seed $seq_seed }
+  set ci [cellinfo $top]
+  if {[dict get $ci class] ne "seq"} {
+    ::icary::fail [list SIM SEQ CLASS] "::icary::sim::seqstim: $top is of class [dict get $ci class], not seq"
+  }
+  set pins [dict get $ci pins]
+  foreach p {CLK D SLEEP_B Q} {
+    if {![dict exists $pins $p]} {
+      ::icary::fail [list SIM SEQ PIN $p] "::icary::sim::seqstim: $top has no pin $p (a retention flip-flop has CLK D SLEEP_B Q)"
+    }
+  }
+  set rst [dict exists $pins RESET_B]
+  set ins [expr {$rst ? {CLK D RESET_B SLEEP_B} : {CLK D SLEEP_B}}]
+  expr {srand($seed)}
+  set P [expr {$seq_period_ns * 1000}]
+  set S [expr {$seq_sample_ns * 1000}]
+  # state of the builder
+  set st [dict create ev {} smp {} vpwr {{0 1}} vdig {{0 1}} holds {} t 0 \
+      cycles 0 ignored 0 resets 0 retained {} val [dict create CLK 0 D 0 SLEEP_B 1 RESET_B 1]]
+  set init [dict create CLK 0 D 0 SLEEP_B 1]
+  if {$rst} { dict set init RESET_B 1 }
+  # helpers (applied to st)
+  set put {{st t p v} {
+    if {[dict get $st val $p] != $v} {
+      dict lappend st ev [list $t $p $v]
+      dict set st val $p $v
+    }
+    return $st
+  }}
+  set smp {{st t lab} { dict lappend st smp [list $t $lab]; return $st }}
+  # one clock cycle from t: D at t, CLK rises at t+P*0.3, falls at t+P*0.8
+  set cycle {{st d lab P S put smp} {
+    set t [dict get $st t]
+    set st [apply $put $st $t D $d]
+    set tr [expr {$t + $P * 3 / 10}]
+    set st [apply $put $st $tr CLK 1]
+    set st [apply $smp $st [expr {$tr + $S}] $lab]
+    set st [apply $put $st [expr {$t + $P * 8 / 10}] CLK 0]
+    if {[dict get $st val SLEEP_B]} { dict incr st cycles } else { dict incr st ignored }
+    dict set st t [expr {$t + $P}]
+    return $st
+  }}
+  # a RESET_B pulse of 4 ns with CLK low, sampled 2 ns in and 2 ns after
+  set rpulse {{st lab put smp} {
+    set t [dict get $st t]
+    set st [apply $put $st [expr {$t + 1000}] RESET_B 0]
+    set st [apply $smp $st [expr {$t + 3000}] $lab]
+    set st [apply $put $st [expr {$t + 5000}] RESET_B 1]
+    set st [apply $smp $st [expr {$t + 7000}] ${lab}_after]
+    dict incr st resets
+    dict set st t [expr {$t + 8000}]
+    return $st
+  }}
+  set rnd {{} { expr {int(rand() * 2)} }}
+  dict set st t 5000
+  # reset at the start (srdfrtp): held low over two cycles with D = 1
+  if {$rst} {
+    set t [dict get $st t]
+    set st [apply $put $st $t RESET_B 0]
+    dict set st t [expr {$t + 1000}]
+    foreach k {0 1} { set st [apply $cycle $st 1 reset$k $P $S $put $smp] }
+    set t [dict get $st t]
+    set st [apply $put $st $t RESET_B 1]
+    dict incr st resets
+    dict set st t [expr {$t + 1000}]
+  }
+  # random captures (both values present)
+  set bits [lmap k [lrange [string repeat "x " $seq_cycles] 0 end] {apply $rnd}]
+  if {[llength [lsort -unique $bits]] < 2} { lset bits end [expr {1 - [lindex $bits end]}] }
+  set k 0
+  foreach b $bits { set st [apply $cycle $st $b cap[incr k] $P $S $put $smp] }
+  # srdfrtp: a 1 captured, then an asynchronous reset with CLK low
+  if {$rst} {
+    set st [apply $cycle $st 1 cap[incr k] $P $S $put $smp]
+    set st [apply $rpulse $st reset_run $put $smp]
+  }
+  # two save / power-down / restore sequences: a random bit, then its complement
+  set v [apply $rnd]
+  foreach r {1 2} {
+    set st [apply $cycle $st $v ret${r}_capture $P $S $put $smp]
+    dict lappend st retained $v
+    set nv [expr {1 - $v}]
+    # save: SLEEP_B falls with CLK low
+    set t [dict get $st t]
+    set st [apply $put $st [expr {$t + 1000}] SLEEP_B 0]
+    set st [apply $smp $st [expr {$t + 3000}] ret${r}_saved]
+    dict set st t [expr {$t + 4000}]
+    # VPWR still up: clock edges with D = !v are ignored, so is RESET_B
+    foreach j {1 2} { set st [apply $cycle $st $nv ret${r}_ignored$j $P $S $put $smp] }
+    if {$rst} { set st [apply $rpulse $st ret${r}_reset_on $put $smp] }
+    # VPWR ramps to 0, is held, CLK and D (and RESET_B) toggle
+    set t [dict get $st t]
+    set t1 [expr {$t + $seq_ramp_ns * 1000}]
+    set t2 [expr {$t1 + $seq_hold_ns * 1000}]
+    dict lappend st vpwr [list $t 1] [list $t1 0] [list $t2 0]
+    dict lappend st vdig [list $t 0]
+    dict lappend st holds [list $t1 $t2]
+    set n [expr {$seq_hold_ns / (2 * $seq_period_ns)}]
+    set tc [expr {$t1 + 5000}]
+    for {set j 1} {$j <= $n} {incr j} {
+      dict set st t $tc
+      set st [apply $cycle $st [apply $rnd] ret${r}_off$j $P $S $put $smp]
+      if {$rst && $j == $n / 2} { set st [apply $rpulse $st ret${r}_reset_off $put $smp] }
+      set tc [expr {$tc + 2 * $P}]
+    }
+    if {[dict get $st t] > $t2} {
+      ::icary::fail [list SIM SEQ HOLD] "::icary::sim::seqstim: $top: the toggles during retention overrun the hold ($seq_hold_ns ns)"
+    }
+    # VPWR ramps back; SLEEP_B rises seq_settle_ns after it is at VDD, CLK low
+    set t3 [expr {$t2 + $seq_ramp_ns * 1000}]
+    dict lappend st vpwr [list $t3 1]
+    dict lappend st vdig [list $t3 1]
+    set st [apply $put $st [expr {$t3 - 5000}] D $nv]
+    set st [apply $smp $st [expr {$t3 + $seq_settle_ns * 1000 / 2}] ret${r}_vpwr_back]
+    set tr [expr {$t3 + $seq_settle_ns * 1000}]
+    set st [apply $put $st $tr SLEEP_B 1]
+    set st [apply $smp $st [expr {$tr + $seq_restore_ns * 1000}] ret${r}_restored]
+    dict set st t [expr {$tr + $seq_restore_ns * 1000 + 1000}]
+    # the next rising CLK captures D again
+    for {set j 1} {$j <= $seq_after} {incr j} {
+      set d [expr {$j == 1 ? $nv : [apply $rnd]}]
+      set st [apply $cycle $st $d ret${r}_after$j $P $S $put $smp]
+    }
+    set v $nv
+  }
+  set tend [expr {[dict get $st t] + 2000}]
+  dict lappend st vpwr [list $tend 1]
+  return [dict create top $top seed $seed inputs $ins init $init edge_ps $edge_ps \
+      events [lsort -integer -index 0 [dict get $st ev]] vpwr [dict get $st vpwr] \
+      vdig [dict get $st vdig] samples [dict get $st smp] holds [dict get $st holds] \
+      tend $tend cycles [dict get $st cycles] ignored [dict get $st ignored] \
+      resets [dict get $st resets] retained [dict get $st retained]]
+}
+
+proc ::icary::sim::_ns {ps} { return [_g [expr {$ps / 1000.0}]]n }
+
+# ::icary::sim::seqpwl --  PWL source text of an input (stim, pin, VDD).
+proc ::icary::sim::seqpwl {stim pin vdd} {
+  set e [dict get $stim edge_ps]
+  set v [dict get $stim init $pin]
+  set pts [list 0 [_g [expr {$v * $vdd}]]]
+  foreach x [dict get $stim events] {
+    lassign $x t p nv
+    if {$p ne $pin} continue
+    lappend pts [_ns $t] [_g [expr {$v * $vdd}]] [_ns [expr {$t + $e}]] [_g [expr {$nv * $vdd}]]
+    set v $nv
+  }
+  return "PWL([join $pts { }])"
+}
+
+# ::icary::sim::seqtb --  Verilog testbench of the stimulus for the pp model
+# of top: inputs change at the middle of their PWL edge, VPWR as vdig; each
+# sample prints "S index Q IQ".
+proc ::icary::sim::seqtb {stim ports} {
+  set top [dict get $stim top]
+  set half [expr {[dict get $stim edge_ps] / 2}]
+  set acts {}
+  foreach {p v} [dict get $stim init] { lappend acts [list 0 0 "$p = 1'b$v;"] }
+  lappend acts [list 0 0 "vpwr_drv = 1'b1;"]
+  foreach x [dict get $stim events] {
+    lassign $x t p v
+    lappend acts [list [expr {$t + $half}] 0 "$p = 1'b$v;"]
+  }
+  foreach x [lrange [dict get $stim vdig] 1 end] {
+    lassign $x t v
+    lappend acts [list $t 0 "vpwr_drv = 1'b$v;"]
+  }
+  set k 0
+  foreach x [dict get $stim samples] {
+    lappend acts [list [lindex $x 0] 1 "\$display(\"S $k %b %b\", Q, dut.base.IQ);"]
+    incr k
+  }
+  set acts [lsort -integer -index 1 $acts]
+  set acts [lsort -integer -index 0 $acts]
+  set s "// written by tcl/icary/sim.tcl from the stimulus data (seqstim)\n"
+  append s "`timescale 1ns / 1ps\n`default_nettype none\nmodule tb;\n"
+  set regs [concat [dict get $stim inputs] vpwr_drv]
+  append s "    reg [join $regs {, }];\n    wire Q;\n"
+  append s "    wire VPWR = vpwr_drv;\n    wire KAPWR = 1'b1;\n    wire VGND = 1'b0;\n    wire VPB = 1'b1;\n    wire VNB = 1'b0;\n"
+  append s "    $top dut ([join [lmap p $ports {format .%s(%s) $p $p}] {, }]);\n"
+  append s "    initial begin\n"
+  set now 0
+  foreach a $acts {
+    lassign $a t - txt
+    if {$t > $now} {
+      append s "        #[format %.3f [expr {($t - $now) / 1000.0}]];\n"
+      set now $t
+    }
+    append s "        $txt\n"
+  }
+  append s "        #1;\n        \$display(\"END\");\n        \$finish;\n    end\nendmodule\n`default_nettype wire\n"
+  return $s
+}
+
+# ::icary::sim::vsim --  run a testbench with a model in iverilog (-Wall,
+# zero warnings required); results: list of {Q IQ} per sample.
+proc ::icary::sim::vsim {tbtext model dir nsamples} {
+  set who ::icary::sim::vsim
+  file mkdir $dir
+  set tb [file join $dir tb.v]
+  ::icary::writefile $tb $tbtext
+  set vvp [file join $dir tb.vvp]
+  set r [::icary::tools::_run $who [list iverilog -g2012 -Wall -o $vvp $tb $model] [file join $dir iverilog.log] {} $dir]
+  if {[dict get $r rc] != 0 || [string trim [dict get $r out]] ne ""} {
+    ::icary::fail [list SIM IVERILOG] "$who: iverilog on [file tail $model] (exit [dict get $r rc]) must compile without a warning:\n[::icary::tools::_tail [dict get $r out]]"
+  }
+  set r [::icary::tools::_run $who [list vvp -n $vvp] [file join $dir vvp.log] {} $dir]
+  set res {}
+  foreach l [split [dict get $r out] \n] {
+    if {[regexp {^S (\d+) (\S) (\S)$} $l -> k q iq]} { lappend res [list $q $iq] }
+  }
+  if {[dict get $r rc] != 0 || ![regexp -line {^END$} [dict get $r out]] || [llength $res] != $nsamples} {
+    ::icary::fail [list SIM VVP] "$who: vvp gave [llength $res] of $nsamples samples (exit [dict get $r rc]):\n[::icary::tools::_tail [dict get $r out]]"
+  }
+  return $res
+}
+
+# ---- seq: capture, reset, save / power-down / restore against the model
+proc ::icary::sim::_seq {top ci rc corner dir} {
+  variable load_ff; variable seq_hi; variable seq_lo; variable seq_vpwr_off
+  variable seq_sample_ns; variable seq_restore_ns; variable seq_hold_ns; variable seq_tstep_ps
+  set vdd [dict get [corner $corner] vdd]
+  set stim [seqstim $top]
+  set ports [ports $rc $top]
+  foreach p [concat [dict get $stim inputs] Q KAPWR VPWR VGND] {
+    if {$p ni $ports} { ::icary::fail [list SIM PORT $p] "::icary::sim::run: $rc: .subckt $top has no port $p (ports: $ports)" }
+  }
+  # the storage node that equals Q (definition: retention nodes, first)
+  if {![dict exists $ci retention nodes]} {
+    ::icary::fail [list SIM SEQ RETENTION] "::icary::sim::run: $top: its definition has no `retention {nodes {..}}` (the storage node equal to Q)"
+  }
+  set qn [lindex [dict get $ci retention nodes] 0]
+  set samples [dict get $stim samples]
+  # expected values: the Verilog model on the same stimulus
+  set vports [dict get [modules [model [dict get $ci func] 1]] $top]
+  set exp [vsim [seqtb $stim $vports] [model [dict get $ci func] 1] [file join $dir verilog] [llength $samples]]
+  ::icary::writefile [file join $dir stimulus.txt] "# seqstim $top seed [dict get $stim seed] (times in ps)\n[join [lmap {k v} $stim {list $k $v}] \n]\n"
+  # the deck
+  set s [_head $top $corner $rc]
+  append s "Vkap KAPWR 0 $vdd\n"
+  set vp {}
+  foreach x [dict get $stim vpwr] { lappend vp [_ns [lindex $x 0]] [_g [expr {[lindex $x 1] * $vdd}]] }
+  append s "Vvpwr VPWR 0 PWL([join $vp { }])\n"
+  foreach p [dict get $stim inputs] { append s "V$p $p 0 [seqpwl $stim $p $vdd]\n" }
+  append s "CQ Q 0 ${load_ff}f\n"
+  append s [_inst X1 $top $ports]
+  append s ".control\ntran [_ns $seq_tstep_ps] [_ns [dict get $stim tend]]\n"
+  set names {}
+  set k 0
+  foreach x $samples {
+    set t [_ns [lindex $x 0]]
+    append s "meas tran q$k find v(Q) at=$t\nmeas tran s$k find v(x1.$qn) at=$t\n"
+    append s "echo \"RESULT q$k=\$&q$k s$k=\$&s$k\"\n"
+    lappend names q$k s$k
+    incr k
+  }
+  set h 0
+  foreach x [dict get $stim holds] {
+    lassign $x t0 t1
+    append s "meas tran vh$h max v(VPWR) from=[_ns $t0] to=[_ns $t1]\necho \"RESULT vh$h=\$&vh$h\"\n"
+    lappend names vh$h
+    incr h
+  }
+  append s ".endc\n.end\n"
+  set res [::icary::tools::ngspice [_deck $dir $s] $names]
+  set sim_ms $::icary::tools::last_ms(ngspice)
+  # verdict
+  set fails {}; set lines {}
+  set nq 0; set ns 0; set nx 0
+  set hi_min $vdd; set lo_max 0.0
+  set k 0
+  foreach x $samples e $exp {
+    lassign $x t lab
+    lassign $e wq wiq
+    foreach {node want m} [list Q $wq q$k $qn $wiq s$k] {
+      set v [dict get $res $m]
+      if {$want ni {0 1}} { incr nx; continue }
+      if {$node eq "Q"} { incr nq } else { incr ns }
+      if {$want} {
+        set ok [expr {$v > $seq_hi * $vdd}]
+        if {$v < $hi_min} { set hi_min $v }
+      } else {
+        set ok [expr {$v < $seq_lo * $vdd}]
+        if {$v > $lo_max} { set lo_max $v }
+      }
+      if {!$ok} { lappend fails "sample $k ($lab, [_ns $t]) $node=[_g $v] V, model $want" }
+      lappend lines [format "%3d %-22s %9s %-2s %-8s want %s %s" $k $lab [_ns $t] $node [_g $v] $want [expr {$ok ? "ok" : "FAIL"}]]
+    }
+    incr k
+  }
+  set vh_max 0.0
+  for {set i 0} {$i < $h} {incr i} {
+    set v [dict get $res vh$i]
+    if {$v > $vh_max} { set vh_max $v }
+    if {$v > $seq_vpwr_off * $vdd} { lappend fails "retention hold $i: VPWR reached [_g $v] V (must stay below $seq_vpwr_off VDD)" }
+  }
+  return [dict create ok [expr {![llength $fails]}] kind seq vdd $vdd seed [dict get $stim seed] \
+      vectors [llength $samples] store_node $qn samples [llength $samples] q_checked $nq qs_checked $ns unknown $nx \
+      cycles [dict get $stim cycles] ignored_edges [dict get $stim ignored] resets [dict get $stim resets] \
+      retentions $h retained [dict get $stim retained] hold_ns $seq_hold_ns \
+      vpwr_hold_max_mv [format %.1f [expr {$vh_max * 1000}]] \
+      hi_min_v [_g $hi_min] lo_max_v [_g $lo_max] sample_ns $seq_sample_ns restore_ns $seq_restore_ns \
+      sim_ms $sim_ms tend_ns [_g [expr {[dict get $stim tend] / 1000.0}]] fails [llength $fails] \
+      fail_list $fails detail $lines]
+}
+
 # ::icary::sim::report --  report text: "ok 0|1", then "key value" lines,
 # then the failures and the per-step detail.
 proc ::icary::sim::report {r} {
@@ -518,7 +871,11 @@ proc ::icary::sim::report {r} {
   }
   append s "# failures\n"
   foreach f [dict get $r fail_list] { append s "$f\n" }
-  append s "# steps: run step inputs output want verdict\n"
+  if {[dict get $r kind] eq "seq"} {
+    append s "# samples: index label time node volts want verdict\n"
+  } else {
+    append s "# steps: run step inputs output want verdict\n"
+  }
   foreach l [dict get $r detail] { append s "$l\n" }
   return $s
 }

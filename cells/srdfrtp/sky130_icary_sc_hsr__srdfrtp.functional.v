@@ -1,0 +1,86 @@
+/*
+ * sky130_icary_sc_hsr__srdfrtp: retention master-slave D flip-flop, rising edge,
+ * asynchronous active-low RESET_B, retention enable SLEEP_B active low.
+ *
+ *     Q = IQ;  IQ <= D on the rising edge of CLK while SLEEP_B = 1
+ *     IQ = 0 while RESET_B = 0 and SLEEP_B = 1 (RESET_B wins over CLK)
+ *
+ * Verilog simulation functional model (no power pins), written by hand
+ * in the style of the sky130_fd_sc_* models.  Retention (the slave latch
+ * and its clock gate run from KAPWR):
+ *   - SLEEP_B = 0 keeps IQ: CLK edges are ignored and so is RESET_B;
+ *   - SLEEP_B rising while CLK is not 0 breaks the protocol (restore with
+ *     CLK low): IQ becomes x;
+ *   - a CLK edge with SLEEP_B neither 0 nor 1, or a CLK edge to x, gives x.
+ * scripts/sim.tcl runs this model (.pp) in iverilog to get the expected Q of
+ * the post-layout retention simulation.
+ */
+
+`ifndef SKY130_ICARY_SC_HSR__SRDFRTP_FUNCTIONAL_V
+`define SKY130_ICARY_SC_HSR__SRDFRTP_FUNCTIONAL_V
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module sky130_icary_sc_hsr__srdfrtp (
+    Q,
+    CLK,
+    D,
+    RESET_B,
+    SLEEP_B
+);
+
+    // Module ports
+    output wire Q;
+    input  wire CLK;
+    input  wire D;
+    input  wire RESET_B;
+    input  wire SLEEP_B;
+
+    // Local signals
+    reg IQ;
+
+    initial IQ = 1'bx;
+
+    // capture: rising CLK with SLEEP_B = 1 (the slave is open while CLK & SLEEP_B)
+    always @(posedge CLK) begin
+        if (SLEEP_B === 1'b0) begin
+            // retention: the clock is gated off
+        end else if (SLEEP_B === 1'b1 && CLK === 1'b1 && RESET_B === 1'b1) begin
+            IQ <= (D === 1'b1) ? 1'b1 : (D === 1'b0) ? 1'b0 : 1'bx;
+        end else if (SLEEP_B === 1'b1 && RESET_B === 1'b0) begin
+            // reset wins
+        end else begin
+            IQ <= 1'bx;
+        end
+    end
+
+    // restore with CLK not low: protocol violation
+    always @(posedge SLEEP_B) begin
+        if (CLK !== 1'b0) IQ <= 1'bx;
+    end
+
+    // asynchronous clear, only while SLEEP_B = 1 (gated by SLEEP_B on KAPWR)
+    always @(RESET_B or SLEEP_B) begin
+        if (SLEEP_B !== 1'b0 && RESET_B !== 1'b1) begin
+            if (SLEEP_B === 1'b1 && RESET_B === 1'b0) IQ <= 1'b0;
+            else if (IQ !== 1'b0) IQ <= 1'bx;
+        end
+    end
+
+    assign Q = IQ;
+
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_icary_sc_hsr__srdfrtp_1 (Q, CLK, D, RESET_B, SLEEP_B);
+    output wire Q;
+    input  wire CLK, D, RESET_B, SLEEP_B;
+    sky130_icary_sc_hsr__srdfrtp base (.Q(Q), .CLK(CLK), .D(D), .RESET_B(RESET_B), .SLEEP_B(SLEEP_B));
+endmodule
+`endcelldefine
+
+`default_nettype wire
+`endif  // SKY130_ICARY_SC_HSR__SRDFRTP_FUNCTIONAL_V
