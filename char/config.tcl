@@ -35,6 +35,34 @@
 #             wiring capacitance of a signal pin (its wires span at most the
 #             cell); correct extractions give <= 0.5 fF/um here, the faulty
 #             Magic option sequence ~38 fF/um.  Above it the run stops.
+# seq         retention flip-flops (class seq; method in tcl/icary/char.tcl):
+#   point       {slew load} of the constraint / pulse-width searches (CLK, D,
+#               RESET_B edges at this slew, Q load) and of their reference
+#               CLK->Q / RESET_B->Q delays.
+#   base        ns per corner allowed after a CLK / RESET_B edge for Q to
+#               move (plus settle x load); quiet: ns after an edge that
+#               moves no output; init: width (ns) of the initialising clock
+#               pulse.  Too short a wait is an error (Q checked at 1 %).
+#   reltol, trtol  ngspice tolerances of the seq decks; tstep, tstep_per_pf,
+#               tstep_max: step limit of the table runs (per_pf x load,
+#               clamped): against a 2 ps step with the same tolerances the
+#               25 table points of srdfrtp_1 at tt (CLK->Q and RESET_B->Q)
+#               agree within 0.1 % (delays), 0.7 % (transitions), 1 %
+#               (energy); search_tstep: step limit of the searches and the
+#               capacitance run.
+#   pushout, rail, glitch  the search criterion: a constraint or pulse width
+#               passes when the expected Q edge crosses 50 % VDD no later
+#               than (1 + pushout) x the reference delay after its trigger's
+#               50 % point AND Q ends within rail x VDD of the right rail;
+#               removal (Q must not move): Q stays below glitch x VDD and
+#               ends within rail x VDD of 0.
+#   bracket, bracket_width, steps  search intervals (ns; constraints,
+#               pulse widths -- the lower width end is raised to just above
+#               the ramp) and the number of halvings (resolution = bracket /
+#               2^steps: 12.5 ps, 6.5 ps).  A search that sees no pass or
+#               no fail is an error.
+#   leak_hold   s a leakage state is held (Gear) before the currents are read;
+#               vpwr_ramp: ns of the VPWR ramp to 0 in the retention states.
 # overrides   Liberty attributes replacing a definition.tcl value for a cell
 #             pattern, each with its reason (none at present).
 set config {
@@ -50,6 +78,8 @@ set config {
     sky130_icary_sc_hsr__bufkapwr_8 {0.0005 0.04 0.16 0.48 1.40}
     sky130_icary_sc_hsr__iso0n_1    {0.0005 0.005 0.02 0.06 0.15}
     sky130_icary_sc_hsr__iso1p_1    {0.0005 0.005 0.02 0.06 0.15}
+    sky130_icary_sc_hsr__srdfxtp_1  {0.0005 0.005 0.02 0.06 0.15}
+    sky130_icary_sc_hsr__srdfrtp_1  {0.0005 0.005 0.02 0.06 0.15}
   }
   settle {
     sky130_icary_sc_hsr__bufkapwr_2 24
@@ -57,6 +87,8 @@ set config {
     sky130_icary_sc_hsr__bufkapwr_8 6
     sky130_icary_sc_hsr__iso0n_1    40
     sky130_icary_sc_hsr__iso1p_1    40
+    sky130_icary_sc_hsr__srdfxtp_1  40
+    sky130_icary_sc_hsr__srdfrtp_1  40
   }
   cappoint {0.1 0.01}
   compare_tolerance 0
@@ -71,6 +103,26 @@ set config {
     slew_between {1 2}
     load_between {2 3}
     tolerance 0.10
+  }
+  seq {
+    point {0.1 0.01}
+    base {tt_025C_1v80 1.0 ss_100C_1v60 2.0}
+    quiet 0.3
+    init 1.0
+    reltol 1e-4
+    trtol 1
+    tstep 0.005
+    tstep_per_pf 0.5
+    tstep_max 0.05
+    search_tstep 0.05
+    pushout 0.10
+    rail 0.10
+    glitch 0.20
+    bracket {-0.8 0.8}
+    bracket_width {0.0 1.0}
+    steps 7
+    leak_hold 1.0
+    vpwr_ramp 10
   }
   kitcompare {
     point {0.1 0.01}

@@ -5,7 +5,8 @@
 #                    to the committed lib/ (then commit them)
 #   make libcheck    OpenSTA + yosys read the committed lib/*.lib (errors and
 #                    warnings listed), committed == regenerated, damaged copies
-#                    caught -> $(R)/char/libcheck.txt
+#                    caught -> $(R)/char/libcheck.txt; OpenSTA times two of
+#                    our flip-flops with our arcs -> $(R)/char/staseq.txt
 #   make resim       every arc re-simulated at an off-grid (slew, load) point
 #                    against the committed tables, and a damaged copy with one
 #                    delay halved that must fail -> $(R)/char/resim.txt
@@ -17,7 +18,8 @@ CHAR_CORNERS  := $(shell sed -n 's/^ *\([A-Za-z0-9_]*\) {section .*/\1/p' char/c
 CHAR_SRC      := scripts/char.tcl tcl/icary/char.tcl char/config.tcl cells/cells.tcl \
                  $(wildcard cells/*/definition.tcl) tcl/icary/tools.tcl tcl/icary/gds.tcl
 # cells with timing arcs: those of a family whose definition says class logic
-CHAR_LOGIC_FAMS := $(notdir $(patsubst %/,%,$(dir $(shell grep -l '^ *class logic' cells/*/definition.tcl))))
+# or class seq (the flip-flops: CLK->Q re-simulated)
+CHAR_LOGIC_FAMS := $(notdir $(patsubst %/,%,$(dir $(shell grep -l -E '^ *class (logic|seq)' cells/*/definition.tcl))))
 CHAR_ARC_CELLS  := $(shell sed -n 's/^ *\($(LIB)__[a-z0-9_]*\) *\([a-z0-9]*\) .*/\1 \2/p' cells/cells.tcl \
                      | awk '{print $$2, $$1}' | grep -E '^($(subst $() ,|,$(strip $(CHAR_LOGIC_FAMS)))) ' | cut -d' ' -f2)
 CHAR_LIBS     := $(foreach k,$(CHAR_CORNERS),$(CB)/$(LIB)__$(k).lib)
@@ -32,10 +34,10 @@ CHAR_ENV      := OMP_NUM_THREADS=1
 lib: $(CHAR_LIBS)
 	mkdir -p lib
 	$(foreach k,$(CHAR_CORNERS),cmp -s $(CB)/$(LIB)__$(k).lib lib/$(LIB)__$(k).lib || cp $(CB)/$(LIB)__$(k).lib lib/$(LIB)__$(k).lib;)
-libcheck: $(R)/char/libcheck.txt
+libcheck: $(R)/char/libcheck.txt $(R)/char/staseq.txt
 resim: $(R)/char/resim.txt
 kitcompare: reports/kit-compare.txt
-CHECK_TARGETS += $(R)/char/libcheck.txt $(R)/char/resim.txt reports/kit-compare.txt
+CHECK_TARGETS += $(R)/char/libcheck.txt $(R)/char/staseq.txt $(R)/char/resim.txt reports/kit-compare.txt
 
 # RC extraction for characterisation, in a directory of its own (no race with
 # the LVS or simulation extractions of the same cell)
@@ -63,6 +65,12 @@ $(R)/char/libcheck.txt: $(CHAR_LIBS) $(wildcard $(CHAR_COMMITTED)) $(CHAR_SRC)
 	mkdir -p $(dir $@)
 	$(TCLSH) scripts/char.tcl libcheck $(abspath $@) \
 	  $(foreach k,$(CHAR_CORNERS),$(k):$(abspath lib/$(LIB)__$(k).lib):$(abspath $(CB)/$(LIB)__$(k).lib))
+
+# OpenSTA uses our sequential arcs: two flip-flops and a kit hs inverter
+# timed with the committed tt library (+ damaged copies)
+$(R)/char/staseq.txt: lib/$(LIB)__tt_025C_1v80.lib tests/cases/char-sta/seqpair.v $(KIT_HS_LIB) scripts/char.tcl tcl/icary/char.tcl
+	mkdir -p $(dir $@)
+	$(TCLSH) scripts/char.tcl staseq $(abspath $@) $(abspath lib/$(LIB)__tt_025C_1v80.lib) $(KIT_HS_LIB) $(abspath tests/cases/char-sta/seqpair.v)
 
 $(R)/char/resim.txt: $(CHAR_RESIM) $(CHAR_LIBS) scripts/char.tcl
 	$(TCLSH) scripts/char.tcl resim-summary $(abspath $@) $(abspath $(CB)/mutant) $(abspath $(CB)) $(abspath $(CHAR_RESIM))

@@ -6,6 +6,7 @@
 #   tclsh scripts/char.tcl resim CELL CORNER GDS RCNETLIST LIB OUT     -> OUT (.txt) + OUT.dat
 #   tclsh scripts/char.tcl resim-summary REPORT MUTDIR REGENDIR RESIMFILE...
 #   tclsh scripts/char.tcl kitcompare OUT LIB DATDIR
+#   tclsh scripts/char.tcl staseq REPORT LIB HSLIB NETLIST
 # Exit 1 on any error (message on stderr).
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require icary
@@ -127,6 +128,8 @@ proc ::charmain::evaluate {cell lib slew load meas tol} {
   foreach m $meas {
     set arc [dict get $m arc]
     foreach {tab key} {cell_rise rise cell_fall fall rise_transition rise_tran fall_transition fall_tran} {
+      # a clear arc (RESET_B->Q) has only the falling tables
+      if {![dict exists $m $key]} continue
       set tb [::icary::char::lookup $cg [dict get $arc to] [dict get $arc from] $tab]
       set v [::icary::char::interp $tb $slew $load]
       set s [dict get $m $key]
@@ -210,6 +213,140 @@ proc ::charmain::halvecell {text cell pin related row col} {
   return [string replace $text $ra [expr {$ra + [string length [lindex $rows $row]] - 1}] $newrow]
 }
 
+# staseq: OpenSTA times a small netlist (tests/cases/char-sta/seqpair.v: two
+# of our flip-flops with a kit hs inv_1 between them) with our tt library
+# and the kit hs library, and the arcs it uses must be ours: the CLK->Q
+# delay of ff1 equals the bilinear interpolation of our cell_rise /
+# cell_fall table at the reported slew and load (0.5 %), the setup and hold
+# times at ff2/D equal our rise/fall constraints (1e-4 ns), for both D
+# edges.  Yosys must import the library without -lib too (ff models).
+# Damaged copies, each must be caught: the setup_rising groups removed;
+# every CLK->Q cell_rise / cell_fall value of srdfxtp_1 doubled.
+proc ::charmain::staseq {report lib hslib netlist} {
+  set dir [file join [file dirname [file normalize $report]] staseq]
+  file mkdir $dir
+  set text [::icary::readfile $lib]
+  set r [staseq_eval $lib $hslib $netlist $dir $text]
+  set ok [dict get $r ok]
+  set t "lib [file tail $lib] + hs [file tail $hslib], netlist [file tail $netlist]\n[dict get $r text]"
+  set ys [::icary::char::yosys_full $lib $dir]
+  append t "yosys_full rc [dict get $ys rc] cells [dict get $ys cells] errors [llength [dict get $ys errors]] warnings [llength [dict get $ys warnings]]\n"
+  foreach w [concat [dict get $ys errors] [dict get $ys warnings]] { append t "  yosys: $w\n" }
+  if {[dict get $ys rc] || [llength [dict get $ys errors]] || [dict get $ys cells] != [llength [::icary::char::cellnames]]} { set ok 0 }
+  # damaged copies
+  set m1 [dropgroups $text "timing_type : setup_rising;"]
+  set f1 [file join $dir nosetup_[file tail $lib]]
+  ::icary::writefile $f1 $m1
+  set r1 [staseq_eval $f1 $hslib $netlist $dir $text]
+  set c1 [expr {![dict get $r1 ok] && $m1 ne $text}]
+  append t "mutant_nosetup caught $c1 ([lindex [dict get $r1 why] 0])\n"
+  set sec [::icary::char::cellsection $text sky130_icary_sc_hsr__srdfxtp_1]
+  set a [string first $sec $text]
+  set msec $sec
+  foreach tab {cell_rise cell_fall} {
+    set p 0
+    while {[set p [string first "$tab (" $msec $p]] >= 0} {
+      set v [string first "values (" $msec $p]
+      set e [string first ");" $msec $v]
+      set body [string range $msec $v $e]
+      set nb [regsub -all {[0-9.]+(?:e[-+]?[0-9]+)?} [string range $body 7 end] {[expr {2 * &}]}]
+      set nb "values [subst $nb]"
+      set msec [string replace $msec $v $e $nb]
+      set p [expr {$v + [string length $nb]}]
+    }
+  }
+  set m2 [string replace $text $a [expr {$a + [string length $sec] - 1}] $msec]
+  set f2 [file join $dir delay_[file tail $lib]]
+  ::icary::writefile $f2 $m2
+  set r2 [staseq_eval $f2 $hslib $netlist $dir $text]
+  set c2 [expr {![dict get $r2 ok] && $m2 ne $text}]
+  append t "mutant_delay caught $c2 ([lindex [dict get $r2 why] 0])\n"
+  if {!$c1 || !$c2} { set ok 0 }
+  ::icary::writefile $report "verdict [expr {$ok ? "pass" : "FAIL"}]\n$t"
+}
+
+# dropgroups: text without every group "timing () { ... }" that contains
+# needle (brace matched).
+proc ::charmain::dropgroups {text needle} {
+  while {[set n [string first $needle $text]] >= 0} {
+    set a [string last "timing () \{" $text $n]
+    set i [expr {[string first "\{" $text $a] + 1}]
+    set depth 1
+    while {$depth > 0} {
+      set o [string first "\{" $text $i]
+      set c [string first "\}" $text $i]
+      if {$o >= 0 && $o < $c} { incr depth; set i [expr {$o + 1}] } else { incr depth -1; set i [expr {$c + 1}] }
+    }
+    set ls [string last "\n" $text $a]
+    set text [string replace $text [expr {$ls + 1}] $i ""]
+  }
+  return $text
+}
+
+# staseq_eval: run OpenSTA on the netlist with lib + hslib; compare what it
+# reports with the tables of ref (the committed library text).
+# Result {ok 0|1 text <lines> why <list of failures>}.
+proc ::charmain::staseq_eval {lib hslib netlist dir ref} {
+  set slew 0.1
+  set script [file join $dir [file tail $lib].sta.tcl]
+  set body "read_liberty [file normalize $lib]\nread_liberty [file normalize $hslib]\n"
+  append body "read_verilog [file normalize $netlist]\nlink_design seqpair\n"
+  append body "create_clock -name clk -period 5 \[get_ports clk\]\nset_clock_transition $slew \[get_clocks clk\]\n"
+  append body "set_input_transition $slew \[get_ports {d sleep_b rst_b}\]\n"
+  append body "set_input_delay 0 -clock clk \[get_ports {d sleep_b rst_b}\]\nset_output_delay 0 -clock clk \[get_ports q\]\n"
+  append body "set_load 0.01 \[get_ports q\]\n"
+  foreach pd {max min} {
+    foreach e {rise fall} {
+      append body "puts \"PATH $pd $e\"\nreport_checks -from \[get_pins ff1/CLK\] -${e}_to \[get_pins ff2/D\] -path_delay $pd -fields {slew cap} -digits 5\n"
+    }
+  }
+  ::icary::writefile $script $body
+  set r [::icary::tools::_run char::staseq [list sta -no_init -exit $script] $script.log]
+  set out [dict get $r out]
+  set why {}
+  set t ""
+  set errs [lsearch -all -inline -regexp [split $out \n] {(?i)^\s*(error|warning)}]
+  append t "sta_rc [dict get $r rc] errors+warnings [llength $errs]\n"
+  foreach w $errs {
+    set w [string map [list [file normalize $dir]/ ""] [string trim $w]]
+    append t "  sta: $w\n"
+    lappend why "sta: $w"
+  }
+  if {[dict get $r rc]} { lappend why "sta exit [dict get $r rc]" }
+  set cg1 [::icary::char::parse [::icary::char::cellsection $ref sky130_icary_sc_hsr__srdfxtp_1]]
+  set cg2 [::icary::char::parse [::icary::char::cellsection $ref sky130_icary_sc_hsr__srdfrtp_1]]
+  set parts [regexp -all -inline -indices {PATH (max|min) (rise|fall)} $out]
+  set n 0
+  foreach {pd e} {max rise max fall min rise min fall} {
+    set a [string first "PATH $pd $e" $out]
+    set b [string first "PATH" $out [expr {$a + 5}]]
+    set sec [string range $out $a [expr {$b < 0 ? "end" : $b - 1}]]
+    if {$a < 0 || ![regexp {\n\s*([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s+[0-9.]+\s+([\^v])\s+ff1/Q \(sky130_icary_sc_hsr__srdfxtp_1\)} $sec -> cap qslew dly edge]} {
+      lappend why "$pd D $e: no ff1/Q (srdfxtp_1) CLK->Q arc in the path"
+      append t "path $pd D $e: no ff1 CLK->Q arc\n"
+      continue
+    }
+    set tab [expr {$edge eq "^" ? "cell_rise" : "cell_fall"}]
+    set exp [::icary::char::interp [::icary::char::lookup $cg1 Q CLK $tab] $slew $cap]
+    set err [expr {abs($dly - $exp) / $exp}]
+    append t [format "path %s D %s: ff1 CLK->Q %s %.5f ns (our %s at slew %g, load %.5f pF: %.5f, %.3f %%)" $pd $e $edge $dly $tab $slew $cap $exp [expr {100 * $err}]]
+    if {$err > 0.005} { lappend why "$pd D $e: CLK->Q $dly ns is not our $tab ($exp)" }
+    set kind [expr {$pd eq "max" ? "setup" : "hold"}]
+    set ctab [lindex [::icary::char::groups [lindex [::icary::char::groups $cg2 pin D] 0] timing] [expr {$pd eq "max" ? 0 : 1}]]
+    set cexp [lindex [::icary::char::attr [lindex [::icary::char::groups $ctab ${e}_constraint] 0] values] 0]
+    if {![regexp "\n\\s*(-?\[0-9.\]+)\\s+-?\[0-9.\]+\\s+library $kind time" $sec -> cval]} {
+      append t ", no library $kind time\n"
+      lappend why "$pd D $e: no library $kind time at ff2/D"
+      continue
+    }
+    set cval [expr {$kind eq "setup" ? -$cval : $cval}]
+    append t [format ", %s %.5f ns (our %s_constraint %s)\n" $kind $cval $e $cexp]
+    if {abs($cval - $cexp) > 1e-4} { lappend why "$pd D $e: $kind $cval ns is not our $e constraint ($cexp)" }
+    incr n
+  }
+  return [dict create ok [expr {![llength $why] && $n == 4}] text $t why $why]
+}
+
 proc ::charmain::kitcompare {out lib datdir} {
   source [file join $::icary::root scripts kitcompare.tcl]
   ::icary::writefile $out [::kitcompare::report $lib $datdir]
@@ -217,7 +354,7 @@ proc ::charmain::kitcompare {out lib datdir} {
 
 set cmd [lindex $argv 0]
 if {[info commands ::charmain::$cmd] eq "" || $cmd eq ""} {
-  puts stderr "usage: tclsh scripts/char.tcl extract|cell|merge|libcheck|resim|resim-summary|kitcompare ..."
+  puts stderr "usage: tclsh scripts/char.tcl extract|cell|merge|libcheck|resim|resim-summary|kitcompare|staseq ..."
   exit 2
 }
 try {

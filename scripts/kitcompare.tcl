@@ -18,8 +18,46 @@ namespace eval ::kitcompare {
     iso0n {hd sky130_fd_sc_hd__lpflow_isobufsrc_1}
     iso1p {hd sky130_fd_sc_hd__lpflow_isobufsrc_1}
   }
+  # retention flip-flops: the lp library's scan retention flip-flops, whose
+  # areas are read from docs/notes/kit-anchors.md (table A3; the lp views
+  # are not on this machine)
+  variable lp {
+    srdfxtp sky130_fd_sc_lp__srsdfxtp_1
+    srdfrtp sky130_fd_sc_lp__srsdfrtp_1
+  }
+  variable anchors [file join $::icary::root docs notes kit-anchors.md]
   variable text
   array set text {}
+}
+
+# lparea -- area (um2) of an lp cell from the kit-anchors table A3 row
+# "| srsdfxtp_1 | 46.35 (13.92) | ...".
+proc ::kitcompare::lparea {cell} {
+  variable anchors
+  set short [string map {sky130_fd_sc_lp__ {}} $cell]
+  if {![regexp -line "^\\|\\s*$short\\s*\\|\\s*(\[0-9.\]+)" [::icary::readfile $anchors] -> a]} {
+    error "kitcompare: no area of $short in docs/notes/kit-anchors.md"
+  }
+  return $a
+}
+
+# constraint -- a D / RESET_B constraint of a flip-flop (ns): the table of
+# the timing group of the given timing_type on pin, at constrained and
+# related slew both = slew (a scalar table as it is).
+proc ::kitcompare::constraint {cg pin type tab slew} {
+  foreach p [::icary::char::groups $cg pin $pin] {
+    foreach t [::icary::char::groups $p timing] {
+      if {[::icary::char::attr $t timing_type] ne $type} continue
+      set tg [lindex [::icary::char::groups $t $tab] 0]
+      if {$tg eq ""} continue
+      set rows [lmap r [::icary::char::attr $tg values] {split [string map {" " ""} $r] ,}]
+      if {[::icary::char::attr $tg index_1] eq ""} { return [lindex $rows 0 0] }
+      set i1 [split [string map {" " ""} [lindex [::icary::char::attr $tg index_1] 0]] ,]
+      set i2 [split [string map {" " ""} [lindex [::icary::char::attr $tg index_2] 0]] ,]
+      return [::icary::char::interp [list $i1 $i2 $rows] $slew $slew]
+    }
+  }
+  return ""
 }
 
 proc ::kitcompare::libtext {which} {
@@ -56,6 +94,23 @@ proc ::kitcompare::figures {text cell slew load} {
     } elseif {[llength [::icary::char::groups $p timing]]} {
       lappend outs $n
     }
+  }
+  # flip-flops: setup / hold of D (ps), retention leakage (worst stored
+  # state, pW; ours only)
+  if {[llength [::icary::char::groups $cg ff]]} {
+    foreach {k type tab} {setup_r setup_rising rise_constraint setup_f setup_rising fall_constraint
+                          hold_r hold_rising rise_constraint hold_f hold_rising fall_constraint} {
+      set v [constraint $cg D $type $tab $slew]
+      dict set d $k [expr {$v eq "" ? "" : 1000.0 * $v}]
+    }
+    set rl ""
+    foreach l [::icary::char::groups $cg leakage_power] {
+      if {[string match "!SLEEP_B*" [::icary::char::attr $l when]]} {
+        set v [expr {1000.0 * [::icary::char::attr $l value]}]
+        if {$rl eq "" || $v > $rl} { set rl $v }
+      }
+    }
+    dict set d leak_ret $rl
   }
   if {[llength $ins] && [llength $outs]} {
     set from [expr {"A" in $ins ? "A" : [lindex $ins 0]}]
@@ -125,7 +180,11 @@ proc ::kitcompare::report {lib datdir} {
       foreach p [dict keys [dict get $o pins]] { lappend rows "cap $p fF" pin:$p }
       lappend rows {energy r fJ} rise_e {energy f fJ} fall_e
     }
+    if {$class eq "seq"} {
+      lappend rows {setup D r ps} setup_r {setup D f ps} setup_f {hold D r ps} hold_r {hold D f ps} hold_f
+    }
     lappend rows {leakage pW} leak
+    if {$class eq "seq"} { lappend rows {leakage retention pW} leak_ret }
     foreach {label key} $rows {
       set line [format "  %-22s" $label]
       set ov [value $o $key 3.33]
@@ -133,16 +192,25 @@ proc ::kitcompare::report {lib datdir} {
       foreach c [lrange $cols 1 end] {
         lassign $c name k h
         set kv [value $k $key $h]
-        set r [ratio $ov $kv]
+        # a ratio of two setup / hold times (either sign) means nothing
+        set r [expr {$key in {setup_r setup_f hold_r hold_f} ? "-" : [ratio $ov $kv]}]
         append line [format " %24s %7s" [fmt $kv] $r]
-        if {$r ne "-" && $key ni {fall_e} && [string range $r 1 end] > 1.0} {
+        if {$r ne "-" && $key ni {fall_e setup_r setup_f hold_r hold_f} && [string range $r 1 end] > 1.0} {
           lappend worse [list $cell $label $name $r]
         }
       }
       append t "$line\n"
     }
+    variable lp
+    if {[dict exists $lp $fam]} {
+      set la [lparea [dict get $lp $fam]]
+      append t [format "  %-22s %12s %24s %7s   (lp scan retention FF, area from docs/notes/kit-anchors.md)\n" "area um2 vs lp" [fmt [dict get $o area]] \
+          "lp [string map {sky130_fd_sc_lp__ {}} [dict get $lp $fam]] [fmt $la]" [ratio [dict get $o area] $la]]
+      lappend seqcells $cell $o $cols
+    }
     append t "\n"
   }
+  if {[info exists seqcells]} { append t [targets $seqcells] }
   # headers
   set ronw {}
   append t "Headers (no header/switch cell in the hs or hd kit Liberty: figures are ours only).\n"
@@ -189,11 +257,52 @@ proc ::kitcompare::report {lib datdir} {
   append t "    a floating data input.\n"
   append t "  - tie cells: one function per cell (HI or LO) and a pfet/nfet pair so that no gate is tied to a\n"
   append t "    rail; hs conb_1 gives HI and LO in one narrower cell (on VPWR, not on KAPWR).\n"
+  append t "  - retention flip-flops: every pull-up is hvt and the path CLK -> ckn -> cks -> sb/rb -> qs/qbs\n"
+  append t "    -> Q has five gates, the storage loop on minimum 0.42 um fingers (kept small so that KAPWR leaks\n"
+  append t "    little): CLK->Q is 1.4-2x hd's.  The master closes three gates after CLK (ckn, cks, ckm), so\n"
+  append t "    setup times come out small or negative and hold times positive.  D drives two full-size gates\n"
+  append t "    (db, a): 3x the kit's D capacitance.  srdfrtp_1's SLEEP_B reaches two NANDs far apart in the\n"
+  append t "    cell (slave clock gate and reset gate): its long route carries most of the 12 fF.  Retention\n"
+  append t "    leakage is the KAPWR half (slave loop, clock gate, reset gate) with VPWR at 0; the normal\n"
+  append t "    leakage adds the VPWR half (master, output driver).\n"
   if {[llength $ronw]} {
     append t [format "  - headers: no kit cell to compare; Ron*W at %s spans %.0f-%.0f ohm*um over the sizes,\n"  $kcorner [tcl::mathfunc::min {*}$ronw] [tcl::mathfunc::max {*}$ronw]]
     append t "    so the extracted wiring adds little to the channel resistance as the header grows.\n"
   }
   return $t
+}
+
+# targets -- the release-2 targets of the retention flip-flops, each with
+# met / MISSED and the margin.  seqcells: {cell ours-figures columns ...}.
+proc ::kitcompare::targets {seqcells} {
+  set t "Release-2 targets (retention flip-flops; figures from the rows above):\n"
+  set kits {}
+  foreach {cell o cols} $seqcells {
+    foreach c [lrange $cols 1 end] { dict set kits [lindex $c 0] [lindex $c 1] }
+  }
+  set hdx [dict get $kits "hd dfxtp_1"]
+  foreach {cell o cols} $seqcells {
+    set short [string map {sky130_icary_sc_hsr__ {}} $cell]
+    set hsname [lindex [lindex $cols 1] 0]
+    set hsk [lindex [lindex $cols 1] 1]
+    # area <= 1.5 x the hs flip-flop of the same function
+    set lim [expr {1.5 * [dict get $hsk area]}]
+    append t [verdict "$short area <= 1.5 x $hsname" [dict get $o area] $lim um2 le]
+    foreach {e key} {rise rise fall fall} {
+      append t [verdict "$short CLK->Q $e <= hd dfxtp_1" [dict get $o $key] [dict get $hdx $key] ps le]
+    }
+    append t [verdict "$short KAPWR leakage in retention < hd dfxtp_1 leakage" [dict get $o leak_ret] [dict get $hdx leak] pW lt]
+  }
+  return "$t\n"
+}
+
+# verdict -- one target line: "name: ours v unit, target (le|lt) lim: met /
+# MISSED by |v - lim| (x v/lim)".
+proc ::kitcompare::verdict {name v lim unit op} {
+  set met [expr {$op eq "le" ? $v <= $lim : $v < $lim}]
+  set sym [expr {$op eq "le" ? "<=" : "<"}]
+  return [format "  %-58s ours %8s %-3s target %s %8s: %s by %s %s (x%.2f of the target)\n" $name [fmt $v] $unit $sym [fmt $lim] \
+      [expr {$met ? "met" : "MISSED"}] [fmt [expr {abs($v - $lim)}]] $unit [expr {double($v) / $lim}]]
 }
 
 # value -- a figure of a column; width = area / row height.

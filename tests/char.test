@@ -2,16 +2,19 @@
 # Unit tests of the table/compare/parse/arc code, each check shown catching a
 # planted fault; then the committed lib/*.lib read back: OpenSTA/yosys
 # verdicts, committed == regenerated, re-simulation off the grid, the
-# power-aware attributes of every cell, and reports/kit-compare.txt.
+# power-aware attributes of every cell, the retention flip-flops (ff group,
+# retention attributes, constraints, state leakage; OpenSTA timing a small
+# netlist with their arcs) and reports/kit-compare.txt.
 #
 # Run alone:  tclsh tests/char.test      (exit 1 on any failure)
 source [file join [file dirname [file normalize [info script]]] lib testlib.tcl]
 
 set ::R [file join $::t::B reports char]
-::t::need build/reports/char/libcheck.txt build/reports/char/resim.txt reports/kit-compare.txt
+::t::need build/reports/char/libcheck.txt build/reports/char/staseq.txt build/reports/char/resim.txt reports/kit-compare.txt
 
 set ::corners [dict keys [::icary::char::config corners]]
 set ::cells [::icary::char::cellnames]
+set ::seqcells [lmap c $::cells {expr {[dict get [::icary::char::cellinfo $c] class] eq "seq" ? $c : [continue]}}]
 # OpenSTA / yosys warnings we accept, with the reason (none today: every
 # warning fails the libcheck test below until it is explained here)
 set ::known_warnings {}
@@ -125,7 +128,21 @@ test char-resim-1 {every arc re-simulated off the grid is within the tolerance o
   set n [regexp -all -line {^sky130_icary_sc_hsr__\S+ pass } $r]
   set nf [regexp -all -line {^sky130_icary_sc_hsr__\S+ FAIL } $r]
   list $n $nf
-} -result [list [expr {[llength [lmap c $::cells {expr {[dict get [::icary::char::cellinfo $c] class] eq "logic" ? $c : [continue]}}]] * [llength $::corners]}] 0]
+} -result [list [expr {[llength [lmap c $::cells {expr {[dict get [::icary::char::cellinfo $c] class] in {logic seq} ? $c : [continue]}}]] * [llength $::corners]}] 0]
+
+test char-resim-4 {the re-simulation covers the CLK->Q arc of each flip-flop at both corners} -body {
+  set bad {}
+  foreach cell $::seqcells {
+    foreach c $::corners {
+      set r [::icary::readfile [file join $::R resim $cell.$c.txt]]
+      foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+        if {![regexp -line "^$cell CLK->Q $tab +sim \\S+ lib \\S+ err +\\S+ %$" $r]} { lappend bad "$cell $c $tab" }
+      }
+      if {![regexp {^verdict pass} $r]} { lappend bad "$cell $c verdict" }
+    }
+  }
+  list [llength $::seqcells] $bad
+} -result {2 {}}
 
 test char-resim-2 {one delay halved in a damaged copy fails the re-simulation and the equality check} -body {
   set r [::icary::readfile [file join $::R resim.txt]]
@@ -172,7 +189,7 @@ test char-lib-2 {every cell present; area = prBoundary width x height of its GDS
   set bad
 } -result {}
 
-test char-lib-3 {pg pins as the definitions say; signal pins on KAPWR/VGND; outputs powered down with KAPWR} -body {
+test char-lib-3 {pg pins as the definitions say; signal pins on KAPWR/VGND (flip-flops: D, RESET_B, Q on VPWR); outputs powered down with their supply} -body {
   set bad {}
   foreach cell $::cells {
     set info [::icary::char::cellinfo $cell]
@@ -180,11 +197,16 @@ test char-lib-3 {pg pins as the definitions say; signal pins on KAPWR/VGND; outp
       set g [cg $c $cell]
       if {[pg $g] ne [dict get $info power]} { lappend bad "$cell pg [pg $g]" }
       foreach p [::icary::char::groups $g pin] {
-        if {[::icary::char::attr $p related_power_pin] ne "KAPWR" || [::icary::char::attr $p related_ground_pin] ne "VGND"} {
-          lappend bad "$cell [dict get $p args] related pins"
+        set n [lindex [dict get $p args] 0]
+        # logic, tie, switch: everything on KAPWR; flip-flops: the clock and
+        # retention pins on KAPWR (slave clock gate), data, reset and Q on VPWR
+        set want KAPWR
+        if {[dict get $info class] eq "seq" && $n in {D RESET_B Q}} { set want VPWR }
+        if {[::icary::char::attr $p related_power_pin] ne $want || [::icary::char::attr $p related_ground_pin] ne "VGND"} {
+          lappend bad "$cell $n related pins [::icary::char::attr $p related_power_pin]"
         }
-        if {[::icary::char::attr $p direction] eq "output" && [::icary::char::attr $p power_down_function] ne "(!KAPWR+VGND)"} {
-          lappend bad "$cell [dict get $p args] power_down_function"
+        if {[::icary::char::attr $p direction] eq "output" && [::icary::char::attr $p power_down_function] ne "(!$want+VGND)"} {
+          lappend bad "$cell $n power_down_function"
         }
       }
     }
@@ -308,6 +330,195 @@ test char-lib-8 {physics: delays and transitions grow with load, ss slower than 
   set bad
 } -result {}
 
+# ------------------------------------------------------------------ retention flip-flops: units
+
+test char-seq-unit-1 {a timeline edge that does not follow the pin's previous point is an error} -body {
+  set tl [::icary::char::_tl {CLK 0 D 0}]
+  ::icary::char::_tl_edge tl CLK 1 0.1 1.0
+  ::icary::char::_tl_edge tl CLK 0 0.1 1.05
+} -returnCodes error -match glob -result {*edge of CLK at 1.05 ns does not follow its previous point at 1.1 ns*}
+
+test char-seq-unit-2 {a bisection that saw no failing point is an error naming the cell, the search and the bracket} -body {
+  set info [::icary::char::cellinfo sky130_icary_sc_hsr__srdfxtp_1]
+  ::icary::char::seqreduce {kind bisect key r9 what setup_rise} {r9_val 8e-10 r9_npass 7 r9_nfail 0} $info tt_025C_1v80
+} -returnCodes error -match glob -result {*srdfxtp_1 tt_025C_1v80: the setup_rise search saw 7 passing and 0 failing points in the bracket*config seq bracket*}
+
+test char-seq-unit-3 {a CLK->Q run whose Q did not settle, and a leakage run that lost the stored state, are errors} -body {
+  set info [::icary::char::cellinfo sky130_icary_sc_hsr__srdfxtp_1]
+  set raw {r1_d1 5e-10 r1_d2 4e-10 r1_tr 1e-10 r1_tf 1e-10 r1_e1k -1e-13 r1_e1p -1e-14 r1_e2k -1e-13 r1_e2p -1e-14 r1_v0 0 r1_v1 1.70 r1_v2 0}
+  set a [catch {::icary::char::seqreduce {kind ffarc key r1 slew 0.1 load 0.01} $raw $info tt_025C_1v80} m1]
+  set raw2 {r2_ik -1e-11 r2_ip 0 r2_vs 0.02}
+  set b [catch {::icary::char::seqreduce {kind sleak key r2 state {IQ 1} ret 1} $raw2 $info tt_025C_1v80} m2]
+  list $a [string match {*Q = 1.7000 V at check v1, expected 1.80 V*} $m1] $b [string match {*retention*stored node qs is 0.020 V at the end, expected 1.80 V*} $m2]
+} -result {1 1 1 1}
+
+test char-seq-unit-4 {the seq deck: PWL sources, nodeset on the storage nodes, one bisection loop per constraint, Gear for leakage} -body {
+  set cell sky130_icary_sc_hsr__srdfrtp_1
+  set info [::icary::char::cellinfo $cell]
+  set rc [file join $::t::B char ext $cell.rc.spice]
+  lassign [::icary::char::size [::t::gds $cell] $cell] w
+  set d [dict get [::icary::char::plan $info tt_025C_1v80 $rc $w] deck]
+  list [regexp -all {\nvin_\w+ \S+ 0 PWL\(0 0\)} $d] [regexp {\.nodeset v\(x1\.qs\)=1\.8 v\(x1\.qbs\)=0\n} $d] \
+       [regexp -all {\nwhile n < } $d] [regexp {\noption method=gear\n} $d] [regexp -all {\nmeas tran r\d+_ik find i\(vkap\)} $d]
+} -result {4 1 9 1 14}
+
+# ------------------------------------------------------------------ retention flip-flops: Liberty
+
+test char-seq-1 {flip-flops: ff group from the definition, retention_cell, SLEEP_B retention_pin (save_restore, "1") and always_on, KAPWR backup_power, VPWR primary_power, CLK clock} -body {
+  set bad {}
+  foreach cell $::seqcells {
+    set info [::icary::char::cellinfo $cell]
+    foreach c $::corners {
+      set g [cg $c $cell]
+      set ff [lindex [::icary::char::groups $g ff] 0]
+      set want [dict get $info ff]
+      if {[dict get $ff args] ne [lrange $want 0 1]} { lappend bad "$cell ff args" }
+      foreach {k v} [lrange $want 2 end] { if {[::icary::char::attr $ff $k] ne $v} { lappend bad "$cell ff $k" } }
+      if {[llength [dict get $ff attrs]] != ([llength $want] - 2) / 2} { lappend bad "$cell ff extra attrs" }
+      if {[::icary::char::attr $g retention_cell] ne "srdff"} { lappend bad "$cell retention_cell" }
+      set pgs [pg $g]
+      if {[dict get $pgs KAPWR] ne "backup_power" || [dict get $pgs VPWR] ne "primary_power"} { lappend bad "$cell pg $pgs" }
+      set s [lindex [::icary::char::groups $g pin SLEEP_B] 0]
+      if {[::icary::char::attr $s retention_pin] ne {save_restore 1}} { lappend bad "$cell retention_pin [::icary::char::attr $s retention_pin]" }
+      if {[::icary::char::attr $s always_on] ne "true"} { lappend bad "$cell SLEEP_B always_on" }
+      if {[::icary::char::attr [lindex [::icary::char::groups $g pin CLK] 0] clock] ne "true"} { lappend bad "$cell CLK clock" }
+      if {[::icary::char::attr [lindex [::icary::char::groups $g pin Q] 0] function] ne "(IQ)"} { lappend bad "$cell Q function" }
+    }
+  }
+  list [llength $::seqcells] $bad
+} -result {2 {}}
+
+test char-seq-2 {flip-flop Q: rising_edge CLK->Q arc (4 tables) and internal power; srdfrtp: clear arc from RESET_B (fall tables); tables grow with load, ss slower than tt} -body {
+  set bad {}
+  foreach cell $::seqcells {
+    foreach c $::corners {
+      set q [lindex [::icary::char::groups [cg $c $cell] pin Q] 0]
+      set types {}
+      foreach t [::icary::char::groups $q timing] {
+        lappend types [::icary::char::attr $t related_pin]:[::icary::char::attr $t timing_type]:[::icary::char::attr $t timing_sense]
+        set tabs [lmap x [dict get $t groups] {dict get $x type}]
+        set want [expr {[::icary::char::attr $t timing_type] eq "clear" ? {cell_fall fall_transition} : {cell_rise cell_fall rise_transition fall_transition}}]
+        if {$tabs ne $want} { lappend bad "$cell $c tables $tabs" }
+      }
+      set want {CLK:rising_edge:non_unate}
+      if {[string match *srdfrtp* $cell]} { lappend want RESET_B:clear:positive_unate }
+      if {[lsort $types] ne [lsort $want]} { lappend bad "$cell $c arcs $types" }
+      foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+        foreach r [lindex [::icary::char::lookup [cg $c $cell] Q CLK $tab] 2] {
+          foreach x [lrange $r 0 end-1] y [lrange $r 1 end] { if {$y <= $x} { lappend bad "$cell $c $tab $r" } }
+        }
+      }
+      foreach tab {rise_power fall_power} { ::icary::char::lookup [cg $c $cell] Q CLK $tab }
+    }
+    foreach tab {cell_rise cell_fall} {
+      set v {}
+      foreach c {tt_025C_1v80 ss_100C_1v60} { lappend v [::icary::char::interp [::icary::char::lookup [cg $c $cell] Q CLK $tab] 0.1 0.01] }
+      if {[lindex $v 1] <= [lindex $v 0]} { lappend bad "$cell ss not slower $tab $v" }
+    }
+  }
+  set bad
+} -result {}
+
+proc seqcons {g} {
+  # {pin:type:table value ...} of the constraint groups, plus min pulse widths
+  set d {}
+  foreach p [::icary::char::groups $g pin] {
+    set n [lindex [dict get $p args] 0]
+    foreach t [::icary::char::groups $p timing] {
+      if {[::icary::char::attr $t related_pin] ne "CLK" || $n eq "Q"} continue
+      foreach x [dict get $t groups] {
+        dict set d $n:[::icary::char::attr $t timing_type]:[dict get $x type] [lindex [::icary::char::attr $x values] 0]
+      }
+    }
+    foreach k {min_pulse_width_high min_pulse_width_low} {
+      set v [::icary::char::attr $p $k]
+      if {$v ne ""} { dict set d $n:$k $v }
+    }
+  }
+  return $d
+}
+
+test char-seq-3 {constraints: setup/hold on D (rise and fall), recovery/removal on RESET_B, min pulse widths on CLK and RESET_B; setup + hold windows and pulse widths positive, ss no faster} -body {
+  set bad {}
+  foreach cell $::seqcells {
+    set want {D:setup_rising:rise_constraint D:setup_rising:fall_constraint D:hold_rising:rise_constraint D:hold_rising:fall_constraint CLK:min_pulse_width_high CLK:min_pulse_width_low}
+    if {[string match *srdfrtp* $cell]} { lappend want RESET_B:recovery_rising:rise_constraint RESET_B:removal_rising:rise_constraint RESET_B:min_pulse_width_low }
+    set tt [seqcons [cg tt_025C_1v80 $cell]]
+    set ss [seqcons [cg ss_100C_1v60 $cell]]
+    if {[lsort [dict keys $tt]] ne [lsort $want] || [lsort [dict keys $ss]] ne [lsort $want]} { lappend bad "$cell keys [dict keys $tt]" ; continue }
+    foreach d [list $tt $ss] {
+      foreach e {rise fall} {
+        if {[dict get $d D:setup_rising:${e}_constraint] + [dict get $d D:hold_rising:${e}_constraint] <= 0} { lappend bad "$cell $e window" }
+      }
+      dict for {k v} $d { if {[string match *min_pulse* $k] && ($v <= 0 || $v > 2)} { lappend bad "$cell $k $v" } }
+      if {[dict exists $d RESET_B:recovery_rising:rise_constraint] &&
+          [dict get $d RESET_B:recovery_rising:rise_constraint] + [dict get $d RESET_B:removal_rising:rise_constraint] <= 0} { lappend bad "$cell recovery/removal window" }
+    }
+    dict for {k v} $tt { if {[string match *min_pulse* $k] && [dict get $ss $k] < $v} { lappend bad "$cell $k ss faster" } }
+  }
+  set bad
+} -result {}
+
+test char-seq-4 {leakage: every normal state (SLEEP_B, IQ) once, two retention states on KAPWR, cell_leakage_power = mean of the normal states} -body {
+  set bad {}
+  foreach cell $::seqcells {
+    set reset [string match *srdfrtp* $cell]
+    foreach c $::corners {
+      set g [cg $c $cell]
+      set norm {}
+      set ret {}
+      foreach l [::icary::char::groups $g leakage_power] {
+        set w [::icary::char::attr $l when]
+        set v [::icary::char::attr $l value]
+        if {$v <= 0 || $v > 1.0} { lappend bad "$cell $c $w $v" }
+        if {[string match !SLEEP_B* $w]} {
+          if {[::icary::char::attr $l related_pg_pin] ne "KAPWR"} { lappend bad "$cell $w related_pg_pin" }
+          lappend ret $w
+        } else {
+          if {![string match *&SLEEP_B&* $w]} { lappend bad "$cell $w" }
+          dict set norm $w $v
+        }
+      }
+      if {[lsort $ret] ne {!SLEEP_B&!IQ !SLEEP_B&IQ}} { lappend bad "$cell $c retention $ret" }
+      if {[dict size $norm] != ($reset ? 12 : 8)} { lappend bad "$cell $c [dict size $norm] normal states" }
+      set mean [expr {[tcl::mathop::+ {*}[dict values $norm]] / [dict size $norm]}]
+      if {abs($mean - [::icary::char::attr $g cell_leakage_power]) > 1e-5} { lappend bad "$cell $c mean" }
+    }
+  }
+  set bad
+} -result {}
+
+test char-seq-5 {the library header states the search criterion and the leakage method, with the values of char/config.tcl} -body {
+  set t [::icary::readfile [libfile tt_025C_1v80]]
+  set sq [::icary::char::config seq]
+  set bad {}
+  foreach s [list "[dict get $sq steps] halvings" "within [expr {round(100 * (1 + [dict get $sq pushout]))}] % of the reference CLK->Q" \
+                  "Q ends within [expr {round(100 * [dict get $sq rail])}] % of its rail" "the smallest passing value" "related_pg_pin KAPWR"] {
+    if {[string first $s $t] < 0} { lappend bad $s }
+  }
+  set bad
+} -result {}
+
+test char-sta-1 {OpenSTA times two of our flip-flops and a kit inverter with our arcs: CLK->Q delay = our table, setup and hold = our constraints, both D edges; Yosys imports the models; damaged copies caught} -body {
+  set f [file join $::R staseq.txt]
+  set r [::icary::readfile $f]
+  set bad {}
+  if {![regexp {^verdict pass\n} $r]} { lappend bad verdict }
+  if {![regexp {\nsta_rc 0 errors\+warnings 0\n} $r]} { lappend bad sta }
+  if {![regexp "\nyosys_full rc 0 cells [llength $::cells] errors 0 warnings 0\n" $r]} { lappend bad yosys }
+  set n 0
+  foreach l [split $r \n] {
+    if {[regexp {^path (max|min) D (rise|fall): ff1 CLK->Q [v^] [0-9.]+ ns \(our cell_(rise|fall) .*, ([0-9.]+) %\), (setup|hold) (-?[0-9.]+) ns \(our (rise|fall)_constraint (-?[0-9.]+)\)$} $l -> pd e tab err kind v ce cv]} {
+      if {$err > 0.5 || abs($v - $cv) > 1e-4 || $ce ne $e || ($pd eq "max") != ($kind eq "setup")} { lappend bad $l }
+      incr n
+    }
+  }
+  if {$n != 4} { lappend bad "$n paths" }
+  if {![regexp {\nmutant_nosetup caught 1 } $r] || ![regexp {\nmutant_delay caught 1 } $r]} { lappend bad mutants }
+  if {[string first $::t::root $r] >= 0} { lappend bad "absolute path" }
+  set bad
+} -result {}
+
 # ------------------------------------------------------------------ kit compare
 
 test char-kit-1 {kit-compare names every cell, both kit Liberty files, the table point and the header method} -body {
@@ -319,6 +530,29 @@ test char-kit-1 {kit-compare names every cell, both kit Liberty files, the table
              {Ron = 50 mV} {Where we are worse}} {
     if {[string first $s $r] < 0} { lappend bad $s }
   }
+  set bad
+} -result {}
+
+test char-kit-2 {kit-compare: flip-flop rows (setup, hold, retention leakage, lp areas from the notes) and every release-2 target with met/MISSED consistent with its numbers} -body {
+  set r [::icary::readfile [file join $::t::root reports kit-compare.txt]]
+  set bad {}
+  foreach s {{hs dfxtp_1} {hd dfxtp_1} {hs dfrtp_1} {hd dfrtp_1} {setup D r ps} {hold D f ps} {leakage retention pW}
+             {lp srsdfxtp_1 46.4} {lp srsdfrtp_1 68.7} {Release-2 targets}} {
+    if {[string first $s $r] < 0} { lappend bad $s }
+  }
+  set hs [::icary::readfile $::env(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib]
+  set n 0
+  foreach l [split $r \n] {
+    if {![regexp {^  (srdf[xr]tp_1) (.*?)\s+ours\s+(\S+) (\S+)\s+target (<=?)\s+(\S+): (met|MISSED) by (\S+) } $l -> cell what v unit op lim verdict by]} continue
+    incr n
+    set met [expr {$op eq "<=" ? $v <= $lim : $v < $lim}]
+    if {$met != ($verdict eq "met") || abs(abs($v - $lim) - $by) > 0.06 * max(1.0, $by)} { lappend bad $l }
+    if {[regexp {area <= 1.5 x hs (\S+)} $what -> kc]} {
+      set a [::icary::char::attr [::icary::char::parse [::icary::char::cellsection $hs sky130_fd_sc_hs__$kc]] area]
+      if {abs(1.5 * $a - $lim) > 0.06} { lappend bad "$cell area target $lim vs 1.5 x $a" }
+    }
+  }
+  if {$n != 8} { lappend bad "$n target lines" }
   set bad
 } -result {}
 

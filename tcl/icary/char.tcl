@@ -253,6 +253,9 @@ proc ::icary::char::_v {v} { return [format %.6g $v] }
 # vin_<pin> (node in_<pin>), outputs node out_<pin> with load c_<pin>.
 proc ::icary::char::_deckhead {info corner rc net} {
   set c [corner $corner]
+  # sequential cells: PWL sources (every run rewrites them whole with
+  # alter) and the tighter integration tolerances of config seq
+  set seq [expr {[dict get $info class] eq "seq"}]
   set vdd [dict get $c vdd]
   set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
   set cell [dict get $info name]
@@ -260,9 +263,16 @@ proc ::icary::char::_deckhead {info corner rc net} {
   append t ".lib \"$models\" [dict get $c section]\n"
   append t ".temp [dict get $c temp]\n"
   append t ".option gmin=[config gmin]\n"
+  # (KLU: same results to 5 digits as the default Sparse 1.3 on these RC
+  # netlists, ~40 % less analysis time)
+  if {$seq} { append t ".option reltol=[config seq reltol] trtol=[config seq trtol] klu\n" }
   append t ".include \"$rc\"\n"
   append t "vkap kap 0 $vdd\n"
-  append t "vvpwr vpwr 0 PULSE($vdd $vdd 0 1e-12 1e-12 1e-9 2e-9)\n"
+  if {$seq} {
+    append t "vvpwr vpwr 0 PWL(0 $vdd)\n"
+  } else {
+    append t "vvpwr vpwr 0 PULSE($vdd $vdd 0 1e-12 1e-12 1e-9 2e-9)\n"
+  }
   set map {}
   foreach p [dict get $net ports] {
     switch -- $p {
@@ -277,7 +287,11 @@ proc ::icary::char::_deckhead {info corner rc net} {
         if {$dir eq "input"} {
           set n in_[string tolower $p]
           lappend map $n
-          append t "vin_[string tolower $p] $n 0 PULSE(0 0 0 1e-12 1e-12 1e-9 2e-9)\n"
+          if {$seq} {
+            append t "vin_[string tolower $p] $n 0 PWL(0 0)\n"
+          } else {
+            append t "vin_[string tolower $p] $n 0 PULSE(0 0 0 1e-12 1e-12 1e-9 2e-9)\n"
+          }
         } else {
           set n out_[string tolower $p]
           lappend map $n
@@ -292,6 +306,14 @@ proc ::icary::char::_deckhead {info corner rc net} {
     }
   }
   append t "x1 [join $map { }] $cell\n"
+  # seq: the DC point of the (closed) slave latch is chosen by a nodeset on
+  # its labelled storage nodes: Q = 1 with RESET_B (the CLK->Q runs start by
+  # clearing it), else Q = 0.  Runs that need another state set it with a
+  # clock pulse first.
+  if {$seq} {
+    set q0 [expr {[dict exists $info pins RESET_B] ? $vdd : 0}]
+    append t ".nodeset v(x1.qs)=[_v $q0] v(x1.qbs)=[_v [expr {$vdd - $q0}]]\n"
+  }
   append t ".control\nset noaskquit\n"
   return $t
 }
@@ -493,6 +515,12 @@ proc ::icary::char::plan {info corner rc width {points {}}} {
       lappend req {*}$names
       lappend runs [dict create kind leak key $k state {}]
     }
+    seq {
+      lassign [seqplan $info $corner $points] t names sruns
+      append deck $t
+      lappend req {*}$names
+      lappend runs {*}$sruns
+    }
     default {
       ::icary::fail [list CHAR CLASS $cell $class] "char::plan: class $class of $cell has nothing to simulate"
     }
@@ -565,6 +593,9 @@ proc ::icary::char::reduce {plan raw info corner} {
         lappend out [dict create kind hdrcap pin [dict get $run pin] cond [dict get $run cond] \
             cin_r [expr {-$q1 / $vdd * 1e12}] cin_f [expr {$q2 / $vdd * 1e12}]]
       }
+      ffarc - seqcap - bisect - sleak {
+        lappend out {*}[seqreduce $run $raw $info $corner]
+      }
       hdrop {
         lappend out [dict create kind hdrop what [dict get $run what] vpwr [dict get $run vpwr] \
             ikapwr [expr {-[dict get $raw ${k}_ik]}]]
@@ -591,6 +622,7 @@ proc ::icary::char::characterise {cell corner rc gds deckdir} {
   set plan [plan $info $corner $rc $w]
   set raw [simulate $plan [file join $deckdir $cell.$corner.sp]]
   set meas [reduce $plan $raw $info $corner]
+  if {[dict get $info class] eq "seq"} { return [seqresult $res $info $meas] }
   set slews [config slews]
   # tables
   set arcs {}
@@ -667,6 +699,701 @@ proc ::icary::char::characterise {cell corner rc gds deckdir} {
   return $res
 }
 
+# ---------------------------------------------------------------- sequential cells
+#
+# Retention flip-flops (class seq), one ngspice session per (cell, corner)
+# like every other class.  Inputs are PWL sources rewritten whole by alter
+# for each run; a run is built on a timeline (ns) of input edges.  Every
+# run starts from CLK = 0, SLEEP_B = 1, RESET_B = 1.  The DC point of the
+# closed slave latch is ambiguous: a .nodeset on its storage nodes (qs, qbs)
+# picks Q = 0 (Q = 1 with RESET_B), the state every CLK->Q run starts from
+# and checks; a run that needs the other state sets it first with a clock
+# pulse (D at the value).
+# All numbers and criteria come from config seq (char/config.tcl):
+# - CLK->Q tables: one run per (CLK slew, Q load), see _ffrun: CLK rises
+#   with Q rising (cell_rise, rise_transition) and with Q falling; with
+#   RESET_B, first RESET_B falls at the same slew (RESET_B->Q clear arc).
+#   Energy of a table point: KAPWR + VPWR energy from the start of the
+#   edge that moves Q until Q has settled, minus C_load VDD^2 / 2 (the
+#   convention of the logic cells).
+# - Setup, hold, recovery, removal and the minimum pulse widths: bisection
+#   inside one .control loop per quantity (config seq steps halvings of the
+#   bracket), CLK / D / RESET_B edges and Q load at the seq point.  Pass
+#   criterion (config seq pushout / rail): the expected Q edge crosses 50 %
+#   VDD no later than (1 + pushout) x the reference delay after its trigger
+#   crosses 50 %, and Q ends within rail x VDD of the right rail; removal:
+#   Q never rises above glitch x VDD and ends at 0.  The reference delays
+#   come from a CLK->Q run at the seq point with D changed long before the
+#   clock.  Each quantity is reported as the smallest passing value found
+#   (the upper end of the last bracket: conservative by at most one
+#   resolution step); a bisection that saw no pass or no fail is an error.
+# - Leakage: one transient per state that sets the state, then holds it to
+#   config seq leak_hold seconds with Gear integration (the stacked
+#   internal nodes take milliseconds to settle; a DC point cannot be told
+#   which state a latch holds); power = (I(KAPWR) + I(VPWR)) x VDD at the
+#   end.  Normal states: every CLK, D (RESET_B) with SLEEP_B = 1 and both
+#   stored values (IQ; only IQ = 0 while RESET_B = 0).  Retention states:
+#   SLEEP_B falls with CLK low, D / CLK / RESET_B go to 0 and VPWR ramps to
+#   0 (config seq vpwr_ramp); power = I(KAPWR) x VDD, and the stored node
+#   qs must still hold the state at the end.
+
+# _tl --  new timeline: levels {pin 0|1 ...} at t = 0 (VPWR is a pin too).
+proc ::icary::char::_tl {levels} {
+  set pins {}
+  dict for {p v} $levels { dict set pins $p [list 0 $v] }
+  return [dict create t 0.0 pins $pins last {} level $levels vars {}]
+}
+
+proc ::icary::char::_tl_wait {tlv dt} {
+  upvar 1 $tlv tl
+  dict set tl t [expr {[dict get $tl t] + $dt}]
+  return [dict get $tl t]
+}
+
+# _tl_edge --  pin moves to level `to` over ramp ns starting now (or at
+# `at`); returns the 50 % time.  An edge that would start before the pin's
+# last point is an error (PWL times must increase).
+proc ::icary::char::_tl_edge {tlv pin to ramp {at ""}} {
+  upvar 1 $tlv tl
+  if {$at eq ""} { set at [dict get $tl t] }
+  set pts [dict get $tl pins $pin]
+  set lastt [expr {[dict exists $tl last $pin] ? [dict get $tl last $pin] : [lindex $pts end-1]}]
+  if {$at <= $lastt + 1e-6} {
+    ::icary::fail [list CHAR SEQ TIMELINE $pin] "char: seq timeline: edge of $pin at $at ns does not follow its previous point at $lastt ns"
+  }
+  set old [dict get $tl level $pin]
+  lappend pts $at $old [expr {$at + $ramp}] $to
+  dict set tl pins $pin $pts
+  dict set tl level $pin $to
+  dict set tl last $pin [expr {$at + $ramp}]
+  return [expr {$at + $ramp / 2.0}]
+}
+
+# _tl_var --  the variable edge of a bisection: pin moves to `to` over ramp
+# starting at c0 + sgn * x ns, x the bisection variable (ngspice vector
+# `mid`, in s), for x in [lo, hi].  Both extremes must follow the pin's
+# last point; later edges of the pin must follow the latest end.
+proc ::icary::char::_tl_var {tlv pin to ramp c0 sgn lo hi} {
+  upvar 1 $tlv tl
+  set a [expr {$c0 + $sgn * $lo}]
+  set b [expr {$c0 + $sgn * $hi}]
+  set pts [dict get $tl pins $pin]
+  set lastt [expr {[dict exists $tl last $pin] ? [dict get $tl last $pin] : [lindex $pts end-1]}]
+  if {min($a, $b) <= $lastt + 1e-6} {
+    ::icary::fail [list CHAR SEQ TIMELINE $pin] "char: seq timeline: the variable edge of $pin (from $a to $b ns) does not follow its previous point at $lastt ns; narrow config seq bracket"
+  }
+  set old [dict get $tl level $pin]
+  lappend pts @va $old @vb $to
+  dict set tl pins $pin $pts
+  dict set tl level $pin $to
+  dict set tl last $pin [expr {max($a, $b) + $ramp}]
+  dict set tl vars [list $c0 $sgn $ramp]
+}
+
+# _tl_alters --  alter lines (every source, VPWR included); with a variable
+# edge, the lets that place it first (vectors va vb from mid).
+proc ::icary::char::_tl_alters {tl vdd} {
+  set t ""
+  if {[dict get $tl vars] ne ""} {
+    lassign [dict get $tl vars] c0 sgn ramp
+    append t "let va = [_s $c0] + ($sgn) * mid\nlet vb = va + [_s $ramp]\n"
+  }
+  dict for {p pts} [dict get $tl pins] {
+    set l {}
+    foreach {x v} $pts {
+      lappend l [expr {$x eq "@va" ? "\$&va" : $x eq "@vb" ? "\$&vb" : [_s $x]}] [_v [expr {$v * $vdd}]]
+    }
+    set src [expr {$p eq "VPWR" ? "vvpwr" : "vin_[string tolower $p]"}]
+    append t "alter @$src\[pwl\] = \[ [join $l { }] \]\n"
+  }
+  return $t
+}
+
+# _seqctx --  constants of the seq runs of a (cell, corner).
+proc ::icary::char::_seqctx {info corner} {
+  set cell [dict get $info name]
+  set vdd [dict get [corner $corner] vdd]
+  set th [config thresholds]
+  set frac [expr {([dict get $th slew_upper] - [dict get $th slew_lower]) / 100.0}]
+  set sq [config seq]
+  lassign [dict get $sq point] ps pl
+  set reset [dict exists $info pins RESET_B]
+  return [dict create cell $cell vdd $vdd frac $frac \
+      vm [expr {$vdd * [dict get $th delay] / 100.0}] \
+      vl [expr {$vdd * [dict get $th slew_lower] / 100.0}] \
+      vh [expr {$vdd * [dict get $th slew_upper] / 100.0}] \
+      ps $ps pl $pl rp [expr {$ps / $frac}] reset $reset q0 $reset \
+      base [dict get $sq base $corner] quiet [dict get $sq quiet] initw [dict get $sq init] \
+      settle [config settle $cell]]
+}
+
+# _seqstart --  timeline at rest (CLK 0, D d, SLEEP_B 1, RESET_B r, VPWR 1)
+# after the initialising clock pulse: the stored value is d (or 0 while
+# RESET_B = 0: then no pulse is needed, the state is set by the reset).
+# load: Q load (pF), for the settling time of Q after the pulse.  No pulse
+# either when d is the deck's nodeset state (q0): the DC point at rest with
+# D = q0 is the one every CLK->Q run starts from and checks.
+proc ::icary::char::_seqstart {cx d {r 1} {load 0}} {
+  set init [expr {$d != [dict get $cx q0]}]
+  set lv [dict create CLK 0 D $d SLEEP_B 1 VPWR 1]
+  if {[dict get $cx reset]} { dict set lv RESET_B $r }
+  set tl [_tl $lv]
+  _tl_wait tl 0.05
+  if {$r && $init} {
+    set rp [dict get $cx rp]
+    _tl_edge tl CLK 1 $rp
+    _tl_wait tl [expr {$rp + [dict get $cx initw] + [dict get $cx settle] * $load}]
+    _tl_edge tl CLK 0 $rp
+    _tl_wait tl [expr {$rp + [dict get $cx quiet]}]
+  }
+  return $tl
+}
+
+# _seqstep --  tran step limit (ns) for a Q load: config seq tstep_per_pf x
+# load (the Q transition is ~10 ns/pF: some 20 steps per output edge),
+# within [seq tstep, seq tstep_max].
+proc ::icary::char::_seqstep {cx load} {
+  return [expr {max([config seq tstep], min([config seq tstep_max], [config seq tstep_per_pf] * $load))}]
+}
+
+proc ::icary::char::_tran {step tend} {
+  return "tran [_s $step] [_s $tend] 0 [_s $step]\n"
+}
+
+proc ::icary::char::_echo {names} {
+  set t ""
+  foreach n $names { append t "echo \"RESULT $n=\$&$n\"\n" }
+  return $t
+}
+
+# _ffrun --  CLK->Q (and RESET_B->Q) run at CLK (RESET_B) slew s, Q load
+# l: the measured edges at slew s, the others at the seq point slew.
+#   without RESET_B: Q = 0; D rises; CLK rises (Q rises); CLK falls; D
+#   falls; CLK rises (Q falls).
+#   with RESET_B: Q = 1; RESET_B falls (Q falls) and rises; then as above.
+# Energy windows: from the start of the measured input edge to the
+# settling check of Q (before the next edge).  post: control text run
+# before the plot is destroyed.  Returns {text names}.
+proc ::icary::char::_ffrun {k cx s l {post ""}} {
+  set vdd [dict get $cx vdd]
+  set fr [dict get $cx frac]
+  set r [expr {$s / $fr}]
+  set rp [dict get $cx rp]
+  set q [dict get $cx quiet]
+  set w [expr {[dict get $cx base] + [dict get $cx settle] * $l}]
+  if {[dict get $cx reset]} {
+    set tl [_seqstart $cx 1 1 $l]
+    set tR [dict get $tl t]
+    _tl_edge tl RESET_B 0 $r
+    set tQR [_tl_wait tl [expr {$r + $w}]]
+    set tR2 $tQR
+    _tl_edge tl RESET_B 1 $rp
+    _tl_wait tl [expr {$rp + $q}]
+  } else {
+    set tl [_seqstart $cx 0 1 $l]
+    _tl_edge tl D 1 $rp
+    _tl_wait tl [expr {$rp + $q}]
+  }
+  set tA [dict get $tl t]
+  _tl_edge tl CLK 1 $r
+  set tQ1 [_tl_wait tl [expr {$r + $w}]]
+  set tB $tQ1
+  _tl_edge tl CLK 0 $rp
+  _tl_wait tl [expr {$rp + $q}]
+  _tl_edge tl D 0 $rp
+  set tC [_tl_wait tl [expr {$rp + $q}]]
+  _tl_edge tl CLK 1 $r
+  set tQ2 [_tl_wait tl [expr {$r + $w}]]
+  set tE $tQ2
+  set vm [_v [dict get $cx vm]]
+  set vl [_v [dict get $cx vl]]
+  set vh [_v [dict get $cx vh]]
+  set t [_tl_alters $tl $vdd]
+  append t "alter c_q = [format %.6g [expr {$l * 1e-12}]]\n"
+  append t [_tran [_seqstep $cx $l] [expr {$tE + 0.01}]]
+  set a [_s $tA]
+  set c [_s $tC]
+  append t "meas tran ${k}_d1 trig v(in_clk) val=$vm rise=1 td=$a targ v(out_q) val=$vm rise=1 td=$a\n"
+  append t "meas tran ${k}_tr trig v(out_q) val=$vl rise=1 td=$a targ v(out_q) val=$vh rise=1 td=$a\n"
+  append t "meas tran ${k}_d2 trig v(in_clk) val=$vm rise=1 td=$c targ v(out_q) val=$vm fall=1 td=$c\n"
+  append t "meas tran ${k}_tf trig v(out_q) val=$vh fall=1 td=$c targ v(out_q) val=$vl fall=1 td=$c\n"
+  set names {}
+  foreach {m from to} [list e1 $tA $tB e2 $tC $tE] {
+    append t "meas tran ${k}_${m}k integ i(vkap) from=[_s $from] to=[_s $to]\n"
+    append t "meas tran ${k}_${m}p integ i(vvpwr) from=[_s $from] to=[_s $to]\n"
+    lappend names ${k}_${m}k ${k}_${m}p
+  }
+  foreach {m at} [list v0 $tA v1 $tQ1 v2 $tQ2] {
+    append t "meas tran ${k}_$m find v(out_q) at=[_s $at]\n"
+    lappend names ${k}_$m
+  }
+  lappend names ${k}_d1 ${k}_tr ${k}_d2 ${k}_tf
+  if {[dict get $cx reset]} {
+    set b [_s $tR]
+    append t "meas tran ${k}_vs0 find v(out_q) at=$b\n"
+    lappend names ${k}_vs0
+    append t "meas tran ${k}_dr trig v(in_reset_b) val=$vm fall=1 td=$b targ v(out_q) val=$vm fall=1 td=$b\n"
+    append t "meas tran ${k}_trf trig v(out_q) val=$vh fall=1 td=$b targ v(out_q) val=$vl fall=1 td=$b\n"
+    append t "meas tran ${k}_erk integ i(vkap) from=$b to=[_s $tR2]\n"
+    append t "meas tran ${k}_erp integ i(vvpwr) from=$b to=[_s $tR2]\n"
+    append t "meas tran ${k}_vr find v(out_q) at=[_s $tQR]\n"
+    lappend names ${k}_dr ${k}_trf ${k}_erk ${k}_erp ${k}_vr
+  }
+  append t [_echo $names]
+  append t $post
+  append t "destroy all\n"
+  return [list $t $names]
+}
+
+# _caprun --  input capacitance of every input pin: each toggles away from
+# its rest level and back (seq point slew and load), the others at rest
+# (CLK 0, D 0, SLEEP_B 1, RESET_B 1, Q 0).
+proc ::icary::char::_caprun {k cx ins} {
+  set vdd [dict get $cx vdd]
+  set rp [dict get $cx rp]
+  set wait [expr {$rp + [dict get $cx base]}]
+  set tl [_seqstart $cx 0]
+  set rest {CLK 0 D 0 SLEEP_B 1 RESET_B 1}
+  set t ""
+  set names {}
+  set win {}
+  foreach p $ins {
+    set v [dict get $rest $p]
+    set t0 [dict get $tl t]
+    _tl_edge tl $p [expr {!$v}] $rp
+    set t1 [_tl_wait tl $wait]
+    _tl_edge tl $p $v $rp
+    set t2 [_tl_wait tl $wait]
+    lappend win $p $t0 $t1 $t2
+  }
+  append t [_tl_alters $tl $vdd]
+  append t "alter c_q = [format %.6g [expr {[dict get $cx pl] * 1e-12}]]\n"
+  append t [_tran [config seq search_tstep] [expr {[dict get $tl t] + 0.01}]]
+  foreach {p t0 t1 t2} $win {
+    set pl [string tolower $p]
+    append t "meas tran ${k}_${pl}_qa integ i(vin_$pl) from=[_s $t0] to=[_s $t1]\n"
+    append t "meas tran ${k}_${pl}_qb integ i(vin_$pl) from=[_s $t1] to=[_s $t2]\n"
+    lappend names ${k}_${pl}_qa ${k}_${pl}_qb
+  }
+  append t "meas tran ${k}_vq find v(out_q) at=[_s [dict get $tl t]]\n"
+  lappend names ${k}_vq
+  append t [_echo $names]
+  append t "destroy all\n"
+  return [list $t $names]
+}
+
+# _bisect --  one constraint / pulse-width search.  what: setup_rise
+# setup_fall hold_rise hold_fall mpw_high mpw_low mpw_reset recovery
+# removal.  Needs the const vectors dref_r dref_f (dref_rst) of the
+# reference run.  Results: k_val (ns... in s), k_npass, k_nfail.
+proc ::icary::char::_bisect {k cx what} {
+  set vdd [dict get $cx vdd]
+  set rp [dict get $cx rp]
+  set q [dict get $cx quiet]
+  set B [dict get $cx base]
+  set W [expr {$B + [dict get $cx settle] * [dict get $cx pl]}]
+  set sq [config seq]
+  lassign [dict get $sq bracket] lo hi
+  lassign [dict get $sq bracket_width] wlo whi
+  # minimum pulse widths: from just above the ramp (no overlapping edges)
+  set wlo [expr {max($wlo, $rp + 0.002)}]
+  set lead [expr {max(abs($lo), abs($hi)) + 0.3}]
+  switch -- $what {
+    setup_rise - setup_fall {
+      set d [expr {$what eq "setup_rise" ? 0 : 1}]
+      set tl [_seqstart $cx $d]
+      _tl_wait tl $lead
+      set tc50 [_tl_edge tl CLK 1 $rp]
+      _tl_var tl D [expr {!$d}] $rp [expr {$tc50 - $rp / 2.0}] -1 $lo $hi
+      set exp [expr {$d ? "fall" : "rise"}]
+      set ref $tc50
+      set tend [expr {$tc50 + max($hi, -$lo) + $rp + $W}]
+    }
+    hold_rise - hold_fall {
+      # D at the captured value before the clock, then changes hold after it
+      set d [expr {$what eq "hold_rise" ? 0 : 1}]
+      set tl [_seqstart $cx [expr {!$d}]]
+      _tl_edge tl D $d $rp
+      _tl_wait tl [expr {$rp + $lead}]
+      set tc50 [_tl_edge tl CLK 1 $rp]
+      _tl_var tl D [expr {!$d}] $rp [expr {$tc50 - $rp / 2.0}] 1 $lo $hi
+      set exp [expr {$d ? "rise" : "fall"}]
+      set ref $tc50
+      set tend [expr {$tc50 + max($hi, -$lo) + $rp + $W}]
+    }
+    mpw_high {
+      set lo $wlo; set hi $whi
+      set tl [_seqstart $cx 0]
+      _tl_edge tl D 1 $rp
+      _tl_wait tl [expr {$rp + $q}]
+      set tc50 [_tl_edge tl CLK 1 $rp]
+      _tl_var tl CLK 0 $rp [expr {$tc50 - $rp / 2.0}] 1 $lo $hi
+      set exp rise
+      set ref $tc50
+      set tend [expr {$tc50 + $hi + $rp + $W}]
+    }
+    mpw_low {
+      set lo $wlo; set hi $whi
+      set tl [_seqstart $cx 0]
+      _tl_edge tl D 1 $rp
+      _tl_wait tl [expr {$rp + $q}]
+      _tl_edge tl CLK 1 $rp
+      _tl_wait tl [expr {$rp + $W}]
+      _tl_edge tl D 0 $rp
+      _tl_wait tl [expr {$rp + $q + $hi + $rp}]
+      set t2 [dict get $tl t]
+      _tl_var tl CLK 0 $rp [expr {$t2 + $rp / 2.0 - $rp / 2.0}] -1 $lo $hi
+      set tc50 [_tl_edge tl CLK 1 $rp $t2]
+      set exp fall
+      set ref $tc50
+      set tend [expr {$tc50 + max($hi, -$lo) + $rp + $W}]
+    }
+    mpw_reset {
+      set lo $wlo; set hi $whi
+      set tl [_seqstart $cx 1]
+      set tr50 [_tl_edge tl RESET_B 0 $rp]
+      _tl_var tl RESET_B 1 $rp [expr {$tr50 - $rp / 2.0}] 1 $lo $hi
+      set exp fall
+      set ref $tr50
+      set tend [expr {$tr50 + $hi + $rp + $W}]
+    }
+    recovery - removal {
+      # held in reset (Q = 0) with D = 1; RESET_B rises around the clock edge
+      set tl [_seqstart $cx 1 0]
+      _tl_wait tl $lead
+      set tc50 [_tl_edge tl CLK 1 $rp]
+      _tl_var tl RESET_B 1 $rp [expr {$tc50 - $rp / 2.0}] [expr {$what eq "recovery" ? -1 : 1}] $lo $hi
+      set exp [expr {$what eq "recovery" ? "rise" : "stay0"}]
+      set ref $tc50
+      set tend [expr {$tc50 + max($hi, -$lo) + $rp + $W}]
+    }
+    default { ::icary::fail [list CHAR SEQ BISECT $what] "char: unknown seq search \"$what\"" }
+  }
+  set dref [dict get {rise dref_r fall dref_f stay0 dref_r} $exp]
+  if {$what eq "mpw_reset"} { set dref dref_rst }
+  set vm [_v [dict get $cx vm]]
+  set rail [dict get $sq rail]
+  set t "* $k: $what, bisection over \[$lo, $hi\] ns\n"
+  append t "let lo = [_s $lo]\nlet hi = [_s $hi]\nlet n = 0\nlet npass = 0\nlet nfail = 0\n"
+  append t "let tqa = [_s $ref] + [expr {1 + [dict get $sq pushout]}] * $dref\n"
+  append t "while n < [dict get $sq steps]\n"
+  append t "let mid = (lo + hi) / 2\n"
+  append t [_tl_alters $tl $vdd]
+  append t "alter c_q = [format %.6g [expr {[dict get $cx pl] * 1e-12}]]\n"
+  append t [_tran [config seq search_tstep] [expr {$tend + 0.01}]]
+  append t "meas tran qe find v(out_q) at=[_s $tend]\n"
+  switch -- $exp {
+    rise {
+      append t "meas tran qa find v(out_q) at=\$&tqa\n"
+      append t "let ok = (qa gt $vm) and (qe gt [_v [expr {(1 - $rail) * $vdd}]])\n"
+    }
+    fall {
+      append t "meas tran qa find v(out_q) at=\$&tqa\n"
+      append t "let ok = (qa lt $vm) and (qe lt [_v [expr {$rail * $vdd}]])\n"
+    }
+    stay0 {
+      append t "meas tran qa max v(out_q) from=[_s $ref] to=[_s $tend]\n"
+      append t "let ok = (qa lt [_v [expr {[dict get $sq glitch] * $vdd}]]) and (qe lt [_v [expr {$rail * $vdd}]])\n"
+    }
+  }
+  append t "set okv = \"\$&ok\"\ndestroy all\n"
+  append t "if \$okv\nlet hi = mid\nlet npass = npass + 1\nelse\nlet lo = mid\nlet nfail = nfail + 1\nend\n"
+  append t "let n = n + 1\nend\n"
+  append t "let ${k}_val = hi\nlet ${k}_npass = npass\nlet ${k}_nfail = nfail\n"
+  set names [list ${k}_val ${k}_npass ${k}_nfail]
+  append t [_echo $names]
+  return [list $t $names]
+}
+
+# _leakrun --  leakage of a state: normal {CLK c D d RESET_B r IQ q} with
+# SLEEP_B = 1, or retention (ret 1) {IQ q}.
+proc ::icary::char::_leakrun {k cx state ret} {
+  set vdd [dict get $cx vdd]
+  set rp [dict get $cx rp]
+  set q [dict get $cx quiet]
+  set W [expr {[dict get $cx base] + [dict get $cx settle] * [dict get $cx pl]}]
+  set iq [dict get $state IQ]
+  set tl [_seqstart $cx $iq]
+  if {$ret} {
+    _tl_edge tl SLEEP_B 0 $rp
+    _tl_wait tl [expr {$rp + $q}]
+    foreach p {D RESET_B} {
+      if {[dict exists $tl level $p] && [dict get $tl level $p]} { _tl_edge tl $p 0 $rp }
+    }
+    _tl_wait tl [expr {$rp + $q}]
+    set ramp [config seq vpwr_ramp]
+    _tl_edge tl VPWR 0 $ramp
+    _tl_wait tl [expr {$ramp + $q}]
+  } else {
+    if {[dict get $state CLK]} {
+      _tl_edge tl CLK 1 $rp
+      _tl_wait tl [expr {$rp + $W}]
+    }
+    if {[dict get $state D] != $iq} {
+      _tl_edge tl D [dict get $state D] $rp
+      _tl_wait tl [expr {$rp + $q}]
+    }
+    if {[dict exists $state RESET_B] && ![dict get $state RESET_B]} {
+      _tl_edge tl RESET_B 0 $rp
+      _tl_wait tl [expr {$rp + $W}]
+    }
+  }
+  set hold [config seq leak_hold]
+  set t [_tl_alters $tl $vdd]
+  append t "alter c_q = [format %.6g [expr {[dict get $cx pl] * 1e-12}]]\n"
+  append t "tran [_s [config seq tstep]] [format %.6g $hold] 0 [format %.6g [expr {$hold / 20.0}]]\n"
+  append t "meas tran ${k}_ik find i(vkap) at=[format %.6g $hold]\n"
+  append t "meas tran ${k}_ip find i(vvpwr) at=[format %.6g $hold]\n"
+  append t "meas tran ${k}_vs find v(x1.qs) at=[format %.6g $hold]\n"
+  set names [list ${k}_ik ${k}_ip ${k}_vs]
+  append t [_echo $names]
+  append t "destroy all\n"
+  return [list $t $names]
+}
+
+# ::icary::char::seqplan --  {deck-text names runs} of a seq cell; with
+# points {{slew load} ...} only CLK->Q runs at those points (re-simulation).
+proc ::icary::char::seqplan {info corner points} {
+  set cx [_seqctx $info $corner]
+  set cell [dict get $info name]
+  set t ""
+  set names {}
+  set runs {}
+  set n 0
+  set full [expr {![llength $points]}]
+  if {$full} {
+    foreach s [config slews] { foreach l [config loads $cell] { lappend points [list $s $l] } }
+  }
+  foreach pt $points {
+    lassign $pt s l
+    set k r[incr n]
+    lassign [_ffrun $k $cx $s $l] x nm
+    append t $x
+    lappend names {*}$nm
+    lappend runs [dict create kind ffarc key $k slew $s load $l]
+  }
+  if {!$full} { return [list $t $names $runs] }
+  # reference delays at the seq point (const vectors for the searches)
+  set k r[incr n]
+  set post "set sref_r = \"\$&${k}_d1\"\nset sref_f = \"\$&${k}_d2\"\n"
+  if {[dict get $cx reset]} { append post "set sref_rst = \"\$&${k}_dr\"\n" }
+  lassign [_ffrun $k $cx [dict get $cx ps] [dict get $cx pl] $post] x nm
+  append t $x
+  append t "let dref_r = \$sref_r\nlet dref_f = \$sref_f\n"
+  if {[dict get $cx reset]} { append t "let dref_rst = \$sref_rst\n" }
+  lappend names {*}$nm
+  lappend runs [dict create kind ffarc key $k slew [dict get $cx ps] load [dict get $cx pl] ref 1]
+  set ins [_inputs $info]
+  set k r[incr n]
+  lassign [_caprun $k $cx $ins] x nm
+  append t $x
+  lappend names {*}$nm
+  lappend runs [dict create kind seqcap key $k pins $ins]
+  set searches {setup_rise setup_fall hold_rise hold_fall mpw_high mpw_low}
+  if {[dict get $cx reset]} { lappend searches mpw_reset recovery removal }
+  foreach what $searches {
+    set k r[incr n]
+    lassign [_bisect $k $cx $what] x nm
+    append t $x
+    lappend names {*}$nm
+    lappend runs [dict create kind bisect key $k what $what]
+  }
+  # leakage: Gear integration for the long holds (last runs of the deck)
+  append t "option method=gear\n"
+  foreach c {0 1} {
+    foreach d {0 1} {
+      foreach r [expr {[dict get $cx reset] ? {0 1} : {1}}] {
+        foreach iq [expr {$r ? {0 1} : {0}}] {
+          set st [dict create CLK $c D $d]
+          if {[dict get $cx reset]} { dict set st RESET_B $r }
+          dict set st IQ $iq
+          set k r[incr n]
+          lassign [_leakrun $k $cx $st 0] x nm
+          append t $x
+          lappend names {*}$nm
+          lappend runs [dict create kind sleak key $k state $st ret 0]
+        }
+      }
+    }
+  }
+  foreach iq {0 1} {
+    set k r[incr n]
+    lassign [_leakrun $k $cx [dict create IQ $iq] 1] x nm
+    append t $x
+    lappend names {*}$nm
+    lappend runs [dict create kind sleak key $k state [dict create IQ $iq] ret 1]
+  }
+  return [list $t $names $runs]
+}
+
+# ::icary::char::seqreduce --  measured numbers of one seq run (list of
+# entries, ns / pF / pJ / nW), with the settling and search checks.
+proc ::icary::char::seqreduce {run raw info corner} {
+  set vdd [dict get [corner $corner] vdd]
+  set cell [dict get $info name]
+  set k [dict get $run key]
+  set g {{n} { upvar 1 raw raw k k; return [dict get $raw ${k}_$n] }}
+  set near {{v target tol} { expr {abs($v - $target) < $tol} }}
+  switch -- [dict get $run kind] {
+    ffarc {
+      set s [dict get $run slew]
+      set l [dict get $run load]
+      foreach {m want} [list v0 0 v1 $vdd v2 0] {
+        set v [apply $g $m]
+        if {![apply $near $v $want [expr {0.01 * $vdd}]]} {
+          ::icary::fail [list CHAR SETTLE $cell] [format "char: %s %s run %s (CLK slew %g ns, load %g pF): Q = %.4f V at check %s, expected %.2f V; raise config settle or seq base" $cell $corner $k $s $l $v $m $want]
+        }
+      }
+      set half [expr {$l * $vdd * $vdd / 2.0}]
+      set e1 [expr {-([apply $g e1k] + [apply $g e1p]) * $vdd * 1e12 - $half}]
+      set e2 [expr {-([apply $g e2k] + [apply $g e2p]) * $vdd * 1e12 - $half}]
+      set r [dict create kind arc arc {from CLK to Q sense non_unate type rising_edge} slew $s load $l \
+          rise [expr {[apply $g d1] * 1e9}] fall [expr {[apply $g d2] * 1e9}] \
+          rise_tran [expr {[apply $g tr] * 1e9}] fall_tran [expr {[apply $g tf] * 1e9}] \
+          rise_energy $e1 fall_energy $e2 ref [expr {[dict exists $run ref]}]]
+      set out [list $r]
+      if {[dict exists $info pins RESET_B]} {
+        set v [apply $g vs0]
+        if {![apply $near $v $vdd [expr {0.01 * $vdd}]]} {
+          ::icary::fail [list CHAR SETTLE $cell] [format "char: %s %s run %s: Q = %.4f V before the reset, expected %.2f V (initial state from the nodeset)" $cell $corner $k $v $vdd]
+        }
+        set v [apply $g vr]
+        if {![apply $near $v 0 [expr {0.01 * $vdd}]]} {
+          ::icary::fail [list CHAR SETTLE $cell] [format "char: %s %s run %s (RESET_B slew %g ns, load %g pF): Q = %.4f V after the reset, expected 0; raise config settle or seq base" $cell $corner $k $s $l $v]
+        }
+        lappend out [dict create kind arc arc {from RESET_B to Q sense positive_unate type clear} slew $s load $l \
+            fall [expr {[apply $g dr] * 1e9}] fall_tran [expr {[apply $g trf] * 1e9}] \
+            fall_energy [expr {-([apply $g erk] + [apply $g erp]) * $vdd * 1e12 - $half}] ref [expr {[dict exists $run ref]}]]
+      }
+      foreach e $out {
+        foreach m {rise fall rise_tran fall_tran} {
+          if {[dict exists $e $m] && [dict get $e $m] <= 0} {
+            ::icary::fail [list CHAR SIGN $cell] "char: $cell $corner run $k: [dict get $e arc from]->Q $m = [dict get $e $m] ns is not positive"
+          }
+        }
+      }
+      return $out
+    }
+    seqcap {
+      if {abs([apply $g vq]) > 0.01 * $vdd} {
+        ::icary::fail [list CHAR SETTLE $cell] "char: $cell $corner capacitance run $k: Q moved ([apply $g vq] V) while the inputs toggled"
+      }
+      set out {}
+      set rest {CLK 0 D 0 SLEEP_B 1 RESET_B 1}
+      foreach p [dict get $run pins] {
+        set qa [apply $g [string tolower $p]_qa]
+        set qb [apply $g [string tolower $p]_qb]
+        if {[dict get $rest $p]} { lassign [list $qb $qa] qr qf } else { lassign [list $qa $qb] qr qf }
+        lappend out [dict create kind cap pin $p cin_r [expr {-$qr / $vdd * 1e12}] cin_f [expr {$qf / $vdd * 1e12}]]
+      }
+      return $out
+    }
+    bisect {
+      set what [dict get $run what]
+      set np [apply $g npass]
+      set nf [apply $g nfail]
+      if {$np < 1 || $nf < 1} {
+        set br [expr {[string match mpw* $what] ? [config seq bracket_width] : [config seq bracket]}]
+        ::icary::fail [list CHAR SEQ SEARCH $cell $what] [format "char: %s %s: the %s search saw %d passing and %d failing points in the bracket {%s} ns (config seq bracket%s): the boundary lies outside it" \
+            $cell $corner $what [expr {int($np)}] [expr {int($nf)}] $br [expr {[string match mpw* $what] ? "_width" : ""}]]
+      }
+      return [list [dict create kind bisect what $what value [expr {[apply $g val] * 1e9}]]]
+    }
+    sleak {
+      set st [dict get $run state]
+      set iq [dict get $st IQ]
+      set vs [apply $g vs]
+      if {![apply $near $vs [expr {$iq * $vdd}] [expr {[config seq rail] * $vdd}]]} {
+        ::icary::fail [list CHAR SEQ STATE $cell] [format "char: %s %s leakage run %s (%s%s): the stored node qs is %.3f V at the end, expected %.2f V" \
+            $cell $corner $k [expr {[dict get $run ret] ? "retention, " : ""}] $st $vs [expr {$iq * $vdd}]]
+      }
+      set ik [expr {-[apply $g ik] * $vdd * 1e9}]
+      set ip [expr {-[apply $g ip] * $vdd * 1e9}]
+      set pw [expr {[dict get $run ret] ? $ik : $ik + $ip}]
+      return [list [dict create kind sleak state $st ret [dict get $run ret] power $pw kapwr $ik vpwr $ip]]
+    }
+  }
+  ::icary::fail [list CHAR SEQ KIND [dict get $run kind]] "char: unknown seq run kind [dict get $run kind]"
+}
+
+# _seqwhen --  Liberty when of a leakage state.
+proc ::icary::char::_seqwhen {st ret} {
+  set t {}
+  if {$ret} {
+    lappend t !SLEEP_B
+  } else {
+    foreach p {CLK D RESET_B} { if {[dict exists $st $p]} { lappend t [expr {[dict get $st $p] ? $p : "!$p"}] } }
+    lappend t SLEEP_B
+  }
+  lappend t [expr {[dict get $st IQ] ? "IQ" : "!IQ"}]
+  return [join $t &]
+}
+
+# ::icary::char::seqresult --  fill the result dict of a seq cell from its
+# measurements: arcs (CLK->Q, RESET_B->Q tables), pins (capacitances),
+# constraints {what ns}, leakage {{when w value nW pg KAPWR|""} ...},
+# cell_leakage (mean of the normal states), ref (the seq point figures).
+proc ::icary::char::seqresult {res info meas} {
+  set cell [dict get $info name]
+  set slews [config slews]
+  set loads [config loads $cell]
+  set arcs {}
+  foreach {from tabs} {CLK {cell_rise rise cell_fall fall rise_transition rise_tran fall_transition fall_tran rise_power rise_energy fall_power fall_energy}
+                       RESET_B {cell_fall fall fall_transition fall_tran fall_power fall_energy}} {
+    set tables {}
+    set arc ""
+    foreach {tab key} $tabs {
+      set rows {}
+      foreach s $slews {
+        set row {}
+        foreach l $loads {
+          set v ""
+          foreach m $meas {
+            if {[dict get $m kind] eq "arc" && ![dict get $m ref] && [dict get $m arc from] eq $from && [dict get $m slew] == $s && [dict get $m load] == $l} {
+              set v [dict get $m $key]
+              set arc [dict get $m arc]
+            }
+          }
+          lappend row $v
+        }
+        lappend rows $row
+      }
+      dict set tables $tab $rows
+    }
+    if {$arc ne ""} { lappend arcs [dict merge $arc [dict create tables $tables index_1 $slews index_2 $loads]] }
+  }
+  dict set res arcs $arcs
+  set pins {}
+  set cons {}
+  set lk {}
+  set sum 0.0
+  set nn 0
+  foreach m $meas {
+    switch -- [dict get $m kind] {
+      cap {
+        set r [dict get $m cin_r]
+        set f [dict get $m cin_f]
+        dict set pins [dict get $m pin] [dict create cap [expr {($r + $f) / 2.0}] rise_cap $r fall_cap $f]
+      }
+      bisect { dict set cons [dict get $m what] [dict get $m value] }
+      sleak {
+        set ret [dict get $m ret]
+        lappend lk [dict create when [_seqwhen [dict get $m state] $ret] value [dict get $m power] \
+            pg [expr {$ret ? "KAPWR" : ""}] kapwr [dict get $m kapwr] vpwr [dict get $m vpwr]]
+        if {!$ret} { set sum [expr {$sum + [dict get $m power]}]; incr nn }
+      }
+      arc {
+        if {[dict get $m ref]} { dict set res ref [dict get $m arc from] [dict remove $m kind arc] }
+      }
+    }
+  }
+  dict set res pins $pins
+  dict set res constraints $cons
+  dict set res leakage $lk
+  dict set res cell_leakage [expr {$sum / $nn}]
+  return $res
+}
+
 # ---------------------------------------------------------------- Liberty writer
 
 proc ::icary::char::_n {v} {
@@ -715,10 +1442,21 @@ proc ::icary::char::fragment {res} {
   if {[dict exists $libattrs switch_cell_type]} {
     append t "${j}switch_cell_type : [dict get $libattrs switch_cell_type];\n"
   }
+  if {[dict exists $libattrs retention_cell]} {
+    append t "${j}retention_cell : [_q [dict get $libattrs retention_cell]];\n"
+  }
   foreach l [dict get $res leakage] {
     append t "${j}leakage_power () \{\n"
     append t "$j  value : [_n [dict get $l value]];\n"
     if {[dict get $l when] ne ""} { append t "$j  when : [_q [dict get $l when]];\n" }
+    if {[dict exists $l pg] && [dict get $l pg] ne ""} { append t "$j  related_pg_pin : [_q [dict get $l pg]];\n" }
+    append t "$j\}\n"
+  }
+  # sequential function: ff (IQ, IQN) { clocked_on ...; next_state ...; clear ...; }
+  if {[dict exists $info ff]} {
+    set ff [dict get $info ff]
+    append t "${j}ff ([_q [lindex $ff 0]], [_q [lindex $ff 1]]) \{\n"
+    foreach {fk fv} [lrange $ff 2 end] { append t "$j  $fk : [_q $fv];\n" }
     append t "$j\}\n"
   }
   # pg pins
@@ -753,19 +1491,24 @@ proc ::icary::char::fragment {res} {
       append t "${k}rise_capacitance : [_n [dict get $c rise_cap]];\n"
       append t "${k}fall_capacitance : [_n [dict get $c fall_cap]];\n"
       append t "${k}max_transition : [_n [config max_transition]];\n"
+      if {[dict exists $a clock] && [dict get $a clock]} { append t "${k}clock : true;\n" }
+      if {$class eq "seq"} { append t [_seqpinattrs $k $p $res] }
     } else {
       set fn [dict get $a function]
       append t "${k}function : [_q [expr {$fn in {0 1} ? $fn : "($fn)"}]];\n"
-      append t "${k}power_down_function : \"(!KAPWR+VGND)\";\n"
-      if {$class eq "logic"} {
+      append t "${k}power_down_function : \"(![dict get $info supply]+VGND)\";\n"
+      if {$class in {logic seq}} {
         append t "${k}max_capacitance : [_n [lindex [config loads $cell] end]];\n"
       }
     }
-    append t "${k}related_power_pin : \"KAPWR\";\n"
+    append t "${k}related_power_pin : [_q [relpower $info $p]];\n"
     append t "${k}related_ground_pin : \"VGND\";\n"
     foreach {dk lk} {always_on always_on isolation_data isolation_cell_data_pin isolation_enable isolation_cell_enable_pin switch_pin switch_pin} {
       if {[dict exists $a $dk] && [dict get $a $dk]} { append t "${k}$lk : true;\n" }
     }
+    # retention control: disabled (normal operation) at 1
+    if {[dict exists $a retention] && [dict get $a retention]} { append t "${k}retention_pin (save_restore, \"1\");\n" }
+    if {$class eq "seq" && $dir eq "input"} { append t [_seqconstraints $k $p $res] }
     if {$dir eq "output"} {
       foreach arc [dict get $res arcs] {
         if {[dict get $arc to] ne $p} continue
@@ -776,14 +1519,16 @@ proc ::icary::char::fragment {res} {
         append t "${k}timing () \{\n"
         append t "$k  related_pin : [_q [dict get $arc from]];\n"
         append t "$k  timing_sense : [dict get $arc sense];\n"
-        append t "$k  timing_type : combinational;\n"
+        append t "$k  timing_type : [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}];\n"
         foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+          if {![dict exists $arc tables $tab]} continue
           append t [_table "$k  " $tab [_tmpl delay $n1 $n2] $i1 $i2 [dict get $arc tables $tab]]
         }
         append t "$k\}\n"
         append t "${k}internal_power () \{\n"
         append t "$k  related_pin : [_q [dict get $arc from]];\n"
         foreach tab {rise_power fall_power} {
+          if {![dict exists $arc tables $tab]} continue
           append t [_table "$k  " $tab [_tmpl power $n1 $n2] $i1 $i2 [dict get $arc tables $tab]]
         }
         append t "$k\}\n"
@@ -792,6 +1537,58 @@ proc ::icary::char::fragment {res} {
     append t "$j\}\n"
   }
   append t "$i\}\n"
+  return $t
+}
+
+# ::icary::char::relpower --  related_power_pin of a signal pin: the pin's
+# related_power key if its definition has one; else, in a seq cell, KAPWR
+# for the clock and retention pins (their first gate, the slave clock gate
+# !(CLK & SLEEP_B), is on KAPWR) and the cell's supply for the others; in
+# every other class the cell's supply (KAPWR).
+proc ::icary::char::relpower {info p} {
+  set a [dict get $info pins $p]
+  if {[dict exists $a related_power]} { return [dict get $a related_power] }
+  if {[dict get $info class] eq "seq"} {
+    foreach f {clock retention} { if {[dict exists $a $f] && [dict get $a $f]} { return KAPWR } }
+  }
+  return [dict get $info supply]
+}
+
+proc ::icary::char::_scalar {ind name v} {
+  return "$ind$name (\"scalar\") \{\n$ind  values ([_q [_n $v]]);\n$ind\}\n"
+}
+
+# _seqpinattrs --  min_pulse_width attributes of a seq input pin.
+proc ::icary::char::_seqpinattrs {k p res} {
+  set c [dict get $res constraints]
+  set t ""
+  switch -- $p {
+    CLK {
+      append t "${k}min_pulse_width_high : [_n [dict get $c mpw_high]];\n"
+      append t "${k}min_pulse_width_low : [_n [dict get $c mpw_low]];\n"
+    }
+    RESET_B { append t "${k}min_pulse_width_low : [_n [dict get $c mpw_reset]];\n" }
+  }
+  return $t
+}
+
+# _seqconstraints --  timing groups of a seq input: setup / hold on D,
+# recovery / removal on RESET_B, all against the rising CLK (scalar).
+proc ::icary::char::_seqconstraints {k p res} {
+  set c [dict get $res constraints]
+  set t ""
+  set groups {}
+  switch -- $p {
+    D { set groups {setup_rising {rise_constraint setup_rise fall_constraint setup_fall} hold_rising {rise_constraint hold_rise fall_constraint hold_fall}} }
+    RESET_B { set groups {recovery_rising {rise_constraint recovery} removal_rising {rise_constraint removal}} }
+  }
+  foreach {type tabs} $groups {
+    append t "${k}timing () \{\n"
+    append t "$k  related_pin : \"CLK\";\n"
+    append t "$k  timing_type : $type;\n"
+    foreach {tab key} $tabs { append t [_scalar "$k  " $tab [dict get $c $key]] }
+    append t "$k\}\n"
+  }
   return $t
 }
 
@@ -808,7 +1605,17 @@ proc ::icary::char::merge {corner fragments} {
   append t "   netlists; models: sky130A combined sky130.lib.spice section [dict get $c section], [dict get $c temp] C, VDD [dict get $c vdd] V.\n"
   append t "   Internal energy = KAPWR energy per input edge minus C_load*VDD^2/2 on each output edge (kit convention).\n"
   append t "   Leakage = KAPWR current x VDD at DC, gmin [config gmin]; headers: off state with the virtual VPWR at 0 V.\n"
-  append t "   Logic is supplied from KAPWR (backup_power); VPWR (primary_power) passes through. */\n"
+  append t "   Logic is supplied from KAPWR (backup_power); VPWR (primary_power) passes through.\n"
+  set sq [config seq]
+  lassign [dict get $sq point] sps spl
+  append t "   Retention flip-flops (retention_cell): slave latch and clock gate on KAPWR (backup_power), master and Q\n"
+  append t "   driver on VPWR (primary_power).  CLK->Q and RESET_B->Q tables as above, energy from KAPWR + VPWR over\n"
+  append t "   the edge that moves Q.  Setup, hold, recovery, removal and minimum pulse widths found by bisection\n"
+  append t "   ([dict get $sq steps] halvings, edges at [_n $sps] ns slew, Q load [_n [expr {$spl * 1000}]] fF); criterion: the expected Q edge crosses 50 % VDD\n"
+  append t "   within [_n [expr {100 * (1 + [dict get $sq pushout])}]] % of the reference CLK->Q (RESET_B->Q) delay and Q ends within [_n [expr {100 * [dict get $sq rail]}]] % of its rail\n"
+  append t "   (removal: Q stays below [_n [expr {100 * [dict get $sq glitch]}]] % VDD); the smallest passing value is given.  Leakage per\n"
+  append t "   state (IQ = stored value) held [_n [dict get $sq leak_hold]] s by a Gear transient: (I(KAPWR) + I(VPWR)) x VDD with SLEEP_B = 1;\n"
+  append t "   retention (!SLEEP_B, VPWR ramped to 0): I(KAPWR) x VDD, related_pg_pin KAPWR. */\n"
   append t "library ([_q $name]) \{\n"
   set i "  "
   append t "${i}technology (cmos);\n"
@@ -1158,6 +1965,16 @@ proc ::icary::char::yosys_check {lib workdir} {
   set r [::icary::tools::_run char::yosys_check [list yosys -p "read_liberty -lib $lib"] $log]
   set d [_msgs $r {Imported (\d+) cell types}]
   return $d
+}
+
+# ::icary::char::yosys_full --  yosys read_liberty without -lib (cell
+# models built from the functions and ff groups): same result shape.
+proc ::icary::char::yosys_full {lib workdir} {
+  set lib [file normalize $lib]
+  file mkdir $workdir
+  set log [file join [file normalize $workdir] [file tail $lib].yosysfull.log]
+  set r [::icary::tools::_run char::yosys_full [list yosys -p "read_liberty $lib"] $log]
+  return [_msgs $r {Imported (\d+) cell types}]
 }
 
 proc ::icary::char::_msgs {r cellre} {
