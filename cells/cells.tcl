@@ -21,4 +21,4 @@ lappend ::icary::cells \
 # Release 2: retention flip-flops (slave latch and its clock gate on KAPWR)
 lappend ::icary::cells \
   sky130_icary_sc_hsr__srdfxtp_1  srdfxtp min {} \
-  sky130_icary_sc_hsr__srdfrtp_1  srdfrtp min {}
+  sky130_icary_sc_hsr__srdfrtp_1  srdfrtp min {wn2 0.49}

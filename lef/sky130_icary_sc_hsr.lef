@@ -1267,12 +1267,12 @@ MACRO sky130_icary_sc_hsr__srdfrtp_1
         RECT 23.615 1.885 23.785 2.645 ;
         RECT 24.835 1.885 25.005 2.645 ;
         RECT 21.535 0.415 21.705 0.775 ;
-        RECT 22.755 0.085 22.925 0.745 ;
-        RECT 23.615 0.415 23.785 1.560 ;
+        RECT 22.755 0.085 22.925 0.780 ;
+        RECT 23.615 0.450 23.785 1.560 ;
         RECT 23.955 0.605 24.125 1.640 ;
         RECT 24.495 0.605 24.665 1.640 ;
-        RECT 24.835 0.415 25.005 1.560 ;
-        RECT 25.265 0.415 25.435 2.215 ;
+        RECT 24.835 0.450 25.005 1.560 ;
+        RECT 25.265 0.450 25.435 2.215 ;
         RECT 25.785 1.310 25.955 1.945 ;
         RECT 26.125 1.895 26.295 2.905 ;
         RECT 26.125 0.085 26.295 1.075 ;

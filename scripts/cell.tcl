@@ -1,6 +1,9 @@
 # scripts/cell.tcl -- Magic batch: draw one library cell and write its GDS.
 #   ICARY_CELL  cell name (from cells/cells.tcl)
 #   ICARY_OUT   output directory (absolute)
+#   ICARY_VARIANT  optional: name of a sizing variant of the cell, drawn with
+#               ICARY_PARAMS (merged over the cell's parameters) and
+#               written as var_<name> (the retention sizing study)
 if {[catch {
   lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
   package require icary::draw
@@ -14,9 +17,14 @@ if {[catch {
   namespace eval ::icary::cells {}
   source [file join $::icary::root cells $func layout.tcl]
   ::icary::rules::mode $mode
-  ::icary::build::newcell $cell
+  set top $cell
+  if {[info exists ::env(ICARY_VARIANT)] && $::env(ICARY_VARIANT) ne ""} {
+    set top var_$::env(ICARY_VARIANT)
+    set params [dict merge $params [::icary::build::env ICARY_PARAMS]]
+  }
+  ::icary::build::newcell $top
   ::icary::cells::$func $params
-  ::icary::build::finish $cell $out {}
+  ::icary::build::finish $top $out {}
 } msg opts]} {
   puts stderr "ERROR cell.tcl: $msg\n$::errorInfo"
   exit 1

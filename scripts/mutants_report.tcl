@@ -27,6 +27,12 @@ set rows [list \
   "LEF output declared INPUT"                $R/views/mut_lef_direction.txt  "LEF check"   {errors [1-9]} {\nERROR ([^\n]+)} \
   "kit hs inv_1 copied as our cell"          $R/views/mut_xor_kitcopy_hs.txt "kit XOR"     {equal [1-9]} {(equal \d+)} \
   "kit hd nand2_1 copied as our cell"        $R/views/mut_xor_kitcopy_hd.txt "kit XOR"     {equal [1-9]} {(equal \d+)} \
+  "LEF met2 OBS dropped (srdfxtp)"           $R/views/mut_lef_obsmet2.txt    "LEF check" {errors [1-9]} {\nERROR ([^\n]+)} \
+  "LEF internal node qs as a pin (srdfrtp)"  $R/views/mut_lef_internalpin.txt "LEF check" {errors [1-9]} {\nERROR ([^\n]+)} \
+  "LEF nwell in OBS (srdfxtp)"               $R/views/mut_lef_obswell.txt    "LEF check" {errors [1-9]} {\nERROR ([^\n]+)} \
+  "kit hs dfxtp_1 copied, with the library"  $R/views/mut_xor_kitcopy_flop.txt "kit XOR" {equal [1-9]} {(equal \d+)} \
+  "srdfxtp storage node qs without contacts" $R/retention/mut_qs_contacts.txt "LVS"       {lvs_match 0} {(lvs_match \d)} \
+  "srdfxtp storage node qs without contacts" $R/retention/mut_qs_contacts.txt "retention" {ret_caught 1} {\nwhy ([^\n]+)} \
   "Liberty delay halved"                     $R/char/resim.txt               "re-simulation" {mutant_caught 1} {\n(mutant [^\n]+)} \
   "Liberty number halved / brace removed"    $R/char/libcheck.txt            "equality, OpenSTA, yosys" {mutant_number equality_caught 1} {(mutant_syntax [^\n]+)} \
   "block: routing on the kit's wrong layers" $BB/mut-layers.txt              "layer check" {verdict fail} {\n(shapes[^\n]*|[^\n]*68/20[^\n]*)} \

@@ -16,7 +16,7 @@ set definition {
     Q {direction output function "IQ"}
   }
   ff {IQ IQN clocked_on "CLK" next_state "D" clear "!RESET_B"}
-  retention {nodes {qs qbs} one {qs qbs} hold_inputs {CLK D RESET_B}}
+  retention {nodes {qs qbs} hold_inputs {CLK D RESET_B} init {ckn 1 cks 0 sb 1 rb 1 rs 1 m 0 mb 0}}
   power {KAPWR backup_power VPWR primary_power VGND primary_ground VPB nwell VNB pwell}
   liberty {retention_cell srdff}
   compare {hs sky130_fd_sc_hs__dfrtp_1 hd sky130_fd_sc_hd__dfrtp_1}

@@ -5,7 +5,8 @@
 * gating NANDs (sb, rb) and the storage loop (qs, qbs) on KAPWR; master,
 * master clock (ckm) and the output driver on the virtual VPWR.  Gates:
 * nfet_01v8 0.74/0.15 and pfet_01v8_hvt 1.12/0.15 per finger; the storage
-* loop NANDs 0.42/0.42 (balanced, see reports/retention.txt).  Series
+* loop NANDs 0.42/0.42, the qbs NAND3's nfets 0.49 (balanced, see
+* reports/retention.txt).  Series
 * nfets are listed in their order from VGND.
 .subckt sky130_icary_sc_hsr__srdfrtp_1 CLK D RESET_B SLEEP_B Q KAPWR VPWR VGND VPB VNB
 * ckn = !(CLK & SLEEP_B)  (KAPWR)
@@ -65,10 +66,10 @@ X37 n8 sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X38 qs qbs n8 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X39 qbs rb KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 X40 qbs qs KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-X41 n9 rb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-X42 xs qs n9 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X41 n9 rb VGND VNB sky130_fd_pr__nfet_01v8 w=0.49 l=0.15
+X42 xs qs n9 VNB sky130_fd_pr__nfet_01v8 w=0.49 l=0.15
 X53 qbs rs KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-X54 qbs rs xs VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X54 qbs rs xs VNB sky130_fd_pr__nfet_01v8 w=0.49 l=0.15
 * output Q = !qbs  (VPWR)
 X43 Q qbs VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
 X44 Q qbs VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15

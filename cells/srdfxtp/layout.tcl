@@ -68,5 +68,9 @@ proc ::icary::cells::retff {who params} {
   lappend segs {gates {qbs} n {VGND Q} p {VPWR Q}}
   set pins {CLK input D input SLEEP_B input Q output}
   if {$r} { lappend pins RESET_B input }
-  return [::icary::logic::draw [list pins $pins segments $segs labels {qs qbs m mb}]]
+  # internal nodes named for probing and for the retention benches' initial
+  # state (tcl/icary/retention.tcl sets them with .ic)
+  set labels {qs qbs m mb ckn cks sb rb}
+  if {$r} { lappend labels rs }
+  return [::icary::logic::draw [list pins $pins segments $segs labels $labels]]
 }

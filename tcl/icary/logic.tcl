@@ -20,7 +20,8 @@
 # keep a met1 pitch apart.
 #
 # spec keys: segments, wn, wp, l (um), pins {NET direction ...}.
-# info: width (nm, whole sites), pins {NET {li box}}, tracks {NET y}.
+# info: width (nm, whole sites), pins {NET {li box}}, tracks {NET {layer y}},
+# cuts {NET {{contact-type box} ...}} (every cut on a signal net).
 
 namespace eval ::icary::logic {
   namespace path ::icary
@@ -237,6 +238,7 @@ proc ::icary::logic::draw {spec} {
   set npc [list 0 [expr {$pcy1 - $e15}] $W [expr {$pcy1 + $c + $e15}]]
   ::icary::draw::hint NPC [list $npc]
   set elems {}   ;# net -> list of {x1 x2 ylo yhi rlo rhi kind}
+  set cuts {}    ;# signal net -> list of {contact-type box} (for damaged copies)
   set devices {}
   foreach pl $plan off $offs {
     set s [dict get $pl seg]
@@ -276,7 +278,7 @@ proc ::icary::logic::draw {spec} {
       ::icary::draw::rect poly $bx1 $bary1 $bx2 $bary2
       set pcx [expr {$a + ($b - $a - $pcw) / 2}]
       for {set k 0} {$k < $npc} {incr k} {
-        ::icary::draw::cut pc [expr {$pcx + $k * ($c + $csp)}] $pcy1
+        dict lappend cuts $net [list pc [::icary::draw::cut pc [expr {$pcx + $k * ($c + $csp)}] $pcy1]]
       }
       set py [expr {$pcy1 - [R li.5]}]
       dict lappend elems $net [list $a $b $py [expr {$pcy1 + $c + [R li.5]}] $ymin $ymax pad]
@@ -293,7 +295,7 @@ proc ::icary::logic::draw {spec} {
       foreach {side net cont} [list n $nn ndc p $pn pdc] {
         if {$net eq "-"} continue
         for {set k 0} {$k < $ncut($side)} {incr k} {
-          ::icary::draw::cut $cont $x [expr {$clo($side) + $k * ($c + $csp)}]
+          dict lappend cuts $net [list $cont [::icary::draw::cut $cont $x [expr {$clo($side) + $k * ($c + $csp)}]]]
         }
       }
       if {$nn ne "-" && $nn eq $pn && ![_power $nn]} {
@@ -375,7 +377,7 @@ proc ::icary::logic::draw {spec} {
   foreach s [dict get $res shapes] {
     lassign $s kind a b c d
     if {$kind in {mcon via1}} {
-      ::icary::draw::cut $kind $a $b
+      dict lappend cuts $c [list $kind [::icary::draw::cut $kind $a $b]]
     } else {
       ::icary::draw::rect $kind $a $b $c $d
     }
@@ -418,7 +420,7 @@ proc ::icary::logic::draw {spec} {
     lassign [lindex [dict get $elems $net] 0] a b lo hi
     ::icary::draw::text $net li $a $lo $b $hi
   }
-  return [dict create width $W sites $sites pins $pins tracks $tracks devices $devices frame $frame]
+  return [dict create width $W sites $sites pins $pins tracks $tracks devices $devices frame $frame cuts $cuts]
 }
 
 # KAPWR connection of a p strip: li up over the mcons, a met1 pad, vias, and
@@ -528,9 +530,9 @@ proc ::icary::logic::_route {elems nets on2 fixed W ymid ymin ymax tw} {
     foreach e $parts x $xc {
       lassign $e a b lo hi rlo rhi kind
       lappend newparts [list $a $b [expr {min($lo, $y1)}] [expr {max($hi, $y1 + $cm)}] $rlo $rhi $kind]
-      lappend shapes [list mcon [::icary::draw::snap [expr {$x - $cm / 2}]] $y1]
+      lappend shapes [list mcon [::icary::draw::snap [expr {$x - $cm / 2}]] $y1 $net]
       if {$layer eq "met2"} {
-        lappend shapes [list via1 [::icary::draw::snap [expr {$x - $v / 2}]] [::icary::draw::snap [expr {$y - $v / 2}]]]
+        lappend shapes [list via1 [::icary::draw::snap [expr {$x - $v / 2}]] [::icary::draw::snap [expr {$y - $v / 2}]] $net]
       }
     }
     dict set elems $net $newparts

@@ -1,0 +1,94 @@
+# char/retention.tcl -- settings of the retention-voltage measurement
+# (tcl/icary/retention.tcl, `make retention`).  Units: V, ns, fF, degC.
+#
+# corners       name -> {section <models section> temp <degC>}: tt at 25 C,
+#               ss at 25 C and ss at 100 C (the issue's set; the other
+#               corners come with the corner table).
+# vstart        KAPWR at the start of every sweep and in active mode (V).
+# combos_all_at corners at which every combination of the hold inputs at 0 V
+#               / VDD is swept; elsewhere only all-0 V and all-VDD.  At tt,
+#               25 C the spread over all combinations is 0-5 mV (the gating
+#               shields the loop), and the whole set at every corner would
+#               take ~18 min of the 30-minute CI budget on 2 cores.
+# step          DC sweep step (V): at most 5 mV.
+# ptc           the DC sweep as pseudo-transient continuation: each KAPWR
+#               step a ramp of ramp_s and a hold of hold_s (s), solver steps
+#               of at most tmax_s; a held step must move its pair by at most
+#               settle_v (V) over the last tenth of the hold (1 mV: above
+#               the integration noise of 10 s gear steps, ~0.4 mV, and far
+#               below the separation margin at the lowest held step).  Node time
+#               constants here are C/G ~ 1 fF / 1e-13 S = 10 ms at the lowest
+#               supplies at tt, and longer next to the failure (critical slowing:
+#               at the failure itself the pair never comes to rest).  A step
+#               still moving at the end of its hold does not count as held,
+#               so the figure errs high: at ss, 25 C the last one or two steps
+#               above the failure still move after 10 s (and after 100 s),
+#               which costs at most 10 mV there; the report counts them
+#               (moving_*).  10 s keeps a deck near a minute.
+# separation    a state is held while the stored pair keeps its polarity
+#               with v(one) - v(zero) >= separation * KAPWR.  0.25: near the
+#               failure the pair either still sits well apart (>= 40 % of
+#               KAPWR one step above) or has flipped or merged, so the figure
+#               hardly depends on the exact value; a pair this far apart
+#               regenerates to full swing when KAPWR returns (checked by the
+#               transient).
+# current_margin  the "retention voltage + margin" at which the KAPWR
+#               current is reported (V).
+# gmin          1e-15 (the default 1e-12 swamps hvt leakage; toolchain-facts).
+# restore_wait_ns  time from VPWR reaching its final value to SLEEP_B rising
+#               used in every bench (docs/cells.md, Liberty).
+# floor         the open-loop sweep: KAPWR from the higher retention voltage
+#               + above down to it - below, in steps of step (V): {below
+#               above step}; the input step as a fraction of KAPWR.  (A full
+#               scan of the whole cell took 590 s a deck; the loop's devices
+#               alone take seconds, and the floor lies below the retention
+#               voltage, so only that band is scanned.)
+# tran          transient confirmation: KAPWR ramp and hold, VPWR ramp,
+#               time from SLEEP_B rising to reading Q, Q load, steps.  The
+#               hold is 1 ms (the issue asks for at least 1 us).  Next to the
+#               failure the stored pair relaxes on time scales of ms to s
+#               (node C over fA leakage; the DC sweep needs 10 s holds there),
+#               so two steps below the failure the state is still there after
+#               1 us, 1 ms and 10 ms (seen at tt, 25 C): the report says so,
+#               and the DC sweep is the figure.  KAPWR ramps in 0.5 ms
+#               (3.6 V/ms): with 100 ns ramps the supply's coupling through
+#               the junction and overlap capacitances flipped both states
+#               at 80 mV on the way up (the pair regenerates on ms time
+#               scales there); a standby controller must ramp KAPWR slowly
+#               (docs/cells.md).  Solver steps of at most 1 us (250 ns gives
+#               the same node voltages to 1 uV): with 100 us steps gear
+#               mis-integrated the 1 ms ramp (the stored 1
+#               flipped at 80 mV in the simulation only; 1 us steps keep it,
+#               as the DC sweep does).
+# sizing      the sizing study shown in reports/retention.txt: variants of
+#               the retention cells drawn by the same generator with other
+#               storage-loop widths (name {cell <cell> params {...} note ..}),
+#               DC sweep only, at tt_025C with every input at 0 V.  "start"
+#               is where each cell began: srdfxtp with its qs NAND at the
+#               generator's logic size and the qbs NAND at minimum (the
+#               reference's MSFF starting point: critical path sized,
+#               feedback minimum); srdfrtp with every loop device at minimum
+#               (its NAND3 pull-down is weaker than the NAND2's).  The
+#               library cells are the balanced points (cells/cells.tcl).
+set retention {
+  corners {
+    tt_025C {section tt temp 25}
+    ss_025C {section ss temp 25}
+    ss_100C {section ss temp 100}
+  }
+  vstart 1.8
+  combos_all_at {tt_025C}
+  step 0.005
+  ptc {hold_s 10 ramp_s 0.001 tstep_s 0.001 tmax_s 10 settle_v 0.001}
+  separation 0.25
+  current_margin 0.05
+  gmin 1e-15
+  restore_wait_ns 10
+  floor {range {0.06 0.02 0.001} frac_step 0.005}
+  tran {ramp_ns 5e5 hold_ns 1e6 vpwr_ns 10 read_ns 20 load_ff 5 step_ns 0.05 maxstep_ns 1000}
+  sizing {
+    srdfxtp_start {cell sky130_icary_sc_hsr__srdfxtp_1 params {wn1 0.74 wp1 1.12 wn2 0.42 wp2 0.42} note "qs NAND logic-sized, qbs NAND minimum"}
+    srdfrtp_start {cell sky130_icary_sc_hsr__srdfrtp_1 params {wn1 0.42 wp1 0.42 wn2 0.42 wp2 0.42} note "every loop device minimum"}
+    srdfrtp_wn2_74 {cell sky130_icary_sc_hsr__srdfrtp_1 params {wn2 0.74} note "NAND3 nfets 0.74: overshoots"}
+  }
+}

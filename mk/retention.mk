@@ -1,0 +1,51 @@
+# mk/retention.mk -- retention voltage of the retention flip-flops
+# (tcl/icary/retention.tcl, settings char/retention.tcl).
+#   make retention   every (cell, corner) report, the sizing study and the
+#                    damaged copies -> $(R)/retention/, and the committed
+#                    table reports/retention.txt (make test runs it)
+# One job per (cell, corner): DC sweep (pseudo-transient continuation, both
+# states, every input combination), loop floor, transient confirmation, on
+# the cell's RC extraction (shared with make sim: $(B)/sim/ext/<cell>.rc.spice).
+RET_CELLS    := $(shell $(TCLSH) scripts/retention.tcl list)
+RET_CORNERS  := $(shell $(TCLSH) scripts/retention.tcl corners)
+RET_VARIANTS := $(shell $(TCLSH) scripts/retention.tcl variants | cut -d' ' -f1)
+RET_MUTANTS  := $(basename $(notdir $(wildcard tests/cases/mutants-ret/*.tcl)))
+RET_SRC      := scripts/retention.tcl tcl/icary/retention.tcl char/retention.tcl tcl/icary/tools.tcl \
+                tcl/icary/sim.tcl cells/cells.tcl $(wildcard cells/*/definition.tcl)
+RR           := $(R)/retention
+RET_RPT      := $(foreach c,$(RET_CELLS),$(foreach k,$(RET_CORNERS),$(RR)/$(c).$(k).txt))
+RET_SIZ_RPT  := $(foreach v,$(RET_VARIANTS),$(RR)/sizing_$(v).txt)
+RET_MUT_RPT  := $(foreach m,$(RET_MUTANTS),$(RR)/mut_$(m).txt)
+
+.PHONY: retention
+retention: reports/retention.txt
+CHECK_TARGETS += reports/retention.txt
+
+define RET_CORNER_RULE
+$(RR)/%.$(1).txt: $(B)/sim/ext/%.rc.spice $(RET_SRC)
+	$(TCLSH) scripts/retention.tcl run $$* $(1) $$(abspath $$<) $$(abspath $$@)
+endef
+$(foreach k,$(RET_CORNERS),$(eval $(call RET_CORNER_RULE,$(k))))
+
+# sizing variants: the cell's generator with other loop widths
+$(B)/gds/var_%.gds: scripts/cell.tcl cells/cells.tcl char/retention.tcl $(TCL_SRC) $(wildcard cells/*/layout.tcl) | $(B)/gds $(B)/logs
+	v="$$($(TCLSH) scripts/retention.tcl variants | grep '^$* ')"; \
+	  ICARY_CELL=$$(echo "$$v" | cut -d' ' -f2) ICARY_VARIANT=$* ICARY_PARAMS="$$(echo "$$v" | cut -d' ' -f3- | sed 's/^{//; s/}$$//')" \
+	  ICARY_OUT=$(abspath $(B)/gds) $(MAGIC) scripts/cell.tcl </dev/null > $(B)/logs/var_$*.log 2>&1 \
+	  || { tail -20 $(B)/logs/var_$*.log; exit 1; }
+$(B)/ret/ext/var_%.rc.spice: $(B)/gds/var_%.gds scripts/magic_extract.tcl scripts/sim.tcl tcl/icary/tools.tcl
+	$(TCLSH) scripts/sim.tcl extract $(abspath $<) var_$* $(abspath $(B)/ret/ext/var_$*)
+$(RR)/sizing_%.txt: $(B)/ret/ext/var_%.rc.spice $(RET_SRC)
+	$(TCLSH) scripts/retention.tcl sizing $* $(abspath $<) $(abspath $@)
+
+# damaged copies, drawn by the cell generator and then damaged
+$(B)/gds/ret/mut_%.gds: tests/cases/mutants-ret/%.tcl scripts/mutant.tcl $(TCL_SRC) $(wildcard cells/*/layout.tcl) | $(B)/logs
+	mkdir -p $(dir $@)
+	ICARY_MUTANT=$(abspath $<) ICARY_OUT=$(abspath $(dir $@)) \
+	  $(MAGIC) scripts/mutant.tcl </dev/null > $(B)/logs/retmut_$*.log 2>&1 \
+	  || { tail -20 $(B)/logs/retmut_$*.log; exit 1; }
+$(RR)/mut_%.txt: tests/cases/mutants-ret/%.tcl $(B)/gds/ret/mut_%.gds $(RET_SRC) $(wildcard cells/*/*.spice)
+	$(TCLSH) scripts/retention.tcl mutant $(abspath $<) $(abspath $(B)/gds/ret/mut_$*.gds) $(abspath $@)
+
+reports/retention.txt: $(RET_RPT) $(RET_SIZ_RPT) $(RET_MUT_RPT) scripts/retention.tcl tcl/icary/retention.tcl
+	$(TCLSH) scripts/retention.tcl summary $@ $(abspath $(RET_RPT) $(RET_SIZ_RPT) $(RET_MUT_RPT))

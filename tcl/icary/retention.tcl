@@ -1,0 +1,707 @@
+# retention.tcl -- the lowest always-on supply at which a retention
+# flip-flop keeps its state, found on the Magic RC extraction (ngspice).
+#
+#   ::icary::ret::config ?key ...?              settings (char/retention.tcl)
+#   ::icary::ret::cellinfo cell                 definition + retention key
+#   ::icary::ret::run cell corner rc dir        -> result dict (one cell, corner)
+#   ::icary::ret::report result                 "key value" text
+#   ::icary::ret::loopdevs spice cell nodes     storage-loop devices of a
+#                                               netlist (for the floor)
+#
+# Method (stated once; docs/cells.md and reports/retention.txt repeat it):
+# - Retention: SLEEP_B = 0, VPWR = 0 V, VGND = 0.  The data and clock inputs
+#   (and RESET_B) take each combination of 0 V and VDD (1.8 V: a driver in a
+#   powered domain) at the corners of `combos_all_at` (tt), the two extremes
+#   (all 0 V, all VDD) elsewhere; the worst combination (highest failure
+#   voltage) is the figure, and the report names it with the spread.  A floating input is bounded by those
+#   two extremes (inputs reach the loop only through gate leakage of gated
+#   stages).  The pair of stored nodes (the definition's retention nodes,
+#   text-labelled in the layout) starts at the state's polarity by .nodeset.
+# - DC sweep: KAPWR from 1.8 V down in steps of `step` V, each step starting
+#   from the previous solution, done as pseudo-transient continuation: each
+#   step is a short ramp and a hold long enough to come to rest (checked at
+#   every step: the pair moves by at most `ptc settle_v` over the last
+#   tenth of the hold; a step still moving does not count as held, so the
+#   figure errs high, never low), so every point counted is a DC
+#   equilibrium reached from the one before.  ngspice's own dc sweep is not used: on these
+#   cells its predictor (no history at the sweep's second point) and
+#   Newton steps through the fA-level nodes of the unpowered VPWR domain
+#   jumped to the other branch or to the metastable point (seen: state 1
+#   lost at 1.805 V and found again at 1.8 V; the pair merged with a 1 uA
+#   crowbar at 1.525 V and separated again below).  A state is held at a
+#   step while the node pair keeps its polarity with a separation of at
+#   least `separation` x KAPWR; the retention voltage is the lowest step
+#   from which every step above is held, and a state held again below
+#   the first failure is an error (not a clean sweep).
+# - Transient confirmation: store the state at 1.8 V with a clock edge,
+#   SLEEP_B low, VPWR ramped to 0, the inputs at the worst values, KAPWR
+#   ramped to the test voltage and held `hold_ns`, raised back to 1.8 V,
+#   inputs low, VPWR back, SLEEP_B high, and Q read `read_ns` later.  At
+#   the DC voltage + 1 step the state must come back; at - 2 steps it is
+#   expected lost (when it is not, the report says so: a collapsed loop
+#   re-resolves to the side its asymmetry favours).
+# - Floor: the storage loop's devices as extracted (sizes and junction
+#   areas), their other gates on KAPWR as the gating holds them in
+#   retention, broken open at the node pair: the loop transfer out(in) at
+#   each KAPWR; the floor is the lowest KAPWR at which the slope at its
+#   middle fixed point exceeds 1 (bistable).  The junction areas matter:
+#   the same loop from the hand schematic (no areas) merges at 85 mV where
+#   the extracted one still holds 43 mV apart at 75 mV (tt, 25 C).
+# - Currents: each copy's KAPWR current from the sweep, at 1.8 V and at the
+#   retention voltage + 50 mV, inputs at 0 V (the usual retention case).
+
+namespace eval ::icary::ret {
+  variable cfg {}
+  variable lib sky130_icary_sc_hsr
+}
+
+proc ::icary::ret::config {args} {
+  variable cfg
+  if {$cfg eq ""} {
+    set f [file join $::icary::root char retention.tcl]
+    set cfg [apply {{f} { source $f; return $retention }} $f]
+  }
+  if {![llength $args]} { return $cfg }
+  if {![dict exists $cfg {*}$args]} {
+    ::icary::fail [list RET CONFIG {*}$args] "ret::config: char/retention.tcl has no value for \"[join $args { }]\""
+  }
+  return [dict get $cfg {*}$args]
+}
+
+# ::icary::ret::corner --  {section tt temp 25} of a corner name of the config.
+proc ::icary::ret::corner {name} {
+  set cs [config corners]
+  if {![dict exists $cs $name]} {
+    ::icary::fail [list RET CORNER $name] "ret::corner: unknown corner \"$name\"; allowed: [join [dict keys $cs] {, }]"
+  }
+  return [dict get $cs $name]
+}
+
+# ::icary::ret::cells --  cells whose definition has a retention key.
+proc ::icary::ret::cells {} {
+  if {![info exists ::icary::cells]} { source [file join $::icary::root cells cells.tcl] }
+  set out {}
+  foreach {n f m p} $::icary::cells {
+    if {[dict exists [_def $f] retention]} { lappend out $n }
+  }
+  return $out
+}
+
+proc ::icary::ret::_def {func} {
+  namespace eval ::icary::ret::def { variable definition }
+  namespace eval ::icary::ret::def [list source [file join $::icary::root cells $func definition.tcl]]
+  return $::icary::ret::def::definition
+}
+
+proc ::icary::ret::cellinfo {cell} {
+  if {![info exists ::icary::cells]} { source [file join $::icary::root cells cells.tcl] }
+  foreach {n f m p} $::icary::cells {
+    if {$n ne $cell} continue
+    set d [_def $f]
+    if {![dict exists $d retention]} {
+      ::icary::fail [list RET CELL $cell] "ret::cellinfo: $cell has no retention key in cells/$f/definition.tcl"
+    }
+    set r [dict get $d retention]
+    foreach k {nodes hold_inputs} {
+      if {![dict exists $r $k]} {
+        ::icary::fail [list RET DEF $k] "ret::cellinfo: $cell: retention key has no $k"
+      }
+    }
+    return [dict create func $f def $d ret $r \
+      schematic [file join $::icary::root cells $f $cell.spice]]
+  }
+  ::icary::fail [list RET CELL $cell] "ret::cellinfo: \"$cell\" is not a cell of cells/cells.tcl"
+}
+
+# ---------------------------------------------------------------- netlists
+
+# ::icary::ret::loopdevs --  device lines of the storage loop: every device
+#   with a source/drain on one of NODES or on an internal node reached from
+#   them through source/drain terminals (not a supply).
+proc ::icary::ret::loopdevs {spice cell nodes} {
+  set text [string map [list "\n+" " "] [::icary::readfile $spice]]
+  set re "(?w)^\\.subckt\\s+[string map {. \\.} $cell]\\s.*?^\\.ends"
+  if {![regexp -nocase $re $text body]} {
+    ::icary::fail [list RET SPICE SUBCKT] "ret::loopdevs: $spice has no .subckt $cell"
+  }
+  set devs {}
+  foreach l [split $body \n] {
+    if {[regexp {^\s*[Xx]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $l -> d g s b m rest]} {
+      # an extracted net's resistor segments (qs.t0, qs.n1) are the net
+      set nets [lmap n [list $d $g $s $b] { regsub {\.[tn][0-9]+$} $n {} }]
+      lappend devs [list {*}$nets $m [string trim $rest]]
+    }
+  }
+  set supplies {KAPWR VPWR VGND VPB VNB}
+  set reach $nodes
+  set grew 1
+  while {$grew} {
+    set grew 0
+    foreach dv $devs {
+      lassign $dv d g s
+      if {$d in $reach || $s in $reach} {
+        foreach n [list $d $s] {
+          if {$n ni $reach && $n ni $supplies} { lappend reach $n; set grew 1 }
+        }
+      }
+    }
+  }
+  return [lmap dv $devs {
+    lassign $dv d g s
+    expr {($d in $reach || $s in $reach) ? $dv : [continue]}
+  }]
+}
+
+# the open loop: devices driving node A (gate B renamed `in`), devices
+# driving B keep their gates; every other gate net on KAPWR.
+proc ::icary::ret::_openloop {devs a b} {
+  set out ""
+  set i 0
+  foreach dv $devs {
+    lassign $dv d g s bulk m rest
+    if {$g eq $b} {
+      set g in
+    } elseif {$g ne $a} {
+      set g KAPWR
+    }
+    set nets [lmap n [list $d $g $s $bulk] {
+      switch -- $n { VPB { set n KAPWR } VNB - VGND { set n 0 } default { set n } }
+    }]
+    append out "XL[incr i] $nets $m $rest\n"
+  }
+  return $out
+}
+
+# ---------------------------------------------------------------- decks
+
+proc ::icary::ret::_g {v} { return [format %.6g $v] }
+
+proc ::icary::ret::_head {title corner rc} {
+  set c [corner $corner]
+  set lib [::icary::tools::_pdk ::icary::ret libs.tech/combined/sky130.lib.spice]
+  set s "* $title (written by tcl/icary/retention.tcl)\n"
+  append s ".lib \"$lib\" [dict get $c section]\n"
+  if {$rc ne ""} { append s ".include \"$rc\"\n" }
+  append s ".temp [dict get $c temp]\n"
+  append s ".option gmin=[config gmin] noinit\n"
+  return $s
+}
+
+# instance line with named nets (ports from the extracted .subckt)
+proc ::icary::ret::_inst {name cell ports map} {
+  set nodes [lmap p $ports {
+    if {[dict exists $map $p]} { dict get $map $p } else {
+      ::icary::fail [list RET PORT $p] "ret: no net for port $p of $cell"
+    }
+  }]
+  return "$name $nodes $cell\n"
+}
+
+# input combinations: list of dicts pin -> 0|1
+proc ::icary::ret::_combos {pins} {
+  set out {}
+  set n [llength $pins]
+  for {set k 0} {$k < (1 << $n)} {incr k} {
+    set d {}
+    for {set i 0} {$i < $n} {incr i} { dict set d [lindex $pins $i] [expr {($k >> ($n - 1 - $i)) & 1}] }
+    lappend out $d
+  }
+  return $out
+}
+
+proc ::icary::ret::_cname {state combo} {
+  set s "h$state"
+  dict for {p v} $combo { append s _[string tolower $p]$v }
+  return $s
+}
+
+# DC sweep deck of one state, as pseudo-transient continuation: one copy of
+# the cell; KAPWR steps down by `step`, each step a short ramp and a hold of
+# `ptc hold_s` seconds, so every step starts from the previous step's
+# solution and ends at rest (checked when read: a step whose stored pair
+# still moves by more than `ptc settle_v` over the last tenth of its hold is
+# an error, never a figure).  The input combinations run one after the
+# other (alter) in the same deck.
+proc ::icary::ret::_dcdeck {cell ci corner rc ports state dir {zeroonly 0}} {
+  lassign [dict get $ci ret nodes] one zero
+  set vdd [config vstart]
+  set step [config step]
+  set hold [config ptc hold_s]
+  set ramp [config ptc ramp_s]
+  set n [expr {int(round($vdd / $step))}]
+  set pts [list 0 $vdd]
+  set prev $vdd
+  set t $hold
+  for {set k 1} {$k < $n} {incr k} {
+    set v [_g [expr {$vdd - $k * $step}]]
+    lappend pts [format %.9g $t] $prev [format %.9g [expr {$t + $ramp}]] $v
+    set t [expr {$t + $ramp + $hold}]
+    set prev $v
+  }
+  set tend [format %.9g $t]
+  set s [_head "retention DC sweep (pseudo-transient continuation): $cell at $corner, holding $state" $corner $rc]
+  append s ".option method=gear\n"
+  append s "VK KAPWR 0 PWL([join $pts { }])\nVP VPWR 0 0\nVSL SLEEP_B 0 0\n"
+  set map [dict create VGND 0 VNB 0 VPB KAPWR KAPWR KAPWR VPWR VPWR SLEEP_B SLEEP_B]
+  foreach p [dict get $ci ret hold_inputs] {
+    append s "VI_$p $p 0 0\n"
+    dict set map $p $p
+  }
+  foreach p $ports {
+    if {![dict exists $map $p]} { dict set map $p OUT_$p }
+  }
+  append s [_inst x1 $cell $ports $map]
+  set hi [expr {$state ? $one : $zero}]
+  set lo [expr {$state ? $zero : $one}]
+  # the state and the retention values of the gating nodes at t = 0 (uic):
+  # ngspice's operating point with .nodeset sometimes lands on the other
+  # branch (seen: srdfrtp at ss, 25 C, "not held" at 1.8 V)
+  # (every resistor segment of a net: an extracted net is qs, qs.t0, qs.n1 ...)
+  set init [list $hi 1 $lo 0]
+  if {[dict exists $ci ret init]} { lappend init {*}[dict get $ci ret init] }
+  set nodes [lsort -unique [regexp -all -inline {[^\s=]+} [::icary::readfile $rc]]]
+  set ic {}
+  foreach {n v} $init {
+    foreach seg [lsearch -all -inline -regexp $nodes "^[string map {. \\.} $n](\\.\[tn\]\[0-9\]+)?\$"] {
+      lappend ic "v(x1.$seg)=[expr {$v * $vdd}]"
+    }
+  }
+  append s ".ic [join $ic { }]\n"
+  append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+  set files {}
+  set combos [_combos [dict get $ci ret hold_inputs]]
+  if {$zeroonly} {
+    set combos [lrange $combos 0 0]
+  } elseif {$corner ni [config combos_all_at]} {
+    # the two extremes: every input at 0 V, every input at VDD
+    set combos [list [lindex $combos 0] [lindex $combos end]]
+  }
+  foreach combo $combos {
+    set name [_cname $state $combo]
+    dict for {p v} $combo { append s "alter VI_$p dc = [expr {$v * $vdd}]\n" }
+    append s "tran [config ptc tstep_s] $tend 0 [config ptc tmax_s] uic\n"
+    append s "let kap = v(KAPWR)\nlet sep = v(x1.$hi) - v(x1.$lo)\nlet ikap = -i(VK)\n"
+    set f [file join $dir dc_$name.txt]
+    append s "wrdata $f kap sep ikap\n"
+    lappend files $name $f
+  }
+  append s ".endc\n.end\n"
+  return [list $s $files]
+}
+
+# floor deck: the storage loop's devices as extracted (sizes and junction
+# areas: without the junction areas the same loop merges 10 mV higher),
+# opened at B, the loop's other gates (the gating NANDs' outputs, the
+# reset) on KAPWR as in retention; LOOPIN = frac * KAPWR, read A's partner
+proc ::icary::ret::_floordeck {cell ci corner rc vret datafile} {
+  lassign [dict get $ci ret nodes] a b
+  set devs [loopdevs $rc $cell [list $a $b]]
+  if {![llength $devs]} {
+    ::icary::fail [list RET LOOP] "ret: $cell: no storage-loop devices found on $a/$b in $rc"
+  }
+  lassign [config floor range] below above fstep
+  set flo [_g [expr {max($fstep, $vret - $below)}]]
+  set fhi [_g [expr {$vret + $above}]]
+  set s [_head "storage-loop floor: $cell at $corner" $corner ""]
+  append s "VK KAPWR 0 $fhi\nVF FRAC 0 0\nBIN in 0 V=v(FRAC)*v(KAPWR)\n"
+  append s [_openloop $devs $a $b]
+  append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+  append s "dc VF 0 1 [config floor frac_step] VK $flo $fhi $fstep\n"
+  append s "wrdata $datafile v(KAPWR) v(in) v($b)\n.endc\n.end\n"
+  return $s
+}
+
+proc ::icary::ret::_pwl {pts} {
+  return "PWL([join [lmap {a b} $pts {list ${a}n $b}] { }])"
+}
+
+# transient deck: 4 copies (state x {above, below}) with their own KAPWR
+proc ::icary::ret::_trandeck {cell ci corner rc ports tests worst} {
+  set vdd [config vstart]
+  set t [config tran]
+  set s [_head "retention transient: $cell at $corner" $corner $rc]
+  set hold [dict get $t hold_ns]
+  # times (ns)
+  set tclk 5; set tsl 20; set tvp 30; set tin 45; set tk1 50; set ramp [dict get $t ramp_ns]
+  set tk2 [expr {$tk1 + $ramp}]
+  set tk3 [expr {$tk2 + $hold}]
+  set tk4 [expr {$tk3 + $ramp}]
+  set tin2 [expr {$tk4 + 10}]
+  set tvp2 [expr {$tin2 + 10}]
+  set tsl2 [expr {$tvp2 + 10 + [dict get $t vpwr_ns] + [config restore_wait_ns]}]
+  set tread [expr {$tsl2 + [dict get $t read_ns]}]
+  set e 0.1
+  append s "VP VPWR 0 [_pwl [list 0 $vdd $tvp $vdd [expr {$tvp + [dict get $t vpwr_ns]}] 0 $tvp2 0 [expr {$tvp2 + [dict get $t vpwr_ns]}] $vdd]]\n"
+  append s "VSL SLEEP_B 0 [_pwl [list 0 $vdd $tsl $vdd [expr {$tsl + $e}] 0 $tsl2 0 [expr {$tsl2 + $e}] $vdd]]\n"
+  append s "VCK CLK0 0 [_pwl [list 0 0 $tclk 0 [expr {$tclk + $e}] $vdd [expr {$tclk + 5}] $vdd [expr {$tclk + 5 + $e}] 0]]\n"
+  set i 0
+  set names {}
+  foreach test $tests {
+    lassign $test state vt
+    incr i
+    lappend names $i
+    set w [dict get $worst $state]
+    set map [dict create VGND 0 VNB 0 VPB K$i KAPWR K$i VPWR VPWR SLEEP_B SLEEP_B Q Q$i]
+    append s "VK$i K$i 0 [_pwl [list 0 $vdd $tk1 $vdd $tk2 $vt $tk3 $vt $tk4 $vdd]]\n"
+    foreach p [dict get $ci ret hold_inputs] {
+      set wv [expr {[dict get $w $p] * $vdd}]
+      switch -- $p {
+        CLK {
+          # the store edge, then the worst value in retention, then low
+          append s "VI${i}_$p ${p}$i 0 [_pwl [list 0 0 $tclk 0 [expr {$tclk + $e}] $vdd [expr {$tclk + 5}] $vdd [expr {$tclk + 5 + $e}] 0 $tin 0 [expr {$tin + $e}] $wv $tin2 $wv [expr {$tin2 + $e}] 0]]\n"
+        }
+        D {
+          set dv [expr {$state * $vdd}]
+          append s "VI${i}_$p ${p}$i 0 [_pwl [list 0 $dv $tin $dv [expr {$tin + $e}] $wv $tin2 $wv [expr {$tin2 + $e}] 0]]\n"
+        }
+        default {
+          # RESET_B: inactive (high) when storing and restoring
+          append s "VI${i}_$p ${p}$i 0 [_pwl [list 0 $vdd $tin $vdd [expr {$tin + $e}] $wv $tin2 $wv [expr {$tin2 + $e}] $vdd]]\n"
+        }
+      }
+      dict set map $p ${p}$i
+    }
+    append s [_inst x$i $cell $ports $map]
+    append s "CL$i Q$i 0 [config tran load_ff]f\n"
+  }
+  lassign [dict get $ci ret nodes] one zero
+  append s ".control\nset num_threads=1\n"
+  append s "tran [dict get $t step_ns]n ${tread}n 0 [dict get $t maxstep_ns]n\n"
+  foreach i $names {
+    append s "meas tran q_$i find v(Q$i) at=${tread}n\n"
+    append s "meas tran sep_$i find v(x$i.$one) at=[expr {$tk3 - 1}]n\n"
+    append s "meas tran sepb_$i find v(x$i.$zero) at=[expr {$tk3 - 1}]n\n"
+    append s "echo \"RESULT q_$i=\$&q_$i sa_$i=\$&sep_$i sb_$i=\$&sepb_$i\"\n"
+  }
+  append s ".endc\n.end\n"
+  return $s
+}
+
+# ---------------------------------------------------------------- analysis
+
+proc ::icary::ret::_readdata {file} {
+  set f [open $file r]
+  set hdr [gets $f]
+  set rows {}
+  while {[gets $f l] >= 0} {
+    if {[string trim $l] eq ""} continue
+    lappend rows [regexp -all -inline {\S+} $l]
+  }
+  close $f
+  return [list [regexp -all -inline {\S+} $hdr] $rows]
+}
+
+# lowest held voltage: the sweep goes down; a step is held while s >= sep *
+# V and (column 3, when there) the pair was at rest at the end of the hold.
+# Returns {lowest held V (every step above it held), steps whose pair is
+# apart again below the first step where it was not}.
+proc ::icary::ret::_vret {rows col sep} {
+  set last ""
+  set failed 0
+  set lost 0
+  set glitches 0
+  foreach r $rows {
+    set v [lindex $r 0]
+    set apart [expr {$v > 1e-6 && [lindex $r $col] >= $sep * $v}]
+    set rest [expr {[llength $r] > 3 ? [lindex $r 3] : 1}]
+    if {!$failed} {
+      if {$apart && $rest} { set last $v } else { set failed 1 }
+    }
+    if {$lost && $apart} { incr glitches }
+    if {!$apart} { set lost 1 }
+  }
+  return [list $last $glitches]
+}
+
+# rows {KAPWR sep ikap} of a DC sweep file: the solution at the end of
+# each step's hold; and the steps whose pair still moved by more than
+# `ptc settle_v` over the last tenth of the hold (not at rest)
+proc ::icary::ret::_dcrows {file sep} {
+  lassign [_readdata $file] hdr raw
+  set vdd [config vstart]
+  set step [config step]
+  set hold [config ptc hold_s]
+  set ramp [config ptc ramp_s]
+  set tol [config ptc settle_v]
+  set n [expr {int(round($vdd / $step))}]
+  set rows {}
+  set unsettled {}
+  set j 0
+  set N [llength $raw]
+  for {set k 0} {$k < $n} {incr k} {
+    set te [expr {$hold + $k * ($ramp + $hold)}]
+    set t9 [expr {$te - 0.1 * $hold}]
+    set r9 ""; set re ""
+    while {$j < $N && [lindex $raw $j 0] <= $te * (1 + 1e-9)} {
+      set r [lindex $raw $j]
+      if {[lindex $r 0] <= $t9} { set r9 $r }
+      set re $r
+      incr j
+    }
+    if {$re eq "" || $r9 eq ""} {
+      ::icary::fail [list RET DATA] "ret: $file: no solution point in the hold of step $k"
+    }
+    lassign $re - k1 s1 i1
+    set rest [expr {abs($s1 - [lindex $r9 2]) <= $tol}]
+    if {!$rest} { lappend unsettled [_g $k1] }
+    lappend rows [list $k1 $s1 $i1 $rest]
+  }
+  return [list $rows $unsettled]
+}
+
+proc ::icary::ret::_at {rows col v} {
+  set best ""; set d inf
+  foreach r $rows {
+    set dd [expr {abs([lindex $r 0] - $v)}]
+    if {$dd < $d} { set d $dd; set best [lindex $r $col] }
+  }
+  return $best
+}
+
+# floor from the open-loop data: rows KAPWR in out (frac inner, VK outer)
+proc ::icary::ret::_floor {rows} {
+  set by {}
+  foreach r $rows {
+    lassign $r - k x y
+    dict lappend by [format %.4f $k] [list $x $y]
+  }
+  set floor ""
+  foreach k [lsort -real -decreasing [dict keys $by]] {
+    set pts [dict get $by $k]
+    # middle fixed point: where out - in changes sign, nearest k/2
+    set g ""
+    set bestd inf
+    for {set i 1} {$i < [llength $pts]} {incr i} {
+      lassign [lindex $pts $i-1] x0 y0
+      lassign [lindex $pts $i] x1 y1
+      set f0 [expr {$y0 - $x0}]; set f1 [expr {$y1 - $x1}]
+      if {$f0 == 0 || ($f0 < 0) != ($f1 < 0)} {
+        set d [expr {abs(($x0 + $x1) / 2 - $k / 2)}]
+        if {$d < $bestd && $x1 != $x0} {
+          set bestd $d
+          set g [expr {abs(($y1 - $y0) / ($x1 - $x0))}]
+        }
+      }
+    }
+    if {$g ne "" && $g > 1.0} { set floor $k } else { break }
+  }
+  return $floor
+}
+
+# ::icary::ret::run --  all analyses of one cell at one corner.
+proc ::icary::ret::run {cell corner rc dir} {
+  set ci [cellinfo $cell]
+  corner $corner
+  set rc [file normalize $rc]
+  set dir [file normalize $dir]
+  file mkdir $dir
+  set t0 [clock milliseconds]
+  set ports [::icary::sim::ports $rc $cell]
+  set step [config step]
+  set sep [config separation]
+  package require icary
+  # DC sweeps, one deck per state (a copy per deck: ngspice loses the
+  # nodeset state of some copies when several bistable copies share a deck)
+  set res [dict create cell $cell corner $corner]
+  set worst {}
+  set vdd [config vstart]
+  foreach state {1 0} {
+    lassign [_dcdeck $cell $ci $corner $rc $ports $state $dir] text files
+    ::icary::writefile [file join $dir dc$state.sp] $text
+    ::icary::tools::ngspice [file join $dir dc$state.sp]
+    set wv -1; set wc ""; set mn inf
+    foreach {name f} $files {
+      # a step whose pair is still moving at the end of its hold does not
+      # count as held (conservative: the figure can only come out higher)
+      lassign [_dcrows $f $sep] rows unsettled
+      dict set res moving_$name [llength $unsettled]
+      lassign [_vret $rows 1 $sep] v glitches
+      if {$v eq ""} {
+        ::icary::fail [list RET HOLD] "ret: $cell $corner: state $state ($name) is not held even at [config vstart] V"
+      }
+      if {$glitches} {
+        ::icary::fail [list RET GLITCH] "ret: $cell $corner: $name: the DC sweep lost the state and found it again $glitches time(s) below the failure; not a clean sweep"
+      }
+      dict set res dc_$name $v
+      if {$v > $wv} { set wv $v; set wc $name }
+      set mn [expr {min($mn, $v)}]
+      # currents with every input at 0 V
+      if {![regexp {[a-z]1(_|$)} [string range $name 3 end]]} {
+        dict set res i${state}_vstart [_at $rows 2 $vdd]
+        set irows $rows
+      }
+    }
+    dict set res hold$state $wv
+    dict set res worst$state $wc
+    dict set res spread$state [_g [expr {$wv - $mn}]]
+    # the zero-input current at the state's retention voltage + margin
+    dict set res i${state}_vret [_at $irows 2 [expr {$wv + [config current_margin]}]]
+    set w {}
+    foreach p [dict get $ci ret hold_inputs] {
+      regexp "_[string tolower $p](\[01\])" $wc -> bit
+      dict set w $p $bit
+    }
+    dict set worst $state $w
+  }
+  # floor
+  # (scanned from above the higher retention voltage down; a floor at the
+  # bottom of the scan is not a floor)
+  set vr [expr {max([dict get $res hold1], [dict get $res hold0])}]
+  ::icary::writefile [file join $dir floor.sp] [_floordeck $cell $ci $corner $rc $vr [file join $dir floor.txt]]
+  ::icary::tools::ngspice [file join $dir floor.sp]
+  lassign [_readdata [file join $dir floor.txt]] fh frows
+  set fl [_floor $frows]
+  set bottom [expr {max([lindex [config floor range] 2], $vr - [lindex [config floor range] 0])}]
+  if {$fl eq "" || $fl > $vr + [lindex [config floor range] 1] - 1e-9} {
+    ::icary::fail [list RET FLOOR] "ret: $cell $corner: the opened loop is not bistable even at the top of the floor scan ([_g [expr {$vr + [lindex [config floor range] 1]}]] V)"
+  }
+  if {abs($fl - $bottom) < 1e-6} {
+    ::icary::fail [list RET FLOOR] "ret: $cell $corner: the opened loop is still bistable at the bottom of the floor scan ([_g $bottom] V); widen floor range"
+  }
+  dict set res floor $fl
+  # transient confirmation
+  set tests {}
+  foreach state {1 0} {
+    set v [dict get $res hold$state]
+    lappend tests [list $state [_g [expr {$v + $step}]]] [list $state [_g [expr {max(0, $v - 2 * $step)}]]]
+  }
+  ::icary::writefile [file join $dir tran.sp] [_trandeck $cell $ci $corner $rc $ports $tests $worst]
+  set tr [::icary::tools::ngspice [file join $dir tran.sp] {q_1 q_2 q_3 q_4}]
+  set vdd [config vstart]
+  set i 0
+  foreach test $tests tag {above below above below} {
+    incr i
+    lassign $test state vt
+    set q [dict get $tr q_$i]
+    set got [expr {$q > 0.8 * $vdd ? 1 : ($q < 0.2 * $vdd ? 0 : "x")}]
+    dict set res tran${state}_${tag}_v $vt
+    dict set res tran${state}_${tag}_q $got
+    dict set res tran${state}_${tag}_kept [expr {$got eq $state}]
+  }
+  dict set res wall_ms [expr {[clock milliseconds] - $t0}]
+  set ok [expr {[dict get $res tran1_above_kept] && [dict get $res tran0_above_kept]}]
+  dict set res ok $ok
+  return $res
+}
+
+proc ::icary::ret::report {r} {
+  set s "ok [dict get $r ok]\n"
+  dict for {k v} $r {
+    if {$k eq "ok"} continue
+    append s "$k $v\n"
+  }
+  return $s
+}
+
+# the extracted netlist of a variant or damaged copy with its .subckt renamed
+# to the library cell it stands for (so the cell's definition applies)
+proc ::icary::ret::asbase {rc top base out} {
+  set t [::icary::readfile $rc]
+  set re "(?n)^(\\.subckt\\s+)[string map {. \\.} $top](\\s)"
+  if {![regsub -nocase $re $t "\\1$base\\2" t]} {
+    ::icary::fail [list RET SPICE SUBCKT] "ret::asbase: $rc has no .subckt $top"
+  }
+  ::icary::writefile $out $t
+  return $out
+}
+
+# ::icary::ret::dconly --  the DC sweep of both states only, every input at
+#   0 V (the sizing study and the damaged copies).  Result {hold1 V hold0 V}
+#   ("" for a state not held even at vstart).
+proc ::icary::ret::dconly {base rc corner dir} {
+  set ci [cellinfo $base]
+  set dir [file normalize $dir]
+  file mkdir $dir
+  set ports [::icary::sim::ports $rc $base]
+  set sep [config separation]
+  set res {}
+  foreach state {1 0} {
+    lassign [_dcdeck $base $ci $corner $rc $ports $state $dir 1] text files
+    ::icary::writefile [file join $dir dc$state.sp] $text
+    ::icary::tools::ngspice [file join $dir dc$state.sp]
+    lassign $files name f
+    lassign [_dcrows $f $sep] rows unsettled
+    lassign [_vret $rows 1 $sep] v glitches
+    dict set res hold$state $v
+    dict set res unsettled$state [llength $unsettled]
+    dict set res glitches$state $glitches
+  }
+  return $res
+}
+
+# ---------------------------------------------------------------- summary
+
+proc ::icary::ret::_mv {v} {
+  if {$v eq "" || ![string is double -strict $v]} { return "-" }
+  return [format %.0f [expr {$v * 1000}]]
+}
+
+# reports/retention.txt from the per-(cell, corner) reports, the sizing
+# reports and the damaged copies' reports (all "key value" files)
+proc ::icary::ret::summary {files} {
+  set rep {}; set siz {}; set mut {}
+  foreach f $files {
+    set d {}
+    foreach l [split [::icary::readfile $f] \n] {
+      if {[regexp {^(\S+)\s+(.*)$} $l -> k v]} { dict set d $k $v }
+    }
+    switch -glob -- [file tail $f] {
+      sizing_* { lappend siz $d }
+      mut_*    { lappend mut $d }
+      default  { lappend rep $d }
+    }
+  }
+  set c [config]
+  set s "# Retention voltage of the ICARY retention flip-flops (make retention)\n"
+  append s "# Written by scripts/retention.tcl from build/reports/retention/*.txt; method in\n"
+  append s "# tcl/icary/retention.tcl and docs/cells.md, settings in char/retention.tcl.\n"
+  append s "# Magic RC extraction, ngspice, SLEEP_B = 0, VPWR = 0 V.  hold1/hold0: lowest KAPWR\n"
+  append s "# (mV) at which the stored pair keeps the state with a separation >= [dict get $c separation] x KAPWR,\n"
+  append s "# KAPWR stepped down by [_mv [dict get $c step]] mV from [dict get $c vstart] V, each step from the previous\n"
+  append s "# solution (pseudo-transient continuation, each step brought to rest); worst of\n"
+  append s "# every combination of CLK, D (and RESET_B) at 0 V / VDD, named in 'worst', with the\n"
+  append s "# spread over the combinations (state 1 / state 0).  BELOW FLOOR: a state kept\n"
+  append s "# below the loop's bistability limit, i.e. by the skew of a monostable loop.\n"
+  append s "# floor: KAPWR (mV) at which the extracted storage loop, opened, reaches loop gain 1.\n"
+  append s "# tran: store at 1.8 V, KAPWR ramped to hold+1 step / hold-2 steps, held [expr {[dict get $c tran hold_ns] / 1e6}] ms, back\n"
+  append s "# to 1.8 V, VPWR back, SLEEP_B high, Q read: kept/lost (1/0) for state 1 and 0.\n"
+  append s "# I: KAPWR current in retention (inputs 0 V) at 1.8 V and at hold + 50 mV (pA).\n"
+  append s "# 0.13/0.18 um figures of the first reference (80-120 mV) are context only.\n\n"
+  append s [format "%-31s %-8s %5s %5s %5s %5s %-10s %-10s %9s %9s %7s  %s\n" cell corner hold1 hold0 diff floor "tran1+/-" "tran0+/-" I@1.8 I@hold+50 ratio worst]
+  foreach d [lsort -command {apply {{a b} {
+      set x [string compare [dict get $a cell] [dict get $b cell]]
+      expr {$x ? $x : [string compare [dict get $a corner] [dict get $b corner]]}}}} $rep] {
+    if {![dict exists $d hold1]} {
+      append s [format "%-31s %-8s  (no result: ok [dict get $d ok])\n" [dict get $d cell] [dict get $d corner]]
+      continue
+    }
+    set h1 [dict get $d hold1]; set h0 [dict get $d hold0]
+    set i18 [expr {([dict get $d i1_vstart] + [dict get $d i0_vstart]) / 2}]
+    set ir [expr {([dict get $d i1_vret] + [dict get $d i0_vret]) / 2}]
+    append s [format "%-31s %-8s %5s %5s %5s %5s %-10s %-10s %9.3f %9.4f %7.0f  %s\n" \
+      [dict get $d cell] [dict get $d corner] [_mv $h1] [_mv $h0] [_mv [expr {abs($h1 - $h0)}]] [_mv [dict get $d floor]] \
+      "[dict get $d tran1_above_kept]/[dict get $d tran1_below_kept]" \
+      "[dict get $d tran0_above_kept]/[dict get $d tran0_below_kept]" \
+      [expr {$i18 * 1e12}] [expr {$ir * 1e12}] [expr {$i18 / $ir}] \
+      "[dict get $d worst1] [dict get $d worst0] (spread [_mv [dict get $d spread1]]/[_mv [dict get $d spread0]] mV)[expr {min($h1, $h0) < [dict get $d floor] - 1e-9 ? " BELOW FLOOR" : ""}]"]
+  }
+  append s "\n# Sizing study (tt_025C, inputs 0 V, DC sweep only): the starting points and the\n"
+  append s "# balanced library cells.  Library cells: see the table above.\n"
+  append s [format "%-16s %-31s %-36s %5s %5s %5s  %s\n" variant cell params hold1 hold0 diff note]
+  foreach d [lsort -command {apply {{a b} { string compare [dict get $a variant] [dict get $b variant] }}} $siz] {
+    set h1 [dict get $d hold1]; set h0 [dict get $d hold0]
+    set df [expr {[string is double -strict $h1] && [string is double -strict $h0] ? [_mv [expr {abs($h1 - $h0)}]] : "-"}]
+    append s [format "%-16s %-31s %-36s %5s %5s %5s  %s\n" [dict get $d variant] [dict get $d cell] \
+      [dict get $d params] [_mv $h1] [_mv $h0] $df [dict get $d note]]
+  }
+  if {[llength $mut]} {
+    append s "\n# Damaged copies (tests/cases/mutants-ret): each must be caught by LVS and by the retention test.\n"
+    append s [format "%-24s %-8s %-14s %s\n" mutant lvs retention why]
+    foreach d $mut {
+      append s [format "%-24s %-8s %-14s %s\n" [dict get $d mutant] \
+        [expr {[dict get $d lvs_match] ? "match" : "CAUGHT"}] \
+        [expr {[dict get $d ret_caught] ? "CAUGHT" : "missed"}] [dict get $d why]]
+    }
+  }
+  return $s
+}

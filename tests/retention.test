@@ -1,0 +1,167 @@
+# retention.test -- the retention-voltage measurement (tcl/icary/retention.tcl):
+# its pieces on made-up data, then the figures of make retention: every
+# state of every retention cell held down to a stated voltage, confirmed by
+# the transient, balanced within 10 mV at tt, and the damaged copy caught.
+# Run: tclsh tests/retention.test
+source [file join [file dirname [file normalize [info script]]] lib testlib.tcl]
+source [file join $::t::root tcl icary retention.tcl]
+
+namespace eval ::t::ret {
+  proc rows {pairs} { return [lmap {v s} $pairs {list $v $s 0}] }
+  proc err {script} { list [catch {uplevel 1 $script} m] $m }
+}
+
+test ret-1.1 {held: the lowest step from which every step above keeps the separation} -body {
+  ::icary::ret::_vret [::t::ret::rows {1.8 1.8 0.1 0.08 0.09 0.05 0.08 0.01 0.07 -0.002}] 1 0.25
+} -result {0.09 0}
+
+test ret-1.2 {a state regained below the first failure is counted (not a clean sweep)} -body {
+  ::icary::ret::_vret [::t::ret::rows {1.8 1.8 1.795 -1.79 1.79 1.79 0.1 -0.01}] 1 0.25
+} -result {1.8 1}
+
+test ret-1.3 {a merged pair (separation below 25 % of KAPWR) is not held, nor is 0 V} -body {
+  list [::icary::ret::_vret [::t::ret::rows {0.2 0.049 0.1 0.02}] 1 0.25] \
+       [::icary::ret::_vret [::t::ret::rows {0.0 1e-9}] 1 0.25]
+} -result {{{} 0} {{} 0}}
+
+test ret-2.1 {DC sweep file: the end of each hold is read, a moving pair is reported} -setup {
+  set f [file join [::tcltest::temporaryDirectory] ptc.txt]
+  set hold [::icary::ret::config ptc hold_s]
+  set ramp [::icary::ret::config ptc ramp_s]
+  set n [expr {int(round([::icary::ret::config vstart] / [::icary::ret::config step]))}]
+  set t "time kap sep ikap\n"
+  for {set k 0} {$k < $n} {incr k} {
+    set v [expr {1.8 - 0.005 * $k}]
+    set te [expr {$hold + $k * ($ramp + $hold)}]
+    # step 10 still moves by 2 mV over the last tenth of its hold
+    set s9 [expr {$k == 10 ? $v - 0.002 : $v}]
+    append t "[expr {$te - 0.5 * $hold}] $v $s9 1e-12\n[expr {$te}] $v $v 1e-12\n"
+  }
+  ::icary::writefile $f $t
+} -body {
+  lassign [::icary::ret::_dcrows $f 0.25] rows unsettled
+  list [llength $rows] [lindex $rows 10 0] $unsettled
+} -result {360 1.75 1.75}
+
+test ret-3.1 {floor: lowest KAPWR whose loop transfer has slope > 1 at its middle fixed point} -body {
+  # made-up loops: steep (gain 3) at 0.2 and 0.1 V, shallow (0.5) at 0.05 V
+  set rows {}
+  foreach {k g} {0.2 3 0.1 3 0.05 0.5} {
+    for {set i 0} {$i <= 20} {incr i} {
+      set x [expr {$k * $i / 20.0}]
+      set y [expr {min($k, max(0, $k / 2 + $g * ($x - $k / 2)))}]
+      lappend rows [list 0 $k $x $y]
+    }
+  }
+  ::icary::ret::_floor $rows
+} -result 0.1000
+
+test ret-4.1 {storage-loop devices: the two NANDs and their series nodes, segments joined} -body {
+  set f [file join [::tcltest::temporaryDirectory] loop.spice]
+  ::icary::writefile $f ".subckt c A B KAPWR VGND VPB VNB
+X1 qs.t0 sb KAPWR VPB p w=1 l=1
+X2 n1 sb VGND VNB n w=1 l=1
+X3 qs.t2 qbs.t1 n1 VNB n w=1 l=1
+X4 qbs qs KAPWR VPB p w=1 l=1
+X5 Q qbs.t3 VGND VNB n w=1 l=1
+.ends
+"
+  lmap d [::icary::ret::loopdevs $f c {qs qbs}] { lrange $d 0 3 }
+} -result {{qs sb KAPWR VPB} {n1 sb VGND VNB} {qs qbs n1 VNB} {qbs qs KAPWR VPB}}
+
+test ret-4.2 {errors name the corner, the key and the cell} -body {
+  list [::t::ret::err {::icary::ret::corner ff_025C}] \
+       [::t::ret::err {::icary::ret::config nosuchkey}] \
+       [::t::ret::err {::icary::ret::cellinfo sky130_icary_sc_hsr__bufkapwr_2}]
+} -result {{1 {ret::corner: unknown corner "ff_025C"; allowed: tt_025C, ss_025C, ss_100C}} {1 {ret::config: char/retention.tcl has no value for "nosuchkey"}} {1 {ret::cellinfo: sky130_icary_sc_hsr__bufkapwr_2 has no retention key in cells/bufkapwr/definition.tcl}}}
+
+# ---- the figures of make retention
+::t::need retention
+set cells [::icary::ret::cells]
+set corners [dict keys [::icary::ret::config corners]]
+
+test ret-5.1 {every retention cell at every corner: both states held, transient keeps them one step above} -body {
+  set bad {}
+  foreach c $cells {
+    foreach k $corners {
+      set r [::t::report [::t::rpt retention $c.$k]]
+      if {[dict get $r ok] != 1} { lappend bad "$c $k: ok 0" }
+      foreach s {1 0} {
+        if {![string is double -strict [dict get $r hold$s]] || [dict get $r hold$s] >= 1.8} {
+          lappend bad "$c $k: hold$s [dict get $r hold$s]"
+        }
+        if {[dict get $r tran${s}_above_kept] != 1} { lappend bad "$c $k: state $s lost at hold + 1 step" }
+      }
+    }
+  }
+  set bad
+} -result {}
+
+test ret-5.2 {balanced: hold-1 and hold-0 within 10 mV of each other at tt, 25 C} -body {
+  set bad {}
+  foreach c $cells {
+    set r [::t::report [::t::rpt retention $c.tt_025C]]
+    set d [expr {abs([dict get $r hold1] - [dict get $r hold0])}]
+    if {$d > 0.010 + 1e-9} { lappend bad "$c: |hold1 - hold0| = [format %.3f $d] V" }
+  }
+  set bad
+} -result {}
+
+test ret-5.3 {the sizing study shows the unbalanced starting points (more than 10 mV apart)} -body {
+  set bad {}
+  foreach v [dict keys [::icary::ret::config sizing]] {
+    if {![string match *_start $v]} continue
+    set r [::t::report [::t::rpt retention sizing_$v]]
+    set h1 [dict get $r hold1]; set h0 [dict get $r hold0]
+    if {[string is double -strict $h1] && [string is double -strict $h0] && abs($h1 - $h0) <= 0.010} {
+      lappend bad "$v: balanced already ($h1 / $h0)"
+    }
+  }
+  set bad
+} -result {}
+
+test ret-5.4 {every retention voltage within 1.5x of its loop floor (the issue's goal)} -body {
+  set bad {}
+  foreach c $cells {
+    foreach k $corners {
+      set r [::t::report [::t::rpt retention $c.$k]]
+      set fl [dict get $r floor]
+      set h [expr {max([dict get $r hold1], [dict get $r hold0])}]
+      if {$h > 1.5 * $fl + 1e-9} { lappend bad "$c $k: retention $h above 1.5 x floor $fl" }
+      if {$h < $fl - 1e-9} { lappend bad "$c $k: retention $h below the floor $fl (the loop is not bistable there)" }
+    }
+  }
+  set bad
+} -result {}
+
+test ret-5.5 {retention current at hold + 50 mV is at least 50x below that at 1.8 V} -body {
+  set bad {}
+  foreach c $cells {
+    foreach k $corners {
+      set r [::t::report [::t::rpt retention $c.$k]]
+      foreach s {1 0} {
+        set a [dict get $r i${s}_vstart]; set b [dict get $r i${s}_vret]
+        if {!($a > 0 && $b > 0 && $a / $b >= 50)} { lappend bad "$c $k state $s: $a / $b" }
+      }
+    }
+  }
+  set bad
+} -result {}
+
+test ret-6.1 {damaged copy: the storage node without contacts fails LVS and the retention test} -body {
+  set out {}
+  foreach f [lsort [glob -directory [file join $::t::root tests cases mutants-ret] *.tcl]] {
+    set n [file rootname [file tail $f]]
+    set r [::t::report [::t::rpt retention mut_$n]]
+    lappend out $n [dict get $r lvs_match] [dict get $r ret_caught]
+  }
+  set out
+} -result {qs_contacts 0 1}
+
+test ret-6.2 {the committed table is the one make retention writes} -body {
+  set a [::icary::readfile [file join $::t::root reports retention.txt]]
+  expr {[string first "sky130_icary_sc_hsr__srdfxtp_1" $a] >= 0 && [string first "Sizing study" $a] >= 0 &&
+        ![regexp {/work/|/home/|/tmp/} $a]}
+} -result 1
+
+::t::finish

@@ -30,7 +30,10 @@ they lie (`$FLOW_HOME/platforms/sky130hs`); nothing of the kit is copied.
 | checks | `tcl/icary/{tools,gds,geom,check,sim,char}.tcl`, `scripts/` | Magic drc(full), KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen LVS against hand schematics, cut count, well bias, post-extraction simulation, OpenSTA/yosys, kit XOR, each with damaged copies |
 | routed block | `block/`, `mk/block.mk` | ISCAS-85 c432 on kit hs cells behind our headers (ORFS); merged GDS DRC/LVS, STA, standby current (`reports/block*.txt`) |
 
-Not done yet: release 2 (retention flip-flops) and release 3 (canary banks).
+| release 2: retention flip-flops | `cells/srdfxtp`, `cells/srdfrtp`, [docs/cells.md](docs/cells.md) | retention D flip-flop and its reset variant, slave latch on KAPWR; every view and check of a release-1 cell; retention voltage by `make retention` (`reports/retention.txt`, run by `make test`) |
+
+Not done yet: the leakage-feedback flip-flop of release 2, canary variants,
+and release 3 (canary banks, corner table, mismatch).
 
 ## Layout of the project
 

@@ -1,4 +1,4 @@
-# ICARY release 1 cells
+# ICARY cells (release 1, and release 2's retention flip-flops)
 
 All cells sit on the hs row template (3.33 um high, 0.48 um sites; see
 [template.md](template.md)); every signal cell is supplied from **KAPWR**
@@ -19,6 +19,8 @@ regenerates and checks them.
 | `iso1p_1` | X = A \| SLEEP | 8 | isolation clamp to 1 (enable active high) |
 | `tiehi_1`, `tielo_1` | HI = 1, LO = 0 | 6 | constants valid in standby (no gate tied to a rail) |
 | `hvthdr_4/8/16` | switch KAPWR -> VPWR, off when SLEEP = 1 | 6 / 10 / 17 | header power switches |
+| `srdfxtp_1` | retention D flip-flop, rising edge | 49 | state kept on KAPWR while VPWR is off |
+| `srdfrtp_1` | the same with asynchronous RESET_B | 61 | as above, reset ignored in retention |
 
 ## Header sizing
 
@@ -61,3 +63,81 @@ against the GDS), Liberty `lib/sky130_icary_sc_hsr__{tt_025C_1v80,ss_100C_1v60}.
 power-aware: pg_pin, always_on, is_isolation_cell, switch_cell_type), Verilog
 models `cells/*/*.functional{,.pp}.v`, hand-written LVS schematics
 `cells/*/<cell>.spice`.
+
+## Retention flip-flops (release 2)
+
+**Names**, in the grammar of the lp library's retention cells (`srdlxtp`,
+`srsdfxtp`): `sr` state retention (a SLEEP_B pin and a KAPWR supply that
+keep the state), `df` D flip-flop, `x` no reset / `r` asynchronous reset
+(active low, RESET_B), `t` true output Q, `p` positive (rising) clock edge,
+`_1` drive. Pins as the lp cells: CLK, D, (RESET_B), SLEEP_B, Q; KAPWR, VPWR,
+VGND, VPB, VNB.
+
+**Structure** (static CMOS NANDs from the logic generator; hand schematics
+`cells/srdf?tp/*.spice`). On **KAPWR**: the slave's clock gate `ckn =
+!(CLK & SLEEP_B)`, `cks = !ckn`; the slave's gating NANDs `sb = !(m & cks)`,
+`rb = !(mb & cks)`; the storage loop `qs = !(sb & qbs)`, `qbs = !(rb & qs [&
+rs])`; in srdfrtp the slave reset `rs = !(rst & SLEEP_B)`. On the virtual
+**VPWR**: the master clock `ckm = !cks`, the master (gating NANDs and NAND
+latch, transparent while CLK = 0), `rst = !RESET_B`, and the output `Q =
+!qbs`. With SLEEP_B = 0, `ckn` = 1 and `cks` = 0 whatever CLK does, so `sb`
+= `rb` = 1 and the two loop NANDs are a pair of inverters on KAPWR. Every
+KAPWR gate with an input from the VPWR domain or a pin (m, mb, rst, CLK) has
+a series nfet on SLEEP_B or cks, so a floating input draws leakage only.
+The nwell is KAPWR (our taps), so KAPWR must stay at or above VPWR.
+
+**Sequence** (the benches of `make sim` and `make retention` use it):
+
+1. CLK low; SLEEP_B falls (save). Setup of SLEEP_B before VPWR starts to
+   fall: one ckn/cks delay, well under 1 ns; the benches give 10 ns.
+2. VPWR may ramp to 0, float, or stay; CLK, D, RESET_B may be 0, 1 or float.
+   KAPWR may be lowered to the retention voltage below plus a margin and
+   raised again, **slowly**: 0.5 ms ramps (3.6 V/ms) hold the state; 100 ns
+   ramps flipped a state held at 80 mV on the way up (supply coupling while
+   the pair regenerates on ms time scales), so a standby controller must
+   ramp KAPWR in microseconds to milliseconds, not nanoseconds.
+3. VPWR back; then, **10 ns after VPWR has settled** (the benches' figure),
+   SLEEP_B rises **with CLK low** (restore): Q shows the saved state without
+   a clock edge; the next rising CLK captures D. SLEEP_B rising while CLK is
+   high would open the slave to a master that has just been powered up (the
+   Verilog model makes Q x then).
+4. srdfrtp: RESET_B = 0 clears master and slave while SLEEP_B = 1. While
+   SLEEP_B = 0 the slave ignores RESET_B (its reset is gated by SLEEP_B on
+   KAPWR): a reset pulse in retention leaves the saved state (tested in `make
+   sim`); a RESET_B still low when SLEEP_B rises clears the flip-flop then.
+
+The Liberty files carry the retention attributes (`retention_cell`,
+`retention_pin (save_restore, "1")` on SLEEP_B, KAPWR `backup_power`); they
+have no attribute for the ramp and restore timing, which lives here.
+
+**Retention voltage** (`make retention`, `reports/retention.txt`, method in
+`tcl/icary/retention.tcl`, settings in `char/retention.tcl`). On the Magic RC
+extraction, SLEEP_B = 0 and VPWR = 0 V, KAPWR steps down from 1.8 V by 5 mV,
+each step starting from the previous solution and held until the stored
+pair (qs, qbs) is at rest (pseudo-transient continuation: ngspice's own DC
+sweep jumped branches on these cells -- at its second point, and through
+the metastable point with a 1 uA crowbar -- so it is not used). A state is
+held while the pair keeps its polarity 25 % of KAPWR apart. Every
+combination of CLK, D (and RESET_B) at 0 V and at 1.8 V is swept; the report
+names the worst and the spread (0 mV at tt: the gating shields the loop).
+Each figure is confirmed by a transient (store at 1.8 V, KAPWR ramped to the
+figure + 5 mV, held 1 ms, back, restore, read Q); two steps below, the state
+usually still comes back, because the pair relaxes on ms-to-s time scales
+there -- the report says so. The floor is the KAPWR at which the extracted
+storage loop, opened, reaches loop gain 1.
+
+**Balance.** srdfxtp's loop is two equal NAND2s, so it fails in both
+states together; its sizing-study start (the reference's MSFF starting
+point: the qs NAND at logic size, the qbs NAND minimum) is far apart.
+srdfrtp's qbs NAND is a NAND3 (the reset), whose series pull-down is weaker:
+at minimum size it holds a 0 far lower than a 1; its three nfets at 0.49 um
+balance it. The table's sizing study shows both starting points beside the
+library cells.
+
+**Not yet:** the leakage-feedback flip-flop (LFBFF) of the first reference
+is not drawn: the generator draws only nfet_01v8 and pfet_01v8_hvt, and the
+LFBFF needs the fast flavours (nfet_01v8_lvt, pfet_01v8) beside them.
+Against the kit the flops lose on area (about 2.9x hs dfxtp_1 / 2.6x
+dfrtp_1: every gate is its own diffusion segment with pads outside it) and
+on CLK->Q (all-hvt pull-ups, NAND master-slave); `reports/kit-compare.txt`
+has the figures.
