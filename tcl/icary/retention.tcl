@@ -315,7 +315,7 @@ proc ::icary::ret::_pwl {pts} {
   return "PWL([join [lmap {a b} $pts {list ${a}n $b}] { }])"
 }
 
-# transient deck: 4 copies (state x {above, below}) with their own KAPWR
+# transient deck: a copy per test {state voltage}, each with its own KAPWR
 proc ::icary::ret::_trandeck {cell ci corner rc ports tests worst} {
   set vdd [config vstart]
   set t [config tran]
@@ -393,13 +393,13 @@ proc ::icary::ret::_readdata {file} {
 
 # lowest held voltage: the sweep goes down; a step is held while s >= sep *
 # V and (column 3, when there) the pair was at rest at the end of the hold.
-# Returns {lowest held V (every step above it held), steps whose pair is
-# apart again below the first step where it was not}.
+# Returns {lowest held V (every step above it held), the steps (V) whose
+# pair is apart again below the first step where it was not}.
 proc ::icary::ret::_vret {rows col sep} {
   set last ""
   set failed 0
   set lost 0
-  set glitches 0
+  set glitches {}
   foreach r $rows {
     set v [lindex $r 0]
     set apart [expr {$v > 1e-6 && [lindex $r $col] >= $sep * $v}]
@@ -407,7 +407,7 @@ proc ::icary::ret::_vret {rows col sep} {
     if {!$failed} {
       if {$apart && $rest} { set last $v } else { set failed 1 }
     }
-    if {$lost && $apart} { incr glitches }
+    if {$lost && $apart} { lappend glitches $v }
     if {!$apart} { set lost 1 }
   }
   return [list $last $glitches]
@@ -504,6 +504,7 @@ proc ::icary::ret::run {cell corner rc dir} {
   # nodeset state of some copies when several bistable copies share a deck)
   set res [dict create cell $cell corner $corner]
   set worst {}
+  set glitch {}
   set vdd [config vstart]
   foreach state {1 0} {
     lassign [_dcdeck $cell $ci $corner $rc $ports $state $dir] text files
@@ -519,9 +520,9 @@ proc ::icary::ret::run {cell corner rc dir} {
       if {$v eq ""} {
         ::icary::fail [list RET HOLD] "ret: $cell $corner: state $state ($name) is not held even at [config vstart] V"
       }
-      if {$glitches} {
-        ::icary::fail [list RET GLITCH] "ret: $cell $corner: $name: the DC sweep lost the state and found it again $glitches time(s) below the failure; not a clean sweep"
-      }
+      # (checked against the floor below: under it the loop is monostable
+      # and a skewed loop's single state may sit apart with either polarity)
+      dict set glitch $name $glitches
       dict set res dc_$name $v
       if {$v > $wv} { set wv $v; set wc $name }
       set mn [expr {min($mn, $v)}]
@@ -559,20 +560,31 @@ proc ::icary::ret::run {cell corner rc dir} {
     ::icary::fail [list RET FLOOR] "ret: $cell $corner: the opened loop is still bistable at the bottom of the floor scan ([_g $bottom] V); widen floor range"
   }
   dict set res floor $fl
+  # a state apart again below its failure, where the loop is still
+  # bistable, would be a state found again: not a clean sweep
+  dict for {name gl} $glitch {
+    set bad [lmap v $gl {expr {$v >= $fl - 1e-9 ? $v : [continue]}}]
+    if {[llength $bad]} {
+      ::icary::fail [list RET GLITCH] "ret: $cell $corner: $name: the DC sweep lost the state and found it again at [join $bad {, }] V, above the loop floor [_g $fl] V; not a clean sweep"
+    }
+    dict set res monostable_$name [llength $gl]
+  }
   # transient confirmation
   set tests {}
   foreach state {1 0} {
     set v [dict get $res hold$state]
     lappend tests [list $state [_g [expr {$v + $step}]]] [list $state [_g [expr {max(0, $v - 2 * $step)}]]]
   }
-  ::icary::writefile [file join $dir tran.sp] [_trandeck $cell $ci $corner $rc $ports $tests $worst]
-  set tr [::icary::tools::ngspice [file join $dir tran.sp] {q_1 q_2 q_3 q_4}]
+  # one deck per test: with the four copies in one deck, ngspice lost a
+  # state 0 at ss, 100 C that the same copy alone keeps (shared time steps)
   set vdd [config vstart]
   set i 0
   foreach test $tests tag {above below above below} {
     incr i
+    ::icary::writefile [file join $dir tran$i.sp] [_trandeck $cell $ci $corner $rc $ports [list $test] $worst]
+    set tr [::icary::tools::ngspice [file join $dir tran$i.sp] {q_1}]
     lassign $test state vt
-    set q [dict get $tr q_$i]
+    set q [dict get $tr q_1]
     set got [expr {$q > 0.8 * $vdd ? 1 : ($q < 0.2 * $vdd ? 0 : "x")}]
     dict set res tran${state}_${tag}_v $vt
     dict set res tran${state}_${tag}_q $got
@@ -624,7 +636,7 @@ proc ::icary::ret::dconly {base rc corner dir} {
     lassign [_vret $rows 1 $sep] v glitches
     dict set res hold$state $v
     dict set res unsettled$state [llength $unsettled]
-    dict set res glitches$state $glitches
+    dict set res glitches$state [llength $glitches]
   }
   return $res
 }
@@ -661,7 +673,9 @@ proc ::icary::ret::summary {files} {
   append s "# solution (pseudo-transient continuation, each step brought to rest); worst of\n"
   append s "# every combination of CLK, D (and RESET_B) at 0 V / VDD, named in 'worst', with the\n"
   append s "# spread over the combinations (state 1 / state 0).  BELOW FLOOR: a state kept\n"
-  append s "# below the loop's bistability limit, i.e. by the skew of a monostable loop.\n"
+  append s "# below the floor: by the skew of a monostable loop (ss), or because the floor's\n"
+  append s "# loop has its gated inputs tied to KAPWR where the cell's gating leaves them a\n"
+  append s "# few mV off (srdfrtp at tt: 80 against 84 mV).\n"
   append s "# floor: KAPWR (mV) at which the extracted storage loop, opened, reaches loop gain 1.\n"
   append s "# tran: store at 1.8 V, KAPWR ramped to hold+1 step / hold-2 steps, held [expr {[dict get $c tran hold_ns] / 1e6}] ms, back\n"
   append s "# to 1.8 V, VPWR back, SLEEP_B high, Q read: kept/lost (1/0) for state 1 and 0.\n"
