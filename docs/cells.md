@@ -126,6 +126,16 @@ usually still comes back, because the pair relaxes on ms-to-s time scales
 there -- the report says so. The floor is the KAPWR at which the extracted
 storage loop, opened, reaches loop gain 1.
 
+**Figures** (`reports/retention.txt`, hold-1 / hold-0 in mV, floor in
+brackets): tt 25 C: srdfxtp 75 / 80 (68), srdfrtp 80 / 80 (84); ss 25 C:
+130 / 165 (120), 105 / 165 (164); ss 100 C: 160 / 160 (159), 165 / 205 (201).
+At ss, 25 C the last steps above the failure are still moving after a 10 s
+hold and are not counted, so those figures err high by up to two steps. KAPWR
+current in retention at 1.8 V: 7.6 / 8.8 pA (tt), 45 / 61 pA (ss, 100 C); at
+the retention voltage + 50 mV it is 164-290x lower at tt and ss, 25 C, but
+only 1.3x lower at ss, 100 C, where junction leakage (nearly independent of
+the supply) dominates.
+
 **Balance.** srdfxtp's loop is two equal NAND2s, so it fails in both
 states together; its sizing-study start (the reference's MSFF starting
 point: the qs NAND at logic size, the qbs NAND minimum) is far apart.
