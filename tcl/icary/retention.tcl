@@ -79,38 +79,31 @@ proc ::icary::ret::corner {name} {
 
 # ::icary::ret::cells --  cells whose definition has a retention key.
 proc ::icary::ret::cells {} {
-  if {![info exists ::icary::cells]} { source [file join $::icary::root cells cells.tcl] }
   set out {}
-  foreach {n f m p} $::icary::cells {
-    if {[dict exists [_def $f] retention]} { lappend out $n }
+  foreach {n f m p} [::icary::sim::_cells] {
+    if {[dict exists [::icary::sim::cellinfo $n] retention]} { lappend out $n }
   }
   return $out
 }
 
-proc ::icary::ret::_def {func} {
-  namespace eval ::icary::ret::def { variable definition }
-  namespace eval ::icary::ret::def [list source [file join $::icary::root cells $func definition.tcl]]
-  return $::icary::ret::def::definition
-}
-
+# the definition as ::icary::sim::cellinfo reads it, its retention key
+# checked, and the hand schematic's path
 proc ::icary::ret::cellinfo {cell} {
-  if {![info exists ::icary::cells]} { source [file join $::icary::root cells cells.tcl] }
-  foreach {n f m p} $::icary::cells {
-    if {$n ne $cell} continue
-    set d [_def $f]
-    if {![dict exists $d retention]} {
-      ::icary::fail [list RET CELL $cell] "ret::cellinfo: $cell has no retention key in cells/$f/definition.tcl"
-    }
-    set r [dict get $d retention]
-    foreach k {nodes hold_inputs} {
-      if {![dict exists $r $k]} {
-        ::icary::fail [list RET DEF $k] "ret::cellinfo: $cell: retention key has no $k"
-      }
-    }
-    return [dict create func $f def $d ret $r \
-      schematic [file join $::icary::root cells $f $cell.spice]]
+  if {$cell ni [lmap {n f m p} [::icary::sim::_cells] {set n}]} {
+    ::icary::fail [list RET CELL $cell] "ret::cellinfo: \"$cell\" is not a cell of cells/cells.tcl"
   }
-  ::icary::fail [list RET CELL $cell] "ret::cellinfo: \"$cell\" is not a cell of cells/cells.tcl"
+  set ci [::icary::sim::cellinfo $cell]
+  set f [dict get $ci func]
+  if {![dict exists $ci retention]} {
+    ::icary::fail [list RET CELL $cell] "ret::cellinfo: $cell has no retention key in cells/$f/definition.tcl"
+  }
+  set r [dict get $ci retention]
+  foreach k {nodes hold_inputs} {
+    if {![dict exists $r $k]} {
+      ::icary::fail [list RET DEF $k] "ret::cellinfo: $cell: retention key has no $k"
+    }
+  }
+  return [dict create func $f ret $r schematic [file join $::icary::root cells $f $cell.spice]]
 }
 
 # ---------------------------------------------------------------- netlists
@@ -499,7 +492,6 @@ proc ::icary::ret::run {cell corner rc dir} {
   set ports [::icary::sim::ports $rc $cell]
   set step [config step]
   set sep [config separation]
-  package require icary
   # DC sweeps, one deck per state (a copy per deck: ngspice loses the
   # nodeset state of some copies when several bistable copies share a deck)
   set res [dict create cell $cell corner $corner]
