@@ -140,7 +140,7 @@ docs/template.png: $(B)/gds/row_template.gds scripts/klayout_png.rb
 	$(KLAYOUT) -zz -rd gds=$(abspath $<) -rd png=$(abspath $@) -rd size=900 -r scripts/klayout_png.rb
 
 # ---- tests ---------------------------------------------------------------
-# staged, timed (reports/ci-times.txt); ends with "N passed, N failed"
+# staged, timed (build/ci-times.txt); ends with "N passed, N failed"
 CI_STAGES ?= setup refs primitives cells drc lvs sim block checks
 test:
 	@$(TCLSH) scripts/ci.tcl $(JOBS) $(CI_STAGES)

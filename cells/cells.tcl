@@ -22,3 +22,7 @@ lappend ::icary::cells \
 lappend ::icary::cells \
   sky130_icary_sc_hsr__srdfxtp_1  srdfxtp min {} \
   sky130_icary_sc_hsr__srdfrtp_1  srdfrtp min {wn2 0.49}
+# Release 2: the leakage-feedback flip-flop (fast devices on the active
+# path, sleep and feedback devices on the fast slave gate's rails)
+lappend ::icary::cells \
+  sky130_icary_sc_hsr__srlfdfxtp_1 srlfdfxtp min {wp2 0.74 wpf 0.74}

@@ -80,6 +80,7 @@ set config {
     sky130_icary_sc_hsr__iso1p_1    {0.0005 0.005 0.02 0.06 0.15}
     sky130_icary_sc_hsr__srdfxtp_1  {0.0005 0.005 0.02 0.06 0.15}
     sky130_icary_sc_hsr__srdfrtp_1  {0.0005 0.005 0.02 0.06 0.15}
+    sky130_icary_sc_hsr__srlfdfxtp_1 {0.0005 0.005 0.02 0.06 0.15}
   }
   settle {
     sky130_icary_sc_hsr__bufkapwr_2 24
@@ -89,6 +90,7 @@ set config {
     sky130_icary_sc_hsr__iso1p_1    40
     sky130_icary_sc_hsr__srdfxtp_1  40
     sky130_icary_sc_hsr__srdfrtp_1  40
+    sky130_icary_sc_hsr__srlfdfxtp_1 40
   }
   cappoint {0.1 0.01}
   compare_tolerance 0

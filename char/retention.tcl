@@ -11,6 +11,11 @@
 #               shields the loop), and the whole set at every corner would
 #               take ~18 min of the 30-minute CI budget on 2 cores.
 # step          DC sweep step (V): at most 5 mV.
+# coarse        the sweep steps by `coarse step` from vstart down to
+#               `coarse to`, then by `step`: every state at every corner is
+#               held far above 0.3 V (the figures lie at 75-205 mV), and the
+#               steps above cost 70 % of a deck at 5 mV.  A state lost in the
+#               coarse part is an error, never a figure (ret::_finecheck).
 # ptc           the DC sweep as pseudo-transient continuation: each KAPWR
 #               step a ramp of ramp_s and a hold of hold_s (s), solver steps
 #               of at most tmax_s; a held step must move its pair by at most
@@ -79,6 +84,7 @@ set retention {
   vstart 1.8
   combos_all_at {tt_025C}
   step 0.005
+  coarse {step 0.05 to 0.3}
   ptc {hold_s 10 ramp_s 0.001 tstep_s 0.001 tmax_s 10 settle_v 0.001}
   separation 0.25
   current_margin 0.05
@@ -90,5 +96,7 @@ set retention {
     srdfxtp_start {cell sky130_icary_sc_hsr__srdfxtp_1 params {wn1 0.74 wp1 1.12 wn2 0.42 wp2 0.42} note "qs NAND logic-sized, qbs NAND minimum"}
     srdfrtp_start {cell sky130_icary_sc_hsr__srdfrtp_1 params {wn1 0.42 wp1 0.42 wn2 0.42 wp2 0.42} note "every loop device minimum"}
     srdfrtp_wn2_74 {cell sky130_icary_sc_hsr__srdfrtp_1 params {wn2 0.74} note "NAND3 nfets 0.74: overshoots"}
+    srlfdfxtp_start {cell sky130_icary_sc_hsr__srlfdfxtp_1 params {wn1 0.42 wp1 0.42 wn2 0.42 wp2 0.42 wnf 0.42 wpf 0.42} note "every loop, sleep and feedback device minimum"}
+    srlfdfxtp_wn1_74 {cell sky130_icary_sc_hsr__srlfdfxtp_1 params {wn1 0.74 wp2 0.74 wpf 0.74} note "holding NAND nfets 0.74: overshoots"}
   }
 }

@@ -1325,4 +1325,210 @@ MACRO sky130_icary_sc_hsr__srdfrtp_1
   END
 END sky130_icary_sc_hsr__srdfrtp_1
 
+MACRO sky130_icary_sc_hsr__srlfdfxtp_1
+  CLASS CORE ;
+  FOREIGN sky130_icary_sc_hsr__srlfdfxtp_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 26.400 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE unit ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.245 26.400 0.245 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.085 26.400 3.575 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.660 26.590 3.520 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 26.400 0.245 ;
+    END
+  END VNB
+  PIN KAPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 2.400 26.400 2.880 ;
+    END
+  END KAPWR
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.279000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.185 0.385 0.355 2.260 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.558000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.845 0.385 5.015 2.260 ;
+    END
+  END D
+  PIN SLEEP_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.279000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.725 0.385 1.895 2.260 ;
+    END
+  END SLEEP_B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.530100 ;
+    PORT
+      LAYER li1 ;
+        RECT 25.265 0.405 25.435 2.905 ;
+    END
+  END Q
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.245 26.400 3.415 ;
+        RECT 0.525 1.895 0.695 2.905 ;
+        RECT 0.955 1.390 1.125 2.905 ;
+        RECT 1.385 1.895 1.555 2.905 ;
+        RECT 2.605 1.895 2.775 2.905 ;
+        RECT 0.525 0.085 0.695 1.075 ;
+        RECT 1.385 0.405 1.555 1.560 ;
+        RECT 2.265 1.310 2.435 1.640 ;
+        RECT 2.605 0.085 2.775 1.075 ;
+        RECT 3.035 0.405 3.205 2.905 ;
+        RECT 3.555 1.310 3.725 1.975 ;
+        RECT 3.895 1.895 4.065 3.245 ;
+        RECT 3.895 0.085 4.065 1.075 ;
+        RECT 4.325 0.405 4.495 2.905 ;
+        RECT 5.185 0.405 5.355 2.905 ;
+        RECT 5.615 1.895 5.785 3.245 ;
+        RECT 5.615 0.085 5.785 1.075 ;
+        RECT 6.045 0.605 6.215 2.905 ;
+        RECT 6.475 1.895 6.645 3.245 ;
+        RECT 7.695 1.895 7.865 3.245 ;
+        RECT 6.475 0.405 6.645 1.075 ;
+        RECT 6.815 0.975 6.985 1.640 ;
+        RECT 7.355 1.310 7.525 1.640 ;
+        RECT 8.125 1.390 8.295 2.905 ;
+        RECT 8.555 1.895 8.725 3.245 ;
+        RECT 9.775 1.895 9.945 3.245 ;
+        RECT 7.695 0.085 7.865 1.075 ;
+        RECT 8.555 0.405 8.725 1.560 ;
+        RECT 8.895 0.975 9.065 1.640 ;
+        RECT 9.435 0.605 9.605 1.640 ;
+        RECT 9.775 0.085 9.945 1.075 ;
+        RECT 10.205 0.575 10.375 2.905 ;
+        RECT 10.635 1.895 10.805 3.245 ;
+        RECT 11.855 1.895 12.025 3.245 ;
+        RECT 10.635 0.405 10.805 1.075 ;
+        RECT 10.975 0.975 11.145 1.640 ;
+        RECT 11.515 1.310 11.685 1.640 ;
+        RECT 11.855 0.085 12.025 1.075 ;
+        RECT 12.285 0.975 12.455 2.905 ;
+        RECT 12.715 1.895 12.885 3.245 ;
+        RECT 13.935 1.895 14.105 2.905 ;
+        RECT 12.715 0.405 12.885 1.145 ;
+        RECT 13.055 0.575 13.225 1.640 ;
+        RECT 13.595 0.975 13.765 1.640 ;
+        RECT 13.935 0.085 14.105 1.075 ;
+        RECT 14.365 0.990 14.535 2.905 ;
+        RECT 14.795 1.895 14.965 2.905 ;
+        RECT 15.135 1.310 15.305 1.975 ;
+        RECT 16.015 1.895 16.185 2.905 ;
+        RECT 14.795 0.405 14.965 1.160 ;
+        RECT 15.675 0.575 15.845 1.640 ;
+        RECT 16.445 1.390 16.615 2.905 ;
+        RECT 16.875 1.895 17.045 2.905 ;
+        RECT 16.015 0.085 16.185 1.075 ;
+        RECT 16.875 0.405 17.045 1.560 ;
+        RECT 17.215 1.310 17.385 1.975 ;
+        RECT 18.095 1.805 18.265 2.545 ;
+        RECT 18.525 1.875 18.695 2.645 ;
+        RECT 19.385 1.805 19.555 2.545 ;
+        RECT 19.815 1.875 19.985 2.645 ;
+        RECT 20.675 1.885 20.845 2.645 ;
+        RECT 17.755 0.990 17.925 1.640 ;
+        RECT 19.045 0.975 19.215 1.640 ;
+        RECT 20.335 1.310 20.505 1.640 ;
+        RECT 21.105 0.975 21.275 2.215 ;
+        RECT 21.535 1.885 21.705 2.645 ;
+        RECT 21.875 1.310 22.045 1.640 ;
+        RECT 19.385 0.415 19.555 0.745 ;
+        RECT 19.815 0.085 19.985 0.745 ;
+        RECT 20.675 0.085 20.845 0.745 ;
+        RECT 21.535 0.415 21.705 1.145 ;
+        RECT 22.415 0.975 22.585 1.640 ;
+        RECT 22.755 0.415 22.925 2.545 ;
+        RECT 23.185 1.805 23.355 2.545 ;
+        RECT 23.615 1.405 23.785 2.545 ;
+        RECT 24.835 1.895 25.005 3.245 ;
+        RECT 23.955 0.990 24.125 1.640 ;
+        RECT 24.495 1.310 24.665 1.640 ;
+        RECT 23.615 0.415 23.785 0.745 ;
+        RECT 24.835 0.085 25.005 1.075 ;
+        RECT 0.000 -0.085 26.400 0.085 ;
+      LAYER met1 ;
+        RECT 0.480 2.400 0.740 2.720 ;
+        RECT 1.340 2.400 1.600 2.720 ;
+        RECT 2.560 2.400 2.820 2.720 ;
+        RECT 13.890 2.400 14.150 2.720 ;
+        RECT 14.750 2.400 15.010 2.720 ;
+        RECT 15.970 2.400 16.230 2.720 ;
+        RECT 16.830 2.400 17.090 2.720 ;
+        RECT 18.480 2.400 18.740 2.720 ;
+        RECT 19.770 2.400 20.030 2.720 ;
+        RECT 20.630 2.400 20.890 2.720 ;
+        RECT 21.490 2.400 21.750 2.720 ;
+        RECT 2.975 1.775 17.445 2.005 ;
+        RECT 18.035 1.775 23.415 2.005 ;
+        RECT 0.895 1.360 2.495 1.590 ;
+        RECT 5.125 1.360 7.585 1.590 ;
+        RECT 8.080 1.315 8.340 1.635 ;
+        RECT 8.510 1.315 8.770 1.635 ;
+        RECT 11.470 1.315 11.730 1.635 ;
+        RECT 16.400 1.315 16.660 1.635 ;
+        RECT 16.830 1.315 17.090 1.635 ;
+        RECT 20.290 1.315 20.550 1.635 ;
+        RECT 21.815 1.375 24.725 1.605 ;
+        RECT 4.265 0.945 9.125 1.175 ;
+        RECT 10.915 0.945 13.825 1.175 ;
+        RECT 14.320 0.915 14.580 1.235 ;
+        RECT 14.750 0.915 15.010 1.235 ;
+        RECT 17.710 0.915 17.970 1.235 ;
+        RECT 18.985 0.945 22.645 1.175 ;
+        RECT 23.910 0.915 24.170 1.235 ;
+        RECT 5.985 0.575 9.665 0.805 ;
+        RECT 10.145 0.545 15.905 0.775 ;
+        RECT 19.325 0.545 23.845 0.775 ;
+      LAYER met2 ;
+        RECT 8.050 1.345 11.760 1.605 ;
+        RECT 16.370 1.345 20.580 1.605 ;
+        RECT 14.290 0.945 24.200 1.205 ;
+  END
+END sky130_icary_sc_hsr__srlfdfxtp_1
+
 END LIBRARY

@@ -60,8 +60,8 @@ $(BLK_GDS): $(BLK_SRC) $(BLK_LEF) $(BLK_LIB) $(CELL_GDS) $(BB)/sky130hs_fixed.ly
 	  > $(BB)/orfs.log 2>&1 || { tail -30 $(BB)/orfs.log; exit 1; }; \
 	t1=$$(date +%s.%N); \
 	{ echo "orfs_wall_s $$(echo "$$t1 - $$t0" | bc)"; echo "cores $(BLK_CORES)"; echo "nproc $$(nproc)"; \
-	  echo "lef $(BLK_LEF) sha1 $$(sha1sum < $(BLK_LEF) | cut -c1-12)"; \
-	  echo "lib $(BLK_LIB) sha1 $$(sha1sum < $(BLK_LIB) | cut -c1-12)"; \
+	  echo "lef $(patsubst $(abspath .)/%,%,$(BLK_LEF)) sha1 $$(sha1sum < $(BLK_LEF) | cut -c1-12)"; \
+	  echo "lib $(patsubst $(abspath .)/%,%,$(BLK_LIB)) sha1 $$(sha1sum < $(BLK_LIB) | cut -c1-12)"; \
 	  echo "orfs_args $(or $(BLK_ORFS_ARGS),none)"; } > $(BB)/orfs-run.txt
 	test -s $@
 

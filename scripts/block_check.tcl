@@ -399,7 +399,7 @@ proc ::blk::report {out args} {
   # a run on other views than the repo's, or with ORFS overrides, says so first
   if {[dict exists $p orfs]} {
     set o [dict get $p orfs]
-    set std [list lef [file join $::blk::root lef sky130_icary_sc_hsr.lef] lib [file join $::blk::root lib sky130_icary_sc_hsr__tt_025C_1v80.lib]]
+    set std [list lef lef/sky130_icary_sc_hsr.lef lib lib/sky130_icary_sc_hsr__tt_025C_1v80.lib]
     foreach {k v} $std {
       if {[lindex [dict get $o $k] 0 0] ne $v} { lappend L "# NOT THE REPO VIEWS: $k [lindex [dict get $o $k] 0 0]" }
     }
@@ -423,7 +423,10 @@ proc ::blk::report {out args} {
   foreach n [dict get $st net] { lappend L "net $n" }
   if {[dict exists $p orfs]} {
     set o [dict get $p orfs]
-    lappend L "" [format "ORFS run: %.0f s wall, NUM_CORES %s (%s cores visible)" [one $o orfs_wall_s] [one $o cores] [one $o nproc]]
+    # (the wall time and the machine's core count stay in the build
+    # directory's orfs-run.txt: a committed report must not change from
+    # run to run)
+    lappend L "" [format "ORFS run: NUM_CORES %s" [one $o cores]]
     foreach k {lef lib orfs_args} { lappend L "  $k [lindex [dict get $o $k] 0]" }
   }
   lappend L "" "timing (OpenSTA, tt_025C_1v80, SPEF from the routed block):"

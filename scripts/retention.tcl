@@ -63,7 +63,7 @@ if {[catch {
       set l [::icary::tools::lvs [dict get $e lvs] $top [dict get $ci schematic] $base [file join $d lvs]]
       set rc2 [::icary::ret::asbase [dict get $e rc] $top $base [file join $d base.spice]]
       # caught: the run fails, or any state is not kept at hold + 1 step
-      if {[catch {::icary::ret::run $base tt_025C $rc2 [file join $d run]} r]} {
+      if {[catch {::icary::ret::run $base tt_025C $rc2 [file join $d run] extremes} r]} {
         set caught 1
         set why [lindex [split $r \n] 0]
       } else {

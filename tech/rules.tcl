@@ -81,5 +81,9 @@ namespace eval ::icary::rules {
     nwell.1    {kind width     value 0.840 layer nwell       desc "nwell width"}
     nwell.2a   {kind spacing   value 1.270 layer nwell       desc "nwell spacing"}
     hvtp.4     {kind spacing   value 0.180 layer pfet/hvtp   desc "pfet spacing to hvtp"}
+    hvtp.3     {kind enclosure value 0.180 layer hvtp/pfet   desc "hvtp enclosure of a pfet_01v8_hvt gate (Magic grows pfethvt by it)"}
+    lvtn.3a    {kind spacing   value 0.180 layer lvtn/gate   desc "lvtn spacing to a gate outside it"}
+    lvtn.4b    {kind enclosure value 0.180 layer lvtn/gate   desc "lvtn enclosure of a _lvt gate (Magic grows nfetlvt by it)"}
+    lvtn.9     {kind spacing   value 0.380 layer lvtn/hvtp   desc "lvtn spacing to hvtp"}
   }
 }

@@ -228,11 +228,16 @@ test abut-3.2 {the tap-distance check catches damaged copies: taps taken out of 
   list [expr {[llength $bottom] > 0}] [expr {[llength [lsearch -all -glob $above "y $wy: *"]] > 0}]
 } -result {1 1}
 
-test abut-4.1 {size of the row set (kept small: under 2500 instances, rows under 700 um)} -body {
+# A budget for CI time (the two DRC runs of the row), not a correctness
+# check.  The set grows with the square of the cell count (every ordered
+# pair, both orientations) and each flip-flop adds wide rows padded with
+# fill: 1512 instances with 13 cells and two flip-flops, 2562 with 14 cells
+# and three (the budget was 2500 until the third flip-flop).
+test abut-4.1 {size of the row set (kept small: under 3000 instances, rows under 700 um)} -body {
   set n 0; set w 0
   foreach r $rows { incr n [llength [lindex $r 2]]; set w [expr {max($w, [lindex $r 2 end 2])}] }
   puts "row_abut: [llength $rows] rows, $n instances, widest [::icary::um $w] um"
-  expr {$n < 2500 && $w < 700000}
+  expr {$n < 3000 && $w < 700000}
 } -result 1
 
 ::t::finish

@@ -33,20 +33,27 @@ test ret-2.1 {DC sweep file: the end of each hold is read, a moving pair is repo
   set f [file join [::tcltest::temporaryDirectory] ptc.txt]
   set hold [::icary::ret::config ptc hold_s]
   set ramp [::icary::ret::config ptc ramp_s]
-  set n [expr {int(round([::icary::ret::config vstart] / [::icary::ret::config step]))}]
   set t "time kap sep ikap\n"
-  for {set k 0} {$k < $n} {incr k} {
-    set v [expr {1.8 - 0.005 * $k}]
+  set k 0
+  foreach v [::icary::ret::_levels] {
     set te [expr {$hold + $k * ($ramp + $hold)}]
     # step 10 still moves by 2 mV over the last tenth of its hold
     set s9 [expr {$k == 10 ? $v - 0.002 : $v}]
     append t "[expr {$te - 0.5 * $hold}] $v $s9 1e-12\n[expr {$te}] $v $v 1e-12\n"
+    incr k
   }
   ::icary::writefile $f $t
 } -body {
   lassign [::icary::ret::_dcrows $f 0.25] rows unsettled
   list [llength $rows] [lindex $rows 10 0] $unsettled
-} -result {360 1.75 1.75}
+} -result {90 1.3 1.3}
+
+test ret-2.2 {sweep levels: 50 mV steps to 0.3 V, then 5 mV; a state lost in the coarse part is an error} -body {
+  set l [::icary::ret::_levels]
+  list [lrange $l 0 2] [lrange $l 29 32] [lindex $l end] \
+       [catch {::icary::ret::_finecheck c tt_025C h1 0.3}] \
+       [::t::ret::err {::icary::ret::_finecheck c tt_025C h1 0.35}]
+} -result {{1.8 1.75 1.7} {0.35 0.3 0.295 0.29} 0.005 0 {1 {ret: c tt_025C: h1 lost below 0.35 V, in the coarse part of the sweep (steps of 0.05 V above 0.3 V): lower char/retention.tcl coarse to below the figure}}}
 
 test ret-3.1 {floor: lowest KAPWR whose loop transfer has slope > 1 at its middle fixed point} -body {
   # made-up loops: steep (gain 3) at 0.2 and 0.1 V, shallow (0.5) at 0.05 V

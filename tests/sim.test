@@ -112,7 +112,10 @@ proc agree {func {file ""}} {
 }
 set i 0
 foreach f $funcs {
-  if {$f eq "hvthdr" || [string match srdf* $f]} continue
+  # (no assign: the header; the flip-flops, class seq, are checked by the
+  # capture and retention simulations)
+  set c [lindex [lmap {c f2 m p} $::icary::cells {if {$f2 eq $f} {set c} else continue}] 0]
+  if {$f eq "hvthdr" || [dict get [::icary::sim::cellinfo $c] class] eq "seq"} continue
   test sim-3.[incr i] "$f: the Verilog assign equals the definition's function on every input" -body {
     agree $f
   } -result {}

@@ -174,6 +174,18 @@ test tools-3.1b {extract: RC netlist capacitance on the inverter input is a few 
   list [expr {$total > 0.2e-15}] [expr {$total < 10e-15}]
 } -result {1 1}
 
+# Magic writes the C lines in a run-dependent order; canonical_caps makes
+# two orders of the same set equal and keeps a changed value visible.
+test tools-3.1c {extract: canonical_caps orders C lines, keeps values and the rest} -body {
+  set a ".subckt x A B\nR0 A A.n1 10\nC0 B A 1f\nC1 A VGND 2f\nC2 B VGND 0\n.ends\n"
+  set b ".subckt x A B\nR0 A A.n1 10\nC0 B VGND 0\nC1 A B 1f\nC2 VGND A 2f\n.ends\n"
+  set c [string map {2f 3f} $b]
+  set ca [::icary::tools::canonical_caps $a]
+  list [expr {$ca eq [::icary::tools::canonical_caps $b]}] \
+       [expr {$ca eq [::icary::tools::canonical_caps $c]}] \
+       [regexp -all -line {^C\d+ } $ca] [string match "*R0 A A.n1 10\nC0 A B 1f\n*" $ca]
+} -result {1 0 3 1}
+
 test tools-3.2 {extract: unknown top cell is an error, no netlist left} -body {
   list [catch {::icary::tools::extract $::HDGDS no_such_cell $::T/ext/none} m] \
     [string match {*extract: Magic extraction failed*} $m] \

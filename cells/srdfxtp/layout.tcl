@@ -29,12 +29,21 @@ proc ::icary::cells::srdfxtp {params} {
 proc ::icary::cells::retff {who params} {
   set p [::icary::checkparams cells::$who {
     reset {default 0 type bool desc "asynchronous active-low RESET_B"}
+    lfb {default 0 type bool desc "leakage-feedback slave (cells/srlfdfxtp)"}
+    wnf {default 0.42 type double min 0.42 max 0.93 grid 0.005 rule difftap.2 desc "lfb: feedback nfet width (um)"}
+    wpf {default 0.42 type double min 0.42 max 1.12 grid 0.005 rule difftap.2 desc "lfb: sleep and feedback pfets, width (um)"}
     wn1 {default 0.42 type double min 0.42 max 0.93 grid 0.005 rule difftap.2 desc "loop NAND qs: nfet width (um)"}
     wp1 {default 0.42 type double min 0.42 max 1.12 grid 0.005 rule difftap.2 desc "loop NAND qs: pfet width (um)"}
     wn2 {default 0.42 type double min 0.42 max 0.93 grid 0.005 rule difftap.2 desc "loop NAND qbs: nfet width (um)"}
     wp2 {default 0.42 type double min 0.42 max 1.12 grid 0.005 rule difftap.2 desc "loop NAND qbs: pfet width (um)"}
   } $params]
   dict with p {}
+  if {$lfb} {
+    if {$reset} {
+      ::icary::fail [list PARAM RANGE reset] "cells::$who: parameter reset=1 with lfb=1: the leakage-feedback flip-flop has no reset variant; allowed reset 0 with lfb 1"
+    }
+    return [lfbff $who $p]
+  }
   set r $reset
   set segs {}
   # clocks: the slave's clock gate on KAPWR, ckm on VPWR
@@ -72,5 +81,53 @@ proc ::icary::cells::retff {who params} {
   # state (tcl/icary/retention.tcl sets them with .ic)
   set labels {qs qbs m mb ckn cks sb rb}
   if {$r} { lappend labels rs }
+  return [::icary::logic::draw [list pins $pins segments $segs labels $labels]]
+}
+
+# ::icary::cells::lfbff -- the leakage-feedback flip-flop (LFBFF, after the
+# first reference's section B: MTCMOS, fast devices on the active path,
+# sleep devices cutting its leakage in sleep, a feedback path holding the
+# state).  The clock gate, the slave gating and the master are those of
+# retff; the slave loop is
+#   qs  = !(sb & qbs)                KAPWR, pfet_01v8_hvt / nfet_01v8:
+#                                    the holding gate
+#   qbs = !(rb & qs) on rails vp/vn  pfet_01v8 / nfet_01v8_lvt: the fast
+#                                    gate of the active path (CLK->Q)
+#   vp: KAPWR through the feedback pfet_01v8_hvt (gate qs) and the sleep
+#       pfet_01v8_hvt (gate rb)
+#   vn: VGND through the feedback nfet_01v8 (gate qs)
+# The feedback devices keep the one rail that the stored qbs needs (qbs =
+# 1: qs = 0, the feedback pfet; qbs = 0: qs = 1, the feedback nfet).  The
+# sleep pfet is on only while the slave writes a 1 (rb = 0, CLK high and
+# SLEEP_B high); a 0 is written through qs, which turns the feedback nfet
+# on first.  In sleep (and whenever the slave is closed) rb = 1: the fast
+# gate's off path leaks only through an off feedback or sleep device in
+# series.  Q (on the virtual VPWR, cut by the row's header in sleep) is
+# fast too.  The master and its clock stay in the default flavours: they
+# are not on the CLK->Q path, and drawn fast (tried) their pfet_01v8
+# (about 100 pA/um off) made the cell leak 2.4 nW awake at tt against
+# 0.37 nW for the kit's hs dfxtp_1.
+# Segment order: found by trying every order of the slave's segments
+# (the first that routes at the smallest width).
+proc ::icary::cells::lfbff {who p} {
+  dict with p {}
+  set F {fn lvt fp svt}
+  set segs {}
+  lappend segs {gates {CLK SLEEP_B} n {VGND - ckn} p {KAPWR ckn KAPWR}}
+  lappend segs {gates {ckn} n {VGND cks} p {KAPWR cks}}
+  lappend segs {gates {cks} n {VGND ckm} p {VPWR ckm}}
+  lappend segs {gates {D D ckm} n {db VGND - a} p {db VPWR a VPWR}}
+  lappend segs {gates {db ckm} n {VGND - b} p {VPWR b VPWR}}
+  lappend segs {gates {a mb} n {VGND - m} p {VPWR m VPWR}}
+  lappend segs {gates {b m} n {VGND - mb} p {VPWR mb VPWR}}
+  lappend segs {gates {mb cks} n {VGND - rb} p {KAPWR rb KAPWR}}
+  lappend segs {gates {m cks} n {VGND - sb} p {KAPWR sb KAPWR}}
+  lappend segs [list gates {rb} p {vp KAPWR} wp $wpf]
+  lappend segs [list gates {qs} n {vn VGND} p {vp KAPWR} wn $wnf wp $wpf]
+  lappend segs [list gates {sb qbs} n {VGND - qs} p {KAPWR qs KAPWR} wn $wn1 wp $wp1]
+  lappend segs [dict merge [list gates {qs rb} n {qbs - vn} p {qbs vp qbs} wn $wn2 wp $wp2] $F]
+  lappend segs [dict merge {gates {qbs} n {VGND Q} p {VPWR Q}} $F]
+  set pins {CLK input D input SLEEP_B input Q output}
+  set labels {qs qbs m mb ckn cks sb rb vp vn}
   return [::icary::logic::draw [list pins $pins segments $segs labels $labels]]
 }

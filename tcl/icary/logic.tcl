@@ -19,7 +19,10 @@
 # at a height every part's li can reach; tracks of nets whose spans overlap
 # keep a met1 pitch apart.
 #
-# spec keys: segments, wn, wp, l (um), pins {NET direction ...}.
+# spec keys: segments, wn, wp, l (um), pins {NET direction ...}.  A segment
+# may set its own wn/wp and device flavours fn (svt|lvt) and fp (hvt|svt);
+# segments of different flavours keep the implant rules' distances
+# (_fdist), and other-than-default flavours keep them from the cell edges.
 # info: width (nm, whole sites), pins {NET {li box}}, tracks {NET {layer y}},
 # cuts {NET {{contact-type box} ...}} (every cut on a signal net).
 
@@ -59,7 +62,21 @@ proc ::icary::logic::_spec {who spec} {
       }
     }
     foreach k [dict keys $s] {
-      if {$k ni {gates n p wn wp}} { fail [list PARAM RANGE segments] "$who: segment $i: unknown key \"$k\"; allowed gates, n, p, wn, wp" }
+      if {$k ni {gates n p wn wp fn fp}} { fail [list PARAM RANGE segments] "$who: segment $i: unknown key \"$k\"; allowed gates, n, p, wn, wp, fn, fp" }
+    }
+    # device flavours: fn nfet (svt: nfet_01v8, lvt: nfet_01v8_lvt), fp pfet
+    # (hvt: pfet_01v8_hvt, svt: pfet_01v8)
+    foreach {k def allowed} {fn svt {svt lvt} fp hvt {hvt svt}} {
+      if {![dict exists $s $k]} { dict set s $k $def }
+      if {[dict get $s $k] ni $allowed} {
+        fail [list PARAM RANGE segments] "$who: segment $i: $k=\"[dict get $s $k]\"; allowed [join $allowed {, }]"
+      }
+    }
+    if {[dict get $s fn] eq "lvt" && [dict get $s fp] eq "hvt" && [llength [dict get $s n]] && [llength [dict get $s p]]} {
+      set gap [expr {[T pmos_band_bottom] - [T nmos_band_bottom] - [nm [dict get $s wn]]}]
+      if {$gap < [_fdist nlvt phvt]} {
+        fail [list PARAM RANGE segments] "$who: segment $i: an nfet_01v8_lvt of wn=[dict get $s wn] below a pfet_01v8_hvt leaves [um $gap] um between the gates; lvtn.9 needs [um [_fdist nlvt phvt]] (wn at most [um [expr {[T pmos_band_bottom] - [T nmos_band_bottom] - [_fdist nlvt phvt]}]])"
+      }
     }
     lappend norm $s
     set G [llength [dict get $s gates]]
@@ -83,6 +100,35 @@ proc ::icary::logic::_spec {who spec} {
   }
   dict set p segments $norm
   return $p
+}
+
+# Gate-to-gate distance (nm) two device flavours need for their threshold
+# implants (Magic grows lvtn and hvtp from the gates by lvtn.4b / hvtp.3):
+# classes nsvt nlvt phvt psvt.
+proc ::icary::logic::_fdist {a b} {
+  if {$a eq $b} { return 0 }
+  set pair [lsort [list $a $b]]
+  if {$pair eq {nlvt phvt}} { return [expr {[R lvtn.4b] + [R lvtn.9] + [R hvtp.3]}] }
+  if {"nlvt" in $pair} { return [expr {[R lvtn.4b] + [R lvtn.3a]}] }
+  if {$pair eq {phvt psvt}} { return [expr {[R hvtp.3] + [R hvtp.4]}] }
+  return 0
+}
+
+# Flavour classes of a segment's gates.
+proc ::icary::logic::_fclasses {s} {
+  set out {}
+  if {[llength [dict get $s n]]} { lappend out n[dict get $s fn] }
+  if {[llength [dict get $s p]]} { lappend out p[dict get $s fp] }
+  return $out
+}
+
+# Clearance (nm) of a segment's gates of class c from the cell's side edges:
+# the library's default flavours (nsvt, phvt) keep none beyond the layer
+# rules; another flavour keeps the full distance to any default or kit
+# (psvt) neighbour gate, which may sit at the edge.
+proc ::icary::logic::_fedge {c} {
+  if {$c in {nsvt phvt}} { return 0 }
+  return [tcl::mathfunc::max {*}[lmap nb {nsvt phvt psvt} {_fdist $c $nb}]]
 }
 
 # Runs of equal gate nets: {{net first last} ...}.
@@ -196,13 +242,14 @@ proc ::icary::logic::draw {spec} {
       li [list [lindex $padLli 0] [expr {$padR ? [lindex $padRli 1] : [lindex $cx end] + ($c + $liw) / 2}]] \
       met1 [list [expr {[lindex $cx 0] + $c / 2 - $kpad_w / 2}] [expr {[lindex $cx end] + $c / 2 + $kpad_w / 2}]]]
     lappend plan [dict create seg $s gx $gx cx $cx dx $dx dx2 $dx2 padL $padLli padR $padRli \
-      groups $groups ext $ext]
+      groups $groups ext $ext gext [list [lindex $gx 0] [expr {[lindex $gx end] + $l}]]]
   }
 
   # ---- pack segments left to right
   set rules {diff difftap.3 poly poly.2 li li.3 met1 m1.2}
   set offs {}
   set prev {}
+  set fright {}   ;# flavour class -> right edge of its rightmost gate so far
   foreach pl $plan {
     set off 0
     dict for {layer rule} $rules {
@@ -214,16 +261,29 @@ proc ::icary::logic::draw {spec} {
       }
       set off [expr {max($off, $need_x)}]
     }
+    lassign [dict get $pl gext] g1 g2
+    foreach fc [_fclasses [dict get $pl seg]] {
+      set off [expr {max($off, [_fedge $fc] - $g1)}]
+      dict for {fc2 r} $fright {
+        set off [expr {max($off, $r + [_fdist $fc $fc2] - $g1)}]
+      }
+    }
     set off [::icary::draw::snapup $off]
     lappend offs $off
     set prev {}
     dict for {layer rule} $rules {
       dict set prev $layer [expr {[lindex [dict get $pl ext $layer] 1] + $off}]
     }
+    foreach fc [_fclasses [dict get $pl seg]] {
+      dict set fright $fc [expr {$g2 + $off}]
+    }
   }
   set W 0
   dict for {layer rule} $rules {
     set W [expr {max($W, [dict get $prev $layer] + [::icary::cell::edge $rule])}]
+  }
+  dict for {fc r} $fright {
+    set W [expr {max($W, $r + [_fedge $fc])}]
   }
   set site [T site_width]
   set sites [expr {($W + $site - 1) / $site}]
@@ -258,7 +318,9 @@ proc ::icary::logic::draw {spec} {
     set gx [lmap g [dict get $pl gx] {expr {$g + $off}}]
     foreach g $gx net $gates {
       ::icary::draw::rect poly $g $gy1 [expr {$g + $l}] $gy2
-      if {[llength $pS]} { ::icary::draw::rect pfethvt $g $py1 [expr {$g + $l}] $py2 }
+      # (poly over pdiff is Magic's pfet, pfet_01v8; over ndiff its nfet)
+      if {[llength $pS] && [dict get $s fp] eq "hvt"} { ::icary::draw::rect pfethvt $g $py1 [expr {$g + $l}] $py2 }
+      if {[llength $nS] && [dict get $s fn] eq "lvt"} { ::icary::draw::rect nfetlvt $g $ny1 [expr {$g + $l}] $ny2 }
     }
     # gate groups: bars and pads
     set gi 0
@@ -328,7 +390,9 @@ proc ::icary::logic::draw {spec} {
       incr j
     }
     # devices (for the caller's bookkeeping; LVS uses the hand schematic)
-    foreach side {n p} model {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt} w [list [nm [dict get $s wn]] [nm [dict get $s wp]]] {
+    set models [dict create nsvt sky130_fd_pr__nfet_01v8 nlvt sky130_fd_pr__nfet_01v8_lvt \
+      phvt sky130_fd_pr__pfet_01v8_hvt psvt sky130_fd_pr__pfet_01v8]
+    foreach side {n p} model [list [dict get $models n[dict get $s fn]] [dict get $models p[dict get $s fp]]] w [list [nm [dict get $s wn]] [nm [dict get $s wp]]] {
       set S [dict get $s $side]
       if {![llength $S]} continue
       for {set i 0} {$i < [llength $gates]} {incr i} {

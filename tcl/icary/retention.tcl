@@ -17,7 +17,9 @@
 #   two extremes (inputs reach the loop only through gate leakage of gated
 #   stages).  The pair of stored nodes (the definition's retention nodes,
 #   text-labelled in the layout) starts at the state's polarity by .nodeset.
-# - DC sweep: KAPWR from 1.8 V down in steps of `step` V, each step starting
+# - DC sweep: KAPWR from 1.8 V down in steps of `coarse step` V to
+#   `coarse to`, then of `step` V (a state lost in the coarse part is an
+#   error), each step starting
 #   from the previous solution, done as pseudo-transient continuation: each
 #   step is a short ramp and a hold long enough to come to rest (checked at
 #   every step: the pair moves by at most `ptc settle_v` over the last
@@ -75,6 +77,34 @@ proc ::icary::ret::corner {name} {
     ::icary::fail [list RET CORNER $name] "ret::corner: unknown corner \"$name\"; allowed: [join [dict keys $cs] {, }]"
   }
   return [dict get $cs $name]
+}
+
+# ::icary::ret::_levels --  the KAPWR steps of a DC sweep, from vstart
+#   down: `coarse step` apart down to `coarse to` (the state is held far
+#   above there at every corner: the figures lie below 0.25 V), then `step`
+#   apart down to the last step above 0 V.  A state lost in the coarse part,
+#   or within one coarse step of it, is an error in run (never a figure).
+proc ::icary::ret::_finecheck {cell corner name v} {
+  if {$v ne "" && $v > [config coarse to] + 1e-9} {
+    ::icary::fail [list RET COARSE] "ret: $cell $corner: $name lost below [_g $v] V, in the coarse part of the sweep (steps of [config coarse step] V above [config coarse to] V): lower char/retention.tcl coarse to below the figure"
+  }
+}
+
+proc ::icary::ret::_levels {} {
+  set vdd [config vstart]
+  set step [config step]
+  set cs [config coarse step]
+  set cto [config coarse to]
+  if {!($step > 0 && $cs >= $step && $cto > 0 && $cto < $vdd)} {
+    ::icary::fail [list RET CONFIG coarse] "ret::_levels: char/retention.tcl: need 0 < step <= coarse step and 0 < coarse to < vstart (step $step, coarse step $cs, coarse to $cto, vstart $vdd)"
+  }
+  set out [list $vdd]
+  set nc [expr {int(round(($vdd - $cto) / $cs))}]
+  for {set k 1} {$k <= $nc} {incr k} { lappend out [_g [expr {$vdd - $k * $cs}]] }
+  set top [lindex $out end]
+  set nf [expr {int(round($top / $step))}]
+  for {set k 1} {$k < $nf} {incr k} { lappend out [_g [expr {$top - $k * $step}]] }
+  return $out
 }
 
 # ::icary::ret::cells --  cells whose definition has a retention key.
@@ -176,7 +206,11 @@ proc ::icary::ret::_head {title corner rc} {
   append s ".lib \"$lib\" [dict get $c section]\n"
   if {$rc ne ""} { append s ".include \"$rc\"\n" }
   append s ".temp [dict get $c temp]\n"
-  append s ".option gmin=[config gmin] noinit\n"
+  # KLU: ngspice's default sparse solver orders the matrix by the order of
+  # the netlist's elements, and the same extracted netlist with its C lines
+  # in four different orders took 20 s to 293 s for one DC-sweep deck (the
+  # same figures); KLU took 11 s on every order
+  append s ".option gmin=[config gmin] noinit klu\n"
   return $s
 }
 
@@ -215,18 +249,17 @@ proc ::icary::ret::_cname {state combo} {
 # still moves by more than `ptc settle_v` over the last tenth of its hold is
 # an error, never a figure).  The input combinations run one after the
 # other (alter) in the same deck.
-proc ::icary::ret::_dcdeck {cell ci corner rc ports state dir {zeroonly 0}} {
+#   which: auto (every combination at the corners of combos_all_at, the two
+#   extremes elsewhere), extremes, or zero (every input at 0 V).
+proc ::icary::ret::_dcdeck {cell ci corner rc ports state dir {which auto}} {
   lassign [dict get $ci ret nodes] one zero
   set vdd [config vstart]
-  set step [config step]
   set hold [config ptc hold_s]
   set ramp [config ptc ramp_s]
-  set n [expr {int(round($vdd / $step))}]
   set pts [list 0 $vdd]
   set prev $vdd
   set t $hold
-  for {set k 1} {$k < $n} {incr k} {
-    set v [_g [expr {$vdd - $k * $step}]]
+  foreach v [lrange [_levels] 1 end] {
     lappend pts [format %.9g $t] $prev [format %.9g [expr {$t + $ramp}]] $v
     set t [expr {$t + $ramp + $hold}]
     set prev $v
@@ -263,9 +296,9 @@ proc ::icary::ret::_dcdeck {cell ci corner rc ports state dir {zeroonly 0}} {
   append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
   set files {}
   set combos [_combos [dict get $ci ret hold_inputs]]
-  if {$zeroonly} {
+  if {$which eq "zero"} {
     set combos [lrange $combos 0 0]
-  } elseif {$corner ni [config combos_all_at]} {
+  } elseif {$which eq "extremes" || $corner ni [config combos_all_at]} {
     # the two extremes: every input at 0 V, every input at VDD
     set combos [list [lindex $combos 0] [lindex $combos end]]
   }
@@ -411,12 +444,10 @@ proc ::icary::ret::_vret {rows col sep} {
 # `ptc settle_v` over the last tenth of the hold (not at rest)
 proc ::icary::ret::_dcrows {file sep} {
   lassign [_readdata $file] hdr raw
-  set vdd [config vstart]
-  set step [config step]
   set hold [config ptc hold_s]
   set ramp [config ptc ramp_s]
   set tol [config ptc settle_v]
-  set n [expr {int(round($vdd / $step))}]
+  set n [llength [_levels]]
   set rows {}
   set unsettled {}
   set j 0
@@ -482,7 +513,9 @@ proc ::icary::ret::_floor {rows} {
 }
 
 # ::icary::ret::run --  all analyses of one cell at one corner.
-proc ::icary::ret::run {cell corner rc dir} {
+#   which: the input combinations of the DC sweeps (_dcdeck): auto for the
+#   library figures; the damaged copies run the extremes only.
+proc ::icary::ret::run {cell corner rc dir {which auto}} {
   set ci [cellinfo $cell]
   corner $corner
   set rc [file normalize $rc]
@@ -499,7 +532,7 @@ proc ::icary::ret::run {cell corner rc dir} {
   set glitch {}
   set vdd [config vstart]
   foreach state {1 0} {
-    lassign [_dcdeck $cell $ci $corner $rc $ports $state $dir] text files
+    lassign [_dcdeck $cell $ci $corner $rc $ports $state $dir $which] text files
     ::icary::writefile [file join $dir dc$state.sp] $text
     ::icary::tools::ngspice [file join $dir dc$state.sp]
     set wv -1; set wc ""; set mn inf
@@ -509,6 +542,7 @@ proc ::icary::ret::run {cell corner rc dir} {
       lassign [_dcrows $f $sep] rows unsettled
       dict set res moving_$name [llength $unsettled]
       lassign [_vret $rows 1 $sep] v glitches
+      _finecheck $cell $corner $name $v
       if {$v eq ""} {
         ::icary::fail [list RET HOLD] "ret: $cell $corner: state $state ($name) is not held even at [config vstart] V"
       }
@@ -620,12 +654,13 @@ proc ::icary::ret::dconly {base rc corner dir} {
   set sep [config separation]
   set res {}
   foreach state {1 0} {
-    lassign [_dcdeck $base $ci $corner $rc $ports $state $dir 1] text files
+    lassign [_dcdeck $base $ci $corner $rc $ports $state $dir zero] text files
     ::icary::writefile [file join $dir dc$state.sp] $text
     ::icary::tools::ngspice [file join $dir dc$state.sp]
     lassign $files name f
     lassign [_dcrows $f $sep] rows unsettled
     lassign [_vret $rows 1 $sep] v glitches
+    _finecheck $base $corner $name $v
     dict set res hold$state $v
     dict set res unsettled$state [llength $unsettled]
     dict set res glitches$state [llength $glitches]
@@ -661,7 +696,7 @@ proc ::icary::ret::summary {files} {
   append s "# tcl/icary/retention.tcl and docs/cells.md, settings in char/retention.tcl.\n"
   append s "# Magic RC extraction, ngspice, SLEEP_B = 0, VPWR = 0 V.  hold1/hold0: lowest KAPWR\n"
   append s "# (mV) at which the stored pair keeps the state with a separation >= [dict get $c separation] x KAPWR,\n"
-  append s "# KAPWR stepped down by [_mv [dict get $c step]] mV from [dict get $c vstart] V, each step from the previous\n"
+  append s "# KAPWR stepped down from [dict get $c vstart] V by [_mv [dict get $c coarse step]] mV to [dict get $c coarse to] V, then by [_mv [dict get $c step]] mV, each step from the previous\n"
   append s "# solution (pseudo-transient continuation, each step brought to rest); worst of\n"
   append s "# every combination of CLK, D (and RESET_B) at 0 V / VDD, named in 'worst', with the\n"
   append s "# spread over the combinations (state 1 / state 0).  BELOW FLOOR: a state kept\n"
@@ -673,18 +708,18 @@ proc ::icary::ret::summary {files} {
   append s "# to 1.8 V, VPWR back, SLEEP_B high, Q read: kept/lost (1/0) for state 1 and 0.\n"
   append s "# I: KAPWR current in retention (inputs 0 V) at 1.8 V and at hold + 50 mV (pA).\n"
   append s "# 0.13/0.18 um figures of the first reference (80-120 mV) are context only.\n\n"
-  append s [format "%-31s %-8s %5s %5s %5s %5s %-10s %-10s %9s %9s %7s  %s\n" cell corner hold1 hold0 diff floor "tran1+/-" "tran0+/-" I@1.8 I@hold+50 ratio worst]
+  append s [format "%-33s %-8s %5s %5s %5s %5s %-10s %-10s %9s %9s %7s  %s\n" cell corner hold1 hold0 diff floor "tran1+/-" "tran0+/-" I@1.8 I@hold+50 ratio worst]
   foreach d [lsort -command {apply {{a b} {
       set x [string compare [dict get $a cell] [dict get $b cell]]
       expr {$x ? $x : [string compare [dict get $a corner] [dict get $b corner]]}}}} $rep] {
     if {![dict exists $d hold1]} {
-      append s [format "%-31s %-8s  (no result: ok [dict get $d ok])\n" [dict get $d cell] [dict get $d corner]]
+      append s [format "%-33s %-8s  (no result: ok [dict get $d ok])\n" [dict get $d cell] [dict get $d corner]]
       continue
     }
     set h1 [dict get $d hold1]; set h0 [dict get $d hold0]
     set i18 [expr {([dict get $d i1_vstart] + [dict get $d i0_vstart]) / 2}]
     set ir [expr {([dict get $d i1_vret] + [dict get $d i0_vret]) / 2}]
-    append s [format "%-31s %-8s %5s %5s %5s %5s %-10s %-10s %9.3f %9.4f %7.0f  %s\n" \
+    append s [format "%-33s %-8s %5s %5s %5s %5s %-10s %-10s %9.3f %9.4f %7.0f  %s\n" \
       [dict get $d cell] [dict get $d corner] [_mv $h1] [_mv $h0] [_mv [expr {abs($h1 - $h0)}]] [_mv [dict get $d floor]] \
       "[dict get $d tran1_above_kept]/[dict get $d tran1_below_kept]" \
       "[dict get $d tran0_above_kept]/[dict get $d tran0_below_kept]" \
@@ -693,11 +728,11 @@ proc ::icary::ret::summary {files} {
   }
   append s "\n# Sizing study (tt_025C, inputs 0 V, DC sweep only): the starting points and the\n"
   append s "# balanced library cells.  Library cells: see the table above.\n"
-  append s [format "%-16s %-31s %-36s %5s %5s %5s  %s\n" variant cell params hold1 hold0 diff note]
+  append s [format "%-17s %-33s %-54s %5s %5s %5s  %s\n" variant cell params hold1 hold0 diff note]
   foreach d [lsort -command {apply {{a b} { string compare [dict get $a variant] [dict get $b variant] }}} $siz] {
     set h1 [dict get $d hold1]; set h0 [dict get $d hold0]
     set df [expr {[string is double -strict $h1] && [string is double -strict $h0] ? [_mv [expr {abs($h1 - $h0)}]] : "-"}]
-    append s [format "%-16s %-31s %-36s %5s %5s %5s  %s\n" [dict get $d variant] [dict get $d cell] \
+    append s [format "%-17s %-33s %-54s %5s %5s %5s  %s\n" [dict get $d variant] [dict get $d cell] \
       [dict get $d params] [_mv $h1] [_mv $h0] $df [dict get $d note]]
   }
   if {[llength $mut]} {

@@ -325,7 +325,41 @@ proc ::icary::tools::extract {gds top outdir {flat 0}} {
       ::icary::fail [list TOOLS EXTRACT FORMAT] "$who: $k netlist $p has no .subckt $top"
     }
   }
+  ::icary::writefile $rc [canonical_caps [::icary::readfile $rc]]
   return [dict create lvs $lvs rc $rc]
+}
+
+# ::icary::tools::canonical_caps --
+#   Magic writes the capacitor lines of an RC netlist in an order that
+#   changes from run to run (same set of capacitors), and ngspice's answers
+#   move in the 6th digit with the order.  Within each .subckt the C lines
+#   are rewritten with the two nodes in sorted order, sorted, renumbered
+#   C0..Cn-1, and put where the first C line was.  Nothing else changes.
+# Arguments: text  netlist text
+# Results: the canonical text
+proc ::icary::tools::canonical_caps {text} {
+  set out {}
+  set caps {}
+  set at -1
+  foreach line [split $text \n] {
+    if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(.*)$} $line -> a b v]} {
+      if {$at < 0} { set at [llength $out]; lappend out {} }
+      if {[string compare $a $b] > 0} { lassign [list $b $a] a b }
+      lappend caps [list $a $b $v]
+      continue
+    }
+    if {[string match .ends* $line] && $at >= 0} {
+      set i 0
+      set cl [lmap c [lsort -dictionary $caps] {
+        set l "C$i [join $c { }]"; incr i; set l
+      }]
+      lset out $at [join $cl \n]
+      set caps {}
+      set at -1
+    }
+    lappend out $line
+  }
+  return [join $out \n]
 }
 
 # ---------------------------------------------------------------- LVS

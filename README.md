@@ -30,10 +30,10 @@ they lie (`$FLOW_HOME/platforms/sky130hs`); nothing of the kit is copied.
 | checks | `tcl/icary/{tools,gds,geom,check,sim,char}.tcl`, `scripts/` | Magic drc(full), KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen LVS against hand schematics, cut count, well bias, post-extraction simulation, OpenSTA/yosys, kit XOR, each with damaged copies |
 | routed block | `block/`, `mk/block.mk` | ISCAS-85 c432 on kit hs cells behind our headers (ORFS); merged GDS DRC/LVS, STA, standby current (`reports/block*.txt`) |
 
-| release 2: retention flip-flops | `cells/srdfxtp`, `cells/srdfrtp`, [docs/cells.md](docs/cells.md) | retention D flip-flop and its reset variant, slave latch on KAPWR; every view and check of a release-1 cell; retention voltage by `make retention` (`reports/retention.txt`, run by `make test`) |
+| release 2: retention flip-flops | `cells/srdfxtp`, `cells/srdfrtp`, `cells/srlfdfxtp`, [docs/cells.md](docs/cells.md) | retention D flip-flop, its reset variant and the leakage-feedback flip-flop (LFBFF: fast nfet_01v8_lvt / pfet_01v8 slave gate on sleep and feedback devices), slave on KAPWR; every view and check of a release-1 cell; retention voltage by `make retention` (`reports/retention.txt`, run by `make test`) |
 
-Not done yet: the leakage-feedback flip-flop of release 2, canary variants,
-and release 3 (canary banks, corner table, mismatch).
+Not done yet: canary variants, and release 3 (canary banks, corner table,
+mismatch).
 
 ## Layout of the project
 
@@ -65,7 +65,7 @@ modes), `make cells`, `make drc`, `make lvs`, `make wellbias`, `make mutants`,
 `make lefcheck`, `make libcheck`, `make resim`, `make xor`, `make kitcompare`,
 `make block` / `make block-check`, `make checks` (every report), `make images`
 (PNGs in `build/images/`, `docs/template.png`, `build/block/icary_block.png`),
-`make test` (timed stages, `reports/ci-times.txt`), `make clean`.
+`make test` (timed stages, `build/ci-times.txt`; `reports/ci-times.txt` is a copy from a clean clone on 2 cores), `make clean`.
 
 ## How a check decides
 

@@ -21,6 +21,7 @@ regenerates and checks them.
 | `hvthdr_4/8/16` | switch KAPWR -> VPWR, off when SLEEP = 1 | 6 / 10 / 17 | header power switches |
 | `srdfxtp_1` | retention D flip-flop, rising edge | 49 | state kept on KAPWR while VPWR is off |
 | `srdfrtp_1` | the same with asynchronous RESET_B | 61 | as above, reset ignored in retention |
+| `srlfdfxtp_1` | leakage-feedback retention D flip-flop (LFBFF) | 55 | as srdfxtp, with a fast slave gate behind sleep and feedback devices |
 
 ## Header sizing
 
@@ -70,7 +71,7 @@ models `cells/*/*.functional{,.pp}.v`, hand-written LVS schematics
 `srsdfxtp`): `sr` state retention (a SLEEP_B pin and a KAPWR supply that
 keep the state), `df` D flip-flop, `x` no reset / `r` asynchronous reset
 (active low, RESET_B), `t` true output Q, `p` positive (rising) clock edge,
-`_1` drive. Pins as the lp cells: CLK, D, (RESET_B), SLEEP_B, Q; KAPWR, VPWR,
+`_1` drive; `lf` (srlfdfxtp) leakage feedback. Pins as the lp cells: CLK, D, (RESET_B), SLEEP_B, Q; KAPWR, VPWR,
 VGND, VPB, VNB.
 
 **Structure** (static CMOS NANDs from the logic generator; hand schematics
@@ -112,8 +113,10 @@ have no attribute for the ramp and restore timing, which lives here.
 
 **Retention voltage** (`make retention`, `reports/retention.txt`, method in
 `tcl/icary/retention.tcl`, settings in `char/retention.tcl`). On the Magic RC
-extraction, SLEEP_B = 0 and VPWR = 0 V, KAPWR steps down from 1.8 V by 5 mV,
-each step starting from the previous solution and held until the stored
+extraction, SLEEP_B = 0 and VPWR = 0 V, KAPWR steps down from 1.8 V by 50 mV
+to 0.3 V and then by 5 mV (a state lost above 0.3 V is an error, never a
+figure; every figure lies below 0.25 V), each step starting from the
+previous solution and held until the stored
 pair (qs, qbs) is at rest (pseudo-transient continuation: ngspice's own DC
 sweep jumped branches on these cells -- at its second point, and through
 the metastable point with a 1 uA crowbar -- so it is not used). A state is
@@ -127,14 +130,19 @@ there -- the report says so. The floor is the KAPWR at which the extracted
 storage loop, opened, reaches loop gain 1.
 
 **Figures** (`reports/retention.txt`, hold-1 / hold-0 in mV, floor in
-brackets): tt 25 C: srdfxtp 75 / 80 (68), srdfrtp 80 / 80 (84); ss 25 C:
-130 / 165 (120), 105 / 165 (164); ss 100 C: 160 / 160 (159), 165 / 205 (201).
-At ss, 25 C the last steps above the failure are still moving after a 10 s
-hold and are not counted, so those figures err high by up to two steps. KAPWR
-current in retention at 1.8 V: 7.6 / 8.8 pA (tt), 45 / 61 pA (ss, 100 C); at
-the retention voltage + 50 mV it is 164-290x lower at tt and ss, 25 C, but
-only 1.3x lower at ss, 100 C, where junction leakage (nearly independent of
-the supply) dominates.
+brackets): tt 25 C: srdfxtp 75 / 75 (68), srdfrtp 80 / 80 (84), srlfdfxtp
+70 / 80 (79); ss 25 C: 130 / 135 (120), 105 / 165 (164), 165 / 50 (160); ss
+100 C: 160 / 160 (159), 165 / 205 (201), 245 / 5 (244). A figure far below
+its floor (srlfdfxtp's 5 mV at ss, 100 C) is the state that a monostable,
+skewed loop falls into by itself, not a retention figure: the cell's figure
+there is the higher one. Steps still moving after a 10 s hold are not
+counted, so a figure errs high, never low: with ngspice's default solver
+srdfxtp's hold-0 at ss, 25 C read 165 mV (steps down to 140 mV still
+moving), with KLU (now used) 135 mV, and the transient at 140 mV keeps the
+state. KAPWR current in retention at 1.8 V: 7.6 / 8.8 / 6.5 pA (tt), 45 /
+61 / 47 pA (ss, 100 C); at the retention voltage + 50 mV it is 150-290x
+lower at tt and ss, 25 C, but only 1-2x lower at ss, 100 C, where junction
+leakage (nearly independent of the supply) dominates.
 
 **Balance.** srdfxtp's loop is two equal NAND2s, so it fails in both
 states together; its sizing-study start (the reference's MSFF starting
@@ -144,10 +152,31 @@ at minimum size it holds a 0 far lower than a 1; its three nfets at 0.49 um
 balance it. The table's sizing study shows both starting points beside the
 library cells.
 
-**Not yet:** the leakage-feedback flip-flop (LFBFF) of the first reference
-is not drawn: the generator draws only nfet_01v8 and pfet_01v8_hvt, and the
-LFBFF needs the fast flavours (nfet_01v8_lvt, pfet_01v8) beside them.
-Against the kit the flops lose on area (about 2.9x hs dfxtp_1 / 2.6x
-dfrtp_1: every gate is its own diffusion segment with pads outside it) and
-on CLK->Q (all-hvt pull-ups, NAND master-slave); `reports/kit-compare.txt`
-has the figures.
+**Leakage-feedback flip-flop** (`srlfdfxtp_1`, after the first
+reference's section B). The clock gate, the slave gating and the master are
+srdfxtp's. The slave loop is a holding NAND `qs = !(sb & qbs)` on KAPWR in
+the default flavours (pfet_01v8_hvt, nfet_01v8: the holding devices) and a
+fast NAND `qbs = !(rb & qs)` in pfet_01v8 / nfet_01v8_lvt on its own rails:
+`vp` joins KAPWR through a feedback pfet_01v8_hvt gated by qs and a sleep
+pfet_01v8_hvt gated by rb; `vn` joins VGND through a feedback nfet_01v8
+gated by qs. The feedback devices keep the one rail the stored qbs needs
+(qbs = 1: qs = 0 turns the feedback pfet on; qbs = 0: qs = 1 the feedback
+nfet); the sleep pfet is on only while the slave writes a 1 (rb = 0, CLK and
+SLEEP_B high). In sleep, and whenever the slave is closed, the fast gate's
+off path leaks through an off feedback or sleep device in series. Q (on the
+virtual VPWR, which the row header cuts) is fast too. The master stays in
+the default flavours: drawn fast (tried) its pfet_01v8 (about 100 pA/um
+off) made the cell leak 2.4 nW awake at tt, against 0.37 nW for the kit's
+hs dfxtp_1; now 0.29 nW. The generator draws the flavours per segment
+(`fn`, `fp`) and keeps the implant rules' distances between them (lvtn.9,
+lvtn.3a, hvtp.4 with the implants' enclosures) and from the cell edges.
+Balanced with the feedback and sleep pfets and the fast pullups at 0.74 um
+(sizing study in the report: all-minimum 45 / 85 mV). It is slower than
+srdfxtp on CLK->Q rise (815 against 607 ps, tt): a 1 is written through
+the sleep pfet and the fast pullup in series.
+
+**Not yet:** against the kit the flops lose on area (about 2.9x hs dfxtp_1 /
+2.6x dfrtp_1, srlfdfxtp 3.2x: every gate is its own diffusion segment with
+pads outside it) and on CLK->Q (hvt pull-ups, NAND master-slave);
+`reports/kit-compare.txt` has the figures. At ss the LFBFF's loop is
+skewed (165 / 50 mV at ss, 25 C): balanced at tt only.
