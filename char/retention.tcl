@@ -11,11 +11,6 @@
 #               shields the loop), and the whole set at every corner would
 #               take ~18 min of the 30-minute CI budget on 2 cores.
 # step          DC sweep step (V): at most 5 mV.
-# coarse        the sweep steps by `coarse step` from vstart down to
-#               `coarse to`, then by `step`: every state at every corner is
-#               held far above 0.3 V (the figures lie at 75-205 mV), and the
-#               steps above cost 70 % of a deck at 5 mV.  A state lost in the
-#               coarse part is an error, never a figure (ret::_finecheck).
 # ptc           the DC sweep as pseudo-transient continuation: each KAPWR
 #               step a ramp of ramp_s and a hold of hold_s (s), solver steps
 #               of at most tmax_s; a held step must move its pair by at most
@@ -84,7 +79,6 @@ set retention {
   vstart 1.8
   combos_all_at {tt_025C}
   step 0.005
-  coarse {step 0.05 to 0.3}
   ptc {hold_s 10 ramp_s 0.001 tstep_s 0.001 tmax_s 10 settle_v 0.001}
   separation 0.25
   current_margin 0.05

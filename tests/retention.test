@@ -46,14 +46,12 @@ test ret-2.1 {DC sweep file: the end of each hold is read, a moving pair is repo
 } -body {
   lassign [::icary::ret::_dcrows $f 0.25] rows unsettled
   list [llength $rows] [lindex $rows 10 0] $unsettled
-} -result {90 1.3 1.3}
+} -result {360 1.75 1.75}
 
-test ret-2.2 {sweep levels: 50 mV steps to 0.3 V, then 5 mV; a state lost in the coarse part is an error} -body {
+test ret-2.2 {sweep levels: 5 mV steps from 1.8 V to the last step above 0 V} -body {
   set l [::icary::ret::_levels]
-  list [lrange $l 0 2] [lrange $l 29 32] [lindex $l end] \
-       [catch {::icary::ret::_finecheck c tt_025C h1 0.3}] \
-       [::t::ret::err {::icary::ret::_finecheck c tt_025C h1 0.35}]
-} -result {{1.8 1.75 1.7} {0.35 0.3 0.295 0.29} 0.005 0 {1 {ret: c tt_025C: h1 lost below 0.35 V, in the coarse part of the sweep (steps of 0.05 V above 0.3 V): lower char/retention.tcl coarse to below the figure}}}
+  list [lrange $l 0 2] [lindex $l end] [llength $l]
+} -result {{1.8 1.795 1.79} 0.005 360}
 
 test ret-3.1 {floor: lowest KAPWR whose loop transfer has slope > 1 at its middle fixed point} -body {
   # made-up loops: steep (gain 3) at 0.2 and 0.1 V, shallow (0.5) at 0.05 V

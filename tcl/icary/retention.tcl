@@ -17,9 +17,7 @@
 #   two extremes (inputs reach the loop only through gate leakage of gated
 #   stages).  The pair of stored nodes (the definition's retention nodes,
 #   text-labelled in the layout) starts at the state's polarity by .nodeset.
-# - DC sweep: KAPWR from 1.8 V down in steps of `coarse step` V to
-#   `coarse to`, then of `step` V (a state lost in the coarse part is an
-#   error), each step starting
+# - DC sweep: KAPWR from 1.8 V down in steps of `step` V, each step starting
 #   from the previous solution, done as pseudo-transient continuation: each
 #   step is a short ramp and a hold long enough to come to rest (checked at
 #   every step: the pair moves by at most `ptc settle_v` over the last
@@ -79,31 +77,17 @@ proc ::icary::ret::corner {name} {
   return [dict get $cs $name]
 }
 
-# ::icary::ret::_levels --  the KAPWR steps of a DC sweep, from vstart
-#   down: `coarse step` apart down to `coarse to` (the state is held far
-#   above there at every corner: the figures lie below 0.25 V), then `step`
-#   apart down to the last step above 0 V.  A state lost in the coarse part,
-#   or within one coarse step of it, is an error in run (never a figure).
-proc ::icary::ret::_finecheck {cell corner name v} {
-  if {$v ne "" && $v > [config coarse to] + 1e-9} {
-    ::icary::fail [list RET COARSE] "ret: $cell $corner: $name lost below [_g $v] V, in the coarse part of the sweep (steps of [config coarse step] V above [config coarse to] V): lower char/retention.tcl coarse to below the figure"
-  }
-}
-
+# ::icary::ret::_levels --  the KAPWR steps of a DC sweep: from vstart
+#   down by `step` to the last step above 0 V.
 proc ::icary::ret::_levels {} {
   set vdd [config vstart]
   set step [config step]
-  set cs [config coarse step]
-  set cto [config coarse to]
-  if {!($step > 0 && $cs >= $step && $cto > 0 && $cto < $vdd)} {
-    ::icary::fail [list RET CONFIG coarse] "ret::_levels: char/retention.tcl: need 0 < step <= coarse step and 0 < coarse to < vstart (step $step, coarse step $cs, coarse to $cto, vstart $vdd)"
+  if {!($step > 0 && $step < $vdd)} {
+    ::icary::fail [list RET CONFIG step] "ret::_levels: char/retention.tcl: need 0 < step < vstart (step $step, vstart $vdd)"
   }
-  set out [list $vdd]
-  set nc [expr {int(round(($vdd - $cto) / $cs))}]
-  for {set k 1} {$k <= $nc} {incr k} { lappend out [_g [expr {$vdd - $k * $cs}]] }
-  set top [lindex $out end]
-  set nf [expr {int(round($top / $step))}]
-  for {set k 1} {$k < $nf} {incr k} { lappend out [_g [expr {$top - $k * $step}]] }
+  set out {}
+  set n [expr {int(round($vdd / $step))}]
+  for {set k 0} {$k < $n} {incr k} { lappend out [_g [expr {$vdd - $k * $step}]] }
   return $out
 }
 
@@ -542,7 +526,6 @@ proc ::icary::ret::run {cell corner rc dir {which auto}} {
       lassign [_dcrows $f $sep] rows unsettled
       dict set res moving_$name [llength $unsettled]
       lassign [_vret $rows 1 $sep] v glitches
-      _finecheck $cell $corner $name $v
       if {$v eq ""} {
         ::icary::fail [list RET HOLD] "ret: $cell $corner: state $state ($name) is not held even at [config vstart] V"
       }
@@ -660,7 +643,6 @@ proc ::icary::ret::dconly {base rc corner dir} {
     lassign $files name f
     lassign [_dcrows $f $sep] rows unsettled
     lassign [_vret $rows 1 $sep] v glitches
-    _finecheck $base $corner $name $v
     dict set res hold$state $v
     dict set res unsettled$state [llength $unsettled]
     dict set res glitches$state [llength $glitches]
@@ -696,7 +678,7 @@ proc ::icary::ret::summary {files} {
   append s "# tcl/icary/retention.tcl and docs/cells.md, settings in char/retention.tcl.\n"
   append s "# Magic RC extraction, ngspice, SLEEP_B = 0, VPWR = 0 V.  hold1/hold0: lowest KAPWR\n"
   append s "# (mV) at which the stored pair keeps the state with a separation >= [dict get $c separation] x KAPWR,\n"
-  append s "# KAPWR stepped down from [dict get $c vstart] V by [_mv [dict get $c coarse step]] mV to [dict get $c coarse to] V, then by [_mv [dict get $c step]] mV, each step from the previous\n"
+  append s "# KAPWR stepped down by [_mv [dict get $c step]] mV from [dict get $c vstart] V, each step from the previous\n"
   append s "# solution (pseudo-transient continuation, each step brought to rest); worst of\n"
   append s "# every combination of CLK, D (and RESET_B) at 0 V / VDD, named in 'worst', with the\n"
   append s "# spread over the combinations (state 1 / state 0).  BELOW FLOOR: a state kept\n"

@@ -113,10 +113,8 @@ have no attribute for the ramp and restore timing, which lives here.
 
 **Retention voltage** (`make retention`, `reports/retention.txt`, method in
 `tcl/icary/retention.tcl`, settings in `char/retention.tcl`). On the Magic RC
-extraction, SLEEP_B = 0 and VPWR = 0 V, KAPWR steps down from 1.8 V by 50 mV
-to 0.3 V and then by 5 mV (a state lost above 0.3 V is an error, never a
-figure; every figure lies below 0.25 V), each step starting from the
-previous solution and held until the stored
+extraction, SLEEP_B = 0 and VPWR = 0 V, KAPWR steps down from 1.8 V by 5 mV,
+each step starting from the previous solution and held until the stored
 pair (qs, qbs) is at rest (pseudo-transient continuation: ngspice's own DC
 sweep jumped branches on these cells -- at its second point, and through
 the metastable point with a 1 uA crowbar -- so it is not used). A state is
