@@ -24,6 +24,7 @@ namespace eval ::kitcompare {
   variable lp {
     srdfxtp sky130_fd_sc_lp__srsdfxtp_1
     srdfrtp sky130_fd_sc_lp__srsdfrtp_1
+    srlfdfxtp sky130_fd_sc_lp__srsdfxtp_1
   }
   variable anchors [file join $::icary::root docs notes kit-anchors.md]
   variable text
@@ -265,6 +266,12 @@ proc ::kitcompare::report {lib datdir} {
   append t "    cell (slave clock gate and reset gate): its long route carries most of the 12 fF.  Retention\n"
   append t "    leakage is the KAPWR half (slave loop, clock gate, reset gate) with VPWR at 0; the normal\n"
   append t "    leakage adds the VPWR half (master, output driver).\n"
+  append t "  - srlfdfxtp_1 (LFBFF): its fast slave gate and Q are pfet_01v8 / nfet_01v8_lvt, so it leaks more\n"
+  append t "    awake than hd dfxtp_1 (one 1.12 um pfet_01v8 pull-up on Q, about 100 pA/um off) but less than\n"
+  append t "    hs dfxtp_1; its CLK->Q rise is slower than srdfxtp_1's: a 1 is written through the sleep pfet\n"
+  append t "    and the fast pull-up in series.  In retention the fast gate leaks through an off feedback or\n"
+  append t "    sleep device in series, but the clock gate and slave gating (as srdfxtp_1's) keep its KAPWR\n"
+  append t "    leakage near srdfxtp_1's.\n"
   if {[llength $ronw]} {
     append t [format "  - headers: no kit cell to compare; Ron*W at %s spans %.0f-%.0f ohm*um over the sizes,\n"  $kcorner [tcl::mathfunc::min {*}$ronw] [tcl::mathfunc::max {*}$ronw]]
     append t "    so the extracted wiring adds little to the channel resistance as the header grows.\n"
