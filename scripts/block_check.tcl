@@ -291,6 +291,8 @@ proc ::blk::standby {ext top corner outdir out} {
   ::icary::writefile $simnet $net
   # sources
   set ins [lsearch -all -inline -regexp $tp {^in\d+$}]
+  # (the whole kit library: the extracted kit cells hold a diode and poly
+  # resistors, outside ::icary::tools::models)
   set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
   set hold [expr {[info exists ::env(ICARY_STANDBY_HOLD_ON)] && $::env(ICARY_STANDBY_HOLD_ON)}]
   set head "* ICARY block standby: $top at $corner (scripts/block_check.tcl)\n"

@@ -247,6 +247,61 @@ echo "RESULT t63=$&t63 vmax=$&vmax @ECHO@"
 .end
 }
 
+# the MOSFET-only model library gives the same currents as the kit's whole
+# combined library: the four devices we draw, off (Vgs = 0, the leakage
+# that sets retention) and on, at tt 25 C and ss 100 C; and it loads in a
+# fraction of the time
+proc ::t_models_deck {lib section temp file} {
+  set inc [expr {[string match *sky130.lib.spice $lib] ? ".lib \"$lib\" $section" : ".include \"$lib\""}]
+  set t "* models check\n$inc\n.temp $temp\n.option gmin=1e-15\nVD d 0 1.8\nVG g 0 0\n"
+  set i 0
+  foreach {m pol} {nfet_01v8 n nfet_01v8_lvt n pfet_01v8 p pfet_01v8_hvt p} {
+    incr i
+    if {$pol eq "n"} {
+      append t "VS$i s$i 0 0\nX$i d g s$i 0 sky130_fd_pr__$m w=0.42 l=0.15\n"
+    } else {
+      append t "VS$i s$i 0 0\nX$i s$i gp d d sky130_fd_pr__$m w=0.42 l=0.15\n"
+    }
+  }
+  # pfets: gate at VDD - v(g), source and well at VDD, drain to 0 V
+  append t "EGP gp d g 0 -1\n.control\n"
+  set names {}
+  foreach vg {0 1.8} {
+    append t "alter VG dc = $vg\nop\n"
+    set these {}
+    for {set k 1} {$k <= 4} {incr k} {
+      set n i${k}_[string map {. p} $vg]
+      append t "let $n = i(VS$k)\n"
+      lappend these $n
+    }
+    # (each op is a new plot: its values are echoed before the next)
+    append t "echo \"RESULT [join [lmap n $these {format {%s=$&%s} $n $n}] { }]\"\n"
+    lappend names {*}$these
+  }
+  append t ".endc\n.end\n"
+  ::icary::writefile $file $t
+  return $names
+}
+test tools-5.0 {models: the MOSFET-only library gives the kit library's currents (4 devices, off and on, tt 25 C and ss 100 C), and loads faster} -body {
+  set full [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+  set bad {}
+  set ms {}
+  foreach {sec temp} {tt 25 ss 100} {
+    set r {}
+    foreach {tag lib} [list full $full mini [::icary::tools::models $sec]] {
+      set names [::t_models_deck $lib $sec $temp $::T/models_${tag}_$sec.sp]
+      dict set r $tag [::icary::tools::ngspice $::T/models_${tag}_$sec.sp $names]
+      dict set ms $tag $sec $::icary::tools::last_ms(ngspice)
+    }
+    foreach n $names {
+      set a [dict get $r full $n]; set b [dict get $r mini $n]
+      if {$a == 0 || abs($a - $b) > 1e-9 * abs($a)} { lappend bad "$sec $n: $a vs $b" }
+    }
+  }
+  puts "models: full library [dict get $ms full tt] ms, MOSFET-only [dict get $ms mini tt] ms (tt deck)"
+  list $bad [expr {[dict get $ms mini tt] * 2 < [dict get $ms full tt]}]
+} -result {{} 1}
+
 test tools-5.1 {ngspice: RC deck, RESULT line parsed} -body {
   set deck $::T/sim/rc_ok.sp
   ::icary::writefile $deck [string map {@MEAS@ "" @ECHO@ ""} $::RCDECK]

@@ -185,9 +185,9 @@ proc ::icary::ret::_g {v} { return [format %.6g $v] }
 
 proc ::icary::ret::_head {title corner rc} {
   set c [corner $corner]
-  set lib [::icary::tools::_pdk ::icary::ret libs.tech/combined/sky130.lib.spice]
+  set lib [::icary::tools::models [dict get $c section]]
   set s "* $title (written by tcl/icary/retention.tcl)\n"
-  append s ".lib \"$lib\" [dict get $c section]\n"
+  append s ".include \"$lib\"\n"
   if {$rc ne ""} { append s ".include \"$rc\"\n" }
   append s ".temp [dict get $c temp]\n"
   # KLU: ngspice's default sparse solver orders the matrix by the order of

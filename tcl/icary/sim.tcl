@@ -236,9 +236,9 @@ proc ::icary::sim::_g {v} { return [format %.6g $v] }
 # deck header: models, temperature, the RC netlist
 proc ::icary::sim::_head {top corner rc {extra ""}} {
   set c [corner $corner]
-  set lib [::icary::tools::_pdk ::icary::sim libs.tech/combined/sky130.lib.spice]
+  set lib [::icary::tools::models [dict get $c model]]
   set s "* ICARY post-layout simulation: $top at $corner (written by tcl/icary/sim.tcl)\n"
-  append s ".lib \"$lib\" [dict get $c model]\n"
+  append s ".include \"$lib\"\n"
   append s ".include \"$rc\"\n"
   append s ".temp [dict get $c temp]\n"
   append s ".option noinit$extra\n"

@@ -40,6 +40,47 @@ proc ::icary::tools::_pdk {who rel} {
   return $p
 }
 
+# ::icary::tools::models --
+#   The path of a MOSFET-only model file for one section (tt, ss, ...) of
+#   the kit's combined sky130.lib.spice, to .include: the section's .param
+#   lines and its .include lines of continuous/parameters_*, models_global
+#   and models_fet, by absolute path into $PDK_ROOT (nothing of the kit is
+#   copied); the bjt, diode, resistor, capacitor and legacy (corners/,
+#   rescap/) includes are left out.  ngspice spends about 5 s a deck on the
+#   whole library (and 1 s on a .lib file holding every section), 0.1 s on
+#   this file, with the same device currents (tests/tools.test).  A netlist
+#   with a device outside models_fet fails loudly (unknown subcircuit).
+#   Written once, atomically, to build/models/sky130_fet_<section>.spice.
+proc ::icary::tools::models {section} {
+  set who ::icary::tools::models
+  set src [_pdk $who libs.tech/combined/sky130.lib.spice]
+  set dir [file dirname $src]
+  set t "* MOSFET-only part of section $section of $src (written by ::icary::tools::models)\n"
+  set in 0
+  set found 0
+  set secs {}
+  foreach line [split [::icary::readfile $src] \n] {
+    if {[regexp {^\.lib\s+(\S+)\s*$} $line -> sec]} {
+      lappend secs $sec
+      set in [expr {$sec eq $section}]
+      if {$in} { set found 1 }
+      continue
+    }
+    if {[regexp {^\.endl} $line]} { set in 0; continue }
+    if {!$in} continue
+    if {[regexp {^\.param\s} $line]} { append t "$line\n"; continue }
+    if {[regexp {^\.include\s+(continuous/(parameters_[a-z_]+|models_global|models_fet)\.spice)\s*$} $line -> rel]} {
+      append t ".include \"[file join $dir $rel]\"\n"
+    }
+  }
+  if {!$found} {
+    ::icary::fail [list TOOLS MODELS $section] "$who: no section \"$section\" in $src; allowed: [join $secs {, }]"
+  }
+  set out [file join $::icary::root build models sky130_fet_$section.spice]
+  if {![file isfile $out] || [::icary::readfile $out] ne $t} { ::icary::writefile $out $t }
+  return $out
+}
+
 # _infile --  normalize an input file argument; fail if unreadable.
 proc ::icary::tools::_infile {who arg path what} {
   if {$path eq ""} {
