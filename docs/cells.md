@@ -178,3 +178,24 @@ the sleep pfet and the fast pullup in series.
 pads outside it) and on CLK->Q (hvt pull-ups, NAND master-slave);
 `reports/kit-compare.txt` has the figures. At ss the LFBFF's loop is
 skewed (165 / 50 mV at ss, 25 C): balanced at tt only.
+
+**Why the retention leakage misses hd dfxtp_1 (x1.9).** It is almost all
+gate-induced drain leakage (GIDL) of pfet_01v8_hvt devices that are off with
+the gate at KAPWR and the drain at 0 V. Measured with ngspice `op` and
+`show m : id igidl` on the hand schematic of srdfxtp_1 at tt 25 C, KAPWR
+1.8 V, SLEEP_B = CLK = D = VPWR = 0 V, gmin 1e-15:
+- **Holding a 1:** the KAPWR current is 6.5 pA, of which 6.0 pA is GIDL. The
+  two loop pfets on qbs = 0 (gates rb and qs at 1.8 V) give 2.25 pA each, and
+  the cks inverter's pfet (gate ckn at 1.8 V) gives 1.47 pA.
+- **Holding a 0:** the current is 9.4 pA, of which 7.4 pA is GIDL. The two
+  loop pfets on qs give 2.25 pA each and the cks pfet gives 1.47 pA. The Q
+  driver's pfet adds 1.47 pA: it sits on the virtual VPWR but in the
+  KAPWR-tied nwell, with its gate at qbs = 1.8 V.
+
+This term hardly depends on W: a minimum 0.42 um finger gives 2.25 pA
+(docs/notes/kit-anchors.md measures the same). A NAND loop therefore pays
+two pfets on the node that holds the 0. Drawing the two loop pfets in
+pfet_01v8 instead raises the current to 27 pA (subthreshold), so hvt stays.
+The way down is a topology with one pfet drain on each stored node
+(clocked-inverter slave) and no KAPWR-nwell pfet gated by the loop. That is
+future generator work, not a sizing change.
