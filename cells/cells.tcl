@@ -26,3 +26,18 @@ lappend ::icary::cells \
 # path, sleep and feedback devices on the fast slave gate's rails)
 lappend ::icary::cells \
   sky130_icary_sc_hsr__srlfdfxtp_1 srlfdfxtp min {wp2 0.74 wpf 0.74}
+# Release 2: canaries of srdfxtp_1 (issue 9).  Same generator, one storage-
+# loop NAND's nfets widened (its P/N ratio lowered) so that the cell loses
+# one state at a higher KAPWR than the core cell: c1 = loses a stored 1
+# (qs NAND, wn1), c0 = loses a stored 0 (qbs NAND, wn2); s1..s4 = step, in
+# thermometer order (s4 fails first).  Widths and spacing: char/retention.tcl
+# (canary) and docs/cells.md.
+lappend ::icary::cells \
+  sky130_icary_sc_hsr__srdfxtpc1s1_1 srdfxtp min {canary 1 step 1 wn1 0.46} \
+  sky130_icary_sc_hsr__srdfxtpc1s2_1 srdfxtp min {canary 1 step 2 wn1 0.50} \
+  sky130_icary_sc_hsr__srdfxtpc1s3_1 srdfxtp min {canary 1 step 3 wn1 0.54} \
+  sky130_icary_sc_hsr__srdfxtpc1s4_1 srdfxtp min {canary 1 step 4 wn1 0.70} \
+  sky130_icary_sc_hsr__srdfxtpc0s1_1 srdfxtp min {canary 0 step 1 wn2 0.46} \
+  sky130_icary_sc_hsr__srdfxtpc0s2_1 srdfxtp min {canary 0 step 2 wn2 0.50} \
+  sky130_icary_sc_hsr__srdfxtpc0s3_1 srdfxtp min {canary 0 step 3 wn2 0.54} \
+  sky130_icary_sc_hsr__srdfxtpc0s4_1 srdfxtp min {canary 0 step 4 wn2 0.70}

@@ -81,6 +81,14 @@ set config {
     sky130_icary_sc_hsr__srdfxtp_1  {0.0005 0.005 0.02 0.06 0.15}
     sky130_icary_sc_hsr__srdfrtp_1  {0.0005 0.005 0.02 0.06 0.15}
     sky130_icary_sc_hsr__srlfdfxtp_1 {0.0005 0.005 0.02 0.06 0.15}
+    sky130_icary_sc_hsr__srdfxtpc1s1_1 {0.0005 0.005 0.02 0.06 0.15}
+    sky130_icary_sc_hsr__srdfxtpc1s2_1 {0.0005 0.005 0.02 0.06 0.15}
+    sky130_icary_sc_hsr__srdfxtpc1s3_1 {0.0005 0.005 0.02 0.06 0.15}
+    sky130_icary_sc_hsr__srdfxtpc1s4_1 {0.0005 0.005 0.02 0.06 0.15}
+    sky130_icary_sc_hsr__srdfxtpc0s1_1 {0.0005 0.005 0.02 0.06 0.15}
+    sky130_icary_sc_hsr__srdfxtpc0s2_1 {0.0005 0.005 0.02 0.06 0.15}
+    sky130_icary_sc_hsr__srdfxtpc0s3_1 {0.0005 0.005 0.02 0.06 0.15}
+    sky130_icary_sc_hsr__srdfxtpc0s4_1 {0.0005 0.005 0.02 0.06 0.15}
   }
   settle {
     sky130_icary_sc_hsr__bufkapwr_2 24
@@ -91,6 +99,14 @@ set config {
     sky130_icary_sc_hsr__srdfxtp_1  40
     sky130_icary_sc_hsr__srdfrtp_1  40
     sky130_icary_sc_hsr__srlfdfxtp_1 40
+    sky130_icary_sc_hsr__srdfxtpc1s1_1 40
+    sky130_icary_sc_hsr__srdfxtpc1s2_1 40
+    sky130_icary_sc_hsr__srdfxtpc1s3_1 40
+    sky130_icary_sc_hsr__srdfxtpc1s4_1 40
+    sky130_icary_sc_hsr__srdfxtpc0s1_1 40
+    sky130_icary_sc_hsr__srdfxtpc0s2_1 40
+    sky130_icary_sc_hsr__srdfxtpc0s3_1 40
+    sky130_icary_sc_hsr__srdfxtpc0s4_1 40
   }
   cappoint {0.1 0.01}
   compare_tolerance 0

@@ -70,7 +70,29 @@
 #               feedback minimum); srdfrtp with every loop device at minimum
 #               (its NAND3 pull-down is weaker than the NAND2's).  The
 #               library cells are the balanced points (cells/cells.tcl).
+# canary      the canary ladder (cells/cells.tcl: canary/step, ::icary::ret::
+#               ladder): spacing (V) is the minimum each step must lose its
+#               state above the step below it (step 1: above the core
+#               cell), checked at every corner; aim (V) the spacing the
+#               widths were chosen for at tt_025C.  Why these: the only knob
+#               is the width of one storage NAND's nfets (its P/N ratio),
+#               and the failure voltage moves with the log of that ratio --
+#               measured on srdfxtp variants (DC sweep, inputs 0 V), wn
+#               0.42 -> 0.93 um moves hold-1 75 -> 130 mV at tt, 130 -> 190
+#               at ss 25 C (flat from wn 0.56 on: the last steps above the
+#               failure are still moving after 10 s there) and 160 -> 210 at
+#               ss 100 C.  Four steps and the gap to the core thus share
+#               50-60 mV at the slow corners: 10 mV a step, and the 5 mV
+#               sweep step is the resolution.  So: aim 10 mV at tt (one step
+#               of a controller that scales KAPWR in 10 mV steps between two
+#               canaries), minimum 5 mV everywhere (strict thermometer order
+#               at the sweep's resolution).  Closer steps could not be told
+#               apart by the sweep; wider ones do not fit under wn 0.93 (the
+#               nmos band).  Whether mismatch reorders steps this close is
+#               the mismatch issue's question (Monte-Carlo); until it is
+#               answered a controller should back off one step.
 set retention {
+  canary {spacing 0.005 aim 0.010}
   corners {
     tt_025C {section tt temp 25}
     ss_025C {section ss temp 25}

@@ -44,7 +44,7 @@ $(B)/gds/ret/mut_%.gds: tests/cases/mutants-ret/%.tcl scripts/mutant.tcl $(TCL_S
 	ICARY_MUTANT=$(abspath $<) ICARY_OUT=$(abspath $(dir $@)) \
 	  $(MAGIC) scripts/mutant.tcl </dev/null > $(B)/logs/retmut_$*.log 2>&1 \
 	  || { tail -20 $(B)/logs/retmut_$*.log; exit 1; }
-$(RR)/mut_%.txt: tests/cases/mutants-ret/%.tcl $(B)/gds/ret/mut_%.gds $(RET_SRC) $(wildcard cells/*/*.spice)
+$(RR)/mut_%.txt: tests/cases/mutants-ret/%.tcl $(B)/gds/ret/mut_%.gds $(RET_SRC) $(wildcard cells/*/*.spice) $(filter %.tt_025C.txt,$(RET_RPT))
 	$(TCLSH) scripts/retention.tcl mutant $(abspath $<) $(abspath $(B)/gds/ret/mut_$*.gds) $(abspath $@)
 
 reports/retention.txt: $(RET_RPT) $(RET_SIZ_RPT) $(RET_MUT_RPT) scripts/retention.tcl tcl/icary/retention.tcl

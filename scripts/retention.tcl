@@ -70,6 +70,31 @@ if {[catch {
         set caught [expr {![dict get $r ok]}]
         set why "ok [dict get $r ok]: hold1 [dict get $r hold1] hold0 [dict get $r hold0]"
       }
+      # a canary: the order check with the damaged copy's figures in place
+      # of the canary's, against the other cells of its ladder at tt_025C
+      # (make retention's reports beside this one)
+      set order ""
+      set cn [::icary::ret::canary $base]
+      if {$cn ne "" && !$caught} {
+        set figs {}
+        set core [dict get $cn core]
+        foreach c [::icary::ret::cells] {
+          set x [::icary::ret::canary $c]
+          if {$c ne $core && ($x eq "" || [dict get $x core] ne $core)} continue
+          set f [file join [file dirname $out] $c.tt_025C.txt]
+          if {![file exists $f]} { error "mutant $name: no report $f (make retention)" }
+          set d {}
+          foreach ln [split [::icary::readfile $f] \n] { if {[regexp {^(\S+)\s+(.*)$} $ln -> k v]} { dict set d $k $v } }
+          dict set figs $c tt_025C [dict create hold1 [dict get $d hold1] hold0 [dict get $d hold0]]
+        }
+        dict set figs $base tt_025C [dict create hold1 [dict get $r hold1] hold0 [dict get $r hold0]]
+        set st [dict get $cn state]
+        foreach lad [::icary::ret::ladder $figs] {
+          if {[dict get $lad state] == $st && ![dict get $lad ok]} { set order [dict get $lad why] }
+        }
+        set caught [expr {$order ne ""}]
+        set why "order check: [expr {$caught ? $order : "ladder still in order"}] (hold1 [dict get $r hold1] hold0 [dict get $r hold0])"
+      }
       regsub -all {/\S*/} $why {} why
       ::icary::writefile $out "mutant $name\nbase $base\nlvs_match [dict get $l match]\nret_caught $caught\nwhy $why\n"
     }

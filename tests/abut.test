@@ -47,16 +47,24 @@ proc ::ab::rows {gdsfile top} {
 # the required ordered pairs: both sides of every ICARY cell against every
 # ICARY cell, the kit inv_1 and the kit tap; both sides of every flip-flop
 # against the kit dfxtp_1
+# (the canaries -- their edges are their core cell's, abut-5.1 -- in a ring
+# instead: each left of the next)
 proc ::ab::required {} {
-  set all [concat $::abut::cells [list $::abut::kitcell $::abut::kittap]]
+  set cans [dict keys $::abut::canaries]
+  set mine [lmap c $::abut::cells {expr {$c in $cans ? [continue] : $c}}]
+  set all [concat $mine [list $::abut::kitcell $::abut::kittap]]
   set req {}
   foreach a $all {
     foreach b $all {
-      if {$a in $::abut::cells || $b in $::abut::cells} { lappend req [list $a $b] }
+      if {$a in $mine || $b in $mine} { lappend req [list $a $b] }
     }
   }
   foreach f $::abut::flops {
-    lappend req [list $f $::abut::kitflop] [list $::abut::kitflop $f]
+    if {$f ni $cans} { lappend req [list $f $::abut::kitflop] [list $::abut::kitflop $f] }
+  }
+  set n [llength $cans]
+  for {set i 0} {$i < $n} {incr i} {
+    lappend req [list [lindex $cans $i] [lindex $cans [expr {($i + 1) % $n}]]]
   }
   return $req
 }
@@ -228,11 +236,42 @@ test abut-3.2 {the tap-distance check catches damaged copies: taps taken out of 
   list [expr {[llength $bottom] > 0}] [expr {[llength [lsearch -all -glob $above "y $wy: *"]] > 0}]
 } -result {1 1}
 
+# Canaries stand in the rows for fewer pairs than the other cells because
+# they differ from their core cell only inside: within 2 um of either edge
+# (more than any rule's reach across an abutment: nwell spacing 1.27 um)
+# every layer of the canary's GDS is the core cell's, and so is the width.
+proc ::ab::edges {c} {
+  set g [::icary::gds::read [file join $::t::B gds $c.gds]]
+  set f [::icary::gds::flatten $g $c]
+  lassign [lindex [dict get $f 235/4] 0] x1 y1 x2 y2
+  set D 2000
+  set win [list [list [expr {$x1 - 1000}] [expr {$y1 - 1000}] [expr {$x1 + $D}] [expr {$y2 + 1000}]] \
+               [list [expr {$x2 - $D}] [expr {$y1 - 1000}] [expr {$x2 + 1000}] [expr {$y2 + 1000}]]]
+  set out [list width [expr {$x2 - $x1}]]
+  foreach l [lsort [dict keys $f]] {
+    set r [::icary::geom::merge [::icary::geom::and [dict get $f $l] $win]]
+    if {[llength $r]} { dict set out $l [lsort $r] }
+  }
+  return $out
+}
+test abut-5.1 {every canary's edges (2 um on each side, every layer) and width are its core cell's} -body {
+  set bad {}
+  dict for {c k} $::abut::canaries {
+    if {[::ab::edges $c] ne [::ab::edges $k]} { lappend bad $c }
+  }
+  list [dict size $::abut::canaries] $bad
+} -result [list [dict size $::abut::canaries] {}]
+
+test abut-5.2 {the edge comparison sees a difference at an edge (a cell against another of other width)} -body {
+  expr {[::ab::edges sky130_icary_sc_hsr__srdfxtp_1] eq [::ab::edges sky130_icary_sc_hsr__srdfrtp_1]}
+} -result 0
+
 # A budget for CI time (the two DRC runs of the row), not a correctness
 # check.  The set grows with the square of the cell count (every ordered
 # pair, both orientations) and each flip-flop adds wide rows padded with
 # fill: 1512 instances with 13 cells and two flip-flops, 2562 with 14 cells
-# and three (the budget was 2500 until the third flip-flop).
+# and three (the budget was 2500 until the third flip-flop); 2798 with the
+# eight canaries in a ring (every pair would be 10198).
 test abut-4.1 {size of the row set (kept small: under 3000 instances, rows under 700 um)} -body {
   set n 0; set w 0
   foreach r $rows { incr n [llength [lindex $r 2]]; set w [expr {max($w, [lindex $r 2 end 2])}] }

@@ -85,10 +85,44 @@ test ret-4.2 {errors name the corner, the key and the cell} -body {
        [::t::ret::err {::icary::ret::cellinfo sky130_icary_sc_hsr__bufkapwr_2}]
 } -result {{1 {ret::corner: unknown corner "ff_025C"; allowed: tt_025C, ss_025C, ss_100C}} {1 {ret::config: char/retention.tcl has no value for "nosuchkey"}} {1 {ret::cellinfo: sky130_icary_sc_hsr__bufkapwr_2 has no retention key in cells/bufkapwr/definition.tcl}}}
 
+# ---- the canary ladder check on made-up figures
+namespace eval ::t::ret {
+  set L sky130_icary_sc_hsr
+  # core 75, steps 85 95 100 120 (mV) at one corner, for state 1
+  proc figs {vals {state 1} {corner tt_025C}} {
+    variable L
+    set f {}
+    foreach c [list ${L}__srdfxtp_1 ${L}__srdfxtpc${state}s1_1 ${L}__srdfxtpc${state}s2_1 ${L}__srdfxtpc${state}s3_1 ${L}__srdfxtpc${state}s4_1] v $vals {
+      dict set f $c $corner [dict create hold$state $v hold[expr {!$state}] 0.075]
+    }
+    return $f
+  }
+  proc oks {l} { lmap x $l { list [dict get $x state] [dict get $x corner] [dict get $x ok] } }
+}
+
+test ret-7.1 {ladder: the canaries of cells/cells.tcl name their state, step and core cell} -body {
+  list [::icary::ret::canary sky130_icary_sc_hsr__srdfxtpc1s3_1] [::icary::ret::canary sky130_icary_sc_hsr__srdfxtp_1] \
+       [::t::ret::err {::icary::ret::canary sky130_icary_sc_hsr__nosuch_1}]
+} -result {{state 1 step 3 core sky130_icary_sc_hsr__srdfxtp_1} {} {1 {ret::canary: "sky130_icary_sc_hsr__nosuch_1" is not a cell of cells/cells.tcl}}}
+
+test ret-7.2 {ladder: steps in thermometer order at least the spacing apart pass; gaps listed} -body {
+  set l [::icary::ret::ladder [::t::ret::figs {0.075 0.085 0.095 0.1 0.12}]]
+  list [::t::ret::oks $l] [dict get [lindex $l 0] gaps]
+} -result {{{1 tt_025C 1}} {0.01 0.01 0.005 0.02}}
+
+test ret-7.3 {ladder: a step at or below the one under it, a step not above the core, a missing figure: each named} -body {
+  set a [lindex [::icary::ret::ladder [::t::ret::figs {0.075 0.085 0.095 0.095 0.12}]] 0]
+  set b [lindex [::icary::ret::ladder [::t::ret::figs {0.075 0.07 0.095 0.1 0.12} 0 ss_100C]] 0]
+  set c [lindex [::icary::ret::ladder [::t::ret::figs {0.075 0.085 - 0.1 0.12}]] 0]
+  list [dict get $a ok] [dict get $a why] [dict get $b ok] [dict get $b why] [dict get $c ok] [dict get $c why]
+} -result {0 {step 3 (95 mV) not 5 mV above step 2 (95 mV)} 0 {step 1 (70 mV) not 5 mV above the core cell (75 mV)} 0 {sky130_icary_sc_hsr__srdfxtpc1s2_1: no hold1 figure}}
+
 # ---- the figures of make retention
 ::t::need retention
 set cells [::icary::ret::cells]
 set corners [dict keys [::icary::ret::config corners]]
+# core cells (the canaries are skewed on purpose: not balanced, not near their floor)
+set cores [lmap c $cells {expr {[::icary::ret::canary $c] eq "" ? $c : [continue]}}]
 
 test ret-5.1 {every retention cell at every corner: both states held, transient keeps them one step above} -body {
   set bad {}
@@ -107,9 +141,9 @@ test ret-5.1 {every retention cell at every corner: both states held, transient 
   set bad
 } -result {}
 
-test ret-5.2 {balanced: hold-1 and hold-0 within 10 mV of each other at tt, 25 C} -body {
+test ret-5.2 {balanced: hold-1 and hold-0 within 10 mV of each other at tt, 25 C (core cells)} -body {
   set bad {}
-  foreach c $cells {
+  foreach c $cores {
     set r [::t::report [::t::rpt retention $c.tt_025C]]
     set d [expr {abs([dict get $r hold1] - [dict get $r hold0])}]
     if {$d > 0.010 + 1e-9} { lappend bad "$c: |hold1 - hold0| = [format %.3f $d] V" }
@@ -134,9 +168,9 @@ test ret-5.3 {the sizing study shows the unbalanced starting points (more than 1
 # the floor's loop has its gated inputs tied to KAPWR, the cell's gating
 # leaves them a few mV off; srdfrtp at tt holds at 80 mV against a floor of
 # 84 mV that way)
-test ret-5.4 {every retention voltage within 1.5x of its loop floor (the issue's goal)} -body {
+test ret-5.4 {every retention voltage within 1.5x of its loop floor (the issue's goal; core cells)} -body {
   set bad {}
-  foreach c $cells {
+  foreach c $cores {
     foreach k $corners {
       set r [::t::report [::t::rpt retention $c.$k]]
       set fl [dict get $r floor]
@@ -164,7 +198,7 @@ test ret-5.5 {retention current at hold + 50 mV is positive and below that at 1.
   set bad
 } -result {}
 
-test ret-6.1 {damaged copy: the storage node without contacts fails LVS and the retention test} -body {
+test ret-6.1 {damaged copies: the storage node without contacts, the canary with its ratio flipped: each fails LVS and the retention test} -body {
   set out {}
   foreach f [lsort [glob -directory [file join $::t::root tests cases mutants-ret] *.tcl]] {
     set n [file rootname [file tail $f]]
@@ -172,7 +206,26 @@ test ret-6.1 {damaged copy: the storage node without contacts fails LVS and the 
     lappend out $n [dict get $r lvs_match] [dict get $r ret_caught]
   }
   set out
-} -result {qs_contacts 0 1}
+} -result {canary_flipped 0 1 qs_contacts 0 1}
+
+test ret-6.3 {the canary with its ratio flipped is caught by the order check itself} -body {
+  set r [::t::report [::t::rpt retention mut_canary_flipped]]
+  regexp {^order check: step 2 \(\d+ mV\) not \d+ mV above step 1} [dict get $r why]
+} -result 1
+
+test ret-7.4 {every canary ladder in thermometer order at every corner: each step loses its state at least the stated spacing above the step below, step 1 above the core cell} -body {
+  set figs {}
+  foreach c $cells {
+    foreach k $corners {
+      set r [::t::report [::t::rpt retention $c.$k]]
+      dict set figs $c $k [dict create hold1 [dict get $r hold1] hold0 [dict get $r hold0]]
+    }
+  }
+  set lad [::icary::ret::ladder $figs]
+  set bad [lmap l $lad {expr {[dict get $l ok] ? [continue] : "[dict get $l state] [dict get $l corner]: [dict get $l why]"}}]
+  # both polarities, four steps each, every corner
+  list [llength $lad] [lsort -unique [lmap l $lad {llength [dict get $l cells]}]] $bad
+} -result [list [expr {2 * [llength $corners]}] 5 {}]
 
 test ret-6.2 {the committed table is the one make retention writes} -body {
   set a [::icary::readfile [file join $::t::root reports retention.txt]]

@@ -21,7 +21,9 @@
 #
 # Parameters: the storage loop's finger widths, per NAND (qs side: wn1/wp1,
 # qbs side: wn2/wp2), so that hold-1 and hold-0 can be balanced, and
-# canaries can be drawn by skewing one side.
+# canaries can be drawn by skewing one side.  canary (1 or 0: the state the
+# cell loses early) and step (its place in the ladder) name a canary; they
+# change nothing drawn (cells/cells.tcl, char/retention.tcl canary).
 proc ::icary::cells::srdfxtp {params} {
   return [::icary::cells::retff srdfxtp [dict merge {reset 0} $params]]
 }
@@ -36,8 +38,13 @@ proc ::icary::cells::retff {who params} {
     wp1 {default 0.42 type double min 0.42 max 1.12 grid 0.005 rule difftap.2 desc "loop NAND qs: pfet width (um)"}
     wn2 {default 0.42 type double min 0.42 max 0.93 grid 0.005 rule difftap.2 desc "loop NAND qbs: nfet width (um)"}
     wp2 {default 0.42 type double min 0.42 max 1.12 grid 0.005 rule difftap.2 desc "loop NAND qbs: pfet width (um)"}
+    canary {default none type enum values {none 1 0} desc "canary of the core cell: the state it loses early (ladder metadata; the skew itself is wn1/wn2)"}
+    step {default 0 type int min 0 max 9 desc "canary step (1 = nearest the core cell), 0 for a core cell"}
   } $params]
   dict with p {}
+  if {($canary eq "none") != ($step == 0)} {
+    ::icary::fail [list PARAM RANGE step] "cells::$who: parameter step=$step with canary=$canary; allowed: step 0 with canary none, step 1..9 with canary 1 or 0"
+  }
   if {$lfb} {
     if {$reset} {
       ::icary::fail [list PARAM RANGE reset] "cells::$who: parameter reset=1 with lfb=1: the leakage-feedback flip-flop has no reset variant; allowed reset 0 with lfb 1"

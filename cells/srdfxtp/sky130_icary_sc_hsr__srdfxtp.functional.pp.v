@@ -94,5 +94,85 @@ module sky130_icary_sc_hsr__srdfxtp_1 (Q, CLK, D, SLEEP_B, KAPWR, VPWR, VGND, VP
 endmodule
 `endcelldefine
 
+// canary of srdfxtp_1 (loses a stored 1 early, step 1): the same function
+`celldefine
+module sky130_icary_sc_hsr__srdfxtpc1s1_1 (Q, CLK, D, SLEEP_B, KAPWR, VPWR, VGND, VPB, VNB);
+    output wire Q;
+    input  wire CLK, D, SLEEP_B;
+    inout  wire KAPWR, VPWR, VGND, VPB, VNB;
+    sky130_icary_sc_hsr__srdfxtp base (.Q(Q), .CLK(CLK), .D(D), .SLEEP_B(SLEEP_B), .KAPWR(KAPWR), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+endmodule
+`endcelldefine
+
+// canary of srdfxtp_1 (loses a stored 1 early, step 2): the same function
+`celldefine
+module sky130_icary_sc_hsr__srdfxtpc1s2_1 (Q, CLK, D, SLEEP_B, KAPWR, VPWR, VGND, VPB, VNB);
+    output wire Q;
+    input  wire CLK, D, SLEEP_B;
+    inout  wire KAPWR, VPWR, VGND, VPB, VNB;
+    sky130_icary_sc_hsr__srdfxtp base (.Q(Q), .CLK(CLK), .D(D), .SLEEP_B(SLEEP_B), .KAPWR(KAPWR), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+endmodule
+`endcelldefine
+
+// canary of srdfxtp_1 (loses a stored 1 early, step 3): the same function
+`celldefine
+module sky130_icary_sc_hsr__srdfxtpc1s3_1 (Q, CLK, D, SLEEP_B, KAPWR, VPWR, VGND, VPB, VNB);
+    output wire Q;
+    input  wire CLK, D, SLEEP_B;
+    inout  wire KAPWR, VPWR, VGND, VPB, VNB;
+    sky130_icary_sc_hsr__srdfxtp base (.Q(Q), .CLK(CLK), .D(D), .SLEEP_B(SLEEP_B), .KAPWR(KAPWR), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+endmodule
+`endcelldefine
+
+// canary of srdfxtp_1 (loses a stored 1 early, step 4): the same function
+`celldefine
+module sky130_icary_sc_hsr__srdfxtpc1s4_1 (Q, CLK, D, SLEEP_B, KAPWR, VPWR, VGND, VPB, VNB);
+    output wire Q;
+    input  wire CLK, D, SLEEP_B;
+    inout  wire KAPWR, VPWR, VGND, VPB, VNB;
+    sky130_icary_sc_hsr__srdfxtp base (.Q(Q), .CLK(CLK), .D(D), .SLEEP_B(SLEEP_B), .KAPWR(KAPWR), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+endmodule
+`endcelldefine
+
+// canary of srdfxtp_1 (loses a stored 0 early, step 1): the same function
+`celldefine
+module sky130_icary_sc_hsr__srdfxtpc0s1_1 (Q, CLK, D, SLEEP_B, KAPWR, VPWR, VGND, VPB, VNB);
+    output wire Q;
+    input  wire CLK, D, SLEEP_B;
+    inout  wire KAPWR, VPWR, VGND, VPB, VNB;
+    sky130_icary_sc_hsr__srdfxtp base (.Q(Q), .CLK(CLK), .D(D), .SLEEP_B(SLEEP_B), .KAPWR(KAPWR), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+endmodule
+`endcelldefine
+
+// canary of srdfxtp_1 (loses a stored 0 early, step 2): the same function
+`celldefine
+module sky130_icary_sc_hsr__srdfxtpc0s2_1 (Q, CLK, D, SLEEP_B, KAPWR, VPWR, VGND, VPB, VNB);
+    output wire Q;
+    input  wire CLK, D, SLEEP_B;
+    inout  wire KAPWR, VPWR, VGND, VPB, VNB;
+    sky130_icary_sc_hsr__srdfxtp base (.Q(Q), .CLK(CLK), .D(D), .SLEEP_B(SLEEP_B), .KAPWR(KAPWR), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+endmodule
+`endcelldefine
+
+// canary of srdfxtp_1 (loses a stored 0 early, step 3): the same function
+`celldefine
+module sky130_icary_sc_hsr__srdfxtpc0s3_1 (Q, CLK, D, SLEEP_B, KAPWR, VPWR, VGND, VPB, VNB);
+    output wire Q;
+    input  wire CLK, D, SLEEP_B;
+    inout  wire KAPWR, VPWR, VGND, VPB, VNB;
+    sky130_icary_sc_hsr__srdfxtp base (.Q(Q), .CLK(CLK), .D(D), .SLEEP_B(SLEEP_B), .KAPWR(KAPWR), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+endmodule
+`endcelldefine
+
+// canary of srdfxtp_1 (loses a stored 0 early, step 4): the same function
+`celldefine
+module sky130_icary_sc_hsr__srdfxtpc0s4_1 (Q, CLK, D, SLEEP_B, KAPWR, VPWR, VGND, VPB, VNB);
+    output wire Q;
+    input  wire CLK, D, SLEEP_B;
+    inout  wire KAPWR, VPWR, VGND, VPB, VNB;
+    sky130_icary_sc_hsr__srdfxtp base (.Q(Q), .CLK(CLK), .D(D), .SLEEP_B(SLEEP_B), .KAPWR(KAPWR), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+endmodule
+`endcelldefine
+
 `default_nettype wire
 `endif  // SKY130_ICARY_SC_HSR__SRDFXTP_FUNCTIONAL_PP_V

@@ -650,6 +650,92 @@ proc ::icary::ret::dconly {base rc corner dir} {
   return $res
 }
 
+# ---------------------------------------------------------------- canaries
+
+# ::icary::ret::canary --  {state S step K core CELL} of a canary cell (the
+#   parameters canary and step of its cells/cells.tcl line; its core cell is
+#   the one line of the same function without them); "" for a core cell.
+proc ::icary::ret::canary {cell} {
+  set cells [::icary::sim::_cells]
+  set found 0
+  foreach {n f m p} $cells {
+    if {$n eq $cell} { set found 1; break }
+  }
+  if {!$found} {
+    ::icary::fail [list RET CELL $cell] "ret::canary: \"$cell\" is not a cell of cells/cells.tcl"
+  }
+  if {![dict exists $p canary] || [dict get $p canary] eq "none"} { return "" }
+  set core {}
+  foreach {n2 f2 m2 p2} $cells {
+    if {$f2 eq $f && (![dict exists $p2 canary] || [dict get $p2 canary] eq "none")} { lappend core $n2 }
+  }
+  if {[llength $core] != 1} {
+    ::icary::fail [list RET CANARY CORE] "ret::canary: $cell: function $f needs exactly one core cell (a cells/cells.tcl line without canary); found [llength $core]: [join $core {, }]"
+  }
+  if {![dict exists $p step] || ![string is integer -strict [dict get $p step]] || [dict get $p step] < 1} {
+    ::icary::fail [list RET CANARY STEP] "ret::canary: $cell: canary [dict get $p canary] needs step 1..9 in cells/cells.tcl"
+  }
+  return [dict create state [dict get $p canary] step [dict get $p step] core [lindex $core 0]]
+}
+
+# ::icary::ret::ladder --  the canary order check.  figs: cell -> corner ->
+#   {hold1 V hold0 V} (V "" or "-" when there is no figure).  For every core
+#   cell with canaries, every state its canaries lose early and every corner
+#   in figs: the core figure and the steps' in step order; a step must lose
+#   its state at least `canary spacing` above the step below it (step 1:
+#   above the core cell), and the steps must be 1..n without a gap.
+#   Result: a list of dicts {core C state S corner K cells {..} values {..}
+#   gaps {..} ok 0|1 why ".."}, sorted by core, state (1 first), corner.
+proc ::icary::ret::ladder {figs} {
+  set sp [config canary spacing]
+  set groups {}
+  foreach cell [lsort [dict keys $figs]] {
+    set c [canary $cell]
+    if {$c eq ""} continue
+    dict lappend groups [list [dict get $c core] [dict get $c state]] [list [dict get $c step] $cell]
+  }
+  set out {}
+  foreach key [lsort -index 1 -decreasing [lsort -index 0 [dict keys $groups]]] {
+    lassign $key core state
+    set steps [lsort -integer -index 0 [dict get $groups $key]]
+    set cells [concat [list $core] [lmap s $steps {lindex $s 1}]]
+    set corners {}
+    foreach c $cells {
+      if {[dict exists $figs $c]} { lappend corners {*}[dict keys [dict get $figs $c]] }
+    }
+    foreach k [lsort -unique $corners] {
+      set vals {}; set gaps {}; set why {}
+      foreach c $cells {
+        set v ""
+        if {[dict exists $figs $c $k hold$state]} { set v [dict get $figs $c $k hold$state] }
+        if {![string is double -strict $v]} {
+          lappend why "$c: no hold$state figure"
+          set v -
+        }
+        lappend vals $v
+      }
+      set i 0
+      foreach s $steps {
+        incr i
+        if {[lindex $s 0] != $i} { lappend why "steps are [join [lmap s $steps {lindex $s 0}] {, }], not 1..[llength $steps]" ; break }
+      }
+      for {set i 1} {$i < [llength $cells]} {incr i} {
+        set a [lindex $vals [expr {$i - 1}]]; set b [lindex $vals $i]
+        if {$a eq "-" || $b eq "-"} { lappend gaps -; continue }
+        set g [expr {$b - $a}]
+        lappend gaps [_g $g]
+        if {$g < $sp - 1e-9} {
+          set below [expr {$i == 1 ? "the core cell" : "step [expr {$i - 1}]"}]
+          lappend why "step $i ([_mv $b] mV) not [_mv $sp] mV above $below ([_mv $a] mV)"
+        }
+      }
+      lappend out [dict create core $core state $state corner $k cells $cells values $vals gaps $gaps \
+        ok [expr {![llength $why]}] why [join $why {; }]]
+    }
+  }
+  return $out
+}
+
 # ---------------------------------------------------------------- summary
 
 proc ::icary::ret::_mv {v} {
@@ -707,6 +793,27 @@ proc ::icary::ret::summary {files} {
       "[dict get $d tran0_above_kept]/[dict get $d tran0_below_kept]" \
       [expr {$i18 * 1e12}] [expr {$ir * 1e12}] [expr {$i18 / $ir}] \
       "[dict get $d worst1] [dict get $d worst0] (spread [_mv [dict get $d spread1]]/[_mv [dict get $d spread0]] mV)[expr {min($h1, $h0) < [dict get $d floor] - 1e-9 ? " BELOW FLOOR" : ""}]"]
+  }
+  set figs {}
+  foreach d $rep {
+    if {[dict exists $d hold1]} {
+      dict set figs [dict get $d cell] [dict get $d corner] [dict create hold1 [dict get $d hold1] hold0 [dict get $d hold0]]
+    }
+  }
+  set lad [ladder $figs]
+  if {[llength $lad]} {
+    append s "\n# Canary ladder: the KAPWR (mV) at or below which each canary loses the state it is\n"
+    append s "# weakened for (its hold1 or hold0 above, same method), beside its core cell; step 1 is\n"
+    append s "# the nearest the core.  gaps: each step above the one below it (step 1: above the\n"
+    append s "# core).  order ok: every gap >= [_mv [dict get $c canary spacing]] mV (the stated minimum spacing;\n"
+    append s "# aim [_mv [dict get $c canary aim]] mV at tt_025C; why in char/retention.tcl).  BROKEN names the step.\n"
+    append s [format "%-33s %5s %-8s %5s  %-23s %-19s %s\n" core state corner core steps gaps order]
+    foreach l $lad {
+      set v [dict get $l values]
+      append s [format "%-33s %5s %-8s %5s  %-23s %-19s %s\n" [dict get $l core] hold[dict get $l state] [dict get $l corner] \
+        [_mv [lindex $v 0]] [join [lmap x [lrange $v 1 end] {_mv $x}] /] [join [lmap x [dict get $l gaps] {_mv $x}] /] \
+        [expr {[dict get $l ok] ? "ok" : "BROKEN: [dict get $l why]"}]]
+    }
   }
   append s "\n# Sizing study (tt_025C, inputs 0 V, DC sweep only): the starting points and the\n"
   append s "# balanced library cells.  Library cells: see the table above.\n"

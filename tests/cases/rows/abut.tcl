@@ -46,10 +46,18 @@ namespace eval ::abut {
   variable widths {}
   namespace eval lib [list source [file join $root cells cells.tcl]]
   set cells [lmap {n f m p} $::icary::cells {set n}]
+  # canaries (a canary parameter in cells.tcl) and their core cell (the
+  # same function without one)
+  variable canaries {}
   foreach {n f m p} $::icary::cells {
     namespace eval def [list source [file join $root cells $f definition.tcl]]
     if {[dict get $::abut::def::definition class] eq "seq"} { lappend flops $n }
     namespace delete def
+    if {[dict exists $p canary] && [dict get $p canary] ne "none"} {
+      foreach {n2 f2 m2 p2} $::icary::cells {
+        if {$f2 eq $f && !([dict exists $p2 canary] && [dict get $p2 canary] ne "none")} { dict set canaries $n $n2 }
+      }
+    }
   }
 }
 
@@ -87,20 +95,32 @@ proc ::abut::len {cells} {
   return $l
 }
 
-# the pairs, in order (left-major), each once
+# the pairs, in order (left-major), each once.  A canary differs from its
+# core cell only inside (the widths of two storage-loop nfets; tests/abut.test
+# checks that its edges are the core cell's, so every pair with it is a pair
+# with the core cell), so instead of every pair the canaries form one ring:
+# each canary left of the next (the last left of the first), each pair after
+# a tap as usual -- every canary has a tap on one side and a canary on the
+# other, on each side once.
 proc ::abut::pairs {} {
-  variable cells; variable tap; variable kitcell; variable kitflop; variable flops
+  variable cells; variable tap; variable kitcell; variable kitflop; variable flops; variable canaries
   set others [lsearch -all -inline -not -exact $cells $tap]
-  lappend others $kitcell
+  set cans [dict keys $canaries]
+  set core [lmap c $others {expr {$c in $cans ? [continue] : $c}}]
+  lappend core $kitcell
   set out {}
-  foreach a $others {
-    foreach b $others {
+  foreach a $core {
+    foreach b $core {
       if {$a eq $kitcell && $b eq $kitcell} continue
       lappend out [list $a $b]
     }
     if {$a in $flops} { lappend out [list $a $kitflop] }
   }
-  foreach f $flops { lappend out [list $kitflop $f] }
+  foreach f $flops { if {$f ni $cans} { lappend out [list $kitflop $f] } }
+  set n [llength $cans]
+  for {set i 0} {$i < $n} {incr i} {
+    lappend out [list [lindex $cans $i] [lindex $cans [expr {($i + 1) % $n}]]]
+  }
   return $out
 }
 

@@ -31,8 +31,9 @@ they lie (`$FLOW_HOME/platforms/sky130hs`); nothing of the kit is copied.
 | routed block | `block/`, `mk/block.mk` | ISCAS-85 c432 on kit hs cells behind our headers (ORFS); merged GDS DRC/LVS, STA, standby current (`reports/block*.txt`) |
 | release 2: retention flip-flops | `cells/srdfxtp`, `cells/srdfrtp`, `cells/srlfdfxtp`, [docs/cells.md](docs/cells.md) | retention D flip-flop, its reset variant and the leakage-feedback flip-flop (LFBFF: fast nfet_01v8_lvt / pfet_01v8 slave gate on sleep and feedback devices), slave on KAPWR; every view and check of a release-1 cell; retention voltage by `make retention` (`reports/retention.txt`, run by `make test`) |
 
-Not done yet: canary variants, and release 3 (canary banks, corner table,
-mismatch).
+| release 2: canary flip-flops | `cells/cells.tcl` (srdfxtpc1s1..4, c0s1..4), [docs/cells.md](docs/cells.md) | srdfxtp_1 with one storage NAND's nfets widened: four steps per polarity losing their state above the core cell in thermometer order at tt 25 C, ss 25 C and ss 100 C (order check and a flipped-ratio damaged copy in `make test`, `reports/retention.txt`) |
+
+Not done yet: release 3 (nine-step canary banks, corner table, mismatch).
 
 ## Layout of the project
 

@@ -199,3 +199,52 @@ pfet_01v8 instead raises the current to 27 pA (subthreshold), so hvt stays.
 The way down is a topology with one pfet drain on each stored node
 (clocked-inverter slave) and no KAPWR-nwell pfet gated by the loop. That is
 future generator work, not a sizing change.
+
+## Canary flip-flops (release 2)
+
+A canary is the retention flip-flop `srdfxtp_1` drawn by the same generator
+with one storage-loop NAND's nfets widened (its P/N ratio lowered), so that
+it loses one state at a higher KAPWR than the core cell; a standby controller
+lowers KAPWR until a canary fails and backs off.
+
+- **Names.** `srdfxtpc1sK_1` loses a stored 1 early (the qs NAND's nfets,
+  `wn1`, pull qs down harder), `srdfxtpc0sK_1` a stored 0 (the qbs NAND's,
+  `wn2`); K = 1..4 is the step, 1 nearest the core cell, 4 failing first.
+  Each is one line of `cells/cells.tcl` (`canary 1 step 2 wn1 0.50`): the
+  parameters `canary`/`step` name the cell's place in the ladder and draw
+  nothing; the widths do the skewing.  Same function, pins, Verilog model
+  (a wrapper module per cell), Liberty characterisation and every check of
+  a library cell; each hand schematic differs from `srdfxtp_1`'s in those
+  two nfets only.
+- **Widths: 0.46, 0.50, 0.54, 0.70 um** (core 0.42) for both polarities.
+  The failure voltage moves with the log of the ratio and flattens at the
+  slow corners: measured on variants, wn 0.42 -> 0.93 moves hold-1
+  75 -> 130 mV at tt, 130 -> 190 mV at ss 25 C (flat from 0.56 on) and
+  160 -> 210 mV at ss 100 C.  The pfet widths are no knob: the
+  pfet_01v8_hvt models are binned by width, and widening the qbs NAND's
+  pfets moved hold-1 +15, +10, 0, -5 mV at tt for 0.56 .. 1.12 um.
+- **Spacing.** Aim 10 mV a step at tt (one step of a controller that scales
+  in 10 mV steps), minimum 5 mV at every corner (the DC sweep's step):
+  four steps and the gap to the core share only 50-60 mV at ss, so wider
+  steps do not fit under wn 0.93 (the nmos band), and closer ones could
+  not be told apart.  Measured (reports/retention.txt, canary ladder),
+  steps 1..4 in mV, core in brackets:
+
+  | state | tt 25 C | ss 25 C | ss 100 C |
+  |---|---|---|---|
+  | hold-1 | (75) 90 95 100 120 | (130) 145 160 175 195 | (160) 175 185 195 205 |
+  | hold-0 | (75) 90 95 100 120 | (135) 145 160 175 190 | (160) 175 185 195 205 |
+
+  The tt gaps are 15/5/5/20 mV: the aim is missed between steps 1-3.
+  Whether mismatch reorders steps 5-10 mV apart is the mismatch issue's
+  question; until it is answered a controller should not trust a single
+  step.
+- **Checks.** `make test` runs the order check (`::icary::ret::ladder`) on
+  the extracted cells at tt 25 C, ss 25 C and ss 100 C, and a damaged copy
+  (`tests/cases/mutants-ret/canary_flipped.tcl`: step 2 of the hold-1
+  ladder with the other NAND widened) that the order check must catch: it
+  holds a 1 down to 40 mV, below step 1 and the core.
+- **Abutment.** A canary's 2 um at each edge (every layer) and its width are
+  its core cell's (tests/abut.test checks it), so in the abutment rows the
+  canaries stand in a ring (each left of the next, each pair after a tap)
+  instead of in every pair.
