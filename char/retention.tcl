@@ -91,8 +91,19 @@
 #               nmos band).  Whether mismatch reorders steps this close is
 #               the mismatch issue's question (Monte-Carlo); until it is
 #               answered a controller should back off one step.
+# loop        the closed-loop testbench (tcl/icary/loop.tcl, make loop): the
+#               controller's KAPWR step (V; each level held ptc hold_s, as
+#               the DC sweep), the level its canary pass goes down to
+#               (bottom, V), the hold after backing off (settle_s, s), the
+#               core cells it runs for and its policies (first: every canary
+#               watched; step1: the step-1 canaries only; bottom: the damaged
+#               controller that ignores them and settles one step above
+#               bottom, which must lose the core's state).  10 mV: the
+#               ladder's aim; 100 s: ten dwells, longer than any relaxation
+#               seen at tt (ms to s).
 set retention {
   canary {spacing 0.005 aim 0.010}
+  loop {step 0.010 bottom 0.05 settle_s 100 cores {sky130_icary_sc_hsr__srdfxtp_1} policies {first step1 bottom}}
   corners {
     tt_025C {section tt temp 25}
     ss_025C {section ss temp 25}

@@ -49,3 +49,21 @@ $(RR)/mut_%.txt: tests/cases/mutants-ret/%.tcl $(B)/gds/ret/mut_%.gds $(RET_SRC)
 
 reports/retention.txt: $(RET_RPT) $(RET_SIZ_RPT) $(RET_MUT_RPT) scripts/retention.tcl tcl/icary/retention.tcl
 	$(TCLSH) scripts/retention.tcl summary $@ $(abspath $(RET_RPT) $(RET_SIZ_RPT) $(RET_MUT_RPT))
+
+# closed-loop standby voltage scaling (tcl/icary/loop.tcl): one job per
+# (core cell, corner) on the extractions of the core and its canaries, with
+# the core's retention voltages at every corner (the open-loop level)
+#   make loop   -> $(R)/loop/ and the committed table reports/closed-loop.txt
+LOOP_CORES := $(shell $(TCLSH) scripts/loop.tcl cores)
+LOOP_RPT   := $(foreach c,$(LOOP_CORES),$(foreach k,$(RET_CORNERS),$(R)/loop/$(c).$(k).txt))
+.PHONY: loop
+loop: reports/closed-loop.txt
+CHECK_TARGETS += reports/closed-loop.txt
+define LOOP_RULE
+$(R)/loop/%.$(1).txt: $(foreach c,$(RET_CELLS),$(B)/sim/ext/$(c).rc.spice) $(RET_RPT) $(RET_SRC) tcl/icary/loop.tcl scripts/loop.tcl
+	mkdir -p $$(dir $$@)
+	$(TCLSH) scripts/loop.tcl run $$* $(1) $(abspath $(B)/sim/ext) $(abspath $(RR)) $$(abspath $$@)
+endef
+$(foreach k,$(RET_CORNERS),$(eval $(call LOOP_RULE,$(k))))
+reports/closed-loop.txt: $(LOOP_RPT) scripts/loop.tcl tcl/icary/loop.tcl
+	$(TCLSH) scripts/loop.tcl summary $@ $(abspath $(LOOP_RPT))

@@ -234,16 +234,18 @@ proc ::icary::ret::_cname {state combo} {
 # an error, never a figure).  The input combinations run one after the
 # other (alter) in the same deck.
 #   which: auto (every combination at the corners of combos_all_at, the two
-#   extremes elsewhere), extremes, or zero (every input at 0 V).
-proc ::icary::ret::_dcdeck {cell ci corner rc ports state dir {which auto}} {
+#   extremes elsewhere), extremes, or zero (every input at 0 V).  levels: the
+#   KAPWR levels, from vstart (default: _levels; the closed loop, loop.tcl).
+proc ::icary::ret::_dcdeck {cell ci corner rc ports state dir {which auto} {levels ""}} {
   lassign [dict get $ci ret nodes] one zero
   set vdd [config vstart]
   set hold [config ptc hold_s]
   set ramp [config ptc ramp_s]
+  if {$levels eq ""} { set levels [_levels] }
   set pts [list 0 $vdd]
   set prev $vdd
   set t $hold
-  foreach v [lrange [_levels] 1 end] {
+  foreach v [lrange $levels 1 end] {
     lappend pts [format %.9g $t] $prev [format %.9g [expr {$t + $ramp}]] $v
     set t [expr {$t + $ramp + $hold}]
     set prev $v
@@ -426,12 +428,13 @@ proc ::icary::ret::_vret {rows col sep} {
 # rows {KAPWR sep ikap} of a DC sweep file: the solution at the end of
 # each step's hold; and the steps whose pair still moved by more than
 # `ptc settle_v` over the last tenth of the hold (not at rest)
-proc ::icary::ret::_dcrows {file sep} {
+proc ::icary::ret::_dcrows {file sep {levels ""}} {
   lassign [_readdata $file] hdr raw
   set hold [config ptc hold_s]
   set ramp [config ptc ramp_s]
   set tol [config ptc settle_v]
-  set n [llength [_levels]]
+  if {$levels eq ""} { set levels [_levels] }
+  set n [llength $levels]
   set rows {}
   set unsettled {}
   set j 0

@@ -32,6 +32,7 @@ they lie (`$FLOW_HOME/platforms/sky130hs`); nothing of the kit is copied.
 | release 2: retention flip-flops | `cells/srdfxtp`, `cells/srdfrtp`, `cells/srlfdfxtp`, [docs/cells.md](docs/cells.md) | retention D flip-flop, its reset variant and the leakage-feedback flip-flop (LFBFF: fast nfet_01v8_lvt / pfet_01v8 slave gate on sleep and feedback devices), slave on KAPWR; every view and check of a release-1 cell; retention voltage by `make retention` (`reports/retention.txt`, run by `make test`) |
 
 | release 2: canary flip-flops | `cells/cells.tcl` (srdfxtpc1s1..4, c0s1..4), [docs/cells.md](docs/cells.md) | srdfxtp_1 with one storage NAND's nfets widened: four steps per polarity losing their state above the core cell in thermometer order at tt 25 C, ss 25 C and ss 100 C (order check and a flipped-ratio damaged copy in `make test`, `reports/retention.txt`) |
+| closed-loop standby scaling | `tcl/icary/loop.tcl`, `reports/closed-loop.txt` | a testbench plays the controller on the extracted core and canary cells: KAPWR down in 10 mV steps until a canary fails, one step back, 100 s hold; the core keeps both states there (DC and transient) at tt, ss 25 C and ss 100 C, and a controller that ignores the canaries loses them |
 
 Not done yet: release 3 (nine-step canary banks, corner table, mismatch).
 
@@ -63,7 +64,9 @@ build/                      everything generated (git-ignored)
 modes), `make cells`, `make drc`, `make lvs`, `make wellbias`, `make mutants`,
 `make sim`, `make lef` and `make lib` (regenerate the committed views),
 `make lefcheck`, `make libcheck`, `make resim`, `make xor`, `make kitcompare`,
-`make block` / `make block-check`, `make checks` (every report), `make images`
+`make block` / `make block-check`, `make retention` (retention voltages and the
+canary ladder, `reports/retention.txt`), `make loop` (the closed-loop standby
+testbench, `reports/closed-loop.txt`), both run by `make test`, `make checks` (every report), `make images`
 (PNGs in `build/images/`, `docs/template.png`, `build/block/icary_block.png`),
 `make test` (timed stages, `build/ci-times.txt`; `reports/ci-times.txt` is a copy from a clean clone on 2 cores), `make clean`.
 

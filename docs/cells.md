@@ -248,3 +248,40 @@ lowers KAPWR until a canary fails and backs off.
   its core cell's (tests/abut.test checks it), so in the abutment rows the
   canaries stand in a ring (each left of the next, each pair after a tap)
   instead of in every pair.
+
+## Closed-loop standby scaling (`make loop`, reports/closed-loop.txt)
+
+A testbench (not a regulator circuit) plays the standby controller on the
+extracted cells: KAPWR goes down from 1.8 V in 10 mV steps, each held 10 s
+(the retention sweep's dwell); the controller stops at the first level at
+which a watched canary has lost its state, backs off one step and holds
+100 s.  The core flip-flop follows the same KAPWR waveform in both states
+and must still hold them at the end; the retention transient (store, KAPWR
+to the settled level for 1 ms, back, restore, read Q) confirms it.  Each
+cell runs in its own deck on the same waveform (they share only the forced
+KAPWR, so this is exact).
+
+- Policy `first` watches every canary (the first to fail, always step 4,
+  stops it); `step1` watches the two step-1 canaries; `bottom` is the
+  damaged controller that ignores them and settles at 60 mV: the core loses
+  its state at every corner, so the check can fail.
+- The open-loop reference is the best fixed KAPWR that keeps state at the
+  worst corner simulated: the highest core retention voltage over tt 25 C,
+  ss 25 C and ss 100 C (160 mV, ss 100 C).
+- Standby power of the core flip-flop (mean of its two states), measured:
+
+  | corner | policy | settles at (core) | P at 1.8 V | P settled | P open loop | x 1.8 V | x open loop |
+  |---|---|---|---|---|---|---|---|
+  | tt 25 C | first | 120 (75) mV | 13.6 pW | 0.0048 pW | 0.0070 pW | 2822 | 1.45 |
+  | tt 25 C | step1 | 90 mV | | 0.0033 pW | | 4095 | 2.10 |
+  | ss 25 C | first | 200 (135) mV | 13.3 pW | 0.0052 pW | 0.0039 pW | 2560 | 0.75 |
+  | ss 25 C | step1 | 150 mV | | 0.0036 pW | | 3732 | 1.09 |
+  | ss 100 C | first | 210 (160) mV | 80.6 pW | 7.30 pW | 5.45 pW | 11 | 0.75 |
+  | ss 100 C | step1 | 180 mV | | 6.20 pW | | 13 | 0.88 |
+
+  Against open loop, the closed loop gains at the fast corner only (tt:
+  1.45x watching every canary, 2.10x watching step 1); at the worst corner
+  it pays for its margin (0.75-0.88x), as the first reference's argument
+  expects (its > 2x over open loop at 0.13 um is context, not a pass mark).
+  At ss 100 C junction leakage, which hardly depends on KAPWR, keeps the
+  saving against 1.8 V at 11-13x.
