@@ -17,7 +17,7 @@ include mk/config.mk
 # appends its report targets to CHECK_TARGETS
 CHECK_TARGETS :=
 .DEFAULT_GOAL := all
--include mk/views.mk mk/sim.mk mk/char.mk mk/retention.mk mk/block.mk
+-include mk/views.mk mk/sim.mk mk/char.mk mk/retention.mk mk/block.mk mk/bank.mk
 
 .PHONY: all setup refs primitives cells drc lvs checks mutants wellbias test clean images help
 all: setup refs primitives cells
@@ -122,7 +122,7 @@ $(R)/minedges/%.txt: $(B)/gds/%.gds $(CHECK_SRC)
 
 # every damaged copy, the check that caught it and its message (committed)
 reports/mutants.txt: $(MUT_RPT) $(filter $(R)/sim/mut_%,$(SIM_MUT_RPT)) $(LEF_RPT) $(XOR_RPT) \
-    $(R)/char/libcheck.txt $(R)/char/resim.txt $(BLK_FAULTS) $(BLK_STANDBY_FAULT) $(RET_MUT_RPT) scripts/mutants_report.tcl
+    $(R)/char/libcheck.txt $(R)/char/resim.txt $(BLK_FAULTS) $(BLK_STANDBY_FAULT) $(RET_MUT_RPT) $(LOOP_RPT) scripts/mutants_report.tcl
 	$(TCLSH) scripts/mutants_report.tcl $(abspath $(R)) $(abspath $(BB)) $@
 
 # short tables a reviewer reads in a diff (committed)
@@ -132,7 +132,7 @@ reports/minedges.txt: $(foreach n,$(notdir $(basename $(PRIM_GDS))),$(R)/minedge
 	$(TCLSH) scripts/summary.tcl minedges $(abspath $(R)) $@ $(notdir $(basename $(PRIM_GDS)))
 
 # ---- pictures ------------------------------------------------------------
-images: $(foreach n,$(LAYOUTS),$(B)/images/$(n).png) docs/template.png
+images: $(foreach n,$(LAYOUTS) $(BANKS),$(B)/images/$(n).png) docs/template.png
 $(B)/images/%.png: $(B)/gds/%.gds scripts/klayout_png.rb
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -rd gds=$(abspath $<) -rd png=$(abspath $@) -r scripts/klayout_png.rb

@@ -36,8 +36,8 @@ lappend ::icary::cells \
   sky130_icary_sc_hsr__srdfxtpc1s1_1 srdfxtp min {canary 1 step 1 wn1 0.46} \
   sky130_icary_sc_hsr__srdfxtpc1s2_1 srdfxtp min {canary 1 step 2 wn1 0.50} \
   sky130_icary_sc_hsr__srdfxtpc1s3_1 srdfxtp min {canary 1 step 3 wn1 0.54} \
-  sky130_icary_sc_hsr__srdfxtpc1s4_1 srdfxtp min {canary 1 step 4 wn1 0.70} \
+  sky130_icary_sc_hsr__srdfxtpc1s4_1 srdfxtp min {canary 1 step 4 wn1 0.74} \
   sky130_icary_sc_hsr__srdfxtpc0s1_1 srdfxtp min {canary 0 step 1 wn2 0.46} \
   sky130_icary_sc_hsr__srdfxtpc0s2_1 srdfxtp min {canary 0 step 2 wn2 0.50} \
   sky130_icary_sc_hsr__srdfxtpc0s3_1 srdfxtp min {canary 0 step 3 wn2 0.54} \
-  sky130_icary_sc_hsr__srdfxtpc0s4_1 srdfxtp min {canary 0 step 4 wn2 0.70}
+  sky130_icary_sc_hsr__srdfxtpc0s4_1 srdfxtp min {canary 0 step 4 wn2 0.74}

@@ -101,8 +101,30 @@
 #               bottom, which must lose the core's state).  10 mV: the
 #               ladder's aim; 100 s: ten dwells, longer than any relaxation
 #               seen at tt (ms to s).
+# bank        the canary banks' thermometer readout (tcl/icary/bank.tcl,
+#               docs/cells.md): per level a write at 1.8 V, retention at the
+#               level, a restore and a read.  edge_s: CLK, D and SLEEP_B
+#               edges (1 ns, within the Liberty slews); vpwr_s: VPWR's edges
+#               (100 ns, a header-gated rail's); gap_s: between events;
+#               tmax_s: the solver's largest step (its smallest grows with
+#               it); ramp_s, ramp_step_s: KAPWR's ramps and their PWL point
+#               spacing (50 ms, 200 points at ss: 5 ms ramps lost c1s1's 1 at 150
+#               mV, 5 mV above its DC figure, at ss 25 C, and 0.5 ms ramps
+#               c1b7's at its DC figure at tt; 50 ms keep both; with 20
+#               points gear mis-integrated the ramp back at ss 25 C and c1s2
+#               lost its 1 at 170 mV in the bank, DC 160; 200 and 2000
+#               points keep it; per corner: at tt, where the nodes are
+#               about ten times faster, 20 and 200 points gave the same
+#               code at every level in both banks, and 20 take a sixth of
+#               the time); agree: each
+#               step must read lost at or below its DC retention voltage
+#               and at most this (V) below it -- two levels of 10 mV;
+#               levels: per corner {top bottom step} (V) of KAPWR, from
+#               above every bank step's failure to below the core cell's
+#               retention voltage, in 10 mV.
 set retention {
   canary {spacing 0.005 aim 0.010}
+  bank {agree 0.02 tmax_s 1 edge_s 1e-9 vpwr_s 1e-7 gap_s 2e-6 ramp_s 5e-2 ramp_step_s {tt_025C 2.5e-3 ss_025C 2.5e-4 ss_100C 2.5e-4} levels {tt_025C {0.22 0.06 0.01} ss_025C {0.28 0.12 0.01} ss_100C {0.26 0.15 0.01}}}
   loop {step 0.010 bottom 0.05 settle_s 100 cores {sky130_icary_sc_hsr__srdfxtp_1} policies {first step1 bottom}}
   corners {
     tt_025C {section tt temp 25}

@@ -1,5 +1,6 @@
 # scripts/cell.tcl -- Magic batch: draw one library cell and write its GDS.
-#   ICARY_CELL  cell name (from cells/cells.tcl)
+#   ICARY_CELL  cell name (from cells/cells.tcl, or a canary bank's own cell
+#               from bank/banks.tcl)
 #   ICARY_OUT   output directory (absolute)
 #   ICARY_VARIANT  optional: name of a sizing variant of the cell, drawn with
 #               ICARY_PARAMS (merged over the cell's parameters) and
@@ -9,9 +10,13 @@ if {[catch {
   package require icary::draw
   source [file join $::icary::root scripts lib build.tcl]
   source [file join $::icary::root cells cells.tcl]
-  set cell [::icary::build::env ICARY_CELL [lmap {n f m p} $::icary::cells {set n}]]
+  # the library cells and the canary banks' own cells (bank/banks.tcl)
+  source [file join $::icary::root tcl icary bank.tcl]
+  set all $::icary::cells
+  foreach {n f p} [::icary::bank::cells] { lappend all $n $f min $p }
+  set cell [::icary::build::env ICARY_CELL [lmap {n f m p} $all {set n}]]
   set out [::icary::build::env ICARY_OUT]
-  foreach {n func mode params} $::icary::cells {
+  foreach {n func mode params} $all {
     if {$n eq $cell} break
   }
   namespace eval ::icary::cells {}

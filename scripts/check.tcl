@@ -21,9 +21,15 @@ proc layout_mode {gds} {
 }
 
 # The reference netlist of a layout: primitives -> written from their
-# parameters next to the GDS; cells -> the hand schematic.
+# parameters next to the GDS; cells -> the hand schematic; a canary bank ->
+# its netlist written from bank/banks.tcl next to its GDS.
 proc reference {gds top} {
   foreach {n f m p} $::icary::cells {
+    if {$n eq $top} { return [file join $::icary::root cells $f $n.spice] }
+  }
+  # a canary bank's own cell: its hand schematic beside the library's
+  source [file join $::icary::root tcl icary bank.tcl]
+  foreach {n f p} [::icary::bank::cells] {
     if {$n eq $top} { return [file join $::icary::root cells $f $n.spice] }
   }
   return [file rootname $gds].ref.spice
@@ -39,6 +45,42 @@ proc tally {file} {
     dict incr t [list $model [format %.3f $w] [format %.3f $l]]
   }
   return $t
+}
+
+# Device tally of subckt TOP in a hierarchical netlist (a canary bank's
+# reference: .include of the cells' schematics, X lines of subckts): every
+# device of TOP and of the subckts it instantiates, counted through.
+proc reftally {file top} {
+  set subs {}
+  set files [list $file]
+  set text ""
+  while {[llength $files]} {
+    set f [lindex $files 0]; set files [lrange $files 1 end]
+    set x [string map [list "\n+" " "] [::icary::readfile $f]]
+    append text $x\n
+    foreach {- inc} [regexp -all -inline -line {^\.include\s+"?([^"\s]+)"?} $x] { lappend files $inc }
+  }
+  set cur ""
+  foreach line [split $text \n] {
+    if {[regexp {^\.subckt\s+(\S+)} $line -> cur]} { dict set subs $cur {} ; continue }
+    if {[regexp {^\.ends} $line]} { set cur ""; continue }
+    if {$cur ne "" && [regexp {^[Xx]} $line]} { dict lappend subs $cur $line }
+  }
+  proc _t {subs c} {
+    set t {}
+    foreach line [dict get $subs $c] {
+      if {[regexp {^[XxMm]\S*\s.*?(sky130_fd_pr__\S+)(.*)$} $line -> model rest]} {
+        regexp {\mw=(\S+)} $rest -> w
+        regexp {\ml=(\S+)} $rest -> l
+        dict incr t [list $model [format %.3f $w] [format %.3f $l]]
+      } elseif {[dict exists $subs [lindex $line end]]} {
+        dict for {k n} [_t $subs [lindex $line end]] { dict incr t $k $n }
+      }
+    }
+    return $t
+  }
+  if {![dict exists $subs $top]} { return -code error "no .subckt $top in $file" }
+  return [_t $subs $top]
 }
 
 # Port names of cell TOP in a SPICE file (.subckt line with + continuations).
@@ -79,7 +121,7 @@ try {
       set ext [::icary::tools::extract $gds $top [file join $::icary::root build ext $top]]
       set ref [reference $gds $top]
       set tl [tally [dict get $ext lvs]]
-      set tr [tally $ref]
+      set tr [reftally $ref $top]
       set same [expr {[lsort -stride 2 $tl] eq [lsort -stride 2 $tr]}]
       if {[dict size $tr] == 0} {
         # no devices: netgen has nothing to compare ("Not checked"), so compare

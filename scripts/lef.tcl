@@ -80,7 +80,13 @@ if {[catch {
   file delete -force $tmp
   file mkdir $tmp
   set macros ""
-  foreach {cell func mode params} $::icary::cells {
+  # ICARY_LEFCELLS "cell func ...": these cells instead of the library's (the
+  # canary banks' own cells, mk/bank.mk)
+  set list $::icary::cells
+  if {[info exists ::env(ICARY_LEFCELLS)] && $::env(ICARY_LEFCELLS) ne ""} {
+    set list [concat {*}[lmap {c f} $::env(ICARY_LEFCELLS) {list $c $f min {}}]]
+  }
+  foreach {cell func mode params} $list {
     set def [definition $func]
     set class [dict get $def class]
     set pins [dict get $def pins]

@@ -33,6 +33,8 @@ set rows [list \
   "kit hs dfxtp_1 copied, with the library"  $R/views/mut_xor_kitcopy_flop.txt "kit XOR" {equal [1-9]} {(equal \d+)} \
   "srdfxtp storage node qs without contacts" $R/retention/mut_qs_contacts.txt "LVS"       {lvs_match 0} {(lvs_match \d)} \
   "srdfxtp storage node qs without contacts" $R/retention/mut_qs_contacts.txt "retention" {ret_caught 1} {\nwhy ([^\n]+)} \
+  "canary srdfxtpc1s2 ratio flipped (wn2)"   $R/retention/mut_canary_flipped.txt "canary order" {ret_caught 1} {\nwhy ([^\n]+)} \
+  "standby controller ignoring the canaries" $R/loop/sky130_icary_sc_hsr__srdfxtp_1.tt_025C.txt "closed loop (core held)" {bottom_held 0} {\n(bottom_settle [^\n]+)} \
   "Liberty delay halved"                     $R/char/resim.txt               "re-simulation" {mutant_caught 1} {\n(mutant [^\n]+)} \
   "Liberty number halved / brace removed"    $R/char/libcheck.txt            "equality, OpenSTA, yosys" {mutant_number equality_caught 1} {(mutant_syntax [^\n]+)} \
   "block: routing on the kit's wrong layers" $BB/mut-layers.txt              "layer check" {verdict fail} {\n(shapes[^\n]*|[^\n]*68/20[^\n]*)} \

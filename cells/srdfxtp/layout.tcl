@@ -38,6 +38,8 @@ proc ::icary::cells::retff {who params} {
     wp1 {default 0.42 type double min 0.42 max 1.12 grid 0.005 rule difftap.2 desc "loop NAND qs: pfet width (um)"}
     wn2 {default 0.42 type double min 0.42 max 0.93 grid 0.005 rule difftap.2 desc "loop NAND qbs: nfet width (um)"}
     wp2 {default 0.42 type double min 0.42 max 1.12 grid 0.005 rule difftap.2 desc "loop NAND qbs: pfet width (um)"}
+    fn1 {default svt type enum values {svt lvt} desc "loop NAND qs: nfet flavour (svt nfet_01v8, lvt nfet_01v8_lvt)"}
+    fn2 {default svt type enum values {svt lvt} desc "loop NAND qbs: nfet flavour (svt nfet_01v8, lvt nfet_01v8_lvt)"}
     canary {default none type enum values {none 1 0} desc "canary of the core cell: the state it loses early (ladder metadata; the skew itself is wn1/wn2)"}
     step {default 0 type int min 0 max 9 desc "canary step (1 = nearest the core cell), 0 for a core cell"}
   } $params]
@@ -71,14 +73,14 @@ proc ::icary::cells::retff {who params} {
   # slave gating and the storage loop (KAPWR)
   lappend segs {gates {m cks} n {VGND - sb} p {KAPWR sb KAPWR}}
   lappend segs {gates {mb cks} n {VGND - rb} p {KAPWR rb KAPWR}}
-  lappend segs [list gates {sb qbs} n {VGND - qs} p {KAPWR qs KAPWR} wn $wn1 wp $wp1]
+  lappend segs [list gates {sb qbs} n {VGND - qs} p {KAPWR qs KAPWR} wn $wn1 wp $wp1 fn $fn1]
   if {$r} {
-    lappend segs [list gates {rb qs} n {VGND - xs} p {KAPWR qbs KAPWR} wn $wn2 wp $wp2]
-    lappend segs [list gates {rs} n {xs qbs} p {KAPWR qbs} wn $wn2 wp $wp2]
+    lappend segs [list gates {rb qs} n {VGND - xs} p {KAPWR qbs KAPWR} wn $wn2 wp $wp2 fn $fn2]
+    lappend segs [list gates {rs} n {xs qbs} p {KAPWR qbs} wn $wn2 wp $wp2 fn $fn2]
     # reset of the slave, gated by SLEEP_B (KAPWR); rst = !RESET_B is on VPWR
     lappend segs {gates {rst SLEEP_B} n {VGND - rs} p {KAPWR rs KAPWR}}
   } else {
-    lappend segs [list gates {rb qs} n {VGND - qbs} p {KAPWR qbs KAPWR} wn $wn2 wp $wp2]
+    lappend segs [list gates {rb qs} n {VGND - qbs} p {KAPWR qbs KAPWR} wn $wn2 wp $wp2 fn $fn2]
   }
   # output driver (VPWR)
   lappend segs {gates {qbs} n {VGND Q} p {VPWR Q}}

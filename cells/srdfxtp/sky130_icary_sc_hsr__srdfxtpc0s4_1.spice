@@ -1,7 +1,7 @@
 * sky130_icary_sc_hsr__srdfxtpc0s4_1 -- hand-written LVS schematic: canary of
 * sky130_icary_sc_hsr__srdfxtp_1 for state 0, step 4 of 4.  Identical to the core
 * cell's schematic except for the two nfets of the storage-loop NAND
-* qbs = !(rb & qs), w=0.70 instead of 0.42: that NAND's P/N ratio is lowered so
+* qbs = !(rb & qs), w=0.74 instead of 0.42: that NAND's P/N ratio is lowered so
 * that the cell loses a stored 0 (qs = 0, qbs = 1) early: the qbs NAND's pull-down
 * leaks harder against its pull-up,
 * at a higher KAPWR than the core cell (reports/retention.txt, canary ladder).
@@ -54,8 +54,8 @@ X37 n8 sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X38 qs qbs n8 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X39 qbs rb KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 X40 qbs qs KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-X41 n9 rb VGND VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
-X42 qbs qs n9 VNB sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
+X41 n9 rb VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+X42 qbs qs n9 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 * output Q = !qbs  (VPWR)
 X43 Q qbs VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
 X44 Q qbs VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15

@@ -630,16 +630,17 @@ proc ::icary::ret::asbase {rc top base out} {
 }
 
 # ::icary::ret::dconly --  the DC sweep of both states only, every input at
-#   0 V (the sizing study and the damaged copies).  Result {hold1 V hold0 V}
-#   ("" for a state not held even at vstart).
-proc ::icary::ret::dconly {base rc corner dir} {
+#   0 V (the sizing study and the damaged copies; one state: the canary
+#   banks' order).  Result {hold1 V hold0 V} ("" for a state not held even at
+#   vstart).
+proc ::icary::ret::dconly {base rc corner dir {states {1 0}}} {
   set ci [cellinfo $base]
   set dir [file normalize $dir]
   file mkdir $dir
   set ports [::icary::sim::ports $rc $base]
   set sep [config separation]
   set res {}
-  foreach state {1 0} {
+  foreach state $states {
     lassign [_dcdeck $base $ci $corner $rc $ports $state $dir zero] text files
     ::icary::writefile [file join $dir dc$state.sp] $text
     ::icary::tools::ngspice [file join $dir dc$state.sp]

@@ -1,0 +1,97 @@
+# mk/bank.mk -- the nine-step canary banks (bank/banks.tcl, tcl/icary/bank.tcl;
+# issue 9, release 3).  Targets:
+#   make bank        every bank: its own canaries (GDS, LVS), OpenROAD place
+#                    and route, GDS and LEF by Magic -> $(BK)/
+#   make bank-check  DRC (both decks) and LVS of every bank, its order check
+#                    and thermometer transient -> reports/banks.txt
+BK         := $(B)/bank
+BANKS      := $(shell $(TCLSH) scripts/bank.tcl banks)
+BANK_CELLS := $(shell $(TCLSH) scripts/bank.tcl cells | cut -d' ' -f1)
+BANK_SRC   := bank/banks.tcl tcl/icary/bank.tcl scripts/bank.tcl cells/cells.tcl
+BANK_CELL_GDS := $(foreach c,$(BANK_CELLS),$(B)/gds/$(c).gds)
+
+.PHONY: bank bank-check
+bank: $(foreach b,$(BANKS),$(B)/gds/$(b).gds $(BK)/$(b).lef)
+
+# the bank-only canaries' LEF (for the router; the library's is lef/)
+$(BK)/cells.lef: scripts/lef.tcl $(BANK_CELL_GDS) $(BANK_SRC) $(DEFS) | $(B)/logs
+	mkdir -p $(dir $@)
+	ICARY_LEFCELLS="$$($(TCLSH) scripts/bank.tcl cells | tr '\n' ' ')" ICARY_GDSDIR=$(abspath $(B)/gds) ICARY_OUT=$(abspath $@) \
+	  $(MAGIC) scripts/lef.tcl </dev/null > $(B)/logs/bank_lef.log 2>&1 \
+	  || { tail -20 $(B)/logs/bank_lef.log; exit 1; }
+
+$(BK)/%.v: $(BANK_SRC)
+	mkdir -p $(dir $@)
+	$(TCLSH) scripts/bank.tcl verilog $* $@
+
+# OpenROAD: one row, cells abutted in netlist order, signals routed
+$(BK)/%.def: $(BK)/%.v bank/route.tcl $(BK)/cells.lef $(LEF_OUT)
+	BANK_TOP=$* BANK_V=$(abspath $<) BANK_LEFS="$(abspath $(LEF_OUT)) $(abspath $(BK)/cells.lef)" \
+	  BANK_DEF=$(abspath $@).tmp BANK_LEF=$(abspath $(BK))/$*.lef.tmp KIT=$(KIT) \
+	  $(OPENROAD) bank/route.tcl > $(BK)/$*.route.log 2>&1 || { tail -20 $(BK)/$*.route.log; exit 1; }
+	mv $(BK)/$*.lef.tmp $(BK)/$*.lef
+	mv $@.tmp $@
+$(BK)/%.lef: $(BK)/%.def ;
+
+# the KLayout technology of the merge: the block's corrected copy of the
+# kit's sky130hs.lyt (mk/block.mk) with the LEF files of the bank's cells
+$(BK)/bank.lyt: $(BB)/sky130hs_fixed.lyt $(LEF_OUT) $(BK)/cells.lef
+	sed 's|<lef-files>merged.lef</lef-files>|<lef-files>$(KIT)/lef/sky130_fd_sc_hs.tlef</lef-files><lef-files>$(abspath $(LEF_OUT))</lef-files><lef-files>$(abspath $(BK)/cells.lef)</lef-files>|' $< > $@.tmp
+	grep -q 'cells.lef' $@.tmp && mv $@.tmp $@
+
+# the bank's GDS: DEF and the cells' GDS merged by ORFS's def2stream.py in
+# KLayout (used where it lies), its LVS reference written from the
+# description and its rule mode beside it (scripts/check.tcl reads both)
+# a static pattern rule: the library cells' $(B)/gds/$(LIB)__%.gds would
+# otherwise win on a clean tree (the .def does not exist yet)
+BANK_GDS := $(foreach b,$(BANKS),$(B)/gds/$(b).gds)
+$(BANK_GDS): $(B)/gds/sky130_icary_sc_hsr__canarybank%.gds: $(BK)/sky130_icary_sc_hsr__canarybank%.def $(BK)/bank.lyt $(CELL_GDS) $(BANK_CELL_GDS) $(BANK_SRC)
+	cd $(BK) && klayout -zz -rd design_name=$(LIB)__canarybank$* -rd in_def=$(abspath $<) \
+	  -rd in_files="$(abspath $(CELL_GDS) $(BANK_CELL_GDS))" -rd seal_file="" -rd layer_map="" \
+	  -rd out_file=$(abspath $(BK))/merged_$(LIB)__canarybank$*.gds -rd tech_file=$(abspath $(BK)/bank.lyt) \
+	  -r $(FLOW_HOME)/util/def2stream.py > $(abspath $(BK))/$(LIB)__canarybank$*.merge.log 2>&1 \
+	  || { tail -20 $(abspath $(BK))/$(LIB)__canarybank$*.merge.log; exit 1; }
+	$(TCLSH) scripts/bank.tcl spice $(LIB)__canarybank$* $(B)/gds/$(LIB)__canarybank$*.ref.spice
+	echo min > $(B)/gds/$(LIB)__canarybank$*.mode
+	mv $(BK)/merged_$(LIB)__canarybank$*.gds $@
+
+# checks of every bank: DRC in both decks and LVS (the Makefile's rules on
+# $(B)/gds/<bank>.gds), the nine-step order by the DC sweep at every
+# retention corner, the thermometer readout at BANK_TRAN_CORNERS
+# (make test: the readout at tt; make bank-ss: at ss 25 C and ss 100 C,
+# reports/banks-ss.txt -- 2 min a bank and corner, over the CI budget)
+BANK_TRAN_CORNERS := tt_025C
+BANK_SS_CORNERS   := ss_025C ss_100C
+BR := $(R)/bank
+BANK_EXT := $(foreach c,$(BANK_CELLS),$(BK)/ext/$(c).rc.spice)
+$(BK)/ext/%.rc.spice: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/sim.tcl tcl/icary/tools.tcl
+	mkdir -p $(dir $@)
+	$(TCLSH) scripts/sim.tcl extract $(abspath $<) $* $(abspath $(BK)/ext/$*) > /dev/null
+BANK_ORDER := $(foreach b,$(BANKS),$(foreach k,$(RET_CORNERS),$(BR)/$(b).$(k).order.txt))
+BANK_TRAN  := $(foreach b,$(BANKS),$(foreach k,$(BANK_TRAN_CORNERS),$(BR)/$(b).$(k).tran.txt))
+BANK_RPT   := $(foreach b,$(BANKS),$(R)/drc/$(b).magic.txt $(R)/drc/$(b).klayout.txt $(R)/lvs/$(b).txt) \
+              $(BANK_ORDER) $(BANK_TRAN)
+define BANK_CORNER_RULE
+$(BR)/%.$(1).order.txt: $(BANK_EXT) $(foreach c,$(RET_CELLS),$(B)/sim/ext/$(c).rc.spice) $(BANK_SRC) $(RET_SRC)
+	mkdir -p $$(dir $$@)
+	$(TCLSH) scripts/bank.tcl order $$* $(1) "$(abspath $(B)/sim/ext) $(abspath $(BK)/ext)" $$(abspath $$@)
+$(BR)/%.$(1).tran.txt: $(BK)/ext/%.rc.spice $(BANK_SRC) $(RET_SRC)
+	mkdir -p $$(dir $$@)
+	$(TCLSH) scripts/bank.tcl tran $$* $(1) $$(abspath $$<) $$(abspath $$@)
+endef
+$(foreach k,$(RET_CORNERS),$(eval $(call BANK_CORNER_RULE,$(k))))
+
+# the committed bank LEF must be the one the flow writes now (make bank-lef
+# copies it); the committed table is rewritten by bank-check
+.PHONY: bank-lef
+bank-lef: $(foreach b,$(BANKS),$(BK)/$(b).lef)
+	$(foreach b,$(BANKS),cp $(BK)/$(b).lef lef/$(b).lef;)
+bank-check: reports/banks.txt
+CHECK_TARGETS += reports/banks.txt
+reports/banks.txt: $(BANK_RPT) scripts/bank.tcl tcl/icary/bank.tcl
+	$(TCLSH) scripts/bank.tcl summary $@ $(abspath $(BANK_ORDER) $(BANK_TRAN))
+BANK_SS := $(foreach b,$(BANKS),$(foreach k,$(BANK_SS_CORNERS),$(BR)/$(b).$(k).tran.txt))
+.PHONY: bank-ss
+bank-ss: reports/banks-ss.txt
+reports/banks-ss.txt: $(BANK_SS) $(BANK_ORDER) scripts/bank.tcl tcl/icary/bank.tcl
+	$(TCLSH) scripts/bank.tcl summary $@ $(abspath $(filter-out %tt_025C.order.txt,$(BANK_ORDER)) $(BANK_SS))

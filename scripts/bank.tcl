@@ -1,0 +1,66 @@
+# scripts/bank.tcl -- the canary banks (tcl/icary/bank.tcl, bank/banks.tcl).
+#   tclsh scripts/bank.tcl banks              the banks' names
+#   tclsh scripts/bank.tcl cells              "cell func" of the bank-only canaries
+#   tclsh scripts/bank.tcl verilog BANK OUT   structural Verilog for OpenROAD
+#   tclsh scripts/bank.tcl spice BANK OUT     LVS reference netlist
+#   tclsh scripts/bank.tcl order BANK CORNER EXTDIRS REPORT
+#       nine-step order check by the DC sweep; each cell's RC extraction
+#       <cell>.rc.spice from the first of EXTDIRS (a list) that has it
+#   tclsh scripts/bank.tcl tran BANK CORNER RC REPORT
+#       the thermometer readout transient on the bank's RC extraction
+#   tclsh scripts/bank.tcl summary OUT REPORT...   reports/banks.txt
+# Exit 1 with a message naming the problem on any error.
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require icary
+source [file join $::icary::root tcl icary retention.tcl]
+source [file join $::icary::root tcl icary bank.tcl]
+
+proc usage {} { return "usage: tclsh scripts/bank.tcl banks | cells | verilog BANK OUT | spice BANK OUT | order BANK CORNER EXTDIRS REPORT | tran BANK CORNER RC REPORT | summary OUT REPORT..." }
+
+if {[catch {
+  switch -- [lindex $argv 0] {
+    banks { puts [join [dict keys [::icary::bank::banks]] \n] }
+    cells { foreach {c f p} [::icary::bank::cells] { puts "$c $f" } }
+    verilog - spice {
+      if {[llength $argv] != 3} { error [usage] }
+      lassign $argv what bank out
+      ::icary::writefile $out [::icary::bank::$what $bank]
+    }
+    order {
+      if {[llength $argv] != 5} { error [usage] }
+      lassign $argv - bank corner exts out
+      ::icary::ret::corner $corner
+      set d [::icary::bank::get $bank]
+      set rcof {}
+      foreach c [concat [list [dict get $d core]] [dict keys [dict get $d steps]]] {
+        foreach e $exts {
+          set f [file join $e $c.rc.spice]
+          if {[file readable $f]} { dict set rcof $c $f; break }
+        }
+        if {![dict exists $rcof $c]} { error "bank $bank: no extraction of $c in $exts" }
+      }
+      set r [::icary::bank::dcorder $bank $corner $rcof [file rootname $out].d]
+      set s ""
+      dict for {k v} $r { append s "$k $v\n" }
+      ::icary::writefile $out $s
+    }
+    tran {
+      if {[llength $argv] != 5} { error [usage] }
+      lassign $argv - bank corner rc out
+      ::icary::ret::corner $corner
+      set rows [::icary::bank::tran $bank $corner $rc [file rootname $out].d]
+      set s "bank $bank\ncorner $corner\n"
+      foreach x $rows { append s "level [lindex $x 0] [join [lindex $x 1] {}] [lindex $x 2 0]\n" }
+      ::icary::writefile $out $s
+    }
+    summary {
+      if {[llength $argv] < 3} { error [usage] }
+      ::icary::writefile [lindex $argv 1] [::icary::bank::summary [lrange $argv 2 end]]
+    }
+    default { error [usage] }
+  }
+} msg]} {
+  puts stderr "ERROR bank.tcl: $msg"
+  exit 1
+}
+exit 0

@@ -285,3 +285,71 @@ KAPWR, so this is exact).
   expects (its > 2x over open loop at 0.13 um is context, not a pass mark).
   At ss 100 C junction leakage, which hardly depends on KAPWR, keeps the
   saving against 1.8 V at 11-13x.
+
+## Nine-step canary banks (release 3; `make bank`, `make bank-check`, reports/banks.txt)
+
+`sky130_icary_sc_hsr__canarybank1` (loses a stored 1 step by step) and
+`canarybank0` (a stored 0) are blocks of the library generated from their
+description, `bank/banks.tcl`:
+
+- **Cells.** Nine canaries of srdfxtp_1 in order of weakness: the four library
+  steps (wn 0.46, 0.50, 0.54, 0.74 um) and, between and above them, five
+  bank-only cells drawn by the same generator (wn 0.48 and 0.60 um; then
+  nfet_01v8_lvt at 0.42, 0.50 and 0.60 um, because the width alone flattens
+  out at the slow corners).  Each bank-only cell has a hand schematic and
+  its own LVS.
+- **Row.** One hs row: our tap, step 1, tap, ... step 9, tap (216.48 um): every
+  diffusion within 11.8 um of a tap.  Rails and the KAPWR met2 track abut
+  through.  OpenROAD places the row and routes CLK, D, SLEEP_B and Q1..Q9
+  on met1-met4 (`bank/route.tcl`, 0 violations) and writes the abstract LEF
+  (`lef/<bank>.lef`, committed, checked against regeneration).  ORFS's
+  `def2stream.py` merges the GDS in KLayout with the block's corrected
+  technology file.  The GDS is clean in both DRC decks, and LVS matches the
+  netlist written from the description.
+- **Readout.** The bank sits in the gated domain it watches (VPWR virtual).
+  For each KAPWR level the controller:
+  1. writes the test value at 1.8 V (D, a CLK pulse, D back to 0);
+  2. takes SLEEP_B low, VPWR off, ramps KAPWR to the level in 50 ms, holds
+     it, ramps it back in 50 ms;
+  3. turns VPWR on (100 ns edge), takes SLEEP_B high with CLK low and reads
+     Q1..Q9.
+
+  A canary that lost the value reads the other one.  The count of lost
+  values is a thermometer code; Q9 flips first.  The Verilog model
+  (`bank/sky130_icary_sc_hsr__canarybank.functional.v`) is logical only.
+  What the simulations taught (standalone canaries and the banks):
+  - **KAPWR slew.** A pair that sits just above its fold is moved by the
+    ramp: at tt, c1b7 (DC 190 mV) lost its 1 at 190 mV with 0.5 ms ramps
+    and kept it with 5 ms and 50 ms ramps; at ss 25 C, where every node is
+    about ten times slower, c1s1 (DC 145 mV) lost its 1 at 150 mV with
+    5 ms ramps and kept it with 50 ms ramps.  A controller ramps KAPWR at
+    36 mV/ms or slower (50 ms for 1.8 V).
+  - **Write every time.** Stepping down without a new write, a canary that
+    lost the value at one level loses the other value too once KAPWR falls
+    below the core cell's own retention voltage, and reads "held" again.
+  - **Solver steps before a fast edge.** After a hold of seconds ngspice's
+    step is ~0.1 ms; at the next fast VPWR edge it collapses to ~1 ns, and
+    gear then put pairs on the wrong side: c1b9 alone (tt), a clean lost 0
+    at 90 mV, came back as 1 after a 10 ns VPWR edge.  Started from the same
+    node voltages (every node set by .ic), with any step limit from 10 ps
+    to 5 ns, the edge does nothing -- the restore is sound and the flip was
+    the solver's.  The readout deck therefore walks the step down with
+    breakpoints a decade apart before each restore edge and before each
+    ramp back (`::icary::bank::_ladder`).  The ramps' own PWL points bound
+    the step inside them: with 20 points a 50 ms ramp back was
+    mis-integrated at ss 25 C (c1s2 in the bank lost its 1 at 170 mV, DC
+    160 mV, under every step limit and VPWR edge tried); with 200 and 2000
+    points it keeps it, so the deck uses 200.
+- **Order.** The DC retention sweep of every step (every input at 0 V, the
+  bank's condition) must rise by at least 5 mV a step above the core cell
+  at tt 25 C, ss 25 C and ss 100 C.  It does for both banks; at tt the
+  steps read 85/90/95/100/110/120/190/195/200 mV against the core's 75 mV.
+  The gap between 120 and 190 mV is the width/flavour jump.
+- **Transient.** The readout above runs on the bank's RC extraction, with
+  KAPWR down in 10 mV levels held 10 s each (the DC sweep's dwell), one
+  transient per bank and corner (about 2 min on one core).
+  - At tt, `make test` runs it (reports/banks.txt): the code counts 0 -> 9
+    with no bubble in both banks down to the core's 75 mV, and each step
+    reads lost at or at most 20 mV below its DC figure.
+  - At ss 25 C and ss 100 C, `make bank-ss` runs it into the committed
+    `reports/banks-ss.txt`; `tests/bank.test` checks that file.
