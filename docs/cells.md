@@ -345,6 +345,19 @@ description, `bank/banks.tcl`:
   at tt 25 C, ss 25 C and ss 100 C.  It does for both banks; at tt the
   steps read 85/90/95/100/110/120/190/195/200 mV against the core's 75 mV.
   The gap between 120 and 190 mV is the width/flavour jump.
+- **Spacing, and what it is for.** The spacing aimed for is the ladder's:
+  10 mV at tt (one step of a controller that moves KAPWR in 10 mV steps, so
+  each level it visits near the core cell changes the code by about one),
+  at least 5 mV everywhere (the DC sweep's resolution: closer steps could
+  not be told apart).  Steps 1-6 give 5-10 mV at tt and 5-20 mV at ss: that
+  is where a controller stops, 10-45 mV above the core cell.  Steps 7-9
+  (nfet_01v8_lvt) sit 70 mV higher at tt and 10-30 mV higher at ss: the
+  width alone saturates at the nmos band (wn 0.93 um), and the lvt flavour
+  is the next knob the generator has.  They warn early and read the corner
+  (at ss 25 C they fail 30 mV above step 6, at tt 70 mV) rather than guard
+  the core.  Whether mismatch reorders 5 mV steps is the mismatch issue's
+  question (Monte-Carlo); until it is answered a controller backs off one
+  step.
 - **Transient.** The readout above runs on the bank's RC extraction, with
   KAPWR down in 10 mV levels held 10 s each (the DC sweep's dwell), one
   transient per bank and corner (about 2 min on one core).
