@@ -186,6 +186,18 @@ test tools-3.1c {extract: canonical_caps orders C lines, keeps values and the re
        [regexp -all -line {^C\d+ } $ca] [string match "*R0 A A.n1 10\nC0 A B 1f\n*" $ca]
 } -result {1 0 3 1}
 
+# Magic also prints a value's 6th digit differently from run to run
+# (1.70989f / 1.7099f for the same GDS): values are kept to 4 digits, so
+# that noise vanishes and a real change (1.712f) stays visible.
+test tools-3.1d {extract: canonical_caps rounds values to 4 significant digits} -body {
+  set a ".subckt x A B\nC0 B A 1.70989f\nC1 A VGND -0\n.ends\n"
+  set b [string map {1.70989f 1.7099f} $a]
+  set c [string map {1.70989f 1.712f} $a]
+  list [expr {[::icary::tools::canonical_caps $a] eq [::icary::tools::canonical_caps $b]}] \
+       [expr {[::icary::tools::canonical_caps $a] eq [::icary::tools::canonical_caps $c]}] \
+       [regexp -inline -line {^C0 .*$} [::icary::tools::canonical_caps $a]] [::icary::tools::_cap4 0.00362f] [::icary::tools::_cap4 x1]
+} -result {1 0 {{C0 A B 1.71f}} 0.00362f x1}
+
 test tools-3.2 {extract: unknown top cell is an error, no netlist left} -body {
   list [catch {::icary::tools::extract $::HDGDS no_such_cell $::T/ext/none} m] \
     [string match {*extract: Magic extraction failed*} $m] \
