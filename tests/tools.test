@@ -187,12 +187,12 @@ test tools-3.1c {extract: canonical_caps orders C lines, keeps values and the re
 } -result {1 0 3 1}
 
 # Magic also prints a value's 6th digit differently from run to run
-# (1.70989f / 1.7099f for the same GDS): values are kept to 4 digits, so
-# that noise vanishes and a real change (1.712f) stays visible.
-test tools-3.1d {extract: canonical_caps rounds values to 4 significant digits} -body {
+# (1.70989f / 1.7099f for the same GDS): values are kept to 3 digits, so
+# that noise vanishes and a real change (1.72f) stays visible.
+test tools-3.1d {extract: canonical_caps rounds values to 3 significant digits} -body {
   set a ".subckt x A B\nC0 B A 1.70989f\nC1 A VGND -0\n.ends\n"
   set b [string map {1.70989f 1.7099f} $a]
-  set c [string map {1.70989f 1.712f} $a]
+  set c [string map {1.70989f 1.72f} $a]
   list [expr {[::icary::tools::canonical_caps $a] eq [::icary::tools::canonical_caps $b]}] \
        [expr {[::icary::tools::canonical_caps $a] eq [::icary::tools::canonical_caps $c]}] \
        [regexp -inline -line {^C0 .*$} [::icary::tools::canonical_caps $a]] [::icary::tools::_cap4 0.00362f] [::icary::tools::_cap4 x1]

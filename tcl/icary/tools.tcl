@@ -370,13 +370,13 @@ proc ::icary::tools::extract {gds top outdir {flat 0}} {
   return [dict create lvs $lvs rc $rc]
 }
 
-# a capacitance value ("1.70989f", "0.0058f", "-0", "2.1e-3f") to 4
+# a capacitance value ("1.70989f", "0.0058f", "-0", "2.1e-3f") to 3
 # significant digits, its unit suffix kept; anything else unchanged
 proc ::icary::tools::_cap4 {v} {
   if {![regexp {^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$} $v -> n u]} { return $v }
   if {![string is double -strict $n]} { return $v }
   if {$n == 0} { return 0$u }
-  return [format %.4g $n]$u
+  return [format %.3g $n]$u
 }
 
 # ::icary::tools::canonical_caps --
@@ -385,11 +385,13 @@ proc ::icary::tools::_cap4 {v} {
 #   move in the 6th digit with the order.  Within each .subckt the C lines
 #   are rewritten with the two nodes in sorted order, sorted, renumbered
 #   C0..Cn-1, and put where the first C line was.  Their values are
-#   rounded to 4 significant digits: Magic also prints a value's 6th digit
-#   differently from run to run (srdfxtpc1s1_1: 1.70989f in one clean
-#   clone, 1.7099f in another, same GDS), which moved a setup bisection and
-#   failed the Liberty equality check at tolerance 0; 4 digits is far
-#   inside the extraction's own accuracy.  Nothing else changes.
+#   rounded to 3 significant digits: Magic also prints a value's 5th-6th
+#   digit differently from one checkout to another (srdfxtpc1s1_1: 1.70989f
+#   in one clean clone, 1.7099f in another, same GDS), which moved a setup
+#   bisection and failed the Liberty equality check at tolerance 0; with 4
+#   digits a third clone still differed (srdfxtpc1s3_1: 0.1897f / 0.1896f).
+#   3 digits (0.1-1 %) is far inside the extraction's own accuracy; it
+#   makes such a flip rarer, not impossible.  Nothing else changes.
 # Arguments: text  netlist text
 # Results: the canonical text
 proc ::icary::tools::canonical_caps {text} {
