@@ -3,11 +3,15 @@
 #   (b) an RC netlist: devices + parasitic C (to substrate and coupling,
 #       cthresh 0) + resistance networks (extresist).
 #
-# Run (arguments through the environment; all paths absolute):
-#   ICARY_GDS=/abs/x.gds ICARY_TOP=cell ICARY_WORKDIR=/abs/build/ext/cell \
-#   ICARY_LVS=/abs/cell_lvs.spice ICARY_RC=/abs/cell_rc.spice \
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#         scripts/magic_extract.tcl </dev/null
+# Run (arguments through the environment), as ::icary::tools::extract does:
+#   cd WORK; cp X.gds in.gds; cp scripts/magic_extract.tcl magic.tcl
+#   env -i PATH=... HOME=/tmp PDK_ROOT=... PDK=... ICARY_GDS=in.gds \
+#     ICARY_TOP=cell ICARY_WORKDIR=. ICARY_LVS=lvs.spice ICARY_RC=rc.spice \
+#     setarch x86_64 -R magic -dnull -noconsole \
+#     -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic.tcl </dev/null
+# Relative names, a fixed environment and no address randomisation make
+# the RC netlist the same byte for byte in any checkout (see _magic_pinned
+# in tcl/icary/tools.tcl); absolute paths also work.
 #
 # All .ext/.sim/.nodes/.res.ext files go into ICARY_WORKDIR (the script cd's
 # there; cells read from GDS have no file path, so Magic writes to the cwd).
@@ -48,7 +52,7 @@ if {[catch {
     ext2spice hierarchy off
     ext2spice subcircuit top on
   }
-  set tlvs $lvs.tmp[pid]
+  set tlvs $lvs.tmp
   ext2spice -o $tlvs
   if {![file exists $tlvs]} { error "magic_extract.tcl: ext2spice wrote no LVS netlist" }
 
@@ -66,7 +70,7 @@ if {[catch {
   ext2spice hierarchy on
   ext2spice cthresh 0
   ext2spice extresist on
-  set trc $rc.tmp[pid]
+  set trc $rc.tmp
   ext2spice -o $trc
   if {![file exists $trc]} { error "magic_extract.tcl: ext2spice wrote no RC netlist" }
 

@@ -195,8 +195,44 @@ test tools-3.1d {extract: canonical_caps rounds values to 3 significant digits} 
   set c [string map {1.70989f 1.72f} $a]
   list [expr {[::icary::tools::canonical_caps $a] eq [::icary::tools::canonical_caps $b]}] \
        [expr {[::icary::tools::canonical_caps $a] eq [::icary::tools::canonical_caps $c]}] \
-       [regexp -inline -line {^C0 .*$} [::icary::tools::canonical_caps $a]] [::icary::tools::_cap4 0.00362f] [::icary::tools::_cap4 x1]
+       [regexp -inline -line {^C0 .*$} [::icary::tools::canonical_caps $a]] [::icary::tools::_cap3 0.00362f] [::icary::tools::_cap3 x1]
 } -result {1 0 {{C0 A B 1.71f}} 0.00362f x1}
+
+# Magic's capacitor order and last digits follow its heap layout, which
+# follows address randomisation, the size of its environment and the
+# length of its working directory.  _magic_pinned (used by extract) fixes
+# all three: two runs for directories of different depth, under
+# environments 3000 bytes apart, write the same raw RC netlist byte for
+# byte.  The damaged runner (setarch -R, but Magic run in the caller's
+# directory and environment with absolute paths, as before) writes two
+# different netlists for the same two runs: the check can fail.
+proc pinrun {dir pad pinned} {
+  file mkdir $dir
+  set ::env(ICARY_PAD) [string repeat x $pad]
+  set e [dict create ICARY_TOP sky130_fd_sc_hd__dfxtp_1 ICARY_LVS lvs.spice ICARY_RC rc.spice]
+  try {
+    if {$pinned} {
+      ::icary::tools::_magic_pinned test magic_extract.tcl \
+          [dict merge $e {ICARY_GDS in.gds ICARY_WORKDIR .}] $dir/log $dir [list in.gds $::HDGDS]
+    } else {
+      ::icary::tools::_run test [list setarch [exec uname -m] -R magic -dnull -noconsole \
+          -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
+          [file join $::icary::root scripts magic_extract.tcl]] $dir/log \
+          [dict merge $e [list ICARY_GDS $::HDGDS ICARY_WORKDIR $dir ICARY_LVS $dir/lvs.spice ICARY_RC $dir/rc.spice]] $dir
+    }
+  } finally {
+    unset ::env(ICARY_PAD)
+  }
+  return [::icary::readfile $dir/rc.spice]
+}
+test tools-3.1e {extract: Magic runs pinned, its raw netlist repeats in any directory and environment} -body {
+  set a [pinrun $::T/pin/a 0 1]
+  set b [pinrun $::T/pin/much/deeper/directory/b 3000 1]
+  set ma [pinrun $::T/pin/ma 0 0]
+  set mb [pinrun $::T/pin/much/deeper/directory/mb 3000 0]
+  list [expr {$a eq $b}] [regexp -all -line {^C} $a] [expr {$ma eq $mb}] \
+       [string match NOTE* [::icary::readfile $::T/pin/a/log]] [glob -nocomplain $::T/pin/a/*.gds]
+} -match glob -result {1 [1-9]* 0 0 {}}
 
 test tools-3.2 {extract: unknown top cell is an error, no netlist left} -body {
   list [catch {::icary::tools::extract $::HDGDS no_such_cell $::T/ext/none} m] \

@@ -171,6 +171,68 @@ proc ::icary::tools::_magic {who script envs log {cwd ""}} {
   return [_run $who [list magic -dnull -noconsole -rcfile $rcfile $sf] $log $envs $cwd]
 }
 
+# _magic_pinned --
+#   Run a Magic script so that its output depends on its inputs only.
+#   Magic sums parasitic capacitances in an order that follows its heap
+#   layout: with address-space randomisation on, two extractions of the
+#   same GDS in the same directory printed one capacitor as 1.70989f and
+#   1.7099f; with it off, an environment 300 bytes longer (a longer
+#   MAKEFLAGS) or a working directory 16 characters longer changed the
+#   netlist again.  So Magic runs here with randomisation off (setarch -R),
+#   an environment of fixed content (env -i: PATH, HOME, PDK_ROOT, PDK and
+#   the given variables only), in a fresh directory of fixed length
+#   (/tmp/icary-magic.XXXXXXXX, whatever TMPDIR says) that holds the script
+#   as magic.tcl and copies of the inputs: every name Magic sees is the same
+#   in any checkout.  Afterwards the files Magic wrote move to outdir and
+#   the directory goes.  Where setarch -R is refused (some containers forbid
+#   it) Magic runs without it and the log's first line says so; results can
+#   then differ in the 5th digit between runs.
+# Arguments:
+#   script  script under scripts/
+#   envs    dict of variables for it (names relative to its directory)
+#   log     log file ("" = none)
+#   outdir  directory that receives what Magic wrote
+#   inputs  dict {name file}: file is copied in as name
+# Results: as _run.
+proc ::icary::tools::_magic_pinned {who script envs log outdir {inputs {}}} {
+  variable scripts
+  variable pinned
+  set rcfile [_pdk $who libs.tech/magic/sky130A.magicrc]
+  set magic [lindex [auto_execok magic] 0]
+  if {$magic eq ""} {
+    ::icary::fail [list TOOLS EXEC magic] "$who: cannot run magic: not on PATH"
+  }
+  if {![info exists pinned]} {
+    set arch [exec uname -m]
+    set pinned [expr {[catch {exec setarch $arch -R true 2>@1}] ? {} : [list setarch $arch -R]}]
+  }
+  set e [list PATH [file dirname $magic]:/usr/bin:/bin HOME /tmp]
+  foreach k {PDK_ROOT PDK} {
+    if {[info exists ::env($k)]} { lappend e $k $::env($k) }
+  }
+  dict for {k v} $envs { lappend e $k $v }
+  set cmd [list env -i {*}[lmap {k v} $e {string cat $k = $v}] \
+      {*}$pinned $magic -dnull -noconsole -rcfile $rcfile magic.tcl]
+  file mkdir $outdir
+  set tmp [exec mktemp -d /tmp/icary-magic.XXXXXXXX]
+  try {
+    file copy [file join $scripts $script] [file join $tmp magic.tcl]
+    dict for {n f} $inputs { file copy $f [file join $tmp $n] }
+    set r [_run $who $cmd "" {} $tmp]
+    foreach f [glob -nocomplain -tails -directory $tmp *] {
+      if {$f eq "magic.tcl" || [dict exists $inputs $f]} { continue }
+      file rename -force [file join $tmp $f] [file join $outdir $f]
+    }
+  } finally {
+    file delete -force $tmp
+  }
+  if {$pinned eq ""} {
+    dict set r out "NOTE: setarch -R refused here; Magic ran with address randomisation on\n[dict get $r out]"
+  }
+  if {$log ne ""} { ::icary::writefile $log [dict get $r out]\n }
+  return $r
+}
+
 # ---------------------------------------------------------------- Magic DRC
 
 # ::icary::tools::magic_drc --
@@ -343,18 +405,23 @@ proc ::icary::tools::extract {gds top outdir {flat 0}} {
     ::icary::fail [list TOOLS ARG outdir] "$who: argument outdir=\"$outdir\" is a file; expected a directory"
   }
   set work [file join $outdir work]
+  file delete -force $work
   file mkdir $work
   set lvs [file join $outdir $top.lvs.spice]
   set rc [file join $outdir $top.rc.spice]
   file delete -force $lvs $rc
-  set r [_magic $who magic_extract.tcl \
-      [dict create ICARY_GDS $gds ICARY_TOP $top ICARY_WORKDIR $work ICARY_LVS $lvs ICARY_RC $rc \
+  # Magic sees relative names only (see _magic_pinned)
+  set r [_magic_pinned $who magic_extract.tcl \
+      [dict create ICARY_GDS in.gds ICARY_TOP $top ICARY_WORKDIR . ICARY_LVS lvs.spice ICARY_RC rc.spice \
         ICARY_FLAT [expr {$flat ? 1 : 0}]] \
-      [file join $outdir $top.extract.log] $work]
+      [file join $outdir $top.extract.log] $work [dict create in.gds $gds]]
   set last_ms(extract) [dict get $r ms]
   if {[dict get $r rc] != 0} {
     file delete -force $lvs $rc
     ::icary::fail [list TOOLS MAGIC RC] "$who: Magic extraction failed on $gds top $top (exit [dict get $r rc]):\n[_tail [dict get $r out]]"
+  }
+  foreach {k f} [list $lvs lvs.spice $rc rc.spice] {
+    if {[file isfile [file join $work $f]]} { file rename -force [file join $work $f] $k }
   }
   foreach {k p} [list lvs $lvs rc $rc] {
     if {![file isfile $p]} {
@@ -372,7 +439,7 @@ proc ::icary::tools::extract {gds top outdir {flat 0}} {
 
 # a capacitance value ("1.70989f", "0.0058f", "-0", "2.1e-3f") to 3
 # significant digits, its unit suffix kept; anything else unchanged
-proc ::icary::tools::_cap4 {v} {
+proc ::icary::tools::_cap3 {v} {
   if {![regexp {^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$} $v -> n u]} { return $v }
   if {![string is double -strict $n]} { return $v }
   if {$n == 0} { return 0$u }
@@ -385,13 +452,14 @@ proc ::icary::tools::_cap4 {v} {
 #   move in the 6th digit with the order.  Within each .subckt the C lines
 #   are rewritten with the two nodes in sorted order, sorted, renumbered
 #   C0..Cn-1, and put where the first C line was.  Their values are
-#   rounded to 3 significant digits: Magic also prints a value's 5th-6th
-#   digit differently from one checkout to another (srdfxtpc1s1_1: 1.70989f
-#   in one clean clone, 1.7099f in another, same GDS), which moved a setup
-#   bisection and failed the Liberty equality check at tolerance 0; with 4
-#   digits a third clone still differed (srdfxtpc1s3_1: 0.1897f / 0.1896f).
-#   3 digits (0.1-1 %) is far inside the extraction's own accuracy; it
-#   makes such a flip rarer, not impossible.  Nothing else changes.
+#   rounded to 3 significant digits (0.1-1 %, far inside the extraction's
+#   own accuracy).  Magic's last digits follow its heap layout (see
+#   _magic_pinned): srdfxtpc1s1_1 gave 1.70989f in one run and 1.7099f in
+#   another from the same GDS, which moved a setup bisection and failed the
+#   Liberty equality check at tolerance 0.  extract now pins the layout, so
+#   the netlist repeats byte for byte; the rounding stays as a second guard
+#   where setarch -R is refused (it makes a flip rarer, not impossible).
+#   Nothing else changes.
 # Arguments: text  netlist text
 # Results: the canonical text
 proc ::icary::tools::canonical_caps {text} {
@@ -402,7 +470,7 @@ proc ::icary::tools::canonical_caps {text} {
     if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(.*)$} $line -> a b v]} {
       if {$at < 0} { set at [llength $out]; lappend out {} }
       if {[string compare $a $b] > 0} { lassign [list $b $a] a b }
-      lappend caps [list $a $b [_cap4 $v]]
+      lappend caps [list $a $b [_cap3 $v]]
       continue
     }
     if {[string match .ends* $line] && $at >= 0} {
