@@ -1,11 +1,11 @@
 /*
  * sky130_icary_sc_hsr__canarybank1, sky130_icary_sc_hsr__canarybank0:
- * nine-step canary banks (bank/banks.tcl).  Verilog functional model
- * (no power pins), written by hand: nine retention flip-flops sharing CLK,
- * D and SLEEP_B, each Q on its own output.  Logically every canary is the
- * core flip-flop sky130_icary_sc_hsr__srdfxtp (cells/srdfxtp); that a
- * canary loses its state at a lowered KAPWR is an analogue property that
- * this model does not have -- it is in reports/banks.txt.  Needs
+ * nine-step canary banks (bank/banks.tcl).  Verilog functional model (no
+ * power pins), written by tcl/icary/bank.tcl from bank/banks.tcl (make
+ * bank-views): nine retention flip-flops sharing CLK, D and SLEEP_B, each Q
+ * on its own output.  Logically every canary is its bank's core flip-flop;
+ * that a canary loses its state at a lowered KAPWR is an analogue property
+ * that this model does not have -- it is in reports/banks.txt.  Needs
  * cells/srdfxtp/sky130_icary_sc_hsr__srdfxtp.functional.v.
  */
 `ifndef SKY130_ICARY_SC_HSR__CANARYBANK_FUNCTIONAL_V

@@ -101,7 +101,7 @@
 #               bottom, which must lose the core's state).  10 mV: the
 #               ladder's aim; 100 s: ten dwells, longer than any relaxation
 #               seen at tt (ms to s).
-# bank        the canary banks' thermometer readout (tcl/icary/bank.tcl,
+# bank        the canary banks' thermometer readout (tcl/icary/bankcheck.tcl,
 #               docs/cells.md): per level a write at 1.8 V, retention at the
 #               level, a restore and a read.  edge_s: CLK, D and SLEEP_B
 #               edges (1 ns, within the Liberty slews); vpwr_s: VPWR's edges

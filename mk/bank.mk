@@ -1,4 +1,5 @@
-# mk/bank.mk -- the nine-step canary banks (bank/banks.tcl, tcl/icary/bank.tcl;
+# mk/bank.mk -- the nine-step canary banks (bank/banks.tcl, tcl/icary/bank.tcl
+# and bankcheck.tcl;
 # issue 9, release 3).  Targets:
 #   make bank        every bank: its own canaries (GDS, LVS), OpenROAD place
 #                    and route, GDS and LEF by Magic -> $(BK)/
@@ -7,8 +8,13 @@
 BK         := $(B)/bank
 BANKS      := $(shell $(TCLSH) scripts/bank.tcl banks)
 BANK_CELLS := $(shell $(TCLSH) scripts/bank.tcl cells | cut -d' ' -f1)
+# what the banks' layout and netlists are made from; their checks add
+# BANK_CHK_SRC (a change there re-runs the checks, not the router)
 BANK_SRC   := bank/banks.tcl tcl/icary/bank.tcl scripts/bank.tcl cells/cells.tcl
+BANK_CHK_SRC := $(BANK_SRC) tcl/icary/bankcheck.tcl
 BANK_CELL_GDS := $(foreach c,$(BANK_CELLS),$(B)/gds/$(c).gds)
+# the bank-only canaries' parameters are in bank/banks.tcl
+$(BANK_CELL_GDS): bank/banks.tcl tcl/icary/bank.tcl
 
 .PHONY: bank bank-check
 bank: $(foreach b,$(BANKS),$(B)/gds/$(b).gds $(BK)/$(b).lef)
@@ -72,10 +78,10 @@ BANK_TRAN  := $(foreach b,$(BANKS),$(foreach k,$(BANK_TRAN_CORNERS),$(BR)/$(b).$
 BANK_RPT   := $(foreach b,$(BANKS),$(R)/drc/$(b).magic.txt $(R)/drc/$(b).klayout.txt $(R)/lvs/$(b).txt) \
               $(BANK_ORDER) $(BANK_TRAN)
 define BANK_CORNER_RULE
-$(BR)/%.$(1).order.txt: $(BANK_EXT) $(foreach c,$(RET_CELLS),$(B)/sim/ext/$(c).rc.spice) $(BANK_SRC) $(RET_SRC)
+$(BR)/%.$(1).order.txt: $(BANK_EXT) $(filter %.$(1).txt,$(RET_RPT)) $(BANK_CHK_SRC) $(RET_SRC)
 	mkdir -p $$(dir $$@)
-	$(TCLSH) scripts/bank.tcl order $$* $(1) "$(abspath $(B)/sim/ext) $(abspath $(BK)/ext)" $$(abspath $$@)
-$(BR)/%.$(1).tran.txt: $(BK)/ext/%.rc.spice $(BANK_SRC) $(RET_SRC)
+	$(TCLSH) scripts/bank.tcl order $$* $(1) "$(abspath $(BK)/ext)" $(abspath $(RR)) $$(abspath $$@)
+$(BR)/%.$(1).tran.txt: $(BK)/ext/%.rc.spice $(BANK_CHK_SRC) $(RET_SRC)
 	mkdir -p $$(dir $$@)
 	$(TCLSH) scripts/bank.tcl tran $$* $(1) $$(abspath $$<) $$(abspath $$@)
 endef
@@ -83,15 +89,19 @@ $(foreach k,$(RET_CORNERS),$(eval $(call BANK_CORNER_RULE,$(k))))
 
 # the committed bank LEF must be the one the flow writes now (make bank-lef
 # copies it); the committed table is rewritten by bank-check
-.PHONY: bank-lef
+BANK_FUNC := bank/$(LIB)__canarybank.functional.v
+.PHONY: bank-lef bank-views
+bank-views: $(BANK_FUNC)
+$(BANK_FUNC): $(BANK_SRC)
+	$(TCLSH) scripts/bank.tcl functional $@.tmp && mv $@.tmp $@
 bank-lef: $(foreach b,$(BANKS),$(BK)/$(b).lef)
 	$(foreach b,$(BANKS),cp $(BK)/$(b).lef lef/$(b).lef;)
 bank-check: reports/banks.txt
 CHECK_TARGETS += reports/banks.txt
-reports/banks.txt: $(BANK_RPT) scripts/bank.tcl tcl/icary/bank.tcl
+reports/banks.txt: $(BANK_RPT) $(BANK_CHK_SRC)
 	$(TCLSH) scripts/bank.tcl summary $@ $(abspath $(BANK_ORDER) $(BANK_TRAN))
 BANK_SS := $(foreach b,$(BANKS),$(foreach k,$(BANK_SS_CORNERS),$(BR)/$(b).$(k).tran.txt))
 .PHONY: bank-ss
 bank-ss: reports/banks-ss.txt
-reports/banks-ss.txt: $(BANK_SS) $(BANK_ORDER) scripts/bank.tcl tcl/icary/bank.tcl
+reports/banks-ss.txt: $(BANK_SS) $(BANK_ORDER) $(BANK_CHK_SRC)
 	$(TCLSH) scripts/bank.tcl summary $@ $(abspath $(filter-out %tt_025C.order.txt,$(BANK_ORDER)) $(BANK_SS))

@@ -3,9 +3,12 @@
 #   tclsh scripts/bank.tcl cells              "cell func" of the bank-only canaries
 #   tclsh scripts/bank.tcl verilog BANK OUT   structural Verilog for OpenROAD
 #   tclsh scripts/bank.tcl spice BANK OUT     LVS reference netlist
-#   tclsh scripts/bank.tcl order BANK CORNER EXTDIRS REPORT
+#   tclsh scripts/bank.tcl functional OUT     Verilog functional model (every bank)
+#   tclsh scripts/bank.tcl order BANK CORNER EXTDIRS RETDIR REPORT
 #       nine-step order check by the DC sweep; each cell's RC extraction
-#       <cell>.rc.spice from the first of EXTDIRS (a list) that has it
+#       <cell>.rc.spice from the first of EXTDIRS (a list) that has it; a
+#       cell with a retention report RETDIR/<cell>.<CORNER>.txt is not swept
+#       again (its figure is read from the report)
 #   tclsh scripts/bank.tcl tran BANK CORNER RC REPORT
 #       the thermometer readout transient on the bank's RC extraction
 #   tclsh scripts/bank.tcl summary OUT REPORT...   reports/banks.txt
@@ -14,8 +17,9 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require icary
 source [file join $::icary::root tcl icary retention.tcl]
 source [file join $::icary::root tcl icary bank.tcl]
+source [file join $::icary::root tcl icary bankcheck.tcl]
 
-proc usage {} { return "usage: tclsh scripts/bank.tcl banks | cells | verilog BANK OUT | spice BANK OUT | order BANK CORNER EXTDIRS REPORT | tran BANK CORNER RC REPORT | summary OUT REPORT..." }
+proc usage {} { return "usage: tclsh scripts/bank.tcl banks | cells | verilog BANK OUT | spice BANK OUT | functional OUT | order BANK CORNER EXTDIRS RETDIR REPORT | tran BANK CORNER RC REPORT | summary OUT REPORT..." }
 
 if {[catch {
   switch -- [lindex $argv 0] {
@@ -26,20 +30,26 @@ if {[catch {
       lassign $argv what bank out
       ::icary::writefile $out [::icary::bank::$what $bank]
     }
+    functional {
+      if {[llength $argv] != 2} { error [usage] }
+      ::icary::writefile [lindex $argv 1] [::icary::bank::functional]
+    }
     order {
-      if {[llength $argv] != 5} { error [usage] }
-      lassign $argv - bank corner exts out
+      if {[llength $argv] != 6} { error [usage] }
+      lassign $argv - bank corner exts retdir out
       ::icary::ret::corner $corner
       set d [::icary::bank::get $bank]
-      set rcof {}
+      set rcof {}; set rets {}
       foreach c [concat [list [dict get $d core]] [dict keys [dict get $d steps]]] {
+        set f [file join $retdir $c.$corner.txt]
+        if {[file readable $f]} { dict set rets $c $f; continue }
         foreach e $exts {
           set f [file join $e $c.rc.spice]
           if {[file readable $f]} { dict set rcof $c $f; break }
         }
         if {![dict exists $rcof $c]} { error "bank $bank: no extraction of $c in $exts" }
       }
-      set r [::icary::bank::dcorder $bank $corner $rcof [file rootname $out].d]
+      set r [::icary::bank::dcorder $bank $corner $rcof [file rootname $out].d $rets]
       set s ""
       dict for {k v} $r { append s "$k $v\n" }
       ::icary::writefile $out $s

@@ -8,6 +8,7 @@
 source [file join [file dirname [file normalize [info script]]] lib testlib.tcl]
 source [file join $::t::root tcl icary retention.tcl]
 source [file join $::t::root tcl icary bank.tcl]
+source [file join $::t::root tcl icary bankcheck.tcl]
 
 namespace eval ::t::bank {
   proc err {script} { list [catch {uplevel 1 $script} m] $m }
@@ -49,6 +50,15 @@ test bank-1.5 {the Verilog model: nine flip-flops write and hold (iverilog, test
   lrange [split [exec vvp -n [file join $d tb.vvp]] \n] 0 1
 } -result {111111111 111111111}
 
+test bank-1.6 {the committed Verilog model is the one written from bank/banks.tcl (make bank-views)} -body {
+  set f [file join $::t::root bank sky130_icary_sc_hsr__canarybank.functional.v]
+  set g [::icary::bank::functional]
+  # damaged description: a bank whose core is another family must change it
+  set m [string map {"sky130_icary_sc_hsr__srdfxtp s9" "sky130_icary_sc_hsr__srdfrtp s9"} $g]
+  list [expr {[::icary::readfile $f] eq $g}] [expr {[::icary::readfile $f] eq $m}] \
+       [regexp -all {\.Q\(Q\d\)} $g]
+} -result {1 0 18}
+
 # ---- the figures of make bank-check
 ::t::need bank-check bank
 set corners [dict keys [::icary::ret::config corners]]
@@ -81,6 +91,29 @@ test bank-2.2 {the nine steps in order (DC sweep) at every retention corner, bot
   }
   set bad
 } -result {}
+
+# the order check reads the library cells' figures from make retention's
+# reports (the same sweep on the same extraction) and sweeps the bank-only
+# steps; sweeping one of the reused cells again gives the same figure
+test bank-2.2b {order: library cells' figures reused from the retention reports, the same as a fresh sweep} -body {
+  set out {}
+  foreach b $::t::bank::banks {
+    set d [::icary::bank::get $b]
+    set lib [lmap c [concat [list [dict get $d core]] [dict keys [dict get $d steps]]] {
+      expr {[::icary::bank::libcell $c] ne "" ? $c : [continue]}
+    }]
+    foreach k $::corners {
+      set r [::t::bank::orderrpt $b $k]
+      lappend out [expr {[lsort [dict get $r reused]] eq [lsort $lib]}] [llength [dict get $r swept]]
+    }
+  }
+  set b [lindex $::t::bank::banks 0]
+  set core [dict get [::icary::bank::get $b] core]
+  set rc [::icary::ret::asbase [file join $::t::B sim ext $core.rc.spice] $core $core [file join $::t::B tmp bank core.spice]]
+  set v [dict get [::icary::ret::dconly $core $rc tt_025C [file join $::t::B tmp bank sweep] [dict get [::icary::bank::get $b] state]] \
+    hold[dict get [::icary::bank::get $b] state]]
+  lappend out [expr {abs($v - [dict get [::t::bank::orderrpt $b tt_025C] core]) < 1e-9}]
+} -result {1 5 1 5 1 5 1 5 1 5 1 5 1}
 
 test bank-2.3 {the order check catches two steps exchanged (steps 3 and 7 of the real figures)} -body {
   set out {}

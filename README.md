@@ -33,7 +33,7 @@ they lie (`$FLOW_HOME/platforms/sky130hs`); nothing of the kit is copied.
 
 | release 2: canary flip-flops | `cells/cells.tcl` (srdfxtpc1s1..4, c0s1..4), [docs/cells.md](docs/cells.md) | srdfxtp_1 with one storage NAND's nfets widened: four steps per polarity losing their state above the core cell in thermometer order at tt 25 C, ss 25 C and ss 100 C (order check and a flipped-ratio damaged copy in `make test`, `reports/retention.txt`) |
 | closed-loop standby scaling | `tcl/icary/loop.tcl`, `reports/closed-loop.txt` | a testbench plays the controller on the extracted core and canary cells: KAPWR down in 10 mV steps until a canary fails, one step back, 100 s hold; the core keeps both states there (DC and transient) at tt, ss 25 C and ss 100 C, and a controller that ignores the canaries loses them |
-| release 3: nine-step canary banks | `bank/`, `mk/bank.mk`, `tcl/icary/bank.tcl`, `lef/*canarybank*.lef`, [docs/cells.md](docs/cells.md) | canarybank1/0: nine canaries of increasing weakness (the four library steps and five bank-only cells) on one row with our taps, placed and routed by OpenROAD, merged by ORFS's def2stream.py; DRC both decks, LVS against the netlist written from `bank/banks.tcl`, abstract LEF, Verilog model; order by the DC sweep at tt/ss25/ss100 and the thermometer readout (a write, a KAPWR step held 10 s, a restore, a read, per 10 mV level) on the extracted bank at tt in `make test` (`reports/banks.txt`), at ss 25 C / ss 100 C by `make bank-ss` (`reports/banks-ss.txt`): 0 -> 9 with no bubble down to the core cell, each step lost at or within 20 mV below its DC figure |
+| release 3: nine-step canary banks | `bank/`, `mk/bank.mk`, `tcl/icary/bank.tcl`, `tcl/icary/bankcheck.tcl`, `lef/*canarybank*.lef`, [docs/cells.md](docs/cells.md) | canarybank1/0: nine canaries of increasing weakness (the four library steps and five bank-only cells) on one row with our taps, placed and routed by OpenROAD, merged by ORFS's def2stream.py; DRC both decks, LVS against the netlist written from `bank/banks.tcl`, abstract LEF, Verilog model; order by the DC sweep at tt/ss25/ss100 and the thermometer readout (a write, a KAPWR step held 10 s, a restore, a read, per 10 mV level) on the extracted bank at tt in `make test` (`reports/banks.txt`), at ss 25 C / ss 100 C by `make bank-ss` (`reports/banks-ss.txt`): 0 -> 9 with no bubble down to the core cell, each step lost at or within 20 mV below its DC figure |
 
 Not done yet: the rest of release 3 (corner table, mismatch, a power-gated domain for any design).
 
