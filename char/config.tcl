@@ -4,6 +4,19 @@
 #
 # corners     name -> {section <models section of combined/sky130.lib.spice>
 #                      temp <degC> vdd <V> process <Liberty nom_process>}
+#             The five are the corners a sky130 designer signs off at:
+#             tt_025C_1v80 and tt_100C_1v80 (the two ORFS's sky130hs platform
+#             ships), ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 (named as
+#             the kit's hd Liberty files).  `make lib` writes all five.
+# ci          what `make test` regenerates.  full: corners characterised
+#             whole and compared with the committed library at
+#             compare_tolerance (every cell, ~280 s of CPU a corner);
+#             sample: at every other corner these cells (one of each class:
+#             seq, logic, isolation, and every header, whose Ron / Ioff at
+#             every corner reports/kit-compare.txt lists; ~30 s a corner) are
+#             characterised and their regenerated groups must appear in the
+#             committed library byte for byte.  Every corner is also read by
+#             OpenSTA and yosys and every arc re-simulated off-grid (resim).
 # thresholds  percent of VDD: delays at 50 %, slews between 20 % and 80 %
 #             (the kit's hs/hd Liberty use the same numbers).
 # slews       index_1 of every table (input transition, 20-80 %, ns).
@@ -69,6 +82,13 @@ set config {
   corners {
     tt_025C_1v80 {section tt temp 25 vdd 1.80 process 1.0}
     ss_100C_1v60 {section ss temp 100 vdd 1.60 process 1.0}
+    tt_100C_1v80 {section tt temp 100 vdd 1.80 process 1.0}
+    ff_n40C_1v95 {section ff temp -40 vdd 1.95 process 1.0}
+    ss_n40C_1v60 {section ss temp -40 vdd 1.60 process 1.0}
+  }
+  ci {
+    full {tt_025C_1v80 ss_100C_1v60}
+    sample {sky130_icary_sc_hsr__srdfxtp_1 sky130_icary_sc_hsr__bufkapwr_2 sky130_icary_sc_hsr__iso0n_1 sky130_icary_sc_hsr__hvthdr_4 sky130_icary_sc_hsr__hvthdr_8 sky130_icary_sc_hsr__hvthdr_16}
   }
   thresholds {delay 50 slew_lower 20 slew_upper 80}
   slews {0.01 0.04 0.15 0.5 1.5}
@@ -124,7 +144,7 @@ set config {
   }
   seq {
     point {0.1 0.01}
-    base {tt_025C_1v80 1.0 ss_100C_1v60 2.0}
+    base {tt_025C_1v80 1.0 ss_100C_1v60 2.0 tt_100C_1v80 1.0 ff_n40C_1v95 1.0 ss_n40C_1v60 2.5}
     quiet 0.3
     init 1.0
     reltol 1e-4

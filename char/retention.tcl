@@ -4,6 +4,26 @@
 # corners       name -> {section <models section> temp <degC>}: tt at 25 C,
 #               ss at 25 C and ss at 100 C (the issue's set; the other
 #               corners come with the corner table).
+# table         the corner table of make corners (reports/retention-corners.txt):
+#               every section at every temperature, each point named
+#               <section>_<temp>C (tt_n40C, ss_125C); the same method as
+#               the corners above, with the two extreme input combinations.
+#               ci: the points make test runs besides the corners above
+#               (every retention cell, order checks; compared with the
+#               committed table): ff_125C, another corner and temperature
+#               where the ladder's order breaks, and one of the cheapest
+#               points (11 runs of ~20 s; the -40 C points take ~3 min).
+# mismatch      Monte-Carlo with the kit's mismatch models (tcl/icary/mismatch.tcl,
+#               make mismatch -> reports/mismatch.txt): samples per cell and
+#               state at each of corners, per_deck copies a deck (a chunk:
+#               seed x 1000 + chunk number), KAPWR swept from top (per
+#               corner, above every sample's failure; a sample not held
+#               at top is an error) down to bottom in `step`; block: the
+#               block sizes whose KAPWR is estimated to keep every state
+#               with probability prob; notch_max: the order-notch rate a
+#               step spacing must stay under.  ci: the seeded run of make
+#               test (chunks at corner for cells), checked against the
+#               committed reports/mismatch-ci.txt.
 # vstart        KAPWR at the start of every sweep and in active mode (V).
 # combos_all_at corners at which every combination of the hold inputs at 0 V
 #               / VDD is swept; elsewhere only all-0 V and all-VDD.  At tt,
@@ -42,7 +62,11 @@
 #               above step}; the input step as a fraction of KAPWR.  (A full
 #               scan of the whole cell took 590 s a deck; the loop's devices
 #               alone take seconds, and the floor lies below the retention
-#               voltage, so only that band is scanned.)
+#               voltage, so only that band is scanned.)  retry: wider
+#               bands (V above / below the retention voltage) scanned when
+#               the loop is not bistable at the top (ff, 125 C: the cell
+#               keeps both states below the opened loop's floor) or still
+#               bistable at the bottom (ff, -40 C: far above it).
 # tran          transient confirmation: KAPWR ramp and hold, VPWR ramp,
 #               time from SLEEP_B rising to reading Q, Q load, steps.  The
 #               hold is 1 ms (the issue asks for at least 1 us).  Next to the
@@ -50,16 +74,21 @@
 #               (node C over fA leakage; the DC sweep needs 10 s holds there),
 #               so two steps below the failure the state is still there after
 #               1 us, 1 ms and 10 ms (seen at tt, 25 C): the report says so,
-#               and the DC sweep is the figure.  KAPWR ramps in 0.5 ms
-#               (3.6 V/ms): with 100 ns ramps the supply's coupling through
-#               the junction and overlap capacitances flipped both states
-#               at 80 mV on the way up (the pair regenerates on ms time
-#               scales there); a standby controller must ramp KAPWR slowly
-#               (docs/cells.md).  Solver steps of at most 1 us (250 ns gives
-#               the same node voltages to 1 uV): with 100 us steps gear
-#               mis-integrated the 1 ms ramp (the stored 1
-#               flipped at 80 mV in the simulation only; 1 us steps keep it,
-#               as the DC sweep does).
+#               and the DC sweep is the figure.  KAPWR ramps in 50 ms
+#               (36 mV/ms, the controller's rule in docs/cells.md): with
+#               0.5 ms ramps srdfrtp_1 at ff, -40 C lost on the way up a 1
+#               that the DC sweep and the 1 ms hold kept (pair 266 mV apart
+#               at the end of the hold, 185 mV); with 50 ms ramps it comes
+#               back; with 100 ns ramps the coupling through the junction
+#               and overlap capacitances flipped both states at 80 mV at
+#               tt.  Solver steps of at most 100 us: 3.6 mV of ramp a step
+#               (250 us gave the same node voltages to 0.1 mV at ff, -40 C;
+#               1 ms ramps with 100 us steps, 180 mV a step, were
+#               mis-integrated: a 1 flipped at 80 mV in the simulation
+#               only).  raise_max: steps the figure may be raised, one at a
+#               time, until the transient one step above it keeps the state
+#               (tcl/icary/retention.tcl run; dc1/dc0 keep the DC sweep's
+#               own figures, raised1/raised0 the steps added).
 # sizing      the sizing study shown in reports/retention.txt: variants of
 #               the retention cells drawn by the same generator with other
 #               storage-loop widths (name {cell <cell> params {...} note ..}),
@@ -126,6 +155,8 @@ set retention {
   canary {spacing 0.005 aim 0.010}
   bank {agree 0.02 tmax_s 1 edge_s 1e-9 vpwr_s 1e-7 gap_s 2e-6 ramp_s 5e-2 ramp_step_s {tt_025C 2.5e-3 ss_025C 2.5e-4 ss_100C 2.5e-4} levels {tt_025C {0.22 0.06 0.01} ss_025C {0.28 0.12 0.01} ss_100C {0.26 0.15 0.01}}}
   loop {step 0.010 bottom 0.05 settle_s 100 cores {sky130_icary_sc_hsr__srdfxtp_1} policies {first step1 bottom}}
+  table {sections {tt ss ff sf fs} temps {-40 25 125} ci {ff_125C}}
+  mismatch {samples 200 per_deck 10 seed 1 corners {tt_025C ss_100C} top {tt_025C 0.40 ss_100C 0.55} bottom 0.02 block {1 1000 1000000} prob 0.999 notch_max 0.01 ci {corner tt_025C chunks 1 cells {sky130_icary_sc_hsr__srdfxtp_1 sky130_icary_sc_hsr__srdfxtpc1s1_1 sky130_icary_sc_hsr__srdfxtpc0s1_1}}}
   corners {
     tt_025C {section tt temp 25}
     ss_025C {section ss temp 25}
@@ -139,8 +170,8 @@ set retention {
   current_margin 0.05
   gmin 1e-15
   restore_wait_ns 10
-  floor {range {0.06 0.02 0.001} frac_step 0.005}
-  tran {ramp_ns 5e5 hold_ns 1e6 vpwr_ns 10 read_ns 20 load_ff 5 step_ns 0.05 maxstep_ns 1000}
+  floor {range {0.06 0.02 0.001} frac_step 0.005 retry {0.1 0.3}}
+  tran {ramp_ns 5e7 hold_ns 1e6 vpwr_ns 10 read_ns 20 load_ff 5 step_ns 0.05 maxstep_ns 1e5 raise_max 20}
   sizing {
     srdfxtp_start {cell sky130_icary_sc_hsr__srdfxtp_1 params {wn1 0.74 wp1 1.12 wn2 0.42 wp2 0.42} note "qs NAND logic-sized, qbs NAND minimum"}
     srdfrtp_start {cell sky130_icary_sc_hsr__srdfrtp_1 params {wn1 0.42 wp1 0.42 wn2 0.42 wp2 0.42} note "every loop device minimum"}

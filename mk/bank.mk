@@ -4,7 +4,9 @@
 #   make bank        every bank: its own canaries (GDS, LVS), OpenROAD place
 #                    and route, GDS and LEF by Magic -> $(BK)/
 #   make bank-check  DRC (both decks) and LVS of every bank, its order check
-#                    and thermometer transient -> reports/banks.txt
+#                    -> reports/banks.txt
+#   make bank-readout the thermometer readout transient of every bank at
+#                    every retention corner -> reports/banks-readout.txt
 BK         := $(B)/bank
 BANKS      := $(shell $(TCLSH) scripts/bank.tcl banks)
 BANK_CELLS := $(shell $(TCLSH) scripts/bank.tcl cells | cut -d' ' -f1)
@@ -62,12 +64,12 @@ $(BANK_GDS): $(B)/gds/sky130_icary_sc_hsr__canarybank%.gds: $(BK)/sky130_icary_s
 	mv $(BK)/merged_$(LIB)__canarybank$*.gds $@
 
 # checks of every bank: DRC in both decks and LVS (the Makefile's rules on
-# $(B)/gds/<bank>.gds), the nine-step order by the DC sweep at every
-# retention corner, the thermometer readout at BANK_TRAN_CORNERS
-# (make test: the readout at tt; make bank-ss: at ss 25 C and ss 100 C,
-# reports/banks-ss.txt -- 2 min a bank and corner, over the CI budget)
-BANK_TRAN_CORNERS := tt_025C
-BANK_SS_CORNERS   := ss_025C ss_100C
+# $(B)/gds/<bank>.gds) and the nine-step order by the DC sweep at every
+# retention corner (make test, reports/banks.txt); the thermometer readout
+# at every retention corner by make bank-readout (reports/banks-readout.txt,
+# committed; six ngspice runs of 1-7 minutes, over the CI budget: make test
+# checks the committed report and that its order lines are this build's)
+BANK_TRAN_CORNERS := $(RET_CORNERS)
 BR := $(R)/bank
 BANK_EXT := $(foreach c,$(BANK_CELLS),$(BK)/ext/$(c).rc.spice)
 $(BK)/ext/%.rc.spice: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/sim.tcl tcl/icary/tools.tcl
@@ -76,7 +78,7 @@ $(BK)/ext/%.rc.spice: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/sim.tcl t
 BANK_ORDER := $(foreach b,$(BANKS),$(foreach k,$(RET_CORNERS),$(BR)/$(b).$(k).order.txt))
 BANK_TRAN  := $(foreach b,$(BANKS),$(foreach k,$(BANK_TRAN_CORNERS),$(BR)/$(b).$(k).tran.txt))
 BANK_RPT   := $(foreach b,$(BANKS),$(R)/drc/$(b).magic.txt $(R)/drc/$(b).klayout.txt $(R)/lvs/$(b).txt) \
-              $(BANK_ORDER) $(BANK_TRAN)
+              $(BANK_ORDER)
 define BANK_CORNER_RULE
 $(BR)/%.$(1).order.txt: $(BANK_EXT) $(filter %.$(1).txt,$(RET_RPT)) $(BANK_CHK_SRC) $(RET_SRC)
 	mkdir -p $$(dir $$@)
@@ -99,9 +101,8 @@ bank-lef: $(foreach b,$(BANKS),$(BK)/$(b).lef)
 bank-check: reports/banks.txt
 CHECK_TARGETS += reports/banks.txt
 reports/banks.txt: $(BANK_RPT) $(BANK_CHK_SRC)
+	$(TCLSH) scripts/bank.tcl summary $@ $(abspath $(BANK_ORDER))
+.PHONY: bank-readout
+bank-readout: reports/banks-readout.txt
+reports/banks-readout.txt: $(BANK_TRAN) $(BANK_ORDER) $(BANK_CHK_SRC)
 	$(TCLSH) scripts/bank.tcl summary $@ $(abspath $(BANK_ORDER) $(BANK_TRAN))
-BANK_SS := $(foreach b,$(BANKS),$(foreach k,$(BANK_SS_CORNERS),$(BR)/$(b).$(k).tran.txt))
-.PHONY: bank-ss
-bank-ss: reports/banks-ss.txt
-reports/banks-ss.txt: $(BANK_SS) $(BANK_ORDER) $(BANK_CHK_SRC)
-	$(TCLSH) scripts/bank.tcl summary $@ $(abspath $(filter-out %tt_025C.order.txt,$(BANK_ORDER)) $(BANK_SS))

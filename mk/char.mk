@@ -23,6 +23,13 @@ CHAR_LOGIC_FAMS := $(notdir $(patsubst %/,%,$(dir $(shell grep -l -E '^ *class (
 CHAR_ARC_CELLS  := $(shell sed -n 's/^ *\($(LIB)__[a-z0-9_]*\) *\([a-z0-9]*\) .*/\1 \2/p' cells/cells.tcl \
                      | awk '{print $$2, $$1}' | grep -E '^($(subst $() ,|,$(strip $(CHAR_LOGIC_FAMS)))) ' | cut -d' ' -f2)
 CHAR_LIBS     := $(foreach k,$(CHAR_CORNERS),$(CB)/$(LIB)__$(k).lib)
+# what make test regenerates (char/config.tcl ci): every cell at the full
+# corners, the sample cells at the others (make libcheck-all: every corner)
+CHAR_CI_FULL   ?= $(shell sed -n 's/^ *full {\(.*\)}.*/\1/p' char/config.tcl)
+CHAR_CI_SAMPLE := $(shell sed -n 's/^ *sample {\(.*\)}.*/\1/p' char/config.tcl)
+CHAR_CI_OTHER  := $(filter-out $(CHAR_CI_FULL),$(CHAR_CORNERS))
+CHAR_CI_FRAGS  := $(foreach k,$(CHAR_CI_FULL),$(foreach c,$(CELLS),$(CB)/$(c).$(k).lib)) \
+                  $(foreach k,$(CHAR_CI_OTHER),$(foreach c,$(CHAR_CI_SAMPLE),$(CB)/$(c).$(k).lib))
 CHAR_COMMITTED := $(foreach k,$(CHAR_CORNERS),lib/$(LIB)__$(k).lib)
 CHAR_RESIM    := $(foreach c,$(CHAR_ARC_CELLS),$(foreach k,$(CHAR_CORNERS),$(R)/char/resim/$(c).$(k).txt))
 KIT_HS_LIB    := $(KIT)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
@@ -30,11 +37,13 @@ KIT_HD_LIB    := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
 # ngspice: one thread per job, make -j provides the parallelism
 CHAR_ENV      := OMP_NUM_THREADS=1
 
-.PHONY: lib libcheck resim kitcompare
+.PHONY: lib libcheck libcheck-all resim kitcompare
 lib: $(CHAR_LIBS)
 	mkdir -p lib
 	$(foreach k,$(CHAR_CORNERS),cmp -s $(CB)/$(LIB)__$(k).lib lib/$(LIB)__$(k).lib || cp $(CB)/$(LIB)__$(k).lib lib/$(LIB)__$(k).lib;)
 libcheck: $(R)/char/libcheck.txt $(R)/char/staseq.txt
+libcheck-all:
+	$(MAKE) libcheck CHAR_CI_FULL="$(CHAR_CORNERS)"
 resim: $(R)/char/resim.txt
 kitcompare: reports/kit-compare.txt
 CHECK_TARGETS += $(R)/char/libcheck.txt $(R)/char/staseq.txt $(R)/char/resim.txt reports/kit-compare.txt
@@ -59,12 +68,19 @@ $(R)/char/resim/%.$(1).txt: $(CB)/ext/%.rc.spice $(B)/gds/%.gds lib/$(LIB)__$(1)
 endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CORNER_RULE,$(k))))
 
+comma := ,
+.PHONY: CHAR_FORCE
+CHAR_FORCE:
 # the committed files are read as they are (no rule writes lib/*.lib except
-# `make lib`, so a check can never overwrite what it checks)
-$(R)/char/libcheck.txt: $(CHAR_LIBS) $(wildcard $(CHAR_COMMITTED)) $(CHAR_SRC)
+# `make lib`, so a check can never overwrite what it checks).  Full corners:
+# committed == regenerated; the others: the sample cells' regenerated
+# groups must appear in the committed library byte for byte.  The report
+# says which corners were checked which way; its name holds the full set.
+$(R)/char/libcheck.txt: $(foreach k,$(CHAR_CI_FULL),$(CB)/$(LIB)__$(k).lib) $(CHAR_CI_FRAGS) $(wildcard $(CHAR_COMMITTED)) $(CHAR_SRC) CHAR_FORCE
 	mkdir -p $(dir $@)
 	$(TCLSH) scripts/char.tcl libcheck $(abspath $@) \
-	  $(foreach k,$(CHAR_CORNERS),$(k):$(abspath lib/$(LIB)__$(k).lib):$(abspath $(CB)/$(LIB)__$(k).lib))
+	  $(foreach k,$(CHAR_CI_FULL),$(k):$(abspath lib/$(LIB)__$(k).lib):$(abspath $(CB)/$(LIB)__$(k).lib)) \
+	  $(foreach k,$(CHAR_CI_OTHER),$(k):$(abspath lib/$(LIB)__$(k).lib):sample=$(subst $() ,$(comma),$(foreach c,$(CHAR_CI_SAMPLE),$(abspath $(CB)/$(c).$(k).lib))))
 
 # OpenSTA uses our sequential arcs: two flip-flops and a kit hs inverter
 # timed with the committed tt library (+ damaged copies)
@@ -76,6 +92,6 @@ $(R)/char/resim.txt: $(CHAR_RESIM) $(CHAR_LIBS) scripts/char.tcl
 	$(TCLSH) scripts/char.tcl resim-summary $(abspath $@) $(abspath $(CB)/mutant) $(abspath $(CB)) $(abspath $(CHAR_RESIM))
 
 # (the headers' Ron/Ion/Ioff come from the .dat of every corner)
-reports/kit-compare.txt: $(wildcard $(CHAR_COMMITTED)) $(foreach k,$(CHAR_CORNERS),$(foreach c,$(CELLS),$(CB)/$(c).$(k).lib)) \
+reports/kit-compare.txt: $(wildcard $(CHAR_COMMITTED)) $(CHAR_CI_FRAGS) \
     scripts/kitcompare.tcl $(CHAR_SRC) $(KIT_HS_LIB) $(KIT_HD_LIB)
 	$(TCLSH) scripts/char.tcl kitcompare $(abspath $@) $(abspath lib/$(LIB)__tt_025C_1v80.lib) $(abspath $(CB))

@@ -47,6 +47,23 @@ $(B)/gds/ret/mut_%.gds: tests/cases/mutants-ret/%.tcl scripts/mutant.tcl $(TCL_S
 $(RR)/mut_%.txt: tests/cases/mutants-ret/%.tcl $(B)/gds/ret/mut_%.gds $(RET_SRC) $(wildcard cells/*/*.spice) $(filter %.tt_025C.txt,$(RET_RPT))
 	$(TCLSH) scripts/retention.tcl mutant $(abspath $<) $(abspath $(B)/gds/ret/mut_$*.gds) $(abspath $@)
 
+# the corner table (issue 10): every retention cell at every point of
+# char/retention.tcl table (5 sections x 3 temperatures), the points shared
+# with RET_CORNERS reused -> reports/retention-corners.txt (committed)
+#   make corners   (outside make test: ~140 jobs of 20-40 s)
+RET_TABLE     := $(shell $(TCLSH) scripts/retention.tcl table)
+RET_TAB_RPT   := $(foreach c,$(RET_CELLS),$(foreach k,$(RET_TABLE),$(RR)/$(c).$(k).txt))
+$(foreach k,$(filter-out $(RET_CORNERS),$(RET_TABLE)),$(eval $(call RET_CORNER_RULE,$(k))))
+.PHONY: corners retention-table-ci
+corners: reports/retention-corners.txt
+# the table's points make test runs (table ci), compared with the committed
+# table by tests/corners.test
+RET_TABLE_CI := $(shell $(TCLSH) scripts/retention.tcl table-ci)
+retention-table-ci: $(foreach c,$(RET_CELLS),$(foreach k,$(RET_TABLE_CI),$(RR)/$(c).$(k).txt))
+CHECK_TARGETS += retention-table-ci
+reports/retention-corners.txt: $(RET_TAB_RPT) scripts/retention.tcl tcl/icary/retention.tcl
+	$(TCLSH) scripts/retention.tcl cornertable $@ $(abspath $(RET_TAB_RPT))
+
 reports/retention.txt: $(RET_RPT) $(RET_SIZ_RPT) $(RET_MUT_RPT) scripts/retention.tcl tcl/icary/retention.tcl
 	$(TCLSH) scripts/retention.tcl summary $@ $(abspath $(RET_RPT) $(RET_SIZ_RPT) $(RET_MUT_RPT))
 

@@ -3,6 +3,7 @@
 #   tclsh scripts/char.tcl cell CELL CORNER GDS RCNETLIST OUTDIR   -> OUTDIR/CELL.CORNER.{lib,dat,sp}
 #   tclsh scripts/char.tcl merge CORNER OUT FRAGMENT...            (fragments in cell-list order)
 #   tclsh scripts/char.tcl libcheck REPORT CORNER:COMMITTED:REGENERATED ...
+#         (REGENERATED: the merged library, or sample=FRAGMENT,FRAGMENT,...)
 #   tclsh scripts/char.tcl resim CELL CORNER GDS RCNETLIST LIB OUT     -> OUT (.txt) + OUT.dat
 #   tclsh scripts/char.tcl resim-summary REPORT MUTDIR REGENDIR RESIMFILE...
 #   tclsh scripts/char.tcl kitcompare OUT LIB DATDIR
@@ -34,10 +35,15 @@ proc ::charmain::merge {corner out args} {
 
 # libcheck: for each corner, OpenSTA and yosys read the committed library
 # (errors, warnings listed), the committed library equals the regenerated
-# one (structure exact, numbers within config compare_tolerance); then the checkers are shown to
+# one (structure exact, numbers within config compare_tolerance) -- or, for
+# a corner given as sample=F,F,... (char/config.tcl ci: a corner make test
+# does not characterise whole), each regenerated cell group F appears in
+# the committed library byte for byte; then the checkers are shown to
 # catch damaged copies built under the report's directory:
 #   syntax  -- one closing brace removed: OpenSTA and yosys must report an error
-#   number  -- one cell_rise value halved: the equality check must fail
+#   number  -- one table value halved (the first cell_rise; at a sample
+#              corner the first table of the first sample cell): the
+#              equality check must fail
 proc ::charmain::libcheck {report args} {
   set tol [::icary::char::config compare_tolerance]
   set dir [file join [file dirname [file normalize $report]] libcheck]
@@ -55,14 +61,20 @@ proc ::charmain::libcheck {report args} {
     set ctext [::icary::readfile $committed]
     set sta [::icary::char::sta_check $committed $dir]
     set ys [::icary::char::yosys_check $committed $dir]
-    set cmp [::icary::char::compare $ctext [::icary::readfile $regen] $tol]
+    set frags {}
+    if {[string match sample=* $regen]} {
+      set frags [lmap f [split [string range $regen 7 end] ,] {::icary::readfile $f}]
+      set cmp [sample_compare $ctext $frags]
+    } else {
+      set cmp [::icary::char::compare $ctext [::icary::readfile $regen] $tol]
+    }
     set ncells [llength [::icary::char::cellnames]]
     append t "corner $corner\n"
     append t "  sta_rc [dict get $sta rc] cells [dict get $sta cells] errors [llength [dict get $sta errors]] warnings [llength [dict get $sta warnings]]\n"
     foreach w [concat [dict get $sta errors] [dict get $sta warnings]] { append t "    sta: $w\n" }
     append t "  yosys_rc [dict get $ys rc] cells [dict get $ys cells] errors [llength [dict get $ys errors]] warnings [llength [dict get $ys warnings]]\n"
     foreach w [concat [dict get $ys errors] [dict get $ys warnings]] { append t "    yosys: $w\n" }
-    append t "  equal [dict get $cmp same] ([dict get $cmp why])\n"
+    append t "  [expr {[llength $frags] ? "sample" : "full"}] equal [dict get $cmp same] ([dict get $cmp why])\n"
     if {[dict get $sta rc] || [llength [dict get $sta errors]] || [dict get $sta cells] != $ncells} { set ok 0 }
     if {[dict get $ys rc] || [llength [dict get $ys errors]]} { set ok 0 }
     if {![dict get $cmp same]} { set ok 0 }
@@ -77,8 +89,13 @@ proc ::charmain::libcheck {report args} {
     set c2 [expr {[dict get $ys2 rc] != 0 || [llength [dict get $ys2 errors]] > 0}]
     append t "  mutant_syntax sta_caught $c1 yosys_caught $c2\n"
     set nf [file join $dir number_$lib]
-    ::icary::writefile $nf [halve $ctext]
-    set cmp2 [::icary::char::compare [::icary::readfile $nf] [::icary::readfile $regen] $tol]
+    if {[llength $frags]} {
+      ::icary::writefile $nf [halve $ctext [string first [lindex $frags 0] $ctext]]
+      set cmp2 [sample_compare [::icary::readfile $nf] $frags]
+    } else {
+      ::icary::writefile $nf [halve $ctext]
+      set cmp2 [::icary::char::compare [::icary::readfile $nf] [::icary::readfile $regen] $tol]
+    }
     set c3 [expr {![dict get $cmp2 same]}]
     append t "  mutant_number equality_caught $c3 ([dict get $cmp2 why])\n"
     if {!$c1 || !$c2 || !$c3} { set ok 0 }
@@ -86,10 +103,27 @@ proc ::charmain::libcheck {report args} {
   ::icary::writefile $report "verdict [expr {$ok ? "pass" : "FAIL"}]\ntolerance $tol\n$t"
 }
 
+# sample_compare -- each regenerated cell group (fragment) is in the
+# committed text byte for byte: {same 0|1 why}
+proc ::charmain::sample_compare {ctext frags} {
+  foreach f $frags {
+    if {![regexp {cell \("?([^")]+)"?\)} $f -> cell]} { set cell ? }
+    if {[string first $f $ctext] < 0} {
+      return [dict create same 0 why "the regenerated group of $cell is not in the committed library byte for byte"]
+    }
+  }
+  return [dict create same 1 why "[llength $frags] sample cells regenerated, each group in the committed library byte for byte"]
+}
+
 # halve -- the text with the first number of the first cell_rise values
-# halved (the damaged copy of the equality check).
-proc ::charmain::halve {text} {
-  set a [string first "cell_rise (" $text]
+# (from `start`: the first table values) halved (the damaged copy of the
+# equality check).
+proc ::charmain::halve {text {start -1}} {
+  if {$start >= 0} {
+    set a $start
+  } else {
+    set a [string first "cell_rise (" $text]
+  }
   set b [string first "values (\"" $text $a]
   set s [expr {$b + 9}]
   regexp -start $s -indices {\A[-0-9.eE+]+} $text m

@@ -2,6 +2,10 @@
 #   tclsh scripts/retention.tcl list
 #       cells with a retention key in their definition
 #   tclsh scripts/retention.tcl corners
+#   tclsh scripts/retention.tcl table | table-ci
+#       the corner table's points (make corners); those make test runs
+#   tclsh scripts/retention.tcl cornertable OUT REPORT...
+#       reports/retention-corners.txt
 #   tclsh scripts/retention.tcl run CELL CORNER RC REPORT
 #       DC sweep, floor, transient confirmation on the RC extraction; the
 #       report is "ok 0|1" then "key value" lines (decks in REPORT's .d/)
@@ -21,12 +25,18 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require icary
 source [file join $::icary::root tcl icary retention.tcl]
 
-proc usage {} { return "usage: tclsh scripts/retention.tcl list | corners | variants | run CELL CORNER RC REPORT | sizing VARIANT RC REPORT | mutant CASE GDS REPORT | summary OUT REPORT..." }
+proc usage {} { return "usage: tclsh scripts/retention.tcl list | corners | variants | table | table-ci | cornertable OUT REPORT... | run CELL CORNER RC REPORT | sizing VARIANT RC REPORT | mutant CASE GDS REPORT | summary OUT REPORT..." }
 
 if {[catch {
   switch -- [lindex $argv 0] {
     list    { puts [join [::icary::ret::cells] \n] }
     corners { puts [join [dict keys [::icary::ret::config corners]] \n] }
+    table   { puts [join [::icary::ret::tablecorners] \n] }
+    table-ci { puts [join [::icary::ret::config table ci] \n] }
+    cornertable {
+      if {[llength $argv] < 3} { error [usage] }
+      ::icary::writefile [lindex $argv 1] [::icary::ret::cornertable [lrange $argv 2 end]]
+    }
     run {
       if {[llength $argv] != 5} { error [usage] }
       lassign $argv - cell corner rc out

@@ -126,34 +126,37 @@ test bank-2.3 {the order check catches two steps exchanged (steps 3 and 7 of the
   set out
 } -result {0 0}
 
-proc ::t::bank::tranrpt {b k} {
-  set f [file join $::t::B reports bank $b.$k.tran.txt]
-  set d {}; set lv {}
-  foreach l [split [::icary::readfile $f] \n] {
-    if {[regexp {^level (\S+) (\S+) (\S+)$} $l -> v qs n]} { lappend lv [list $v $qs $n]; continue }
-    if {[regexp {^(\S+)\s+(.*)$} $l -> k2 v]} { dict set d $k2 $v }
+# the readout (make bank-readout, committed reports/banks-readout.txt):
+# per bank and corner its verdict line, lost line, levels and codes
+proc ::t::bank::readout {} {
+  set a [split [::icary::readfile [file join $::t::root reports banks-readout.txt]] \n]
+  set out {}
+  for {set i 0} {$i < [llength $a]} {incr i} {
+    set l [lindex $a $i]
+    if {![regexp {^(\S+) +(\S+) +bubble (\d) +monotonic (\d) +final code (\d) +agree (\S+) +judged (\d+) +core (\S+)} $l -> b k bu mo fi ag nj core]} continue
+    regexp {^\s*lost (\S+)} [lindex $a [expr {$i + 1}]] -> lost
+    dict set out "$b $k" [dict create bubble $bu monotonic $mo final $fi agree $ag judged $nj core $core \
+      lost [split $lost /] levels [regexp -all -inline {\d+} [lindex $a [expr {$i + 2}]]] \
+      codes [regexp -all -inline {\S+} [lindex $a [expr {$i + 3}]]]]
   }
-  dict set d levels $lv
-  return $d
+  return $out
 }
 
-test bank-2.4 {readout transient at tt: the code counts up from 0 to 9 as KAPWR goes down to the core cell's retention voltage, no bubble, each step lost at or just below its DC retention voltage} -body {
+test bank-2.4 {readout at every corner (make bank-readout, committed): both banks count 0 -> 9 down to the core cell, no bubble, monotonic, each step lost at or within agree below its DC figure} -body {
+  set r [::t::bank::readout]
   set bad {}
   foreach b $::t::bank::banks {
-    foreach k {tt_025C} {
-      set st [dict get [::icary::bank::get $b] state]
-      set o [::t::bank::orderrpt $b $k]
-      set lv [lmap x [dict get [::t::bank::tranrpt $b $k] levels] { list [lindex $x 0] [lindex $x 1] [::icary::bank::code [split [lindex $x 1] {}] $st] }]
-      lassign [::icary::bank::verdict $lv [dict get $o core]] bu mo fi n
-      if {$bu != 0 || $mo != 1 || $fi != 9} { lappend bad "$b $k: bubble $bu monotonic $mo final code $fi" }
-      if {[lindex $lv 0 2 0] != 0} { lappend bad "$b $k: code [lindex $lv 0 2 0] at the top level" }
-      # the second method: each step lost at or just below its DC retention voltage
-      set lost [::icary::bank::lost $lv $st]
-      if {![::icary::bank::agree $lost [dict get $o values]]} { lappend bad "$b $k: readout lost at $lost, DC retention [dict get $o values]" }
+    foreach k $::corners {
+      if {![dict exists $r "$b $k"]} { lappend bad "$b $k: no readout"; continue }
+      set d [dict get $r "$b $k"]
+      if {[dict get $d bubble] != 0 || [dict get $d monotonic] != 1 || [dict get $d final] != 9 || [dict get $d agree] != 1 || [dict get $d judged] < 2} {
+        lappend bad "$b $k: $d"
+      }
+      if {[string trimright [lindex [dict get $d codes] 0] b] != 0} { lappend bad "$b $k: code [lindex [dict get $d codes] 0] at the top level" }
     }
   }
-  set bad
-} -result {}
+  list [dict size $r] $bad
+} -result [list [expr {2 * [llength $::corners]}] {}]
 
 test bank-2.4a {verdict judges only the levels at or above the core cell's retention voltage; agree wants each step lost at or below its DC figure} -body {
   set lv {{0.2 111111111 {0 0}} {0.1 111100000 {5 0}} {0.08 000000000 {9 0}} {0.07 001000000 {8 1}}}
@@ -161,36 +164,35 @@ test bank-2.4a {verdict judges only the levels at or above the core cell's reten
        [::icary::bank::agree {0.09 0.1} {0.09 0.105}] [::icary::bank::agree {0.1 0.1} {0.09 0.105}] [::icary::bank::agree {0.06 0.1} {0.09 0.105}]
 } -result {{0 1 9 3} {1 0 8 4} 1 0 0}
 
-test bank-2.5 {the readout check catches a bubble (two Q of a real reading exchanged)} -body {
+# a real reading (the first level of a committed readout with a code of 1
+# to 8, as the nine Q it stands for) with Q1 and Q9 exchanged: a bubble;
+# and the agree check fed a step read lost 30 mV below its DC figure
+test bank-2.5 {the readout checks catch a bubble (two Q of a real reading exchanged) and a step lost too far below its DC figure} -body {
   set b [lindex $::t::bank::banks 0]
-  set r [::t::bank::tranrpt $b tt_025C]
+  set d [dict get [::t::bank::readout] "$b tt_025C"]
   set st [dict get [::icary::bank::get $b] state]
-  # the first level with a code between 1 and 8: exchange Q1 and Q9
-  foreach x [dict get $r levels] {
-    if {[lindex $x 2] > 0 && [lindex $x 2] < 9} { set qs [split [lindex $x 1] {}]; break }
-  }
+  foreach c [dict get $d codes] { if {$c > 0 && $c < 9} { set n $c; break } }
+  set qs [concat [lrepeat [expr {9 - $n}] $st] [lrepeat $n [expr {!$st}]]]
   set sw [lreplace [lreplace $qs 0 0 [lindex $qs 8]] 8 8 [lindex $qs 0]]
-  list [lindex [::icary::bank::code $qs $st] 1] [lindex [::icary::bank::code $sw $st] 1]
-} -result {0 1}
+  set o [::t::bank::orderrpt $b tt_025C]
+  set lost [lmap v [dict get $d lost] {expr {$v / 1000.0}}]
+  set far [lreplace $lost 0 0 [expr {[lindex [dict get $o values] 0] - 0.03}]]
+  list [lindex [::icary::bank::code $qs $st] 1] [lindex [::icary::bank::code $sw $st] 1] \
+       [::icary::bank::agree $lost [dict get $o values]] [::icary::bank::agree $far [dict get $o values]]
+} -result {0 1 1 0}
 
-test bank-2.6 {readout at ss 25 C and ss 100 C (make bank-ss, committed reports/banks-ss.txt): 0 -> 9 down to the core cell, no bubble, agreeing with the DC sweep, both banks} -body {
-  set a [split [::icary::readfile [file join $::t::root reports banks-ss.txt]] \n]
-  set bad {}; set n 0
-  for {set i 0} {$i < [llength $a]} {incr i} {
-    set l [lindex $a $i]
-    if {![regexp {^(\S+) +(\S+) +bubble (\d) +monotonic (\d) +final code (\d) +agree (\S+) +judged (\d+)} $l -> b k bu mo fi ag nj]} continue
-    incr n
-    set codes [lindex $a [expr {$i + 3}]]
-    if {$bu != 0 || $mo != 1 || $fi != 9 || $ag != 1 || $nj < 2 || [string trimright [lindex $codes 0] b] != 0} { lappend bad "$b $k: bubble $bu monotonic $mo final $fi agree $ag judged $nj codes $codes" }
-  }
-  # stale? its order lines (DC sweep at ss) must be those of this build
-  # (reports/banks.txt, regenerated by make test)
+test bank-2.6 {the committed readout report is this build's: its order lines (DC sweep) equal reports/banks.txt, regenerated by make test (else make bank-readout)} -body {
+  set a [split [::icary::readfile [file join $::t::root reports banks-readout.txt]] \n]
   set now [split [::icary::readfile [file join $::t::root reports banks.txt]] \n]
+  set n 0; set bad {}
   foreach l $a {
-    if {[regexp {^(\S+) +(ss_\S+) +\S+ +\S+/} $l] && $l ni $now} { lappend bad "stale (make bank-ss): $l" }
+    if {[regexp {^\S+ +\S+ +\d+ +\S+/} $l]} {
+      incr n
+      if {$l ni $now} { lappend bad "stale (make bank-readout): $l" }
+    }
   }
   list $n $bad
-} -result {4 {}}
+} -result [list [expr {2 * [llength $::corners]}] {}]
 
 test bank-3.1 {the committed bank LEF files are the ones the flow writes now (else make bank-lef)} -body {
   lmap b $::t::bank::banks {

@@ -25,10 +25,27 @@ set ::known_warnings {}
 # 25 C, and more at ss, 100 C: srlfdfxtp_1's one 1.12 um Q pullup; the
 # kit's hs dfxtp_1, drawn in them, leaks 0.37 nW at tt, 25 C and 37 nW at
 # tt, 100 C).  The flavours are read from the cell's hand schematic.
-proc leakmax {cell} {
+# the largest believable leakage of a cell (nW): 1 nW, 5 nW with svt
+# pfets or lvt nfets (tt and ss, 25 and 100 C); at a corner where the kit's
+# hs Liberty exists, scaled by how much the kit's own dfxtp_1 leaks there
+# against tt_025C_1v80 (tt_100C_1v80: 0.37 -> 37.3 nW, x100)
+proc kithsleak {corner} {
+  set f [file join $::env(FLOW_HOME) platforms sky130hs lib sky130_fd_sc_hs__$corner.lib]
+  if {![file readable $f]} { return "" }
+  set t [::icary::readfile $f]
+  set i [string first {cell ("sky130_fd_sc_hs__dfxtp_1")} $t]
+  regexp -start $i {cell_leakage_power : ([0-9.eE+-]+);} $t -> v
+  return $v
+}
+set ::leakscale {}
+foreach c $::corners {
+  set k [kithsleak $c]
+  dict set ::leakscale $c [expr {$k eq "" || $c eq "tt_025C_1v80" ? 1.0 : max(1.0, $k / [kithsleak tt_025C_1v80])}]
+}
+proc leakmax {cell {corner tt_025C_1v80}} {
   set func [lindex [lmap {c f m p} $::icary::cells {if {$c eq $cell} {set f} else continue}] 0]
   set sch [::icary::readfile [file join $::t::root cells $func $cell.spice]]
-  return [expr {[regexp {sky130_fd_pr__(pfet_01v8|nfet_01v8_lvt)\s} $sch] ? 5.0 : 1.0}]
+  return [expr {([regexp {sky130_fd_pr__(pfet_01v8|nfet_01v8_lvt)\s} $sch] ? 5.0 : 1.0) * [dict get $::leakscale $corner]}]
 }
 
 proc libfile {corner} { return [file join $::t::root lib sky130_icary_sc_hsr__$corner.lib] }
@@ -105,6 +122,19 @@ test char-settle-1 {a run whose output did not settle is an error, not a number}
   ::icary::char::reduce $plan $raw $info tt_025C_1v80
 } -returnCodes error -match glob -result {*did not settle*}
 
+# a delay may be negative (slow input, fast output: the kit's ff Liberty
+# has many) but not earlier than the input's own start (half its ramp)
+test char-sign-1 {a negative delay within half the input ramp is a value; earlier is an error naming the run} -body {
+  set info [::icary::char::cellinfo sky130_icary_sc_hsr__bufkapwr_2]
+  set arc [lindex [::icary::char::arcs $info] 0]
+  set raw {r1_d1 -1e-10 r1_d2 -1e-10 r1_tr 5e-11 r1_tf 5e-11 r1_e1 -1e-14 r1_e2 -1e-15 r1_q1 -1e-15 r1_q2 1e-15 r1_v1 1.80 r1_v2 0.0}
+  set slow [dict create runs [list [dict create kind arc key r1 arc $arc slew 1.5 load 0.01]]]
+  set fast [dict create runs [list [dict create kind arc key r1 arc $arc slew 0.1 load 0.01]]]
+  set m [::icary::char::reduce $slow $raw $info tt_025C_1v80]
+  list [format %.3f [dict get [lindex $m 0] rise]] [catch {::icary::char::reduce $fast $raw $info tt_025C_1v80} e] \
+       [string match {*run r1: * = -0.1 ns is earlier than the input's own start*} $e]
+} -result {-0.100 1 1}
+
 # ------------------------------------------------------------------ reports
 
 test char-libcheck-1 {OpenSTA and yosys read every committed Liberty: no error, only known warnings, all cells} -body {
@@ -124,10 +154,22 @@ test char-libcheck-1 {OpenSTA and yosys read every committed Liberty: no error, 
   set bad
 } -result {}
 
-test char-libcheck-2 {committed == regenerated for every corner (tolerance from char/config.tcl)} -body {
+# make test characterises every cell at the ci full corners and the sample
+# cells at the others (char/config.tcl ci); make libcheck-all checks every
+# corner in full
+test char-libcheck-2 {committed == regenerated at the full corners (tolerance from char/config.tcl), the sample cells' groups byte for byte at the others} -body {
   set r [::icary::readfile [file join $::R libcheck.txt]]
-  list [regexp -all {\n  equal 1 } $r] [regexp {tolerance (\S+)} $r -> tol] $tol
-} -result [list [llength $::corners] 1 [::icary::char::config compare_tolerance]]
+  set full [::icary::char::config ci full]
+  set bad {}
+  foreach c $::corners {
+    set ok [regexp "(?:^|\n)corner $c\n(?:  \[^\n\]*\n|    \[^\n\]*\n)*?  full equal 1 " $r]
+    if {!$ok && $c ni $full} {
+      set ok [regexp "(?:^|\n)corner $c\n(?:  \[^\n\]*\n|    \[^\n\]*\n)*?  sample equal 1 \\([llength [::icary::char::config ci sample]] sample cells" $r]
+    }
+    if {!$ok} { lappend bad $c }
+  }
+  list $bad [expr {[llength $full] >= 2}] [regexp {tolerance (\S+)} $r -> tol] $tol
+} -result [list {} 1 1 [::icary::char::config compare_tolerance]]
 
 test char-libcheck-3 {damaged copies are caught: syntax by OpenSTA and yosys, a halved number by the equality check} -body {
   set r [::icary::readfile [file join $::R libcheck.txt]]
@@ -331,7 +373,7 @@ test char-lib-8 {physics: delays and transitions grow with load, ss slower than 
     foreach c $::corners {
       set g [cg $c $cell]
       set lk [::icary::char::attr $g cell_leakage_power]
-      if {$lk <= 0 || $lk > [leakmax $cell]} { lappend bad "$cell $c leakage $lk nW" }
+      if {$lk <= 0 || $lk > [leakmax $cell $c]} { lappend bad "$cell $c leakage $lk nW" }
       foreach p [::icary::char::groups $g pin] {
         if {[::icary::char::attr $p direction] ne "input"} continue
         set cap [::icary::char::attr $p capacitance]
@@ -364,13 +406,13 @@ test char-seq-unit-3 {a CLK->Q run whose Q did not settle, and a leakage run tha
   list $a [string match {*Q = 1.7000 V at check v1, expected 1.80 V*} $m1] $b [string match {*retention*stored node qs is 0.020 V at the end, expected 1.80 V*} $m2]
 } -result {1 1 1 1}
 
-test char-seq-unit-4 {the seq deck: PWL sources, nodeset on the storage nodes, one bisection loop per constraint, Gear for leakage} -body {
+test char-seq-unit-4 {the seq deck: PWL sources, .ic on the storage nodes (no uic), one bisection loop per constraint, Gear for leakage} -body {
   set cell sky130_icary_sc_hsr__srdfrtp_1
   set info [::icary::char::cellinfo $cell]
   set rc [file join $::t::B char ext $cell.rc.spice]
   lassign [::icary::char::size [::t::gds $cell] $cell] w
   set d [dict get [::icary::char::plan $info tt_025C_1v80 $rc $w] deck]
-  list [regexp -all {\nvin_\w+ \S+ 0 PWL\(0 0\)} $d] [regexp {\.nodeset v\(x1\.qs\)=1\.8 v\(x1\.qbs\)=0\n} $d] \
+  list [regexp -all {\nvin_\w+ \S+ 0 PWL\(0 0\)} $d] [expr {[regexp {\n\.ic v\(x1\.qs\)=1\.8 v\(x1\.qbs\)=0\n} $d] && ![regexp {nodeset|uic} $d]}] \
        [regexp -all {\nwhile n < } $d] [regexp {\noption method=gear\n} $d] [regexp -all {\nmeas tran r\d+_ik find i\(vkap\)} $d]
 } -result {4 1 9 1 14}
 
@@ -482,7 +524,7 @@ test char-seq-4 {leakage: every normal state (SLEEP_B, IQ) once, two retention s
       foreach l [::icary::char::groups $g leakage_power] {
         set w [::icary::char::attr $l when]
         set v [::icary::char::attr $l value]
-        if {$v <= 0 || $v > [leakmax $cell]} { lappend bad "$cell $c $w $v" }
+        if {$v <= 0 || $v > [leakmax $cell $c]} { lappend bad "$cell $c $w $v" }
         if {[string match !SLEEP_B* $w]} {
           if {[::icary::char::attr $l related_pg_pin] ne "KAPWR"} { lappend bad "$cell $w related_pg_pin" }
           lappend ret $w
@@ -494,7 +536,10 @@ test char-seq-4 {leakage: every normal state (SLEEP_B, IQ) once, two retention s
       if {[lsort $ret] ne {!SLEEP_B&!IQ !SLEEP_B&IQ}} { lappend bad "$cell $c retention $ret" }
       if {[dict size $norm] != ($reset ? 12 : 8)} { lappend bad "$cell $c [dict size $norm] normal states" }
       set mean [expr {[tcl::mathop::+ {*}[dict values $norm]] / [dict size $norm]}]
-      if {abs($mean - [::icary::char::attr $g cell_leakage_power]) > 1e-5} { lappend bad "$cell $c mean" }
+      # (the values are printed to 6 significant digits: 22.2737 nW at tt,
+      # 100 C; the mean of the printed values agrees to their precision)
+      set cl [::icary::char::attr $g cell_leakage_power]
+      if {abs($mean - $cl) > 1e-5 * max(1.0, abs($cl))} { lappend bad "$cell $c mean" }
     }
   }
   set bad

@@ -31,7 +31,8 @@ proc timed {name script} {
 # writes two rows (tap | inv_1 | tap):
 #   row_ok  -- clean;
 #   row_bad -- plus an instance of cell met1_sliver holding a 0.10 x 2.00 um
-#              met1 rectangle (m1.1 width < 0.14 um) inside a SUBCELL.
+#              met1 rectangle (m1.1 width < 0.14 um) inside a SUBCELL;
+# and the kit's dfxtp_1 alone (dfxtp_1.gds, the pinned-extraction test).
 set ::MKGDS [file join $::T mkrows.tcl]
 ::icary::writefile $::MKGDS [string map [list @HDGDS@ $::HDGDS @T@ $::T] {
 if {[catch {
@@ -55,6 +56,8 @@ if {[catch {
     if {$bad} { box 60 100 60 100; getcell met1_sliver child 0 0 }
     gds write @T@/$name.gds
   }
+  load sky130_fd_sc_hd__dfxtp_1 -silent
+  gds write @T@/dfxtp_1.gds
 } m]} { puts stderr "mkrows: $m"; exit 1 }
 quit -noprompt
 }]
@@ -204,8 +207,11 @@ test tools-3.1d {extract: canonical_caps rounds values to 3 significant digits} 
 # all three: two runs for directories of different depth, under
 # environments 3000 bytes apart, write the same raw RC netlist byte for
 # byte.  The damaged runner (setarch -R, but Magic run in the caller's
-# directory and environment with absolute paths, as before) writes two
-# different netlists for the same two runs: the check can fail.
+# directory and environment with absolute paths, as before) writes
+# different netlists for different environments: its runs are compared
+# for environments padded by 0, 3000, 10000 ... bytes until two differ
+# (deterministic for one checkout; which pads differ depends on where the
+# checkout lies, so several are tried): the check can fail.
 proc pinrun {dir pad pinned} {
   file mkdir $dir
   set ::env(ICARY_PAD) [string repeat x $pad]
@@ -213,12 +219,12 @@ proc pinrun {dir pad pinned} {
   try {
     if {$pinned} {
       ::icary::tools::_magic_pinned test magic_extract.tcl \
-          [dict merge $e {ICARY_GDS in.gds ICARY_WORKDIR .}] $dir/log $dir [list in.gds $::HDGDS]
+          [dict merge $e {ICARY_GDS in.gds ICARY_WORKDIR .}] $dir/log $dir [list in.gds $::T/dfxtp_1.gds]
     } else {
       ::icary::tools::_run test [list setarch [exec uname -m] -R magic -dnull -noconsole \
           -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
           [file join $::icary::root scripts magic_extract.tcl]] $dir/log \
-          [dict merge $e [list ICARY_GDS $::HDGDS ICARY_WORKDIR $dir ICARY_LVS $dir/lvs.spice ICARY_RC $dir/rc.spice]] $dir
+          [dict merge $e [list ICARY_GDS $::T/dfxtp_1.gds ICARY_WORKDIR $dir ICARY_LVS $dir/lvs.spice ICARY_RC $dir/rc.spice]] $dir
     }
   } finally {
     unset ::env(ICARY_PAD)
@@ -229,8 +235,11 @@ test tools-3.1e {extract: Magic runs pinned, its raw netlist repeats in any dire
   set a [pinrun $::T/pin/a 0 1]
   set b [pinrun $::T/pin/much/deeper/directory/b 3000 1]
   set ma [pinrun $::T/pin/ma 0 0]
-  set mb [pinrun $::T/pin/much/deeper/directory/mb 3000 0]
-  list [expr {$a eq $b}] [regexp -all -line {^C} $a] [expr {$ma eq $mb}] \
+  set differ 0
+  foreach pad {3000 10000 30000 100000} {
+    if {[pinrun $::T/pin/much/deeper/directory/m$pad $pad 0] ne $ma} { set differ 1; break }
+  }
+  list [expr {$a eq $b}] [regexp -all -line {^C} $a] [expr {!$differ}] \
        [string match NOTE* [::icary::readfile $::T/pin/a/log]] [glob -nocomplain $::T/pin/a/*.gds]
 } -match glob -result {1 [1-9]* 0 0 {}}
 

@@ -313,7 +313,7 @@ proc ::icary::bank::summary {files} {
   }
   set mv {apply {{v} { expr {[string is double -strict $v] ? [format %.0f [expr {$v * 1000}]] : "-"} }}}
   set sp [::icary::ret::config canary spacing]
-  set s "# Nine-step canary banks (make bank-check; bank/banks.tcl, tcl/icary/bankcheck.tcl)\n"
+  set s "# Nine-step canary banks ([expr {[llength $trn] ? "make bank-readout" : "make bank-check"}]; bank/banks.tcl, tcl/icary/bankcheck.tcl)\n"
   if {[llength $ord]} {
   append s "# Order: the retention DC sweep (as reports/retention.txt, every input at 0 V) of the\n"
   append s "# core cell and of each step on its Magic RC extraction: the KAPWR (mV) down to which\n"
@@ -327,6 +327,7 @@ proc ::icary::bank::summary {files} {
   }
   append s \n
   }
+  if {![llength $trn]} { return $s }
   append s "# Thermometer readout on the bank's RC extraction (ngspice), one transient: per\n"
   append s "# KAPWR level (going down) the bank's value written at 1.8 V (D, a CLK pulse), SLEEP_B\n"
   append s "# low, VPWR off, KAPWR ramped to the level in [format %g [expr {[config ramp_s] * 1e3}]] ms, held [::icary::ret::config ptc hold_s] s, ramped back,\n"

@@ -306,13 +306,15 @@ proc ::icary::char::_deckhead {info corner rc net} {
     }
   }
   append t "x1 [join $map { }] $cell\n"
-  # seq: the DC point of the (closed) slave latch is chosen by a nodeset on
-  # its labelled storage nodes: Q = 1 with RESET_B (the CLK->Q runs start by
-  # clearing it), else Q = 0.  Runs that need another state set it with a
-  # clock pulse first.
+  # seq: the DC point of the (closed) slave latch is chosen by .ic on its
+  # labelled storage nodes (held there while ngspice finds the operating
+  # point each run starts from; no uic): Q = 1 with RESET_B (the CLK->Q runs
+  # start by clearing it), else Q = 0.  Runs that need another state set it
+  # with a clock pulse first.  (.nodeset, a hint only, let srlfdfxtp_1 at
+  # ff_n40C_1v95 start with Q = 1.)
   if {$seq} {
     set q0 [expr {[dict exists $info pins RESET_B] ? $vdd : 0}]
-    append t ".nodeset v(x1.qs)=[_v $q0] v(x1.qbs)=[_v [expr {$vdd - $q0}]]\n"
+    append t ".ic v(x1.qs)=[_v $q0] v(x1.qbs)=[_v [expr {$vdd - $q0}]]\n"
   }
   append t ".control\nset noaskquit\n"
   return $t
@@ -570,7 +572,20 @@ proc ::icary::char::reduce {plan raw info corner} {
             rise_energy [expr {-$er * $vdd * 1e12 - $half}] \
             fall_energy [expr {-$ef * $vdd * 1e12 - $half}] \
             cin_r [expr {-$q1 / $vdd * 1e12}] cin_f [expr {$q2 / $vdd * 1e12}]]
-        foreach m {rise fall rise_tran fall_tran} {
+        # transitions must be positive.  A delay may be negative: with a
+        # slow input edge a fast gate's output crosses 50 % before its
+        # input does (the kit's hd ff_n40C_1v95 Liberty has thousands of
+        # negative delays; ours: iso1p_1 at ff_n40C_1v95, 1.5 ns slew,
+        # 0.5 fF, -1.4 ps), but never by more than half the input's full
+        # ramp: the output cannot move before the input starts
+        set th [config thresholds]
+        set half_ramp [expr {[dict get $run slew] / (([dict get $th slew_upper] - [dict get $th slew_lower]) / 100.0) / 2.0}]
+        foreach m {rise fall} {
+          if {[dict get $r $m] <= -$half_ramp} {
+            ::icary::fail [list CHAR SIGN $cell] "char: $cell $corner run $k: $m = [dict get $r $m] ns is earlier than the input's own start (half its ramp, -[_n $half_ramp] ns)"
+          }
+        }
+        foreach m {rise_tran fall_tran} {
           if {[dict get $r $m] <= 0} {
             ::icary::fail [list CHAR SIGN $cell] "char: $cell $corner run $k: $m = [dict get $r $m] ns is not positive"
           }
@@ -705,7 +720,7 @@ proc ::icary::char::characterise {cell corner rc gds deckdir} {
 # like every other class.  Inputs are PWL sources rewritten whole by alter
 # for each run; a run is built on a timeline (ns) of input edges.  Every
 # run starts from CLK = 0, SLEEP_B = 1, RESET_B = 1.  The DC point of the
-# closed slave latch is ambiguous: a .nodeset on its storage nodes (qs, qbs)
+# closed slave latch is ambiguous: .ic on its storage nodes (qs, qbs)
 # picks Q = 0 (Q = 1 with RESET_B), the state every CLK->Q run starts from
 # and checks; a run that needs the other state sets it first with a clock
 # pulse (D at the value).
@@ -726,7 +741,11 @@ proc ::icary::char::characterise {cell corner rc gds deckdir} {
 #   come from a CLK->Q run at the seq point with D changed long before the
 #   clock.  Each quantity is reported as the smallest passing value found
 #   (the upper end of the last bracket: conservative by at most one
-#   resolution step); a bisection that saw no pass or no fail is an error.
+#   resolution step); a bisection that saw no pass or no fail is an error,
+#   except a pulse width whose every width passed down to the narrowest
+#   full-swing pulse (just above the ramp; seen at ff, -40 C): the
+#   smallest passing width is then an upper bound of the true minimum and
+#   is given (safe for timing).
 # - Leakage: one transient per state that sets the state, then holds it to
 #   config seq leak_hold seconds with Gear integration (the stacked
 #   internal nodes take milliseconds to settle; a DC point cannot be told
@@ -831,7 +850,7 @@ proc ::icary::char::_seqctx {info corner} {
 # after the initialising clock pulse: the stored value is d (or 0 while
 # RESET_B = 0: then no pulse is needed, the state is set by the reset).
 # load: Q load (pF), for the settling time of Q after the pulse.  No pulse
-# either when d is the deck's nodeset state (q0): the DC point at rest with
+# either when d is the deck's initial state (q0, set by .ic): the DC point at rest with
 # D = q0 is the one every CLK->Q run starts from and checks.
 proc ::icary::char::_seqstart {cx d {r 1} {load 0}} {
   set init [expr {$d != [dict get $cx q0]}]
@@ -1255,7 +1274,7 @@ proc ::icary::char::seqreduce {run raw info corner} {
       if {[dict exists $info pins RESET_B]} {
         set v [apply $g vs0]
         if {![apply $near $v $vdd [expr {0.01 * $vdd}]]} {
-          ::icary::fail [list CHAR SETTLE $cell] [format "char: %s %s run %s: Q = %.4f V before the reset, expected %.2f V (initial state from the nodeset)" $cell $corner $k $v $vdd]
+          ::icary::fail [list CHAR SETTLE $cell] [format "char: %s %s run %s: Q = %.4f V before the reset, expected %.2f V (initial state from .ic)" $cell $corner $k $v $vdd]
         }
         set v [apply $g vr]
         if {![apply $near $v 0 [expr {0.01 * $vdd}]]} {
@@ -1292,12 +1311,17 @@ proc ::icary::char::seqreduce {run raw info corner} {
       set what [dict get $run what]
       set np [apply $g npass]
       set nf [apply $g nfail]
-      if {$np < 1 || $nf < 1} {
+      # a pulse-width search whose every width passed, down to the
+      # narrowest full-swing pulse (just above the ramp; ff, -40 C): the
+      # smallest passing width found is an upper bound of the true minimum,
+      # and a safe min_pulse_width.  Constraints still need both sides.
+      set floor [expr {[string match mpw* $what] && $np >= 1 && $nf < 1}]
+      if {!$floor && ($np < 1 || $nf < 1)} {
         set br [expr {[string match mpw* $what] ? [config seq bracket_width] : [config seq bracket]}]
         ::icary::fail [list CHAR SEQ SEARCH $cell $what] [format "char: %s %s: the %s search saw %d passing and %d failing points in the bracket {%s} ns (config seq bracket%s): the boundary lies outside it" \
             $cell $corner $what [expr {int($np)}] [expr {int($nf)}] $br [expr {[string match mpw* $what] ? "_width" : ""}]]
       }
-      return [list [dict create kind bisect what $what value [expr {[apply $g val] * 1e9}]]]
+      return [list [dict create kind bisect what $what value [expr {[apply $g val] * 1e9}] floor $floor]]
     }
     sleak {
       set st [dict get $run state]

@@ -71,10 +71,28 @@ proc ::icary::ret::config {args} {
 # ::icary::ret::corner --  {section tt temp 25} of a corner name of the config.
 proc ::icary::ret::corner {name} {
   set cs [config corners]
-  if {![dict exists $cs $name]} {
-    ::icary::fail [list RET CORNER $name] "ret::corner: unknown corner \"$name\"; allowed: [join [dict keys $cs] {, }]"
+  if {[dict exists $cs $name]} { return [dict get $cs $name] }
+  foreach {k t} [_table] {
+    if {$k eq $name} { return $t }
   }
-  return [dict get $cs $name]
+  ::icary::fail [list RET CORNER $name] "ret::corner: unknown corner \"$name\"; allowed: [join [dict keys $cs] {, }] and the table's [join [tablecorners] {, }]"
+}
+
+# ::icary::ret::tablecorners --  the corner table's points (char/retention.tcl
+#   table: every section at every temperature), named <section>_<temp>C as
+#   the retention corners are (tt_025C; -40 C is n40C, as in the kit's
+#   Liberty names)
+proc ::icary::ret::tablecorners {} { return [dict keys [_table]] }
+proc ::icary::ret::_table {} {
+  set out {}
+  foreach sec [config table sections] {
+    foreach t [config table temps] {
+      # (not expr ?: -- it would read 025 as octal)
+      if {$t < 0} { set n [format n%02d [expr {-$t}]] } else { set n [format %03d $t] }
+      dict set out ${sec}_${n}C [dict create section $sec temp $t]
+    }
+  }
+  return $out
 }
 
 # ::icary::ret::_levels --  the KAPWR steps of a DC sweep: from vstart
@@ -265,9 +283,14 @@ proc ::icary::ret::_dcdeck {cell ci corner rc ports state dir {which auto} {leve
   append s [_inst x1 $cell $ports $map]
   set hi [expr {$state ? $one : $zero}]
   set lo [expr {$state ? $zero : $one}]
-  # the state and the retention values of the gating nodes at t = 0 (uic):
-  # ngspice's operating point with .nodeset sometimes lands on the other
-  # branch (seen: srdfrtp at ss, 25 C, "not held" at 1.8 V)
+  # the state and the retention values of the gating nodes are forced by
+  # .ic while ngspice finds the operating point the transient starts from
+  # (.ic without uic: every other node consistent with them).  .nodeset
+  # alone sometimes landed on the other branch (srdfrtp at ss, 25 C, "not
+  # held" at 1.8 V); uic (only these nodes set, the rest at 0 V) let the
+  # solver's first, large step settle the pair on either side: srdfxtp_1
+  # at sf, 125 C, CLK = D = 1.8 V lost its 0 within 10 us at 1.8 V, and
+  # kept it with 10 ps steps or from the operating point
   # (every resistor segment of a net: an extracted net is qs, qs.t0, qs.n1 ...)
   set init [list $hi 1 $lo 0]
   if {[dict exists $ci ret init]} { lappend init {*}[dict get $ci ret init] }
@@ -291,7 +314,7 @@ proc ::icary::ret::_dcdeck {cell ci corner rc ports state dir {which auto} {leve
   foreach combo $combos {
     set name [_cname $state $combo]
     dict for {p v} $combo { append s "alter VI_$p dc = [expr {$v * $vdd}]\n" }
-    append s "tran [config ptc tstep_s] $tend 0 [config ptc tmax_s] uic\n"
+    append s "tran [config ptc tstep_s] $tend 0 [config ptc tmax_s]\n"
     append s "let kap = v(KAPWR)\nlet sep = v(x1.$hi) - v(x1.$lo)\nlet ikap = -i(VK)\n"
     set f [file join $dir dc_$name.txt]
     append s "wrdata $f kap sep ikap\n"
@@ -305,13 +328,15 @@ proc ::icary::ret::_dcdeck {cell ci corner rc ports state dir {which auto} {leve
 # areas: without the junction areas the same loop merges 10 mV higher),
 # opened at B, the loop's other gates (the gating NANDs' outputs, the
 # reset) on KAPWR as in retention; LOOPIN = frac * KAPWR, read A's partner
-proc ::icary::ret::_floordeck {cell ci corner rc vret datafile} {
+proc ::icary::ret::_floordeck {cell ci corner rc vret datafile {above ""} {below ""}} {
   lassign [dict get $ci ret nodes] a b
   set devs [loopdevs $rc $cell [list $a $b]]
   if {![llength $devs]} {
     ::icary::fail [list RET LOOP] "ret: $cell: no storage-loop devices found on $a/$b in $rc"
   }
-  lassign [config floor range] below above fstep
+  lassign [config floor range] below0 above0 fstep
+  if {$above eq ""} { set above $above0 }
+  if {$below eq ""} { set below $below0 }
   set flo [_g [expr {max($fstep, $vret - $below)}]]
   set fhi [_g [expr {$vret + $above}]]
   set s [_head "storage-loop floor: $cell at $corner" $corner ""]
@@ -378,7 +403,9 @@ proc ::icary::ret::_trandeck {cell ci corner rc ports tests worst} {
   }
   lassign [dict get $ci ret nodes] one zero
   append s ".control\nset num_threads=1\n"
-  append s "tran [dict get $t step_ns]n ${tread}n 0 [dict get $t maxstep_ns]n\n"
+  # (run past the read: a `find at` the last time point can fall outside
+  # the data by rounding when the steps are long)
+  append s "tran [dict get $t step_ns]n [expr {$tread + [dict get $t read_ns]}]n 0 [dict get $t maxstep_ns]n\n"
   foreach i $names {
     append s "meas tran q_$i find v(Q$i) at=${tread}n\n"
     append s "meas tran sep_$i find v(x$i.$one) at=[expr {$tk3 - 1}]n\n"
@@ -559,14 +586,35 @@ proc ::icary::ret::run {cell corner rc dir {which auto}} {
   # floor
   # (scanned from above the higher retention voltage down; a floor at the
   # bottom of the scan is not a floor)
+  # (a loop not bistable at the top of the scan -- seen at ff, 125 C,
+  # where the cell keeps both states below the opened loop's floor -- is
+  # scanned again from higher tops, up to vstart)
   set vr [expr {max([dict get $res hold1], [dict get $res hold0])}]
-  ::icary::writefile [file join $dir floor.sp] [_floordeck $cell $ci $corner $rc $vr [file join $dir floor.txt]]
-  ::icary::tools::ngspice [file join $dir floor.sp]
-  lassign [_readdata [file join $dir floor.txt]] fh frows
-  set fl [_floor $frows]
-  set bottom [expr {max([lindex [config floor range] 2], $vr - [lindex [config floor range] 0])}]
-  if {$fl eq "" || $fl > $vr + [lindex [config floor range] 1] - 1e-9} {
-    ::icary::fail [list RET FLOOR] "ret: $cell $corner: the opened loop is not bistable even at the top of the floor scan ([_g [expr {$vr + [lindex [config floor range] 1]}]] V)"
+  set fl ""
+  set above [lindex [config floor range] 1]
+  foreach up [list $above {*}[config floor retry]] {
+    if {$up > [config vstart] - $vr + 1e-9} break
+    ::icary::writefile [file join $dir floor.sp] [_floordeck $cell $ci $corner $rc $vr [file join $dir floor.txt] $up]
+    ::icary::tools::ngspice [file join $dir floor.sp]
+    lassign [_readdata [file join $dir floor.txt]] fh frows
+    set fl [_floor $frows]
+    set above $up
+    if {$fl ne "" && $fl <= $vr + $up - 1e-9} break
+  }
+  # (still bistable at the bottom -- ff, -40 C: the cell's figure far above
+  # the opened loop's floor -- is scanned again from lower bottoms)
+  set below [lindex [config floor range] 0]
+  set bottom [expr {max([lindex [config floor range] 2], $vr - $below)}]
+  foreach dn [config floor retry] {
+    if {$fl eq "" || abs($fl - $bottom) >= 1e-6 || $bottom <= [lindex [config floor range] 2] + 1e-9} break
+    ::icary::writefile [file join $dir floor.sp] [_floordeck $cell $ci $corner $rc $vr [file join $dir floor.txt] $above $dn]
+    ::icary::tools::ngspice [file join $dir floor.sp]
+    lassign [_readdata [file join $dir floor.txt]] fh frows
+    set fl [_floor $frows]
+    set bottom [expr {max([lindex [config floor range] 2], $vr - $dn)}]
+  }
+  if {$fl eq "" || $fl > $vr + $above - 1e-9} {
+    ::icary::fail [list RET FLOOR] "ret: $cell $corner: the opened loop is not bistable even at the top of the floor scan ([_g [expr {$vr + $above}]] V)"
   }
   if {abs($fl - $bottom) < 1e-6} {
     ::icary::fail [list RET FLOOR] "ret: $cell $corner: the opened loop is still bistable at the bottom of the floor scan ([_g $bottom] V); widen floor range"
@@ -581,26 +629,46 @@ proc ::icary::ret::run {cell corner rc dir {which auto}} {
     }
     dict set res monostable_$name [llength $gl]
   }
-  # transient confirmation
-  set tests {}
-  foreach state {1 0} {
-    set v [dict get $res hold$state]
-    lappend tests [list $state [_g [expr {$v + $step}]]] [list $state [_g [expr {max(0, $v - 2 * $step)}]]]
-  }
-  # one deck per test: with the four copies in one deck, ngspice lost a
+  # transient confirmation: for each state the transient at the figure +
+  # 1 step must keep it; where it does not, the figure is raised a step at
+  # a time (up to tran raise_max) until it does: the retention voltage is
+  # the lowest level held by the DC sweep at every step at and above it AND
+  # kept by the transient one step above it (dc<state>: the DC sweep's
+  # own figure).  Seen: srdfrtp_1 at tt, 25 C kept its 0 through a 1 ms
+  # hold at 85 mV (DC figure 80 mV) and lost it at the restore after 50 ms
+  # ramps.  The test two steps below the figure is reported only.
+  # One deck per test: with the four copies in one deck, ngspice lost a
   # state 0 at ss, 100 C that the same copy alone keeps (shared time steps)
   set vdd [config vstart]
   set i 0
-  foreach test $tests tag {above below above below} {
-    incr i
-    ::icary::writefile [file join $dir tran$i.sp] [_trandeck $cell $ci $corner $rc $ports [list $test] $worst]
+  set tran {apply {{cell ci corner rc ports worst dir i state vt} {
+    set vdd [::icary::ret::config vstart]
+    ::icary::writefile [file join $dir tran$i.sp] [::icary::ret::_trandeck $cell $ci $corner $rc $ports [list [list $state $vt]] $worst]
     set tr [::icary::tools::ngspice [file join $dir tran$i.sp] {q_1}]
-    lassign $test state vt
     set q [dict get $tr q_1]
-    set got [expr {$q > 0.8 * $vdd ? 1 : ($q < 0.2 * $vdd ? 0 : "x")}]
-    dict set res tran${state}_${tag}_v $vt
-    dict set res tran${state}_${tag}_q $got
-    dict set res tran${state}_${tag}_kept [expr {$got eq $state}]
+    return [expr {$q > 0.8 * $vdd ? 1 : ($q < 0.2 * $vdd ? 0 : "x")}]
+  }}}
+  foreach state {1 0} {
+    set v [dict get $res hold$state]
+    dict set res dc$state $v
+    set raised 0
+    while 1 {
+      set vt [_g [expr {$v + $step}]]
+      set got [{*}$tran $cell $ci $corner $rc $ports $worst $dir [incr i] $state $vt]
+      if {$got eq $state || $raised >= [config tran raise_max] || $vt >= $vdd - 1e-9} break
+      set v $vt
+      incr raised
+    }
+    dict set res hold$state $v
+    dict set res raised$state $raised
+    dict set res tran${state}_above_v $vt
+    dict set res tran${state}_above_q $got
+    dict set res tran${state}_above_kept [expr {$got eq $state}]
+    set vb [_g [expr {max(0, $v - 2 * $step)}]]
+    set got [{*}$tran $cell $ci $corner $rc $ports $worst $dir [incr i] $state $vb]
+    dict set res tran${state}_below_v $vb
+    dict set res tran${state}_below_q $got
+    dict set res tran${state}_below_kept [expr {$got eq $state}]
   }
   dict set res wall_ms [expr {[clock milliseconds] - $t0}]
   set ok [expr {[dict get $res tran1_above_kept] && [dict get $res tran0_above_kept]}]
@@ -747,6 +815,18 @@ proc ::icary::ret::_mv {v} {
   return [format %.0f [expr {$v * 1000}]]
 }
 
+# " RAISED: state S from the DC figure D by the transient" for each state
+# whose figure the transient confirmation raised, else ""
+proc ::icary::ret::_raised {d} {
+  set s ""
+  foreach st {1 0} {
+    if {[dict exists $d raised$st] && [dict get $d raised$st] > 0} {
+      append s " RAISED $st: DC [_mv [dict get $d dc$st]] mV, lost at the restore above it"
+    }
+  }
+  return $s
+}
+
 # reports/retention.txt from the per-(cell, corner) reports, the sizing
 # reports and the damaged copies' reports (all "key value" files)
 proc ::icary::ret::summary {files} {
@@ -796,7 +876,7 @@ proc ::icary::ret::summary {files} {
       "[dict get $d tran1_above_kept]/[dict get $d tran1_below_kept]" \
       "[dict get $d tran0_above_kept]/[dict get $d tran0_below_kept]" \
       [expr {$i18 * 1e12}] [expr {$ir * 1e12}] [expr {$i18 / $ir}] \
-      "[dict get $d worst1] [dict get $d worst0] (spread [_mv [dict get $d spread1]]/[_mv [dict get $d spread0]] mV)[expr {min($h1, $h0) < [dict get $d floor] - 1e-9 ? " BELOW FLOOR" : ""}]"]
+      "[dict get $d worst1] [dict get $d worst0] (spread [_mv [dict get $d spread1]]/[_mv [dict get $d spread0]] mV)[expr {min($h1, $h0) < [dict get $d floor] - 1e-9 ? " BELOW FLOOR" : ""}][_raised $d]"]
   }
   set figs {}
   foreach d $rep {
@@ -837,5 +917,105 @@ proc ::icary::ret::summary {files} {
         [expr {[dict get $d ret_caught] ? "CAUGHT" : "missed"}] [dict get $d why]]
     }
   }
+  return $s
+}
+
+# ::icary::ret::cornertable --  reports/retention-corners.txt from the
+#   per-(cell, point) reports of make corners: hold1/hold0 of every cell
+#   at every point of the table (char/retention.tcl table), each cell's
+#   worst point, and the canary order at every point (ladder), broken
+#   points listed, never dropped.  A point without a result is shown as
+#   "-" and counted.
+proc ::icary::ret::cornertable {files} {
+  set figs {}; set tran {}; set flr {}; set rsd {}
+  foreach f $files {
+    set d {}
+    foreach l [split [::icary::readfile $f] \n] {
+      if {[regexp {^(\S+)\s+(.*)$} $l -> k v]} { dict set d $k $v }
+    }
+    if {![dict exists $d cell] || ![dict exists $d corner]} {
+      ::icary::fail [list RET TABLE REPORT] "ret::cornertable: $f is not a retention report"
+    }
+    if {[dict exists $d hold1]} {
+      dict set figs [dict get $d cell] [dict get $d corner] [dict create hold1 [dict get $d hold1] hold0 [dict get $d hold0]]
+      dict set tran [dict get $d cell] [dict get $d corner] [expr {[dict get $d tran1_above_kept] && [dict get $d tran0_above_kept]}]
+      dict set flr [dict get $d cell] [dict get $d corner] [expr {[dict exists $d floor] ? [dict get $d floor] : ""}]
+      dict set rsd [dict get $d cell] [dict get $d corner] $d
+    }
+  }
+  # a figure below the loop floor: the opened loop is monostable there and
+  # the sweep follows the state its skew favours (marked *)
+  set fig {apply {{v fl} {
+    set m [::icary::ret::_mv $v]
+    if {[string is double -strict $v] && [string is double -strict $fl] && $v < $fl - 1e-9} { append m * }
+    return $m
+  }}}
+  set rs {apply {{d st} { expr {[dict exists $d raised$st] && [dict get $d raised$st] > 0 ? "r" : ""} }}}
+  set secs [config table sections]
+  set temps [config table temps]
+  set pts [tablecorners]
+  set c [config]
+  set s "# Retention voltage at every corner and temperature (make corners)\n"
+  append s "# Written by scripts/retention.tcl from build/reports/retention/*.txt; the method of\n"
+  append s "# reports/retention.txt (DC sweep by pseudo-transient continuation on the Magic RC\n"
+  append s "# extraction, transient confirmation at hold + 1 step) at every point of the table in\n"
+  append s "# char/retention.tcl: sections [join $secs {, }] at [join $temps {, }] C; inputs at the two\n"
+  append s "# extremes (every combination at tt_025C).  hold1/hold0 in mV; *: below the loop\n"
+  append s "# floor (the opened storage loop is monostable there and the sweep follows the state\n"
+  append s "# its skew favours: not a retention voltage; the cell's is the higher figure);\n"
+  append s "# r: raised above the DC figure until the transient (50 ms KAPWR ramps, 1 ms hold,\n"
+  append s "# restore) kept the state one step above; t: not kept even [config tran raise_max] steps above; -: no result.\n"
+  set cells [lsort [dict keys $figs]]
+  set missing 0
+  foreach sec $secs {
+    append s "\n[format %-33s "section $sec"]"
+    foreach t $temps { append s [format " %11s" "$t C"] }
+    append s "\n"
+    foreach cell $cells {
+      append s [format %-33s $cell]
+      foreach t $temps {
+        set k [lindex $pts [expr {[lsearch $secs $sec] * [llength $temps] + [lsearch $temps $t]}]]
+        if {[dict exists $figs $cell $k]} {
+          set fl [dict get $flr $cell $k]
+          set rd [dict get $rsd $cell $k]
+          set x "[{*}$fig [dict get $figs $cell $k hold1] $fl][{*}$rs $rd 1]/[{*}$fig [dict get $figs $cell $k hold0] $fl][{*}$rs $rd 0][expr {[dict get $tran $cell $k] ? "" : "t"}]"
+        } else {
+          set x -; incr missing
+        }
+        append s [format " %11s" $x]
+      }
+      append s "\n"
+    }
+  }
+  append s "\n# Worst point of each cell: the highest retention voltage (either state) in the table.\n"
+  append s [format "%-33s %-8s %5s  %s\n" cell point mV state]
+  foreach cell $cells {
+    set wv -1; set wk ""; set ws ""
+    foreach k $pts {
+      if {![dict exists $figs $cell $k]} continue
+      foreach st {1 0} {
+        set v [dict get $figs $cell $k hold$st]
+        if {[string is double -strict $v] && $v > $wv} { set wv $v; set wk $k; set ws hold$st }
+      }
+    }
+    append s [format "%-33s %-8s %5s  %s\n" $cell $wk [_mv $wv] $ws]
+  }
+  # the canary order at every point of the table only
+  set tf {}
+  dict for {cell byk} $figs {
+    dict for {k v} $byk { if {$k in $pts} { dict set tf $cell $k $v } }
+  }
+  set lad [ladder $tf]
+  set nb 0
+  append s "\n# Canary order at every point (spacing >= [_mv [dict get $c canary spacing]] mV, as reports/retention.txt):\n"
+  append s [format "%-33s %5s %-8s %5s  %-23s %-19s %s\n" core state point core steps gaps order]
+  foreach l $lad {
+    set v [dict get $l values]
+    if {![dict get $l ok]} { incr nb }
+    append s [format "%-33s %5s %-8s %5s  %-23s %-19s %s\n" [dict get $l core] hold[dict get $l state] [dict get $l corner] \
+      [_mv [lindex $v 0]] [join [lmap x [lrange $v 1 end] {_mv $x}] /] [join [lmap x [dict get $l gaps] {_mv $x}] /] \
+      [expr {[dict get $l ok] ? "ok" : "BROKEN: [dict get $l why]"}]]
+  }
+  append s "\npoints [llength $pts] cells [llength $cells] missing $missing order_checks [llength $lad] order_broken $nb\n"
   return $s
 }

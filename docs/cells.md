@@ -59,9 +59,29 @@ the diffusion and gates are not shared across the middle band
 ## Views
 
 LEF `lef/sky130_icary_sc_hsr.lef` (Magic `lef write`, checked by OpenROAD and
-against the GDS), Liberty `lib/sky130_icary_sc_hsr__{tt_025C_1v80,ss_100C_1v60}.lib`
-(characterised by `tcl/icary/char.tcl` with ngspice on the RC extractions;
-power-aware: pg_pin, always_on, is_isolation_cell, switch_cell_type), Verilog
+against the GDS), Liberty `lib/sky130_icary_sc_hsr__<corner>.lib` at the five
+corners a sky130 designer signs off at: tt_025C_1v80, tt_100C_1v80 (the two
+ORFS's sky130hs platform ships), ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95
+(named as the kit's hd files; characterised by `tcl/icary/char.tcl` with
+ngspice on the RC extractions; power-aware: pg_pin, always_on,
+is_isolation_cell, switch_cell_type).  What the faster and colder corners
+showed the characteriser:
+- a delay can be negative (iso1p_1 at ff_n40C_1v95, 1.5 ns input slew,
+  0.5 fF: -1.4 ps; the kit's hd ff_n40C_1v95 file has many): the sanity
+  check now stops only a delay earlier than the input's own start (half
+  its full ramp);
+- a minimum pulse width can lie below the narrowest full-swing pulse
+  (srdfxtp_1 mpw_low at ff_n40C_1v95): the narrowest passing width
+  searched is given, an upper bound and safe;
+- a flip-flop's initial state is forced by `.ic` (no uic) instead of a
+  `.nodeset` hint, which let srlfdfxtp_1 start with Q = 1 at ff_n40C_1v95.
+
+`make test` regenerates tt_025C_1v80 and ss_100C_1v60 whole; at the other
+three it characterises six sample cells (a flip-flop, a buffer, a clamp
+and the three headers) whose groups must appear in the committed file byte
+for byte, reads every file with OpenSTA and yosys, and re-simulates every
+arc off the table grid (within 10 %).  `make libcheck-all` compares all
+five whole.  Verilog
 models `cells/*/*.functional{,.pp}.v`, hand-written LVS schematics
 `cells/*/<cell>.spice`.
 
@@ -93,10 +113,12 @@ The nwell is KAPWR (our taps), so KAPWR must stay at or above VPWR.
    fall: one ckn/cks delay, well under 1 ns; the benches give 10 ns.
 2. VPWR may ramp to 0, float, or stay; CLK, D, RESET_B may be 0, 1 or float.
    KAPWR may be lowered to the retention voltage below plus a margin and
-   raised again, **slowly**: 0.5 ms ramps (3.6 V/ms) hold the state; 100 ns
-   ramps flipped a state held at 80 mV on the way up (supply coupling while
-   the pair regenerates on ms time scales), so a standby controller must
-   ramp KAPWR in microseconds to milliseconds, not nanoseconds.
+   raised again, **slowly**: at most 36 mV/ms (50 ms from 1.8 V), the
+   canary banks' rule below, which every transient bench now uses.  100 ns
+   ramps flipped a state held at 80 mV on the way up at tt (supply coupling
+   while the pair regenerates on ms time scales); 0.5 ms ramps (3.6 V/ms)
+   held the state at tt and ss but lost, on the way up, a 1 of srdfrtp_1 at
+   ff, -40 C that the DC sweep and a 1 ms hold kept (50 ms ramps keep it).
 3. VPWR back; then, **10 ns after VPWR has settled** (the benches' figure),
    SLEEP_B rises **with CLK low** (restore): Q shows the saved state without
    a clock edge; the next rising CLK captures D. SLEEP_B rising while CLK is
@@ -121,16 +143,25 @@ the metastable point with a 1 uA crowbar -- so it is not used). A state is
 held while the pair keeps its polarity 25 % of KAPWR apart. Every
 combination of CLK, D (and RESET_B) at 0 V and at 1.8 V is swept; the report
 names the worst and the spread (0 mV at tt: the gating shields the loop).
-Each figure is confirmed by a transient (store at 1.8 V, KAPWR ramped to the
-figure + 5 mV, held 1 ms, back, restore, read Q); two steps below, the state
-usually still comes back, because the pair relaxes on ms-to-s time scales
-there -- the report says so. The floor is the KAPWR at which the extracted
+Each figure is confirmed by a transient (store at 1.8 V, KAPWR ramped in
+50 ms to the figure + 5 mV, held 1 ms, ramped back, restore, read Q);
+where the transient loses the state, the figure is raised 5 mV at a time
+until the transient one step above keeps it, so that the number is one
+both methods agree on (the report keeps the DC sweep's own figure as
+dc1/dc0 and marks RAISED; srdfrtp_1 at tt, 25 C: DC 80 mV for the 0, kept
+through the 1 ms hold at 85 mV but lost at the restore, kept at 90 mV:
+figure 85 mV).  Two steps below, the state usually still comes back,
+because the pair relaxes on ms-to-s time scales there -- the report says
+so. The floor is the KAPWR at which the extracted
 storage loop, opened, reaches loop gain 1.
 
 **Figures** (`reports/retention.txt`, hold-1 / hold-0 in mV, floor in
-brackets): tt 25 C: srdfxtp 75 / 75 (68), srdfrtp 80 / 80 (84), srlfdfxtp
-70 / 80 (79); ss 25 C: 130 / 135 (120), 105 / 165 (164), 165 / 50 (160); ss
-100 C: 160 / 160 (159), 165 / 205 (201), 245 / 5 (244). A figure far below
+brackets): tt 25 C: srdfxtp 75 / 75 (68), srdfrtp 80 / 85 (84), srlfdfxtp
+70 / 90 (79); ss 25 C: 130 / 130 (120), 170 / 165 (164), 165 / 50 (160); ss
+100 C: 160 / 160 (159), 165 / 205 (201), 245 / 5 (244).  Raised by the
+transient: srdfrtp's 0 at tt (DC 80), srlfdfxtp's 0 at tt (DC 80: its
+loop is balanced within 10 mV, 70 / 80, but the 0 is lost at the restore
+below 90 mV -- open), srdfrtp's 1 at ss 25 C (DC 105, below its floor). A figure far below
 its floor (srlfdfxtp's 5 mV at ss, 100 C) is the state that a monostable,
 skewed loop falls into by itself, not a retention figure: the cell's figure
 there is the higher one. Steps still moving after a 10 s hold are not
@@ -232,13 +263,12 @@ lowers KAPWR until a canary fails and backs off.
 
   | state | tt 25 C | ss 25 C | ss 100 C |
   |---|---|---|---|
-  | hold-1 | (75) 90 95 100 120 | (130) 145 160 175 195 | (160) 175 185 195 205 |
-  | hold-0 | (75) 90 95 100 120 | (135) 145 160 175 190 | (160) 175 185 195 205 |
+  | hold-1 | (75) 90 95 100 120 | (130) 150 160 175 195 | (160) 175 185 195 210 |
+  | hold-0 | (75) 90 95 100 120 | (130) 145 160 175 205 | (160) 175 185 195 210 |
 
   The tt gaps are 15/5/5/20 mV: the aim is missed between steps 1-3.
-  Whether mismatch reorders steps 5-10 mV apart is the mismatch issue's
-  question; until it is answered a controller should not trust a single
-  step.
+  Under local mismatch a single canary cannot be trusted at all (next
+  section): adjacent steps are out of order in 35-49 % of sample pairs.
 - **Checks.** `make test` runs the order check (`::icary::ret::ladder`) on
   the extracted cells at tt 25 C, ss 25 C and ss 100 C, and a damaged copy
   (`tests/cases/mutants-ret/canary_flipped.tcl`: step 2 of the hold-1
@@ -248,6 +278,92 @@ lowers KAPWR until a canary fails and backs off.
   its core cell's (tests/abut.test checks it), so in the abutment rows the
   canaries stand in a ring (each left of the next, each pair after a tap)
   instead of in every pair.
+
+## Every corner and temperature (release 3; `make corners`, reports/retention-corners.txt)
+
+Every retention flip-flop and canary at tt, ss, ff, sf and fs, each at -40,
+25 and 125 C (165 runs, 244 min of CPU, 41 min on 8 cores), by the method
+above (the two extreme input combinations except at tt 25 C).
+
+- **Cold and skewed corners raise the retention voltage four- to
+  fivefold.**  srdfxtp_1: 75 mV at tt 25 C, 125 at tt 125 C, 245 / 295 at
+  tt -40 C, 300 at sf and fs 25 C, 410 at ss -40 C; the worst point of
+  every cell is at -40 C (ss or sf): 410-470 mV.  The loop pairs
+  pfet_01v8_hvt pull-ups with nfet_01v8 pull-downs; their subthreshold
+  currents part exponentially with the process skew and with 1/T, so at
+  those points the loop is skewed far enough to be monostable near its
+  failure: many figures lie below the opened loop's floor (marked * in the
+  table: the state the skew favours, not a retention voltage; the cell's
+  figure is the higher one).
+- **The canary ladder keeps its order at tt and ss, 25 C and 125 C only**
+  (8 of 30 ladder checks); it breaks at every ff, sf and fs point and at
+  every -40 C point (22 checks, all listed).  There the failure is set by
+  the core loop's own skew, which the canaries share; widening one NAND's
+  nfets moves a canary's figure by 0-15 mV, less than the skew moves all
+  of them.  A controller can trust the ladder's order only near tt/ss and
+  warm; elsewhere it needs a fixed floor from this table.
+- **Transient against DC.**  At 40 of 330 figures the transient one step above
+  the DC figure lost the state at the restore (50 ms ramps) and the figure
+  was raised until it kept it (r); at 4 (ff -40 C: c0s3, c1s1, c1s2;
+  srlfdfxtp_1 at ss 125 C) it still lost it 100 mV above (t).  These four
+  are open: the two methods disagree there and the table says so.
+- `make test` runs the points tt_025C and ss_025C and `table ci` of
+  `char/retention.tcl` for every cell and compares them, figures and order
+  verdicts, with the committed table (tests/corners.test).
+
+## Mismatch (release 3; `make mismatch`, reports/mismatch.txt)
+
+Method in `tcl/icary/mismatch.tcl`: the kit's `<corner>_mm` model sections
+(MC_MM_SWITCH=1: per-device AGAUSS offsets of threshold, oxide and
+subthreshold slope, scaled by 1/sqrt(W L)), ten copies of the extracted
+cell a deck (each copy its own sample), the nominal DC sweep (inputs 0 V,
+5 mV steps of 10 s), once holding 1 and once holding 0 with the same
+seed, so that copy i is the same sample in both (checked: a copy that keeps
+its 1 to the bottom is among the first to lose its 0).  200 samples a cell
+and state at tt 25 C and ss 100 C, 440 decks, ~6.5 h of CPU (49 min on 8
+cores).  Figures (mV, mean / sd; DRV = a sample's higher figure):
+
+| cell | tt 25 C hold-1 | hold-0 | DRV | max | ss 100 C DRV | max |
+|---|---|---|---|---|---|---|
+| srdfxtp_1 | 90 / 47 | 78 / 47 | 122 / 29 | 250 | 184 / 19 | 260 |
+| srdfrtp_1 | 91 / 41 | 80 / 50 | 123 / 27 | 210 | 206 / 21 | 260 |
+| srlfdfxtp_1 | 77 / 56 | 89 / 44 | 126 / 29 | 235 | 251 / 39 | 370 |
+
+- **Mismatch dominates the retention voltage at tt.** The nominal figure
+  (75 mV) is a sample near the middle of each state's distribution; under
+  mismatch each loop is skewed, keeps the favoured state down to the
+  bottom of the sweep (a lump at 20 mV: 16-23 % of the core's samples hold a
+  state there) and loses the other one higher, so the DRV is 122 mV on
+  average, 65-250 mV over 200 samples.  At ss 100 C, where leakage
+  dominates, the spread is smaller (sd 19 mV) and the mean (184 mV) close
+  to the nominal 160 mV.
+- **Order notches.** Adjacent canary steps (and step 1 against the core)
+  are out of order in 35-49 % of (lower, upper) sample pairs at tt and
+  34-43 % at ss 100 C: the steps' means are 5-24 mV apart and each state's
+  sd is 26-47 mV.  Keeping the notch rate under 1 % needs the means about
+  2.33 x sqrt(sd^2 + sd^2) apart: 126-154 mV at tt, 83-101 mV at ss 100 C
+  per step.  The current ladder does not meet it by a factor of 6-30, and
+  no P/N ratio in the n band could: the whole ladder spans 45 mV.  A
+  controller therefore cannot read a single canary as a calibrated step;
+  what a canary bank can still give is a statistical early warning (many
+  canaries, a count), and the margin must come from the block figure
+  below.
+- **A block of N flip-flops** (every state kept with probability 0.999;
+  normal fit of the DRV, independent flip-flops, the tail beyond ~2.5 sd
+  extrapolated): srdfxtp_1 needs 211 / 258 / 294 mV at tt 25 C for N = 1 /
+  1000 / 10^6, 241 / 273 / 296 mV at ss 100 C; srlfdfxtp_1 at ss 100 C
+  370 / 434 / 482 mV.  Against 75 mV nominal: the mismatch margin is the
+  larger part of a safe standby supply.
+- **Pictures.** `make mismatch-png` writes `build/mismatch/mismatch-hold1.png`
+  and `-hold0.png` (per corner, the histogram of the core and of each step,
+  one colour per step) with gnuplot, which `scripts/install-gnuplot.sh`
+  installs from Debian's gnuplot-nox when it is missing.
+- **In make test:** one seeded chunk (10 samples) of the core and both
+  step-1 canaries at tt; its report must equal the committed
+  `reports/mismatch-ci.txt` (same seed, same numbers), notch rates included.
+- **Not confirmed by transient.** These are DC-sweep figures; the nominal
+  method's transient confirmation (which raised one of 33 nominal figures
+  by 5 mV) is not run per sample.
 
 ## Closed-loop standby scaling (`make loop`, reports/closed-loop.txt)
 
@@ -360,9 +476,11 @@ description, `bank/banks.tcl`:
   step.
 - **Transient.** The readout above runs on the bank's RC extraction, with
   KAPWR down in 10 mV levels held 10 s each (the DC sweep's dwell), one
-  transient per bank and corner (about 2 min on one core).
-  - At tt, `make test` runs it (reports/banks.txt): the code counts 0 -> 9
-    with no bubble in both banks down to the core's 75 mV, and each step
-    reads lost at or at most 20 mV below its DC figure.
-  - At ss 25 C and ss 100 C, `make bank-ss` runs it into the committed
-    `reports/banks-ss.txt`; `tests/bank.test` checks that file.
+  transient per bank and corner (1 to 7 min on one core).
+  - `make bank-readout` runs it at tt, ss 25 C and ss 100 C into the
+    committed `reports/banks-readout.txt`: the code counts 0 -> 9 with no
+    bubble in both banks down to the core's retention voltage, and each
+    step reads lost at or at most 20 mV below its DC figure.
+  - `make test` does not run it (six runs, over the CI budget): it checks
+    the committed file, and that its order lines (the DC figures it was
+    judged against) are this build's.
