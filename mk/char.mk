@@ -88,7 +88,9 @@ $(R)/char/staseq.txt: lib/$(LIB)__tt_025C_1v80.lib tests/cases/char-sta/seqpair.
 	mkdir -p $(dir $@)
 	$(TCLSH) scripts/char.tcl staseq $(abspath $@) $(abspath lib/$(LIB)__tt_025C_1v80.lib) $(KIT_HS_LIB) $(abspath tests/cases/char-sta/seqpair.v)
 
-$(R)/char/resim.txt: $(CHAR_RESIM) $(CHAR_LIBS) scripts/char.tcl
+# (its damaged copy is compared with the regenerated library of the first
+# report's corner, tt: a full corner; not every corner's library)
+$(R)/char/resim.txt: $(CHAR_RESIM) $(foreach k,$(CHAR_CI_FULL),$(CB)/$(LIB)__$(k).lib) scripts/char.tcl
 	$(TCLSH) scripts/char.tcl resim-summary $(abspath $@) $(abspath $(CB)/mutant) $(abspath $(CB)) $(abspath $(CHAR_RESIM))
 
 # (the headers' Ron/Ion/Ioff come from the .dat of every corner)
