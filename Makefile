@@ -17,7 +17,7 @@ include mk/config.mk
 # appends its report targets to CHECK_TARGETS
 CHECK_TARGETS :=
 .DEFAULT_GOAL := all
--include mk/views.mk mk/sim.mk mk/char.mk mk/retention.mk mk/mismatch.mk mk/block.mk mk/bank.mk
+-include mk/views.mk mk/sim.mk mk/char.mk mk/retention.mk mk/dcop.mk mk/mismatch.mk mk/block.mk mk/bank.mk
 
 .PHONY: all setup refs primitives cells drc lvs checks mutants wellbias test clean images help
 all: setup refs primitives cells

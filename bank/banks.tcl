@@ -21,10 +21,16 @@
 # parameters {} is a library canary of cells/cells.tcl; one with parameters
 # is a bank-only canary drawn by the core cell's generator with them (and a
 # hand schematic cells/<func>/<cell>.spice).  Widths: the four library steps
-# and, between and above them, 0.48 and 0.60 um, then nfet_01v8_lvt at 0.42,
-# 0.50 and 0.60 um (the width alone flattens out at the slow corners,
-# docs/cells.md; lvt at 0.42 fails 70 mV above svt at 0.74 at tt, 10-30 mV
-# at ss).
+# and, between and above them, 0.48 um and 0.55 um with the other NAND's
+# pfets at 0.50 um, then nfet_01v8_lvt at 0.42, 0.50 and 0.60 um (the width
+# alone flattens out at the slow corners, docs/cells.md; lvt at 0.42 fails
+# 70 mV above svt at 0.74 at tt, 10-30 mV at ss).  Step 5: at ss 25 C every
+# nfet width from 0.555 to 0.70 um loses the state at 185 mV (a model bin
+# edge between 0.55 and 0.555 um: 170 mV at 0.55), as step 6 (0.70) does,
+# and 0.55 alone ties step 4 at tt and ss 100 C (100 / 195 mV); 0.55 with
+# the other NAND's pfets at 0.50 um fails at 105 / 170 / 205 mV (tt, ss 25 C,
+# ss 100 C), between steps 4 and 6 at every corner.  (Was 0.60 um, 185 mV
+# at ss 25 C as step 6, once the DC sweep was converged in gmin.)
 set ::icary::banks {
   sky130_icary_sc_hsr__canarybank1 {
     core sky130_icary_sc_hsr__srdfxtp_1
@@ -34,7 +40,7 @@ set ::icary::banks {
       sky130_icary_sc_hsr__srdfxtpc1b2_1 {wn1 0.48}
       sky130_icary_sc_hsr__srdfxtpc1s2_1 {}
       sky130_icary_sc_hsr__srdfxtpc1s3_1 {}
-      sky130_icary_sc_hsr__srdfxtpc1b5_1 {wn1 0.60}
+      sky130_icary_sc_hsr__srdfxtpc1b5_1 {wn1 0.55 wp2 0.50}
       sky130_icary_sc_hsr__srdfxtpc1s4_1 {}
       sky130_icary_sc_hsr__srdfxtpc1b7_1 {wn1 0.42 fn1 lvt}
       sky130_icary_sc_hsr__srdfxtpc1b8_1 {wn1 0.50 fn1 lvt}
@@ -49,7 +55,7 @@ set ::icary::banks {
       sky130_icary_sc_hsr__srdfxtpc0b2_1 {wn2 0.48}
       sky130_icary_sc_hsr__srdfxtpc0s2_1 {}
       sky130_icary_sc_hsr__srdfxtpc0s3_1 {}
-      sky130_icary_sc_hsr__srdfxtpc0b5_1 {wn2 0.60}
+      sky130_icary_sc_hsr__srdfxtpc0b5_1 {wn2 0.55 wp1 0.50}
       sky130_icary_sc_hsr__srdfxtpc0s4_1 {}
       sky130_icary_sc_hsr__srdfxtpc0b7_1 {wn2 0.42 fn2 lvt}
       sky130_icary_sc_hsr__srdfxtpc0b8_1 {wn2 0.50 fn2 lvt}

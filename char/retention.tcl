@@ -6,8 +6,19 @@
 #               corners come with the corner table).
 # table         the corner table of make corners (reports/retention-corners.txt):
 #               every section at every temperature, each point named
-#               <section>_<temp>C (tt_n40C, ss_125C); the same method as
+#               <section>_<temp>C (tt_025C, ss_125C); the same method as
 #               the corners above, with the two extreme input combinations.
+#               cold: temperatures the table cannot show (listed in it as
+#               not measured): at -40 C the DC continuation does not
+#               converge -- srdfxtp_1 at sf -40 C reads 355 mV at the dc
+#               settings and 375 mV at the converge settings; at tt -40 C
+#               ngspice restarts on 15 of the sweep's points at gmin 1e-18
+#               and on 23-25 at 1e-21 and 1e-24 (with gshunt 1e-20 or
+#               1e-19 too), the sweep then reads 1.34 V; a looser reltol
+#               (1e-2) converges and reads 125 mV, a figure that moves with
+#               reltol.  The off currents there are 1e-19 A and below, at
+#               the edge of what double precision resolves beside the on
+#               devices' conductances.
 #               ci: the points make test runs besides the corners above
 #               (every retention cell, order checks; compared with the
 #               committed table): ff_125C, another corner and temperature
@@ -16,9 +27,9 @@
 # mismatch      Monte-Carlo with the kit's mismatch models (tcl/icary/mismatch.tcl,
 #               make mismatch -> reports/mismatch.txt): samples per cell and
 #               state at each of corners, per_deck copies a deck (a chunk:
-#               seed x 1000 + chunk number), KAPWR swept from top (per
-#               corner, above every sample's failure; a sample not held
-#               at top is an error) down to bottom in `step`; block: the
+#               seed x 1000 + chunk number), each swept as the nominal DC
+#               sweep (vstart to 0 V, the dc settings; a sample not held at
+#               vstart is an error); block: the
 #               block sizes whose KAPWR is estimated to keep every state
 #               with probability prob; notch_max: the order-notch rate a
 #               step spacing must stay under.  ci: the seeded run of make
@@ -31,20 +42,36 @@
 #               shields the loop), and the whole set at every corner would
 #               take ~18 min of the 30-minute CI budget on 2 cores.
 # step          DC sweep step (V): at most 5 mV.
-# ptc           the DC sweep as pseudo-transient continuation: each KAPWR
-#               step a ramp of ramp_s and a hold of hold_s (s), solver steps
-#               of at most tmax_s; a held step must move its pair by at most
-#               settle_v (V) over the last tenth of the hold (1 mV: above
-#               the integration noise of 10 s gear steps, ~0.4 mV, and far
-#               below the separation margin at the lowest held step).  Node time
-#               constants here are C/G ~ 1 fF / 1e-13 S = 10 ms at the lowest
-#               supplies at tt, and longer next to the failure (critical slowing:
-#               at the failure itself the pair never comes to rest).  A step
-#               still moving at the end of its hold does not count as held,
-#               so the figure errs high: at ss, 25 C the last one or two steps
-#               above the failure still move after 10 s (and after 100 s),
-#               which costs at most 10 mV there; the report counts them
-#               (moving_*).  10 s keeps a deck near a minute.
+# ptc           the pseudo-transient staircase of the closed-loop testbench
+#               (tcl/icary/loop.tcl: a controller stepping KAPWR in time):
+#               each KAPWR step a ramp of ramp_s and a hold of hold_s (s),
+#               solver steps of at most tmax_s; a level counts as held when
+#               the pair moves by at most settle_v (V) over the last tenth of
+#               its hold.  (It was the retention figure's method until the
+#               DC continuation below: next to a failure the pair does not
+#               come to rest in 10 s at ss 25 C, which cost up to 10 mV.)
+# dc            the DC sweep (tcl/icary/retention.tcl _dcdeck): ngspice's DC
+#               transfer curve of KAPWR, each point's Newton iteration from
+#               the point before, on the extraction with R shorted and C
+#               dropped; gmin, abstol, reltol and itl2 (iterations a point)
+#               as ngspice options; pad: points at vstart before the sweep
+#               (the first half with the stored state clamped through
+#               clamp_s (S), the second free): ngspice extrapolates its first
+#               prediction from an empty history and landed srlfdfxtp_1 at
+#               ss 100 C on the loop's unstable middle solution at 1.795 V
+#               without them.  gmin 1e-18: the figures at ss 25 C move from
+#               gmin 1e-15 to 1e-18 (srdfxtp_1 hold-1 125 -> 110 mV) and not
+#               further (1e-21); abstol with it (the default 1e-12 A is a
+#               thousand times the currents that set the figure).
+# converge      the settings every figure must not move at (converged): gmin,
+#               abstol, reltol tighter, substeps continuation points per
+#               step; tol the allowed difference (V).  reltol 1e-4, not
+#               tighter: at 1e-5 ngspice fails to converge on many points
+#               (srdfxtp_1 ss 25 C, 21 restarts, a figure of 1.43 V).
+# opcheck       the second DC method (tcl/icary/dcop.tcl: an operating point
+#               at each level from the stored state, coarse then fine):
+#               coarse (V) its first scan's step; agree (V) how far its
+#               figures may lie from these.
 # separation    a state is held while the stored pair keeps its polarity
 #               with v(one) - v(zero) >= separation * KAPWR.  0.25: near the
 #               failure the pair either still sits well apart (>= 40 % of
@@ -54,7 +81,6 @@
 #               transient).
 # current_margin  the "retention voltage + margin" at which the KAPWR
 #               current is reported (V).
-# gmin          1e-15 (the default 1e-12 swamps hvt leakage; toolchain-facts).
 # restore_wait_ns  time from VPWR reaching its final value to SLEEP_B rising
 #               used in every bench (docs/cells.md, Liberty).
 # floor         the open-loop sweep: KAPWR from the higher retention voltage
@@ -67,28 +93,32 @@
 #               the loop is not bistable at the top (ff, 125 C: the cell
 #               keeps both states below the opened loop's floor) or still
 #               bistable at the bottom (ff, -40 C: far above it).
-# tran          transient confirmation: KAPWR ramp and hold, VPWR ramp,
-#               time from SLEEP_B rising to reading Q, Q load, steps.  The
-#               hold is 1 ms (the issue asks for at least 1 us).  Next to the
-#               failure the stored pair relaxes on time scales of ms to s
-#               (node C over fA leakage; the DC sweep needs 10 s holds there),
-#               so two steps below the failure the state is still there after
-#               1 us, 1 ms and 10 ms (seen at tt, 25 C): the report says so,
-#               and the DC sweep is the figure.  KAPWR ramps in 50 ms
-#               (36 mV/ms, the controller's rule in docs/cells.md): with
-#               0.5 ms ramps srdfrtp_1 at ff, -40 C lost on the way up a 1
-#               that the DC sweep and the 1 ms hold kept (pair 266 mV apart
-#               at the end of the hold, 185 mV); with 50 ms ramps it comes
-#               back; with 100 ns ramps the coupling through the junction
-#               and overlap capacitances flipped both states at 80 mV at
-#               tt.  Solver steps of at most 100 us: 3.6 mV of ramp a step
-#               (250 us gave the same node voltages to 0.1 mV at ff, -40 C;
-#               1 ms ramps with 100 us steps, 180 mV a step, were
-#               mis-integrated: a 1 flipped at 80 mV in the simulation
-#               only).  raise_max: steps the figure may be raised, one at a
-#               time, until the transient one step above it keeps the state
-#               (tcl/icary/retention.tcl run; dc1/dc0 keep the DC sweep's
-#               own figures, raised1/raised0 the steps added).
+# tran          transient confirmation (tcl/icary/retention.tcl confirm): at
+#               the figure + 1 step and - 2 steps, the restore started from
+#               the DC solution there (the deck begins in retention at the
+#               level, its operating point the DC sweep's pair within eq_tol
+#               V a node), KAPWR ramped back in ramp_s over ramp_points
+#               breakpoints, VPWR ramped in vpwr_ns, SLEEP_B high, Q read
+#               read_ns later into load_ff; from the end of the ramp to the
+#               read the solver's steps are held to edge_bp_ns by
+#               breakpoints (a restored pair flipped within one step at
+#               VPWR 0.6 V without them).  The other start (the store at
+#               1.8 V, the ramp down, a hold of holds s in turn until the
+#               pair is at the DC solution, steps up to tmax_s in the hold)
+#               is kept for the closed loop and the equilibrium check's
+#               damaged copy: next to a failure where a hold ends depends on
+#               the solver's steps (srdfxtp_1 ss 25 C, a 0 at 115 mV:
+#               19.6 / 76.3 mV after 10 s and 1000 s with 10 ms steps, 16.4 /
+#               86.0 mV with 1 ms, the DC solution 17.0 / 84.0 mV).  Runs on
+#               the extraction with R shorted, C kept (the DC sweep's
+#               solution is its operating point; the full RC netlist's
+#               differs by up to 2 mV next to a failure).  solver: abstol
+#               1e-15 over dc's (1e-18 stopped srdfrtp_1 at ss 100 C at its
+#               first step; 1e-15 to 1e-17 give the same node voltages).
+#               raise_max: steps the figure may be raised, one at a time,
+#               where the state is lost on the ramp back from its DC
+#               solution one step above (dc1/dc0 keep the DC figures,
+#               raised1/raised0 the steps added).
 # sizing      the sizing study shown in reports/retention.txt: variants of
 #               the retention cells drawn by the same generator with other
 #               storage-loop widths (name {cell <cell> params {...} note ..}),
@@ -155,8 +185,8 @@ set retention {
   canary {spacing 0.005 aim 0.010}
   bank {agree 0.02 tmax_s 1 edge_s 1e-9 vpwr_s 1e-7 gap_s 2e-6 ramp_s 5e-2 ramp_step_s {tt_025C 2.5e-3 ss_025C 2.5e-4 ss_100C 2.5e-4} levels {tt_025C {0.22 0.06 0.01} ss_025C {0.28 0.12 0.01} ss_100C {0.26 0.15 0.01}}}
   loop {step 0.010 bottom 0.05 settle_s 100 cores {sky130_icary_sc_hsr__srdfxtp_1} policies {first step1 bottom}}
-  table {sections {tt ss ff sf fs} temps {-40 25 125} ci {ff_125C}}
-  mismatch {samples 200 per_deck 10 seed 1 corners {tt_025C ss_100C} top {tt_025C 0.40 ss_100C 0.55} bottom 0.02 block {1 1000 1000000} prob 0.999 notch_max 0.01 ci {corner tt_025C chunks 1 cells {sky130_icary_sc_hsr__srdfxtp_1 sky130_icary_sc_hsr__srdfxtpc1s1_1 sky130_icary_sc_hsr__srdfxtpc0s1_1}}}
+  table {sections {tt ss ff sf fs} temps {25 125} cold {-40} ci {ff_125C}}
+  mismatch {samples 200 per_deck 10 seed 1 corners {tt_025C ss_100C} block {1 1000 1000000} prob 0.999 notch_max 0.01 ci {corner tt_025C chunks 1 cells {sky130_icary_sc_hsr__srdfxtp_1 sky130_icary_sc_hsr__srdfxtpc1s1_1 sky130_icary_sc_hsr__srdfxtpc0s1_1}}}
   corners {
     tt_025C {section tt temp 25}
     ss_025C {section ss temp 25}
@@ -168,10 +198,12 @@ set retention {
   ptc {hold_s 10 ramp_s 0.001 tstep_s 0.001 tmax_s 10 settle_v 0.001}
   separation 0.25
   current_margin 0.05
-  gmin 1e-15
+  dc {gmin 1e-18 abstol 1e-18 reltol 1e-3 itl2 1000 pad 10 clamp_s 1e-3}
+  converge {gmin 1e-21 abstol 1e-21 reltol 1e-4 substeps 5 tol 0}
+  opcheck {coarse 0.05 agree 0.005}
   restore_wait_ns 10
   floor {range {0.06 0.02 0.001} frac_step 0.005 retry {0.1 0.3}}
-  tran {ramp_ns 5e7 hold_ns 1e6 vpwr_ns 10 read_ns 20 load_ff 5 step_ns 0.05 maxstep_ns 1e5 raise_max 20}
+  tran {ramp_s 0.05 ramp_points 200 holds {10 100 1000} eq_tol 0.002 tmax_s 0.01 edge_bp_ns 1 vpwr_ns 10 read_ns 20 load_ff 5 step_ns 0.05 raise_max 20 solver {abstol 1e-15}}
   sizing {
     srdfxtp_start {cell sky130_icary_sc_hsr__srdfxtp_1 params {wn1 0.74 wp1 1.12 wn2 0.42 wp2 0.42} note "qs NAND logic-sized, qbs NAND minimum"}
     srdfrtp_start {cell sky130_icary_sc_hsr__srdfrtp_1 params {wn1 0.42 wp1 0.42 wn2 0.42 wp2 0.42} note "every loop device minimum"}

@@ -1,8 +1,8 @@
 # mk/mismatch.mk -- retention voltage under local mismatch (issue 10;
 # tcl/icary/mismatch.tcl, settings char/retention.tcl mismatch).
 #   make mismatch      every retention cell at every mismatch corner, all
-#                      chunks (200 samples a cell and state; ~5 h of CPU,
-#                      ~40 min on 8 cores) -> reports/mismatch.txt, and the
+#                      chunks (200 samples a cell and state; ~2.6 h of CPU,
+#                      ~33 min on 5 cores) -> reports/mismatch.txt, and the
 #                      make test run's committed reports/mismatch-ci.txt
 #   make mismatch-png  $(B)/mismatch/mismatch-hold1.png, -hold0.png (gnuplot,
 #                      installed by scripts/install-gnuplot.sh)

@@ -48,9 +48,9 @@ $(RR)/mut_%.txt: tests/cases/mutants-ret/%.tcl $(B)/gds/ret/mut_%.gds $(RET_SRC)
 	$(TCLSH) scripts/retention.tcl mutant $(abspath $<) $(abspath $(B)/gds/ret/mut_$*.gds) $(abspath $@)
 
 # the corner table (issue 10): every retention cell at every point of
-# char/retention.tcl table (5 sections x 3 temperatures), the points shared
+# char/retention.tcl table (5 sections x 2 temperatures), the points shared
 # with RET_CORNERS reused -> reports/retention-corners.txt (committed)
-#   make corners   (outside make test: ~140 jobs of 20-40 s)
+#   make corners   (outside make test: 110 jobs of 15-30 s)
 RET_TABLE     := $(shell $(TCLSH) scripts/retention.tcl table)
 RET_TAB_RPT   := $(foreach c,$(RET_CELLS),$(foreach k,$(RET_TABLE),$(RR)/$(c).$(k).txt))
 $(foreach k,$(filter-out $(RET_CORNERS),$(RET_TABLE)),$(eval $(call RET_CORNER_RULE,$(k))))
@@ -64,8 +64,9 @@ CHECK_TARGETS += retention-table-ci
 reports/retention-corners.txt: $(RET_TAB_RPT) scripts/retention.tcl tcl/icary/retention.tcl
 	$(TCLSH) scripts/retention.tcl cornertable $@ $(abspath $(RET_TAB_RPT))
 
+# (mk/dcop.mk adds the second method's reports at the same points)
 reports/retention.txt: $(RET_RPT) $(RET_SIZ_RPT) $(RET_MUT_RPT) scripts/retention.tcl tcl/icary/retention.tcl
-	$(TCLSH) scripts/retention.tcl summary $@ $(abspath $(RET_RPT) $(RET_SIZ_RPT) $(RET_MUT_RPT))
+	$(TCLSH) scripts/retention.tcl summary $@ $(abspath $(filter %.txt,$^))
 
 # closed-loop standby voltage scaling (tcl/icary/loop.tcl): one job per
 # (core cell, corner) on the extractions of the core and its canaries, with

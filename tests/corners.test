@@ -22,11 +22,11 @@ namespace eval ::t::crn {
   }
 }
 
-test crn-1.1 {the table's points: every section at every temperature, -40 C as n40C; each resolves; an unknown point is an error listing them} -body {
+test crn-1.1 {the table's points: every section at every temperature (25 and 125 C; -40 C not measured); each resolves; an unknown point is an error listing them} -body {
   set p [::icary::ret::tablecorners]
   list [llength $p] [lrange $p 0 2] [::icary::ret::corner fs_125C] [catch {::icary::ret::corner tt_n41C} m] \
-       [string match {*unknown corner "tt_n41C"*the table's tt_n40C, tt_025C, tt_125C*} $m]
-} -result {15 {tt_n40C tt_025C tt_125C} {section fs temp 125} 1 1}
+       [string match {*unknown corner "tt_n41C"*the table's tt_025C, tt_125C, ss_025C*} $m]
+} -result {10 {tt_025C tt_125C ss_025C} {section fs temp 125} 1 1}
 
 # the table shows a broken ladder and a missing point, never drops them
 test crn-1.2 {cornertable: a step out of order is BROKEN and counted, a missing point shows "-" and is counted} -body {
@@ -35,14 +35,14 @@ test crn-1.2 {cornertable: a step out of order is BROKEN and counted, a missing 
   foreach k [::icary::ret::tablecorners] {
     if {$k eq "ss_125C"} continue
     lappend fs [::t::crn::rpt ${l}__srdfxtp_1 $k 0.10 0.10]
-    # step 1 of the hold-1 ladder fails below the core at ff_n40C only
-    lappend fs [::t::crn::rpt ${l}__srdfxtpc1s1_1 $k [expr {$k eq "ff_n40C" ? 0.09 : 0.12}] 0.10]
+    # step 1 of the hold-1 ladder fails below the core at ff_125C only
+    lappend fs [::t::crn::rpt ${l}__srdfxtpc1s1_1 $k [expr {$k eq "ff_125C" ? 0.09 : 0.12}] 0.10]
   }
   set t [::icary::ret::cornertable $fs]
-  list [regexp -all -line {BROKEN} $t] [regexp -line "^${l}__srdfxtp_1 +hold1 +ff_n40C +100 +90 +-10 +BROKEN: step 1 \\(90 mV\\) not 5 mV above the core cell \\(100 mV\\)$" $t] \
-       [regexp -line {^points 15 cells 2 missing 2 order_checks \d+ order_broken 1$} $t] \
-       [regexp -line "^section ss +-40 C +25 C +125 C$" $t]
-} -result {1 1 1 1}
+  list [regexp -all -line {BROKEN} $t] [regexp -line "^${l}__srdfxtp_1 +hold1 +ff_125C +100 +90 +-10 +BROKEN: step 1 \\(90 mV\\) not 5 mV above the core cell \\(100 mV\\)$" $t] \
+       [regexp -line {^points 10 cells 2 missing 2 order_checks \d+ order_broken 1$} $t] \
+       [regexp -line "^section ss +25 C +125 C$" $t] [regexp -line {^# Not measured at -40 C: } $t]
+} -result {1 1 1 1 1}
 
 # ---- the committed table
 set ::tab [::icary::readfile [file join $::t::root reports retention-corners.txt]]
@@ -50,7 +50,7 @@ set ::tab [::icary::readfile [file join $::t::root reports retention-corners.txt
 test crn-2.1 {the committed table: every cell at every point, no point missing, every broken order listed} -body {
   regexp -line {^points (\d+) cells (\d+) missing (\d+) order_checks (\d+) order_broken (\d+)$} $::tab -> np nc nm no nb
   list $np $nc $nm [expr {$nb == [regexp -all -line {BROKEN} $::tab]}] [expr {$no > 0}] [regexp {/work/|/home/|/tmp/} $::tab]
-} -result [list 15 [llength [::icary::ret::cells]] 0 1 1 0]
+} -result [list 10 [llength [::icary::ret::cells]] 0 1 1 0]
 
 # ---- the points make test regenerates: tt_025C, ss_025C (make retention)
 # and char/retention.tcl table ci
@@ -84,7 +84,7 @@ test crn-2.2 {the committed table equals this build at the points make test runs
       set i [lsearch [::icary::ret::config table temps] [dict get [::icary::ret::corner $k] temp]]
       set cols {}
       regexp -line "^$c +(.*)$" $block -> cols
-      set got [string map {* {} r {} t {}} [lindex $cols $i]]
+      set got [string map {d {} r {} t {}} [lindex $cols $i]]
       if {$got ne $want} { lappend bad "$c $k: committed $got, now $want" }
     }
   }

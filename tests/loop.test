@@ -28,7 +28,7 @@ test loop-1.3 {errors name what is wrong} -body {
   list [::t::loop::err {::icary::loop::levels 2.0}] \
        [lindex [::t::loop::err {::icary::loop::vret /nonexistent sky130_icary_sc_hsr__srdfxtp_1 tt_025C}] 1] \
        [::t::loop::err {::icary::loop::run sky130_icary_sc_hsr__srdfxtp_1 xx_025C . . .}]
-} -result {{1 {loop::levels: stop level 2.0 V outside (0, 1.8]}} {loop: no retention report /nonexistent/sky130_icary_sc_hsr__srdfxtp_1.tt_025C.txt (make retention)} {1 {ret::corner: unknown corner "xx_025C"; allowed: tt_025C, ss_025C, ss_100C and the table's tt_n40C, tt_025C, tt_125C, ss_n40C, ss_025C, ss_125C, ff_n40C, ff_025C, ff_125C, sf_n40C, sf_025C, sf_125C, fs_n40C, fs_025C, fs_125C}}}
+} -result {{1 {loop::levels: stop level 2.0 V outside (0, 1.8]}} {loop: no retention report /nonexistent/sky130_icary_sc_hsr__srdfxtp_1.tt_025C.txt (make retention)} {1 {ret::corner: unknown corner "xx_025C"; allowed: tt_025C, ss_025C, ss_100C and the table's tt_025C, tt_125C, ss_025C, ss_125C, ff_025C, ff_125C, sf_025C, sf_125C, fs_025C, fs_125C}}}
 
 # ---- the figures of make loop
 ::t::need loop

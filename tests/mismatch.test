@@ -37,11 +37,19 @@ test mc-1.3 {probit: the normal quantiles (1 %, 97.5 %, 1 - 1e-9)} -body {
        [format %.3f [::icary::mc::probit [expr {1 - 1e-9}]]] [catch {::icary::mc::probit 1}]
 } -result {2.3263 1.9600 5.998 1}
 
-test mc-1.4 {the levels of a chunk: top down to bottom in the sweep step; a bad top is an error naming it} -body {
-  set l [::icary::mc::levels tt_025C]
-  list [lindex $l 0] [expr {[lindex $l end] >= [::icary::mc::config bottom] - 1e-9}] \
-       [expr {abs([lindex $l 0] - [lindex $l 1] - [::icary::ret::config step]) < 1e-9}]
-} -result [list [::icary::ret::_g [::icary::mc::config top tt_025C]] 1 1]
+test mc-1.4 {a chunk's figures: each copy's lowest level from which every level above keeps the separation, after the points at vstart; a copy not held at vstart is an error naming it} -body {
+  set f [file join [::tcltest::temporaryDirectory] chunk.txt]
+  set pad [::icary::ret::config dc pad]
+  set t "v-sweep kap s1 s2\n"
+  for {set i $pad} {$i > 0} {incr i -1} { append t "[expr {1.8 + $i * 0.005}] 1.8 1.8 1.8\n" }
+  foreach {v a b} {1.8 1.8 1.8  0.1 0.09 0.08  0.095 0.08 0.01  0.09 0.01 0.05  0.085 -0.08 0.08} { append t "$v $v $a $b\n" }
+  ::icary::writefile $f $t
+  set g [file join [::tcltest::temporaryDirectory] chunk2.txt]
+  ::icary::writefile $g [string map {{1.8 1.8 1.8 1.8} {1.8 1.8 1.8 0.1}} $t]
+  list [::icary::mc::figures $f 2] [catch {::icary::mc::figures $g 2} m] $m
+} -cleanup {
+  file delete -force [file join [::tcltest::temporaryDirectory] chunk.txt] [file join [::tcltest::temporaryDirectory] chunk2.txt]
+} -match glob -result {{0.095 0.1} 1 {mc: *chunk2.txt: copy 2 does not hold its state even at 1.8 V}}
 
 # the order-notch check catches a ladder out of order: step 1 made strong
 # (it fails below the core) must show a notch rate near 1 and "meets no";
@@ -75,7 +83,7 @@ test mc-3.1 {the seeded Monte-Carlo of make test equals its committed report (re
   list [expr {$a eq $b}] [regexp -all -line {^tt_025C +\S+ +hold[01] +0-1 } $b] [regexp {/work/|/home/|/tmp/} $a]
 } -result {1 2 0}
 
-test mc-3.2 {every sample of the seeded run holds at the top of the sweep and has both figures} -body {
+test mc-3.2 {every sample of the seeded run holds at vstart and has both figures} -body {
   set bad {}
   lassign [exec [info nameofexecutable] [file join $::t::root scripts mismatch.tcl] ci] corner nch
   foreach f [glob [file join $::t::B reports mismatch $corner 0 *.txt]] {

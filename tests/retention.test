@@ -29,7 +29,7 @@ test ret-1.3 {a merged pair (separation below 25 % of KAPWR) is not held, nor is
        [::icary::ret::_vret [::t::ret::rows {0.0 1e-9}] 1 0.25]
 } -result {{{} {}} {{} {}}}
 
-test ret-2.1 {DC sweep file: the end of each hold is read, a moving pair is reported} -setup {
+test ret-2.1 {pseudo-transient sweep file (the closed loop's): the end of each hold is read, a moving pair is reported} -setup {
   set f [file join [::tcltest::temporaryDirectory] ptc.txt]
   set hold [::icary::ret::config ptc hold_s]
   set ramp [::icary::ret::config ptc ramp_s]
@@ -44,7 +44,7 @@ test ret-2.1 {DC sweep file: the end of each hold is read, a moving pair is repo
   }
   ::icary::writefile $f $t
 } -body {
-  lassign [::icary::ret::_dcrows $f 0.25] rows unsettled
+  lassign [::icary::ret::_ptcrows $f 0.25] rows unsettled
   list [llength $rows] [lindex $rows 10 0] $unsettled
 } -result {360 1.75 1.75}
 
@@ -83,7 +83,81 @@ test ret-4.2 {errors name the corner, the key and the cell} -body {
   list [::t::ret::err {::icary::ret::corner xx_025C}] \
        [::t::ret::err {::icary::ret::config nosuchkey}] \
        [::t::ret::err {::icary::ret::cellinfo sky130_icary_sc_hsr__bufkapwr_2}]
-} -result {{1 {ret::corner: unknown corner "xx_025C"; allowed: tt_025C, ss_025C, ss_100C and the table's tt_n40C, tt_025C, tt_125C, ss_n40C, ss_025C, ss_125C, ff_n40C, ff_025C, ff_125C, sf_n40C, sf_025C, sf_125C, fs_n40C, fs_025C, fs_125C}} {1 {ret::config: char/retention.tcl has no value for "nosuchkey"}} {1 {ret::cellinfo: sky130_icary_sc_hsr__bufkapwr_2 has no retention key in cells/bufkapwr/definition.tcl}}}
+} -result {{1 {ret::corner: unknown corner "xx_025C"; allowed: tt_025C, ss_025C, ss_100C and the table's tt_025C, tt_125C, ss_025C, ss_125C, ff_025C, ff_125C, sf_025C, sf_125C, fs_025C, fs_125C}} {1 {ret::config: char/retention.tcl has no value for "nosuchkey"}} {1 {ret::cellinfo: sky130_icary_sc_hsr__bufkapwr_2 has no retention key in cells/bufkapwr/definition.tcl}}}
+
+test ret-2.3 {DC netlist: R shorted (segments merged), C dropped (or kept where its ends stay two nets); an R between two nets is an error naming it} -body {
+  set d [::tcltest::temporaryDirectory]
+  set f [file join $d rc.spice]
+  ::icary::writefile $f ".subckt c A KAPWR VGND\nX0 qs.t0 A.t1 KAPWR.t2 KAPWR p w=1 l=0.15\n+ ad=0.1\nR0 qs.t0 qs.n1 10\nR1 A A.t1 5\nC0 qs.n1 VGND 1f\nC1 qs.t0 qs.n1 0.1f\nX1 qs.n1 A VGND VGND n w=1 l=0.15\n.ends\n"
+  set g [file join $d bad.spice]
+  ::icary::writefile $g ".subckt c A B\nR7 A.t0 B.n1 10\n.ends\n"
+  list [::icary::readfile [::icary::ret::_reduce $f [file join $d red.spice]]] \
+       [lindex [split [::icary::readfile [::icary::ret::_reduce $f [file join $d redc.spice] 1]] \n] 2] \
+       [::t::ret::err {::icary::ret::_reduce $g [file join [::tcltest::temporaryDirectory] red2.spice]}]
+} -cleanup {
+  foreach n {rc.spice bad.spice red.spice redc.spice red2.spice} { file delete -force [file join [::tcltest::temporaryDirectory] $n] }
+} -match glob -result [list ".subckt c A KAPWR VGND\nX0 qs A KAPWR KAPWR p w=1 l=0.15  ad=0.1\nX1 qs A VGND VGND n w=1 l=0.15\n.ends\n" "C0 qs VGND 1f" {1 {ret::_reduce: * R7 joins nets A and B; only segments of one net may be shorted}}]
+
+# ---- the gates of the measurement, at their edges (made-up figures)
+test ret-2.4 {converged: the figure at the converge settings equal to the dc settings' (tol 0): one step off either way fails, a missing figure fails} -body {
+  set st [::icary::ret::config step]
+  list [::icary::ret::converged 0.075 0.075] \
+       [string match "75 mV at gmin=1e-18 * but 80 mV at *allowed difference 0 mV" [::icary::ret::converged 0.075 [expr {0.075 + $st}]]] \
+       [string match "75 mV at * but 70 mV at *" [::icary::ret::converged 0.075 [expr {0.075 - $st}]]] \
+       [string match "no figure*" [::icary::ret::converged 0.075 ""]]
+} -result {{} 1 1 1}
+
+test ret-2.5 {at rest: each node of the pair within eq_tol of the DC solution passes, 0.1 mV past it fails, on either node and side} -body {
+  set e [::icary::ret::config tran eq_tol]
+  set dc {0.064 0.011}
+  list [::icary::ret::atrest [expr {0.064 + $e}] [expr {0.011 - $e}] $dc] \
+       [expr {[::icary::ret::atrest [expr {0.064 + $e + 1e-4}] 0.011 $dc] ne ""}] \
+       [expr {[::icary::ret::atrest [expr {0.064 - $e - 1e-4}] 0.011 $dc] ne ""}] \
+       [expr {[::icary::ret::atrest 0.064 [expr {0.011 + $e + 1e-4}] $dc] ne ""}] \
+       [expr {[::icary::ret::atrest 0.064 [expr {0.011 - $e - 1e-4}] $dc] ne ""}]
+} -result {{} 1 1 1 1}
+
+test ret-2.6 {restored: Q equal to the fully restored pair passes; a Q that flips a restored pair (either state) is named; a pair not at full swing is x} -body {
+  list [::icary::ret::restored 1.8 0 1.79] [::icary::ret::restored 0 1.8 0.01] [::icary::ret::restored 1.8 0 0.01] \
+       [lrange [::icary::ret::restored 0.01 1.79 1.8] 0 1] [::icary::ret::restored 0.9 0.5 1.8]
+} -result {{1 1 {}} {0 0 {}} {1 0 {the pair was restored to 1 at 1.8 V and Q read 0: the deck flipped a restored pair}} {0 1} {x 1 {}}}
+
+test ret-2.7 {DC sweep file: the points at vstart must settle (last two within reltol x vstart); the levels are read after them} -body {
+  set d [::tcltest::temporaryDirectory]
+  set pad [::icary::ret::config dc pad]
+  set tol [expr {[::icary::ret::config dc reltol] * 1.8}]
+  set mk {apply {{f last} {
+    set t "v-sweep kap sep ikap vone vzero\n"
+    for {set i $::pad} {$i > 0} {incr i -1} {
+      set sp [expr {$i == 1 ? $last : 1.8}]
+      append t "[expr {1.8 + $i * 0.005}] 1.8 $sp 1e-12 $sp 0\n"
+    }
+    foreach v {1.8 1.795 1.79} { append t "$v $v $v 1e-12 $v 0\n" }
+    ::icary::writefile $f $t
+    return $f
+  }}}
+  set ::pad $pad
+  set ok [{*}$mk [file join $d settle_ok.txt] [expr {1.8 - 0.99 * $tol}]]
+  set bad [{*}$mk [file join $d settle_bad.txt] [expr {1.8 - 1.01 * $tol}]]
+  lassign [::icary::ret::_dcdata $ok 1] rows pairs
+  list [lmap r $rows {lindex $r 0}] [catch {::icary::ret::_dcdata $bad 1} m] [string match "*did not settle at 1.8 V*" $m]
+} -cleanup {
+  file delete -force [file join [::tcltest::temporaryDirectory] settle_ok.txt] [file join [::tcltest::temporaryDirectory] settle_bad.txt]
+} -result {{1.8 1.795 1.79} 1 1}
+
+test ret-2.8 {a DC deck run in a compatibility mode (no continuation) is rejected; the same deck without it passes} -body {
+  set out {}
+  foreach mode {{} hs} {
+    set d [file join [::tcltest::temporaryDirectory] compat[expr {$mode eq "" ? "0" : "1"}]]
+    file mkdir $d
+    if {$mode ne ""} { ::icary::writefile [file join $d .spiceinit] "set num_threads=1\nset ngbehavior=$mode\n" }
+    ::icary::writefile [file join $d c.sp] "* compat\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\ndc V1 1 0 -0.5\n.endc\n.end\n"
+    lappend out [catch {::icary::ret::_dcrun [file join $d c.sp]} m] [expr {$mode eq "" || [string match "*compatibility mode*" $m]}]
+  }
+  set out
+} -cleanup {
+  foreach n {compat0 compat1} { file delete -force [file join [::tcltest::temporaryDirectory] $n] }
+} -result {0 1 1 1}
 
 # ---- the canary ladder check on made-up figures
 namespace eval ::t::ret {
@@ -140,6 +214,81 @@ test ret-5.1 {every retention cell at every corner: both states held, transient 
   }
   set bad
 } -result {}
+
+# ---- damaged decks: each must be rejected by the check that guards it
+set ::rc [file join $::t::B sim ext sky130_icary_sc_hsr__srdfxtp_1.rc.spice]
+test ret-8.1 {a DC deck at gmin 1e-12 gives a figure the convergence check rejects; the library's gmin passes it} -body {
+  set cell sky130_icary_sc_hsr__srdfxtp_1
+  set ci [::icary::ret::cellinfo $cell]
+  set dir [file join [::tcltest::temporaryDirectory] gmin]
+  file mkdir $dir
+  set ports [::icary::sim::ports $::rc $cell]
+  set cfg $::icary::ret::cfg
+  dict set ::icary::ret::cfg dc gmin 1e-12
+  set red [::icary::ret::_reduce $::rc [file join $dir red.spice]]
+  set bad [catch {::icary::ret::sweep $cell $ci tt_025C $red $ports 1 $dir zero} m opts]
+  set ::icary::ret::cfg $cfg
+  set good [dict get [::icary::ret::sweep $cell $ci tt_025C $red $ports 1 $dir zero] hold]
+  list $bad [lrange [dict get $opts -errorcode] 1 2] [string match "*state 1 (h1_clk0_d0) not converged: * mV at gmin=1e-12 *" $m] $good
+} -cleanup {
+  file delete -force [file join [::tcltest::temporaryDirectory] gmin]
+} -result {1 {RET CONVERGE} 1 0.075}
+
+test ret-8.2 {a confirmation held 1 ms at 0 V (the state comes back) is rejected by the equilibrium check} -body {
+  set cell sky130_icary_sc_hsr__srdfxtp_1
+  set ci [::icary::ret::cellinfo $cell]
+  set dir [file join [::tcltest::temporaryDirectory] hold]
+  file mkdir $dir
+  set ports [::icary::sim::ports $::rc $cell]
+  set cfg $::icary::ret::cfg
+  dict set ::icary::ret::cfg tran holds 1e-3
+  set w [dict create 1 {CLK 0 D 0} 0 {CLK 0 D 0}]
+  set bad [catch {::icary::ret::confirm $cell $ci tt_025C $::rc $ports 1 0 $w {0 0} $dir fault} m opts]
+  set ::icary::ret::cfg $cfg
+  list $bad [lrange [dict get $opts -errorcode] 1 2] [string match "*state 1 at 0 mV: not at the DC solution at the end of the longest hold (0.001 s): pair *" $m]
+} -cleanup {
+  file delete -force [file join [::tcltest::temporaryDirectory] hold]
+} -result {1 {RET EQUILIBRIUM} 1}
+
+test ret-5.6 {every transient test ended its hold at the DC solution; above: kept; below: lost, or the loop's default where the DC solution holds no other state} -body {
+  set bad {}
+  set e [::icary::ret::config tran eq_tol]
+  set sep [::icary::ret::config separation]
+  foreach c $cells {
+    foreach k $corners {
+      set r [::t::report [::t::rpt retention $c.$k]]
+      foreach s {1 0} {
+        foreach w {above below} {
+          lassign [dict get $r tran${s}_${w}_pair] a b
+          lassign [dict get $r tran${s}_${w}_dc] x y
+          if {abs($a - $x) > $e + 1e-9 || abs($b - $y) > $e + 1e-9} { lappend bad "$c $k $s $w: pair $a/$b, DC $x/$y" }
+        }
+        set v [dict get $r tran${s}_below]
+        set vb [dict get $r tran${s}_below_v]
+        lassign [dict get $r tran${s}_below_dc] x y
+        set other [expr {$vb > 1e-6 && ($s ? $y - $x : $x - $y) >= $sep * $vb}]
+        if {$v ni {lost default} || ($v eq "default" && $other)} { lappend bad "$c $k $s: below $v" }
+      }
+    }
+  }
+  set bad
+} -result {}
+
+test ret-5.7 {reports/retention.txt: ret is the higher figure; the lower one is marked d (the loop's default state), never shown as a figure} -body {
+  set bad {}
+  set n 0
+  foreach l [split [::icary::readfile [file join $::t::root reports retention.txt]] \n] {
+    if {![regexp {^(sky130_\S+)\s+(\S+_\d+C)\s+(\d+)\s+(\d+d?)\s+(\d+d?)\s} $l -> c k r h1 h0]} continue
+    incr n
+    set a [string trimright $h1 d]; set b [string trimright $h0 d]
+    if {$r != max($a, $b)} { lappend bad "$c $k: ret $r" }
+    foreach h [list $h1 $h0] o [list $b $a] {
+      if {[string trimright $h d] < $o && ![string match *d $h]} { lappend bad "$c $k: $h not marked" }
+      if {[string trimright $h d] >= $o && [string match *d $h]} { lappend bad "$c $k: $h marked" }
+    }
+  }
+  list [expr {$n == [llength $cells] * [llength $corners]}] $bad
+} -result {1 {}}
 
 # the figure both methods agree on: the DC figure, raised a step at a time
 # where the transient one step above it lost the state (srdfrtp_1 at tt,

@@ -1,9 +1,10 @@
 * sky130_icary_sc_hsr__srdfxtpc1b5_1 -- hand-written LVS schematic: canary of sky130_icary_sc_hsr__srdfxtp_1
 * for state 1, position 5 of the nine-step bank (bank/banks.tcl; not a library
 * cell).  Identical to the core cell's schematic except for the two nfets of
-* the storage-loop NAND qs = !(sb & qbs): sky130_fd_pr__nfet_01v8 w=0.60
+* the storage-loop NAND qs = !(sb & qbs): sky130_fd_pr__nfet_01v8 w=0.55
 * instead of nfet_01v8 w=0.42, so that the cell loses a stored 1 (qs = 1, qbs = 0)
-* early: the qs NAND's pull-down leaks harder against its pull-up.
+* early: the qs NAND's pull-down leaks harder against its pull-up; and the two
+* pfets of the NAND qbs = !(rb & qs) at w=0.50 instead of 0.42.
 .subckt sky130_icary_sc_hsr__srdfxtpc1b5_1 CLK D SLEEP_B Q KAPWR VPWR VGND VPB VNB
 * ckn = !(CLK & SLEEP_B)  (KAPWR)
 X1 ckn CLK KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15
@@ -49,10 +50,10 @@ X34 rb cks n7 VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
 * storage loop qs = !(sb & qbs), qbs = !(rb & qs)  (KAPWR)
 X35 qs sb KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 X36 qs qbs KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-X37 n8 sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
-X38 qs qbs n8 VNB sky130_fd_pr__nfet_01v8 w=0.60 l=0.15
-X39 qbs rb KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-X40 qbs qs KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X37 n8 sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+X38 qs qbs n8 VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+X39 qbs rb KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.50 l=0.15
+X40 qbs qs KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.50 l=0.15
 X41 n9 rb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X42 qbs qs n9 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * output Q = !qbs  (VPWR)

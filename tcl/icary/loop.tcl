@@ -35,7 +35,7 @@ namespace eval ::icary::loop {}
 proc ::icary::loop::config {args} { return [::icary::ret::config loop {*}$args] }
 
 # the staircase down to vstop (inclusive) and, optionally, back up to vup
-# and held: {levels} for ::icary::ret::_dcdeck (each level held dwell_s;
+# and held: {levels} for ::icary::ret::_ptcdeck (each level held dwell_s;
 # the last held settle_s is modelled by repeating it)
 proc ::icary::loop::levels {vstop {vup ""}} {
   set vdd [::icary::ret::config vstart]
@@ -68,11 +68,11 @@ proc ::icary::loop::sweep {cell corner rc state levels dir} {
   set ci [::icary::ret::cellinfo $cell]
   file mkdir $dir
   set ports [::icary::sim::ports $rc $cell]
-  lassign [::icary::ret::_dcdeck $cell $ci $corner $rc $ports $state $dir zero $levels] text files
+  lassign [::icary::ret::_ptcdeck $cell $ci $corner $rc $ports $state $dir zero $levels] text files
   set deck [file join $dir dc$state.sp]
   ::icary::writefile $deck $text
   ::icary::tools::ngspice $deck
-  lassign [::icary::ret::_dcrows [lindex $files 1] [::icary::ret::config separation] $levels] rows unsettled
+  lassign [::icary::ret::_ptcrows [lindex $files 1] [::icary::ret::config separation] $levels] rows unsettled
   return $rows
 }
 
@@ -241,7 +241,7 @@ proc ::icary::loop::summary {files} {
   append s "# the best fixed KAPWR that keeps state at the worst corner simulated (the highest\n"
   append s "# core retention voltage over tt_025C, ss_025C, ss_100C).  held: the core cell\n"
   append s "# still holds 1 / 0 at the end of the settle hold (DC) and after the transient\n"
-  append s "# (store, KAPWR to the settled level 1 ms, back, restore, Q read).  I: the core\n"
+  append s "# (store, KAPWR to the settled level [lindex [::icary::ret::config tran holds] 0] s, back, restore, Q read).  I: the core\n"
   append s "# cell's KAPWR current in retention, mean of its two states (pA); P = I x KAPWR (pW).\n"
   append s "# The first reference reports > 2x over open loop at 0.13 um (context only).\n\n"
   append s [format "%-8s %-7s %6s %-36s %6s %5s %6s %-9s %9s %9s %9s %7s %7s\n" corner policy stop trigger settle core margin held P@1.8 P@settle P@open x1.8 xopen]

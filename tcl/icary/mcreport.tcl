@@ -115,10 +115,11 @@ proc ::icary::mc::summary {files {title "make mismatch"}} {
   set s "# Retention voltage under local mismatch ($title; tcl/icary/mismatch.tcl)\n"
   append s "# Models: <corner>_mm sections of the kit's combined library (MC_MM_SWITCH=1, per-device\n"
   append s "# AGAUSS offsets); Magic RC extraction; [config per_deck] copies a deck, seed [config seed] x 1000 + chunk.\n"
-  append s "# Each sample swept as the nominal DC sweep (inputs 0 V, [::icary::ret::config ptc hold_s] s a step, [_mv [::icary::ret::config step]] mV steps, from\n"
-  append s "# the top of the corner down to [_mv [config bottom]] mV; kept = pair apart >= $sep x KAPWR), holding 1 and holding 0\n"
-  append s "# with the same samples.  DRV: a sample's higher figure (a flip-flop may hold either\n"
-  append s "# value).  A state kept down to [_mv [config bottom]] mV (its loop skewed towards it) counts as [_mv [config bottom]] mV.  mV.\n"
+  append s "# Each sample swept as the nominal DC sweep (DC continuation from the stored state, inputs 0 V,\n"
+  append s "# [::icary::ret::_opts [::icary::ret::config dc]], [_mv [::icary::ret::config step]] mV steps from [::icary::ret::config vstart] V to 0 V;\n"
+  append s "# kept = pair apart >= $sep x KAPWR), holding 1 and holding 0 with the same samples.  DRV: a\n"
+  append s "# sample's higher figure (a flip-flop may hold either value; below it the loop's one state is\n"
+  append s "# its default, so the lower figure is never a retention voltage).\n"
   foreach k [lsort [dict keys $all]] {
     append s "\n# $k\n"
     append s [format "%-33s %4s  %-29s %-29s %-29s\n" cell n "hold-1 mean/sd/min/max" "hold-0 mean/sd/min/max" "DRV mean/sd/min/max"]

@@ -16,30 +16,38 @@
 #   voltage) is the figure, and the report names it with the spread.  A floating input is bounded by those
 #   two extremes (inputs reach the loop only through gate leakage of gated
 #   stages).  The pair of stored nodes (the definition's retention nodes,
-#   text-labelled in the layout) starts at the state's polarity by .nodeset.
-# - DC sweep: KAPWR from 1.8 V down in steps of `step` V, each step starting
-#   from the previous solution, done as pseudo-transient continuation: each
-#   step is a short ramp and a hold long enough to come to rest (checked at
-#   every step: the pair moves by at most `ptc settle_v` over the last
-#   tenth of the hold; a step still moving does not count as held, so the
-#   figure errs high, never low), so every point counted is a DC
-#   equilibrium reached from the one before.  ngspice's own dc sweep is not used: on these
-#   cells its predictor (no history at the sweep's second point) and
-#   Newton steps through the fA-level nodes of the unpowered VPWR domain
-#   jumped to the other branch or to the metastable point (seen: state 1
-#   lost at 1.805 V and found again at 1.8 V; the pair merged with a 1 uA
-#   crowbar at 1.525 V and separated again below).  A state is held at a
-#   step while the node pair keeps its polarity with a separation of at
-#   least `separation` x KAPWR; the retention voltage is the lowest step
-#   from which every step above is held, and a state held again below
-#   the first failure is an error (not a clean sweep).
-# - Transient confirmation: store the state at 1.8 V with a clock edge,
-#   SLEEP_B low, VPWR ramped to 0, the inputs at the worst values, KAPWR
-#   ramped to the test voltage and held `hold_ns`, raised back to 1.8 V,
-#   inputs low, VPWR back, SLEEP_B high, and Q read `read_ns` later.  At
-#   the DC voltage + 1 step the state must come back; at - 2 steps it is
-#   expected lost (when it is not, the report says so: a collapsed loop
-#   re-resolves to the side its asymmetry favours).
+#   text-labelled in the layout) starts at the state's polarity.
+# - DC sweep: ngspice's DC transfer curve of KAPWR from vstart down in
+#   steps of `step` V to 0 V, each point's Newton iteration started from
+#   the previous point's solution (continuation), on the extraction with R
+#   shorted and C dropped (_reduce), at the `dc` settings (gmin 1e-18,
+#   abstol 1e-18).  It starts from the stored state clamped at vstart, then
+#   released, over `dc pad` points at vstart (ngspice's first prediction
+#   has no history; without them srlfdfxtp_1 at ss 100 C landed on the
+#   loop's unstable middle solution).  A state is held at a level while
+#   the pair keeps its polarity with a separation of at least `separation`
+#   x KAPWR; the figure is the lowest level from which every level above is
+#   held; a state apart again below the first failure, above the loop
+#   floor, is an error (not a clean sweep).  The worst combination is swept
+#   again at the `converge` settings (gmin, abstol, reltol tighter,
+#   `substeps` points a step): the figure must not move (converged), or it
+#   is an error.  A second DC method, written apart (tcl/icary/dcop.tcl),
+#   checks every figure (tests/dcop.test).
+# - The cell's retention voltage is the higher of its two states' figures.
+#   Below it the loop has one state: the lower figure is where the sweep of
+#   that default state ends, reported as such, never as a figure.
+# - Transient confirmation (confirm), on the extraction with R shorted and C
+#   kept: at the figure + 1 step and - 2 steps the deck starts in retention
+#   at that level from the DC solution (its operating point must be the
+#   DC sweep's pair within `tran eq_tol`), KAPWR ramps back to vstart,
+#   inputs low, VPWR back, SLEEP_B high, and Q is read.  Above, the state
+#   must come back (else the figure is raised a step: a real loss on the
+#   ramp back); below, it is lost, or read back as the loop's default state
+#   where the DC solution there holds no other state (said so, never
+#   counted as kept).  A Q that differs from a fully restored pair is an
+#   error (the deck flipped it).  The other start (a store at vstart, a
+#   ramp down and a hold until the pair is at the DC solution) is checked
+#   the same way (atrest) and used by the closed loop.
 # - Floor: the storage loop's devices as extracted (sizes and junction
 #   areas), their other gates on KAPWR as the gating holds them in
 #   retention, broken open at the node pair: the loop transfer out(in) at
@@ -201,9 +209,24 @@ proc ::icary::ret::_openloop {devs a b} {
 
 proc ::icary::ret::_g {v} { return [format %.6g $v] }
 
-proc ::icary::ret::_head {title corner rc} {
+# the solver options of a settings dict (char/retention.tcl dc, or dc
+# merged with converge): ".option" words
+proc ::icary::ret::_opts {d} {
+  set out {}
+  foreach k {gmin abstol reltol itl2} {
+    if {[dict exists $d $k]} { lappend out $k=[dict get $d $k] }
+  }
+  return [join $out " "]
+}
+
+#   opts: the solver settings (default char/retention.tcl dc); with mm 1
+#   the section's mismatch models (<section>_mm), with seed their seed.
+proc ::icary::ret::_head {title corner rc {opts ""}} {
   set c [corner $corner]
-  set lib [::icary::tools::models [dict get $c section]]
+  if {$opts eq ""} { set opts [config dc] }
+  set sec [dict get $c section]
+  if {[dict exists $opts mm] && [dict get $opts mm]} { append sec _mm }
+  set lib [::icary::tools::models $sec]
   set s "* $title (written by tcl/icary/retention.tcl)\n"
   append s ".include \"$lib\"\n"
   if {$rc ne ""} { append s ".include \"$rc\"\n" }
@@ -212,7 +235,8 @@ proc ::icary::ret::_head {title corner rc} {
   # the netlist's elements, and the same extracted netlist with its C lines
   # in four different orders took 20 s to 293 s for one DC-sweep deck (the
   # same figures); KLU took 11 s on every order
-  append s ".option gmin=[config gmin] noinit klu\n"
+  append s ".option [_opts $opts] noinit klu\n"
+  if {[dict exists $opts seed]} { append s ".option seed=[dict get $opts seed]\n" }
   return $s
 }
 
@@ -244,17 +268,34 @@ proc ::icary::ret::_cname {state combo} {
   return $s
 }
 
-# DC sweep deck of one state, as pseudo-transient continuation: one copy of
-# the cell; KAPWR steps down by `step`, each step a short ramp and a hold of
-# `ptc hold_s` seconds, so every step starts from the previous step's
-# solution and ends at rest (checked when read: a step whose stored pair
-# still moves by more than `ptc settle_v` over the last tenth of its hold is
-# an error, never a figure).  The input combinations run one after the
-# other (alter) in the same deck.
+# the retention bench's connections: a source VI_<pin> at 0 V on every hold
+# input (set by alter), and the instance's net map (supplies as in
+# retention, other outputs on their own nets).  Result {sources map}.
+proc ::icary::ret::_bench {ci ports} {
+  set s ""
+  set map [dict create VGND 0 VNB 0 VPB KAPWR KAPWR KAPWR VPWR VPWR SLEEP_B SLEEP_B]
+  foreach p [dict get $ci ret hold_inputs] {
+    append s "VI_$p $p 0 0\n"
+    dict set map $p $p
+  }
+  foreach p $ports {
+    if {![dict exists $map $p]} { dict set map $p OUT_$p }
+  }
+  return [list $s $map]
+}
+
+# the pseudo-transient staircase (the closed loop's controller, loop.tcl):
+# one copy of the cell; KAPWR steps down by `step`, each step a short ramp
+# and a hold of `ptc hold_s` seconds, so every step starts from the previous
+# step's solution and ends at rest (checked when read: a step whose stored
+# pair still moves by more than `ptc settle_v` over the last tenth of its
+# hold does not count as held).  The input combinations run one after the
+# other (alter) in the same deck.  Solver settings: dc with tran solver (a
+# transient).
 #   which: auto (every combination at the corners of combos_all_at, the two
 #   extremes elsewhere), extremes, or zero (every input at 0 V).  levels: the
 #   KAPWR levels, from vstart (default: _levels; the closed loop, loop.tcl).
-proc ::icary::ret::_dcdeck {cell ci corner rc ports state dir {which auto} {levels ""}} {
+proc ::icary::ret::_ptcdeck {cell ci corner rc ports state dir {which auto} {levels ""}} {
   lassign [dict get $ci ret nodes] one zero
   set vdd [config vstart]
   set hold [config ptc hold_s]
@@ -269,17 +310,11 @@ proc ::icary::ret::_dcdeck {cell ci corner rc ports state dir {which auto} {leve
     set prev $v
   }
   set tend [format %.9g $t]
-  set s [_head "retention DC sweep (pseudo-transient continuation): $cell at $corner, holding $state" $corner $rc]
+  set s [_head "retention staircase (pseudo-transient): $cell at $corner, holding $state" $corner $rc [dict merge [config dc] [config tran solver]]]
   append s ".option method=gear\n"
   append s "VK KAPWR 0 PWL([join $pts { }])\nVP VPWR 0 0\nVSL SLEEP_B 0 0\n"
-  set map [dict create VGND 0 VNB 0 VPB KAPWR KAPWR KAPWR VPWR VPWR SLEEP_B SLEEP_B]
-  foreach p [dict get $ci ret hold_inputs] {
-    append s "VI_$p $p 0 0\n"
-    dict set map $p $p
-  }
-  foreach p $ports {
-    if {![dict exists $map $p]} { dict set map $p OUT_$p }
-  }
+  lassign [_bench $ci $ports] src map
+  append s $src
   append s [_inst x1 $cell $ports $map]
   set hi [expr {$state ? $one : $zero}]
   set lo [expr {$state ? $zero : $one}]
@@ -304,14 +339,7 @@ proc ::icary::ret::_dcdeck {cell ci corner rc ports state dir {which auto} {leve
   append s ".ic [join $ic { }]\n"
   append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
   set files {}
-  set combos [_combos [dict get $ci ret hold_inputs]]
-  if {$which eq "zero"} {
-    set combos [lrange $combos 0 0]
-  } elseif {$which eq "extremes" || $corner ni [config combos_all_at]} {
-    # the two extremes: every input at 0 V, every input at VDD
-    set combos [list [lindex $combos 0] [lindex $combos end]]
-  }
-  foreach combo $combos {
+  foreach combo [_pick $ci $corner $which] {
     set name [_cname $state $combo]
     dict for {p v} $combo { append s "alter VI_$p dc = [expr {$v * $vdd}]\n" }
     append s "tran [config ptc tstep_s] $tend 0 [config ptc tmax_s]\n"
@@ -322,6 +350,174 @@ proc ::icary::ret::_dcdeck {cell ci corner rc ports state dir {which auto} {leve
   }
   append s ".endc\n.end\n"
   return [list $s $files]
+}
+
+# the input combinations of a sweep: auto (every combination at the
+# corners of combos_all_at, the two extremes elsewhere), extremes, zero
+# (every input at 0 V)
+proc ::icary::ret::_pick {ci corner which} {
+  set combos [_combos [dict get $ci ret hold_inputs]]
+  if {$which eq "zero"} {
+    return [lrange $combos 0 0]
+  } elseif {$which eq "extremes" || $corner ni [config combos_all_at]} {
+    # the two extremes: every input at 0 V, every input at VDD
+    return [list [lindex $combos 0] [lindex $combos end]]
+  }
+  return $combos
+}
+
+# ::icary::ret::_reduce --  the RC extraction with every R shorted (its two
+#   segment names net.tN / net.nN merged into net) and, unless KEEPC, every
+#   C dropped: the DC sweep's netlist (a capacitor carries no current at
+#   DC, a wiring R of at most a few kOhm drops fA x kOhm), and with KEEPC
+#   the transient's, so that its operating point is the DC sweep's
+#   solution (the full RC netlist's differs by up to 2 mV next to a
+#   failure: srlfdfxtp_1 at ss 25 C, 160 mV, 148.6 / 18.4 against 150.7 /
+#   17.3 mV; its DC sweep took 10 min against 1 s, through repeated
+#   restarts).  Shorting the wiring R moves restore edges by RC = kOhm x
+#   fF, ps.  A capacitor whose two ends become one net is dropped.  An R
+#   joining two different nets fails (it would be a real resistor).
+proc ::icary::ret::_reduce {rc out {keepc 0}} {
+  set seg {\.[tn][0-9]+$}
+  set lines {}
+  foreach l [split [string map [list "\n+" " "] [::icary::readfile $rc]] \n] {
+    if {[regexp -nocase {^\s*(r\S*)\s+(\S+)\s+(\S+)} $l -> name a b]} {
+      set na [regsub $seg $a {}]
+      set nb [regsub $seg $b {}]
+      if {$na ne $nb} {
+        ::icary::fail [list RET REDUCE $name] "ret::_reduce: $rc: $name joins nets $na and $nb; only segments of one net may be shorted"
+      }
+      continue
+    }
+    if {[regexp -nocase {^\s*(c\S*)\s+(\S+)\s+(\S+)} $l -> name a b]} {
+      if {!$keepc || [regsub $seg $a {}] eq [regsub $seg $b {}]} continue
+    }
+    lappend lines [join [lmap w [split $l " "] { regsub $seg $w {} }] " "]
+  }
+  ::icary::writefile $out "[string trimright [join $lines \n]]\n"
+  return $out
+}
+
+# ::icary::ret::_dcdeck --  the DC sweep deck of one state on the DC netlist
+#   RED (_reduce): for each combination in turn (alter), ngspice's DC transfer
+#   curve of KAPWR from vstart to 0 V in steps of step/sub: continuation,
+#   each point's Newton iteration started from the previous point's
+#   solution; the first point is the operating point at vstart, started
+#   from the stored state (.nodeset on the pair and the gating nodes).
+#   opts: the solver settings (char/retention.tcl dc, or dc with converge).
+#   Columns written per combination: kap, the pair's separation (one minus
+#   zero of the state), the KAPWR current, v(one), v(zero).
+#   Result {deck {name file ...}}.
+#   copies > 1: that many instances x1..xn (the mismatch samples: opts mm
+#   and seed), each with its own clamps, and the columns kap s1 .. sn (each
+#   copy's separation) instead.
+proc ::icary::ret::_dcdeck {cell ci corner red ports state dir combos opts sub tag {copies 1}} {
+  lassign [dict get $ci ret nodes] one zero
+  set vdd [config vstart]
+  set s [_head "retention DC sweep (continuation): $cell at $corner, holding $state" $corner $red $opts]
+  # KAPWR follows the swept S, held at vstart for the first `pad` points
+  append s "VS S 0 $vdd\nBK KAPWR 0 V=min(v(S),$vdd)\nVP VPWR 0 0\nVSL SLEEP_B 0 0\n"
+  lassign [_bench $ci $ports] src map
+  append s $src
+  for {set c 1} {$c <= $copies} {incr c} {
+    set m $map
+    if {$copies > 1} { foreach p $ports { if {[string match OUT_* [dict get $m $p]]} { dict set m $p OUT${c}_$p } } }
+    append s [_inst x$c $cell $ports $m]
+  }
+  set hi [expr {$state ? $one : $zero}]
+  set lo [expr {$state ? $zero : $one}]
+  set init [list $hi 1 $lo 0]
+  if {[dict exists $ci ret init]} { lappend init {*}[dict get $ci ret init] }
+  # the stored state: the pair and the gating nodes clamped (dc clamp_s to
+  # their values) over the first half of the points at vstart, released
+  # for the second half (a .nodeset alone let srlfdfxtp_1 at ss 100 C
+  # start in the other state, and gmin 1e-21 start srlfdfxtp_1 at ss 25 C
+  # there after gmin stepping)
+  set st [expr {[config step] / double($sub)}]
+  set pad [dict get $opts pad]
+  set rel [_g [expr {$vdd + ($pad / 2 - 0.5) * $st}]]
+  set i 0
+  set ns {}
+  for {set c 1} {$c <= $copies} {incr c} {
+    foreach {n v} $init {
+      append s "BCL[incr i] x$c.$n 0 I=(v(S) > $rel ? [dict get $opts clamp_s] : 0) * (v(x$c.$n) - [expr {$v * $vdd}])\n"
+      lappend ns "v(x$c.$n)=[expr {$v * $vdd}]"
+    }
+  }
+  append s ".nodeset [join $ns { }]\n"
+  append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+  set files {}
+  foreach combo $combos {
+    set name [_cname $state $combo]
+    dict for {p v} $combo { append s "alter VI_$p dc = [expr {$v * $vdd}]\n" }
+    append s "dc VS [_g [expr {$vdd + [dict get $opts pad] * $st}]] 0 -[_g $st]\n"
+    set f [file join $dir ${tag}_$name.txt]
+    append s "let kap = v(KAPWR)\n"
+    if {$copies == 1} {
+      append s "let sep = v(x1.$hi) - v(x1.$lo)\nlet ikap = -i(BK)\n"
+      append s "let vone = v(x1.$one)\nlet vzero = v(x1.$zero)\n"
+      append s "wrdata $f kap sep ikap vone vzero\n"
+    } else {
+      set cols {}
+      for {set c 1} {$c <= $copies} {incr c} {
+        append s "let s$c = v(x$c.$hi) - v(x$c.$lo)\n"
+        lappend cols s$c
+      }
+      append s "wrdata $f kap [join $cols { }]\n"
+    }
+    lappend files $name $f
+  }
+  append s ".endc\n.end\n"
+  return [list $s $files]
+}
+
+# rows {kap sep ikap} of a DC sweep file at the sweep's levels (every
+# sub-th point), and the pair {vone vzero} at each level (dict, levels as
+# _g); the first level must be vstart and the levels must step by `step`
+proc ::icary::ret::_dcdata {file sub} {
+  lassign [_readdata $file] hdr raw
+  set step [config step]
+  set vdd [config vstart]
+  # the first `pad` points are at vstart (the first half with the stored
+  # state clamped): ngspice's first prediction (the second point)
+  # extrapolates from an empty history and can land on the loop's unstable
+  # middle solution (srlfdfxtp_1, ss 100 C, CLK = D = 1.8 V: the pair
+  # 0.86 / 0.80 V with 5 uA through it at 1.795 V); equal points make the
+  # extrapolation exact.  The last two (released) must agree.
+  set pad [config dc pad]
+  if {[llength $raw] <= $pad} { ::icary::fail [list RET DATA] "ret: $file: [llength $raw] points, no more than the $pad at vstart" }
+  lassign [lindex $raw $pad-1] - ka sa
+  lassign [lindex $raw $pad] - kb sb
+  if {abs($ka - $vdd) > 1e-9 || abs($kb - $vdd) > 1e-9 || abs($sa - $sb) > [config dc reltol] * $vdd} {
+    ::icary::fail [list RET SETTLE] "ret: $file: the continuation did not settle at [_g $vdd] V (separation [_g $sa] then [_g $sb] V)"
+  }
+  set raw [lrange $raw $pad end]
+  set rows {}; set pairs {}
+  set k 0
+  for {set j 0} {$j < [llength $raw]} {incr j $sub} {
+    lassign [lindex $raw $j] - kap sep ikap vone vzero
+    set want [expr {$vdd - $k * $step}]
+    if {abs($kap - $want) > 1e-6} {
+      ::icary::fail [list RET DATA] "ret: $file: point $j is at $kap V, expected [_g $want] V (step [config step] V / $sub)"
+    }
+    set v [_g [expr {abs($want) < 1e-9 ? 0 : $want}]]
+    lappend rows [list $v $sep $ikap]
+    dict set pairs $v [list $vone $vzero]
+    incr k
+  }
+  if {$k < 2} { ::icary::fail [list RET DATA] "ret: $file: $k levels" }
+  return [list $rows $pairs]
+}
+
+# run a DC deck; the log must show that no compatibility mode was chosen
+# (ngspice's hs compatibility makes every DC point a fresh operating point:
+# no continuation)
+proc ::icary::ret::_dcrun {deck} {
+  ::icary::tools::ngspice $deck
+  set log [::icary::readfile [file rootname $deck].log]
+  if {![string match "*No compatibility mode selected*" $log]} {
+    ::icary::fail [list RET NGSPICE COMPAT] "ret: $deck: ngspice ran in a compatibility mode (the DC sweep would not be a continuation); remove ngbehavior from .spiceinit / spinit"
+  }
 }
 
 # floor deck: the storage loop's devices as extracted (sizes and junction
@@ -349,28 +545,80 @@ proc ::icary::ret::_floordeck {cell ci corner rc vret datafile {above ""} {below
 }
 
 proc ::icary::ret::_pwl {pts} {
-  return "PWL([join [lmap {a b} $pts {list ${a}n $b}] { }])"
+  return "PWL([join [lmap {a b} $pts {list [format %.12g $a] $b}] { }])"
+}
+
+# ::icary::ret::_trantimes --  the instants (s) of the retention transient
+#   at a hold of HOLD s: store, SLEEP_B low, VPWR off, inputs at their
+#   retention values, KAPWR ramped down (k1 -> k2), held (k2 -> k3), ramped
+#   back (k3 -> k4), the restored pair read at rest, inputs low, VPWR back,
+#   SLEEP_B high, Q read
+proc ::icary::ret::_trantimes {hold {down 1}} {
+  set t [config tran]
+  set n 1e-9
+  set d [dict create clk [expr {5 * $n}] sl [expr {20 * $n}] vp [expr {30 * $n}] in [expr {45 * $n}] k1 [expr {50 * $n}]]
+  dict set d k2 [expr {[dict get $d k1] + ($down ? [dict get $t ramp_s] : 0)}]
+  dict set d k3 [expr {[dict get $d k2] + $hold}]
+  dict set d k4 [expr {[dict get $d k3] + [dict get $t ramp_s]}]
+  dict set d rest [expr {[dict get $d k4] + 5 * $n}]
+  dict set d in2 [expr {[dict get $d k4] + 10 * $n}]
+  dict set d vp2 [expr {[dict get $d in2] + 10 * $n}]
+  dict set d sl2 [expr {[dict get $d vp2] + (10 + [dict get $t vpwr_ns] + [config restore_wait_ns]) * $n}]
+  dict set d read [expr {[dict get $d sl2] + [dict get $t read_ns] * $n}]
+  dict set d end [expr {[dict get $d read] + [dict get $t read_ns] * $n}]
+  return $d
+}
+
+# a linear ramp from (t0, v0) to (t1, v1) as n PWL segments (each corner
+# a breakpoint: the solver's steps on the ramp are at most (t1 - t0) / n)
+proc ::icary::ret::_ramp {t0 v0 t1 v1 n} {
+  set out {}
+  for {set i 1} {$i <= $n} {incr i} {
+    lappend out [expr {$t0 + ($t1 - $t0) * $i / double($n)}] [_g [expr {$v0 + ($v1 - $v0) * $i / double($n)}]]
+  }
+  return $out
 }
 
 # transient deck: a copy per test {state voltage}, each with its own KAPWR
-proc ::icary::ret::_trandeck {cell ci corner rc ports tests worst} {
+# (store at vstart, SLEEP_B low, VPWR off, the inputs at the state's worst
+# values, KAPWR ramped to the test voltage in tran ramp_s (ramp_points
+# breakpoints), held HOLD s with solver steps up to tran tmax_s (nothing
+# switches), ramped back, inputs low, VPWR back, SLEEP_B high, Q read).
+# From the end of the ramp back to the read the solver is held to steps of
+# at most tran edge_bp_ns by breakpoints, so no restore edge is crossed in
+# one step.  Results per copy i: q_i (Q at the read), a_i / b_i (the pair's
+# one / zero node at the end of the hold), ra_i / rb_i (the same when KAPWR
+# is back, before VPWR returns).
+#   fromdc: {vone vzero} -- the other start: the deck begins in retention at
+#   the test voltage (VPWR off, SLEEP_B low, inputs at their worst values),
+#   its operating point found from the pair at these values (the DC
+#   solution there, .nodeset), and goes straight to the ramp back (no
+#   store, no hold): the restore from the DC solution.
+proc ::icary::ret::_trandeck {cell ci corner rc ports tests worst {hold ""} {fromdc ""}} {
   set vdd [config vstart]
   set t [config tran]
-  set s [_head "retention transient: $cell at $corner" $corner $rc]
-  set hold [dict get $t hold_ns]
-  # times (ns)
-  set tclk 5; set tsl 20; set tvp 30; set tin 45; set tk1 50; set ramp [dict get $t ramp_ns]
-  set tk2 [expr {$tk1 + $ramp}]
-  set tk3 [expr {$tk2 + $hold}]
-  set tk4 [expr {$tk3 + $ramp}]
-  set tin2 [expr {$tk4 + 10}]
-  set tvp2 [expr {$tin2 + 10}]
-  set tsl2 [expr {$tvp2 + 10 + [dict get $t vpwr_ns] + [config restore_wait_ns]}]
-  set tread [expr {$tsl2 + [dict get $t read_ns]}]
-  set e 0.1
-  append s "VP VPWR 0 [_pwl [list 0 $vdd $tvp $vdd [expr {$tvp + [dict get $t vpwr_ns]}] 0 $tvp2 0 [expr {$tvp2 + [dict get $t vpwr_ns]}] $vdd]]\n"
-  append s "VSL SLEEP_B 0 [_pwl [list 0 $vdd $tsl $vdd [expr {$tsl + $e}] 0 $tsl2 0 [expr {$tsl2 + $e}] $vdd]]\n"
-  append s "VCK CLK0 0 [_pwl [list 0 0 $tclk 0 [expr {$tclk + $e}] $vdd [expr {$tclk + 5}] $vdd [expr {$tclk + 5 + $e}] 0]]\n"
+  if {$hold eq ""} { set hold [lindex [dict get $t holds] 0] }
+  set dn [expr {$fromdc eq ""}]
+  if {!$dn} { set hold 0 }
+  set tm [_trantimes $hold $dn]
+  dict with tm {}
+
+  set np [dict get $t ramp_points]
+  set e 1e-10
+  set vpr [expr {[dict get $t vpwr_ns] * 1e-9}]
+  set s [_head "retention transient: $cell at $corner, hold $hold s" $corner $rc [dict merge [config dc] [dict get $t solver]]]
+  append s ".option method=gear\n"
+  # (fromdc: in retention from the start, the store and the way down left out)
+  set head [expr {$dn ? [list 0 $vdd $vp $vdd [expr {$vp + $vpr}] 0] : [list 0 0]}]
+  append s "VP VPWR 0 [_pwl [list {*}$head $vp2 0 [expr {$vp2 + $vpr}] $vdd]]\n"
+  set head [expr {$dn ? [list 0 $vdd $sl $vdd [expr {$sl + $e}] 0] : [list 0 0]}]
+  append s "VSL SLEEP_B 0 [_pwl [list {*}$head $sl2 0 [expr {$sl2 + $e}] $vdd]]\n"
+  # breakpoints every edge_bp_ns through the restore (a source of its own)
+  set bp {}
+  set dt [expr {[dict get $t edge_bp_ns] * 1e-9}]
+  set n [expr {int(ceil(($end - $k4) / $dt))}]
+  for {set i 0} {$i <= $n} {incr i} { lappend bp [expr {$k4 + $i * $dt}] [expr {($i % 2) * 1e-3}] }
+  append s "VBP BP 0 [_pwl $bp]\nRBP BP 0 1k\n"
   set i 0
   set names {}
   foreach test $tests {
@@ -379,38 +627,54 @@ proc ::icary::ret::_trandeck {cell ci corner rc ports tests worst} {
     lappend names $i
     set w [dict get $worst $state]
     set map [dict create VGND 0 VNB 0 VPB K$i KAPWR K$i VPWR VPWR SLEEP_B SLEEP_B Q Q$i]
-    append s "VK$i K$i 0 [_pwl [list 0 $vdd $tk1 $vdd $tk2 $vt $tk3 $vt $tk4 $vdd]]\n"
+    if {$dn} {
+      set kp [list 0 $vdd $k1 $vdd {*}[_ramp $k1 $vdd $k2 $vt $np] $k3 $vt {*}[_ramp $k3 $vt $k4 $vdd $np]]
+    } else {
+      set kp [list 0 $vt $k3 $vt {*}[_ramp $k3 $vt $k4 $vdd $np]]
+    }
+    append s "VK$i K$i 0 [_pwl $kp]\n"
     foreach p [dict get $ci ret hold_inputs] {
       set wv [expr {[dict get $w $p] * $vdd}]
+      # CLK: the store edge, then the worst value in retention, then low;
+      # D: the state, then the worst value, then low; RESET_B: inactive
+      # (high) when storing and restoring
       switch -- $p {
-        CLK {
-          # the store edge, then the worst value in retention, then low
-          append s "VI${i}_$p ${p}$i 0 [_pwl [list 0 0 $tclk 0 [expr {$tclk + $e}] $vdd [expr {$tclk + 5}] $vdd [expr {$tclk + 5 + $e}] 0 $tin 0 [expr {$tin + $e}] $wv $tin2 $wv [expr {$tin2 + $e}] 0]]\n"
-        }
-        D {
-          set dv [expr {$state * $vdd}]
-          append s "VI${i}_$p ${p}$i 0 [_pwl [list 0 $dv $tin $dv [expr {$tin + $e}] $wv $tin2 $wv [expr {$tin2 + $e}] 0]]\n"
-        }
-        default {
-          # RESET_B: inactive (high) when storing and restoring
-          append s "VI${i}_$p ${p}$i 0 [_pwl [list 0 $vdd $tin $vdd [expr {$tin + $e}] $wv $tin2 $wv [expr {$tin2 + $e}] $vdd]]\n"
-        }
+        CLK { set head [list 0 0 $clk 0 [expr {$clk + $e}] $vdd [expr {$clk + 5e-9}] $vdd [expr {$clk + 5e-9 + $e}] 0 $in 0]; set fin 0 }
+        D { set head [list 0 [expr {$state * $vdd}] $in [expr {$state * $vdd}]]; set fin 0 }
+        default { set head [list 0 $vdd $in $vdd]; set fin $vdd }
       }
+      if {$dn} {
+        set pts [list {*}$head [expr {$in + $e}] $wv]
+      } else {
+        set pts [list 0 $wv]
+      }
+      append s "VI${i}_$p ${p}$i 0 [_pwl [list {*}$pts $in2 $wv [expr {$in2 + $e}] $fin]]\n"
       dict set map $p ${p}$i
     }
     append s [_inst x$i $cell $ports $map]
     append s "CL$i Q$i 0 [config tran load_ff]f\n"
   }
   lassign [dict get $ci ret nodes] one zero
+  if {!$dn} {
+    set ns {}
+    foreach i $names test $tests {
+      lassign $test state vt
+      lappend ns "v(x$i.$one)=[lindex $fromdc 0]" "v(x$i.$zero)=[lindex $fromdc 1]"
+      if {[dict exists $ci ret init]} {
+        foreach {n f} [dict get $ci ret init] { lappend ns "v(x$i.$n)=[expr {$f * $vt}]" }
+      }
+    }
+    append s ".nodeset [join $ns { }]\n"
+  }
   append s ".control\nset num_threads=1\n"
-  # (run past the read: a `find at` the last time point can fall outside
-  # the data by rounding when the steps are long)
-  append s "tran [dict get $t step_ns]n [expr {$tread + [dict get $t read_ns]}]n 0 [dict get $t maxstep_ns]n\n"
+  append s "tran [dict get $t step_ns]n [format %.12g $end] 0 [dict get $t tmax_s]\n"
   foreach i $names {
-    append s "meas tran q_$i find v(Q$i) at=${tread}n\n"
-    append s "meas tran sep_$i find v(x$i.$one) at=[expr {$tk3 - 1}]n\n"
-    append s "meas tran sepb_$i find v(x$i.$zero) at=[expr {$tk3 - 1}]n\n"
-    append s "echo \"RESULT q_$i=\$&q_$i sa_$i=\$&sep_$i sb_$i=\$&sepb_$i\"\n"
+    append s "meas tran q_$i find v(Q$i) at=[format %.12g $read]\n"
+    append s "meas tran a_$i find v(x$i.$one) at=[format %.12g $k3]\n"
+    append s "meas tran b_$i find v(x$i.$zero) at=[format %.12g $k3]\n"
+    append s "meas tran ra_$i find v(x$i.$one) at=[format %.12g $rest]\n"
+    append s "meas tran rb_$i find v(x$i.$zero) at=[format %.12g $rest]\n"
+    append s "echo \"RESULT q_$i=\$&q_$i a_$i=\$&a_$i b_$i=\$&b_$i ra_$i=\$&ra_$i rb_$i=\$&rb_$i\"\n"
   }
   append s ".endc\n.end\n"
   return $s
@@ -455,7 +719,7 @@ proc ::icary::ret::_vret {rows col sep} {
 # rows {KAPWR sep ikap} of a DC sweep file: the solution at the end of
 # each step's hold; and the steps whose pair still moved by more than
 # `ptc settle_v` over the last tenth of the hold (not at rest)
-proc ::icary::ret::_dcrows {file sep {levels ""}} {
+proc ::icary::ret::_ptcrows {file sep {levels ""}} {
   lassign [_readdata $file] hdr raw
   set hold [config ptc hold_s]
   set ramp [config ptc ramp_s]
@@ -526,8 +790,137 @@ proc ::icary::ret::_floor {rows} {
   return $floor
 }
 
+# ::icary::ret::converged --  "" when the figure at the converge settings
+#   (TIGHT) is within converge tol of the figure at the dc settings (BASE),
+#   else why not ("" figures: not held at vstart)
+proc ::icary::ret::converged {base tight} {
+  set tol [config converge tol]
+  if {![string is double -strict $base] || ![string is double -strict $tight]} {
+    return "no figure (dc settings: \"$base\", converge settings: \"$tight\")"
+  }
+  if {abs($base - $tight) > $tol + 1e-9} {
+    return "[_mv $base] mV at [_opts [config dc]] but [_mv $tight] mV at [_opts [dict merge [config dc] [config converge]]] (step / [config converge substeps]); allowed difference [_mv $tol] mV"
+  }
+  return ""
+}
+
+# ::icary::ret::sweep --  the DC sweeps of one state on the DC netlist RED
+#   (_reduce): every combination WHICH picks (_pick), the worst (highest figure)
+#   named; the worst combination again at the converge settings with
+#   converge substeps continuation steps per step, whose figure must agree
+#   (converged).  Result dict: hold worst spread conv, dc_<combo>,
+#   glitches_<combo> (steps apart again below the first failure), rows /
+#   pairs (the worst combination's sweep), rows0 (every input at 0 V), combo
+#   (the worst combination, pin -> 0|1).
+proc ::icary::ret::sweep {cell ci corner red ports state dir which} {
+  set sep [config separation]
+  set combos [_pick $ci $corner $which]
+  lassign [_dcdeck $cell $ci $corner $red $ports $state $dir $combos [config dc] 1 dc] text files
+  set deck [file join $dir dc$state.sp]
+  ::icary::writefile $deck $text
+  _dcrun $deck
+  set res {}
+  set wv -1; set mn inf
+  foreach combo $combos {name f} $files {
+    lassign [_dcdata $f 1] rows pairs
+    lassign [_vret $rows 1 $sep] v glitches
+    if {$v eq ""} {
+      ::icary::fail [list RET HOLD] "ret: $cell $corner: state $state ($name) is not held even at [config vstart] V"
+    }
+    dict set res dc_$name $v
+    dict set res glitches_$name $glitches
+    if {$v > $wv} {
+      set wv $v
+      dict set res worst $name
+      dict set res combo $combo
+      dict set res rows $rows
+      dict set res pairs $pairs
+    }
+    set mn [expr {min($mn, $v)}]
+    if {[lsearch -exact [dict values $combo] 1] < 0} { dict set res rows0 $rows }
+  }
+  dict set res hold $wv
+  dict set res spread [_g [expr {$wv - $mn}]]
+  # convergence: the worst combination at tighter settings, finer steps
+  set sub [config converge substeps]
+  set tight [dict merge [config dc] [config converge]]
+  lassign [_dcdeck $cell $ci $corner $red $ports $state $dir [list [dict get $res combo]] $tight $sub cv] text files
+  set deck [file join $dir cv$state.sp]
+  ::icary::writefile $deck $text
+  _dcrun $deck
+  lassign [_dcdata [lindex $files 1] $sub] crows
+  set cv [lindex [_vret $crows 1 $sep] 0]
+  dict set res conv $cv
+  set why [converged $wv $cv]
+  if {$why ne ""} {
+    ::icary::fail [list RET CONVERGE] "ret: $cell $corner: state $state ([dict get $res worst]) not converged: $why"
+  }
+  return $res
+}
+
+# ::icary::ret::atrest --  "" when the pair {a b} at the end of a hold is the
+#   DC solution DC {vone vzero} within tran eq_tol on both nodes, else why not
+proc ::icary::ret::atrest {a b dc} {
+  set tol [config tran eq_tol]
+  lassign $dc x y
+  if {abs($a - $x) > $tol + 1e-12 || abs($b - $y) > $tol + 1e-12} {
+    return "pair [_mv3 $a]/[_mv3 $b] mV, DC solution [_mv3 $x]/[_mv3 $y] mV (allowed [_mv3 $tol] mV a node)"
+  }
+  return ""
+}
+proc ::icary::ret::_mv3 {v} { return [format %.1f [expr {$v * 1000}]] }
+proc ::icary::ret::_logic {v} {
+  set vdd [config vstart]
+  expr {$v > 0.8 * $vdd ? 1 : ($v < 0.2 * $vdd ? 0 : "x")}
+}
+
+# ::icary::ret::confirm --  the retention transient of STATE at KAPWR = VT
+#   (one copy a deck), held for each of tran holds in turn until the pair
+#   at the end of the hold is the DC solution DCPAIR {vone vzero} at VT
+#   (atrest); no hold reaching it is an error.  The pair once KAPWR is back
+#   (before VPWR returns) is the restored state; a Q that differs from a
+#   fully restored pair is an error (the deck flipped it), never a figure.
+#   Result {q 1|0|x restored 1|0|x hold S a V b V}.
+#   fromdc 1: the deck starts from the DC solution instead (_trandeck
+#   fromdc; hold 0), whose operating point must be that solution (atrest).
+proc ::icary::ret::confirm {cell ci corner rc ports state vt worst dcpair dir tag {fromdc 0}} {
+  set why ""
+  foreach hold [expr {$fromdc ? 0 : [config tran holds]}] {
+    set deck [file join $dir tran_${tag}.sp]
+    ::icary::writefile $deck [_trandeck $cell $ci $corner $rc $ports [list [list $state $vt]] $worst $hold [expr {$fromdc ? $dcpair : ""}]]
+    set r [::icary::tools::ngspice $deck {q_1 a_1 b_1 ra_1 rb_1}]
+    set why [atrest [dict get $r a_1] [dict get $r b_1] $dcpair]
+    if {$why eq ""} break
+  }
+  if {$why ne ""} {
+    ::icary::fail [list RET EQUILIBRIUM] "ret: $cell $corner: state $state at [_mv $vt] mV: not at the DC solution [expr {$fromdc ? "at the start" : "at the end of the longest hold ($hold s)"}]: $why"
+  }
+  lassign [restored [dict get $r ra_1] [dict get $r rb_1] [dict get $r q_1]] p q why
+  if {$why ne ""} {
+    ::icary::fail [list RET RESTORE] "ret: $cell $corner: state $state at [_mv $vt] mV: $why ([file tail $deck])"
+  }
+  return [dict create q $q restored $p hold $hold a [dict get $r a_1] b [dict get $r b_1]]
+}
+
+# ::icary::ret::restored --  {pair q why}: the restored pair's state (one
+#   node RA, zero node RB, once KAPWR is back: 1 or 0 when they are half
+#   the supply apart, else x), Q's logic value, and why the two disagree
+#   ("" when they do not: Q is the restored pair, or the pair was not
+#   restored to full swing)
+proc ::icary::ret::restored {ra rb q} {
+  set vdd [config vstart]
+  set d [expr {$ra - $rb}]
+  set p [expr {$d >= 0.5 * $vdd ? 1 : ($d <= -0.5 * $vdd ? 0 : "x")}]
+  set q [_logic $q]
+  set why ""
+  if {$p ne "x" && $q ne $p} {
+    set why "the pair was restored to $p at $vdd V and Q read $q: the deck flipped a restored pair"
+  }
+  return [list $p $q $why]
+}
+
 # ::icary::ret::run --  all analyses of one cell at one corner.
-#   which: the input combinations of the DC sweeps (_dcdeck): auto for the
+#   which: the input combinations of the DC sweeps (_pick): auto for the
 #   library figures; the damaged copies run the extremes only.
 proc ::icary::ret::run {cell corner rc dir {which auto}} {
   set ci [cellinfo $cell]
@@ -538,51 +931,38 @@ proc ::icary::ret::run {cell corner rc dir {which auto}} {
   set t0 [clock milliseconds]
   set ports [::icary::sim::ports $rc $cell]
   set step [config step]
-  set sep [config separation]
-  # DC sweeps, one deck per state (a copy per deck: ngspice loses the
-  # nodeset state of some copies when several bistable copies share a deck)
+  set vdd [config vstart]
+  # the DC sweeps' netlist and the transient's (R shorted; C kept)
+  set red [_reduce $rc [file join $dir dc.spice]]
+  set trc [_reduce $rc [file join $dir tran.spice] 1]
   set res [dict create cell $cell corner $corner]
   set worst {}
   set glitch {}
-  set vdd [config vstart]
+  set sw {}
   foreach state {1 0} {
-    lassign [_dcdeck $cell $ci $corner $rc $ports $state $dir $which] text files
-    ::icary::writefile [file join $dir dc$state.sp] $text
-    ::icary::tools::ngspice [file join $dir dc$state.sp]
-    set wv -1; set wc ""; set mn inf
-    foreach {name f} $files {
-      # a step whose pair is still moving at the end of its hold does not
-      # count as held (conservative: the figure can only come out higher)
-      lassign [_dcrows $f $sep] rows unsettled
-      dict set res moving_$name [llength $unsettled]
-      lassign [_vret $rows 1 $sep] v glitches
-      if {$v eq ""} {
-        ::icary::fail [list RET HOLD] "ret: $cell $corner: state $state ($name) is not held even at [config vstart] V"
-      }
-      # (checked against the floor below: under it the loop is monostable
-      # and a skewed loop's single state may sit apart with either polarity)
-      dict set glitch $name $glitches
-      dict set res dc_$name $v
-      if {$v > $wv} { set wv $v; set wc $name }
-      set mn [expr {min($mn, $v)}]
-      # currents with every input at 0 V
-      if {![regexp {[a-z]1(_|$)} [string range $name 3 end]]} {
-        dict set res i${state}_vstart [_at $rows 2 $vdd]
-        set irows $rows
-      }
+    set d [sweep $cell $ci $corner $red $ports $state $dir $which]
+    dict set sw $state $d
+    dict for {k v} $d {
+      if {[string match dc_* $k]} { dict set res $k $v }
+      if {[string match glitches_* $k]} { dict set glitch [string range $k 9 end] $v }
     }
-    dict set res hold$state $wv
-    dict set res worst$state $wc
-    dict set res spread$state [_g [expr {$wv - $mn}]]
-    # the zero-input current at the state's retention voltage + margin
-    dict set res i${state}_vret [_at $irows 2 [expr {$wv + [config current_margin]}]]
-    set w {}
-    foreach p [dict get $ci ret hold_inputs] {
-      regexp "_[string tolower $p](\[01\])" $wc -> bit
-      dict set w $p $bit
-    }
-    dict set worst $state $w
+    dict set res hold$state [dict get $d hold]
+    dict set res worst$state [dict get $d worst]
+    dict set res spread$state [dict get $d spread]
+    dict set res conv$state [dict get $d conv]
+    dict set worst $state [dict get $d combo]
+    # currents with every input at 0 V: at vstart and at the state's
+    # figure + margin
+    set r0 [dict get $d rows0]
+    dict set res i${state}_vstart [_at $r0 2 $vdd]
+    dict set res i${state}_vret [_at $r0 2 [expr {[dict get $d hold] + [config current_margin]}]]
   }
+  # the cell's retention voltage: the higher figure; below it the loop has
+  # one state only (the lower state's sweep goes on in the loop's default
+  # state: never a figure)
+  set h1 [dict get $res hold1]; set h0 [dict get $res hold0]
+  dict set res vret [expr {max($h1, $h0)}]
+  dict set res default [expr {$h1 < $h0 - 1e-9 ? 1 : ($h0 < $h1 - 1e-9 ? 0 : "none")}]
   # floor
   # (scanned from above the higher retention voltage down; a floor at the
   # bottom of the scan is not a floor)
@@ -629,47 +1009,65 @@ proc ::icary::ret::run {cell corner rc dir {which auto}} {
     }
     dict set res monostable_$name [llength $gl]
   }
-  # transient confirmation: for each state the transient at the figure +
-  # 1 step must keep it; where it does not, the figure is raised a step at
-  # a time (up to tran raise_max) until it does: the retention voltage is
-  # the lowest level held by the DC sweep at every step at and above it AND
-  # kept by the transient one step above it (dc<state>: the DC sweep's
-  # own figure).  Seen: srdfrtp_1 at tt, 25 C kept its 0 through a 1 ms
-  # hold at 85 mV (DC figure 80 mV) and lost it at the restore after 50 ms
-  # ramps.  The test two steps below the figure is reported only.
-  # One deck per test: with the four copies in one deck, ngspice lost a
-  # state 0 at ss, 100 C that the same copy alone keeps (shared time steps)
-  set vdd [config vstart]
-  set i 0
-  set tran {apply {{cell ci corner rc ports worst dir i state vt} {
-    set vdd [::icary::ret::config vstart]
-    ::icary::writefile [file join $dir tran$i.sp] [::icary::ret::_trandeck $cell $ci $corner $rc $ports [list [list $state $vt]] $worst]
-    set tr [::icary::tools::ngspice [file join $dir tran$i.sp] {q_1}]
-    set q [dict get $tr q_1]
-    return [expr {$q > 0.8 * $vdd ? 1 : ($q < 0.2 * $vdd ? 0 : "x")}]
-  }}}
+  # transient confirmation, on the RC extraction: at the figure + 1 step
+  # the state must come back; where it does not, the figure is raised a
+  # step at a time (up to tran raise_max): a pair at its DC solution on the
+  # state's branch that is lost on the way back.  At the figure - 2 steps
+  # the state is lost, or the loop's default there (the DC solution there
+  # does not hold the other state): a read-back cannot tell a kept state
+  # from the state a single-state loop falls into.  Both tests start the
+  # restore from the DC solution at their level (confirm fromdc: the
+  # deck's operating point must be that solution), not from the end of a
+  # hold: near the failure the pair relaxes along a nearly flat direction,
+  # and where a hold ends depends on the solver's steps (srdfxtp_1, ss
+  # 25 C, a stored 0 at 115 mV: 19.6 / 76.3 mV after 10 s and after 1000 s
+  # with steps of up to 10 ms, 16.4 / 86.0 mV after 10 s with 1 ms, the
+  # DC solution 17.0 / 84.0 mV; past the failure, at 100 mV, 44 / 33 mV
+  # after 10 s and 40 / 37 mV after 1000 s against 39 / 39 mV).
   foreach state {1 0} {
+    set d [dict get $sw $state]
+    set pairs [dict get $d pairs]
     set v [dict get $res hold$state]
     dict set res dc$state $v
     set raised 0
     while 1 {
       set vt [_g [expr {$v + $step}]]
-      set got [{*}$tran $cell $ci $corner $rc $ports $worst $dir [incr i] $state $vt]
-      if {$got eq $state || $raised >= [config tran raise_max] || $vt >= $vdd - 1e-9} break
+      set c [confirm $cell $ci $corner $trc $ports $state $vt $worst [dict get $pairs $vt] $dir a${state}_$raised 1]
+      if {[dict get $c q] eq $state || $raised >= [config tran raise_max] || $vt >= $vdd - 1e-9} break
       set v $vt
       incr raised
     }
     dict set res hold$state $v
     dict set res raised$state $raised
     dict set res tran${state}_above_v $vt
-    dict set res tran${state}_above_q $got
-    dict set res tran${state}_above_kept [expr {$got eq $state}]
+    dict set res tran${state}_above_q [dict get $c q]
+    dict set res tran${state}_above_kept [expr {[dict get $c q] eq $state}]
+    dict set res tran${state}_above_hold [dict get $c hold]
+    dict set res tran${state}_above_pair "[_g [dict get $c a]] [_g [dict get $c b]]"
+    dict set res tran${state}_above_dc [lmap x [dict get $pairs $vt] {_g $x}]
     set vb [_g [expr {max(0, $v - 2 * $step)}]]
-    set got [{*}$tran $cell $ci $corner $rc $ports $worst $dir [incr i] $state $vb]
+    set dcp [dict get $pairs $vb]
+    set c [confirm $cell $ci $corner $trc $ports $state $vb $worst $dcp $dir b$state 1]
+    set q [dict get $c q]
+    # the DC solution at vb: does it hold the other state?
+    lassign $dcp x y
+    set other [expr {($state ? $y - $x : $x - $y) >= [config separation] * $vb && $vb > 1e-6}]
+    if {$q ne $state} {
+      set verdict lost
+    } elseif {!$other} {
+      set verdict default
+    } else {
+      ::icary::fail [list RET CONTRADICT] "ret: $cell $corner: state $state read back after a hold at [_mv $vb] mV, where the DC solution holds the other state ([_mv3 $x]/[_mv3 $y] mV): the transient contradicts the DC sweep"
+    }
     dict set res tran${state}_below_v $vb
-    dict set res tran${state}_below_q $got
-    dict set res tran${state}_below_kept [expr {$got eq $state}]
+    dict set res tran${state}_below_q $q
+    dict set res tran${state}_below $verdict
+    dict set res tran${state}_below_kept [expr {$q eq $state}]
+    dict set res tran${state}_below_hold [dict get $c hold]
+    dict set res tran${state}_below_pair "[_g [dict get $c a]] [_g [dict get $c b]]"
+    dict set res tran${state}_below_dc [lmap x $dcp {_g $x}]
   }
+  dict set res vret [expr {max([dict get $res hold1], [dict get $res hold0])}]
   dict set res wall_ms [expr {[clock milliseconds] - $t0}]
   set ok [expr {[dict get $res tran1_above_kept] && [dict get $res tran0_above_kept]}]
   dict set res ok $ok
@@ -706,18 +1104,17 @@ proc ::icary::ret::dconly {base rc corner dir {states {1 0}}} {
   set dir [file normalize $dir]
   file mkdir $dir
   set ports [::icary::sim::ports $rc $base]
-  set sep [config separation]
+  set red [_reduce $rc [file join $dir dc.spice]]
   set res {}
   foreach state $states {
-    lassign [_dcdeck $base $ci $corner $rc $ports $state $dir zero] text files
-    ::icary::writefile [file join $dir dc$state.sp] $text
-    ::icary::tools::ngspice [file join $dir dc$state.sp]
-    lassign $files name f
-    lassign [_dcrows $f $sep] rows unsettled
-    lassign [_vret $rows 1 $sep] v glitches
-    dict set res hold$state $v
-    dict set res unsettled$state [llength $unsettled]
-    dict set res glitches$state [llength $glitches]
+    if {[catch {sweep $base $ci $corner $red $ports $state $dir zero} d opts]} {
+      if {[lrange [dict get $opts -errorcode] 1 2] ne {RET HOLD}} { return -options $opts $d }
+      dict set res hold$state ""
+      continue
+    }
+    dict set res hold$state [dict get $d hold]
+    dict set res conv$state [dict get $d conv]
+    dict set res glitches$state [llength [dict get $d glitches_[dict get $d worst]]]
   }
   return $res
 }
@@ -821,7 +1218,7 @@ proc ::icary::ret::_raised {d} {
   set s ""
   foreach st {1 0} {
     if {[dict exists $d raised$st] && [dict get $d raised$st] > 0} {
-      append s " RAISED $st: DC [_mv [dict get $d dc$st]] mV, lost at the restore above it"
+      append s " RAISED $st: DC [_mv [dict get $d dc$st]] mV, lost on the ramp back above it"
     }
   }
   return $s
@@ -830,7 +1227,7 @@ proc ::icary::ret::_raised {d} {
 # reports/retention.txt from the per-(cell, corner) reports, the sizing
 # reports and the damaged copies' reports (all "key value" files)
 proc ::icary::ret::summary {files} {
-  set rep {}; set siz {}; set mut {}
+  set rep {}; set siz {}; set mut {}; set ops {}
   foreach f $files {
     set d {}
     foreach l [split [::icary::readfile $f] \n] {
@@ -839,28 +1236,40 @@ proc ::icary::ret::summary {files} {
     switch -glob -- [file tail $f] {
       sizing_* { lappend siz $d }
       mut_*    { lappend mut $d }
+      *.op.txt { dict set ops [dict get $d cell] [dict get $d corner] $d }
       default  { lappend rep $d }
     }
   }
   set c [config]
+  set t [dict get $c tran]
   set s "# Retention voltage of the ICARY retention flip-flops (make retention)\n"
   append s "# Written by scripts/retention.tcl from build/reports/retention/*.txt; method in\n"
   append s "# tcl/icary/retention.tcl and docs/cells.md, settings in char/retention.tcl.\n"
-  append s "# Magic RC extraction, ngspice, SLEEP_B = 0, VPWR = 0 V.  hold1/hold0: lowest KAPWR\n"
-  append s "# (mV) at which the stored pair keeps the state with a separation >= [dict get $c separation] x KAPWR,\n"
-  append s "# KAPWR stepped down by [_mv [dict get $c step]] mV from [dict get $c vstart] V, each step from the previous\n"
-  append s "# solution (pseudo-transient continuation, each step brought to rest); worst of\n"
-  append s "# every combination of CLK, D (and RESET_B) at 0 V / VDD, named in 'worst', with the\n"
-  append s "# spread over the combinations (state 1 / state 0).  BELOW FLOOR: a state kept\n"
-  append s "# below the floor: by the skew of a monostable loop (ss), or because the floor's\n"
-  append s "# loop has its gated inputs tied to KAPWR where the cell's gating leaves them a\n"
-  append s "# few mV off (srdfrtp at tt: 80 against 84 mV).\n"
-  append s "# floor: KAPWR (mV) at which the extracted storage loop, opened, reaches loop gain 1.\n"
-  append s "# tran: store at 1.8 V, KAPWR ramped to hold+1 step / hold-2 steps, held [expr {[dict get $c tran hold_ns] / 1e6}] ms, back\n"
-  append s "# to 1.8 V, VPWR back, SLEEP_B high, Q read: kept/lost (1/0) for state 1 and 0.\n"
+  append s "# Magic RC extraction, ngspice, SLEEP_B = 0, VPWR = 0 V.  hold1/hold0: lowest KAPWR (mV)\n"
+  append s "# at which the stored pair keeps the state with a separation >= [dict get $c separation] x KAPWR: a DC\n"
+  append s "# continuation (ngspice DC transfer curve, each point from the one before; R shorted, C dropped)\n"
+  append s "# from [dict get $c vstart] V down in [_mv [dict get $c step]] mV, [_opts [dict get $c dc]]; each figure the same at\n"
+  append s "# [_opts [dict get $c converge]] with [dict get $c converge substeps] continuation steps a step (converged); worst of\n"
+  append s "# the combinations of CLK, D (and RESET_B) at 0 V / VDD, named in 'worst' with the spread.\n"
+  append s "# ret: the cell's retention voltage, the higher of hold1/hold0; below it the loop has one\n"
+  append s "# state: the lower figure (marked d) is where the sweep of the loop's default state\n"
+  append s "# ends, never a retention figure.  op1/op0: the second DC method (tcl/icary/dcop.tcl: an\n"
+  append s "# operating point a level, Newton started from the stored state), within\n"
+  append s "# [_mv [dict get $c opcheck agree]] mV of hold1/hold0.  floor: KAPWR (mV) at which the extracted storage loop, opened,\n"
+  append s "# reaches loop gain 1 (BELOW FLOOR: ret below it).\n"
+  append s "# tran: in retention at hold + 1 step / hold - 2 steps, started from the DC solution there\n"
+  append s "# (the transient's operating point within [_mv3 [dict get $t eq_tol]] mV a node of the DC sweep's pair; eq: the largest\n"
+  append s "# difference, mV), KAPWR ramped back to [dict get $c vstart] V in [format %g [expr {[dict get $t ramp_s] * 1e3}]] ms, VPWR back, SLEEP_B high, Q read:\n"
+  append s "# k kept, l lost, d the loop's default state there (read back, but the DC solution there holds\n"
+  append s "# no other state: a read-back cannot confirm it).  On the extraction with R shorted, C kept.\n"
   append s "# I: KAPWR current in retention (inputs 0 V) at 1.8 V and at hold + 50 mV (pA).\n"
   append s "# 0.13/0.18 um figures of the first reference (80-120 mV) are context only.\n\n"
-  append s [format "%-33s %-8s %5s %5s %5s %5s %-10s %-10s %9s %9s %7s  %s\n" cell corner hold1 hold0 diff floor "tran1+/-" "tran0+/-" I@1.8 I@hold+50 ratio worst]
+  append s [format "%-33s %-8s %4s %5s %5s %4s %4s %5s %-5s %-5s %4s %9s %9s %7s  %s\n" cell corner ret hold1 hold0 op1 op0 floor tran1 tran0 eq I@1.8 I@hold+50 ratio worst]
+  set kl {apply {{d st} {
+    set a [expr {[dict get $d tran${st}_above_kept] ? "k" : "l"}]
+    set b [dict get $d tran${st}_below]
+    return "$a/[string index $b 0]"
+  }}}
   foreach d [lsort -command {apply {{a b} {
       set x [string compare [dict get $a cell] [dict get $b cell]]
       expr {$x ? $x : [string compare [dict get $a corner] [dict get $b corner]]}}}} $rep] {
@@ -869,14 +1278,29 @@ proc ::icary::ret::summary {files} {
       continue
     }
     set h1 [dict get $d hold1]; set h0 [dict get $d hold0]
+    set vr [expr {max($h1, $h0)}]
+    set m1 [_mv $h1]; set m0 [_mv $h0]
+    if {$h1 < $vr - 1e-9} { append m1 d }
+    if {$h0 < $vr - 1e-9} { append m0 d }
+    set o1 -; set o0 -
+    if {[dict exists $ops [dict get $d cell] [dict get $d corner]]} {
+      set o [dict get $ops [dict get $d cell] [dict get $d corner]]
+      set o1 [_mv [dict get $o hold1]]; set o0 [_mv [dict get $o hold0]]
+    }
+    # the transients' start against the DC solution: the largest difference
+    set eq 0
+    foreach st {1 0} {
+      foreach w {above below} {
+        foreach a [dict get $d tran${st}_${w}_pair] b [dict get $d tran${st}_${w}_dc] { set eq [expr {max($eq, abs($a - $b))}] }
+      }
+    }
     set i18 [expr {([dict get $d i1_vstart] + [dict get $d i0_vstart]) / 2}]
     set ir [expr {([dict get $d i1_vret] + [dict get $d i0_vret]) / 2}]
-    append s [format "%-33s %-8s %5s %5s %5s %5s %-10s %-10s %9.3f %9.4f %7.0f  %s\n" \
-      [dict get $d cell] [dict get $d corner] [_mv $h1] [_mv $h0] [_mv [expr {abs($h1 - $h0)}]] [_mv [dict get $d floor]] \
-      "[dict get $d tran1_above_kept]/[dict get $d tran1_below_kept]" \
-      "[dict get $d tran0_above_kept]/[dict get $d tran0_below_kept]" \
+    append s [format "%-33s %-8s %4s %5s %5s %4s %4s %5s %-5s %-5s %4.1f %9.3f %9.4f %7.0f  %s\n" \
+      [dict get $d cell] [dict get $d corner] [_mv $vr] $m1 $m0 $o1 $o0 [_mv [dict get $d floor]] \
+      [{*}$kl $d 1] [{*}$kl $d 0] [expr {$eq * 1000}] \
       [expr {$i18 * 1e12}] [expr {$ir * 1e12}] [expr {$i18 / $ir}] \
-      "[dict get $d worst1] [dict get $d worst0] (spread [_mv [dict get $d spread1]]/[_mv [dict get $d spread0]] mV)[expr {min($h1, $h0) < [dict get $d floor] - 1e-9 ? " BELOW FLOOR" : ""}][_raised $d]"]
+      "[dict get $d worst1] [dict get $d worst0] (spread [_mv [dict get $d spread1]]/[_mv [dict get $d spread0]] mV)[expr {$vr < [dict get $d floor] - 1e-9 ? " BELOW FLOOR" : ""}][_raised $d]"]
   }
   set figs {}
   foreach d $rep {
@@ -943,11 +1367,12 @@ proc ::icary::ret::cornertable {files} {
       dict set rsd [dict get $d cell] [dict get $d corner] $d
     }
   }
-  # a figure below the loop floor: the opened loop is monostable there and
-  # the sweep follows the state its skew favours (marked *)
-  set fig {apply {{v fl} {
+  # the lower of the two figures: below the higher one the loop has one
+  # state, and the lower state's sweep ends in the loop's default state
+  # (marked d; never a figure)
+  set fig {apply {{v other} {
     set m [::icary::ret::_mv $v]
-    if {[string is double -strict $v] && [string is double -strict $fl] && $v < $fl - 1e-9} { append m * }
+    if {[string is double -strict $v] && [string is double -strict $other] && $v < $other - 1e-9} { append m d }
     return $m
   }}}
   set rs {apply {{d st} { expr {[dict exists $d raised$st] && [dict get $d raised$st] > 0 ? "r" : ""} }}}
@@ -957,14 +1382,17 @@ proc ::icary::ret::cornertable {files} {
   set c [config]
   set s "# Retention voltage at every corner and temperature (make corners)\n"
   append s "# Written by scripts/retention.tcl from build/reports/retention/*.txt; the method of\n"
-  append s "# reports/retention.txt (DC sweep by pseudo-transient continuation on the Magic RC\n"
-  append s "# extraction, transient confirmation at hold + 1 step) at every point of the table in\n"
+  append s "# reports/retention.txt (DC continuation on the Magic RC extraction, converged;\n"
+  append s "# transient confirmation at hold + 1 step) at every point of the table in\n"
   append s "# char/retention.tcl: sections [join $secs {, }] at [join $temps {, }] C; inputs at the two\n"
-  append s "# extremes (every combination at tt_025C).  hold1/hold0 in mV; *: below the loop\n"
-  append s "# floor (the opened storage loop is monostable there and the sweep follows the state\n"
-  append s "# its skew favours: not a retention voltage; the cell's is the higher figure);\n"
-  append s "# r: raised above the DC figure until the transient (50 ms KAPWR ramps, 1 ms hold,\n"
-  append s "# restore) kept the state one step above; t: not kept even [config tran raise_max] steps above; -: no result.\n"
+  append s "# extremes (every combination at tt_025C).  hold1/hold0 in mV; the cell's retention\n"
+  append s "# voltage is the higher; d: the lower, where the sweep of the loop's default state\n"
+  append s "# ends (below the higher figure the loop has one state: never a retention figure);\n"
+  append s "# r: raised above the DC figure until the transient (from the DC solution one step\n"
+  append s "# above, restore) kept the state; t: not kept even [config tran raise_max] steps above; -: no result.\n"
+  append s "# Not measured at [join [lmap t [config table cold] {set x "$t C"}] {, }]: the DC continuation does not converge there\n"
+  append s "# (the figure moves from the dc to the converge settings, or ngspice restarts along\n"
+  append s "# the sweep); char/retention.tcl table says what was tried.\n"
   set cells [lsort [dict keys $figs]]
   set missing 0
   foreach sec $secs {
@@ -978,7 +1406,8 @@ proc ::icary::ret::cornertable {files} {
         if {[dict exists $figs $cell $k]} {
           set fl [dict get $flr $cell $k]
           set rd [dict get $rsd $cell $k]
-          set x "[{*}$fig [dict get $figs $cell $k hold1] $fl][{*}$rs $rd 1]/[{*}$fig [dict get $figs $cell $k hold0] $fl][{*}$rs $rd 0][expr {[dict get $tran $cell $k] ? "" : "t"}]"
+          set a [dict get $figs $cell $k hold1]; set b [dict get $figs $cell $k hold0]
+          set x "[{*}$fig $a $b][{*}$rs $rd 1]/[{*}$fig $b $a][{*}$rs $rd 0][expr {[dict get $tran $cell $k] ? "" : "t"}]"
         } else {
           set x -; incr missing
         }

@@ -29,13 +29,13 @@ they lie (`$FLOW_HOME/platforms/sky130hs`); nothing of the kit is copied.
 | views | `lef/`, `lib/`, `cells/*/*.v` | LEF by Magic; Liberty at tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 by our ngspice characteriser (`make lib` writes all five; `make test` regenerates tt_025C_1v80 and ss_100C_1v60 whole and, at the other three, six sample cells whose groups must appear in the committed file byte for byte, and re-simulates every arc off-grid at all five: `char/config.tcl` ci; `make libcheck-all` compares every corner whole); Verilog models |
 | checks | `tcl/icary/{tools,gds,geom,check,sim,char}.tcl`, `scripts/` | Magic drc(full), KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen LVS against hand schematics, cut count, well bias, post-extraction simulation, OpenSTA/yosys, kit XOR, each with damaged copies |
 | routed block | `block/`, `mk/block.mk` | ISCAS-85 c432 on kit hs cells behind our headers (ORFS); merged GDS DRC/LVS, STA, standby current (`reports/block*.txt`) |
-| release 2: retention flip-flops | `cells/srdfxtp`, `cells/srdfrtp`, `cells/srlfdfxtp`, [docs/cells.md](docs/cells.md) | retention D flip-flop, its reset variant and the leakage-feedback flip-flop (LFBFF: fast nfet_01v8_lvt / pfet_01v8 slave gate on sleep and feedback devices), slave on KAPWR; every view and check of a release-1 cell; retention voltage by `make retention` (`reports/retention.txt`, run by `make test`) |
+| release 2: retention flip-flops | `cells/srdfxtp`, `cells/srdfrtp`, `cells/srlfdfxtp`, [docs/cells.md](docs/cells.md) | retention D flip-flop, its reset variant and the leakage-feedback flip-flop (LFBFF: fast nfet_01v8_lvt / pfet_01v8 slave gate on sleep and feedback devices), slave on KAPWR; every view and check of a release-1 cell; retention voltage by `make retention` (`reports/retention.txt`, run by `make test`): DC continuation at gmin 1e-18, each figure shown converged (gmin, abstol, reltol, step), checked by a second DC method written apart (`tcl/icary/dcop.tcl`, `make dcop`), confirmed by a transient started from the DC solution; the cell's retention voltage is the higher of its two states' figures, the lower one reported as the loop's default state |
 
 | release 2: canary flip-flops | `cells/cells.tcl` (srdfxtpc1s1..4, c0s1..4), [docs/cells.md](docs/cells.md) | srdfxtp_1 with one storage NAND's nfets widened: four steps per polarity losing their state above the core cell in thermometer order at tt 25 C, ss 25 C and ss 100 C (order check and a flipped-ratio damaged copy in `make test`, `reports/retention.txt`) |
 | closed-loop standby scaling | `tcl/icary/loop.tcl`, `reports/closed-loop.txt` | a testbench plays the controller on the extracted core and canary cells: KAPWR down in 10 mV steps until a canary fails, one step back, 100 s hold; the core keeps both states there (DC and transient) at tt, ss 25 C and ss 100 C, and a controller that ignores the canaries loses them |
 | release 3: nine-step canary banks | `bank/`, `mk/bank.mk`, `tcl/icary/bank.tcl`, `tcl/icary/bankcheck.tcl`, `lef/*canarybank*.lef`, [docs/cells.md](docs/cells.md) | canarybank1/0: nine canaries of increasing weakness (the four library steps and five bank-only cells) on one row with our taps, placed and routed by OpenROAD, merged by ORFS's def2stream.py; DRC both decks, LVS against the netlist written from `bank/banks.tcl`, abstract LEF, Verilog model; order by the DC sweep at tt/ss25/ss100 and the thermometer readout (a write, a KAPWR step held 10 s, a restore, a read, per 10 mV level) on the extracted bank at tt, ss 25 C and ss 100 C by `make bank-readout` (`reports/banks-readout.txt`, checked by `make test`): 0 -> 9 with no bubble down to the core cell, each step lost at or within 20 mV below its DC figure |
 
-| release 3: retention over every corner and temperature | `make corners`, `reports/retention-corners.txt` | every retention flip-flop and canary at tt, ss, ff, sf and fs, each at -40, 25 and 125 C, by the method of `reports/retention.txt`; each cell's worst point; the canary order at every point, broken points listed. `make test` runs the points tt_025C, ss_025C and `table ci` of `char/retention.tcl` and checks the committed table there |
+| release 3: retention over every corner and temperature | `make corners`, `reports/retention-corners.txt` | every retention flip-flop and canary at tt, ss, ff, sf and fs, each at 25 and 125 C, by the method of `reports/retention.txt` (-40 C not measured: the DC continuation does not converge there, see `char/retention.tcl` table); each cell's worst point; the canary order at every point, broken points listed. `make test` runs the points tt_025C, ss_025C and `table ci` of `char/retention.tcl` and checks the committed table there |
 | release 3: mismatch | `make mismatch`, `reports/mismatch.txt`, `tcl/icary/mismatch.tcl` | 200 Monte-Carlo samples a cell and state (the kit's `*_mm` model sections) at tt 25 C and ss 100 C on the RC extractions: mean, sd, min, max, DRV; the order-notch rate of each pair of adjacent ladder steps and the spacing that keeps it under 1 %; the KAPWR a block of 1, 1000 and 10^6 flip-flops needs. `make test` runs a seeded run of 10 samples of the core and both step-1 canaries (`reports/mismatch-ci.txt`). `make mismatch-png`: histograms per polarity, drawn by gnuplot, which `scripts/install-gnuplot.sh` installs (Debian's gnuplot-nox) |
 
 Not done yet: a power-gated retention domain for any design (issue 11), denser headers and smaller cells (issue 12).
@@ -69,13 +69,13 @@ modes), `make cells`, `make drc`, `make lvs`, `make wellbias`, `make mutants`,
 `make sim`, `make lef` and `make lib` (regenerate the committed views),
 `make lefcheck`, `make libcheck`, `make resim`, `make xor`, `make kitcompare`,
 `make block` / `make block-check`, `make retention` (retention voltages and the
-canary ladder, `reports/retention.txt`), `make loop` (the closed-loop standby
+canary ladder, `reports/retention.txt`), `make dcop` (the second DC method's figures beside them), `make loop` (the closed-loop standby
 testbench, `reports/closed-loop.txt`), `make bank` / `make bank-check` (the canary
 banks, `reports/banks.txt`), all run by `make test`; outside it, each with a
 committed report that `make test` checks: `make bank-readout` (the banks'
 thermometer readout at tt 25 C, ss 25 C and ss 100 C, `reports/banks-readout.txt`,
 six ngspice runs of 1-7 minutes), `make corners` (`reports/retention-corners.txt`,
-~165 jobs of 20-90 s), `make mismatch` (`reports/mismatch.txt`, ~5 h of CPU),
+110 jobs of 15-30 s), `make mismatch` (`reports/mismatch.txt`, ~2.6 h of CPU),
 `make mismatch-png`, `make libcheck-all`; `make bank-lef` (copy the
 banks' LEF to `lef/`), `make checks` (every report), `make images`
 (PNGs in `build/images/`, `docs/template.png`, `build/block/icary_block.png`),

@@ -134,44 +134,66 @@ The Liberty files carry the retention attributes (`retention_cell`,
 have no attribute for the ramp and restore timing, which lives here.
 
 **Retention voltage** (`make retention`, `reports/retention.txt`, method in
-`tcl/icary/retention.tcl`, settings in `char/retention.tcl`). On the Magic RC
-extraction, SLEEP_B = 0 and VPWR = 0 V, KAPWR steps down from 1.8 V by 5 mV,
-each step starting from the previous solution and held until the stored
-pair (qs, qbs) is at rest (pseudo-transient continuation: ngspice's own DC
-sweep jumped branches on these cells -- at its second point, and through
-the metastable point with a 1 uA crowbar -- so it is not used). A state is
-held while the pair keeps its polarity 25 % of KAPWR apart. Every
-combination of CLK, D (and RESET_B) at 0 V and at 1.8 V is swept; the report
-names the worst and the spread (0 mV at tt: the gating shields the loop).
-Each figure is confirmed by a transient (store at 1.8 V, KAPWR ramped in
-50 ms to the figure + 5 mV, held 1 ms, ramped back, restore, read Q);
-where the transient loses the state, the figure is raised 5 mV at a time
-until the transient one step above keeps it, so that the number is one
-both methods agree on (the report keeps the DC sweep's own figure as
-dc1/dc0 and marks RAISED; srdfrtp_1 at tt, 25 C: DC 80 mV for the 0, kept
-through the 1 ms hold at 85 mV but lost at the restore, kept at 90 mV:
-figure 85 mV).  Two steps below, the state usually still comes back,
-because the pair relaxes on ms-to-s time scales there -- the report says
-so. The floor is the KAPWR at which the extracted
-storage loop, opened, reaches loop gain 1.
+`tcl/icary/retention.tcl`, settings in `char/retention.tcl`). On the Magic
+extraction with its wiring R shorted and its C dropped (a DC question),
+SLEEP_B = 0 and VPWR = 0 V, ngspice's DC transfer curve steps KAPWR down
+from 1.8 V by 5 mV, each point's Newton iteration started from the point
+before (continuation), at gmin = abstol = 1e-18.  It starts from the stored
+state clamped at 1.8 V and then released (ngspice's first prediction has no
+history: without those points srlfdfxtp_1 at ss 100 C landed on the loop's
+unstable middle solution).  A state is held while the pair (qs, qbs) keeps
+its polarity 25 % of KAPWR apart.  Every combination of CLK, D (and
+RESET_B) at 0 V and at 1.8 V is swept at tt 25 C, the two extremes
+elsewhere; the report names the worst and the spread.
 
-**Figures** (`reports/retention.txt`, hold-1 / hold-0 in mV, floor in
-brackets): tt 25 C: srdfxtp 75 / 75 (68), srdfrtp 80 / 85 (84), srlfdfxtp
-70 / 90 (79); ss 25 C: 130 / 130 (120), 170 / 165 (164), 165 / 50 (160); ss
-100 C: 160 / 160 (159), 165 / 205 (201), 245 / 5 (244).  Raised by the
-transient: srdfrtp's 0 at tt (DC 80), srlfdfxtp's 0 at tt (DC 80: its
-loop is balanced within 10 mV, 70 / 80, but the 0 is lost at the restore
-below 90 mV -- open), srdfrtp's 1 at ss 25 C (DC 105, below its floor). A figure far below
-its floor (srlfdfxtp's 5 mV at ss, 100 C) is the state that a monostable,
-skewed loop falls into by itself, not a retention figure: the cell's figure
-there is the higher one. Steps still moving after a 10 s hold are not
-counted, so a figure errs high, never low: with ngspice's default solver
-srdfxtp's hold-0 at ss, 25 C read 165 mV (steps down to 140 mV still
-moving), with KLU (now used) 135 mV, and the transient at 140 mV keeps the
-state. KAPWR current in retention at 1.8 V: 7.6 / 8.8 / 6.5 pA (tt), 45 /
-61 / 47 pA (ss, 100 C); at the retention voltage + 50 mV it is 150-290x
-lower at tt and ss, 25 C, but only 1-2x lower at ss, 100 C, where junction
-leakage (nearly independent of the supply) dominates.
+- **Converged.** The worst combination is swept again at gmin = abstol =
+  1e-21, reltol 1e-4 and five continuation points a step; the figure must
+  not move, or the run fails.  gmin was 1e-15 before: at ss 25 C that moved
+  figures by 10-20 mV (srdfxtp_1 hold-1 130 -> 110 mV); 1e-18 -> 1e-21
+  moves none.  A deck at gmin 1e-12 is rejected by this check
+  (tests/retention.test ret-8.1).
+- **A second method.** `tcl/icary/dcop.tcl`, written apart: an operating
+  point at each level, its Newton iteration started from the stored state
+  (no continuation), 50 mV then 5 mV levels, on its own reduction of the
+  extraction.  It equals every figure of the report (88 of 88, table
+  points included); `make test` requires 5 mV (tests/dcop.test).
+- **One retention voltage a cell, the higher of the two figures.** Below it
+  the loop has one state; the lower figure is where the sweep of that
+  default state ends and is reported as such (marked d), never as a
+  retention voltage.  At ss 25 C srdfrtp_1 keeps only its 1 below 155 mV:
+  "holds a 1 down to 100 mV" is the state its loop falls into.
+- **Transient confirmation.** At the figure + 5 mV and - 10 mV the deck
+  starts in retention at that level from the DC solution (its operating
+  point is the DC sweep's pair, within 0.1 mV in every report; 2 mV
+  allowed), ramps KAPWR back in 50 ms, brings VPWR back, raises SLEEP_B and
+  reads Q; from the ramp's end to the read the solver's steps are held to
+  1 ns by breakpoints.  Above, every state comes back; below, it is lost or
+  read back as the loop's default state there (the DC solution there holds
+  no other state), which the report says.  A Q that differs from a fully
+  restored pair is an error.  Why not a hold from a ramp down: next to a
+  failure the pair relaxes along a nearly flat direction and where a hold
+  ends depends on the solver's steps (srdfxtp_1, ss 25 C, a 0 at 115 mV:
+  19.6 / 76.3 mV after 10 s and after 1000 s with steps of up to 10 ms,
+  16.4 / 86.0 mV with 1 ms, the DC solution 17.2 / 83.1 mV).  That bench is
+  kept, with the same equilibrium check: a hold of 1 ms at 0 V, which
+  "keeps" the state, is rejected by it (ret-8.2).
+- **No figure is raised any more.** The former raises (srdfrtp_1 tt hold-0
+  80 -> 85, srlfdfxtp_1 tt hold-0 80 -> 90, srdfrtp_1 ss 25 C hold-1 105 ->
+  170 and 40 table figures) came from the transient, not the cells: a 1 ms
+  hold after 50 ms ramps left the pair far from its equilibrium, and the
+  restore then resolved it either way.  Started from the DC solution, with
+  breakpoints at the restore edges, every state one step above its figure
+  comes back.
+
+**Figures** (`reports/retention.txt`, mV; the cell's retention voltage,
+then hold-1 / hold-0, d the default state's sweep end): tt 25 C: srdfxtp
+75 (75 / 75), srdfrtp 80 (80 / 80), srlfdfxtp 75 (70d / 75); ss 25 C: 110
+(110 / 110), 155 (100d / 155), 155 (155 / 10d); ss 100 C: 160 (160 / 160),
+205 (165d / 205), 245 (245 / 5d).  KAPWR current in retention at 1.8 V:
+7.5 / 8.7 / 6.4 pA (tt), 45 / 61 / 47 pA (ss, 100 C); at the retention
+voltage + 50 mV it is 170-390x lower at tt and ss, 25 C, but only 1-2x
+lower at ss, 100 C, where junction leakage (nearly independent of the
+supply) dominates.
 
 **Balance.** srdfxtp's loop is two equal NAND2s, so it fails in both
 states together; its sizing-study start (the reference's MSFF starting
@@ -208,7 +230,7 @@ the sleep pfet and the fast pullup in series.
 2.6x dfrtp_1, srlfdfxtp 3.2x: every gate is its own diffusion segment with
 pads outside it) and on CLK->Q (hvt pull-ups, NAND master-slave);
 `reports/kit-compare.txt` has the figures. At ss the LFBFF's loop is
-skewed (165 / 50 mV at ss, 25 C): balanced at tt only.
+skewed (155 / 10d mV at ss, 25 C): balanced at tt only.
 
 **Why the retention leakage misses hd dfxtp_1 (x1.9).** It is almost all
 gate-induced drain leakage (GIDL) of pfet_01v8_hvt devices that are off with
@@ -263,10 +285,10 @@ lowers KAPWR until a canary fails and backs off.
 
   | state | tt 25 C | ss 25 C | ss 100 C |
   |---|---|---|---|
-  | hold-1 | (75) 90 95 100 120 | (130) 150 160 175 195 | (160) 175 185 195 210 |
-  | hold-0 | (75) 90 95 100 120 | (130) 145 160 175 205 | (160) 175 185 195 210 |
+  | hold-1 | (75) 85 95 100 120 | (110) 130 150 165 185 | (160) 175 185 195 210 |
+  | hold-0 | (75) 85 95 100 120 | (110) 130 150 165 185 | (160) 175 185 195 210 |
 
-  The tt gaps are 15/5/5/20 mV: the aim is missed between steps 1-3.
+  The tt gaps are 10/10/5/20 mV: the aim is missed between steps 2-3.
   Under local mismatch a single canary cannot be trusted at all (next
   section): adjacent steps are out of order in 35-49 % of sample pairs.
 - **Checks.** `make test` runs the order check (`::icary::ret::ladder`) on
@@ -281,32 +303,34 @@ lowers KAPWR until a canary fails and backs off.
 
 ## Every corner and temperature (release 3; `make corners`, reports/retention-corners.txt)
 
-Every retention flip-flop and canary at tt, ss, ff, sf and fs, each at -40,
-25 and 125 C (165 runs, 244 min of CPU, 41 min on 8 cores), by the method
-above (the two extreme input combinations except at tt 25 C).
+Every retention flip-flop and canary at tt, ss, ff, sf and fs, each at 25
+and 125 C (110 runs, 22 min of CPU, 3.5 min on 7 cores), by the method
+above (the two extreme input combinations except at tt 25 C); every figure
+converged, none raised, every transient above its figure kept.
 
-- **Cold and skewed corners raise the retention voltage four- to
-  fivefold.**  srdfxtp_1: 75 mV at tt 25 C, 125 at tt 125 C, 245 / 295 at
-  tt -40 C, 300 at sf and fs 25 C, 410 at ss -40 C; the worst point of
-  every cell is at -40 C (ss or sf): 410-470 mV.  The loop pairs
-  pfet_01v8_hvt pull-ups with nfet_01v8 pull-downs; their subthreshold
-  currents part exponentially with the process skew and with 1/T, so at
-  those points the loop is skewed far enough to be monostable near its
-  failure: many figures lie below the opened loop's floor (marked * in the
-  table: the state the skew favours, not a retention voltage; the cell's
-  figure is the higher one).
-- **The canary ladder keeps its order at tt and ss, 25 C and 125 C only**
-  (8 of 30 ladder checks); it breaks at every ff, sf and fs point and at
-  every -40 C point (22 checks, all listed).  There the failure is set by
-  the core loop's own skew, which the canaries share; widening one NAND's
-  nfets moves a canary's figure by 0-15 mV, less than the skew moves all
-  of them.  A controller can trust the ladder's order only near tt/ss and
-  warm; elsewhere it needs a fixed floor from this table.
-- **Transient against DC.**  At 40 of 330 figures the transient one step above
-  the DC figure lost the state at the restore (50 ms ramps) and the figure
-  was raised until it kept it (r); at 4 (ff -40 C: c0s3, c1s1, c1s2;
-  srlfdfxtp_1 at ss 125 C) it still lost it 100 mV above (t).  These four
-  are open: the two methods disagree there and the table says so.
+- **-40 C is not measured.** There the DC continuation does not converge:
+  srdfxtp_1 at sf -40 C reads 355 mV at gmin 1e-18 and 375 mV at 1e-21; at
+  tt -40 C ngspice restarts on 15 of the sweep's points at gmin 1e-18 and on
+  23-25 at 1e-21 and 1e-24 (with or without gshunt), after which the sweep
+  reads 1.34 V; a looser reltol (1e-2) converges and reads 125 mV, a figure
+  that moves with reltol.  The off currents are 1e-19 A and below there.
+  The former table's -40 C figures (245-470 mV, gmin 1e-15) were set by
+  gmin and are withdrawn.  This is open.
+- **Skewed and hot corners raise the retention voltage up to fivefold.**
+  srdfxtp_1: 75 mV at tt 25 C, 125 at tt 125 C, 110 / 180 at ss 25 / 125 C,
+  80 / 170 at ff, 300 / 225 at sf, 295 / 385 at fs; the worst point of every
+  cell is fs 125 C: 385-400 mV.  The loop pairs pfet_01v8_hvt pull-ups with
+  nfet_01v8 pull-downs, whose subthreshold currents part with the process
+  skew, so at sf and fs the loop is skewed far enough that one state's
+  figure is well below the other (marked d: the default state's sweep end,
+  not a retention voltage).
+- **The canary ladder keeps its order at tt and ss, 25 C and 125 C**
+  (8 of 20 ladder checks); it breaks at every ff, sf and fs point (12
+  checks, all listed).  There the failure is set by the core loop's own
+  skew, which the canaries share; widening one NAND's nfets moves a
+  canary's figure by 0-15 mV, less than the skew moves all of them.  A
+  controller can trust the ladder's order only near tt/ss; elsewhere it
+  needs a fixed floor from this table.
 - `make test` runs the points tt_025C and ss_025C and `table ci` of
   `char/retention.tcl` for every cell and compares them, figures and order
   verdicts, with the committed table (tests/corners.test).
@@ -316,32 +340,39 @@ above (the two extreme input combinations except at tt 25 C).
 Method in `tcl/icary/mismatch.tcl`: the kit's `<corner>_mm` model sections
 (MC_MM_SWITCH=1: per-device AGAUSS offsets of threshold, oxide and
 subthreshold slope, scaled by 1/sqrt(W L)), ten copies of the extracted
-cell a deck (each copy its own sample), the nominal DC sweep (inputs 0 V,
-5 mV steps of 10 s), once holding 1 and once holding 0 with the same
-seed, so that copy i is the same sample in both (checked: a copy that keeps
-its 1 to the bottom is among the first to lose its 0).  200 samples a cell
-and state at tt 25 C and ss 100 C, 440 decks, ~6.5 h of CPU (49 min on 8
-cores).  Figures (mV, mean / sd; DRV = a sample's higher figure):
+cell a deck (each copy its own sample, each clamped to its stored state at
+1.8 V and released), the nominal DC sweep (DC continuation, inputs 0 V,
+gmin = abstol = 1e-18, 5 mV steps from 1.8 V to 0 V), once holding 1 and
+once holding 0 with the same seed, so that copy i is the same sample in
+both (checked: a copy that keeps its 1 to the bottom is among the first to
+lose its 0).  200 samples a cell and state at tt 25 C and ss 100 C, 440
+decks, 2.6 h of CPU (33 min on 5 cores; the pseudo-transient sweep took
+6.5 h).  Figures (mV, mean / sd; DRV = a sample's higher figure, its
+retention voltage; the lower one is its default state's sweep end):
 
 | cell | tt 25 C hold-1 | hold-0 | DRV | max | ss 100 C DRV | max |
 |---|---|---|---|---|---|---|
-| srdfxtp_1 | 90 / 47 | 78 / 47 | 122 / 29 | 250 | 184 / 19 | 260 |
-| srdfrtp_1 | 91 / 41 | 80 / 50 | 123 / 27 | 210 | 206 / 21 | 260 |
-| srlfdfxtp_1 | 77 / 56 | 89 / 44 | 126 / 29 | 235 | 251 / 39 | 370 |
+| srdfxtp_1 | 86 / 50 | 78 / 56 | 124 / 33 | 250 | 184 / 19 | 260 |
+| srdfrtp_1 | 89 / 43 | 75 / 54 | 121 / 27 | 210 | 207 / 21 | 260 |
+| srlfdfxtp_1 | 71 / 60 | 86 / 46 | 124 / 29 | 235 | 251 / 38 | 370 |
+
+The converged method moved the full run little: DRV means by -2 to +2 mV
+(srdfxtp_1 tt 122.0 -> 123.8, sd 28.7 -> 33.2 mV), the per-state means by
+up to 10 mV (the old sweep stopped at 20 mV, this one at 5 mV), and the
+block figures of srdfxtp_1 at tt by +16 to +29 mV (the wider sd).
 
 - **Mismatch dominates the retention voltage at tt.** The nominal figure
   (75 mV) is a sample near the middle of each state's distribution; under
   mismatch each loop is skewed, keeps the favoured state down to the
-  bottom of the sweep (a lump at 20 mV: 16-23 % of the core's samples hold a
-  state there) and loses the other one higher, so the DRV is 122 mV on
-  average, 65-250 mV over 200 samples.  At ss 100 C, where leakage
-  dominates, the spread is smaller (sd 19 mV) and the mean (184 mV) close
-  to the nominal 160 mV.
+  bottom of the sweep (its default state) and loses the other one higher,
+  so the DRV is 124 mV on average, 65-250 mV over 200 samples.  At ss
+  100 C, where leakage dominates, the spread is smaller (sd 19 mV) and the
+  mean (184 mV) close to the nominal 160 mV.
 - **Order notches.** Adjacent canary steps (and step 1 against the core)
-  are out of order in 35-49 % of (lower, upper) sample pairs at tt and
-  34-43 % at ss 100 C: the steps' means are 5-24 mV apart and each state's
-  sd is 26-47 mV.  Keeping the notch rate under 1 % needs the means about
-  2.33 x sqrt(sd^2 + sd^2) apart: 126-154 mV at tt, 83-101 mV at ss 100 C
+  are out of order in 33-49 % of (lower, upper) sample pairs at tt and
+  33-43 % at ss 100 C: the steps' means are 4-27 mV apart and each state's
+  sd is 26-56 mV.  Keeping the notch rate under 1 % needs the means about
+  2.33 x sqrt(sd^2 + sd^2) apart: 135-174 mV at tt, 88-101 mV at ss 100 C
   per step.  The current ladder does not meet it by a factor of 6-30, and
   no P/N ratio in the n band could: the whole ladder spans 45 mV.  A
   controller therefore cannot read a single canary as a calibrated step;
@@ -350,9 +381,9 @@ cores).  Figures (mV, mean / sd; DRV = a sample's higher figure):
   below.
 - **A block of N flip-flops** (every state kept with probability 0.999;
   normal fit of the DRV, independent flip-flops, the tail beyond ~2.5 sd
-  extrapolated): srdfxtp_1 needs 211 / 258 / 294 mV at tt 25 C for N = 1 /
-  1000 / 10^6, 241 / 273 / 296 mV at ss 100 C; srlfdfxtp_1 at ss 100 C
-  370 / 434 / 482 mV.  Against 75 mV nominal: the mismatch margin is the
+  extrapolated): srdfxtp_1 needs 227 / 282 / 323 mV at tt 25 C for N = 1 /
+  1000 / 10^6, 242 / 273 / 296 mV at ss 100 C; srlfdfxtp_1 at ss 100 C
+  369 / 432 / 479 mV.  Against 75 mV nominal: the mismatch margin is the
   larger part of a safe standby supply.
 - **Pictures.** `make mismatch-png` writes `build/mismatch/mismatch-hold1.png`
   and `-hold0.png` (per corner, the histogram of the core and of each step,
@@ -362,18 +393,18 @@ cores).  Figures (mV, mean / sd; DRV = a sample's higher figure):
   step-1 canaries at tt; its report must equal the committed
   `reports/mismatch-ci.txt` (same seed, same numbers), notch rates included.
 - **Not confirmed by transient.** These are DC-sweep figures; the nominal
-  method's transient confirmation (which raised one of 33 nominal figures
-  by 5 mV) is not run per sample.
+  method's transient confirmation (from the DC solution, which keeps every
+  nominal state one step above its figure) is not run per sample.
 
 ## Closed-loop standby scaling (`make loop`, reports/closed-loop.txt)
 
 A testbench (not a regulator circuit) plays the standby controller on the
 extracted cells: KAPWR goes down from 1.8 V in 10 mV steps, each held 10 s
-(the retention sweep's dwell); the controller stops at the first level at
+(the controller's dwell); the controller stops at the first level at
 which a watched canary has lost its state, backs off one step and holds
 100 s.  The core flip-flop follows the same KAPWR waveform in both states
 and must still hold them at the end; the retention transient (store, KAPWR
-to the settled level for 1 ms, back, restore, read Q) confirms it.  Each
+to the settled level for 10 s, back, restore, read Q) confirms it.  Each
 cell runs in its own deck on the same waveform (they share only the forced
 KAPWR, so this is exact).
 
@@ -388,15 +419,16 @@ KAPWR, so this is exact).
 
   | corner | policy | settles at (core) | P at 1.8 V | P settled | P open loop | x 1.8 V | x open loop |
   |---|---|---|---|---|---|---|---|
-  | tt 25 C | first | 120 (75) mV | 13.6 pW | 0.0048 pW | 0.0070 pW | 2822 | 1.45 |
-  | tt 25 C | step1 | 90 mV | | 0.0033 pW | | 4095 | 2.10 |
-  | ss 25 C | first | 200 (135) mV | 13.3 pW | 0.0052 pW | 0.0039 pW | 2560 | 0.75 |
-  | ss 25 C | step1 | 150 mV | | 0.0036 pW | | 3732 | 1.09 |
-  | ss 100 C | first | 210 (160) mV | 80.6 pW | 7.30 pW | 5.45 pW | 11 | 0.75 |
+  | tt 25 C | first | 120 (75) mV | 13.6 pW | 0.0044 pW | 0.0062 pW | 3085 | 1.41 |
+  | tt 25 C | step1 | 90 mV | | 0.0031 pW | | 4372 | 2.00 |
+  | ss 25 C | first | 190 (110) mV | 13.2 pW | 0.0038 pW | 0.0032 pW | 3472 | 0.83 |
+  | ss 25 C | step1 | 130 mV | | 0.0024 pW | | 5394 | 1.29 |
+  | ss 100 C | first | 210 (160) mV | 80.5 pW | 7.30 pW | 5.45 pW | 11 | 0.75 |
   | ss 100 C | step1 | 180 mV | | 6.20 pW | | 13 | 0.88 |
 
   Against open loop, the closed loop gains at the fast corner only (tt:
-  1.45x watching every canary, 2.10x watching step 1); at the worst corner
+  1.41x watching every canary, 2.00x watching step 1; at ss 25 C 1.29x
+  watching step 1, 0.83x watching every canary); at the worst corner
   it pays for its margin (0.75-0.88x), as the first reference's argument
   expects (its > 2x over open loop at 0.13 um is context, not a pass mark).
   At ss 100 C junction leakage, which hardly depends on KAPWR, keeps the
@@ -409,10 +441,14 @@ KAPWR, so this is exact).
 description, `bank/banks.tcl`:
 
 - **Cells.** Nine canaries of srdfxtp_1 in order of weakness: the four library
-  steps (wn 0.46, 0.50, 0.54, 0.74 um) and, between and above them, five
-  bank-only cells drawn by the same generator (wn 0.48 and 0.60 um; then
-  nfet_01v8_lvt at 0.42, 0.50 and 0.60 um, because the width alone flattens
-  out at the slow corners).  Each bank-only cell has a hand schematic and
+  steps (wn 0.46, 0.50, 0.54, 0.70 um) and, between and above them, five
+  bank-only cells drawn by the same generator (wn 0.48 um; wn 0.55 um with
+  the other loop NAND's pfets at 0.50 um; then nfet_01v8_lvt at 0.42, 0.50
+  and 0.60 um, because the width alone flattens out at the slow corners).
+  Step 5 was wn 0.60 um: once the DC sweep was converged in gmin it lost
+  its state at ss 25 C at 185 mV, as step 6 does (every width from 0.555
+  to 0.70 um does there: a model bin edge; 0.55 alone ties step 4 at tt
+  and ss 100 C); the pfet change separates it at every corner.  Each bank-only cell has a hand schematic and
   its own LVS.
 - **Row.** One hs row: our tap, step 1, tap, ... step 9, tap (216.48 um): every
   diffusion within 11.8 um of a tap.  Rails and the KAPWR met2 track abut
@@ -459,7 +495,8 @@ description, `bank/banks.tcl`:
 - **Order.** The DC retention sweep of every step (every input at 0 V, the
   bank's condition) must rise by at least 5 mV a step above the core cell
   at tt 25 C, ss 25 C and ss 100 C.  It does for both banks; at tt the
-  steps read 85/90/95/100/110/120/190/195/200 mV against the core's 75 mV.
+  steps read 85/90/95/100/105/120/190/195/200 mV against the core's 75 mV,
+  at ss 25 C 130/140/150/165/170/185/220/235/245 against 110 mV.
   The gap between 120 and 190 mV is the width/flavour jump.
 - **Spacing, and what it is for.** The spacing aimed for is the ladder's:
   10 mV at tt (one step of a controller that moves KAPWR in 10 mV steps, so
@@ -470,12 +507,12 @@ description, `bank/banks.tcl`:
   (nfet_01v8_lvt) sit 70 mV higher at tt and 10-30 mV higher at ss: the
   width alone saturates at the nmos band (wn 0.93 um), and the lvt flavour
   is the next knob the generator has.  They warn early and read the corner
-  (at ss 25 C they fail 30 mV above step 6, at tt 70 mV) rather than guard
+  (at ss 25 C they fail 35 mV above step 6, at tt 70 mV) rather than guard
   the core.  Whether mismatch reorders 5 mV steps is the mismatch issue's
   question (Monte-Carlo); until it is answered a controller backs off one
   step.
 - **Transient.** The readout above runs on the bank's RC extraction, with
-  KAPWR down in 10 mV levels held 10 s each (the DC sweep's dwell), one
+  KAPWR down in 10 mV levels held 10 s each (the closed loop's dwell), one
   transient per bank and corner (1 to 7 min on one core).
   - `make bank-readout` runs it at tt, ss 25 C and ss 100 C into the
     committed `reports/banks-readout.txt`: the code counts 0 -> 9 with no
