@@ -5,6 +5,13 @@
 #   ::icary::ret::cellinfo cell                 definition + retention key
 #   ::icary::ret::run cell corner rc dir        -> result dict (one cell, corner)
 #   ::icary::ret::report result                 "key value" text
+#   ::icary::ret::sweep cell ci corner red ports state dir which
+#                                               the DC sweeps of one state,
+#                                               convergence checked
+#   ::icary::ret::confirm ...                   one transient confirmation
+#   ::icary::ret::converged / atrest / restored the gates (figure, equilibrium,
+#                                               restore), "" or why not
+#   ::icary::ret::dconly base rc corner dir     DC figures only (sizing, banks)
 #   ::icary::ret::loopdevs spice cell nodes     storage-loop devices of a
 #                                               netlist (for the floor)
 #
@@ -103,8 +110,8 @@ proc ::icary::ret::_table {} {
   return $out
 }
 
-# ::icary::ret::_levels --  the KAPWR steps of a DC sweep: from vstart
-#   down by `step` to the last step above 0 V.
+# ::icary::ret::_levels --  the KAPWR steps of the pseudo-transient
+#   staircase (_ptcdeck): from vstart down by `step` to the last step above 0 V.
 proc ::icary::ret::_levels {} {
   set vdd [config vstart]
   set step [config step]
