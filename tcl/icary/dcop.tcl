@@ -48,10 +48,13 @@ namespace eval ::icary::dcop {
 
 # ---------------------------------------------------------------- settings
 
-# ::icary::dcop::config --  a value of char/retention.tcl (dict path).
+# ::icary::dcop::config --  a value of char/retention.tcl (dict path); the
+# file is read once.
 proc ::icary::dcop::config {args} {
   variable settings
-  set r [apply {{f} { source $f; return $retention }} $settings]
+  variable cfg
+  if {![info exists cfg]} { set cfg [apply {{f} { source $f; return $retention }} $settings] }
+  set r $cfg
   if {![dict exists $r {*}$args]} {
     ::icary::fail [list DCOP CONFIG {*}$args] "::icary::dcop::config: char/retention.tcl has no value for \"$args\""
   }
