@@ -145,7 +145,7 @@ proc ::icary::bank::trandeck {bank corner rc levels} {
     set t [expr {$t + $g}]
   }
   set fmt {apply {{pts} { join [lmap {a b} $pts {list [format %.12g $a] $b}] { } }}}
-  set s [::icary::ret::_head "canary bank thermometer readout: $bank at $corner" $corner $rc [dict merge [::icary::ret::config dc] [::icary::ret::config tran solver]]]
+  set s [::icary::ret::_head "canary bank thermometer readout: $bank at $corner" $corner $rc [::icary::ret::tranopts]]
   append s ".option method=gear\n"
   foreach {src net pts} [list VK KAPWR $kap VP VPWR $vpw VSL SLEEP_B $sl VCK CLK $ck VD D $dd] {
     append s "$src $net 0 PWL([{*}$fmt $pts])\n"

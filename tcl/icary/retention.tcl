@@ -226,6 +226,10 @@ proc ::icary::ret::_opts {d} {
   return [join $out " "]
 }
 
+# ::icary::ret::tranopts --  the solver settings of a transient deck: dc
+#   with tran solver over it
+proc ::icary::ret::tranopts {} { return [dict merge [config dc] [config tran solver]] }
+
 #   opts: the solver settings (default char/retention.tcl dc); with mm 1
 #   the section's mismatch models (<section>_mm), with seed their seed.
 proc ::icary::ret::_head {title corner rc {opts ""}} {
@@ -317,7 +321,7 @@ proc ::icary::ret::_ptcdeck {cell ci corner rc ports state dir {which auto} {lev
     set prev $v
   }
   set tend [format %.9g $t]
-  set s [_head "retention staircase (pseudo-transient): $cell at $corner, holding $state" $corner $rc [dict merge [config dc] [config tran solver]]]
+  set s [_head "retention staircase (pseudo-transient): $cell at $corner, holding $state" $corner $rc [tranopts]]
   append s ".option method=gear\n"
   append s "VK KAPWR 0 PWL([join $pts { }])\nVP VPWR 0 0\nVSL SLEEP_B 0 0\n"
   lassign [_bench $ci $ports] src map
@@ -613,7 +617,7 @@ proc ::icary::ret::_trandeck {cell ci corner rc ports tests worst {hold ""} {fro
   set np [dict get $t ramp_points]
   set e 1e-10
   set vpr [expr {[dict get $t vpwr_ns] * 1e-9}]
-  set s [_head "retention transient: $cell at $corner, hold $hold s" $corner $rc [dict merge [config dc] [dict get $t solver]]]
+  set s [_head "retention transient: $cell at $corner, hold $hold s" $corner $rc [tranopts]]
   append s ".option method=gear\n"
   # (fromdc: in retention from the start, the store and the way down left out)
   set head [expr {$dn ? [list 0 $vdd $vp $vdd [expr {$vp + $vpr}] 0] : [list 0 0]}]
