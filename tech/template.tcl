@@ -28,6 +28,7 @@ namespace eval ::icary::template {
     nsdm_bottom     {value -0.190 source "kit: inv_1 GDS nsdm 93/44 full-width band from y -0.190"}
     psdm_top        {value 3.520 source "kit: inv_1 GDS psdm 94/20 full-width band up to y 3.520"}
     psdm_low_edge   {value 1.655 source "ours: lowest psdm band edge of the kit hs cells a tap may abut (6 cells start at 1.655, e.g. in the c432 block); our tap's lower psdm ends nsd.2 below it, as the kit tap's does (1.275)"}
+    npc_edge_bottom_max {value 1.410 source "ours: highest bottom of an npc 95/20 shape touching the edge of a kit hs cell (and2_1, einvn_1, o22a_4 and others: 1.41, measured from hs.gds); our npc band reaches npc.1 above it at the cell edge (1.68), because a band ending at 1.66 left 0.25 um necks against 16 kit cell sides (npc.1; seen in the routed block, iso0n_1 beside and2_1)"}
     kapwr_m2_bottom {value 2.400 source "ours: met2 y-track 2.64 (0.24+5*0.48) +/- 0.24, below VPWR"}
     kapwr_m2_top    {value 2.880 source "ours: met2 y-track 2.64 (0.24+5*0.48) +/- 0.24, below VPWR"}
     pmos_band_bottom {value 1.840 source "ours: pdiff bottom = nwell_bottom + difftap.8 (as the kit's hs pfets)"}

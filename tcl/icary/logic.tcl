@@ -293,9 +293,13 @@ proc ::icary::logic::draw {spec} {
   set mark0 [::icary::draw::mark]
   set frame [::icary::cell::frame [list sites $sites kapwr 1]]
   # npc as one full-width band over the poly contacts (the kit's cells draw
-  # such bands; separate npc islands next to a neighbour's band break npc.2)
+  # such bands; separate npc islands next to a neighbour's band break npc.2).
+  # At the cell edge a kit cell's npc may start as high as
+  # npc_edge_bottom_max: the band reaches npc.1 above it, so that the
+  # abutted union never narrows below npc.1
   set e15 [R licon.15]
-  set npc [list 0 [expr {$pcy1 - $e15}] $W [expr {$pcy1 + $c + $e15}]]
+  set npctop [expr {max($pcy1 + $c + $e15, [T npc_edge_bottom_max] + [R npc.1])}]
+  set npc [list 0 [expr {$pcy1 - $e15}] $W $npctop]
   ::icary::draw::hint NPC [list $npc]
   set elems {}   ;# net -> list of {x1 x2 ylo yhi rlo rhi kind}
   set cuts {}    ;# signal net -> list of {contact-type box} (for damaged copies)
