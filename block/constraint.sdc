@@ -2,6 +2,9 @@
 # the block ports, against a virtual clock; and the control/isolation nets
 # kept whole (no buffer may be inserted on them: a kit buffer sits on the
 # virtual VPWR and would lose power in standby, power-switch-facts.md 2b c).
+# Every value is spec/signoff.tcl's (block), where each has its source;
+# tests/spec.test compares the two (this file stays plain SDC, read as it is
+# by ORFS and by block/sta.tcl).
 set period 5.0
 create_clock -name vclk -period $period
 set io [expr {0.2 * $period}]
@@ -9,6 +12,12 @@ set_input_delay  $io -clock vclk [all_inputs]
 set_output_delay $io -clock vclk [all_outputs]
 set_load 0.005 [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hs__buf_2 -pin X [all_inputs]
+set_clock_uncertainty 0.1 [get_clocks vclk]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+set_max_transition 1.0 [current_design]
+set_max_capacitance 1.4 [current_design]
+set_max_fanout 16 [current_design]
 
 # nets driven or read by always-on cells: ports sleep/sleep_b, the three
 # control nets, the isolated outputs and the id outputs

@@ -3,16 +3,22 @@
 #   ICARY_HSLIB ICARY_LIB ICARY_V ICARY_SDC ICARY_SPEF ICARY_TOP
 #   [ICARY_PERIOD: override the clock period (the checker's fault case)]
 #   sta -no_init -exit block/sta.tcl
-# Prints "RESULT key=value" lines for scripts/block_check.tcl.
+# Prints "RESULT key=value" lines for scripts/block_check.tcl: slacks, the
+# worst path, and the count of max_transition / max_capacitance / max_fanout
+# violations (RESULT_LIMITS).
 read_liberty $::env(ICARY_HSLIB)
 read_liberty $::env(ICARY_LIB)
 read_verilog $::env(ICARY_V)
 link_design $::env(ICARY_TOP)
 read_sdc $::env(ICARY_SDC)
 if {[info exists ::env(ICARY_PERIOD)] && $::env(ICARY_PERIOD) ne ""} {
+  # the io delays stay the spec's fraction of the (shorter) period
+  source [file join [file dirname [file dirname [file normalize [info script]]]] spec signoff.tcl]
+  set frac [dict get $signoff block io_fraction]
   create_clock -name vclk -period $::env(ICARY_PERIOD)
-  set_input_delay  [expr {0.2 * $::env(ICARY_PERIOD)}] -clock vclk [all_inputs]
-  set_output_delay [expr {0.2 * $::env(ICARY_PERIOD)}] -clock vclk [all_outputs]
+  set_clock_uncertainty [dict get $signoff block clock_uncertainty] [get_clocks vclk]
+  set_input_delay  [expr {$frac * $::env(ICARY_PERIOD)}] -clock vclk [all_inputs]
+  set_output_delay [expr {$frac * $::env(ICARY_PERIOD)}] -clock vclk [all_outputs]
 }
 read_spef $::env(ICARY_SPEF)
 report_checks -path_delay max -fields {slew cap input_pins} -digits 3
@@ -22,6 +28,9 @@ set wns [sta::worst_slack -max]
 set whs [sta::worst_slack -min]
 set tns [sta::total_negative_slack -max]
 puts "RESULT period=$period wns=[format %.4f $wns] tns=[format %.4f $tns] whs=[format %.4f $whs]"
+# the SDC's design limits (max_transition, max_capacitance, max_fanout)
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "RESULT_LIMITS slew=[sta::max_slew_violation_count] cap=[sta::max_capacitance_violation_count] fanout=[sta::max_fanout_violation_count]"
 # the worst path: its startpoint and endpoint
 set p [find_timing_paths -path_delay max]
 puts "RESULT_PATH [get_full_name [get_property $p startpoint]] [get_full_name [get_property $p endpoint]] [format %.4f [get_property $p slack]]"

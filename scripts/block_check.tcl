@@ -219,11 +219,15 @@ proc ::blk::sta {v sdc spef lib top out {period ""}} {
     die "sta: no RESULT line (see $out.log)"
   }
   regexp -line {^RESULT_PATH (\S+) (\S+) (\S+)$} $o -> from to sl
+  if {![regexp -line {^RESULT_LIMITS slew=(\d+) cap=(\d+) fanout=(\d+)$} $o -> vs vc vf]} {
+    die "sta: no RESULT_LIMITS line (see $out.log)"
+  }
   set warn [regexp -all -line {^Warning} $o]
   set lines [list "corner tt_025C_1v80 (hs tt Liberty + [file tail $lib])" "period_ns $p" \
-      "wns_ns $wns" "tns_ns $tns" "hold_wns_ns $whs" "worst_path $from -> $to" "sta_warnings $warn" \
+      "wns_ns $wns" "tns_ns $tns" "hold_wns_ns $whs" "worst_path $from -> $to" \
+      "limit_violations slew $vs cap $vc fanout $vf" "sta_warnings $warn" \
       "ms [dict get $r ms]"]
-  finish $out $lines [expr {$wns >= 0 && $whs >= 0}]
+  finish $out $lines [expr {$wns >= 0 && $whs >= 0 && $vs == 0 && $vc == 0 && $vf == 0}]
 }
 
 # ---------------------------------------------------------------- standby
@@ -435,6 +439,7 @@ proc ::blk::report {out args} {
   set s [dict get $p sta]
   lappend L "  period [one $s period_ns] ns  wns [one $s wns_ns] ns  tns [one $s tns_ns] ns  hold wns [one $s hold_wns_ns] ns  -> [one $s verdict]"
   lappend L "  worst path [lindex [dict get $s worst_path] 0]"
+  lappend L "  SDC limit violations (max_transition, max_capacitance, max_fanout): [lindex [dict get $s limit_violations] 0]"
   lappend L "" "layers of 6_final.gds (routing in the top cell):"
   foreach k {met1 met2 met3 met4 met5} { lappend L "  $k [one [dict get $p layers] $k]" }
   lappend L "  -> [one [dict get $p layers] verdict]"

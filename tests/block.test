@@ -140,6 +140,9 @@ test block-4.2 {control nets are dont_touch and drive the headers} -constraints 
 test block-5.1 {OpenSTA at tt with our Liberty and the hs Liberty: no setup or hold violation} -constraints made -body {
   list [expr {[get sta.txt wns_ns] >= 0}] [expr {[get sta.txt hold_wns_ns] >= 0}] [get sta.txt verdict]
 } -result {1 1 pass}
+test block-5.1b {the SDC's max_transition, max_capacitance and max_fanout hold on every net (spec/signoff.tcl block)} -constraints made -body {
+  get sta.txt limit_violations
+} -result {slew 0 cap 0 fanout 0}
 test block-5.2 {fault: the same block against a 0.5 ns clock -- negative slack, check fails} -constraints made -body {
   list [expr {[get mut-sta.txt wns_ns] < 0}] [get mut-sta.txt verdict]
 } -result {1 fail}
