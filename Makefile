@@ -17,7 +17,7 @@ include mk/config.mk
 # appends its report targets to CHECK_TARGETS
 CHECK_TARGETS :=
 .DEFAULT_GOAL := all
--include mk/views.mk mk/sim.mk mk/char.mk mk/retention.mk mk/dcop.mk mk/mismatch.mk mk/block.mk mk/bank.mk
+-include mk/views.mk mk/sim.mk mk/char.mk mk/retention.mk mk/dcop.mk mk/mismatch.mk mk/block.mk mk/bank.mk mk/unmet.mk
 
 .PHONY: all setup refs primitives cells drc lvs checks mutants wellbias test clean images help
 all: setup refs primitives cells
@@ -143,7 +143,7 @@ docs/template.png: $(B)/gds/row_template.gds scripts/klayout_png.rb
 # staged, timed (build/ci-times.txt); ends with "N passed, N failed".
 # checks holds drc, lvs, sim and the block: one make run, so that no core
 # idles at a stage's end while its last long job runs
-CI_STAGES ?= setup refs primitives cells checks
+CI_STAGES ?= setup refs primitives cells checks unmet
 test:
 	@$(TCLSH) scripts/ci.tcl $(JOBS) $(CI_STAGES)
 

@@ -19,7 +19,9 @@ SIM_SRC      := scripts/sim.tcl tcl/icary/sim.tcl tcl/icary/tools.tcl tcl/icary/
 SIM_RPT      := $(foreach c,$(SIM_CELLS),$(foreach k,$(SIM_CORNERS),$(R)/sim/$(c).$(k).txt))
 SIM_MUT_RPT  := $(foreach m,$(SIM_MUTANTS),$(R)/sim/mut_$(m).txt)
 
-.PHONY: sim
+.PHONY: sim pex
+# pex: the RC extraction (Magic, parasitics) of every cell
+pex: $(foreach c,$(CELLS),$(B)/sim/ext/$(c).rc.spice)
 sim: reports/sim.txt reports/headers.txt $(SIM_MUT_RPT)
 CHECK_TARGETS += reports/sim.txt reports/headers.txt $(SIM_MUT_RPT)
 

@@ -1,9 +1,12 @@
 # scripts/ci.tcl -- `make test`: build and check in stages, timing each one,
-# then run the tcltest suite; its last line ("N passed, N failed") is the
-# last line printed.  The wall time of every stage goes to build/ci-times.txt (reports/ci-times.txt
+# then run the tcltest suite and print reports/unmet.txt (the last stage,
+# make unmet, wrote it); "N passed, N failed" is the last line printed (a
+# failed stage counts as a failure).  The wall time of every stage goes to build/ci-times.txt (reports/ci-times.txt
 # is a copy of it from a clean clone on 2 cores, taken by hand).
 #   tclsh scripts/ci.tcl JOBS STAGE...      (a stage is a make target)
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require icary
 set jobs [lindex $argv 0]
 set stages [lrange $argv 1 end]
 foreach v {MAKEFLAGS MAKELEVEL MFLAGS} { catch {unset env($v)} }
@@ -21,7 +24,16 @@ foreach st $stages {
 }
 set t0 [clock milliseconds]
 set env(ICARY_JOBS) $jobs
-set rc [catch {exec [info nameofexecutable] [file join $root tests all.tcl] >@ stdout 2>@ stderr}]
+# the suite's output is passed on line by line except its last line
+# ("N passed, N failed"), which is printed after the unmet list
+set ch [open |[list [info nameofexecutable] [file join $root tests all.tcl] 2>@1] r]
+set last ""
+while {[gets $ch line] >= 0} {
+  if {[regexp {^(\d+) passed, (\d+) failed$} $line]} { set last $line; continue }
+  puts $line
+  flush stdout
+}
+set rc [catch {close $ch}]
 lappend times tests [expr {([clock milliseconds] - $t0) / 1000.0}] $rc
 set total [expr {([clock milliseconds] - $t00) / 1000.0}]
 file mkdir [file join $root build]
@@ -34,10 +46,23 @@ foreach {st dt r} $times {
 puts $f [format "%-16s %9.1f" total $total]
 close $f
 file rename -force [file join $root build ci-times.txt.tmp] [file join $root build ci-times.txt]
+# the unmet list (make unmet, the last stage): printed whole, with its row count
+set unmet [file join $root reports unmet.txt]
+if {"unmet" in $stages && "unmet" ni $failed && [file exists $unmet]} {
+  puts ""
+  puts -nonewline [::icary::readfile $unmet]
+} elseif {"unmet" in $stages} {
+  puts "\nunmet list: not computed (stage unmet failed)"
+}
+if {![regexp {^(\d+) passed, (\d+) failed$} $last -> np nf]} {
+  # the suite died before its summary
+  set np 0
+  set nf 1
+}
 if {[llength $failed]} {
   # a failed build stage is a failure of the check even if the tests pass
   puts "stages failed: [join $failed {, }]"
-  puts "0 passed, [llength $failed] failed"
-  exit 1
+  incr nf [llength $failed]
 }
-exit $rc
+puts "$np passed, $nf failed"
+exit [expr {$nf > 0 || $rc}]

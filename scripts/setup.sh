@@ -12,6 +12,11 @@ for t in magic netgen klayout ngspice tclsh make; do
   command -v "$t" >/dev/null 2>&1 || missing+=("tool $t")
 done
 [ -n "${PDK_ROOT:-}" ] || missing+=("environment PDK_ROOT")
+# the library is drawn for sky130A only: another kit name is an error
+if [ -n "${PDK:-}" ] && [ "$PDK" != sky130A ]; then
+  echo "setup: PDK=$PDK is not supported: ICARY is drawn for sky130A only (set PDK=sky130A or leave it unset)" >&2
+  exit 1
+fi
 [ -n "${FLOW_HOME:-}" ] || missing+=("environment FLOW_HOME")
 for f in "${PDK_ROOT:-/x}/sky130A/libs.tech/magic/sky130A.magicrc" \
          "${PDK_ROOT:-/x}/sky130A/libs.tech/klayout/drc/sky130A_mr.drc" \

@@ -1,6 +1,7 @@
 # tests/all.tcl -- run every tests/*.test file in its own tclsh, in parallel,
 # and end with the plain line "N passed, N failed".  Exit 1 on any failure,
-# including a file that died without printing its tcltest summary.
+# including a file that died without printing its tcltest summary; a skipped
+# test counts as failed (nothing may be skipped).
 #   tclsh tests/all.tcl ?file.test ...?     (ICARY_JOBS sets the parallelism)
 set here [file dirname [file normalize [info script]]]
 set files [expr {$argc ? $argv : [lsort [glob -directory $here *.test]]}]
@@ -55,5 +56,8 @@ while {[llength $queue] || $running} {
   vwait running
 }
 if {[llength $bad]} { puts "failing: [join $bad {, }]" }
-puts "$passed passed, $failed failed, $skipped skipped"
+# nothing may be skipped: a skipped test counts as failed
+if {$skipped} { puts "skipped (counted as failed): $skipped" }
+incr failed $skipped
+puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -315,19 +315,21 @@ test ret-5.1b {every figure is the DC figure raised until the transient one step
   list $bad [::t::ret::agreed $fake]
 } -result {{} {{state 1: transient lost it one step above the figure}}}
 
-# the balance of the storage loop: its DC figures (dc1/dc0).  The figures
-# confirmed by the transient can differ more: srlfdfxtp_1 at tt, 25 C is
-# 70 / 90 mV, its 0 lost at the restore below 90 mV (reports/retention.txt
-# says RAISED) -- a restore problem of that cell, not of the loop's sizing
-test ret-5.2 {balanced: the loop's DC figures for hold-1 and hold-0 within 10 mV of each other at tt, 25 C (core cells)} -body {
+# the balance of the storage loop: the published figures (hold1 / hold0 of
+# each report, as reports/retention.txt prints them, the transient-confirmed
+# method of issue 17), against the spec's limit (spec/targets.tcl
+# ret_balance, which make unmet reads from reports/retention.txt)
+source [file join $::t::root tcl icary spec.tcl]
+test ret-5.2 {balanced: the published hold-1 and hold-0 figures within the spec's ret_balance limit at tt, 25 C (core cells)} -body {
+  set lim [expr {[dict get [::icary::spec::targets] targets ret_balance limit] / 1000.0}]
   set bad {}
   foreach c $cores {
     set r [::t::report [::t::rpt retention $c.tt_025C]]
-    set d [expr {abs([dict get $r dc1] - [dict get $r dc0])}]
-    if {$d > 0.010 + 1e-9} { lappend bad "$c: |hold1 - hold0| = [format %.3f $d] V" }
+    set d [expr {abs([dict get $r hold1] - [dict get $r hold0])}]
+    if {$d > $lim + 1e-9} { lappend bad "$c: |hold1 - hold0| = [format %.3f $d] V" }
   }
-  set bad
-} -result {}
+  list $lim $bad
+} -result {0.01 {}}
 
 test ret-5.3 {the sizing study shows the unbalanced starting points (more than 10 mV apart)} -body {
   set bad {}

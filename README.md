@@ -8,9 +8,11 @@ make test
 `make` checks the tools and kit files, copies the shared documents, and builds
 every primitive array and library cell (GDS in `build/gds/`). `make test` runs
 every check (DRC in both decks, LVS, cut counts, well bias, damaged copies)
-and the tcltest suite, and ends with a line `N passed, N failed`; it exits
-non-zero on any failure. `.ci/run` calls `make test`. Both use `make -j` on
-all cores (`JOBS=2 make test` to limit).
+and the tcltest suite, prints the unmet list (`reports/unmet.txt`: every
+figure of the spec not met and every part of the brief not built yet, with
+its row count) and ends with a line `N passed, N failed`; it exits non-zero
+on any failure (a skipped test counts as failed). `.ci/run` calls `make
+test`. Both use `make -j` on all cores (`JOBS=2 make test` to limit).
 
 The library is **`sky130_icary_sc_hsr`** (source `icary`, type `sc`, name
 `hsr`: hs-compatible retention); cells are named `sky130_icary_sc_hsr__<func>_<drive>`.
@@ -38,7 +40,16 @@ they lie (`$FLOW_HOME/platforms/sky130hs`); nothing of the kit is copied.
 | release 3: retention over every corner and temperature | `make corners`, `reports/retention-corners.txt` | every retention flip-flop and canary at tt, ss, ff, sf and fs, each at 25 and 125 C, by the method of `reports/retention.txt` (-40 C not measured: the DC continuation does not converge there, see `char/retention.tcl` table); each cell's worst point; the canary order at every point, broken points listed. `make test` runs the points tt_025C, ss_025C and `table ci` of `char/retention.tcl` and checks the committed table there |
 | release 3: mismatch | `make mismatch`, `reports/mismatch.txt`, `tcl/icary/mismatch.tcl` | 200 Monte-Carlo samples a cell and state (the kit's `*_mm` model sections) at tt 25 C and ss 100 C on the RC extractions: mean, sd, min, max, DRV; the order-notch rate of each pair of adjacent ladder steps and the spacing that keeps it under 1 %; the KAPWR a block of 1, 1000 and 10^6 flip-flops needs. `make test` runs a seeded run of 10 samples of the core and both step-1 canaries (`reports/mismatch-ci.txt`). `make mismatch-png`: histograms per polarity, drawn by gnuplot, which `scripts/install-gnuplot.sh` installs (Debian's gnuplot-nox) |
 
-Not done yet: a power-gated retention domain for any design (issue 11), denser headers and smaller cells (issue 12).
+## The spec and the unmet list
+
+| piece | where | what |
+|---|---|---|
+| targets | `spec/targets.tcl` | every figure the library is held to (area, delay, leakage against the kit; header density and Ron x W; retention balance, floor ratio, canary spacing, notch rate, spread under mismatch; closed loop against open loop; block standby reduction; CI time; re-simulation tolerance): limit, side, unit, the report and reader that measure it, the source (brief, issue, or kit figure with its file) |
+| inventory | `spec/inventory.tcl` | every cell, bank, view, corner, block, report, plot, make target and planted fault the brief and the issues ask for, built or not; whether each is built is probed (a cell: DRC in both decks, LVS, extracted simulation, abutment row, routed block, every view) |
+| sign-off settings | `spec/signoff.tcl` | the five corners (model section, temperature, VDD, RC corner), the block's SDC values, Liberty defaults; `tests/spec.test` compares them with `char/config.tcl`, the Liberty headers, `mk/sim.mk`, `char/retention.tcl`, `block/constraint.sdc`, `block/config.mk` and the STA scripts |
+| the list | `make unmet` -> `reports/unmet.txt` (`tcl/icary/unmet.tcl`) | one row per figure not met (id, key, measured, side, limit, unit, what, source) and per item not built (id, what, source, what is missing); a report that is missing or unreadable fails the run; `make test` runs it last and prints it |
+| release | `make release VERSION=x.y` | refuses, with the row count, while `reports/unmet.txt` holds a row; otherwise tags `vx.y` and packs LEF, Liberty, Verilog, SPICE and GDS under `build/release/x.y/` |
+| CI time | `make ci-record` -> `reports/ci-times.txt` | `make` and `.ci/run` on a clean clone, empty HOME, two cores (`taskset -c 0,1`), timed; its `clean_clone_s` is the CI figure of the list |
 
 ## Layout of the project
 
@@ -46,6 +57,7 @@ Not done yet: a power-gated retention domain for any design (issue 11), denser h
 Makefile, mk/config.mk      one Makefile; every layout is a pattern target (make -j)
 tech/rules.tcl              every rule value the drawing code uses, with its kit name
 tech/template.tcl           the row template as data, each value with its source
+spec/                       targets, inventory and sign-off settings as data (make unmet)
 tcl/icary/                  package icary: util (checked parameters), rules, template,
                             geom, gds (GDSII reader/writer), check (cuts, min edges),
                             tools (Magic/KLayout/netgen/ngspice wrappers);
@@ -66,7 +78,7 @@ build/                      everything generated (git-ignored)
 
 `make primitives` (arrays of every primitive over a parameter sweep, both rule
 modes), `make cells`, `make drc`, `make lvs`, `make wellbias`, `make mutants`,
-`make sim`, `make lef` and `make lib` (regenerate the committed views),
+`make pex` (the RC extraction of every cell), `make sim`, `make lef` and `make lib` (regenerate the committed views),
 `make lefcheck`, `make libcheck`, `make resim`, `make xor`, `make kitcompare`,
 `make block` / `make block-check`, `make retention` (retention voltages and the
 canary ladder, `reports/retention.txt`), `make dcop` (the second DC method's figures beside them), `make loop` (the closed-loop standby
@@ -79,7 +91,8 @@ six ngspice runs of 1-7 minutes), `make corners` (`reports/retention-corners.txt
 `make mismatch-png`, `make libcheck-all`; `make bank-lef` (copy the
 banks' LEF to `lef/`), `make checks` (every report), `make images`
 (PNGs in `build/images/`, `docs/template.png`, `build/block/icary_block.png`),
-`make test` (timed stages, `build/ci-times.txt`; `reports/ci-times.txt` is a copy from a clean clone on 2 cores), `make clean`.
+`make test` (timed stages, `build/ci-times.txt`, then `make unmet`, whose list it prints last), `make unmet`,
+`make release VERSION=x.y`, `make ci-record` (the clean-clone CI run on 2 cores, `reports/ci-times.txt`), `make clean`.
 
 ## How a check decides
 
