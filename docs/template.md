@@ -35,6 +35,7 @@ data file is right.
 | kapwr_m2_bottom / kapwr_m2_top | 2.400 / 2.880 | ours: KAPWR met2 track, centre 2.64 = 0.24 + 5 x 0.48 |
 | pmos_band_bottom | 1.840 | ours: nwell_bottom + difftap.8 (0.18) |
 | nmos_band_top | 1.300 | ours: nwell_bottom - difftap.9 (0.34), minus a 0.02 margin |
+| npc_edge_bottom_max | 1.410 | ours: the highest bottom of an npc 95/20 shape at the edge of a kit hs cell (and2_1, einvn_1, o22a_4, ...; surveyed over the 376 hs cells); the logic generator's full-width npc band over the gate contacts (1.29 ...) reaches npc.1 above it, 1.68, so that the band and a kit cell's edge npc never meet in a neck below npc.1 (a band ending at 1.66 broke npc.1 against 16 kit cell sides) |
 
 ### Checking the kit values
 
