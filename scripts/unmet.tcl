@@ -60,12 +60,7 @@ switch -- $cmd {
     foreach f [glob [file join $root lib *.lib]] { file copy $f [file join $dst lib] }
     foreach f [glob [file join $root cells * *.v] [file join $root bank *.v]] { file copy $f [file join $dst verilog] }
     foreach f [glob [file join $root cells * *.spice]] { file copy $f [file join $dst spice] }
-    set i [interp create]
-    interp eval $i {namespace eval ::icary {}}
-    interp eval $i [list source [file join $root cells cells.tcl]]
-    set cells [lmap {n f m p} [interp eval $i {set ::icary::cells}] {set n}]
-    interp delete $i
-    foreach c $cells {
+    foreach c [::icary::char::cellnames] {
       set g [file join $root build gds $c.gds]
       if {![file exists $g]} { file delete -force $dst; die "release: $c has no GDS: run make cells" }
       file copy $g [file join $dst gds]

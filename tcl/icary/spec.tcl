@@ -4,7 +4,6 @@
 #   ::icary::spec::targets ?FILE?       -> {reports <dict> targets <dict>}, checked
 #   ::icary::spec::inventory ?FILE?     -> {blocks <list> inventory <dict>}, checked
 #   ::icary::spec::signoff ?FILE?       -> the signoff dict, checked
-#   ::icary::spec::get KEY...           -> a value of spec/signoff.tcl
 #
 # The spec files are data: each is evaluated in a safe interpreter (no file,
 # exec or source), so code in them is an error, not a silent side effect.
@@ -198,16 +197,6 @@ proc ::icary::spec::signoff {{file ""}} {
     if {![dict exists [dict get $s liberty] $f]} { _bad $file liberty "missing $f" }
   }
   return $s
-}
-
-# get -- a value of spec/signoff.tcl by its keys (read once).
-proc ::icary::spec::get {args} {
-  variable cache
-  if {![info exists cache]} { set cache [signoff] }
-  if {![dict exists $cache {*}$args]} {
-    return -code error "spec: spec/signoff.tcl has no [join $args { }]"
-  }
-  return [dict get $cache {*}$args]
 }
 
 # ---------------------------------------------------------------- in use

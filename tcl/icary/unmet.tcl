@@ -311,6 +311,10 @@ proc ::icary::unmet::total0 {f} {
   if {![file exists $f]} { return 0 }
   return [regexp -line {^total 0$} [::icary::readfile $f]]
 }
+# drcclean -- both decks' reports of a layout say total 0
+proc ::icary::unmet::drcclean {name} {
+  return [expr {[total0 [B reports drc $name.magic.txt]] && [total0 [B reports drc $name.klayout.txt]]}]
+}
 proc ::icary::unmet::keyline {f re} {
   if {![file exists $f]} { return 0 }
   return [regexp -line $re [::icary::readfile $f]]
@@ -359,6 +363,24 @@ proc ::icary::unmet::libs {} {
   return $libcache
 }
 
+# views -- the cells the committed LEF and Verilog models hold (read once):
+#   lef: its MACROs; v / pp: the modules of cells/*/*.functional.v / .pp.v
+proc ::icary::unmet::views {} {
+  variable viewcache
+  variable lib
+  if {![info exists viewcache]} {
+    set lef [path lef/$lib.lef]
+    set m [expr {[file exists $lef] ? [regexp -all -inline -line {^\s*MACRO (\S+)\s*$} [::icary::readfile $lef]] : {}}]
+    set viewcache [dict create lef [lmap {- n} $m {set n}] v {} pp {}]
+    foreach f [glob -nocomplain [path cells]/*/*.v] {
+      set kind [expr {[string match *.functional.pp.v $f] ? "pp" : [string match *.functional.v $f] ? "v" : ""}]
+      if {$kind eq ""} continue
+      foreach {- n} [regexp -all -inline -line {^module (\S+) \(} [::icary::readfile $f]] { dict lappend viewcache $kind $n }
+    }
+  }
+  return $viewcache
+}
+
 # abutcells -- the cells placed in the abutment row (its GDS structures)
 proc ::icary::unmet::abutcells {} {
   variable abutcache
@@ -385,8 +407,7 @@ proc ::icary::unmet::probe::k_cell {it} {
   if {$c ni [::icary::unmet::cellnames]} { return "not in cells/cells.tcl" }
   set miss {}
   if {![file exists [::icary::unmet::B gds $c.gds]]} { lappend miss GDS }
-  if {![::icary::unmet::total0 [::icary::unmet::B reports drc tapped_$c.magic.txt]] \
-      || ![::icary::unmet::total0 [::icary::unmet::B reports drc tapped_$c.klayout.txt]]} { lappend miss DRC }
+  if {![::icary::unmet::drcclean tapped_$c]} { lappend miss DRC }
   if {![::icary::unmet::keyline [::icary::unmet::B reports lvs $c.txt] {^match 1$}]} { lappend miss LVS }
   if {[::icary::unmet::cellclass $c] eq "tap"} {
     # no devices, no logic: its stated DC test is the well-bias check of
@@ -399,22 +420,15 @@ proc ::icary::unmet::probe::k_cell {it} {
       if {![::icary::unmet::keyline [::icary::unmet::B reports sim $c.$k.txt] {^ok 1$}]} { lappend miss "extracted simulation $k" }
     }
   }
-  if {$c ni [::icary::unmet::abutcells] \
-      || ![::icary::unmet::total0 [::icary::unmet::B reports drc row_abut.magic.txt]] \
-      || ![::icary::unmet::total0 [::icary::unmet::B reports drc row_abut.klayout.txt]]} { lappend miss abutment }
+  if {$c ni [::icary::unmet::abutcells] || ![::icary::unmet::drcclean row_abut]} { lappend miss abutment }
   if {![llength [::icary::unmet::routed $c]]} { lappend miss "routed block" }
-  set lef [::icary::unmet::path lef/${::icary::unmet::lib}.lef]
-  if {![file exists $lef] || [string first "MACRO $c\n" [::icary::readfile $lef]] < 0} { lappend miss LEF }
+  set views [::icary::unmet::views]
+  if {$c ni [dict get $views lef]} { lappend miss LEF }
   dict for {k t} [::icary::unmet::libs] {
     if {[string first "cell (\"$c\")" $t] < 0} { lappend miss "Liberty $k" }
   }
-  set v [glob -nocomplain [::icary::unmet::path cells]/*/*.v]
-  foreach {kind pat} {Verilog *.functional.v "Verilog with power pins" *.functional.pp.v} {
-    set found 0
-    foreach f $v {
-      if {[string match $pat [file tail $f]] && [regexp -line "^module $c \\(" [::icary::readfile $f]]} { set found 1 }
-    }
-    if {!$found} { lappend miss $kind }
+  foreach {kind what} {v Verilog pp "Verilog with power pins"} {
+    if {$c ni [dict get $views $kind]} { lappend miss $what }
   }
   if {![llength [glob -nocomplain [::icary::unmet::path cells]/*/$c.spice]]} { lappend miss "SPICE schematic" }
   if {[llength $miss]} { return "not passing or missing: [join $miss {, }]" }
@@ -438,8 +452,7 @@ proc ::icary::unmet::probe::k_cells {it} {
 proc ::icary::unmet::probe::k_bank {it} {
   set b [dict get $it name]
   set miss {}
-  if {![::icary::unmet::total0 [::icary::unmet::B reports drc $b.magic.txt]] \
-      || ![::icary::unmet::total0 [::icary::unmet::B reports drc $b.klayout.txt]]} { lappend miss DRC }
+  if {![::icary::unmet::drcclean $b]} { lappend miss DRC }
   if {![::icary::unmet::keyline [::icary::unmet::B reports lvs $b.txt] {^match 1$}]} { lappend miss LVS }
   foreach k [dict keys [dict get $::icary::unmet::o signoff retention]] {
     if {![::icary::unmet::keyline [::icary::unmet::B reports bank $b.$k.order.txt] {^ok 1$}]} { lappend miss "order $k" }
@@ -555,6 +568,7 @@ proc ::icary::unmet::compute {args} {
   catch {unset cellcache}
   catch {unset libcache}
   catch {unset ::icary::unmet::abutcache}
+  catch {unset ::icary::unmet::viewcache}
   catch {unset ::icary::unmet::probe::targets}
   set root $::icary::root
   set o [dict create -root $root -targets [file join $root spec targets.tcl] \
