@@ -294,11 +294,13 @@ proc ::icary::spec::uses {signoff targets {root ""}} {
   apply $cmp "block standby_corners (mk/block.mk BLK_STANDBY)" [lsort [dict get $b standby_corners]] [lsort $used]
   # RC corners: every corner's RC corner is extracted with the Magic style
   # and the OpenRCX rules the spec names
+  set style [magicstyle $root]
+  set rules [rcxrules $root]
   dict for {c v} $corners {
     set r [dict get $signoff rc [dict get $v rc]]
     apply $cmp "rc [dict get $v rc] magic extract style (sky130A.tech default; no script selects another)" \
-        [dict get $r magic] [magicstyle $root]
-    apply $cmp "rc [dict get $v rc] spef rules (ORFS sky130hs RCX_RULES)" [dict get $r spef] [rcxrules $root]
+        [dict get $r magic] $style
+    apply $cmp "rc [dict get $v rc] spef rules (ORFS sky130hs RCX_RULES)" [dict get $r spef] $rules
   }
   return $bad
 }
