@@ -4,6 +4,13 @@
 
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
+# make test (scripts/ci.tcl) sets ICARY_COSTLOG: every recipe line then runs
+# through scripts/costsh, which logs its target, times and CPU for the cost
+# report (build/ci-cost.txt, scripts/cost.tcl)
+ifneq ($(ICARY_COSTLOG),)
+SHELL := $(CURDIR)/scripts/costsh
+.SHELLFLAGS = $@ -eo pipefail -c
+endif
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SUFFIXES:
@@ -29,6 +36,7 @@ help:
 	@echo "make cells      library cells -> build/gds"
 	@echo "make drc lvs    per-layout reports -> build/reports"
 	@echo "make images     PNGs of the cells -> build/images"
+	@echo "make bench      time the slowest ngspice deck of each kind (after make test)"
 	@echo "make clean      remove build/"
 
 # ---- setup ---------------------------------------------------------------
@@ -109,8 +117,24 @@ reports/template-measured.txt: scripts/template_measure.tcl tech/template.tcl $(
 
 $(R)/drc/%.magic.txt: $(B)/gds/%.gds scripts/magic_drc.tcl scripts/check.tcl
 	$(TCLSH) scripts/check.tcl magic-drc $(abspath $<) $* $(abspath $@)
-$(R)/drc/%.klayout.txt: $(B)/gds/%.gds scripts/check.tcl
+$(R)/drc/%.klayout.txt: $(B)/gds/%.gds scripts/check.tcl scripts/klayout_drc_batch.rb
 	$(TCLSH) scripts/check.tcl klayout-drc $(abspath $<) $* $(abspath $@)
+# KLayout DRC in batches: one KLayout process runs the kit deck on every
+# layout of a batch (scripts/klayout_drc_batch.rb; KLayout's start-up,
+# ~6 s, once a batch; the same reports byte for byte): the primitives, the
+# rows, the tapped cells in two halves, the damaged copies.  The single
+# rule above serves the rest (the banks).
+define KL_BATCH
+$(foreach n,$(1),$(R)/drc/$(n).klayout.txt) &: $(foreach n,$(1),$(B)/gds/$(n).gds) scripts/check.tcl scripts/klayout_drc_batch.rb
+	$(TCLSH) scripts/check.tcl klayout-drc-batch $(foreach n,$(1),$(abspath $(B)/gds/$(n).gds) $(n) $(abspath $(R)/drc/$(n).klayout.txt))
+endef
+KL_TAPPED := $(foreach c,$(CELLS),tapped_$(c))
+KL_HALF   := $(shell echo $$(( ($(words $(KL_TAPPED)) + 1) / 2 )))
+$(eval $(call KL_BATCH,$(notdir $(basename $(PRIM_GDS)))))
+$(eval $(call KL_BATCH,$(notdir $(basename $(ROW_GDS)))))
+$(eval $(call KL_BATCH,$(wordlist 1,$(KL_HALF),$(KL_TAPPED))))
+$(eval $(call KL_BATCH,$(wordlist $(shell echo $$(( $(KL_HALF) + 1 ))),$(words $(KL_TAPPED)),$(KL_TAPPED))))
+$(eval $(call KL_BATCH,$(addprefix mut_,$(MUTANTS))))
 $(R)/lvs/%.txt: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/check.tcl $(wildcard cells/*/*.spice)
 	$(TCLSH) scripts/check.tcl lvs $(abspath $<) $* $(abspath $@)
 $(R)/cuts/%.txt: $(B)/gds/%.gds $(CHECK_SRC)
@@ -122,7 +146,7 @@ $(R)/minedges/%.txt: $(B)/gds/%.gds $(CHECK_SRC)
 
 # every damaged copy, the check that caught it and its message (committed)
 reports/mutants.txt: $(MUT_RPT) $(filter $(R)/sim/mut_%,$(SIM_MUT_RPT)) $(LEF_RPT) $(XOR_RPT) \
-    $(R)/char/libcheck.txt $(R)/char/resim.txt $(BLK_FAULTS) $(BLK_STANDBY_FAULT) $(RET_MUT_RPT) $(LOOP_RPT) scripts/mutants_report.tcl
+    $(R)/char/libcheck.txt $(R)/char/resim.txt $(R)/char/bisectcheck.txt $(BLK_FAULTS) $(BLK_STANDBY_FAULT) $(RET_MUT_RPT) $(LOOP_RPT) scripts/mutants_report.tcl
 	$(TCLSH) scripts/mutants_report.tcl $(abspath $(R)) $(abspath $(BB)) $@
 
 # short tables a reviewer reads in a diff (committed)
@@ -138,6 +162,13 @@ $(B)/images/%.png: $(B)/gds/%.gds scripts/klayout_png.rb
 	$(KLAYOUT) -zz -rd gds=$(abspath $<) -rd png=$(abspath $@) -r scripts/klayout_png.rb
 docs/template.png: $(B)/gds/row_template.gds scripts/klayout_png.rb
 	$(KLAYOUT) -zz -rd gds=$(abspath $<) -rd png=$(abspath $@) -rd size=900 -r scripts/klayout_png.rb
+
+# ---- benchmark -------------------------------------------------------------
+# the slowest ngspice deck of each kind of the last make test, alone,
+# single-threaded, 3 runs each (outside make test) -> reports/bench.txt
+.PHONY: bench
+bench:
+	$(TCLSH) scripts/bench.tcl reports/bench.txt 3
 
 # ---- tests ---------------------------------------------------------------
 # staged, timed (build/ci-times.txt); ends with "N passed, N failed".

@@ -73,7 +73,15 @@
 #               pulse widths -- the lower width end is raised to just above
 #               the ramp) and the number of halvings (resolution = bracket /
 #               2^steps: 12.5 ps, 6.5 ps).  A search that sees no pass or
-#               no fail is an error.
+#               no fail is an error.  Each search first runs the two points
+#               its bisection would end on for the committed library's
+#               answer (lib/, when there): that answer passing and the grid
+#               point below it failing is the bisection's answer, and its
+#               loop is skipped (2 runs instead of steps); otherwise the loop
+#               runs whole.  The answer never depends on the committed file
+#               (make test's bisectcheck moves every committed answer of
+#               srdfrtp_1 one step: refused, and the whole search finds the
+#               committed figure); ICARY_CHAR_HINTS=0 turns the hints off.
 #   leak_hold   s a leakage state is held (Gear) before the currents are read;
 #               vpwr_ramp: ns of the VPWR ramp to 0 in the retention states.
 # overrides   Liberty attributes replacing a definition.tcl value for a cell

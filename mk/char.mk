@@ -46,7 +46,18 @@ libcheck-all:
 	$(MAKE) libcheck CHAR_CI_FULL="$(CHAR_CORNERS)"
 resim: $(R)/char/resim.txt
 kitcompare: reports/kit-compare.txt
-CHECK_TARGETS += $(R)/char/libcheck.txt $(R)/char/staseq.txt $(R)/char/resim.txt reports/kit-compare.txt
+CHECK_TARGETS += $(R)/char/libcheck.txt $(R)/char/staseq.txt $(R)/char/resim.txt reports/kit-compare.txt \
+                 $(R)/char/bisectcheck.txt
+
+# the method check of the searches' hints (tcl/icary/char.tcl _bisect): the
+# cell with every kind of search (reset flip-flop), its committed answers
+# moved one grid step: refused, and the whole bisection gives the committed
+# figure (scripts/char.tcl bisectcheck)
+CHAR_BISECT_CELL   := $(LIB)__srdfrtp_1
+CHAR_BISECT_CORNER := tt_025C_1v80
+$(R)/char/bisectcheck.txt: $(CB)/ext/$(CHAR_BISECT_CELL).rc.spice $(B)/gds/$(CHAR_BISECT_CELL).gds lib/$(LIB)__$(CHAR_BISECT_CORNER).lib $(CHAR_SRC)
+	mkdir -p $(dir $@)
+	$(CHAR_ENV) $(TCLSH) scripts/char.tcl bisectcheck $(CHAR_BISECT_CELL) $(CHAR_BISECT_CORNER) $(abspath $(B)/gds/$(CHAR_BISECT_CELL).gds) $(abspath $<) $(abspath lib/$(LIB)__$(CHAR_BISECT_CORNER).lib) $(abspath $@)
 
 # RC extraction for characterisation, in a directory of its own (no race with
 # the LVS or simulation extractions of the same cell)

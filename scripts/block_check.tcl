@@ -295,12 +295,13 @@ proc ::blk::standby {ext top corner outdir out} {
   ::icary::writefile $simnet $net
   # sources
   set ins [lsearch -all -inline -regexp $tp {^in\d+$}]
-  # (the whole kit library: the extracted kit cells hold a diode and poly
-  # resistors, outside ::icary::tools::models)
-  set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+  # the section's MOSFET models, binned for the block's devices (the
+  # extracted block holds MOSFETs only; anything else would fail loudly as
+  # an unknown subcircuit): the whole library took 50 s a deck to load
+  set lib [::icary::tools::models $model [list $simnet]]
   set hold [expr {[info exists ::env(ICARY_STANDBY_HOLD_ON)] && $::env(ICARY_STANDBY_HOLD_ON)}]
   set head "* ICARY block standby: $top at $corner (scripts/block_check.tcl)\n"
-  append head ".lib \"$lib\" $model\n.include \"$simnet\"\n.temp $temp\n"
+  append head ".include \"$lib\"\n.include \"$simnet\"\n.temp $temp\n"
   append head ".option gmin=1e-15 noinit\n"
   append head "X1 [join $tp { }] vpwr_virt $top\n"
   append head "VK KAPWR 0 $vdd\nVG VGND 0 0\n"

@@ -8,6 +8,7 @@
 #   tclsh scripts/char.tcl resim-summary REPORT MUTDIR REGENDIR RESIMFILE...
 #   tclsh scripts/char.tcl kitcompare OUT LIB DATDIR
 #   tclsh scripts/char.tcl staseq REPORT LIB HSLIB NETLIST
+#   tclsh scripts/char.tcl bisectcheck CELL CORNER GDS RCNETLIST LIB OUT
 # Exit 1 on any error (message on stderr).
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require icary
@@ -381,6 +382,44 @@ proc ::charmain::staseq_eval {lib hslib netlist dir ref} {
   return [dict create ok [expr {![llength $why] && $n == 4}] text $t why $why]
 }
 
+# bisectcheck: the method check of the searches' hints (tcl/icary/char.tcl
+# _bisect) on one cell: every search of CELL at CORNER run with the
+# committed answer (LIB) moved by one grid step, alternately up and down:
+# the two runs of each damaged hint must refuse it, the bisection then runs
+# whole, and its answer must be the committed one -- so the full search
+# (the method without hints) gives the committed figures, which make test's
+# hinted characterisation gives too (libcheck, committed == regenerated).
+proc ::charmain::bisectcheck {cell corner gds rc lib out} {
+  set h [::icary::char::hints $cell $corner $lib]
+  if {![dict size $h]} { return -code error "bisectcheck: $lib holds no constraint or pulse width of $cell" }
+  set shift {}
+  set i 0
+  foreach what [lsort [dict keys $h]] { dict set shift $what [expr {$i % 2 ? -1 : 1}]; incr i }
+  set dir [file dirname [file normalize $out]]
+  set r [::icary::char::searches $cell $corner $rc $gds $dir [dict create hints $h hintshift $shift] bisectcheck]
+  set ok 1
+  set L {}
+  foreach what [lsort [dict keys $h]] {
+    set c [::icary::char::_n [dict get $h $what]]
+    if {![dict exists $r $what]} {
+      set ok 0
+      lappend L [format "%-11s %10s %5s %10s %4s %s" $what $c [dict get $shift $what] - - "not searched"]
+      continue
+    }
+    set f [::icary::char::_n [dict get $r $what value]]
+    set u [dict get $r $what used]
+    set good [expr {$f eq $c && !$u}]
+    if {!$good} { set ok 0 }
+    lappend L [format "%-11s %10s %5s %10s %4s %s" $what $c [format %+d [dict get $shift $what]] $f $u [expr {$good ? "ok" : ($u ? "damaged hint taken" : "differs from the committed figure")}]]
+  }
+  set t "verdict [expr {$ok ? "pass" : "fail"}]\ncell $cell\ncorner $corner\n"
+  append t "# each search with the committed answer moved by one grid step (shift): the hint must be refused\n"
+  append t "# (used 0), the whole bisection run, and its answer must be the committed figure (ns)\n"
+  append t [format "%-11s %10s %5s %10s %4s %s\n" search committed shift found used check]
+  append t "[join $L \n]\n"
+  ::icary::writefile $out $t
+}
+
 proc ::charmain::kitcompare {out lib datdir} {
   source [file join $::icary::root scripts kitcompare.tcl]
   ::icary::writefile $out [::kitcompare::report $lib $datdir]
@@ -388,7 +427,7 @@ proc ::charmain::kitcompare {out lib datdir} {
 
 set cmd [lindex $argv 0]
 if {[info commands ::charmain::$cmd] eq "" || $cmd eq ""} {
-  puts stderr "usage: tclsh scripts/char.tcl extract|cell|merge|libcheck|resim|resim-summary|kitcompare|staseq ..."
+  puts stderr "usage: tclsh scripts/char.tcl extract|cell|merge|libcheck|resim|resim-summary|kitcompare|staseq|bisectcheck ..."
   exit 2
 }
 try {

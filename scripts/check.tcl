@@ -9,7 +9,7 @@ package require icary
 source [file join $::icary::root cells cells.tcl]
 
 proc usage {} {
-  return "usage: tclsh scripts/check.tcl magic-drc|klayout-drc|lvs|cuts|minedges|wellbias GDS TOP REPORT"
+  return "usage: tclsh scripts/check.tcl magic-drc|klayout-drc|lvs|cuts|minedges|wellbias GDS TOP REPORT\n       tclsh scripts/check.tcl klayout-drc-batch GDS TOP REPORT ..."
 }
 
 # The rule mode a layout was drawn in: every generator writes it beside
@@ -104,6 +104,24 @@ proc table {d} {
   return $s
 }
 
+# klayout-drc-batch GDS TOP REPORT ...: klayout-drc of every triple in one
+# KLayout process (the reports as klayout-drc writes them)
+if {[lindex $argv 0] eq "klayout-drc-batch"} {
+  set trip [lrange $argv 1 end]
+  if {![llength $trip] || [llength $trip] % 3} { puts stderr "usage: tclsh scripts/check.tcl klayout-drc-batch GDS TOP REPORT ..."; exit 2 }
+  try {
+    set jobs [lmap {gds top report} $trip {list $gds $report.lyrdb $top}]
+    set res [::icary::tools::klayout_drc_batch $jobs]
+    foreach {gds top report} $trip r $res {
+      ::icary::writefile $report "total [dict get $r total]\n[table [dict get $r rules]]"
+    }
+  } on error {m} {
+    puts stderr "check.tcl klayout-drc-batch: $m"
+    foreach {gds top report} $trip { file delete -force $report }
+    exit 1
+  }
+  exit 0
+}
 if {[llength $argv] != 4} { puts stderr [usage]; exit 2 }
 lassign $argv action gds top report
 try {

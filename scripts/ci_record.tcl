@@ -50,13 +50,23 @@ lassign [step [file join $work test.log] taskset -c $cpus bash [file join $clone
 set tail [lindex [split [string trimright [::icary::readfile [file join $work test.log]]] \n] end]
 set clean [expr {[string trim [exec git -C $clone status --porcelain]] eq "" ? "yes" : "no"}]
 set stages [::icary::readfile [file join $clone build ci-times.txt]]
+set load1 [lindex [split [::icary::readfile /proc/loadavg]] 0]
+# the clone's cost report: its stages (wall and CPU) and its summary by area
+set costf [file join $clone build ci-cost.txt]
+set cost [expr {[file isfile $costf] ? [::icary::cost::summary [::icary::readfile $costf]] : ""}]
 
 set L [list "# reports/ci-times.txt -- the CI run measured on a clean clone (make ci-record," \
     "# scripts/ci_record.tcl): git clone of HEAD, the shared folder beside it, empty HOME," \
     "# pinned to $ncpu cores (taskset -c $cpus), JOBS=$ncpu: make, then .ci/run (make test)." \
     "# Stage times of make test (the clone's build/ci-times.txt):"]
 foreach l [split [string trimright $stages] \n] { lappend L "  $l" }
-lappend L "" "commit $commit" "cores $ncpu" "nproc [exec nproc]" "load_at_start $load" \
+if {$cost ne ""} {
+  lappend L "# What the run cost (the clone's build/ci-cost.txt, scripts/costsh and" \
+      "# tcl/icary/cost.tcl): each stage's wall and CPU seconds, and the make targets" \
+      "# that ran a tool summed by area (CPU: user + system seconds of all they ran)."
+  foreach l [split [string trimright $cost] \n] { lappend L $l }
+}
+lappend L "" "commit $commit" "cores $ncpu" "nproc [exec nproc]" "load_at_start $load" "load_at_end $load1" \
     "make_s [format %.0f $t1]" "make_test_s [format %.0f $t2]" \
     "clean_clone_s [format %.0f [expr {$t1 + $t2}]]" \
     "clean_clone_min [format %.1f [expr {($t1 + $t2) / 60.0}]]" \

@@ -37,6 +37,7 @@ set rows [list \
   "standby controller ignoring the canaries" $R/loop/sky130_icary_sc_hsr__srdfxtp_1.tt_025C.txt "closed loop (core held)" {bottom_held 0} {\n(bottom_settle [^\n]+)} \
   "Liberty delay halved"                     $R/char/resim.txt               "re-simulation" {mutant_caught 1} {\n(mutant [^\n]+)} \
   "Liberty number halved / brace removed"    $R/char/libcheck.txt            "equality, OpenSTA, yosys" {mutant_number equality_caught 1} {(mutant_syntax [^\n]+)} \
+  "search hints moved one grid step"         $R/char/bisectcheck.txt         "hint verification" {verdict pass} {\n(setup_rise[^\n]+)} \
   "block: routing on the kit's wrong layers" $BB/mut-layers.txt              "layer check" {verdict fail} {\n(shapes[^\n]*|[^\n]*68/20[^\n]*)} \
   "block: met1 gap 0.10 um"                  $BB/mut-drc-klayout.txt         "KLayout DRC" {verdict fail} {(rule [^\n]+)} \
   "block: met1 gap 0.10 um"                  $BB/mut-drc-magic.txt           "Magic DRC"   {verdict fail} {(total \d+)} \

@@ -416,6 +416,57 @@ test char-seq-unit-4 {the seq deck: PWL sources, .ic on the storage nodes (no ui
        [regexp -all {\nwhile n < } $d] [regexp {\noption method=gear\n} $d] [regexp -all {\nmeas tran r\d+_ik find i\(vkap\)} $d]
 } -result {4 1 9 1 14}
 
+# the searches' hints (_bisect, _hintpath, hints): the committed answer's
+# last passing and failing points of the bisection, as the loop computes
+# them; a hint off the grid, at the bracket's ends or printing otherwise is
+# not used; the deck tries it before its loop; the method check refuses
+# damaged hints and finds the committed figures by the whole search
+test char-hint-1 {hint path: the bisection's own floats for a grid hint, both neighbours; none off the grid or at the ends} -body {
+  # the loop: lo -8e-10, hi 8e-10, 7 halvings
+  set lo -8e-10; set hi 8e-10
+  set want {}
+  foreach k {20 64 100} {
+    set L $lo; set H $hi; set ilo 0; set ihi 128
+    for {set i 0} {$i < 7} {incr i} {
+      set mid [expr {($L + $H) / 2}]
+      set im [expr {($ilo + $ihi) / 2}]
+      if {$im >= $k} { set H $mid; set ihi $im } else { set L $mid; set ilo $im }
+    }
+    lappend want [expr {$H * 1e9}] [list [format %.17g $H] [format %.17g $L]]
+  }
+  set got {}
+  foreach {h path} $want { lappend got [expr {[::icary::char::_hintpath $lo $hi 7 $h] eq $path}] }
+  lappend got [::icary::char::_hintpath $lo $hi 7 0.0130] [::icary::char::_hintpath $lo $hi 7 -0.7875] \
+      [::icary::char::_hintpath $lo $hi 7 0.8] [llength [::icary::char::_hintpath $lo $hi 7 0.0125 1]] \
+      [llength [::icary::char::_hintpath $lo $hi 7 0.7875 1]]
+} -result {1 1 1 {} {} {} 2 0}
+
+test char-hint-2 {hints: the constraints and pulse widths of a cell from the committed library; none with ICARY_CHAR_HINTS=0 or for a cell not there} -body {
+  set h [::icary::char::hints sky130_icary_sc_hsr__srdfrtp_1 tt_025C_1v80]
+  set ::env(ICARY_CHAR_HINTS) 0
+  set off [::icary::char::hints sky130_icary_sc_hsr__srdfrtp_1 tt_025C_1v80]
+  unset ::env(ICARY_CHAR_HINTS)
+  list [lsort [dict keys $h]] $off [::icary::char::hints nokit_cell tt_025C_1v80] \
+      [::icary::char::hints sky130_icary_sc_hsr__srdfrtp_1 tt_025C_1v80 [file join $::t::root nokit.lib]]
+} -result {{hold_fall hold_rise mpw_high mpw_low mpw_reset recovery removal setup_fall setup_rise} {} {} {}}
+
+test char-hint-3 {the seq deck tries each committed answer (two runs) before its bisection loop; a damaged hint shifts both points} -body {
+  set cell sky130_icary_sc_hsr__srdfrtp_1
+  set info [::icary::char::cellinfo $cell]
+  set h [::icary::char::hints $cell tt_025C_1v80]
+  lassign [::icary::char::seqplan $info tt_025C_1v80 {} {searches 1}] t
+  lassign [::icary::char::seqplan $info tt_025C_1v80 {} [list searches 1 hints $h hintshift {setup_rise 1}]] t2
+  lassign [::icary::char::seqplan $info tt_025C_1v80 {} {searches 1 hints {}}] t3
+  list [regexp -all {\n\* the committed answer [^\n]*: its last passing} $t] [regexp -all {\nwhile n < 7\n} $t] \
+      [regexp -all {shifted by 1 grid steps} $t2] [regexp -all {committed answer} $t3] [regexp -all {\nalter c_q} $t] [regexp -all {leak|method=gear} $t]
+} -result {9 9 1 0 28 0}
+
+test char-hint-4 {method check: every damaged hint refused, the whole bisection gives the committed figure (build/reports/char/bisectcheck.txt)} -body {
+  ::t::need build/reports/char/bisectcheck.txt
+  set t [::icary::readfile [file join $::t::B reports char bisectcheck.txt]]
+  list [lindex [split $t \n] 0] [regexp -all -line {^\S+\s+\S+\s+[-+]1\s+\S+\s+0 ok$} $t]
+} -result {{verdict pass} 9}
+
 # ------------------------------------------------------------------ retention flip-flops: Liberty
 
 test char-seq-1 {flip-flops: ff group from the definition, retention_cell, SLEEP_B retention_pin (save_restore, "1") and always_on, KAPWR backup_power, VPWR primary_power, CLK clock} -body {

@@ -153,14 +153,17 @@ test dcop-4.3 {reducer: a netlist without the cell's .subckt is an error} -body 
 } -returnCodes error -result {::icary::dcop::reduce: FILE has no .subckt c}
 
 # ---- the deck
+# (a netlist file the deck's models are binned for: one device)
+set ::t::op::net [file join $::t::B tmp dcop net.spice]
+::icary::writefile $::t::op::net "* one device\nX1 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
 
 test dcop-5.1 {deck: the bench, the instance in port order, the nodeset of the stored state at the deck's level} -body {
-  set t [::icary::dcop::deck $::t::op::rtp tt_025C /x/net.spice {VGND VPWR VPB VNB KAPWR CLK D SLEEP_B Q RESET_B} {CLK 1 D 0 RESET_B 1} 0 0.1 {0.095 0.09}]
+  set t [::icary::dcop::deck $::t::op::rtp tt_025C $::t::op::net {VGND VPWR VPB VNB KAPWR CLK D SLEEP_B Q RESET_B} {CLK 1 D 0 RESET_B 1} 0 0.1 {0.095 0.09}]
   lmap l [split $t \n] { expr {[regexp {^(V|x1 |\.nodeset|\.option|\.temp|alter)} $l] ? $l : [continue]} }
 } -result {{.temp 25} {.option gmin=1e-18 abstol=1e-18 reltol=1e-3 itl2=1000 noinit klu} {VK KAPWR 0 DC 0.095} {VVPWR VPWR 0 DC 0} {VSLEEP_B SLEEP_B 0 DC 0} {VCLK CLK 0 DC 1.8} {VD D 0 DC 0} {VRESET_B RESET_B 0 DC 1.8} {x1 0 VPWR KAPWR 0 KAPWR CLK D SLEEP_B Q RESET_B sky130_icary_sc_hsr__srdfrtp_1} {.nodeset v(x1.qs)=0 v(x1.qbs)=0.1 v(x1.ckn)=0.1 v(x1.cks)=0 v(x1.sb)=0.1 v(x1.rb)=0.1 v(x1.rs)=0.1 v(x1.m)=0 v(x1.mb)=0} {alter VK dc = 0.095} {alter VK dc = 0.09}}
 
 test dcop-5.2 {deck: a port the bench cannot drive is an error} -body {
-  ::icary::dcop::deck $::t::op::rtp tt_025C /x/net.spice {VGND VPWR VPB VNB KAPWR CLK D SLEEP_B Q RESET_B} {CLK 1 D 0} 0 0.1 {0.095}
+  ::icary::dcop::deck $::t::op::rtp tt_025C $::t::op::net {VGND VPWR VPB VNB KAPWR CLK D SLEEP_B Q RESET_B} {CLK 1 D 0} 0 0.1 {0.095}
 } -returnCodes error -result {::icary::dcop::deck: sky130_icary_sc_hsr__srdfrtp_1: port RESET_B is neither a supply, SLEEP_B, a hold input (CLK, D) nor an output; the bench cannot drive it}
 
 # ---- the gate: op figures within opcheck agree of the primary's

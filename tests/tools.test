@@ -359,6 +359,48 @@ test tools-5.0 {models: the MOSFET-only library gives the kit library's currents
   list $bad [expr {[dict get $ms mini tt] * 2 < [dict get $ms full tt]}]
 } -result {{} 1}
 
+# binned models (::icary::tools::binned): a deck on the binned subset gives
+# the same numbers to the last digit as on the whole models_fet (a DC sweep
+# written by wrdata, compared byte for byte), keeps a bin only for the W/L
+# of the netlist's devices, and a device the netlist did not declare fails
+# loudly (no bin), never silently on another bin
+proc ::t_binned_deck {lib file data} {
+  set t "* binned check\n.include \"$lib\"\n.include \"$::T/binned_net.spice\"\n.temp 25\n.option gmin=1e-15\n"
+  append t "VD d 0 1.8\nVG g 0 0\nX1 d g 0 net1\n.control\nset wr_singlescale\ndc VG 0 1.8 0.05\n"
+  append t "wrdata $data i(VD)\n.endc\n.end\n"
+  ::icary::writefile $file $t
+}
+test tools-5.0b {binned models: identical DC sweep data to the last digit, fewer bins, a device outside the netlist fails} -body {
+  set net "* two devices of each polarity\n.subckt net1 d g s\nX1 d g s s sky130_fd_pr__nfet_01v8 w=0.74 l=0.15\n"
+  append net "X2 d g s s sky130_fd_pr__nfet_01v8_lvt w=0.42\n+ l=0.15\nX3 s g d d sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15 nf=2\n.ends\n"
+  ::icary::writefile $::T/binned_net.spice $net
+  set full [::icary::tools::models tt]
+  set bin [::icary::tools::models tt [list $::T/binned_net.spice]]
+  set data {}
+  foreach {tag lib} [list full $full bin $bin] {
+    ::t_binned_deck $lib $::T/binned_$tag.sp $::T/binned_$tag.txt
+    ::icary::tools::ngspice $::T/binned_$tag.sp
+    dict set data $tag [::icary::readfile $::T/binned_$tag.txt]
+  }
+  set fet [lindex [regexp -inline {\.include "([^"]*models_fet_[0-9a-f]+\.spice)"} [::icary::readfile $bin]] 1]
+  set nbins [regexp -all -line {^\.model\s+(nshort|nlowvt|phighvt|pshort)_model\.\d+} [::icary::readfile $fet]]
+  # a device the netlist did not have: W 5 um, no bin kept for it
+  ::icary::writefile $::T/binned_net.spice [string map {w=0.74 w=5} $net]
+  ::t_binned_deck $bin $::T/binned_bad.sp $::T/binned_bad.txt
+  set rc [catch {::icary::tools::ngspice $::T/binned_bad.sp} m]
+  list [expr {[dict get $data full] eq [dict get $data bin] && [string length [dict get $data full]] > 1000}] \
+      [expr {$nbins > 0 && $nbins < 12}] [string match */icary-cache-* $fet] \
+      [expr {[string first $::icary::root $fet] != 0}] $rc
+} -result {1 1 1 1 1}
+
+test tools-5.0c {binned models: the devices of a netlist, continuation lines joined; a W that is not a number keeps every bin} -body {
+  ::icary::writefile $::T/binned_dev.spice "X1 a b c d sky130_fd_pr__nfet_01v8 ad=0.1 w=0.74\n+ l=0.15\nX2 a b c d sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 nf=2\nR1 a b 1k\nXsub a b mycell\n"
+  set d [::icary::tools::devices [list $::T/binned_dev.spice]]
+  set all [::icary::tools::binned [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_fet.spice] [list $::T/binned_dev.spice]]
+  set n [regexp -all -line {^\.model\s+pshort_model\.\d+} [::icary::readfile $all]]
+  list $d [expr {$n >= 40}]
+} -result {{sky130_fd_pr__nfet_01v8 {{0.74 0.15 1}} sky130_fd_pr__pfet_01v8 {{* 0.15 2}}} 1}
+
 test tools-5.1 {ngspice: RC deck, RESULT line parsed} -body {
   set deck $::T/sim/rc_ok.sp
   ::icary::writefile $deck [string map {@MEAS@ "" @ECHO@ ""} $::RCDECK]

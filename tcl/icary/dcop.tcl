@@ -316,7 +316,7 @@ proc ::icary::dcop::deck {cell corner net ports inputs state top levels {res dec
   set dc [config dc]
   set pins [dict get [::icary::sim::cellinfo $cell] pins]
   set s "* ICARY dcop: $cell at $corner, stored $state, nodeset at [_g $top] V (written by tcl/icary/dcop.tcl)\n"
-  append s ".include \"[::icary::tools::models [dict get $c section]]\"\n"
+  append s ".include \"[::icary::tools::models [dict get $c section] [list $net]]\"\n"
   append s ".include \"$net\"\n"
   append s ".temp [dict get $c temp]\n"
   append s ".option gmin=[dict get $dc gmin] abstol=[dict get $dc abstol] reltol=[dict get $dc reltol] itl2=[dict get $dc itl2] noinit klu\n"

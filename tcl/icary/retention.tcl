@@ -232,12 +232,15 @@ proc ::icary::ret::tranopts {} { return [dict merge [config dc] [config tran sol
 
 #   opts: the solver settings (default char/retention.tcl dc); with mm 1
 #   the section's mismatch models (<section>_mm), with seed their seed.
-proc ::icary::ret::_head {title corner rc {opts ""}} {
+#   The models are binned (::icary::tools::models) for the netlists
+#   binfrom (default: rc).
+proc ::icary::ret::_head {title corner rc {opts ""} {binfrom ""}} {
   set c [corner $corner]
   if {$opts eq ""} { set opts [config dc] }
   set sec [dict get $c section]
   if {[dict exists $opts mm] && [dict get $opts mm]} { append sec _mm }
-  set lib [::icary::tools::models $sec]
+  if {$binfrom eq ""} { set binfrom [expr {$rc eq "" ? {} : [list $rc]}] }
+  set lib [::icary::tools::models $sec $binfrom]
   set s "* $title (written by tcl/icary/retention.tcl)\n"
   append s ".include \"$lib\"\n"
   if {$rc ne ""} { append s ".include \"$rc\"\n" }
@@ -546,7 +549,7 @@ proc ::icary::ret::_floordeck {cell ci corner rc vret datafile {above ""} {below
   if {$below eq ""} { set below $below0 }
   set flo [_g [expr {max($fstep, $vret - $below)}]]
   set fhi [_g [expr {$vret + $above}]]
-  set s [_head "storage-loop floor: $cell at $corner" $corner ""]
+  set s [_head "storage-loop floor: $cell at $corner" $corner "" "" [list $rc]]
   append s "VK KAPWR 0 $fhi\nVF FRAC 0 0\nBIN in 0 V=v(FRAC)*v(KAPWR)\n"
   append s [_openloop $devs $a $b]
   append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"

@@ -233,10 +233,11 @@ proc ::icary::sim::ports {spice top} {
 
 proc ::icary::sim::_g {v} { return [format %.6g $v] }
 
-# deck header: models, temperature, the RC netlist
-proc ::icary::sim::_head {top corner rc {extra ""}} {
+# deck header: models (binned for the RC netlist and the other netlists
+# the deck includes, MORE), temperature, the RC netlist
+proc ::icary::sim::_head {top corner rc {extra ""} {more {}}} {
   set c [corner $corner]
-  set lib [::icary::tools::models [dict get $c model]]
+  set lib [::icary::tools::models [dict get $c model] [list $rc {*}$more]]
   set s "* ICARY post-layout simulation: $top at $corner (written by tcl/icary/sim.tcl)\n"
   append s ".include \"$lib\"\n"
   append s ".include \"$rc\"\n"
@@ -487,7 +488,7 @@ proc ::icary::sim::_switch {top ci rc corner dir} {
   foreach line [split $text \n] {
     if {[regexp {^X\S*\s.*pfet\S*\s.*\mw=(\S+)} $line -> fw]} { set w [expr {$w + $fw}]; incr nf }
   }
-  set s [_head $top $corner $rc " gmin=$gmin"]
+  set s [_head $top $corner $rc " gmin=$gmin" [list [file join $dir schematic.spice]]]
   append s ".include \"[file join $dir schematic.spice]\"\n"
   append s "Vkap KAPWR 0 $vdd\nVsleep SLEEP 0 0\n"
   append s "Vvpwr VPWR 0 [_g [expr {$vdd - $vds_on}]]\nVvsch VSCH 0 [_g [expr {$vdd - $vds_on}]]\n"

@@ -44,14 +44,30 @@ proc ::icary::tools::_pdk {who rel} {
 #   The path of a MOSFET-only model file for one section (tt, ss, ...) of
 #   the kit's combined sky130.lib.spice, to .include: the section's .param
 #   lines and its .include lines of continuous/parameters_*, models_global
-#   and models_fet, by absolute path into $PDK_ROOT (nothing of the kit is
-#   copied); the bjt, diode, resistor, capacitor and legacy (corners/,
-#   rescap/) includes are left out.  ngspice spends about 5 s a deck on the
-#   whole library (and 1 s on a .lib file holding every section), 0.1 s on
-#   this file, with the same device currents (tests/tools.test).  A netlist
-#   with a device outside models_fet fails loudly (unknown subcircuit).
-#   Written once, atomically, to build/models/sky130_fet_<section>.spice.
-proc ::icary::tools::models {section} {
+#   and models_fet, by absolute path into $PDK_ROOT; the bjt, diode,
+#   resistor, capacitor and legacy (corners/, rescap/) includes are left
+#   out.  ngspice spends about 5 s a deck on the whole library (and 1 s on a
+#   .lib file holding every section), 0.1 s on this file, with the same
+#   device currents (tests/tools.test).  A netlist with a device outside
+#   models_fet fails loudly (unknown subcircuit).  Written once,
+#   atomically, to build/models/sky130_fet_<section>.spice.
+#   NETLISTS (optional): the netlists the deck includes.  models_fet is
+#   then replaced by its binned subset (::icary::tools::binned): in each
+#   device subcircuit only the .model bins whose W/L box holds a device of
+#   that name in the netlists.  Every subcircuit instance expands every bin
+#   of its subcircuit (the bins' rsh and the instance's delvto depend on
+#   its W, L and nf), 48 a device, and ngspice re-processes each copy at
+#   every analysis: on the whole library a netlist of 44 devices spends
+#   0.5 s loading, the block's 1280 devices 50 s.  The device a bin gives is
+#   the same card either way, so the figures are the same to the last bit
+#   (tests/tools.test compares a DC sweep's data and a transient's results).
+#   The file is build/models/sky130_fet_<section>_<key>.spice, the subset
+#   outside the repository (::icary::tools::cachedir).  A mismatch section
+#   (<section>_mm) is never binned: its Monte-Carlo draws (AGAUSS in the
+#   device subcircuits) came out in another order with fewer bins, and the
+#   seeded samples of reports/mismatch-ci.txt moved (srdfxtp_1 hold-1 mean
+#   72.5 -> 66.5 mV); the samples must stay those of the seed.
+proc ::icary::tools::models {section {netlists {}}} {
   set who ::icary::tools::models
   set src [_pdk $who libs.tech/combined/sky130.lib.spice]
   set dir [file dirname $src]
@@ -59,6 +75,7 @@ proc ::icary::tools::models {section} {
   set in 0
   set found 0
   set secs {}
+  set fet ""
   foreach line [split [::icary::readfile $src] \n] {
     if {[regexp {^\.lib\s+(\S+)\s*$} $line -> sec]} {
       lappend secs $sec
@@ -70,15 +87,148 @@ proc ::icary::tools::models {section} {
     if {!$in} continue
     if {[regexp {^\.param\s} $line]} { append t "$line\n"; continue }
     if {[regexp {^\.include\s+(continuous/(parameters_[a-z_]+|models_global|models_fet)\.spice)\s*$} $line -> rel]} {
-      append t ".include \"[file join $dir $rel]\"\n"
+      set path [file join $dir $rel]
+      if {[llength $netlists] && [string match */models_fet.spice $rel] && ![string match *_mm $section]} {
+        set path [binned $path $netlists]
+        set fet [file rootname [file tail $path]]
+      }
+      append t ".include \"$path\"\n"
     }
   }
   if {!$found} {
     ::icary::fail [list TOOLS MODELS $section] "$who: no section \"$section\" in $src; allowed: [join $secs {, }]"
   }
-  set out [file join $::icary::root build models sky130_fet_$section.spice]
+  set name sky130_fet_$section
+  if {$fet ne ""} { append name _[lindex [split $fet _] end] }
+  set out [file join $::icary::root build models $name.spice]
   if {![file isfile $out] || [::icary::readfile $out] ne $t} { ::icary::writefile $out $t }
   return $out
+}
+
+# ::icary::tools::cachedir --  a folder outside the repository for files
+#   derived from the kit at run time (a filtered copy of kit text must not
+#   lie in the project's tree): $ICARY_CACHE, else icary-cache-<user> in
+#   $TMPDIR or /tmp.  Files there are named by their content and written
+#   atomically, so parallel jobs and clones can share it.
+proc ::icary::tools::cachedir {} {
+  if {[info exists ::env(ICARY_CACHE)] && $::env(ICARY_CACHE) ne ""} {
+    set d $::env(ICARY_CACHE)
+  } else {
+    set tmp [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    set d [file join $tmp icary-cache-$::tcl_platform(user)]
+  }
+  file mkdir $d
+  return [file normalize $d]
+}
+
+# ::icary::tools::devices --  the kit devices of netlist files: dict
+#   subckt -> list of {w l nf} (numbers as written, microns), from every
+#   instance line (X...) whose subcircuit is sky130_fd_pr__*; "*" for w or
+#   l when a value is not a plain number (every bin is kept then).
+proc ::icary::tools::devices {netlists} {
+  set devs [dict create]
+  foreach nl $netlists {
+    set text [string map [list "\n+" " "] [::icary::readfile $nl]]
+    foreach l [split $text \n] {
+      if {![regexp -nocase {^\s*x} $l]} continue
+      set toks [regexp -all -inline {\S+} $l]
+      set m ""
+      set p [dict create w * l * nf 1]
+      foreach tk [lrange $toks 1 end] {
+        if {[regexp {^([A-Za-z_]+)=(.*)$} $tk -> k v]} {
+          set k [string tolower $k]
+          if {$k in {w l nf}} { dict set p $k [expr {[string is double -strict $v] ? $v : "*"}] }
+        }
+      }
+      # the subcircuit: the last token that is not a parameter
+      foreach tk [lreverse [lrange $toks 1 end]] {
+        if {![string match *=* $tk]} { set m $tk; break }
+      }
+      if {![string match -nocase sky130_fd_pr__* $m]} continue
+      dict lappend devs $m [list [dict get $p w] [dict get $p l] [dict get $p nf]]
+    }
+  }
+  dict for {m v} $devs { dict set devs $m [lsort -unique $v] }
+  return $devs
+}
+
+# ::icary::tools::_fetindex --  models_fet.spice as a list of pieces
+#   {text subckt lmin lmax wmin wmax} (bounds "" for anything but a .model
+#   card inside a subcircuit with all four), read once a process.
+proc ::icary::tools::_fetindex {file} {
+  variable fetindex
+  if {[info exists fetindex($file)]} { return $fetindex($file) }
+  set lines [split [::icary::readfile $file] \n]
+  set pieces {}
+  set sub ""
+  set n [llength $lines]
+  set i 0
+  set plain {}
+  while {$i < $n} {
+    set l [lindex $lines $i]
+    if {[regexp -nocase {^\.model\s} $l] && $sub ne ""} {
+      if {[llength $plain]} { lappend pieces [list [join $plain \n] $sub {} {} {} {}]; set plain {} }
+      set card [list $l]
+      incr i
+      while {$i < $n && [string index [lindex $lines $i] 0] eq "+"} { lappend card [lindex $lines $i]; incr i }
+      set txt [join $card \n]
+      set b {}
+      foreach k {lmin lmax wmin wmax} {
+        if {[regexp -nocase "\\m$k\\s*=\\s*(\[-+0-9.eE\]+)" $txt -> v] && [string is double -strict $v]} { lappend b $v }
+      }
+      if {[llength $b] != 4} { set b {{} {} {} {}} }
+      lappend pieces [list $txt $sub {*}$b]
+      continue
+    }
+    if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> s]} { set sub $s }
+    if {[regexp -nocase {^\.ends} $l]} { set sub "" }
+    lappend plain $l
+    incr i
+  }
+  if {[llength $plain]} { lappend pieces [list [join $plain \n] "" {} {} {} {}] }
+  set fetindex($file) $pieces
+  return $pieces
+}
+
+# ::icary::tools::binned --
+#   The binned subset of models_fet.spice (FILE) for the devices of
+#   NETLISTS: every line kept but the .model cards of a device subcircuit
+#   whose W/L box (lmin <= L <= lmax, wmin <= W <= wmax, bounds widened by
+#   1e-9 relative; W the drawn width and the width per finger, microns
+#   scaled by 1e-6 as the kit's .option scale) holds no device of that
+#   subcircuit: a superset of the bins ngspice can pick, in the kit's
+#   order.  A subcircuit no netlist uses keeps no bin; one with a device
+#   whose W or L is not a number keeps all.  Returns the path of the file
+#   in cachedir (named by a CRC of its text; written atomically, reused
+#   when its text is the same).
+proc ::icary::tools::binned {file netlists} {
+  set devs [devices $netlists]
+  set out {}
+  set kept 0
+  foreach pc [_fetindex $file] {
+    lassign $pc txt sub lmin lmax wmin wmax
+    if {$lmin eq ""} { lappend out $txt; continue }
+    set keep 0
+    if {[dict exists $devs $sub]} {
+      foreach d [dict get $devs $sub] {
+        lassign $d w l nf
+        if {$w eq "*" || $l eq "*"} { set keep 1; break }
+        set L [expr {$l * 1e-6}]
+        foreach W [list [expr {$w * 1e-6}] [expr {$w * 1e-6 / max(1.0, double($nf))}]] {
+          if {$L >= $lmin * (1 - 1e-9) && $L <= $lmax * (1 + 1e-9) && $W >= $wmin * (1 - 1e-9) && $W <= $wmax * (1 + 1e-9)} {
+            set keep 1
+          }
+        }
+        if {$keep} break
+      }
+    }
+    if {$keep} { lappend out $txt; incr kept }
+  }
+  set text "* binned subset of $file for [dict size $devs] device types, $kept bins (::icary::tools::binned)\n[join $out \n]\n"
+  set crc [format %08x [zlib crc32 $text]]
+  set path [file join [cachedir] models_fet_$crc.spice]
+  if {![file isfile $path] || [::icary::readfile $path] ne $text} { ::icary::writefile $path $text }
+  return $path
 }
 
 # _infile --  normalize an input file argument; fail if unreadable.
@@ -156,7 +306,29 @@ proc ::icary::tools::_run {who cmd log {envs {}} {cwd ""}} {
   }
   set ms [expr {[clock milliseconds] - $t0}]
   if {$log ne ""} { ::icary::writefile $log $out\n }
+  _costline $cmd $cwd $t0 $ms
   return [dict create rc $rc out $out ms $ms]
+}
+
+# _costline --  under make test (ICARY_COSTLOG and ICARY_COST_TARGET, set
+# by scripts/costsh) append "tool TARGET NAME START END DIR LASTARG" for a
+# tool run: which make target ran which tool and for how long (the cost
+# report, scripts/cost.tcl; make bench re-runs the slowest ngspice decks).
+proc ::icary::tools::_costline {cmd cwd t0 ms} {
+  if {![info exists ::env(ICARY_COSTLOG)] || ![info exists ::env(ICARY_COST_TARGET)]} return
+  set name ""
+  foreach w $cmd {
+    set w [file tail $w]
+    if {$w in {ngspice magic klayout netgen openroad yosys sta iverilog vvp}} { set name $w; break }
+  }
+  if {$name eq ""} return
+  set dir [file normalize [expr {$cwd eq "" ? [pwd] : $cwd}]]
+  set line [format "tool %s %s %.3f %.3f %s %s" $::env(ICARY_COST_TARGET) $name \
+      [expr {$t0 / 1000.0}] [expr {($t0 + $ms) / 1000.0}] $dir [lindex $cmd end]]
+  # one short write with O_APPEND: lines of parallel jobs never interleave
+  set f [open $::env(ICARY_COSTLOG) {WRONLY APPEND CREAT}]
+  puts -nonewline $f "[string map {\n { }} $line]\n"
+  close $f
 }
 
 # _tail --  last n lines of a text (for error messages).
@@ -306,32 +478,62 @@ proc ::icary::tools::_parse_magic_report {who report} {
 # Errors: bad arguments; no lyrdb written; the lyrdb lists no rule categories
 #   ("checked nothing": the deck ran no rules); top_cell mismatch.
 proc ::icary::tools::klayout_drc {gds report {top ""} {thr 2}} {
+  return [lindex [klayout_drc_batch [list [list $gds $report $top]] $thr] 0]
+}
+
+# ::icary::tools::klayout_drc_batch --
+#   klayout_drc of several layouts in one KLayout process
+#   (scripts/klayout_drc_batch.rb runs the deck, as it is, on each in turn:
+#   KLayout's start-up, about 6 s, is paid once).
+# Arguments:
+#   jobs  list of {gds report ?top?} as klayout_drc's arguments
+#   thr   thread count of every run (default 1)
+# Results: list of klayout_drc results, in the order of jobs.
+# Errors: as klayout_drc, for the first job that fails; a report of a job
+#   that failed is not left behind.
+proc ::icary::tools::klayout_drc_batch {jobs {thr 1}} {
   variable last_ms
+  variable scripts
   set who ::icary::tools::klayout_drc
-  set gds [_infile $who gds $gds "a GDS file"]
-  set report [_outfile $who report $report "a .lyrdb report file path"]
-  if {$top ne ""} { _name $who top $top }
+  if {![llength $jobs]} {
+    ::icary::fail [list TOOLS ARG jobs] "$who: no layouts to check"
+  }
   if {![string is integer -strict $thr] || $thr < 1} {
     ::icary::fail [list TOOLS ARG thr] "$who: argument thr=\"$thr\" is not a positive integer"
   }
   set deck [_pdk $who libs.tech/klayout/drc/sky130A_mr.drc]
-  file delete -force $report
-  set tmp $report.tmp[pid].lyrdb
-  file delete -force $tmp
-  set cmd [list klayout -b -r $deck -rd input=$gds -rd report=$tmp \
-      -rd feol=1 -rd beol=1 -rd offgrid=1]
-  if {$top ne ""} { lappend cmd -rd top_cell=$top }
-  lappend cmd -rd thr=$thr
-  set r [_run $who $cmd $report.log]
-  set last_ms(klayout_drc) [dict get $r ms]
-  try {
-    if {![file isfile $tmp]} {
-      ::icary::fail [list TOOLS REPORT MISSING] "$who: KLayout wrote no report for $gds (exit [dict get $r rc]):\n[_tail [dict get $r out]]"
-    }
-    set res [_parse_lyrdb $who $tmp $gds $top]
-    file rename -force $tmp $report
-  } finally {
+  set todo {}
+  set lines {}
+  foreach j $jobs {
+    lassign $j gds report top
+    set gds [_infile $who gds $gds "a GDS file"]
+    set report [_outfile $who report $report "a .lyrdb report file path"]
+    if {$top ne ""} { _name $who top $top }
+    file delete -force $report
+    set tmp $report.tmp[pid].lyrdb
     file delete -force $tmp
+    lappend todo [list $gds $report $top $tmp]
+    lappend lines "$gds $tmp [expr {$top eq "" ? "-" : $top}]"
+  }
+  set jf [lindex $todo 0 1].jobs[pid].txt
+  ::icary::writefile $jf "[join $lines \n]\n"
+  set cmd [list klayout -b -r [file join $scripts klayout_drc_batch.rb] -rd deck=$deck -rd jobs=$jf \
+      -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=$thr]
+  set res {}
+  try {
+    set r [_run $who $cmd [lindex $todo 0 1].log]
+    set last_ms(klayout_drc) [dict get $r ms]
+    foreach t $todo {
+      lassign $t gds report top tmp
+      if {![file isfile $tmp]} {
+        ::icary::fail [list TOOLS REPORT MISSING] "$who: KLayout wrote no report for $gds (exit [dict get $r rc]):\n[_tail [dict get $r out]]"
+      }
+      lappend res [_parse_lyrdb $who $tmp $gds $top]
+    }
+    foreach t $todo { file rename -force [lindex $t 3] [lindex $t 1] }
+  } finally {
+    file delete -force $jf
+    foreach t $todo { file delete -force [lindex $t 3] }
   }
   return $res
 }

@@ -1,0 +1,100 @@
+# cost.test -- the cost report of make test (scripts/costsh, make's shell
+# there, and tcl/icary/cost.tcl): every recipe line logged with its target,
+# times and CPU, the tools a line names found as words only, $(shell ...)
+# left unlogged, a failed line's exit code kept and passed on; the report
+# sums by target and area, lists only targets that ran a tool, holds no
+# absolute path, and a malformed log is an error naming its line.
+# Run: tclsh tests/cost.test
+source [file join [file dirname [file normalize [info script]]] lib testlib.tcl]
+
+namespace eval ::co {
+  variable tmp [file join $::t::B tmp cost]
+  file delete -force $tmp
+  file mkdir $tmp
+  proc err {script} { list [catch {uplevel 1 $script} m] $m }
+  # a scratch Makefile run through scripts/costsh with a cost log
+  proc makerun {mk} {
+    variable tmp
+    set d [file join $tmp mk]
+    file delete -force $d
+    file mkdir $d
+    ::icary::writefile [file join $d Makefile] $mk
+    set log [file join $d cost.log]
+    set env [array get ::env]
+    foreach v {MAKEFLAGS MAKELEVEL MFLAGS} { catch {unset ::env($v)} }
+    set ::env(ICARY_COSTLOG) $log
+    try {
+      set rc [catch {exec make -C $d -j2 SHELL=[file join $::t::root scripts costsh] {.SHELLFLAGS=$@ -eo pipefail -c} 2>@1} out]
+    } finally {
+      array unset ::env ICARY_COSTLOG
+      array set ::env $env
+    }
+    set lines [expr {[file exists $log] ? [split [string trim [::icary::readfile $log]] \n] : {}}]
+    return [list $rc $lines $out]
+  }
+}
+
+test cost-1.1 {costsh: a line per recipe line, the target, CPU ticks of a busy line, tools as whole words, $(shell) unlogged} -body {
+  set mk "X := \$(shell echo x)\nall: busy tools\nbusy:\n\t@i=0; while \[ \$\$i -lt 200000 \]; do i=\$\$((i+1)); done\n"
+  append mk "tools:\n\t@echo magic ngspice > /dev/null; echo mystat nosta > /dev/null\n\t@true\n"
+  lassign [::co::makerun $mk] rc lines
+  set busy [lsearch -inline -index 1 [lmap l $lines {regexp -all -inline {\S+} $l}] busy]
+  set tl [lmap l $lines {expr {[lindex $l 1] eq "tools" ? [lindex $l end] : [continue]}}]
+  list $rc [llength $lines] [lindex $busy 0] [expr {[lindex $busy 4] > 0}] [expr {[lindex $busy 3] > [lindex $busy 2]}] [lsort $tl]
+} -result {0 3 line 1 1 {- ngspice,magic,}}
+
+test cost-1.2 {costsh: a failing line keeps its exit code, logged and passed on to make} -body {
+  lassign [::co::makerun "all:\n\t@exit 3\n"] rc lines
+  list $rc [lindex [regexp -all -inline {\S+} [lindex $lines 0]] 5]
+} -result {1 3}
+
+set ::co::log "line /r/build/char/a.tt.lib 100.0 110.5 850 0 -
+tool /r/build/char/a.tt.lib ngspice 100.1 110.0 /r/build/char/x deck.sp
+line /r/build/char/a.tt.lib 110.5 111.0 20 0 -
+line /r/build/reports/drc/x.magic.txt 101 103 150 0 -
+tool /r/build/reports/drc/x.magic.txt magic 101.5 102.5 /tmp magic.tcl
+line /r/build/gds/foo.gds 99 101 100 0 magic,
+line /r/reports/unmet.txt 120 121 50 0 -
+line /r/build/block/orfs.done 104 130 2600 0 openroad,
+"
+
+test cost-2.1 {parse: per target CPU (ticks / CLK_TCK) and wall summed over its lines, start and end, tools, paths relative} -body {
+  set p [::icary::cost::parse $::co::log /r 100]
+  set a [dict get $p build/char/a.tt.lib]
+  list [lsort [dict keys $p]] [format %.2f [dict get $a cpu]] [format %.2f [dict get $a wall]] \
+      [dict get $a start] [dict get $a end] [dict get $a tools] [dict get $p reports/unmet.txt tools]
+} -result {{build/block/orfs.done build/char/a.tt.lib build/gds/foo.gds build/reports/drc/x.magic.txt reports/unmet.txt} 8.70 11.00 100.0 111.0 ngspice {}}
+
+test cost-2.2 {report: areas summed, only targets that ran a tool, largest CPU first, no absolute path, starts relative to the run} -body {
+  set p [::icary::cost::parse $::co::log /r 100]
+  set t [::icary::cost::report $p 99.0 {checks 31.0 45.0} {{JOBS=2}}]
+  set rows [regexp -all -inline -line {^(characterisation|drc|layout|block|checks|total)\s.*$} $t]
+  set first [lindex [regexp -inline -line {^\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)$} [lindex [split [lindex [regexp -inline {# targets[^\n]*\n[^\n]*\n([^\n]*)} $t] 1] \n] 0]] 1]
+  list [llength [regexp -all -inline -line {^block\s+1\s+26\.0\s+26\.0\s+5\.0\s+31\.0$} $t]] \
+      [llength [regexp -all -inline -line {^total\s+4\s} $t]] [string match *unmet* $t] [string match */r/* $t] \
+      [string match "*# JOBS=2*" $t] [llength [regexp -all -inline -line {^checks\s+31\.0\s+45\.0$} $t]]
+} -result {1 1 0 0 1 1}
+
+test cost-2.3 {report: the summary lines for reports/ci-times.txt} -body {
+  set t [::icary::cost::report [::icary::cost::parse $::co::log /r 100] 99.0 {checks 31.0 45.0}]
+  set s [::icary::cost::summary $t]
+  list [string match "# stages*" $s] [string match "*# summary by area*" $s] [string match "*# targets*" $s] \
+      [llength [regexp -all -inline -line {^area\s} $s]]
+} -result {1 1 0 1}
+
+test cost-2.4 {areas: characterisation, retention, dcop, mismatch, block, drc, lvs by path; other for the rest} -body {
+  lmap t {build/char/x.lib build/reports/retention/a.tt_025C.txt build/reports/retention/a.tt_025C.op.txt \
+      build/reports/retention/sizing_x.txt build/reports/mismatch/tt_025C/0/a.txt build/block/standby-x.txt \
+      build/reports/drc/a.klayout.txt build/reports/lvs/a.txt build/gds/a.gds somewhere/else} {::icary::cost::area $t}
+} -result {characterisation retention dcop retention-sizing mismatch block drc lvs layout other}
+
+test cost-3.1 {parse: a malformed log line is an error naming its line number (damaged logs)} -body {
+  set out {}
+  foreach bad [list "line /r/a 100 x 10 0 -" "tool /r/a ngspice 1 two /d x" "lime /r/a 1 2 3 0 -" "line /r/a 1 2"] {
+    lappend out [lindex [::co::err {::icary::cost::parse "line /r/b 1 2 3 0 -\n$bad\n" /r 100}] 0] \
+        [string match "*line 2*" [lindex [::co::err {::icary::cost::parse "line /r/b 1 2 3 0 -\n$bad\n" /r 100}] 1]]
+  }
+  set out
+} -result {1 1 1 1 1 1 1 1}
+
+::t::finish

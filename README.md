@@ -49,7 +49,9 @@ they lie (`$FLOW_HOME/platforms/sky130hs`); nothing of the kit is copied.
 | sign-off settings | `spec/signoff.tcl` | the five corners (model section, temperature, VDD, RC corner), the block's SDC values, Liberty defaults; `tests/spec.test` compares them with `char/config.tcl`, the Liberty headers, `mk/sim.mk`, `char/retention.tcl`, `block/constraint.sdc`, `block/config.mk` and the STA scripts |
 | the list | `make unmet` -> `reports/unmet.txt` (`tcl/icary/unmet.tcl`) | one row per figure not met (id, key, measured, side, limit, unit, what, source) and per item not built (id, what, source, what is missing); a report that is missing or unreadable fails the run; `make test` runs it last and prints it |
 | release | `make release VERSION=x.y` | refuses, with the row count, while `reports/unmet.txt` holds a row; otherwise tags `vx.y` and packs LEF, Liberty, Verilog, SPICE and GDS under `build/release/x.y/` |
-| CI time | `make ci-record` -> `reports/ci-times.txt` | `make` and `.ci/run` on a clean clone, empty HOME, two cores (`taskset -c 0,1`), timed; its `clean_clone_s` is the CI figure of the list |
+| CI time | `make ci-record` -> `reports/ci-times.txt` | `make` and `.ci/run` on a clean clone, empty HOME, two cores (`taskset -c 0,1`), timed, with the machine's core count and load and the run's cost by area; its `clean_clone_s` is the CI figure of the list |
+| CI cost | `make test` -> `build/ci-cost.txt` (`scripts/costsh`, `tcl/icary/cost.tcl`) | every recipe line of make test runs through `scripts/costsh` (make's shell there), which logs its target, start, end and CPU; the tool runners log which tool each target ran: each stage's wall and CPU seconds, the targets that ran a tool by area (characterisation, retention, DRC, ...) and one by one, with their start and end within the run |
+| benchmark | `make bench` -> `reports/bench.txt` (`scripts/bench.tcl`) | after a make test: the slowest ngspice deck of each kind, copied, run alone and single-threaded three times; minimum, median and maximum wall time, median CPU |
 
 ## Layout of the project
 
@@ -92,7 +94,7 @@ six ngspice runs of 1-7 minutes), `make corners` (`reports/retention-corners.txt
 banks' LEF to `lef/`), `make checks` (every report), `make images`
 (PNGs in `build/images/`, `docs/template.png`, `build/block/icary_block.png`),
 `make test` (timed stages, `build/ci-times.txt`, then `make unmet`, whose list it prints last), `make unmet`,
-`make release VERSION=x.y`, `make ci-record` (the clean-clone CI run on 2 cores, `reports/ci-times.txt`), `make clean`.
+`make release VERSION=x.y`, `make ci-record` (the clean-clone CI run on 2 cores, `reports/ci-times.txt`), `make bench` (`reports/bench.txt`), `make clean`.
 
 ## How a check decides
 
@@ -105,6 +107,20 @@ a met1 gap cut below m1.2 (both decks), the only contact of a drain removed
 (LVS), a relaxed-mode node left with one cut (the cut check); and
 `tests/cases/rows/kittap.tcl` (a kit tap sharing our nwell) fails the well-bias
 check.
+
+## Simulation models
+
+Every ngspice deck includes the MOSFET part of one section of the kit's
+`combined/sky130.lib.spice` (`::icary::tools::models`), binned for the
+deck's netlists: the kit's device subcircuits hold 40-56 `.model` bins each,
+and every instance expands all of them (50 s to load the block's 1280
+devices, 0.5 s for a flip-flop). The binned copy keeps, in each subcircuit,
+only the bins whose W/L box holds a device of the deck, in the kit's order,
+so the device gets the same card and the figures are the same to the last
+digit (`tests/tools.test` compares a DC sweep byte for byte); a device the
+deck did not declare finds no bin and fails loudly. The copy is derived text
+of the kit, so it lives outside the project (`$TMPDIR/icary-cache-<user>`,
+or `$ICARY_CACHE`), named by its content.
 
 ## Tools
 
