@@ -483,20 +483,33 @@ proc ::icary::unmet::probe::k_grep {it} {
 }
 
 # make -- the targets of the Makefile, from make's database (one run)
+# (make's database takes 2 s to print: it is kept a process for the same
+# root and the same Makefile and mk/*.mk -- names, sizes, times)
 proc ::icary::unmet::probe::k_make {it} {
   variable targets
+  variable makedb
   if {![info exists targets]} {
-    set env [array get ::env]
-    foreach v {MAKEFLAGS MAKELEVEL MFLAGS} { catch {unset ::env($v)} }
-    try {
-      catch {exec make -C [dict get $::icary::unmet::o -root] -pRrq -j1 .ICARY_NO_SUCH_TARGET 2>/dev/null} db
-    } finally { array set ::env $env }
-    set targets {}
-    foreach l [split $db \n] {
-      if {[regexp {^([A-Za-z][A-Za-z0-9_.-]*):} $l -> t]} { dict set targets $t 1 }
+    set root [dict get $::icary::unmet::o -root]
+    set stamp [list $root]
+    foreach f [lsort [concat [glob -nocomplain -directory $root Makefile] [glob -nocomplain -directory [file join $root mk] *.mk]]] {
+      lappend stamp $f [file size $f] [file mtime $f]
     }
-    if {![dict exists $targets test]} {
-      return -code error "unmet: make's database lists no target \"test\": the Makefile cannot be read"
+    if {[info exists makedb] && [lindex $makedb 0] eq $stamp} {
+      set targets [lindex $makedb 1]
+    } else {
+      set env [array get ::env]
+      foreach v {MAKEFLAGS MAKELEVEL MFLAGS} { catch {unset ::env($v)} }
+      try {
+        catch {exec make -C $root -pRrq -j1 .ICARY_NO_SUCH_TARGET 2>/dev/null} db
+      } finally { array set ::env $env }
+      set targets {}
+      foreach l [split $db \n] {
+        if {[regexp {^([A-Za-z][A-Za-z0-9_.-]*):} $l -> t]} { dict set targets $t 1 }
+      }
+      if {![dict exists $targets test]} {
+        return -code error "unmet: make's database lists no target \"test\": the Makefile cannot be read"
+      }
+      set makedb [list $stamp $targets]
     }
   }
   if {[dict exists $targets [dict get $it target]]} { return "" }
