@@ -2,7 +2,7 @@
 # the last make test, run alone, single-threaded, RUNS times each, with the
 # minimum, median and maximum wall time and the median CPU time (a
 # benchmark, not a timed test; never part of make test).
-#   tclsh scripts/bench.tcl OUT ?RUNS?
+#   tclsh scripts/bench.tcl OUT ?RUNS? ?LOG?     (LOG: default build/cost/log.txt)
 # The decks come from build/cost/log.txt (make test's cost log: the tool
 # lines of ::icary::tools::_run, kinds by ::icary::cost::area); each deck
 # and the files of its run folder that it names are copied to
@@ -13,14 +13,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require icary
 
-lassign $argv out runs
-if {$out eq ""} { puts stderr "usage: tclsh scripts/bench.tcl OUT ?RUNS?"; exit 2 }
+lassign $argv out runs log
+if {$out eq ""} { puts stderr "usage: tclsh scripts/bench.tcl OUT ?RUNS? ?LOG?"; exit 2 }
 if {$runs eq ""} { set runs 3 }
 if {![string is integer -strict $runs] || $runs < 1 || $runs > 20} {
   puts stderr "bench: RUNS \"$runs\" must be an integer from 1 to 20"
   exit 2
 }
-set log [file join $root build cost log.txt]
+if {$log eq ""} { set log [file join $root build cost log.txt] }
 if {![file isfile $log]} {
   puts stderr "bench: $log is missing: run make test first (it logs every deck it runs)"
   exit 2
@@ -78,7 +78,9 @@ foreach kind [lsort [dict keys $slow]] {
   for {set i 0} {$i < $runs} {incr i} {
     set c0 [childcpu]
     set t0 [clock milliseconds]
+    cd $bdir
     set rc [catch {exec env OMP_NUM_THREADS=1 ngspice -b [file tail $bdeck] >& [file rootname $bdeck].bench.log} m]
+    cd $root
     lappend walls [expr {([clock milliseconds] - $t0) / 1000.0}]
     lappend cpus [expr {[childcpu] - $c0}]
     if {$rc} { puts stderr "bench: $kind: ngspice failed on [rel $bdeck]: $m"; exit 1 }

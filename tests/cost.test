@@ -97,4 +97,34 @@ test cost-3.1 {parse: a malformed log line is an error naming its line number (d
   set out
 } -result {1 1 1 1 1 1 1 1}
 
+# make bench (scripts/bench.tcl): the slowest deck of each kind of a cost
+# log, copied and run alone RUNS times; the run folder of make test is not
+# touched; a bad RUNS is an error naming it and its range
+test cost-4.1 {bench: the slowest deck of each kind, run from a copy, a row with min/median/max; the original run folder untouched} -body {
+  set d [file join $::co::tmp bench run]
+  file delete -force [file join $::co::tmp bench]
+  file mkdir $d
+  set net [file join $d net.spice]
+  ::icary::writefile $net "* rc\nR1 in out 1k\nC1 out 0 1p\n"
+  foreach {n t} {fast 1n slow 5n} {
+    ::icary::writefile [file join $d $n.sp] "* $n\n.include \"$net\"\nV1 in 0 PULSE(0 1 0 1p 1p 1 2)\n.control\ntran 1p $t\nwrdata [file join $d $n.txt] v(out)\n.endc\n.end\n"
+    ::icary::writefile [file join $d $n.txt] "old\n"
+  }
+  set before [file mtime [file join $d slow.txt]]
+  set log [file join $::co::tmp bench log.txt]
+  ::icary::writefile $log "line $::t::root/build/reports/retention/a.txt 1 9 10 0 -\ntool $::t::root/build/reports/retention/a.txt ngspice 1 2 $d fast.sp\ntool $::t::root/build/reports/retention/b.txt ngspice 3 9 $d slow.sp\n"
+  set out [file join $::co::tmp bench bench.txt]
+  set rc [catch {exec [info nameofexecutable] [file join $::t::root scripts bench.tcl] $out 1 $log 2>@1} m]
+  set t [::icary::readfile $out]
+  list $rc [regexp -all -line {^retention\s+1\s+[\d.]+\s+[\d.]+\s+[\d.]+\s+[\d.]+\s+6\.0\s+\S+slow\.sp$} $t] \
+      [::icary::readfile [file join $d slow.txt]] [expr {[file mtime [file join $d slow.txt]] == $before}] \
+      [file exists [file join $::t::B bench retention slow.txt]] [string match "*$::t::root*" $t]
+} -result [list 0 1 "old\n" 1 1 0]
+
+test cost-4.2 {bench: RUNS out of 1..20 or a missing log is an error naming it} -body {
+  set a [catch {exec [info nameofexecutable] [file join $::t::root scripts bench.tcl] [file join $::co::tmp x.txt] 0 2>@1} m1]
+  set b [catch {exec [info nameofexecutable] [file join $::t::root scripts bench.tcl] [file join $::co::tmp x.txt] 3 [file join $::co::tmp nokit.log] 2>@1} m2]
+  list $a [string match {*RUNS "0" must be an integer from 1 to 20*} $m1] $b [string match {*nokit.log is missing*} $m2]
+} -result {1 1 1 1}
+
 ::t::finish
