@@ -105,7 +105,11 @@ mutants: $(MUT_RPT)
 lvs: $(LVS_RPT)
 WELL_RPT := $(R)/wellbias/row_template.txt $(R)/wellbias/row_kittap.txt
 wellbias: $(WELL_RPT)
-checks: drc lvs $(CUT_RPT) $(WELL_RPT) mutants $(CHECK_TARGETS) reports/mutants.txt reports/primitives.txt reports/minedges.txt reports/template-measured.txt
+# (make -j starts prerequisites in the order listed: the longest chains
+# first -- the block's ORFS run and its checks, the characterisation with
+# its 90 s flip-flop decks -- so that the many short jobs fill the cores at
+# the end; build/ci-cost.txt shows each target's start and end)
+checks: block-check $(R)/char/libcheck.txt drc lvs $(CUT_RPT) $(WELL_RPT) mutants $(CHECK_TARGETS) reports/mutants.txt reports/primitives.txt reports/minedges.txt reports/template-measured.txt
 
 # the template's kit: values re-measured from the kit views where they lie
 .PHONY: template-check

@@ -86,8 +86,16 @@ CHAR_FORCE:
 # `make lib`, so a check can never overwrite what it checks).  Full corners:
 # committed == regenerated; the others: the sample cells' regenerated
 # groups must appear in the committed library byte for byte.  The report
-# says which corners were checked which way; its name holds the full set.
-$(R)/char/libcheck.txt: $(foreach k,$(CHAR_CI_FULL),$(CB)/$(LIB)__$(k).lib) $(CHAR_CI_FRAGS) $(wildcard $(CHAR_COMMITTED)) $(CHAR_SRC) CHAR_FORCE
+# says which corners were checked which way.
+# (libcheck.cfg: the corners checked whole and by sample, rewritten only
+# when they change -- make libcheck-all checks every corner whole -- so
+# that an up-to-date report is not made again)
+$(R)/char/libcheck.cfg: CHAR_FORCE
+	@mkdir -p $(dir $@)
+	@printf '%s\n' "full $(CHAR_CI_FULL)" "sample $(CHAR_CI_SAMPLE)" > $@.tmp
+	@if cmp -s $@.tmp $@; then rm $@.tmp; else mv $@.tmp $@; fi
+$(R)/char/libcheck.txt: $(foreach k,$(CHAR_CI_FULL),$(CB)/$(LIB)__$(k).lib) $(CHAR_CI_FRAGS) $(wildcard $(CHAR_COMMITTED)) $(CHAR_SRC) \
+    $(R)/char/libcheck.cfg scripts/char.tcl
 	mkdir -p $(dir $@)
 	$(TCLSH) scripts/char.tcl libcheck $(abspath $@) \
 	  $(foreach k,$(CHAR_CI_FULL),$(k):$(abspath lib/$(LIB)__$(k).lib):$(abspath $(CB)/$(LIB)__$(k).lib)) \

@@ -62,7 +62,13 @@ $(V)/mut_xor_%.txt: tests/cases/mutants-views/xor_%.tcl scripts/xor.tcl cells/ce
 
 $(B)/gds/row_abut.gds: cells/cells.tcl $(DEFS) $(KIT)/lef/sky130_fd_sc_hs_merged.lef
 
-# a picture of every cell (the Makefile draws the layouts it checks)
-images: $(foreach c,$(CELLS),$(B)/images/$(c).png)
+# a picture of every cell (the Makefile draws the layouts it checks), all
+# in one KLayout process; make test draws them (tests/views.test checks them)
+CELL_PNG := $(foreach c,$(CELLS),$(B)/images/$(c).png)
+images: $(CELL_PNG)
+$(CELL_PNG) &: $(CELL_GDS) scripts/klayout_png.rb
+	mkdir -p $(B)/images
+	printf '%s\n' $(foreach c,$(CELLS),"$(abspath $(B)/gds/$(c).gds) $(abspath $(B)/images/$(c).png)") > $(B)/images/cells.jobs
+	$(KLAYOUT) -zz -rd jobs=$(abspath $(B)/images/cells.jobs) -r scripts/klayout_png.rb
 
-CHECK_TARGETS += $(LEF_RPT) $(XOR_RPT)
+CHECK_TARGETS += $(LEF_RPT) $(XOR_RPT) $(CELL_PNG)

@@ -118,13 +118,15 @@ test tools-1.7 {magic_drc: malformed reports are rejected} -body {
 
 # ------------------------------------------------------------ KLayout DRC
 
-test tools-2.1 {klayout_drc: tap|inv_1|tap row is clean} -constraints rows -body {
-  timed klayout_drc/ok {::icary::tools::klayout_drc $::T/row_ok.gds $::T/drc/row_ok.lyrdb row_ok}
+# (both rows in one KLayout process: klayout_drc_batch, as make's batches)
+test tools-2.1 {klayout_drc: tap|inv_1|tap row is clean (a batch of two layouts)} -constraints rows -body {
+  set ::klres [timed klayout_drc/batch {::icary::tools::klayout_drc_batch [list \
+      [list $::T/row_ok.gds $::T/drc/row_ok.lyrdb row_ok] [list $::T/row_bad.gds $::T/drc/row_bad.lyrdb ""]]}]
+  lindex $::klres 0
 } -result {total 0 rules {}}
 
-test tools-2.2 {klayout_drc: met1 sliver in a subcell reported as m1.1} -constraints rows -body {
-  set d [timed klayout_drc/bad {::icary::tools::klayout_drc $::T/row_bad.gds $::T/drc/row_bad.lyrdb}]
-  list $d [file isfile $::T/drc/row_bad.lyrdb] [llength [glob -nocomplain $::T/drc/*.tmp*]]
+test tools-2.2 {klayout_drc: met1 sliver in a subcell reported as m1.1 (the batch's second layout)} -constraints rows -body {
+  list [lindex $::klres 1] [file isfile $::T/drc/row_bad.lyrdb] [llength [glob -nocomplain $::T/drc/*.tmp*]]
 } -result {{total 1 rules {m1.1 1}} 1 0}
 
 test tools-2.3 {klayout_drc: a report with no rule categories means "checked nothing"} -body {
