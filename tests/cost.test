@@ -43,6 +43,12 @@ test cost-1.1 {costsh: a line per recipe line, the target, CPU ticks of a busy l
   list $rc [llength $lines] [lindex $busy 0] [expr {[lindex $busy 4] > 0}] [expr {[lindex $busy 3] > [lindex $busy 2]}] [lsort $tl]
 } -result {0 3 line 1 1 {- ngspice,magic,}}
 
+test cost-1.1b {costsh: an ORFS run (make -f $FLOW_HOME/Makefile) counts as yosys and openroad} -body {
+  set mk "all:\n\t@true make -f \$(FLOW_HOME)/Makefile DESIGN_CONFIG=x\n"
+  lassign [::co::makerun $mk] rc lines
+  list $rc [lindex [regexp -all -inline {\S+} [lindex $lines 0]] end]
+} -result {0 yosys,openroad,}
+
 test cost-1.2 {costsh: a failing line keeps its exit code, logged and passed on to make} -body {
   lassign [::co::makerun "all:\n\t@exit 3\n"] rc lines
   list $rc [lindex [regexp -all -inline {\S+} [lindex $lines 0]] 5]
@@ -56,6 +62,8 @@ tool /r/build/reports/drc/x.magic.txt magic 101.5 102.5 /tmp magic.tcl
 line /r/build/gds/foo.gds 99 101 100 0 magic,
 line /r/reports/unmet.txt 120 121 50 0 -
 line /r/build/block/orfs.done 104 130 2600 0 openroad,
+line /r/build/reports/x/tclonly.txt 104 110 500 0 -
+line /r/build/reports/x/quick.txt 104 105 50 0 -
 "
 
 test cost-2.1 {parse: per target CPU (ticks / CLK_TCK) and wall summed over its lines, start and end, tools, paths relative} -body {
@@ -63,17 +71,18 @@ test cost-2.1 {parse: per target CPU (ticks / CLK_TCK) and wall summed over its 
   set a [dict get $p build/char/a.tt.lib]
   list [lsort [dict keys $p]] [format %.2f [dict get $a cpu]] [format %.2f [dict get $a wall]] \
       [dict get $a start] [dict get $a end] [dict get $a tools] [dict get $p reports/unmet.txt tools]
-} -result {{build/block/orfs.done build/char/a.tt.lib build/gds/foo.gds build/reports/drc/x.magic.txt reports/unmet.txt} 8.70 11.00 100.0 111.0 ngspice {}}
+} -result {{build/block/orfs.done build/char/a.tt.lib build/gds/foo.gds build/reports/drc/x.magic.txt build/reports/x/quick.txt build/reports/x/tclonly.txt reports/unmet.txt} 8.70 11.00 100.0 111.0 ngspice {}}
 
-test cost-2.2 {report: areas summed, only targets that ran a tool, largest CPU first, no absolute path, starts relative to the run} -body {
+test cost-2.2 {report: areas summed, the targets that ran a tool or used 1 s of CPU, largest CPU first, no absolute path, starts relative to the run} -body {
   set p [::icary::cost::parse $::co::log /r 100]
   set t [::icary::cost::report $p 99.0 {checks 31.0 45.0} {{JOBS=2}}]
   set rows [regexp -all -inline -line {^(characterisation|drc|layout|block|checks|total)\s.*$} $t]
   set first [lindex [regexp -inline -line {^\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)$} [lindex [split [lindex [regexp -inline {# targets[^\n]*\n[^\n]*\n([^\n]*)} $t] 1] \n] 0]] 1]
   list [llength [regexp -all -inline -line {^block\s+1\s+26\.0\s+26\.0\s+5\.0\s+31\.0$} $t]] \
-      [llength [regexp -all -inline -line {^total\s+4\s} $t]] [string match *unmet* $t] [string match */r/* $t] \
-      [string match "*# JOBS=2*" $t] [llength [regexp -all -inline -line {^checks\s+31\.0\s+45\.0$} $t]]
-} -result {1 1 0 0 1 1}
+      [llength [regexp -all -inline -line {^total\s+5\s} $t]] [string match *unmet* $t] [string match */r/* $t] \
+      [string match "*# JOBS=2*" $t] [llength [regexp -all -inline -line {^checks\s+31\.0\s+45\.0$} $t]] \
+      [regexp -line {^\s+5\.0\s+6\.0\s+5\.0\s+11\.0\s+-\s+build/reports/x/tclonly\.txt$} $t] [string match *quick* $t]
+} -result {1 1 0 0 1 1 1 0}
 
 test cost-2.3 {report: the summary lines for reports/ci-times.txt} -body {
   set t [::icary::cost::report [::icary::cost::parse $::co::log /r 100] 99.0 {checks 31.0 45.0}]

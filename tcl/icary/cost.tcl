@@ -114,14 +114,23 @@ proc ::icary::cost::_get {res t} {
   return [dict create cpu 0.0 wall 0.0 start "" end "" lines 0 rc 0 tools {} runs {}]
 }
 
+# ::icary::cost::counts --  a target is in the report when it ran a tool
+#   or used at least mincpu seconds of CPU (a script that drives a tool
+#   some other way, or a long Tcl step).
+namespace eval ::icary::cost { variable mincpu 1.0 }
+proc ::icary::cost::counts {d} {
+  variable mincpu
+  return [expr {[llength [dict get $d tools]] || [dict get $d cpu] >= $mincpu}]
+}
+
 # ::icary::cost::byarea --
-#   Sum targets that ran a tool, by area.
+#   Sum the targets that count (counts), by area.
 # Results: list of {area targets cpu wall first last}, by cpu (largest
 #   first); first/last: the earliest start and latest end (absolute).
 proc ::icary::cost::byarea {parsed} {
   set acc [dict create]
   dict for {t d} $parsed {
-    if {![llength [dict get $d tools]]} continue
+    if {![counts $d]} continue
     set a [area $t]
     if {![dict exists $acc $a]} { dict set acc $a [list 0 0.0 0.0 "" ""] }
     lassign [dict get $acc $a] n c w s e
@@ -148,7 +157,8 @@ proc ::icary::cost::report {parsed t0 {stages {}} {head {}}} {
   set L [list "# build/ci-cost.txt -- what make test spent (tcl/icary/cost.tcl, from scripts/costsh's log)"]
   foreach h $head { lappend L "# $h" }
   lappend L "# cpu: user + system seconds of a target's recipe and all it ran; wall: its recipe lines' time;" \
-      "# start, end: seconds from the start of make test.  Only targets that ran a tool are listed."
+      "# start, end: seconds from the start of make test.  Listed: the targets that ran a tool or used" \
+      "# at least [format %g $::icary::cost::mincpu] s of CPU (tools - : a Tcl step)."
   if {[llength $stages]} {
     lappend L "" "# stages" [format "%-18s %9s %9s" stage wall_s cpu_s]
     foreach {st w c} $stages { lappend L [format "%-18s %9.1f %9.1f" $st $w $c] }
@@ -162,17 +172,17 @@ proc ::icary::cost::report {parsed t0 {stages {}} {head {}}} {
     set tc [expr {$tc + $c}]; set tw [expr {$tw + $w}]; incr tn $n
   }
   lappend L [format "%-18s %7d %9.1f %9.1f" total $tn $tc $tw]
-  lappend L "" "# targets that ran a tool, by cpu" \
+  lappend L "" "# targets that ran a tool or used [format %g $::icary::cost::mincpu] s of CPU, by cpu" \
       [format "%9s %9s %8s %8s  %-24s %s" cpu_s wall_s start end tools target]
   set ts {}
   dict for {t d} $parsed {
-    if {[llength [dict get $d tools]]} { lappend ts [list $t [dict get $d cpu]] }
+    if {[counts $d]} { lappend ts [list $t [dict get $d cpu]] }
   }
   foreach p [lsort -real -decreasing -index 1 $ts] {
     set t [lindex $p 0]
     set d [dict get $parsed $t]
     lappend L [format "%9.1f %9.1f %8.1f %8.1f  %-24s %s" [dict get $d cpu] [dict get $d wall] \
-        [expr {[dict get $d start] - $t0}] [expr {[dict get $d end] - $t0}] [join [dict get $d tools] ,] $t]
+        [expr {[dict get $d start] - $t0}] [expr {[dict get $d end] - $t0}] [expr {[llength [dict get $d tools]] ? [join [dict get $d tools] ,] : "-"}] $t]
   }
   return [join $L \n]\n
 }
