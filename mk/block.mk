@@ -39,12 +39,8 @@ $(BB)/sky130hs_fixed.lyt: scripts/block_lyt.tcl $(KIT)/sky130hs.lyt
 
 # the run's settings; rewritten only when they change, so a different
 # BLK_LEF/BLK_LIB/BLK_ORFS_ARGS/BLK_CORES reruns ORFS
-$(BB)/orfs-config.txt: BLK_FORCE
-	@mkdir -p $(BB)
-	@printf '%s\n' "lef $(BLK_LEF)" "lib $(BLK_LIB)" "cores $(BLK_CORES)" "orfs_args $(BLK_ORFS_ARGS)" > $@.tmp
-	@if cmp -s $@.tmp $@; then rm $@.tmp; else mv $@.tmp $@; fi
-.PHONY: BLK_FORCE
-BLK_FORCE:
+$(BB)/orfs-config.txt: FORCE
+	$(call WRITE_IF_CHANGED,"lef $(BLK_LEF)" "lib $(BLK_LIB)" "cores $(BLK_CORES)" "orfs_args $(BLK_ORFS_ARGS)")
 
 # The ORFS run, from scratch each time (its own make is incremental on its
 # own files only).  TAP_CELL_NAME and KLAYOUT_TECH_FILE must be on the

@@ -80,8 +80,6 @@ endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CORNER_RULE,$(k))))
 
 comma := ,
-.PHONY: CHAR_FORCE
-CHAR_FORCE:
 # the committed files are read as they are (no rule writes lib/*.lib except
 # `make lib`, so a check can never overwrite what it checks).  Full corners:
 # committed == regenerated; the others: the sample cells' regenerated
@@ -90,10 +88,8 @@ CHAR_FORCE:
 # (libcheck.cfg: the corners checked whole and by sample, rewritten only
 # when they change -- make libcheck-all checks every corner whole -- so
 # that an up-to-date report is not made again)
-$(R)/char/libcheck.cfg: CHAR_FORCE
-	@mkdir -p $(dir $@)
-	@printf '%s\n' "full $(CHAR_CI_FULL)" "sample $(CHAR_CI_SAMPLE)" > $@.tmp
-	@if cmp -s $@.tmp $@; then rm $@.tmp; else mv $@.tmp $@; fi
+$(R)/char/libcheck.cfg: FORCE
+	$(call WRITE_IF_CHANGED,"full $(CHAR_CI_FULL)" "sample $(CHAR_CI_SAMPLE)")
 $(R)/char/libcheck.txt: $(foreach k,$(CHAR_CI_FULL),$(CB)/$(LIB)__$(k).lib) $(CHAR_CI_FRAGS) $(wildcard $(CHAR_COMMITTED)) $(CHAR_SRC) \
     $(R)/char/libcheck.cfg scripts/char.tcl
 	mkdir -p $(dir $@)

@@ -23,3 +23,14 @@ CELL_GDS := $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
 ROWS    := $(basename $(notdir $(wildcard tests/cases/rows/*.tcl)))
 ROW_GDS := $(foreach r,$(ROWS),$(B)/gds/row_$(r).gds)
 MUTANTS := $(basename $(notdir $(wildcard tests/cases/mutants/*.tcl)))
+
+# a settings file a rule depends on, rewritten only when its text changes:
+# its rule depends on FORCE and its recipe is
+#   $(call WRITE_IF_CHANGED,"line" "line" ...)      (no commas in the lines)
+.PHONY: FORCE
+FORCE:
+define WRITE_IF_CHANGED
+@mkdir -p $(dir $@)
+@printf '%s\n' $(1) > $@.tmp
+@if cmp -s $@.tmp $@; then rm $@.tmp; else mv $@.tmp $@; fi
+endef

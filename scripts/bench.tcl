@@ -25,36 +25,24 @@ if {![file isfile $log]} {
   puts stderr "bench: $log is missing: run make test first (it logs every deck it runs)"
   exit 2
 }
-set tck [exec getconf CLK_TCK]
-proc childcpu {} {
-  global tck
-  set st [::icary::readfile /proc/self/stat]
-  set f [split [string range $st [expr {[string last ) $st] + 2}] end]]
-  return [expr {([lindex $f 13] + [lindex $f 14]) / double($tck)}]
-}
-proc rel {p} {
-  global root
-  if {[string first $root/ $p] == 0} { return [string range $p [string length $root/] end] }
-  return $p
-}
-
-# the slowest deck of each kind that is still there
+# the slowest deck of each kind that is still there (the log's tool runs,
+# read by ::icary::cost::parse: {tool start end dir lastarg} per target)
 set slow [dict create]
-foreach l [split [::icary::readfile $log] \n] {
-  set f [regexp -all -inline {\S+} $l]
-  if {[lindex $f 0] ne "tool" || [lindex $f 2] ne "ngspice"} continue
-  lassign $f - target - s e dir deck
-  set deck [file join $dir $deck]
-  if {![file isfile $deck]} continue
-  set kind [::icary::cost::area [rel $target]]
-  set d [expr {$e - $s}]
-  if {![dict exists $slow $kind] || $d > [lindex [dict get $slow $kind] 0]} {
-    dict set slow $kind [list $d $deck]
+dict for {target d} [::icary::cost::parse [::icary::readfile $log] $root [::icary::cost::tck]] {
+  foreach run [dict get $d runs] {
+    lassign $run tool s e dir deck
+    set deck [file join $dir $deck]
+    if {$tool ne "ngspice" || ![file isfile $deck]} continue
+    set kind [::icary::cost::area $target]
+    set t [expr {$e - $s}]
+    if {![dict exists $slow $kind] || $t > [lindex [dict get $slow $kind] 0]} {
+      dict set slow $kind [list $t $deck]
+    }
   }
 }
 if {![dict size $slow]} { puts stderr "bench: no ngspice deck of $log is still there"; exit 1 }
 
-set load0 [lrange [split [::icary::readfile /proc/loadavg]] 0 2]
+set load0 [::icary::cost::loadavg]
 set rows {}
 foreach kind [lsort [dict keys $slow]] {
   lassign [dict get $slow $kind] logged deck
@@ -76,26 +64,26 @@ foreach kind [lsort [dict keys $slow]] {
   ::icary::writefile [file join $bdir .spiceinit] "set num_threads=1\n"
   set walls {}; set cpus {}
   for {set i 0} {$i < $runs} {incr i} {
-    set c0 [childcpu]
+    set c0 [::icary::cost::childcpu]
     set t0 [clock milliseconds]
     cd $bdir
     set rc [catch {exec env OMP_NUM_THREADS=1 ngspice -b [file tail $bdeck] >& [file rootname $bdeck].bench.log} m]
     cd $root
     lappend walls [expr {([clock milliseconds] - $t0) / 1000.0}]
-    lappend cpus [expr {[childcpu] - $c0}]
-    if {$rc} { puts stderr "bench: $kind: ngspice failed on [rel $bdeck]: $m"; exit 1 }
+    lappend cpus [expr {[::icary::cost::childcpu] - $c0}]
+    if {$rc} { puts stderr "bench: $kind: ngspice failed on [::icary::cost::rel $bdeck $root]: $m"; exit 1 }
   }
   set walls [lsort -real $walls]
   set cpus [lsort -real $cpus]
   set mid [expr {$runs / 2}]
   lappend rows [format "%-18s %5d %8.2f %8.2f %8.2f %8.2f %8.1f  %s" $kind $runs [lindex $walls 0] \
-      [lindex $walls $mid] [lindex $walls end] [lindex $cpus $mid] $logged [rel $deck]]
+      [lindex $walls $mid] [lindex $walls end] [lindex $cpus $mid] $logged [::icary::cost::rel $deck $root]]
   puts [lindex $rows end]
 }
-set load1 [lrange [split [::icary::readfile /proc/loadavg]] 0 2]
+set load1 [::icary::cost::loadavg]
 set L [list "# reports/bench.txt -- make bench (scripts/bench.tcl): the slowest ngspice deck of each kind" \
     "# of the last make test, alone, single-threaded, $runs runs each (a benchmark, not a test)." \
     "# wall: min / median / max seconds; cpu: median CPU seconds; logged: its wall time in make test." \
-    "# [exec nproc] cores visible; load average (1/5/15 min) [join $load0 /] at start, [join $load1 /] at end" \
+    "# [exec nproc] cores visible; load average (1/5/15 min) $load0 at start, $load1 at end" \
     [format "%-18s %5s %8s %8s %8s %8s %8s  %s" kind runs min_s median_s max_s cpu_s logged_s deck] {*}$rows]
 ::icary::writefile [file join $root $out] "[join $L \n]\n"

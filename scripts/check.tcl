@@ -104,6 +104,11 @@ proc table {d} {
   return $s
 }
 
+# the text of a DRC report (both decks): "total N", then count<TAB>rule
+proc drctext {r} {
+  return "total [dict get $r total]\n[table [dict get $r rules]]"
+}
+
 # klayout-drc-batch GDS TOP REPORT ...: klayout-drc of every triple in one
 # KLayout process (the reports as klayout-drc writes them)
 if {[lindex $argv 0] eq "klayout-drc-batch"} {
@@ -113,7 +118,7 @@ if {[lindex $argv 0] eq "klayout-drc-batch"} {
     set jobs [lmap {gds top report} $trip {list $gds $report.lyrdb $top}]
     set res [::icary::tools::klayout_drc_batch $jobs]
     foreach {gds top report} $trip r $res {
-      ::icary::writefile $report "total [dict get $r total]\n[table [dict get $r rules]]"
+      ::icary::writefile $report [drctext $r]
     }
   } on error {m} {
     puts stderr "check.tcl klayout-drc-batch: $m"
@@ -129,11 +134,11 @@ try {
     magic-drc {
       set r [::icary::tools::magic_drc $gds $top $report.raw]
       file delete $report.raw
-      set text "total [dict get $r total]\n[table [dict get $r rules]]"
+      set text [drctext $r]
     }
     klayout-drc {
       set r [::icary::tools::klayout_drc $gds $report.lyrdb $top]
-      set text "total [dict get $r total]\n[table [dict get $r rules]]"
+      set text [drctext $r]
     }
     lvs {
       set ext [::icary::tools::extract $gds $top [file join $::icary::root build ext $top]]

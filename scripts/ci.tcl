@@ -13,40 +13,28 @@ package require icary
 set jobs [lindex $argv 0]
 set stages [lrange $argv 1 end]
 foreach v {MAKEFLAGS MAKELEVEL MFLAGS} { catch {unset env($v)} }
-# CPU seconds of the children this process has waited for (Linux /proc)
-set tck [exec getconf CLK_TCK]
-proc childcpu {} {
-  global tck
-  if {[catch {set st [::icary::readfile /proc/self/stat]}]} { return 0.0 }
-  set f [split [string range $st [expr {[string last ) $st] + 2}] end]]
-  return [expr {([lindex $f 13] + [lindex $f 14]) / double($tck)}]
-}
-proc loadavg {} {
-  if {[catch {set l [::icary::readfile /proc/loadavg]}]} { return ? }
-  return [join [lrange [split $l] 0 2] /]
-}
 set costlog [file join $root build cost log.txt]
 file mkdir [file dirname $costlog]
 file delete -force $costlog
 set env(ICARY_COSTLOG) $costlog
-set load0 [loadavg]
+set load0 [::icary::cost::loadavg]
 set times {}
 set cpus {}
 set t00 [clock milliseconds]
 set failed {}
 foreach st $stages {
   set t0 [clock milliseconds]
-  set c0 [childcpu]
+  set c0 [::icary::cost::childcpu]
   puts "==== stage $st"
   flush stdout
   set rc [catch {exec make -C $root -j$jobs $st >@ stdout 2>@ stderr}]
   set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
   lappend times $st $dt $rc
-  lappend cpus $st $dt [expr {[childcpu] - $c0}]
+  lappend cpus $st $dt [expr {[::icary::cost::childcpu] - $c0}]
   if {$rc} { lappend failed $st }
 }
 unset env(ICARY_COSTLOG)
-set c0 [childcpu]
+set c0 [::icary::cost::childcpu]
 set t0 [clock milliseconds]
 set env(ICARY_JOBS) $jobs
 # the suite's output is passed on line by line except its last line
@@ -60,14 +48,14 @@ while {[gets $ch line] >= 0} {
 }
 set rc [catch {close $ch}]
 lappend times tests [expr {([clock milliseconds] - $t0) / 1000.0}] $rc
-lappend cpus tests [lindex $times end-1] [expr {[childcpu] - $c0}]
+lappend cpus tests [lindex $times end-1] [expr {[::icary::cost::childcpu] - $c0}]
 set total [expr {([clock milliseconds] - $t00) / 1000.0}]
-lappend cpus total $total [expr {[childcpu]}]
+lappend cpus total $total [expr {[::icary::cost::childcpu]}]
 # the cost report (a malformed log is a failed stage, not a silent gap)
 if {[catch {
-  set parsed [::icary::cost::parse [::icary::readfile $costlog] $root $tck]
+  set parsed [::icary::cost::parse [::icary::readfile $costlog] $root [::icary::cost::tck]]
   ::icary::writefile [file join $root build ci-cost.txt] [::icary::cost::report $parsed [expr {$t00 / 1000.0}] $cpus \
-      [list "JOBS=$jobs, [exec nproc] cores visible, load average (1/5/15 min) at start $load0, at end [loadavg]"]]
+      [list "JOBS=$jobs, [exec nproc] cores visible, load average (1/5/15 min) at start $load0, at end [::icary::cost::loadavg]"]]
 } m]} {
   puts "cost report: $m"
   lappend failed cost

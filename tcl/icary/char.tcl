@@ -419,8 +419,8 @@ proc ::icary::char::_when {values} {
 # Each run dict has kind (arc|cap|leak|hdrcap|hdrop) and what is needed to
 # turn its RESULT values into numbers.  points overrides the table grid
 # (list of {slew load}) for the re-simulation check; with points given only
-# arc runs are planned.
-proc ::icary::char::plan {info corner rc width {points {}}} {
+# arc runs are planned.  opts: seqplan's options (seq cells).
+proc ::icary::char::plan {info corner rc width {points {}} {opts {}}} {
   set cell [dict get $info name]
   set class [dict get $info class]
   set net [subckt $rc $cell]
@@ -518,7 +518,7 @@ proc ::icary::char::plan {info corner rc width {points {}}} {
       lappend runs [dict create kind leak key $k state {}]
     }
     seq {
-      lassign [seqplan $info $corner $points] t names sruns
+      lassign [seqplan $info $corner $points $opts] t names sruns
       append deck $t
       lappend req {*}$names
       lappend runs {*}$sruns
@@ -725,15 +725,10 @@ proc ::icary::char::searches {cell corner rc gds deckdir opts tag} {
     ::icary::fail [list CHAR CLASS $cell] "char::searches: $cell is of class [dict get $info class]; only seq cells have searches"
   }
   lassign [size $gds $cell] w
-  set net [subckt $rc $cell]
-  check_parasitics $net $info $w
-  set deck [_deckhead $info $corner $rc $net]
-  lassign [seqplan $info $corner {} [dict merge $opts {searches 1}]] t names runs
-  append deck $t ".endc\n.end\n"
-  set plan [dict create deck $deck required $names runs $runs net $net]
+  set plan [plan $info $corner $rc $w {} [dict merge $opts {searches 1}]]
   set raw [simulate $plan [file join $deckdir $cell.$corner.$tag.sp]]
   set out {}
-  foreach run $runs {
+  foreach run [dict get $plan runs] {
     if {[dict get $run kind] ne "bisect"} continue
     set m [lindex [seqreduce $run $raw $info $corner] 0]
     set k [dict get $run key]
@@ -1030,10 +1025,6 @@ proc ::icary::char::_caprun {k cx ins} {
   return [list $t $names]
 }
 
-# _bisect --  one constraint / pulse-width search.  what: setup_rise
-# setup_fall hold_rise hold_fall mpw_high mpw_low mpw_reset recovery
-# removal.  Needs the const vectors dref_r dref_f (dref_rst) of the
-# reference run.  Results: k_val (ns... in s), k_npass, k_nfail.
 # ::icary::char::hints --  the constraint and pulse-width searches' answers
 #   of CELL at CORNER in the committed library (lib/<lib>__<corner>.lib):
 #   dict what -> ns, empty when the file, the cell or an entry is not there
@@ -1101,6 +1092,10 @@ proc ::icary::char::_hintpath {lo hi steps hint_ns {shift 0}} {
   return [list [format %.17g $H] [format %.17g $L]]
 }
 
+# _bisect --  one constraint / pulse-width search.  what: setup_rise
+# setup_fall hold_rise hold_fall mpw_high mpw_low mpw_reset recovery
+# removal.  Needs the const vectors dref_r dref_f (dref_rst) of the
+# reference run.  Results: k_val (ns... in s), k_npass, k_nfail.
 proc ::icary::char::_bisect {k cx what} {
   set vdd [dict get $cx vdd]
   set rp [dict get $cx rp]
@@ -1293,8 +1288,6 @@ proc ::icary::char::_leakrun {k cx state ret} {
 proc ::icary::char::seqplan {info corner points {opts {}}} {
   set cx [_seqctx $info $corner]
   set cell [dict get $info name]
-  dict set cx hints [expr {[dict exists $opts hints] ? [dict get $opts hints] : [hints $cell $corner]}]
-  if {[dict exists $opts hintshift]} { dict set cx hintshift [dict get $opts hintshift] }
   set only [expr {[dict exists $opts searches] && [dict get $opts searches]}]
   set t ""
   set names {}
@@ -1331,6 +1324,9 @@ proc ::icary::char::seqplan {info corner points {opts {}}} {
     lappend names {*}$nm
     lappend runs [dict create kind seqcap key $k pins $ins]
   }
+  # (the committed answers are read only here, where the searches run)
+  dict set cx hints [expr {[dict exists $opts hints] ? [dict get $opts hints] : [hints $cell $corner]}]
+  if {[dict exists $opts hintshift]} { dict set cx hintshift [dict get $opts hintshift] }
   set searches {setup_rise setup_fall hold_rise hold_fall mpw_high mpw_low}
   if {[dict get $cx reset]} { lappend searches mpw_reset recovery removal }
   foreach what $searches {

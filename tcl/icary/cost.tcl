@@ -29,6 +29,30 @@ namespace eval ::icary::cost {
     checks           {build/reports/* reports/*}
   }
   variable tools {ngspice magic klayout netgen openroad yosys sta iverilog vvp}
+  # a target that ran no tool is still listed from this much CPU (s)
+  variable mincpu 1.0
+}
+
+# ::icary::cost::tck --  clock ticks a second (getconf CLK_TCK, read once).
+proc ::icary::cost::tck {} {
+  variable tck
+  if {![info exists tck]} { set tck [exec getconf CLK_TCK] }
+  return $tck
+}
+
+# ::icary::cost::childcpu --  user + system CPU seconds of the children this
+#   process has waited for (Linux /proc/self/stat: cutime, cstime); 0.0
+#   where /proc is not there.
+proc ::icary::cost::childcpu {} {
+  if {[catch {set st [::icary::readfile /proc/self/stat]}]} { return 0.0 }
+  set f [split [string range $st [expr {[string last ) $st] + 2}] end]]
+  return [expr {([lindex $f 13] + [lindex $f 14]) / double([tck])}]
+}
+
+# ::icary::cost::loadavg --  the load average "1min/5min/15min", or ?.
+proc ::icary::cost::loadavg {} {
+  if {[catch {set l [::icary::readfile /proc/loadavg]}]} { return ? }
+  return [join [lrange [split $l] 0 2] /]
 }
 
 # ::icary::cost::area --  the area of a target path (relative), or "other".
@@ -57,7 +81,6 @@ proc ::icary::cost::parse {text root {tck 100}} {
   variable tools
   set who ::icary::cost::parse
   set res [dict create]
-  set root [string trimright $root /]/
   set n 0
   foreach l [split $text \n] {
     incr n
@@ -71,7 +94,7 @@ proc ::icary::cost::parse {text root {tck 100}} {
           ::icary::fail [list COST LOG $n] "$who: line $n: $k \"$v\" is not a number: $l"
         }
       }
-      set t [_rel $t $root]
+      set t [rel $t $root]
       set d [_get $res $t]
       dict incr d lines
       dict set d cpu [expr {[dict get $d cpu] + $ticks / double($tck)}]
@@ -87,7 +110,7 @@ proc ::icary::cost::parse {text root {tck 100}} {
           ::icary::fail [list COST LOG $n] "$who: line $n: $k \"$v\" is not a number: $l"
         }
       }
-      set t [_rel $t $root]
+      set t [rel $t $root]
       set d [_get $res $t]
       dict lappend d tools $w
       dict lappend d runs [list $w $s $e [lindex $f 5] [join [lrange $f 6 end]]]
@@ -105,7 +128,9 @@ proc ::icary::cost::parse {text root {tck 100}} {
   return $res
 }
 
-proc ::icary::cost::_rel {t root} {
+# ::icary::cost::rel --  path relative to root when it lies under it.
+proc ::icary::cost::rel {t root} {
+  set root [string trimright $root /]/
   if {[string first $root $t] == 0} { return [string range $t [string length $root] end] }
   return $t
 }
@@ -117,7 +142,6 @@ proc ::icary::cost::_get {res t} {
 # ::icary::cost::counts --  a target is in the report when it ran a tool
 #   or used at least mincpu seconds of CPU (a script that drives a tool
 #   some other way, or a long Tcl step).
-namespace eval ::icary::cost { variable mincpu 1.0 }
 proc ::icary::cost::counts {d} {
   variable mincpu
   return [expr {[llength [dict get $d tools]] || [dict get $d cpu] >= $mincpu}]

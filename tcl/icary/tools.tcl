@@ -313,13 +313,14 @@ proc ::icary::tools::_run {who cmd log {envs {}} {cwd ""}} {
 # _costline --  under make test (ICARY_COSTLOG and ICARY_COST_TARGET, set
 # by scripts/costsh) append "tool TARGET NAME START END DIR LASTARG" for a
 # tool run: which make target ran which tool and for how long (the cost
-# report, scripts/cost.tcl; make bench re-runs the slowest ngspice decks).
+# report, tcl/icary/cost.tcl, whose tool list it uses; make bench re-runs
+# the slowest ngspice decks).
 proc ::icary::tools::_costline {cmd cwd t0 ms} {
   if {![info exists ::env(ICARY_COSTLOG)] || ![info exists ::env(ICARY_COST_TARGET)]} return
   set name ""
   foreach w $cmd {
     set w [file tail $w]
-    if {$w in {ngspice magic klayout netgen openroad yosys sta iverilog vvp}} { set name $w; break }
+    if {$w in $::icary::cost::tools} { set name $w; break }
   }
   if {$name eq ""} return
   set dir [file normalize [expr {$cwd eq "" ? [pwd] : $cwd}]]
