@@ -6,7 +6,7 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 # make test (scripts/ci.tcl) sets ICARY_COSTLOG: every recipe line then runs
 # through scripts/costsh, which logs its target, times and CPU for the cost
-# report (build/ci-cost.txt, scripts/cost.tcl)
+# report (build/ci-cost.txt, tcl/icary/cost.tcl)
 ifneq ($(ICARY_COSTLOG),)
 SHELL := $(CURDIR)/scripts/costsh
 .SHELLFLAGS = $@ -eo pipefail -c

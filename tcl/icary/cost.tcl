@@ -72,9 +72,10 @@ proc ::icary::cost::area {target} {
 #   text  the log's text
 #   root  project root: absolute target paths under it are made relative
 #   tck   clock ticks a second
-# Results: dict target -> {cpu S wall S start T end T lines N rc R tools {..}}
-#   (times absolute; cpu and wall summed over the target's recipe lines;
-#   tools: those named on its lines or started by its scripts, sorted).
+# Results: dict target -> {cpu S wall S start T end T lines N rc R tools {..}
+#   runs {..}} (times absolute; cpu and wall summed over the target's
+#   recipe lines; tools: those named on its lines or started by its
+#   scripts, sorted; runs: its tool records {tool start end dir lastarg}).
 # Errors: a line that is neither a line nor a tool record, or has a field
 #   that is not a number where one is expected (names the line number).
 proc ::icary::cost::parse {text root {tck 100}} {
@@ -89,11 +90,7 @@ proc ::icary::cost::parse {text root {tck 100}} {
     set kind [lindex $f 0]
     if {$kind eq "line" && [llength $f] == 7} {
       lassign $f - t s e ticks rc tl
-      foreach {k v} [list START $s END $e TICKS $ticks RC $rc] {
-        if {![string is double -strict $v]} {
-          ::icary::fail [list COST LOG $n] "$who: line $n: $k \"$v\" is not a number: $l"
-        }
-      }
+      _numbers $n $l START $s END $e TICKS $ticks RC $rc
       set t [rel $t $root]
       set d [_get $res $t]
       dict incr d lines
@@ -105,11 +102,7 @@ proc ::icary::cost::parse {text root {tck 100}} {
       }
     } elseif {$kind eq "tool" && [llength $f] >= 5} {
       lassign $f - t w s e
-      foreach {k v} [list START $s END $e] {
-        if {![string is double -strict $v]} {
-          ::icary::fail [list COST LOG $n] "$who: line $n: $k \"$v\" is not a number: $l"
-        }
-      }
+      _numbers $n $l START $s END $e
       set t [rel $t $root]
       set d [_get $res $t]
       dict lappend d tools $w
@@ -117,15 +110,21 @@ proc ::icary::cost::parse {text root {tck 100}} {
     } else {
       ::icary::fail [list COST LOG $n] "$who: line $n is not a cost record (line TARGET START END TICKS RC TOOLS, or tool TARGET NAME START END ...): $l"
     }
-    if {[info exists s]} {
-      if {[dict get $d start] eq "" || $s < [dict get $d start]} { dict set d start $s }
-      if {[dict get $d end] eq "" || $e > [dict get $d end]} { dict set d end $e }
-      unset s
-    }
+    if {[dict get $d start] eq "" || $s < [dict get $d start]} { dict set d start $s }
+    if {[dict get $d end] eq "" || $e > [dict get $d end]} { dict set d end $e }
     dict set d tools [lsort -unique [dict get $d tools]]
     dict set res $t $d
   }
   return $res
+}
+
+# _numbers --  every field named (k v ...) of log line n is a number
+proc ::icary::cost::_numbers {n l args} {
+  foreach {k v} $args {
+    if {![string is double -strict $v]} {
+      ::icary::fail [list COST LOG $n] "::icary::cost::parse: line $n: $k \"$v\" is not a number: $l"
+    }
+  }
 }
 
 # ::icary::cost::rel --  path relative to root when it lies under it.
@@ -221,5 +220,5 @@ proc ::icary::cost::summary {text} {
     if {[string match "# targets*" $l]} { set on 0 }
     if {$on} { lappend out $l }
   }
-  return [join [lrange $out 0 end] \n]
+  return [join $out \n]
 }
