@@ -24,7 +24,7 @@ include mk/config.mk
 # appends its report targets to CHECK_TARGETS
 CHECK_TARGETS :=
 .DEFAULT_GOAL := all
--include mk/views.mk mk/sim.mk mk/char.mk mk/retention.mk mk/dcop.mk mk/mismatch.mk mk/block.mk mk/bank.mk mk/unmet.mk
+-include mk/views.mk mk/sim.mk mk/pex.mk mk/char.mk mk/kitcal.mk mk/retention.mk mk/dcop.mk mk/mismatch.mk mk/block.mk mk/bank.mk mk/unmet.mk
 
 .PHONY: all setup refs primitives cells drc lvs checks mutants wellbias test clean images help
 all: setup refs primitives cells
@@ -45,14 +45,17 @@ $(B)/nodeinfo.txt: scripts/setup.sh
 	@bash scripts/setup.sh $@
 
 # shared project documents, copied by command (never retyped): the reference
-# papers, the team's tool notes, and the third-party test designs
-refs: docs/references/INDEX.md docs/notes/toolchain-facts.md tests/fixtures/iscas85/c432.v
-docs/references/INDEX.md: $(wildcard $(SHARED)/references/*)
-	rm -rf docs/references && mkdir -p docs && cp -r $(SHARED)/references docs/references
-docs/notes/toolchain-facts.md: $(wildcard $(SHARED)/notes/*)
-	rm -rf docs/notes && mkdir -p docs && cp -r $(SHARED)/notes docs/notes
-tests/fixtures/iscas85/c432.v: $(wildcard $(SHARED)/fixtures/iscas85/*)
-	rm -rf tests/fixtures/iscas85 && mkdir -p tests/fixtures && cp -r $(SHARED)/fixtures/iscas85 tests/fixtures/iscas85
+# papers, the team's tool notes, and the third-party test designs.  Each
+# copy is replaced whenever its content differs from the shared folder
+# (names and bytes, not dates: a clean clone's files are all new)
+REFS := $(SHARED)/references:docs/references $(SHARED)/notes:docs/notes \
+        $(SHARED)/fixtures/iscas85:tests/fixtures/iscas85
+refs:
+	@for p in $(REFS); do s=$${p%%:*}; d=$${p#*:}; \
+	  test -d "$$s" || { echo "make refs: $$s is missing"; exit 1; }; \
+	  if ! diff -rq "$$s" "$$d" >/dev/null 2>&1; then \
+	    rm -rf "$$d" && mkdir -p "$$(dirname "$$d")" && cp -r "$$s" "$$d" && echo "refs: $$d replaced by $$s"; fi; \
+	done
 
 # ---- layout --------------------------------------------------------------
 primitives: $(PRIM_GDS)

@@ -153,7 +153,7 @@ reports/block.txt: $(BLK_RESULTS) $(BLK_FAULTS) scripts/block_check.tcl
 	  mut3-drc-magic-met1-gap=$(BB)/mut-drc-magic.txt mut4-lvs-swap=$(BB)/mut-lvs-swap.txt \
 	  mut5-lvs-hdr-wrong-control=$(BB)/mut-lvs-hdr.txt mut6-sta-0.5ns=$(BB)/mut-sta.txt
 reports/block-standby.txt: $(BLK_STANDBY) $(BLK_STANDBY_FAULT) scripts/block_check.tcl
-	$(BLK_CHECK) report-standby $@ $(wildcard docs/references/001_*.txt) \
+	$(BLK_CHECK) report-standby $@ docs/references/leakage-monitor-body-bias.txt \
 	  tt_025C_1v80=$(BB)/standby-tt_025C_1v80.txt ss_100C_1v60=$(BB)/standby-ss_100C_1v60.txt \
 	  fault-headers-held-on=$(BB)/mut-standby.txt
 

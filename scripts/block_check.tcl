@@ -483,11 +483,16 @@ proc ::blk::report_standby {out paper args} {
   set d [kv [lindex [split [lindex $args 0] =] 1]]
   lappend L "" "static input pattern: [dict get $d inputs]"
   lappend L "devices simulated: [one $d devices]; headers: [one $d headers]"
-  lappend L "" "Context only (different process, method and circuit style): the second reference"
-  lappend L "paper ([file tail $paper]), Table II, 32 nm BPTM, TT, 0.9 V, random vectors,"
+  # the paper is cited by its title (its first non-empty line), never by file name
+  if {![file readable $paper]} { die "report-standby: the leakage-monitor paper $paper is missing" }
+  set t [::icary::readfile $paper]
+  set title ""
+  foreach l [split $t \n] { if {[string trim $l] ne ""} { set title [string trim $l]; break } }
+  if {$title eq ""} { die "report-standby: no title line in $paper" }
+  lappend L "" "Context only (different process, method and circuit style): \"$title\","
+  lappend L "Table II, 32 nm BPTM, TT, 0.9 V, random vectors,"
   lappend L "leakage of ISCAS-85 benchmarks without and with its optimal reverse body bias:"
   # the table rows as printed in the paper, read from the file
-  set t [::icary::readfile $paper]
   set i [string first "TABLE II" $t]
   set j [string first "TABLE III" $t $i]
   set rows 0
