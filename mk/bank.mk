@@ -63,6 +63,12 @@ $(BANK_GDS): $(B)/gds/sky130_icary_sc_hsr__canarybank%.gds: $(BK)/sky130_icary_s
 	echo min > $(B)/gds/$(LIB)__canarybank$*.mode
 	mv $(BK)/merged_$(LIB)__canarybank$*.gds $@
 
+# The readout runs on the bank's C-only extraction (each capacitance once,
+# no resistance): its times are a write, 10 s holds and ramps of ms, against
+# wiring RC of ps; the bank's flat RC netlist (composed like every cell's,
+# tcl/icary/pex.tcl, and checked) spreads the couplings of its long nets
+# over every sub-node, 31,000 capacitors against 1,900, and ran each
+# readout past 15 minutes.
 # checks of every bank: DRC in both decks and LVS (the Makefile's rules on
 # $(B)/gds/<bank>.gds) and the nine-step order by the DC sweep at every
 # retention corner (make test, reports/banks.txt); the thermometer readout
@@ -72,7 +78,7 @@ $(BANK_GDS): $(B)/gds/sky130_icary_sc_hsr__canarybank%.gds: $(BK)/sky130_icary_s
 BANK_TRAN_CORNERS := $(RET_CORNERS)
 BR := $(R)/bank
 BANK_EXT := $(foreach c,$(BANK_CELLS),$(BK)/ext/$(c).rc.spice)
-$(BK)/ext/%.rc.spice: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/sim.tcl tcl/icary/tools.tcl
+$(BK)/ext/%.rc.spice $(BK)/ext/%.c.spice: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/sim.tcl tcl/icary/tools.tcl tcl/icary/pex.tcl
 	mkdir -p $(dir $@)
 	$(TCLSH) scripts/sim.tcl extract $(abspath $<) $* $(abspath $(BK)/ext/$*) > /dev/null
 BANK_ORDER := $(foreach b,$(BANKS),$(foreach k,$(RET_CORNERS),$(BR)/$(b).$(k).order.txt))
@@ -83,7 +89,7 @@ define BANK_CORNER_RULE
 $(BR)/%.$(1).order.txt: $(BANK_EXT) $(filter %.$(1).txt,$(RET_RPT)) $(BANK_CHK_SRC) $(RET_SRC)
 	mkdir -p $$(dir $$@)
 	$(TCLSH) scripts/bank.tcl order $$* $(1) "$(abspath $(BK)/ext)" $(abspath $(RR)) $$(abspath $$@)
-$(BR)/%.$(1).tran.txt: $(BK)/ext/%.rc.spice $(BANK_CHK_SRC) $(RET_SRC)
+$(BR)/%.$(1).tran.txt: $(BK)/ext/%.c.spice $(BANK_CHK_SRC) $(RET_SRC)
 	mkdir -p $$(dir $$@)
 	$(TCLSH) scripts/bank.tcl tran $$* $(1) $$(abspath $$<) $$(abspath $$@)
 endef

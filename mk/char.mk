@@ -61,7 +61,7 @@ $(R)/char/bisectcheck.txt: $(CB)/ext/$(CHAR_BISECT_CELL).rc.spice $(B)/gds/$(CHA
 
 # RC extraction for characterisation, in a directory of its own (no race with
 # the LVS or simulation extractions of the same cell)
-$(CB)/ext/%.rc.spice: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/char.tcl tcl/icary/tools.tcl
+$(CB)/ext/%.rc.spice: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/char.tcl tcl/icary/tools.tcl tcl/icary/pex.tcl
 	$(TCLSH) scripts/char.tcl extract $* $(abspath $<) $(abspath $(CB)/ext/$*)
 	cp $(CB)/ext/$*/$*.rc.spice $@
 

@@ -33,7 +33,7 @@ $(B)/gds/var_%.gds: scripts/cell.tcl cells/cells.tcl char/retention.tcl $(TCL_SR
 	  ICARY_CELL=$$(echo "$$v" | cut -d' ' -f2) ICARY_VARIANT=$* ICARY_PARAMS="$$(echo "$$v" | cut -d' ' -f3- | sed 's/^{//; s/}$$//')" \
 	  ICARY_OUT=$(abspath $(B)/gds) $(MAGIC) scripts/cell.tcl </dev/null > $(B)/logs/var_$*.log 2>&1 \
 	  || { tail -20 $(B)/logs/var_$*.log; exit 1; }
-$(B)/ret/ext/var_%.rc.spice: $(B)/gds/var_%.gds scripts/magic_extract.tcl scripts/sim.tcl tcl/icary/tools.tcl
+$(B)/ret/ext/var_%.rc.spice: $(B)/gds/var_%.gds scripts/magic_extract.tcl scripts/sim.tcl tcl/icary/tools.tcl tcl/icary/pex.tcl
 	$(TCLSH) scripts/sim.tcl extract $(abspath $<) var_$* $(abspath $(B)/ret/ext/var_$*)
 $(RR)/sizing_%.txt: $(B)/ret/ext/var_%.rc.spice $(RET_SRC)
 	$(TCLSH) scripts/retention.tcl sizing $* $(abspath $<) $(abspath $@)

@@ -27,7 +27,7 @@ CHECK_TARGETS += reports/sim.txt reports/headers.txt $(SIM_MUT_RPT)
 
 # RC (and LVS) extraction for simulation, in a directory of its own so that
 # it never races the LVS check's extraction of the same cell
-$(B)/sim/ext/%.rc.spice: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/sim.tcl tcl/icary/tools.tcl
+$(B)/sim/ext/%.rc.spice: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/sim.tcl tcl/icary/tools.tcl tcl/icary/pex.tcl
 	$(TCLSH) scripts/sim.tcl extract $(abspath $<) $* $(abspath $(B)/sim/ext/$*)
 
 # one rule per corner (the stem is the cell)

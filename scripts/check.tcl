@@ -141,7 +141,7 @@ try {
       set text [drctext $r]
     }
     lvs {
-      set ext [::icary::tools::extract $gds $top [file join $::icary::root build ext $top]]
+      set ext [::icary::tools::extract $gds $top [file join $::icary::root build ext $top] 0 0]
       set ref [reference $gds $top]
       set tl [tally [dict get $ext lvs]]
       set tr [reftally $ref $top]
@@ -178,7 +178,7 @@ try {
       # gated-row well bias: every pfet's body (its nwell) must be on KAPWR,
       # and KAPWR must stay a net of its own, apart from VPWR (some pfet
       # source/drain on VPWR shows the two were not merged through the well)
-      set ext [::icary::tools::extract $gds $top [file join $::icary::root build ext $top] 1]
+      set ext [::icary::tools::extract $gds $top [file join $::icary::root build ext $top] 1 0]
       set text [string map [list "\n+" " "] [::icary::readfile [dict get $ext lvs]]]
       set pf 0; set onk 0; set vp 0; set bad {}
       foreach line [split $text \n] {

@@ -38,6 +38,9 @@ set rows [list \
   "Liberty delay halved"                     $R/char/resim.txt               "re-simulation" {mutant_caught 1} {\n(mutant [^\n]+)} \
   "Liberty number halved / brace removed"    $R/char/libcheck.txt            "equality, OpenSTA, yosys" {mutant_number equality_caught 1} {(mutant_syntax [^\n]+)} \
   "search hints moved one grid step"         $R/char/bisectcheck.txt         "hint verification" {verdict pass} {\n(setup_rise[^\n]+)} \
+  "RC netlist: extresist netlist as written"  $R/pex/sky130_icary_sc_hsr__srdfxtp_1.txt "capacitance gate" {raw_ok 0} {\n(raw_bad \d+)} \
+  "RC netlist: one capacitor dropped"        $R/pex/sky130_icary_sc_hsr__srdfxtp_1.txt "capacitance gate" {drop_ok 0} {\n(drop_line [^\n]+)} \
+  "kit calibration on the extresist netlist"  [file join $::icary::root reports kit-calibration.txt] "kit calibration gate" {\nsummary raw [^\n]* verdict fail} {\n(summary raw [^\n]*?) worst} \
   "block: routing on the kit's wrong layers" $BB/mut-layers.txt              "layer check" {verdict fail} {\n(shapes[^\n]*|[^\n]*68/20[^\n]*)} \
   "block: met1 gap 0.10 um"                  $BB/mut-drc-klayout.txt         "KLayout DRC" {verdict fail} {(rule [^\n]+)} \
   "block: met1 gap 0.10 um"                  $BB/mut-drc-magic.txt           "Magic DRC"   {verdict fail} {(total \d+)} \

@@ -2,8 +2,8 @@
 #   tclsh scripts/sim.tcl list
 #       cells with something to simulate (class logic, tie, switch, seq)
 #   tclsh scripts/sim.tcl extract GDS TOP OUTDIR
-#       RC + LVS extraction into OUTDIR; copies to OUTDIR.rc.spice and
-#       OUTDIR.lvs.spice (the make targets)
+#       RC + LVS extraction into OUTDIR; copies to OUTDIR.rc.spice,
+#       OUTDIR.c.spice and OUTDIR.lvs.spice (the make targets)
 #   tclsh scripts/sim.tcl run TOP RC CORNER REPORT
 #       one deck (cell, corner); report "ok 0|1" then "key value" lines
 #   tclsh scripts/sim.tcl mutant FILE CORNER REPORT
@@ -24,10 +24,11 @@ proc usage {} {
   return "usage: tclsh scripts/sim.tcl list | extract GDS TOP OUTDIR | run TOP RC CORNER REPORT | mutant FILE CORNER REPORT | summary REPORTDIR SIM_OUT HEADERS_OUT CORNER..."
 }
 
-# extraction into outdir, netlists copied beside it (atomically)
+# extraction into outdir, netlists copied beside it (atomically): the LVS,
+# RC and C-only ones (OUTDIR.lvs.spice, .rc.spice, .c.spice)
 proc extract {gds top outdir} {
   set e [::icary::tools::extract $gds $top $outdir]
-  foreach k {lvs rc} {
+  foreach k {lvs c rc} {
     set dst [file normalize $outdir].$k.spice
     file copy -force [dict get $e $k] $dst.tmp[pid]
     file rename -force $dst.tmp[pid] $dst

@@ -105,6 +105,10 @@ set inventory {
   report.xcheck {what "second simulation of every Liberty entry type (reports/xcheck.txt)" kind file path reports/xcheck.txt source "issue 24"}
   report.gates  {what "every gate at its edge (reports/gates.txt)" kind file path reports/gates.txt source "issue 25"}
   report.cost   {what "CI cost by area, from a clean clone" kind grep path reports/ci-times.txt match {^area } source "issue 19"}
+  report.abutment {what "every row cell beside every kit hs cell edge, both sides, N and MX, both decks" kind file path reports/abutment.txt source "issue 41"}
+  report.extraction {what "klayout-pex beside Magic on every library cell, net by net" kind file path reports/extraction.txt source "issue 37"}
+  report.pex    {what "every cell's RC netlist: each capacitance once, against the C-only extraction" kind grep path reports/pex.txt match {^cells \d+, verdicts as expected \d+, not 0$} source "issue 42"}
+  report.kitcal {what "calibration against the kit's own Liberty (kit hs buf_2, inv_4, dfxtp_1): RC netlist passes, extresist netlist fails" kind grep path reports/kit-calibration.txt match {^gate rc pass raw fail: as expected$} source "issue 42"}
 
   make.cells   {what "make cells"   kind make target cells   source mission}
   make.drc     {what "make drc"     kind make target drc     source mission}
@@ -121,6 +125,8 @@ set inventory {
   make.bench   {what "make bench"   kind make target bench   source "issue 19"}
   make.corners {what "make corners (-40 and 125 C)" kind make target corners source "brief (release 3)"}
   make.mismatch {what "make mismatch" kind make target mismatch source "brief (release 3)"}
+  make.kitcal  {what "make kitcal"  kind make target kitcal  source "issue 42"}
+  make.pexcheck {what "make pexcheck" kind make target pexcheck source "issue 42"}
 
   fault.contact  {what "every contact on the slave storage node deleted" kind fault match {storage node .* without contacts} source brief}
   fault.swap     {what "D and CLK of the retention flip-flop swapped"    kind fault match {inputs D and CLK swapped} source brief}
@@ -143,5 +149,13 @@ set inventory {
   fault.lowkapwr {what "KAPWR held at 40 mV until equilibrium"          kind fault match {KAPWR .* 40 mV} source "issue 26"}
   fault.blockloop {what "block controller ignoring the block's banks"   kind fault match {block .* ignoring the banks} source "issue 27"}
   fault.unweakened {what "a canary step left unweakened"                kind fault match {unweakened} source "issue 29"}
+  fault.lvsports {what "LVS: two ports swapped in the .subckt line of a copy of our schematic" kind fault match {ports swapped in the .subckt} source "issue 39; issue 25"}
+  fault.lvsw    {what "LVS: one device's W just past netgen's tolerance"  kind fault match {W just past netgen} source "issue 39; issue 25"}
+  fault.lvsl    {what "LVS: one device's L just past netgen's tolerance"  kind fault match {L just past netgen} source "issue 39; issue 25"}
+  fault.abutnsdm {what "a cell whose nsdm band ends 0.005 um short, beside kit nand4_1" kind fault match {nsdm band .* short} source "issue 41"}
+  fault.abutlist {what "a kit cell missing from the abutment check's list" kind fault match {kit cell missing from the abutment} source "issue 41"}
+  fault.pexraw  {what "RC netlist: Magic's extresist netlist as written (couplings twice)" kind fault match {extresist netlist as written} source "issue 42"}
+  fault.pexdrop {what "RC netlist: one capacitor dropped"                kind fault match {one capacitor dropped} source "issue 42"}
+  fault.kitcalraw {what "kit calibration on the extresist netlist"      kind fault match {kit calibration on the extresist netlist} source "issue 42"}
   fault.libswap  {what "Liberty rise and fall swapped, sense inverted, setup as hold, max_capacitance smallest" kind fault match {rise and fall swapped} source "issue 24"}
 }

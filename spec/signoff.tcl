@@ -27,6 +27,23 @@
 #           output load pF, driving cell, clock uncertainty ns, timing
 #           derates, max_transition ns, max_capacitance pF, max_fanout),
 #           floorplan place density
+# pex       the RC netlists' capacitance gate (::icary::pex::check, run on
+#           every extraction and by make pexcheck): every net's capacitance
+#           to the others, and every pair of nets' coupling, within
+#           net_abs + net_rel x the C-only extraction's (fF).  The RC
+#           netlist rounds each capacitor to 3 significant digits
+#           (::icary::tools::canonical_caps: at most 0.5 % each, at 1.005),
+#           so a total or a pair moves by at most 0.5 % from rounding; a
+#           coupling counted twice adds 45-80 % (issue "Extraction right").
+# kitcal    the calibration gate (make kitcal, reports/kit-calibration.txt,
+#           tcl/icary/kitcal.tcl): our extraction and characteriser on the
+#           kit's hs buf_2, inv_4 and dfxtp_1 against the kit's tt_025C_1v80
+#           Liberty, ratio = ours / kit.  Each delay (cell_rise, cell_fall),
+#           transition and pin capacitance within 1 +- delay_rel, trans_rel,
+#           cap_rel; the mean ratio of all within 1 +- mean_rel; the mean of
+#           |ratio - 1| within mean_abs.  The library's RC netlist must pass;
+#           Magic's extresist netlist as written (couplings counted twice)
+#           must fail, and the report shows both.
 # liberty   Liberty defaults: default_max_transition (ns, the last slew
 #           index), delay threshold and slew thresholds (% of VDD; the kit's
 #           hs and hd Liberty use the same)
@@ -75,6 +92,28 @@ set signoff {
       max_capacitance   "ours: the largest last load index of our cells (char/config.tcl loads, bufkapwr_8 1.40 pF); each pin is also held to its own Liberty max_capacitance"
       max_fanout        "ours"
       place_density     "block/config.mk (issue 4)"
+    }
+  }
+  pex {
+    net_rel 0.005
+    net_abs 0.0002
+    sources {
+      net_rel "ours: the largest error of rounding to 3 significant digits (1.005 -> 1.00 or 1.01: 0.5 %)"
+      net_abs "ours: 0.2 aF, so that a net of almost no capacitance is not judged by the relative term alone"
+    }
+  }
+  kitcal {
+    delay_rel 0.10
+    trans_rel 0.15
+    cap_rel   0.05
+    mean_rel  0.04
+    mean_abs  0.06
+    sources {
+      delay_rel "ours (make kitcal): the RC netlist's worst delay is 7.5 % off the kit's (inv_4 cell_fall at 0.15 ns, 20 fF), the extresist netlist's 15.7, 13.9 and 10.7 %; 10 % passes the first with 2.5 points to spare and fails the second"
+      trans_rel "ours (make kitcal): the RC netlist's worst transition is 12.4 % off (dfxtp_1 rise_transition at 0.15 ns, 20 fF), the extresist netlist's 26.2, 25.9, 17.8 and 17.0 %; 15 % lies between"
+      cap_rel   "ours (make kitcal): the RC netlist's worst pin capacitance is 3.3 % off (buf_2 A), the extresist netlist's 7.5, 7.3 and 5.3 %; 5 % lies between"
+      mean_rel  "ours (make kitcal): mean ratio 1.014 (RC netlist) against 1.090 (extresist netlist); 4 % lies between"
+      mean_abs  "ours (make kitcal): mean deviation 3.4 % (RC netlist) against 9.9 % (extresist netlist); 6 % lies between"
     }
   }
   liberty {

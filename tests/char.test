@@ -346,6 +346,11 @@ test char-lib-7 {logic outputs: one timing and one internal_power group per inpu
   set bad
 } -result {}
 
+test char-leakres-1 {a leakage below gmin x VDD^2 is written 0, one just above is kept, on each side of 0} -body {
+  set r [expr {[::icary::char::config gmin] * 1.8 * 1.8 * 1e9}]
+  lmap f {0.99 1.01 -0.99 -1.01} { expr {[::icary::char::_leakres [expr {$f * $r}] 1.8] == 0 ? 0 : $f} }
+} -result {0 1.01 0 -1.01}
+
 test char-lib-8 {physics: delays and transitions grow with load, ss slower than tt, leakage and caps positive and small} -body {
   set bad {}
   foreach cell $::cells {
@@ -373,7 +378,10 @@ test char-lib-8 {physics: delays and transitions grow with load, ss slower than 
     foreach c $::corners {
       set g [cg $c $cell]
       set lk [::icary::char::attr $g cell_leakage_power]
-      if {$lk <= 0 || $lk > [leakmax $cell $c]} { lappend bad "$cell $c leakage $lk nW" }
+      # (0: below the solver's resolution, gmin x VDD^2 -- the tie cells only,
+      # where nothing is off between the supplies; ::icary::char::_leakres)
+      set tie [expr {[dict get [::icary::char::cellinfo $cell] class] eq "tie"}]
+      if {$lk < 0 || ($lk == 0 && !$tie) || $lk > [leakmax $cell $c]} { lappend bad "$cell $c leakage $lk nW" }
       foreach p [::icary::char::groups $g pin] {
         if {[::icary::char::attr $p direction] ne "input"} continue
         set cap [::icary::char::attr $p capacitance]

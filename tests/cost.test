@@ -96,6 +96,10 @@ test cost-2.4 {areas: characterisation, retention, dcop, mismatch, block, drc, l
       build/reports/retention/sizing_x.txt build/reports/mismatch/tt_025C/0/a.txt build/block/standby-x.txt \
       build/reports/drc/a.klayout.txt build/reports/lvs/a.txt build/gds/a.gds somewhere/else} {::icary::cost::area $t}
 } -result {characterisation retention dcop retention-sizing mismatch block drc lvs layout other}
+test cost-2.4b {areas: make kitcal's targets (build/kitcal/*: extraction stamps and figures; its report) are kitcal, not characterisation or checks} -body {
+  lmap t {build/kitcal/ext/sky130_fd_sc_hs__buf_2.nets build/kitcal/sky130_fd_sc_hs__dfxtp_1.dat reports/kit-calibration.txt \
+      reports/kit-compare.txt build/char/x.lib reports/other.txt} {::icary::cost::area $t}
+} -result {kitcal kitcal kitcal characterisation characterisation checks}
 
 test cost-3.1 {parse: a malformed log line is an error naming its line number (damaged logs)} -body {
   set out {}

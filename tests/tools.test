@@ -151,7 +151,7 @@ test tools-1.9 {tools run without the make jobserver} -body {
 
 # ------------------------------------------------------------ extraction
 
-test tools-3.1 {extract: hd inv_1 read where it lies -> LVS and RC netlists} -body {
+test tools-3.1 {extract: hd inv_1 read where it lies -> LVS, C-only, extresist and RC netlists, the RC one checked} -body {
   set ::EXT [timed extract/inv_1 {::icary::tools::extract $::HDGDS $::INV $::T/ext/$::INV}]
   set lvs [::icary::readfile [dict get $::EXT lvs]]
   set rc [::icary::readfile [dict get $::EXT rc]]
@@ -159,8 +159,9 @@ test tools-3.1 {extract: hd inv_1 read where it lies -> LVS and RC netlists} -bo
        [regexp -all -line {^[RC]\d+ } $lvs] \
        [expr {[regexp -all -line {^R\d+ } $rc] > 0}] [expr {[regexp -all -line {^C\d+ } $rc] > 0}] \
        [file isfile $::T/ext/$::INV/work/$::INV.ext] \
-       [llength [glob -nocomplain -directory $::T *.ext]]
-} -result {2 0 1 1 1 0}
+       [llength [glob -nocomplain -directory $::T *.ext]] \
+       [file isfile [dict get $::EXT c]] [file isfile [dict get $::EXT raw]] [dict get $::EXT pex ok]
+} -result {2 0 1 1 1 0 1 1 1}
 
 # Magic 8.3.629 inflates capacitances 100-200x when RC extraction turns the
 # options on one by one after `extract no all`: the hd inv_1 input must stay
@@ -217,7 +218,7 @@ test tools-3.1d {extract: canonical_caps rounds values to 3 significant digits} 
 proc pinrun {dir pad pinned} {
   file mkdir $dir
   set ::env(ICARY_PAD) [string repeat x $pad]
-  set e [dict create ICARY_TOP sky130_fd_sc_hd__dfxtp_1 ICARY_LVS lvs.spice ICARY_RC rc.spice]
+  set e [dict create ICARY_TOP sky130_fd_sc_hd__dfxtp_1 ICARY_LVS lvs.spice ICARY_C c.spice ICARY_RC rc.spice]
   try {
     if {$pinned} {
       ::icary::tools::_magic_pinned test magic_extract.tcl \
@@ -226,7 +227,7 @@ proc pinrun {dir pad pinned} {
       ::icary::tools::_run test [list setarch [exec uname -m] -R magic -dnull -noconsole \
           -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
           [file join $::icary::root scripts magic_extract.tcl]] $dir/log \
-          [dict merge $e [list ICARY_GDS $::T/dfxtp_1.gds ICARY_WORKDIR $dir ICARY_LVS $dir/lvs.spice ICARY_RC $dir/rc.spice]] $dir
+          [dict merge $e [list ICARY_GDS $::T/dfxtp_1.gds ICARY_WORKDIR $dir ICARY_LVS $dir/lvs.spice ICARY_C $dir/c.spice ICARY_RC $dir/rc.spice]] $dir
     }
   } finally {
     unset ::env(ICARY_PAD)

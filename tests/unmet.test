@@ -79,9 +79,9 @@ test unmet-2.2 {side min: block_standby (99.71 %) against 99.71 (met: the row le
        [lsearch -all -inline -index 0 [::um::figs $::um::base] block_standby]
 } -result {{} {{block_standby tt_025C_1v80}} {{block_standby tt_025C_1v80}}}
 
-test unmet-2.3 {side range: loop_2x_tt (1.41) in {1.41 3} (met), {1.42 3} and {0 1.40} (rows)} -body {
+test unmet-2.3 {side range: loop_2x_tt (1.40) in {1.40 3} (met), {1.41 3} and {0 1.39} (rows)} -body {
   set r {}
-  foreach lim {{1.41 3} {1.42 3} {0 1.40}} {
+  foreach lim {{1.40 3} {1.41 3} {0 1.39}} {
     set f [::um::target loop_2x_tt side range]
     set t [::icary::spec::load $f targets]
     dict set t loop_2x_tt limit $lim
@@ -91,9 +91,9 @@ test unmet-2.3 {side range: loop_2x_tt (1.41) in {1.41 3} (met), {1.42 3} and {0
   set r
 } -result {0 1 1}
 
-test unmet-2.4 {a keyed limit: bufkapwr_rise just met for bufkapwr_2 (122.7) and just missed (122.6)} -body {
-  set a [::icary::unmet::compute -targets [::um::target bufkapwr_rise limit {bufkapwr_2 122.7 bufkapwr_4 103.0 bufkapwr_8 98.5}]]
-  set b [::icary::unmet::compute -targets [::um::target bufkapwr_rise limit {bufkapwr_2 122.6 bufkapwr_4 103.0 bufkapwr_8 98.5}]]
+test unmet-2.4 {a keyed limit: bufkapwr_rise just met for bufkapwr_2 (118.1) and just missed (118.0)} -body {
+  set a [::icary::unmet::compute -targets [::um::target bufkapwr_rise limit {bufkapwr_2 118.1 bufkapwr_4 103.0 bufkapwr_8 98.5}]]
+  set b [::icary::unmet::compute -targets [::um::target bufkapwr_rise limit {bufkapwr_2 118.0 bufkapwr_4 103.0 bufkapwr_8 98.5}]]
   list [lsearch -all -inline -index 0 [::um::figs $a] bufkapwr_rise] [lsearch -all -inline -index 0 [::um::figs $b] bufkapwr_rise]
 } -result {{} {{bufkapwr_rise bufkapwr_2}}}
 

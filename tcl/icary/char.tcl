@@ -15,6 +15,14 @@
 #   ::icary::char::sta_check lib / yosys_check lib
 #
 # Method (stated once, used everywhere):
+# - Netlist: the cell's RC extraction (::icary::tools::extract, tcl/icary/
+#   pex.tcl): Magic's resistor networks of the signal nets, each
+#   capacitance of the C-only extraction counted once and spread over the
+#   sub-nodes; the resistance of the supply and well nets inside the cell
+#   (VPWR, VGND, VPB, VNB, KAPWR) shorted, their capacitance kept -- the
+#   parasitics the kit's own Liberty holds (make kitcal,
+#   reports/kit-calibration.txt: our flow on kit hs cells against the kit's
+#   figures).  A header switch keeps the resistance of the nets it switches.
 # - One ngspice run per (cell, corner): every table point, the input
 #   capacitance runs and the leakage states are alter/tran/op steps of one
 #   .control block, so the ~4 s model load is paid once.
@@ -33,7 +41,8 @@
 #   cappoint (slew, load) with the other inputs at sensitising values;
 #   capacitance = mean of the two.
 # - Leakage: KAPWR current x VDD at DC for every input state (gmin 1e-15);
-#   cell_leakage_power = mean over the states.  Headers: off state (SLEEP =
+#   cell_leakage_power = mean over the states; a state below gmin x VDD^2
+#   (3.2e-6 nW at 1.8 V: the solver's resolution) is written 0 (_leakres).  Headers: off state (SLEEP =
 #   VDD, virtual VPWR held at 0 V, the worst case).  Tie cells: output open.
 
 namespace eval ::icary::char {
@@ -701,17 +710,30 @@ proc ::icary::char::characterise {cell corner rc gds deckdir} {
   dict set res pins $pins
   # leakage
   if {[dict get $info class] in {logic tie}} {
+    set vdd [dict get [corner $corner] vdd]
     set lk {}
     set sum 0.0
     foreach m $meas {
       if {[dict get $m kind] ne "leak"} continue
-      lappend lk [dict create when [_when [dict get $m state]] value [dict get $m power]]
-      set sum [expr {$sum + [dict get $m power]}]
+      set pw [_leakres [dict get $m power] $vdd]
+      lappend lk [dict create when [_when [dict get $m state]] value $pw]
+      set sum [expr {$sum + $pw}]
     }
     dict set res leakage $lk
     dict set res cell_leakage [expr {$sum / [llength $lk]}]
   }
   return $res
+}
+
+# _leakres --  a leakage state's power (nW) as written: a value whose size
+#   is below the DC solution's resolution, gmin x VDD^2 (the power one gmin
+#   conductance takes at VDD), is written 0 -- its sign and size there are
+#   the solver's, not the cell's (the tie cells, where both devices conduct
+#   and nothing is off between the supplies, read +-1e-8 nW and changed sign
+#   between two extractions of the same layout).
+proc ::icary::char::_leakres {p vdd} {
+  if {abs($p) < [config gmin] * $vdd * $vdd * 1e9} { return 0.0 }
+  return $p
 }
 
 # ::icary::char::searches --  the constraint and pulse-width searches of a

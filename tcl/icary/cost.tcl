@@ -13,6 +13,7 @@ namespace eval ::icary::cost {
   # relative to the project) that matches; the order matters
   variable areas {
     characterisation {build/char/* build/reports/char/* reports/kit-compare.txt}
+    kitcal           {build/kitcal/* reports/kit-calibration.txt}
     dcop             {build/reports/retention/*.op.txt}
     retention-sizing {build/reports/retention/sizing_* build/ret/* build/gds/var_*}
     retention-faults {build/reports/retention/mut_* build/gds/ret/*}

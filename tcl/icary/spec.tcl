@@ -170,7 +170,7 @@ proc ::icary::spec::signoff {{file ""}} {
   variable dir
   if {$file eq ""} { set file [file join $dir signoff.tcl] }
   set s [load $file signoff]
-  foreach k {corners rc sim char_full retention block liberty} {
+  foreach k {corners rc sim char_full retention block pex kitcal liberty} {
     if {![dict exists $s $k]} { _bad $file signoff "missing $k" }
   }
   dict for {c v} [dict get $s corners] {
@@ -195,6 +195,16 @@ proc ::icary::spec::signoff {{file ""}} {
   }
   foreach f {default_max_transition delay slew_lower slew_upper} {
     if {![dict exists [dict get $s liberty] $f]} { _bad $file liberty "missing $f" }
+  }
+  foreach f {net_rel net_abs} {
+    if {![dict exists [dict get $s pex] $f]} { _bad $file pex "missing $f"
+    } elseif {![_num [dict get $s pex $f]] || [dict get $s pex $f] < 0} { _bad $file pex "$f \"[dict get $s pex $f]\" is not a number >= 0" }
+  }
+  foreach f {delay_rel trans_rel cap_rel mean_rel mean_abs} {
+    if {![dict exists [dict get $s kitcal] $f]} { _bad $file kitcal "missing $f"
+    } elseif {![_num [dict get $s kitcal $f]] || [dict get $s kitcal $f] <= 0 || [dict get $s kitcal $f] >= 1} {
+      _bad $file kitcal "$f \"[dict get $s kitcal $f]\" is not a number between 0 and 1 (a fraction of the kit's figure)"
+    } elseif {![dict exists [dict get $s kitcal] sources $f]} { _bad $file kitcal "no source for $f" }
   }
   return $s
 }

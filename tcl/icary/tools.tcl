@@ -2,7 +2,7 @@
 #
 #   ::icary::tools::magic_drc   gds top report              -> {total N rules {why count ...}}
 #   ::icary::tools::klayout_drc gds report ?top?            -> {total N rules {category count ...}}
-#   ::icary::tools::extract     gds top outdir              -> {lvs path rc path}
+#   ::icary::tools::extract     gds top outdir ?flat? ?rcnet? -> {lvs path rc path c path raw path pex check}
 #   ::icary::tools::lvs         lspice lcell rspice rcell outprefix
 #                               -> {match 0|1 reason text devices {n1 n2} nets {n1 n2}}
 #   ::icary::tools::ngspice     deck ?required?             -> {name value ...}
@@ -582,20 +582,29 @@ proc ::icary::tools::_parse_lyrdb {who file gds top} {
 # ---------------------------------------------------------------- extraction
 
 # ::icary::tools::extract --
-#   Magic extraction of cell top of a GDS file into two netlists:
-#   an LVS netlist (devices + connectivity) and an RC netlist (devices,
-#   parasitic C incl. coupling with cthresh 0, and extresist R networks).
+#   Magic extraction of cell top of a GDS file: an LVS netlist (devices +
+#   connectivity) and, unless rcnet is 0, an RC netlist with each
+#   capacitance counted once (tcl/icary/pex.tcl: the C-only extraction's
+#   capacitors spread over the extresist netlist's resistor networks,
+#   supply resistance shorted per ::icary::pex::ideal), checked against
+#   the C-only extraction before it is returned (::icary::pex::check at
+#   the tolerance of spec/targets.tcl pex_net).
 # Arguments:
 #   gds     GDS file
 #   top     top cell
-#   flat    optional, 1 = write the LVS netlist flat (hierarchy off)
 #   outdir  output directory (conventionally build/ext/<top>); netlists go to
-#           outdir/<top>.lvs.spice and outdir/<top>.rc.spice, Magic's
-#           .ext/.sim/.nodes/.res.ext files to outdir/work/
-# Results: dict {lvs <abs path> rc <abs path>}
+#           outdir/<top>.lvs.spice and outdir/<top>.rc.spice (also
+#           <top>.c.spice, C only, and <top>.rcraw.spice, Magic's extresist
+#           netlist as written), Magic's .ext/.sim/.nodes/.res.ext files to
+#           outdir/work/
+#   flat    optional, 1 = write the LVS netlist flat (hierarchy off)
+#   rcnet   optional, 0 = the LVS netlist only (rc is then "")
+# Results: dict {lvs <abs path> rc <abs path> c <abs path> raw <abs path>
+#   pex <check result>}
 # Errors: bad arguments; Magic failed; a netlist missing or without a
-#   .subckt <top>.
-proc ::icary::tools::extract {gds top outdir {flat 0}} {
+#   .subckt <top>; the RC netlist's capacitances differ from the C-only
+#   extraction's.
+proc ::icary::tools::extract {gds top outdir {flat 0} {rcnet 1}} {
   variable last_ms
   set who ::icary::tools::extract
   set gds [_infile $who gds $gds "a GDS file"]
@@ -611,33 +620,46 @@ proc ::icary::tools::extract {gds top outdir {flat 0}} {
   file delete -force $work
   file mkdir $work
   set lvs [file join $outdir $top.lvs.spice]
+  set cnet [file join $outdir $top.c.spice]
+  set raw [file join $outdir $top.rcraw.spice]
   set rc [file join $outdir $top.rc.spice]
-  file delete -force $lvs $rc
+  set all [list $lvs $cnet $raw $rc]
+  file delete -force {*}$all
   # Magic sees relative names only (see _magic_pinned)
   set r [_magic_pinned $who magic_extract.tcl \
-      [dict create ICARY_GDS in.gds ICARY_TOP $top ICARY_WORKDIR . ICARY_LVS lvs.spice ICARY_RC rc.spice \
-        ICARY_FLAT [expr {$flat ? 1 : 0}]] \
+      [dict create ICARY_GDS in.gds ICARY_TOP $top ICARY_WORKDIR . ICARY_LVS lvs.spice ICARY_C c.spice \
+        ICARY_RC rcraw.spice ICARY_FLAT [expr {$flat ? 1 : 0}] ICARY_RCNET [expr {$rcnet ? 1 : 0}]] \
       [file join $outdir $top.extract.log] $work [dict create in.gds $gds]]
   set last_ms(extract) [dict get $r ms]
   if {[dict get $r rc] != 0} {
-    file delete -force $lvs $rc
+    file delete -force {*}$all
     ::icary::fail [list TOOLS MAGIC RC] "$who: Magic extraction failed on $gds top $top (exit [dict get $r rc]):\n[_tail [dict get $r out]]"
   }
-  foreach {k f} [list $lvs lvs.spice $rc rc.spice] {
-    if {[file isfile [file join $work $f]]} { file rename -force [file join $work $f] $k }
-  }
-  foreach {k p} [list lvs $lvs rc $rc] {
+  set want [list lvs $lvs lvs.spice]
+  if {$rcnet} { lappend want c $cnet c.spice raw $raw rcraw.spice }
+  foreach {k p f} $want {
+    if {[file isfile [file join $work $f]]} { file rename -force [file join $work $f] $p }
     if {![file isfile $p]} {
-      file delete -force $lvs $rc
+      file delete -force {*}$all
       ::icary::fail [list TOOLS EXTRACT MISSING] "$who: Magic wrote no $k netlist $p"
     }
     if {![regexp -line "^\\.subckt [string map {. \\.} $top](\\s|\$)" [::icary::readfile $p]]} {
-      file delete -force $lvs $rc
+      file delete -force {*}$all
       ::icary::fail [list TOOLS EXTRACT FORMAT] "$who: $k netlist $p has no .subckt $top"
     }
   }
-  ::icary::writefile $rc [canonical_caps [::icary::readfile $rc]]
-  return [dict create lvs $lvs rc $rc]
+  if {!$rcnet} { return [dict create lvs $lvs rc "" c "" raw "" pex {}] }
+  set ctext [::icary::readfile $cnet]
+  set ports [dict get [::icary::pex::parse $ctext "C-only netlist of $top"] ports]
+  set text [canonical_caps [::icary::pex::compose [::icary::readfile $raw] $ctext [::icary::pex::ideal $top $ports]]]
+  set chk [::icary::pex::check $text $ctext [::icary::pex::tolerance]]
+  if {![dict get $chk ok]} {
+    file delete -force $rc
+    ::icary::fail [list TOOLS EXTRACT PEX $top] "$who: the RC netlist of $top does not hold the C-only extraction's capacitances:\n  [join [lrange [dict get $chk bad] 0 9] "\n  "]"
+  }
+  ::icary::writefile $rc.tmp $text
+  file rename -force $rc.tmp $rc
+  return [dict create lvs $lvs rc $rc c $cnet raw $raw pex $chk]
 }
 
 # a capacitance value ("1.70989f", "0.0058f", "-0", "2.1e-3f") to 3

@@ -81,7 +81,7 @@ build/                      everything generated (git-ignored)
 `make primitives` (arrays of every primitive over a parameter sweep, both rule
 modes), `make cells`, `make drc`, `make lvs`, `make wellbias`, `make mutants`,
 `make pex` (the RC extraction of every cell), `make sim`, `make lef` and `make lib` (regenerate the committed views),
-`make lefcheck`, `make libcheck`, `make resim`, `make xor`, `make kitcompare`,
+`make lefcheck`, `make libcheck`, `make resim`, `make xor`, `make kitcompare`, `make pexcheck` (`reports/pex.txt`), `make kitcal` (`reports/kit-calibration.txt`: our extraction and characteriser on the kit's hs buf_2, inv_4 and dfxtp_1 against the kit's Liberty),
 `make block` / `make block-check`, `make retention` (retention voltages and the
 canary ladder, `reports/retention.txt`), `make dcop` (the second DC method's figures beside them), `make loop` (the closed-loop standby
 testbench, `reports/closed-loop.txt`), `make bank` / `make bank-check` (the canary
@@ -121,6 +121,34 @@ digit (`tests/tools.test` compares a DC sweep byte for byte); a device the
 deck did not declare finds no bin and fails loudly. The copy is derived text
 of the kit, so it lives outside the project (`$TMPDIR/icary-cache-<user>`,
 or `$ICARY_CACHE`), named by its content.
+
+## Extraction: each capacitance once
+
+Every simulation of a cell (characterisation, `make sim`, retention
+transients, the closed loop, the banks' readout) reads the RC netlist that
+`::icary::tools::extract` writes (`tcl/icary/pex.tcl`). Magic 8.3.629's
+`extresist` adds each coupling capacitor to both of its nodes' substrate
+capacitance and `ext2spice` keeps the coupling too, while a net that
+`extresist` renames whole loses its couplings: the netlist the project used
+before counted a signal net's capacitance up to 1.9x (`reports/pex.txt`,
+column raw). Magic's documented R-C recipe (`extract do resistance`) does the same
+on the installed Magic. The recipe chosen: one extraction writes a C-only
+netlist (`ext2spice cthresh 0 rthresh 0`, no `extresist`) and the
+`extresist` netlist; the RC netlist keeps the devices and resistor networks
+of the second and takes every capacitor of the first, spread over each
+net's sub-nodes in proportion to the share `extresist` gave them (each
+sub-node keeps its share whatever the other net does). A node is placed on
+its net through the devices it connects and its resistor network, not its
+name alone (a canary bank's substrate is VGND in one netlist and a canary's
+VNB in the other); a layout with subcells (a bank) is flattened for these
+two passes. Supply and well
+nets (VPWR, VGND, VPB, VNB, KAPWR) have their resistance inside the cell
+shorted, their capacitance kept, as the kit's Liberty does (`make kitcal`);
+a header keeps the resistance of the nets it switches. Every extraction is
+checked before it is used: each net's total and each pair's coupling
+within the tolerance of `spec/signoff.tcl` (pex) of the C-only netlist's;
+`make pexcheck` (in `make test`) writes `reports/pex.txt`, where Magic's
+`extresist` netlist and a copy with one capacitor removed must fail.
 
 ## Tools
 

@@ -223,8 +223,10 @@ hs dfxtp_1; now 0.29 nW. The generator draws the flavours per segment
 lvtn.3a, hvtp.4 with the implants' enclosures) and from the cell edges.
 Balanced with the feedback and sleep pfets and the fast pullups at 0.74 um
 (sizing study in the report: all-minimum 45 / 85 mV). It is slower than
-srdfxtp on CLK->Q rise (815 against 607 ps, tt): a 1 is written through
-the sleep pfet and the fast pullup in series.
+srdfxtp on CLK->Q rise (645 against 551 ps at tt, 0.1 ns / 10 fF:
+`reports/kit-compare.txt`, `make kitcompare`, on the RC netlists of issue 42's
+extraction): a 1 is written through the sleep pfet and the fast pullup in
+series.
 
 **Not yet:** against the kit the flops lose on area (about 2.9x hs dfxtp_1 /
 2.6x dfrtp_1, srlfdfxtp 3.2x: every gate is its own diffusion segment with
@@ -415,19 +417,21 @@ KAPWR, so this is exact).
 - The open-loop reference is the best fixed KAPWR that keeps state at the
   worst corner simulated: the highest core retention voltage over tt 25 C,
   ss 25 C and ss 100 C (160 mV, ss 100 C).
-- Standby power of the core flip-flop (mean of its two states), measured:
+- Standby power of the core flip-flop (mean of its two states), measured
+  (`reports/closed-loop.txt`, `make loop`, on the RC netlists of issue 42's
+  extraction):
 
   | corner | policy | settles at (core) | P at 1.8 V | P settled | P open loop | x 1.8 V | x open loop |
   |---|---|---|---|---|---|---|---|
-  | tt 25 C | first | 120 (75) mV | 13.6 pW | 0.0044 pW | 0.0062 pW | 3085 | 1.41 |
-  | tt 25 C | step1 | 90 mV | | 0.0031 pW | | 4372 | 2.00 |
-  | ss 25 C | first | 190 (110) mV | 13.2 pW | 0.0038 pW | 0.0032 pW | 3472 | 0.83 |
-  | ss 25 C | step1 | 130 mV | | 0.0024 pW | | 5394 | 1.29 |
+  | tt 25 C | first | 120 (75) mV | 13.5 pW | 0.0043 pW | 0.0060 pW | 3151 | 1.40 |
+  | tt 25 C | step1 | 90 mV | | 0.0030 pW | | 4456 | 1.97 |
+  | ss 25 C | first | 190 (110) mV | 13.2 pW | 0.0035 pW | 0.0029 pW | 3730 | 0.83 |
+  | ss 25 C | step1 | 130 mV | | 0.0024 pW | | 5598 | 1.25 |
   | ss 100 C | first | 210 (160) mV | 80.5 pW | 7.30 pW | 5.45 pW | 11 | 0.75 |
-  | ss 100 C | step1 | 180 mV | | 6.20 pW | | 13 | 0.88 |
+  | ss 100 C | step1 | 180 mV | | 6.19 pW | | 13 | 0.88 |
 
   Against open loop, the closed loop gains at the fast corner only (tt:
-  1.41x watching every canary, 2.00x watching step 1; at ss 25 C 1.29x
+  1.40x watching every canary, 1.97x watching step 1; at ss 25 C 1.25x
   watching step 1, 0.83x watching every canary); at the worst corner
   it pays for its margin (0.75-0.88x), as the first reference's argument
   expects (its > 2x over open loop at 0.13 um is context, not a pass mark).
