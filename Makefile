@@ -24,7 +24,7 @@ include mk/config.mk
 # appends its report targets to CHECK_TARGETS
 CHECK_TARGETS :=
 .DEFAULT_GOAL := all
--include mk/views.mk mk/sim.mk mk/char.mk mk/kitcal.mk mk/retention.mk mk/dcop.mk mk/mismatch.mk mk/block.mk mk/bank.mk mk/unmet.mk mk/pex.mk
+-include mk/views.mk mk/sim.mk mk/char.mk mk/kitcal.mk mk/retention.mk mk/dcop.mk mk/mismatch.mk mk/block.mk mk/bank.mk mk/abutment.mk mk/unmet.mk mk/pex.mk
 
 .PHONY: all setup refs primitives cells drc lvs checks mutants wellbias test clean images help
 all: setup refs primitives cells
@@ -154,7 +154,7 @@ $(R)/minedges/%.txt: $(B)/gds/%.gds $(CHECK_SRC)
 # every damaged copy, the check that caught it and its message (committed)
 reports/mutants.txt: $(MUT_RPT) $(filter $(R)/sim/mut_%,$(SIM_MUT_RPT)) $(LEF_RPT) $(XOR_RPT) \
     $(R)/char/libcheck.txt $(R)/char/resim.txt $(R)/char/bisectcheck.txt $(R)/pex/$(LIB)__srdfxtp_1.txt reports/kit-calibration.txt $(BLK_FAULTS) $(BLK_STANDBY_FAULT) $(RET_MUT_RPT) $(LOOP_RPT) \
-    scripts/mutants_report.tcl
+    $(ABR)/fault-nsdm.txt $(ABR)/fault-kitlist.txt scripts/mutants_report.tcl
 	$(TCLSH) scripts/mutants_report.tcl $(abspath $(R)) $(abspath $(BB)) $@
 
 # short tables a reviewer reads in a diff (committed)

@@ -48,9 +48,11 @@ set rows [list \
   "block: header on the wrong control"       $BB/mut-lvs-hdr.txt             "netgen LVS"  {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \
   "block: 0.5 ns clock"                      $BB/mut-sta.txt                 "OpenSTA"     {verdict fail} {(wns_ns \S+)} \
   "block: headers held on in standby"        $BB/mut-standby.txt             "standby"     {verdict fail} {(reduction[^\n]*|[^\n]*reduct[^\n]*)} \
+  "bufkapwr_2: nsdm band ends 0.005 um short" $R/abutment/fault-nsdm.txt      "abutment check" {\ncaught 1} {\n(damaged [^\n]+)} \
+  "kit cell missing from the abutment check's list" $R/abutment/fault-kitlist.txt "abutment check" {\ncaught 1} {\n(not checked [^\n]+)} \
 ]
 set text "# Damaged copies made at run time and the check that must catch each (make checks)\n"
-append text [format "%-42s %-26s %-7s %s\n" damage check caught message]
+append text [format "%-48s %-26s %-7s %s\n" damage check caught message]
 set missed 0
 foreach {what file check caught msgre} $rows {
   set ok 0
@@ -61,7 +63,7 @@ foreach {what file check caught msgre} $rows {
     set msg [expr {[regexp $msgre $t -> m] ? [string range [string trim $m] 0 70] : "-"}]
   }
   if {!$ok} { incr missed }
-  append text [format "%-42s %-26s %-7s %s\n" $what $check [expr {$ok ? "yes" : "MISSED"}] $msg]
+  append text [format "%-48s %-26s %-7s %s\n" $what $check [expr {$ok ? "yes" : "MISSED"}] $msg]
 }
 ::icary::writefile $out $text
 exit [expr {$missed > 0}]

@@ -105,6 +105,7 @@ set inventory {
   report.xcheck {what "second simulation of every Liberty entry type (reports/xcheck.txt)" kind file path reports/xcheck.txt source "issue 24"}
   report.gates  {what "every gate at its edge (reports/gates.txt)" kind file path reports/gates.txt source "issue 25"}
   report.cost   {what "CI cost by area, from a clean clone" kind grep path reports/ci-times.txt match {^area } source "issue 19"}
+  cell.tapfit   {what "every row cell fits between the domain flow's taps (ORFS sky130hs tapcell -distance 14 puts them 27.84 um apart in a row; srdfrtp_1 is 29.28 um wide)" kind grep path reports/abutment.txt match {^tap fit: every cell} source "issue 41 (found by its check); issue 22"}
   report.abutment {what "every row cell beside every kit hs cell edge, both sides, N and MX, both decks" kind file path reports/abutment.txt source "issue 41"}
   report.extraction {what "klayout-pex beside Magic on every library cell, net by net" kind file path reports/extraction.txt source "issue 37"}
   report.pex    {what "every cell's RC netlist: each capacitance once, against the C-only extraction" kind grep path reports/pex.txt match {^cells \d+, verdicts as expected \d+, not 0$} source "issue 42"}

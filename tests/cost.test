@@ -100,6 +100,9 @@ test cost-2.4b {areas: make kitcal's targets (build/kitcal/*: extraction stamps 
   lmap t {build/kitcal/ext/sky130_fd_sc_hs__buf_2.nets build/kitcal/sky130_fd_sc_hs__dfxtp_1.dat reports/kit-calibration.txt \
       reports/kit-compare.txt build/char/x.lib reports/other.txt} {::icary::cost::area $t}
 } -result {kitcal kitcal kitcal characterisation characterisation checks}
+test cost-2.4c {areas: make abutment's targets are abutment} -body {
+  lmap t {build/abutment/b1/junctions.txt build/reports/abutment/fault-nsdm.txt reports/abutment.txt build/abut.txt} {::icary::cost::area $t}
+} -result {abutment abutment abutment other}
 
 test cost-3.1 {parse: a malformed log line is an error naming its line number (damaged logs)} -body {
   set out {}

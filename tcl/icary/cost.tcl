@@ -14,6 +14,7 @@ namespace eval ::icary::cost {
   variable areas {
     characterisation {build/char/* build/reports/char/* reports/kit-compare.txt}
     kitcal           {build/kitcal/* reports/kit-calibration.txt}
+    abutment         {build/abutment/* build/reports/abutment/* reports/abutment.txt}
     dcop             {build/reports/retention/*.op.txt}
     retention-sizing {build/reports/retention/sizing_* build/ret/* build/gds/var_*}
     retention-faults {build/reports/retention/mut_* build/gds/ret/*}

@@ -391,6 +391,42 @@ proc ::icary::unmet::abutcells {} {
   return $abutcache
 }
 
+# abutrows -- reports/abutment.txt (issue 41): the rows of one cell, each
+# {side row ours edges total klayout magic verdict}; a missing report or a
+# line that is not understood is an error, never a pass
+proc ::icary::unmet::abutrows {cell} {
+  set f [path reports/abutment.txt]
+  if {![file exists $f]} { bad $f "missing (make abutment)" }
+  set rows {}
+  set head 0
+  set ln 0
+  foreach l [split [::icary::readfile $f] \n] {
+    incr ln
+    if {$l eq "" || [string match #* $l]} continue
+    if {[regexp {^cell\s+side\s+row\s+ours\s+edges\s+profiles\s+KLayout\s+Magic\s+verdict$} $l]} { set head 1; continue }
+    if {[regexp {^(kit none|kit (klayout|magic) \S+ \d+ \S.*|latch-up apart: .*|not checked: .*|summary: .*)$} $l]} continue
+    if {!$head || ![regexp {^(\S+)\s+(left|right)\s+(N|MX)\s+(drawn|mirrored)\s+(\d+)/(\d+)\s+\d+/\d+\s+(\S+)\s+(\S+)\s+(clean|errors|not checked)$} $l -> c side row ours e t k m v]} {
+      bad $f "line $ln is not understood: \"$l\""
+    }
+    if {$c eq [short $cell]} { lappend rows [list $side $row $ours $e $t $k $m $v] }
+  }
+  if {!$head} { bad $f "no table header" }
+  return $rows
+}
+
+# abutclean -- every side, row and drawn/mirrored state of the cell is in
+# reports/abutment.txt, every kit edge checked, no marker in either deck
+proc ::icary::unmet::abutclean {cell} {
+  set rows [abutrows $cell]
+  set seen {}
+  foreach r $rows {
+    lassign $r side row ours e t k m v
+    if {$v ne "clean" || $e != $t || $k ne "0" || $m ne "0"} { return 0 }
+    dict set seen [list $side $row $ours] 1
+  }
+  return [expr {[dict size $seen] == 8}]
+}
+
 # routed -- the routed blocks' reports that list the cell
 proc ::icary::unmet::routed {cell} {
   variable o
@@ -421,6 +457,7 @@ proc ::icary::unmet::probe::k_cell {it} {
     }
   }
   if {$c ni [::icary::unmet::abutcells] || ![::icary::unmet::drcclean row_abut]} { lappend miss abutment }
+  if {![::icary::unmet::abutclean $c]} { lappend miss "abutment beside kit cells" }
   if {![llength [::icary::unmet::routed $c]]} { lappend miss "routed block" }
   set views [::icary::unmet::views]
   if {$c ni [dict get $views lef]} { lappend miss LEF }

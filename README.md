@@ -85,7 +85,8 @@ modes), `make cells`, `make drc`, `make lvs`, `make wellbias`, `make mutants`,
 `make block` / `make block-check`, `make retention` (retention voltages and the
 canary ladder, `reports/retention.txt`), `make dcop` (the second DC method's figures beside them), `make loop` (the closed-loop standby
 testbench, `reports/closed-loop.txt`), `make bank` / `make bank-check` (the canary
-banks, `reports/banks.txt`), all run by `make test`; outside it, each with a
+banks, `reports/banks.txt`), `make abutment` (every row cell beside every kit hs
+cell edge, `reports/abutment.txt`), all run by `make test`; outside it, each with a
 committed report that `make test` checks: `make bank-readout` (the banks'
 thermometer readout at tt 25 C, ss 25 C and ss 100 C, `reports/banks-readout.txt`,
 six ngspice runs of 1-7 minutes), `make corners` (`reports/retention-corners.txt`,
@@ -107,6 +108,20 @@ a met1 gap cut below m1.2 (both decks), the only contact of a drain removed
 (LVS), a relaxed-mode node left with one cut (the cut check); and
 `tests/cases/rows/kittap.tcl` (a kit tap sharing our nwell) fails the well-bias
 check.
+
+## Abutment beside the kit (issue 41)
+
+`make abutment` checks every row cell beside both side edges of every kit hs
+cell (read where it lies) in both decks, in islands "our tap | kit | ours |
+kit | our tap" over the same row mirrored below it sharing VGND, our cell
+drawn and mirrored, built by KLayout (`scripts/abutment.rb`, Ruby for its
+layout API). Each edge is reduced at every run, from the kit's GDS and our
+current GDS, to its profile per rule group (the report's header names the
+rules and reaches), and a cover puts every pair of kit and our classes side
+by side; the reduction is proven on a sample and by a one-shape probe, a
+marker wholly inside a kit cell is listed as the kit's, and latch-up counts
+only where taps stand at most 2 x 14 um apart (ORFS tapcell -distance 14).
+Faults in `tests/cases/abutment/`; about 3 minutes of CPU, under 2 on 2 cores.
 
 ## Simulation models
 
@@ -155,11 +170,19 @@ within the tolerance of `spec/signoff.tcl` (pex) of the C-only netlist's;
 Magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45, yosys, OpenROAD and OpenSTA,
 OpenROAD-flow-scripts (sky130hs), Tcl 8.6 with tcltest, make — all already on
 the machine; `scripts/setup.sh` checks them and records the versions in
-`build/nodeinfo.txt`. No tcllib and no Python packages are used. Ruby appears
-twice, for KLayout's batch API only (`scripts/klayout_png.rb` pictures,
-`scripts/row.rb` row assembly), where KLayout offers no Tcl.
+`build/nodeinfo.txt`. No tcllib and no Python packages are used. Ruby is
+used for KLayout's batch API only, where KLayout offers no Tcl
+(`scripts/klayout_png.rb` pictures, `scripts/row.rb` row assembly,
+`scripts/klayout_drc_batch.rb` DRC batches, `scripts/abutment.rb` the
+abutment check's edge survey and rows).
 
 Tool traps met on the way (beyond `docs/notes/toolchain-facts.md`):
+a GDS that Magic reads and writes back without `gds maskhints yes` loses
+every implant band it cannot attach to diffusion and grows nsdm again from
+the diffusion, leaving 0.375 um gaps between cells that KLayout flags as
+nsdm.1: rows of our cells beside kit cells, and of kit cells alone, fail
+that way (issue 41), so rows are assembled by KLayout from the cells' own
+GDS, as the flow's GDS merge does;
 Magic 8.3.629's RC extraction gives capacitances 100x too large unless it
 uses `extract do all` (`tests/tools.test` tools-3.1b); its `.mag` save drops
 mask-hint values (we write GDS first and keep the hints beside it); netgen
