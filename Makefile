@@ -24,7 +24,7 @@ include mk/config.mk
 # appends its report targets to CHECK_TARGETS
 CHECK_TARGETS :=
 .DEFAULT_GOAL := all
--include mk/views.mk mk/sim.mk mk/char.mk mk/kitcal.mk mk/retention.mk mk/dcop.mk mk/mismatch.mk mk/block.mk mk/bank.mk mk/abutment.mk mk/unmet.mk mk/pex.mk
+-include mk/views.mk mk/sim.mk mk/char.mk mk/kitcal.mk mk/retention.mk mk/dcop.mk mk/mismatch.mk mk/domain.mk mk/bank.mk mk/abutment.mk mk/unmet.mk mk/pex.mk
 
 .PHONY: all setup refs primitives cells drc lvs checks mutants wellbias test clean images help
 all: setup refs primitives cells
@@ -109,10 +109,10 @@ lvs: $(LVS_RPT)
 WELL_RPT := $(R)/wellbias/row_template.txt $(R)/wellbias/row_kittap.txt
 wellbias: $(WELL_RPT)
 # (make -j starts prerequisites in the order listed: the longest chains
-# first -- the block's ORFS run and its checks, the characterisation with
+# first -- the domains' ORFS runs and their checks, the characterisation with
 # its 90 s flip-flop decks -- so that the many short jobs fill the cores at
 # the end; build/ci-cost.txt shows each target's start and end)
-checks: block-check $(R)/char/libcheck.txt drc lvs $(CUT_RPT) $(WELL_RPT) mutants $(CHECK_TARGETS) reports/mutants.txt reports/primitives.txt reports/minedges.txt reports/template-measured.txt
+checks: domains $(R)/char/libcheck.txt drc lvs $(CUT_RPT) $(WELL_RPT) mutants $(CHECK_TARGETS) reports/mutants.txt reports/primitives.txt reports/minedges.txt reports/template-measured.txt
 
 # the template's kit: values re-measured from the kit views where they lie
 .PHONY: template-check
@@ -155,7 +155,7 @@ $(R)/minedges/%.txt: $(B)/gds/%.gds $(CHECK_SRC)
 reports/mutants.txt: $(MUT_RPT) $(filter $(R)/sim/mut_%,$(SIM_MUT_RPT)) $(LEF_RPT) $(XOR_RPT) \
     $(R)/char/libcheck.txt $(R)/char/resim.txt $(R)/char/bisectcheck.txt $(R)/pex/$(LIB)__srdfxtp_1.txt reports/kit-calibration.txt $(BLK_FAULTS) $(BLK_STANDBY_FAULT) $(RET_MUT_RPT) $(LOOP_RPT) \
     $(ABR)/fault-nsdm.txt $(ABR)/fault-kitlist.txt scripts/mutants_report.tcl
-	$(TCLSH) scripts/mutants_report.tcl $(abspath $(R)) $(abspath $(BB)) $@
+	$(TCLSH) scripts/mutants_report.tcl $(abspath $(R)) $(abspath $(BLK_DIR)) $@
 
 # short tables a reviewer reads in a diff (committed)
 reports/primitives.txt: $(DRC_RPT) $(LVS_RPT) $(CUT_RPT) scripts/summary.tcl

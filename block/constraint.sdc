@@ -1,11 +1,12 @@
-# block/constraint.sdc -- timing of the combinational c432 domain between
-# the block ports, against a virtual clock; and the control/isolation nets
-# kept whole (no buffer may be inserted on them: a kit buffer sits on the
-# virtual VPWR and would lose power in standby, power-switch-facts.md 2b c).
+# block/constraint.sdc -- timing of a combinational domain between the block
+# ports, against a virtual clock.  make domain (scripts/domain.tcl) writes
+# each design's SDC as "set period <PERIOD>", this file, and the design's
+# nets kept whole (set_dont_touch: no buffer may go on the control and
+# isolated nets: a kit buffer sits on the virtual VPWR and would lose power
+# in standby, power-switch-facts.md 2b c).
 # Every value is spec/signoff.tcl's (block), where each has its source;
-# tests/spec.test compares the two (this file stays plain SDC, read as it is
-# by ORFS and by block/sta.tcl).
-set period 5.0
+# tests/spec.test compares the two (this file stays plain SDC).
+if {![info exists period]} { set period 5.0 }
 create_clock -name vclk -period $period
 set io [expr {0.2 * $period}]
 set_input_delay  $io -clock vclk [all_inputs]
@@ -18,9 +19,3 @@ set_timing_derate -late 1.05
 set_max_transition 1.0 [current_design]
 set_max_capacitance 1.4 [current_design]
 set_max_fanout 16 [current_design]
-
-# nets driven or read by always-on cells: ports sleep/sleep_b, the three
-# control nets, the isolated outputs and the id outputs
-set_dont_touch [get_nets {sleep sleep_b sleep_hdr sleep_iso sleepb_iso}]
-set_dont_touch [get_nets {out223 out329 out370 out421 out430 out431 out432}]
-set_dont_touch [get_nets {id[0] id[1]}]

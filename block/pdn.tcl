@@ -5,8 +5,9 @@
 #          vertical met2 strap over every tap column; the straps are
 #          via-stacked to met5 KAPWR stripes.  All nwells are KAPWR (VPB).
 #   VPWR   the virtual supply of the gated domain: the met1 row rails
-#          (followpins) and met4 stripes that tie them together.  Fed only by
-#          the headers (their drains on the rail); no pin.
+#          (followpins), met4 stripes that tie them together and met5
+#          stripes over those.  Fed only by the headers (their drains on the
+#          rail); no pin.
 #   VGND   ground, rails + met4 + met5 (pins).
 # pdngen's own switch insertion is not used: it rejects single-row (3.33 um)
 # switch cells (power-switch-facts.md 2).
@@ -38,7 +39,13 @@ set koff [expr {$::env(ICARY_COL_OFFSET_SITES) * $site + $tapw / 2.0}]
 add_pdn_stripe -grid grid -layer met1 -width 0.48 -pitch 6.66 -offset 0 -followpins -nets {VPWR VGND}
 add_pdn_stripe -grid grid -layer met2 -width 0.32 -pitch $kpitch -offset $koff -nets KAPWR
 add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.14 -offset 13.57 -spacing 11.97 -nets {VGND VPWR}
-add_pdn_stripe -grid grid -layer met5 -width 1.6 -pitch 13.6 -offset 3.4 -spacing 5.2 -nets {KAPWR VGND}
+# met5: KAPWR and VGND (the pins) and VPWR.  pdngen refuses VPWR met4
+# stripes that are tied together only through the met1 rails (a domain
+# with more than one: "PDN-0178 Remaining channel ... on met4 for nets:
+# VPWR", "PDN-0179 Unable to repair all channels"); VPWR met5 stripes tie
+# them above.  VPWR's met5 stripes are not pins: post_pdn.tcl removes the
+# pin -pins met5 gives them (the virtual rail is no port of the block).
+add_pdn_stripe -grid grid -layer met5 -width 1.6 -pitch 20.4 -offset 3.4 -spacing 5.2 -nets {KAPWR VGND VPWR}
 add_pdn_connect -grid grid -layers {met1 met4}
 add_pdn_connect -grid grid -layers {met2 met5}
 add_pdn_connect -grid grid -layers {met4 met5}

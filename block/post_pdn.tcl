@@ -5,3 +5,8 @@
 # 2b, pitfall d).  Calling it inside PDN_TCL fails (PDN-0179).
 pdngen -ripup
 pdngen -skip_trim
+# The virtual VPWR is no port of the block: -pins met5 (pdn.tcl) made its
+# met5 stripes a pin; the pin goes, the stripes stay.
+set vpwr [[ord::get_db_block] findNet VPWR]
+if {$vpwr eq "NULL"} { error "post_pdn.tcl: no net VPWR after pdngen" }
+foreach bt [$vpwr getBTerms] { odb::dbBTerm_destroy $bt }

@@ -24,8 +24,15 @@ foreach i [$b getInsts] {
 }
 foreach k [lsort [array names n]] { puts "STAT master $k $n($k) [format %.3f $a($k)]" }
 puts "STAT core_area [format %.3f [expr {double([$c dx]) * [$c dy] / $dbu / $dbu}]]"
-# nets: signal nets and the supply nets with their iterm counts
-foreach net {KAPWR VPWR VGND sleep_hdr sleep_iso sleepb_iso} {
+# nets: the supply nets and the control nets (those our always-on buffers
+# u_aon_* drive) with their iterm counts
+set ctl {}
+foreach i [$b getInsts] {
+  if {![string match u_aon_* [$i getName]]} continue
+  set it [$i findITerm X]
+  if {$it ne "NULL" && [$it getNet] ne "NULL"} { lappend ctl [[$it getNet] getName] }
+}
+foreach net [concat {KAPWR VPWR VGND} [lsort -dictionary -unique $ctl]] {
   set nn [$b findNet $net]
   if {$nn eq "NULL"} { puts "STAT net $net missing"; continue }
   puts "STAT net $net [llength [$nn getITerms]] [$nn getSigType] dont_touch=[$nn isDoNotTouch]"

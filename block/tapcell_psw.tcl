@@ -1,18 +1,22 @@
-# block/tapcell_psw.tcl -- ORFS TAPCELL_TCL of the ICARY block
+# block/tapcell_psw.tcl -- ORFS TAPCELL_TCL of every make domain run
 # (power-switch-facts.md 2b).  Sourced by the ORFS tapcell step in place of
 # the platform's `tapcell`; the kit tap sky130_fd_sc_hs__tapvpwrvgnd_1 is never
 # placed (it would tie the nwell to the virtual VPWR).
 #
 # Columns: at site ICARY_COL_OFFSET_SITES + k * ICARY_COL_PITCH_SITES of every
 # row stands one ICARY well tap ($TAP_CELL_NAME, nwell -> KAPWR); block/pdn.tcl
-# runs a met2 KAPWR strap down each column, over the taps only; the cell
-# placed right of a tap gets KAPWR through its met2 track abutting the tap's.
-# Next to the tap of column 0 of row r goes header u_hdr_<r> (top.v has one
-# per row); next to the taps of the other columns go the remaining ICARY
-# (KAPWR) instances of top.v -- always-on buffers, isolation clamps, ties --
-# spread evenly over the free slots.  All are LOCKED: placement cannot move
-# them off their strap.  Any mismatch (row count, a cell that does not fit)
-# is an error, never a silent skip.
+# runs a met2 KAPWR strap down each column, over the taps only.  Right of
+# each tap is a slot, up to the next tap or the row end: the wrapper's ICARY
+# (KAPWR) instances go there, abutting the tap or the cell before them in the
+# slot, so that each gets KAPWR through the chain of full-width met2 KAPWR
+# tracks from the tap under the strap.
+#   headers (u_hdr_*)      spread evenly over the rows: header i of N goes
+#                          to row floor((i + 1/2) R / N), its first slot with
+#                          room (then the next rows)
+#   the others (u_aon_*, u_iso*)  spread evenly over all slots, column by
+#                          column, each in the first slot with room from there
+# All are LOCKED: placement cannot move them off their chain.  A cell that
+# fits nowhere is an error, never a silent skip.
 set block [ord::get_db_block]
 set db [ord::get_db]
 set lib sky130_icary_sc_hsr
@@ -32,26 +36,23 @@ set rows [lsort -integer -index 0 [lmap r [$block getRows] { list [lindex [$r ge
 set rows [lmap p $rows { lindex $p 1 }]
 set nrows [llength $rows]
 
-# ICARY instances of the netlist: headers by row, the other KAPWR cells
-set hdr [dict create]
+# ICARY instances of the netlist: headers, the other KAPWR cells
+set hdr {}
 set aon {}
 foreach i [$block getInsts] {
   set m [[$i getMaster] getName]
   if {![string match ${lib}__* $m]} continue
   set n [$i getName]
   if {[string match ${lib}__hvthdr_* $m]} {
-    if {![regexp {^u_hdr_(\d+)$} $n -> r]} { error "tapcell_psw.tcl: header instance $n is not named u_hdr_<row>" }
-    dict set hdr [scan $r %d] $i
+    if {![regexp {^u_hdr_\d+$} $n]} { error "tapcell_psw.tcl: header instance $n is not named u_hdr_<n>" }
+    lappend hdr [list $n $i]
   } else {
     lappend aon [list $n $i]
   }
 }
-set want {}
-for {set r 0} {$r < $nrows} {incr r} { lappend want $r }
-if {[lsort -integer [dict keys $hdr]] ne $want} {
-  error "tapcell_psw.tcl: $nrows rows but headers for rows {[lsort -integer [dict keys $hdr]]}; top.v must have u_hdr_0..[expr {$nrows-1}] (one per row)"
-}
-set aon [lmap p [lsort -index 0 $aon] { lindex $p 1 }]
+if {![llength $hdr]} { error "tapcell_psw.tcl: the netlist has no header (u_hdr_*)" }
+set hdr [lmap p [lsort -dictionary -index 0 $hdr] { lindex $p 1 }]
+set aon [lmap p [lsort -dictionary -index 0 $aon] { lindex $p 1 }]
 
 proc ::icary_place {inst row x} {
   $inst setOrient [$row getOrient]
@@ -59,6 +60,7 @@ proc ::icary_place {inst row x} {
   $inst setPlacementStatus LOCKED
 }
 
+# taps and slots: slot {row-index column row x-free x-limit}
 set ntap 0
 set slots {}
 set r 0
@@ -73,28 +75,43 @@ foreach row $rows {
     set t [odb::dbInst_create $block $tap PTAP_${r}_$k]
     ::icary_place $t $row $x
     incr ntap
-    # the slot right of the tap: up to the next column (or the row end)
-    set lim [expr {min($xend, $x + $pitch * $sw)}]
-    if {$k == 0} {
-      set h [dict get $hdr $r]
-      if {$x + $tw + [[$h getMaster] getWidth] > $lim} { error "tapcell_psw.tcl: header [$h getName] does not fit in row $r column 0" }
-      ::icary_place $h $row [expr {$x + $tw}]
-    } else {
-      lappend slots [list $k $r $row [expr {$x + $tw}] $lim]
-    }
+    lappend slots [list $r $k $row [expr {$x + $tw}] [expr {min($xend, $x + $pitch * $sw)}]]
   }
   incr r
 }
-# spread the other KAPWR cells evenly over the slots (column-major order)
-set slots [lsort -integer -index 0 [lsort -integer -index 1 $slots]]
 set S [llength $slots]
-set N [llength $aon]
-if {$N > $S} { error "tapcell_psw.tcl: $N always-on cells but only $S column slots" }
+# put inst in the first slot with room from index i on (wrapping); the
+# slot's free x moves past it
+proc ::icary_put {inst i} {
+  global slots S
+  set w [[$inst getMaster] getWidth]
+  for {set j 0} {$j < $S} {incr j} {
+    set s [expr {($i + $j) % $S}]
+    lassign [lindex $slots $s] r k row x lim
+    if {$x + $w <= $lim} {
+      ::icary_place $inst $row $x
+      lset slots $s 3 [expr {$x + $w}]
+      return
+    }
+  }
+  error "tapcell_psw.tcl: [$inst getName] ([[$inst getMaster] getName]) fits in no tap slot"
+}
+# slots are in row-major order: the first slot of row r is r * columns
+set cols [expr {$S / $nrows}]
+if {$cols * $nrows != $S} { error "tapcell_psw.tcl: $S slots in $nrows rows (rows of different widths)" }
+set N [llength $hdr]
 set i 0
-foreach inst $aon {
-  lassign [lindex $slots [expr {($i * $S) / $N}]] k r row x lim
-  if {$x + [[$inst getMaster] getWidth] > $lim} { error "tapcell_psw.tcl: [$inst getName] does not fit in row $r column $k" }
-  ::icary_place $inst $row $x
+foreach h $hdr {
+  ::icary_put $h [expr {int(floor(($i + 0.5) * $nrows / $N)) * $cols}]
   incr i
 }
-puts "tapcell_psw.tcl: $nrows rows, $ntap taps $::env(TAP_CELL_NAME), [dict size $hdr] headers, $N other ICARY cells in $S column slots (all LOCKED)"
+# the others, column-major over the slots
+set order {}
+for {set k 0} {$k < $cols} {incr k} { for {set q 0} {$q < $nrows} {incr q} { lappend order [expr {$q * $cols + $k}] } }
+set M [llength $aon]
+set i 0
+foreach inst $aon {
+  ::icary_put $inst [lindex $order [expr {($i * $S) / max($M, 1)}]]
+  incr i
+}
+puts "tapcell_psw.tcl: $nrows rows, $ntap taps $::env(TAP_CELL_NAME), $N headers, $M other ICARY cells in $S tap slots (all LOCKED)"

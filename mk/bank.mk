@@ -42,7 +42,7 @@ $(BK)/%.def: $(BK)/%.v bank/route.tcl $(BK)/cells.lef $(LEF_OUT)
 $(BK)/%.lef: $(BK)/%.def ;
 
 # the KLayout technology of the merge: the block's corrected copy of the
-# kit's sky130hs.lyt (mk/block.mk) with the LEF files of the bank's cells
+# kit's sky130hs.lyt (mk/domain.mk) with the LEF files of the bank's cells
 $(BK)/bank.lyt: $(BB)/sky130hs_fixed.lyt $(LEF_OUT) $(BK)/cells.lef
 	sed 's|<lef-files>merged.lef</lef-files>|<lef-files>$(KIT)/lef/sky130_fd_sc_hs.tlef</lef-files><lef-files>$(abspath $(LEF_OUT))</lef-files><lef-files>$(abspath $(BK)/cells.lef)</lef-files>|' $< > $@.tmp
 	grep -q 'cells.lef' $@.tmp && mv $@.tmp $@

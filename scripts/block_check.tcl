@@ -1,4 +1,4 @@
-# scripts/block_check.tcl -- the checks of the routed ICARY block (mk/block.mk).
+# scripts/block_check.tcl -- the checks of every routed domain (mk/domain.mk, make domain).
 #   tclsh scripts/block_check.tcl ?-expect pass|fail? COMMAND ARGS...
 # Every check writes a short text result file ending in "verdict pass|fail"
 # and "expect pass|fail" (-expect, default pass) and exits 0: the same
@@ -15,8 +15,9 @@
 #   mutate-netlist KIND IN OUT       damaged copy of a powered netlist (KIND swap|hdr)
 #   mutate-gds GDS TOP OUT           damaged copy of the merged GDS (a met1 gap)
 #   stats ODB OUT                    instance counts/areas/rows (openroad)
-#   sta V SDC SPEF LIB TOP OUT ?PERIOD?  OpenSTA at tt: wns >= 0
-#   standby EXT TOP CORNER OUTDIR OUT    ngspice: KAPWR current headers on/off, VPWR off
+#   sta V SDC SPEF LIB TOP OUT ?PERIOD?  OpenSTA at tt: wns >= 0 (PERIOD: ns or "tenth")
+#   standby EXT TOP CORNER OUTDIR OUT DESIGN  ngspice: KAPWR current headers on/off, VPWR off
+#                                    (DESIGN: design.txt of make domain, for the inputs)
 #   gate FILES...                    exit 1 unless every verdict is as expected
 #   report OUT PIECES...             reports/block.txt from the result files
 #   report-standby OUT PAPER PIECES...   reports/block-standby.txt
@@ -143,16 +144,27 @@ proc ::blk::lvs {ext pwrv hsref top out} {
 }
 
 # Damaged copies of the powered netlist (write_verilog -include_pwr_gnd).
-#   swap  the always-on header driver u_aon_hdr with its A and X nets swapped
-#   hdr   header u_hdr_03 on the wrong control net (the clamp's sleepb_iso)
+#   swap  the always-on buffer at the root of the header control net
+#         (u_aon_hdr, or u_aon_hdr_r of a tree) with its A and X nets swapped
+#   hdr   header u_hdr_00 on a clamp's control net (that of the first clamp)
 proc ::blk::mutate_netlist {kind in out} {
   set t [::icary::readfile $in]
   # one instance statement: "<master> <name> ( ... );"
+  set names [lmap {- n} [regexp -all -inline {\s(u_\w+) \(} $t] {set n}]
   switch -- $kind {
-    swap { set inst u_aon_hdr }
-    hdr  { set inst u_hdr_03 }
+    swap {
+      set inst [lindex [lsort [lsearch -all -inline -regexp $names {^u_aon_hdr(_r)?$}]] 0]
+    }
+    hdr  {
+      set inst u_hdr_00
+      set iso [lindex [lsort -dictionary [lsearch -all -inline -glob $names u_iso*]] 0]
+      if {$iso eq "" || ![regexp "\\s$iso \\(\[^;\]*\\.SLEEP(?:_B)?\\((\[^)\]*)\\)" $t -> ctl]} {
+        die "mutate-netlist: no clamp with a SLEEP or SLEEP_B net in $in"
+      }
+    }
     default { die "mutate-netlist: kind $kind is not swap or hdr" }
   }
+  if {$inst eq ""} { die "mutate-netlist: no header driver u_aon_hdr or u_aon_hdr_r in $in" }
   if {![regexp -indices "\\s$inst \\(\[^;\]*\\);" $t r]} { die "mutate-netlist: no instance $inst in $in" }
   set s [string range $t {*}$r]
   switch -- $kind {
@@ -163,9 +175,9 @@ proc ::blk::mutate_netlist {kind in out} {
     }
     hdr {
       if {![regexp {\.SLEEP\(([^)]*)\)} $s -> a]} { die "mutate-netlist: $inst has no .SLEEP" }
-      if {![regexp {\.X\(sleepb_iso\)} $t]} { die "mutate-netlist: no net sleepb_iso driven in $in" }
-      set s2 [string map [list ".SLEEP($a)" ".SLEEP(sleepb_iso)"] $s]
-      set what "$inst: .SLEEP($a) -> .SLEEP(sleepb_iso)"
+      if {$a eq $ctl} { die "mutate-netlist: $inst is already on $ctl" }
+      set s2 [string map [list ".SLEEP($a)" ".SLEEP($ctl)"] $s]
+      set what "$inst: .SLEEP($a) -> .SLEEP($ctl) (the control net of $iso)"
     }
   }
   if {$s2 eq $s} { die "mutate-netlist: $kind changed nothing" }
@@ -249,7 +261,7 @@ proc ::blk::sta {v sdc spef lib top out {period ""}} {
 # checker's fault case: a block whose headers never switch off).
 proc ::blk::_join {text} { string map [list "\n+" " "] $text }
 
-proc ::blk::standby {ext top corner outdir out} {
+proc ::blk::standby {ext top corner outdir out design} {
   set outdir [file normalize $outdir]
   if {![regexp {^(tt|ss|ff|sf|fs)_(\d+)C_(\d)v(\d\d)$} $corner -> model t v1 v2]} {
     die "standby: corner $corner is not like tt_025C_1v80"
@@ -293,8 +305,22 @@ proc ::blk::standby {ext top corner outdir out} {
   set net [string replace $text $i0 $i1 $nb]
   set simnet [file join $outdir $top.sim.spice]
   ::icary::writefile $simnet $net
-  # sources
-  set ins [lsearch -all -inline -regexp $tp {^in\d+$}]
+  # sources: every input bit of the design (design.txt of make domain), at
+  # a node of a plain name (ngspice reads v(a[0]) as an index)
+  set dk [kv $design]
+  if {![dict exists $dk port]} { die "standby: $design has no port line" }
+  set ins {}
+  foreach q [dict get $dk port] {
+    if {[lindex $q 0] eq "input"} { lappend ins {*}[::icary::domain::bits $q] }
+  }
+  foreach p $ins {
+    if {$p ni $tp} { die "standby: input $p of $design is not a port of $top in $ext" }
+  }
+  foreach p {KAPWR VGND sleep sleep_b} {
+    if {$p ni $tp} { die "standby: $p is not a port of $top in $ext" }
+  }
+  set node [dict create]
+  foreach p $tp { dict set node $p [regsub -all {[^A-Za-z0-9_]} $p _] }
   # the section's MOSFET models, binned for the block's devices (the
   # extracted block holds MOSFETs only; anything else would fail loudly as
   # an unknown subcircuit): the whole library took 50 s a deck to load
@@ -303,14 +329,14 @@ proc ::blk::standby {ext top corner outdir out} {
   set head "* ICARY block standby: $top at $corner (scripts/block_check.tcl)\n"
   append head ".include \"$lib\"\n.include \"$simnet\"\n.temp $temp\n"
   append head ".option gmin=1e-15 noinit\n"
-  append head "X1 [join $tp { }] vpwr_virt $top\n"
+  append head "X1 [join [lmap p $tp { dict get $node $p }] { }] vpwr_virt $top\n"
   append head "VK KAPWR 0 $vdd\nVG VGND 0 0\n"
   # static inputs: a fixed pattern (about 2 in 5 inputs high)
   set pattern {}
   set k 0
   foreach p [lsort -dictionary $ins] {
     set b [expr {(($k * 7 + 3) % 5) < 2 ? 1 : 0}]
-    append head "V$p $p 0 [expr {$b * $vdd}]\n"
+    append head "V[dict get $node $p] [dict get $node $p] 0 [expr {$b * $vdd}]\n"
     lappend pattern "$p=$b"
     incr k
   }
@@ -401,8 +427,8 @@ proc ::blk::report {out args} {
   foreach a $args { lassign [split $a =] k f; dict set p $k [kv $f] }
   set st [dict get $p stats]
   set L {}
-  lappend L "# ICARY block: ISCAS-85 c432 in a header-gated domain on sky130hs rows"
-  lappend L "# written by scripts/block_check.tcl report (make block-check); see block/README.md"
+  lappend L "# ICARY block: ISCAS-85 c432 in a header-gated domain on sky130hs rows, by make domain"
+  lappend L "# written by scripts/block_check.tcl report (make block); see block/README.md"
   # a run on other views than the repo's, or with ORFS overrides, says so first
   if {[dict exists $p orfs]} {
     set o [dict get $p orfs]
@@ -414,6 +440,13 @@ proc ::blk::report {out args} {
   }
   lappend L ""
   lappend L "die_um [one $st die]   core_um [one $st core]   rows [one $st rows] x [one $st sites_per_row] sites"
+  if {[dict exists $p sizing]} {
+    set z [dict get $p sizing]
+    lappend L "" "headers sized from the design's switching current (scripts/domain.tcl size):"
+    lappend L "  power [one $z sizing_power_W] W at activity [one $z sizing_activity], settling in [one $z sizing_settle_ns] ns -> [one $z sizing_current_A] A"
+    lappend L "  drop target [one $z sizing_drop_target_V] V at [one $z sizing_corner]: [one $z sizing_w_needed_um] um of header pfet needed,"
+    lappend L "  placed [one $z header_cells] = [one $z header_w_placed_um] um ([one $z header_r_placed_ohm] ohm, drop [one $z sizing_drop_placed_V] V)"
+  }
   # cells by type
   set groups [dict create]
   set tot 0; set totn 0; set logic 0; set logicn 0
@@ -471,7 +504,7 @@ proc ::blk::report_standby {out paper args} {
   lappend L "# ICARY block standby: KAPWR supply current with the headers on and off"
   lappend L "# ngspice on the LVS-extracted netlist of the whole routed block (kit hs cells,"
   lappend L "# ICARY cells), sky130 device models, .option gmin=1e-15, inputs static;"
-  lappend L "# written by scripts/block_check.tcl report-standby (make block-check)"
+  lappend L "# written by scripts/block_check.tcl report-standby (make block, make domain)"
   lappend L ""
   lappend L [format "%-14s %6s %5s %14s %14s %9s %14s %12s" corner temp_C vdd_V I_on_A I_off_A reduct_% V_vpwr_off_V verdict]
   foreach a $args {

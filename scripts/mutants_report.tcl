@@ -46,7 +46,7 @@ set rows [list \
   "block: met1 gap 0.10 um"                  $BB/mut-drc-magic.txt           "Magic DRC"   {verdict fail} {(total \d+)} \
   "block: two nets swapped"                  $BB/mut-lvs-swap.txt            "netgen LVS"  {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \
   "block: header on the wrong control"       $BB/mut-lvs-hdr.txt             "netgen LVS"  {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \
-  "block: 0.5 ns clock"                      $BB/mut-sta.txt                 "OpenSTA"     {verdict fail} {(wns_ns \S+)} \
+  "block: a tenth of its period"             $BB/mut-sta.txt                 "OpenSTA"     {verdict fail} {(wns_ns \S+)} \
   "block: headers held on in standby"        $BB/mut-standby.txt             "standby"     {verdict fail} {(reduction[^\n]*|[^\n]*reduct[^\n]*)} \
   "bufkapwr_2: nsdm band ends 0.005 um short" $R/abutment/fault-nsdm.txt      "abutment check" {\ncaught 1} {\n(damaged [^\n]+)} \
   "kit cell missing from the abutment check's list" $R/abutment/fault-kitlist.txt "abutment check" {\ncaught 1} {\n(not checked [^\n]+)} \

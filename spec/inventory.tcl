@@ -29,7 +29,7 @@
 #          cell in the Liberty at every corner has that attribute
 # blocks     the reports of routed blocks (cell and bank probes)
 
-set blocks {reports/block.txt}
+set blocks {reports/block.txt reports/domain-addcmp32.txt}
 
 set inventory {
   cell.tapkapwrvgnd_1 {what "well tap, nwell to KAPWR"                kind cell name sky130_icary_sc_hsr__tapkapwrvgnd_1 source "brief (tap); mission"}
@@ -81,8 +81,9 @@ set inventory {
 
   block.c432    {what "c432 routed behind our headers, checked" kind grep path reports/block.txt match {ISCAS-85 c432} source "brief (a routed block places kit hs logic behind our headers)"}
   block.domain  {what "make domain: any combinational design in a header-gated domain" kind make target domain source "issue 20"}
-  block.domain.c432 {what "c432 through make domain (committed report)" kind file path reports/domain-c432.txt source "issue 20"}
-  block.domain.second {what "a second combinational design of ours through make domain" kind glob pattern tests/cases/domain/*.v count 1 source "issue 20"}
+  block.domain.c432 {what "c432 through make domain, every check and fault as expected (committed report)" kind grep path reports/domain-Circuit432.txt match {^verdict pass$} source "issue 20"}
+  block.domain.second {what "a second combinational design of ours through make domain, every check and fault as expected" kind grep path reports/domain-addcmp32.txt match {^verdict pass$} source "issue 20"}
+  block.domain.droop {what "the virtual-VPWR drop under switching simulated on a routed domain, against make domain's estimate (5 % of VDD at tt)" kind file path reports/domain-droop.txt source "issue 20 (the headers are sized from an estimated current); mission (every figure checked by a second simulation)"}
   block.gcd     {what "ORFS gcd with retention flip-flops, routed and signed off" kind file path reports/domain-gcd.txt source "issue 22"}
   block.gcdsleep {what "gcd power-cycled after extraction (save, headers off, KAPWR low, restore)" kind file path reports/domain-gcd-sleep.txt source "issue 26"}
   block.standbykapwr {what "block standby current against KAPWR, table" kind file path reports/block-standby-kapwr.txt source "brief (release 3); issue 27"}

@@ -27,6 +27,18 @@
 #           output load pF, driving cell, clock uncertainty ns, timing
 #           derates, max_transition ns, max_capacitance pF, max_fanout),
 #           floorplan place density
+# domain    make domain (tcl/icary/domain.tcl, scripts/domain.tcl): how a
+#           design's headers, always-on buffers and die are sized, and the
+#           inputs the command accepts.  activity: input toggles per clock
+#           period for the OpenSTA power estimate; drop_fraction: the
+#           virtual-VPWR drop target as a fraction of VDD at drop_corner;
+#           wire_cap: pF of wire per load pin assumed for a control net;
+#           util: default core utilisation % (UTIL), util_min/util_max its
+#           range; period_min/period_max the PERIOD range (ns);
+#           max_core_um the largest core side; max_gates the largest
+#           design (yosys generic gates, before mapping); core_margin_x/y
+#           the die margin around the core (um); col_offset_sites and
+#           col_pitch_sites the tap columns (sites)
 # pex       the RC netlists' capacitance gate (::icary::pex::check, run on
 #           every extraction and by make pexcheck): every net's capacitance
 #           to the others, and every pair of nets' coupling, within
@@ -92,6 +104,40 @@ set signoff {
       max_capacitance   "ours: the largest last load index of our cells (char/config.tcl loads, bufkapwr_8 1.40 pF); each pin is also held to its own Liberty max_capacitance"
       max_fanout        "ours"
       place_density     "block/config.mk (issue 4)"
+    }
+  }
+  domain {
+    activity 0.2
+    drop_fraction 0.05
+    drop_corner tt_025C_1v80
+    wire_cap 0.004
+    util 45
+    util_min 10
+    util_max 55
+    period_min 0.5
+    period_max 100
+    max_core_um 250
+    max_gates 10000
+    core_margin_x 5.28
+    core_margin_y 6.66
+    col_offset_sites 10
+    col_pitch_sites 40
+    sources {
+      activity         "ours: 0.2 toggles per input per period, twice ORFS's default 0.1 (conservative for the switching current)"
+      drop_fraction    "issue 20: a virtual-VPWR drop of 5 % of VDD at tt"
+      drop_corner      "issue 20 (tt)"
+      wire_cap         "ours: 4 fF of wire per load pin of a control net, above the c432 block's three control nets (SPEF of make block at cb63c2f: 13.3 fF over 14 loads, 9.1 over 3, 12.8 over 4: 0.9-3.2 fF a load)"
+      util             "ours: 45 % of the core for the design's kit cells, below place_density 0.60 with room for ORFS's buffers"
+      util_min         "ours: below 10 % the die is mostly empty rows"
+      util_max         "ours: place_density 0.60 less room for ORFS's repair buffers and the locked always-on cells"
+      period_min       "ours: below 0.5 ns no hs path of two cells meets timing"
+      period_max       "ours: 100 ns"
+      max_core_um      "ours: the largest core the flow is run on in 60 minutes of CI (the ngspice standby run grows with the devices)"
+      max_gates        "ours: a guard before synthesis, 23x the largest design make test runs (addcmp32: 431 generic gates); the exact limit is the die (max_core_um), checked after the sizing synthesis"
+      core_margin_x    "block/config.mk (issue 4): 11 sites each side for the pins"
+      core_margin_y    "block/config.mk (issue 4): 2 rows each side"
+      col_offset_sites "block/config.mk (issue 4)"
+      col_pitch_sites  "block/config.mk (issue 4): 19.2 um, within the LU.2 tap distance"
     }
   }
   pex {

@@ -61,7 +61,7 @@ line /r/build/reports/drc/x.magic.txt 101 103 150 0 -
 tool /r/build/reports/drc/x.magic.txt magic 101.5 102.5 /tmp magic.tcl
 line /r/build/gds/foo.gds 99 101 100 0 magic,
 line /r/reports/unmet.txt 120 121 50 0 -
-line /r/build/block/orfs.done 104 130 2600 0 openroad,
+line /r/build/domain/orfs.done 104 130 2600 0 openroad,
 line /r/build/reports/x/tclonly.txt 104 110 500 0 -
 line /r/build/reports/x/quick.txt 104 105 50 0 -
 "
@@ -71,7 +71,7 @@ test cost-2.1 {parse: per target CPU (ticks / CLK_TCK) and wall summed over its 
   set a [dict get $p build/char/a.tt.lib]
   list [lsort [dict keys $p]] [format %.2f [dict get $a cpu]] [format %.2f [dict get $a wall]] \
       [dict get $a start] [dict get $a end] [dict get $a tools] [dict get $p reports/unmet.txt tools]
-} -result {{build/block/orfs.done build/char/a.tt.lib build/gds/foo.gds build/reports/drc/x.magic.txt build/reports/x/quick.txt build/reports/x/tclonly.txt reports/unmet.txt} 8.70 11.00 100.0 111.0 ngspice {}}
+} -result {{build/char/a.tt.lib build/domain/orfs.done build/gds/foo.gds build/reports/drc/x.magic.txt build/reports/x/quick.txt build/reports/x/tclonly.txt reports/unmet.txt} 8.70 11.00 100.0 111.0 ngspice {}}
 
 test cost-2.2 {report: areas summed, the targets that ran a tool or used 1 s of CPU, largest CPU first, no absolute path, starts relative to the run} -body {
   set p [::icary::cost::parse $::co::log /r 100]
@@ -93,7 +93,7 @@ test cost-2.3 {report: the summary lines for reports/ci-times.txt} -body {
 
 test cost-2.4 {areas: characterisation, retention, dcop, mismatch, block, drc, lvs by path; other for the rest} -body {
   lmap t {build/char/x.lib build/reports/retention/a.tt_025C.txt build/reports/retention/a.tt_025C.op.txt \
-      build/reports/retention/sizing_x.txt build/reports/mismatch/tt_025C/0/a.txt build/block/standby-x.txt \
+      build/reports/retention/sizing_x.txt build/reports/mismatch/tt_025C/0/a.txt build/domain/x/standby-x.txt \
       build/reports/drc/a.klayout.txt build/reports/lvs/a.txt build/gds/a.gds somewhere/else} {::icary::cost::area $t}
 } -result {characterisation retention dcop retention-sizing mismatch block drc lvs layout other}
 test cost-2.4b {areas: make kitcal's targets (build/kitcal/*: extraction stamps and figures; its report) are kitcal, not characterisation or checks} -body {

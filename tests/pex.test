@@ -120,16 +120,22 @@ test pex-3.1 {compose: every net's total and every pair equal the C-only extract
   }
   set bad
 } -result {}
-test pex-3.2 {compose: a net's capacitance follows extresist's split over its sub-nodes} -body {
-  # A's weights in R: A 0.4+0.2+0.02 = 0.62, A.n0 0.2, A.t0 0.1, A.t1 0.1 (of 1.02)
+test pex-3.2 {compose: a pair's capacitors stay where extresist put them, scaled; a pair it dropped follows the sub-nodes' weights} -body {
+  # A-VNB in R: A 0.4, A.n0 0.2, A.t0 0.1, A.t1 0.1 (scaled to C's 0.3);
+  # A-a_5_6# not in R: A's weights A 0.62, A.n0 0.2, A.t0 0.1, A.t1 0.1 (of 1.02)
   set p [::icary::pex::parse [::icary::pex::compose $R $C {}]]
-  set on {}
+  set vnb {}; set a56 {}
   foreach e [dict get $p caps] {
     lassign $e x y v
-    foreach n [list $x $y] { if {[string match A* $n]} { ::icary::pex::_add on $n $v } }
+    foreach {n o} [list $x $y $y $x] {
+      if {![string match A* $n]} continue
+      if {$o eq "VNB"} { ::icary::pex::_add vnb $n $v }
+      if {[string match a_5_6* $o]} { ::icary::pex::_add a56 $n $v }
+    }
   }
-  lmap n {A A.n0 A.t0 A.t1} { format %.4f [expr {[dict get $on $n] / 0.62}] }
-} -result {0.6078 0.1961 0.0980 0.0980}
+  list [lmap n {A A.n0 A.t0 A.t1} { format %.4f [expr {[dict get $vnb $n] / 0.3}] }] \
+       [lmap n {A A.n0 A.t0 A.t1} { format %.4f [expr {[dict get $a56 $n] / 0.1}] }]
+} -result {{0.5000 0.2500 0.1250 0.1250} {0.6078 0.1961 0.0980 0.0980}}
 test pex-3.3 {compose: the unlabelled net keeps its coupling to A (extresist dropped it)} -body {
   format %.6f [dict get [totals [::icary::pex::compose $R $C {}]] pairs {A a_5_6#}]
 } -result 0.100000

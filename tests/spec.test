@@ -1,7 +1,7 @@
 # spec.test -- the spec (spec/*.tcl) is well-formed data, a malformed entry
 # is an error naming it, and every sign-off value equals what the files that
 # use it use: char/config.tcl, the committed Liberty headers, mk/sim.mk,
-# char/retention.tcl, block/constraint.sdc, block/config.mk, mk/block.mk,
+# char/retention.tcl, block/constraint.sdc, block/config.mk, mk/domain.mk,
 # scripts/block_check.tcl, the extraction's RC corner.  Each comparison has
 # a case just past the spec's value, on the spec's side and on the user's,
 # that must be reported; the kit figures of the targets are read again from

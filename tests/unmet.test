@@ -72,16 +72,16 @@ test unmet-2.1 {side max: ret_balance of srlfdfxtp_1 (5 mV) against 5 (met) and 
   list [lsearch -all -inline -index 0 [::um::figs $a] ret_balance] [lsearch -all -inline -index 0 [::um::figs $b] ret_balance]
 } -result {{} {{ret_balance srlfdfxtp_1}}}
 
-test unmet-2.2 {side min: block_standby (99.71 %) against 99.71 (met: the row leaves) and 99.72 (a row)} -body {
-  set a [::icary::unmet::compute -targets [::um::target block_standby limit 99.71]]
-  set b [::icary::unmet::compute -targets [::um::target block_standby limit 99.72]]
+test unmet-2.2 {side min: block_standby (99.80 %) against 99.80 (met: the row leaves) and 99.81 (a row)} -body {
+  set a [::icary::unmet::compute -targets [::um::target block_standby limit 99.80]]
+  set b [::icary::unmet::compute -targets [::um::target block_standby limit 99.81]]
   list [lsearch -all -inline -index 0 [::um::figs $a] block_standby] [lsearch -all -inline -index 0 [::um::figs $b] block_standby] \
        [lsearch -all -inline -index 0 [::um::figs $::um::base] block_standby]
 } -result {{} {{block_standby tt_025C_1v80}} {{block_standby tt_025C_1v80}}}
 
-test unmet-2.3 {side range: loop_2x_tt (1.40) in {1.40 3} (met), {1.41 3} and {0 1.39} (rows)} -body {
+test unmet-2.3 {side range: loop_2x_tt (1.41) in {1.41 3} (met), {1.42 3} and {0 1.40} (rows)} -body {
   set r {}
-  foreach lim {{1.40 3} {1.41 3} {0 1.39}} {
+  foreach lim {{1.41 3} {1.42 3} {0 1.40}} {
     set f [::um::target loop_2x_tt side range]
     set t [::icary::spec::load $f targets]
     dict set t loop_2x_tt limit $lim
@@ -91,9 +91,9 @@ test unmet-2.3 {side range: loop_2x_tt (1.40) in {1.40 3} (met), {1.41 3} and {0
   set r
 } -result {0 1 1}
 
-test unmet-2.4 {a keyed limit: bufkapwr_rise just met for bufkapwr_2 (118.1) and just missed (118.0)} -body {
-  set a [::icary::unmet::compute -targets [::um::target bufkapwr_rise limit {bufkapwr_2 118.1 bufkapwr_4 103.0 bufkapwr_8 98.5}]]
-  set b [::icary::unmet::compute -targets [::um::target bufkapwr_rise limit {bufkapwr_2 118.0 bufkapwr_4 103.0 bufkapwr_8 98.5}]]
+test unmet-2.4 {a keyed limit: bufkapwr_rise just met for bufkapwr_2 (118.0) and just missed (117.9)} -body {
+  set a [::icary::unmet::compute -targets [::um::target bufkapwr_rise limit {bufkapwr_2 118.0 bufkapwr_4 103.0 bufkapwr_8 98.5}]]
+  set b [::icary::unmet::compute -targets [::um::target bufkapwr_rise limit {bufkapwr_2 117.9 bufkapwr_4 103.0 bufkapwr_8 98.5}]]
   list [lsearch -all -inline -index 0 [::um::figs $a] bufkapwr_rise] [lsearch -all -inline -index 0 [::um::figs $b] bufkapwr_rise]
 } -result {{} {{bufkapwr_rise bufkapwr_2}}}
 
@@ -136,7 +136,7 @@ test unmet-4.2 {an unreadable report (no table the reader knows) is an error nam
 test unmet-4.3 {a number the reader cannot read is an error, not a row} -body {
   set src [::icary::readfile [file join $::t::root reports block-standby.txt]]
   set bad [file join $::um::tmp standby.txt]
-  ::icary::writefile $bad [regsub {(tt_025C_1v80 +\S+ +\S+ +\S+ +\S+ +)99\.71} $src {\1n/a}]
+  ::icary::writefile $bad [regsub {(tt_025C_1v80 +\S+ +\S+ +\S+ +\S+ +)99\.8 } $src {\1n/a }]
   ::um::err { ::icary::unmet::compute -targets [::um::damaged spec/targets.tcl "path reports/block-standby.txt" "path [file join $::um::tmp standby.txt]"] }
 } -result {1 {unmet: *: reduct_% at tt_025C_1v80 "n/a" is not a number}} -match glob
 

@@ -22,7 +22,7 @@ namespace eval ::icary::cost {
     mismatch         {build/reports/mismatch/* build/reports/mismatch-ci.txt reports/mismatch*.txt}
     loop             {build/reports/loop/* reports/closed-loop.txt}
     banks            {build/bank/* build/gds/bank_* build/gds/canary* build/reports/bank* reports/banks*}
-    block            {build/block/* reports/block* block-check}
+    block            {build/domain/* reports/block* reports/domain-* domain-gate-* domains}
     simulation       {build/sim/* build/reports/sim/* reports/sim.txt reports/headers.txt}
     drc              {build/reports/drc/*}
     lvs              {build/reports/lvs/*}

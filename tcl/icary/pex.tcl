@@ -20,17 +20,25 @@
 # extraction of the layout):
 #   C  -- the C-only netlist (`ext2spice cthresh 0 rthresh 0`, no extresist):
 #         every net's substrate capacitance and every coupling, once;
-#   R  -- the extresist netlist: the devices on their terminal sub-nodes and
-#         the resistor network of each net; of its capacitors only the
-#         share each sub-node holds is used, as weights.
-# compose keeps the devices and resistors of R and replaces its capacitors:
-# every capacitor of C between nets A and B is spread over the sub-nodes of
-# A and of B in proportion to their weights, so that each net's capacitance
-# to every other net is C's, split along its wire as extresist split it.
-# (A north-west-corner fill of the weight table: at most nA + nB - 1
-# capacitors a pair; each sub-node of A holds exactly its share whatever
-# B does, which is what a quiet neighbour sees.)  Nothing else changes: the
-# RC netlist's total per net and per pair of nets equals C's (check).
+#   R  -- the extresist netlist: the devices on their terminal sub-nodes,
+#         the resistor network of each net, and its capacitors for where
+#         they sit (not for their values).
+# compose keeps the devices and resistors of R and rescales its capacitors:
+# for every pair of nets A, B, the capacitors R puts between sub-nodes of A
+# and of B are scaled by one factor so that their sum is C's capacitance
+# between A and B.  Each capacitor stays where extresist put it along the
+# two wires; only the pair's total changes.  A pair that R has no
+# capacitor for (a coupling it dropped) is spread over the sub-nodes of A
+# and of B in proportion to their weights -- each sub-node's share of its
+# net's capacitance in R -- by a north-west-corner fill of the weight table
+# (at most nA + nB - 1 capacitors; each sub-node of A holds exactly its
+# share whatever B does).  The RC netlist's total per net and per pair of
+# nets equals C's (check).
+# Why scaling rather than spreading every pair over the weights (the first
+# recipe of this file, 199f8b3): the same totals, but the spread put 3-5x
+# R's capacitors into the netlist (srdfrtp_1: 2813 against 591 in R) and
+# the flip-flop characterisation decks ran 3x longer; scaled, srdfrtp_1 has
+# 1493 capacitors, and a CLK->Q delay moves by 0.04 % between the two.
 # Other options weighed (the commit introducing this file lists them):
 # Magic's documented R-C recipe (`extract do resistance`, ext2spice
 # extresist on) double counts the same way on the installed Magic;
@@ -222,8 +230,9 @@ proc ::icary::pex::ideal {cell ports} {
 }
 
 # compose --  the RC netlist: devices and resistors of the extresist netlist
-# rtext, capacitors of the C-only netlist ctext spread over the sub-nodes
-# (see the header); the nets in ideal shorted to their port.
+# rtext, its capacitors scaled pair by pair of nets to the C-only netlist
+# ctext's totals, the pairs it lacks spread over the sub-nodes (see the
+# header); the nets in ideal shorted to their port.
 proc ::icary::pex::compose {rtext ctext ideal} {
   set r [parse $rtext "extresist netlist"]
   set c [parse $ctext "C-only netlist"]
@@ -292,12 +301,39 @@ proc ::icary::pex::compose {rtext ctext ideal} {
       dict set w $n $nw
     }
   }
-  # capacitors: each C-only capacitor over the two weight lists
-  set acc [dict create]
+  # capacitors.  Per pair of nets, the C-only total; extresist's own
+  # capacitors between the two nets, sub-node to sub-node, are scaled to
+  # it.  A pair extresist has no capacitor for (it dropped the coupling)
+  # is spread over the two weight lists.
+  set cpair [dict create]
   foreach e [dict get $c caps] {
     lassign $e a b v
     if {$v == 0} continue
     if {$a eq $b} { ::icary::fail [list PEX SELF $top $a] "pex: $top: the C-only netlist has a capacitor from $a to itself" }
+    _add cpair [lsort [list $a $b]] $v
+  }
+  set rpair [dict create]; set rsum [dict create]
+  foreach e [dict get $r caps] {
+    lassign $e a b v
+    set na [dict get $map $a]; set nb [dict get $map $b]
+    if {$na eq $nb || $v == 0} continue
+    set x [dict get $ren $a]; set y [dict get $ren $b]
+    if {[string compare $x $y] > 0} { lassign [list $y $x] x y }
+    set k [lsort [list $na $nb]]
+    dict lappend rpair $k [list $x $y $v]
+    _add rsum $k $v
+  }
+  set acc [dict create]
+  dict for {k v} $cpair {
+    if {[dict exists $rsum $k] && [dict get $rsum $k] > 0} {
+      set s [expr {$v / [dict get $rsum $k]}]
+      foreach e [dict get $rpair $k] {
+        lassign $e x y rv
+        _add acc "$x $y" [expr {$s * $rv}]
+      }
+      continue
+    }
+    lassign $k a b
     foreach {x y f} [_fill [dict get $w $a] [dict get $w $b]] {
       if {[string compare $x $y] > 0} { lassign [list $y $x] x y }
       _add acc "$x $y" [expr {$f * $v}]
@@ -309,7 +345,7 @@ proc ::icary::pex::compose {rtext ctext ideal} {
     incr i
   }
   set hdr [list "* RC netlist of $top: devices and resistors of Magic's extresist netlist, each" \
-      "* capacitance of the C-only extraction once, spread over the sub-nodes (::icary::pex::compose);" \
+      "* capacitance of the C-only extraction once, on the sub-nodes where extresist put it (::icary::pex::compose);" \
       "* supply resistance shorted: [expr {[llength $ideal] ? [join $ideal { }] : {none}}]" "" \
       ".subckt $top [join [dict get $c ports] { }]"]
   return [join [concat $hdr $out [list .ends]] \n]\n

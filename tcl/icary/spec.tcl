@@ -196,6 +196,16 @@ proc ::icary::spec::signoff {{file ""}} {
   foreach f {default_max_transition delay slew_lower slew_upper} {
     if {![dict exists [dict get $s liberty] $f]} { _bad $file liberty "missing $f" }
   }
+  if {![dict exists $s domain]} { _bad $file signoff "missing domain" }
+  foreach f {activity drop_fraction wire_cap util util_min util_max period_min period_max max_core_um
+             max_gates core_margin_x core_margin_y col_offset_sites col_pitch_sites} {
+    if {![dict exists [dict get $s domain] $f]} { _bad $file domain "missing $f"
+    } elseif {![_num [dict get $s domain $f]] || [dict get $s domain $f] <= 0} { _bad $file domain "$f \"[dict get $s domain $f]\" is not a number > 0"
+    } elseif {![dict exists [dict get $s domain] sources $f]} { _bad $file domain "no source for $f" }
+  }
+  if {![dict exists [dict get $s domain] drop_corner] || ![dict exists [dict get $s corners] [dict get $s domain drop_corner]]} {
+    _bad $file domain "drop_corner is missing or not a corner of corners"
+  }
   foreach f {net_rel net_abs} {
     if {![dict exists [dict get $s pex] $f]} { _bad $file pex "missing $f"
     } elseif {![_num [dict get $s pex $f]] || [dict get $s pex $f] < 0} { _bad $file pex "$f \"[dict get $s pex $f]\" is not a number >= 0" }
@@ -280,7 +290,7 @@ proc ::icary::spec::uses {signoff targets {root ""}} {
   apply $cmp "resim limit % (char/config.tcl resim tolerance)" \
       [dict get $tg resim limit] [expr {100.0 * [dict get $cc resim tolerance]}]
   # the block: its SDC (evaluated with the SDC commands recorded), config.mk,
-  # the STA and standby corners of mk/block.mk and scripts/block_check.tcl
+  # the STA and standby corners of mk/domain.mk and scripts/block_check.tcl
   set b [dict get $signoff block]
   set sdc [sdcvalues [file join $root block constraint.sdc]]
   dict for {f v} $sdc {
@@ -289,19 +299,16 @@ proc ::icary::spec::uses {signoff targets {root ""}} {
   set used ""
   regexp -line {^export PLACE_DENSITY\s*=\s*(\S+)} [::icary::readfile [file join $root block config.mk]] -> used
   apply $cmp "block place_density (block/config.mk PLACE_DENSITY)" [dict get $b place_density] $used
-  set mk [::icary::readfile [file join $root mk block.mk]]
+  set mk [::icary::readfile [file join $root mk domain.mk]]
   set used ""
-  regexp -line {^BLK_LIB\s*\?=.*__(\S+)\.lib\)} $mk -> used
-  apply $cmp "block sta_corner (mk/block.mk BLK_LIB)" [dict get $b sta_corner] $used
+  regexp -line {^DOM_LIB\s*\?=.*__(\S+)\.lib\)} $mk -> used
+  apply $cmp "block sta_corner (mk/domain.mk DOM_LIB)" [dict get $b sta_corner] $used
   set used ""
   regexp {sky130_fd_sc_hs__(\S+)\.lib\]} [::icary::readfile [file join $root scripts block_check.tcl]] -> used
   apply $cmp "block sta_corner (scripts/block_check.tcl hs Liberty)" [dict get $b sta_corner] $used
   set used {}
-  if {[regexp -line {^BLK_STANDBY\s*:=(.*)$} $mk -> l]} {
-    set used [regexp -all -inline {standby-(\S+?)\.txt} $l]
-    set used [lmap {- c} $used {set c}]
-  }
-  apply $cmp "block standby_corners (mk/block.mk BLK_STANDBY)" [lsort [dict get $b standby_corners]] [lsort $used]
+  if {[regexp -line {^DOM_STANDBY_CORNERS\s*:=(.*)$} $mk -> l]} { set used [string trim $l] }
+  apply $cmp "block standby_corners (mk/domain.mk DOM_STANDBY_CORNERS)" [lsort [dict get $b standby_corners]] [lsort $used]
   # RC corners: every corner's RC corner is extracted with the Magic style
   # and the OpenRCX rules the spec names
   set style [magicstyle $root]

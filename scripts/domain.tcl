@@ -1,0 +1,386 @@
+# scripts/domain.tcl -- the steps of make domain (mk/domain.mk): any
+# combinational design behind our headers.  See block/README.md.
+#   tclsh scripts/domain.tcl check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL
+#       the input checked (files, TOP, no flip-flop or latch, CLAMP1, size)
+#       -> OUTDIR/design.txt and OUTDIR/pre.sdc (the sizing synthesis' SDC)
+#   tclsh scripts/domain.tcl size OUTDIR SYNTH_V
+#       the design's switching current and area from its synthesised
+#       netlist (OpenSTA, block/size.tcl) -> the headers, the always-on
+#       buffers, the floorplan: OUTDIR/sizing.txt, wrap.v, constraint.sdc,
+#       plan.mk
+#   tclsh scripts/domain.tcl summary OUTDIR OUT
+#       OUT (OUTDIR/summary.txt) from every result, whatever its verdict
+#   tclsh scripts/domain.tcl report SUMMARY STATS OUT
+#       the committed reports/domain-<TOP>.txt: the summary without run
+#       times, and the routed cells by type
+#   tclsh scripts/domain.tcl gate SUMMARY
+#       exit 1 unless the summary's last line is "verdict pass"
+# Every error names the parameter or input and what is allowed and exits 1;
+# a refused input removes OUTDIR/summary.txt and design.txt: a failed run
+# leaves no summary that a later step would trust.
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require icary
+
+namespace eval ::dom {
+  variable root $::icary::root
+  variable lib sky130_icary_sc_hsr
+}
+
+proc ::dom::die {msg} {
+  variable cleanup
+  if {[info exists cleanup]} { file delete -force {*}$cleanup }
+  puts stderr "make domain: $msg"
+  exit 1
+}
+
+# "key value" lines of a file, repeated keys kept in order
+proc ::dom::kv {file} {
+  if {![file readable $file]} { die "[file tail $file] is missing ($file)" }
+  set d [dict create]
+  foreach l [split [string trimright [::icary::readfile $file] \n] \n] {
+    if {![regexp {^(\S+) ?(.*)$} $l -> k v]} { die "$file: cannot read the line \"$l\"" }
+    dict lappend d $k $v
+  }
+  return $d
+}
+proc ::dom::one {d k {file ?}} {
+  if {![dict exists $d $k]} { die "$file has no \"$k\" line" }
+  return [lindex [dict get $d $k] 0]
+}
+
+# ---------------------------------------------------------------- check
+# yosys reads the design (no synthesis): TOP must be a module of VERILOG,
+# the design must hold no flip-flop, latch or memory (sequential designs
+# are the next issue, 22), every CLAMP1 name an output bit, and its generic
+# gate count (synth -run coarse; techmap) at most the spec's max_gates.
+proc ::dom::check {outdir verilog top clamp1 period util} {
+  variable root
+  set outdir [file normalize $outdir]
+  file mkdir $outdir
+  # an input refused leaves no summary and no design.txt for a later step to
+  # trust (the make domain command removes the summary before this step too)
+  set ::dom::cleanup [list [file join $outdir summary.txt] [file join $outdir design.txt] [file join $outdir pre.sdc]]
+  if {[catch {::icary::domain::params [dict create VERILOG $verilog TOP $top PERIOD $period CLAMP1 $clamp1 UTIL $util]} p]} {
+    die [regsub {^make domain: } $p {}]
+  }
+  set files [lmap f [dict get $p VERILOG] { file normalize $f }]
+  set spec [::icary::spec::signoff]
+  set ys [file join $outdir check.ys]
+  set reads [join [lmap f $files { string cat "read_verilog -sv " $f }] \n]
+  # the modules first: an unknown TOP is named with the modules there are
+  ::icary::writefile $ys "$reads\ntee -q -o [file join $outdir modules.txt] ls\n"
+  set r [::icary::tools::_run domain [list yosys -q -s $ys] [file join $outdir check.log]]
+  if {[dict get $r rc] != 0} {
+    die "yosys cannot read VERILOG ([join [dict get $p VERILOG] { }]): [_yerr [dict get $r out]]"
+  }
+  set mods {}
+  foreach l [split [::icary::readfile [file join $outdir modules.txt]] \n] {
+    if {[regexp {^\s+(\S+)$} $l -> m]} { lappend mods [string trimleft $m \\] }
+  }
+  if {$top ni $mods} { die "TOP=$top is not a module of VERILOG; its modules: [join [lsort $mods] { }]" }
+  set seq [file join $outdir seq.txt]
+  set sel {t:$*ff* t:$*FF* t:$*latch* t:$*LATCH* t:$sr t:$_SR_* t:$mem*}
+  set stat [file join $outdir gates.txt]
+  ::icary::writefile $ys [join [list $reads "hierarchy -check -top $top" \
+      "tee -q -o [file join $outdir ports.txt] portlist" \
+      "proc" "flatten" "opt_clean" \
+      "tee -q -o $seq select -list $sel" "tee -q -o $seq.stat stat $sel" \
+      "synth -run coarse" "techmap" "opt -fast" "tee -q -o $stat stat"] \n]\n
+  set r [::icary::tools::_run domain [list yosys -q -s $ys] [file join $outdir check.log]]
+  if {[dict get $r rc] != 0} { die "yosys fails on $top: [_yerr [dict get $r out]]" }
+  set s [string trim [::icary::readfile $seq]]
+  if {$s ne ""} {
+    set cells [lmap l [split $s \n] { string trim $l }]
+    set types [lmap {- k t} [regexp -all -inline -line {^\s+(\d+)\s+(\$\S+)$} [::icary::readfile $seq.stat]] { string cat $k " " $t }]
+    die "$top has [llength $cells] flip-flop, latch or memory cell(s) ([join $types {, }]; for example [lindex $cells 0]): make domain takes combinational designs only; sequential designs with our retention flip-flops are issue 22, not built yet"
+  }
+  set ports [::icary::domain::ports [::icary::readfile [file join $outdir ports.txt]]]
+  set outs {}
+  foreach q $ports { if {[lindex $q 0] eq "output"} { lappend outs {*}[::icary::domain::bits $q] } }
+  if {![llength $outs]} { die "$top has no output" }
+  foreach b [dict get $p CLAMP1] {
+    if {$b ni $outs} { die "CLAMP1 names $b, which is not an output bit of $top (its output bits: [join $outs { }])" }
+  }
+  if {![regexp -line {^\s+(\d+)\s+cells$} [::icary::readfile $stat] -> gates]} {
+    die "no cell count in yosys stat ($stat)"
+  }
+  set max [dict get $spec domain max_gates]
+  if {$gates > $max} {
+    die "$top is too large: $gates generic gates (yosys synth -run coarse; techmap), the largest design allowed has $max (spec/signoff.tcl domain max_gates)"
+  }
+  set L [list "top $top" "design ${top}_domain" "verilog [join $files { }]" \
+      "period [dict get $p PERIOD]" "util [dict get $p UTIL]" "clamp1 [dict get $p CLAMP1]" "gates $gates"]
+  foreach q $ports { lappend L "port $q" }
+  _put [file join $outdir design.txt] [join $L \n]\n
+  _put [file join $outdir pre.sdc] [sdc [dict get $p PERIOD] ""]
+  puts "domain check: $top, [llength $ports] ports ([llength $outs] output bits), $gates generic gates, no flip-flop or latch"
+}
+# write a file only when its text changes (make keeps its time otherwise)
+proc ::dom::_put {file text} {
+  if {[file readable $file] && [::icary::readfile $file] eq $text} return
+  ::icary::writefile $file $text
+}
+proc ::dom::_yerr {out} {
+  set e [lsearch -all -inline -regexp [split $out \n] {ERROR}]
+  return [expr {[llength $e] ? [string trim [lindex $e 0]] : [string trim [lindex [split [string trim $out] \n] end]]}]
+}
+
+# the SDC of a domain: its period, block/constraint.sdc, the nets kept whole
+proc ::dom::sdc {period keep} {
+  variable root
+  set t "# SDC of make domain (scripts/domain.tcl): the period, block/constraint.sdc, the nets kept whole\n"
+  append t "set period $period\n"
+  append t [::icary::readfile [file join $root block constraint.sdc]]
+  append t $keep
+  return $t
+}
+
+# ---------------------------------------------------------------- size
+# OpenSTA on the sizing synthesis' netlist: power at the spec's input
+# activity and the latest output arrival.  The switching current is the
+# energy of one period delivered while the outputs settle:
+#   I = P_total x PERIOD / (VDD x t_settle)
+# an estimate (not a simulation): every toggle of a period is taken to fall
+# between the inputs' change and the last output's arrival, on ideal wires.
+# The headers' conductance must reach I / (drop_fraction x VDD) at the drop
+# corner (Ron of reports/headers.txt).
+proc ::dom::size {outdir synthv} {
+  variable root
+  variable lib
+  set outdir [file normalize $outdir]
+  set dfile [file join $outdir design.txt]
+  set d [kv $dfile]
+  set top [one $d top $dfile]
+  set period [one $d period $dfile]
+  set util [one $d util $dfile]
+  set clamp1 [one $d clamp1 $dfile]
+  set ports [dict get $d port]
+  set spec [::icary::spec::signoff]
+  set ds [dict get $spec domain]
+  set corner [dict get $ds drop_corner]
+  set vdd [dict get $spec corners $corner vdd]
+  set hslib [file join $::env(FLOW_HOME) platforms sky130hs lib sky130_fd_sc_hs__$corner.lib]
+  set ourlib [file join $root lib ${lib}__$corner.lib]
+  foreach f [list $hslib $ourlib [file join $root reports headers.txt] $synthv] {
+    if {![file readable $f]} { die "size: $f is missing" }
+  }
+  set r [::icary::tools::_run domain [list sta -no_init -exit [file join $root block size.tcl]] \
+      [file join $outdir size.log] [dict create ICARY_HSLIB $hslib ICARY_V [file normalize $synthv] \
+         ICARY_TOP $top ICARY_PERIOD $period ICARY_ACTIVITY [dict get $ds activity] \
+         ICARY_LOAD [dict get $spec block load] ICARY_DRIVER [dict get $spec block driving_cell]]]
+  set o [dict get $r out]
+  if {[dict get $r rc] != 0 \
+      || ![regexp -line {^RESULT power internal=(\S+) switching=(\S+) leakage=(\S+) total=(\S+)$} $o -> pint psw pleak ptot] \
+      || ![regexp -line {^RESULT settle ns=(\S+)$} $o -> settle] \
+      || ![regexp -line {^RESULT area um2=(\S+) cells=(\d+)$} $o -> area ncells]} {
+    die "size: OpenSTA gave no power, settle or area line (see [file join $outdir size.log])"
+  }
+  foreach v [list $ptot $settle $area] {
+    if {![string is double -strict $v]} { die "size: OpenSTA gave \"$v\", not a number (see [file join $outdir size.log])" }
+  }
+  # a design with no path from an input to an output: the whole period
+  if {$settle <= 0 || $settle > $period} { set settle $period }
+  set current [expr {$ptot * $period / ($vdd * $settle)}]
+  set drop [expr {[dict get $ds drop_fraction] * $vdd}]
+  set ron [::icary::domain::headerron [::icary::readfile [file join $root reports headers.txt]] $corner]
+  set h [::icary::domain::headers [dict create current $current drop $drop ron $ron]]
+  # our cells from the Liberty: pin capacitances, the buffers' limits, areas
+  set lt [::icary::readfile $ourlib]
+  set caps {}; set bufs {}; set areas {}
+  foreach c [concat $::icary::domain::headercells iso0n_1 iso1p_1 $::icary::domain::buffercells tapkapwrvgnd_1] {
+    set lc [::icary::domain::libcell $lt ${lib}__$c]
+    dict set areas $c [dict get $lc area]
+    dict for {pn pd} [dict get $lc pins] { if {[dict exists $pd cap]} { dict set caps $c $pn [dict get $pd cap] } }
+  }
+  foreach c $::icary::domain::buffercells {
+    set pd [dict get [::icary::domain::libcell $lt ${lib}__$c] pins]
+    if {![dict exists $pd X maxcap]} { die "size: $c has no max_capacitance on X in $ourlib" }
+    dict set bufs $c [dict create in [dict get $pd A cap] maxcap [dict get $pd X maxcap]]
+  }
+  set inst [::icary::domain::instances [dict create ports $ports clamp1 $clamp1 headers [dict get $h cells] \
+      caps $caps bufs $bufs fanout [dict get $spec block max_fanout] wire [dict get $ds wire_cap]]]
+  # the floorplan: the locked cells' area, taps estimated from the plan
+  set fixed 0.0
+  dict for {n x} $inst {
+    set c [string range [dict get $x cell] [string length ${lib}__] end]
+    set fixed [expr {$fixed + [dict get $areas $c]}]
+  }
+  set site [::icary::um [::icary::template::get site_width]]
+  set row [::icary::um [::icary::template::get row_height]]
+  set pl [dict create area $area fixed $fixed util $util site $site row $row \
+      offset [dict get $ds col_offset_sites] pitch [dict get $ds col_pitch_sites] \
+      max [dict get $ds max_core_um] mx [dict get $ds core_margin_x] my [dict get $ds core_margin_y]]
+  if {[catch {::icary::domain::plan $pl} plan]} { die [regsub {^make domain: } $plan {}] }
+  # taps: one a column a row
+  set ntap [expr {[dict get $plan rows] * [dict get $plan columns]}]
+  dict set pl fixed [expr {$fixed + $ntap * [dict get $areas tapkapwrvgnd_1]}]
+  if {[catch {::icary::domain::plan $pl} plan]} { die [regsub {^make domain: } $plan {}] }
+  set ntap [expr {[dict get $plan rows] * [dict get $plan columns]}]
+  # files for ORFS
+  set name [one $d design $dfile]
+  # (rewritten only when they change: ORFS reruns on a new one)
+  _put [file join $outdir wrap.v] [::icary::domain::wrapper $name $top $ports $inst]
+  _put [file join $outdir constraint.sdc] [sdc $period [::icary::domain::keepsdc $ports $inst]]
+  _put [file join $outdir plan.mk] [join [list \
+      "# floorplan of $name (scripts/domain.tcl size, ::icary::domain::plan)" \
+      "export DIE_AREA  = [dict get $plan die_area]" \
+      "export CORE_AREA = [dict get $plan core_area]" \
+      "export ICARY_COL_OFFSET_SITES = [dict get $ds col_offset_sites]" \
+      "export ICARY_COL_PITCH_SITES  = [dict get $ds col_pitch_sites]"] \n]\n
+  # the sizing, for summary.txt
+  set hc [dict create]
+  foreach c [dict get $h cells] { dict incr hc $c }
+  set nbuf 0; set niso0 0; set niso1 0
+  dict for {n x} $inst {
+    switch -glob -- [dict get $x cell] {
+      *bufkapwr_* { incr nbuf } *iso0n_* { incr niso0 } *iso1p_* { incr niso1 }
+    }
+  }
+  set L [list \
+      "sizing_corner $corner" "sizing_vdd_V $vdd" "sizing_activity [dict get $ds activity]" \
+      "sizing_power_W [format %.4g $ptot]" "sizing_settle_ns [format %.4g $settle]" \
+      "sizing_current_A [format %.4g $current]" "sizing_drop_target_V [format %.4g $drop]" \
+      "sizing_g_needed_S [format %.4g [dict get $h g_needed]]" "sizing_w_needed_um [format %.2f [dict get $h w_needed]]" \
+      "headers [llength [dict get $h cells]]" \
+      "header_cells [join [lmap c [lsort -dictionary [dict keys $hc]] { string cat $c x [dict get $hc $c] }] { }]" \
+      "header_w_placed_um [format %.2f [dict get $h w_placed]]" "header_r_placed_ohm [format %.1f [dict get $h r_placed]]" \
+      "sizing_drop_placed_V [format %.4g [dict get $h drop_placed]]" \
+      "synth_cells $ncells" "synth_area_um2 [format %.1f $area]" "util_pct $util" \
+      "rows [dict get $plan rows]" "sites_per_row [dict get $plan sites]" "tap_columns [dict get $plan columns]" \
+      "taps $ntap" "core_um [join [dict get $plan core] x]" "die_um [join [dict get $plan die] x]" \
+      "isolation_cells [expr {$niso0 + $niso1}] (iso0n_1 x$niso0, iso1p_1 x$niso1)" "always_on_buffers $nbuf"]
+  ::icary::writefile [file join $outdir sizing.txt] [join $L \n]\n
+  puts "domain size: $top: [format %.3g $current] A at $period ns -> [llength [dict get $h cells]] headers ([format %.1f [dict get $h w_placed]] um), [dict get $plan rows] rows x [dict get $plan sites] sites"
+}
+
+# ---------------------------------------------------------------- summary
+# summary.txt: the design, its sizing, what the routed domain is made of,
+# every check and every damaged copy's verdict, the run times; the last
+# line the verdict: pass when every check passes, every damaged copy fails
+# and the routed domain holds the headers, clamps and buffers the sizing
+# chose.  A missing result is an error (exit 1), never a pass.
+proc ::dom::summary {outdir out} {
+  variable root
+  variable lib
+  set dfile [file join $outdir design.txt]
+  set d [kv $dfile]
+  set r [dict create]
+  foreach k {sizing stats sta layers drc-klayout drc-magic lvs orfs-run synth-run} {
+    dict set r $k [kv [file join $outdir $k.txt]]
+  }
+  set spec [::icary::spec::signoff]
+  set corners [dict get $spec block standby_corners]
+  foreach c $corners { dict set r standby-$c [kv [file join $outdir standby-$c.txt]] }
+  set faults {mut-layers mut-drc-klayout mut-drc-magic mut-lvs-swap mut-lvs-hdr mut-sta mut-standby}
+  foreach f $faults { dict set r $f [kv [file join $outdir $f.txt]] }
+  set rel [lmap f [one $d verilog $dfile] {
+    expr {[string first $root/ $f] == 0 ? [string range $f [string length $root/] end] : $f}
+  }]
+  set L [list "design [one $d top $dfile]" "wrapper [one $d design $dfile]" "verilog [join $rel { }]" \
+      "period_ns [one $d period $dfile]" "clamp1 [one $d clamp1 $dfile]" "generic_gates [one $d gates $dfile]"]
+  # the sizing, as scripts/domain.tcl size wrote it
+  foreach l [split [string trimright [::icary::readfile [file join $outdir sizing.txt]] \n] \n] { lappend L $l }
+  # the routed domain (openroad, 6_final.odb)
+  set st [dict get $r stats]
+  set n [dict create]; set a [dict create]
+  foreach m [dict get $st master] { lassign $m name k ar; dict set n $name $k; dict set a $name $ar }
+  set cells 0; set area 0.0; set kit 0; set taps 0; set hdr 0; set iso 0; set buf 0; set kittap 0
+  dict for {m k} $n {
+    if {[string match *__fill_* $m] || [string match *__fill_diode* $m]} continue
+    if {[string match *__tap* $m]} {
+      if {[string match ${lib}__* $m]} { incr taps $k } else { incr kittap $k }
+      continue
+    }
+    incr cells $k; set area [expr {$area + [dict get $a $m]}]
+    if {[string match ${lib}__hvthdr_* $m]} { incr hdr $k }
+    if {[string match ${lib}__iso* $m]} { incr iso $k }
+    if {[string match ${lib}__bufkapwr_* $m]} { incr buf $k }
+    if {[string match sky130_fd_sc_hs__* $m]} { incr kit $k }
+  }
+  set sz [dict get $r sizing]
+  lappend L "routed_cells $cells" "routed_cells_area_um2 [format %.1f $area]" "routed_kit_cells $kit" \
+      "routed_die_um [one $st die]" "routed_core_um [one $st core]" "routed_rows [one $st rows]" \
+      "routed_taps $taps" "routed_kit_taps $kittap" "routed_headers $hdr" "routed_isolation_cells $iso" \
+      "routed_always_on_buffers $buf"
+  set ok 1
+  set why {}
+  foreach {k got want} [list headers $hdr [one $sz headers] isolation_cells $iso [lindex [one $sz isolation_cells] 0] \
+      always_on_buffers $buf [one $sz always_on_buffers] rows [one $st rows] [one $sz rows] taps $taps [one $sz taps] kit_taps $kittap 0] {
+    if {$got != $want} { set ok 0; lappend why "routed $k $got, the sizing's $want" }
+  }
+  # checks
+  lappend L "drc_klayout [one [dict get $r drc-klayout] total] [one [dict get $r drc-klayout] verdict]" \
+      "drc_magic [one [dict get $r drc-magic] total] [one [dict get $r drc-magic] verdict]" \
+      "lvs [lindex [dict get [dict get $r lvs] final] 0] [one [dict get $r lvs] verdict]" \
+      "layers [one [dict get $r layers] verdict]" \
+      "wns_ns [one [dict get $r sta] wns_ns]" "hold_wns_ns [one [dict get $r sta] hold_wns_ns]" \
+      "sta_limit_violations [lindex [dict get [dict get $r sta] limit_violations] 0]" "sta [one [dict get $r sta] verdict]"
+  foreach c $corners {
+    set sb [dict get $r standby-$c]
+    lappend L "standby_${c}_on_A [one $sb i_kapwr_on_A]" "standby_${c}_off_A [one $sb i_kapwr_off_A]" \
+        "standby_${c}_reduction_pct [one $sb reduction_pct]" "standby_${c}_vpwr_off_V [one $sb v_vpwr_off_V]" \
+        "standby_$c [one $sb verdict]"
+  }
+  foreach k [concat {layers drc-klayout drc-magic lvs sta} [lmap c $corners {string cat standby- $c}]] {
+    set v [one [dict get $r $k] verdict]; set e [one [dict get $r $k] expect]
+    if {$v ne "pass" || $e ne "pass"} { set ok 0; lappend why "$k $v" }
+  }
+  foreach f $faults {
+    set v [one [dict get $r $f] verdict]; set e [one [dict get $r $f] expect]
+    lappend L "fault_[string range $f 4 end] $v (expected fail)"
+    if {$v ne "fail" || $e ne "fail"} { set ok 0; lappend why "fault $f $v" }
+  }
+  lappend L "orfs_wall_s [format %.1f [one [dict get $r orfs-run] orfs_wall_s]]" \
+      "synth_wall_s [format %.1f [one [dict get $r synth-run] synth_wall_s]]" \
+      "orfs_cores [one [dict get $r orfs-run] cores]"
+  if {!$ok} { lappend L "fail_reasons [join $why {; }]" }
+  lappend L "verdict [expr {$ok ? {pass} : {fail}}]"
+  ::icary::writefile $out [join $L \n]\n
+  puts "domain summary: [one $d top $dfile]: verdict [expr {$ok ? {pass} : {fail}}][expr {$ok ? {} : " ([join $why {; }])"}]"
+}
+
+# report: the committed copy of a summary, without its run times, and the
+# routed cells by type (from STATS, the checker's openroad statistics)
+proc ::dom::report {summary stats out} {
+  set d [kv $summary]
+  if {![dict exists $d verdict]} { die "$summary has no verdict line" }
+  set L [list "# make domain summary of [one $d design $summary] (scripts/domain.tcl report; see block/README.md)," \
+      "# without the run times (build/domain/[one $d design $summary]/summary.txt has them)"]
+  foreach l [split [string trimright [::icary::readfile $summary] \n] \n] {
+    if {[regexp {^(orfs_wall_s|synth_wall_s) } $l]} continue
+    lappend L $l
+  }
+  set st [kv $stats]
+  if {![dict exists $st master]} { die "$stats has no master line" }
+  lappend L "" "# routed cells by type (count, area um2; openroad, 6_final.odb)"
+  foreach m [dict get $st master] {
+    lassign $m name k a
+    lappend L [format "  %-36s %5d %10.2f" $name $k $a]
+  }
+  ::icary::writefile $out [join $L \n]\n
+  puts "wrote $out"
+}
+
+# gate: exit 1 unless the summary's last line is "verdict pass"
+proc ::dom::gate {summary} {
+  if {![file readable $summary]} { die "no summary $summary: the run did not finish" }
+  set lines [split [string trimright [::icary::readfile $summary] \n] \n]
+  set last [lindex $lines end]
+  if {$last ne "verdict pass"} {
+    set why [lsearch -inline -glob $lines "fail_reasons *"]
+    die "[file tail [file dirname $summary]]: $last[expr {$why ne "" ? " ($why)" : ""}] ($summary)"
+  }
+  puts "make domain: [file tail [file dirname $summary]]: verdict pass ($summary)"
+}
+
+# ---------------------------------------------------------------- main
+set cmd [lindex $argv 0]
+set args [lrange $argv 1 end]
+set usage {check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL | size OUTDIR SYNTH_V | summary OUTDIR OUT | report SUMMARY STATS OUT | gate SUMMARY}
+if {$cmd ni {check size summary report gate}} { ::dom::die "scripts/domain.tcl: unknown command \"$cmd\"; usage: $usage" }
+source [file join $::icary::root tcl icary spec.tcl]
+if {[catch {::dom::$cmd {*}$args} msg opts]} {
+  if {[string match "wrong # args*" $msg]} { ::dom::die "scripts/domain.tcl $cmd: $msg; usage: $usage" }
+  puts stderr [dict get $opts -errorinfo]
+  ::dom::die $msg
+}

@@ -1,0 +1,420 @@
+# domain.tcl -- make domain: a combinational design behind our headers.
+# The computations of scripts/domain.tcl, kept free of tools so that
+# tests/domain.test can call each one on made-up inputs.
+#
+#   ::icary::domain::params given            -> the checked command parameters
+#   ::icary::domain::ports portlist          -> {{dir name msb lsb} ...} (yosys portlist)
+#   ::icary::domain::bits port               -> the port's bit names (a[3] ... or a)
+#   ::icary::domain::headerron text corner   -> {cell {w um ron ohm} ...} (reports/headers.txt)
+#   ::icary::domain::headers p               -> the header choice for a current and drop
+#   ::icary::domain::plan p                  -> rows, sites, core and die of the floorplan
+#   ::icary::domain::tree p                  -> always-on buffers for one control net
+#   ::icary::domain::libcell text cell       -> {area a pins {pin {cap c maxcap m}}} (Liberty)
+#   ::icary::domain::wrapper d               -> the wrapper Verilog
+#   ::icary::domain::keepsdc d               -> the design's SDC lines (nets kept whole)
+#
+# The numbers every computation uses come from spec/signoff.tcl (domain,
+# block); none is written here.
+
+namespace eval ::icary::domain {
+  variable lib sky130_icary_sc_hsr
+  # our header sizes and always-on buffers, smallest first
+  variable headercells {hvthdr_4 hvthdr_8 hvthdr_16}
+  variable buffercells {bufkapwr_2 bufkapwr_4 bufkapwr_8}
+  # the parameters of an always-on buffer tree (tree, instances)
+  variable treeparams {
+    bufs   {type list required 1 desc "always-on buffers: cell -> {in maxcap}"}
+    fanout {type int required 1 min 1 desc "largest fan-out"}
+    wire   {type double required 1 min 0 desc "wire pF per load"}
+  }
+}
+
+proc ::icary::domain::spec {} {
+  if {[info commands ::icary::spec::signoff] eq ""} {
+    source [file join $::icary::root tcl icary spec.tcl]
+  }
+  return [::icary::spec::signoff]
+}
+
+# params --  the parameters of make domain, checked: VERILOG (files), TOP,
+# PERIOD (ns), CLAMP1 (outputs clamped to 1), UTIL (%).  An empty PERIOD or
+# UTIL takes the spec's default.
+proc ::icary::domain::params {given} {
+  set s [spec]
+  set d [dict get $s domain]
+  foreach k {PERIOD UTIL} def [list [dict get $s block period] [dict get $d util]] {
+    if {[dict exists $given $k] && [string trim [dict get $given $k]] eq ""} { dict set given $k $def }
+  }
+  set p [::icary::checkparams "make domain" [dict create \
+      VERILOG {type list required 1 desc "the design's Verilog files"} \
+      TOP     {type name required 1 desc "the design's top module"} \
+      PERIOD  [dict create type double default [dict get $s block period] min [dict get $d period_min] max [dict get $d period_max] desc "clock period, ns"] \
+      CLAMP1  {type list default {} desc "outputs clamped to 1 in standby"} \
+      UTIL    [dict create type double default [dict get $d util] min [dict get $d util_min] max [dict get $d util_max] desc "core utilisation, %"]] $given]
+  if {![llength [dict get $p VERILOG]]} {
+    ::icary::fail {DOMAIN VERILOG} "make domain: VERILOG is empty; give the design's Verilog files (VERILOG=\"a.v b.v\")"
+  }
+  foreach f [dict get $p VERILOG] {
+    if {![file isfile $f] || ![file readable $f]} {
+      ::icary::fail [list DOMAIN FILE $f] "make domain: VERILOG file $f is missing or unreadable"
+    }
+  }
+  return $p
+}
+
+# ports --  the top module's ports from yosys `portlist` ("input [31:0] a").
+# An inout port is an error (a domain boundary has directions).
+proc ::icary::domain::ports {text} {
+  set out {}
+  set top ""
+  foreach l [split $text \n] {
+    set l [string trim $l]
+    if {$l eq ""} continue
+    if {[regexp {^module\s+(\S+)$} $l -> top]} continue
+    if {![regexp {^(input|output|inout)\s+\[(-?\d+):(-?\d+)\]\s+(\S+)$} $l -> dir msb lsb name]} {
+      ::icary::fail {DOMAIN PORTLIST} "domain: cannot read the port line \"$l\""
+    }
+    if {$dir eq "inout"} {
+      ::icary::fail [list DOMAIN INOUT $name] "make domain: port $name is inout; a domain's ports must be inputs or outputs"
+    }
+    if {$name in {sleep sleep_b KAPWR VPWR VGND VPB VNB}} {
+      ::icary::fail [list DOMAIN PORTNAME $name] "make domain: port $name of $top clashes with a port or supply the domain adds (sleep, sleep_b, KAPWR, VPWR, VGND, VPB, VNB)"
+    }
+    lappend out [list $dir $name $msb $lsb]
+  }
+  if {![llength $out]} { ::icary::fail {DOMAIN PORTLIST} "domain: the port list is empty" }
+  return $out
+}
+
+# bits --  a port's bit names, msb first; a one-bit port [0:0] is scalar
+proc ::icary::domain::bits {p} {
+  lassign $p dir name msb lsb
+  if {$msb == 0 && $lsb == 0} { return [list $name] }
+  set step [expr {$msb >= $lsb ? -1 : 1}]
+  set out {}
+  for {set i $msb} {1} {incr i $step} {
+    lappend out "$name\[$i\]"
+    if {$i == $lsb} break
+  }
+  return $out
+}
+
+# the instance-name form of a bit: sum[3] -> sum_3
+proc ::icary::domain::_id {bit} { string map {[ _ ] {}} $bit }
+
+# headerron --  each header's pfet width and on-resistance at a corner, read
+# from reports/headers.txt (make sim): {cell {w um ron ohm} ...}
+proc ::icary::domain::headerron {text corner} {
+  variable lib
+  set out {}
+  foreach l [split $text \n] {
+    if {![string match "${lib}__hvthdr_*" $l]} continue
+    if {![regexp {^(\S+)\s+(\S+)\s+(\S+)\s+([0-9.]+)\s+(k?)Ω} $l -> cell w c ron unit]} {
+      ::icary::fail {DOMAIN HEADERS} "domain: cannot read the header line \"$l\" of reports/headers.txt"
+    }
+    if {$c ne $corner} continue
+    set ron [expr {$unit eq "k" ? $ron * 1000.0 : double($ron)}]
+    dict set out [string range $cell [string length ${lib}__] end] [dict create w $w ron $ron]
+  }
+  variable headercells
+  foreach h $headercells {
+    if {![dict exists $out $h]} { ::icary::fail [list DOMAIN HEADERS $h] "domain: reports/headers.txt has no $h at $corner" }
+  }
+  return $out
+}
+
+# headers --  the headers for a switching current: their conductances
+# (1/Ron) add up to at least current / drop.  As many of the largest as fit
+# under the need, then the smallest that covers the rest; one at least.
+#   current A, drop V, ron {cell {w ron} ...}
+# Result: g_needed (S), w_needed (um of the largest header's Ron x W),
+# cells (list), g_placed, w_placed, r_placed (ohm), drop_placed (V)
+proc ::icary::domain::headers {p} {
+  variable headercells
+  set p [::icary::checkparams "domain headers" {
+    current {type double required 1 min 0 desc "switching current, A"}
+    drop    {type double required 1 min 1e-6 desc "drop target, V"}
+    ron     {type list required 1 desc "header -> {w ron}"}
+  } $p]
+  dict with p {}
+  set big [lindex $headercells end]
+  set g [expr {$current / $drop}]
+  set gbig [expr {1.0 / [dict get $ron $big ron]}]
+  set n [expr {int(floor($g / $gbig + 1e-9))}]
+  set cells [lrepeat $n $big]
+  set rest [expr {$g - $n * $gbig}]
+  if {$rest > 1e-12 || $n == 0} {
+    foreach h $headercells {
+      if {1.0 / [dict get $ron $h ron] >= $rest} { lappend cells $h; break }
+    }
+  }
+  set gp 0.0; set wp 0.0
+  foreach h $cells {
+    set gp [expr {$gp + 1.0 / [dict get $ron $h ron]}]
+    set wp [expr {$wp + [dict get $ron $h w]}]
+  }
+  set wneed [expr {$g * [dict get $ron $big ron] * [dict get $ron $big w]}]
+  return [dict create g_needed $g w_needed $wneed cells $cells g_placed $gp w_placed $wp \
+      r_placed [expr {1.0 / $gp}] drop_placed [expr {$current / $gp}]]
+}
+
+# plan --  the floorplan: the core holds the design's cells at util % plus
+# the locked cells (taps, headers, always-on cells); near square: its width
+# the whole number of tap columns nearest the square's side (offset, then
+# pitch, then the offset's double at the right end: every site within half
+# a pitch of a tap), its rows as many as the area needs.
+#   area (um2 of the design's cells), fixed (um2 of the locked cells),
+#   util (%), site, row (um), offset, pitch (sites), max (um, the largest
+#   core side), mx, my (die margins, um)
+# Result: rows sites columns core {w h} die {w h} core_area die_area
+# (ORFS's "x0 y0 x1 y1" strings)
+proc ::icary::domain::plan {p} {
+  set p [::icary::checkparams "domain plan" {
+    area   {type double required 1 min 0 desc "design cell area, um2"}
+    fixed  {type double required 1 min 0 desc "locked cell area, um2"}
+    util   {type double required 1 min 1 max 100 desc "utilisation, %"}
+    site   {type double required 1 min 0.01 desc "site width, um"}
+    row    {type double required 1 min 0.01 desc "row height, um"}
+    offset {type int required 1 min 1 desc "first tap column, sites"}
+    pitch  {type int required 1 min 2 desc "tap column pitch, sites"}
+    max    {type double required 1 min 1 desc "largest core side, um"}
+    mx     {type double required 1 min 0 desc "die margin left and right, um"}
+    my     {type double required 1 min 0 desc "die margin top and bottom, um"}
+  } $p]
+  dict with p {}
+  set need [expr {$area * 100.0 / $util + $fixed}]
+  set side [expr {sqrt($need)}]
+  # columns: width = offset + (k-1) pitch + 2 offset sites
+  set k 1
+  while {abs(($offset * 3 + $k * $pitch) * $site - $side) < abs(($offset * 3 + ($k - 1) * $pitch) * $site - $side)} { incr k }
+  set sites [expr {$offset * 3 + ($k - 1) * $pitch}]
+  set w [expr {$sites * $site}]
+  set rows [expr {max(2, int(ceil($need / ($w * $row) - 1e-9)))}]
+  set h [expr {$rows * $row}]
+  if {$w > $max + 1e-9 || $h > $max + 1e-9} {
+    ::icary::fail {DOMAIN TOOLARGE} [format "make domain: the design is too large: its core needs %.0f um2 (%.0f um2 of cells at %g %% and %.0f um2 of locked cells), %.1f x %.1f um; the largest core side allowed is %g um (spec/signoff.tcl domain max_core_um)" $need $area $util $fixed $w $h $max]
+  }
+  set cw [format %.2f $w]; set ch [format %.2f $h]
+  set dw [format %.2f [expr {$w + 2 * $mx}]]; set dh [format %.2f [expr {$h + 2 * $my}]]
+  return [dict create rows $rows sites $sites columns $k core [list $cw $ch] die [list $dw $dh] \
+      core_area [format "%.2f %.2f %.2f %.2f" $mx $my [expr {$mx + $w}] [expr {$my + $h}]] \
+      die_area "0 0 $dw $dh" need $need]
+}
+
+# tree --  the always-on buffers driving one control net from a block port:
+# one buffer when the loads fit one (at most fanout loads, their pin and
+# wire capacitance within its max_capacitance), else the loads split into
+# equal groups, each with its own buffer, and those buffers' inputs are the
+# loads of the level above (a tree).  Each buffer is the smallest that
+# drives its loads.
+#   base   net name (sleep_hdr); inst: instance name (u_aon_hdr)
+#   port   the block port the tree hangs from
+#   loads  {{inst pin cap_pF} ...}
+#   bufs   {cell {in cap_pF maxcap pF} ...} smallest first
+#   fanout the largest fan-out; wire: pF of wire per load
+# Result: {{cell name in out loads} ...}, the root's in = port
+proc ::icary::domain::tree {p} {
+  variable treeparams
+  set p [::icary::checkparams "domain tree" [dict merge {
+    base   {type name required 1 desc "net name"}
+    inst   {type name required 1 desc "instance name"}
+    port   {type name required 1 desc "block port"}
+    loads  {type list required 1 desc "{inst pin cap} ..."}
+  } $treeparams] $p]
+  dict with p {}
+  if {![llength $loads]} { return {} }
+  set out [_tree $base $inst $loads $bufs $fanout $wire]
+  # the root's input is the port
+  lset out end 2 $port
+  return $out
+}
+proc ::icary::domain::_fits {loads bufs fanout wire} {
+  if {[llength $loads] > $fanout} { return "" }
+  set c 0.0
+  foreach l $loads { set c [expr {$c + [lindex $l 2] + $wire}] }
+  dict for {b v} $bufs {
+    if {[dict get $v maxcap] >= $c} { return $b }
+  }
+  return ""
+}
+proc ::icary::domain::_tree {base inst loads bufs fanout wire} {
+  set b [_fits $loads $bufs $fanout $wire]
+  if {$b ne ""} { return [list [list $b $inst "" $base $loads]] }
+  if {[llength $loads] == 1} {
+    ::icary::fail {DOMAIN TREE} "domain: no always-on buffer drives the load [lindex $loads 0] (largest max_capacitance [dict get [lindex $bufs end] maxcap] pF)"
+  }
+  # groups: enough for the fan-out and for the largest buffer's capacitance
+  set big [lindex [dict keys $bufs] end]
+  set c 0.0
+  foreach l $loads { set c [expr {$c + [lindex $l 2] + $wire}] }
+  set k [expr {max(int(ceil([llength $loads] / double($fanout))), int(ceil($c / [dict get $bufs $big maxcap])), 2)}]
+  set n [llength $loads]
+  set out {}
+  set upper {}
+  for {set i 0} {$i < $k} {incr i} {
+    set g [lrange $loads [expr {($i * $n) / $k}] [expr {(($i + 1) * $n) / $k - 1}]]
+    set sub [_tree ${base}_$i ${inst}_$i $g $bufs $fanout $wire]
+    set root [lindex $sub end]
+    lappend upper [list [lindex $root 1] A [dict get $bufs [lindex $root 0] in]]
+    lappend out {*}$sub
+  }
+  set top [_tree ${base}_r ${inst}_r $upper $bufs $fanout $wire]
+  # each group root's input is the net of the upper buffer that drives it
+  set drv [dict create]
+  foreach t $top {
+    foreach l [lindex $t 4] { dict set drv [lindex $l 0] [lindex $t 3] }
+  }
+  set out [lmap t $out {
+    expr {[dict exists $drv [lindex $t 1]] ? [lreplace $t 2 2 [dict get $drv [lindex $t 1]]] : $t}
+  }]
+  # the upper tree's root last (its input is set by the caller)
+  return [concat $out $top]
+}
+
+# libcell --  from a Liberty text: the cell's area and its pins'
+# capacitance and max_capacitance (pF); an absent cell or attribute is an
+# error
+proc ::icary::domain::libcell {text cell} {
+  set i [string first "cell (\"$cell\")" $text]
+  if {$i < 0} { ::icary::fail [list DOMAIN LIBERTY $cell] "domain: no cell $cell in the Liberty" }
+  set j [string first "\n  cell (" $text [expr {$i + 1}]]
+  if {$j < 0} { set j [string length $text] }
+  set t [string range $text $i $j]
+  if {![regexp {\n\s*area : ([0-9.eE+-]+);} $t -> area]} { ::icary::fail [list DOMAIN LIBERTY $cell] "domain: $cell has no area" }
+  set pins {}
+  foreach {m name} [regexp -all -inline {\n    pin \("([^"]+)"\)} $t] {
+    set k [string first $m $t]
+    set e [string first "\n    pin (" $t [expr {$k + 1}]]
+    if {$e < 0} { set e [string length $t] }
+    set b [string range $t $k $e]
+    set pd [dict create]
+    if {[regexp {\n      capacitance : ([0-9.eE+-]+);} $b -> c]} { dict set pd cap $c }
+    if {[regexp {\n      max_capacitance : ([0-9.eE+-]+);} $b -> c]} { dict set pd maxcap $c }
+    dict set pins $name $pd
+  }
+  return [dict create area $area pins $pins]
+}
+
+# domain --  every instance the wrapper adds around the design, from the
+# header choice and the trees: {inst {cell c pins {pin net ...}} ...}
+#   ports   the design's ports (::icary::domain::ports)
+#   clamp1  output bits clamped to 1 (the rest to 0)
+#   headers the header cells (::icary::domain::headers cells)
+#   caps    {cell {pin cap}} pin capacitances (pF) of our cells
+#   bufs, fanout, wire  as ::icary::domain::tree
+proc ::icary::domain::instances {p} {
+  variable lib
+  variable treeparams
+  set p [::icary::checkparams "domain instances" [dict merge {
+    ports   {type list required 1 desc "the design's ports"}
+    clamp1  {type list default {} desc "output bits clamped to 1"}
+    headers {type list required 1 desc "header cells"}
+    caps    {type list required 1 desc "cell -> pin -> cap"}
+  } $treeparams] $p]
+  dict with p {}
+  set outs {}
+  foreach q $ports { if {[lindex $q 0] eq "output"} { lappend outs {*}[bits $q] } }
+  foreach b $clamp1 {
+    if {$b ni $outs} {
+      ::icary::fail [list DOMAIN CLAMP1 $b] "make domain: CLAMP1 names $b, which is not an output bit of the design (outputs: [join $outs { }])"
+    }
+  }
+  if {![llength $headers]} { ::icary::fail {DOMAIN HEADERS} "domain: no header" }
+  set inst [dict create]
+  set hl {}; set i0 {}; set i1 {}
+  set k 0
+  foreach h $headers {
+    set n [format u_hdr_%02d $k]
+    dict set inst $n [dict create cell ${lib}__$h pins {}]
+    lappend hl [list $n SLEEP [dict get $caps $h SLEEP]]
+    incr k
+  }
+  foreach b $outs {
+    if {$b in $clamp1} {
+      set n u_iso1_[_id $b]
+      dict set inst $n [dict create cell ${lib}__iso1p_1 pins [list A d_[_id $b] X $b]]
+      lappend i1 [list $n SLEEP [dict get $caps iso1p_1 SLEEP]]
+    } else {
+      set n u_iso0_[_id $b]
+      dict set inst $n [dict create cell ${lib}__iso0n_1 pins [list A d_[_id $b] X $b]]
+      lappend i0 [list $n SLEEP_B [dict get $caps iso0n_1 SLEEP_B]]
+    }
+  }
+  foreach {base ib port loads} [list sleep_hdr u_aon_hdr sleep $hl sleep_iso u_aon_iso1 sleep $i1 sleepb_iso u_aon_iso0 sleep_b $i0] {
+    foreach t [tree [dict create base $base inst $ib port $port loads $loads bufs $bufs fanout $fanout wire $wire]] {
+      lassign $t cell name in out ld
+      dict set inst $name [dict create cell ${lib}__$cell pins [list A $in X $out]]
+      foreach l $ld {
+        lassign $l li lp
+        dict set inst $li pins $lp $out
+      }
+    }
+  }
+  return $inst
+}
+
+# wrapper --  the Verilog of the domain: the design (instance u_dom) with
+# its outputs through the clamps, the headers and always-on buffers, all
+# (* keep *) (yosys would drop the headers: they have no output).
+#   name, top, ports, inst (::icary::domain::instances)
+proc ::icary::domain::wrapper {name top ports inst} {
+  set L {}
+  lappend L "// $name -- $top in a header-gated domain (make domain, scripts/domain.tcl)."
+  lappend L "// Generated; the design's outputs go through our clamps (u_iso*), the"
+  lappend L "// headers (u_hdr_*) switch the virtual VPWR from KAPWR, always-on buffers"
+  lappend L "// (u_aon_*) drive the control nets from the ports sleep (1 = off) and sleep_b."
+  lappend L "module $name ("
+  set decl {}
+  foreach q $ports {
+    lassign $q dir n msb lsb
+    lappend decl [expr {$msb == 0 && $lsb == 0 ? "  $dir $n" : "  $dir \[$msb:$lsb\] $n"}]
+  }
+  lappend decl "  input sleep" "  input sleep_b"
+  lappend L [join $decl ",\n"]
+  lappend L ");"
+  # the design's outputs before the clamps, the control nets
+  set wires {}
+  foreach q $ports {
+    if {[lindex $q 0] ne "output"} continue
+    foreach b [bits $q] { lappend wires d_[_id $b] }
+  }
+  set nets {}
+  dict for {n d} $inst {
+    if {[string match u_aon_* $n]} { lappend nets [dict get $d pins X] }
+  }
+  foreach w [concat $wires [lsort -unique $nets]] { lappend L "  wire $w;" }
+  set conn {}
+  foreach q $ports {
+    lassign $q dir n
+    if {$dir eq "input"} { lappend conn ".$n\($n\)"; continue }
+    set bb [bits $q]
+    if {[llength $bb] == 1} {
+      lappend conn ".$n\(d_[_id [lindex $bb 0]]\)"
+    } else {
+      lappend conn ".$n\(\{[join [lmap b $bb {string cat d_ [_id $b]}] {, }]\}\)"
+    }
+  }
+  lappend L "  $top u_dom ([join $conn {, }]);"
+  foreach n [lsort -dictionary [dict keys $inst]] {
+    set d [dict get $inst $n]
+    set pc [join [lmap {pin net} [dict get $d pins] {string cat . $pin ( $net )}] ", "]
+    lappend L "  (* keep *) [dict get $d cell] $n ($pc);"
+  }
+  lappend L "endmodule"
+  return [join $L \n]\n
+}
+
+# keepsdc --  the nets kept whole (no buffer may go on them: a kit buffer
+# sits on the virtual VPWR and loses power in standby): the ports sleep and
+# sleep_b, every control net, every clamped output
+proc ::icary::domain::keepsdc {ports inst} {
+  set nets {sleep sleep_b}
+  dict for {n d} $inst {
+    foreach {pin net} [dict get $d pins] {
+      if {$pin in {SLEEP SLEEP_B X}} { lappend nets $net }
+    }
+  }
+  set L [list "# nets kept whole (scripts/domain.tcl, ::icary::domain::keepsdc)"]
+  foreach n [lsort -dictionary -unique $nets] { lappend L "set_dont_touch \[get_nets {$n}\]" }
+  return [join $L \n]\n
+}

@@ -1,0 +1,320 @@
+# domain.test -- make domain (issue 20; mk/domain.mk, scripts/domain.tcl,
+# tcl/icary/domain.tcl): the computations at their edges (header choice,
+# floorplan, always-on buffer trees, the wrapper and its SDC, the command's
+# parameters), every bad input refused by the command itself with a clear
+# error and no summary left behind, and the two designs make test routes
+# (c432 and addcmp32): their summaries, committed reports and how the
+# headers follow the switching current.
+# Run: tclsh tests/domain.test
+source [file join [file dirname [file normalize [info script]]] lib testlib.tcl]
+source [file join $::t::root tcl icary spec.tcl]
+
+namespace eval ::dt {
+  variable D [file join $::t::B domain]
+  variable tmp [file join $::t::B tmp domain]
+  variable lib sky130_icary_sc_hsr
+  variable S [::icary::spec::signoff]
+  file delete -force $tmp
+  file mkdir $tmp
+  proc err {script} { list [catch {uplevel 1 $script} m] $m }
+  # the header table of reports/headers.txt at tt, as the sizing reads it
+  variable ron [::icary::domain::headerron [::icary::readfile [file join $::t::root reports headers.txt]] tt_025C_1v80]
+  proc g {h} { variable ron; expr {1.0 / [dict get $ron $h ron]} }
+  proc choose {current} {
+    variable ron
+    ::icary::domain::headers [dict create current $current drop 0.09 ron $ron]
+  }
+  # the always-on buffers and our pin capacitances from the tt Liberty
+  variable lt [::icary::readfile [file join $::t::root lib ${lib}__tt_025C_1v80.lib]]
+  variable bufs {}
+  foreach c {bufkapwr_2 bufkapwr_4 bufkapwr_8} {
+    set pd [dict get [::icary::domain::libcell $lt ${lib}__$c] pins]
+    dict set bufs $c [dict create in [dict get $pd A cap] maxcap [dict get $pd X maxcap]]
+  }
+  proc loads {n cap} { set l {}; for {set i 0} {$i < $n} {incr i} { lappend l [list u_l$i SLEEP $cap] }; return $l }
+  proc tree {loads {fanout 16}} {
+    variable bufs
+    ::icary::domain::tree [dict create base s inst u_a port sleep loads $loads bufs $bufs fanout $fanout wire 0.004]
+  }
+  variable plan0 {area 1000 fixed 100 util 45 site 0.48 row 3.33 offset 10 pitch 40 max 250 mx 5.28 my 6.66}
+}
+namespace path ::dt
+
+# ------------------------------------------------------------------ ports
+test domain-1.1 {ports: yosys portlist lines, vectors and one-bit ports; bits msb first, [0:0] scalar} -body {
+  set p [::icary::domain::ports "module m\ninput \[3:0\] a\ninput \[0:0\] c\noutput \[1:2\] y\n"]
+  list $p [join [::icary::domain::bits [lindex $p 0]]] [::icary::domain::bits [lindex $p 1]] [join [::icary::domain::bits [lindex $p 2]]]
+} -result {{{input a 3 0} {input c 0 0} {output y 1 2}} {a[3] a[2] a[1] a[0]} c {y[1] y[2]}}
+test domain-1.2 {ports: an inout, a port named like a domain port or supply, an unread line: errors naming them} -body {
+  list [err { ::icary::domain::ports "module m\ninout \[0:0\] io\n" }] \
+       [err { ::icary::domain::ports "module m\ninput \[0:0\] sleep\n" }] \
+       [err { ::icary::domain::ports "module m\ninput a b\n" }]
+} -match glob -result {{1 {*port io is inout*}} {1 {*port sleep of m clashes*}} {1 {*cannot read the port line "input a b"*}}}
+
+# ------------------------------------------------------------------ headers
+test domain-2.1 {headerron: each header's W and Ron at tt from reports/headers.txt, kOhm read as 1000 Ohm} -body {
+  list [lsort [dict keys $::dt::ron]] [expr {[dict get $::dt::ron hvthdr_4 ron] > 1000}] \
+       [expr {[dict get $::dt::ron hvthdr_16 ron] < [dict get $::dt::ron hvthdr_8 ron]}]
+} -result {{hvthdr_16 hvthdr_4 hvthdr_8} 1 1}
+test domain-2.2 {headers: exactly two hvthdr_16 of conductance: two; a hair more: a third header, the smallest that covers the rest} -body {
+  set i2 [expr {2 * [g hvthdr_16] * 0.09}]
+  list [dict get [choose $i2] cells] [dict get [choose [expr {$i2 * 1.0001}]] cells]
+} -result {{hvthdr_16 hvthdr_16} {hvthdr_16 hvthdr_16 hvthdr_4}}
+test domain-2.3 {headers: a rest just past an hvthdr_4 takes an hvthdr_8, just past an hvthdr_8 an hvthdr_16} -body {
+  set a [expr {([g hvthdr_16] + [g hvthdr_4] * 1.001) * 0.09}]
+  set b [expr {([g hvthdr_16] + [g hvthdr_8] * 1.001) * 0.09}]
+  list [dict get [choose $a] cells] [dict get [choose $b] cells]
+} -result {{hvthdr_16 hvthdr_8} {hvthdr_16 hvthdr_16}}
+test domain-2.4 {headers: no current still gets one header; the placed drop is within the target on both sides of a step} -body {
+  set r [list [dict get [choose 0] cells]]
+  foreach i {1e-4 3.1e-4 5e-4 1e-3 2.2e-3} {
+    set h [choose $i]
+    lappend r [expr {[dict get $h drop_placed] <= 0.09 + 1e-12 && [dict get $h g_placed] >= [dict get $h g_needed] - 1e-12}]
+  }
+  set r
+} -result {hvthdr_4 1 1 1 1 1}
+test domain-2.5 {headers: more current, never less width (in either order of two currents)} -body {
+  set a [dict get [choose 4e-4] w_placed]; set b [dict get [choose 9e-4] w_placed]
+  list [expr {$b > $a}] [expr {[dict get [choose 9e-4] w_placed] > [dict get [choose 4e-4] w_placed]}]
+} -result {1 1}
+
+# ------------------------------------------------------------------ plan
+test domain-3.1 {plan: width a whole number of tap columns (10 + 40k + 20 sites), rows enough for the area} -body {
+  set p [::icary::domain::plan $::dt::plan0]
+  set need [expr {1000 * 100 / 45.0 + 100}]
+  list [expr {([dict get $p sites] - 30) % 40}] [expr {[dict get $p rows] * 3.33 * [dict get $p sites] * 0.48 >= $need}] \
+       [expr {([dict get $p rows] - 1) * 3.33 * [dict get $p sites] * 0.48 < $need}] [dict get $p die_area]
+} -result {0 1 1 {0 0 63.36 59.94}}
+test domain-3.2 {plan: a core just past the largest side is refused naming the spec's limit; just inside passes} -body {
+  # 2000 um2 at 45 %: a 72.00 x 63.27 um core (150 sites, 19 rows)
+  set p [dict merge $::dt::plan0 {area 2000 fixed 0}]
+  set inside [::icary::domain::plan [dict merge $p {max 72.00}]]
+  list [dict get $inside core] [err { ::icary::domain::plan [dict merge $p {max 71.99}] }]
+} -match glob -result {{72.00 63.27} {1 {make domain: the design is too large: *72.0 x 63.3 um; the largest core side allowed is 71.99 um (spec/signoff.tcl domain max_core_um)}}}
+test domain-3.3 {plan: a larger design, a larger die (both orders)} -body {
+  set a [::icary::domain::plan [dict merge $::dt::plan0 {area 1000}]]
+  set b [::icary::domain::plan [dict merge $::dt::plan0 {area 4000}]]
+  list [expr {[lindex [dict get $b core] 0] * [lindex [dict get $b core] 1] > [lindex [dict get $a core] 0] * [lindex [dict get $a core] 1]}] \
+       [expr {[dict get $b rows] >= [dict get $a rows]}]
+} -result {1 1}
+
+# ------------------------------------------------------------------ trees
+test domain-4.1 {tree: 16 loads of 3 fF, one bufkapwr_2 from the port; 17 loads, two group buffers and a root} -body {
+  set a [tree [loads 16 0.003]]
+  set b [tree [loads 17 0.003]]
+  list [lmap t $a { lrange $t 0 3 }] [llength $b] [lmap t $b { lindex $t 1 }] [lindex $b end 2] \
+       [lmap t [lrange $b 0 1] { lindex $t 2 }] [lmap t $b { llength [lindex $t 4] }]
+} -result {{{bufkapwr_2 u_a sleep s}} 3 {u_a_0 u_a_1 u_a_r} sleep {s_r s_r} {8 9 2}}
+test domain-4.2 {tree: the smallest buffer whose max_capacitance holds the loads; just past the largest's, split} -body {
+  set m2 [dict get $::dt::bufs bufkapwr_2 maxcap]
+  set m8 [dict get $::dt::bufs bufkapwr_8 maxcap]
+  # 10 loads: each (cap + 4 fF wire) just under / just over a buffer's limit
+  set under2 [expr {$m2 / 10.0 - 0.004 - 1e-6}]
+  set over2  [expr {$m2 / 10.0 - 0.004 + 1e-6}]
+  set over8  [expr {$m8 / 10.0 - 0.004 + 1e-6}]
+  list [lindex [tree [loads 10 $under2]] 0 0] [lindex [tree [loads 10 $over2]] 0 0] [llength [tree [loads 10 $over8]]]
+} -result {bufkapwr_2 bufkapwr_4 3}
+test domain-4.3 {tree: 300 loads, a fan-out of 16 at every level (two levels of groups)} -body {
+  set t [tree [loads 300 0.003]]
+  set worst 0
+  foreach b $t { set worst [expr {max($worst, [llength [lindex $b 4]])}] }
+  set fed [dict create]
+  foreach b $t { foreach l [lindex $b 4] { dict set fed [lindex $l 0] 1 } }
+  # every load and every buffer but the root is fed once; the root alone hangs from the port
+  list [expr {$worst <= 16}] [expr {[dict size $fed] == 300 + [llength $t] - 1}] [llength [lsearch -all -index 2 $t sleep]] \
+      [expr {[llength $t] > 1 + 300 / 16}]
+} -result {1 1 1 1}
+test domain-4.4 {tree: one load no buffer can drive is an error naming it} -body {
+  err { tree [loads 1 2.0] }
+} -match glob -result {1 {*no always-on buffer drives the load u_l0 SLEEP 2.0*}}
+
+# ------------------------------------------------------------------ wrapper and SDC
+proc ::dt::caps {} {
+  variable lt
+  variable lib
+  set caps {}
+  foreach c {hvthdr_4 hvthdr_8 hvthdr_16 iso0n_1 iso1p_1} {
+    dict for {pn pd} [dict get [::icary::domain::libcell $lt ${lib}__$c] pins] {
+      if {[dict exists $pd cap]} { dict set caps $c $pn [dict get $pd cap] }
+    }
+  }
+  return $caps
+}
+set ::dt::ports {{input a 3 0} {input b 0 0} {output y 3 0} {output z 0 0}}
+set ::dt::inst [::icary::domain::instances [dict create ports $::dt::ports clamp1 {y[2] z} headers {hvthdr_16 hvthdr_8} \
+    caps [::dt::caps] bufs $::dt::bufs fanout 16 wire 0.004]]
+test domain-5.1 {instances: every output bit clamped, to 1 where CLAMP1 says; the headers; one buffer per control net} -body {
+  lsort [dict keys $::dt::inst]
+} -result {u_aon_hdr u_aon_iso0 u_aon_iso1 u_hdr_00 u_hdr_01 u_iso0_y_0 u_iso0_y_1 u_iso0_y_3 u_iso1_y_2 u_iso1_z}
+test domain-5.2 {instances: a CLAMP1 name that is no output bit is an error listing the outputs} -body {
+  err { ::icary::domain::instances [dict create ports $::dt::ports clamp1 {w} headers hvthdr_4 caps [::dt::caps] bufs $::dt::bufs fanout 16 wire 0.004] }
+} -match regexp -result {^1 \{make domain: CLAMP1 names w, which is not an output bit .*y\[3\] y\[2\] y\[1\] y\[0\] z}
+test domain-5.3 {wrapper: yosys reads it with the design and our cells as blackboxes; every output goes through a clamp} -body {
+  set v [file join $::dt::tmp w.v]
+  ::icary::writefile $v [::icary::domain::wrapper m_domain m $::dt::ports $::dt::inst]
+  set bb [join [lmap c {hvthdr_16 hvthdr_8 iso0n_1 iso1p_1 bufkapwr_2} {
+    string cat "(* blackbox *) module ${::dt::lib}__$c ([expr {[string match hv* $c] ? {input SLEEP} : [string match iso0* $c] ? {input A, input SLEEP_B, output X} : [string match iso1* $c] ? {input A, input SLEEP, output X} : {input A, output X}}]); endmodule"
+  }] \n]
+  ::icary::writefile [file join $::dt::tmp bb.v] "$bb\nmodule m (input \[3:0\] a, input b, output \[3:0\] y, output z); assign y = a; assign z = b; endmodule\n"
+  set out [exec yosys -q -p "read_verilog [file join $::dt::tmp bb.v] $v; hierarchy -check -top m_domain; tee -q -o [file join $::dt::tmp st.txt] stat" 2>@1]
+  set st [::icary::readfile [file join $::dt::tmp st.txt]]
+  set n {}
+  foreach c {iso0n_1 iso1p_1 hvthdr_16 hvthdr_8 bufkapwr_2} {
+    regexp -line "^\\s+(\\d+)\\s+${::dt::lib}__$c\$" $st -> k
+    lappend n $k
+  }
+  set n
+} -result {3 2 1 1 3}
+test domain-5.4 {keepsdc: the ports sleep/sleep_b, every control net and every clamped output are dont_touch} -body {
+  set t [::icary::domain::keepsdc $::dt::ports $::dt::inst]
+  join [lsort [lmap {- n} [regexp -all -inline -line {^set_dont_touch \[get_nets \{([^\}]+)\}\]$} $t] {set n}]]
+} -result {sleep sleep_b sleep_hdr sleep_iso sleepb_iso y[0] y[1] y[2] y[3] z}
+
+# ------------------------------------------------------------------ parameters
+test domain-6.1 {params: PERIOD and UTIL just outside the spec's range refused, at the edge accepted, empty = the spec's default} -body {
+  set d [dict get $::dt::S domain]
+  set v [file join $::t::root tests cases domain addcmp32.v]
+  set base [dict create VERILOG $v TOP addcmp32 CLAMP1 {}]
+  list [lindex [err { ::icary::domain::params [dict merge $base [list PERIOD [expr {[dict get $d period_min] - 0.001}] UTIL ""]] }] 0] \
+       [dict get [::icary::domain::params [dict merge $base [list PERIOD [dict get $d period_min] UTIL ""]]] PERIOD] \
+       [lindex [err { ::icary::domain::params [dict merge $base [list PERIOD "" UTIL [expr {[dict get $d util_max] + 0.01}]]] }] 0] \
+       [dict get [::icary::domain::params [dict merge $base [list PERIOD "" UTIL [dict get $d util_max]]]] UTIL] \
+       [dict get [::icary::domain::params [dict merge $base [list PERIOD "" UTIL ""]]] PERIOD] \
+       [lindex [err { ::icary::domain::params [dict merge $base [list PERIOD 5 UTIL [expr {[dict get $d util_min] - 0.01}]]] }] 0]
+} -result [list 1 [dict get $::dt::S domain period_min] 1 [dict get $::dt::S domain util_max] [dict get $::dt::S block period] 1]
+
+# ------------------------------------------------------------------ the command, bad input
+# make domain into a scratch build folder, an earlier run's summary planted
+# first: the command must fail naming the problem and leave no summary and
+# no design.txt behind
+proc ::dt::bad {top args} {
+  variable tmp
+  set b [file join $tmp bad]
+  set dir [file join $b domain [expr {$top eq "" ? "none" : $top}]]
+  file mkdir $dir
+  ::icary::writefile [file join $dir summary.txt] "verdict pass\n"
+  set env [array get ::env]
+  foreach v {MAKEFLAGS MAKELEVEL MFLAGS} { catch {unset ::env($v)} }
+  try {
+    set rc [catch {exec make -s -C $::t::root domain B=$b TOP=$top {*}$args 2>@1} out]
+  } finally { array set ::env $env }
+  set msg [lsearch -inline -glob [split $out \n] "make domain: *"]
+  return [list $rc [file exists [file join $dir summary.txt]] [file exists [file join $dir design.txt]] $msg]
+}
+set ::dt::bad [file join tests cases domain_bad]
+set ::dt::good [file join tests cases domain addcmp32.v]
+test domain-7.1 {bad input: a Verilog file that is missing} -body {
+  bad addcmp32 VERILOG=tests/cases/domain/none.v
+} -result {1 0 0 {make domain: VERILOG file tests/cases/domain/none.v is missing or unreadable}}
+test domain-7.2 {bad input: a TOP that is no module of the files} -body {
+  bad nosuch VERILOG=$::dt::good
+} -result {1 0 0 {make domain: TOP=nosuch is not a module of VERILOG; its modules: addcmp32}}
+test domain-7.3 {bad input: a design with flip-flops (until issue 22)} -body {
+  bad counter4 VERILOG=$::dt::bad/counter.v
+} -match glob -result {1 0 0 {make domain: counter4 has 1 flip-flop, latch or memory cell(s) (1 $dff; *combinational designs only; sequential designs * issue 22, not built yet}}
+test domain-7.4 {bad input: a design with a latch} -body {
+  bad latch1 VERILOG=$::dt::bad/latch.v
+} -match glob -result {1 0 0 {make domain: latch1 has 1 flip-flop, latch or memory cell(s) (1 $dlatch; *}}
+test domain-7.5 {bad input: a design too large (64 x 64 multiplier) against the spec's max_gates} -body {
+  bad mul64 VERILOG=$::dt::bad/mul64.v
+} -match glob -result [list 1 0 0 "make domain: mul64 is too large: * generic gates *, the largest design allowed has [dict get $::dt::S domain max_gates] (spec/signoff.tcl domain max_gates)"]
+test domain-7.6 {bad input: an output in CLAMP1 that the design does not have} -body {
+  bad addcmp32 VERILOG=$::dt::good CLAMP1=gtx
+} -match glob -result {1 0 0 {make domain: CLAMP1 names gtx, which is not an output bit of addcmp32 *}}
+test domain-7.7 {bad input: no TOP, or a PERIOD outside the spec's range} -body {
+  list [lindex [bad "" VERILOG=$::dt::good] 0] [lindex [bad "" VERILOG=$::dt::good] 3] \
+       [bad addcmp32 VERILOG=$::dt::good PERIOD=0.4]
+} -match glob -result {1 {make domain: TOP is not set*} {1 0 0 {make domain: parameter PERIOD=0.4 is below the minimum 0.5; allowed 0.5..100}}}
+
+# ------------------------------------------------------------------ the designs make test routes
+set ::dt::designs {Circuit432 addcmp32}
+set ::dt::made [expr {![catch {::t::need {*}[lmap d $::dt::designs {string cat reports/domain- $d .txt}] \
+    {*}[lmap d $::dt::designs {string cat build/domain/ $d /summary.txt}]} ::dt::why]}]
+if {!$::dt::made} { puts "domain.test: making the domains failed: $::dt::why" }
+testConstraint made $::dt::made
+proc ::dt::sum {d} {
+  variable D
+  set r [dict create]
+  foreach l [split [string trimright [::icary::readfile [file join $D $d summary.txt]] \n] \n] {
+    regexp {^(\S+) ?(.*)$} $l -> k v
+    dict set r $k $v
+  }
+  return $r
+}
+test domain-8.0 {both designs were routed and summarised} -body { set ::dt::made } -result 1
+foreach d $::dt::designs {
+  test domain-8.1.$d "$d: summary.txt has every figure the issue asks for and ends with verdict pass" -constraints made -body {
+    set r [sum $d]
+    set want {routed_cells routed_cells_area_um2 routed_die_um routed_rows headers header_cells header_w_placed_um routed_taps
+              routed_isolation_cells routed_always_on_buffers drc_klayout drc_magic lvs wns_ns
+              standby_tt_025C_1v80_on_A standby_tt_025C_1v80_off_A standby_ss_100C_1v60_on_A standby_ss_100C_1v60_off_A
+              standby_tt_025C_1v80_reduction_pct standby_ss_100C_1v60_reduction_pct orfs_wall_s synth_wall_s
+              sizing_current_A sizing_drop_target_V sizing_w_needed_um util_pct}
+    set lines [split [string trimright [::icary::readfile [file join $::dt::D $d summary.txt]] \n] \n]
+    list [lmap k $want { expr {[dict exists $r $k] ? [continue] : $k} }] [lindex $lines end]
+  } -result {{} {verdict pass}}
+  test domain-8.2.$d "$d: the committed report is the summary without run times, no absolute path, routed cells by type" -constraints made -body {
+    set t [::icary::readfile [file join $::t::root reports domain-$d.txt]]
+    list [regexp -line {^(orfs_wall_s|synth_wall_s) } $t] [string first $::t::root $t] [regexp -line {^verdict pass$} $t] \
+         [regexp -line "^\\s+${::dt::lib}__tapkapwrvgnd_1\\s+\\d+" $t]
+  } -result {0 -1 1 1}
+  test domain-8.3.$d "$d: every damaged copy failed as expected" -constraints made -body {
+    set r [sum $d]
+    lsort [lmap k [dict keys $r] { expr {[string match fault_* $k] ? "$k [dict get $r $k]" : [continue]} }]
+  } -result {{fault_drc-klayout fail (expected fail)} {fault_drc-magic fail (expected fail)} {fault_layers fail (expected fail)} {fault_lvs-hdr fail (expected fail)} {fault_lvs-swap fail (expected fail)} {fault_sta fail (expected fail)} {fault_standby fail (expected fail)}}
+}
+test domain-8.4 {the headers follow the design: addcmp32 draws more current than c432 and gets more header width (both orders)} -constraints made -body {
+  set a [sum Circuit432]; set b [sum addcmp32]
+  list [expr {[dict get $b sizing_current_A] > [dict get $a sizing_current_A]}] \
+       [expr {[dict get $b header_w_placed_um] > [dict get $a header_w_placed_um]}] \
+       [expr {[dict get $a header_w_placed_um] < [dict get $b header_w_placed_um]}] \
+       [expr {[dict get $b routed_rows] > [dict get $a routed_rows]}]
+} -result {1 1 1 1}
+test domain-8.5 {the sizing holds: placed width covers the need, the placed drop is within the target, at both designs} -constraints made -body {
+  lmap d $::dt::designs {
+    set r [sum $d]
+    expr {[dict get $r header_w_placed_um] >= [dict get $r sizing_w_needed_um] && [dict get $r sizing_drop_placed_V] <= [dict get $r sizing_drop_target_V]}
+  }
+} -result {1 1}
+
+# ------------------------------------------------------------------ the summary and gate refuse what they cannot read
+proc ::dt::gate {text} {
+  variable tmp
+  set f [file join $tmp g summary.txt]
+  file mkdir [file dirname $f]
+  file delete $f
+  if {$text ne "-"} { ::icary::writefile $f $text }
+  list [catch {exec tclsh [file join $::t::root scripts domain.tcl] gate $f 2>@1} m] [lindex [split $m \n] 0]
+}
+test domain-9.1 {gate: verdict pass passes; verdict fail, a missing summary, a last line that is no verdict fail} -body {
+  list [lindex [gate "lvs x\nverdict pass\n"] 0] [gate "lvs x\nfail_reasons lvs fail\nverdict fail\n"] [lindex [gate -] 0] [lindex [gate "verdict pass\nlvs x\n"] 0]
+} -match glob -result {0 {1 {make domain: g: verdict fail (fail_reasons lvs fail)*}} 1 1}
+test domain-9.2 {summary: a result file removed or garbled is an error and writes no summary} -constraints made -body {
+  set r {}
+  foreach {f how} {sta.txt remove lvs.txt garble standby-ss_100C_1v60.txt remove mut-lvs-hdr.txt garble} {
+    set c [file join $::dt::tmp s]
+    file delete -force $c
+    file copy [file join $::dt::D Circuit432] $c
+    file delete -force [file join $c orfs] [file join $c synth]
+    if {$how eq "remove"} { file delete [file join $c $f] } else { ::icary::writefile [file join $c $f] "verdict\n\n" }
+    file delete [file join $c summary.txt]
+    lappend r [catch {exec tclsh [file join $::t::root scripts domain.tcl] summary $c [file join $c summary.txt] 2>@1}] [file exists [file join $c summary.txt]]
+  }
+  set r
+} -result {1 0 1 0 1 0 1 0}
+test domain-9.3 {summary: a check that fails or a fault that passes makes the verdict fail, with its reason} -constraints made -body {
+  set r {}
+  foreach {f from to} {drc-magic.txt "verdict pass" "verdict fail" mut-sta.txt "verdict fail" "verdict pass" stats.txt "master sky130_icary_sc_hsr__hvthdr_16" "master sky130_icary_sc_hsr__notahdr_16"} {
+    set c [file join $::dt::tmp s]
+    file delete -force $c
+    file copy [file join $::dt::D Circuit432] $c
+    file delete -force [file join $c orfs] [file join $c synth]
+    ::icary::writefile [file join $c $f] [string map [list $from $to] [::icary::readfile [file join $c $f]]]
+    exec tclsh [file join $::t::root scripts domain.tcl] summary $c [file join $c summary.txt]
+    set t [::icary::readfile [file join $c summary.txt]]
+    lappend r [regexp -line {^verdict fail$} $t] [lindex [regexp -inline -line {^fail_reasons .*$} $t] 0]
+  }
+  set r
+} -match glob -result {1 {fail_reasons drc-magic fail} 1 {fail_reasons fault mut-sta pass} 1 {fail_reasons routed headers *, the sizing's *}}
+
+::t::finish

@@ -30,7 +30,7 @@ they lie (`$FLOW_HOME/platforms/sky130hs`); nothing of the kit is copied.
 | release 1 cells | `cells/`, [docs/cells.md](docs/cells.md) | well tap, hvt headers 4/8/16 fingers, always-on buffers x2/x4/x8, isolation clamps to 0 and 1, tie-high/low |
 | views | `lef/`, `lib/`, `cells/*/*.v` | LEF by Magic; Liberty at tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 by our ngspice characteriser (`make lib` writes all five; `make test` regenerates tt_025C_1v80 and ss_100C_1v60 whole and, at the other three, six sample cells whose groups must appear in the committed file byte for byte, and re-simulates every arc off-grid at all five: `char/config.tcl` ci; `make libcheck-all` compares every corner whole); Verilog models |
 | checks | `tcl/icary/{tools,gds,geom,check,sim,char}.tcl`, `scripts/` | Magic drc(full), KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen LVS against hand schematics, cut count, well bias, post-extraction simulation, OpenSTA/yosys, kit XOR, each with damaged copies |
-| routed block | `block/`, `mk/block.mk` | ISCAS-85 c432 on kit hs cells behind our headers (ORFS); merged GDS DRC/LVS, STA, standby current (`reports/block*.txt`) |
+| header-gated domains | `make domain`, `block/`, `mk/domain.mk`, [block/README.md](block/README.md) | any combinational Verilog design through ORFS behind our headers by one command: headers sized from the design's switching current, clamps on every output, always-on control, our taps, KAPWR; merged GDS DRC/LVS, STA, standby current. `make test` runs ISCAS-85 c432 (the block, `reports/block*.txt`) and a 32-bit adder and comparator of ours (`reports/domain-*.txt`) |
 | release 2: retention flip-flops | `cells/srdfxtp`, `cells/srdfrtp`, `cells/srlfdfxtp`, [docs/cells.md](docs/cells.md) | retention D flip-flop, its reset variant and the leakage-feedback flip-flop (LFBFF: fast nfet_01v8_lvt / pfet_01v8 slave gate on sleep and feedback devices), slave on KAPWR; every view and check of a release-1 cell; retention voltage by `make retention` (`reports/retention.txt`, run by `make test`): DC continuation at gmin 1e-18, each figure shown converged (gmin, abstol, reltol, step), checked by a second DC method written apart (`tcl/icary/dcop.tcl`, `make dcop`), confirmed by a transient started from the DC solution; the cell's retention voltage is the higher of its two states' figures, the lower one reported as the loop's default state |
 
 | release 2: canary flip-flops | `cells/cells.tcl` (srdfxtpc1s1..4, c0s1..4), [docs/cells.md](docs/cells.md) | srdfxtp_1 with one storage NAND's nfets widened: four steps per polarity losing their state above the core cell in thermometer order at tt 25 C, ss 25 C and ss 100 C (order check and a flipped-ratio damaged copy in `make test`, `reports/retention.txt`) |
@@ -82,7 +82,7 @@ build/                      everything generated (git-ignored)
 modes), `make cells`, `make drc`, `make lvs`, `make wellbias`, `make mutants`,
 `make pex` (the RC extraction of every cell), `make sim`, `make lef` and `make lib` (regenerate the committed views),
 `make lefcheck`, `make libcheck`, `make resim`, `make xor`, `make kitcompare`, `make pexcheck` (`reports/pex.txt`), `make kitcal` (`reports/kit-calibration.txt`: our extraction and characteriser on the kit's hs buf_2, inv_4 and dfxtp_1 against the kit's Liberty),
-`make block` / `make block-check`, `make retention` (retention voltages and the
+`make domain VERILOG=... TOP=...` (below), `make domains` (the two designs of `make test`), `make block` (c432), `make retention` (retention voltages and the
 canary ladder, `reports/retention.txt`), `make dcop` (the second DC method's figures beside them), `make loop` (the closed-loop standby
 testbench, `reports/closed-loop.txt`), `make bank` / `make bank-check` (the canary
 banks, `reports/banks.txt`), `make abutment` (every row cell beside every kit hs
@@ -93,9 +93,35 @@ six ngspice runs of 1-7 minutes), `make corners` (`reports/retention-corners.txt
 110 jobs of 15-30 s), `make mismatch` (`reports/mismatch.txt`, ~2.6 h of CPU),
 `make mismatch-png`, `make libcheck-all`; `make bank-lef` (copy the
 banks' LEF to `lef/`), `make checks` (every report), `make images`
-(PNGs in `build/images/`, `docs/template.png`, `build/block/icary_block.png`),
+(PNGs in `build/images/`, `docs/template.png`), `make block-png` (`build/domain/Circuit432/Circuit432_domain.png`),
 `make test` (timed stages, `build/ci-times.txt`, then `make unmet`, whose list it prints last), `make unmet`,
 `make release VERSION=x.y`, `make ci-record` (the clean-clone CI run on 2 cores, `reports/ci-times.txt`), `make bench` (`reports/bench.txt`), `make clean`.
+
+## A design behind our headers: make domain
+
+```
+make domain VERILOG="tests/cases/domain/addcmp32.v" TOP=addcmp32 PERIOD=8 CLAMP1="gt"
+```
+
+takes any synthesizable combinational Verilog design through ORFS into a
+domain whose VPWR is switched by our hvt headers from the always-on KAPWR:
+every output through our clamps (to 0, or to 1 for the outputs in
+`CLAMP1`), the sleep controls from the ports `sleep` (1 = off) and
+`sleep_b` through our always-on buffers (a tree past 16 loads), our taps,
+KAPWR on met2. The headers' number and widths follow from the design's own
+switching current (OpenSTA power at the spec's input activity over the
+time its outputs settle) and a drop of 5 % of VDD at tt, with the Ron of
+`reports/headers.txt`; `PERIOD` (ns, default 5) and `UTIL` (core
+utilisation %, default 45) are optional. Everything is built under
+`build/domain/<TOP>/`; `summary.txt` holds every figure (cells, area, die,
+rows, headers, taps, clamps, buffers, DRC in both decks, LVS, slack,
+standby current at tt and ss, the sizing, the ORFS time), the verdict of
+each check and of its damaged copy, and ends with `verdict pass` or
+`verdict fail`; the command exits non-zero unless it passes. A bad input
+(a missing file, an unknown TOP, a flip-flop or latch -- sequential
+designs are issue 22 --, a design too large, a CLAMP1 name that is no
+output) is refused before anything runs, and no summary of an earlier run
+is left. The recipe, step by step, for an ORFS user: [block/README.md](block/README.md).
 
 ## How a check decides
 
@@ -150,9 +176,12 @@ column raw). Magic's documented R-C recipe (`extract do resistance`) does the sa
 on the installed Magic. The recipe chosen: one extraction writes a C-only
 netlist (`ext2spice cthresh 0 rthresh 0`, no `extresist`) and the
 `extresist` netlist; the RC netlist keeps the devices and resistor networks
-of the second and takes every capacitor of the first, spread over each
-net's sub-nodes in proportion to the share `extresist` gave them (each
-sub-node keeps its share whatever the other net does). A node is placed on
+of the second and its capacitors where they sit, each pair of nets' scaled
+by one factor to the first netlist's capacitance between those nets; a
+pair `extresist` dropped is spread over the two nets' sub-nodes in
+proportion to the share `extresist` gave them.  (The first form of this
+recipe spread every pair that way: the same totals with 3-5x the
+capacitors, and flip-flop decks 3x slower.) A node is placed on
 its net through the devices it connects and its resistor network, not its
 name alone (a canary bank's substrate is VGND in one netlist and a canary's
 VNB in the other); a layout with subcells (a bank) is flattened for these

@@ -1,120 +1,175 @@
-# The ICARY demonstration block
+# make domain: a combinational design behind our headers
 
-ISCAS-85 c432 (`tests/fixtures/iscas85/c432.v`), synthesised onto the kit's
-`sky130_fd_sc_hs` cells by ORFS, sits in a power domain whose VPWR rails are
-*virtual*: our hvt headers switch them from the always-on supply KAPWR. Every
-ICARY cell appears at least once, doing its real job:
+```
+make domain VERILOG="<files>" TOP=<module> [PERIOD=<ns>] [CLAMP1="<outputs clamped to 1>"] [UTIL=<percent>]
+```
 
-| cell | instances | job |
+takes any synthesizable combinational Verilog design through ORFS
+(sky130hs) into a power domain whose VPWR rails are *virtual*: our hvt
+headers switch them from the always-on supply KAPWR. Nothing is edited by
+hand per design. `make test` runs two designs through it
+(`DOMAIN_DESIGNS` in `mk/domain.mk`):
+
+| design | file | settings | committed report |
+|---|---|---|---|
+| ISCAS-85 c432 (`Circuit432`), the block | `tests/fixtures/iscas85/c432.v` | `CLAMP1="out430 out431 out432"` | `reports/domain-Circuit432.txt`, `reports/block.txt`, `reports/block-standby.txt` |
+| 32-bit adder and comparator (`addcmp32`), ours | `tests/cases/domain/addcmp32.v` | `PERIOD=8 CLAMP1="gt"` | `reports/domain-addcmp32.txt` |
+
+Everything is generated under `build/domain/<TOP>/` (nothing routed is
+committed); `summary.txt` there ends with `verdict pass` or `verdict fail`
+and the command exits non-zero unless it passes.
+
+## The recipe, step by step
+
+Each step is a make target of `mk/domain.mk`; the computations are in
+`tcl/icary/domain.tcl` (tested alone by `tests/domain.test`), the steps in
+`scripts/domain.tcl`, every number in `spec/signoff.tcl` (`domain`, `block`).
+An ORFS user can follow the same steps by hand for their own design.
+
+1. **Check the input** (`design.txt`). yosys reads the files:
+   `TOP` must be one of their modules; after `proc; flatten` no flip-flop,
+   latch or memory may remain (sequential designs and our retention
+   flip-flops are issue 22); every `CLAMP1` name must be an output bit; the
+   design's generic gate count (`synth -run coarse; techmap`) must be at
+   most the spec's `max_gates`; `PERIOD` and `UTIL` must lie in the spec's
+   ranges. Any of these is a clear error before anything else runs, and the
+   summary of an earlier run is removed first.
+2. **Synthesise the design alone** (`synth.v`): ORFS's own synthesis on
+   sky130hs with `block/config.mk`, as the domain run will do it.
+3. **Size the domain** (`sizing.txt`, `wrap.v`, `constraint.sdc`, `plan.mk`):
+   - *Switching current, estimated, not simulated.* OpenSTA
+     (`block/size.tcl`) on the synthesised netlist at the hs tt Liberty,
+     ideal wires: the design's power with every input toggling 0.2 times a
+     period (`set_power_activity -input`), and the latest output arrival
+     (the time the outputs settle). The current is the energy of one period
+     delivered while the outputs settle: `I = P x PERIOD / (VDD x t_settle)`.
+   - *Headers.* Their conductances (1/Ron of `reports/headers.txt`, RC
+     extracted, at |Vds| = 50 mV, tt) must reach `I / (0.05 x VDD)`, a drop
+     of 5 % of VDD at tt: as many `hvthdr_16` as fit under the need, then the
+     smallest header that covers the rest (one at least). `summary.txt`
+     gives the current, the target drop, the pfet width needed and placed.
+   - *Clamps.* Every output bit goes through an `iso0n_1` (X = A & SLEEP_B,
+     clamp to 0) or, if named in `CLAMP1`, an `iso1p_1` (X = A | SLEEP).
+   - *Always-on buffers.* Three control nets: `sleep` -> the headers' SLEEP,
+     `sleep` -> the clamps to 1, `sleep_b` -> the clamps to 0. Each is driven
+     by the smallest `bufkapwr` whose Liberty max_capacitance holds its
+     loads' pin capacitance plus 4 fF of wire a load, at most 16 loads (the
+     SDC's max_fanout); past that, the loads split into groups with a buffer
+     each, driven by a buffer above them (a tree).
+   - *Wrapper.* `wrap.v`: module `<TOP>_domain`, the design as `u_dom`, the
+     clamps, headers and buffers `(* keep *)` (yosys drops a cell with no
+     used output, as the headers are). Ports: the design's, plus `sleep`
+     (1 = off) and `sleep_b`.
+   - *SDC.* `constraint.sdc`: `set period`, `block/constraint.sdc` (the
+     spec's values), and `set_dont_touch` on `sleep`, `sleep_b`, every
+     control net and every clamped output, so that no kit buffer (on the
+     virtual VPWR, dead in standby) can be put on them.
+   - *Die.* The core holds the design's cells at `UTIL` % (45 by default,
+     below the placement density 0.60 with room for ORFS's repair buffers)
+     plus the locked cells (taps, headers, clamps, buffers); near square: its
+     width is the whole number of tap columns (10 sites, then 40 a column,
+     then 20) nearest the square's side, its rows as many as the area needs;
+     the die adds 5.28 um left and right and 6.66 um (two rows) top and
+     bottom for the pins. A core side past 250 um is refused.
+4. **ORFS on the wrapper** (`orfs/`, `block/config.mk` with `plan.mk`):
+   - `block/tapcell_psw.tcl` (TAPCELL_TCL) puts an ICARY tap at sites 10,
+     50, 90, ... of every row (the kit tap `tapvpwrvgnd_1` is never placed:
+     it would tie the nwell to the virtual VPWR). Right of each tap is a
+     slot up to the next one. The headers are spread evenly over the rows,
+     the other ICARY cells evenly over all slots; each abuts the tap or the
+     ICARY cell before it in its slot, so that it gets KAPWR through the
+     chain of full-width met2 KAPWR tracks from the tap. All are LOCKED.
+   - `block/pdn.tcl` (PDN_TCL) makes VPWR the followpin net (the virtual
+     rail), ties its rails together with met4 stripes and met5 stripes over
+     them, runs KAPWR as a vertical met2 strap down each tap column,
+     via-stacked to met5 KAPWR stripes, which are the pins with VGND.
+     `block/post_pdn.tcl` redoes the grid without trimming (the straps must
+     reach the bottom and top rows) and removes the pin pdngen gives VPWR's
+     met5 stripes: the virtual rail is no port of the block.
+   - The straps lie over the taps only: a vertical met2 special wire over a
+     cell with met1 signal pins fails detailed placement (`DPL-0010`).
+   - `TAP_CELL_NAME` and `KLAYOUT_TECH_FILE` go on the make command line: the
+     sky130hs platform config overrides them. `PWR_NETS_VOLTAGES` is empty
+     (the hs LEF's VPB pins sit inside the VPWR rail). Every ICARY cell is in
+     `DONT_USE_CELLS`; the only ICARY instances are the wrapper's.
+   - The GDS merge uses the corrected `.lyt` of `scripts/block_lyt.tcl`
+     (`build/domain/sky130hs_fixed.lyt`, toolchain-facts.md 6).
+5. **Check** (`scripts/block_check.tcl`), each check with a damaged copy it
+   must reject:
+
+| check | on the domain | fault case (must fail) |
 |---|---|---|
-| `hvthdr_4/8/16` | `u_hdr_00..13`, one per row | header KAPWR -> virtual VPWR, SLEEP = 1 is off |
-| `bufkapwr_8` | `u_aon_hdr` | always-on buffer: `sleep` port -> SLEEP of all headers (`sleep_hdr`) |
-| `bufkapwr_2` | `u_aon_iso1` | `sleep` -> SLEEP of the clamp-to-1 cells (`sleep_iso`) |
-| `bufkapwr_4` | `u_aon_iso0` | `sleep_b` port -> SLEEP_B of the clamp-to-0 cells (`sleepb_iso`) |
-| `iso0n_1` | `u_iso0_223/329/370/421` | clamp domain outputs to 0 in standby |
-| `iso1p_1` | `u_iso1_430/431/432` | clamp domain outputs to 1 in standby |
-| `tiehi_1`, `tielo_1` | `u_id_0`, `u_id_1` | constant block id `id[1:0] = 2'b01`, valid in standby too |
-| `tapkapwrvgnd_1` | `PTAP_<row>_<col>`, 3 per row | well taps: nwell -> KAPWR, substrate -> VGND |
+| layers | 68/20..72/20 routing in 6_final.gds | the same DEF merged with ORFS's own `klayout.lyt` with the fix undone |
+| KLayout DRC | `sky130A_mr.drc` feol+beol+offgrid = 0 | two met1 squares 0.10 um apart added to a copy of the GDS: one more m1.2 |
+| Magic DRC | drc(full), counted in context = 0 | the same copy: met1.2 |
+| LVS | netgen (our scripts; ORFS's `make lvs` fails as installed): Magic extraction (`extract no all`) vs the powered netlist from the odb | the header driver's A and X swapped; header `u_hdr_00` on a clamp's control net |
+| STA | OpenSTA, hs tt + our tt Liberty, the routed SPEF: setup and hold >= 0, no max_transition/capacitance/fanout violation | the same at a tenth of the period |
+| standby | ngspice, tt_025C_1v80 and ss_100C_1v60: off current < on/10, rail < VDD/2 | the "off" run with the headers held on |
 
-The kit tap `sky130_fd_sc_hs__tapvpwrvgnd_1` is never placed: it would tie the
-nwell to the virtual VPWR, which collapses in standby.
+6. **Summarise** (`summary.txt`; `reports/domain-<TOP>.txt` without the run
+   times for the designs `make test` runs): the verdict is pass when every
+   check passes, every damaged copy fails, and the routed domain holds the
+   headers, clamps, buffers, rows and taps the sizing chose, and no kit tap.
+
+**What LVS proves.** The kit ships no hs SPICE; the hs cells' reference is
+extracted from the kit's own hs GDS (`build/domain/hs_ref.spice`), so the hs
+cells are compared with themselves. LVS checks the domain's wiring and our
+cells (each against its hand schematic in `cells/*/`), not the kit cells.
+
+**Standby.** ngspice runs on the LVS-extracted netlist of the whole domain
+(hs cells with `nfet_01v8_lvt`/`pfet_01v8`, ours with
+`pfet_01v8_hvt`/`nfet_01v8`, sizes and junction areas as drawn, no wire RC)
+with the sky130 models, `.option gmin=1e-15`, and every input held static
+(about 2 in 5 high). The virtual VPWR is found as the net on the headers'
+VPWR ports. "On" is an operating point. "Off" is not: with the rail
+floating, the operating point at gmin 1e-15 was ill-conditioned, so the
+rail is driven by a source swept from 0 to VDD in 10 mV steps; where its
+current crosses zero the rail sits at its own floating level, and `meas`
+reads the rail voltage and the KAPWR current there.
+
+## What OpenROAD does not do for switched domains
+
+OpenROAD's power-domain machinery is used only where it works
+(`docs/notes/power-switch-facts.md`): pdngen's switch insertion
+(`define_power_switch_cell`, `-power_switch_cell`) rejects single-row
+switch cells, and our headers are single-row (3.33 um) (section 2); UPF in
+OpenROAD inserts no switches and no isolation, it only makes domain regions
+(section 4), and one domain covers the whole core here, so no UPF is read.
+Switches and taps are therefore placed by our TAPCELL_TCL in columns under
+our own KAPWR straps (section 2b), the clamps and always-on buffers are
+explicit instances of the generated wrapper, and the nets they drive or
+read are dont_touch (section 2b, pitfall c). pdngen also refuses a virtual
+rail whose met4 stripes are tied only through the met1 rails
+(`PDN-0179 Unable to repair all channels`, seen on the addcmp32 domain),
+hence VPWR's met5 stripes.
+
+## Limits of this recipe
+
+- Combinational designs only (issue 22 adds flip-flops).
+- The switching current is an estimate from OpenSTA's power at a stated
+  activity; no transient of the routed domain checks the drop under
+  switching (a row of `reports/unmet.txt`).
+- One domain a block: the whole core is switched; ports are not buffered
+  into an always-on region.
 
 ## Files
 
 | file | what |
 |---|---|
-| `config.mk` | ORFS design config (14 rows x 110 sites, fixed so there is one header per row) |
-| `top.v` | the wrapper: c432 instance and every ICARY instance, `(* keep *)` |
-| `constraint.sdc` | virtual 5 ns clock on the ports; control and isolated nets `set_dont_touch` |
-| `tapcell_psw.tcl` | TAPCELL_TCL: tap columns, headers and always-on cells placed LOCKED |
-| `pdn.tcl`, `post_pdn.tcl` | PDN_TCL (VPWR followpins, KAPWR met2 straps, met4/met5) and `pdngen -ripup; pdngen -skip_trim` |
+| `config.mk` | ORFS design config of every run (design, Verilog, SDC and floorplan passed in by `mk/domain.mk`) |
+| `constraint.sdc` | the spec's SDC values (virtual clock, io delays, load, driver, derates, limits); each design's SDC adds its period and dont_touch nets |
+| `size.tcl` | OpenSTA: power, settle time and area of the synthesised design (the sizing) |
+| `tapcell_psw.tcl` | TAPCELL_TCL: tap columns; headers, clamps and buffers placed LOCKED |
+| `pdn.tcl`, `post_pdn.tcl` | PDN_TCL (VPWR followpins + met4/met5, KAPWR met2 straps + met5) and the untrimmed redo without a VPWR pin |
 | `hsref.tcl`, `extract.tcl` | Magic: hs reference from the kit GDS; LVS extraction of 6_final.gds |
 | `pwr_netlist.tcl`, `stats.tcl` | openroad: powered netlist and cell statistics from 6_final.odb |
 | `lvs.tcl`, `sta.tcl` | netgen and OpenSTA scripts |
-| `../mk/block.mk` | the make rules; `../scripts/block_check.tcl` the checkers; `../scripts/block_lyt.tcl` the .lyt fix |
+| `../mk/domain.mk` | the make rules; `../scripts/domain.tcl` the steps; `../scripts/block_check.tcl` the checkers; `../scripts/block_lyt.tcl` the .lyt fix |
 
-## How the power is built (and what OpenROAD does not do)
+## Targets and costs
 
-OpenROAD's power-domain machinery is used **only where it works**. pdngen's
-switch insertion (`define_power_switch_cell`, `-power_switch_cell`) rejects
-single-row switch cells, and our headers are single-row (3.33 um)
-(`docs/notes/power-switch-facts.md` 2). UPF in OpenROAD inserts nothing
-(no switches, no isolation); it only makes domain regions
-(power-switch-facts.md 4), and one domain covers this whole core, so no UPF is
-read. Instead (power-switch-facts.md 2b):
-
-- `tapcell_psw.tcl` puts, in every row, an ICARY tap at sites 10, 50 and 90.
-  Right of the tap in column 0 goes that row's header. Right of the taps in
-  columns 1 and 2 go the 12 other ICARY instances, spread evenly. All of them
-  are LOCKED.
-- `pdn.tcl` makes VPWR the followpin net (the virtual rail) and ties its rails
-  together with met4 stripes. KAPWR runs as a vertical met2 strap down each tap
-  column and is via-stacked to the met5 KAPWR stripes (these are the pins, next
-  to VGND). `post_pdn.tcl` keeps the straps untrimmed, so they reach the
-  bottom and top rows.
-- **The straps lie over the taps only** (0.32 um wide, x 0.08..0.40 of the
-  tap). A first run with the strap also crossing the cell right of the tap
-  failed detailed placement with `DPL-0010 Blocked layers check failed`: a
-  vertical met2 special wire over a cell with met1 signal pins (bufkapwr X,
-  the tie outputs) is not allowed. Each cell next to a tap gets KAPWR through
-  its full-width met2 KAPWR track (y 2.40..2.88), which abuts the tap's.
-- `TAP_CELL_NAME` and `KLAYOUT_TECH_FILE` go on the make command line, because
-  the sky130hs platform config overrides them. `PWR_NETS_VOLTAGES` is empty
-  (pitfall b). Every ICARY cell is in `DONT_USE_CELLS`, and the only instances
-  are the explicit ones. No instance is dont_touch. The control nets and the
-  nets at the block ports that touch always-on cells are dont_touch in the
-  SDC, so no kit buffer (on the virtual VPWR) can be put on them.
-- yosys drops a cell that has no used output (the headers, and the buffer that
-  drives only them), so `top.v` marks the ICARY instances `(* keep *)`.
-
-The merge uses the corrected `.lyt` generated by `scripts/block_lyt.tcl` at
-`build/block/sky130hs_fixed.lyt` (toolchain-facts.md 6). The layer check fails
-the build unless the top cell of `6_final.gds` has routing on 68/20..72/20.
-
-## Checks (make block-check)
-
-Every check writes `build/block/<name>.txt` ("key value" lines ending with
-`verdict` and `expect`). Every check also runs on a damaged copy, which it
-must reject. `make block-check` ends with a gate that fails when any verdict
-differs from what is expected. `tests/block.test` reads the same files.
-
-| check | on the block | fault case (must fail) |
-|---|---|---|
-| layers | 68/20..72/20 routing in 6_final.gds | the same DEF merged with the ORFS `klayout.lyt` with the fix undone (`block_lyt.tcl -undo`) |
-| KLayout DRC | `sky130A_mr.drc` feol+beol+offgrid = 0 (`::icary::tools::klayout_drc`) | two met1 squares 0.10 um apart added to a copy of the GDS: one more m1.2 |
-| Magic DRC | drc(full), counted in context = 0 (`::icary::tools::magic_drc`) | the same copy: met1.2 |
-| LVS | netgen: Magic extraction (`extract no all`) vs the powered netlist from the odb | powered netlist with `u_aon_hdr` A/X swapped; header `u_hdr_03` on `sleepb_iso` |
-| STA | OpenSTA, hs tt + our tt Liberty, SPEF: wns >= 0, hold >= 0 | the same at a 0.5 ns clock |
-| standby | ngspice, tt_025C_1v80 and ss_100C_1v60: off current < on/10, rail < VDD/2 | "off" run with the headers held on |
-
-**What LVS proves.** The kit ships no hs SPICE. The hs cells' reference is
-therefore extracted from the kit's own hs GDS at build time
-(`build/block/hs_ref.spice`), so the hs cells are compared with themselves.
-Block LVS checks **the block's wiring and our cells** (each ICARY cell
-extracted from its GDS against its hand schematic in `cells/*/`), **not the
-kit cells themselves**.
-
-**Standby.** ngspice runs on the LVS-extracted netlist of the whole block
-(about 1 250 devices: hs cells with `nfet_01v8_lvt`/`pfet_01v8`, ours with
-`pfet_01v8_hvt`/`nfet_01v8`, sizes and junction areas as drawn, no wire RC),
-with the sky130 models (`libs.tech/combined/sky130.lib.spice`),
-`.option gmin=1e-15`, and static inputs. The virtual VPWR has no pin: it is
-found as the net on the headers' VPWR ports and renamed `vpwr_virt`.
-"On" is an operating point. "Off" is not: with the rail floating, the
-operating point at gmin 1e-15 was ill-conditioned. ngspice fell back to a
-pseudo-transient and returned non-physical points (a negative KAPWR current,
-a rail level that moved from 0.26 V to 1.3 V with the tolerances). So the rail
-is driven by a source swept from 0 to VDD in 10 mV steps. Where that source's
-current crosses zero, the rail sits at its own floating level (header leakage
-in = domain leakage out), and `meas` reads the rail voltage and the KAPWR
-current there. At ss, where the plain operating point did converge, both
-methods agree (1.04 nA, 0.197 V).
-
-## Targets and times
-
-`make block` (ORFS only), `make block-check` (everything, including
-`build/block/icary_block.png`), `make block-png`. The ORFS run starts from
-scratch each time any input changes (top.v, config, Tcl, LEF, Liberty, cell
-GDS, or the settings in `build/block/orfs-config.txt`). It took 65 s pinned to
-2 cores (`BLK_PIN="taskset -c 0,1"`, `NUM_CORES=2`). The checks after it take
-about 1 min on 2 cores; the standby runs (about 55 s per corner) dominate.
+`make domain ...`, `make domains` (the designs of `make test`), `make block`
+(c432 and its reports), `make block-png`. A domain's ORFS run starts from
+scratch each time any input changes (Verilog, settings, Tcl, LEF, Liberty,
+cell GDS). What each run costs is in its `summary.txt` (`synth_wall_s`,
+`orfs_wall_s`) and, for `make test`, in `build/ci-cost.txt` (area `block`).
