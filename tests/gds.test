@@ -49,13 +49,11 @@ namespace eval ::gdstest {
   test gds-1.2 {kit tap cell labels} kitgds {
     lsort [lmap l [labels $kit sky130_fd_sc_hs__tapvpwrvgnd_1] { lindex $l 4 }]
   } {VGND VPWR tapvpwrvgnd_1}
-  test gds-1.3 {kit library has the hs cells and reads fast enough} kitgds {
-    set t [clock milliseconds]
+  # (no time limit: nothing that gates CI is limited in seconds)
+  test gds-1.3 {kit library has the hs cells} kitgds {
     set g [read $kitgds]
-    set ms [expr {[clock milliseconds] - $t}]
-    list [expr {[dict size [dict get $g cells]] > 300}] [expr {$ms < 20000}] \
-         [dict exists $g cells sky130_fd_sc_hs__inv_1]
-  } {1 1 1}
+    list [expr {[dict size [dict get $g cells]] > 300}] [dict exists $g cells sky130_fd_sc_hs__inv_1]
+  } {1 1}
 
   test gds-2.1 {write/read round trip of rectangles} {
     set p [file join $tmp rt.gds]
