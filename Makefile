@@ -89,13 +89,21 @@ $(B)/gds/tapped_%.gds: $(B)/gds/%.gds $(B)/gds/$(LIB)__tapkapwrvgnd_1.gds script
 	  $(TCLSH) scripts/row.tcl > $(B)/logs/tapped_$*.log 2>&1 \
 	  || { tail -20 $(B)/logs/tapped_$*.log; exit 1; }
 
+# each cell right of our tap with kit cells filling its slot, the taps as
+# far apart as make domain puts them for it; tapfit_kit: a slot of kit
+# cells only at the widest such pitch (issue 22; reports/tapfit.txt)
+TAPFIT := $(foreach c,$(CELLS),tapfit_$(c)) tapfit_kit
+$(B)/gds/tapfit_%.gds: $(CELL_GDS) scripts/row.tcl scripts/row.rb tcl/icary/domain.tcl spec/signoff.tcl | $(B)/gds $(B)/logs
+	ICARY_TAPFIT=$* ICARY_OUT=$(abspath $(B)/gds) ICARY_GDSDIR=$(abspath $(B)/gds) \
+	  $(TCLSH) scripts/row.tcl > $(B)/logs/tapfit_$*.log 2>&1 \
+	  || { tail -20 $(B)/logs/tapfit_$*.log; exit 1; }
 $(B)/gds $(B)/logs $(B)/reports:
 	mkdir -p $@
 
 # ---- checks --------------------------------------------------------------
 # name of a layout = its GDS basename; every layout gets both DRC decks,
 # primitives and cells get LVS, relaxed arrays get the cut count.
-LAYOUTS := $(notdir $(basename $(PRIM_GDS) $(ROW_GDS))) $(foreach c,$(CELLS),tapped_$(c))
+LAYOUTS := $(notdir $(basename $(PRIM_GDS) $(ROW_GDS))) $(foreach c,$(CELLS),tapped_$(c)) $(TAPFIT)
 DRC_RPT := $(foreach n,$(LAYOUTS),$(R)/drc/$(n).magic.txt $(R)/drc/$(n).klayout.txt)
 LVS_RPT := $(foreach n,$(notdir $(basename $(PRIM_GDS) $(CELL_GDS))),$(R)/lvs/$(n).txt)
 CUT_RPT := $(foreach n,$(notdir $(basename $(PRIM_GDS))) row_taps $(foreach c,$(CELLS),tapped_$(c)),$(R)/cuts/$(n).txt)
@@ -112,7 +120,7 @@ wellbias: $(WELL_RPT)
 # first -- the domains' ORFS runs and their checks, the characterisation with
 # its 90 s flip-flop decks -- so that the many short jobs fill the cores at
 # the end; build/ci-cost.txt shows each target's start and end)
-checks: domains $(R)/char/libcheck.txt drc lvs $(CUT_RPT) $(WELL_RPT) mutants $(CHECK_TARGETS) reports/mutants.txt reports/primitives.txt reports/minedges.txt reports/template-measured.txt
+checks: domains $(R)/char/libcheck.txt drc lvs $(CUT_RPT) $(WELL_RPT) mutants $(CHECK_TARGETS) reports/mutants.txt reports/primitives.txt reports/minedges.txt reports/template-measured.txt reports/tapfit.txt
 
 # the template's kit: values re-measured from the kit views where they lie
 .PHONY: template-check
@@ -142,6 +150,7 @@ $(eval $(call KL_BATCH,$(notdir $(basename $(ROW_GDS)))))
 $(eval $(call KL_BATCH,$(wordlist 1,$(KL_HALF),$(KL_TAPPED))))
 $(eval $(call KL_BATCH,$(wordlist $(shell echo $$(( $(KL_HALF) + 1 ))),$(words $(KL_TAPPED)),$(KL_TAPPED))))
 $(eval $(call KL_BATCH,$(addprefix mut_,$(MUTANTS))))
+$(eval $(call KL_BATCH,$(TAPFIT)))
 $(R)/lvs/%.txt: $(B)/gds/%.gds scripts/magic_extract.tcl scripts/check.tcl $(wildcard cells/*/*.spice)
 	$(TCLSH) scripts/check.tcl lvs $(abspath $<) $* $(abspath $@)
 $(R)/cuts/%.txt: $(B)/gds/%.gds $(CHECK_SRC)
@@ -153,10 +162,13 @@ $(R)/minedges/%.txt: $(B)/gds/%.gds $(CHECK_SRC)
 
 # every damaged copy, the check that caught it and its message (committed)
 reports/mutants.txt: $(MUT_RPT) $(filter $(R)/sim/mut_%,$(SIM_MUT_RPT)) $(LEF_RPT) $(XOR_RPT) \
-    $(R)/char/libcheck.txt $(R)/char/resim.txt $(R)/char/bisectcheck.txt $(R)/pex/$(LIB)__srdfxtp_1.txt reports/kit-calibration.txt $(BLK_FAULTS) $(BLK_STANDBY_FAULT) $(RET_MUT_RPT) $(LOOP_RPT) \
+    $(R)/char/libcheck.txt $(R)/char/resim.txt $(R)/char/bisectcheck.txt $(R)/pex/$(LIB)__srdfxtp_1.txt reports/kit-calibration.txt domain-gate-$(BLK) domain-gate-gcd $(RET_MUT_RPT) $(LOOP_RPT) \
     $(ABR)/fault-nsdm.txt $(ABR)/fault-kitlist.txt scripts/mutants_report.tcl
-	$(TCLSH) scripts/mutants_report.tcl $(abspath $(R)) $(abspath $(BLK_DIR)) $@
+	$(TCLSH) scripts/mutants_report.tcl $(abspath $(R)) $(abspath $(BLK_DIR)) $(abspath $(DOM))/gcd $@
 
+# the tap fit of every cell (committed)
+reports/tapfit.txt: $(foreach n,$(TAPFIT),$(R)/drc/$(n).magic.txt $(R)/drc/$(n).klayout.txt) scripts/summary.tcl
+	$(TCLSH) scripts/summary.tcl tapfit $(abspath $(R)) $@ $(abspath $(B)/gds) $(TAPFIT)
 # short tables a reviewer reads in a diff (committed)
 reports/primitives.txt: $(DRC_RPT) $(LVS_RPT) $(CUT_RPT) scripts/summary.tcl
 	$(TCLSH) scripts/summary.tcl primitives $(abspath $(R)) $@ $(LAYOUTS)

@@ -4,7 +4,9 @@
 #   itself for the sizing synthesis, its generated wrapper for the domain),
 #   ICARY_VERILOG (the Verilog files, absolute), ICARY_SDC, ICARY_PLAN (the
 #   floorplan written by scripts/domain.tcl size; absent for the sizing
-#   synthesis), ICARY_LEF, ICARY_LIB, WORK_HOME, NUM_CORES, and
+#   synthesis), ICARY_DONT_USE (in a design with flip-flops: every kit
+#   sequential cell but the D flip-flops ours replace), ICARY_LEF, ICARY_LIB,
+#   WORK_HOME, NUM_CORES, and
 #   TAP_CELL_NAME and KLAYOUT_TECH_FILE -- these two must be on the command
 #   line: the sky130hs platform config sets them with plain `export X =`,
 #   which would override a value here (power-switch-facts.md 2b, pitfall a).
@@ -23,7 +25,7 @@ export ICARY_LIB ?= $(ICARY_ROOT)/lib/sky130_icary_sc_hsr__tt_025C_1v80.lib
 export ADDITIONAL_LEFS  = $(ICARY_LEF)
 export ADDITIONAL_LIBS  = $(ICARY_LIB)
 export ADDITIONAL_GDS   = $(sort $(wildcard $(ICARY_ROOT)/build/gds/sky130_icary_sc_hsr__*.gds))
-export DONT_USE_CELLS  += sky130_icary_sc_hsr__*
+export DONT_USE_CELLS  += sky130_icary_sc_hsr__* $(ICARY_DONT_USE)
 
 # Floorplan: DIE_AREA, CORE_AREA and the tap columns
 # (ICARY_COL_OFFSET_SITES, ICARY_COL_PITCH_SITES), computed from the

@@ -13,8 +13,9 @@
 #   headers (u_hdr_*)      spread evenly over the rows: header i of N goes
 #                          to row floor((i + 1/2) R / N), its first slot with
 #                          room (then the next rows)
-#   the others (u_aon_*, u_iso*)  spread evenly over all slots, column by
-#                          column, each in the first slot with room from there
+#   the others (u_aon_*, u_iso*, the retention flip-flops)  spread evenly
+#                          over all slots, column by column, the widest
+#                          first, each in the first slot with room from there
 # All are LOCKED: placement cannot move them off their chain.  A cell that
 # fits nowhere is an error, never a silent skip.
 set block [ord::get_db_block]
@@ -52,7 +53,9 @@ foreach i [$block getInsts] {
 }
 if {![llength $hdr]} { error "tapcell_psw.tcl: the netlist has no header (u_hdr_*)" }
 set hdr [lmap p [lsort -dictionary -index 0 $hdr] { lindex $p 1 }]
-set aon [lmap p [lsort -dictionary -index 0 $aon] { lindex $p 1 }]
+# the widest first (retention flip-flops), then by name
+set aon [lsort -dictionary -index 0 $aon]
+set aon [lmap {w p} [lsort -integer -decreasing -stride 2 -index 0 [concat {*}[lmap p $aon { list [[[lindex $p 1] getMaster] getWidth] $p }]]] { lindex $p 1 }]
 
 proc ::icary_place {inst row x} {
   $inst setOrient [$row getOrient]

@@ -2,6 +2,7 @@
 # domain behind our headers, routed by ORFS on sky130hs rows and checked from
 # the merged GDS (issue 20; block/README.md).
 #   make domain VERILOG="<files>" TOP=<module> [PERIOD=<ns>] [CLAMP1="<outputs>"] [UTIL=<percent>]
+#               [CLOCK=<port>] [RETENTION=default|lfb]
 #       -> build/domain/<TOP>/summary.txt ("key value" lines, last "verdict
 #          pass|fail"); exits non-zero unless the verdict is pass
 #   make domains       every design of DOMAIN_DESIGNS (make test runs them)
@@ -9,10 +10,13 @@
 #   make block-png     build/domain/Circuit432/Circuit432_domain.png
 # Steps of a design T (all under build/domain/T; nothing routed is committed):
 #   design.txt   scripts/domain.tcl check: the input checked (yosys)
-#   synth.v      ORFS synthesis of T alone (the sizing synthesis)
+#   synth.v      ORFS synthesis of T alone (the sizing synthesis); in a
+#                design with flip-flops every kit sequential cell but the
+#                D flip-flops ours replace is dont_use
 #   sizing.txt   scripts/domain.tcl size: switching current (OpenSTA) ->
-#                headers, always-on buffers, floorplan; wrap.v,
-#                constraint.sdc, plan.mk
+#                headers, always-on buffers, floorplan; design.v (synth.v
+#                with our retention flip-flops), wrap.v, constraint.sdc,
+#                plan.mk
 #   orfs/        ORFS of the wrapper T_domain to 6_final.gds
 #   checks       layers, KLayout and Magic DRC, LVS, STA, standby at tt and
 #                ss, each with its damaged copy that must fail
@@ -29,6 +33,9 @@ DOM_LEF   ?= $(abspath lef/$(LIB).lef)
 DOM_LIB   ?= $(abspath lib/$(LIB)__tt_025C_1v80.lib)
 DOM_TAP   := $(LIB)__tapkapwrvgnd_1
 DOM_STANDBY_CORNERS := tt_025C_1v80 ss_100C_1v60
+# OpenSTA with the routed SPEF at each (the kit has hs Liberty at these
+# two); sta.txt is the first, sta-<corner>.txt the others
+DOM_STA_CORNERS := tt_025C_1v80 tt_100C_1v80
 DOM_CHECK := $(TCLSH) scripts/block_check.tcl
 DOM_SRC   := scripts/domain.tcl tcl/icary/domain.tcl spec/signoff.tcl block/constraint.sdc
 DOM_ORFS_SRC := block/config.mk block/tapcell_psw.tcl block/pdn.tcl block/post_pdn.tcl
@@ -37,16 +44,32 @@ CELL_SPICE := $(wildcard cells/*/$(LIB)__*.spice)
 ORFS_ENV  := env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS
 
 # the designs make test takes through make domain: TOP, then its VERILOG,
-# CLAMP1, PERIOD and UTIL (empty: the spec's default)
-DOMAIN_DESIGNS := Circuit432 addcmp32
+# CLAMP1, PERIOD, UTIL, CLOCK and RETENTION (empty: the spec's default),
+# REF: an ORFS design config of the same design to run beside it, and
+# GLSIM: options of the gate-level simulation (scripts/glsim.tcl)
+DOMAIN_DESIGNS := Circuit432 addcmp32 gcd
 DOM_Circuit432_VERILOG := tests/fixtures/iscas85/c432.v
 DOM_Circuit432_CLAMP1  := out430 out431 out432
 DOM_Circuit432_PERIOD  :=
 DOM_Circuit432_UTIL    :=
+# (the gate-level simulation reads c432's RTL as yosys does: its file
+# assigns the outputs backwards, out223 = PA read as PA = out223, which
+# synthesis takes as one net and a simulator leaves undriven)
+DOM_Circuit432_GLSIM   := -rtlview yosys
 DOM_addcmp32_VERILOG   := tests/cases/domain/addcmp32.v
 DOM_addcmp32_CLAMP1    := gt
 DOM_addcmp32_PERIOD    := 8
 DOM_addcmp32_UTIL      :=
+# ORFS's gcd, used where it lies, with our retention flip-flops; beside it
+# ORFS's own run of gcd on sky130hs (its config, kit flip-flops)
+DOM_gcd_VERILOG        := $(FLOW_HOME)/designs/src/gcd/gcd.v
+DOM_gcd_CLAMP1         :=
+DOM_gcd_PERIOD         := 5.0
+DOM_gcd_UTIL           :=
+DOM_gcd_CLOCK          := clk
+DOM_gcd_RETENTION      :=
+DOM_gcd_REF            := $(FLOW_HOME)/designs/sky130hs/gcd/config.mk
+DOM_gcd_GLSIM          := -reset reset -reset_active 1 -vectors 300
 # the c432 block: reports/block.txt, reports/block-standby.txt
 BLK       := Circuit432
 
@@ -54,14 +77,14 @@ BLK       := Circuit432
 # the command: the summary of an earlier run goes first, then the input is
 # checked (a clear error before anything runs), then the design is built
 domain:
-	@test -n "$(TOP)" || { echo "make domain: TOP is not set: make domain VERILOG=\"<files>\" TOP=<module> [PERIOD=<ns>] [CLAMP1=\"<outputs>\"] [UTIL=<percent>]"; exit 1; }
+	@test -n "$(TOP)" || { echo "make domain: TOP is not set: make domain VERILOG=\"<files>\" TOP=<module> [PERIOD=<ns>] [CLAMP1=\"<outputs>\"] [UTIL=<percent>] [CLOCK=<port>] [RETENTION=default|lfb]"; exit 1; }
 	@rm -f $(DOM)/$(TOP)/summary.txt
-	$(TCLSH) scripts/domain.tcl check $(DOM)/$(TOP) "$(VERILOG)" "$(TOP)" "$(CLAMP1)" "$(PERIOD)" "$(UTIL)"
-	$(MAKE) --no-print-directory $(DOM)/$(TOP)/summary.txt VERILOG="$(VERILOG)" TOP="$(TOP)" CLAMP1="$(CLAMP1)" PERIOD="$(PERIOD)" UTIL="$(UTIL)"
+	$(TCLSH) scripts/domain.tcl check $(DOM)/$(TOP) "$(VERILOG)" "$(TOP)" "$(CLAMP1)" "$(PERIOD)" "$(UTIL)" "$(CLOCK)" "$(RETENTION)"
+	$(MAKE) --no-print-directory $(DOM)/$(TOP)/summary.txt VERILOG="$(VERILOG)" TOP="$(TOP)" CLAMP1="$(CLAMP1)" PERIOD="$(PERIOD)" UTIL="$(UTIL)" CLOCK="$(CLOCK)" RETENTION="$(RETENTION)"
 	$(TCLSH) scripts/domain.tcl gate $(DOM)/$(TOP)/summary.txt
 
 domains: $(foreach d,$(DOMAIN_DESIGNS),domain-gate-$(d))
-block: $(DOM)/$(BLK)/summary.txt reports/block.txt reports/block-standby.txt
+block: domain-gate-$(BLK) reports/block.txt reports/block-standby.txt
 block-check: domain-gate-$(BLK) reports/block.txt reports/block-standby.txt
 block-png: $(DOM)/$(BLK)/$(BLK)_domain.png
 CHECK_TARGETS += domains reports/block.txt reports/block-standby.txt
@@ -76,13 +99,13 @@ $(DOM)/hs_ref.spice: block/hsref.tcl $(KIT)/gds/sky130_fd_sc_hs.gds
 	  $(MAGIC_BATCH) block/hsref.tcl </dev/null > $(DOM)/hsref.log 2>&1 || { tail -5 $(DOM)/hsref.log; exit 1; }
 	test -s $@
 
-# ---- one design: $(call DOMAIN,TOP,VERILOG,CLAMP1,PERIOD,UTIL) ------------
+# ---- one design: $(call DOMAIN,TOP,VERILOG,CLAMP1,PERIOD,UTIL,CLOCK,RETENTION,REF,GLSIM)
 define DOMAIN
 $(DOM)/$(1)/settings.txt: FORCE
-	$$(call WRITE_IF_CHANGED,"verilog $(2)" "clamp1 $(3)" "period $(4)" "util $(5)" "lef $(DOM_LEF)" "lib $(DOM_LIB)" "cores $(DOM_CORES)")
+	$$(call WRITE_IF_CHANGED,"verilog $(2)" "clamp1 $(3)" "period $(4)" "util $(5)" "clock $(6)" "retention $(7)" "lef $(DOM_LEF)" "lib $(DOM_LIB)" "cores $(DOM_CORES)")
 
 $(DOM)/$(1)/design.txt: $(DOM)/$(1)/settings.txt $(2) $(DOM_SRC)
-	$(TCLSH) scripts/domain.tcl check $(DOM)/$(1) "$(2)" "$(1)" "$(3)" "$(4)" "$(5)"
+	$(TCLSH) scripts/domain.tcl check $(DOM)/$(1) "$(2)" "$(1)" "$(3)" "$(4)" "$(5)" "$(6)" "$(7)"
 
 # the sizing synthesis: ORFS's synthesis of the design alone
 $(DOM)/$(1)/synth.v: $(DOM)/$(1)/design.txt $(2) block/config.mk $(DOM_LEF) $(DOM_LIB)
@@ -91,24 +114,26 @@ $(DOM)/$(1)/synth.v: $(DOM)/$(1)/design.txt $(2) block/config.mk $(DOM_LEF) $(DO
 	$(ORFS_ENV) $(DOM_PIN) $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
 	  WORK_HOME=$(abspath $(DOM))/$(1)/synth ICARY_ROOT=$(abspath .) ICARY_DESIGN=$(1) \
 	  ICARY_VERILOG="$(abspath $(2))" ICARY_SDC=$(abspath $(DOM))/$(1)/pre.sdc ICARY_PLAN= \
+	  ICARY_DONT_USE="$$$$(sed -n 's/^dont_use //p' $(DOM)/$(1)/design.txt)" \
 	  ICARY_LEF=$(DOM_LEF) ICARY_LIB=$(DOM_LIB) NUM_CORES=$(DOM_CORES) TAP_CELL_NAME=$(DOM_TAP) synth \
 	  > $(DOM)/$(1)/synth.log 2>&1 || { tail -30 $(DOM)/$(1)/synth.log; exit 1; }; \
 	t1=$$$$(date +%s.%N); echo "synth_wall_s $$$$(echo "$$$$t1 - $$$$t0" | bc)" > $(DOM)/$(1)/synth-run.txt
 	cp $(DOM)/$(1)/synth/results/sky130hs/$(1)/base/1_2_yosys.v $$@.tmp && mv $$@.tmp $$@
 
-$(DOM)/$(1)/sizing.txt $(DOM)/$(1)/wrap.v $(DOM)/$(1)/constraint.sdc $(DOM)/$(1)/plan.mk &: $(DOM)/$(1)/synth.v block/size.tcl $(DOM_SRC) $(DOM_LIB)
+$(DOM)/$(1)/sizing.txt $(DOM)/$(1)/design.v $(DOM)/$(1)/wrap.v $(DOM)/$(1)/constraint.sdc $(DOM)/$(1)/plan.mk &: $(DOM)/$(1)/synth.v block/size.tcl $(DOM_SRC) $(DOM_LIB)
 	$(TCLSH) scripts/domain.tcl size $(DOM)/$(1) $(DOM)/$(1)/synth.v
 
 # the domain: ORFS from scratch each time an input changes.  TAP_CELL_NAME
 # and KLAYOUT_TECH_FILE must be on the command line (power-switch-facts.md
 # 2b, pitfall a).  The wall time goes to orfs-run.txt.
-$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds: $(DOM)/$(1)/wrap.v $(DOM)/$(1)/constraint.sdc $(DOM)/$(1)/plan.mk $(2) \
+$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds: $(DOM)/$(1)/wrap.v $(DOM)/$(1)/design.v $(DOM)/$(1)/constraint.sdc $(DOM)/$(1)/plan.mk \
     $(DOM_ORFS_SRC) $(DOM_LEF) $(DOM_LIB) $(CELL_GDS) $(DOM)/sky130hs_fixed.lyt
 	rm -rf $(abspath $(DOM))/$(1)/orfs && mkdir -p $(abspath $(DOM))/$(1)/orfs
 	t0=$$$$(date +%s.%N); \
 	$(ORFS_ENV) $(DOM_PIN) $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
 	  WORK_HOME=$(abspath $(DOM))/$(1)/orfs ICARY_ROOT=$(abspath .) ICARY_DESIGN=$(1)_domain \
-	  ICARY_VERILOG="$(abspath $(DOM))/$(1)/wrap.v $(abspath $(2))" ICARY_SDC=$(abspath $(DOM))/$(1)/constraint.sdc \
+	  ICARY_VERILOG="$(abspath $(DOM))/$(1)/wrap.v $(abspath $(DOM))/$(1)/design.v" ICARY_SDC=$(abspath $(DOM))/$(1)/constraint.sdc \
+	  ICARY_DONT_USE="$$$$(sed -n 's/^dont_use //p' $(DOM)/$(1)/design.txt)" \
 	  ICARY_PLAN=$(abspath $(DOM))/$(1)/plan.mk ICARY_LEF=$(DOM_LEF) ICARY_LIB=$(DOM_LIB) NUM_CORES=$(DOM_CORES) \
 	  TAP_CELL_NAME=$(DOM_TAP) KLAYOUT_TECH_FILE=$(abspath $(DOM))/sky130hs_fixed.lyt \
 	  > $(DOM)/$(1)/orfs.log 2>&1 || { tail -30 $(DOM)/$(1)/orfs.log; exit 1; }; \
@@ -163,59 +188,100 @@ $(DOM)/$(1)/mut-%.pwr.v: $(DOM)/$(1)/pwr.v scripts/block_check.tcl
 	$(DOM_CHECK) mutate-netlist $$* $$< $$@
 $(DOM)/$(1)/mut-lvs-%.txt: $(DOM)/$(1)/mut-%.pwr.v $(DOM)/$(1)/ext.spice $(DOM)/hs_ref.spice block/lvs.tcl scripts/block_check.tcl $(CELL_SPICE)
 	$(DOM_CHECK) -expect fail lvs $(DOM)/$(1)/ext.spice $$< $(DOM)/hs_ref.spice $(1)_domain $$@
+# no kit flip-flop in the domain; fault: one flop of ours (or, in a domain
+# without flops, a kit cell) made a kit dfxtp_1
+$(DOM)/$(1)/kitflops.txt: $(DOM)/$(1)/pwr.v scripts/block_check.tcl
+	$(DOM_CHECK) kitflops $$< $$@
+$(DOM)/$(1)/mut-kitflops.txt: $(DOM)/$(1)/mut-kitflop.pwr.v scripts/block_check.tcl
+	$(DOM_CHECK) -expect fail kitflops $$< $$@
 $(DOM)/$(1)/stats.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds block/stats.tcl scripts/block_check.tcl
 	$(DOM_CHECK) stats $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.odb $$@
 $(DOM)/$(1)/sta.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds block/sta.tcl scripts/block_check.tcl $(DOM_LIB)
 	$(DOM_CHECK) sta $(foreach x,v sdc spef,$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.$(x)) $(DOM_LIB) $(1)_domain $$@
+$(DOM)/$(1)/sta-%.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds block/sta.tcl scripts/block_check.tcl lib/$(LIB)__%.lib
+	$(DOM_CHECK) sta $(foreach x,v sdc spef,$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.$(x)) $(abspath lib/$(LIB)__$$*.lib) $(1)_domain $$@
 # fault: the same domain against a clock of a tenth of its period
 $(DOM)/$(1)/mut-sta.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds block/sta.tcl scripts/block_check.tcl $(DOM_LIB)
 	$(DOM_CHECK) -expect fail sta $(foreach x,v sdc spef,$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.$(x)) $(DOM_LIB) $(1)_domain $$@ tenth
 # standby: ngspice on the whole extracted domain; fault: headers held on
 $(DOM)/$(1)/standby-%.txt: $(DOM)/$(1)/ext.spice $(DOM)/$(1)/design.txt scripts/block_check.tcl
 	$(DOM_CHECK) standby $(DOM)/$(1)/ext.spice $(1)_domain $$* $(abspath $(DOM))/$(1)/standby $$@ $(DOM)/$(1)/design.txt
-$(DOM)/$(1)/mut-standby.txt: $(DOM)/$(1)/ext.spice $(DOM)/$(1)/design.txt scripts/block_check.tcl
-	ICARY_STANDBY_HOLD_ON=1 $(DOM_CHECK) -expect fail standby $(DOM)/$(1)/ext.spice $(1)_domain tt_025C_1v80 $(abspath $(DOM))/$(1)/standby-mut $$@ $(DOM)/$(1)/design.txt
+$(DOM)/$(1)/mut-standby.txt: $(DOM)/$(1)/ext.spice $(DOM)/$(1)/design.txt $(DOM)/$(1)/standby-tt_025C_1v80.txt scripts/block_check.tcl
+	ICARY_STANDBY_HOLD_ON=1 ICARY_STANDBY_ON=$(DOM)/$(1)/standby-tt_025C_1v80.txt \
+	  $(DOM_CHECK) -expect fail standby $(DOM)/$(1)/ext.spice $(1)_domain tt_025C_1v80 $(abspath $(DOM))/$(1)/standby-mut $$@ $(DOM)/$(1)/design.txt
 
-DOM_RESULTS_$(1) := $(addprefix $(DOM)/$(1)/,layers.txt drc-klayout.txt drc-magic.txt lvs.txt stats.txt sta.txt \
-    $(foreach c,$(DOM_STANDBY_CORNERS),standby-$(c).txt))
+# gate-level simulation of the routed netlist against the RTL (a fixed
+# seed); fault: the same with one gate's function changed
+$(DOM)/$(1)/glsim.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds $(2) scripts/glsim.tcl tcl/icary/glsim.tcl
+	$(TCLSH) scripts/glsim.tcl $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.v $(1)_domain "$(2)" $(1) \
+	  $(abspath $(DOM))/$(1)/glsim $$@ $(if $(6),-clock $(6)) $(9)
+$(DOM)/$(1)/mut-gl.v: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds scripts/block_check.tcl
+	$(DOM_CHECK) mutate-gate $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.v $$@
+$(DOM)/$(1)/mut-glsim.txt: $(DOM)/$(1)/mut-gl.v $(2) scripts/glsim.tcl tcl/icary/glsim.tcl
+	$(TCLSH) scripts/glsim.tcl $$< $(1)_domain "$(2)" $(1) $(abspath $(DOM))/$(1)/glsim-mut $$@ $(if $(6),-clock $(6)) $(9)
+
+# area, fmax, leakage (OpenSTA), and the same of ORFS's own run (REF)
+$(DOM)/$(1)/figures.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds block/figures.tcl scripts/block_check.tcl $(DOM_LIB)
+	$(DOM_CHECK) figures $(foreach x,v sdc spef,$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.$(x)) $(1)_domain $$@ \
+	  $(KIT)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib $(DOM_LIB)
+ifneq ($(8),)
+$(DOM)/$(1)/ref/results/sky130hs/$(1)/base/6_final.odb: $(8)
+	rm -rf $(abspath $(DOM))/$(1)/ref && mkdir -p $(abspath $(DOM))/$(1)/ref
+	t0=$$$$(date +%s.%N); \
+	$(ORFS_ENV) $(DOM_PIN) $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(8) WORK_HOME=$(abspath $(DOM))/$(1)/ref NUM_CORES=$(DOM_CORES) \
+	  > $(DOM)/$(1)/ref.log 2>&1 || { tail -30 $(DOM)/$(1)/ref.log; exit 1; }; \
+	t1=$$$$(date +%s.%N); echo "ref_wall_s $$$$(echo "$$$$t1 - $$$$t0" | bc)" > $(DOM)/$(1)/ref-run.txt
+	test -s $$@
+$(DOM)/$(1)/ref-figures.txt: $(DOM)/$(1)/ref/results/sky130hs/$(1)/base/6_final.odb block/figures.tcl scripts/block_check.tcl
+	$(DOM_CHECK) figures $(foreach x,v sdc spef,$(DOM)/$(1)/ref/results/sky130hs/$(1)/base/6_final.$(x)) $(1) $$@ \
+	  $(KIT)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+endif
+
+DOM_RESULTS_$(1) := $(addprefix $(DOM)/$(1)/,layers.txt drc-klayout.txt drc-magic.txt lvs.txt kitflops.txt stats.txt sta.txt figures.txt glsim.txt \
+    $(if $(8),ref-figures.txt) \
+    $(foreach c,$(wordlist 2,9,$(DOM_STA_CORNERS)),sta-$(c).txt) $(foreach c,$(DOM_STANDBY_CORNERS),standby-$(c).txt))
+# (a design with a CLOCK has flip-flops: SLEEP_B of one on the virtual VPWR)
 DOM_FAULTS_$(1)  := $(addprefix $(DOM)/$(1)/,mut-layers.txt mut-drc-klayout.txt mut-drc-magic.txt mut-lvs-swap.txt \
-    mut-lvs-hdr.txt mut-sta.txt mut-standby.txt)
+    mut-lvs-hdr.txt mut-kitflops.txt mut-sta.txt mut-standby.txt mut-glsim.txt $(if $(6),mut-lvs-retvpwr.txt))
 # the summary is written whatever its verdict; the gate fails on "verdict fail"
 $(DOM)/$(1)/summary.txt: $(DOM)/$(1)/sizing.txt $$(DOM_RESULTS_$(1)) $$(DOM_FAULTS_$(1)) scripts/domain.tcl
 	$(TCLSH) scripts/domain.tcl summary $(DOM)/$(1) $$@
+# the gate of a design make test runs: its chain in a make of its own (it
+# shares the job slots), so that each step starts when the one before ends
+# rather than behind every job the outer make has queued; nothing of the
+# outer make depends on the chain's files, only on this target
 .PHONY: domain-gate-$(1)
-domain-gate-$(1): $(DOM)/$(1)/summary.txt
-	$(TCLSH) scripts/domain.tcl gate $$<
+domain-gate-$(1):
+	$(MAKE) --no-print-directory $(DOM)/$(1)/summary.txt
+	$(TCLSH) scripts/domain.tcl gate $(DOM)/$(1)/summary.txt
 $(DOM)/$(1)/$(1)_domain.png: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds scripts/klayout_png.rb
 	$(KLAYOUT) -zz -rd gds=$(abspath $$<) -rd png=$(abspath $$@) -rd size=1200 -r scripts/klayout_png.rb
 endef
 
 # every registered design with its own settings, the command line's design
 # (make domain TOP=...) with those of the command line
-$(foreach d,$(DOMAIN_DESIGNS),$(if $(filter $(d),$(TOP)),,$(eval $(call DOMAIN,$(d),$(DOM_$(d)_VERILOG),$(DOM_$(d)_CLAMP1),$(DOM_$(d)_PERIOD),$(DOM_$(d)_UTIL)))))
+$(foreach d,$(DOMAIN_DESIGNS),$(if $(filter $(d),$(TOP)),,$(eval $(call DOMAIN,$(d),$(DOM_$(d)_VERILOG),$(DOM_$(d)_CLAMP1),$(DOM_$(d)_PERIOD),$(DOM_$(d)_UTIL),$(DOM_$(d)_CLOCK),$(DOM_$(d)_RETENTION),$(DOM_$(d)_REF),$(DOM_$(d)_GLSIM)))))
 ifneq ($(TOP),)
-$(eval $(call DOMAIN,$(TOP),$(VERILOG),$(CLAMP1),$(PERIOD),$(UTIL)))
+$(eval $(call DOMAIN,$(TOP),$(VERILOG),$(CLAMP1),$(PERIOD),$(UTIL),$(CLOCK),$(RETENTION),,$(GLSIM)))
 endif
 
 # the committed report of each registered design: its summary without the
 # run times (which change from run to run)
-reports/domain-%.txt: $(DOM)/%/summary.txt $(DOM)/%/stats.txt scripts/domain.tcl
-	$(TCLSH) scripts/domain.tcl report $< $(DOM)/$*/stats.txt $@
+reports/domain-%.txt: domain-gate-% scripts/domain.tcl
+	$(TCLSH) scripts/domain.tcl report $(DOM)/$*/summary.txt $(DOM)/$*/stats.txt $@
 CHECK_TARGETS += $(foreach d,$(DOMAIN_DESIGNS),reports/domain-$(d).txt)
 
 # ---- the c432 block's committed reports ------------------------------------
 BLK_DIR := $(DOM)/$(BLK)
-reports/block.txt: $(DOM_RESULTS_$(BLK)) $(DOM_FAULTS_$(BLK)) scripts/block_check.tcl
+reports/block.txt: domain-gate-$(BLK) scripts/block_check.tcl
 	$(DOM_CHECK) report $@ stats=$(BLK_DIR)/stats.txt orfs=$(BLK_DIR)/orfs-run.txt sta=$(BLK_DIR)/sta.txt \
 	  sizing=$(BLK_DIR)/sizing.txt layers=$(BLK_DIR)/layers.txt drck=$(BLK_DIR)/drc-klayout.txt \
 	  drcm=$(BLK_DIR)/drc-magic.txt lvs=$(BLK_DIR)/lvs.txt \
 	  mut1-layers-kit-lyt=$(BLK_DIR)/mut-layers.txt mut2-drc-klayout-met1-gap=$(BLK_DIR)/mut-drc-klayout.txt \
 	  mut3-drc-magic-met1-gap=$(BLK_DIR)/mut-drc-magic.txt mut4-lvs-swap=$(BLK_DIR)/mut-lvs-swap.txt \
 	  mut5-lvs-hdr-wrong-control=$(BLK_DIR)/mut-lvs-hdr.txt mut6-sta-tenth-period=$(BLK_DIR)/mut-sta.txt
-reports/block-standby.txt: $(foreach c,$(DOM_STANDBY_CORNERS),$(BLK_DIR)/standby-$(c).txt) $(BLK_DIR)/mut-standby.txt scripts/block_check.tcl
+reports/block-standby.txt: domain-gate-$(BLK) scripts/block_check.tcl
 	$(DOM_CHECK) report-standby $@ docs/references/leakage-monitor-body-bias.txt \
 	  $(foreach c,$(DOM_STANDBY_CORNERS),$(c)=$(BLK_DIR)/standby-$(c).txt) \
 	  fault-headers-held-on=$(BLK_DIR)/mut-standby.txt
-# (the fault files of the c432 block, for reports/mutants.txt)
-BLK_FAULTS        := $(DOM_FAULTS_$(BLK))
-BLK_STANDBY_FAULT := $(BLK_DIR)/mut-standby.txt
+

@@ -12,7 +12,10 @@
 #   drc-klayout GDS TOP OUT          KLayout sky130A_mr.drc feol+beol+offgrid (0 items)
 #   drc-magic GDS TOP OUT            Magic drc(full) in hierarchical context (0)
 #   lvs EXT PWRV HSREF TOP OUT       netgen: extracted layout vs powered netlist
-#   mutate-netlist KIND IN OUT       damaged copy of a powered netlist (KIND swap|hdr)
+#   mutate-netlist KIND IN OUT       damaged copy of a powered netlist (KIND swap|hdr|kitflop|retvpwr)
+#   mutate-gate IN OUT               damaged copy of a gate-level netlist (a nand2 made a nor2)
+#   kitflops NETLIST OUT             no kit sequential cell in the netlist
+#   figures V SDC SPEF TOP OUT LIB...   area, fmax, leakage (OpenSTA), no verdict
 #   mutate-gds GDS TOP OUT           damaged copy of the merged GDS (a met1 gap)
 #   stats ODB OUT                    instance counts/areas/rows (openroad)
 #   sta V SDC SPEF LIB TOP OUT ?PERIOD?  OpenSTA at tt: wns >= 0 (PERIOD: ns or "tenth")
@@ -162,16 +165,47 @@ proc ::blk::mutate_netlist {kind in out} {
         die "mutate-netlist: no clamp with a SLEEP or SLEEP_B net in $in"
       }
     }
-    default { die "mutate-netlist: kind $kind is not swap or hdr" }
+    kitflop {
+      # one of our retention flip-flops back to the kit's (a flop the
+      # mapping left), or, in a domain without flops, a kit cell made one
+      set m [regexp -inline -line {^\s*(sky130_icary_sc_hsr__sr\w+)\s+(\S+)\s*\(} $t]
+      if {![llength $m]} { set m [regexp -inline -line {^\s*(sky130_fd_sc_hs__(?!fill|tap|decap)\w+)\s+(\S+)\s*\(} $t] }
+      if {![llength $m]} { die "mutate-netlist: no cell to make a kit flip-flop in $in" }
+      lassign $m - master inst
+      set i [string first " $inst " $t]
+      set k [string last $master $t $i]
+      set t [string replace $t $k [expr {$k + [string length $master] - 1}] sky130_fd_sc_hs__dfxtp_1]
+      ::icary::writefile $out.tmp $t
+      file rename -force $out.tmp $out
+      ::icary::writefile [file rootname $out].what "$inst: $master -> sky130_fd_sc_hs__dfxtp_1\n"
+      puts "mutate-netlist: $inst: $master -> sky130_fd_sc_hs__dfxtp_1"
+      return
+    }
+    retvpwr {
+      # SLEEP_B of one retention flip-flop on the virtual VPWR
+      set m [regexp -inline -line {^\s*sky130_icary_sc_hsr__sr\w+\s+(\S+)\s*\(} $t]
+      if {![llength $m]} { die "mutate-netlist: no retention flip-flop in $in" }
+      set inst [lindex $m 1]
+    }
+    default { die "mutate-netlist: kind $kind is not swap, hdr, kitflop or retvpwr" }
   }
   if {$inst eq ""} { die "mutate-netlist: no header driver u_aon_hdr or u_aon_hdr_r in $in" }
-  if {![regexp -indices "\\s$inst \\(\[^;\]*\\);" $t r]} { die "mutate-netlist: no instance $inst in $in" }
+  set i [string first " $inst (" $t]
+  if {$i < 0} { set i [string first " $inst  (" $t] }
+  set e [expr {$i < 0 ? -1 : [string first ");" $t $i]}]
+  if {$i < 0 || $e < 0} { die "mutate-netlist: no instance $inst in $in" }
+  set r [list $i [expr {$e + 1}]]
   set s [string range $t {*}$r]
   switch -- $kind {
     swap {
       if {![regexp {\.A\(([^)]*)\)} $s -> a] || ![regexp {\.X\(([^)]*)\)} $s -> x]} { die "mutate-netlist: $inst has no .A/.X" }
       set s2 [string map [list ".A($a)" ".A($x)" ".X($x)" ".X($a)"] $s]
       set what "$inst: .A($a) .X($x) swapped"
+    }
+    retvpwr {
+      if {![regexp {\.SLEEP_B\(([^)]*)\)} $s -> a]} { die "mutate-netlist: $inst has no .SLEEP_B" }
+      set s2 [string map [list ".SLEEP_B($a)" ".SLEEP_B(VPWR)"] $s]
+      set what "$inst: .SLEEP_B($a) -> .SLEEP_B(VPWR) (the virtual rail)"
     }
     hdr {
       if {![regexp {\.SLEEP\(([^)]*)\)} $s -> a]} { die "mutate-netlist: $inst has no .SLEEP" }
@@ -205,6 +239,64 @@ proc ::blk::mutate_gds {in top out} {
   puts "mutate-gds: met1 squares at (1.0,1.0) and (1.4,1.0) um, 0.10 um apart"
 }
 
+# Damaged copy of a gate-level netlist for the gate-level simulation: the
+# first kit nand2_1 made a nor2_1 (the same pins, another function), or the
+# first nor2_1 a nand2_1.
+proc ::blk::mutate_gate {in out} {
+  set t [::icary::readfile $in]
+  foreach {a b} {sky130_fd_sc_hs__nand2_1 sky130_fd_sc_hs__nor2_1 sky130_fd_sc_hs__nor2_1 sky130_fd_sc_hs__nand2_1} {
+    if {[regexp -indices -line "^\\s*($a)\\s+(\\S+)" $t -> m n]} {
+      set inst [string range $t {*}$n]
+      set t [string replace $t {*}$m $b]
+      ::icary::writefile $out.tmp $t
+      file rename -force $out.tmp $out
+      puts "mutate-gate: $inst: $a -> $b"
+      return
+    }
+  }
+  die "mutate-gate: no nand2_1 or nor2_1 in $in"
+}
+
+# ---------------------------------------------------------------- kit flip-flops
+# no kit sequential cell in a domain's netlist (every flip-flop must be a
+# retention flip-flop of ours); the kit's sequential cells are read from
+# its hs Liberty (::icary::domain::seqcells)
+proc ::blk::kitflops {netlist out} {
+  set hslib [file join $::env(FLOW_HOME) platforms sky130hs lib sky130_fd_sc_hs__tt_025C_1v80.lib]
+  set seq [::icary::domain::seqcells [::icary::readfile $hslib]]
+  set t [::icary::readfile $netlist]
+  set kit {}; set ours 0
+  foreach {- cell inst} [regexp -all -inline -line {^\s*(sky130_\w+)\s+(\S+)\s*\(} $t] {
+    if {$cell in $seq} { lappend kit "$inst ($cell)" }
+    if {[string match sky130_icary_sc_hsr__sr* $cell]} { incr ours }
+  }
+  set lines [list "netlist $netlist" "retention_flops $ours" "kit_flops [llength $kit]"]
+  if {[llength $kit]} { lappend lines "first [lindex $kit 0]" }
+  finish $out $lines [expr {[llength $kit] == 0}]
+}
+
+# ---------------------------------------------------------------- figures
+# area, fmax and leakage of a routed netlist (block/figures.tcl), to set
+# beside another run of the same design; no verdict of its own
+proc ::blk::figures {v sdc spef top out args} {
+  variable root
+  if {![llength $args]} { die "figures: no Liberty given" }
+  foreach f [concat $v $sdc $spef $args] { if {![file readable $f]} { die "figures: $f is missing" } }
+  set r [run [list sta -no_init -exit [file join $root block figures.tcl]] $out.log \
+      [dict create ICARY_LIBS [lmap l $args { file normalize $l }] ICARY_V [file normalize $v] ICARY_TOP $top \
+         ICARY_SDC [file normalize $sdc] ICARY_SPEF [file normalize $spef]]]
+  set o [dict get $r out]
+  if {[dict get $r rc] != 0 || ![regexp -line {^RESULT area um2=(\S+) cells=(\d+)$} $o -> a n] \
+      || ![regexp -line {^RESULT timing period=(\S+) wns=(\S+)$} $o -> p wns] \
+      || ![regexp -line {^RESULT leakage W=(\S+)$} $o -> leak]} {
+    die "figures: OpenSTA gave no area, timing or leakage line (see $out.log)"
+  }
+  foreach x [list $a $p $wns $leak] { if {![string is double -strict $x]} { die "figures: \"$x\" is not a number (see $out.log)" } }
+  set fmax [expr {1000.0 / ($p - $wns)}]
+  finish $out [list "netlist $v" "area_um2 [format %.1f $a]" "cells $n" "period_ns $p" "wns_ns [format %.4f $wns]" \
+      "fmax_MHz [format %.1f $fmax]" "leakage_W [format %.4g $leak]"] 1
+}
+
 # ---------------------------------------------------------------- stats
 proc ::blk::stats {odb out} {
   variable root
@@ -221,7 +313,10 @@ proc ::blk::stats {odb out} {
 # ---------------------------------------------------------------- STA
 proc ::blk::sta {v sdc spef lib top out {period ""}} {
   variable root
-  set hslib [file join $::env(FLOW_HOME) platforms sky130hs lib sky130_fd_sc_hs__tt_025C_1v80.lib]
+  # the corner of our Liberty, and the kit's hs Liberty of the same corner
+  if {![regexp {__([a-z]{2}_n?\d+C_\dv\d\d)\.lib$} $lib -> corner]} { die "sta: cannot read the corner of $lib" }
+  set hslib [file join $::env(FLOW_HOME) platforms sky130hs lib sky130_fd_sc_hs__$corner.lib]
+  if {![file readable $hslib]} { die "sta: the kit has no hs Liberty at $corner ($hslib)" }
   set r [run [list sta -no_init -exit [file join $root block sta.tcl]] $out.log \
       [dict create ICARY_HSLIB $hslib ICARY_LIB [file normalize $lib] ICARY_V [file normalize $v] \
          ICARY_SDC [file normalize $sdc] ICARY_SPEF [file normalize $spef] ICARY_TOP $top \
@@ -235,7 +330,7 @@ proc ::blk::sta {v sdc spef lib top out {period ""}} {
     die "sta: no RESULT_LIMITS line (see $out.log)"
   }
   set warn [regexp -all -line {^Warning} $o]
-  set lines [list "corner tt_025C_1v80 (hs tt Liberty + [file tail $lib])" "period_ns $p" \
+  set lines [list "corner $corner (hs Liberty + [file tail $lib])" "period_ns $p" \
       "wns_ns $wns" "tns_ns $tns" "hold_wns_ns $whs" "worst_path $from -> $to" \
       "limit_violations slew $vs cap $vc fanout $vf" "sta_warnings $warn" \
       "ms [dict get $r ms]"]
@@ -253,7 +348,7 @@ proc ::blk::sta {v sdc spef lib top out {period ""}} {
 #        rail floating is ill-conditioned at gmin 1e-15 (ngspice falls back
 #        to a pseudo-transient and returned non-physical points, e.g. a
 #        negative KAPWR current, that moved with the tolerances).  So the
-#        rail is driven by a source Vv swept 0..VDD in 10 mV steps: where
+#        rail is driven by a source Vv swept 0..VDD in 20 mV steps: where
 #        the source current crosses zero the rail is at its own floating
 #        level (header leakage in = domain leakage out); meas interpolates
 #        the rail voltage and the KAPWR current there.
@@ -321,6 +416,24 @@ proc ::blk::standby {ext top corner outdir out design} {
   }
   set node [dict create]
   foreach p $tp { dict set node $p [regsub -all {[^A-Za-z0-9_]} $p _] }
+  # a domain with flip-flops: the clock held low (the retention protocol's
+  # CLK), and each retention flip-flop's storage loop (qs, qbs: its hand
+  # schematic's names, ports of its extracted subcircuit) given a starting
+  # state (.nodeset), so that no operating point sits between its two
+  # stable states
+  set clock [expr {[dict exists $dk clock] ? [lindex [dict get $dk clock] 0] : ""}]
+  set nodeset {}
+  foreach l [split $nb \n] {
+    set w [regexp -all -inline {\S+} $l]
+    set m [lindex $w end]
+    if {![string match sky130_icary_sc_hsr__sr* $m] || ![dict exists $ports $m]} continue
+    set mp [dict get $ports $m]
+    foreach {pin v} [list qs $vdd qbs 0] {
+      set k [lsearch -exact $mp $pin]
+      if {$k < 0} { die "standby: $m has no port $pin in $ext (its storage loop)" }
+      lappend nodeset "v(x1.[lindex $w [expr {$k + 1}]])=$v"
+    }
+  }
   # the section's MOSFET models, binned for the block's devices (the
   # extracted block holds MOSFETs only; anything else would fail loudly as
   # an unknown subcircuit): the whole library took 50 s a deck to load
@@ -329,34 +442,54 @@ proc ::blk::standby {ext top corner outdir out design} {
   set head "* ICARY block standby: $top at $corner (scripts/block_check.tcl)\n"
   append head ".include \"$lib\"\n.include \"$simnet\"\n.temp $temp\n"
   append head ".option gmin=1e-15 noinit\n"
+  # (with the nodesets, Newton needs more than ngspice's 100 first
+  # iterations from them; at 100 it fell back to gmin stepping from zero
+  # and left a flip-flop between its states: 31 uA instead of 0.1 uA in
+  # gcd's "on" point)
+  if {[llength $nodeset]} { append head ".option itl1=2000\n" }
+  foreach n $nodeset { append head ".nodeset $n\n" }
   append head "X1 [join [lmap p $tp { dict get $node $p }] { }] vpwr_virt $top\n"
   append head "VK KAPWR 0 $vdd\nVG VGND 0 0\n"
   # static inputs: a fixed pattern (about 2 in 5 inputs high)
   set pattern {}
   set k 0
   foreach p [lsort -dictionary $ins] {
-    set b [expr {(($k * 7 + 3) % 5) < 2 ? 1 : 0}]
+    set b [expr {$p eq $clock ? 0 : (($k * 7 + 3) % 5) < 2 ? 1 : 0}]
     append head "V[dict get $node $p] [dict get $node $p] 0 [expr {$b * $vdd}]\n"
     lappend pattern "$p=$b"
     incr k
   }
+  # a domain with retention flip-flops: ret_b = 1 awake, 0 (retain) in standby
+  set ret [expr {"ret_b" in $tp}]
   # on: operating point
   set d $head
+  if {$ret} { append d "Vret ret_b 0 $vdd\n" }
   append d "Vsleep sleep 0 0\nVsleepb sleep_b 0 $vdd\n.control\nop\n"
   append d "let i_on = -i(VK)\nlet v_on = v(vpwr_virt)\necho \"RESULT i_on=\$&i_on v_on=\$&v_on\"\n.endc\n.end\n"
   set deck_on [file join $outdir standby_${corner}_on.spice]
   ::icary::writefile $deck_on $d
-  set r [::icary::tools::ngspice $deck_on {i_on v_on}]
-  set ms $::icary::tools::last_ms(ngspice)
-  set ion [dict get $r i_on]; set von [dict get $r v_on]
+  if {[info exists ::env(ICARY_STANDBY_ON)] && $::env(ICARY_STANDBY_ON) ne ""} {
+    # the "on" point of the same netlist and corner, already simulated
+    # (the fault case changes only the "off" point)
+    set od [kv $::env(ICARY_STANDBY_ON)]
+    if {[one $od corner] ne $corner || ![string is double -strict [one $od i_kapwr_on_A]] || ![string is double -strict [one $od v_vpwr_on_V]]} {
+      die "standby: $::env(ICARY_STANDBY_ON) is no \"on\" point at $corner"
+    }
+    set ion [one $od i_kapwr_on_A]; set von [one $od v_vpwr_on_V]; set ms 0
+  } else {
+    set r [::icary::tools::ngspice $deck_on {i_on v_on}]
+    set ms $::icary::tools::last_ms(ngspice)
+    set ion [dict get $r i_on]; set von [dict get $r v_on]
+  }
   # off: rail swept, zero crossing of its source current
   set d $head
+  if {$ret} { append d "Vret ret_b 0 0\n" }
   if {$hold} {
     append d "* fault case: headers held on (sleep stays 0)\nVsleep sleep 0 0\nVsleepb sleep_b 0 0\n"
   } else {
     append d "Vsleep sleep 0 $vdd\nVsleepb sleep_b 0 0\n"
   }
-  append d "Vv vpwr_virt 0 0\n.control\ndc Vv 0 $vdd 0.01\n"
+  append d "Vv vpwr_virt 0 0\n.control\ndc Vv 0 $vdd 0.02\n"
   append d "let ik = -i(VK)\nlet iv = -i(Vv)\n"
   append d "meas dc v_off when iv=0\nmeas dc i_off find ik when iv=0\n"
   append d "let iv0 = iv\[0\]\nlet ivn = iv\[length(iv)-1\]\n"
@@ -568,7 +701,7 @@ if {[lindex $args 0] eq "-expect"} {
 }
 set cmd [lindex $args 0]
 set args [lrange $args 1 end]
-set map {layers layers drc-klayout drc_klayout drc-magic drc_magic lvs lvs mutate-netlist mutate_netlist
+set map {layers layers drc-klayout drc_klayout drc-magic drc_magic lvs lvs mutate-netlist mutate_netlist mutate-gate mutate_gate kitflops kitflops figures figures
          mutate-gds mutate_gds stats stats sta sta standby standby report report report-standby report_standby gate gate}
 if {![dict exists $map $cmd]} { ::blk::die "unknown command \"$cmd\"; one of: [dict keys $map]" }
 if {[catch {::blk::[dict get $map $cmd] {*}$args} msg opts]} {

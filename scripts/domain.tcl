@@ -1,7 +1,7 @@
 # scripts/domain.tcl -- the steps of make domain (mk/domain.mk): any
 # combinational design behind our headers.  See block/README.md.
-#   tclsh scripts/domain.tcl check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL
-#       the input checked (files, TOP, no flip-flop or latch, CLAMP1, size)
+#   tclsh scripts/domain.tcl check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION?
+#       the input checked (files, TOP, flip-flops we map and CLOCK, CLAMP1, size)
 #       -> OUTDIR/design.txt and OUTDIR/pre.sdc (the sizing synthesis' SDC)
 #   tclsh scripts/domain.tcl size OUTDIR SYNTH_V
 #       the design's switching current and area from its synthesised
@@ -50,17 +50,22 @@ proc ::dom::one {d k {file ?}} {
 
 # ---------------------------------------------------------------- check
 # yosys reads the design (no synthesis): TOP must be a module of VERILOG,
-# the design must hold no flip-flop, latch or memory (sequential designs
-# are the next issue, 22), every CLAMP1 name an output bit, and its generic
-# gate count (synth -run coarse; techmap) at most the spec's max_gates.
-proc ::dom::check {outdir verilog top clamp1 period util} {
+# every CLAMP1 name an output bit, the design's generic gate count (synth
+# -run coarse; techmap) at most the spec's max_gates.  Its sequential cells
+# (yosys gate types after techmap) must be D flip-flops on a rising edge,
+# with or without an enable, a synchronous reset or set, or an asynchronous
+# reset to 0 (::icary::domain::seqclass): a latch, a memory, a negative
+# edge, an asynchronous set is refused naming its type and an instance.  A
+# design with flip-flops needs CLOCK, a one-bit input.
+proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention ""}} {
   variable root
   set outdir [file normalize $outdir]
   file mkdir $outdir
   # an input refused leaves no summary and no design.txt for a later step to
   # trust (the make domain command removes the summary before this step too)
   set ::dom::cleanup [list [file join $outdir summary.txt] [file join $outdir design.txt] [file join $outdir pre.sdc]]
-  if {[catch {::icary::domain::params [dict create VERILOG $verilog TOP $top PERIOD $period CLAMP1 $clamp1 UTIL $util]} p]} {
+  if {[catch {::icary::domain::params [dict create VERILOG $verilog TOP $top PERIOD $period CLAMP1 $clamp1 UTIL $util \
+      CLOCK $clock RETENTION $retention]} p]} {
     die [regsub {^make domain: } $p {}]
   }
   set files [lmap f [dict get $p VERILOG] { file normalize $f }]
@@ -78,29 +83,14 @@ proc ::dom::check {outdir verilog top clamp1 period util} {
     if {[regexp {^\s+(\S+)$} $l -> m]} { lappend mods [string trimleft $m \\] }
   }
   if {$top ni $mods} { die "TOP=$top is not a module of VERILOG; its modules: [join [lsort $mods] { }]" }
-  set seq [file join $outdir seq.txt]
-  set sel {t:$*ff* t:$*FF* t:$*latch* t:$*LATCH* t:$sr t:$_SR_* t:$mem*}
   set stat [file join $outdir gates.txt]
+  set gen [file join $outdir generic.v]
   ::icary::writefile $ys [join [list $reads "hierarchy -check -top $top" \
       "tee -q -o [file join $outdir ports.txt] portlist" \
       "proc" "flatten" "opt_clean" \
-      "tee -q -o $seq select -list $sel" "tee -q -o $seq.stat stat $sel" \
-      "synth -run coarse" "techmap" "opt -fast" "tee -q -o $stat stat"] \n]\n
+      "synth -run coarse" "techmap" "opt -fast" "tee -q -o $stat stat" "write_verilog -noattr -noexpr $gen"] \n]\n
   set r [::icary::tools::_run domain [list yosys -q -s $ys] [file join $outdir check.log]]
   if {[dict get $r rc] != 0} { die "yosys fails on $top: [_yerr [dict get $r out]]" }
-  set s [string trim [::icary::readfile $seq]]
-  if {$s ne ""} {
-    set cells [lmap l [split $s \n] { string trim $l }]
-    set types [lmap {- k t} [regexp -all -inline -line {^\s+(\d+)\s+(\$\S+)$} [::icary::readfile $seq.stat]] { string cat $k " " $t }]
-    die "$top has [llength $cells] flip-flop, latch or memory cell(s) ([join $types {, }]; for example [lindex $cells 0]): make domain takes combinational designs only; sequential designs with our retention flip-flops are issue 22, not built yet"
-  }
-  set ports [::icary::domain::ports [::icary::readfile [file join $outdir ports.txt]]]
-  set outs {}
-  foreach q $ports { if {[lindex $q 0] eq "output"} { lappend outs {*}[::icary::domain::bits $q] } }
-  if {![llength $outs]} { die "$top has no output" }
-  foreach b [dict get $p CLAMP1] {
-    if {$b ni $outs} { die "CLAMP1 names $b, which is not an output bit of $top (its output bits: [join $outs { }])" }
-  }
   if {![regexp -line {^\s+(\d+)\s+cells$} [::icary::readfile $stat] -> gates]} {
     die "no cell count in yosys stat ($stat)"
   }
@@ -108,12 +98,49 @@ proc ::dom::check {outdir verilog top clamp1 period util} {
   if {$gates > $max} {
     die "$top is too large: $gates generic gates (yosys synth -run coarse; techmap), the largest design allowed has $max (spec/signoff.tcl domain max_gates)"
   }
+  # the sequential cells, by kind
+  set kinds [dict create dff 0 dffr 0]
+  foreach {- type inst} [regexp -all -inline -line {^\s+\\(\$\S+)\s+(\S+)} [::icary::readfile $gen]] {
+    if {[catch {::icary::domain::seqclass $type} k]} {
+      die "$top has $k, instance $inst: make domain maps rising-edge D flip-flops (with an enable, a synchronous reset or set, or an asynchronous reset to 0) to our retention flip-flops, nothing else"
+    }
+    if {$k ne ""} { dict incr kinds $k }
+  }
+  set nff [expr {[dict get $kinds dff] + [dict get $kinds dffr]}]
+  set ports [::icary::domain::ports [::icary::readfile [file join $outdir ports.txt]]]
+  set outs {}; set ins {}
+  foreach q $ports {
+    if {[lindex $q 0] eq "output"} { lappend outs {*}[::icary::domain::bits $q] } else { lappend ins {*}[::icary::domain::bits $q] }
+  }
+  if {![llength $outs]} { die "$top has no output" }
+  foreach b [dict get $p CLAMP1] {
+    if {$b ni $outs} { die "CLAMP1 names $b, which is not an output bit of $top (its output bits: [join $outs { }])" }
+  }
+  set clock [dict get $p CLOCK]
+  if {$nff && $clock eq ""} {
+    die "$top has $nff flip-flops: give its clock port, CLOCK=<port> (with PERIOD)"
+  }
+  if {$clock ne "" && $clock ni $ins} {
+    die "CLOCK=$clock is not a one-bit input of $top (its inputs: [join $ins { }])"
+  }
+  # in a retention domain every kit sequential cell but the D flip-flops
+  # our cells replace is dont_use: enables and synchronous resets become
+  # logic before a plain flip-flop
+  set dontuse {}
+  if {$nff} {
+    set hslib [file join $::env(FLOW_HOME) platforms sky130hs lib sky130_fd_sc_hs__[dict get $spec block sta_corner].lib]
+    set seq [::icary::domain::seqcells [::icary::readfile $hslib]]
+    set keep [dict keys [dict get $::icary::domain::flopmap [dict get $p RETENTION]]]
+    set dontuse [lsearch -all -inline -not -regexp $seq "__([join $keep |])_\\d+\$"]
+  }
   set L [list "top $top" "design ${top}_domain" "verilog [join $files { }]" \
-      "period [dict get $p PERIOD]" "util [dict get $p UTIL]" "clamp1 [dict get $p CLAMP1]" "gates $gates"]
+      "period [dict get $p PERIOD]" "util [dict get $p UTIL]" "clamp1 [dict get $p CLAMP1]" "gates $gates" \
+      "clock $clock" "retention [dict get $p RETENTION]" "flops $nff" "flops_dff [dict get $kinds dff]" \
+      "flops_dffr [dict get $kinds dffr]" "dont_use [join $dontuse { }]"]
   foreach q $ports { lappend L "port $q" }
   _put [file join $outdir design.txt] [join $L \n]\n
-  _put [file join $outdir pre.sdc] [sdc [dict get $p PERIOD] ""]
-  puts "domain check: $top, [llength $ports] ports ([llength $outs] output bits), $gates generic gates, no flip-flop or latch"
+  _put [file join $outdir pre.sdc] [sdc [dict get $p PERIOD] $clock ""]
+  puts "domain check: $top, [llength $ports] ports ([llength $outs] output bits), $gates generic gates, [expr {$nff ? "$nff flip-flops ([dict get $kinds dffr] with an asynchronous reset), clock $clock" : "no flip-flop"}]"
 }
 # write a file only when its text changes (make keeps its time otherwise)
 proc ::dom::_put {file text} {
@@ -125,11 +152,13 @@ proc ::dom::_yerr {out} {
   return [expr {[llength $e] ? [string trim [lindex $e 0]] : [string trim [lindex [split [string trim $out] \n] end]]}]
 }
 
-# the SDC of a domain: its period, block/constraint.sdc, the nets kept whole
-proc ::dom::sdc {period keep} {
+# the SDC of a domain: its period and clock port, block/constraint.sdc,
+# the nets kept whole
+proc ::dom::sdc {period clock keep} {
   variable root
-  set t "# SDC of make domain (scripts/domain.tcl): the period, block/constraint.sdc, the nets kept whole\n"
+  set t "# SDC of make domain (scripts/domain.tcl): the period and clock port, block/constraint.sdc, the nets kept whole\n"
   append t "set period $period\n"
+  if {$clock ne ""} { append t "set clock_port $clock\n" }
   append t [::icary::readfile [file join $root block constraint.sdc]]
   append t $keep
   return $t
@@ -154,6 +183,9 @@ proc ::dom::size {outdir synthv} {
   set period [one $d period $dfile]
   set util [one $d util $dfile]
   set clamp1 [one $d clamp1 $dfile]
+  set clock [one $d clock $dfile]
+  set retention [one $d retention $dfile]
+  set nff [one $d flops $dfile]
   set ports [dict get $d port]
   set spec [::icary::spec::signoff]
   set ds [dict get $spec domain]
@@ -166,7 +198,7 @@ proc ::dom::size {outdir synthv} {
   }
   set r [::icary::tools::_run domain [list sta -no_init -exit [file join $root block size.tcl]] \
       [file join $outdir size.log] [dict create ICARY_HSLIB $hslib ICARY_V [file normalize $synthv] \
-         ICARY_TOP $top ICARY_PERIOD $period ICARY_ACTIVITY [dict get $ds activity] \
+         ICARY_TOP $top ICARY_PERIOD $period ICARY_ACTIVITY [dict get $ds activity] ICARY_CLOCK $clock \
          ICARY_LOAD [dict get $spec block load] ICARY_DRIVER [dict get $spec block driving_cell]]]
   set o [dict get $r out]
   if {[dict get $r rc] != 0 \
@@ -187,7 +219,8 @@ proc ::dom::size {outdir synthv} {
   # our cells from the Liberty: pin capacitances, the buffers' limits, areas
   set lt [::icary::readfile $ourlib]
   set caps {}; set bufs {}; set areas {}
-  foreach c [concat $::icary::domain::headercells iso0n_1 iso1p_1 $::icary::domain::buffercells tapkapwrvgnd_1] {
+  set ourflops [lsort -unique [dict values [dict get $::icary::domain::flopmap $retention]]]
+  foreach c [concat $::icary::domain::headercells iso0n_1 iso1p_1 $::icary::domain::buffercells tapkapwrvgnd_1 $ourflops] {
     set lc [::icary::domain::libcell $lt ${lib}__$c]
     dict set areas $c [dict get $lc area]
     dict for {pn pd} [dict get $lc pins] { if {[dict exists $pd cap]} { dict set caps $c $pn [dict get $pd cap] } }
@@ -199,6 +232,44 @@ proc ::dom::size {outdir synthv} {
   }
   set inst [::icary::domain::instances [dict create ports $ports clamp1 $clamp1 headers [dict get $h cells] \
       caps $caps bufs $bufs fanout [dict get $spec block max_fanout] wire [dict get $ds wire_cap]]]
+  # the flip-flops: each kit flip-flop of the sizing synthesis becomes ours,
+  # its SLEEP_B on a tree of always-on buffers from the port ret_b; the
+  # kit flops' area leaves the design's, ours are locked cells
+  set netlist [::icary::readfile $synthv]
+  set synth_area $area
+  set flops {}
+  set retnets {}
+  set groups [dict create]
+  set flopc [dict create]
+  if {$nff > 0} {
+    set htext [::icary::readfile $hslib]
+    if {[catch {::icary::domain::flops $netlist [::icary::domain::seqcells $htext] $retention} flops]} {
+      die [regsub {^make domain: } $flops {}]
+    }
+    if {![llength $flops]} { die "size: design.txt counts $nff flip-flops, the sizing synthesis none ($synthv)" }
+    set loads {}
+    foreach f $flops {
+      lassign $f fi kit ours
+      set area [expr {$area - [dict get [::icary::domain::libcell $htext $kit] area]}]
+      set c [string range $ours [string length ${lib}__] end]
+      lappend loads [list $fi SLEEP_B [dict get $caps $c SLEEP_B]]
+      dict incr flopc $c
+    }
+    set fset [dict create]
+    foreach f $flops { dict set fset [lindex $f 0] 1 }
+    set g 0
+    foreach t [::icary::domain::tree [dict create base sleep_ret inst u_aon_ret port ret_b loads $loads bufs $bufs \
+        fanout [dict get $spec block max_fanout] wire [dict get $ds wire_cap]]] {
+      lassign $t cell name in out ld
+      dict set inst $name [dict create cell ${lib}__$cell pins [list A $in X $out]]
+      if {[dict exists $fset [lindex $ld 0 0]]} {
+        foreach l $ld { dict set groups [lindex $l 0] $g }
+        lappend retnets $out
+        incr g
+      }
+    }
+    set netlist [::icary::domain::swap $netlist $top $flops $groups [llength $retnets]]
+  }
   # the floorplan: the locked cells' area, taps estimated from the plan
   set fixed 0.0
   dict for {n x} $inst {
@@ -207,8 +278,21 @@ proc ::dom::size {outdir synthv} {
   }
   set site [::icary::um [::icary::template::get site_width]]
   set row [::icary::um [::icary::template::get row_height]]
+  set widths {}
+  dict for {n x} $inst {
+    set c [string range [dict get $x cell] [string length ${lib}__] end]
+    lappend widths [expr {[dict get $areas $c] / $row}]
+  }
+  dict for {c k} $flopc {
+    set fixed [expr {$fixed + $k * [dict get $areas $c]}]
+    lappend widths {*}[lrepeat $k [expr {[dict get $areas $c] / $row}]]
+  }
+  set tapw [expr {[dict get $areas tapkapwrvgnd_1] / $row}]
+  if {[catch {::icary::domain::colpitch $widths $site $tapw [dict get $ds col_pitch_sites] [dict get $ds lu_um]} pitch]} {
+    die [regsub {^make domain: } $pitch {}]
+  }
   set pl [dict create area $area fixed $fixed util $util site $site row $row \
-      offset [dict get $ds col_offset_sites] pitch [dict get $ds col_pitch_sites] \
+      offset [dict get $ds col_offset_sites] pitch $pitch tapw $tapw locked $widths \
       max [dict get $ds max_core_um] mx [dict get $ds core_margin_x] my [dict get $ds core_margin_y]]
   if {[catch {::icary::domain::plan $pl} plan]} { die [regsub {^make domain: } $plan {}] }
   # taps: one a column a row
@@ -219,14 +303,15 @@ proc ::dom::size {outdir synthv} {
   # files for ORFS
   set name [one $d design $dfile]
   # (rewritten only when they change: ORFS reruns on a new one)
-  _put [file join $outdir wrap.v] [::icary::domain::wrapper $name $top $ports $inst]
-  _put [file join $outdir constraint.sdc] [sdc $period [::icary::domain::keepsdc $ports $inst]]
+  _put [file join $outdir design.v] $netlist
+  _put [file join $outdir wrap.v] [::icary::domain::wrapper $name $top $ports $inst $retnets]
+  _put [file join $outdir constraint.sdc] [sdc $period $clock [::icary::domain::keepsdc $ports $inst [llength $retnets]]]
   _put [file join $outdir plan.mk] [join [list \
       "# floorplan of $name (scripts/domain.tcl size, ::icary::domain::plan)" \
       "export DIE_AREA  = [dict get $plan die_area]" \
       "export CORE_AREA = [dict get $plan core_area]" \
       "export ICARY_COL_OFFSET_SITES = [dict get $ds col_offset_sites]" \
-      "export ICARY_COL_PITCH_SITES  = [dict get $ds col_pitch_sites]"] \n]\n
+      "export ICARY_COL_PITCH_SITES  = $pitch"] \n]\n
   # the sizing, for summary.txt
   set hc [dict create]
   foreach c [dict get $h cells] { dict incr hc $c }
@@ -245,10 +330,14 @@ proc ::dom::size {outdir synthv} {
       "header_cells [join [lmap c [lsort -dictionary [dict keys $hc]] { string cat $c x [dict get $hc $c] }] { }]" \
       "header_w_placed_um [format %.2f [dict get $h w_placed]]" "header_r_placed_ohm [format %.1f [dict get $h r_placed]]" \
       "sizing_drop_placed_V [format %.4g [dict get $h drop_placed]]" \
-      "synth_cells $ncells" "synth_area_um2 [format %.1f $area]" "util_pct $util" \
+      "synth_cells $ncells" "synth_area_um2 [format %.1f $synth_area]" \
+      "synth_area_but_flops_um2 [format %.1f $area]" "util_pct $util" \
       "rows [dict get $plan rows]" "sites_per_row [dict get $plan sites]" "tap_columns [dict get $plan columns]" \
       "taps $ntap" "core_um [join [dict get $plan core] x]" "die_um [join [dict get $plan die] x]" \
-      "isolation_cells [expr {$niso0 + $niso1}] (iso0n_1 x$niso0, iso1p_1 x$niso1)" "always_on_buffers $nbuf"]
+      "isolation_cells [expr {$niso0 + $niso1}] (iso0n_1 x$niso0, iso1p_1 x$niso1)" "always_on_buffers $nbuf" \
+      "tap_pitch_sites $pitch" "flops [llength $flops]" \
+      "flops_by_type [expr {[dict size $flopc] ? [join [lmap c [lsort [dict keys $flopc]] { string cat $c x [dict get $flopc $c] }] { }] : {none}}]" \
+      "ret_groups [llength $retnets]"]
   ::icary::writefile [file join $outdir sizing.txt] [join $L \n]\n
   puts "domain size: $top: [format %.3g $current] A at $period ns -> [llength [dict get $h cells]] headers ([format %.1f [dict get $h w_placed]] um), [dict get $plan rows] rows x [dict get $plan sites] sites"
 }
@@ -265,19 +354,26 @@ proc ::dom::summary {outdir out} {
   set dfile [file join $outdir design.txt]
   set d [kv $dfile]
   set r [dict create]
-  foreach k {sizing stats sta layers drc-klayout drc-magic lvs orfs-run synth-run} {
+  foreach k {sizing stats sta layers drc-klayout drc-magic lvs kitflops glsim orfs-run synth-run} {
     dict set r $k [kv [file join $outdir $k.txt]]
   }
   set spec [::icary::spec::signoff]
   set corners [dict get $spec block standby_corners]
   foreach c $corners { dict set r standby-$c [kv [file join $outdir standby-$c.txt]] }
-  set faults {mut-layers mut-drc-klayout mut-drc-magic mut-lvs-swap mut-lvs-hdr mut-sta mut-standby}
+  set stac [lrange [dict get $spec domain sta_corners] 1 end]
+  foreach c $stac { dict set r sta-$c [kv [file join $outdir sta-$c.txt]] }
+  set faults {mut-layers mut-drc-klayout mut-drc-magic mut-lvs-swap mut-lvs-hdr mut-kitflops mut-sta mut-standby mut-glsim}
+  if {[one $d clock $dfile] ne ""} { lappend faults mut-lvs-retvpwr }
   foreach f $faults { dict set r $f [kv [file join $outdir $f.txt]] }
+  # paths as the reader finds them: in the repository, or under $FLOW_HOME
+  set fh [file normalize $::env(FLOW_HOME)]
   set rel [lmap f [one $d verilog $dfile] {
-    expr {[string first $root/ $f] == 0 ? [string range $f [string length $root/] end] : $f}
+    expr {[string first $root/ $f] == 0 ? [string range $f [string length $root/] end] :
+          [string first $fh/ $f] == 0 ? "\$FLOW_HOME/[string range $f [string length $fh/] end]" : $f}
   }]
   set L [list "design [one $d top $dfile]" "wrapper [one $d design $dfile]" "verilog [join $rel { }]" \
-      "period_ns [one $d period $dfile]" "clamp1 [one $d clamp1 $dfile]" "generic_gates [one $d gates $dfile]"]
+      "period_ns [one $d period $dfile]" "clamp1 [one $d clamp1 $dfile]" "clock [one $d clock $dfile]" \
+      "retention [one $d retention $dfile]" "generic_gates [one $d gates $dfile]"]
   # the sizing, as scripts/domain.tcl size wrote it
   foreach l [split [string trimright [::icary::readfile [file join $outdir sizing.txt]] \n] \n] { lappend L $l }
   # the routed domain (openroad, 6_final.odb)
@@ -315,13 +411,37 @@ proc ::dom::summary {outdir out} {
       "layers [one [dict get $r layers] verdict]" \
       "wns_ns [one [dict get $r sta] wns_ns]" "hold_wns_ns [one [dict get $r sta] hold_wns_ns]" \
       "sta_limit_violations [lindex [dict get [dict get $r sta] limit_violations] 0]" "sta [one [dict get $r sta] verdict]"
+  foreach c $stac {
+    set x [dict get $r sta-$c]
+    lappend L "wns_${c}_ns [one $x wns_ns]" "hold_wns_${c}_ns [one $x hold_wns_ns]" "sta_$c [one $x verdict]"
+  }
+  # area, fmax, leakage (OpenSTA, tt), and those of ORFS's own run beside
+  set fg [kv [file join $outdir figures.txt]]
+  lappend L "area_um2 [one $fg area_um2]" "fmax_MHz [one $fg fmax_MHz]" "leakage_tt_W [one $fg leakage_W]"
+  if {[file exists [file join $outdir ref-figures.txt]]} {
+    set rf [kv [file join $outdir ref-figures.txt]]
+    lappend L "ref_area_um2 [one $rf area_um2]" "ref_fmax_MHz [one $rf fmax_MHz]" "ref_leakage_tt_W [one $rf leakage_W]" \
+        "area_vs_ref [format %.2f [expr {[one $fg area_um2] / [one $rf area_um2]}]]" \
+        "fmax_vs_ref [format %.2f [expr {[one $fg fmax_MHz] / [one $rf fmax_MHz]}]]" \
+        "leakage_vs_ref [format %.2f [expr {[one $fg leakage_W] / [one $rf leakage_W]}]]"
+    if {[file exists [file join $outdir ref-run.txt]]} { lappend L "ref_wall_s [format %.1f [one [kv [file join $outdir ref-run.txt]] ref_wall_s]]" }
+  }
+  set kf [dict get $r kitflops]
+  lappend L "routed_retention_flops [one $kf retention_flops]" "routed_kit_flops [one $kf kit_flops]" "kitflops [one $kf verdict]"
+  if {[one $kf retention_flops] != [one $sz flops]} { set ok 0; lappend why "routed retention flops [one $kf retention_flops], the sizing's [one $sz flops]" }
   foreach c $corners {
     set sb [dict get $r standby-$c]
     lappend L "standby_${c}_on_A [one $sb i_kapwr_on_A]" "standby_${c}_off_A [one $sb i_kapwr_off_A]" \
         "standby_${c}_reduction_pct [one $sb reduction_pct]" "standby_${c}_vpwr_off_V [one $sb v_vpwr_off_V]" \
         "standby_$c [one $sb verdict]"
   }
-  foreach k [concat {layers drc-klayout drc-magic lvs sta} [lmap c $corners {string cat standby- $c}]] {
+  set gl [dict get $r glsim]
+  lappend L "glsim_vectors [one $gl vectors]" "glsim_mismatches [one $gl mismatches]" "glsim_seed [one $gl seed]" "glsim [one $gl verdict]"
+  # (scripts/glsim.tcl writes no expect line: a result is expected to pass,
+  # its damaged copy to fail)
+  if {![dict exists [dict get $r mut-glsim] expect]} { dict set r mut-glsim expect fail }
+  if {![dict exists $gl expect]} { dict set r glsim expect pass }
+  foreach k [concat {layers drc-klayout drc-magic lvs kitflops glsim sta} [lmap c $stac {string cat sta- $c}] [lmap c $corners {string cat standby- $c}]] {
     set v [one [dict get $r $k] verdict]; set e [one [dict get $r $k] expect]
     if {$v ne "pass" || $e ne "pass"} { set ok 0; lappend why "$k $v" }
   }
@@ -330,6 +450,15 @@ proc ::dom::summary {outdir out} {
     lappend L "fault_[string range $f 4 end] $v (expected fail)"
     if {$v ne "fail" || $e ne "fail"} { set ok 0; lappend why "fault $f $v" }
   }
+  # ORFS's settings of the run (reproducibility): the floorplan of plan.mk,
+  # the placement density of block/config.mk, the kit cells made dont_use
+  foreach l [split [::icary::readfile [file join $outdir plan.mk]] \n] {
+    if {[regexp {^export (\S+)\s*=\s*(.*)$} $l -> k v]} { lappend L "orfs_setting $k $v" }
+  }
+  if {![regexp -line {^export PLACE_DENSITY\s*=\s*(\S+)} [::icary::readfile [file join $root block config.mk]] -> pd]} {
+    die "block/config.mk has no PLACE_DENSITY"
+  }
+  lappend L "orfs_setting PLACE_DENSITY $pd" "orfs_setting dont_use_kit_cells [llength [lindex [dict get $d dont_use] 0]]"
   lappend L "orfs_wall_s [format %.1f [one [dict get $r orfs-run] orfs_wall_s]]" \
       "synth_wall_s [format %.1f [one [dict get $r synth-run] synth_wall_s]]" \
       "orfs_cores [one [dict get $r orfs-run] cores]"
@@ -347,7 +476,7 @@ proc ::dom::report {summary stats out} {
   set L [list "# make domain summary of [one $d design $summary] (scripts/domain.tcl report; see block/README.md)," \
       "# without the run times (build/domain/[one $d design $summary]/summary.txt has them)"]
   foreach l [split [string trimright [::icary::readfile $summary] \n] \n] {
-    if {[regexp {^(orfs_wall_s|synth_wall_s) } $l]} continue
+    if {[regexp {^(orfs_wall_s|synth_wall_s|ref_wall_s) } $l]} continue
     lappend L $l
   }
   set st [kv $stats]
@@ -376,7 +505,7 @@ proc ::dom::gate {summary} {
 # ---------------------------------------------------------------- main
 set cmd [lindex $argv 0]
 set args [lrange $argv 1 end]
-set usage {check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL | size OUTDIR SYNTH_V | summary OUTDIR OUT | report SUMMARY STATS OUT | gate SUMMARY}
+set usage {check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION? | size OUTDIR SYNTH_V | summary OUTDIR OUT | report SUMMARY STATS OUT | gate SUMMARY}
 if {$cmd ni {check size summary report gate}} { ::dom::die "scripts/domain.tcl: unknown command \"$cmd\"; usage: $usage" }
 source [file join $::icary::root tcl icary spec.tcl]
 if {[catch {::dom::$cmd {*}$args} msg opts]} {

@@ -1,12 +1,14 @@
 # scripts/mutants_report.tcl -- one table of every damaged copy (mutant) the
 # checks are run on, the check that must catch it, whether it did, and the
 # check's message (from the reports the make rules wrote).
-#   tclsh scripts/mutants_report.tcl BUILD_REPORTS_DIR BLOCK_DIR OUT
+#   tclsh scripts/mutants_report.tcl BUILD_REPORTS_DIR BLOCK_DIR GCD_DIR OUT
+# (BLOCK_DIR: build/domain/Circuit432, the c432 block; GCD_DIR:
+# build/domain/gcd, the domain with retention flip-flops)
 # A row whose report is missing or whose check passed is "MISSED"; the script
 # then exits 1 (tests/mutants.test asserts none is missed).
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require icary
-lassign $argv R BB out
+lassign $argv R BB GD out
 
 # damage | report file | check | regexp that means "caught" | regexp whose
 # first group is the message
@@ -48,6 +50,9 @@ set rows [list \
   "block: header on the wrong control"       $BB/mut-lvs-hdr.txt             "netgen LVS"  {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \
   "block: a tenth of its period"             $BB/mut-sta.txt                 "OpenSTA"     {verdict fail} {(wns_ns \S+)} \
   "block: headers held on in standby"        $BB/mut-standby.txt             "standby"     {verdict fail} {(reduction[^\n]*|[^\n]*reduct[^\n]*)} \
+  "block: one gate's function changed"       $BB/mut-glsim.txt               "gate-level simulation" {verdict fail} {(mismatches \d+)} \
+  "gcd: a kit flip-flop left unreplaced"     $GD/mut-kitflops.txt            "kit flip-flop check" {verdict fail} {(first [^\n]+)} \
+  "gcd: SLEEP_B of a flop on the virtual VPWR" $GD/mut-lvs-retvpwr.txt "netgen LVS" {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \
   "bufkapwr_2: nsdm band ends 0.005 um short" $R/abutment/fault-nsdm.txt      "abutment check" {\ncaught 1} {\n(damaged [^\n]+)} \
   "kit cell missing from the abutment check's list" $R/abutment/fault-kitlist.txt "abutment check" {\ncaught 1} {\n(not checked [^\n]+)} \
 ]

@@ -19,7 +19,67 @@ source [file join $::icary::root scripts lib build.tcl]
 try {
   set gdsdir [::icary::build::env ICARY_GDSDIR]
   set out [::icary::build::env ICARY_OUT]
-  if {[info exists ::env(ICARY_TAPPED)] && $::env(ICARY_TAPPED) ne ""} {
+  if {[info exists ::env(ICARY_TAPFIT)] && $::env(ICARY_TAPFIT) ne ""} {
+    # issue 22: a cell of ours right of our tap, kit inv_1 (then fill_1)
+    # filling the rest of the slot up to the next tap, the taps as far apart
+    # as make domain puts them for a domain holding this cell
+    # (::icary::domain::colpitch), then the same in a slot of the widest
+    # pitch any of our cells makes, then a slot of kit cells; CELL "kit":
+    # slots of kit cells only at the widest pitch.  A row N and a row MX.
+    set c $::env(ICARY_TAPFIT)
+    set tap sky130_icary_sc_hsr__tapkapwrvgnd_1
+    set top tapfit_$c
+    set rowfile "tapfit $c"
+    source [file join $::icary::root tcl icary spec.tcl]
+    set ds [dict get [::icary::spec::signoff] domain]
+    set site [::icary::um [::icary::template::get site_width]]
+    set lef [::icary::readfile [file join $::env(FLOW_HOME) platforms sky130hs lef sky130_fd_sc_hs_merged.lef]]
+    proc ::kitw {lef m} {
+      set i [string first "MACRO $m\n" $lef]
+      if {$i < 0 || ![regexp -start $i {\n\s+SIZE\s+(\S+)\s+BY} $lef -> w]} { error "row.tcl: no SIZE of $m in the kit LEF" }
+      return $w
+    }
+    proc ::ourw {gdsdir c} {
+      set f [::icary::gds::flatten [::icary::gds::read [file join $gdsdir $c.gds]] $c]
+      if {![dict exists $f 235/4]} { error "row.tcl: $c has no prBoundary 235/4" }
+      lassign [lindex [dict get $f 235/4] 0] a b cc d
+      return [::icary::um [expr {$cc - $a}]]
+    }
+    set tapw [ourw $gdsdir $tap]
+    source [file join $::icary::root cells cells.tcl]
+    # the widest pitch any cell of ours makes (a domain holding it and a
+    # narrower cell puts the narrower one in slots that wide)
+    set wmax 0.0
+    foreach {n f m p} $::icary::cells { if {$n ne $tap} { set wmax [expr {max($wmax, [ourw $gdsdir $n])}] } }
+    set pmax [::icary::domain::colpitch [list $wmax] $site $tapw [dict get $ds col_pitch_sites] [dict get $ds lu_um]]
+    if {$c eq "kit"} {
+      set w $wmax
+      set first {}
+    } else {
+      set w [ourw $gdsdir $c]
+      set first [list $c]
+    }
+    set pitch [::icary::domain::colpitch [list $w] $site $tapw [dict get $ds col_pitch_sites] [dict get $ds lu_um]]
+    set inv sky130_fd_sc_hs__inv_1; set fill sky130_fd_sc_hs__fill_1
+    set wi [kitw $lef $inv]; set wf [kitw $lef $fill]
+    # a slot of P sites: our tap, then CELLS, then kit inv_1 and fill_1 to its end
+    proc ::slot {P cells} {
+      upvar site site tapw tapw wi wi wf wf inv inv fill fill gdsdir gdsdir tap tap
+      set rest [expr {$P * $site - $tapw}]
+      foreach x $cells { set rest [expr {$rest - [ourw $gdsdir $x]}] }
+      set n [expr {int(floor($rest / $wi + 1e-6))}]
+      set k [expr {int(round(($rest - $n * $wi) / $wf))}]
+      return [list [concat [list $tap] $cells [lrepeat $n $inv] [lrepeat $k $fill]] $n]
+    }
+    # the cell in a slot of its own pitch, the cell in a slot of the widest
+    # pitch, a slot of kit cells only beyond the tap, the closing tap
+    lassign [slot $pitch $first] s1 n
+    lassign [slot $pmax $first] s2 n2
+    lassign [slot $pitch {}] s3 n3
+    set cells [concat $s1 $s2 $s3 [list $tap]]
+    set rows [list [list N $cells] [list MX $cells]]
+    ::icary::writefile [file join $out $top.pitch] "pitch_sites $pitch\ncell_um $w\nkit_inv_1 $n\nwidest_pitch_sites $pmax\nkit_inv_1_widest $n2\n"
+  } elseif {[info exists ::env(ICARY_TAPPED)] && $::env(ICARY_TAPPED) ne ""} {
     set c $::env(ICARY_TAPPED)
     set tap sky130_icary_sc_hsr__tapkapwrvgnd_1
     set top tapped_$c

@@ -1,6 +1,7 @@
 # scripts/summary.tcl -- short committed tables from the build reports.
 #   tclsh scripts/summary.tcl primitives REPORTDIR OUT LAYOUT...
 #   tclsh scripts/summary.tcl minedges   REPORTDIR OUT LAYOUT...
+#   tclsh scripts/summary.tcl tapfit     REPORTDIR OUT GDSDIR LAYOUT...
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require icary
 
@@ -61,6 +62,44 @@ switch -- $what {
       }
     }
   }
-  default { puts stderr "usage: summary.tcl primitives|minedges DIR OUT LAYOUT..."; exit 2 }
+  tapfit {
+    # issue 22: each cell right of our tap, kit inv_1/fill_1 filling the
+    # rest of its slot, the taps as far apart as make domain puts them for a
+    # domain holding the cell (scripts/row.tcl ICARY_TAPFIT); a row N and a
+    # row MX; tapfit_kit: a slot of kit cells only at the widest pitch
+    set gdsdir [lindex $layouts 0]
+    set layouts [lrange $layouts 1 end]
+    append text "# Tap fit (make checks): each cell in a slot between our taps at make domain's pitch\n"
+    append text "# (tcl/icary/domain.tcl colpitch), kit cells filling the slot, rows N and MX; DRC items\n"
+    append text "# (pitch: the cell's own; widest: the widest any cell of ours makes, where a narrower\n"
+    append text "# cell shares its slot with more kit cells; kit_inv: kit inv_1 beside it at each)\n"
+    append text [format "%-40s %6s %8s %7s %7s %7s %7s %6s %8s %s\n" cell pitch pitch_um cell_um kit_inv widest kit_inv magic klayout verdict]
+    set bad {}
+    foreach n $layouts {
+      set p [file join $gdsdir $n.pitch]
+      foreach f [list $dir/drc/$n.magic.txt $dir/drc/$n.klayout.txt $p] {
+        if {![file readable $f]} { puts stderr "summary.tcl tapfit: $f is missing"; exit 1 }
+      }
+      set m [head $dir/drc/$n.magic.txt]; set k [head $dir/drc/$n.klayout.txt]
+      set q {}
+      foreach line [split [::icary::readfile $p] \n] {
+        if {[regexp {^([a-z_0-9]+) (\S+)$} $line -> key v]} { dict set q $key $v }
+      }
+      foreach {d key f} [list $m total $n.magic.txt $k total $n.klayout.txt $q pitch_sites $n.pitch] {
+        if {![string is integer -strict [get $d $key]]} { puts stderr "summary.tcl tapfit: $f has no $key"; exit 1 }
+      }
+      set ok [expr {[get $m total] == 0 && [get $k total] == 0}]
+      if {!$ok} { lappend bad $n }
+      set pu [format %.2f [expr {[get $q pitch_sites] * [::icary::um [::icary::template::get site_width]]}]]
+      append text [format "%-40s %6s %8s %7s %7s %7s %7s %6s %8s %s\n" [string range $n 7 end] [get $q pitch_sites] $pu \
+          [get $q cell_um] [get $q kit_inv_1] [get $q widest_pitch_sites] [get $q kit_inv_1_widest] [get $m total] [get $k total] [expr {$ok ? "clean" : "FAIL"}]]
+    }
+    if {[llength $bad]} {
+      append text "tap fit: [llength $bad] of [llength $layouts] not clean: [join $bad { }]\n"
+    } else {
+      append text "tap fit: every cell ([llength $layouts] rows with the kit-only slot) clean in both decks at make domain's pitch\n"
+    }
+  }
+  default { puts stderr "usage: summary.tcl primitives|minedges|tapfit DIR OUT ..."; exit 2 }
 }
 ::icary::writefile $out $text

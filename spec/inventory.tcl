@@ -84,7 +84,8 @@ set inventory {
   block.domain.c432 {what "c432 through make domain, every check and fault as expected (committed report)" kind grep path reports/domain-Circuit432.txt match {^verdict pass$} source "issue 20"}
   block.domain.second {what "a second combinational design of ours through make domain, every check and fault as expected" kind grep path reports/domain-addcmp32.txt match {^verdict pass$} source "issue 20"}
   block.domain.droop {what "the virtual-VPWR drop under switching simulated on a routed domain, against make domain's estimate (5 % of VDD at tt)" kind file path reports/domain-droop.txt source "issue 20 (the headers are sized from an estimated current); mission (every figure checked by a second simulation)"}
-  block.gcd     {what "ORFS gcd with retention flip-flops, routed and signed off" kind file path reports/domain-gcd.txt source "issue 22"}
+  block.gcd     {what "ORFS gcd with retention flip-flops, routed and signed off" kind grep path reports/domain-gcd.txt match {^verdict pass$} source "issue 22"}
+  fixture.c432  {what "the shared c432 fixture drives its outputs: it writes assign PA = out223 (yosys takes the two names as one net, a simulator leaves out223 undriven), so the gate-level simulation reads c432 as yosys does" kind grep path tests/fixtures/iscas85/c432.v match {assign\s+out223\s*=} source "issue 22 (found by the gate-level simulation; the fixture is shared, copied by make refs)"}
   block.gcdsleep {what "gcd power-cycled after extraction (save, headers off, KAPWR low, restore)" kind file path reports/domain-gcd-sleep.txt source "issue 26"}
   block.standbykapwr {what "block standby current against KAPWR, table" kind file path reports/block-standby-kapwr.txt source "brief (release 3); issue 27"}
   plot.standbykapwr {what "block standby current against KAPWR, plot beside the first reference's trend" kind make target standby-png source "brief (release 3); issue 27"}
@@ -106,7 +107,7 @@ set inventory {
   report.xcheck {what "second simulation of every Liberty entry type (reports/xcheck.txt)" kind file path reports/xcheck.txt source "issue 24"}
   report.gates  {what "every gate at its edge (reports/gates.txt)" kind file path reports/gates.txt source "issue 25"}
   report.cost   {what "CI cost by area, from a clean clone" kind grep path reports/ci-times.txt match {^area } source "issue 19"}
-  cell.tapfit   {what "every row cell fits between the domain flow's taps (ORFS sky130hs tapcell -distance 14 puts them 27.84 um apart in a row; srdfrtp_1 is 29.28 um wide)" kind grep path reports/abutment.txt match {^tap fit: every cell} source "issue 41 (found by its check); issue 22"}
+  cell.tapfit   {what "every row cell fits between the domain flow's taps, next to kit cells, clean in both decks (make domain widens its tap pitch for a wide flip-flop: srdfrtp_1 is 29.28 um wide)" kind grep path reports/tapfit.txt match {^tap fit: every cell} source "issue 41 (found by its check); issue 22"}
   report.abutment {what "every row cell beside every kit hs cell edge, both sides, N and MX, both decks" kind file path reports/abutment.txt source "issue 41"}
   report.extraction {what "klayout-pex beside Magic on every library cell, net by net" kind file path reports/extraction.txt source "issue 37"}
   report.pex    {what "every cell's RC netlist: each capacitance once, against the C-only extraction" kind grep path reports/pex.txt match {^cells \d+, verdicts as expected \d+, not 0$} source "issue 42"}

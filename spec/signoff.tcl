@@ -38,7 +38,8 @@
 #           max_core_um the largest core side; max_gates the largest
 #           design (yosys generic gates, before mapping); core_margin_x/y
 #           the die margin around the core (um); col_offset_sites and
-#           col_pitch_sites the tap columns (sites)
+#           col_pitch_sites the tap columns (sites), lu_um the latch-up
+#           distance a slot between taps is held to
 # pex       the RC netlists' capacitance gate (::icary::pex::check, run on
 #           every extraction and by make pexcheck): every net's capacitance
 #           to the others, and every pair of nets' coupling, within
@@ -110,6 +111,7 @@ set signoff {
     activity 0.2
     drop_fraction 0.05
     drop_corner tt_025C_1v80
+    sta_corners {tt_025C_1v80 tt_100C_1v80}
     wire_cap 0.004
     util 45
     util_min 10
@@ -122,10 +124,12 @@ set signoff {
     core_margin_y 6.66
     col_offset_sites 10
     col_pitch_sites 40
+    lu_um 15.0
     sources {
       activity         "ours: 0.2 toggles per input per period, twice ORFS's default 0.1 (conservative for the switching current)"
       drop_fraction    "issue 20: a virtual-VPWR drop of 5 % of VDD at tt"
       drop_corner      "issue 20 (tt)"
+      sta_corners      "issue 22: the corners where both the kit's hs Liberty and ours exist (tt 25 C and 100 C); the first is the block's sta_corner"
       wire_cap         "ours: 4 fF of wire per load pin of a control net, above the c432 block's three control nets (SPEF of make block at cb63c2f: 13.3 fF over 14 loads, 9.1 over 3, 12.8 over 4: 0.9-3.2 fF a load)"
       util             "ours: 45 % of the core for the design's kit cells, below place_density 0.60 with room for ORFS's buffers"
       util_min         "ours: below 10 % the die is mostly empty rows"
@@ -137,7 +141,8 @@ set signoff {
       core_margin_x    "block/config.mk (issue 4): 11 sites each side for the pins"
       core_margin_y    "block/config.mk (issue 4): 2 rows each side"
       col_offset_sites "block/config.mk (issue 4)"
-      col_pitch_sites  "block/config.mk (issue 4): 19.2 um, within the LU.2 tap distance"
+      col_pitch_sites  "block/config.mk (issue 4): 19.2 um, within the LU.2 tap distance; wider where a retention flip-flop needs it"
+      lu_um            "kit: sky130A.tech (Magic) LU.2 and LU.3, diffusion to tap < 15.0 um; a slot between taps stays under twice it"
     }
   }
   pex {

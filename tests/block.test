@@ -1,5 +1,6 @@
 # block.test -- the routed domains of make domain (block/, mk/domain.mk):
-# c432 (the block) and addcmp32 in header-gated domains on sky130hs rows.
+# c432 (the block), addcmp32 and gcd (with our retention flip-flops) in
+# header-gated domains on sky130hs rows.
 # Each check is shown on each design and on a damaged copy it must reject
 # (written by the same checker with -expect fail; see
 # scripts/block_check.tcl).
@@ -10,7 +11,7 @@ source [file join [file dirname [file normalize [info script]]] lib testlib.tcl]
 namespace eval ::bt {
   variable lib sky130_icary_sc_hsr
   # the designs make test routes through make domain (mk/domain.mk)
-  variable designs {Circuit432 addcmp32}
+  variable designs {Circuit432 addcmp32 gcd}
   variable BB [file join $::t::B domain Circuit432]
 }
 set ::bt::made [expr {![catch {::t::need reports/block.txt reports/block-standby.txt \

@@ -183,6 +183,66 @@ test domain-6.1 {params: PERIOD and UTIL just outside the spec's range refused, 
        [lindex [err { ::icary::domain::params [dict merge $base [list PERIOD 5 UTIL [expr {[dict get $d util_min] - 0.01}]]] }] 0]
 } -result [list 1 [dict get $::dt::S domain period_min] 1 [dict get $::dt::S domain util_max] [dict get $::dt::S block period] 1]
 
+# ------------------------------------------------------------------ sequential designs (issue 22)
+test domain-10.1 {seqclass: the yosys flip-flops we map, and each kind we refuse, named} -body {
+  lmap t {$_DFF_P_ $_DFFE_PN_ $_SDFF_PP1_ $_SDFFE_PN0P_ $_DFF_PN0_ $_DFF_PP0_ $_DFFE_PN0P_ $_AND_ $_DFF_N_ $_DFF_PP1_ $_DFFSR_PPP_ $_ALDFF_PP_ $_DLATCH_N_ $_SR_PP_} {
+    if {[catch {::icary::domain::seqclass $t} m]} { set m "refused: [lindex [split $m (] 0]" }
+    string trim $m
+  }
+} -result {dff dff dff dff dffr dffr dffr {} {refused: a negative-edge flip-flop} {refused: a flip-flop with an asynchronous set} {refused: a flip-flop with asynchronous set and reset} {refused: a flip-flop with an asynchronous load} {refused: a latch} {refused: a latch}}
+set ::dt::net {module m(clk, d, q);
+  input clk;
+  input [1:0] d;
+  output [1:0] q;
+  sky130_fd_sc_hs__dfxtp_1 \q_reg[0]$_DFF_P_  (
+    .CLK(clk),
+    .D(d[0]),
+    .Q(q[0])
+  );
+  sky130_fd_sc_hs__dfrtp_1 _7_ (
+    .CLK(clk),
+    .D(d[1]),
+    .RESET_B(d[0]),
+    .Q(q[1])
+  );
+  sky130_fd_sc_hs__inv_1 _8_ (
+    .A(d[0]),
+    .Y(q[0])
+  );
+endmodule
+}
+set ::dt::seq {sky130_fd_sc_hs__dfxtp_1 sky130_fd_sc_hs__dfrtp_1 sky130_fd_sc_hs__dfstp_1}
+test domain-10.2 {flops: each kit flip-flop with our cell for it (default and lfb); a kit sequential cell we do not map is an error naming it} -body {
+  list [::icary::domain::flops $::dt::net $::dt::seq default] [lmap f [::icary::domain::flops $::dt::net $::dt::seq lfb] {lindex $f 2}] \
+       [err { ::icary::domain::flops [string map {dfrtp_1 dfstp_1} $::dt::net] $::dt::seq default }]
+} -result {{{{\q_reg[0]$_DFF_P_} sky130_fd_sc_hs__dfxtp_1 sky130_icary_sc_hsr__srdfxtp_1} {_7_ sky130_fd_sc_hs__dfrtp_1 sky130_icary_sc_hsr__srdfrtp_1}} {sky130_icary_sc_hsr__srlfdfxtp_1 sky130_icary_sc_hsr__srdfrtp_1} {1 {make domain: sky130_fd_sc_hs__dfstp_1 (instance _7_) is a kit sequential cell no retention flip-flop of ours replaces (we map: dfxtp, dfrtp)}}}
+test domain-10.3 {swap: our cells in place, SLEEP_B on its group's bit of a new port, the rest untouched; yosys reads it} -body {
+  set f [::icary::domain::flops $::dt::net $::dt::seq default]
+  set t [::icary::domain::swap $::dt::net m $f [dict create {\q_reg[0]$_DFF_P_} 1 _7_ 0] 2]
+  set v [file join $::dt::tmp swap.v]
+  ::icary::writefile $v $t
+  set bb [file join $::dt::tmp swapbb.v]
+  ::icary::writefile $bb "(* blackbox *) module sky130_icary_sc_hsr__srdfxtp_1 (input CLK, input D, input SLEEP_B, output Q); endmodule\n(* blackbox *) module sky130_icary_sc_hsr__srdfrtp_1 (input CLK, input D, input RESET_B, input SLEEP_B, output Q); endmodule\n(* blackbox *) module sky130_fd_sc_hs__inv_1 (input A, output Y); endmodule\n"
+  exec yosys -q -p "read_verilog $bb $v; hierarchy -check -top m"
+  list [regexp -all {sky130_fd_sc_hs__df} $t] [regexp {module m\(icary_ret_b, clk, d, q\);\s+input \[1:0\] icary_ret_b;} $t] \
+       [regexp {srdfxtp_1 \\q_reg\[0\]\$_DFF_P_  \([^;]*\.SLEEP_B\(icary_ret_b\[1\]\)\s*\);} $t] \
+       [regexp {srdfrtp_1 _7_ \([^;]*\.RESET_B\(d\[0\]\),[^;]*\.SLEEP_B\(icary_ret_b\[0\]\)} $t] [regexp {inv_1 _8_} $t]
+} -result {0 1 1 1 1}
+test domain-10.4 {colpitch: the spec's pitch for narrow cells; srdfrtp_1 (29.28 um) 62 sites; a slot whose middle is 15.12 um from the taps refused, 14.88 um accepted} -body {
+  set d [dict get $::dt::S domain]
+  list [::icary::domain::colpitch {3.84 8.16} 0.48 0.48 [dict get $d col_pitch_sites] [dict get $d lu_um]] \
+       [::icary::domain::colpitch {23.52 29.28} 0.48 0.48 [dict get $d col_pitch_sites] [dict get $d lu_um]] \
+       [lindex [err { ::icary::domain::colpitch {30.0} 0.48 0.48 40 15.0 }] 0] \
+       [::icary::domain::colpitch {29.76} 0.48 0.48 40 15.0]
+} -result {40 62 1 63}
+test domain-10.5 {plan: the locked cells need slots (one 23.52 um flop a 23.52 um slot), rows follow} -body {
+  set p [dict merge $::dt::plan0 {area 100 fixed 0 pitch 50}]
+  set a [::icary::domain::plan [dict merge $p [list locked [lrepeat 35 23.52]]]]
+  set b [::icary::domain::plan [dict merge $p [list locked [lrepeat 35 10.0]]]]
+  list [dict get $a slots_needed] [expr {[dict get $a rows] * ([dict get $a columns] - 1) >= 35}] [dict get $b slots_needed] \
+       [lindex [err { ::icary::domain::plan [dict merge $p {locked 30.0}] }] 1]
+} -result {35 1 18 {make domain: a locked cell 30.00 um wide does not fit a 23.52 um slot between taps 50 sites apart}}
+
 # ------------------------------------------------------------------ the command, bad input
 # make domain into a scratch build folder, an earlier run's summary planted
 # first: the command must fail naming the problem and leave no summary and
@@ -209,12 +269,24 @@ test domain-7.1 {bad input: a Verilog file that is missing} -body {
 test domain-7.2 {bad input: a TOP that is no module of the files} -body {
   bad nosuch VERILOG=$::dt::good
 } -result {1 0 0 {make domain: TOP=nosuch is not a module of VERILOG; its modules: addcmp32}}
-test domain-7.3 {bad input: a design with flip-flops (until issue 22)} -body {
-  bad counter4 VERILOG=$::dt::bad/counter.v
-} -match glob -result {1 0 0 {make domain: counter4 has 1 flip-flop, latch or memory cell(s) (1 $dff; *combinational designs only; sequential designs * issue 22, not built yet}}
-test domain-7.4 {bad input: a design with a latch} -body {
-  bad latch1 VERILOG=$::dt::bad/latch.v
-} -match glob -result {1 0 0 {make domain: latch1 has 1 flip-flop, latch or memory cell(s) (1 $dlatch; *}}
+test domain-7.3 {bad input: a design with flip-flops and no CLOCK; a CLOCK that is no one-bit input} -body {
+  list [bad counter4 VERILOG=$::dt::bad/counter.v] [bad counter4 VERILOG=$::dt::bad/counter.v CLOCK=clock] \
+       [bad counter4 VERILOG=$::dt::bad/counter.v CLOCK=q]
+} -match glob -result {{1 0 0 {make domain: counter4 has 4 flip-flops: give its clock port, CLOCK=<port> (with PERIOD)}} {1 0 0 {make domain: CLOCK=clock is not a one-bit input of counter4 (its inputs: clk rst)}} {1 0 0 {make domain: CLOCK=q is not a one-bit input of counter4*}}}
+test domain-7.4 {bad input: a latch, a negative-edge flip-flop, an asynchronous set: refused naming the type and an instance} -body {
+  list [bad latch1 VERILOG=$::dt::bad/latch.v CLOCK=en] [bad negedge1 VERILOG=$::dt::bad/negedge.v CLOCK=clk] \
+       [bad aset1 VERILOG=$::dt::bad/aset.v CLOCK=clk]
+} -match glob -result {{1 0 0 {make domain: latch1 has a latch ($_DLATCH_P_), instance q_reg: *}} {1 0 0 {make domain: negedge1 has a negative-edge flip-flop ($_DFF_N_), instance q_reg: *}} {1 0 0 {make domain: aset1 has a flip-flop with an asynchronous set ($_DFF_PN1_), instance q_reg: *}}}
+test domain-7.4b {the flip-flops make domain maps pass the check: plain, enable, synchronous and asynchronous reset; RETENTION outside its values is refused} -body {
+  set v [file join $::dt::tmp ok.v]
+  ::icary::writefile $v "module okff (input clk, input rst_n, input en, input s, input d, output reg q1, output reg q2, output reg q3, output reg q4);\n  always @(posedge clk) q1 <= d;\n  always @(posedge clk or negedge rst_n) if (!rst_n) q2 <= 0; else q2 <= d;\n  always @(posedge clk) if (en) q3 <= d;\n  always @(posedge clk) if (s) q4 <= 1; else q4 <= d;\nendmodule\n"
+  set o [file join $::dt::tmp okff]
+  set rc [catch {exec tclsh [file join $::t::root scripts domain.tcl] check $o $v okff "" "" "" clk "" 2>@1} m]
+  set d [::icary::readfile [file join $o design.txt]]
+  list $rc [regexp -line {^flops 4$} $d] [regexp -line {^flops_dffr 1$} $d] [regexp -line {^dont_use .*sky130_fd_sc_hs__edfxtp_1} $d] \
+       [regexp -line {^dont_use .*sky130_fd_sc_hs__dfxtp_1} $d] \
+       [lindex [bad okff VERILOG=$v CLOCK=clk RETENTION=fast] 3]
+} -result {0 1 1 1 0 {make domain: parameter RETENTION="fast" is not one of: default, lfb}}
 test domain-7.5 {bad input: a design too large (64 x 64 multiplier) against the spec's max_gates} -body {
   bad mul64 VERILOG=$::dt::bad/mul64.v
 } -match glob -result [list 1 0 0 "make domain: mul64 is too large: * generic gates *, the largest design allowed has [dict get $::dt::S domain max_gates] (spec/signoff.tcl domain max_gates)"]
@@ -227,7 +299,7 @@ test domain-7.7 {bad input: no TOP, or a PERIOD outside the spec's range} -body 
 } -match glob -result {1 {make domain: TOP is not set*} {1 0 0 {make domain: parameter PERIOD=0.4 is below the minimum 0.5; allowed 0.5..100}}}
 
 # ------------------------------------------------------------------ the designs make test routes
-set ::dt::designs {Circuit432 addcmp32}
+set ::dt::designs {Circuit432 addcmp32 gcd}
 set ::dt::made [expr {![catch {::t::need {*}[lmap d $::dt::designs {string cat reports/domain- $d .txt}] \
     {*}[lmap d $::dt::designs {string cat build/domain/ $d /summary.txt}]} ::dt::why]}]
 if {!$::dt::made} { puts "domain.test: making the domains failed: $::dt::why" }
@@ -260,8 +332,11 @@ foreach d $::dt::designs {
   } -result {0 -1 1 1}
   test domain-8.3.$d "$d: every damaged copy failed as expected" -constraints made -body {
     set r [sum $d]
-    lsort [lmap k [dict keys $r] { expr {[string match fault_* $k] ? "$k [dict get $r $k]" : [continue]} }]
-  } -result {{fault_drc-klayout fail (expected fail)} {fault_drc-magic fail (expected fail)} {fault_layers fail (expected fail)} {fault_lvs-hdr fail (expected fail)} {fault_lvs-swap fail (expected fail)} {fault_sta fail (expected fail)} {fault_standby fail (expected fail)}}
+    set f [lmap k [dict keys $r] { expr {[string match fault_* $k] ? $k : [continue]} }]
+    set want {fault_drc-klayout fault_drc-magic fault_glsim fault_kitflops fault_layers fault_lvs-hdr fault_lvs-swap fault_sta fault_standby}
+    if {[dict get $r clock] ne ""} { lappend want fault_lvs-retvpwr }
+    list [expr {[lsort $f] eq [lsort $want]}] [lsort -unique [lmap k $f { dict get $r $k }]]
+  } -result {1 {{fail (expected fail)}}}
 }
 test domain-8.4 {the headers follow the design: addcmp32 draws more current than c432 and gets more header width (both orders)} -constraints made -body {
   set a [sum Circuit432]; set b [sum addcmp32]
@@ -270,12 +345,12 @@ test domain-8.4 {the headers follow the design: addcmp32 draws more current than
        [expr {[dict get $a header_w_placed_um] < [dict get $b header_w_placed_um]}] \
        [expr {[dict get $b routed_rows] > [dict get $a routed_rows]}]
 } -result {1 1 1 1}
-test domain-8.5 {the sizing holds: placed width covers the need, the placed drop is within the target, at both designs} -constraints made -body {
+test domain-8.5 {the sizing holds: placed width covers the need, the placed drop is within the target, at every design} -constraints made -body {
   lmap d $::dt::designs {
     set r [sum $d]
     expr {[dict get $r header_w_placed_um] >= [dict get $r sizing_w_needed_um] && [dict get $r sizing_drop_placed_V] <= [dict get $r sizing_drop_target_V]}
   }
-} -result {1 1}
+} -result {1 1 1}
 
 # ------------------------------------------------------------------ the summary and gate refuse what they cannot read
 proc ::dt::gate {text} {

@@ -72,9 +72,9 @@ test unmet-2.1 {side max: ret_balance of srlfdfxtp_1 (5 mV) against 5 (met) and 
   list [lsearch -all -inline -index 0 [::um::figs $a] ret_balance] [lsearch -all -inline -index 0 [::um::figs $b] ret_balance]
 } -result {{} {{ret_balance srlfdfxtp_1}}}
 
-test unmet-2.2 {side min: block_standby (99.80 %) against 99.80 (met: the row leaves) and 99.81 (a row)} -body {
-  set a [::icary::unmet::compute -targets [::um::target block_standby limit 99.80]]
-  set b [::icary::unmet::compute -targets [::um::target block_standby limit 99.81]]
+test unmet-2.2 {side min: block_standby (99.83 %) against 99.83 (met: the row leaves) and 99.84 (a row)} -body {
+  set a [::icary::unmet::compute -targets [::um::target block_standby limit 99.83]]
+  set b [::icary::unmet::compute -targets [::um::target block_standby limit 99.84]]
   list [lsearch -all -inline -index 0 [::um::figs $a] block_standby] [lsearch -all -inline -index 0 [::um::figs $b] block_standby] \
        [lsearch -all -inline -index 0 [::um::figs $::um::base] block_standby]
 } -result {{} {{block_standby tt_025C_1v80}} {{block_standby tt_025C_1v80}}}
@@ -113,10 +113,10 @@ test unmet-3.1 {a cell removed from a copy of cells/cells.tcl appears as not bui
 
 test unmet-3.2 {an item whose file exists is built; a probe of a missing one names it} -body {
   set f [::um::damaged spec/inventory.tcl "kind file path reports/xcheck.txt" "kind file path reports/retention.txt" \
-      "kind file path reports/domain-gcd.txt" "kind file path reports/nokit.txt"]
+      "kind file path reports/domain-gcd-sleep.txt" "kind file path reports/nokit.txt"]
   set r [::icary::unmet::compute -inventory $f]
-  list [expr {"report.xcheck" in [::um::items $r]}] [lsearch -inline -index 0 [dict get $r items] block.gcd]
-} -result {0 {block.gcd {ORFS gcd with retention flip-flops, routed and signed off} {no reports/nokit.txt} {issue 22}}}
+  list [expr {"report.xcheck" in [::um::items $r]}] [lsearch -inline -index 0 [dict get $r items] block.gcdsleep]
+} -result {0 {block.gcdsleep {gcd power-cycled after extraction (save, headers off, KAPWR low, restore)} {no reports/nokit.txt} {issue 26}}}
 
 test unmet-3.3 {the fault probe reads reports/mutants.txt: a damage caught is built, one not there is not} -body {
   list [::icary::unmet::probe::k_fault {match {inputs D and CLK swapped}}] [::icary::unmet::probe::k_fault {match {nokit cell swapped}}]
@@ -136,7 +136,7 @@ test unmet-4.2 {an unreadable report (no table the reader knows) is an error nam
 test unmet-4.3 {a number the reader cannot read is an error, not a row} -body {
   set src [::icary::readfile [file join $::t::root reports block-standby.txt]]
   set bad [file join $::um::tmp standby.txt]
-  ::icary::writefile $bad [regsub {(tt_025C_1v80 +\S+ +\S+ +\S+ +\S+ +)99\.8 } $src {\1n/a }]
+  ::icary::writefile $bad [regsub {(tt_025C_1v80 +\S+ +\S+ +\S+ +\S+ +)99\.83 } $src {\1n/a }]
   ::um::err { ::icary::unmet::compute -targets [::um::damaged spec/targets.tcl "path reports/block-standby.txt" "path [file join $::um::tmp standby.txt]"] }
 } -result {1 {unmet: *: reduct_% at tt_025C_1v80 "n/a" is not a number}} -match glob
 

@@ -42,7 +42,8 @@ proc ::icary::domain::spec {} {
 proc ::icary::domain::params {given} {
   set s [spec]
   set d [dict get $s domain]
-  foreach k {PERIOD UTIL} def [list [dict get $s block period] [dict get $d util]] {
+  variable flopmap
+  foreach k {PERIOD UTIL RETENTION} def [list [dict get $s block period] [dict get $d util] default] {
     if {[dict exists $given $k] && [string trim [dict get $given $k]] eq ""} { dict set given $k $def }
   }
   set p [::icary::checkparams "make domain" [dict create \
@@ -50,7 +51,12 @@ proc ::icary::domain::params {given} {
       TOP     {type name required 1 desc "the design's top module"} \
       PERIOD  [dict create type double default [dict get $s block period] min [dict get $d period_min] max [dict get $d period_max] desc "clock period, ns"] \
       CLAMP1  {type list default {} desc "outputs clamped to 1 in standby"} \
+      CLOCK   {type list default {} desc "the clock port of a design with flip-flops"} \
+      RETENTION [dict create type enum values [dict keys $flopmap] default default desc "the retention flip-flops"] \
       UTIL    [dict create type double default [dict get $d util] min [dict get $d util_min] max [dict get $d util_max] desc "core utilisation, %"]] $given]
+  if {[llength [dict get $p CLOCK]] > 1} {
+    ::icary::fail {DOMAIN CLOCK} "make domain: CLOCK=\"[dict get $p CLOCK]\" names more than one port; give the one clock port"
+  }
   if {![llength [dict get $p VERILOG]]} {
     ::icary::fail {DOMAIN VERILOG} "make domain: VERILOG is empty; give the design's Verilog files (VERILOG=\"a.v b.v\")"
   }
@@ -180,6 +186,8 @@ proc ::icary::domain::plan {p} {
     max    {type double required 1 min 1 desc "largest core side, um"}
     mx     {type double required 1 min 0 desc "die margin left and right, um"}
     my     {type double required 1 min 0 desc "die margin top and bottom, um"}
+    tapw   {type double default 0.48 min 0 desc "tap width, um"}
+    locked {type list default {} desc "widths of the locked cells, um"}
   } $p]
   dict with p {}
   set need [expr {$area * 100.0 / $util + $fixed}]
@@ -187,9 +195,23 @@ proc ::icary::domain::plan {p} {
   # columns: width = offset + (k-1) pitch + 2 offset sites
   set k 1
   while {abs(($offset * 3 + $k * $pitch) * $site - $side) < abs(($offset * 3 + ($k - 1) * $pitch) * $site - $side)} { incr k }
+  # the locked cells go into the slots between taps (first fit, widest
+  # first): at least as many full slots as they fill
+  set cap [expr {$pitch * $site - $tapw}]
+  set bins {}
+  foreach x [lsort -real -decreasing $locked] {
+    if {$x > $cap + 1e-9} {
+      ::icary::fail {DOMAIN SLOT} [format "make domain: a locked cell %.2f um wide does not fit a %.2f um slot between taps %d sites apart" $x $cap $pitch]
+    }
+    set i 0
+    foreach b $bins { if {$b + $x <= $cap + 1e-9} break; incr i }
+    if {$i < [llength $bins]} { lset bins $i [expr {[lindex $bins $i] + $x}] } else { lappend bins $x }
+  }
+  if {[llength $bins] && $k < 2} { set k 2 }
   set sites [expr {$offset * 3 + ($k - 1) * $pitch}]
   set w [expr {$sites * $site}]
   set rows [expr {max(2, int(ceil($need / ($w * $row) - 1e-9)))}]
+  if {[llength $bins]} { set rows [expr {max($rows, int(ceil([llength $bins] / double($k - 1))))}] }
   set h [expr {$rows * $row}]
   if {$w > $max + 1e-9 || $h > $max + 1e-9} {
     ::icary::fail {DOMAIN TOOLARGE} [format "make domain: the design is too large: its core needs %.0f um2 (%.0f um2 of cells at %g %% and %.0f um2 of locked cells), %.1f x %.1f um; the largest core side allowed is %g um (spec/signoff.tcl domain max_core_um)" $need $area $util $fixed $w $h $max]
@@ -198,7 +220,7 @@ proc ::icary::domain::plan {p} {
   set dw [format %.2f [expr {$w + 2 * $mx}]]; set dh [format %.2f [expr {$h + 2 * $my}]]
   return [dict create rows $rows sites $sites columns $k core [list $cw $ch] die [list $dw $dh] \
       core_area [format "%.2f %.2f %.2f %.2f" $mx $my [expr {$mx + $w}] [expr {$my + $h}]] \
-      die_area "0 0 $dw $dh" need $need]
+      die_area "0 0 $dw $dh" need $need slots_needed [llength $bins]]
 }
 
 # tree --  the always-on buffers driving one control net from a block port:
@@ -356,8 +378,10 @@ proc ::icary::domain::instances {p} {
 # wrapper --  the Verilog of the domain: the design (instance u_dom) with
 # its outputs through the clamps, the headers and always-on buffers, all
 # (* keep *) (yosys would drop the headers: they have no output).
-#   name, top, ports, inst (::icary::domain::instances)
-proc ::icary::domain::wrapper {name top ports inst} {
+#   name, top, ports, inst (::icary::domain::instances); retnets: the nets
+#   of the retention flip-flops' SLEEP_B groups (bit 0 first), the port
+#   ret_b driving them
+proc ::icary::domain::wrapper {name top ports inst {retnets {}}} {
   set L {}
   lappend L "// $name -- $top in a header-gated domain (make domain, scripts/domain.tcl)."
   lappend L "// Generated; the design's outputs go through our clamps (u_iso*), the"
@@ -370,6 +394,7 @@ proc ::icary::domain::wrapper {name top ports inst} {
     lappend decl [expr {$msb == 0 && $lsb == 0 ? "  $dir $n" : "  $dir \[$msb:$lsb\] $n"}]
   }
   lappend decl "  input sleep" "  input sleep_b"
+  if {[llength $retnets]} { lappend decl "  input ret_b" }
   lappend L [join $decl ",\n"]
   lappend L ");"
   # the design's outputs before the clamps, the control nets
@@ -394,6 +419,8 @@ proc ::icary::domain::wrapper {name top ports inst} {
       lappend conn ".$n\(\{[join [lmap b $bb {string cat d_ [_id $b]}] {, }]\}\)"
     }
   }
+  # the retention flip-flops' SLEEP_B groups (::icary::domain::swap), bit 0 first
+  if {[llength $retnets]} { lappend conn ".icary_ret_b\(\{[join [lreverse $retnets] {, }]\}\)" }
   lappend L "  $top u_dom ([join $conn {, }]);"
   foreach n [lsort -dictionary [dict keys $inst]] {
     set d [dict get $inst $n]
@@ -407,8 +434,9 @@ proc ::icary::domain::wrapper {name top ports inst} {
 # keepsdc --  the nets kept whole (no buffer may go on them: a kit buffer
 # sits on the virtual VPWR and loses power in standby): the ports sleep and
 # sleep_b, every control net, every clamped output
-proc ::icary::domain::keepsdc {ports inst} {
+proc ::icary::domain::keepsdc {ports inst {ret 0}} {
   set nets {sleep sleep_b}
+  if {$ret} { lappend nets ret_b }
   dict for {n d} $inst {
     foreach {pin net} [dict get $d pins] {
       if {$pin in {SLEEP SLEEP_B X}} { lappend nets $net }
@@ -417,4 +445,122 @@ proc ::icary::domain::keepsdc {ports inst} {
   set L [list "# nets kept whole (scripts/domain.tcl, ::icary::domain::keepsdc)"]
   foreach n [lsort -dictionary -unique $nets] { lappend L "set_dont_touch \[get_nets {$n}\]" }
   return [join $L \n]\n
+}
+
+# ---------------------------------------------------------------- sequential designs
+# The kit flip-flops synthesis may leave (every other kit sequential cell is
+# dont_use in a retention domain) and the retention flip-flop of ours each
+# becomes, by RETENTION (default, lfb).  The pins they share keep their nets;
+# SLEEP_B is added.
+namespace eval ::icary::domain {
+  variable flopmap {
+    default {dfxtp srdfxtp_1 dfrtp srdfrtp_1}
+    lfb     {dfxtp srlfdfxtp_1 dfrtp srdfrtp_1}
+  }
+}
+
+# seqclass --  what a yosys gate-level cell type (after techmap) is in a
+# retention domain: "" (not sequential), dff (a D flip-flop, maybe with an
+# enable or a synchronous reset or set: both become logic before it), dffr
+# (asynchronous reset to 0), or an error naming what no cell of ours does
+proc ::icary::domain::seqclass {type} {
+  switch -regexp -- $type {
+    {^\$_DFF_P_$} - {^\$_DFFE_P[NP]_$} - {^\$_SDFFC?E?_P[NP][01][NP]?_$} { return dff }
+    {^\$_DFF_P[NP]0_$} - {^\$_DFFE_P[NP]0[NP]_$} { return dffr }
+    {^\$_(S?DFFC?E?|DFFSRE?|ALDFFE?)_N} { error "a negative-edge flip-flop ($type)" }
+    {^\$_DFFE?_P[NP]1} { error "a flip-flop with an asynchronous set ($type)" }
+    {^\$_DFFSRE?_} { error "a flip-flop with asynchronous set and reset ($type)" }
+    {^\$_ALDFFE?_} { error "a flip-flop with an asynchronous load ($type)" }
+    {^\$_(DLATCH|DLATCHSR|SR)_} { error "a latch ($type)" }
+    {^\$_?mem} { error "a memory ($type)" }
+    {^\$_.*(DFF|FF|LATCH)} { error "a sequential cell of a kind no cell of ours maps ($type)" }
+  }
+  return ""
+}
+
+# flops --  the kit sequential cells of a gate-level netlist: {{inst kitcell
+# ours} ...} by the map of RETENTION; a kit sequential cell the map does not
+# hold is an error naming its type and instance
+#   text   the netlist; seqcells: the kit's sequential cell names (Liberty)
+proc ::icary::domain::flops {text seqcells retention} {
+  variable flopmap
+  variable lib
+  if {![dict exists $flopmap $retention]} {
+    ::icary::fail [list DOMAIN RETENTION $retention] "make domain: RETENTION=$retention is not one of: [join [dict keys $flopmap] {, }]"
+  }
+  set map [dict get $flopmap $retention]
+  set out {}
+  foreach {- cell inst} [regexp -all -inline -line {^\s*(sky130_fd_sc_hs__\w+)\s+(\S+)\s*\($} $text] {
+    if {$cell ni $seqcells} continue
+    if {![regexp {^sky130_fd_sc_hs__([a-z]+)_\d+$} $cell -> base] || ![dict exists $map $base]} {
+      ::icary::fail [list DOMAIN FLOP $cell] "make domain: $cell (instance $inst) is a kit sequential cell no retention flip-flop of ours replaces (we map: [join [dict keys $map] {, }])"
+    }
+    lappend out [list $inst $cell ${lib}__[dict get $map $base]]
+  }
+  return $out
+}
+
+# swap --  the netlist with each flop of flops (::icary::domain::flops) made
+# ours, its SLEEP_B on bit g of a new input port icary_ret_b of top, where
+# g is the flop's group in groups {inst g ...}; n the port's width
+proc ::icary::domain::swap {text top flops groups n} {
+  if {![regexp -indices "module\\s+[string map {\\ \\\\} $top]\\s*\\(\[^;\]*\\);" $text hdr]} {
+    ::icary::fail [list DOMAIN NETLIST $top] "domain: no module $top header in the netlist"
+  }
+  foreach f $flops {
+    lassign $f inst kit ours
+    # the statement "<kit> <inst> (" ... ");" (inst may be an escaped name)
+    set k -1
+    set from 0
+    while {[set k [string first "$kit $inst" $text $from]] >= 0} {
+      set after [string index $text [expr {$k + [string length "$kit $inst"]}]]
+      if {[string is space $after] || $after eq "("} break
+      set from [expr {$k + 1}]
+    }
+    if {$k < 0} { ::icary::fail [list DOMAIN NETLIST $inst] "domain: flop $inst ($kit) not found in the netlist" }
+    if {![dict exists $groups $inst]} { ::icary::fail [list DOMAIN GROUP $inst] "domain: flop $inst has no SLEEP_B group" }
+    set e [string first ");" $text $k]
+    set stmt [string range $text $k $e]
+    set new [string trimright [string map [list $kit $ours] [string range $stmt 0 end-2]]]
+    append new ",\n    .SLEEP_B(icary_ret_b\[[dict get $groups $inst]\])\n  );"
+    set text [string replace $text $k [expr {$e + 1}] $new]
+  }
+  # the port, after the header
+  regexp -indices "module\\s+[string map {\\ \\\\} $top]\\s*\\(\[^;\]*\\);" $text hdr
+  set h [string range $text {*}$hdr]
+  set h2 [regsub {\(} $h "(icary_ret_b, "]
+  append h2 "\n  input \[[expr {$n - 1}]:0\] icary_ret_b;\n  wire \[[expr {$n - 1}]:0\] icary_ret_b;"
+  return [string replace $text {*}$hdr $h2]
+}
+
+# colpitch --  the tap column pitch (sites) of a domain: the spec's, or
+# wider where a locked cell of ours (a retention flip-flop) does not fit a
+# slot beside its tap; a slot wider than twice the latch-up distance (a
+# cell in its middle farther than lu from both taps) is an error
+proc ::icary::domain::colpitch {widths site tapw min lu} {
+  set w 0.0
+  foreach x $widths { set w [expr {max($w, $x)}] }
+  set p [expr {max($min, int(ceil(($w + $tapw) / $site - 1e-9)))}]
+  set slot [expr {$p * $site - $tapw}]
+  if {$slot / 2.0 >= $lu} {
+    ::icary::fail {DOMAIN PITCH} [format "make domain: a cell %.2f um wide needs tap columns %d sites (%.2f um) apart: a cell in the middle of a slot would be %.2f um from a tap, not below the latch-up distance %g um (spec/signoff.tcl domain lu_um)" $w $p [expr {$p * $site}] [expr {$slot / 2.0}] $lu]
+  }
+  return $p
+}
+
+# seqcells --  the sequential cells of a Liberty text (a cell with an ff,
+# latch or statetable group), in the file's order
+proc ::icary::domain::seqcells {text} {
+  set starts {}
+  foreach {a b} [regexp -all -inline -indices {\n\s*cell \("?([A-Za-z0-9_]+)"?\)} $text] {
+    lappend starts [list [lindex $a 0] [string range $text {*}$b]]
+  }
+  set seq {}
+  for {set i 0} {$i < [llength $starts]} {incr i} {
+    lassign [lindex $starts $i] s name
+    set e [expr {$i + 1 < [llength $starts] ? [lindex $starts $i+1 0] : [string length $text]}]
+    if {[regexp {\n\s*(ff|latch|statetable)\s*\(} [string range $text $s $e]]} { lappend seq $name }
+  }
+  if {![llength $starts]} { ::icary::fail {DOMAIN LIBERTY} "domain: no cell in the Liberty text" }
+  return $seq
 }

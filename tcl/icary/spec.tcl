@@ -198,11 +198,15 @@ proc ::icary::spec::signoff {{file ""}} {
   }
   if {![dict exists $s domain]} { _bad $file signoff "missing domain" }
   foreach f {activity drop_fraction wire_cap util util_min util_max period_min period_max max_core_um
-             max_gates core_margin_x core_margin_y col_offset_sites col_pitch_sites} {
+             max_gates core_margin_x core_margin_y col_offset_sites col_pitch_sites lu_um} {
     if {![dict exists [dict get $s domain] $f]} { _bad $file domain "missing $f"
     } elseif {![_num [dict get $s domain $f]] || [dict get $s domain $f] <= 0} { _bad $file domain "$f \"[dict get $s domain $f]\" is not a number > 0"
     } elseif {![dict exists [dict get $s domain] sources $f]} { _bad $file domain "no source for $f" }
   }
+  foreach c [expr {[dict exists $s domain sta_corners] ? [dict get $s domain sta_corners] : {}}] {
+    if {![dict exists [dict get $s corners] $c]} { _bad $file domain "sta corner $c is not a corner of corners" }
+  }
+  if {![dict exists [dict get $s domain] sta_corners] || ![llength [dict get $s domain sta_corners]]} { _bad $file domain "missing sta_corners" }
   if {![dict exists [dict get $s domain] drop_corner] || ![dict exists [dict get $s corners] [dict get $s domain drop_corner]]} {
     _bad $file domain "drop_corner is missing or not a corner of corners"
   }
@@ -303,9 +307,10 @@ proc ::icary::spec::uses {signoff targets {root ""}} {
   set used ""
   regexp -line {^DOM_LIB\s*\?=.*__(\S+)\.lib\)} $mk -> used
   apply $cmp "block sta_corner (mk/domain.mk DOM_LIB)" [dict get $b sta_corner] $used
-  set used ""
-  regexp {sky130_fd_sc_hs__(\S+)\.lib\]} [::icary::readfile [file join $root scripts block_check.tcl]] -> used
-  apply $cmp "block sta_corner (scripts/block_check.tcl hs Liberty)" [dict get $b sta_corner] $used
+  set used {}
+  if {[regexp -line {^DOM_STA_CORNERS\s*:=(.*)$} $mk -> l]} { set used [string trim $l] }
+  apply $cmp "domain sta_corners (mk/domain.mk DOM_STA_CORNERS)" [dict get $signoff domain sta_corners] $used
+  apply $cmp "block sta_corner (the first of mk/domain.mk DOM_STA_CORNERS)" [dict get $b sta_corner] [lindex $used 0]
   set used {}
   if {[regexp -line {^DOM_STANDBY_CORNERS\s*:=(.*)$} $mk -> l]} { set used [string trim $l] }
   apply $cmp "block standby_corners (mk/domain.mk DOM_STANDBY_CORNERS)" [lsort [dict get $b standby_corners]] [lsort $used]

@@ -2,9 +2,11 @@
 
 ```
 make domain VERILOG="<files>" TOP=<module> [PERIOD=<ns>] [CLAMP1="<outputs clamped to 1>"] [UTIL=<percent>]
+            [CLOCK=<port>] [RETENTION=default|lfb]
 ```
 
-takes any synthesizable combinational Verilog design through ORFS
+takes any synthesizable Verilog design (combinational, or with D
+flip-flops, which become our retention flip-flops) through ORFS
 (sky130hs) into a power domain whose VPWR rails are *virtual*: our hvt
 headers switch them from the always-on supply KAPWR. Nothing is edited by
 hand per design. `make test` runs two designs through it
@@ -13,7 +15,8 @@ hand per design. `make test` runs two designs through it
 | design | file | settings | committed report |
 |---|---|---|---|
 | ISCAS-85 c432 (`Circuit432`), the block | `tests/fixtures/iscas85/c432.v` | `CLAMP1="out430 out431 out432"` | `reports/domain-Circuit432.txt`, `reports/block.txt`, `reports/block-standby.txt` |
-| 32-bit adder and comparator (`addcmp32`), ours | `tests/cases/domain/addcmp32.v` | `PERIOD=8 CLAMP1="gt"` | `reports/domain-addcmp32.txt` |
+| 32-bit adder, subtractor and comparator (`addcmp32`), ours | `tests/cases/domain/addcmp32.v` | `PERIOD=8 CLAMP1="gt"` | `reports/domain-addcmp32.txt` |
+| ORFS's gcd, 35 flip-flops (issue 22) | `$FLOW_HOME/designs/src/gcd/gcd.v`, used where it lies | `CLOCK=clk PERIOD=5.0`; beside ORFS's own gcd run | `reports/domain-gcd.txt` |
 
 Everything is generated under `build/domain/<TOP>/` (nothing routed is
 committed); `summary.txt` there ends with `verdict pass` or `verdict fail`
@@ -27,16 +30,17 @@ Each step is a make target of `mk/domain.mk`; the computations are in
 An ORFS user can follow the same steps by hand for their own design.
 
 1. **Check the input** (`design.txt`). yosys reads the files:
-   `TOP` must be one of their modules; after `proc; flatten` no flip-flop,
-   latch or memory may remain (sequential designs and our retention
-   flip-flops are issue 22); every `CLAMP1` name must be an output bit; the
-   design's generic gate count (`synth -run coarse; techmap`) must be at
-   most the spec's `max_gates`; `PERIOD` and `UTIL` must lie in the spec's
-   ranges. Any of these is a clear error before anything else runs, and the
-   summary of an earlier run is removed first.
+   `TOP` must be one of their modules; its sequential cells must be D
+   flip-flops we map (see "Sequential designs" below), with `CLOCK` given;
+   every `CLAMP1` name must be an output bit; the design's generic gate
+   count (`synth -run coarse; techmap`) must be at most the spec's
+   `max_gates`; `PERIOD` and `UTIL` must lie in the spec's ranges. Any of
+   these is a clear error before anything else runs, and the summary of an
+   earlier run is removed first.
 2. **Synthesise the design alone** (`synth.v`): ORFS's own synthesis on
-   sky130hs with `block/config.mk`, as the domain run will do it.
-3. **Size the domain** (`sizing.txt`, `wrap.v`, `constraint.sdc`, `plan.mk`):
+   sky130hs with `block/config.mk`.
+3. **Size the domain** (`sizing.txt`, `design.v`, `wrap.v`, `constraint.sdc`,
+   `plan.mk`):
    - *Switching current, estimated, not simulated.* OpenSTA
      (`block/size.tcl`) on the synthesised netlist at the hs tt Liberty,
      ideal wires: the design's power with every input toggling 0.2 times a
@@ -71,7 +75,9 @@ An ORFS user can follow the same steps by hand for their own design.
      then 20) nearest the square's side, its rows as many as the area needs;
      the die adds 5.28 um left and right and 6.66 um (two rows) top and
      bottom for the pins. A core side past 250 um is refused.
-4. **ORFS on the wrapper** (`orfs/`, `block/config.mk` with `plan.mk`):
+4. **ORFS on the wrapper and the synthesised design** (`orfs/`,
+   `block/config.mk` with `plan.mk`; `design.v` is `synth.v`, with our
+   retention flip-flops in a sequential design):
    - `block/tapcell_psw.tcl` (TAPCELL_TCL) puts an ICARY tap at sites 10,
      50, 90, ... of every row (the kit tap `tapvpwrvgnd_1` is never placed:
      it would tie the nwell to the virtual VPWR). Right of each tap is a
@@ -104,7 +110,7 @@ An ORFS user can follow the same steps by hand for their own design.
 | Magic DRC | drc(full), counted in context = 0 | the same copy: met1.2 |
 | LVS | netgen (our scripts; ORFS's `make lvs` fails as installed): Magic extraction (`extract no all`) vs the powered netlist from the odb | the header driver's A and X swapped; header `u_hdr_00` on a clamp's control net |
 | STA | OpenSTA, hs tt + our tt Liberty, the routed SPEF: setup and hold >= 0, no max_transition/capacitance/fanout violation | the same at a tenth of the period |
-| standby | ngspice, tt_025C_1v80 and ss_100C_1v60: off current < on/10, rail < VDD/2 | the "off" run with the headers held on |
+| standby | ngspice, tt_025C_1v80 and ss_100C_1v60: off current < on/10, rail < VDD/2 | the "off" run with the headers held on (its "on" point is the tt run's) |
 
 6. **Summarise** (`summary.txt`; `reports/domain-<TOP>.txt` without the run
    times for the designs `make test` runs): the verdict is pass when every
@@ -123,9 +129,62 @@ with the sky130 models, `.option gmin=1e-15`, and every input held static
 (about 2 in 5 high). The virtual VPWR is found as the net on the headers'
 VPWR ports. "On" is an operating point. "Off" is not: with the rail
 floating, the operating point at gmin 1e-15 was ill-conditioned, so the
-rail is driven by a source swept from 0 to VDD in 10 mV steps; where its
+rail is driven by a source swept from 0 to VDD in 20 mV steps; where its
 current crosses zero the rail sits at its own floating level, and `meas`
 reads the rail voltage and the KAPWR current there.
+
+## Sequential designs: our retention flip-flops (issue 22)
+
+```
+make domain VERILOG="$FLOW_HOME/designs/src/gcd/gcd.v" TOP=gcd CLOCK=clk PERIOD=5.0
+```
+
+- **Which flip-flops.** The check step reads the design's yosys gate types
+  after `techmap` (`::icary::domain::seqclass`): a rising-edge D flip-flop,
+  with or without an enable, a synchronous reset or set, or an asynchronous
+  reset to 0, is mapped; a latch, a memory, a negative-edge flip-flop, an
+  asynchronous set (or set and reset, or load) is refused, naming its type
+  and an instance. A design with flip-flops needs `CLOCK`, a one-bit input.
+- **Enables become logic.** In the sizing synthesis every kit sequential
+  cell but `dfxtp_*` and `dfrtp_*` is dont_use (`design.txt` line
+  `dont_use`, passed to ORFS as `DONT_USE_CELLS`): the enables of gcd's 32
+  enable flip-flops become muxes before plain flip-flops, so that a plain
+  D and a reset retention flip-flop of ours cover every flop. (We have no
+  enable retention flip-flop; a mux before ours keeps the library small and
+  every flop's retention the one we characterised.)
+- **The swap.** Each kit `dfxtp_*` of the synthesised netlist becomes
+  `srdfxtp_1` (`RETENTION=lfb`: `srlfdfxtp_1`), each `dfrtp_*` `srdfrtp_1`,
+  their pins kept, SLEEP_B added on a bit of a new input port `icary_ret_b`
+  of the design (`design.v`, `::icary::domain::swap`). The wrapper drives
+  those bits from a new block port `ret_b` (1 = awake, 0 = retain) through
+  a tree of our always-on buffers, at most 16 flip-flops a buffer. ORFS
+  then builds the domain from the wrapper and this netlist.
+- **Placement.** Our flip-flops are fed from KAPWR (their slave) through
+  the same chain of met2 KAPWR tracks from a tap as the other cells of
+  ours, so they too are placed LOCKED in the tap slots, the widest first.
+  The tap pitch widens to fit the widest (`::icary::domain::colpitch`:
+  `srdfxtp_1` 50 sites, `srdfrtp_1` 62), held below twice the latch-up
+  distance of the kit's Magic rules (LU.2/LU.3, 15 um) so that every cell
+  in a slot is within reach of a tap; `make checks` proves each cell in
+  such a slot beside kit cells, rows N and MX, in both decks
+  (`reports/tapfit.txt`).
+- **The clock tree in sleep.** CTS builds the clock tree of kit buffers on
+  the virtual VPWR: in standby it collapses and CLK floats low with VPWR.
+  Our flip-flops hold their state with SLEEP_B = 0 whatever CLK does (the
+  cells' retention tests run with CLK floating and at 0); SLEEP_B must fall
+  before the headers turn off and rise only after VPWR is back and CLK is
+  low (the order of issue 26's power cycle).
+- **Checks added.** No kit flip-flop is left in the routed domain (fault:
+  one of ours made a kit `dfxtp_1`); SLEEP_B of a flip-flop on the virtual
+  VPWR fails LVS (fault); STA at tt_025C_1v80 and tt_100C_1v80 with the
+  routed SPEF; a gate-level simulation of the routed netlist against the
+  RTL (`scripts/glsim.tcl`: our cells' Verilog models, the kit cells'
+  functions from the hs Liberty, a fixed seed; fault: a nand2 made a nor2);
+  the standby runs hold `ret_b` low in the "off" point.
+- **Beside ORFS's own run.** For gcd, `make test` also runs ORFS's own gcd
+  (its `designs/sky130hs/gcd/config.mk`, kit flip-flops) and sets area,
+  fmax and leakage (OpenSTA at tt with each run's SPEF) beside ours in
+  `reports/domain-gcd.txt`.
 
 ## What OpenROAD does not do for switched domains
 
@@ -145,7 +204,6 @@ hence VPWR's met5 stripes.
 
 ## Limits of this recipe
 
-- Combinational designs only (issue 22 adds flip-flops).
 - The switching current is an estimate from OpenSTA's power at a stated
   activity; no transient of the routed domain checks the drop under
   switching (a row of `reports/unmet.txt`).
@@ -172,4 +230,12 @@ hence VPWR's met5 stripes.
 (c432 and its reports), `make block-png`. A domain's ORFS run starts from
 scratch each time any input changes (Verilog, settings, Tcl, LEF, Liberty,
 cell GDS). What each run costs is in its `summary.txt` (`synth_wall_s`,
-`orfs_wall_s`) and, for `make test`, in `build/ci-cost.txt` (area `block`).
+`orfs_wall_s`, and for gcd `ref_wall_s`, ORFS's own gcd run) and, for
+`make test`, in `build/ci-cost.txt` (area `block`, every step of every
+design). gcd costs the most of the three: two ORFS runs (ours and ORFS's
+own) and three standby runs on about 6 000 devices, whose operating point
+with 35 flip-flops needs up to 2 000 Newton iterations.
+In `make test` each design's chain runs in a make of its own
+(`domain-gate-<TOP>`): in one make with everything else, each step of a
+chain waited behind every job queued before it (c432's sizing synthesis
+started 980 s into the record of 52b9007).
