@@ -358,6 +358,9 @@ proc ::blk::_join {text} { string map [list "\n+" " "] $text }
 
 proc ::blk::standby {ext top corner outdir out design} {
   set outdir [file normalize $outdir]
+  # one thread a ngspice run: with the cores' count of threads, gcd's "off"
+  # point moved in its fourth digit between a run on 2 cores and one on 8
+  set ::env(OMP_NUM_THREADS) 1
   if {![regexp {^(tt|ss|ff|sf|fs)_(\d+)C_(\d)v(\d\d)$} $corner -> model t v1 v2]} {
     die "standby: corner $corner is not like tt_025C_1v80"
   }
