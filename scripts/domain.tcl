@@ -248,15 +248,18 @@ proc ::dom::size {outdir synthv} {
     }
     if {![llength $flops]} { die "size: design.txt counts $nff flip-flops, the sizing synthesis none ($synthv)" }
     set loads {}
+    set kitarea [dict create]
+    set fset [dict create]
     foreach f $flops {
       lassign $f fi kit ours
-      set area [expr {$area - [dict get [::icary::domain::libcell $htext $kit] area]}]
+      # (each kit cell's area read from the Liberty once)
+      if {![dict exists $kitarea $kit]} { dict set kitarea $kit [dict get [::icary::domain::libcell $htext $kit] area] }
+      set area [expr {$area - [dict get $kitarea $kit]}]
       set c [string range $ours [string length ${lib}__] end]
       lappend loads [list $fi SLEEP_B [dict get $caps $c SLEEP_B]]
       dict incr flopc $c
+      dict set fset $fi 1
     }
-    set fset [dict create]
-    foreach f $flops { dict set fset [lindex $f 0] 1 }
     set g 0
     foreach t [::icary::domain::tree [dict create base sleep_ret inst u_aon_ret port ret_b loads $loads bufs $bufs \
         fanout [dict get $spec block max_fanout] wire [dict get $ds wire_cap]]] {
