@@ -249,9 +249,12 @@ $(DOM)/$(1)/summary.txt: $(DOM)/$(1)/sizing.txt $$(DOM_RESULTS_$(1)) $$(DOM_FAUL
 # the gate of a design make test runs: its chain in a make of its own (it
 # shares the job slots), so that each step starts when the one before ends
 # rather than behind every job the outer make has queued; nothing of the
-# outer make depends on the chain's files, only on this target
+# outer make depends on the chain's files, only on this target.  The files
+# every chain reads (the fixed KLayout tech, the hs cells' LVS reference) are
+# made first, by the outer make: two chains making one of them at once
+# raced (block_lyt.tcl's rename failed in a make test at 8 jobs)
 .PHONY: domain-gate-$(1)
-domain-gate-$(1):
+domain-gate-$(1): $(DOM)/sky130hs_fixed.lyt $(DOM)/hs_ref.spice
 	$(MAKE) --no-print-directory $(DOM)/$(1)/summary.txt
 	$(TCLSH) scripts/domain.tcl gate $(DOM)/$(1)/summary.txt
 $(DOM)/$(1)/$(1)_domain.png: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds scripts/klayout_png.rb

@@ -342,16 +342,42 @@ proc ::blk::sta {v sdc spef lib top out {period ""}} {
 # their drawn sizes and junction areas; no wiring R/C -- irrelevant for DC).
 # The virtual VPWR net (drain side of the headers) has no pin: it is found
 # as the net on the VPWR port of the header instances and renamed vpwr_virt.
-# Two runs, inputs static:
-#   on   sleep=0 sleep_b=VDD: headers on; an operating point
+# Two runs, inputs static, each a DC sweep of one source Vs whose value s
+# counts steps (integers, exact in floating point):
+#   on   sleep=0 sleep_b=VDD: headers on, the rail free.  s = -4..0; the
+#        figures are those of s = 0.
 #   off  sleep=VDD sleep_b=0: headers off.  A plain operating point with the
 #        rail floating is ill-conditioned at gmin 1e-15 (ngspice falls back
 #        to a pseudo-transient and returned non-physical points, e.g. a
 #        negative KAPWR current, that moved with the tolerances).  So the
-#        rail is driven by a source Vv swept 0..VDD in 20 mV steps: where
-#        the source current crosses zero the rail is at its own floating
-#        level (header leakage in = domain leakage out); meas interpolates
-#        the rail voltage and the KAPWR current there.
+#        rail is driven: at s steps of the spec's standby_step_V (0 below
+#        s = 0), up to the spec's standby_off_max_frac of VDD, the most the
+#        rail may float to pass.  Where the rail source's current crosses
+#        zero the rail is at its own floating level (header leakage in =
+#        domain leakage out); meas interpolates the rail voltage and the
+#        KAPWR current there.
+# Retention flip-flops: each one's storage loop (qs, qbs: its hand
+# schematic's names, ports of its extracted subcircuit) is held to a state
+# (qs at VDD, qbs at 0) while s < 0, by a current source of up to 1 mS
+# towards that level scaled by hold = -s/4, and released in four steps: at
+# s = 0 every holding current is exactly 0 and the sweep goes on from the
+# state the loops kept.  Without a starting state an operating point can
+# sit between a loop's two stable states.  This replaces .nodeset, which
+# ngspice applies by walking every node of the matrix for each nodeset at
+# every iteration until the first convergence: 70 nodesets on gcd's 22 700
+# equations cost 0.35 s an iteration (24 ms without); gcd's tt standby
+# took 634 s in the CI record of 24d0b3a.  A release in one step (an ideal switch, ron 100 ohm) left gcd's
+# "on" point in a state drawing 95 uA; the four-step release gives the
+# nodeset run's 1.00084e-07 A to the last digit (measured on gcd's tt
+# extraction of 2f0ff62 with copies of these decks; no test repeats it).
+# Solver: ngspice's default (Sparse), one thread.  The KAPWR current is a
+# sum of pA leakages read as one source's branch current, and carries the
+# linear solve's rounding: with KLU (.option klu) on the same decks the node
+# voltages agree within 0.7 uV and gcd's tt off current is 3.35e-10 A
+# against 3.68e-10 (9 %); KLU factors the off sweep 15 times faster but
+# did not converge on gcd's "on" sweep in 7 minutes (measured on gcd's tt
+# extraction of 2f0ff62 with copies of these decks; no test repeats it).
+# The figures keep Sparse, the solver of the earlier reports.
 # ICARY_STANDBY_HOLD_ON=1 keeps the headers on in the "off" run (the
 # checker's fault case: a block whose headers never switch off).
 proc ::blk::_join {text} { string map [list "\n+" " "] $text }
@@ -363,6 +389,11 @@ proc ::blk::standby {ext top corner outdir out design} {
   set ::env(OMP_NUM_THREADS) 1
   if {![regexp {^(tt|ss|ff|sf|fs)_(\d+)C_(\d)v(\d\d)$} $corner -> model t v1 v2]} {
     die "standby: corner $corner is not like tt_025C_1v80"
+  }
+  if {[info commands ::icary::spec::signoff] eq ""} { source [file join $::icary::root tcl icary spec.tcl] }
+  set spec [dict get [::icary::spec::signoff] block]
+  foreach k {standby_step_V standby_off_max_frac standby_on_min_frac standby_min_ratio} {
+    set $k [dict get $spec $k]
   }
   set temp [scan $t %d]
   set vdd [expr {$v1 + [scan $v2 %d] / 100.0}]
@@ -378,29 +409,48 @@ proc ::blk::standby {ext top corner outdir out design} {
   set i0 [string first ".subckt $top " $text]
   set i1 [string first "\n.ends" $text $i0]
   set body [string range $text $i0 $i1]
-  # the virtual VPWR: VPWR port net of every header instance (all equal)
+  # one pass over the top body's instances: the headers' VPWR nets (all
+  # must be one net, the virtual VPWR) and the retention flip-flops'
+  # storage-loop nets
   set vnets {}
   set nhdr 0
+  set loops {}
   foreach l [split $body \n] {
     set w [regexp -all -inline {\S+} $l]
     set m [lindex $w end]
-    if {![string match sky130_icary_sc_hsr__hvthdr_* $m]} continue
-    set k [lsearch -exact [dict get $ports $m] VPWR]
-    lappend vnets [lindex $w [expr {$k + 1}]]
-    incr nhdr
+    if {[string match sky130_icary_sc_hsr__hvthdr_* $m]} {
+      set k [lsearch -exact [dict get $ports $m] VPWR]
+      lappend vnets [lindex $w [expr {$k + 1}]]
+      incr nhdr
+    } elseif {[string match sky130_icary_sc_hsr__sr* $m] && [dict exists $ports $m]} {
+      set mp [dict get $ports $m]
+      foreach {pin to} {qs KAPWR qbs VGND} {
+        set k [lsearch -exact $mp $pin]
+        if {$k < 0} { die "standby: $m has no port $pin in $ext (its storage loop)" }
+        lappend loops [lindex $w [expr {$k + 1}]] $to
+      }
+    }
   }
   set vnets [lsort -unique $vnets]
   if {$nhdr == 0 || [llength $vnets] != 1} { die "standby: $nhdr headers, VPWR nets {$vnets} (expected one net)" }
-  set vnet [lindex $vnets 0]
-  # rename it in the top body (whole tokens) and add it as a port
+  # rename in the top body (whole tokens): the virtual VPWR to vpwr_virt,
+  # each storage-loop net to icary_loop<n>
+  set ren [dict create [lindex $vnets 0] vpwr_virt]
+  set hold {}
+  set n 0
+  foreach {net to} $loops {
+    dict set ren $net icary_loop$n
+    set lv [expr {$to eq "KAPWR" ? $vdd : 0}]
+    lappend hold "Bicary_hold$n $to icary_loop$n I=v(icary_hold)*1e-3*($lv-v(icary_loop$n))"
+    incr n
+  }
   set nb {}
   foreach l [split $body \n] {
-    lappend nb [join [lmap w [split $l " "] { expr {$w eq $vnet ? "vpwr_virt" : $w} }] " "]
+    lappend nb [join [lmap w [split $l " "] { expr {[dict exists $ren $w] ? [dict get $ren $w] : $w} }] " "]
   }
-  set nb [join $nb \n]
   set tp [dict get $ports $top]
-  regsub "^\\.subckt $top \[^\n\]*" $nb ".subckt $top [join $tp { }] vpwr_virt" nb
-  set net [string replace $text $i0 $i1 $nb]
+  set nb [lreplace $nb 0 0 ".subckt $top [join $tp { }] vpwr_virt icary_hold" {*}$hold]
+  set net [string replace $text $i0 $i1 [join $nb \n]]
   set simnet [file join $outdir $top.sim.spice]
   ::icary::writefile $simnet $net
   # sources: every input bit of the design (design.txt of make domain), at
@@ -419,40 +469,20 @@ proc ::blk::standby {ext top corner outdir out design} {
   }
   set node [dict create]
   foreach p $tp { dict set node $p [regsub -all {[^A-Za-z0-9_]} $p _] }
-  # a domain with flip-flops: the clock held low (the retention protocol's
-  # CLK), and each retention flip-flop's storage loop (qs, qbs: its hand
-  # schematic's names, ports of its extracted subcircuit) given a starting
-  # state (.nodeset), so that no operating point sits between its two
-  # stable states
+  # a domain with flip-flops: the clock held low (the retention protocol's CLK)
   set clock [expr {[dict exists $dk clock] ? [lindex [dict get $dk clock] 0] : ""}]
-  set nodeset {}
-  foreach l [split $nb \n] {
-    set w [regexp -all -inline {\S+} $l]
-    set m [lindex $w end]
-    if {![string match sky130_icary_sc_hsr__sr* $m] || ![dict exists $ports $m]} continue
-    set mp [dict get $ports $m]
-    foreach {pin v} [list qs $vdd qbs 0] {
-      set k [lsearch -exact $mp $pin]
-      if {$k < 0} { die "standby: $m has no port $pin in $ext (its storage loop)" }
-      lappend nodeset "v(x1.[lindex $w [expr {$k + 1}]])=$v"
-    }
-  }
   # the section's MOSFET models, binned for the block's devices (the
   # extracted block holds MOSFETs only; anything else would fail loudly as
   # an unknown subcircuit): the whole library took 50 s a deck to load
   set lib [::icary::tools::models $model [list $simnet]]
-  set hold [expr {[info exists ::env(ICARY_STANDBY_HOLD_ON)] && $::env(ICARY_STANDBY_HOLD_ON)}]
+  set hold_on [expr {[info exists ::env(ICARY_STANDBY_HOLD_ON)] && $::env(ICARY_STANDBY_HOLD_ON)}]
   set head "* ICARY block standby: $top at $corner (scripts/block_check.tcl)\n"
   append head ".include \"$lib\"\n.include \"$simnet\"\n.temp $temp\n"
   append head ".option gmin=1e-15 noinit\n"
-  # (with the nodesets, Newton needs more than ngspice's 100 first
-  # iterations from them; at 100 it fell back to gmin stepping from zero
-  # and left a flip-flop between its states: 31 uA instead of 0.1 uA in
-  # gcd's "on" point)
-  if {[llength $nodeset]} { append head ".option itl1=2000\n" }
-  foreach n $nodeset { append head ".nodeset $n\n" }
-  append head "X1 [join [lmap p $tp { dict get $node $p }] { }] vpwr_virt $top\n"
+  append head "X1 [join [lmap p $tp { dict get $node $p }] { }] vpwr_virt icary_hold $top\n"
   append head "VK KAPWR 0 $vdd\nVG VGND 0 0\n"
+  # the sweep's steps; the storage loops held while s < 0
+  append head "Vs icary_s 0 0\nBhold icary_hold 0 V=max(0,-v(icary_s))/4\n"
   # static inputs: a fixed pattern (about 2 in 5 inputs high)
   set pattern {}
   set k 0
@@ -464,11 +494,13 @@ proc ::blk::standby {ext top corner outdir out design} {
   }
   # a domain with retention flip-flops: ret_b = 1 awake, 0 (retain) in standby
   set ret [expr {"ret_b" in $tp}]
-  # on: operating point
+  # on: s = -4..0, the figures at s = 0 (checked: the last point, hold 0)
   set d $head
   if {$ret} { append d "Vret ret_b 0 $vdd\n" }
-  append d "Vsleep sleep 0 0\nVsleepb sleep_b 0 $vdd\n.control\nop\n"
-  append d "let i_on = -i(VK)\nlet v_on = v(vpwr_virt)\necho \"RESULT i_on=\$&i_on v_on=\$&v_on\"\n.endc\n.end\n"
+  append d "Vsleep sleep 0 0\nVsleepb sleep_b 0 $vdd\n.control\ndc Vs -4 0 1\n"
+  append d "let n = length(v(icary_s)) - 1\nlet s_end = v(icary_s)\[n\]\nlet hold_end = v(icary_hold)\[n\]\n"
+  append d "let i_on = -i(VK)\[n\]\nlet v_on = v(vpwr_virt)\[n\]\n"
+  append d "echo \"RESULT i_on=\$&i_on v_on=\$&v_on s_end=\$&s_end hold_end=\$&hold_end\"\n.endc\n.end\n"
   set deck_on [file join $outdir standby_${corner}_on.spice]
   ::icary::writefile $deck_on $d
   if {[info exists ::env(ICARY_STANDBY_ON)] && $::env(ICARY_STANDBY_ON) ne ""} {
@@ -480,31 +512,51 @@ proc ::blk::standby {ext top corner outdir out design} {
     }
     set ion [one $od i_kapwr_on_A]; set von [one $od v_vpwr_on_V]; set ms 0
   } else {
-    set r [::icary::tools::ngspice $deck_on {i_on v_on}]
+    set r [::icary::tools::ngspice $deck_on {i_on v_on s_end hold_end}]
+    if {[dict get $r s_end] != 0 || [dict get $r hold_end] != 0} {
+      die "standby: the \"on\" sweep of $deck_on ended at s=[dict get $r s_end], hold [dict get $r hold_end] (expected 0, 0)"
+    }
     set ms $::icary::tools::last_ms(ngspice)
     set ion [dict get $r i_on]; set von [dict get $r v_on]
   }
-  # off: rail swept, zero crossing of its source current
+  # off: the rail at s steps (0 while the loops are held), zero crossing of
+  # its source current
+  set top_s [expr {int(round($standby_off_max_frac * $vdd / $standby_step_V))}]
+  set vtop [expr {$top_s * $standby_step_V}]
   set d $head
   if {$ret} { append d "Vret ret_b 0 0\n" }
-  if {$hold} {
+  if {$hold_on} {
     append d "* fault case: headers held on (sleep stays 0)\nVsleep sleep 0 0\nVsleepb sleep_b 0 0\n"
   } else {
     append d "Vsleep sleep 0 $vdd\nVsleepb sleep_b 0 0\n"
   }
-  append d "Vv vpwr_virt 0 0\n.control\ndc Vv 0 $vdd 0.02\n"
-  append d "let ik = -i(VK)\nlet iv = -i(Vv)\n"
-  append d "meas dc v_off when iv=0\nmeas dc i_off find ik when iv=0\n"
-  append d "let iv0 = iv\[0\]\nlet ivn = iv\[length(iv)-1\]\n"
-  append d "echo \"RESULT iv_at_0=\$&iv0 iv_at_vdd=\$&ivn\"\n"
+  append d "Bv icary_v 0 V=max(0,v(icary_s))*$standby_step_V\nVv vpwr_virt icary_v 0\n"
+  # the sweep stops at the first point past the crossing (stop when: the
+  # rail source's current -i(Vv) turned positive); above it the rail is
+  # never in standby, and on gcd it held 1 400 of the sweep's 1 850 Newton
+  # iterations (a retention loop flips near 0.22 V at tt)
+  append d ".control\nstop when i(Vv) < 0\ndc Vs -4 $top_s 1\n"
+  append d "let ik = -i(VK)\nlet iv = -i(Vv)\nlet vr = v(vpwr_virt)\n"
+  append d "meas dc v_off find vr when iv=0 from=0\nmeas dc i_off find ik when iv=0 from=0\n"
+  append d "let iv0 = iv\[4\]\nlet ivn = iv\[length(iv)-1\]\nlet s0 = v(icary_s)\[4\]\nlet hold0 = v(icary_hold)\[4\]\nlet s_end = v(icary_s)\[length(iv)-1\]\n"
+  append d "echo \"RESULT iv_at_0=\$&iv0 iv_at_end=\$&ivn s0=\$&s0 hold0=\$&hold0 s_end=\$&s_end\"\n"
   append d "echo \"RESULT v_off=\$&v_off i_off=\$&i_off\"\n.endc\n.end\n"
   set deck_off [file join $outdir standby_${corner}_off.spice]
   ::icary::writefile $deck_off $d
-  set r [::icary::tools::ngspice $deck_off {iv_at_0 iv_at_vdd}]
+  set r [::icary::tools::ngspice $deck_off {iv_at_0 iv_at_end s0 hold0 s_end}]
+  if {[dict get $r s0] != 0 || [dict get $r hold0] != 0} {
+    die "standby: the \"off\" sweep of $deck_off is at s=[dict get $r s0], hold [dict get $r hold0] at its fifth point (expected 0, 0)"
+  }
   incr ms $::icary::tools::last_ms(ngspice)
   set crossing [expr {[dict exists $r v_off] && [dict exists $r i_off]}]
+  # the sweep ends at its top or, stopped, just past a crossing; anything
+  # else (ngspice gave up on a point) is no result
+  set s_end [dict get $r s_end]
+  if {$s_end != $top_s && !($crossing && [dict get $r iv_at_end] > 0)} {
+    die "standby: the \"off\" sweep of $deck_off ended at s=$s_end of $top_s with no crossing (rail source current [dict get $r iv_at_end] A there)"
+  }
   set lines [list "corner $corner" "model $model" "temp_C $temp" "vdd_V $vdd" "headers $nhdr" \
-      "devices [_devices $net $top]" \
+      "devices [_devices $net $top]" "loops_held [expr {$n / 2}]" \
       "i_kapwr_on_A [format %.4g $ion]" "v_vpwr_on_V [format %.4f $von]"]
   if {$crossing} {
     set ioff [dict get $r i_off]; set voff [dict get $r v_off]
@@ -513,16 +565,18 @@ proc ::blk::standby {ext top corner outdir out design} {
         "reduction_pct [format %.2f $red]"
   } else {
     lappend lines "i_kapwr_off_A none" "v_vpwr_off_V none" "reduction_pct none" \
-        "off_note no floating level in 0..$vdd V (rail source current [dict get $r iv_at_0] .. [dict get $r iv_at_vdd] A)"
+        "off_note no floating level in 0..[format %.2f $vtop] V (rail source current [dict get $r iv_at_0] .. [dict get $r iv_at_end] A)"
   }
   lappend lines "inputs [join $pattern { }]" "ms $ms"
-  if {$hold} { lappend lines "fault headers_held_on" }
-  # pass: headers off cut the KAPWR current by at least 10x and the rail
-  # floats below half VDD; headers on: the rail within 2 % of VDD
-  set ok [expr {$crossing && $ion > 0 && $ioff > 0 && $ioff * 10 < $ion && $voff < 0.5 * $vdd && $von > 0.98 * $vdd}]
+  if {$hold_on} { lappend lines "fault headers_held_on" }
+  # pass (limits: spec/signoff.tcl block): headers off cut the KAPWR
+  # current by at least standby_min_ratio and the rail floats below
+  # standby_off_max_frac of VDD; headers on: the rail above
+  # standby_on_min_frac of VDD
+  set ok [expr {$crossing && $ion > 0 && $ioff > 0 && $ioff * $standby_min_ratio < $ion \
+      && $voff < $standby_off_max_frac * $vdd && $von > $standby_on_min_frac * $vdd}]
   finish $out $lines $ok
 }
-
 # number of devices of the flattened top cell
 proc ::blk::_devices {text top} {
   set cnt [dict create]
@@ -548,11 +602,10 @@ proc ::blk::_devices {text top} {
 }
 
 # ---------------------------------------------------------------- reports
+# "key value" lines of a result file (::icary::kvread: a missing file or
+# a line not of that form is an error)
 proc ::blk::kv {file} {
-  set d [dict create]
-  foreach l [split [string trimright [::icary::readfile $file] \n] \n] {
-    if {[regexp {^(\S+) ?(.*)$} $l -> k v]} { dict lappend d $k $v }
-  }
+  if {[catch {::icary::kvread $file} d]} { die $d }
   return $d
 }
 proc ::blk::one {d k} { expr {[dict exists $d $k] ? [lindex [dict get $d $k] 0] : "?"} }

@@ -33,14 +33,9 @@ proc ::dom::die {msg} {
   exit 1
 }
 
-# "key value" lines of a file, repeated keys kept in order
+# "key value" lines of a file, repeated keys kept in order (::icary::kvread)
 proc ::dom::kv {file} {
-  if {![file readable $file]} { die "[file tail $file] is missing ($file)" }
-  set d [dict create]
-  foreach l [split [string trimright [::icary::readfile $file] \n] \n] {
-    if {![regexp {^(\S+) ?(.*)$} $l -> k v]} { die "$file: cannot read the line \"$l\"" }
-    dict lappend d $k $v
-  }
+  if {[catch {::icary::kvread $file} d]} { die $d }
   return $d
 }
 proc ::dom::one {d k {file ?}} {

@@ -49,7 +49,7 @@ set rows [list \
   "block: two nets swapped"                  $BB/mut-lvs-swap.txt            "netgen LVS"  {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \
   "block: header on the wrong control"       $BB/mut-lvs-hdr.txt             "netgen LVS"  {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \
   "block: a tenth of its period"             $BB/mut-sta.txt                 "OpenSTA"     {verdict fail} {(wns_ns \S+)} \
-  "block: headers held on in standby"        $BB/mut-standby.txt             "standby"     {verdict fail} {(reduction[^\n]*|[^\n]*reduct[^\n]*)} \
+  "block: headers held on in standby"        $BB/mut-standby.txt             "standby"     {verdict fail} {\n(off_note [^\n]*)} \
   "block: one gate's function changed"       $BB/mut-glsim.txt               "gate-level simulation" {verdict fail} {(mismatches \d+)} \
   "gcd: a kit flip-flop left unreplaced"     $GD/mut-kitflops.txt            "kit flip-flop check" {verdict fail} {(first [^\n]+)} \
   "gcd: SLEEP_B of a flop on the virtual VPWR" $GD/mut-lvs-retvpwr.txt "netgen LVS" {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \

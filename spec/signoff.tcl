@@ -26,7 +26,10 @@
 #           (period ns, input/output delay as a fraction of the period,
 #           output load pF, driving cell, clock uncertainty ns, timing
 #           derates, max_transition ns, max_capacitance pF, max_fanout),
-#           floorplan place density
+#           floorplan place density; the standby check's limits
+#           (standby_min_ratio: KAPWR current on / off; standby_off_max_frac,
+#           standby_on_min_frac: the virtual VPWR off and on as a fraction
+#           of VDD) and its rail sweep step (standby_step_V)
 # domain    make domain (tcl/icary/domain.tcl, scripts/domain.tcl): how a
 #           design's headers, always-on buffers and die are sized, and the
 #           inputs the command accepts.  activity: input toggles per clock
@@ -93,6 +96,10 @@ set signoff {
     max_capacitance 1.4
     max_fanout 16
     place_density 0.60
+    standby_min_ratio 10
+    standby_off_max_frac 0.5
+    standby_on_min_frac 0.98
+    standby_step_V 0.02
     sources {
       period            "block/README.md: c432 at 5 ns at tt (issue 4), kept"
       io_fraction       "ORFS's designs (clk_io_pct 0.2)"
@@ -105,6 +112,10 @@ set signoff {
       max_capacitance   "ours: the largest last load index of our cells (char/config.tcl loads, bufkapwr_8 1.40 pF); each pin is also held to its own Liberty max_capacitance"
       max_fanout        "ours"
       place_density     "block/config.mk (issue 4)"
+      standby_min_ratio    "ours: headers off must cut the KAPWR current at least tenfold"
+      standby_off_max_frac "ours: with the headers off the virtual VPWR floats below half VDD"
+      standby_on_min_frac  "ours: with the headers on the virtual VPWR sits within 2 % of VDD"
+      standby_step_V       "ours: the step of the rail source swept in the standby \"off\" run (V); the crossing is interpolated between steps"
     }
   }
   domain {

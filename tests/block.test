@@ -29,11 +29,7 @@ test block-0.0 {the domains were made (ORFS runs and every check wrote its resul
 proc ::bt::kv {name} {
   variable BB
   set f [expr {[string first / $name] > 0 ? [file join $::t::B domain $name] : [file join $BB $name]}]
-  set d [dict create]
-  foreach l [split [string trimright [::icary::readfile $f] \n] \n] {
-    if {[regexp {^(\S+) ?(.*)$} $l -> k v]} { dict lappend d $k $v }
-  }
-  return $d
+  ::icary::kvread $f
 }
 proc ::bt::get {name key} { lindex [dict get [kv $name] $key] 0 }
 # rule -> count of a DRC result file
@@ -150,9 +146,10 @@ foreach d $::bt::designs {
            [expr {[get $f v_vpwr_off_V] < 0.5 * [get $f vdd_V]}] [get $f verdict]
     } -result {1 1 pass}
   }
-  test block-6.3.$d "$d: fault: headers held on in the \"off\" run -- no reduction, check fails" -constraints made -body {
-    list [expr {abs([get $d/mut-standby.txt reduction_pct]) < 1}] [get $d/mut-standby.txt verdict]
-  } -result {1 fail}
+  test block-6.3.$d "$d: fault: headers held on in the \"off\" run -- the rail never floats below half VDD, check fails" -constraints made -body {
+    set f $d/mut-standby.txt
+    list [get $f v_vpwr_off_V] [get $f reduction_pct] [string match "no floating level in 0..* V (rail source current -* .. -* A)" [get $f off_note]] [get $f verdict]
+  } -result {none none 1 fail}
 }
 
 # ---- committed reports

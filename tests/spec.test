@@ -102,6 +102,25 @@ test spec-2.8 {signoff: a corner with an RC corner the spec does not define} -bo
   ::sp::err { ::icary::spec::signoff [::sp::damaged signoff.tcl "vdd 1.60 rc nom\}\n    tt_100C" "vdd 1.60 rc max\}\n    tt_100C"] }
 } -result {1 {spec: *: corner ss_100C_1v60: rc "max" is not an RC corner of rc}} -match glob
 
+test spec-2.9 {signoff: the standby limits -- each missing, not a number, out of its range or without a source is an error} -body {
+  set r {}
+  foreach {from to} {
+    "standby_min_ratio 10\n" ""
+    "standby_off_max_frac 0.5\n" "standby_off_max_frac half\n"
+    "standby_on_min_frac 0.98\n" "standby_on_min_frac 1.01\n"
+    "standby_step_V 0.02\n" "standby_step_V 0\n"
+    "      standby_min_ratio    \"ours" "      standby_min_rat    \"ours"
+  } {
+    lappend r [lindex [::sp::err { ::icary::spec::signoff [::sp::damaged signoff.tcl $from $to] }] 1]
+  }
+  set r
+} -match glob -result {{spec: *: block: missing standby_min_ratio} {spec: *: block: standby_off_max_frac "half" is not a number in (0, 1]} {spec: *: block: standby_on_min_frac "1.01" is not a number in (0, 1]} {spec: *: block: standby_step_V "0" is not a number in (0, 0.5]} {spec: *: block: no source for standby_min_ratio}}
+
+test spec-2.10 {signoff: the standby limits just inside their ranges load} -body {
+  set f [::sp::damaged signoff.tcl "standby_on_min_frac 0.98\n" "standby_on_min_frac 1\n"]
+  dict get [::icary::spec::signoff $f] block standby_on_min_frac
+} -result 1
+
 # ---- the values in use equal the spec's
 test spec-3.1 {char/config.tcl, the Liberty headers, mk/sim.mk, char/retention.tcl, the block SDC, config.mk, STA and standby corners, RC corner: all equal the spec} -body {
   ::icary::spec::uses $::sp::S $::sp::T

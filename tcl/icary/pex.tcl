@@ -360,15 +360,15 @@ proc ::icary::pex::tolerance {} {
   return [dict create rel [dict get $p net_rel] abs [dict get $p net_abs]]
 }
 
-# _kv --  the "key value" lines of a report file (error if unreadable or
-# if a line is not of that form)
+# _kv --  the "key value" lines of a report file (::icary::kvread: an
+# error if unreadable or if a line is not of that form), one value a key
+# (a key twice is an error, but rc_fail, the last of which is kept)
 proc ::icary::pex::_kv {f} {
-  if {![file readable $f]} { ::icary::fail [list PEX REPORT $f] "pex: report $f is missing" }
+  if {[catch {::icary::kvread $f} kv]} { ::icary::fail [list PEX REPORT $f] "pex: report $kv" }
   set d {}
-  foreach line [split [string trimright [::icary::readfile $f] \n] \n] {
-    if {![regexp {^([A-Za-z_]\w*) (.*)$} $line -> k v]} { ::icary::fail [list PEX REPORT $f] "pex: $f: cannot read \"$line\"" }
-    if {[dict exists $d $k] && $k ne "rc_fail"} { ::icary::fail [list PEX REPORT $f] "pex: $f: $k twice" }
-    dict set d $k $v
+  dict for {k vs} $kv {
+    if {[llength $vs] > 1 && $k ne "rc_fail"} { ::icary::fail [list PEX REPORT $f] "pex: $f: $k twice" }
+    dict set d $k [lindex $vs end]
   }
   return $d
 }

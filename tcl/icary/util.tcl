@@ -139,3 +139,20 @@ proc ::icary::readfile {path} {
   close $f
   return $t
 }
+
+# ::icary::kvread --  the "key value" lines of a result file (a key: a
+#   letter or _ then no blank; one space; the value, possibly empty) as a
+#   dict key -> list of values, a repeated key keeping every value in order.
+#   A missing file or a line not of that form is an error (code
+#   {ICARY KV path}), never a skipped line.
+proc ::icary::kvread {path} {
+  if {![file readable $path]} { ::icary::fail [list ICARY KV $path] "[file tail $path] is missing ($path)" }
+  set d [dict create]
+  foreach l [split [string trimright [::icary::readfile $path] \n] \n] {
+    if {![regexp {^([A-Za-z_]\S*)(?: (.*))?$} $l -> k v]} {
+      ::icary::fail [list ICARY KV $path] "$path: cannot read the line \"$l\""
+    }
+    dict lappend d $k $v
+  }
+  return $d
+}

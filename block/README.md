@@ -127,11 +127,22 @@ cells (each against its hand schematic in `cells/*/`), not the kit cells.
 `pfet_01v8_hvt`/`nfet_01v8`, sizes and junction areas as drawn, no wire RC)
 with the sky130 models, `.option gmin=1e-15`, and every input held static
 (about 2 in 5 high). The virtual VPWR is found as the net on the headers'
-VPWR ports. "On" is an operating point. "Off" is not: with the rail
-floating, the operating point at gmin 1e-15 was ill-conditioned, so the
-rail is driven by a source swept from 0 to VDD in 20 mV steps; where its
-current crosses zero the rail sits at its own floating level, and `meas`
-reads the rail voltage and the KAPWR current there.
+VPWR ports. "On" is the operating point with the headers on. "Off" is not
+an operating point: with the rail floating, the operating point at gmin
+1e-15 was ill-conditioned, so the rail is driven by a source swept from 0
+in steps of the spec's `standby_step_V` (20 mV) up to the spec's
+`standby_off_max_frac` of VDD (half), the most it may float to pass; where
+the source's current crosses zero the rail sits at its own floating level,
+and `meas` reads the rail voltage and the KAPWR current there; the sweep
+stops at the first point past the crossing (ngspice `stop when`), since
+the rail never rises above it in standby. In a domain
+with retention flip-flops each storage loop starts held at qs = VDD,
+qbs = 0 by a current source released in four steps before the first
+point (`loops_held` in the result), so no operating point sits between a
+loop's two states; `.nodeset` did the same at 0.35 s an iteration on gcd
+(scripts/block_check.tcl says how it was measured). The pass rule's limits
+are the spec's (`spec/signoff.tcl` block: `standby_min_ratio`,
+`standby_off_max_frac`, `standby_on_min_frac`).
 
 ## Sequential designs: our retention flip-flops (issue 22)
 
@@ -233,8 +244,9 @@ cell GDS). What each run costs is in its `summary.txt` (`synth_wall_s`,
 `orfs_wall_s`, and for gcd `ref_wall_s`, ORFS's own gcd run) and, for
 `make test`, in `build/ci-cost.txt` (area `block`, every step of every
 design). gcd costs the most of the three: two ORFS runs (ours and ORFS's
-own) and three standby runs on about 6 000 devices, whose operating point
-with 35 flip-flops needs up to 2 000 Newton iterations.
+own) and five standby simulations on 4 156 devices (on and off at tt and
+ss, and the fault's off sweep, which runs to its top: the rail never
+crosses).
 In `make test` each design's chain runs in a make of its own
 (`domain-gate-<TOP>`): in one make with everything else, each step of a
 chain waited behind every job queued before it (c432's sizing synthesis
