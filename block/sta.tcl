@@ -36,5 +36,6 @@ puts "RESULT period=$period wns=[format %.4f $wns] tns=[format %.4f $tns] whs=[f
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts "RESULT_LIMITS slew=[sta::max_slew_violation_count] cap=[sta::max_capacitance_violation_count] fanout=[sta::max_fanout_violation_count]"
 # the worst path: its startpoint and endpoint
-set p [find_timing_paths -path_delay max]
+# (find_timing_paths gives a list: one path per path group)
+set p [lindex [find_timing_paths -path_delay max -group_path_count 1 -sort_by_slack] 0]
 puts "RESULT_PATH [get_full_name [get_property $p startpoint]] [get_full_name [get_property $p endpoint]] [format %.4f [get_property $p slack]]"

@@ -47,7 +47,7 @@ ORFS_ENV  := env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS
 # CLAMP1, PERIOD, UTIL, CLOCK and RETENTION (empty: the spec's default),
 # REF: an ORFS design config of the same design to run beside it, and
 # GLSIM: options of the gate-level simulation (scripts/glsim.tcl)
-DOMAIN_DESIGNS := Circuit432 addcmp32 gcd
+DOMAIN_DESIGNS := Circuit432 addcmp32 gcd retacc
 DOM_Circuit432_VERILOG := tests/fixtures/iscas85/c432.v
 DOM_Circuit432_CLAMP1  := out430 out431 out432
 DOM_Circuit432_PERIOD  :=
@@ -70,6 +70,18 @@ DOM_gcd_CLOCK          := clk
 DOM_gcd_RETENTION      :=
 DOM_gcd_REF            := $(FLOW_HOME)/designs/sky130hs/gcd/config.mk
 DOM_gcd_GLSIM          := -reset reset -reset_active 1 -vectors 300
+# our sequential design (issue 23): registers with an asynchronous reset
+# (srdfrtp_1) and plain ones, RETENTION=lfb (srlfdfxtp_1), a clamp-to-1
+# output (iso1p_1).  UTIL 30: at the spec's default 45 ORFS's global
+# placement diverged (GPL-0305: 16 locked flip-flops and 5 headers leave the
+# 78-gate design's movable cells no room to spread)
+DOM_retacc_VERILOG     := tests/cases/domain/retacc.v
+DOM_retacc_CLAMP1      := nz
+DOM_retacc_PERIOD      := 5.0
+DOM_retacc_UTIL        := 30
+DOM_retacc_CLOCK       := clk
+DOM_retacc_RETENTION   := lfb
+DOM_retacc_GLSIM       := -reset rst_n -reset_active 0 -skip 2 -vectors 300
 # the c432 block: reports/block.txt, reports/block-standby.txt
 BLK       := Circuit432
 

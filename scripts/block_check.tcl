@@ -325,7 +325,9 @@ proc ::blk::sta {v sdc spef lib top out {period ""}} {
   if {![regexp -line {^RESULT period=(\S+) wns=(\S+) tns=(\S+) whs=(\S+)$} $o -> p wns tns whs]} {
     die "sta: no RESULT line (see $out.log)"
   }
-  regexp -line {^RESULT_PATH (\S+) (\S+) (\S+)$} $o -> from to sl
+  if {![regexp -line {^RESULT_PATH (\S+) (\S+) (\S+)$} $o -> from to sl]} {
+    die "sta: no RESULT_PATH line (see $out.log)"
+  }
   if {![regexp -line {^RESULT_LIMITS slew=(\d+) cap=(\d+) fanout=(\d+)$} $o -> vs vc vf]} {
     die "sta: no RESULT_LIMITS line (see $out.log)"
   }

@@ -29,7 +29,7 @@
 #          cell in the Liberty at every corner has that attribute
 # blocks     the reports of routed blocks (cell and bank probes)
 
-set blocks {reports/block.txt reports/domain-addcmp32.txt reports/domain-gcd.txt}
+set blocks {reports/block.txt reports/domain-addcmp32.txt reports/domain-gcd.txt reports/domain-retacc.txt}
 
 set inventory {
   cell.tapkapwrvgnd_1 {what "well tap, nwell to KAPWR"                kind cell name sky130_icary_sc_hsr__tapkapwrvgnd_1 source "brief (tap); mission"}

@@ -11,7 +11,7 @@ source [file join [file dirname [file normalize [info script]]] lib testlib.tcl]
 namespace eval ::bt {
   variable lib sky130_icary_sc_hsr
   # the designs make test routes through make domain (mk/domain.mk)
-  variable designs {Circuit432 addcmp32 gcd}
+  variable designs {Circuit432 addcmp32 gcd retacc}
   variable BB [file join $::t::B domain Circuit432]
 }
 set ::bt::made [expr {![catch {::t::need reports/block.txt reports/block-standby.txt \
@@ -88,11 +88,11 @@ foreach d $::bt::designs {
   } -result {1 (met1.2) fail}
 
   # ---- LVS: Magic extraction of the merged GDS vs the powered netlist
-  test block-3.1.$d "$d: netgen: circuits match uniquely, equal device and net counts" -constraints made -body {
+  test block-3.1.$d "$d: netgen: circuits match uniquely, equal device and net counts, every routed cell a device" -constraints made -body {
     set r [kv $d/lvs.txt]
     lassign [lindex [dict get $r devices] 0] d1 d2
     lassign [lindex [dict get $r nets] 0] n1 n2
-    list [lindex [dict get $r final] 0] [expr {$d1 == $d2 && $d1 > 100}] [expr {$n1 == $n2}] [get $d/lvs.txt verdict]
+    list [lindex [dict get $r final] 0] [expr {$d1 == $d2 && $d1 == [get $d/summary.txt routed_cells]}] [expr {$n1 == $n2}] [get $d/lvs.txt verdict]
   } -result {{Circuits match uniquely.} 1 1 pass}
   test block-3.2.$d "$d: fault: the header driver's A and X nets swapped -- LVS fails" -constraints made -body {
     list [get $d/mut-lvs-swap.txt verdict] [string match "*swapped*" [::icary::readfile [file join $::t::B domain $d mut-swap.pwr.what]]]

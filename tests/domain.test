@@ -299,7 +299,7 @@ test domain-7.7 {bad input: no TOP, or a PERIOD outside the spec's range} -body 
 } -match glob -result {1 {make domain: TOP is not set*} {1 0 0 {make domain: parameter PERIOD=0.4 is below the minimum 0.5; allowed 0.5..100}}}
 
 # ------------------------------------------------------------------ the designs make test routes
-set ::dt::designs {Circuit432 addcmp32 gcd}
+set ::dt::designs {Circuit432 addcmp32 gcd retacc}
 set ::dt::made [expr {![catch {::t::need {*}[lmap d $::dt::designs {string cat reports/domain- $d .txt}] \
     {*}[lmap d $::dt::designs {string cat build/domain/ $d /summary.txt}]} ::dt::why]}]
 if {!$::dt::made} { puts "domain.test: making the domains failed: $::dt::why" }
@@ -313,7 +313,7 @@ proc ::dt::sum {d} {
   }
   return $r
 }
-test domain-8.0 {both designs were routed and summarised} -body { set ::dt::made } -result 1
+test domain-8.0 {every design make test routes was routed and summarised} -body { set ::dt::made } -result 1
 foreach d $::dt::designs {
   test domain-8.1.$d "$d: summary.txt has every figure the issue asks for and ends with verdict pass" -constraints made -body {
     set r [sum $d]
@@ -350,7 +350,7 @@ test domain-8.5 {the sizing holds: placed width covers the need, the placed drop
     set r [sum $d]
     expr {[dict get $r header_w_placed_um] >= [dict get $r sizing_w_needed_um] && [dict get $r sizing_drop_placed_V] <= [dict get $r sizing_drop_target_V]}
   }
-} -result {1 1 1}
+} -result [lrepeat [llength $::dt::designs] 1]
 
 # ------------------------------------------------------------------ the summary and gate refuse what they cannot read
 proc ::dt::gate {text} {

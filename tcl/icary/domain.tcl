@@ -433,10 +433,16 @@ proc ::icary::domain::wrapper {name top ports inst {retnets {}}} {
 
 # keepsdc --  the nets kept whole (no buffer may go on them: a kit buffer
 # sits on the virtual VPWR and loses power in standby): the ports sleep and
-# sleep_b, every control net, every clamped output
+# sleep_b, every control net, every clamped output; with ret (the count of
+# retention SLEEP_B groups) the port ret_b and each group's net under both
+# its names, the wrapper's and the design's port bit u_dom.icary_ret_b[k]:
+# synthesis keeps one of them for the flattened net (retacc, one group, kept
+# the port bit's, and a kit buf_1 went on it while only the wrapper's name
+# was kept whole; a name that is gone is only a warning)
 proc ::icary::domain::keepsdc {ports inst {ret 0}} {
   set nets {sleep sleep_b}
   if {$ret} { lappend nets ret_b }
+  for {set k 0} {$k < $ret} {incr k} { lappend nets "u_dom.icary_ret_b\[$k\]" }
   dict for {n d} $inst {
     foreach {pin net} [dict get $d pins] {
       if {$pin in {SLEEP SLEEP_B X}} { lappend nets $net }

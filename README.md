@@ -82,7 +82,7 @@ build/                      everything generated (git-ignored)
 modes), `make cells`, `make drc`, `make lvs`, `make wellbias`, `make mutants`,
 `make pex` (the RC extraction of every cell), `make sim`, `make lef` and `make lib` (regenerate the committed views),
 `make lefcheck`, `make libcheck`, `make resim`, `make xor`, `make kitcompare`, `make pexcheck` (`reports/pex.txt`), `make kitcal` (`reports/kit-calibration.txt`: our extraction and characteriser on the kit's hs buf_2, inv_4 and dfxtp_1 against the kit's Liberty),
-`make domain VERILOG=... TOP=...` (below), `make domains` (the three designs of `make test`), `make block` (c432), `make retention` (retention voltages and the
+`make domain VERILOG=... TOP=...` (below), `make domains` (the four designs of `make test`), `make block` (c432), `make retention` (retention voltages and the
 canary ladder, `reports/retention.txt`), `make dcop` (the second DC method's figures beside them), `make loop` (the closed-loop standby
 testbench, `reports/closed-loop.txt`), `make bank` / `make bank-check` (the canary
 banks, `reports/banks.txt`), `make abutment` (every row cell beside every kit hs

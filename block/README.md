@@ -17,6 +17,7 @@ hand per design. `make test` runs two designs through it
 | ISCAS-85 c432 (`Circuit432`), the block | `tests/fixtures/iscas85/c432.v` | `CLAMP1="out430 out431 out432"` | `reports/domain-Circuit432.txt`, `reports/block.txt`, `reports/block-standby.txt` |
 | 32-bit adder, subtractor and comparator (`addcmp32`), ours | `tests/cases/domain/addcmp32.v` | `PERIOD=8 CLAMP1="gt"` | `reports/domain-addcmp32.txt` |
 | ORFS's gcd, 35 flip-flops (issue 22) | `$FLOW_HOME/designs/src/gcd/gcd.v`, used where it lies | `CLOCK=clk PERIOD=5.0`; beside ORFS's own gcd run | `reports/domain-gcd.txt` |
+| 8-bit accumulator with asynchronous-reset and plain registers (`retacc`), ours (issue 23) | `tests/cases/domain/retacc.v` | `CLOCK=clk PERIOD=5.0 RETENTION=lfb CLAMP1=nz UTIL=30`: srdfrtp_1 x8, srlfdfxtp_1 x8, iso1p_1 | `reports/domain-retacc.txt` |
 
 Everything is generated under `build/domain/<TOP>/` (nothing routed is
 committed); `summary.txt` there ends with `verdict pass` or `verdict fail`
@@ -243,7 +244,7 @@ scratch each time any input changes (Verilog, settings, Tcl, LEF, Liberty,
 cell GDS). What each run costs is in its `summary.txt` (`synth_wall_s`,
 `orfs_wall_s`, and for gcd `ref_wall_s`, ORFS's own gcd run) and, for
 `make test`, in `build/ci-cost.txt` (area `block`, every step of every
-design). gcd costs the most of the three: two ORFS runs (ours and ORFS's
+design). gcd costs the most of the four: two ORFS runs (ours and ORFS's
 own) and five standby simulations on 4 156 devices (on and off at tt and
 ss, and the fault's off sweep, which runs to its top: the rail never
 crosses).
