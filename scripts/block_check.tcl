@@ -483,8 +483,10 @@ proc ::blk::standby {ext top corner outdir out design} {
   append head ".option gmin=1e-15 noinit\n"
   append head "X1 [join [lmap p $tp { dict get $node $p }] { }] vpwr_virt icary_hold $top\n"
   append head "VK KAPWR 0 $vdd\nVG VGND 0 0\n"
-  # the sweep's steps; the storage loops held while s < 0
-  append head "Vs icary_s 0 0\nBhold icary_hold 0 V=max(0,-v(icary_s))/4\n"
+  # the sweep's steps; the storage loops held while s < 0, released in
+  # nrel steps (s = -nrel..0; point nrel of a sweep is s = 0)
+  set nrel 4
+  append head "Vs icary_s 0 0\nBhold icary_hold 0 V=max(0,-v(icary_s))/$nrel\n"
   # static inputs: a fixed pattern (about 2 in 5 inputs high)
   set pattern {}
   set k 0
@@ -499,7 +501,7 @@ proc ::blk::standby {ext top corner outdir out design} {
   # on: s = -4..0, the figures at s = 0 (checked: the last point, hold 0)
   set d $head
   if {$ret} { append d "Vret ret_b 0 $vdd\n" }
-  append d "Vsleep sleep 0 0\nVsleepb sleep_b 0 $vdd\n.control\ndc Vs -4 0 1\n"
+  append d "Vsleep sleep 0 0\nVsleepb sleep_b 0 $vdd\n.control\ndc Vs -$nrel 0 1\n"
   append d "let n = length(v(icary_s)) - 1\nlet s_end = v(icary_s)\[n\]\nlet hold_end = v(icary_hold)\[n\]\n"
   append d "let i_on = -i(VK)\[n\]\nlet v_on = v(vpwr_virt)\[n\]\n"
   append d "echo \"RESULT i_on=\$&i_on v_on=\$&v_on s_end=\$&s_end hold_end=\$&hold_end\"\n.endc\n.end\n"
@@ -537,17 +539,17 @@ proc ::blk::standby {ext top corner outdir out design} {
   # rail source's current -i(Vv) turned positive); above it the rail is
   # never in standby, and on gcd it held 1 400 of the sweep's 1 850 Newton
   # iterations (a retention loop flips near 0.22 V at tt)
-  append d ".control\nstop when i(Vv) < 0\ndc Vs -4 $top_s 1\n"
+  append d ".control\nstop when i(Vv) < 0\ndc Vs -$nrel $top_s 1\n"
   append d "let ik = -i(VK)\nlet iv = -i(Vv)\nlet vr = v(vpwr_virt)\n"
   append d "meas dc v_off find vr when iv=0 from=0\nmeas dc i_off find ik when iv=0 from=0\n"
-  append d "let iv0 = iv\[4\]\nlet ivn = iv\[length(iv)-1\]\nlet s0 = v(icary_s)\[4\]\nlet hold0 = v(icary_hold)\[4\]\nlet s_end = v(icary_s)\[length(iv)-1\]\n"
+  append d "let iv0 = iv\[$nrel\]\nlet ivn = iv\[length(iv)-1\]\nlet s0 = v(icary_s)\[$nrel\]\nlet hold0 = v(icary_hold)\[$nrel\]\nlet s_end = v(icary_s)\[length(iv)-1\]\n"
   append d "echo \"RESULT iv_at_0=\$&iv0 iv_at_end=\$&ivn s0=\$&s0 hold0=\$&hold0 s_end=\$&s_end\"\n"
   append d "echo \"RESULT v_off=\$&v_off i_off=\$&i_off\"\n.endc\n.end\n"
   set deck_off [file join $outdir standby_${corner}_off.spice]
   ::icary::writefile $deck_off $d
   set r [::icary::tools::ngspice $deck_off {iv_at_0 iv_at_end s0 hold0 s_end}]
   if {[dict get $r s0] != 0 || [dict get $r hold0] != 0} {
-    die "standby: the \"off\" sweep of $deck_off is at s=[dict get $r s0], hold [dict get $r hold0] at its fifth point (expected 0, 0)"
+    die "standby: the \"off\" sweep of $deck_off is at s=[dict get $r s0], hold [dict get $r hold0] at its point $nrel (expected 0, 0)"
   }
   incr ms $::icary::tools::last_ms(ngspice)
   set crossing [expr {[dict exists $r v_off] && [dict exists $r i_off]}]

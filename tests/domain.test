@@ -304,14 +304,10 @@ set ::dt::made [expr {![catch {::t::need {*}[lmap d $::dt::designs {string cat r
     {*}[lmap d $::dt::designs {string cat build/domain/ $d /summary.txt}]} ::dt::why]}]
 if {!$::dt::made} { puts "domain.test: making the domains failed: $::dt::why" }
 testConstraint made $::dt::made
+# a summary's "key value" lines (::icary::kvread), the last value of a key
 proc ::dt::sum {d} {
   variable D
-  set r [dict create]
-  foreach l [split [string trimright [::icary::readfile [file join $D $d summary.txt]] \n] \n] {
-    regexp {^(\S+) ?(.*)$} $l -> k v
-    dict set r $k $v
-  }
-  return $r
+  dict map {k v} [::icary::kvread [file join $D $d summary.txt]] { lindex $v end }
 }
 test domain-8.0 {every design make test routes was routed and summarised} -body { set ::dt::made } -result 1
 foreach d $::dt::designs {
