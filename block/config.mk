@@ -34,6 +34,12 @@ ifneq ($(ICARY_PLAN),)
 include $(ICARY_PLAN)
 endif
 export PLACE_DENSITY    = 0.60
+# Global placement without its routability mode: our domains are small and
+# mostly locked cells (taps, headers, clamps, retention flip-flops, the
+# canary banks), and with both the routability and the timing mode
+# RePlAce diverged (GPL-0305) on retacc with its banks (45 movable cells
+# among 118 fixed), while either mode alone converged on the same odb.
+export GPL_ROUTABILITY_DRIVEN = 0
 
 # Power: tap + KAPWR-cell columns (tapcell_psw.tcl), VPWR (virtual) followpins
 # and KAPWR met2 straps over the columns (pdn.tcl), straps untrimmed
@@ -41,6 +47,9 @@ export PLACE_DENSITY    = 0.60
 export TAPCELL_TCL      = $(ICARY_ROOT)/block/tapcell_psw.tcl
 export PDN_TCL          = $(ICARY_ROOT)/block/pdn.tcl
 export POST_PDN_TCL     = $(ICARY_ROOT)/block/post_pdn.tcl
+# the dont_touch of the control nets lifted before detailed routing, whose
+# antenna repair may add a diode to one (block/pre_droute.tcl)
+export PRE_DETAIL_ROUTE_TCL = $(ICARY_ROOT)/block/pre_droute.tcl
 # IR-drop analysis off for the supplies: VPB pins of the hs LEF sit inside the
 # VPWR rail and would read as unconnected KAPWR shapes (pitfall b).
 export PWR_NETS_VOLTAGES =

@@ -46,6 +46,23 @@ add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 27.14 -offset 13.57 -spa
 # them above.  VPWR's met5 stripes are not pins: post_pdn.tcl removes the
 # pin -pins met5 gives them (the virtual rail is no port of the block).
 add_pdn_stripe -grid grid -layer met5 -width 1.6 -pitch 20.4 -offset 3.4 -spacing 5.2 -nets {KAPWR VGND VPWR}
+# a domain with the canary banks (block/macro_place.tcl): the rows of their
+# band keep only the segment left of them (block/tapcell_psw.tcl), which no
+# met4 stripe above crosses; one VGND and one VPWR met4 stripe over that
+# segment, left of the first tap column's KAPWR strap, tie its rails, and
+# through them the banks' own rails (abutted), to the grid
+if {[info exists ::env(ICARY_BANKS)] && $::env(ICARY_BANKS) ne ""} {
+  # gap: the stripes' margin to the core edge and to each other, above
+  # met4's spacing (m4.2, 0.3 um); kpad: room kept on each side of the first
+  # column's KAPWR strap centre for the met4 landing of its met2-met5 via
+  # stack (0.59 um half-width in the first run, met4 spacing failed at a
+  # stripe 0.05 um from it)
+  set gap 0.4
+  set kpad 1.0
+  set bw [expr {($koff - $kpad - 3 * $gap) / 2.0}]
+  add_pdn_stripe -grid grid -layer met4 -width $bw -spacing $gap -offset [expr {$gap + $bw / 2.0}] \
+    -pitch [expr {$koff * 4}] -number_of_straps 1 -nets {VGND VPWR}
+}
 add_pdn_connect -grid grid -layers {met1 met4}
 add_pdn_connect -grid grid -layers {met2 met5}
 add_pdn_connect -grid grid -layers {met4 met5}

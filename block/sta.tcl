@@ -1,5 +1,6 @@
 # block/sta.tcl -- OpenSTA: timing of the routed block at tt (025C 1v80),
-# reading our Liberty and the kit hs Liberty, the final netlist, SDC and SPEF.
+# reading the kit hs Liberty and ours (ICARY_LIB: a list, our cells' and the
+# canary banks'), the final netlist, SDC and SPEF.
 #   ICARY_HSLIB ICARY_LIB ICARY_V ICARY_SDC ICARY_SPEF ICARY_TOP
 #   [ICARY_PERIOD: override the clock period (the checker's fault case): a
 #    number (ns), or "tenth" for a tenth of the SDC's period]
@@ -8,7 +9,7 @@
 # worst path, and the count of max_transition / max_capacitance / max_fanout
 # violations (RESULT_LIMITS).
 read_liberty $::env(ICARY_HSLIB)
-read_liberty $::env(ICARY_LIB)
+foreach l $::env(ICARY_LIB) { read_liberty $l }
 read_verilog $::env(ICARY_V)
 link_design $::env(ICARY_TOP)
 read_sdc $::env(ICARY_SDC)

@@ -11,9 +11,13 @@ set d [$b getDieArea]
 set c [$b getCoreArea]
 puts "STAT die [um [$d dx]]x[um [$d dy]]"
 puts "STAT core [um [$c dx]]x[um [$c dy]]"
+# rows: one a row height (a row cut around the canary banks is several
+# segments, counted apart); sites: the longest
 set rows [$b getRows]
-puts "STAT rows [llength $rows]"
-puts "STAT sites_per_row [[lindex $rows 0] getSiteCount]"
+set ys [lsort -unique -integer [lmap r $rows { lindex [$r getOrigin] 1 }]]
+puts "STAT rows [llength $ys]"
+puts "STAT row_segments [llength $rows]"
+puts "STAT sites_per_row [tcl::mathfunc::max {*}[lmap r $rows { $r getSiteCount }]]"
 array set n {}; array set a {}
 foreach i [$b getInsts] {
   set m [$i getMaster]

@@ -18,6 +18,10 @@
 #                          first, each in the first slot with room from there
 # All are LOCKED: placement cannot move them off their chain.  A cell that
 # fits nowhere is an error, never a silent skip.
+# With the canary banks (ICARY_BANKS, block/macro_place.tcl) the rows are
+# first cut around them; a column gets a tap in each row segment it falls
+# in, and a slot ends at its segment's end; in the banks' band the first
+# column's tap has a second one beside it, which the banks abut.
 set block [ord::get_db_block]
 set db [ord::get_db]
 set lib sky130_icary_sc_hsr
@@ -32,17 +36,51 @@ if {$tap eq "NULL"} { error "tapcell_psw.tcl: no LEF master $::env(TAP_CELL_NAME
 set off $::env(ICARY_COL_OFFSET_SITES)
 set pitch $::env(ICARY_COL_PITCH_SITES)
 
-# rows bottom-up
-set rows [lsort -integer -index 0 [lmap r [$block getRows] { list [lindex [$r getOrigin] 1] $r }]]
-set rows [lmap p $rows { lindex $p 1 }]
-set nrows [llength $rows]
+# a domain with the canary banks (block/macro_place.tcl placed them): the
+# rows under them cut away, and the row above each (one row height of halo
+# above and below: the row between two banks, the one above the last)
+if {[info exists ::env(ICARY_BANKS)] && $::env(ICARY_BANKS) ne ""} {
+  set r0 [lindex [$block getRows] 0]
+  set dbu [$block getDbUnitsPerMicron]
+  cut_rows -halo_width_x 0 -halo_width_y [expr {double([[$r0 getSite] getHeight]) / $dbu}]
+  # in the band's rows only the segment left of the banks stays: a segment
+  # right of them would hold rails that reach the grid only through the
+  # banks' own rails (block/pdn.tcl feeds the band from the left)
+  set bx1 {}
+  set by1 {}
+  foreach n $::env(ICARY_BANKS) {
+    set bb [[$block findInst $n] getBBox]
+    lappend bx1 [$bb xMax]
+    lappend by1 [$bb yMax]
+  }
+  set bx1 [tcl::mathfunc::min {*}$bx1]
+  set by1 [expr {[tcl::mathfunc::max {*}$by1] + [[$r0 getSite] getHeight]}]
+  foreach r [$block getRows] {
+    lassign [$r getOrigin] x y
+    if {$y < $by1 && $x >= $bx1} { odb::dbRow_destroy $r }
+  }
+  set bandtop $by1
+}
 
+# rows bottom-up: each a list of its segments (a row cut by a bank is two)
+set segs [lsort -integer -index 0 [lsort -integer -index 1 [lmap r [$block getRows] { list [lindex [$r getOrigin] 1] [lindex [$r getOrigin] 0] $r }]]]
+set rows {}
+set ys {}
+foreach s $segs {
+  lassign $s y x r
+  if {![llength $ys] || [lindex $ys end] != $y} { lappend ys $y; lappend rows [list $r] } else { lset rows end [concat [lindex $rows end] [list $r]] }
+}
+set nrows [llength $rows]
+# the tap columns are counted from the core's left edge
+set cx0 [[$block getCoreArea] xMin]
 # ICARY instances of the netlist: headers, the other KAPWR cells
 set hdr {}
 set aon {}
 foreach i [$block getInsts] {
   set m [[$i getMaster] getName]
   if {![string match ${lib}__* $m]} continue
+  # the canary banks are blocks, placed by block/macro_place.tcl
+  if {[[$i getMaster] isBlock]} continue
   set n [$i getName]
   if {[string match ${lib}__hvthdr_* $m]} {
     if {![regexp {^u_hdr_\d+$} $n]} { error "tapcell_psw.tcl: header instance $n is not named u_hdr_<n>" }
@@ -63,22 +101,34 @@ proc ::icary_place {inst row x} {
   $inst setPlacementStatus LOCKED
 }
 
-# taps and slots: slot {row-index column row x-free x-limit}
+# taps and slots: slot {row-index column row x-free x-limit}; a column
+# whose tap does not fit in a segment (a bank covers it) has no tap there
 set ntap 0
 set slots {}
 set r 0
-foreach row $rows {
-  set sw [[$row getSite] getWidth]
-  set x0 [lindex [$row getOrigin] 0]
-  set xend [expr {$x0 + [$row getSiteCount] * $sw}]
-  set tw [$tap getWidth]
-  for {set k 0} {1} {incr k} {
-    set x [expr {$x0 + ($off + $k * $pitch) * $sw}]
-    if {$x + $tw > $xend} break
-    set t [odb::dbInst_create $block $tap PTAP_${r}_$k]
-    ::icary_place $t $row $x
-    incr ntap
-    lappend slots [list $r $k $row [expr {$x + $tw}] [expr {min($xend, $x + $pitch * $sw)}]]
+set tw [$tap getWidth]
+foreach segsr $rows {
+  foreach row $segsr {
+    set sw [[$row getSite] getWidth]
+    set x0 [lindex [$row getOrigin] 0]
+    set xend [expr {$x0 + [$row getSiteCount] * $sw}]
+    for {set k 0} {1} {incr k} {
+      set x [expr {$cx0 + ($off + $k * $pitch) * $sw}]
+      if {$x + $tw > $xend} break
+      if {$x < $x0} continue
+      set t [odb::dbInst_create $block $tap PTAP_${r}_$k]
+      ::icary_place $t $row $x
+      incr ntap
+      # in the banks' band, a second tap right of the first column's: it
+      # abuts the banks (block/macro_place.tcl); no slot there
+      if {[info exists bandtop] && [lindex [$row getOrigin] 1] < $bandtop && $k == 0} {
+        set t [odb::dbInst_create $block $tap PTAPB_${r}]
+        ::icary_place $t $row [expr {$x + $tw}]
+        incr ntap
+        continue
+      }
+      lappend slots [list $r $k $row [expr {$x + $tw}] [expr {min($xend, $x + $pitch * $sw)}]]
+    }
   }
   incr r
 }
@@ -99,18 +149,22 @@ proc ::icary_put {inst i} {
   }
   error "tapcell_psw.tcl: [$inst getName] ([[$inst getMaster] getName]) fits in no tap slot"
 }
-# slots are in row-major order: the first slot of row r is r * columns
-set cols [expr {$S / $nrows}]
-if {$cols * $nrows != $S} { error "tapcell_psw.tcl: $S slots in $nrows rows (rows of different widths)" }
+# slots are in row-major order: the first slot of row r (or, where row r
+# has none, of the next row that has one)
+set first {}
+set i 0
+for {set q 0} {$q < $nrows} {incr q} {
+  while {$i < $S && [lindex $slots $i 0] < $q} { incr i }
+  lappend first [expr {$i < $S ? $i : 0}]
+}
 set N [llength $hdr]
 set i 0
 foreach h $hdr {
-  ::icary_put $h [expr {int(floor(($i + 0.5) * $nrows / $N)) * $cols}]
+  ::icary_put $h [lindex $first [expr {int(floor(($i + 0.5) * $nrows / $N))}]]
   incr i
 }
 # the others, column-major over the slots
-set order {}
-for {set k 0} {$k < $cols} {incr k} { for {set q 0} {$q < $nrows} {incr q} { lappend order [expr {$q * $cols + $k}] } }
+set order [lmap p [lsort -integer -index 0 [lsort -integer -index 1 [lmap s $slots j [lsearch -all $slots *] { list [lindex $s 1] [lindex $s 0] $j }]]] { lindex $p 2 }]
 set M [llength $aon]
 set i 0
 foreach inst $aon {

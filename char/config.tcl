@@ -86,6 +86,19 @@
 #               vpwr_ramp: ns of the VPWR ramp to 0 in the retention states.
 # overrides   Liberty attributes replacing a definition.tcl value for a cell
 #             pattern, each with its reason (none at present).
+# bank        the Liberty view of each canary bank (tcl/icary/banklib.tcl,
+#             make bank-lib; issue 23): the CLK slews (index_1) and Q loads
+#             (index_2) of its CLK->Qk tables, points of the grid of the
+#             bank's core flip-flop above (slews, loads of its core): the
+#             two ends of each, so max_transition and max_capacitance are
+#             simulated points.  One transient of the whole bank (nine
+#             flip-flops, ~400 devices) a point, 2-5 s each: with the
+#             reference, capacitance and search runs (config seq) a 2 x 2
+#             grid costs ~25-40 s a bank and corner, ten of them within the
+#             CI budget; 3 x 3 cost 40-85 s.  The srdfxtp_1 tables at
+#             tt_025C_1v80 show what the ends leave out: delay is linear in
+#             the load within 2.5 %, and concave in the slew, the straight
+#             line between 0.01 and 1.5 ns up to 8 % low at 0.5 ns.
 set config {
   corners {
     tt_025C_1v80 {section tt temp 25 vdd 1.80 process 1.0}
@@ -173,5 +186,9 @@ set config {
   kitcompare {
     point {0.1 0.01}
     corner tt_025C_1v80
+  }
+  bank {
+    slews {0.01 1.5}
+    loads {0.0005 0.15}
   }
 }

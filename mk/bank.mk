@@ -8,13 +8,12 @@
 #   make bank-readout the thermometer readout transient of every bank at
 #                    every retention corner -> reports/banks-readout.txt
 BK         := $(B)/bank
-BANKS      := $(shell $(TCLSH) scripts/bank.tcl banks)
-BANK_CELLS := $(shell $(TCLSH) scripts/bank.tcl cells | cut -d' ' -f1)
+# (BANKS, BANK_CELLS, BANK_GDS and BANK_CELL_GDS are in mk/config.mk: the
+# domain rules of mk/domain.mk name them too, and are read first)
 # what the banks' layout and netlists are made from; their checks add
 # BANK_CHK_SRC (a change there re-runs the checks, not the router)
 BANK_SRC   := bank/banks.tcl tcl/icary/bank.tcl scripts/bank.tcl cells/cells.tcl
 BANK_CHK_SRC := $(BANK_SRC) tcl/icary/bankcheck.tcl
-BANK_CELL_GDS := $(foreach c,$(BANK_CELLS),$(B)/gds/$(c).gds)
 # the bank-only canaries' parameters are in bank/banks.tcl
 $(BANK_CELL_GDS): bank/banks.tcl tcl/icary/bank.tcl
 
@@ -48,12 +47,12 @@ $(BK)/bank.lyt: $(BB)/sky130hs_fixed.lyt $(LEF_OUT) $(BK)/cells.lef
 	grep -q 'cells.lef' $@.tmp && mv $@.tmp $@
 
 # the bank's GDS: DEF and the cells' GDS merged by ORFS's def2stream.py in
-# KLayout (used where it lies), its LVS reference written from the
+# KLayout (used where it lies), each signal pin's box then drawn as metal
+# (scripts/pinmetal.rb: the abstract LEF promises it), its LVS reference written from the
 # description and its rule mode beside it (scripts/check.tcl reads both)
 # a static pattern rule: the library cells' $(B)/gds/$(LIB)__%.gds would
 # otherwise win on a clean tree (the .def does not exist yet)
-BANK_GDS := $(foreach b,$(BANKS),$(B)/gds/$(b).gds)
-$(BANK_GDS): $(B)/gds/sky130_icary_sc_hsr__canarybank%.gds: $(BK)/sky130_icary_sc_hsr__canarybank%.def $(BK)/bank.lyt $(CELL_GDS) $(BANK_CELL_GDS) $(BANK_SRC)
+$(BANK_GDS): $(B)/gds/sky130_icary_sc_hsr__canarybank%.gds: $(BK)/sky130_icary_sc_hsr__canarybank%.def $(BK)/bank.lyt $(CELL_GDS) $(BANK_CELL_GDS) $(BANK_SRC) scripts/pinmetal.rb
 	cd $(BK) && klayout -zz -rd design_name=$(LIB)__canarybank$* -rd in_def=$(abspath $<) \
 	  -rd in_files="$(abspath $(CELL_GDS) $(BANK_CELL_GDS))" -rd seal_file="" -rd layer_map="" \
 	  -rd out_file=$(abspath $(BK))/merged_$(LIB)__canarybank$*.gds -rd tech_file=$(abspath $(BK)/bank.lyt) \
@@ -61,7 +60,10 @@ $(BANK_GDS): $(B)/gds/sky130_icary_sc_hsr__canarybank%.gds: $(BK)/sky130_icary_s
 	  || { tail -20 $(abspath $(BK))/$(LIB)__canarybank$*.merge.log; exit 1; }
 	$(TCLSH) scripts/bank.tcl spice $(LIB)__canarybank$* $(B)/gds/$(LIB)__canarybank$*.ref.spice
 	echo min > $(B)/gds/$(LIB)__canarybank$*.mode
-	mv $(BK)/merged_$(LIB)__canarybank$*.gds $@
+	$(KLAYOUT) -zz -rd gds=$(abspath $(BK))/merged_$(LIB)__canarybank$*.gds -rd top=$(LIB)__canarybank$* -rd out=$(abspath $@).tmp \
+	  -r scripts/pinmetal.rb > $(BK)/$(LIB)__canarybank$*.pinmetal.log 2>&1 || { tail -5 $(BK)/$(LIB)__canarybank$*.pinmetal.log; exit 1; }
+	rm $(BK)/merged_$(LIB)__canarybank$*.gds
+	mv $@.tmp $@
 
 # The readout runs on the bank's C-only extraction (each capacitance once,
 # no resistance): its times are a write, 10 s holds and ramps of ms, against
@@ -112,3 +114,38 @@ reports/banks.txt: $(BANK_RPT) $(BANK_CHK_SRC)
 bank-readout: reports/banks-readout.txt
 reports/banks-readout.txt: $(BANK_TRAN) $(BANK_ORDER) $(BANK_CHK_SRC)
 	$(TCLSH) scripts/bank.tcl summary $@ $(abspath $(BANK_ORDER) $(BANK_TRAN))
+
+# The banks' Liberty (issue 23, "The banks in the domain"; tcl/icary/
+# banklib.tcl): one file per bank and corner of char/config.tcl, the bank
+# as one cell for ORFS, characterised by one ngspice run on the bank's
+# C-only extraction (above) with the library characteriser's method.
+#   make bank-lib       $(BK)/lib/<bank>__<corner>.lib, one job each, its
+#                       deck, log and result in its own folder
+#                       $(BK)/lib/<bank>__<corner>/
+#   make bank-lib-copy  copy them to lib/ (then commit them)
+#   make bank-libcheck  every committed lib/<bank>__<corner>.lib equals its
+#                       regeneration (structure exact, numbers within
+#                       char/config.tcl compare_tolerance, as make libcheck),
+#                       OpenSTA and yosys read it without an error or a
+#                       warning, damaged copies caught -> $(BR)/banklib.txt
+#                       (make test; its searches start from the committed
+#                       answers, char.tcl hints: ~25-40 s of CPU a file)
+BL := $(BK)/lib
+BANK_LIB_SRC := $(CHAR_SRC) tcl/icary/banklib.tcl tcl/icary/bank.tcl scripts/bank.tcl bank/banks.tcl
+BANK_LIBS := $(foreach b,$(BANKS),$(foreach k,$(CHAR_CORNERS),$(BL)/$(b)__$(k).lib))
+define BANK_LIB_RULE
+$(BL)/$(1)__$(2).lib: $(BK)/ext/$(1).c.spice lef/$(1).lef $(BANK_LIB_SRC)
+	mkdir -p $$(dir $$@)
+	$(CHAR_ENV) $(TCLSH) scripts/bank.tcl lib $(1) $(2) $(abspath $(BK)/ext/$(1).c.spice) $(abspath lef/$(1).lef) \
+	  $(abspath lib/$(1)__$(2).lib) $$(abspath $$@)
+endef
+$(foreach b,$(BANKS),$(foreach k,$(CHAR_CORNERS),$(eval $(call BANK_LIB_RULE,$(b),$(k)))))
+.PHONY: bank-lib bank-lib-copy bank-libcheck
+bank-lib: $(BANK_LIBS)
+bank-lib-copy: $(BANK_LIBS)
+	$(foreach f,$(BANK_LIBS),cp $(f) lib/$(notdir $(f));)
+bank-libcheck: $(BR)/banklib.txt
+CHECK_TARGETS += $(BR)/banklib.txt
+$(BR)/banklib.txt: $(BANK_LIBS) $(wildcard $(foreach b,$(BANKS),lib/$(b)__*.lib)) $(BANK_LIB_SRC)
+	mkdir -p $(dir $@)
+	$(TCLSH) scripts/bank.tcl libcheck $(abspath $@) $(foreach f,$(BANK_LIBS),$(abspath lib/$(notdir $(f))):$(abspath $(f)))

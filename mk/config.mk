@@ -23,6 +23,12 @@ CELL_GDS := $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
 ROWS    := $(basename $(notdir $(wildcard tests/cases/rows/*.tcl)))
 ROW_GDS := $(foreach r,$(ROWS),$(B)/gds/row_$(r).gds)
 MUTANTS := $(basename $(notdir $(wildcard tests/cases/mutants/*.tcl)))
+# the canary banks (bank/banks.tcl; mk/bank.mk builds them, mk/domain.mk
+# places them in a domain with MONITOR=banks) and their bank-only canaries
+BANKS      := $(shell $(TCLSH) scripts/bank.tcl banks)
+BANK_CELLS := $(shell $(TCLSH) scripts/bank.tcl cells | cut -d' ' -f1)
+BANK_GDS   := $(foreach b,$(BANKS),$(B)/gds/$(b).gds)
+BANK_CELL_GDS := $(foreach c,$(BANK_CELLS),$(B)/gds/$(c).gds)
 
 # a settings file a rule depends on, rewritten only when its text changes:
 # its rule depends on FORCE and its recipe is

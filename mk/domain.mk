@@ -2,7 +2,7 @@
 # domain behind our headers, routed by ORFS on sky130hs rows and checked from
 # the merged GDS (issue 20; block/README.md).
 #   make domain VERILOG="<files>" TOP=<module> [PERIOD=<ns>] [CLAMP1="<outputs>"] [UTIL=<percent>]
-#               [CLOCK=<port>] [RETENTION=default|lfb]
+#               [CLOCK=<port>] [RETENTION=default|lfb] [MONITOR=banks]
 #       -> build/domain/<TOP>/summary.txt ("key value" lines, last "verdict
 #          pass|fail"); exits non-zero unless the verdict is pass
 #   make domains       every design of DOMAIN_DESIGNS (make test runs them)
@@ -36,9 +36,15 @@ DOM_STANDBY_CORNERS := tt_025C_1v80 ss_100C_1v60
 # OpenSTA with the routed SPEF at each (the kit has hs Liberty at these
 # two); sta.txt is the first, sta-<corner>.txt the others
 DOM_STA_CORNERS := tt_025C_1v80 tt_100C_1v80
+# a domain with MONITOR=banks reads the banks' committed LEF and Liberty
+# (the first STA corner's for ORFS and the sizing, each STA corner's for
+# OpenSTA) and their LVS references (make bank)
+DOM_BANK_VIEWS = $(foreach b,$(BANKS),lef/$(b).lef $(foreach c,$(DOM_STA_CORNERS),lib/$(b)__$(c).lib))
+DOM_BANK_REFS  = $(foreach b,$(BANKS),$(B)/gds/$(b).ref.spice)
+DOM_BANK_LIBS  = $(foreach b,$(BANKS),$(abspath lib/$(b)__$(1).lib))
 DOM_CHECK := $(TCLSH) scripts/block_check.tcl
 DOM_SRC   := scripts/domain.tcl tcl/icary/domain.tcl spec/signoff.tcl block/constraint.sdc
-DOM_ORFS_SRC := block/config.mk block/tapcell_psw.tcl block/pdn.tcl block/post_pdn.tcl
+DOM_ORFS_SRC := block/config.mk block/tapcell_psw.tcl block/pdn.tcl block/post_pdn.tcl block/macro_place.tcl block/pre_droute.tcl
 MAGIC_BATCH := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELL_SPICE := $(wildcard cells/*/$(LIB)__*.spice)
 ORFS_ENV  := env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS
@@ -81,6 +87,11 @@ DOM_retacc_PERIOD      := 5.0
 DOM_retacc_UTIL        := 30
 DOM_retacc_CLOCK       := clk
 DOM_retacc_RETENTION   := lfb
+# the canary banks as the domain's retention monitor (issue 23): both banks
+# in a band at the core's bottom, their D tied by our tie cells, SLEEP_B on
+# the retention tree, the thermometer outputs clamped to ports mon1_q and
+# mon0_q, their write clock the port mon_clk
+DOM_retacc_MONITOR     := banks
 DOM_retacc_GLSIM       := -reset rst_n -reset_active 0 -skip 2 -vectors 300
 # the c432 block: reports/block.txt, reports/block-standby.txt
 BLK       := Circuit432
@@ -91,8 +102,8 @@ BLK       := Circuit432
 domain:
 	@test -n "$(TOP)" || { echo "make domain: TOP is not set: make domain VERILOG=\"<files>\" TOP=<module> [PERIOD=<ns>] [CLAMP1=\"<outputs>\"] [UTIL=<percent>] [CLOCK=<port>] [RETENTION=default|lfb]"; exit 1; }
 	@rm -f $(DOM)/$(TOP)/summary.txt
-	$(TCLSH) scripts/domain.tcl check $(DOM)/$(TOP) "$(VERILOG)" "$(TOP)" "$(CLAMP1)" "$(PERIOD)" "$(UTIL)" "$(CLOCK)" "$(RETENTION)"
-	$(MAKE) --no-print-directory $(DOM)/$(TOP)/summary.txt VERILOG="$(VERILOG)" TOP="$(TOP)" CLAMP1="$(CLAMP1)" PERIOD="$(PERIOD)" UTIL="$(UTIL)" CLOCK="$(CLOCK)" RETENTION="$(RETENTION)"
+	$(TCLSH) scripts/domain.tcl check $(DOM)/$(TOP) "$(VERILOG)" "$(TOP)" "$(CLAMP1)" "$(PERIOD)" "$(UTIL)" "$(CLOCK)" "$(RETENTION)" "$(MONITOR)"
+	$(MAKE) --no-print-directory $(DOM)/$(TOP)/summary.txt VERILOG="$(VERILOG)" TOP="$(TOP)" CLAMP1="$(CLAMP1)" PERIOD="$(PERIOD)" UTIL="$(UTIL)" CLOCK="$(CLOCK)" RETENTION="$(RETENTION)" MONITOR="$(MONITOR)"
 	$(TCLSH) scripts/domain.tcl gate $(DOM)/$(TOP)/summary.txt
 
 domains: $(foreach d,$(DOMAIN_DESIGNS),domain-gate-$(d))
@@ -111,13 +122,13 @@ $(DOM)/hs_ref.spice: block/hsref.tcl $(KIT)/gds/sky130_fd_sc_hs.gds
 	  $(MAGIC_BATCH) block/hsref.tcl </dev/null > $(DOM)/hsref.log 2>&1 || { tail -5 $(DOM)/hsref.log; exit 1; }
 	test -s $@
 
-# ---- one design: $(call DOMAIN,TOP,VERILOG,CLAMP1,PERIOD,UTIL,CLOCK,RETENTION,REF,GLSIM)
+# ---- one design: $(call DOMAIN,TOP,VERILOG,CLAMP1,PERIOD,UTIL,CLOCK,RETENTION,REF,GLSIM,MONITOR)
 define DOMAIN
 $(DOM)/$(1)/settings.txt: FORCE
-	$$(call WRITE_IF_CHANGED,"verilog $(2)" "clamp1 $(3)" "period $(4)" "util $(5)" "clock $(6)" "retention $(7)" "lef $(DOM_LEF)" "lib $(DOM_LIB)" "cores $(DOM_CORES)")
+	$$(call WRITE_IF_CHANGED,"verilog $(2)" "clamp1 $(3)" "period $(4)" "util $(5)" "clock $(6)" "retention $(7)" "monitor $(10)" "lef $(DOM_LEF)" "lib $(DOM_LIB)" "cores $(DOM_CORES)")
 
 $(DOM)/$(1)/design.txt: $(DOM)/$(1)/settings.txt $(2) $(DOM_SRC)
-	$(TCLSH) scripts/domain.tcl check $(DOM)/$(1) "$(2)" "$(1)" "$(3)" "$(4)" "$(5)" "$(6)" "$(7)"
+	$(TCLSH) scripts/domain.tcl check $(DOM)/$(1) "$(2)" "$(1)" "$(3)" "$(4)" "$(5)" "$(6)" "$(7)" "$(10)"
 
 # the sizing synthesis: ORFS's synthesis of the design alone
 $(DOM)/$(1)/synth.v: $(DOM)/$(1)/design.txt $(2) block/config.mk $(DOM_LEF) $(DOM_LIB)
@@ -132,14 +143,14 @@ $(DOM)/$(1)/synth.v: $(DOM)/$(1)/design.txt $(2) block/config.mk $(DOM_LEF) $(DO
 	t1=$$$$(date +%s.%N); echo "synth_wall_s $$$$(echo "$$$$t1 - $$$$t0" | bc)" > $(DOM)/$(1)/synth-run.txt
 	cp $(DOM)/$(1)/synth/results/sky130hs/$(1)/base/1_2_yosys.v $$@.tmp && mv $$@.tmp $$@
 
-$(DOM)/$(1)/sizing.txt $(DOM)/$(1)/design.v $(DOM)/$(1)/wrap.v $(DOM)/$(1)/constraint.sdc $(DOM)/$(1)/plan.mk &: $(DOM)/$(1)/synth.v block/size.tcl $(DOM_SRC) $(DOM_LIB)
+$(DOM)/$(1)/sizing.txt $(DOM)/$(1)/design.v $(DOM)/$(1)/wrap.v $(DOM)/$(1)/constraint.sdc $(DOM)/$(1)/plan.mk &: $(DOM)/$(1)/synth.v block/size.tcl $(DOM_SRC) $(DOM_LIB) $(if $(filter banks,$(10)),$(DOM_BANK_VIEWS))
 	$(TCLSH) scripts/domain.tcl size $(DOM)/$(1) $(DOM)/$(1)/synth.v
 
 # the domain: ORFS from scratch each time an input changes.  TAP_CELL_NAME
 # and KLAYOUT_TECH_FILE must be on the command line (power-switch-facts.md
 # 2b, pitfall a).  The wall time goes to orfs-run.txt.
 $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds: $(DOM)/$(1)/wrap.v $(DOM)/$(1)/design.v $(DOM)/$(1)/constraint.sdc $(DOM)/$(1)/plan.mk \
-    $(DOM_ORFS_SRC) $(DOM_LEF) $(DOM_LIB) $(CELL_GDS) $(DOM)/sky130hs_fixed.lyt
+    $(DOM_ORFS_SRC) $(DOM_LEF) $(DOM_LIB) $(CELL_GDS) $(DOM)/sky130hs_fixed.lyt $(if $(filter banks,$(10)),$(DOM_BANK_VIEWS) $(BANK_GDS) $(BANK_CELL_GDS))
 	rm -rf $(abspath $(DOM))/$(1)/orfs && mkdir -p $(abspath $(DOM))/$(1)/orfs
 	t0=$$$$(date +%s.%N); \
 	$(ORFS_ENV) $(DOM_PIN) $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
@@ -192,14 +203,18 @@ $(DOM)/$(1)/mut-drc-klayout.txt: $(DOM)/$(1)/mut-drc.gds scripts/block_check.tcl
 	BLK_CORES=$(DOM_CORES) $(DOM_CHECK) -expect fail drc-klayout $$< $(1)_domain $$@
 $(DOM)/$(1)/mut-drc-magic.txt: $(DOM)/$(1)/mut-drc.gds scripts/block_check.tcl
 	$(DOM_CHECK) -expect fail drc-magic $$< $(1)_domain $$@
-$(DOM)/$(1)/lvs.txt: $(DOM)/$(1)/ext.spice $(DOM)/$(1)/pwr.v $(DOM)/hs_ref.spice block/lvs.tcl scripts/block_check.tcl $(CELL_SPICE)
-	$(DOM_CHECK) lvs $(DOM)/$(1)/ext.spice $(DOM)/$(1)/pwr.v $(DOM)/hs_ref.spice $(1)_domain $$@
+$(DOM)/$(1)/lvs.txt: $(DOM)/$(1)/ext.spice $(DOM)/$(1)/pwr.v $(DOM)/hs_ref.spice block/lvs.tcl scripts/block_check.tcl $(CELL_SPICE) $(if $(filter banks,$(10)),$(DOM_BANK_REFS))
+	$(DOM_CHECK) lvs $(DOM)/$(1)/ext.spice $(DOM)/$(1)/pwr.v $(DOM)/hs_ref.spice $(1)_domain $$@ $(if $(filter banks,$(10)),$(DOM_BANK_REFS))
 # faults: the powered netlist with the header driver's A and X swapped / a
 # header on a clamp's control net
 $(DOM)/$(1)/mut-%.pwr.v: $(DOM)/$(1)/pwr.v scripts/block_check.tcl
 	$(DOM_CHECK) mutate-netlist $$* $$< $$@
-$(DOM)/$(1)/mut-lvs-%.txt: $(DOM)/$(1)/mut-%.pwr.v $(DOM)/$(1)/ext.spice $(DOM)/hs_ref.spice block/lvs.tcl scripts/block_check.tcl $(CELL_SPICE)
-	$(DOM_CHECK) -expect fail lvs $(DOM)/$(1)/ext.spice $$< $(DOM)/hs_ref.spice $(1)_domain $$@
+$(DOM)/$(1)/mut-lvs-%.txt: $(DOM)/$(1)/mut-%.pwr.v $(DOM)/$(1)/ext.spice $(DOM)/hs_ref.spice block/lvs.tcl scripts/block_check.tcl $(CELL_SPICE) $(if $(filter banks,$(10)),$(DOM_BANK_REFS))
+	$(DOM_CHECK) -expect fail lvs $(DOM)/$(1)/ext.spice $$< $(DOM)/hs_ref.spice $(1)_domain $$@ $(if $(filter banks,$(10)),$(DOM_BANK_REFS))
+# fault (MONITOR=banks): one bank's thermometer output left unconnected in
+# a copy (tests/cases/mutants-domain/bankopen.tcl, applied by test code)
+$(DOM)/$(1)/mut-bankopen.pwr.v: $(DOM)/$(1)/pwr.v tests/cases/mutants-domain/bankopen.tcl tests/lib/pinopen.tcl
+	$(TCLSH) tests/lib/pinopen.tcl tests/cases/mutants-domain/bankopen.tcl $$< $$@
 # no kit flip-flop in the domain; fault: one flop of ours (or, in a domain
 # without flops, a kit cell) made a kit dfxtp_1
 $(DOM)/$(1)/kitflops.txt: $(DOM)/$(1)/pwr.v scripts/block_check.tcl
@@ -209,15 +224,15 @@ $(DOM)/$(1)/mut-kitflops.txt: $(DOM)/$(1)/mut-kitflop.pwr.v scripts/block_check.
 $(DOM)/$(1)/stats.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds block/stats.tcl scripts/block_check.tcl
 	$(DOM_CHECK) stats $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.odb $$@
 $(DOM)/$(1)/sta.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds block/sta.tcl scripts/block_check.tcl $(DOM_LIB)
-	$(DOM_CHECK) sta $(foreach x,v sdc spef,$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.$(x)) $(DOM_LIB) $(1)_domain $$@
+	$(DOM_CHECK) sta $(foreach x,v sdc spef,$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.$(x)) "$(DOM_LIB) $(if $(filter banks,$(10)),$(call DOM_BANK_LIBS,$(firstword $(DOM_STA_CORNERS))))" $(1)_domain $$@
 $(DOM)/$(1)/sta-%.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds block/sta.tcl scripts/block_check.tcl lib/$(LIB)__%.lib
-	$(DOM_CHECK) sta $(foreach x,v sdc spef,$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.$(x)) $(abspath lib/$(LIB)__$$*.lib) $(1)_domain $$@
+	$(DOM_CHECK) sta $(foreach x,v sdc spef,$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.$(x)) "$(abspath lib/$(LIB)__$$*.lib) $(if $(filter banks,$(10)),$$(call DOM_BANK_LIBS,$$*))" $(1)_domain $$@
 # fault: the same domain against a clock of a tenth of its period
 $(DOM)/$(1)/mut-sta.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds block/sta.tcl scripts/block_check.tcl $(DOM_LIB)
-	$(DOM_CHECK) -expect fail sta $(foreach x,v sdc spef,$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.$(x)) $(DOM_LIB) $(1)_domain $$@ tenth
+	$(DOM_CHECK) -expect fail sta $(foreach x,v sdc spef,$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.$(x)) "$(DOM_LIB) $(if $(filter banks,$(10)),$(call DOM_BANK_LIBS,$(firstword $(DOM_STA_CORNERS))))" $(1)_domain $$@ tenth
 # standby: ngspice on the whole extracted domain; fault: headers held on
 $(DOM)/$(1)/standby-%.txt: $(DOM)/$(1)/ext.spice $(DOM)/$(1)/design.txt scripts/block_check.tcl
-	$(DOM_CHECK) standby $(DOM)/$(1)/ext.spice $(1)_domain $$* $(abspath $(DOM))/$(1)/standby $$@ $(DOM)/$(1)/design.txt
+	$(DOM_CHECK) standby $(DOM)/$(1)/ext.spice $(1)_domain $$* $(abspath $(DOM))/$(1)/standby-$$* $$@ $(DOM)/$(1)/design.txt
 $(DOM)/$(1)/mut-standby.txt: $(DOM)/$(1)/ext.spice $(DOM)/$(1)/design.txt $(DOM)/$(1)/standby-tt_025C_1v80.txt scripts/block_check.tcl
 	ICARY_STANDBY_HOLD_ON=1 ICARY_STANDBY_ON=$(DOM)/$(1)/standby-tt_025C_1v80.txt \
 	  $(DOM_CHECK) -expect fail standby $(DOM)/$(1)/ext.spice $(1)_domain tt_025C_1v80 $(abspath $(DOM))/$(1)/standby-mut $$@ $(DOM)/$(1)/design.txt
@@ -226,16 +241,16 @@ $(DOM)/$(1)/mut-standby.txt: $(DOM)/$(1)/ext.spice $(DOM)/$(1)/design.txt $(DOM)
 # seed); fault: the same with one gate's function changed
 $(DOM)/$(1)/glsim.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds $(2) scripts/glsim.tcl tcl/icary/glsim.tcl
 	$(TCLSH) scripts/glsim.tcl $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.v $(1)_domain "$(2)" $(1) \
-	  $(abspath $(DOM))/$(1)/glsim $$@ $(if $(6),-clock $(6)) $(9)
+	  $(abspath $(DOM))/$(1)/glsim $$@ $(if $(6),-clock $(6)) $(9) $(if $(filter banks,$(10)),-unobserved "mon1_q mon0_q")
 $(DOM)/$(1)/mut-gl.v: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds scripts/block_check.tcl
 	$(DOM_CHECK) mutate-gate $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.v $$@
 $(DOM)/$(1)/mut-glsim.txt: $(DOM)/$(1)/mut-gl.v $(2) scripts/glsim.tcl tcl/icary/glsim.tcl
-	$(TCLSH) scripts/glsim.tcl $$< $(1)_domain "$(2)" $(1) $(abspath $(DOM))/$(1)/glsim-mut $$@ $(if $(6),-clock $(6)) $(9)
+	$(TCLSH) scripts/glsim.tcl $$< $(1)_domain "$(2)" $(1) $(abspath $(DOM))/$(1)/glsim-mut $$@ $(if $(6),-clock $(6)) $(9) $(if $(filter banks,$(10)),-unobserved "mon1_q mon0_q")
 
 # area, fmax, leakage (OpenSTA), and the same of ORFS's own run (REF)
 $(DOM)/$(1)/figures.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds block/figures.tcl scripts/block_check.tcl $(DOM_LIB)
 	$(DOM_CHECK) figures $(foreach x,v sdc spef,$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.$(x)) $(1)_domain $$@ \
-	  $(KIT)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib $(DOM_LIB)
+	  $(KIT)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib $(DOM_LIB) $(if $(filter banks,$(10)),$(call DOM_BANK_LIBS,tt_025C_1v80))
 ifneq ($(8),)
 $(DOM)/$(1)/ref/results/sky130hs/$(1)/base/6_final.odb: $(8)
 	rm -rf $(abspath $(DOM))/$(1)/ref && mkdir -p $(abspath $(DOM))/$(1)/ref
@@ -254,7 +269,8 @@ DOM_RESULTS_$(1) := $(addprefix $(DOM)/$(1)/,layers.txt drc-klayout.txt drc-magi
     $(foreach c,$(wordlist 2,9,$(DOM_STA_CORNERS)),sta-$(c).txt) $(foreach c,$(DOM_STANDBY_CORNERS),standby-$(c).txt))
 # (a design with a CLOCK has flip-flops: SLEEP_B of one on the virtual VPWR)
 DOM_FAULTS_$(1)  := $(addprefix $(DOM)/$(1)/,mut-layers.txt mut-drc-klayout.txt mut-drc-magic.txt mut-lvs-swap.txt \
-    mut-lvs-hdr.txt mut-kitflops.txt mut-sta.txt mut-standby.txt mut-glsim.txt $(if $(6),mut-lvs-retvpwr.txt))
+    mut-lvs-hdr.txt mut-kitflops.txt mut-sta.txt mut-standby.txt mut-glsim.txt $(if $(6),mut-lvs-retvpwr.txt) \
+    $(if $(filter banks,$(10)),mut-lvs-bankopen.txt))
 # the summary is written whatever its verdict; the gate fails on "verdict fail"
 $(DOM)/$(1)/summary.txt: $(DOM)/$(1)/sizing.txt $$(DOM_RESULTS_$(1)) $$(DOM_FAULTS_$(1)) scripts/domain.tcl
 	$(TCLSH) scripts/domain.tcl summary $(DOM)/$(1) $$@
@@ -275,9 +291,9 @@ endef
 
 # every registered design with its own settings, the command line's design
 # (make domain TOP=...) with those of the command line
-$(foreach d,$(DOMAIN_DESIGNS),$(if $(filter $(d),$(TOP)),,$(eval $(call DOMAIN,$(d),$(DOM_$(d)_VERILOG),$(DOM_$(d)_CLAMP1),$(DOM_$(d)_PERIOD),$(DOM_$(d)_UTIL),$(DOM_$(d)_CLOCK),$(DOM_$(d)_RETENTION),$(DOM_$(d)_REF),$(DOM_$(d)_GLSIM)))))
+$(foreach d,$(DOMAIN_DESIGNS),$(if $(filter $(d),$(TOP)),,$(eval $(call DOMAIN,$(d),$(DOM_$(d)_VERILOG),$(DOM_$(d)_CLAMP1),$(DOM_$(d)_PERIOD),$(DOM_$(d)_UTIL),$(DOM_$(d)_CLOCK),$(DOM_$(d)_RETENTION),$(DOM_$(d)_REF),$(DOM_$(d)_GLSIM),$(DOM_$(d)_MONITOR)))))
 ifneq ($(TOP),)
-$(eval $(call DOMAIN,$(TOP),$(VERILOG),$(CLAMP1),$(PERIOD),$(UTIL),$(CLOCK),$(RETENTION),,$(GLSIM)))
+$(eval $(call DOMAIN,$(TOP),$(VERILOG),$(CLAMP1),$(PERIOD),$(UTIL),$(CLOCK),$(RETENTION),,$(GLSIM),$(MONITOR)))
 endif
 
 # the committed report of each registered design: its summary without the
@@ -285,6 +301,21 @@ endif
 reports/domain-%.txt: domain-gate-% scripts/domain.tcl
 	$(TCLSH) scripts/domain.tcl report $(DOM)/$*/summary.txt $(DOM)/$*/stats.txt $@
 CHECK_TARGETS += $(foreach d,$(DOMAIN_DESIGNS),reports/domain-$(d).txt)
+
+# ---- coverage: every library cell and bank in a routed block (issue 23) ----
+# reports/coverage.txt from the committed reports of the routed designs;
+# fault: the same check on a copy of the designs' list with one design
+# dropped (tests/cases/mutants-domain/coverage-drop.tcl) must fail
+COV_REPORTS := $(foreach d,$(DOMAIN_DESIGNS),reports/domain-$(d).txt)
+COV_SRC     := scripts/coverage.tcl tcl/icary/coverage.tcl tcl/icary/bank.tcl cells/cells.tcl bank/banks.tcl
+.PHONY: coverage
+coverage: reports/coverage.txt $(R)/coverage/fault-drop.txt
+reports/coverage.txt: $(COV_REPORTS) $(COV_SRC)
+	$(TCLSH) scripts/coverage.tcl $@ $(COV_REPORTS)
+$(R)/coverage/fault-drop.txt: $(COV_REPORTS) $(COV_SRC) tests/cases/mutants-domain/coverage-drop.tcl tests/lib/listdrop.tcl
+	mkdir -p $(dir $@)
+	$(TCLSH) scripts/coverage.tcl -expect fail $@ $$($(TCLSH) tests/lib/listdrop.tcl tests/cases/mutants-domain/coverage-drop.tcl $(COV_REPORTS))
+CHECK_TARGETS += reports/coverage.txt $(R)/coverage/fault-drop.txt
 
 # ---- the c432 block's committed reports ------------------------------------
 BLK_DIR := $(DOM)/$(BLK)

@@ -11,7 +11,7 @@
 #   layers GDS TOP OUT               routing shapes of TOP on met1..met5 (68/20..72/20)
 #   drc-klayout GDS TOP OUT          KLayout sky130A_mr.drc feol+beol+offgrid (0 items)
 #   drc-magic GDS TOP OUT            Magic drc(full) in hierarchical context (0)
-#   lvs EXT PWRV HSREF TOP OUT       netgen: extracted layout vs powered netlist
+#   lvs EXT PWRV HSREF TOP OUT ?BANKREF..?  netgen: extracted layout vs powered netlist
 #   mutate-netlist KIND IN OUT       damaged copy of a powered netlist (KIND swap|hdr|kitflop|retvpwr)
 #   mutate-gate IN OUT               damaged copy of a gate-level netlist (a nand2 made a nor2)
 #   kitflops NETLIST OUT             no kit sequential cell in the netlist
@@ -97,11 +97,20 @@ proc ::blk::drc_magic {gds top out} {
 # netgen decides nothing by exit code: the verdict is the last "Final
 # result:", no "Property errors", and the JSON top cell without bad nets,
 # bad elements, property errors or unmatched pins (as ::icary::tools::lvs).
-proc ::blk::lvs {ext pwrv hsref top out} {
+# BANKREFS: the canary banks' LVS references (make bank, written from
+# bank/banks.tcl) of a domain with MONITOR=banks; their .include lines (our
+# cells' schematics, read here already) are dropped in a copy beside OUT.
+proc ::blk::lvs {ext pwrv hsref top out args} {
   variable root
   set refs [lsort [glob -directory [file join $root cells] */sky130_icary_sc_hsr__*.spice]]
   set prefix [file rootname $out]
   file delete -force $prefix.out $prefix.json
+  foreach b $args {
+    if {![file isfile $b]} { die "lvs: bank reference $b is missing" }
+    set c $prefix.[file tail $b]
+    ::icary::writefile $c [join [lsearch -all -inline -not -regexp [split [::icary::readfile $b] \n] {^\.include\s}] \n]
+    lappend refs [file normalize $c]
+  }
   set r [run [list netgen -batch source [file join $root block lvs.tcl]] $prefix.log \
       [dict create ICARY_EXT [file normalize $ext] ICARY_HSREF [file normalize $hsref] \
          ICARY_CELLREFS $refs ICARY_PWRV [file normalize $pwrv] ICARY_TOP $top ICARY_OUT $prefix]]
@@ -313,12 +322,19 @@ proc ::blk::stats {odb out} {
 # ---------------------------------------------------------------- STA
 proc ::blk::sta {v sdc spef lib top out {period ""}} {
   variable root
-  # the corner of our Liberty, and the kit's hs Liberty of the same corner
-  if {![regexp {__([a-z]{2}_n?\d+C_\dv\d\d)\.lib$} $lib -> corner]} { die "sta: cannot read the corner of $lib" }
+  # lib: our Liberty, then those of the domain's canary banks (a list);
+  # the corner of the first, and the kit's hs Liberty of the same corner
+  foreach l $lib {
+    if {![regexp {__([a-z]{2}_n?\d+C_\dv\d\d)\.lib$} $l -> c]} { die "sta: cannot read the corner of $l" }
+    if {![file readable $l]} { die "sta: $l is missing" }
+    if {[info exists corner] && $c ne $corner} { die "sta: $l is not at $corner like [lindex $lib 0]" }
+    set corner $c
+  }
+  if {![info exists corner]} { die "sta: no Liberty of ours given" }
   set hslib [file join $::env(FLOW_HOME) platforms sky130hs lib sky130_fd_sc_hs__$corner.lib]
   if {![file readable $hslib]} { die "sta: the kit has no hs Liberty at $corner ($hslib)" }
   set r [run [list sta -no_init -exit [file join $root block sta.tcl]] $out.log \
-      [dict create ICARY_HSLIB $hslib ICARY_LIB [file normalize $lib] ICARY_V [file normalize $v] \
+      [dict create ICARY_HSLIB $hslib ICARY_LIB [lmap l $lib { file normalize $l }] ICARY_V [file normalize $v] \
          ICARY_SDC [file normalize $sdc] ICARY_SPEF [file normalize $spef] ICARY_TOP $top \
          ICARY_PERIOD $period]]
   set o [dict get $r out]
@@ -332,7 +348,7 @@ proc ::blk::sta {v sdc spef lib top out {period ""}} {
     die "sta: no RESULT_LIMITS line (see $out.log)"
   }
   set warn [regexp -all -line {^Warning} $o]
-  set lines [list "corner $corner (hs Liberty + [file tail $lib])" "period_ns $p" \
+  set lines [list "corner $corner (hs Liberty + [join [lmap l $lib { file tail $l }] { + }])" "period_ns $p" \
       "wns_ns $wns" "tns_ns $tns" "hold_wns_ns $whs" "worst_path $from -> $to" \
       "limit_violations slew $vs cap $vc fanout $vf" "sta_warnings $warn" \
       "ms [dict get $r ms]"]
@@ -383,6 +399,56 @@ proc ::blk::sta {v sdc spef lib top out {period ""}} {
 # ICARY_STANDBY_HOLD_ON=1 keeps the headers on in the "off" run (the
 # checker's fault case: a block whose headers never switch off).
 proc ::blk::_join {text} { string map [list "\n+" " "] $text }
+# a subcircuit's text in a netlist: {start end text}
+proc ::blk::_body {text name} {
+  set i0 [string first ".subckt $name " $text]
+  set i1 [string first "\n.ends" $text $i0]
+  return [list $i0 $i1 [string range $text $i0 $i1]]
+}
+# the storage loops of the retention flip-flops instantiated in a body:
+# {net KAPWR net VGND ...} (qs held to KAPWR, qbs to VGND)
+proc ::blk::_loops {body ports ext} {
+  set out {}
+  foreach l [split $body \n] {
+    set w [regexp -all -inline {\S+} $l]
+    set m [lindex $w end]
+    if {![string match X* [lindex $w 0]] || ![string match sky130_icary_sc_hsr__sr* $m] || ![dict exists $ports $m]} continue
+    set mp [dict get $ports $m]
+    foreach {pin to} {qs KAPWR qbs VGND} {
+      set k [lsearch -exact $mp $pin]
+      if {$k < 0} { die "standby: $m has no port $pin in $ext (its storage loop)" }
+      lappend out [lindex $w [expr {$k + 1}]] $to
+    }
+  }
+  return $out
+}
+# each loop net renamed <prefix><n> and held towards its level while
+# icary_hold > 0: {renames holding-sources}
+proc ::blk::_holds {loops vdd prefix ren} {
+  set hold {}
+  set n 0
+  foreach {net to} $loops {
+    dict set ren $net $prefix$n
+    set lv [expr {$to eq "KAPWR" ? $vdd : 0}]
+    lappend hold "B${prefix}_hold$n $to $prefix$n I=v(icary_hold)*1e-3*($lv-v($prefix$n))"
+    incr n
+  }
+  return [list $ren $hold]
+}
+# how often ngspice restarted a point of a deck by gmin stepping from no
+# solution (its log): reported beside the figures (a restart can leave a
+# retention loop on its metastable point; standby_itl2 of the spec keeps
+# them away on the designs of make test); a deck not run (the fault's
+# "on" point, taken from the run before) counts "-"
+proc ::blk::_restarts {deck} {
+  set log [file rootname $deck].log
+  if {![file isfile $log]} { return - }
+  regexp -all {Starting dynamic gmin stepping} [::icary::readfile $log]
+}
+# a body's lines with whole tokens renamed
+proc ::blk::_rename {body ren} {
+  lmap l [split $body \n] { join [lmap w [split $l " "] { expr {[dict exists $ren $w] ? [dict get $ren $w] : $w} }] " " }
+}
 
 proc ::blk::standby {ext top corner outdir out design} {
   set outdir [file normalize $outdir]
@@ -394,29 +460,48 @@ proc ::blk::standby {ext top corner outdir out design} {
   }
   if {[info commands ::icary::spec::signoff] eq ""} { source [file join $::icary::root tcl icary spec.tcl] }
   set spec [dict get [::icary::spec::signoff] block]
-  foreach k {standby_step_V standby_off_max_frac standby_on_min_frac standby_min_ratio} {
+  foreach k {standby_step_V standby_off_max_frac standby_on_min_frac standby_min_ratio standby_itl2} {
     set $k [dict get $spec $k]
   }
   set temp [scan $t %d]
   set vdd [expr {$v1 + [scan $v2 %d] / 100.0}]
   file mkdir $outdir
   set text [_join [::icary::readfile $ext]]
+  # the kit's diodes (a routed domain's antenna diodes, and the hs cells'
+  # own in the reference): Magic writes a diode's area and perimeter in
+  # pm2 and pm (the hs diode_2: area=6.417e+11 perim=3.24e+06, its 0.64 um2
+  # junction), its MOSFETs' W and L in um, which the models read under
+  # .option scale=1u; in pm the diode is 1e12 times too large and its
+  # leakage swamped the block's (retacc with the canary banks: 148 uA
+  # headers on, through one diode on a monitor output).  Each diode's area
+  # and perimeter are written in um here.
+  set ndiode 0
+  set lines {}
+  foreach l [split $text \n] {
+    if {[regexp {^X\S*\s.*\ysky130_fd_pr__diode_\S+} $l]} {
+      set ok [expr {[regexp {\yarea=(\S+)} $l -> a] && [regexp {\yperim=(\S+)} $l -> p]}]
+      if {!$ok || ![string is double -strict $a] || ![string is double -strict $p]} {
+        die "standby: a diode of $ext without a numeric area and perim: $l"
+      }
+      set l [regsub {\yarea=\S+} $l "area=[format %.6g [expr {$a * 1e-12}]]"]
+      set l [regsub {\yperim=\S+} $l "perim=[format %.6g [expr {$p * 1e-6}]]"]
+      incr ndiode
+    }
+    lappend lines $l
+  }
+  set text [join $lines \n]
   # subckt port lists
   set ports [dict create]
   foreach {- name plist} [regexp -all -inline -line {^\.subckt\s+(\S+)\s+(.*)$} $text] {
     dict set ports $name [regexp -all -inline {\S+} $plist]
   }
   if {![dict exists $ports $top]} { die "standby: no .subckt $top in $ext" }
-  # top body
-  set i0 [string first ".subckt $top " $text]
-  set i1 [string first "\n.ends" $text $i0]
-  set body [string range $text $i0 $i1]
   # one pass over the top body's instances: the headers' VPWR nets (all
   # must be one net, the virtual VPWR) and the retention flip-flops'
   # storage-loop nets
+  lassign [_body $text $top] i0 i1 body
   set vnets {}
   set nhdr 0
-  set loops {}
   foreach l [split $body \n] {
     set w [regexp -all -inline {\S+} $l]
     set m [lindex $w end]
@@ -424,31 +509,46 @@ proc ::blk::standby {ext top corner outdir out design} {
       set k [lsearch -exact [dict get $ports $m] VPWR]
       lappend vnets [lindex $w [expr {$k + 1}]]
       incr nhdr
-    } elseif {[string match sky130_icary_sc_hsr__sr* $m] && [dict exists $ports $m]} {
-      set mp [dict get $ports $m]
-      foreach {pin to} {qs KAPWR qbs VGND} {
-        set k [lsearch -exact $mp $pin]
-        if {$k < 0} { die "standby: $m has no port $pin in $ext (its storage loop)" }
-        lappend loops [lindex $w [expr {$k + 1}]] $to
-      }
     }
   }
+  set loops [_loops $body $ports $ext]
   set vnets [lsort -unique $vnets]
   if {$nhdr == 0 || [llength $vnets] != 1} { die "standby: $nhdr headers, VPWR nets {$vnets} (expected one net)" }
-  # rename in the top body (whole tokens): the virtual VPWR to vpwr_virt,
-  # each storage-loop net to icary_loop<n>
-  set ren [dict create [lindex $vnets 0] vpwr_virt]
-  set hold {}
-  set n 0
-  foreach {net to} $loops {
-    dict set ren $net icary_loop$n
-    set lv [expr {$to eq "KAPWR" ? $vdd : 0}]
-    lappend hold "Bicary_hold$n $to icary_loop$n I=v(icary_hold)*1e-3*($lv-v(icary_loop$n))"
-    incr n
+  # a subcircuit below the top that holds retention flip-flops (a canary
+  # bank of make domain MONITOR=banks: nine canaries, each a retention
+  # flip-flop): its loops are held the same way inside it, through a port
+  # icary_hold added to it and to each of its instances in the top
+  set sub [dict create]
+  set nsubloops 0
+  foreach name [dict keys $ports] {
+    if {$name eq $top} continue
+    set sl [_loops [lindex [_body $text $name] 2] $ports $ext]
+    if {![llength $sl]} continue
+    if {"KAPWR" ni [dict get $ports $name] || "VGND" ni [dict get $ports $name]} {
+      die "standby: subcircuit $name holds retention flip-flops but has no port KAPWR and VGND in $ext"
+    }
+    dict set sub $name 1
+    lassign [_body $text $name] j0 j1 sbody
+    lassign [_holds $sl $vdd icary_sloop {}] sren shold
+    set snb [_rename $sbody $sren]
+    set snb [lreplace $snb 0 0 "[lindex $snb 0] icary_hold" {*}$shold]
+    set text [string replace $text $j0 $j1 [join $snb \n]]
+    incr nsubloops [expr {[llength $sl] / 4}]
   }
+  # (the top's body again: the text before it may have moved) renamed
+  # (whole tokens): the virtual VPWR to vpwr_virt, each storage-loop net
+  # to icary_loop<n>; an instance of a subcircuit with held loops gets the
+  # port icary_hold
+  lassign [_body $text $top] i0 i1 body
+  lassign [_holds $loops $vdd icary_loop [dict create [lindex $vnets 0] vpwr_virt]] ren hold
+  set n [expr {[llength $loops] / 2}]
   set nb {}
-  foreach l [split $body \n] {
-    lappend nb [join [lmap w [split $l " "] { expr {[dict exists $ren $w] ? [dict get $ren $w] : $w} }] " "]
+  foreach l [_rename $body $ren] {
+    set w [regexp -all -inline {\S+} $l]
+    if {[string match X* [lindex $w 0]] && [dict exists $sub [lindex $w end]]} {
+      set l "[join [lrange $w 0 end-1] { }] icary_hold [lindex $w end]"
+    }
+    lappend nb $l
   }
   set tp [dict get $ports $top]
   set nb [lreplace $nb 0 0 ".subckt $top [join $tp { }] vpwr_virt icary_hold" {*}$hold]
@@ -480,7 +580,7 @@ proc ::blk::standby {ext top corner outdir out design} {
   set hold_on [expr {[info exists ::env(ICARY_STANDBY_HOLD_ON)] && $::env(ICARY_STANDBY_HOLD_ON)}]
   set head "* ICARY block standby: $top at $corner (scripts/block_check.tcl)\n"
   append head ".include \"$lib\"\n.include \"$simnet\"\n.temp $temp\n"
-  append head ".option gmin=1e-15 noinit\n"
+  append head ".option gmin=1e-15 noinit itl2=$standby_itl2\n"
   append head "X1 [join [lmap p $tp { dict get $node $p }] { }] vpwr_virt icary_hold $top\n"
   append head "VK KAPWR 0 $vdd\nVG VGND 0 0\n"
   # the sweep's steps; the storage loops held while s < 0, released in
@@ -498,9 +598,12 @@ proc ::blk::standby {ext top corner outdir out design} {
   }
   # a domain with retention flip-flops: ret_b = 1 awake, 0 (retain) in standby
   set ret [expr {"ret_b" in $tp}]
+  # the canary banks' write clock (make domain MONITOR=banks): held low
+  set monclk [expr {"mon_clk" in $tp}]
   # on: s = -4..0, the figures at s = 0 (checked: the last point, hold 0)
   set d $head
   if {$ret} { append d "Vret ret_b 0 $vdd\n" }
+  if {$monclk} { append d "Vmonclk mon_clk 0 0\n" }
   append d "Vsleep sleep 0 0\nVsleepb sleep_b 0 $vdd\n.control\ndc Vs -$nrel 0 1\n"
   append d "let n = length(v(icary_s)) - 1\nlet s_end = v(icary_s)\[n\]\nlet hold_end = v(icary_hold)\[n\]\n"
   append d "let i_on = -i(VK)\[n\]\nlet v_on = v(vpwr_virt)\[n\]\n"
@@ -529,6 +632,7 @@ proc ::blk::standby {ext top corner outdir out design} {
   set vtop [expr {$top_s * $standby_step_V}]
   set d $head
   if {$ret} { append d "Vret ret_b 0 0\n" }
+  if {$monclk} { append d "Vmonclk mon_clk 0 0\n" }
   if {$hold_on} {
     append d "* fault case: headers held on (sleep stays 0)\nVsleep sleep 0 0\nVsleepb sleep_b 0 0\n"
   } else {
@@ -560,7 +664,8 @@ proc ::blk::standby {ext top corner outdir out design} {
     die "standby: the \"off\" sweep of $deck_off ended at s=$s_end of $top_s with no crossing (rail source current [dict get $r iv_at_end] A there)"
   }
   set lines [list "corner $corner" "model $model" "temp_C $temp" "vdd_V $vdd" "headers $nhdr" \
-      "devices [_devices $net $top]" "loops_held [expr {$n / 2}]" \
+      "devices [_devices $net $top]" "loops_held [expr {$n / 2}]" "loops_held_in_subcircuits $nsubloops" \
+      "diodes_pm_to_um $ndiode" "gmin_stepping_on [_restarts $deck_on]" "gmin_stepping_off [_restarts $deck_off]" \
       "i_kapwr_on_A [format %.4g $ion]" "v_vpwr_on_V [format %.4f $von]"]
   if {$crossing} {
     set ioff [dict get $r i_off]; set voff [dict get $r v_off]

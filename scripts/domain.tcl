@@ -1,6 +1,6 @@
 # scripts/domain.tcl -- the steps of make domain (mk/domain.mk): any
 # combinational design behind our headers.  See block/README.md.
-#   tclsh scripts/domain.tcl check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION?
+#   tclsh scripts/domain.tcl check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION MONITOR?
 #       the input checked (files, TOP, flip-flops we map and CLOCK, CLAMP1, size)
 #       -> OUTDIR/design.txt and OUTDIR/pre.sdc (the sizing synthesis' SDC)
 #   tclsh scripts/domain.tcl size OUTDIR SYNTH_V
@@ -52,7 +52,7 @@ proc ::dom::one {d k {file ?}} {
 # reset to 0 (::icary::domain::seqclass): a latch, a memory, a negative
 # edge, an asynchronous set is refused naming its type and an instance.  A
 # design with flip-flops needs CLOCK, a one-bit input.
-proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention ""}} {
+proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention ""} {monitor ""}} {
   variable root
   set outdir [file normalize $outdir]
   file mkdir $outdir
@@ -60,7 +60,7 @@ proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention "
   # trust (the make domain command removes the summary before this step too)
   set ::dom::cleanup [list [file join $outdir summary.txt] [file join $outdir design.txt] [file join $outdir pre.sdc]]
   if {[catch {::icary::domain::params [dict create VERILOG $verilog TOP $top PERIOD $period CLAMP1 $clamp1 UTIL $util \
-      CLOCK $clock RETENTION $retention]} p]} {
+      CLOCK $clock RETENTION $retention MONITOR $monitor]} p]} {
     die [regsub {^make domain: } $p {}]
   }
   set files [lmap f [dict get $p VERILOG] { file normalize $f }]
@@ -108,6 +108,13 @@ proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention "
     if {[lindex $q 0] eq "output"} { lappend outs {*}[::icary::domain::bits $q] } else { lappend ins {*}[::icary::domain::bits $q] }
   }
   if {![llength $outs]} { die "$top has no output" }
+  if {[dict get $p MONITOR] eq "banks"} {
+    foreach q $ports {
+      if {[regexp {^(mon_clk|mon[01]_q|ret_b)$} [lindex $q 1]]} {
+        die "port [lindex $q 1] of $top clashes with a port MONITOR=banks adds (mon_clk, mon1_q, mon0_q, ret_b)"
+      }
+    }
+  }
   foreach b [dict get $p CLAMP1] {
     if {$b ni $outs} { die "CLAMP1 names $b, which is not an output bit of $top (its output bits: [join $outs { }])" }
   }
@@ -130,7 +137,7 @@ proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention "
   }
   set L [list "top $top" "design ${top}_domain" "verilog [join $files { }]" \
       "period [dict get $p PERIOD]" "util [dict get $p UTIL]" "clamp1 [dict get $p CLAMP1]" "gates $gates" \
-      "clock $clock" "retention [dict get $p RETENTION]" "flops $nff" "flops_dff [dict get $kinds dff]" \
+      "clock $clock" "retention [dict get $p RETENTION]" "monitor [dict get $p MONITOR]" "flops $nff" "flops_dff [dict get $kinds dff]" \
       "flops_dffr [dict get $kinds dffr]" "dont_use [join $dontuse { }]"]
   foreach q $ports { lappend L "port $q" }
   _put [file join $outdir design.txt] [join $L \n]\n
@@ -181,6 +188,7 @@ proc ::dom::size {outdir synthv} {
   set clock [one $d clock $dfile]
   set retention [one $d retention $dfile]
   set nff [one $d flops $dfile]
+  set monitor [one $d monitor $dfile]
   set ports [dict get $d port]
   set spec [::icary::spec::signoff]
   set ds [dict get $spec domain]
@@ -215,7 +223,7 @@ proc ::dom::size {outdir synthv} {
   set lt [::icary::readfile $ourlib]
   set caps {}; set bufs {}; set areas {}
   set ourflops [lsort -unique [dict values [dict get $::icary::domain::flopmap $retention]]]
-  foreach c [concat $::icary::domain::headercells iso0n_1 iso1p_1 $::icary::domain::buffercells tapkapwrvgnd_1 $ourflops] {
+  foreach c [concat $::icary::domain::headercells iso0n_1 iso1p_1 $::icary::domain::buffercells tapkapwrvgnd_1 tiehi_1 tielo_1 $ourflops] {
     set lc [::icary::domain::libcell $lt ${lib}__$c]
     dict set areas $c [dict get $lc area]
     dict for {pn pd} [dict get $lc pins] { if {[dict exists $pd cap]} { dict set caps $c $pn [dict get $pd cap] } }
@@ -225,8 +233,33 @@ proc ::dom::size {outdir synthv} {
     if {![dict exists $pd X maxcap]} { die "size: $c has no max_capacitance on X in $ourlib" }
     dict set bufs $c [dict create in [dict get $pd A cap] maxcap [dict get $pd X maxcap]]
   }
-  set inst [::icary::domain::instances [dict create ports $ports clamp1 $clamp1 headers [dict get $h cells] \
+  # the canary banks (MONITOR=banks): their instances, ties, monitor ports
+  # (clamped like the design's outputs) and SLEEP_B loads of the retention
+  # tree; each bank's Liberty (lib/<bank>__<corner>.lib) gives its pin
+  # capacitance, its committed LEF its width
+  set bk [dict create ports {} inst {} loads {}]
+  set bankw 0
+  set banklefs {}; set banklibs {}
+  if {$monitor eq "banks"} {
+    source [file join $root bank banks.tcl]
+    set bcap [dict create]
+    foreach b [dict keys $::icary::banks] {
+      set bl [file join $root lib ${b}__$corner.lib]
+      set lef [file join $root lef $b.lef]
+      foreach f [list $bl $lef] { if {![file readable $f]} { die "size: $f is missing (MONITOR=banks)" } }
+      set pd [dict get [::icary::domain::libcell [::icary::readfile $bl] $b] pins]
+      if {![dict exists $pd SLEEP_B cap]} { die "size: $bl has no capacitance on SLEEP_B of $b" }
+      dict set bcap $b [dict get $pd SLEEP_B cap]
+      if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [::icary::readfile $lef] -> bw bh]} { die "size: no SIZE in $lef" }
+      set bankw [expr {max($bankw, $bw)}]
+      lappend banklefs $lef; lappend banklibs $bl
+    }
+    if {[catch {::icary::domain::banks $::icary::banks $bcap} bk]} { die [regsub {^make domain: } $bk {}] }
+  }
+  set outports [concat $ports [lsearch -all -inline -index 0 [dict get $bk ports] output]]
+  set inst [::icary::domain::instances [dict create ports $outports clamp1 $clamp1 headers [dict get $h cells] \
       caps $caps bufs $bufs fanout [dict get $spec block max_fanout] wire [dict get $ds wire_cap]]]
+  set inst [dict merge $inst [dict get $bk inst]]
   # the flip-flops: each kit flip-flop of the sizing synthesis becomes ours,
   # its SLEEP_B on a tree of always-on buffers from the port ret_b; the
   # kit flops' area leaves the design's, ours are locked cells
@@ -236,15 +269,15 @@ proc ::dom::size {outdir synthv} {
   set retnets {}
   set groups [dict create]
   set flopc [dict create]
+  set loads {}
+  set fset [dict create]
   if {$nff > 0} {
     set htext [::icary::readfile $hslib]
     if {[catch {::icary::domain::flops $netlist [::icary::domain::seqcells $htext] $retention} flops]} {
       die [regsub {^make domain: } $flops {}]
     }
     if {![llength $flops]} { die "size: design.txt counts $nff flip-flops, the sizing synthesis none ($synthv)" }
-    set loads {}
     set kitarea [dict create]
-    set fset [dict create]
     foreach f $flops {
       lassign $f fi kit ours
       # (each kit cell's area read from the Liberty once)
@@ -255,22 +288,32 @@ proc ::dom::size {outdir synthv} {
       dict incr flopc $c
       dict set fset $fi 1
     }
-    set g 0
-    foreach t [::icary::domain::tree [dict create base sleep_ret inst u_aon_ret port ret_b loads $loads bufs $bufs \
-        fanout [dict get $spec block max_fanout] wire [dict get $ds wire_cap]]] {
-      lassign $t cell name in out ld
-      dict set inst $name [dict create cell ${lib}__$cell pins [list A $in X $out]]
-      if {[dict exists $fset [lindex $ld 0 0]]} {
-        foreach l $ld { dict set groups [lindex $l 0] $g }
-        lappend retnets $out
-        incr g
-      }
+  }
+  # the retention tree from port ret_b: the flip-flops' SLEEP_B (through
+  # the design's port icary_ret_b, one bit a group with flip-flops) and the
+  # banks' (connected here)
+  lappend loads {*}[dict get $bk loads]
+  set g 0
+  foreach t [::icary::domain::tree [dict create base sleep_ret inst u_aon_ret port ret_b loads $loads bufs $bufs \
+      fanout [dict get $spec block max_fanout] wire [dict get $ds wire_cap]]] {
+    lassign $t cell name in out ld
+    dict set inst $name [dict create cell ${lib}__$cell pins [list A $in X $out]]
+    set hasflop 0
+    foreach l $ld {
+      lassign $l li lp
+      if {[dict exists $fset $li]} { dict set groups $li $g; set hasflop 1 }
+      if {[string match u_bank* $li]} { dict set inst $li pins $lp $out }
     }
+    if {$hasflop} { lappend retnets $out; incr g }
+  }
+  if {[llength $flops]} {
     set netlist [::icary::domain::swap $netlist $top $flops $groups [llength $retnets]]
   }
   # the floorplan: the locked cells' area, taps estimated from the plan
+  # (the banks are no slot cells: they take a band of their own)
   set fixed 0.0
   dict for {n x} $inst {
+    if {[string match u_bank* $n]} continue
     set c [string range [dict get $x cell] [string length ${lib}__] end]
     set fixed [expr {$fixed + [dict get $areas $c]}]
   }
@@ -278,6 +321,7 @@ proc ::dom::size {outdir synthv} {
   set row [::icary::um [::icary::template::get row_height]]
   set widths {}
   dict for {n x} $inst {
+    if {[string match u_bank* $n]} continue
     set c [string range [dict get $x cell] [string length ${lib}__] end]
     lappend widths [expr {[dict get $areas $c] / $row}]
   }
@@ -289,34 +333,52 @@ proc ::dom::size {outdir synthv} {
   if {[catch {::icary::domain::colpitch $widths $site $tapw [dict get $ds col_pitch_sites] [dict get $ds lu_um]} pitch]} {
     die [regsub {^make domain: } $pitch {}]
   }
+  # the banks' band (block/macro_place.tcl): bank i at row 4i, flipped (MX:
+  # its cells' row is then an MX row of the core), one tap right of the
+  # first tap column: the taps between abut it and feed its KAPWR track;
+  # the row above each bank stays empty over its span (block/tapcell_psw.tcl
+  # cuts it)
+  set nb [llength [dict get $bk loads]]
+  set bandw 0; set bandrows 0
+  if {$nb} {
+    set bandw [expr {[dict get $ds col_offset_sites] + 2 * int(round($tapw / $site)) + int(round($bankw / $site))}]
+    set bandrows [expr {4 * $nb}]
+  }
   set pl [dict create area $area fixed $fixed util $util site $site row $row \
       offset [dict get $ds col_offset_sites] pitch $pitch tapw $tapw locked $widths \
-      max [dict get $ds max_core_um] mx [dict get $ds core_margin_x] my [dict get $ds core_margin_y]]
+      max [dict get $ds max_core_um] mx [dict get $ds core_margin_x] my [dict get $ds core_margin_y] \
+      bandw $bandw bandrows $bandrows]
   if {[catch {::icary::domain::plan $pl} plan]} { die [regsub {^make domain: } $plan {}] }
-  # taps: one a column a row
-  set ntap [expr {[dict get $plan rows] * [dict get $plan columns]}]
+  # taps: one a column a row (less the band's)
+  set ntap [dict get $plan taps]
   dict set pl fixed [expr {$fixed + $ntap * [dict get $areas tapkapwrvgnd_1]}]
   if {[catch {::icary::domain::plan $pl} plan]} { die [regsub {^make domain: } $plan {}] }
-  set ntap [expr {[dict get $plan rows] * [dict get $plan columns]}]
+  set ntap [dict get $plan taps]
   # files for ORFS
   set name [one $d design $dfile]
   # (rewritten only when they change: ORFS reruns on a new one)
   _put [file join $outdir design.v] $netlist
-  _put [file join $outdir wrap.v] [::icary::domain::wrapper $name $top $ports $inst $retnets]
+  _put [file join $outdir wrap.v] [::icary::domain::wrapper $name $top $ports $inst $retnets [dict get $bk ports]]
   _put [file join $outdir constraint.sdc] [sdc $period $clock [::icary::domain::keepsdc $ports $inst [llength $retnets]]]
   _put [file join $outdir plan.mk] [join [list \
       "# floorplan of $name (scripts/domain.tcl size, ::icary::domain::plan)" \
       "export DIE_AREA  = [dict get $plan die_area]" \
       "export CORE_AREA = [dict get $plan core_area]" \
       "export ICARY_COL_OFFSET_SITES = [dict get $ds col_offset_sites]" \
-      "export ICARY_COL_PITCH_SITES  = $pitch"] \n]\n
+      "export ICARY_COL_PITCH_SITES  = $pitch" \
+      {*}[expr {$nb ? [list \
+        "export ICARY_BANKS = [lsort -decreasing [lmap l [dict get $bk loads] {lindex $l 0}]]" \
+        "export MACRO_PLACEMENT_TCL = [file join $root block macro_place.tcl]" \
+        "export MACRO_PLACE_HALO = 0 0" \
+        "export ADDITIONAL_LEFS += [join $banklefs { }]" \
+        "export ADDITIONAL_LIBS += [join $banklibs { }]"] : {}}]] \n]\n
   # the sizing, for summary.txt
   set hc [dict create]
   foreach c [dict get $h cells] { dict incr hc $c }
-  set nbuf 0; set niso0 0; set niso1 0
+  set nbuf 0; set niso0 0; set niso1 0; set ntie 0
   dict for {n x} $inst {
     switch -glob -- [dict get $x cell] {
-      *bufkapwr_* { incr nbuf } *iso0n_* { incr niso0 } *iso1p_* { incr niso1 }
+      *bufkapwr_* { incr nbuf } *iso0n_* { incr niso0 } *iso1p_* { incr niso1 } *tie* { incr ntie }
     }
   }
   set L [list \
@@ -335,7 +397,7 @@ proc ::dom::size {outdir synthv} {
       "isolation_cells [expr {$niso0 + $niso1}] (iso0n_1 x$niso0, iso1p_1 x$niso1)" "always_on_buffers $nbuf" \
       "tap_pitch_sites $pitch" "flops [llength $flops]" \
       "flops_by_type [expr {[dict size $flopc] ? [join [lmap c [lsort [dict keys $flopc]] { string cat $c x [dict get $flopc $c] }] { }] : {none}}]" \
-      "ret_groups [llength $retnets]"]
+      "ret_groups [llength $retnets]" "banks $nb" "ties $ntie" "band_sites $bandw" "band_rows $bandrows"]
   ::icary::writefile [file join $outdir sizing.txt] [join $L \n]\n
   puts "domain size: $top: [format %.3g $current] A at $period ns -> [llength [dict get $h cells]] headers ([format %.1f [dict get $h w_placed]] um), [dict get $plan rows] rows x [dict get $plan sites] sites"
 }
@@ -362,6 +424,7 @@ proc ::dom::summary {outdir out} {
   foreach c $stac { dict set r sta-$c [kv [file join $outdir sta-$c.txt]] }
   set faults {mut-layers mut-drc-klayout mut-drc-magic mut-lvs-swap mut-lvs-hdr mut-kitflops mut-sta mut-standby mut-glsim}
   if {[one $d clock $dfile] ne ""} { lappend faults mut-lvs-retvpwr }
+  if {[one $d monitor $dfile] eq "banks"} { lappend faults mut-lvs-bankopen }
   foreach f $faults { dict set r $f [kv [file join $outdir $f.txt]] }
   # paths as the reader finds them: in the repository, or under $FLOW_HOME
   set fh [file normalize $::env(FLOW_HOME)]
@@ -371,14 +434,14 @@ proc ::dom::summary {outdir out} {
   }]
   set L [list "design [one $d top $dfile]" "wrapper [one $d design $dfile]" "verilog [join $rel { }]" \
       "period_ns [one $d period $dfile]" "clamp1 [one $d clamp1 $dfile]" "clock [one $d clock $dfile]" \
-      "retention [one $d retention $dfile]" "generic_gates [one $d gates $dfile]"]
+      "retention [one $d retention $dfile]" "monitor [one $d monitor $dfile]" "generic_gates [one $d gates $dfile]"]
   # the sizing, as scripts/domain.tcl size wrote it
   foreach l [split [string trimright [::icary::readfile [file join $outdir sizing.txt]] \n] \n] { lappend L $l }
   # the routed domain (openroad, 6_final.odb)
   set st [dict get $r stats]
   set n [dict create]; set a [dict create]
   foreach m [dict get $st master] { lassign $m name k ar; dict set n $name $k; dict set a $name $ar }
-  set cells 0; set area 0.0; set kit 0; set taps 0; set hdr 0; set iso 0; set buf 0; set kittap 0
+  set cells 0; set area 0.0; set kit 0; set taps 0; set hdr 0; set iso 0; set buf 0; set kittap 0; set bank 0
   dict for {m k} $n {
     if {[string match *__fill_* $m] || [string match *__fill_diode* $m]} continue
     if {[string match *__tap* $m]} {
@@ -389,17 +452,19 @@ proc ::dom::summary {outdir out} {
     if {[string match ${lib}__hvthdr_* $m]} { incr hdr $k }
     if {[string match ${lib}__iso* $m]} { incr iso $k }
     if {[string match ${lib}__bufkapwr_* $m]} { incr buf $k }
+    if {[string match ${lib}__canarybank* $m]} { incr bank $k }
     if {[string match sky130_fd_sc_hs__* $m]} { incr kit $k }
   }
   set sz [dict get $r sizing]
   lappend L "routed_cells $cells" "routed_cells_area_um2 [format %.1f $area]" "routed_kit_cells $kit" \
       "routed_die_um [one $st die]" "routed_core_um [one $st core]" "routed_rows [one $st rows]" \
       "routed_taps $taps" "routed_kit_taps $kittap" "routed_headers $hdr" "routed_isolation_cells $iso" \
-      "routed_always_on_buffers $buf"
+      "routed_always_on_buffers $buf" "routed_banks $bank"
   set ok 1
   set why {}
   foreach {k got want} [list headers $hdr [one $sz headers] isolation_cells $iso [lindex [one $sz isolation_cells] 0] \
-      always_on_buffers $buf [one $sz always_on_buffers] rows [one $st rows] [one $sz rows] taps $taps [one $sz taps] kit_taps $kittap 0] {
+      always_on_buffers $buf [one $sz always_on_buffers] rows [one $st rows] [one $sz rows] taps $taps [one $sz taps] kit_taps $kittap 0 \
+      banks $bank [one $sz banks]] {
     if {$got != $want} { set ok 0; lappend why "routed $k $got, the sizing's $want" }
   }
   # checks
@@ -480,9 +545,22 @@ proc ::dom::report {summary stats out} {
   set st [kv $stats]
   if {![dict exists $st master]} { die "$stats has no master line" }
   lappend L "" "# routed cells by type (count, area um2; openroad, 6_final.odb)"
+  set macros {}
   foreach m [dict get $st master] {
     lassign $m name k a
     lappend L [format "  %-36s %5d %10.2f" $name $k $a]
+    if {[regexp {__canarybank\d+$} $name]} { lappend macros $name $k }
+  }
+  # a canary bank's own cells, placed and routed inside it (bank/banks.tcl,
+  # ::icary::bank::insts; the block's LVS compares them with its schematics)
+  if {[llength $macros]} {
+    source [file join $::icary::root tcl icary bank.tcl]
+    lappend L "" "# cells inside the routed macros (count, macro; bank/banks.tcl, compared by the block's LVS)"
+    foreach {name k} $macros {
+      set n [dict create]
+      foreach {i c} [::icary::bank::insts $name] { dict incr n $c $k }
+      dict for {c x} $n { lappend L [format "  %-36s %5d in %s" $c $x $name] }
+    }
   }
   ::icary::writefile $out [join $L \n]\n
   puts "wrote $out"
@@ -503,7 +581,7 @@ proc ::dom::gate {summary} {
 # ---------------------------------------------------------------- main
 set cmd [lindex $argv 0]
 set args [lrange $argv 1 end]
-set usage {check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION? | size OUTDIR SYNTH_V | summary OUTDIR OUT | report SUMMARY STATS OUT | gate SUMMARY}
+set usage {check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION MONITOR? | size OUTDIR SYNTH_V | summary OUTDIR OUT | report SUMMARY STATS OUT | gate SUMMARY}
 if {$cmd ni {check size summary report gate}} { ::dom::die "scripts/domain.tcl: unknown command \"$cmd\"; usage: $usage" }
 source [file join $::icary::root tcl icary spec.tcl]
 if {[catch {::dom::$cmd {*}$args} msg opts]} {

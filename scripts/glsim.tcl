@@ -14,8 +14,10 @@
 #     -reset_cycles N   default 3
 #     -skip K           cycles not compared after reset, default 0
 #     -rtlview source|yosys  the RTL as written (default) or as yosys reads it
-# The netlist's inputs sleep, sleep_b and ret_b (make domain's wrapper) are
-# held at 0, 1 and 1 (domain on).  verdict pass: the simulation ran to its
+#     -unobserved "P .." outputs of the netlist the RTL has not (the canary
+#                       banks' ports of make domain MONITOR=banks), left open
+# The netlist's inputs sleep, sleep_b, ret_b and mon_clk (make domain's
+# wrapper) are held at 0, 1, 1 and 0 (domain on).  verdict pass: the simulation ran to its
 # end, every vector applied, 0 mismatches.  Exit 0 when OUT is written
 # (pass or fail); exit 1 with a message naming the problem when the
 # comparison cannot run (a missing file, ports that differ, a cell without
@@ -25,7 +27,7 @@ package require icary
 source [file join $::icary::root tcl icary glsim.tcl]
 
 proc usage {} {
-  return "usage: tclsh scripts/glsim.tcl NETLIST NETTOP RTLFILES RTLTOP OUTDIR OUT ?-vectors N? ?-seed S? ?-clock PORT? ?-reset PORT? ?-reset_active 0|1? ?-reset_cycles N? ?-skip K? ?-rtlview source|yosys?"
+  return "usage: tclsh scripts/glsim.tcl NETLIST NETTOP RTLFILES RTLTOP OUTDIR OUT ?-vectors N? ?-seed S? ?-clock PORT? ?-reset PORT? ?-reset_active 0|1? ?-reset_cycles N? ?-skip K? ?-rtlview source|yosys? ?-unobserved \"PORT ..\"?"
 }
 
 # a path for the result file: relative to the project when inside it, else its tail
@@ -42,7 +44,7 @@ if {[catch {
   lassign $argv netlist nettop rtl rtltop outdir out
   file delete -force $out
   set d [dict create netlist [list $netlist] nettop $nettop rtl $rtl rtltop $rtltop outdir $outdir]
-  set opts {-vectors vectors -seed seed -clock clock -reset reset -reset_active reset_active -reset_cycles reset_cycles -skip skip -rtlview rtlview}
+  set opts {-vectors vectors -seed seed -clock clock -reset reset -reset_active reset_active -reset_cycles reset_cycles -skip skip -rtlview rtlview -unobserved unobserved}
   foreach {k v} [lrange $argv 6 end] {
     if {![dict exists $opts $k]} { error "option \"$k\" is unknown; allowed: [join [dict keys $opts] {, }]\n[usage]" }
     dict set d [dict get $opts $k] $v

@@ -1,14 +1,15 @@
 # scripts/mutants_report.tcl -- one table of every damaged copy (mutant) the
 # checks are run on, the check that must catch it, whether it did, and the
 # check's message (from the reports the make rules wrote).
-#   tclsh scripts/mutants_report.tcl BUILD_REPORTS_DIR BLOCK_DIR GCD_DIR OUT
+#   tclsh scripts/mutants_report.tcl BUILD_REPORTS_DIR BLOCK_DIR GCD_DIR MON_DIR OUT
 # (BLOCK_DIR: build/domain/Circuit432, the c432 block; GCD_DIR:
-# build/domain/gcd, the domain with retention flip-flops)
+# build/domain/gcd, the domain with retention flip-flops; MON_DIR: the
+# domain with the canary banks, make domain MONITOR=banks)
 # A row whose report is missing or whose check passed is "MISSED"; the script
 # then exits 1 (tests/mutants.test asserts none is missed).
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require icary
-lassign $argv R BB GD out
+lassign $argv R BB GD MD out
 
 # damage | report file | check | regexp that means "caught" | regexp whose
 # first group is the message
@@ -53,6 +54,8 @@ set rows [list \
   "block: one gate's function changed"       $BB/mut-glsim.txt               "gate-level simulation" {verdict fail} {(mismatches \d+)} \
   "gcd: a kit flip-flop left unreplaced"     $GD/mut-kitflops.txt            "kit flip-flop check" {verdict fail} {(first [^\n]+)} \
   "gcd: SLEEP_B of a flop on the virtual VPWR" $GD/mut-lvs-retvpwr.txt "netgen LVS" {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \
+  "bank thermometer output Q5 left unconnected" $MD/mut-lvs-bankopen.txt    "netgen LVS"  {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \
+  "a library cell removed from every block (designs' list)" $R/coverage/fault-drop.txt "coverage check" {\nverdict fail} {\n(unused_cells [^\n]+)} \
   "bufkapwr_2: nsdm band ends 0.005 um short" $R/abutment/fault-nsdm.txt      "abutment check" {\ncaught 1} {\n(damaged [^\n]+)} \
   "kit cell missing from the abutment check's list" $R/abutment/fault-kitlist.txt "abutment check" {\ncaught 1} {\n(not checked [^\n]+)} \
 ]

@@ -86,6 +86,7 @@ set inventory {
   block.domain.droop {what "the virtual-VPWR drop under switching simulated on a routed domain, against make domain's estimate (5 % of VDD at tt)" kind file path reports/domain-droop.txt source "issue 20 (the headers are sized from an estimated current); mission (every figure checked by a second simulation)"}
   block.gcd     {what "ORFS gcd with retention flip-flops, routed and signed off" kind grep path reports/domain-gcd.txt match {^verdict pass$} source "issue 22"}
   fixture.c432  {what "the shared c432 fixture drives its outputs: it writes assign PA = out223 (yosys takes the two names as one net, a simulator leaves out223 undriven), so the gate-level simulation reads c432 as yosys does" kind grep path tests/fixtures/iscas85/c432.v match {assign\s+out223\s*=} source "issue 22 (found by the gate-level simulation; the fixture is shared, copied by make refs)"}
+  block.coverage {what "every library cell and both canary banks used by a routed block (the coverage check)" kind grep path reports/coverage.txt match {^verdict pass$} source "issue 23"}
   block.gcdsleep {what "gcd power-cycled after extraction (save, headers off, KAPWR low, restore)" kind file path reports/domain-gcd-sleep.txt source "issue 26"}
   block.standbykapwr {what "block standby current against KAPWR, table" kind file path reports/block-standby-kapwr.txt source "brief (release 3); issue 27"}
   plot.standbykapwr {what "block standby current against KAPWR, plot beside the first reference's trend" kind make target standby-png source "brief (release 3); issue 27"}

@@ -29,7 +29,8 @@
 #           floorplan place density; the standby check's limits
 #           (standby_min_ratio: KAPWR current on / off; standby_off_max_frac,
 #           standby_on_min_frac: the virtual VPWR off and on as a fraction
-#           of VDD) and its rail sweep step (standby_step_V)
+#           of VDD), its rail sweep step (standby_step_V) and ngspice's
+#           iteration limit for each point of its DC sweeps (standby_itl2)
 # domain    make domain (tcl/icary/domain.tcl, scripts/domain.tcl): how a
 #           design's headers, always-on buffers and die are sized, and the
 #           inputs the command accepts.  activity: input toggles per clock
@@ -100,6 +101,7 @@ set signoff {
     standby_off_max_frac 0.5
     standby_on_min_frac 0.98
     standby_step_V 0.02
+    standby_itl2 500
     sources {
       period            "block/README.md: c432 at 5 ns at tt (issue 4), kept"
       io_fraction       "ORFS's designs (clk_io_pct 0.2)"
@@ -116,6 +118,7 @@ set signoff {
       standby_off_max_frac "ours: with the headers off the virtual VPWR floats below half VDD"
       standby_on_min_frac  "ours: with the headers on the virtual VPWR sits within 2 % of VDD"
       standby_step_V       "ours: the step of the rail source swept in the standby \"off\" run (V); the crossing is interpolated between steps"
+      standby_itl2         "ours: ngspice's iteration limit for one point of a DC sweep (itl2, its default 50): at 50, retacc's ss_100C_1v60 \"off\" sweep (with the canary banks) ran out at one point, ngspice restarted it by gmin stepping from no solution, and retention loops landed on their metastable points (4.3e-05 A); at 500 every point converged from the one before (2.26e-09 A, the figure before the restart)"
     }
   }
   domain {

@@ -60,11 +60,25 @@ test domain-2.2 {headers: exactly two hvthdr_16 of conductance: two; a hair more
   set i2 [expr {2 * [g hvthdr_16] * 0.09}]
   list [dict get [choose $i2] cells] [dict get [choose [expr {$i2 * 1.0001}]] cells]
 } -result {{hvthdr_16 hvthdr_16} {hvthdr_16 hvthdr_16 hvthdr_4}}
-test domain-2.3 {headers: a rest just past an hvthdr_4 takes an hvthdr_8, just past an hvthdr_8 an hvthdr_16} -body {
+test domain-2.3 {headers: a rest just past an hvthdr_4 takes an hvthdr_8 (one cell, not two hvthdr_4 of the same width); just past an hvthdr_8, two hvthdr_4 (smaller headers carry a lower Ron x W: 8.96 um, not 13.44)} -body {
   set a [expr {([g hvthdr_16] + [g hvthdr_4] * 1.001) * 0.09}]
   set b [expr {([g hvthdr_16] + [g hvthdr_8] * 1.001) * 0.09}]
-  list [dict get [choose $a] cells] [dict get [choose $b] cells]
-} -result {{hvthdr_16 hvthdr_8} {hvthdr_16 hvthdr_16}}
+  list [dict get [choose $a] cells] [dict get [choose $b] cells] [expr {2 * [g hvthdr_4] > [g hvthdr_8]}]
+} -result {{hvthdr_16 hvthdr_8} {hvthdr_16 hvthdr_4 hvthdr_4} 1}
+test domain-2.3b {headers: least width, then fewest cells: just under three hvthdr_4 of conductance, three hvthdr_4 (13.44 um); just past, one hvthdr_16 (17.92 um, as wide as every other cover, fewer cells)} -body {
+  set g3 [expr {3 * [g hvthdr_4]}]
+  set hu [choose [expr {([g hvthdr_16] + $g3 * 0.999) * 0.09}]]
+  set ho [choose [expr {([g hvthdr_16] + $g3 * 1.001) * 0.09}]]
+  list [dict get $hu cells] [dict get $ho cells] [expr {[dict get $hu w_placed] < [dict get $ho w_placed]}]
+} -result {{hvthdr_16 hvthdr_4 hvthdr_4 hvthdr_4} {hvthdr_16 hvthdr_16} 1}
+test domain-2.3c {_cover: the same rest in both orders of the header table gives the same cells} -body {
+  set rest [expr {[g hvthdr_8] + [g hvthdr_4] * 0.5}]
+  set r1 [::icary::domain::_cover $rest $::dt::ron]
+  set rev [dict create]
+  foreach k [lreverse [dict keys $::dt::ron]] { dict set rev $k [dict get $::dt::ron $k] }
+  set r2 [::icary::domain::_cover $rest $rev]
+  list $r1 [expr {$r1 eq $r2}]
+} -result {{hvthdr_8 hvthdr_4} 1}
 test domain-2.4 {headers: no current still gets one header; the placed drop is within the target on both sides of a step} -body {
   set r [list [dict get [choose 0] cells]]
   foreach i {1e-4 3.1e-4 5e-4 1e-3 2.2e-3} {
@@ -97,6 +111,15 @@ test domain-3.3 {plan: a larger design, a larger die (both orders)} -body {
   list [expr {[lindex [dict get $b core] 0] * [lindex [dict get $b core] 1] > [lindex [dict get $a core] 0] * [lindex [dict get $a core] 1]}] \
        [expr {[dict get $b rows] >= [dict get $a rows]}]
 } -result {1 1}
+
+test domain-3.4 {plan: a band of macros (the canary banks): the core at least its width, its rows on top of the cells' rows, two taps a band row} -body {
+  set a [::icary::domain::plan $::dt::plan0]
+  set b [::icary::domain::plan [dict merge $::dt::plan0 {bandw 462 bandrows 8}]]
+  set c [::icary::domain::plan [dict merge $::dt::plan0 {bandw 471 bandrows 8}]]
+  list [dict get $a sites] [dict get $b sites] [dict get $c sites] [expr {[dict get $b rows] - 8 >= 2}] \
+       [expr {[dict get $b taps] == [dict get $b rows] * [dict get $b columns] - 8 * ([dict get $b columns] - 2)}] \
+       [expr {[dict get $b rows] * [dict get $b sites] * 0.48 * 3.33 - 8 * [dict get $b sites] * 0.48 * 3.33 >= 1000 * 100 / 45.0 + 100}]
+} -result {110 470 510 1 1 1}
 
 # ------------------------------------------------------------------ trees
 test domain-4.1 {tree: 16 loads of 3 fF, one bufkapwr_2 from the port; 17 loads, two group buffers and a root} -body {
@@ -169,6 +192,29 @@ test domain-5.4 {keepsdc: the ports sleep/sleep_b, every control net and every c
   set t [::icary::domain::keepsdc $::dt::ports $::dt::inst]
   join [lsort [lmap {- n} [regexp -all -inline -line {^set_dont_touch \[get_nets \{([^\}]+)\}\]$} $t] {set n}]]
 } -result {sleep sleep_b sleep_hdr sleep_iso sleepb_iso y[0] y[1] y[2] y[3] z}
+
+test domain-5.5 {banks: each bank with its tie on D, its clamped monitor ports, its SLEEP_B load; a state other than 0 or 1 and a bank without a capacitance are errors} -body {
+  set banks {bk1 {state 1 steps {c1 {} c2 {} c3 {}}} bk0 {state 0 steps {c1 {} c2 {} c3 {}}}}
+  set b [::icary::domain::banks $banks {bk1 0.05 bk0 0.04}]
+  list [dict get $b ports] [lsort [dict keys [dict get $b inst]]] [dict get $b inst u_bank1 pins] [dict get $b inst u_tie_lo] [dict get $b loads] \
+       [string match {*bank bk holds state "2"; allowed 0 or 1} [lindex [err { ::icary::domain::banks {bk {state 2 steps {c {}}}} {bk 0.1} }] 1]] \
+       [lindex [err { ::icary::domain::banks {bk {state 1 steps {c {}}}} {} }] 1]
+} -result {{{input mon_clk 0 0} {output mon1_q 3 1} {output mon0_q 3 1}} {u_bank0 u_bank1 u_tie_hi u_tie_lo} {CLK mon_clk D icary_tie_hi Q1 d_mon1_q_1 Q2 d_mon1_q_2 Q3 d_mon1_q_3} {cell sky130_icary_sc_hsr__tielo_1 pins {LO icary_tie_lo}} {{u_bank1 SLEEP_B 0.05} {u_bank0 SLEEP_B 0.04}} 1 {domain: no SLEEP_B capacitance of bank bk}}
+test domain-5.6 {wrapper with the banks: the monitor ports and ret_b declared, mon_clk and the ties' nets wired, mon_clk and ret_b kept whole} -body {
+  set banks {bk1 {state 1 steps {c1 {} c2 {}}}}
+  set b [::icary::domain::banks $banks {bk1 0.05}]
+  set outs [concat $::dt::ports [lsearch -all -inline -index 0 [dict get $b ports] output]]
+  set inst [::icary::domain::instances [dict create ports $outs clamp1 {} headers hvthdr_4 caps [::dt::caps] bufs $::dt::bufs fanout 16 wire 0.004]]
+  set inst [dict merge $inst [dict get $b inst]]
+  dict set inst u_aon_ret [dict create cell ${::dt::lib}__bufkapwr_2 pins {A ret_b X sleep_ret}]
+  dict set inst u_bank1 pins SLEEP_B sleep_ret
+  set w [::icary::domain::wrapper m_domain m $::dt::ports $inst {} [dict get $b ports]]
+  set k [::icary::domain::keepsdc $::dt::ports $inst]
+  list [regexp {input mon_clk,} $w] [regexp {output \[2:1\] mon1_q,} $w] [regexp {input ret_b\n} $w] [regexp {wire icary_tie_hi;} $w] \
+       [expr {[regexp {u_iso0_mon1_q_2 \(([^;]*)\);} $w -> c] && [string match "*.A(d_mon1_q_2)*" $c] && [string first {.X(mon1_q[2])} $c] >= 0 && [string match "*.SLEEP_B(*" $c]}] \
+       [regexp {m u_dom \(\.a\(a\), \.b\(b\), \.y\(\{d_y_3, d_y_2, d_y_1, d_y_0\}\), \.z\(d_z\)\);} $w] \
+       [regexp {get_nets \{mon_clk\}} $k] [regexp {get_nets \{ret_b\}} $k] [regexp {get_nets \{sleep_ret\}} $k]
+} -result {1 1 1 1 1 1 1 1 1}
 
 # ------------------------------------------------------------------ parameters
 test domain-6.1 {params: PERIOD and UTIL just outside the spec's range refused, at the edge accepted, empty = the spec's default} -body {
@@ -331,6 +377,7 @@ foreach d $::dt::designs {
     set f [lmap k [dict keys $r] { expr {[string match fault_* $k] ? $k : [continue]} }]
     set want {fault_drc-klayout fault_drc-magic fault_glsim fault_kitflops fault_layers fault_lvs-hdr fault_lvs-swap fault_sta fault_standby}
     if {[dict get $r clock] ne ""} { lappend want fault_lvs-retvpwr }
+    if {[dict get $r monitor] eq "banks"} { lappend want fault_lvs-bankopen }
     list [expr {[lsort $f] eq [lsort $want]}] [lsort -unique [lmap k $f { dict get $r $k }]]
   } -result {1 {{fail (expected fail)}}}
 }
@@ -347,6 +394,21 @@ test domain-8.5 {the sizing holds: placed width covers the need, the placed drop
     expr {[dict get $r header_w_placed_um] >= [dict get $r sizing_w_needed_um] && [dict get $r sizing_drop_placed_V] <= [dict get $r sizing_drop_target_V]}
   }
 } -result [lrepeat [llength $::dt::designs] 1]
+
+test domain-8.6 {retacc with MONITOR=banks: both banks routed, their canaries and taps listed in the committed report under their bank, both ties, the monitor ports clamped} -constraints made -body {
+  set r [sum retacc]
+  set t [::icary::readfile [file join $::t::root reports domain-retacc.txt]]
+  source [file join $::t::root tcl icary bank.tcl]
+  set inside 1
+  foreach b {sky130_icary_sc_hsr__canarybank1 sky130_icary_sc_hsr__canarybank0} {
+    foreach {i c} [::icary::bank::insts $b] {
+      if {![regexp -line "^\\s+$c\\s+\\d+ in $b\$" $t]} { set inside 0 }
+    }
+  }
+  list [dict get $r monitor] [dict get $r routed_banks] [dict get $r banks] [dict get $r ties] $inside \
+       [regexp -line "^\\s+${::dt::lib}__tiehi_1\\s+1\\s" $t] [regexp -line "^\\s+${::dt::lib}__tielo_1\\s+1\\s" $t] \
+       [expr {[lindex [dict get $r isolation_cells] 0] >= 18}]
+} -result {banks 2 2 2 1 1 1 1}
 
 # ------------------------------------------------------------------ the summary and gate refuse what they cannot read
 proc ::dt::gate {text} {

@@ -43,7 +43,7 @@ proc ::icary::domain::params {given} {
   set s [spec]
   set d [dict get $s domain]
   variable flopmap
-  foreach k {PERIOD UTIL RETENTION} def [list [dict get $s block period] [dict get $d util] default] {
+  foreach k {PERIOD UTIL RETENTION MONITOR} def [list [dict get $s block period] [dict get $d util] default none] {
     if {[dict exists $given $k] && [string trim [dict get $given $k]] eq ""} { dict set given $k $def }
   }
   set p [::icary::checkparams "make domain" [dict create \
@@ -53,6 +53,7 @@ proc ::icary::domain::params {given} {
       CLAMP1  {type list default {} desc "outputs clamped to 1 in standby"} \
       CLOCK   {type list default {} desc "the clock port of a design with flip-flops"} \
       RETENTION [dict create type enum values [dict keys $flopmap] default default desc "the retention flip-flops"] \
+      MONITOR {type enum values {none banks} default none desc "the domain's retention monitor: none, or the canary banks"} \
       UTIL    [dict create type double default [dict get $d util] min [dict get $d util_min] max [dict get $d util_max] desc "core utilisation, %"]] $given]
   if {[llength [dict get $p CLOCK]] > 1} {
     ::icary::fail {DOMAIN CLOCK} "make domain: CLOCK=\"[dict get $p CLOCK]\" names more than one port; give the one clock port"
@@ -131,7 +132,8 @@ proc ::icary::domain::headerron {text corner} {
 
 # headers --  the headers for a switching current: their conductances
 # (1/Ron) add up to at least current / drop.  As many of the largest as fit
-# under the need, then the smallest that covers the rest; one at least.
+# under the need, then the smaller headers of least total width that cover
+# the rest (_cover: less width, less off-state leakage); one at least.
 #   current A, drop V, ron {cell {w ron} ...}
 # Result: g_needed (S), w_needed (um of the largest header's Ron x W),
 # cells (list), g_placed, w_placed, r_placed (ohm), drop_placed (V)
@@ -149,11 +151,7 @@ proc ::icary::domain::headers {p} {
   set n [expr {int(floor($g / $gbig + 1e-9))}]
   set cells [lrepeat $n $big]
   set rest [expr {$g - $n * $gbig}]
-  if {$rest > 1e-12 || $n == 0} {
-    foreach h $headercells {
-      if {1.0 / [dict get $ron $h ron] >= $rest} { lappend cells $h; break }
-    }
-  }
+  if {$rest > 1e-12 || $n == 0} { lappend cells {*}[_cover $rest $ron] }
   set gp 0.0; set wp 0.0
   foreach h $cells {
     set gp [expr {$gp + 1.0 / [dict get $ron $h ron]}]
@@ -164,6 +162,51 @@ proc ::icary::domain::headers {p} {
       r_placed [expr {1.0 / $gp}] drop_placed [expr {$current / $gp}]]
 }
 
+# _cover --  the headers of least total width whose conductances add up to
+# at least g (S): every count of each header up to what the largest alone
+# covers; a tie in width goes to fewer cells, then to the larger cells.
+# The largest header alone covers any rest, so the cover is never wider
+# than it; smaller headers carry a slightly lower Ron x W
+# (reports/headers.txt), so two of them can beat one larger one.
+proc ::icary::domain::_cover {g ron} {
+  variable headercells
+  set big [lindex $headercells end]
+  set best [list $big]
+  set bw [dict get $ron $big w]
+  # counts of every header but the largest, each up to covering g alone
+  set small [lrange $headercells 0 end-1]
+  set ranges {}
+  foreach h $small {
+    set gh [expr {1.0 / [dict get $ron $h ron]}]
+    lappend ranges [expr {max(1, int(ceil($g / $gh - 1e-9)))}]
+  }
+  set combos {{}}
+  foreach h $small r $ranges {
+    set next {}
+    foreach c $combos { for {set k 0} {$k <= $r} {incr k} { lappend next [concat $c [list $k]] } }
+    set combos $next
+  }
+  foreach c $combos {
+    set gc 0.0; set wc 0.0; set cells {}
+    foreach h $small k $c {
+      set gc [expr {$gc + $k / [dict get $ron $h ron]}]
+      set wc [expr {$wc + $k * [dict get $ron $h w]}]
+      for {set i 0} {$i < $k} {incr i} { set cells [linsert $cells 0 $h] }
+    }
+    if {![llength $cells] || $gc < $g * (1 - 1e-12)} continue
+    # least width; then fewer cells; then larger cells (the list is sorted
+    # largest first, so a lexically greater list of larger names wins)
+    if {$wc < $bw - 1e-9 || (abs($wc - $bw) <= 1e-9 && [llength $cells] < [llength $best])} {
+      set best $cells; set bw $wc
+    }
+  }
+  return [lsort -command [list ::icary::domain::_bysize $ron] $best]
+}
+proc ::icary::domain::_bysize {ron a b} {
+  set wa [dict get $ron $a w]; set wb [dict get $ron $b w]
+  expr {$wa > $wb ? -1 : ($wa < $wb ? 1 : 0)}
+}
+
 # plan --  the floorplan: the core holds the design's cells at util % plus
 # the locked cells (taps, headers, always-on cells); near square: its width
 # the whole number of tap columns nearest the square's side (offset, then
@@ -171,9 +214,14 @@ proc ::icary::domain::headers {p} {
 # a pitch of a tap), its rows as many as the area needs.
 #   area (um2 of the design's cells), fixed (um2 of the locked cells),
 #   util (%), site, row (um), offset, pitch (sites), max (um, the largest
-#   core side), mx, my (die margins, um)
+#   core side), mx, my (die margins, um); bandw, bandrows: a band of
+#   macros (the canary banks) across the core's bottom rows, reaching
+#   bandw sites from its left edge: the core is at least bandw sites wide,
+#   and the band's rows come on top of those the cells need (no cell and
+#   no tap goes there but in the first column, left of the band)
 # Result: rows sites columns core {w h} die {w h} core_area die_area
-# (ORFS's "x0 y0 x1 y1" strings)
+# (ORFS's "x0 y0 x1 y1" strings), taps (one a column a row, two a band
+# row)
 proc ::icary::domain::plan {p} {
   set p [::icary::checkparams "domain plan" {
     area   {type double required 1 min 0 desc "design cell area, um2"}
@@ -188,6 +236,8 @@ proc ::icary::domain::plan {p} {
     my     {type double required 1 min 0 desc "die margin top and bottom, um"}
     tapw   {type double default 0.48 min 0 desc "tap width, um"}
     locked {type list default {} desc "widths of the locked cells, um"}
+    bandw  {type int default 0 min 0 desc "the macro band's right edge, sites from the core's left edge"}
+    bandrows {type int default 0 min 0 desc "rows the macro band takes at the core's bottom"}
   } $p]
   dict with p {}
   set need [expr {$area * 100.0 / $util + $fixed}]
@@ -208,19 +258,27 @@ proc ::icary::domain::plan {p} {
     if {$i < [llength $bins]} { lset bins $i [expr {[lindex $bins $i] + $x}] } else { lappend bins $x }
   }
   if {[llength $bins] && $k < 2} { set k 2 }
+  # the macro band (the canary banks, bottom left) fits across the core
+  while {$offset * 3 + ($k - 1) * $pitch < $bandw} { incr k }
   set sites [expr {$offset * 3 + ($k - 1) * $pitch}]
   set w [expr {$sites * $site}]
   set rows [expr {max(2, int(ceil($need / ($w * $row) - 1e-9)))}]
   if {[llength $bins]} { set rows [expr {max($rows, int(ceil([llength $bins] / double($k - 1))))}] }
+  # the band's rows on top of those: they keep no slot and no tap but the
+  # first column's, left of the banks (block/tapcell_psw.tcl)
+  set rows [expr {$rows + $bandrows}]
   set h [expr {$rows * $row}]
   if {$w > $max + 1e-9 || $h > $max + 1e-9} {
     ::icary::fail {DOMAIN TOOLARGE} [format "make domain: the design is too large: its core needs %.0f um2 (%.0f um2 of cells at %g %% and %.0f um2 of locked cells), %.1f x %.1f um; the largest core side allowed is %g um (spec/signoff.tcl domain max_core_um)" $need $area $util $fixed $w $h $max]
   }
+  # taps: one a column a row, the band's rows two each (the first column's
+  # and the one beside it that the banks abut)
+  set taps [expr {$rows * $k - $bandrows * ($k - 2)}]
   set cw [format %.2f $w]; set ch [format %.2f $h]
   set dw [format %.2f [expr {$w + 2 * $mx}]]; set dh [format %.2f [expr {$h + 2 * $my}]]
   return [dict create rows $rows sites $sites columns $k core [list $cw $ch] die [list $dw $dh] \
       core_area [format "%.2f %.2f %.2f %.2f" $mx $my [expr {$mx + $w}] [expr {$my + $h}]] \
-      die_area "0 0 $dw $dh" need $need slots_needed [llength $bins]]
+      die_area "0 0 $dw $dh" need $need slots_needed [llength $bins] taps $taps]
 }
 
 # tree --  the always-on buffers driving one control net from a block port:
@@ -381,7 +439,7 @@ proc ::icary::domain::instances {p} {
 #   name, top, ports, inst (::icary::domain::instances); retnets: the nets
 #   of the retention flip-flops' SLEEP_B groups (bit 0 first), the port
 #   ret_b driving them
-proc ::icary::domain::wrapper {name top ports inst {retnets {}}} {
+proc ::icary::domain::wrapper {name top ports inst {retnets {}} {extra {}}} {
   set L {}
   lappend L "// $name -- $top in a header-gated domain (make domain, scripts/domain.tcl)."
   lappend L "// Generated; the design's outputs go through our clamps (u_iso*), the"
@@ -393,15 +451,23 @@ proc ::icary::domain::wrapper {name top ports inst {retnets {}}} {
     lassign $q dir n msb lsb
     lappend decl [expr {$msb == 0 && $lsb == 0 ? "  $dir $n" : "  $dir \[$msb:$lsb\] $n"}]
   }
+  foreach q $extra {
+    lassign $q dir n msb lsb
+    lappend decl [expr {$msb == 0 && $lsb == 0 ? "  $dir $n" : "  $dir \[$msb:$lsb\] $n"}]
+  }
   lappend decl "  input sleep" "  input sleep_b"
-  if {[llength $retnets]} { lappend decl "  input ret_b" }
+  if {[llength $retnets] || [_uses $inst ret_b]} { lappend decl "  input ret_b" }
   lappend L [join $decl ",\n"]
   lappend L ");"
   # the design's outputs before the clamps, the control nets
   set wires {}
-  foreach q $ports {
+  foreach q [concat $ports $extra] {
     if {[lindex $q 0] ne "output"} continue
     foreach b [bits $q] { lappend wires d_[_id $b] }
+  }
+  # nets between our cells alone (the ties' outputs)
+  dict for {n d} $inst {
+    if {[string match u_tie_* $n]} { lappend wires {*}[lmap {p net} [dict get $d pins] { set net }] }
   }
   set nets {}
   dict for {n d} $inst {
@@ -431,6 +497,47 @@ proc ::icary::domain::wrapper {name top ports inst {retnets {}}} {
   return [join $L \n]\n
 }
 
+# _uses --  whether an instance of inst has a pin on net
+proc ::icary::domain::_uses {inst net} {
+  dict for {n d} $inst {
+    foreach {pin x} [dict get $d pins] { if {$x eq $net} { return 1 } }
+  }
+  return 0
+}
+
+# banks --  the canary banks (bank/banks.tcl) as the domain's retention
+# monitor (MONITOR=banks): one instance a bank, u_bank<state>, on KAPWR and the
+# virtual VPWR like the flip-flops it watches; its D tied to the state it
+# holds by our tie cell on KAPWR (u_tie_hi / u_tie_lo), CLK on the port
+# mon_clk (the bank's write), SLEEP_B a load of the retention tree (the
+# caller connects it), Qk through a clamp to 0 to port mon<state>_q[k].
+#   banks  the description (::icary::banks); cap: SLEEP_B capacitance (pF)
+#          of each bank (its Liberty)
+# Result: ports {{dir name msb lsb} ...} (the wrapper's monitor ports, the
+# outputs to be clamped), inst {name {cell .. pins ..}}, loads {{inst
+# SLEEP_B cap} ...}
+proc ::icary::domain::banks {banks cap} {
+  variable lib
+  set ports [list [list input mon_clk 0 0]]
+  set inst [dict create]
+  set loads {}
+  dict for {b d} $banks {
+    set s [dict get $d state]
+    if {$s ni {0 1}} { ::icary::fail [list DOMAIN BANK $b] "domain: bank $b holds state \"$s\"; allowed 0 or 1" }
+    if {![dict exists $cap $b]} { ::icary::fail [list DOMAIN BANK $b] "domain: no SLEEP_B capacitance of bank $b" }
+    set n [dict size [dict get $d steps]]
+    set tie [expr {$s ? "u_tie_hi" : "u_tie_lo"}]
+    set tnet [expr {$s ? "icary_tie_hi" : "icary_tie_lo"}]
+    dict set inst $tie [dict create cell ${lib}__[expr {$s ? "tiehi_1" : "tielo_1"}] pins [list [expr {$s ? "HI" : "LO"}] $tnet]]
+    set pins [list CLK mon_clk D $tnet]
+    for {set k 1} {$k <= $n} {incr k} { lappend pins Q$k d_mon${s}_q_$k }
+    dict set inst u_bank$s [dict create cell $b pins $pins]
+    lappend ports [list output mon${s}_q $n 1]
+    lappend loads [list u_bank$s SLEEP_B [dict get $cap $b]]
+  }
+  return [dict create ports $ports inst $inst loads $loads]
+}
+
 # keepsdc --  the nets kept whole (no buffer may go on them: a kit buffer
 # sits on the virtual VPWR and loses power in standby): the ports sleep and
 # sleep_b, every control net, every clamped output; with ret (the count of
@@ -445,7 +552,7 @@ proc ::icary::domain::keepsdc {ports inst {ret 0}} {
   for {set k 0} {$k < $ret} {incr k} { lappend nets "u_dom.icary_ret_b\[$k\]" }
   dict for {n d} $inst {
     foreach {pin net} [dict get $d pins] {
-      if {$pin in {SLEEP SLEEP_B X}} { lappend nets $net }
+      if {$pin in {SLEEP SLEEP_B X} || $net in {ret_b mon_clk}} { lappend nets $net }
     }
   }
   set L [list "# nets kept whole (scripts/domain.tcl, ::icary::domain::keepsdc)"]

@@ -29,8 +29,10 @@
 # cycles first).  An output that is x or z in the netlist counts as a
 # mismatch even if the RTL's is too: with every input driven, an unknown
 # output means the comparison proved nothing.  The netlist's extra inputs
-# (sleep, sleep_b, ret_b of make domain's wrapper) are held at the values
-# of `hold` (sleep 0: domain on).  A run that cannot compare (a missing
+# (sleep, sleep_b, ret_b, mon_clk of make domain's wrapper) are held at the
+# values of `hold` (sleep 0: domain on; the monitor's write clock low), and
+# its extra outputs named in `unobserved` (the canary banks' thermometer
+# outputs of MONITOR=banks: no RTL computes them) are left open.  A run that cannot compare (a missing
 # file or tool, a port that differs, a compile error, no RESULT line) is an
 # error, never a pass.  The RTL side is the RTL files as written (rtlview
 # source) or yosys's elaboration of them (rtlview yosys; see run).
@@ -43,7 +45,7 @@ namespace eval ::icary::glsim {
   variable ourlib [file join $::icary::root lib sky130_icary_sc_hsr__tt_025C_1v80.lib]
   variable cellsdir [file join $::icary::root cells]
   # the wrapper's control inputs and the values that keep the domain on
-  variable hold {sleep 0 sleep_b 1 ret_b 1}
+  variable hold {sleep 0 sleep_b 1 ret_b 1 mon_clk 0}
   # parsed Liberty cells per file: cache(file) = {stamp S cells {cell info ...}}
   variable cache
   array set cache {}
@@ -404,9 +406,12 @@ proc ::icary::glsim::model {cell info {used {}}} {
 }
 
 # the modules defined in our hand-written models: {module {file f ports {..}} ...}
+# (the cells' under dir, the canary banks' in bank/ beside it)
 proc ::icary::glsim::_ourmodels {dir} {
   set res [dict create]
-  foreach f [lsort [glob -nocomplain -directory $dir */*.functional.v]] {
+  set files [concat [glob -nocomplain -directory $dir */*.functional.v] \
+      [glob -nocomplain -directory [file join [file dirname $dir] bank] *.functional.v]]
+  foreach f [lsort $files] {
     if {[string match *.pp.v $f]} continue
     set text [regsub -all -line {//.*$} [_nocomment [::icary::readfile $f]] " "]
     foreach {- m plist} [regexp -all -inline {\ymodule\s+([A-Za-z_][A-Za-z0-9_$]*)\s*\(([^)]*)\)} $text] {
@@ -459,6 +464,15 @@ proc ::icary::glsim::cellmodels {cells {opts {}}} {
       lappend ours $c
     } else {
       lappend left $c
+    }
+  }
+  # a model that instantiates another of our models (a canary bank's nine
+  # flip-flops) needs that model's file too
+  for {set i 0} {$i < [llength $files]} {incr i} {
+    set ft [_nocomment [::icary::readfile [lindex $files $i]]]
+    dict for {m md} $ourm {
+      if {[dict get $md file] in $files} continue
+      if {[regexp "\\m[string map {$ \\$} $m]\\s+\[A-Za-z_\]\\w*\\s*\\(" $ft]} { lappend files [dict get $md file] }
     }
   }
   set text ""
@@ -844,13 +858,13 @@ proc ::icary::glsim::_width {msb lsb} {
 #   warned on the testbench; vvp crashed or printed no RESULT line.
 proc ::icary::glsim::run {d} {
   variable hold
-  set def [dict create vectors 500 seed 1 clock "" reset "" reset_active 1 reset_cycles 3 skip 0 hold $hold rtlview source]
+  set def [dict create vectors 500 seed 1 clock "" reset "" reset_active 1 reset_cycles 3 skip 0 hold $hold unobserved {} rtlview source]
   foreach k {netlist nettop rtl rtltop outdir} {
     if {![dict exists $d $k] || [string trim [dict get $d $k]] eq ""} {
       ::icary::fail [list GLSIM ARG $k] "glsim: argument $k is missing or empty; required: netlist, nettop, rtl, rtltop, outdir"
     }
   }
-  set allowed {netlist nettop rtl rtltop outdir vectors seed clock reset reset_active reset_cycles skip hold rtlview libs cellsdir}
+  set allowed {netlist nettop rtl rtltop outdir vectors seed clock reset reset_active reset_cycles skip hold unobserved rtlview libs cellsdir}
   dict for {k v} $d {
     if {$k ni $allowed} {
       ::icary::fail [list GLSIM ARG $k] "glsim: unknown argument \"$k\"; allowed: [join $allowed {, }]"
@@ -936,6 +950,7 @@ proc ::icary::glsim::run {d} {
   set inputs {}
   set outputs {}
   set held [dict create]
+  set open [dict create]
   set bad {}
   dict for {name p} $np {
     lassign $p dir - msb lsb
@@ -943,6 +958,8 @@ proc ::icary::glsim::run {d} {
     if {![dict exists $rp $name]} {
       if {$dir eq "input" && [dict exists $d hold $name] && $w == 1} {
         dict set held [lindex $p 1] [dict get $d hold $name]
+      } elseif {$dir eq "output" && $name in [dict get $d unobserved]} {
+        dict set open $name 1
       } else {
         lappend bad "netlist port $name ($dir, $w bits) is not a port of $rtltop and not a held input ([join [dict keys [dict get $d hold]] {, }])"
       }
@@ -959,6 +976,9 @@ proc ::icary::glsim::run {d} {
   }
   dict for {name p} $rp {
     if {![dict exists $np $name]} { lappend bad "RTL port $name ([lindex $p 0]) is not a port of $nettop" }
+  }
+  foreach name [dict get $d unobserved] {
+    if {![dict exists $open $name]} { lappend bad "unobserved port $name is not an output of $nettop that $rtltop lacks" }
   }
   foreach k {clock reset} {
     set p [dict get $d $k]

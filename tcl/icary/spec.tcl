@@ -193,7 +193,7 @@ proc ::icary::spec::signoff {{file ""}} {
              derate_early derate_late max_transition max_capacitance max_fanout place_density} {
     if {![dict exists [dict get $s block] $f]} { _bad $file block "missing $f" }
   }
-  foreach {f lo hi} {standby_min_ratio 1 1e6 standby_off_max_frac 0 1 standby_on_min_frac 0 1 standby_step_V 0 0.5} {
+  foreach {f lo hi} {standby_min_ratio 1 1e6 standby_off_max_frac 0 1 standby_on_min_frac 0 1 standby_step_V 0 0.5 standby_itl2 0 100000} {
     if {![dict exists [dict get $s block] $f]} { _bad $file block "missing $f"
     } elseif {![_num [dict get $s block $f]] || [dict get $s block $f] <= $lo || [dict get $s block $f] > $hi} {
       _bad $file block "$f \"[dict get $s block $f]\" is not a number in ($lo, $hi]"

@@ -49,7 +49,10 @@ proc ::icary::tools::_pdk {who rel} {
 #   out.  ngspice spends about 5 s a deck on the whole library (and 1 s on a
 #   .lib file holding every section), 0.1 s on this file, with the same
 #   device currents (tests/tools.test).  A netlist with a device outside
-#   models_fet fails loudly (unknown subcircuit).  Written once,
+#   models_fet fails loudly (unknown subcircuit), but for the kit's diodes
+#   (sky130_fd_pr__diode_*, the antenna diodes of a routed domain): with
+#   one among the NETLISTS the section's models_diodes is included too
+#   (the file then ends in _diodes).  Written once,
 #   atomically, to build/models/sky130_fet_<section>.spice.
 #   NETLISTS (optional): the netlists the deck includes.  models_fet is
 #   then replaced by its binned subset (::icary::tools::binned): in each
@@ -98,8 +101,19 @@ proc ::icary::tools::models {section {netlists {}}} {
   if {!$found} {
     ::icary::fail [list TOOLS MODELS $section] "$who: no section \"$section\" in $src; allowed: [join $secs {, }]"
   }
+  # a netlist with the kit's diodes (a routed domain's antenna diodes):
+  # the section's diode models too
+  set diodes 0
+  foreach n $netlists {
+    if {[file isfile $n] && [regexp {\ysky130_fd_pr__diode_} [::icary::readfile $n]]} { set diodes 1 }
+  }
+  if {$diodes} {
+    append t ".include \"[file join $dir continuous models_diodes.spice]\"\n"
+    append name_extra _diodes
+  }
   set name sky130_fet_$section
   if {$fet ne ""} { append name _[lindex [split $fet _] end] }
+  if {[info exists name_extra]} { append name $name_extra }
   set out [file join $::icary::root build models $name.spice]
   if {![file isfile $out] || [::icary::readfile $out] ne $t} { ::icary::writefile $out $t }
   return $out

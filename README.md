@@ -82,7 +82,7 @@ build/                      everything generated (git-ignored)
 modes), `make cells`, `make drc`, `make lvs`, `make wellbias`, `make mutants`,
 `make pex` (the RC extraction of every cell), `make sim`, `make lef` and `make lib` (regenerate the committed views),
 `make lefcheck`, `make libcheck`, `make resim`, `make xor`, `make kitcompare`, `make pexcheck` (`reports/pex.txt`), `make kitcal` (`reports/kit-calibration.txt`: our extraction and characteriser on the kit's hs buf_2, inv_4 and dfxtp_1 against the kit's Liberty),
-`make domain VERILOG=... TOP=...` (below), `make domains` (the four designs of `make test`), `make block` (c432), `make retention` (retention voltages and the
+`make domain VERILOG=... TOP=...` (below), `make domains` (the four designs of `make test`), `make coverage` (`reports/coverage.txt`), `make bank-lib` / `make bank-lib-copy` (the banks' Liberty), `make block` (c432), `make retention` (retention voltages and the
 canary ladder, `reports/retention.txt`), `make dcop` (the second DC method's figures beside them), `make loop` (the closed-loop standby
 testbench, `reports/closed-loop.txt`), `make bank` / `make bank-check` (the canary
 banks, `reports/banks.txt`), `make abutment` (every row cell beside every kit hs
@@ -125,7 +125,12 @@ earlier run is left. A design with flip-flops takes `CLOCK=<port>` (and
 `RETENTION=lfb` for the leakage-feedback flip-flop): its flip-flops become
 our retention flip-flops on an always-on `ret_b` net, placed beside our
 taps; `make test` routes ORFS's gcd that way, beside ORFS's own gcd run
-(`reports/domain-gcd.txt`). The recipe, step by step, for an ORFS user:
+(`reports/domain-gcd.txt`). `MONITOR=banks` adds both canary banks to the
+domain as its retention monitor (their D tied by our tie cells, write clock
+port `mon_clk`, SLEEP_B on `ret_b`, thermometer outputs clamped to ports
+`mon1_q` and `mon0_q`); `make test` routes retacc that way
+(`reports/domain-retacc.txt`), and `make coverage` lists which routed
+design uses each library cell and bank (`reports/coverage.txt`). The recipe, step by step, for an ORFS user:
 [block/README.md](block/README.md).
 
 ## How a check decides

@@ -2,7 +2,7 @@
 
 ```
 make domain VERILOG="<files>" TOP=<module> [PERIOD=<ns>] [CLAMP1="<outputs clamped to 1>"] [UTIL=<percent>]
-            [CLOCK=<port>] [RETENTION=default|lfb]
+            [CLOCK=<port>] [RETENTION=default|lfb] [MONITOR=none|banks]
 ```
 
 takes any synthesizable Verilog design (combinational, or with D
@@ -17,7 +17,10 @@ hand per design. `make test` runs two designs through it
 | ISCAS-85 c432 (`Circuit432`), the block | `tests/fixtures/iscas85/c432.v` | `CLAMP1="out430 out431 out432"` | `reports/domain-Circuit432.txt`, `reports/block.txt`, `reports/block-standby.txt` |
 | 32-bit adder, subtractor and comparator (`addcmp32`), ours | `tests/cases/domain/addcmp32.v` | `PERIOD=8 CLAMP1="gt"` | `reports/domain-addcmp32.txt` |
 | ORFS's gcd, 35 flip-flops (issue 22) | `$FLOW_HOME/designs/src/gcd/gcd.v`, used where it lies | `CLOCK=clk PERIOD=5.0`; beside ORFS's own gcd run | `reports/domain-gcd.txt` |
-| 8-bit accumulator with asynchronous-reset and plain registers (`retacc`), ours (issue 23) | `tests/cases/domain/retacc.v` | `CLOCK=clk PERIOD=5.0 RETENTION=lfb CLAMP1=nz UTIL=30`: srdfrtp_1 x8, srlfdfxtp_1 x8, iso1p_1 | `reports/domain-retacc.txt` |
+| 8-bit accumulator with asynchronous-reset and plain registers (`retacc`), ours (issue 23) | `tests/cases/domain/retacc.v` | `CLOCK=clk PERIOD=5.0 RETENTION=lfb CLAMP1=nz UTIL=30 MONITOR=banks`: srdfrtp_1 x8, srlfdfxtp_1 x8, iso1p_1, both canary banks, tiehi_1, tielo_1 | `reports/domain-retacc.txt` |
+
+Which routed block uses each library cell and bank is `reports/coverage.txt`
+(`make coverage`, below).
 
 Everything is generated under `build/domain/<TOP>/` (nothing routed is
 committed); `summary.txt` there ends with `verdict pass` or `verdict fail`
@@ -198,6 +201,60 @@ make domain VERILOG="$FLOW_HOME/designs/src/gcd/gcd.v" TOP=gcd CLOCK=clk PERIOD=
   fmax and leakage (OpenSTA at tt with each run's SPEF) beside ours in
   `reports/domain-gcd.txt`.
 
+## The canary banks as the domain's retention monitor (issue 23)
+
+```
+make domain VERILOG=tests/cases/domain/retacc.v TOP=retacc CLOCK=clk PERIOD=5.0 RETENTION=lfb CLAMP1=nz UTIL=30 MONITOR=banks
+```
+
+`MONITOR=banks` puts both nine-step canary banks (`bank/banks.tcl`:
+`canarybank1` holds 1, `canarybank0` holds 0) into the domain, on its
+virtual VPWR and on KAPWR like the flip-flops they watch:
+
+- **Wiring** (`::icary::domain::banks`). Each bank's D is tied to the state
+  it holds by our tie cell on KAPWR (`tiehi_1`, `tielo_1`); CLK is the new
+  block port `mon_clk` (the banks' write: a rising edge with the domain on
+  stores the state); SLEEP_B is a load of the retention tree from `ret_b`
+  (the port is added to a design without flip-flops too); Qk goes through a
+  clamp to 0 to port `mon1_q[k]` / `mon0_q[k]`. After a standby, with the
+  domain back on and `ret_b` high and before the next `mon_clk` edge, the
+  ports read the states the canaries kept: a thermometer code, Q9 lost
+  first (the readout `make bank-readout` simulates on the bank alone).
+  `mon_clk` and `ret_b` are kept whole (no kit buffer on them).
+- **Views.** ORFS reads each bank's abstract LEF (`lef/`, CLASS BLOCK) and
+  its Liberty (`lib/<bank>__<corner>.lib`, `make bank-lib`, characterised
+  on the bank's extraction); the bank's GDS carries every signal pin's box
+  as metal (`bank/route.tcl`), as its LEF says.
+- **Floorplan** (`::icary::domain::plan` `bandw`, `bandrows`;
+  `block/macro_place.tcl`). The banks take a band of the core's bottom
+  rows: bank i at row 4i, flipped (MX), one tap right of the first tap
+  column: that column's tap and a second one beside it abut each bank's
+  cell row and feed its KAPWR track from the column's strap, and the row
+  segment left of the bank carries two met4 stripes (VGND, VPWR) that tie
+  the band's rails to the grid (`block/pdn.tcl`); the row above each bank
+  stays empty over its span, and the band's rows keep only that left
+  segment (`block/tapcell_psw.tcl`); KAPWR straps right of the banks'
+  left edge start above the band (`block/post_pdn.tcl`: pdngen cut them at
+  the banks' obstructions and let them reach over their pins). The core
+  is at least as wide as the band; the band's rows come on top of the
+  cells' rows.
+- **Checks.** LVS reads the banks' own schematics (written from
+  `bank/banks.tcl`) with our cells'; STA and the figures read the banks'
+  Liberty; the standby run holds each canary's storage loop like a
+  flip-flop's (inside the bank's subcircuit) and `mon_clk` low; the
+  gate-level simulation holds `mon_clk` low and leaves the monitor ports
+  unobserved (no RTL computes them); the summary's routed cells must hold
+  both banks. Fault: a bank's thermometer output Q5 left unconnected in a
+  copy of the powered netlist (`tests/cases/mutants-domain/bankopen.tcl`)
+  must fail LVS.
+- **Coverage** (`make coverage`, `reports/coverage.txt`): every library
+  cell and both banks, with the routed designs that use them (a bank's
+  canaries and taps are listed from `bank/banks.tcl` under the bank, which
+  the block's LVS compares). Fault: the same check on a copy of the designs'
+  list with retacc dropped (`tests/cases/mutants-domain/coverage-drop.tcl`)
+  must fail. While a cell is used by no block the verdict is reported, not
+  gated, and each such cell is a row of `reports/unmet.txt`.
+
 ## What OpenROAD does not do for switched domains
 
 OpenROAD's power-domain machinery is used only where it works
@@ -229,8 +286,10 @@ hence VPWR's met5 stripes.
 | `config.mk` | ORFS design config of every run (design, Verilog, SDC and floorplan passed in by `mk/domain.mk`) |
 | `constraint.sdc` | the spec's SDC values (virtual clock, io delays, load, driver, derates, limits); each design's SDC adds its period and dont_touch nets |
 | `size.tcl` | OpenSTA: power, settle time and area of the synthesised design (the sizing) |
-| `tapcell_psw.tcl` | TAPCELL_TCL: tap columns; headers, clamps and buffers placed LOCKED |
+| `tapcell_psw.tcl` | TAPCELL_TCL: tap columns; headers, clamps and buffers placed LOCKED; rows cut around the banks |
+| `macro_place.tcl` | MACRO_PLACEMENT_TCL of `MONITOR=banks`: the canary banks placed LOCKED in their band |
 | `pdn.tcl`, `post_pdn.tcl` | PDN_TCL (VPWR followpins + met4/met5, KAPWR met2 straps + met5) and the untrimmed redo without a VPWR pin |
+| `pre_droute.tcl` | PRE_DETAIL_ROUTE_TCL: the dont_touch of the control nets lifted before detailed routing, whose antenna repair may add a kit diode to one |
 | `hsref.tcl`, `extract.tcl` | Magic: hs reference from the kit GDS; LVS extraction of 6_final.gds |
 | `pwr_netlist.tcl`, `stats.tcl` | openroad: powered netlist and cell statistics from 6_final.odb |
 | `lvs.tcl`, `sta.tcl` | netgen and OpenSTA scripts |
