@@ -39,5 +39,13 @@ foreach i [$b getInsts] {
 foreach net [concat {KAPWR VPWR VGND} [lsort -dictionary -unique $ctl]] {
   set nn [$b findNet $net]
   if {$nn eq "NULL"} { puts "STAT net $net missing"; continue }
-  puts "STAT net $net [llength [$nn getITerms]] [$nn getSigType] dont_touch=[$nn isDoNotTouch]"
+  # kit cells on the net (a kit buffer sits on the virtual VPWR; a kit
+  # diode of the antenna repair needs no supply) -- the dont_touch of the
+  # control nets is lifted before detailed routing (block/pre_droute.tcl)
+  set kit 0; set diode 0
+  foreach it [$nn getITerms] {
+    set m [[[$it getInst] getMaster] getName]
+    if {[string match sky130_fd_sc_hs__diode_* $m]} { incr diode } elseif {[string match sky130_fd_sc_hs__* $m]} { incr kit }
+  }
+  puts "STAT net $net [llength [$nn getITerms]] [$nn getSigType] kit_cells=$kit diodes=$diode"
 }

@@ -516,7 +516,9 @@ proc ::dom::summary {outdir out} {
   # ORFS's settings of the run (reproducibility): the floorplan of plan.mk,
   # the placement density of block/config.mk, the kit cells made dont_use
   foreach l [split [::icary::readfile [file join $outdir plan.mk]] \n] {
-    if {[regexp {^export (\S+)\s*=\s*(.*)$} $l -> k v]} { lappend L "orfs_setting $k $v" }
+    if {[regexp {^export (\S+)\s*(\+?)=\s*(.*)$} $l -> k add v]} {
+      lappend L "orfs_setting $k [expr {$add eq "+" ? "+= " : ""}][string map [list $root/ {}] $v]"
+    }
   }
   if {![regexp -line {^export PLACE_DENSITY\s*=\s*(\S+)} [::icary::readfile [file join $root block config.mk]] -> pd]} {
     die "block/config.mk has no PLACE_DENSITY"

@@ -200,6 +200,35 @@ test bank-3.1 {the committed bank LEF files are the ones the flow writes now (el
   }
 } -result {1 1}
 
+test bank-3.1b {each bank's GDS draws every signal pin box of its LEF as metal (scripts/pinmetal.rb): the pin purpose and the drawing layer hold the same box} -body {
+  set r {}
+  foreach b $::t::bank::banks {
+    set g [::icary::gds::read [file join $::t::B gds $b.gds]]
+    set c [dict get $g cells $b]
+    set dbu [dict get $g dbu]
+    set have [dict create]
+    foreach el [concat [dict get $c boundaries] [dict get $c boxes]] {
+      lassign $el l dt xy
+      set xs [lmap {x y} $xy {set x}]; set ys [lmap {x y} $xy {set y}]
+      dict set have [list $l $dt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] 1
+    }
+    # the LEF's signal pins: met2 69, met3 70
+    set lef [::icary::readfile [file join $::t::root lef $b.lef]]
+    set miss 0; set n 0
+    foreach {- pin body} [regexp -all -inline {PIN (\S+)\n(.*?)END \1} $lef] {
+      if {![regexp {USE SIGNAL} $body]} continue
+      foreach {- layer x1 y1 x2 y2} [regexp -all -inline {LAYER met(\d) ;\s+RECT\s+(\S+) (\S+) (\S+) (\S+) ;} $body] {
+        set box [lmap v [list $x1 $y1 $x2 $y2] { expr {round($v * 1000.0 / $dbu)} }]
+        set l [expr {67 + $layer}]
+        incr n
+        if {![dict exists $have [list $l 16 {*}$box]] || ![dict exists $have [list $l 20 {*}$box]]} { incr miss }
+      }
+    }
+    lappend r $n $miss
+  }
+  set r
+} -result {12 0 12 0}
+
 test bank-3.2 {the committed table has both banks at every corner, no absolute path} -body {
   set a [::icary::readfile [file join $::t::root reports banks.txt]]
   set n 0

@@ -125,7 +125,8 @@ test banklib-1.4 {storage and ports: the extraction's nine storage pairs in step
   set net [::icary::char::subckt $::t::bl::rc $b]
   set lef [::icary::banklib::lefinfo $::t::bl::lef $b]
   lappend r [catch {::icary::banklib::ports $b $net $lef}]
-  dict set net ports [lreplace [dict get $net ports] 0 0 CLKX]
+  set ci [lsearch -exact [dict get $net ports] CLK]
+  dict set net ports [lreplace [dict get $net ports] $ci $ci CLKX]
   lappend r [lindex [::t::bl::err {::icary::banklib::ports $b $net $lef}] 1]
 } -match glob -result {9 1 {banklib: sky130_icary_sc_hsr__canarybank1: 0 storage nodes <inst>.qs of step sky130_icary_sc_hsr__srdfxtpc1b7_1 in noqs.spice (instances {}); expected 1} {banklib: sky130_icary_sc_hsr__canarybank1: extraqs.spice has 10 storage nodes <inst>.qs ({sky130_icary_sc_hsr__srdfxtpc1b2_1_0 * sky130_icary_sc_hsr__srdfxtpc1s4_1_0 stray}); the bank has 9 steps} 0 {banklib: sky130_icary_sc_hsr__canarybank1: the extraction's ports and the LEF's pins differ (extraction only: {CLKX}, LEF only: {CLK})}}
 

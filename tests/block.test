@@ -102,7 +102,7 @@ foreach d $::bt::designs {
   } -result {fail 1}
 
   # ---- what the domain is made of: the sizing's cells, all routed
-  test block-4.1.$d "$d: no kit tap, taps in every row, and the headers, clamps and buffers the sizing chose" -constraints made -body {
+  test block-4.1.$d "$d: no kit tap, the taps the plan counts (one a column a row, two a row of the banks' band), and the headers, clamps and buffers the sizing chose" -constraints made -body {
     set r [kv $d/stats.txt]
     set n [dict create]
     foreach m [dict get $r master] { dict set n [lindex $m 0] [lindex $m 1] }
@@ -110,19 +110,20 @@ foreach d $::bt::designs {
     set cnt {{pat} { upvar n n; set k 0; dict for {m v} $n { if {[string match $pat $m]} { incr k $v } }; return $k }}
     set rows [get $d/stats.txt rows]
     set taps [apply $cnt ${::bt::lib}__tap*]
-    list [dict exists $n sky130_fd_sc_hs__tapvpwrvgnd_1] [expr {$taps % $rows == 0 && $taps >= $rows}] \
+    list [dict exists $n sky130_fd_sc_hs__tapvpwrvgnd_1] [expr {$taps == [lindex [dict get $z taps] 0] && $taps >= $rows}] \
         [expr {[apply $cnt ${::bt::lib}__hvthdr_*] == [lindex [dict get $z headers] 0]}] \
         [expr {[apply $cnt ${::bt::lib}__iso*] == [lindex [dict get $z isolation_cells] 0 0]}] \
         [expr {[apply $cnt ${::bt::lib}__bufkapwr_*] == [lindex [dict get $z always_on_buffers] 0]}]
   } -result {0 1 1 1 1}
-  test block-4.2.$d "$d: the header control net drives every header, and every control net is dont_touch" -constraints made -body {
+  test block-4.2.$d "$d: the header control net drives every header, and no control net reaches a kit cell but an antenna diode (no kit buffer on the virtual VPWR)" -constraints made -body {
     set r [kv $d/stats.txt]
     set hdr [lindex [dict get [kv $d/sizing.txt] headers] 0]
     set ok 1; set found 0
     foreach l [dict get $r net] {
       if {[lindex $l 0] in {KAPWR VPWR VGND}} continue
-      if {[lindex $l 3] ne "dont_touch=1"} { set ok 0 }
-      if {[lindex $l 0] eq "sleep_hdr" && [lindex $l 1] == $hdr + 1} { set found 1 }
+      if {[lindex $l 3] ne "kit_cells=0"} { set ok 0 }
+      regexp {^diodes=(\d+)$} [lindex $l 4] -> nd
+      if {[lindex $l 0] eq "sleep_hdr" && [lindex $l 1] == $hdr + 1 + $nd} { set found 1 }
     }
     list $ok $found
   } -result {1 1}

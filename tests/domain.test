@@ -388,10 +388,10 @@ test domain-8.4 {the headers follow the design: addcmp32 draws more current than
        [expr {[dict get $a header_w_placed_um] < [dict get $b header_w_placed_um]}] \
        [expr {[dict get $b routed_rows] > [dict get $a routed_rows]}]
 } -result {1 1 1 1}
-test domain-8.5 {the sizing holds: placed width covers the need, the placed drop is within the target, at every design} -constraints made -body {
+test domain-8.5 {the sizing holds: the placed headers' conductance covers the need, the placed drop is within the target, at every design (width alone no: smaller headers carry a lower Ron x W)} -constraints made -body {
   lmap d $::dt::designs {
     set r [sum $d]
-    expr {[dict get $r header_w_placed_um] >= [dict get $r sizing_w_needed_um] && [dict get $r sizing_drop_placed_V] <= [dict get $r sizing_drop_target_V]}
+    expr {1.0 / [dict get $r header_r_placed_ohm] >= [dict get $r sizing_g_needed_S] * (1 - 1e-3) && [dict get $r sizing_drop_placed_V] <= [dict get $r sizing_drop_target_V]}
   }
 } -result [lrepeat [llength $::dt::designs] 1]
 

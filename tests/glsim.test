@@ -276,8 +276,8 @@ test glsim-4.4 {ports that differ between the tops are an error listing each} -b
   set f [::gt::write ports_c432.v $t]
   ::gt::err { ::gt::run netlist $f nettop $::gt::top rtl $::gt::rtl rtltop Circuit432 rtlview yosys }
 } -result {1 {ICARY GLSIM PORTS} {glsim: Circuit432_domain (netlist) and Circuit432 (RTL) do not have the same data ports:
-  netlist port out999 (output, 1 bits) is not a port of Circuit432 and not a held input (sleep, sleep_b, ret_b)
-  netlist port extra (input, 1 bits) is not a port of Circuit432 and not a held input (sleep, sleep_b, ret_b)
+  netlist port out999 (output, 1 bits) is not a port of Circuit432 and not a held input (sleep, sleep_b, ret_b, mon_clk)
+  netlist port extra (input, 1 bits) is not a port of Circuit432 and not a held input (sleep, sleep_b, ret_b, mon_clk)
   RTL port out432 (output) is not a port of Circuit432_domain}}
 
 test glsim-4.5 {an RTL output driven through a backwards assign: an error as written (the port is undriven), the same as yosys reads it} -body {
@@ -415,6 +415,6 @@ test glsim-6.2 {scripts/glsim.tcl: mismatches give verdict fail; a run that cann
   set b [::gt::cli [file join $::gt::tmp none.v] acc2_gl $::gt::acc acc2 [file join $::gt::tmp run_cli] $out]
   set c [::gt::cli $::gt::accnet acc2_gl $::gt::acc acc2 [file join $::gt::tmp run_cli] $out -vectorz 5]
   list [lindex $a 0] $fail [lindex $b 0] [file exists $out] [lindex $b 1] [lindex $c 0] [lindex [split [lindex $c 1] \n] 0]
-} -match glob -result {0 {verdict fail} 1 0 {glsim.tcl: glsim: netlist file */none.v is missing or unreadable*} 1 {glsim.tcl: option "-vectorz" is unknown; allowed: -vectors, -seed, -clock, -reset, -reset_active, -reset_cycles, -skip, -rtlview}}
+} -match glob -result {0 {verdict fail} 1 0 {glsim.tcl: glsim: netlist file */none.v is missing or unreadable*} 1 {glsim.tcl: option "-vectorz" is unknown; allowed: -vectors, -seed, -clock, -reset, -reset_active, -reset_cycles, -skip, -rtlview, -unobserved}}
 
 ::t::finish
