@@ -2,8 +2,8 @@
 # reading the kit hs Liberty and ours (ICARY_LIB: a list, our cells' and the
 # canary banks'), the final netlist, SDC and SPEF.
 #   ICARY_HSLIB ICARY_LIB ICARY_V ICARY_SDC ICARY_SPEF ICARY_TOP
-#   [ICARY_PERIOD: override the clock period (the checker's fault case): a
-#    number (ns), or "tenth" for a tenth of the SDC's period]
+#   (the checker's fault case is a copy of the SDC with a tenth of the
+#   period, tests/cases/mutants-domain/tenth.tcl: no override here)
 #   sta -no_init -exit block/sta.tcl
 # Prints "RESULT key=value" lines for scripts/block_check.tcl: slacks, the
 # worst path, and the count of max_transition / max_capacitance / max_fanout
@@ -13,18 +13,6 @@ foreach l $::env(ICARY_LIB) { read_liberty $l }
 read_verilog $::env(ICARY_V)
 link_design $::env(ICARY_TOP)
 read_sdc $::env(ICARY_SDC)
-if {[info exists ::env(ICARY_PERIOD)] && $::env(ICARY_PERIOD) ne ""} {
-  # the io delays stay the spec's fraction of the (shorter) period
-  source [file join [file dirname [file dirname [file normalize [info script]]]] spec signoff.tcl]
-  set frac [dict get $signoff block io_fraction]
-  set p $::env(ICARY_PERIOD)
-  if {$p eq "tenth"} { set p [expr {[get_property [get_clocks vclk] period] / 10.0}] }
-  set ::env(ICARY_PERIOD) $p
-  create_clock -name vclk -period $::env(ICARY_PERIOD)
-  set_clock_uncertainty [dict get $signoff block clock_uncertainty] [get_clocks vclk]
-  set_input_delay  [expr {$frac * $::env(ICARY_PERIOD)}] -clock vclk [all_inputs]
-  set_output_delay [expr {$frac * $::env(ICARY_PERIOD)}] -clock vclk [all_outputs]
-}
 read_spef $::env(ICARY_SPEF)
 report_checks -path_delay max -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -digits 3

@@ -206,15 +206,16 @@ $(DOM)/$(1)/mut-drc-magic.txt: $(DOM)/$(1)/mut-drc.gds scripts/block_check.tcl
 $(DOM)/$(1)/lvs.txt: $(DOM)/$(1)/ext.spice $(DOM)/$(1)/pwr.v $(DOM)/hs_ref.spice block/lvs.tcl scripts/block_check.tcl $(CELL_SPICE) $(if $(filter banks,$(10)),$(DOM_BANK_REFS))
 	$(DOM_CHECK) lvs $(DOM)/$(1)/ext.spice $(DOM)/$(1)/pwr.v $(DOM)/hs_ref.spice $(1)_domain $$@ $(if $(filter banks,$(10)),$(DOM_BANK_REFS))
 # faults: the powered netlist with the header driver's A and X swapped / a
-# header on a clamp's control net
-$(DOM)/$(1)/mut-%.pwr.v: $(DOM)/$(1)/pwr.v scripts/block_check.tcl
+# header on a clamp's control net (block_check.tcl mutate-netlist)
+$(DOM)/$(1)/mut-swap.pwr.v $(DOM)/$(1)/mut-hdr.pwr.v: $(DOM)/$(1)/mut-%.pwr.v: $(DOM)/$(1)/pwr.v scripts/block_check.tcl
 	$(DOM_CHECK) mutate-netlist $$* $$< $$@
+# faults applied by test code to copies (tests/cases/mutants-domain/<f>.tcl,
+# tests/lib/patch.tcl): a bank's output left open (MONITOR=banks), SLEEP_B
+# of a flip-flop on the virtual VPWR, a kit flip-flop left in place
+$(DOM)/$(1)/mut-bankopen.pwr.v $(DOM)/$(1)/mut-retvpwr.pwr.v $(DOM)/$(1)/mut-kitflop.pwr.v: $(DOM)/$(1)/mut-%.pwr.v: $(DOM)/$(1)/pwr.v tests/cases/mutants-domain/%.tcl tests/lib/patch.tcl
+	$(TCLSH) tests/lib/patch.tcl tests/cases/mutants-domain/$$*.tcl $$< $$@
 $(DOM)/$(1)/mut-lvs-%.txt: $(DOM)/$(1)/mut-%.pwr.v $(DOM)/$(1)/ext.spice $(DOM)/hs_ref.spice block/lvs.tcl scripts/block_check.tcl $(CELL_SPICE) $(if $(filter banks,$(10)),$(DOM_BANK_REFS))
 	$(DOM_CHECK) -expect fail lvs $(DOM)/$(1)/ext.spice $$< $(DOM)/hs_ref.spice $(1)_domain $$@ $(if $(filter banks,$(10)),$(DOM_BANK_REFS))
-# fault (MONITOR=banks): one bank's thermometer output left unconnected in
-# a copy (tests/cases/mutants-domain/bankopen.tcl, applied by test code)
-$(DOM)/$(1)/mut-bankopen.pwr.v: $(DOM)/$(1)/pwr.v tests/cases/mutants-domain/bankopen.tcl tests/lib/pinopen.tcl
-	$(TCLSH) tests/lib/pinopen.tcl tests/cases/mutants-domain/bankopen.tcl $$< $$@
 # no kit flip-flop in the domain; fault: one flop of ours (or, in a domain
 # without flops, a kit cell) made a kit dfxtp_1
 $(DOM)/$(1)/kitflops.txt: $(DOM)/$(1)/pwr.v scripts/block_check.tcl
@@ -227,24 +228,37 @@ $(DOM)/$(1)/sta.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.
 	$(DOM_CHECK) sta $(foreach x,v sdc spef,$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.$(x)) "$(DOM_LIB) $(if $(filter banks,$(10)),$(call DOM_BANK_LIBS,$(firstword $(DOM_STA_CORNERS))))" $(1)_domain $$@
 $(DOM)/$(1)/sta-%.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds block/sta.tcl scripts/block_check.tcl lib/$(LIB)__%.lib
 	$(DOM_CHECK) sta $(foreach x,v sdc spef,$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.$(x)) "$(abspath lib/$(LIB)__$$*.lib) $(if $(filter banks,$(10)),$$(call DOM_BANK_LIBS,$$*))" $(1)_domain $$@
-# fault: the same domain against a clock of a tenth of its period
-$(DOM)/$(1)/mut-sta.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds block/sta.tcl scripts/block_check.tcl $(DOM_LIB)
-	$(DOM_CHECK) -expect fail sta $(foreach x,v sdc spef,$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.$(x)) "$(DOM_LIB) $(if $(filter banks,$(10)),$(call DOM_BANK_LIBS,$(firstword $(DOM_STA_CORNERS))))" $(1)_domain $$@ tenth
+# fault: the same domain against a copy of its SDC with clocks of a tenth
+# of its period (tests/cases/mutants-domain/tenth.tcl)
+$(DOM)/$(1)/mut-tenth.sdc: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds tests/cases/mutants-domain/tenth.tcl tests/lib/patch.tcl
+	$(TCLSH) tests/lib/patch.tcl tests/cases/mutants-domain/tenth.tcl $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.sdc $$@
+$(DOM)/$(1)/mut-sta.txt: $(DOM)/$(1)/mut-tenth.sdc block/sta.tcl scripts/block_check.tcl $(DOM_LIB)
+	$(DOM_CHECK) -expect fail sta $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.v $$< $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.spef "$(DOM_LIB) $(if $(filter banks,$(10)),$(call DOM_BANK_LIBS,$(firstword $(DOM_STA_CORNERS))))" $(1)_domain $$@
 # standby: ngspice on the whole extracted domain; fault: headers held on
 $(DOM)/$(1)/standby-%.txt: $(DOM)/$(1)/ext.spice $(DOM)/$(1)/design.txt scripts/block_check.tcl
 	$(DOM_CHECK) standby $(DOM)/$(1)/ext.spice $(1)_domain $$* $(abspath $(DOM))/$(1)/standby-$$* $$@ $(DOM)/$(1)/design.txt
-$(DOM)/$(1)/mut-standby.txt: $(DOM)/$(1)/ext.spice $(DOM)/$(1)/design.txt $(DOM)/$(1)/standby-tt_025C_1v80.txt scripts/block_check.tcl
-	ICARY_STANDBY_HOLD_ON=1 ICARY_STANDBY_ON=$(DOM)/$(1)/standby-tt_025C_1v80.txt \
-	  $(DOM_CHECK) -expect fail standby $(DOM)/$(1)/ext.spice $(1)_domain tt_025C_1v80 $(abspath $(DOM))/$(1)/standby-mut $$@ $(DOM)/$(1)/design.txt
+# (the fault: a copy of the extraction with every header's SLEEP on VGND,
+# tests/cases/mutants-domain/headerson.tcl)
+$(DOM)/$(1)/mut-headerson.spice: $(DOM)/$(1)/ext.spice tests/cases/mutants-domain/headerson.tcl tests/lib/patch.tcl
+	$(TCLSH) tests/lib/patch.tcl tests/cases/mutants-domain/headerson.tcl $$< $$@
+$(DOM)/$(1)/mut-standby.txt: $(DOM)/$(1)/mut-headerson.spice $(DOM)/$(1)/design.txt scripts/block_check.tcl
+	$(DOM_CHECK) -expect fail standby $$< $(1)_domain tt_025C_1v80 $(abspath $(DOM))/$(1)/standby-mut $$@ $(DOM)/$(1)/design.txt
 
 # gate-level simulation of the routed netlist against the RTL (a fixed
-# seed); fault: the same with one gate's function changed
-$(DOM)/$(1)/glsim.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds $(2) scripts/glsim.tcl tcl/icary/glsim.tcl
+# seed); fault: the same with one gate's function changed.  Its options
+# (GLSIM, CLOCK, MONITOR) are a settings file: changing one re-runs the
+# simulations and nothing else
+$(DOM)/$(1)/glsim-settings.txt: FORCE
+	$$(call WRITE_IF_CHANGED,"glsim $(9)" "clock $(6)" "monitor $(10)")
+$(DOM)/$(1)/glsim.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds $(2) scripts/glsim.tcl tcl/icary/glsim.tcl $(DOM)/$(1)/glsim-settings.txt
 	$(TCLSH) scripts/glsim.tcl $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.v $(1)_domain "$(2)" $(1) \
 	  $(abspath $(DOM))/$(1)/glsim $$@ $(if $(6),-clock $(6)) $(9) $(if $(filter banks,$(10)),-unobserved "mon1_q mon0_q")
-$(DOM)/$(1)/mut-gl.v: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds scripts/block_check.tcl
-	$(DOM_CHECK) mutate-gate $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.v $$@
-$(DOM)/$(1)/mut-glsim.txt: $(DOM)/$(1)/mut-gl.v $(2) scripts/glsim.tcl tcl/icary/glsim.tcl
+# (the fault: a copy of the routed netlist with a cell of the design made to
+# compute something else, tests/cases/mutants-domain/gate.tcl)
+$(DOM)/$(1)/mut-gl.v: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds tests/cases/mutants-domain/gate.tcl tests/lib/patch.tcl $(DOM_LIB)
+	$(TCLSH) tests/lib/patch.tcl tests/cases/mutants-domain/gate.tcl $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.v $$@ \
+	  $(KIT)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib $(DOM_LIB)
+$(DOM)/$(1)/mut-glsim.txt: $(DOM)/$(1)/mut-gl.v $(2) scripts/glsim.tcl tcl/icary/glsim.tcl $(DOM)/$(1)/glsim-settings.txt
 	$(TCLSH) scripts/glsim.tcl $$< $(1)_domain "$(2)" $(1) $(abspath $(DOM))/$(1)/glsim-mut $$@ $(if $(6),-clock $(6)) $(9) $(if $(filter banks,$(10)),-unobserved "mon1_q mon0_q")
 
 # area, fmax, leakage (OpenSTA), and the same of ORFS's own run (REF)

@@ -12,13 +12,13 @@
 #   drc-klayout GDS TOP OUT          KLayout sky130A_mr.drc feol+beol+offgrid (0 items)
 #   drc-magic GDS TOP OUT            Magic drc(full) in hierarchical context (0)
 #   lvs EXT PWRV HSREF TOP OUT ?BANKREF..?  netgen: extracted layout vs powered netlist
-#   mutate-netlist KIND IN OUT       damaged copy of a powered netlist (KIND swap|hdr|kitflop|retvpwr)
-#   mutate-gate IN OUT               damaged copy of a gate-level netlist (a nand2 made a nor2)
+#   mutate-netlist KIND IN OUT       damaged copy of a powered netlist (KIND swap|hdr); the
+#                                    other faults are test code (tests/lib/patch.tcl)
 #   kitflops NETLIST OUT             no kit sequential cell in the netlist
 #   figures V SDC SPEF TOP OUT LIB...   area, fmax, leakage (OpenSTA), no verdict
 #   mutate-gds GDS TOP OUT           damaged copy of the merged GDS (a met1 gap)
 #   stats ODB OUT                    instance counts/areas/rows (openroad)
-#   sta V SDC SPEF LIB TOP OUT ?PERIOD?  OpenSTA at tt: wns >= 0 (PERIOD: ns or "tenth")
+#   sta V SDC SPEF LIB TOP OUT       OpenSTA at tt: wns >= 0
 #   standby EXT TOP CORNER OUTDIR OUT DESIGN  ngspice: KAPWR current headers on/off, VPWR off
 #                                    (DESIGN: design.txt of make domain, for the inputs)
 #   gate FILES...                    exit 1 unless every verdict is as expected
@@ -174,29 +174,7 @@ proc ::blk::mutate_netlist {kind in out} {
         die "mutate-netlist: no clamp with a SLEEP or SLEEP_B net in $in"
       }
     }
-    kitflop {
-      # one of our retention flip-flops back to the kit's (a flop the
-      # mapping left), or, in a domain without flops, a kit cell made one
-      set m [regexp -inline -line {^\s*(sky130_icary_sc_hsr__sr\w+)\s+(\S+)\s*\(} $t]
-      if {![llength $m]} { set m [regexp -inline -line {^\s*(sky130_fd_sc_hs__(?!fill|tap|decap)\w+)\s+(\S+)\s*\(} $t] }
-      if {![llength $m]} { die "mutate-netlist: no cell to make a kit flip-flop in $in" }
-      lassign $m - master inst
-      set i [string first " $inst " $t]
-      set k [string last $master $t $i]
-      set t [string replace $t $k [expr {$k + [string length $master] - 1}] sky130_fd_sc_hs__dfxtp_1]
-      ::icary::writefile $out.tmp $t
-      file rename -force $out.tmp $out
-      ::icary::writefile [file rootname $out].what "$inst: $master -> sky130_fd_sc_hs__dfxtp_1\n"
-      puts "mutate-netlist: $inst: $master -> sky130_fd_sc_hs__dfxtp_1"
-      return
-    }
-    retvpwr {
-      # SLEEP_B of one retention flip-flop on the virtual VPWR
-      set m [regexp -inline -line {^\s*sky130_icary_sc_hsr__sr\w+\s+(\S+)\s*\(} $t]
-      if {![llength $m]} { die "mutate-netlist: no retention flip-flop in $in" }
-      set inst [lindex $m 1]
-    }
-    default { die "mutate-netlist: kind $kind is not swap, hdr, kitflop or retvpwr" }
+    default { die "mutate-netlist: kind $kind is not swap or hdr (the other faults: tests/lib/patch.tcl)" }
   }
   if {$inst eq ""} { die "mutate-netlist: no header driver u_aon_hdr or u_aon_hdr_r in $in" }
   set i [string first " $inst (" $t]
@@ -210,11 +188,6 @@ proc ::blk::mutate_netlist {kind in out} {
       if {![regexp {\.A\(([^)]*)\)} $s -> a] || ![regexp {\.X\(([^)]*)\)} $s -> x]} { die "mutate-netlist: $inst has no .A/.X" }
       set s2 [string map [list ".A($a)" ".A($x)" ".X($x)" ".X($a)"] $s]
       set what "$inst: .A($a) .X($x) swapped"
-    }
-    retvpwr {
-      if {![regexp {\.SLEEP_B\(([^)]*)\)} $s -> a]} { die "mutate-netlist: $inst has no .SLEEP_B" }
-      set s2 [string map [list ".SLEEP_B($a)" ".SLEEP_B(VPWR)"] $s]
-      set what "$inst: .SLEEP_B($a) -> .SLEEP_B(VPWR) (the virtual rail)"
     }
     hdr {
       if {![regexp {\.SLEEP\(([^)]*)\)} $s -> a]} { die "mutate-netlist: $inst has no .SLEEP" }
@@ -251,20 +224,6 @@ proc ::blk::mutate_gds {in top out} {
 # Damaged copy of a gate-level netlist for the gate-level simulation: the
 # first kit nand2_1 made a nor2_1 (the same pins, another function), or the
 # first nor2_1 a nand2_1.
-proc ::blk::mutate_gate {in out} {
-  set t [::icary::readfile $in]
-  foreach {a b} {sky130_fd_sc_hs__nand2_1 sky130_fd_sc_hs__nor2_1 sky130_fd_sc_hs__nor2_1 sky130_fd_sc_hs__nand2_1} {
-    if {[regexp -indices -line "^\\s*($a)\\s+(\\S+)" $t -> m n]} {
-      set inst [string range $t {*}$n]
-      set t [string replace $t {*}$m $b]
-      ::icary::writefile $out.tmp $t
-      file rename -force $out.tmp $out
-      puts "mutate-gate: $inst: $a -> $b"
-      return
-    }
-  }
-  die "mutate-gate: no nand2_1 or nor2_1 in $in"
-}
 
 # ---------------------------------------------------------------- kit flip-flops
 # no kit sequential cell in a domain's netlist (every flip-flop must be a
@@ -320,7 +279,7 @@ proc ::blk::stats {odb out} {
 }
 
 # ---------------------------------------------------------------- STA
-proc ::blk::sta {v sdc spef lib top out {period ""}} {
+proc ::blk::sta {v sdc spef lib top out} {
   variable root
   # lib: our Liberty, then those of the domain's canary banks (a list);
   # the corner of the first, and the kit's hs Liberty of the same corner
@@ -335,8 +294,7 @@ proc ::blk::sta {v sdc spef lib top out {period ""}} {
   if {![file readable $hslib]} { die "sta: the kit has no hs Liberty at $corner ($hslib)" }
   set r [run [list sta -no_init -exit [file join $root block sta.tcl]] $out.log \
       [dict create ICARY_HSLIB $hslib ICARY_LIB [lmap l $lib { file normalize $l }] ICARY_V [file normalize $v] \
-         ICARY_SDC [file normalize $sdc] ICARY_SPEF [file normalize $spef] ICARY_TOP $top \
-         ICARY_PERIOD $period]]
+         ICARY_SDC [file normalize $sdc] ICARY_SPEF [file normalize $spef] ICARY_TOP $top]]
   set o [dict get $r out]
   if {![regexp -line {^RESULT period=(\S+) wns=(\S+) tns=(\S+) whs=(\S+)$} $o -> p wns tns whs]} {
     die "sta: no RESULT line (see $out.log)"
@@ -396,8 +354,8 @@ proc ::blk::sta {v sdc spef lib top out {period ""}} {
 # did not converge on gcd's "on" sweep in 7 minutes (measured on gcd's tt
 # extraction of 2f0ff62 with copies of these decks; no test repeats it).
 # The figures keep Sparse, the solver of the earlier reports.
-# ICARY_STANDBY_HOLD_ON=1 keeps the headers on in the "off" run (the
-# checker's fault case: a block whose headers never switch off).
+# (The fault case, headers that never switch off, is a copy of the
+# extraction with every header's SLEEP on VGND: tests/lib/patch.tcl.)
 proc ::blk::_join {text} { string map [list "\n+" " "] $text }
 # a subcircuit's text in a netlist: {start end text}
 proc ::blk::_body {text name} {
@@ -438,8 +396,7 @@ proc ::blk::_holds {loops vdd prefix ren} {
 # how often ngspice restarted a point of a deck by gmin stepping from no
 # solution (its log): reported beside the figures (a restart can leave a
 # retention loop on its metastable point; standby_itl2 of the spec keeps
-# them away on the designs of make test); a deck not run (the fault's
-# "on" point, taken from the run before) counts "-"
+# them away on the designs of make test); a deck with no log counts "-"
 proc ::blk::_restarts {deck} {
   set log [file rootname $deck].log
   if {![file isfile $log]} { return - }
@@ -577,7 +534,6 @@ proc ::blk::standby {ext top corner outdir out design} {
   # extracted block holds MOSFETs only; anything else would fail loudly as
   # an unknown subcircuit): the whole library took 50 s a deck to load
   set lib [::icary::tools::models $model [list $simnet]]
-  set hold_on [expr {[info exists ::env(ICARY_STANDBY_HOLD_ON)] && $::env(ICARY_STANDBY_HOLD_ON)}]
   set head "* ICARY block standby: $top at $corner (scripts/block_check.tcl)\n"
   append head ".include \"$lib\"\n.include \"$simnet\"\n.temp $temp\n"
   append head ".option gmin=1e-15 noinit itl2=$standby_itl2\n"
@@ -610,22 +566,12 @@ proc ::blk::standby {ext top corner outdir out design} {
   append d "echo \"RESULT i_on=\$&i_on v_on=\$&v_on s_end=\$&s_end hold_end=\$&hold_end\"\n.endc\n.end\n"
   set deck_on [file join $outdir standby_${corner}_on.spice]
   ::icary::writefile $deck_on $d
-  if {[info exists ::env(ICARY_STANDBY_ON)] && $::env(ICARY_STANDBY_ON) ne ""} {
-    # the "on" point of the same netlist and corner, already simulated
-    # (the fault case changes only the "off" point)
-    set od [kv $::env(ICARY_STANDBY_ON)]
-    if {[one $od corner] ne $corner || ![string is double -strict [one $od i_kapwr_on_A]] || ![string is double -strict [one $od v_vpwr_on_V]]} {
-      die "standby: $::env(ICARY_STANDBY_ON) is no \"on\" point at $corner"
-    }
-    set ion [one $od i_kapwr_on_A]; set von [one $od v_vpwr_on_V]; set ms 0
-  } else {
-    set r [::icary::tools::ngspice $deck_on {i_on v_on s_end hold_end}]
-    if {[dict get $r s_end] != 0 || [dict get $r hold_end] != 0} {
-      die "standby: the \"on\" sweep of $deck_on ended at s=[dict get $r s_end], hold [dict get $r hold_end] (expected 0, 0)"
-    }
-    set ms $::icary::tools::last_ms(ngspice)
-    set ion [dict get $r i_on]; set von [dict get $r v_on]
+  set r [::icary::tools::ngspice $deck_on {i_on v_on s_end hold_end}]
+  if {[dict get $r s_end] != 0 || [dict get $r hold_end] != 0} {
+    die "standby: the \"on\" sweep of $deck_on ended at s=[dict get $r s_end], hold [dict get $r hold_end] (expected 0, 0)"
   }
+  set ms $::icary::tools::last_ms(ngspice)
+  set ion [dict get $r i_on]; set von [dict get $r v_on]
   # off: the rail at s steps (0 while the loops are held), zero crossing of
   # its source current
   set top_s [expr {int(round($standby_off_max_frac * $vdd / $standby_step_V))}]
@@ -633,11 +579,7 @@ proc ::blk::standby {ext top corner outdir out design} {
   set d $head
   if {$ret} { append d "Vret ret_b 0 0\n" }
   if {$monclk} { append d "Vmonclk mon_clk 0 0\n" }
-  if {$hold_on} {
-    append d "* fault case: headers held on (sleep stays 0)\nVsleep sleep 0 0\nVsleepb sleep_b 0 0\n"
-  } else {
-    append d "Vsleep sleep 0 $vdd\nVsleepb sleep_b 0 0\n"
-  }
+  append d "Vsleep sleep 0 $vdd\nVsleepb sleep_b 0 0\n"
   append d "Bv icary_v 0 V=max(0,v(icary_s))*$standby_step_V\nVv vpwr_virt icary_v 0\n"
   # the sweep stops at the first point past the crossing (stop when: the
   # rail source's current -i(Vv) turned positive); above it the rail is
@@ -677,7 +619,6 @@ proc ::blk::standby {ext top corner outdir out design} {
         "off_note no floating level in 0..[format %.2f $vtop] V (rail source current [dict get $r iv_at_0] .. [dict get $r iv_at_end] A)"
   }
   lappend lines "inputs [join $pattern { }]" "ms $ms"
-  if {$hold_on} { lappend lines "fault headers_held_on" }
   # pass (limits: spec/signoff.tcl block): headers off cut the KAPWR
   # current by at least standby_min_ratio and the rail floats below
   # standby_off_max_frac of VDD; headers on: the rail above
@@ -866,7 +807,7 @@ if {[lindex $args 0] eq "-expect"} {
 }
 set cmd [lindex $args 0]
 set args [lrange $args 1 end]
-set map {layers layers drc-klayout drc_klayout drc-magic drc_magic lvs lvs mutate-netlist mutate_netlist mutate-gate mutate_gate kitflops kitflops figures figures
+set map {layers layers drc-klayout drc_klayout drc-magic drc_magic lvs lvs mutate-netlist mutate_netlist kitflops kitflops figures figures
          mutate-gds mutate_gds stats stats sta sta standby standby report report report-standby report_standby gate gate}
 if {![dict exists $map $cmd]} { ::blk::die "unknown command \"$cmd\"; one of: [dict keys $map]" }
 if {[catch {::blk::[dict get $map $cmd] {*}$args} msg opts]} {

@@ -125,6 +125,16 @@ proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention "
   if {$clock ne "" && $clock ni $ins} {
     die "CLOCK=$clock is not a one-bit input of $top (its inputs: [join $ins { }])"
   }
+  # one clock: every flip-flop clocked by the CLOCK port itself (issue 47:
+  # a second clock became a data input, unconstrained, without a word)
+  set clocks [::icary::domain::clocks [::icary::readfile $gen]]
+  set other [lsearch -all -inline -not -exact [dict keys $clocks] $clock]
+  if {[llength $other]} {
+    set n [lindex $other 0]
+    set what [expr {$n in $ins ? "a second clock, input $n" : "a clock that is no input port, net $n (a gated or derived clock)"}]
+    set oncl [expr {[dict exists $clocks $clock] ? [dict get $clocks $clock] : 0}]
+    die "$top has $what: [dict get $clocks $n] flip-flop(s) on it, $oncl on CLOCK=$clock; make domain takes designs with one clock, CLOCK=<port>, that clocks every flip-flop"
+  }
   # in a retention domain every kit sequential cell but the D flip-flops
   # our cells replace is dont_use: enables and synchronous resets become
   # logic before a plain flip-flop
@@ -228,10 +238,30 @@ proc ::dom::size {outdir synthv} {
     dict set areas $c [dict get $lc area]
     dict for {pn pd} [dict get $lc pins] { if {[dict exists $pd cap]} { dict set caps $c $pn [dict get $pd cap] } }
   }
+  # each always-on buffer's load limit: its Liberty max_capacitance, or
+  # less where its output transition would pass the SDC's max_transition
+  # at a corner STA runs (issue 47: one bufkapwr_2 on twelve header gates,
+  # 1.29 ns against 1.0), the transition read from our Liberty of that
+  # corner at an input slew of the same limit (the worst the SDC allows)
+  set maxtr [dict get $spec block max_transition]
+  set stalibs [dict create]
+  foreach k [dict get $ds sta_corners] {
+    set f [file join $root lib ${lib}__$k.lib]
+    if {![file readable $f]} { die "size: $f is missing (an STA corner of spec/signoff.tcl domain sta_corners)" }
+    dict set stalibs $k [::icary::readfile $f]
+  }
+  set limits {}
   foreach c $::icary::domain::buffercells {
     set pd [dict get [::icary::domain::libcell $lt ${lib}__$c] pins]
     if {![dict exists $pd X maxcap]} { die "size: $c has no max_capacitance on X in $ourlib" }
-    dict set bufs $c [dict create in [dict get $pd A cap] maxcap [dict get $pd X maxcap]]
+    set lim [dict get $pd X maxcap]
+    dict for {k text} $stalibs {
+      if {[catch {::icary::domain::libtrans $text ${lib}__$c X} tab]} { die [regsub {^domain: } $tab {}] }
+      set lim [expr {min($lim, [::icary::domain::loadlimit $tab $maxtr $maxtr])}]
+    }
+    if {$lim <= 0} { die "size: $c drives no load within the SDC's max_transition $maxtr ns" }
+    dict set bufs $c [dict create in [dict get $pd A cap] maxcap $lim]
+    lappend limits "$c=[format %.4f $lim]"
   }
   # the canary banks (MONITOR=banks): their instances, ties, monitor ports
   # (clamped like the design's outputs) and SLEEP_B loads of the retention
@@ -397,7 +427,8 @@ proc ::dom::size {outdir synthv} {
       "isolation_cells [expr {$niso0 + $niso1}] (iso0n_1 x$niso0, iso1p_1 x$niso1)" "always_on_buffers $nbuf" \
       "tap_pitch_sites $pitch" "flops [llength $flops]" \
       "flops_by_type [expr {[dict size $flopc] ? [join [lmap c [lsort [dict keys $flopc]] { string cat $c x [dict get $flopc $c] }] { }] : {none}}]" \
-      "ret_groups [llength $retnets]" "banks $nb" "ties $ntie" "band_sites $bandw" "band_rows $bandrows"]
+      "ret_groups [llength $retnets]" "banks $nb" "ties $ntie" "band_sites $bandw" "band_rows $bandrows" \
+      "buffer_load_limits_pF [join $limits { }] (max_transition $maxtr ns at [join [dict keys $stalibs] {, }])"]
   ::icary::writefile [file join $outdir sizing.txt] [join $L \n]\n
   puts "domain size: $top: [format %.3g $current] A at $period ns -> [llength [dict get $h cells]] headers ([format %.1f [dict get $h w_placed]] um), [dict get $plan rows] rows x [dict get $plan sites] sites"
 }

@@ -54,6 +54,7 @@ set inventory {
   cell.srdfxtp_1  {what "retention flip-flop (MSFF, slave on KAPWR)"  kind cell name sky130_icary_sc_hsr__srdfxtp_1  source "brief (release 2)"}
   cell.srdfrtp_1  {what "retention flip-flop with reset"              kind cell name sky130_icary_sc_hsr__srdfrtp_1  source "brief (release 2)"}
   cell.srlfdfxtp_1 {what "leakage-feedback retention flip-flop"       kind cell name sky130_icary_sc_hsr__srlfdfxtp_1 source "brief (release 2)"}
+  cell.srdfstp    {what "retention flip-flop with asynchronous set (make domain refuses a design with set registers)" kind cells pattern sky130_icary_sc_hsr__srdfstp_* count 1 source "issue 47 (the kit has dfstp_1; we have none)"}
   cell.c1s1 {what "canary hold-1 step 1" kind cell name sky130_icary_sc_hsr__srdfxtpc1s1_1 source "brief (four steps per polarity)"}
   cell.c1s2 {what "canary hold-1 step 2" kind cell name sky130_icary_sc_hsr__srdfxtpc1s2_1 source "brief (four steps per polarity)"}
   cell.c1s3 {what "canary hold-1 step 3" kind cell name sky130_icary_sc_hsr__srdfxtpc1s3_1 source "brief (four steps per polarity)"}

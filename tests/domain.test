@@ -151,6 +151,34 @@ test domain-4.4 {tree: one load no buffer can drive is an error naming it} -body
   err { tree [loads 1 2.0] }
 } -match glob -result {1 {*no always-on buffer drives the load u_l0 SLEEP 2.0*}}
 
+test domain-4.5 {loadlimit: the worse of rise and fall (either order), interpolated in the load and in the input slew; 0 below the first load, the last load above the last} -body {
+  set a {index_1 {0.01 1.0} index_2 {0.0 0.1 0.2} rise {{0.1 0.5 0.9} {0.1 0.5 0.9}} fall {{0.05 0.3 0.6} {0.05 0.3 0.6}}}
+  set b [dict merge $a [list rise [dict get $a fall] fall [dict get $a rise]]]
+  set s {index_1 {0.0 1.0} index_2 {0.0 0.1 0.2} rise {{0.1 0.5 0.9} {0.3 0.7 1.1}} fall {{0 0 0} {0 0 0}}}
+  list [format %.4f [::icary::domain::loadlimit $a 0.5 0.7]] [format %.4f [::icary::domain::loadlimit $b 0.5 0.7]] \
+       [format %.4f [::icary::domain::loadlimit $s 0.5 0.8]] [format %.4f [::icary::domain::loadlimit $s 0.0 0.8]] \
+       [::icary::domain::loadlimit $a 0.5 0.09] [::icary::domain::loadlimit $a 0.5 0.95]
+} -result {0.1500 0.1500 0.1500 0.1750 0.0 0.2}
+test domain-4.6 {libtrans: an output's transition tables from the committed Liberty (5 x 5); a pin the cell lacks is an error naming it; the buffers' limits at the SDC's 1.0 ns grow with the drive} -body {
+  set tb [::icary::domain::libtrans $::dt::lt ${::dt::lib}__bufkapwr_2 X]
+  set lims [lmap c {bufkapwr_2 bufkapwr_4 bufkapwr_8} { ::icary::domain::loadlimit [::icary::domain::libtrans $::dt::lt ${::dt::lib}__$c X] 1.0 1.0 }]
+  list [llength [dict get $tb index_1]] [llength [dict get $tb rise]] [llength [lindex [dict get $tb fall] 0]] \
+       [lindex [err { ::icary::domain::libtrans $::dt::lt ${::dt::lib}__bufkapwr_2 Y }] 1] \
+       [expr {[lindex $lims 0] < [lindex $lims 1] && [lindex $lims 1] < [lindex $lims 2]}] \
+       [expr {[lindex $lims 0] < [dict get $::dt::bufs bufkapwr_2 maxcap]}]
+} -result {5 5 5 {domain: sky130_icary_sc_hsr__bufkapwr_2 has no pin Y in the Liberty} 1 1}
+test domain-4.7 {tree with the load limits: twelve hvthdr_16 gates (the hidden design of issue 47) need a bufkapwr_4; loads just under bufkapwr_2's limit keep it, just over take bufkapwr_4} -body {
+  set lb [dict create]
+  foreach c {bufkapwr_2 bufkapwr_4 bufkapwr_8} {
+    dict set lb $c [dict create in [dict get $::dt::bufs $c in] maxcap [::icary::domain::loadlimit [::icary::domain::libtrans $::dt::lt ${::dt::lib}__$c X] 1.0 1.0]]
+  }
+  set l2 [dict get $lb bufkapwr_2 maxcap]
+  set t12 [::icary::domain::tree [dict create base s inst u_a port sleep loads [loads 12 0.0203] bufs $lb fanout 16 wire 0.004]]
+  set under [::icary::domain::tree [dict create base s inst u_a port sleep loads [loads 10 [expr {$l2 / 10.0 - 0.004 - 1e-6}]] bufs $lb fanout 16 wire 0.004]]
+  set over  [::icary::domain::tree [dict create base s inst u_a port sleep loads [loads 10 [expr {$l2 / 10.0 - 0.004 + 1e-6}]] bufs $lb fanout 16 wire 0.004]]
+  list [lindex $t12 0 0] [lindex $under 0 0] [lindex $over 0 0]
+} -result {bufkapwr_4 bufkapwr_2 bufkapwr_4}
+
 # ------------------------------------------------------------------ wrapper and SDC
 proc ::dt::caps {} {
   variable lt
@@ -333,6 +361,13 @@ test domain-7.4b {the flip-flops make domain maps pass the check: plain, enable,
        [regexp -line {^dont_use .*sky130_fd_sc_hs__dfxtp_1} $d] \
        [lindex [bad okff VERILOG=$v CLOCK=clk RETENTION=fast] 3]
 } -result {0 1 1 1 0 {make domain: parameter RETENTION="fast" is not one of: default, lfb}}
+test domain-7.4c {bad input: two clocks, either given as CLOCK, and a gated clock, refused naming the other clock (issue 47: a second clock became an unconstrained data input)} -body {
+  list [bad twoclk VERILOG=$::dt::bad/twoclk.v CLOCK=clka] [bad twoclk VERILOG=$::dt::bad/twoclk.v CLOCK=clkb] \
+       [bad gatedclk VERILOG=$::dt::bad/gatedclk.v CLOCK=clk]
+} -result {{1 0 0 {make domain: twoclk has a second clock, input clkb: 1 flip-flop(s) on it, 1 on CLOCK=clka; make domain takes designs with one clock, CLOCK=<port>, that clocks every flip-flop}} {1 0 0 {make domain: twoclk has a second clock, input clka: 1 flip-flop(s) on it, 1 on CLOCK=clkb; make domain takes designs with one clock, CLOCK=<port>, that clocks every flip-flop}} {1 0 0 {make domain: gatedclk has a clock that is no input port, net gclk (a gated or derived clock): 1 flip-flop(s) on it, 0 on CLOCK=clk; make domain takes designs with one clock, CLOCK=<port>, that clocks every flip-flop}}}
+test domain-7.4d {clocks: each flip-flop's clock net counted, escaped names and bits read} -body {
+  ::icary::domain::clocks "  \\\$_DFF_P_  \\q_reg\[0\]  /* _1_ */ (\n    .C(clk),\n    .D(d),\n    .Q(q)\n  );\n  \\\$_DFFE_PP_ x (\n    .C(\\ck\[2\] ),\n    .D(d),\n    .E(e),\n    .Q(q)\n  );\n  \\\$_DFF_P_ y (\n    .C(clk),\n    .D(d),\n    .Q(q)\n  );\n"
+} -result {clk 2 {ck[2]} 1}
 test domain-7.5 {bad input: a design too large (64 x 64 multiplier) against the spec's max_gates} -body {
   bad mul64 VERILOG=$::dt::bad/mul64.v
 } -match glob -result [list 1 0 0 "make domain: mul64 is too large: * generic gates *, the largest design allowed has [dict get $::dt::S domain max_gates] (spec/signoff.tcl domain max_gates)"]

@@ -10,8 +10,12 @@
 #   ::icary::domain::plan p                  -> rows, sites, core and die of the floorplan
 #   ::icary::domain::tree p                  -> always-on buffers for one control net
 #   ::icary::domain::libcell text cell       -> {area a pins {pin {cap c maxcap m}}} (Liberty)
+#   ::icary::domain::libtrans text cell pin  -> an output's transition tables (Liberty)
+#   ::icary::domain::loadlimit tables s lim  -> the load where its transition reaches lim
 #   ::icary::domain::wrapper d               -> the wrapper Verilog
 #   ::icary::domain::keepsdc d               -> the design's SDC lines (nets kept whole)
+#   ::icary::domain::banks banks caps        -> the canary banks' instances, ports, loads (MONITOR=banks)
+#   ::icary::domain::clocks netlist          -> {net count ...} the flip-flops' clock nets
 #
 # The numbers every computation uses come from spec/signoff.tcl (domain,
 # block); none is written here.
@@ -290,7 +294,9 @@ proc ::icary::domain::plan {p} {
 #   base   net name (sleep_hdr); inst: instance name (u_aon_hdr)
 #   port   the block port the tree hangs from
 #   loads  {{inst pin cap_pF} ...}
-#   bufs   {cell {in cap_pF maxcap pF} ...} smallest first
+#   bufs   {cell {in cap_pF maxcap pF} ...} smallest first; maxcap: the load
+#          it may drive (scripts/domain.tcl: its max_capacitance, or less
+#          where its transition would pass the SDC's max_transition)
 #   fanout the largest fan-out; wire: pF of wire per load
 # Result: {{cell name in out loads} ...}, the root's in = port
 proc ::icary::domain::tree {p} {
@@ -321,7 +327,7 @@ proc ::icary::domain::_tree {base inst loads bufs fanout wire} {
   set b [_fits $loads $bufs $fanout $wire]
   if {$b ne ""} { return [list [list $b $inst "" $base $loads]] }
   if {[llength $loads] == 1} {
-    ::icary::fail {DOMAIN TREE} "domain: no always-on buffer drives the load [lindex $loads 0] (largest max_capacitance [dict get [lindex $bufs end] maxcap] pF)"
+    ::icary::fail {DOMAIN TREE} "domain: no always-on buffer drives the load [lindex $loads 0] (the largest load a buffer may drive: [dict get [lindex $bufs end] maxcap] pF)"
   }
   # groups: enough for the fan-out and for the largest buffer's capacitance
   set big [lindex [dict keys $bufs] end]
@@ -349,6 +355,72 @@ proc ::icary::domain::_tree {base inst loads bufs fanout wire} {
   }]
   # the upper tree's root last (its input is set by the caller)
   return [concat $out $top]
+}
+
+# libtrans --  from a Liberty text: the output transition tables of one
+# output pin of a cell (its first timing group): {index_1 {slews ns}
+# index_2 {loads pF} rise {{row} ...} fall {{row} ...}}; a table missing
+# or not of that shape is an error naming the cell and pin
+proc ::icary::domain::libtrans {text cell pin} {
+  set i [string first "cell (\"$cell\")" $text]
+  if {$i < 0} { ::icary::fail [list DOMAIN LIBERTY $cell] "domain: no cell $cell in the Liberty" }
+  set j [string first "\n  cell (" $text [expr {$i + 1}]]
+  if {$j < 0} { set j [string length $text] }
+  set c [string range $text $i $j]
+  set k [string first "pin (\"$pin\")" $c]
+  if {$k < 0} { ::icary::fail [list DOMAIN LIBERTY $cell $pin] "domain: $cell has no pin $pin in the Liberty" }
+  set out [dict create]
+  foreach tab {rise_transition fall_transition} key {rise fall} {
+    if {![regexp "$tab \\(\"\[^\"\]*\"\\)\[^i\]*index_1 \\(\"(\[^\"\]*)\"\\);\\s*index_2 \\(\"(\[^\"\]*)\"\\);\\s*values \\((\[^;\]*)\\);" \
+        [string range $c $k end] -> i1 i2 vals]} {
+      ::icary::fail [list DOMAIN LIBERTY $cell $pin $tab] "domain: $cell pin $pin has no $tab table in the Liberty"
+    }
+    set rows [lmap r [regexp -all -inline {"[^"]*"} $vals] { split [string trim $r {"}] , }]
+    set i1 [lmap v [split $i1 ,] { string trim $v }]
+    set i2 [lmap v [split $i2 ,] { string trim $v }]
+    set rows [lmap r $rows { lmap v $r { string trim $v } }]
+    if {[llength $rows] != [llength $i1] || [llength [lsort -unique [lmap r $rows { llength $r }]]] != 1 || [llength [lindex $rows 0]] != [llength $i2]} {
+      ::icary::fail [list DOMAIN LIBERTY $cell $pin $tab] "domain: $cell pin $pin: $tab is not [llength $i1] x [llength $i2]"
+    }
+    dict set out index_1 $i1
+    dict set out index_2 $i2
+    dict set out $key $rows
+  }
+  return $out
+}
+
+# loadlimit --  the largest load (pF) a cell output may drive with its
+#   transition (the worse of rise and fall, linearly interpolated in the
+#   tables at input slew slew, clamped to the table) at most limit ns, up
+#   to the tables' last load; 0 when the first load already passes it.
+#   tables: as libtrans gives them
+proc ::icary::domain::loadlimit {tables slew limit} {
+  set i1 [dict get $tables index_1]
+  set i2 [dict get $tables index_2]
+  # the row at the input slew: between the two rows around it
+  set s [expr {min(max($slew, [lindex $i1 0]), [lindex $i1 end])}]
+  set a 0
+  while {$a < [llength $i1] - 2 && [lindex $i1 $a+1] < $s} { incr a }
+  set f [expr {[lindex $i1 $a+1] == [lindex $i1 $a] ? 0.0 : ($s - [lindex $i1 $a]) / double([lindex $i1 $a+1] - [lindex $i1 $a])}]
+  set row {}
+  foreach k [lsearch -all $i2 *] {
+    set w 0.0
+    foreach key {rise fall} {
+      set v0 [lindex [dict get $tables $key] $a $k]
+      set v1 [lindex [dict get $tables $key] $a+1 $k]
+      set w [expr {max($w, $v0 + $f * ($v1 - $v0))}]
+    }
+    lappend row $w
+  }
+  if {[lindex $row 0] > $limit} { return 0.0 }
+  for {set k 1} {$k < [llength $i2]} {incr k} {
+    set t0 [lindex $row $k-1]; set t1 [lindex $row $k]
+    if {$t1 > $limit} {
+      set l0 [lindex $i2 $k-1]; set l1 [lindex $i2 $k]
+      return [expr {$l0 + ($limit - $t0) / ($t1 - $t0) * ($l1 - $l0)}]
+    }
+  }
+  return [expr {double([lindex $i2 end])}]
 }
 
 # libcell --  from a Liberty text: the cell's area and its pins'
@@ -644,6 +716,17 @@ proc ::icary::domain::swap {text top flops groups n} {
   set h2 [regsub {\(} $h "(icary_ret_b, "]
   append h2 "\n  input \[[expr {$n - 1}]:0\] icary_ret_b;\n  wire \[[expr {$n - 1}]:0\] icary_ret_b;"
   return [string replace $text {*}$hdr $h2]
+}
+
+# clocks --  the clock nets of a yosys gate-level netlist's flip-flops ($_DFF*, after
+# techmap; the net on pin C, an escaped name without its backslash):
+# {net count ...}
+proc ::icary::domain::clocks {text} {
+  set out [dict create]
+  foreach {- body} [regexp -all -inline {\\\$_(?:S?DFFC?E?|DFFSRE?|ALDFFE?)_\S*\s+[^(;]*\(([^;]*)\);} $text] {
+    if {[regexp {\.C\(\s*\\?([^\s)]+)\s*(\[[0-9]+\])?\s*\)} $body -> n idx]} { dict incr out $n$idx }
+  }
+  return $out
 }
 
 # colpitch --  the tap column pitch (sites) of a domain: the spec's, or

@@ -113,8 +113,17 @@ An ORFS user can follow the same steps by hand for their own design.
 | KLayout DRC | `sky130A_mr.drc` feol+beol+offgrid = 0 | two met1 squares 0.10 um apart added to a copy of the GDS: one more m1.2 |
 | Magic DRC | drc(full), counted in context = 0 | the same copy: met1.2 |
 | LVS | netgen (our scripts; ORFS's `make lvs` fails as installed): Magic extraction (`extract no all`) vs the powered netlist from the odb | the header driver's A and X swapped; header `u_hdr_00` on a clamp's control net |
-| STA | OpenSTA, hs tt + our tt Liberty, the routed SPEF: setup and hold >= 0, no max_transition/capacitance/fanout violation | the same at a tenth of the period |
-| standby | ngspice, tt_025C_1v80 and ss_100C_1v60: off current < on/10, rail < VDD/2 | the "off" run with the headers held on (its "on" point is the tt run's) |
+| STA | OpenSTA, hs tt + our tt Liberty, the routed SPEF: setup and hold >= 0, no max_transition/capacitance/fanout violation | a copy of the SDC with a tenth of the period |
+| standby | ngspice, tt_025C_1v80 and ss_100C_1v60: off current < on/10, rail < VDD/2 | a copy of the extraction with every header's SLEEP on VGND (headers held on) |
+
+The damaged copies the product does not make itself are test code
+(`tests/lib/patch.tcl` applying `tests/cases/mutants-domain/<fault>.tcl`,
+each file's first lines saying it is a deliberate test bug): the SDC at a
+tenth of the period, the headers held on, a kit flip-flop left in place,
+SLEEP_B of a flip-flop on the virtual VPWR, a bank's output left open, and
+the gate-level fault (a cell the design has made to compute something
+else: another master of the netlist with its pins, or two inputs of an
+asymmetric function swapped, or a flip-flop's D on its own Q).
 
 6. **Summarise** (`summary.txt`; `reports/domain-<TOP>.txt` without the run
    times for the designs `make test` runs): the verdict is pass when every
@@ -194,7 +203,8 @@ make domain VERILOG="$FLOW_HOME/designs/src/gcd/gcd.v" TOP=gcd CLOCK=clk PERIOD=
   VPWR fails LVS (fault); STA at tt_025C_1v80 and tt_100C_1v80 with the
   routed SPEF; a gate-level simulation of the routed netlist against the
   RTL (`scripts/glsim.tcl`: our cells' Verilog models, the kit cells'
-  functions from the hs Liberty, a fixed seed; fault: a nand2 made a nor2);
+  functions from the hs Liberty, a fixed seed; fault: a cell of the design
+  made to compute something else, `tests/lib/patch.tcl` kind gate);
   the standby runs hold `ret_b` low in the "off" point.
 - **Beside ORFS's own run.** For gcd, `make test` also runs ORFS's own gcd
   (its `designs/sky130hs/gcd/config.mk`, kit flip-flops) and sets area,
