@@ -2,7 +2,7 @@
 # domain behind our headers, routed by ORFS on sky130hs rows and checked from
 # the merged GDS (issue 20; block/README.md).
 #   make domain VERILOG="<files>" TOP=<module> [PERIOD=<ns>] [CLAMP1="<outputs>"] [UTIL=<percent>]
-#               [CLOCK=<port>] [RETENTION=default|lfb] [MONITOR=banks]
+#               [CLOCK=<port>] [RETENTION=default|lfb] [MONITOR=banks] [RESET=<port>]
 #       -> build/domain/<TOP>/summary.txt ("key value" lines, last "verdict
 #          pass|fail"); exits non-zero unless the verdict is pass
 #   make domains       every design of DOMAIN_DESIGNS (make test runs them)
@@ -75,7 +75,7 @@ DOM_gcd_UTIL           :=
 DOM_gcd_CLOCK          := clk
 DOM_gcd_RETENTION      :=
 DOM_gcd_REF            := $(FLOW_HOME)/designs/sky130hs/gcd/config.mk
-DOM_gcd_GLSIM          := -reset reset -reset_active 1 -vectors 300
+DOM_gcd_GLSIM          := -vectors 300
 # our sequential design (issue 23): registers with an asynchronous reset
 # (srdfrtp_1) and plain ones, RETENTION=lfb (srlfdfxtp_1), a clamp-to-1
 # output (iso1p_1).  UTIL 30: at the spec's default 45 ORFS's global
@@ -92,7 +92,7 @@ DOM_retacc_RETENTION   := lfb
 # the retention tree, the thermometer outputs clamped to ports mon1_q and
 # mon0_q, their write clock the port mon_clk
 DOM_retacc_MONITOR     := banks
-DOM_retacc_GLSIM       := -reset rst_n -reset_active 0 -skip 2 -vectors 300
+DOM_retacc_GLSIM       := -skip 2 -vectors 300
 # the c432 block: reports/block.txt, reports/block-standby.txt
 BLK       := Circuit432
 
@@ -102,8 +102,8 @@ BLK       := Circuit432
 domain:
 	@test -n "$(TOP)" || { echo "make domain: TOP is not set: make domain VERILOG=\"<files>\" TOP=<module> [PERIOD=<ns>] [CLAMP1=\"<outputs>\"] [UTIL=<percent>] [CLOCK=<port>] [RETENTION=default|lfb]"; exit 1; }
 	@rm -f $(DOM)/$(TOP)/summary.txt
-	$(TCLSH) scripts/domain.tcl check $(DOM)/$(TOP) "$(VERILOG)" "$(TOP)" "$(CLAMP1)" "$(PERIOD)" "$(UTIL)" "$(CLOCK)" "$(RETENTION)" "$(MONITOR)"
-	$(MAKE) --no-print-directory $(DOM)/$(TOP)/summary.txt VERILOG="$(VERILOG)" TOP="$(TOP)" CLAMP1="$(CLAMP1)" PERIOD="$(PERIOD)" UTIL="$(UTIL)" CLOCK="$(CLOCK)" RETENTION="$(RETENTION)" MONITOR="$(MONITOR)"
+	$(TCLSH) scripts/domain.tcl check $(DOM)/$(TOP) "$(VERILOG)" "$(TOP)" "$(CLAMP1)" "$(PERIOD)" "$(UTIL)" "$(CLOCK)" "$(RETENTION)" "$(MONITOR)" "$(RESET)"
+	$(MAKE) --no-print-directory $(DOM)/$(TOP)/summary.txt VERILOG="$(VERILOG)" TOP="$(TOP)" CLAMP1="$(CLAMP1)" PERIOD="$(PERIOD)" UTIL="$(UTIL)" CLOCK="$(CLOCK)" RETENTION="$(RETENTION)" MONITOR="$(MONITOR)" RESET="$(RESET)"
 	$(TCLSH) scripts/domain.tcl gate $(DOM)/$(TOP)/summary.txt
 
 domains: $(foreach d,$(DOMAIN_DESIGNS),domain-gate-$(d))
@@ -122,13 +122,13 @@ $(DOM)/hs_ref.spice: block/hsref.tcl $(KIT)/gds/sky130_fd_sc_hs.gds
 	  $(MAGIC_BATCH) block/hsref.tcl </dev/null > $(DOM)/hsref.log 2>&1 || { tail -5 $(DOM)/hsref.log; exit 1; }
 	test -s $@
 
-# ---- one design: $(call DOMAIN,TOP,VERILOG,CLAMP1,PERIOD,UTIL,CLOCK,RETENTION,REF,GLSIM,MONITOR)
+# ---- one design: $(call DOMAIN,TOP,VERILOG,CLAMP1,PERIOD,UTIL,CLOCK,RETENTION,REF,GLSIM,MONITOR,RESET)
 define DOMAIN
 $(DOM)/$(1)/settings.txt: FORCE
-	$$(call WRITE_IF_CHANGED,"verilog $(2)" "clamp1 $(3)" "period $(4)" "util $(5)" "clock $(6)" "retention $(7)" "monitor $(10)" "lef $(DOM_LEF)" "lib $(DOM_LIB)" "cores $(DOM_CORES)")
+	$$(call WRITE_IF_CHANGED,"verilog $(2)" "clamp1 $(3)" "period $(4)" "util $(5)" "clock $(6)" "retention $(7)" "monitor $(10)" "reset $(11)" "lef $(DOM_LEF)" "lib $(DOM_LIB)" "cores $(DOM_CORES)")
 
 $(DOM)/$(1)/design.txt: $(DOM)/$(1)/settings.txt $(2) $(DOM_SRC)
-	$(TCLSH) scripts/domain.tcl check $(DOM)/$(1) "$(2)" "$(1)" "$(3)" "$(4)" "$(5)" "$(6)" "$(7)" "$(10)"
+	$(TCLSH) scripts/domain.tcl check $(DOM)/$(1) "$(2)" "$(1)" "$(3)" "$(4)" "$(5)" "$(6)" "$(7)" "$(10)" "$(11)"
 
 # the sizing synthesis: ORFS's synthesis of the design alone
 $(DOM)/$(1)/synth.v: $(DOM)/$(1)/design.txt $(2) block/config.mk $(DOM_LEF) $(DOM_LIB)
@@ -250,16 +250,16 @@ $(DOM)/$(1)/mut-standby.txt: $(DOM)/$(1)/mut-headerson.spice $(DOM)/$(1)/design.
 # simulations and nothing else
 $(DOM)/$(1)/glsim-settings.txt: FORCE
 	$$(call WRITE_IF_CHANGED,"glsim $(9)" "clock $(6)" "monitor $(10)")
-$(DOM)/$(1)/glsim.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds $(2) scripts/glsim.tcl tcl/icary/glsim.tcl $(DOM)/$(1)/glsim-settings.txt
+$(DOM)/$(1)/glsim.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds $(2) scripts/glsim.tcl tcl/icary/glsim.tcl $(DOM)/$(1)/glsim-settings.txt $(DOM)/$(1)/design.txt
 	$(TCLSH) scripts/glsim.tcl $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.v $(1)_domain "$(2)" $(1) \
-	  $(abspath $(DOM))/$(1)/glsim $$@ $(if $(6),-clock $(6)) $(9) $(if $(filter banks,$(10)),-unobserved "mon1_q mon0_q")
+	  $(abspath $(DOM))/$(1)/glsim $$@ $(if $(6),-clock $(6)) -resetfile $(DOM)/$(1)/design.txt $(9) $(if $(filter banks,$(10)),-unobserved "mon1_q mon0_q")
 # (the fault: a copy of the routed netlist with a cell of the design made to
 # compute something else, tests/cases/mutants-domain/gate.tcl)
 $(DOM)/$(1)/mut-gl.v: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds tests/cases/mutants-domain/gate.tcl tests/lib/patch.tcl $(DOM_LIB)
 	$(TCLSH) tests/lib/patch.tcl tests/cases/mutants-domain/gate.tcl $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.v $$@ \
 	  $(KIT)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib $(DOM_LIB)
-$(DOM)/$(1)/mut-glsim.txt: $(DOM)/$(1)/mut-gl.v $(2) scripts/glsim.tcl tcl/icary/glsim.tcl $(DOM)/$(1)/glsim-settings.txt
-	$(TCLSH) scripts/glsim.tcl $$< $(1)_domain "$(2)" $(1) $(abspath $(DOM))/$(1)/glsim-mut $$@ $(if $(6),-clock $(6)) $(9) $(if $(filter banks,$(10)),-unobserved "mon1_q mon0_q")
+$(DOM)/$(1)/mut-glsim.txt: $(DOM)/$(1)/mut-gl.v $(2) scripts/glsim.tcl tcl/icary/glsim.tcl $(DOM)/$(1)/glsim-settings.txt $(DOM)/$(1)/design.txt
+	$(TCLSH) scripts/glsim.tcl $$< $(1)_domain "$(2)" $(1) $(abspath $(DOM))/$(1)/glsim-mut $$@ $(if $(6),-clock $(6)) -resetfile $(DOM)/$(1)/design.txt $(9) $(if $(filter banks,$(10)),-unobserved "mon1_q mon0_q")
 
 # area, fmax, leakage (OpenSTA), and the same of ORFS's own run (REF)
 $(DOM)/$(1)/figures.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds block/figures.tcl scripts/block_check.tcl $(DOM_LIB)
@@ -305,9 +305,9 @@ endef
 
 # every registered design with its own settings, the command line's design
 # (make domain TOP=...) with those of the command line
-$(foreach d,$(DOMAIN_DESIGNS),$(if $(filter $(d),$(TOP)),,$(eval $(call DOMAIN,$(d),$(DOM_$(d)_VERILOG),$(DOM_$(d)_CLAMP1),$(DOM_$(d)_PERIOD),$(DOM_$(d)_UTIL),$(DOM_$(d)_CLOCK),$(DOM_$(d)_RETENTION),$(DOM_$(d)_REF),$(DOM_$(d)_GLSIM),$(DOM_$(d)_MONITOR)))))
+$(foreach d,$(DOMAIN_DESIGNS),$(if $(filter $(d),$(TOP)),,$(eval $(call DOMAIN,$(d),$(DOM_$(d)_VERILOG),$(DOM_$(d)_CLAMP1),$(DOM_$(d)_PERIOD),$(DOM_$(d)_UTIL),$(DOM_$(d)_CLOCK),$(DOM_$(d)_RETENTION),$(DOM_$(d)_REF),$(DOM_$(d)_GLSIM),$(DOM_$(d)_MONITOR),))))
 ifneq ($(TOP),)
-$(eval $(call DOMAIN,$(TOP),$(VERILOG),$(CLAMP1),$(PERIOD),$(UTIL),$(CLOCK),$(RETENTION),,$(GLSIM),$(MONITOR)))
+$(eval $(call DOMAIN,$(TOP),$(VERILOG),$(CLAMP1),$(PERIOD),$(UTIL),$(CLOCK),$(RETENTION),,$(GLSIM),$(MONITOR),$(RESET)))
 endif
 
 # the committed report of each registered design: its summary without the

@@ -1,6 +1,6 @@
 # scripts/domain.tcl -- the steps of make domain (mk/domain.mk): any
 # combinational design behind our headers.  See block/README.md.
-#   tclsh scripts/domain.tcl check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION MONITOR?
+#   tclsh scripts/domain.tcl check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION MONITOR RESET?
 #       the input checked (files, TOP, flip-flops we map and CLOCK, CLAMP1, size)
 #       -> OUTDIR/design.txt and OUTDIR/pre.sdc (the sizing synthesis' SDC)
 #   tclsh scripts/domain.tcl size OUTDIR SYNTH_V
@@ -52,7 +52,7 @@ proc ::dom::one {d k {file ?}} {
 # reset to 0 (::icary::domain::seqclass): a latch, a memory, a negative
 # edge, an asynchronous set is refused naming its type and an instance.  A
 # design with flip-flops needs CLOCK, a one-bit input.
-proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention ""} {monitor ""}} {
+proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention ""} {monitor ""} {reset ""}} {
   variable root
   set outdir [file normalize $outdir]
   file mkdir $outdir
@@ -60,7 +60,7 @@ proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention "
   # trust (the make domain command removes the summary before this step too)
   set ::dom::cleanup [list [file join $outdir summary.txt] [file join $outdir design.txt] [file join $outdir pre.sdc]]
   if {[catch {::icary::domain::params [dict create VERILOG $verilog TOP $top PERIOD $period CLAMP1 $clamp1 UTIL $util \
-      CLOCK $clock RETENTION $retention MONITOR $monitor]} p]} {
+      CLOCK $clock RETENTION $retention MONITOR $monitor RESET $reset]} p]} {
     die [regsub {^make domain: } $p {}]
   }
   set files [lmap f [dict get $p VERILOG] { file normalize $f }]
@@ -138,6 +138,45 @@ proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention "
   # in a retention domain every kit sequential cell but the D flip-flops
   # our cells replace is dont_use: enables and synchronous resets become
   # logic before a plain flip-flop
+  # the reset the gate-level simulation drives (issue 47: it was driven only
+  # when an undocumented GLSIM option named it): the input port on which
+  # yosys finds the flip-flops' asynchronous reset, else their synchronous
+  # reset (opt_dff right after proc, before logic optimisation folds a
+  # synchronous reset into the D logic), with its active level;
+  # RESET=<port> chooses when there are several
+  set rst none
+  if {$nff} {
+    set rd [file join $outdir resets.txt]
+    ::icary::writefile $ys [join [list $reads "hierarchy -check -top $top" "proc" "flatten" "opt_expr" "opt_clean" \
+        "opt_dff" "opt_clean" "tee -q -o $rd dump t:\$sdff t:\$sdffe t:\$sdffce t:\$adff t:\$adffe"] \n]\n
+    set r [::icary::tools::_run domain [list yosys -q -s $ys] [file join $outdir check.log]]
+    if {[dict get $r rc] != 0 || ![file isfile $rd]} { die "yosys cannot find the resets of $top: [_yerr [dict get $r out]]" }
+    # the asynchronous resets first: a synchronous reset or set beside one
+    # is a control the design drives in operation
+    set cands {}
+    foreach want {async sync} {
+      foreach x [::icary::domain::resets [::icary::readfile $rd]] {
+        lassign $x net active kind
+        if {$kind eq $want && $net in $ins} { lappend cands [list $net $active] }
+      }
+      set cands [lsort -unique $cands]
+      if {[llength $cands] && [dict get $p RESET] eq ""} break
+    }
+    set want [dict get $p RESET]
+    if {$want ne ""} {
+      set m [lsearch -all -inline -index 0 -exact $cands $want]
+      if {[llength $m] != 1} {
+        die "RESET=$want resets no flip-flop of $top at one level (the flip-flops' reset ports: [expr {[llength $cands] ? [join [lmap c $cands { string cat [lindex $c 0] " active " [lindex $c 1] }] {, }] : {none}}])"
+      }
+      set rst [join [lindex $m 0] " "]
+    } elseif {[llength $cands] == 1} {
+      set rst [join [lindex $cands 0] " "]
+    } elseif {[llength $cands] > 1} {
+      die "$top resets its flip-flops from more than one port or level ([join [lmap c $cands { string cat [lindex $c 0] " active " [lindex $c 1] }] {, }]); give the one the gate-level simulation drives, RESET=<port>"
+    }
+  } elseif {[dict get $p RESET] ne ""} {
+    die "RESET=[dict get $p RESET] given, but $top has no flip-flop"
+  }
   set dontuse {}
   if {$nff} {
     set hslib [file join $::env(FLOW_HOME) platforms sky130hs lib sky130_fd_sc_hs__[dict get $spec block sta_corner].lib]
@@ -147,7 +186,7 @@ proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention "
   }
   set L [list "top $top" "design ${top}_domain" "verilog [join $files { }]" \
       "period [dict get $p PERIOD]" "util [dict get $p UTIL]" "clamp1 [dict get $p CLAMP1]" "gates $gates" \
-      "clock $clock" "retention [dict get $p RETENTION]" "monitor [dict get $p MONITOR]" "flops $nff" "flops_dff [dict get $kinds dff]" \
+      "clock $clock" "retention [dict get $p RETENTION]" "monitor [dict get $p MONITOR]" "reset $rst" "flops $nff" "flops_dff [dict get $kinds dff]" \
       "flops_dffr [dict get $kinds dffr]" "dont_use [join $dontuse { }]"]
   foreach q $ports { lappend L "port $q" }
   _put [file join $outdir design.txt] [join $L \n]\n
@@ -465,7 +504,8 @@ proc ::dom::summary {outdir out} {
   }]
   set L [list "design [one $d top $dfile]" "wrapper [one $d design $dfile]" "verilog [join $rel { }]" \
       "period_ns [one $d period $dfile]" "clamp1 [one $d clamp1 $dfile]" "clock [one $d clock $dfile]" \
-      "retention [one $d retention $dfile]" "monitor [one $d monitor $dfile]" "generic_gates [one $d gates $dfile]"]
+      "retention [one $d retention $dfile]" "monitor [one $d monitor $dfile]" "reset [one $d reset $dfile]" \
+      "generic_gates [one $d gates $dfile]"]
   # the sizing, as scripts/domain.tcl size wrote it
   foreach l [split [string trimright [::icary::readfile [file join $outdir sizing.txt]] \n] \n] { lappend L $l }
   # the routed domain (openroad, 6_final.odb)
@@ -614,7 +654,7 @@ proc ::dom::gate {summary} {
 # ---------------------------------------------------------------- main
 set cmd [lindex $argv 0]
 set args [lrange $argv 1 end]
-set usage {check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION MONITOR? | size OUTDIR SYNTH_V | summary OUTDIR OUT | report SUMMARY STATS OUT | gate SUMMARY}
+set usage {check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION MONITOR RESET? | size OUTDIR SYNTH_V | summary OUTDIR OUT | report SUMMARY STATS OUT | gate SUMMARY}
 if {$cmd ni {check size summary report gate}} { ::dom::die "scripts/domain.tcl: unknown command \"$cmd\"; usage: $usage" }
 source [file join $::icary::root tcl icary spec.tcl]
 if {[catch {::dom::$cmd {*}$args} msg opts]} {

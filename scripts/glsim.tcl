@@ -16,6 +16,9 @@
 #     -rtlview source|yosys  the RTL as written (default) or as yosys reads it
 #     -unobserved "P .." outputs of the netlist the RTL has not (the canary
 #                       banks' ports of make domain MONITOR=banks), left open
+#     -resetfile FILE   make domain's design.txt: its "reset <port> <active>"
+#                       line gives -reset and -reset_active ("reset none":
+#                       no reset); with -reset as well, an error
 # The netlist's inputs sleep, sleep_b, ret_b and mon_clk (make domain's
 # wrapper) are held at 0, 1, 1 and 0 (domain on).  verdict pass: the simulation ran to its
 # end, every vector applied, 0 mismatches.  Exit 0 when OUT is written
@@ -27,7 +30,7 @@ package require icary
 source [file join $::icary::root tcl icary glsim.tcl]
 
 proc usage {} {
-  return "usage: tclsh scripts/glsim.tcl NETLIST NETTOP RTLFILES RTLTOP OUTDIR OUT ?-vectors N? ?-seed S? ?-clock PORT? ?-reset PORT? ?-reset_active 0|1? ?-reset_cycles N? ?-skip K? ?-rtlview source|yosys? ?-unobserved \"PORT ..\"?"
+  return "usage: tclsh scripts/glsim.tcl NETLIST NETTOP RTLFILES RTLTOP OUTDIR OUT ?-vectors N? ?-seed S? ?-clock PORT? ?-reset PORT? ?-reset_active 0|1? ?-reset_cycles N? ?-skip K? ?-rtlview source|yosys? ?-unobserved \"PORT ..\"? ?-resetfile FILE?"
 }
 
 # a path for the result file: relative to the project when inside it, else its tail
@@ -46,8 +49,23 @@ if {[catch {
   set d [dict create netlist [list $netlist] nettop $nettop rtl $rtl rtltop $rtltop outdir $outdir]
   set opts {-vectors vectors -seed seed -clock clock -reset reset -reset_active reset_active -reset_cycles reset_cycles -skip skip -rtlview rtlview -unobserved unobserved}
   foreach {k v} [lrange $argv 6 end] {
-    if {![dict exists $opts $k]} { error "option \"$k\" is unknown; allowed: [join [dict keys $opts] {, }]\n[usage]" }
+    if {$k eq "-resetfile"} {
+      # make domain's design.txt: its line "reset <port> <active>" or
+      # "reset none" (scripts/domain.tcl check found it)
+      set rl [lsearch -inline -regexp [split [::icary::readfile $v] \n] {^reset }]
+      if {[regexp {^reset (\S+) ([01])$} $rl -> rp ra]} {
+        lappend fromfile reset $rp reset_active $ra
+      } elseif {$rl ne "reset none"} {
+        error "-resetfile $v has no line \"reset <port> 0|1\" or \"reset none\""
+      }
+      continue
+    }
+    if {![dict exists $opts $k]} { error "option \"$k\" is unknown; allowed: [join [concat [dict keys $opts] -resetfile] {, }]\n[usage]" }
     dict set d [dict get $opts $k] $v
+  }
+  if {[info exists fromfile]} {
+    if {[dict exists $d reset]} { error "a reset given twice: -reset [dict get $d reset] and -resetfile's [dict get $fromfile reset]" }
+    set d [dict merge $d $fromfile]
   }
   set r [::icary::glsim::run $d]
   set d [dict merge {vectors 500 seed 1 clock "" reset "" rtlview source} $d]

@@ -368,6 +368,21 @@ test domain-7.4c {bad input: two clocks, either given as CLOCK, and a gated cloc
 test domain-7.4d {clocks: each flip-flop's clock net counted, escaped names and bits read} -body {
   ::icary::domain::clocks "  \\\$_DFF_P_  \\q_reg\[0\]  /* _1_ */ (\n    .C(clk),\n    .D(d),\n    .Q(q)\n  );\n  \\\$_DFFE_PP_ x (\n    .C(\\ck\[2\] ),\n    .D(d),\n    .E(e),\n    .Q(q)\n  );\n  \\\$_DFF_P_ y (\n    .C(clk),\n    .D(d),\n    .Q(q)\n  );\n"
 } -result {clk 2 {ck[2]} 1}
+test domain-7.4e {resets: a synchronous reset found (gcd's reset, active high), an asynchronous one (retacc's rst_n, active low), the asynchronous one beside a synchronous set (okff), with no option; two asynchronous reset ports refused naming both unless RESET names one; a RESET that resets nothing refused} -body {
+  set r {}
+  foreach {top v} [list gcd [file join $::env(FLOW_HOME) designs src gcd gcd.v] retacc [file join $::t::root tests cases domain retacc.v] okff [file join $::dt::tmp ok.v]] {
+    set o [file join $::dt::tmp rst_$top]
+    catch {exec tclsh [file join $::t::root scripts domain.tcl] check $o $v $top "" "" "" clk "" "" "" 2>@1}
+    lappend r [lsearch -inline -regexp [split [::icary::readfile [file join $o design.txt]] \n] {^reset }]
+  }
+  set o [file join $::dt::tmp rst_two]
+  set rc [catch {exec tclsh [file join $::t::root scripts domain.tcl] check $o [file join $::t::root $::dt::bad tworst.v] tworst "" "" "" clk "" "" brst 2>@1}]
+  lappend r $rc [lsearch -inline -regexp [split [::icary::readfile [file join $o design.txt]] \n] {^reset }]
+  lappend r [lindex [bad tworst VERILOG=$::dt::bad/tworst.v CLOCK=clk] 3] [lindex [bad tworst VERILOG=$::dt::bad/tworst.v CLOCK=clk RESET=d] 3]
+} -result {{reset reset 1} {reset rst_n 0} {reset rst_n 0} 0 {reset brst 1} {make domain: tworst resets its flip-flops from more than one port or level (arst_n active 0, brst active 1); give the one the gate-level simulation drives, RESET=<port>} {make domain: RESET=d resets no flip-flop of tworst at one level (the flip-flops' reset ports: arst_n active 0, brst active 1)}}
+test domain-7.4f {resets: the dump's sync and async cells, their polarity, a reset on a constant skipped} -body {
+  ::icary::domain::resets "  cell \$sdff \$a\n    parameter \\CLK_POLARITY 1\n    parameter \\SRST_POLARITY 1'0\n    connect \\SRST \\r\n  end\n  cell \$adffe \$b\n    parameter \\ARST_POLARITY 1\n    connect \\ARST \\clr\n  end\n  cell \$sdff \$c\n    parameter \\SRST_POLARITY 1\n    connect \\SRST 1'1\n  end\n"
+} -result {{r 0 sync} {clr 1 async}}
 test domain-7.5 {bad input: a design too large (64 x 64 multiplier) against the spec's max_gates} -body {
   bad mul64 VERILOG=$::dt::bad/mul64.v
 } -match glob -result [list 1 0 0 "make domain: mul64 is too large: * generic gates *, the largest design allowed has [dict get $::dt::S domain max_gates] (spec/signoff.tcl domain max_gates)"]

@@ -415,6 +415,6 @@ test glsim-6.2 {scripts/glsim.tcl: mismatches give verdict fail; a run that cann
   set b [::gt::cli [file join $::gt::tmp none.v] acc2_gl $::gt::acc acc2 [file join $::gt::tmp run_cli] $out]
   set c [::gt::cli $::gt::accnet acc2_gl $::gt::acc acc2 [file join $::gt::tmp run_cli] $out -vectorz 5]
   list [lindex $a 0] $fail [lindex $b 0] [file exists $out] [lindex $b 1] [lindex $c 0] [lindex [split [lindex $c 1] \n] 0]
-} -match glob -result {0 {verdict fail} 1 0 {glsim.tcl: glsim: netlist file */none.v is missing or unreadable*} 1 {glsim.tcl: option "-vectorz" is unknown; allowed: -vectors, -seed, -clock, -reset, -reset_active, -reset_cycles, -skip, -rtlview, -unobserved}}
+} -match glob -result {0 {verdict fail} 1 0 {glsim.tcl: glsim: netlist file */none.v is missing or unreadable*} 1 {glsim.tcl: option "-vectorz" is unknown; allowed: -vectors, -seed, -clock, -reset, -reset_active, -reset_cycles, -skip, -rtlview, -unobserved, -resetfile}}
 
 ::t::finish

@@ -58,6 +58,7 @@ proc ::icary::domain::params {given} {
       CLOCK   {type list default {} desc "the clock port of a design with flip-flops"} \
       RETENTION [dict create type enum values [dict keys $flopmap] default default desc "the retention flip-flops"] \
       MONITOR {type enum values {none banks} default none desc "the domain's retention monitor: none, or the canary banks"} \
+      RESET   {type list default {} desc "the reset port the gate-level simulation drives, where the design has several"} \
       UTIL    [dict create type double default [dict get $d util] min [dict get $d util_min] max [dict get $d util_max] desc "core utilisation, %"]] $given]
   if {[llength [dict get $p CLOCK]] > 1} {
     ::icary::fail {DOMAIN CLOCK} "make domain: CLOCK=\"[dict get $p CLOCK]\" names more than one port; give the one clock port"
@@ -716,6 +717,23 @@ proc ::icary::domain::swap {text top flops groups n} {
   set h2 [regsub {\(} $h "(icary_ret_b, "]
   append h2 "\n  input \[[expr {$n - 1}]:0\] icary_ret_b;\n  wire \[[expr {$n - 1}]:0\] icary_ret_b;"
   return [string replace $text {*}$hdr $h2]
+}
+
+# resets --  the resets of a yosys RTLIL dump of $sdff*/$adff* cells (after
+# proc, flatten, opt_dff): {{net active kind} ...}, net without its
+# backslash, active its polarity (1 high, 0 low), kind sync or async; a
+# cell whose reset is no single net (a constant, a bus slice) is skipped
+proc ::icary::domain::resets {text} {
+  set out {}
+  foreach {- type body} [regexp -all -inline {(?n)^\s*cell \$(sdff\w*|adff\w*) \S+\n((?:\s+(?:parameter|connect) [^\n]*\n)*)} $text] {
+    set kind [expr {[string match sdff* $type] ? "sync" : "async"}]
+    set pin [expr {$kind eq "sync" ? "SRST" : "ARST"}]
+    if {![regexp "parameter \\\\${pin}_POLARITY (\\S+)" $body -> pol]} continue
+    if {![regexp "connect \\\\$pin \\\\(\[^\\s\]+)\\s*\$" [lsearch -inline -regexp [split $body \n] "connect \\\\$pin "] -> net]} continue
+    set pol [string index $pol end]
+    lappend out [list $net $pol $kind]
+  }
+  return $out
 }
 
 # clocks --  the clock nets of a yosys gate-level netlist's flip-flops ($_DFF*, after

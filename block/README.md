@@ -2,7 +2,7 @@
 
 ```
 make domain VERILOG="<files>" TOP=<module> [PERIOD=<ns>] [CLAMP1="<outputs clamped to 1>"] [UTIL=<percent>]
-            [CLOCK=<port>] [RETENTION=default|lfb] [MONITOR=none|banks]
+            [CLOCK=<port>] [RETENTION=default|lfb] [MONITOR=none|banks] [RESET=<port>]
 ```
 
 takes any synthesizable Verilog design (combinational, or with D
@@ -168,7 +168,18 @@ make domain VERILOG="$FLOW_HOME/designs/src/gcd/gcd.v" TOP=gcd CLOCK=clk PERIOD=
   with or without an enable, a synchronous reset or set, or an asynchronous
   reset to 0, is mapped; a latch, a memory, a negative-edge flip-flop, an
   asynchronous set (or set and reset, or load) is refused, naming its type
-  and an instance. A design with flip-flops needs `CLOCK`, a one-bit input.
+  and an instance. A design with flip-flops needs `CLOCK`, a one-bit input,
+  that clocks every flip-flop: a second clock, or a gated or derived clock,
+  is refused naming it (`::icary::domain::clocks`).
+- **The reset.** The check step finds the port the gate-level simulation
+  holds active for its first cycles: yosys's `opt_dff` right after `proc`
+  (before logic optimisation folds a synchronous reset into the D logic)
+  gives each flip-flop's asynchronous or synchronous reset and its level
+  (`::icary::domain::resets`); an asynchronous reset on an input port is
+  taken first, else a synchronous one (gcd's `reset`, active high); where
+  two ports (or two levels) remain, `RESET=<port>` names the one, and the
+  check refuses to guess. `design.txt` keeps it (`reset <port> <level>` or
+  `reset none`) and the simulation reads it from there.
 - **Enables become logic.** In the sizing synthesis every kit sequential
   cell but `dfxtp_*` and `dfrtp_*` is dont_use (`design.txt` line
   `dont_use`, passed to ORFS as `DONT_USE_CELLS`): the enables of gcd's 32
