@@ -65,6 +65,11 @@ $(BANK_GDS): $(B)/gds/sky130_icary_sc_hsr__canarybank%.gds: $(BK)/sky130_icary_s
 	rm $(BK)/merged_$(LIB)__canarybank$*.gds
 	mv $@.tmp $@
 
+# the LVS reference is written by the GDS rule above (a domain with
+# MONITOR=banks reads it: mk/domain.mk DOM_BANK_REFS)
+$(foreach b,$(BANKS),$(B)/gds/$(b).ref.spice): $(B)/gds/%.ref.spice: $(B)/gds/%.gds
+	test -s $@
+
 # The readout runs on the bank's C-only extraction (each capacitance once,
 # no resistance): its times are a write, 10 s holds and ramps of ms, against
 # wiring RC of ps; the bank's flat RC netlist (composed like every cell's,

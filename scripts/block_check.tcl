@@ -238,6 +238,10 @@ proc ::blk::kitflops {netlist out} {
     if {$cell in $seq} { lappend kit "$inst ($cell)" }
     if {[string match sky130_icary_sc_hsr__sr* $cell]} { incr ours }
   }
+  # a netlist without a module or a cell is no netlist this check can judge
+  if {![regexp -line {^\s*module\s} $t] || ![regexp -line {^\s*sky130_\w+\s+\S+\s*\(} $t]} {
+    die "kitflops: $netlist has no module with a cell instance"
+  }
   set lines [list "netlist $netlist" "retention_flops $ours" "kit_flops [llength $kit]"]
   if {[llength $kit]} { lappend lines "first [lindex $kit 0]" }
   finish $out $lines [expr {[llength $kit] == 0}]

@@ -86,8 +86,13 @@ proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention "
       "synth -run coarse" "techmap" "opt -fast" "tee -q -o $stat stat" "write_verilog -noattr -noexpr $gen"] \n]\n
   set r [::icary::tools::_run domain [list yosys -q -s $ys] [file join $outdir check.log]]
   if {[dict get $r rc] != 0} { die "yosys fails on $top: [_yerr [dict get $r out]]" }
-  if {![regexp -line {^\s+(\d+)\s+cells$} [::icary::readfile $stat] -> gates]} {
-    die "no cell count in yosys stat ($stat)"
+  set st [::icary::readfile $stat]
+  if {![regexp -line {^\s+(\d+)\s+cells$} $st -> gates]} {
+    # yosys prints no cell count for a module without cells
+    if {![regexp -line "^=== [string map {\\ {}} $top] ===\$" $st] || ![regexp -line {^\s+\d+\s+wires$} $st]} {
+      die "no cell count in yosys stat ($stat)"
+    }
+    set gates 0
   }
   set max [dict get $spec domain max_gates]
   if {$gates > $max} {
@@ -262,8 +267,14 @@ proc ::dom::size {outdir synthv} {
   foreach v [list $ptot $settle $area] {
     if {![string is double -strict $v]} { die "size: OpenSTA gave \"$v\", not a number (see [file join $outdir size.log])" }
   }
-  # a design with no path from an input to an output: the whole period
-  if {$settle <= 0 || $settle > $period} { set settle $period }
+  # no constrained path (OpenSTA's worst slack infinite: no output depends
+  # on an input or a flip-flop) is an error, never the period (issue 47);
+  # past the period (the design misses timing there, and STA will say so)
+  # the period: the current is then the period's average, P / VDD
+  if {$settle <= 0 || $settle > 1e6} {
+    die "size: OpenSTA found no constrained path in $top at PERIOD=$period ns (latest arrival [format %.4g $settle] ns): no output depends on an input or a flip-flop, so no switching current can be sized from it (see [file join $outdir size.log])"
+  }
+  if {$settle > $period} { set settle $period }
   set current [expr {$ptot * $period / ($vdd * $settle)}]
   set drop [expr {[dict get $ds drop_fraction] * $vdd}]
   set ron [::icary::domain::headerron [::icary::readfile [file join $root reports headers.txt]] $corner]

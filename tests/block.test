@@ -160,4 +160,35 @@ test block-7.1 {reports/block.txt and reports/block-standby.txt are written} -co
   list [regexp {Circuits match uniquely} $a] [regexp {wns} $a] [regexp {headers sized} $a] [regexp {C432} $b] [regexp {tt_025C_1v80} $b]
 } -result {1 1 1 1 1}
 
+# ---- each check that cannot read its input fails: a file missing or
+# garbled is an error (exit 1, no result file), never a pass (issue 47)
+namespace eval ::bt {
+  variable gtmp [file join $::t::B tmp blockgates]
+  file delete -force $gtmp
+  file mkdir $gtmp
+  ::icary::writefile [file join $gtmp junk.txt] "this is no netlist\n"
+  proc gate {args} {
+    variable gtmp
+    set out [file join $gtmp out.txt]
+    file delete -force $out
+    set rc [catch {exec tclsh [file join $::t::root scripts block_check.tcl] {*}[string map [list @OUT@ $out] $args] 2>@1} m]
+    return [list $rc [file exists $out]]
+  }
+}
+test block-8.1 {kitflops, figures, sta: a missing input and a garbled one each exit 1 and leave no result} -body {
+  set j [file join $::bt::gtmp junk.txt]; set none [file join $::bt::gtmp none.v]
+  set lib [file join $::t::root lib sky130_icary_sc_hsr__tt_025C_1v80.lib]
+  list [::bt::gate kitflops $none @OUT@] [::bt::gate kitflops $j @OUT@] \
+       [::bt::gate figures $none $j $j top @OUT@ $lib] [::bt::gate figures $j $j $j top @OUT@ $lib] \
+       [::bt::gate sta $none $j $j $lib top @OUT@] [::bt::gate sta $j $j $j $lib top @OUT@]
+} -result {{1 0} {1 0} {1 0} {1 0} {1 0} {1 0}}
+test block-8.2 {lvs and standby: a missing input and a garbled one each exit 1 and leave no result} -body {
+  set j [file join $::bt::gtmp junk.txt]; set none [file join $::bt::gtmp none.spice]
+  set d [file join $::bt::gtmp design.txt]
+  ::icary::writefile $d "port input a 0 0\n"
+  list [::bt::gate lvs $none $j $j top @OUT@] \
+       [::bt::gate standby $none top_domain tt_025C_1v80 [file join $::bt::gtmp sb] @OUT@ $d] \
+       [::bt::gate standby $j top_domain tt_025C_1v80 [file join $::bt::gtmp sb] @OUT@ $d]
+} -result {{1 0} {1 0} {1 0}}
+
 ::t::finish

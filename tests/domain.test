@@ -383,6 +383,16 @@ test domain-7.4e {resets: a synchronous reset found (gcd's reset, active high), 
 test domain-7.4f {resets: the dump's sync and async cells, their polarity, a reset on a constant skipped} -body {
   ::icary::domain::resets "  cell \$sdff \$a\n    parameter \\CLK_POLARITY 1\n    parameter \\SRST_POLARITY 1'0\n    connect \\SRST \\r\n  end\n  cell \$adffe \$b\n    parameter \\ARST_POLARITY 1\n    connect \\ARST \\clr\n  end\n  cell \$sdff \$c\n    parameter \\SRST_POLARITY 1\n    connect \\SRST 1'1\n  end\n"
 } -result {{r 0 sync} {clr 1 async}}
+test domain-7.4g {size: a design whose outputs depend on nothing (a constant) has no settle time: an error, not the period (issue 47); its check passes with 0 gates} -body {
+  set o [file join $::dt::tmp nopath]
+  file mkdir $o
+  set v [file join $o nop.v]
+  ::icary::writefile $v "module nop (input a, output y);\n  assign y = 1'b1;\nendmodule\n"
+  set rc1 [catch {exec tclsh [file join $::t::root scripts domain.tcl] check $o $v nop "" "" "" 2>@1} m1]
+  ::icary::writefile [file join $o synth.v] "module nop(a, y);\n  input a;\n  output y;\n  sky130_fd_sc_hs__conb_1 _1_ (\n    .HI(y)\n  );\nendmodule\n"
+  set rc2 [catch {exec tclsh [file join $::t::root scripts domain.tcl] size $o [file join $o synth.v] 2>@1} m2]
+  list $rc1 [regexp -line {^gates 0$} [::icary::readfile [file join $o design.txt]]] $rc2 [string match "*size: OpenSTA found no constrained path in nop at PERIOD=5.0 ns*" $m2] [file exists [file join $o sizing.txt]]
+} -result {0 1 1 1 0}
 test domain-7.5 {bad input: a design too large (64 x 64 multiplier) against the spec's max_gates} -body {
   bad mul64 VERILOG=$::dt::bad/mul64.v
 } -match glob -result [list 1 0 0 "make domain: mul64 is too large: * generic gates *, the largest design allowed has [dict get $::dt::S domain max_gates] (spec/signoff.tcl domain max_gates)"]

@@ -1030,7 +1030,10 @@ proc ::icary::glsim::run {d} {
   }
   lassign $res v c m
   set want [dict get $d vectors]
-  set ok [expr {$v == $want && $c > 0 && $m == 0}]
+  # every vector applied and every one of them compared (a sequential run
+  # skips its first `skip` cycles): one compared vector proves little
+  set cwant [expr {[dict get $d clock] eq "" ? $want : $want - [dict get $d skip]}]
+  set ok [expr {$v == $want && $c == $cwant && $m == 0}]
   return [dict create vectors $v compared $c mismatches $m ok $ok log $log ms $ms \
       kit [dict get $cm kit] ours [dict get $cm ours] empty [dict get $cm empty]]
 }
