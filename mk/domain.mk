@@ -182,11 +182,13 @@ $(DOM)/$(1)/pwr.v: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gd
 $(DOM)/$(1)/layers.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds scripts/block_check.tcl
 	$(DOM_CHECK) layers $$< $(1)_domain $$@
 # fault: the same merge (ORFS's def2stream.py, its own klayout.lyt) with the
-# fix undone: routing lands on 68/0..72/0
-$(DOM)/$(1)/mut-layers.gds: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds scripts/block_lyt.tcl
+# fix undone: routing lands on 68/0..72/0.  Its cells' GDS are named, not
+# globbed: a glob is read when the make starts, before a clean tree has the
+# banks' GDS (the clean-clone record of dd4db16 merged retacc without them)
+$(DOM)/$(1)/mut-layers.gds: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds scripts/block_lyt.tcl $(CELL_GDS) $(if $(filter banks,$(10)),$(BANK_GDS) $(BANK_CELL_GDS))
 	$(TCLSH) scripts/block_lyt.tcl -undo $(DOM)/$(1)/orfs/objects/sky130hs/$(1)_domain/base/klayout.lyt $(DOM)/$(1)/mut-layers.lyt
 	$(KLAYOUT) -zz -rd design_name=$(1)_domain -rd in_def=$(abspath $(DOM))/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.def \
-	  -rd in_files="$(KIT)/gds/sky130_fd_sc_hs.gds $(sort $(wildcard $(abspath $(B))/gds/$(LIB)__*.gds))" \
+	  -rd in_files="$(KIT)/gds/sky130_fd_sc_hs.gds $(abspath $(CELL_GDS) $(if $(filter banks,$(10)),$(BANK_GDS) $(BANK_CELL_GDS)))" \
 	  -rd seal_file= -rd out_file=$(abspath $$@) -rd tech_file=$(abspath $(DOM))/$(1)/mut-layers.lyt \
 	  -rd layer_map= -r $(FLOW_HOME)/util/def2stream.py > $(DOM)/$(1)/mut-layers.log 2>&1 \
 	  || { tail -5 $(DOM)/$(1)/mut-layers.log; exit 1; }
