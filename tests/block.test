@@ -191,4 +191,51 @@ test block-8.2 {lvs and standby: a missing input and a garbled one each exit 1 a
        [::bt::gate standby $j top_domain tt_025C_1v80 [file join $::bt::gtmp sb] @OUT@ $d]
 } -result {{1 0} {1 0} {1 0}}
 
+# ---- the two standby corners of one design run at once give the figures
+# of each run alone (issue 47: tt's and ss's runs had shared one deck).
+# c432's extraction, the folders make gives them (one per corner,
+# mk/domain.mk), each corner first alone, then both at once, two rounds.
+namespace eval ::bt {
+  variable sbtmp [file join $::t::B tmp standby-race]
+  # start one standby run; a pipe, so both of a round run together
+  proc sbstart {corner dir} {
+    variable BB
+    set out [file join $dir $corner.txt]
+    file delete -force $out
+    set ch [open |[list tclsh [file join $::t::root scripts block_check.tcl] standby \
+        [file join $BB ext.spice] Circuit432_domain $corner \
+        [file join [file normalize $dir] standby-$corner] $out [file join $BB design.txt] 2>@1] r]
+    return [list $ch $out]
+  }
+  # wait for it (close waits and raises on a non-zero exit); its figures
+  proc sbwait {run} {
+    lassign $run ch out
+    read $ch
+    if {[catch {close $ch} m]} { return [list error $m] }
+    set d [::icary::kvread $out]
+    lmap k {i_kapwr_on_A i_kapwr_off_A v_vpwr_off_V reduction_pct verdict} { lindex [dict get $d $k] 0 }
+  }
+}
+test block-9.1 {c432 standby: tt and ss run at once, two rounds, each equal to that corner's run alone} -constraints made -body {
+  file delete -force $::bt::sbtmp
+  set alone {}
+  foreach c {tt_025C_1v80 ss_100C_1v60} {
+    set dir [file join $::bt::sbtmp alone]; file mkdir $dir
+    dict set alone $c [::bt::sbwait [::bt::sbstart $c $dir]]
+  }
+  set bad {}
+  foreach round {1 2} {
+    set dir [file join $::bt::sbtmp round$round]; file mkdir $dir
+    set runs [lmap c {tt_025C_1v80 ss_100C_1v60} { ::bt::sbstart $c $dir }]
+    foreach c {tt_025C_1v80 ss_100C_1v60} r $runs {
+      set got [::bt::sbwait $r]
+      if {$got ne [dict get $alone $c]} { lappend bad "round $round $c: $got, alone [dict get $alone $c]" }
+    }
+  }
+  # the two corners differ (else the comparison could not see one run
+  # taking the other's deck), and each passes
+  list $bad [expr {[lindex [dict get $alone tt_025C_1v80] 1] ne [lindex [dict get $alone ss_100C_1v60] 1]}] \
+      [lindex [dict get $alone tt_025C_1v80] end] [lindex [dict get $alone ss_100C_1v60] end]
+} -result {{} 1 pass pass}
+
 ::t::finish
