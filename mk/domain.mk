@@ -268,10 +268,14 @@ $(DOM)/$(1)/figures.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_fi
 	$(DOM_CHECK) figures $(foreach x,v sdc spef,$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.$(x)) $(1)_domain $$@ \
 	  $(KIT)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib $(DOM_LIB) $(if $(filter banks,$(10)),$(call DOM_BANK_LIBS,tt_025C_1v80))
 ifneq ($(8),)
-$(DOM)/$(1)/ref/results/sky130hs/$(1)/base/6_final.odb: $(8)
+# ORFS's own run of the design (its config, kit flip-flops), its SDC at our
+# period: the same work compared (issue 47)
+$(DOM)/$(1)/ref.sdc: $(dir $(8))constraint.sdc $(DOM)/$(1)/design.txt scripts/domain.tcl tcl/icary/domain.tcl
+	$(TCLSH) scripts/domain.tcl refsdc $$< $(DOM)/$(1)/design.txt $$@
+$(DOM)/$(1)/ref/results/sky130hs/$(1)/base/6_final.odb: $(8) $(DOM)/$(1)/ref.sdc
 	rm -rf $(abspath $(DOM))/$(1)/ref && mkdir -p $(abspath $(DOM))/$(1)/ref
 	t0=$$$$(date +%s.%N); \
-	$(ORFS_ENV) $(DOM_PIN) $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(8) WORK_HOME=$(abspath $(DOM))/$(1)/ref NUM_CORES=$(DOM_CORES) \
+	$(ORFS_ENV) $(DOM_PIN) $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(8) SDC_FILE=$(abspath $(DOM))/$(1)/ref.sdc WORK_HOME=$(abspath $(DOM))/$(1)/ref NUM_CORES=$(DOM_CORES) \
 	  > $(DOM)/$(1)/ref.log 2>&1 || { tail -30 $(DOM)/$(1)/ref.log; exit 1; }; \
 	t1=$$$$(date +%s.%N); echo "ref_wall_s $$$$(echo "$$$$t1 - $$$$t0" | bc)" > $(DOM)/$(1)/ref-run.txt
 	test -s $$@

@@ -15,6 +15,9 @@
 #       times, and the routed cells by type
 #   tclsh scripts/domain.tcl gate SUMMARY
 #       exit 1 unless the summary's last line is "verdict pass"
+#   tclsh scripts/domain.tcl refsdc SDC DESIGN OUT
+#       ORFS's SDC of a reference design (REF) at the period of DESIGN
+#       (OUTDIR/design.txt), for ORFS's own run beside ours
 # Every error names the parameter or input and what is allowed and exits 1;
 # a refused input removes OUTDIR/summary.txt and design.txt: a failed run
 # leaves no summary that a later step would trust.
@@ -565,6 +568,11 @@ proc ::dom::summary {outdir out} {
   lappend L "area_um2 [one $fg area_um2]" "fmax_MHz [one $fg fmax_MHz]" "leakage_tt_W [one $fg leakage_W]"
   if {[file exists [file join $outdir ref-figures.txt]]} {
     set rf [kv [file join $outdir ref-figures.txt]]
+    # the same work: ORFS's run at our period (mk/domain.mk, refsdc)
+    lappend L "ref_period_ns [format %.3f [one $rf period_ns]]"
+    if {abs([one $rf period_ns] - [one $fg period_ns]) > 1e-6} {
+      set ok 0; lappend why "ORFS's reference run at [one $rf period_ns] ns, ours at [one $fg period_ns] ns"
+    }
     lappend L "ref_area_um2 [one $rf area_um2]" "ref_fmax_MHz [one $rf fmax_MHz]" "ref_leakage_tt_W [one $rf leakage_W]" \
         "area_vs_ref [format %.2f [expr {[one $fg area_um2] / [one $rf area_um2]}]]" \
         "fmax_vs_ref [format %.2f [expr {[one $fg fmax_MHz] / [one $rf fmax_MHz]}]]" \
@@ -650,6 +658,14 @@ proc ::dom::report {summary stats out} {
   puts "wrote $out"
 }
 
+# refsdc: the reference design's SDC at our period (::icary::domain::refsdc)
+proc ::dom::refsdc {sdc design out} {
+  if {![file readable $sdc]} { die "refsdc: no SDC $sdc" }
+  if {![file readable $design]} { die "refsdc: no design settings $design" }
+  set period [one [::icary::kvread $design] period $design]
+  ::icary::writefile $out [::icary::domain::refsdc [::icary::readfile $sdc] $period $sdc]
+}
+
 # gate: exit 1 unless the summary's last line is "verdict pass"
 proc ::dom::gate {summary} {
   if {![file readable $summary]} { die "no summary $summary: the run did not finish" }
@@ -665,8 +681,8 @@ proc ::dom::gate {summary} {
 # ---------------------------------------------------------------- main
 set cmd [lindex $argv 0]
 set args [lrange $argv 1 end]
-set usage {check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION MONITOR RESET? | size OUTDIR SYNTH_V | summary OUTDIR OUT | report SUMMARY STATS OUT | gate SUMMARY}
-if {$cmd ni {check size summary report gate}} { ::dom::die "scripts/domain.tcl: unknown command \"$cmd\"; usage: $usage" }
+set usage {check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION MONITOR RESET? | size OUTDIR SYNTH_V | summary OUTDIR OUT | report SUMMARY STATS OUT | gate SUMMARY | refsdc SDC DESIGN OUT}
+if {$cmd ni {check size summary report gate refsdc}} { ::dom::die "scripts/domain.tcl: unknown command \"$cmd\"; usage: $usage" }
 source [file join $::icary::root tcl icary spec.tcl]
 if {[catch {::dom::$cmd {*}$args} msg opts]} {
   if {[string match "wrong # args*" $msg]} { ::dom::die "scripts/domain.tcl $cmd: $msg; usage: $usage" }

@@ -510,4 +510,40 @@ test domain-9.3 {summary: a check that fails or a fault that passes makes the ve
   set r
 } -match glob -result {1 {fail_reasons drc-magic fail} 1 {fail_reasons fault mut-sta pass} 1 {fail_reasons routed headers *, the sizing's *}}
 
+test domain-9.4 {summary: ORFS's reference run must be at our period (gcd): the same passes, 1e-6 ns inside passes, 1e-5 ns either side fails with its reason} -constraints made -body {
+  set r {}
+  foreach to {5.000000 5.0000005 5.00001 4.99999} {
+    set c [file join $::dt::tmp s]
+    file delete -force $c
+    file mkdir $c
+    foreach f [glob -type f -directory [file join $::dt::D gcd] *] { file copy $f $c }
+    set rf [file join $c ref-figures.txt]
+    ::icary::writefile $rf [regsub -line {^period_ns .*$} [::icary::readfile $rf] "period_ns $to"]
+    exec tclsh [file join $::t::root scripts domain.tcl] summary $c [file join $c summary.txt]
+    set t [::icary::readfile [file join $c summary.txt]]
+    lappend r [lindex [regexp -inline -line {^verdict \S+$} $t] 0] [lindex [regexp -inline -line {^fail_reasons .*$} $t] 0]
+  }
+  set r
+} -result {{verdict pass} {} {verdict pass} {} {verdict fail} {fail_reasons ORFS's reference run at 5.00001 ns, ours at 5.000000 ns} {verdict fail} {fail_reasons ORFS's reference run at 4.99999 ns, ours at 5.000000 ns}}
+test domain-9.5 {refsdc: ORFS's SDC with its one "set clk_period" line at our period; none, two, or a period that is no number refused} -body {
+  set sdc "current_design gcd\nset clk_period 1.4\nset clk_io_pct 0.2\ncreate_clock -period \$clk_period clk\n"
+  list [::icary::domain::refsdc $sdc 5.0 g.sdc] \
+       [catch {::icary::domain::refsdc "set clk_io_pct 0.2\n" 5.0 g.sdc} m1] $m1 \
+       [catch {::icary::domain::refsdc "$sdc\nset clk_period 2\n" 5.0 g.sdc} m2] $m2 \
+       [catch {::icary::domain::refsdc $sdc abc g.sdc} m3] $m3 [catch {::icary::domain::refsdc $sdc 0 g.sdc} m4]
+} -result [list "current_design gcd\nset clk_period 5.0\nset clk_io_pct 0.2\ncreate_clock -period \$clk_period clk\n" \
+    1 {domain: reference SDC g.sdc: 0 lines "set clk_period <ns>", expected exactly 1} \
+    1 {domain: reference SDC g.sdc: 2 lines "set clk_period <ns>", expected exactly 1} \
+    1 {domain: reference SDC g.sdc: PERIOD "abc" is not a period in ns (> 0)} 1]
+test domain-9.6 {gcd: ORFS's own run read our period (its SDC and its figures), and the committed report says so} -constraints made -body {
+  set g [file join $::dt::D gcd]
+  set ours [lindex [dict get [::icary::kvread [file join $g design.txt]] period] 0]
+  set sdc [::icary::readfile [file join $g ref results sky130hs gcd base 6_final.sdc]]
+  regexp {create_clock\s.*-period\s+(\S+)} $sdc -> p
+  set rep [::icary::readfile [file join $::t::root reports domain-gcd.txt]]
+  regexp -line {^ref_period_ns (\S+)$} $rep -> rp
+  list [expr {$p == $ours}] [expr {[lindex [dict get [::icary::kvread [file join $g ref-figures.txt]] period_ns] 0] == $ours}] \
+       [expr {$rp == $ours}] [regexp -line {^verdict pass$} $rep]
+} -result {1 1 1 1}
+
 ::t::finish

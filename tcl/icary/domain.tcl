@@ -16,6 +16,7 @@
 #   ::icary::domain::keepsdc d               -> the design's SDC lines (nets kept whole)
 #   ::icary::domain::banks banks caps        -> the canary banks' instances, ports, loads (MONITOR=banks)
 #   ::icary::domain::clocks netlist          -> {net count ...} the flip-flops' clock nets
+#   ::icary::domain::refsdc text period name -> ORFS's SDC of a reference design at PERIOD
 #
 # The numbers every computation uses come from spec/signoff.tcl (domain,
 # block); none is written here.
@@ -777,4 +778,21 @@ proc ::icary::domain::seqcells {text} {
   }
   if {![llength $starts]} { ::icary::fail {DOMAIN LIBERTY} "domain: no cell in the Liberty text" }
   return $seq
+}
+
+# refsdc -- ORFS's own SDC of a reference design (its config's
+# constraint.sdc) with its clock period set to PERIOD (ns), so that the
+# reference run and ours do the same work (issue 47: gcd beside ORFS's gcd
+# at one period).  The text must set the period in exactly one line
+# "set clk_period <number>"; anything else is an error naming the file.
+proc ::icary::domain::refsdc {text period name} {
+  if {![string is double -strict $period] || $period <= 0} {
+    ::icary::fail {DOMAIN PERIOD} "domain: reference SDC $name: PERIOD \"$period\" is not a period in ns (> 0)"
+  }
+  set n [regexp -all -line {^\s*set\s+clk_period\s+[0-9.eE+-]+\s*$} $text]
+  if {$n != 1} {
+    ::icary::fail {DOMAIN REFSDC} "domain: reference SDC $name: $n lines \"set clk_period <ns>\", expected exactly 1"
+  }
+  regsub -line {^(\s*set\s+clk_period\s+)[0-9.eE+-]+(\s*)$} $text "\\1$period\\2" out
+  return $out
 }

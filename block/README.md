@@ -218,9 +218,12 @@ make domain VERILOG="$FLOW_HOME/designs/src/gcd/gcd.v" TOP=gcd CLOCK=clk PERIOD=
   made to compute something else, `tests/lib/patch.tcl` kind gate);
   the standby runs hold `ret_b` low in the "off" point.
 - **Beside ORFS's own run.** For gcd, `make test` also runs ORFS's own gcd
-  (its `designs/sky130hs/gcd/config.mk`, kit flip-flops) and sets area,
-  fmax and leakage (OpenSTA at tt with each run's SPEF) beside ours in
-  `reports/domain-gcd.txt`.
+  (its `designs/sky130hs/gcd/config.mk`, kit flip-flops) at our period:
+  its `constraint.sdc` with the `set clk_period` line set to the design's
+  PERIOD (`build/domain/gcd/ref.sdc`, `scripts/domain.tcl refsdc`), so both
+  runs do the same work. Area, fmax and leakage (OpenSTA at tt with each
+  run's SPEF) are set beside ours in `reports/domain-gcd.txt` with
+  `ref_period_ns`; the summary fails if ORFS's run was at another period.
 
 ## The canary banks as the domain's retention monitor (issue 23)
 
