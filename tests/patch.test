@@ -92,6 +92,13 @@ test patch-2.1 {pinopen, retvpwr, kitflop: each on its instance; a pin already o
   lassign [::pt::run {kind pinopen inst _9_ pin B} $::pt::net] r5 w5
   list $r1 [regexp {\.B\(\)} $o1] $r2 [regexp {\.SLEEP_B\(VPWR\)} $o2] $r3 [regexp {sky130_fd_sc_hs__dfxtp_1 _1_} $o3] $r4 $r5
 } -result {0 1 0 1 0 1 1 1}
+test patch-2.1b {retvpwr and pinopen on escaped Verilog names (a flip-flop and a net as yosys writes them, "\name " with its closing space): the connection is changed, the rest kept} -body {
+  set esc "module m (clk, d, q);\n  input clk;\n  input d;\n  output q;\n  sky130_icary_sc_hsr__srdfxtp_1 \\u_dom.cnt\[0\]\$_SDFFE_PP0P_  (.VGND(VGND),\n    .CLK(clk),\n    .D(d),\n    .SLEEP_B(\\u_dom.icary_ret_b\[0\] ),\n    .Q(q));\nendmodule\n"
+  lassign [::pt::run {kind retvpwr} $esc] r1 w1 o1
+  lassign [::pt::run [list kind pinopen inst "\\u_dom.cnt\[0\]\$_SDFFE_PP0P_" pin SLEEP_B] $esc] r2 w2 o2
+  list $r1 [regexp {\.SLEEP_B\(VPWR\)} $o1] [regexp {icary_ret_b} $o1] [regexp {\.D\(d\)} $o1] \
+       $r2 [regexp {\.SLEEP_B\(\)} $o2] [regexp {icary_ret_b} $o2]
+} -result {0 1 0 1 0 1 0}
 test patch-2.2 {period: every create_clock period times the factor; an SDC without a clock is an error} -body {
   lassign [::pt::run {kind period factor 0.1} "create_clock -name vclk -period 5.0000 \[get_ports {clk}\]\nset_input_delay 1.0 -clock vclk x\n"] rc w o
   lassign [::pt::run {kind period factor 0.1} "set_load 0.005 x\n"] rc2

@@ -404,6 +404,23 @@ test tools-5.0c {binned models: the devices of a netlist, continuation lines joi
   list $d [expr {$n >= 40}]
 } -result {{sky130_fd_pr__nfet_01v8 {{0.74 0.15 1}} sky130_fd_pr__pfet_01v8 {{* 0.15 2}}} 1}
 
+test tools-5.0d {models: a netlist with the kit's poly resistor (conb_1's, as a routed domain's extraction writes it) gets the section's resistor models, with the full library's current; one without does not} -body {
+  ::icary::writefile $::T/res_net.spice "* conb_1's resistor and an nfet\n.subckt resnet a b g\nX0 a b sky130_fd_pr__res_generic_po w=0.51 l=0.045\nX1 b g 0 0 sky130_fd_pr__nfet_01v8 w=0.74 l=0.15\n.ends\n"
+  set full [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+  set r {}
+  foreach {tag lib} [list full ".lib \"$full\" tt" mini ".include \"[::icary::tools::models tt [list $::T/res_net.spice]]\""] {
+    ::icary::writefile $::T/res_$tag.sp "* resistor check\n$lib\n.include \"$::T/res_net.spice\"\n.temp 25\nVA a 0 0.5\nVG g 0 1.8\nX1 a b g resnet\n.control\nop\nlet i = -i(VA)\nlet rr = (v(a) - v(b)) / i\necho \"RESULT i=\$&i rr=\$&rr\"\n.endc\n.end\n"
+    dict set r $tag [::icary::tools::ngspice $::T/res_$tag.sp {i rr}]
+  }
+  set plain [::icary::tools::models tt [list $::T/binned_dev.spice]]
+  set a [dict get $r full]; set b [dict get $r mini]
+  list [expr {abs([dict get $a i] - [dict get $b i]) <= 1e-9 * abs([dict get $a i])}] \
+       [expr {abs([dict get $a rr] - [dict get $b rr]) <= 1e-9 * abs([dict get $a rr])}] \
+       [expr {[dict get $a rr] > 1 && [dict get $a rr] < 100}] \
+       [regexp {models_resistors} [::icary::readfile [::icary::tools::models tt [list $::T/res_net.spice]]]] \
+       [regexp {models_resistors} [::icary::readfile $plain]]
+} -result {1 1 1 1 0}
+
 test tools-5.1 {ngspice: RC deck, RESULT line parsed} -body {
   set deck $::T/sim/rc_ok.sp
   ::icary::writefile $deck [string map {@MEAS@ "" @ECHO@ ""} $::RCDECK]

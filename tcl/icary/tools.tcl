@@ -52,7 +52,9 @@ proc ::icary::tools::_pdk {who rel} {
 #   models_fet fails loudly (unknown subcircuit), but for the kit's diodes
 #   (sky130_fd_pr__diode_*, the antenna diodes of a routed domain): with
 #   one among the NETLISTS the section's models_diodes is included too
-#   (the file then ends in _diodes).  Written once,
+#   (the file then ends in _diodes), and for its resistors
+#   (sky130_fd_pr__res_*, the poly resistor of the kit's conb_1): its
+#   models_resistors (the name then ends in _res).  Written once,
 #   atomically, to build/models/sky130_fet_<section>.spice.
 #   NETLISTS (optional): the netlists the deck includes.  models_fet is
 #   then replaced by its binned subset (::icary::tools::binned): in each
@@ -110,6 +112,18 @@ proc ::icary::tools::models {section {netlists {}}} {
   if {$diodes} {
     append t ".include \"[file join $dir continuous models_diodes.spice]\"\n"
     append name_extra _diodes
+  }
+  # a netlist with the kit's resistors (the poly resistor of the kit's
+  # tie cell conb_1, kept by a routed domain's extraction): the section's
+  # resistor models too (their parameters are the section's
+  # parameters_res_* above)
+  set res 0
+  foreach n $netlists {
+    if {[file isfile $n] && [regexp {\ysky130_fd_pr__res_} [::icary::readfile $n]]} { set res 1 }
+  }
+  if {$res} {
+    append t ".include \"[file join $dir continuous models_resistors.spice]\"\n"
+    append name_extra _res
   }
   set name sky130_fet_$section
   if {$fet ne ""} { append name _[lindex [split $fet _] end] }

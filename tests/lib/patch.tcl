@@ -59,6 +59,13 @@ proc conn {body pin} {
   if {[regexp [format {\.%s\(\s*([^)]*?)\s*\)} $pin] $body -> n]} { return $n }
   return ""
 }
+# a statement with PIN's connection set to NET (a net name written as
+# Verilog escapes it, "\\name " with its closing space, or a plain name)
+proc setpin {stmt pin net} {
+  set n [regsub [format {\.%s\(\s*(\\\S+\s|[^)]*?)\s*\)} $pin] $stmt ".$pin\($net\)" stmt]
+  if {$n != 1} { die "setpin: $n connections of .$pin in one statement" }
+  return $stmt
+}
 
 set what ""
 switch -- $kind {
@@ -69,7 +76,7 @@ switch -- $kind {
     set pin [dict get $damage pin]
     set n [conn $body $pin]
     if {$n eq ""} { die "pin $pin of [dict get $damage inst] is not connected in $in" }
-    set t [string replace $t $a $b [string map [list ".$pin\($n\)" ".$pin\(\)"] [string range $t $a $b]]]
+    set t [string replace $t $a $b [setpin [string range $t $a $b] $pin {}]]
     set what "[dict get $damage inst].$pin left unconnected (was $n)"
   }
   retvpwr {
@@ -78,7 +85,7 @@ switch -- $kind {
     lassign [stmt $t [lindex $f 1]] a b - name body
     set n [conn $body SLEEP_B]
     if {$n eq ""} { die "$name has no .SLEEP_B in $in" }
-    set t [string replace $t $a $b [string map [list ".SLEEP_B($n)" ".SLEEP_B(VPWR)"] [string range $t $a $b]]]
+    set t [string replace $t $a $b [setpin [string range $t $a $b] SLEEP_B VPWR]]
     set what "$name: .SLEEP_B($n) -> .SLEEP_B(VPWR) (the virtual rail)"
   }
   kitflop {
