@@ -20,7 +20,7 @@
 # steps: the nine canaries, in order (1 nearest the core).  A cell with
 # parameters {} is a library canary of cells/cells.tcl; one with parameters
 # is a bank-only canary drawn by the core cell's generator with them (and a
-# hand schematic cells/<func>/<cell>.spice).  Widths: the four library steps
+# schematic, written apart from the layout, cells/<func>/<cell>.spice).  Widths: the four library steps
 # and, between and above them, 0.48 um and 0.55 um with the other NAND's
 # pfets at 0.50 um, then nfet_01v8_lvt at 0.42, 0.50 and 0.60 um (the width
 # alone flattens out at the slow corners, docs/cells.md; lvt at 0.42 fails

@@ -2,7 +2,7 @@
 # extracted from the kit's hs GDS where it lies (the kit ships no hs SPICE;
 # toolchain-facts.md 7).  The block's hs cells are thus compared with
 # themselves: block LVS checks the block's wiring and our own cells (against
-# their hand schematics), not the kit cells.
+# their schematics, written apart from the layout), not the kit cells.
 #   ICARY_OUT=/abs/hs_ref.spice ICARY_WORKDIR=/abs/dir magic -dnull -noconsole \
 #     -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc block/hsref.tcl
 # Magic exits 0 after a Tcl error: the body is caught and ends in `exit 1`.

@@ -1,7 +1,7 @@
 # block/lvs.tcl -- netgen batch: block LVS (toolchain-facts.md 7).
 #   layout:    the Magic extraction of the merged GDS (ICARY_EXT)
 #   reference: the hs cells extracted from the kit GDS (ICARY_HSREF), our
-#              cells' hand schematics (ICARY_CELLREFS, a list), and the
+#              cells' schematics (written apart from the layout) (ICARY_CELLREFS, a list), and the
 #              powered netlist written from the odb (ICARY_PWRV)
 #   ICARY_TOP ICARY_OUT (report prefix: .out and .json)
 #   netgen -batch source block/lvs.tcl

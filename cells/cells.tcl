@@ -2,7 +2,7 @@
 # parameters of the function's layout proc.  A new drive strength is a new
 # line here, not a new file.  Each function folder holds layout.tcl (places
 # primitives, routes), definition.tcl (pins, function, supplies, Liberty
-# attributes) and one hand-written SPICE schematic per cell.
+# attributes) and one SPICE schematic per cell, written apart from the layout.
 set ::icary::library sky130_icary_sc_hsr
 set ::icary::cells {
   sky130_icary_sc_hsr__tapkapwrvgnd_1 tapkapwrvgnd min     {}

@@ -1,4 +1,4 @@
-* sky130_icary_sc_hsr__bufkapwr_8 -- hand-written LVS schematic: always-on buffer
+* sky130_icary_sc_hsr__bufkapwr_8 -- LVS schematic written apart from the layout: always-on buffer
 * on KAPWR.  Stage 1 (4 finger(s)) A -> Y, stage 2 (8 fingers) Y -> X; nfet
 * 0.74/0.15, pfet_hvt 1.12/0.15 per finger.  VPWR (the virtual rail) passes
 * through and touches no device.  (Instance names are plain X<n>: netgen

@@ -31,7 +31,7 @@ and the command exits non-zero unless it passes.
 Each step is a make target of `mk/domain.mk`; the computations are in
 `tcl/icary/domain.tcl` (tested alone by `tests/domain.test`), the steps in
 `scripts/domain.tcl`, every number in `spec/signoff.tcl` (`domain`, `block`).
-An ORFS user can follow the same steps by hand for their own design.
+An ORFS user can run the same steps one at a time for their own design.
 
 1. **Check the input** (`design.txt`). yosys reads the files:
    `TOP` must be one of their modules; its sequential cells must be D
@@ -133,7 +133,7 @@ asymmetric function swapped, or a flip-flop's D on its own Q).
 **What LVS proves.** The kit ships no hs SPICE; the hs cells' reference is
 extracted from the kit's own hs GDS (`build/domain/hs_ref.spice`), so the hs
 cells are compared with themselves. LVS checks the domain's wiring and our
-cells (each against its hand schematic in `cells/*/`), not the kit cells.
+cells (each against its schematic, written apart from the layout, in `cells/*/`), not the kit cells.
 
 **Standby.** ngspice runs on the LVS-extracted netlist of the whole domain
 (hs cells with `nfet_01v8_lvt`/`pfet_01v8`, ours with
