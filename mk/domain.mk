@@ -3,6 +3,7 @@
 # the merged GDS (issue 20; block/README.md).
 #   make domain VERILOG="<files>" TOP=<module> [PERIOD=<ns>] [CLAMP1="<outputs>"] [UTIL=<percent>]
 #               [CLOCK=<port>] [RETENTION=default|lfb] [MONITOR=banks] [RESET=<port>]
+#               [LOAD="<pF> | <output>=<pF> ..."]
 #       -> build/domain/<TOP>/summary.txt ("key value" lines, last "verdict
 #          pass|fail"); exits non-zero unless the verdict is pass
 #   make domains       every design of DOMAIN_DESIGNS (make test runs them)
@@ -50,7 +51,7 @@ CELL_SPICE := $(wildcard cells/*/$(LIB)__*.spice)
 ORFS_ENV  := env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS
 
 # the designs make test takes through make domain: TOP, then its VERILOG,
-# CLAMP1, PERIOD, UTIL, CLOCK and RETENTION (empty: the spec's default),
+# CLAMP1, PERIOD, UTIL, CLOCK, RETENTION and LOAD (empty: the spec's default),
 # REF: an ORFS design config of the same design to run beside it, and
 # GLSIM: options of the gate-level simulation (scripts/glsim.tcl)
 DOMAIN_DESIGNS := Circuit432 addcmp32 gcd retacc
@@ -93,6 +94,11 @@ DOM_retacc_RETENTION   := lfb
 # mon0_q, their write clock the port mon_clk
 DOM_retacc_MONITOR     := banks
 DOM_retacc_GLSIM       := -skip 2 -vectors 300
+# two outputs drive long wires to the rest of the chip (issue 23): nz 0.3 pF
+# and parity 0.6 pF, past their clamps' limits; the always-on buffers after
+# the clamps (bufkapwr_4 and bufkapwr_8, the smallest that drive them within
+# the SDC) keep them driven from KAPWR in standby
+DOM_retacc_LOAD        := nz=0.3 parity=0.6
 # the c432 block: reports/block.txt, reports/block-standby.txt
 BLK       := Circuit432
 
@@ -102,8 +108,8 @@ BLK       := Circuit432
 domain:
 	@test -n "$(TOP)" || { echo "make domain: TOP is not set: make domain VERILOG=\"<files>\" TOP=<module> [PERIOD=<ns>] [CLAMP1=\"<outputs>\"] [UTIL=<percent>] [CLOCK=<port>] [RETENTION=default|lfb]"; exit 1; }
 	@rm -f $(DOM)/$(TOP)/summary.txt
-	$(TCLSH) scripts/domain.tcl check $(DOM)/$(TOP) "$(VERILOG)" "$(TOP)" "$(CLAMP1)" "$(PERIOD)" "$(UTIL)" "$(CLOCK)" "$(RETENTION)" "$(MONITOR)" "$(RESET)"
-	$(MAKE) --no-print-directory $(DOM)/$(TOP)/summary.txt VERILOG="$(VERILOG)" TOP="$(TOP)" CLAMP1="$(CLAMP1)" PERIOD="$(PERIOD)" UTIL="$(UTIL)" CLOCK="$(CLOCK)" RETENTION="$(RETENTION)" MONITOR="$(MONITOR)" RESET="$(RESET)"
+	$(TCLSH) scripts/domain.tcl check $(DOM)/$(TOP) "$(VERILOG)" "$(TOP)" "$(CLAMP1)" "$(PERIOD)" "$(UTIL)" "$(CLOCK)" "$(RETENTION)" "$(MONITOR)" "$(RESET)" "$(LOAD)"
+	$(MAKE) --no-print-directory $(DOM)/$(TOP)/summary.txt VERILOG="$(VERILOG)" TOP="$(TOP)" CLAMP1="$(CLAMP1)" PERIOD="$(PERIOD)" UTIL="$(UTIL)" CLOCK="$(CLOCK)" RETENTION="$(RETENTION)" MONITOR="$(MONITOR)" RESET="$(RESET)" LOAD="$(LOAD)"
 	$(TCLSH) scripts/domain.tcl gate $(DOM)/$(TOP)/summary.txt
 
 domains: $(foreach d,$(DOMAIN_DESIGNS),domain-gate-$(d))
@@ -122,13 +128,13 @@ $(DOM)/hs_ref.spice: block/hsref.tcl $(KIT)/gds/sky130_fd_sc_hs.gds
 	  $(MAGIC_BATCH) block/hsref.tcl </dev/null > $(DOM)/hsref.log 2>&1 || { tail -5 $(DOM)/hsref.log; exit 1; }
 	test -s $@
 
-# ---- one design: $(call DOMAIN,TOP,VERILOG,CLAMP1,PERIOD,UTIL,CLOCK,RETENTION,REF,GLSIM,MONITOR,RESET)
+# ---- one design: $(call DOMAIN,TOP,VERILOG,CLAMP1,PERIOD,UTIL,CLOCK,RETENTION,REF,GLSIM,MONITOR,RESET,LOAD)
 define DOMAIN
 $(DOM)/$(1)/settings.txt: FORCE
-	$$(call WRITE_IF_CHANGED,"verilog $(2)" "clamp1 $(3)" "period $(4)" "util $(5)" "clock $(6)" "retention $(7)" "monitor $(10)" "reset $(11)" "lef $(DOM_LEF)" "lib $(DOM_LIB)" "cores $(DOM_CORES)")
+	$$(call WRITE_IF_CHANGED,"verilog $(2)" "clamp1 $(3)" "period $(4)" "util $(5)" "clock $(6)" "retention $(7)" "monitor $(10)" "reset $(11)" "load $(12)" "lef $(DOM_LEF)" "lib $(DOM_LIB)" "cores $(DOM_CORES)")
 
 $(DOM)/$(1)/design.txt: $(DOM)/$(1)/settings.txt $(2) $(DOM_SRC)
-	$(TCLSH) scripts/domain.tcl check $(DOM)/$(1) "$(2)" "$(1)" "$(3)" "$(4)" "$(5)" "$(6)" "$(7)" "$(10)" "$(11)"
+	$(TCLSH) scripts/domain.tcl check $(DOM)/$(1) "$(2)" "$(1)" "$(3)" "$(4)" "$(5)" "$(6)" "$(7)" "$(10)" "$(11)" "$(12)"
 
 # the sizing synthesis: ORFS's synthesis of the design alone
 $(DOM)/$(1)/synth.v: $(DOM)/$(1)/design.txt $(2) block/config.mk $(DOM_LEF) $(DOM_LIB)
@@ -311,9 +317,9 @@ endef
 
 # every registered design with its own settings, the command line's design
 # (make domain TOP=...) with those of the command line
-$(foreach d,$(DOMAIN_DESIGNS),$(if $(filter $(d),$(TOP)),,$(eval $(call DOMAIN,$(d),$(DOM_$(d)_VERILOG),$(DOM_$(d)_CLAMP1),$(DOM_$(d)_PERIOD),$(DOM_$(d)_UTIL),$(DOM_$(d)_CLOCK),$(DOM_$(d)_RETENTION),$(DOM_$(d)_REF),$(DOM_$(d)_GLSIM),$(DOM_$(d)_MONITOR),))))
+$(foreach d,$(DOMAIN_DESIGNS),$(if $(filter $(d),$(TOP)),,$(eval $(call DOMAIN,$(d),$(DOM_$(d)_VERILOG),$(DOM_$(d)_CLAMP1),$(DOM_$(d)_PERIOD),$(DOM_$(d)_UTIL),$(DOM_$(d)_CLOCK),$(DOM_$(d)_RETENTION),$(DOM_$(d)_REF),$(DOM_$(d)_GLSIM),$(DOM_$(d)_MONITOR),,$(DOM_$(d)_LOAD)))))
 ifneq ($(TOP),)
-$(eval $(call DOMAIN,$(TOP),$(VERILOG),$(CLAMP1),$(PERIOD),$(UTIL),$(CLOCK),$(RETENTION),,$(GLSIM),$(MONITOR),$(RESET)))
+$(eval $(call DOMAIN,$(TOP),$(VERILOG),$(CLAMP1),$(PERIOD),$(UTIL),$(CLOCK),$(RETENTION),,$(GLSIM),$(MONITOR),$(RESET),$(LOAD)))
 endif
 
 # the committed report of each registered design: its summary without the
@@ -323,7 +329,8 @@ reports/domain-%.txt: domain-gate-% scripts/domain.tcl
 CHECK_TARGETS += $(foreach d,$(DOMAIN_DESIGNS),reports/domain-$(d).txt)
 
 # ---- coverage: every library cell and bank in a routed block (issue 23) ----
-# reports/coverage.txt from the committed reports of the routed designs;
+# reports/coverage.txt from the committed reports of the routed designs,
+# a gate: a library cell or bank no routed block uses fails make test;
 # fault: the same check on a copy of the designs' list with one design
 # dropped (tests/cases/mutants-domain/coverage-drop.tcl) must fail
 COV_REPORTS := $(foreach d,$(DOMAIN_DESIGNS),reports/domain-$(d).txt)
@@ -331,7 +338,7 @@ COV_SRC     := scripts/coverage.tcl tcl/icary/coverage.tcl tcl/icary/bank.tcl ce
 .PHONY: coverage
 coverage: reports/coverage.txt $(R)/coverage/fault-drop.txt
 reports/coverage.txt: $(COV_REPORTS) $(COV_SRC)
-	$(TCLSH) scripts/coverage.tcl $@ $(COV_REPORTS)
+	$(TCLSH) scripts/coverage.tcl -expect pass $@ $(COV_REPORTS)
 $(R)/coverage/fault-drop.txt: $(COV_REPORTS) $(COV_SRC) tests/cases/mutants-domain/coverage-drop.tcl tests/lib/listdrop.tcl
 	mkdir -p $(dir $@)
 	$(TCLSH) scripts/coverage.tcl -expect fail $@ $$($(TCLSH) tests/lib/listdrop.tcl tests/cases/mutants-domain/coverage-drop.tcl $(COV_REPORTS))

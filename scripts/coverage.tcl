@@ -6,13 +6,10 @@
 #     OUT     a table: each cell, the blocks that use it (count), yes or
 #             UNUSED; then "unused N", "unused_cells ..." and
 #             "verdict pass|fail" (fail: a cell used by no block)
-# Without -expect the verdict is reported, not gated: make test writes
-# reports/coverage.txt with it, and every cell no block uses is a row of
-# reports/unmet.txt (spec/inventory.tcl, report.coverage and each cell's
-# "routed block"), until none is left and the check becomes a gate of
-# make test (issue 23: bufkapwr_4 and bufkapwr_8 are used by no block yet).
-# With -expect, exit 1 when the verdict is not the one expected (the
-# damaged designs' list of make test must give fail).  A report missing or
+# Without -expect the verdict is reported, not gated.  make test gates it:
+# reports/coverage.txt with -expect pass (every cell used), the damaged
+# designs' list with -expect fail; exit 1 when the verdict is not the one
+# expected, the report left naming the cells no block uses.  A report missing or
 # unreadable is an error either way: exit 1 and OUT removed.
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require icary

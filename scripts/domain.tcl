@@ -1,7 +1,8 @@
 # scripts/domain.tcl -- the steps of make domain (mk/domain.mk): any
 # combinational design behind our headers.  See block/README.md.
-#   tclsh scripts/domain.tcl check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION MONITOR RESET?
-#       the input checked (files, TOP, flip-flops we map and CLOCK, CLAMP1, size)
+#   tclsh scripts/domain.tcl check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION MONITOR RESET LOAD?
+#       the input checked (files, TOP, flip-flops we map and CLOCK, CLAMP1,
+#       LOAD, size)
 #       -> OUTDIR/design.txt and OUTDIR/pre.sdc (the sizing synthesis' SDC)
 #   tclsh scripts/domain.tcl size OUTDIR SYNTH_V
 #       the design's switching current and area from its synthesised
@@ -55,7 +56,7 @@ proc ::dom::one {d k {file ?}} {
 # reset to 0 (::icary::domain::seqclass): a latch, a memory, a negative
 # edge, an asynchronous set is refused naming its type and an instance.  A
 # design with flip-flops needs CLOCK, a one-bit input.
-proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention ""} {monitor ""} {reset ""}} {
+proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention ""} {monitor ""} {reset ""} {load ""}} {
   variable root
   set outdir [file normalize $outdir]
   file mkdir $outdir
@@ -63,7 +64,7 @@ proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention "
   # trust (the make domain command removes the summary before this step too)
   set ::dom::cleanup [list [file join $outdir summary.txt] [file join $outdir design.txt] [file join $outdir pre.sdc]]
   if {[catch {::icary::domain::params [dict create VERILOG $verilog TOP $top PERIOD $period CLAMP1 $clamp1 UTIL $util \
-      CLOCK $clock RETENTION $retention MONITOR $monitor RESET $reset]} p]} {
+      CLOCK $clock RETENTION $retention MONITOR $monitor RESET $reset LOAD $load]} p]} {
     die [regsub {^make domain: } $p {}]
   }
   set files [lmap f [dict get $p VERILOG] { file normalize $f }]
@@ -125,6 +126,10 @@ proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention "
   }
   foreach b [dict get $p CLAMP1] {
     if {$b ni $outs} { die "CLAMP1 names $b, which is not an output bit of $top (its output bits: [join $outs { }])" }
+  }
+  # each output's load (LOAD, else the spec's block load)
+  if {[catch {::icary::domain::outloads [dict get $p LOAD] $ports [dict get $spec block load] [dict get $spec domain load_max]} outload]} {
+    die [regsub {^make domain: } $outload {}]
   }
   set clock [dict get $p CLOCK]
   if {$nff && $clock eq ""} {
@@ -195,7 +200,7 @@ proc ::dom::check {outdir verilog top clamp1 period util {clock ""} {retention "
   set L [list "top $top" "design ${top}_domain" "verilog [join $files { }]" \
       "period [dict get $p PERIOD]" "util [dict get $p UTIL]" "clamp1 [dict get $p CLAMP1]" "gates $gates" \
       "clock $clock" "retention [dict get $p RETENTION]" "monitor [dict get $p MONITOR]" "reset $rst" "flops $nff" "flops_dff [dict get $kinds dff]" \
-      "flops_dffr [dict get $kinds dffr]" "dont_use [join $dontuse { }]"]
+      "flops_dffr [dict get $kinds dffr]" "dont_use [join $dontuse { }]" "load [dict get $p LOAD]" "outload $outload"]
   foreach q $ports { lappend L "port $q" }
   _put [file join $outdir design.txt] [join $L \n]\n
   _put [file join $outdir pre.sdc] [sdc [dict get $p PERIOD] $clock ""]
@@ -213,12 +218,13 @@ proc ::dom::_yerr {out} {
 
 # the SDC of a domain: its period and clock port, block/constraint.sdc,
 # the nets kept whole
-proc ::dom::sdc {period clock keep} {
+proc ::dom::sdc {period clock keep {loads {}}} {
   variable root
-  set t "# SDC of make domain (scripts/domain.tcl): the period and clock port, block/constraint.sdc, the nets kept whole\n"
+  set t "# SDC of make domain (scripts/domain.tcl): the period and clock port, block/constraint.sdc, the output loads LOAD gives, the nets kept whole\n"
   append t "set period $period\n"
   if {$clock ne ""} { append t "set clock_port $clock\n" }
   append t [::icary::readfile [file join $root block constraint.sdc]]
+  append t [::icary::domain::loadsdc $loads]
   append t $keep
   return $t
 }
@@ -242,6 +248,8 @@ proc ::dom::size {outdir synthv} {
   set period [one $d period $dfile]
   set util [one $d util $dfile]
   set clamp1 [one $d clamp1 $dfile]
+  if {![dict exists $d outload]} { die "$dfile has no \"outload\" line" }
+  set outload [lindex [dict get $d outload] 0]
   set clock [one $d clock $dfile]
   set retention [one $d retention $dfile]
   set nff [one $d flops $dfile]
@@ -316,6 +324,21 @@ proc ::dom::size {outdir synthv} {
     dict set bufs $c [dict create in [dict get $pd A cap] maxcap $lim]
     lappend limits "$c=[format %.4f $lim]"
   }
+  # the clamps' load limits, the same way: past its clamp's, an output's
+  # load (LOAD) gets an always-on buffer
+  set clampcap [dict create]
+  set climits {}
+  foreach c {iso0n_1 iso1p_1} {
+    set pd [dict get [::icary::domain::libcell $lt ${lib}__$c] pins]
+    if {![dict exists $pd X maxcap]} { die "size: $c has no max_capacitance on X in $ourlib" }
+    set lim [dict get $pd X maxcap]
+    dict for {k text} $stalibs {
+      if {[catch {::icary::domain::libtrans $text ${lib}__$c X} tab]} { die [regsub {^domain: } $tab {}] }
+      set lim [expr {min($lim, [::icary::domain::loadlimit $tab $maxtr $maxtr])}]
+    }
+    dict set clampcap $c $lim
+    lappend climits "$c=[format %.4f $lim]"
+  }
   # the canary banks (MONITOR=banks): their instances, ties, monitor ports
   # (clamped like the design's outputs) and SLEEP_B loads of the retention
   # tree; each bank's Liberty (lib/<bank>__<corner>.lib) gives its pin
@@ -340,8 +363,11 @@ proc ::dom::size {outdir synthv} {
     if {[catch {::icary::domain::banks $::icary::banks $bcap} bk]} { die [regsub {^make domain: } $bk {}] }
   }
   set outports [concat $ports [lsearch -all -inline -index 0 [dict get $bk ports] output]]
-  set inst [::icary::domain::instances [dict create ports $outports clamp1 $clamp1 headers [dict get $h cells] \
-      caps $caps bufs $bufs fanout [dict get $spec block max_fanout] wire [dict get $ds wire_cap]]]
+  if {[catch {::icary::domain::instances [dict create ports $outports clamp1 $clamp1 headers [dict get $h cells] \
+      caps $caps bufs $bufs fanout [dict get $spec block max_fanout] wire [dict get $ds wire_cap] \
+      outload $outload clampcap $clampcap]} inst]} {
+    die [regsub {^(make )?domain: } $inst {}]
+  }
   set inst [dict merge $inst [dict get $bk inst]]
   # the flip-flops: each kit flip-flop of the sizing synthesis becomes ours,
   # its SLEEP_B on a tree of always-on buffers from the port ret_b; the
@@ -442,7 +468,14 @@ proc ::dom::size {outdir synthv} {
   # (rewritten only when they change: ORFS reruns on a new one)
   _put [file join $outdir design.v] $netlist
   _put [file join $outdir wrap.v] [::icary::domain::wrapper $name $top $ports $inst $retnets [dict get $bk ports]]
-  _put [file join $outdir constraint.sdc] [sdc $period $clock [::icary::domain::keepsdc $ports $inst [llength $retnets]]]
+  # the loads LOAD gives that are not the spec's block load go into the SDC
+  set sdcloads {}
+  foreach {b c} $outload { if {$c != [dict get $spec block load]} { lappend sdcloads $b $c } }
+  set outbufs {}
+  dict for {n x} $inst {
+    if {[string match u_aon_out_* $n]} { lappend outbufs "[dict get $x pins X]=[string range [dict get $x cell] [string length ${lib}__] end]" }
+  }
+  _put [file join $outdir constraint.sdc] [sdc $period $clock [::icary::domain::keepsdc $ports $inst [llength $retnets]] $sdcloads]
   _put [file join $outdir plan.mk] [join [list \
       "# floorplan of $name (scripts/domain.tcl size, ::icary::domain::plan)" \
       "export DIE_AREA  = [dict get $plan die_area]" \
@@ -481,7 +514,10 @@ proc ::dom::size {outdir synthv} {
       "tap_pitch_sites $pitch" "flops [llength $flops]" \
       "flops_by_type [expr {[dict size $flopc] ? [join [lmap c [lsort [dict keys $flopc]] { string cat $c x [dict get $flopc $c] }] { }] : {none}}]" \
       "ret_groups [llength $retnets]" "banks $nb" "ties $ntie" "band_sites $bandw" "band_rows $bandrows" \
-      "buffer_load_limits_pF [join $limits { }] (max_transition $maxtr ns at [join [dict keys $stalibs] {, }])"]
+      "buffer_load_limits_pF [join $limits { }] (max_transition $maxtr ns at [join [dict keys $stalibs] {, }])" \
+      "clamp_load_limits_pF [join $climits { }]" \
+      "output_loads_pF [expr {[llength $sdcloads] ? [join [lmap {b c} $sdcloads { string cat $b = $c }] { }] : "all [dict get $spec block load] (the spec's block load)"}]" \
+      "output_buffers [expr {[llength $outbufs] ? [join $outbufs { }] : {none}}]"]
   ::icary::writefile [file join $outdir sizing.txt] [join $L \n]\n
   puts "domain size: $top: [format %.3g $current] A at $period ns -> [llength [dict get $h cells]] headers ([format %.1f [dict get $h w_placed]] um), [dict get $plan rows] rows x [dict get $plan sites] sites"
 }
@@ -519,7 +555,7 @@ proc ::dom::summary {outdir out} {
   set L [list "design [one $d top $dfile]" "wrapper [one $d design $dfile]" "verilog [join $rel { }]" \
       "period_ns [one $d period $dfile]" "clamp1 [one $d clamp1 $dfile]" "clock [one $d clock $dfile]" \
       "retention [one $d retention $dfile]" "monitor [one $d monitor $dfile]" "reset [one $d reset $dfile]" \
-      "generic_gates [one $d gates $dfile]"]
+      "load [one $d load $dfile]" "generic_gates [one $d gates $dfile]"]
   # the sizing, as scripts/domain.tcl size wrote it
   foreach l [split [string trimright [::icary::readfile [file join $outdir sizing.txt]] \n] \n] { lappend L $l }
   # the routed domain (openroad, 6_final.odb)

@@ -43,7 +43,8 @@
 #           design (yosys generic gates, before mapping); core_margin_x/y
 #           the die margin around the core (um); col_offset_sites and
 #           col_pitch_sites the tap columns (sites), lu_um the latch-up
-#           distance a slot between taps is held to
+#           distance a slot between taps is held to; load_max the largest
+#           output load (pF) LOAD may give a design's output
 # pex       the RC netlists' capacitance gate (::icary::pex::check, run on
 #           every extraction and by make pexcheck): every net's capacitance
 #           to the others, and every pair of nets' coupling, within
@@ -139,6 +140,7 @@ set signoff {
     col_offset_sites 10
     col_pitch_sites 40
     lu_um 15.0
+    load_max 0.7
     sources {
       activity         "ours: 0.2 toggles per input per period, twice ORFS's default 0.1 (conservative for the switching current)"
       drop_fraction    "issue 20: a virtual-VPWR drop of 5 % of VDD at tt"
@@ -157,6 +159,7 @@ set signoff {
       col_offset_sites "block/config.mk (issue 4)"
       col_pitch_sites  "block/config.mk (issue 4): 19.2 um, within the LU.2 tap distance; wider where a retention flip-flop needs it"
       lu_um            "kit: sky130A.tech (Magic) LU.2 and LU.3, diffusion to tap < 15.0 um; a slot between taps stays under twice it"
+      load_max         "ours: an output load LOAD may give (pF); past its clamp's limit an always-on buffer drives it, and the largest, bufkapwr_8, reaches the SDC's max_transition 1.0 ns at 0.776 pF at tt (reports/domain-retacc.txt buffer_load_limits_pF), 0.7 pF plus the wire_cap within it"
     }
   }
   pex {

@@ -244,6 +244,64 @@ test domain-5.6 {wrapper with the banks: the monitor ports and ret_b declared, m
        [regexp {get_nets \{mon_clk\}} $k] [regexp {get_nets \{ret_b\}} $k] [regexp {get_nets \{sleep_ret\}} $k]
 } -result {1 1 1 1 1 1 1 1 1}
 
+test domain-5.7 {outloads: a number for every output, port=pF for its bits, bit=pF for one; the spec's load_max accepted, 1e-6 pF past it or below 0 refused naming the item; no output, a bit twice, two numbers refused} -body {
+  set mx [dict get $::dt::S domain load_max]
+  set ports $::dt::ports
+  list [::icary::domain::outloads {} $ports 0.005 $mx] \
+       [::icary::domain::outloads {0.1 y=0.2 z=0.3} $ports 0.005 $mx] \
+       [::icary::domain::outloads "y\[2\]=$mx" $ports 0.005 $mx] \
+       [lindex [err { ::icary::domain::outloads "z=[expr {$mx + 1e-6}]" $ports 0.005 $mx }] 1] \
+       [lindex [err { ::icary::domain::outloads {z=-1e-6} $ports 0.005 $mx }] 1] \
+       [lindex [err { ::icary::domain::outloads {a=0.1} $ports 0.005 $mx }] 1] \
+       [lindex [err { ::icary::domain::outloads {y=0.1 y[1]=0.2} $ports 0.005 $mx }] 1] \
+       [lindex [err { ::icary::domain::outloads {0.1 0.2} $ports 0.005 $mx }] 1] \
+       [lindex [err { ::icary::domain::outloads {z=abc} $ports 0.005 $mx }] 1]
+} -result [list [list {y[3]} 0.005 {y[2]} 0.005 {y[1]} 0.005 {y[0]} 0.005 z 0.005] [list {y[3]} 0.2 {y[2]} 0.2 {y[1]} 0.2 {y[0]} 0.2 z 0.3] \
+  [list {y[3]} 0.005 {y[2]} [dict get $::dt::S domain load_max] {y[1]} 0.005 {y[0]} 0.005 z 0.005] \
+  "make domain: LOAD z=[expr {[dict get $::dt::S domain load_max] + 1e-6}]: the load must be a number of pF from 0 to [dict get $::dt::S domain load_max] (spec/signoff.tcl domain load_max)" \
+  "make domain: LOAD z=-1e-6: the load must be a number of pF from 0 to [dict get $::dt::S domain load_max] (spec/signoff.tcl domain load_max)" \
+  {make domain: LOAD names a, which is no output port or bit of the design (its outputs: y z)} \
+  {make domain: LOAD gives output y[1] twice (y[1]=0.2)} \
+  {make domain: LOAD gives two loads for every output (0.1 and 0.2); give one number, and <port>=<pF> for the others} \
+  "make domain: LOAD z=abc: the load must be a number of pF from 0 to [dict get $::dt::S domain load_max] (spec/signoff.tcl domain load_max)"]
+test domain-5.8 {instances with output loads: just within a clamp's limit (with the wire) no buffer; just past, the smallest always-on buffer after the clamp; past each buffer's limit the next; past bufkapwr_8's an error naming the output} -body {
+  set cc {iso0n_1 0.1 iso1p_1 0.12}
+  set m2 [dict get $::dt::bufs bufkapwr_2 maxcap]
+  set m4 [dict get $::dt::bufs bufkapwr_4 maxcap]
+  set m8 [dict get $::dt::bufs bufkapwr_8 maxcap]
+  proc mk {ol} {
+    ::icary::domain::instances [dict create ports $::dt::ports clamp1 {y[2] z} headers {hvthdr_16} \
+        caps [::dt::caps] bufs $::dt::bufs fanout 16 wire 0.004 outload $ol clampcap {iso0n_1 0.1 iso1p_1 0.12}]
+  }
+  set e 1e-6
+  set ol [list {y[3]} [expr {0.1 - 0.004}] {y[2]} [expr {0.12 - 0.004 + $e}] {y[1]} [expr {$m2 - 0.004 + $e}] {y[0]} [expr {$m4 - 0.004 + $e}] z [expr {0.12 - 0.004}]]
+  set i [mk $ol]
+  set bufd [lmap n [lsort [lsearch -all -inline [dict keys $i] u_aon_out_*]] { list $n [string range [dict get $i $n cell] 21 end] [dict get $i $n pins] }]
+  list $bufd [dict get $i u_iso0_y_3 pins X] [dict get $i u_iso1_y_2 pins X] [dict get $i u_iso1_z pins X] \
+       [string match "*no always-on buffer drives output y\\\[3\\\]'s load*" [lindex [err { mk [list {y[3]} [expr {$m8 - 0.004 + $e}]] }] 1]] \
+       [lindex [err { ::icary::domain::instances [dict create ports $::dt::ports headers {hvthdr_16} caps [::dt::caps] bufs $::dt::bufs fanout 16 wire 0.004 outload {z 0.3} clampcap {}] }] 1]
+} -result [list [list [list u_aon_out_y_0 bufkapwr_8 [list A i_y_0 X {y[0]}]] [list u_aon_out_y_1 bufkapwr_4 [list A i_y_1 X {y[1]}]] [list u_aon_out_y_2 bufkapwr_2 [list A i_y_2 X {y[2]}]]] {y[3]} i_y_2 z 1 {domain: no load limit of the clamp iso0n_1 (output z)}]
+test domain-5.9 {wrapper and SDC with output buffers: the clamp's net declared, the port driven by the buffer alone (yosys reads it); both nets kept whole; the loads' SDC lines} -body {
+  set i [::icary::domain::instances [dict create ports $::dt::ports clamp1 {z} headers {hvthdr_16} \
+      caps [::dt::caps] bufs $::dt::bufs fanout 16 wire 0.004 outload {z 0.7} clampcap {iso0n_1 0.1 iso1p_1 0.1}]]
+  set v [file join $::dt::tmp wl.v]
+  ::icary::writefile $v [::icary::domain::wrapper m_domain m $::dt::ports $i]
+  set bb [join [lmap c {hvthdr_16 iso0n_1 iso1p_1 bufkapwr_2 bufkapwr_4 bufkapwr_8} {
+    string cat "(* blackbox *) module ${::dt::lib}__$c ([expr {[string match hv* $c] ? {input SLEEP} : [string match iso0* $c] ? {input A, input SLEEP_B, output X} : [string match iso1* $c] ? {input A, input SLEEP, output X} : {input A, output X}}]); endmodule"
+  }] \n]
+  ::icary::writefile [file join $::dt::tmp bbl.v] "$bb\nmodule m (input \[3:0\] a, input b, output \[3:0\] y, output z); assign y = a; assign z = b; endmodule\n"
+  exec yosys -q -p "read_verilog [file join $::dt::tmp bbl.v] $v; hierarchy -check -top m_domain; check -assert" 2>@1
+  set w [::icary::readfile $v]
+  set k [::icary::domain::keepsdc $::dt::ports $i]
+  set sdc [::icary::domain::loadsdc {z 0.5 {y[1]} 0.2}]
+  list [regexp {wire i_z;} $w] [regexp {bufkapwr_8 u_aon_out_z \(\.A\(i_z\), \.X\(z\)\);} $w] [regexp {wire z;} $w] \
+       [regexp {get_nets \{i_z\}} $k] [regexp {get_nets \{z\}} $k] \
+       $sdc [::icary::domain::loadsdc {}]
+} -result {1 1 0 1 1 {# the output loads LOAD gives (make domain)
+set_load 0.5 [get_ports {z}]
+set_load 0.2 [get_ports {y[1]}]
+} {}}
+
 # ------------------------------------------------------------------ parameters
 test domain-6.1 {params: PERIOD and UTIL just outside the spec's range refused, at the edge accepted, empty = the spec's default} -body {
   set d [dict get $::dt::S domain]
@@ -406,8 +464,11 @@ test domain-7.7 {bad input: no TOP, or a PERIOD outside the spec's range} -body 
 
 # ------------------------------------------------------------------ the designs make test routes
 set ::dt::designs {Circuit432 addcmp32 gcd retacc}
-set ::dt::made [expr {![catch {::t::need {*}[lmap d $::dt::designs {string cat reports/domain- $d .txt}] \
-    {*}[lmap d $::dt::designs {string cat build/domain/ $d /summary.txt}]} ::dt::why]}]
+# (the reports alone: each is made through its design's gate, whose chain
+# runs in a make of its own; asking this make for a summary too would run
+# a second chain on the same files at once; ORFS's synthesis log was moved
+# away under the other twice, "mv: cannot stat 1_synth.tmp.log")
+set ::dt::made [expr {![catch {::t::need {*}[lmap d $::dt::designs {string cat reports/domain- $d .txt}]} ::dt::why]}]
 if {!$::dt::made} { puts "domain.test: making the domains failed: $::dt::why" }
 testConstraint made $::dt::made
 # a summary's "key value" lines (::icary::kvread), the last value of a key
@@ -469,6 +530,18 @@ test domain-8.6 {retacc with MONITOR=banks: both banks routed, their canaries an
        [regexp -line "^\\s+${::dt::lib}__tiehi_1\\s+1\\s" $t] [regexp -line "^\\s+${::dt::lib}__tielo_1\\s+1\\s" $t] \
        [expr {[lindex [dict get $r isolation_cells] 0] >= 18}]
 } -result {banks 2 2 2 1 1 1 1}
+
+test domain-8.7 {retacc with LOAD (issue 23): nz (0.3 pF) and parity (0.6 pF) each behind an always-on buffer, bufkapwr_4 and bufkapwr_8 routed; the SDC's loads after block/constraint.sdc's and in the routed SDC; STA with no slew or capacitance violation} -constraints made -body {
+  set r [sum retacc]
+  set sdc [::icary::readfile [file join $::dt::D retacc constraint.sdc]]
+  set fin [::icary::readfile [file join $::dt::D retacc orfs results sky130hs retacc_domain base 6_final.sdc]]
+  set t [::icary::readfile [file join $::t::root reports domain-retacc.txt]]
+  list [dict get $r output_buffers] \
+       [expr {[string first {set_load 0.6 [get_ports {parity}]} $sdc] > [string first {set_load 0.005 [all_outputs]} $sdc]}] \
+       [regexp {set_load -pin_load 0.6000 \[get_ports \{parity\}\]} $fin] [regexp {set_load -pin_load 0.3000 \[get_ports \{nz\}\]} $fin] \
+       [regexp -line "^\\s+${::dt::lib}__bufkapwr_4\\s+1\\s" $t] [regexp -line "^\\s+${::dt::lib}__bufkapwr_8\\s+1\\s" $t] \
+       [dict get $r sta_limit_violations]
+} -result {{parity=bufkapwr_8 nz=bufkapwr_4} 1 1 1 1 1 {slew 0 cap 0 fanout 0}}
 
 # ------------------------------------------------------------------ the summary and gate refuse what they cannot read
 proc ::dt::gate {text} {

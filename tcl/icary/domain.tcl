@@ -60,6 +60,7 @@ proc ::icary::domain::params {given} {
       RETENTION [dict create type enum values [dict keys $flopmap] default default desc "the retention flip-flops"] \
       MONITOR {type enum values {none banks} default none desc "the domain's retention monitor: none, or the canary banks"} \
       RESET   {type list default {} desc "the reset port the gate-level simulation drives, where the design has several"} \
+      LOAD    {type list default {} desc "output loads, pF: a number for every output, port=pF or bit=pF for one"} \
       UTIL    [dict create type double default [dict get $d util] min [dict get $d util_min] max [dict get $d util_max] desc "core utilisation, %"]] $given]
   if {[llength [dict get $p CLOCK]] > 1} {
     ::icary::fail {DOMAIN CLOCK} "make domain: CLOCK=\"[dict get $p CLOCK]\" names more than one port; give the one clock port"
@@ -73,6 +74,48 @@ proc ::icary::domain::params {given} {
     }
   }
   return $p
+}
+
+# outloads --  LOAD (make domain): each output bit's load in pF.  Items: a
+# number (every output not named), <port>=<pF> (every bit of an output
+# port), <bit>=<pF> (one bit, as y[2]); the rest take def (the spec's
+# block load).  A load outside 0..load_max (spec/signoff.tcl domain), a
+# name that is no output port or bit, a bit given twice, a second bare
+# number: errors naming the item and the range.
+#   text  LOAD; ports {{dir name msb lsb} ...}; def pF; max pF
+# Result: {bit pF ...} for every output bit, msb first, ports in order
+proc ::icary::domain::outloads {text ports def max} {
+  set outs {}
+  set byport [dict create]
+  foreach q $ports {
+    if {[lindex $q 0] ne "output"} continue
+    dict set byport [lindex $q 1] [bits $q]
+    lappend outs {*}[bits $q]
+  }
+  set all ""
+  set given [dict create]
+  foreach item $text {
+    if {[regexp {^([^=]+)=(.*)$} $item -> n v]} {
+      if {[dict exists $byport $n]} { set bb [dict get $byport $n] } elseif {$n in $outs} { set bb [list $n] } else {
+        ::icary::fail [list DOMAIN LOAD $n] "make domain: LOAD names $n, which is no output port or bit of the design (its outputs: [join [dict keys $byport] { }])"
+      }
+    } else {
+      if {$all ne ""} { ::icary::fail {DOMAIN LOAD} "make domain: LOAD gives two loads for every output ($all and $item); give one number, and <port>=<pF> for the others" }
+      set n *; set v $item; set bb {}
+    }
+    if {![string is double -strict $v] || $v < 0 || $v > $max} {
+      ::icary::fail [list DOMAIN LOAD $n] "make domain: LOAD $item: the load must be a number of pF from 0 to $max (spec/signoff.tcl domain load_max)"
+    }
+    if {$n eq "*"} { set all $v; continue }
+    foreach b $bb {
+      if {[dict exists $given $b]} { ::icary::fail [list DOMAIN LOAD $b] "make domain: LOAD gives output $b twice ($item)" }
+      dict set given $b $v
+    }
+  }
+  if {$all eq ""} { set all $def }
+  set out {}
+  foreach b $outs { lappend out $b [expr {[dict exists $given $b] ? [dict get $given $b] : $all}] }
+  return $out
 }
 
 # ports --  the top module's ports from yosys `portlist` ("input [31:0] a").
@@ -456,6 +499,12 @@ proc ::icary::domain::libcell {text cell} {
 #   headers the header cells (::icary::domain::headers cells)
 #   caps    {cell {pin cap}} pin capacitances (pF) of our cells
 #   bufs, fanout, wire  as ::icary::domain::tree
+#   outload {bit pF ...} (::icary::domain::outloads); clampcap {cell pF}:
+#           the load each clamp may drive within the SDC.  An output whose
+#           load and wire pass its clamp's gets an always-on buffer after
+#           the clamp (u_aon_out_<bit>, the smallest that drives it; the
+#           clamp then drives net i_<bit>): the isolated output stays driven
+#           from KAPWR in standby.  A bit not in outload is not buffered.
 proc ::icary::domain::instances {p} {
   variable lib
   variable treeparams
@@ -464,6 +513,8 @@ proc ::icary::domain::instances {p} {
     clamp1  {type list default {} desc "output bits clamped to 1"}
     headers {type list required 1 desc "header cells"}
     caps    {type list required 1 desc "cell -> pin -> cap"}
+    outload {type list default {} desc "output bit -> load pF"}
+    clampcap {type list default {} desc "clamp cell -> load limit pF"}
   } $treeparams] $p]
   dict with p {}
   set outs {}
@@ -493,6 +544,17 @@ proc ::icary::domain::instances {p} {
       dict set inst $n [dict create cell ${lib}__iso0n_1 pins [list A d_[_id $b] X $b]]
       lappend i0 [list $n SLEEP_B [dict get $caps iso0n_1 SLEEP_B]]
     }
+    if {![dict exists $outload $b]} continue
+    set L [dict get $outload $b]
+    set cl [string range [dict get $inst $n cell] [string length ${lib}__] end]
+    if {![dict exists $clampcap $cl]} { ::icary::fail [list DOMAIN CLAMPCAP $cl] "domain: no load limit of the clamp $cl (output $b)" }
+    if {$L + $wire <= [dict get $clampcap $cl]} continue
+    set bc [_fits [list [list PORT $b $L]] $bufs $fanout $wire]
+    if {$bc eq ""} {
+      ::icary::fail [list DOMAIN LOAD $b] "make domain: no always-on buffer drives output $b's load of $L pF (LOAD) with [expr {$wire * 1000}] fF of wire; the largest drives [dict get [lindex $bufs end] maxcap] pF"
+    }
+    dict set inst $n pins X i_[_id $b]
+    dict set inst u_aon_out_[_id $b] [dict create cell ${lib}__$bc pins [list A i_[_id $b] X $b]]
   }
   foreach {base ib port loads} [list sleep_hdr u_aon_hdr sleep $hl sleep_iso u_aon_iso1 sleep $i1 sleepb_iso u_aon_iso0 sleep_b $i0] {
     foreach t [tree [dict create base $base inst $ib port $port loads $loads bufs $bufs fanout $fanout wire $wire]] {
@@ -518,7 +580,8 @@ proc ::icary::domain::wrapper {name top ports inst {retnets {}} {extra {}}} {
   lappend L "// $name -- $top in a header-gated domain (make domain, scripts/domain.tcl)."
   lappend L "// Generated; the design's outputs go through our clamps (u_iso*), the"
   lappend L "// headers (u_hdr_*) switch the virtual VPWR from KAPWR, always-on buffers"
-  lappend L "// (u_aon_*) drive the control nets from the ports sleep (1 = off) and sleep_b."
+  lappend L "// (u_aon_*) drive the control nets from the ports sleep (1 = off) and sleep_b,"
+  lappend L "// and an output whose load its clamp cannot drive (u_aon_out_*)."
   lappend L "module $name ("
   set decl {}
   foreach q $ports {
@@ -543,9 +606,15 @@ proc ::icary::domain::wrapper {name top ports inst {retnets {}} {extra {}}} {
   dict for {n d} $inst {
     if {[string match u_tie_* $n]} { lappend wires {*}[lmap {p net} [dict get $d pins] { set net }] }
   }
+  # the control nets, and a clamp's output where a buffer drives the port
+  set outbits {}
+  foreach q [concat $ports $extra] { if {[lindex $q 0] eq "output"} { lappend outbits {*}[bits $q] } }
   set nets {}
   dict for {n d} $inst {
-    if {[string match u_aon_* $n]} { lappend nets [dict get $d pins X] }
+    if {[string match u_aon_* $n] || [string match u_iso* $n]} {
+      set x [dict get $d pins X]
+      if {$x ni $outbits} { lappend nets $x }
+    }
   }
   foreach w [concat $wires [lsort -unique $nets]] { lappend L "  wire $w;" }
   set conn {}
@@ -631,6 +700,15 @@ proc ::icary::domain::keepsdc {ports inst {ret 0}} {
   }
   set L [list "# nets kept whole (scripts/domain.tcl, ::icary::domain::keepsdc)"]
   foreach n [lsort -dictionary -unique $nets] { lappend L "set_dont_touch \[get_nets {$n}\]" }
+  return [join $L \n]\n
+}
+
+# loadsdc --  the SDC lines of the output loads LOAD gives ({bit pF ...}),
+# read after block/constraint.sdc's set_load on every output
+proc ::icary::domain::loadsdc {loads} {
+  if {![llength $loads]} { return "" }
+  set L [list "# the output loads LOAD gives (make domain)"]
+  foreach {b c} $loads { lappend L "set_load $c \[get_ports {$b}\]" }
   return [join $L \n]\n
 }
 

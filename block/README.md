@@ -3,13 +3,14 @@
 ```
 make domain VERILOG="<files>" TOP=<module> [PERIOD=<ns>] [CLAMP1="<outputs clamped to 1>"] [UTIL=<percent>]
             [CLOCK=<port>] [RETENTION=default|lfb] [MONITOR=none|banks] [RESET=<port>]
+            [LOAD="<pF> | <output>=<pF> ..."]
 ```
 
 takes any synthesizable Verilog design (combinational, or with D
 flip-flops, which become our retention flip-flops) through ORFS
 (sky130hs) into a power domain whose VPWR rails are *virtual*: our hvt
-headers switch them from the always-on supply KAPWR. Nothing is edited by
-hand per design. `make test` runs two designs through it
+headers switch them from the always-on supply KAPWR. No file is edited
+per design. `make test` runs four designs through it
 (`DOMAIN_DESIGNS` in `mk/domain.mk`):
 
 | design | file | settings | committed report |
@@ -17,7 +18,7 @@ hand per design. `make test` runs two designs through it
 | ISCAS-85 c432 (`Circuit432`), the block | `tests/fixtures/iscas85/c432.v` | `CLAMP1="out430 out431 out432"` | `reports/domain-Circuit432.txt`, `reports/block.txt`, `reports/block-standby.txt` |
 | 32-bit adder, subtractor and comparator (`addcmp32`), ours | `tests/cases/domain/addcmp32.v` | `PERIOD=8 CLAMP1="gt"` | `reports/domain-addcmp32.txt` |
 | ORFS's gcd, 35 flip-flops (issue 22) | `$FLOW_HOME/designs/src/gcd/gcd.v`, used where it lies | `CLOCK=clk PERIOD=5.0`; beside ORFS's own gcd run | `reports/domain-gcd.txt` |
-| 8-bit accumulator with asynchronous-reset and plain registers (`retacc`), ours (issue 23) | `tests/cases/domain/retacc.v` | `CLOCK=clk PERIOD=5.0 RETENTION=lfb CLAMP1=nz UTIL=30 MONITOR=banks`: srdfrtp_1 x8, srlfdfxtp_1 x8, iso1p_1, both canary banks, tiehi_1, tielo_1 | `reports/domain-retacc.txt` |
+| 8-bit accumulator with asynchronous-reset and plain registers (`retacc`), ours (issue 23) | `tests/cases/domain/retacc.v` | `CLOCK=clk PERIOD=5.0 RETENTION=lfb CLAMP1=nz UTIL=30 MONITOR=banks LOAD="nz=0.3 parity=0.6"`: srdfrtp_1 x8, srlfdfxtp_1 x8, iso1p_1, both canary banks, tiehi_1, tielo_1, bufkapwr_4 and bufkapwr_8 on the two loaded outputs | `reports/domain-retacc.txt` |
 
 Which routed block uses each library cell and bank is `reports/coverage.txt`
 (`make coverage`, below).
@@ -58,10 +59,23 @@ An ORFS user can run the same steps one at a time for their own design.
      gives the current, the target drop, the pfet width needed and placed.
    - *Clamps.* Every output bit goes through an `iso0n_1` (X = A & SLEEP_B,
      clamp to 0) or, if named in `CLAMP1`, an `iso1p_1` (X = A | SLEEP).
+   - *Output loads.* Each output drives the spec's block load (5 fF) unless
+     `LOAD` says otherwise: a number for every output, `<port>=<pF>` for
+     every bit of a port, `<bit>=<pF>` for one (`LOAD="0.05 q=0.3
+     y[2]=0.6"`), 0 to 0.7 pF (`spec/signoff.tcl` domain load_max). Where
+     the load and 4 fF of wire pass what the clamp drives within the SDC's
+     max_transition (its `clamp_load_limits_pF` in `summary.txt`, about
+     0.10 pF), the smallest always-on buffer that drives it goes after the
+     clamp (`u_aon_out_<bit>`, on KAPWR: the output stays driven in
+     standby); `output_buffers` lists them, and the loads go into the SDC
+     (`set_load`) that ORFS and STA read.
    - *Always-on buffers.* Three control nets: `sleep` -> the headers' SLEEP,
      `sleep` -> the clamps to 1, `sleep_b` -> the clamps to 0. Each is driven
-     by the smallest `bufkapwr` whose Liberty max_capacitance holds its
-     loads' pin capacitance plus 4 fF of wire a load, at most 16 loads (the
+     by the smallest `bufkapwr` whose load limit holds its loads' pin
+     capacitance plus 4 fF of wire a load (the limit: its Liberty
+     max_capacitance, or less where its output transition would pass the
+     SDC's max_transition at an STA corner; `buffer_load_limits_pF` in
+     `summary.txt`), at most 16 loads (the
      SDC's max_fanout); past that, the loads split into groups with a buffer
      each, driven by a buffer above them (a tree).
    - *Wrapper.* `wrap.v`: module `<TOP>_domain`, the design as `u_dom`, the
@@ -228,7 +242,7 @@ make domain VERILOG="$FLOW_HOME/designs/src/gcd/gcd.v" TOP=gcd CLOCK=clk PERIOD=
 ## The canary banks as the domain's retention monitor (issue 23)
 
 ```
-make domain VERILOG=tests/cases/domain/retacc.v TOP=retacc CLOCK=clk PERIOD=5.0 RETENTION=lfb CLAMP1=nz UTIL=30 MONITOR=banks
+make domain VERILOG=tests/cases/domain/retacc.v TOP=retacc CLOCK=clk PERIOD=5.0 RETENTION=lfb CLAMP1=nz UTIL=30 MONITOR=banks LOAD="nz=0.3 parity=0.6"
 ```
 
 `MONITOR=banks` puts both nine-step canary banks (`bank/banks.tcl`:
