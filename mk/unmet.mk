@@ -14,8 +14,8 @@ unmet: checks
 release: unmet
 	$(TCLSH) scripts/unmet.tcl release "$(VERSION)" reports/unmet.txt $(abspath $(B))/release
 
-# the CI run measured on a clean clone on two cores (about 40 minutes; run
-# by hand before a landing, not by make test) -> reports/ci-times.txt,
+# the CI run measured on a clean clone on two cores (about 31 minutes; run
+# before a landing, outside make test) -> reports/ci-times.txt,
 # whose clean_clone_s the spec's ci_goal / ci_limit figures read
 CI_CPUS ?= 0,1
 .PHONY: ci-record
