@@ -103,31 +103,24 @@ proc ::icary::tools::models {section {netlists {}}} {
   if {!$found} {
     ::icary::fail [list TOOLS MODELS $section] "$who: no section \"$section\" in $src; allowed: [join $secs {, }]"
   }
-  # a netlist with the kit's diodes (a routed domain's antenna diodes):
-  # the section's diode models too
-  set diodes 0
-  foreach n $netlists {
-    if {[file isfile $n] && [regexp {\ysky130_fd_pr__diode_} [::icary::readfile $n]]} { set diodes 1 }
-  }
-  if {$diodes} {
-    append t ".include \"[file join $dir continuous models_diodes.spice]\"\n"
-    append name_extra _diodes
-  }
-  # a netlist with the kit's resistors (the poly resistor of the kit's
-  # tie cell conb_1, kept by a routed domain's extraction): the section's
-  # resistor models too (their parameters are the section's
-  # parameters_res_* above)
-  set res 0
-  foreach n $netlists {
-    if {[file isfile $n] && [regexp {\ysky130_fd_pr__res_} [::icary::readfile $n]]} { set res 1 }
-  }
-  if {$res} {
-    append t ".include \"[file join $dir continuous models_resistors.spice]\"\n"
-    append name_extra _res
+  # a netlist with the kit's diodes (a routed domain's antenna diodes) or
+  # resistors (the poly resistor of the kit's tie cell conb_1, kept by a
+  # routed domain's extraction): the section's models of that kind too
+  # (the resistors' parameters are the section's parameters_res_* above)
+  set name_extra ""
+  foreach {dev models tag} {diode models_diodes _diodes res models_resistors _res} {
+    set has 0
+    foreach n $netlists {
+      if {[file isfile $n] && [regexp "\\ysky130_fd_pr__${dev}_" [::icary::readfile $n]]} { set has 1; break }
+    }
+    if {$has} {
+      append t ".include \"[file join $dir continuous $models.spice]\"\n"
+      append name_extra $tag
+    }
   }
   set name sky130_fet_$section
   if {$fet ne ""} { append name _[lindex [split $fet _] end] }
-  if {[info exists name_extra]} { append name $name_extra }
+  append name $name_extra
   set out [file join $::icary::root build models $name.spice]
   if {![file isfile $out] || [::icary::readfile $out] ne $t} { ::icary::writefile $out $t }
   return $out
