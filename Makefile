@@ -163,7 +163,8 @@ $(R)/minedges/%.txt: $(B)/gds/%.gds $(CHECK_SRC)
 # every damaged copy, the check that caught it and its message (committed)
 reports/mutants.txt: $(MUT_RPT) $(filter $(R)/sim/mut_%,$(SIM_MUT_RPT)) $(LEF_RPT) $(XOR_RPT) \
     $(R)/char/libcheck.txt $(R)/char/resim.txt $(R)/char/bisectcheck.txt $(R)/pex/$(LIB)__srdfxtp_1.txt reports/kit-calibration.txt domain-gate-$(BLK) domain-gate-gcd $(RET_MUT_RPT) $(LOOP_RPT) \
-    $(ABR)/fault-nsdm.txt $(ABR)/fault-kitlist.txt domain-gate-retacc $(R)/coverage/fault-drop.txt scripts/mutants_report.tcl
+    $(ABR)/fault-nsdm.txt $(ABR)/fault-kitlist.txt domain-gate-retacc $(R)/coverage/fault-drop.txt \
+    $(R)/char/maxcap-fault.txt scripts/mutants_report.tcl
 	$(TCLSH) scripts/mutants_report.tcl $(abspath $(R)) $(abspath $(BLK_DIR)) $(abspath $(DOM))/gcd $(abspath $(DOM))/retacc $@
 
 # the tap fit of every cell (committed)

@@ -21,8 +21,9 @@
    least that all nine canaries capture with: the largest of their own figures, to one step).  As in the
    library, each search first runs the two points its bisection ends on for the committed file's answer
    and skips its loop when they pass and fail; the answer is the bisection's either way.
-   Nothing is bounded rather than simulated: max_transition (1.5 ns) and max_capacitance (0.15 pF) are
-   the tables' last simulated points; nothing is claimed beyond them.  Not given: internal power, leakage and minimum pulse widths (not
+   Nothing is bounded rather than simulated: max_transition (1.5 ns) is the tables' last simulated slew, and each Q's
+   max_capacitance the load where its transition reaches it (linear between the two simulated loads, the last 0.15 pF at most).
+   Nothing is claimed beyond them.  Not given: internal power, leakage and minimum pulse widths (not
    characterised; the library's sky130_icary_sc_hsr__srdfxtp_1 has them for one flip-flop). */
 library ("sky130_icary_sc_hsr__canarybank0__ss_n40C_1v60") {
   technology (cmos);
@@ -158,7 +159,7 @@ library ("sky130_icary_sc_hsr__canarybank0__ss_n40C_1v60") {
       direction : output;
       function : "(IQ)";
       power_down_function : "(!VPWR+VGND)";
-      max_capacitance : 0.15;
+      max_capacitance : 0.0837702;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -195,7 +196,7 @@ library ("sky130_icary_sc_hsr__canarybank0__ss_n40C_1v60") {
       direction : output;
       function : "(IQ)";
       power_down_function : "(!VPWR+VGND)";
-      max_capacitance : 0.15;
+      max_capacitance : 0.0823301;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -232,7 +233,7 @@ library ("sky130_icary_sc_hsr__canarybank0__ss_n40C_1v60") {
       direction : output;
       function : "(IQ)";
       power_down_function : "(!VPWR+VGND)";
-      max_capacitance : 0.15;
+      max_capacitance : 0.0870575;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -269,7 +270,7 @@ library ("sky130_icary_sc_hsr__canarybank0__ss_n40C_1v60") {
       direction : output;
       function : "(IQ)";
       power_down_function : "(!VPWR+VGND)";
-      max_capacitance : 0.15;
+      max_capacitance : 0.0871296;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -306,7 +307,7 @@ library ("sky130_icary_sc_hsr__canarybank0__ss_n40C_1v60") {
       direction : output;
       function : "(IQ)";
       power_down_function : "(!VPWR+VGND)";
-      max_capacitance : 0.15;
+      max_capacitance : 0.0871423;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -343,7 +344,7 @@ library ("sky130_icary_sc_hsr__canarybank0__ss_n40C_1v60") {
       direction : output;
       function : "(IQ)";
       power_down_function : "(!VPWR+VGND)";
-      max_capacitance : 0.15;
+      max_capacitance : 0.0871075;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -380,7 +381,7 @@ library ("sky130_icary_sc_hsr__canarybank0__ss_n40C_1v60") {
       direction : output;
       function : "(IQ)";
       power_down_function : "(!VPWR+VGND)";
-      max_capacitance : 0.15;
+      max_capacitance : 0.0787298;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -417,7 +418,7 @@ library ("sky130_icary_sc_hsr__canarybank0__ss_n40C_1v60") {
       direction : output;
       function : "(IQ)";
       power_down_function : "(!VPWR+VGND)";
-      max_capacitance : 0.15;
+      max_capacitance : 0.0845209;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -454,7 +455,7 @@ library ("sky130_icary_sc_hsr__canarybank0__ss_n40C_1v60") {
       direction : output;
       function : "(IQ)";
       power_down_function : "(!VPWR+VGND)";
-      max_capacitance : 0.15;
+      max_capacitance : 0.0871245;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {

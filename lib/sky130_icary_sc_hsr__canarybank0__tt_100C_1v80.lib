@@ -21,8 +21,9 @@
    least that all nine canaries capture with: the largest of their own figures, to one step).  As in the
    library, each search first runs the two points its bisection ends on for the committed file's answer
    and skips its loop when they pass and fail; the answer is the bisection's either way.
-   Nothing is bounded rather than simulated: max_transition (1.5 ns) and max_capacitance (0.15 pF) are
-   the tables' last simulated points; nothing is claimed beyond them.  Not given: internal power, leakage and minimum pulse widths (not
+   Nothing is bounded rather than simulated: max_transition (1.5 ns) is the tables' last simulated slew, and each Q's
+   max_capacitance the load where its transition reaches it (linear between the two simulated loads, the last 0.15 pF at most).
+   Nothing is claimed beyond them.  Not given: internal power, leakage and minimum pulse widths (not
    characterised; the library's sky130_icary_sc_hsr__srdfxtp_1 has them for one flip-flop). */
 library ("sky130_icary_sc_hsr__canarybank0__tt_100C_1v80") {
   technology (cmos);

@@ -16,7 +16,7 @@
 CB            := $(B)/char
 CHAR_CORNERS  := $(shell sed -n 's/^ *\([A-Za-z0-9_]*\) {section .*/\1/p' char/config.tcl)
 CHAR_SRC      := scripts/char.tcl tcl/icary/char.tcl char/config.tcl cells/cells.tcl \
-                 $(wildcard cells/*/definition.tcl) tcl/icary/tools.tcl tcl/icary/gds.tcl
+                 $(wildcard cells/*/definition.tcl) tcl/icary/tools.tcl tcl/icary/gds.tcl tcl/icary/libtable.tcl
 # cells with timing arcs: those of a family whose definition says class logic
 # or class seq (the flip-flops: CLK->Q re-simulated)
 CHAR_LOGIC_FAMS := $(notdir $(patsubst %/,%,$(dir $(shell grep -l -E '^ *class (logic|seq)' cells/*/definition.tcl))))
@@ -96,6 +96,20 @@ $(R)/char/libcheck.txt: $(foreach k,$(CHAR_CI_FULL),$(CB)/$(LIB)__$(k).lib) $(CH
 	$(TCLSH) scripts/char.tcl libcheck $(abspath $@) \
 	  $(foreach k,$(CHAR_CI_FULL),$(k):$(abspath lib/$(LIB)__$(k).lib):$(abspath $(CB)/$(LIB)__$(k).lib)) \
 	  $(foreach k,$(CHAR_CI_OTHER),$(k):$(abspath lib/$(LIB)__$(k).lib):sample=$(subst $() ,$(comma),$(foreach c,$(CHAR_CI_SAMPLE),$(abspath $(CB)/$(c).$(k).lib))))
+
+# every output's max_capacitance where its transition reaches the file's
+# max_transition (issue 47), in every committed Liberty of ours and of the
+# banks -> reports/lib-maxcap.txt (a gate); the damaged copy of the tt
+# library (tests/cases/mutants-lib/maxcap-lastload.tcl: bufkapwr_2's X at
+# its tables' last load) must fail
+LIBMAXCAP_LIBS = $(CHAR_COMMITTED) $(foreach b,$(BANKS),$(foreach k,$(CHAR_CORNERS),lib/$(b)__$(k).lib))
+reports/lib-maxcap.txt: $(LIBMAXCAP_LIBS) scripts/libmaxcap.tcl tcl/icary/libtable.tcl
+	$(TCLSH) scripts/libmaxcap.tcl -expect pass $@ $(LIBMAXCAP_LIBS)
+$(R)/char/maxcap-fault.txt: lib/$(LIB)__tt_025C_1v80.lib tests/cases/mutants-lib/maxcap-lastload.tcl tests/lib/patch.tcl scripts/libmaxcap.tcl tcl/icary/libtable.tcl
+	mkdir -p $(dir $@)
+	$(TCLSH) tests/lib/patch.tcl tests/cases/mutants-lib/maxcap-lastload.tcl $< $(R)/char/maxcap-fault.lib
+	$(TCLSH) scripts/libmaxcap.tcl -expect fail $@ $(R)/char/maxcap-fault.lib
+CHECK_TARGETS += reports/lib-maxcap.txt $(R)/char/maxcap-fault.txt
 
 # OpenSTA uses our sequential arcs: two flip-flops and a kit hs inverter
 # timed with the committed tt library (+ damaged copies)

@@ -318,7 +318,7 @@ proc ::dom::size {outdir synthv} {
     set lim [dict get $pd X maxcap]
     dict for {k text} $stalibs {
       if {[catch {::icary::domain::libtrans $text ${lib}__$c X} tab]} { die [regsub {^domain: } $tab {}] }
-      set lim [expr {min($lim, [::icary::domain::loadlimit $tab $maxtr $maxtr])}]
+      set lim [expr {min($lim, [::icary::libtable::loadlimit $tab $maxtr $maxtr])}]
     }
     if {$lim <= 0} { die "size: $c drives no load within the SDC's max_transition $maxtr ns" }
     dict set bufs $c [dict create in [dict get $pd A cap] maxcap $lim]
@@ -334,7 +334,7 @@ proc ::dom::size {outdir synthv} {
     set lim [dict get $pd X maxcap]
     dict for {k text} $stalibs {
       if {[catch {::icary::domain::libtrans $text ${lib}__$c X} tab]} { die [regsub {^domain: } $tab {}] }
-      set lim [expr {min($lim, [::icary::domain::loadlimit $tab $maxtr $maxtr])}]
+      set lim [expr {min($lim, [::icary::libtable::loadlimit $tab $maxtr $maxtr])}]
     }
     dict set clampcap $c $lim
     lappend climits "$c=[format %.4f $lim]"

@@ -56,6 +56,7 @@ set rows [list \
   "gcd: SLEEP_B of a flop on the virtual VPWR" $GD/mut-lvs-retvpwr.txt "netgen LVS" {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \
   "bank thermometer output Q5 left unconnected" $MD/mut-lvs-bankopen.txt    "netgen LVS"  {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \
   "a library cell removed from every block (designs' list)" $R/coverage/fault-drop.txt "coverage check" {\nverdict fail} {\n(unused_cells [^\n]+)} \
+  "bufkapwr_2 X max_capacitance at its last load" $R/char/maxcap-fault.txt "max_capacitance check" {\nverdict fail} {\n(failed [^\n]+)} \
   "bufkapwr_2: nsdm band ends 0.005 um short" $R/abutment/fault-nsdm.txt      "abutment check" {\ncaught 1} {\n(damaged [^\n]+)} \
   "kit cell missing from the abutment check's list" $R/abutment/fault-kitlist.txt "abutment check" {\ncaught 1} {\n(not checked [^\n]+)} \
 ]

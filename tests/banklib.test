@@ -55,7 +55,10 @@ namespace eval ::t::bl {
       set b 0
       foreach tab {cell_rise cell_fall rise_transition fall_transition} {
         incr b
-        dict set tabs $tab [list [list $b.${k}1 $b.${k}2] [list $b.${k}3 $b.${k}4]]
+        # (the transitions within max_transition, 1.5 ns, at every point:
+        # max_capacitance is then the last load)
+        if {$b > 2} { set w 0.$b } else { set w $b. }
+        dict set tabs $tab [list [list $w${k}1 $w${k}2] [list $w${k}3 $w${k}4]]
       }
       lappend arcs [dict create from CLK to Q$k sense non_unate type rising_edge index_1 {0.01 1.5} index_2 {0.0005 0.15} tables $tabs]
     }
@@ -249,7 +252,7 @@ test banklib-3.2 {the writer on made-up inputs: the library named after the bank
       [::icary::char::attr [lindex [::icary::char::groups $cg pin CLK] 0] capacitance] [lindex $q9 2] [lindex $q2 2] $cons \
       [llength [lmap p [::icary::char::groups $cg pin Q*] {expr {[::icary::char::attr $p function] eq "(IQ)" ? 1 : [continue]}}]] \
       [regexp {(^|[\s(])/[A-Za-z]} $t]
-} -result {sky130_icary_sc_hsr__canarybank1__ss_100C_1v60 1.6 100 1 34.965 sky130_icary_sc_hsr__canarybank1 true {{KAPWR backup_power} {VPWR primary_power} {VGND primary_ground}} D {1 1 1} 0.061 {{1.91 1.92} {1.93 1.94}} {{4.21 4.22} {4.23 4.24}} {{setup_rising -0.0625 0.0375} {hold_rising 0.1 0.025}} 9 0}
+} -result {sky130_icary_sc_hsr__canarybank1__ss_100C_1v60 1.6 100 1 34.965 sky130_icary_sc_hsr__canarybank1 true {{KAPWR backup_power} {VPWR primary_power} {VGND primary_ground}} D {1 1 1} 0.061 {{1.91 1.92} {1.93 1.94}} {{0.421 0.422} {0.423 0.424}} {{setup_rising -0.0625 0.0375} {hold_rising 0.1 0.025}} 9 0}
 
 test banklib-3.3 {the writer's made-up file is read by OpenSTA (one cell, report_lib_cell) and yosys without an error or a warning; a file OpenSTA refuses is reported, a missing sta is an error} -body {
   set b [lindex $::t::bl::banks 1]

@@ -155,13 +155,13 @@ test domain-4.5 {loadlimit: the worse of rise and fall (either order), interpola
   set a {index_1 {0.01 1.0} index_2 {0.0 0.1 0.2} rise {{0.1 0.5 0.9} {0.1 0.5 0.9}} fall {{0.05 0.3 0.6} {0.05 0.3 0.6}}}
   set b [dict merge $a [list rise [dict get $a fall] fall [dict get $a rise]]]
   set s {index_1 {0.0 1.0} index_2 {0.0 0.1 0.2} rise {{0.1 0.5 0.9} {0.3 0.7 1.1}} fall {{0 0 0} {0 0 0}}}
-  list [format %.4f [::icary::domain::loadlimit $a 0.5 0.7]] [format %.4f [::icary::domain::loadlimit $b 0.5 0.7]] \
-       [format %.4f [::icary::domain::loadlimit $s 0.5 0.8]] [format %.4f [::icary::domain::loadlimit $s 0.0 0.8]] \
-       [::icary::domain::loadlimit $a 0.5 0.09] [::icary::domain::loadlimit $a 0.5 0.95]
+  list [format %.4f [::icary::libtable::loadlimit $a 0.5 0.7]] [format %.4f [::icary::libtable::loadlimit $b 0.5 0.7]] \
+       [format %.4f [::icary::libtable::loadlimit $s 0.5 0.8]] [format %.4f [::icary::libtable::loadlimit $s 0.0 0.8]] \
+       [::icary::libtable::loadlimit $a 0.5 0.09] [::icary::libtable::loadlimit $a 0.5 0.95]
 } -result {0.1500 0.1500 0.1500 0.1750 0.0 0.2}
 test domain-4.6 {libtrans: an output's transition tables from the committed Liberty (5 x 5); a pin the cell lacks is an error naming it; the buffers' limits at the SDC's 1.0 ns grow with the drive} -body {
   set tb [::icary::domain::libtrans $::dt::lt ${::dt::lib}__bufkapwr_2 X]
-  set lims [lmap c {bufkapwr_2 bufkapwr_4 bufkapwr_8} { ::icary::domain::loadlimit [::icary::domain::libtrans $::dt::lt ${::dt::lib}__$c X] 1.0 1.0 }]
+  set lims [lmap c {bufkapwr_2 bufkapwr_4 bufkapwr_8} { ::icary::libtable::loadlimit [::icary::domain::libtrans $::dt::lt ${::dt::lib}__$c X] 1.0 1.0 }]
   list [llength [dict get $tb index_1]] [llength [dict get $tb rise]] [llength [lindex [dict get $tb fall] 0]] \
        [lindex [err { ::icary::domain::libtrans $::dt::lt ${::dt::lib}__bufkapwr_2 Y }] 1] \
        [expr {[lindex $lims 0] < [lindex $lims 1] && [lindex $lims 1] < [lindex $lims 2]}] \
@@ -170,7 +170,7 @@ test domain-4.6 {libtrans: an output's transition tables from the committed Libe
 test domain-4.7 {tree with the load limits: twelve hvthdr_16 gates (the hidden design of issue 47) need a bufkapwr_4; loads just under bufkapwr_2's limit keep it, just over take bufkapwr_4} -body {
   set lb [dict create]
   foreach c {bufkapwr_2 bufkapwr_4 bufkapwr_8} {
-    dict set lb $c [dict create in [dict get $::dt::bufs $c in] maxcap [::icary::domain::loadlimit [::icary::domain::libtrans $::dt::lt ${::dt::lib}__$c X] 1.0 1.0]]
+    dict set lb $c [dict create in [dict get $::dt::bufs $c in] maxcap [::icary::libtable::loadlimit [::icary::domain::libtrans $::dt::lt ${::dt::lib}__$c X] 1.0 1.0]]
   }
   set l2 [dict get $lb bufkapwr_2 maxcap]
   set t12 [::icary::domain::tree [dict create base s inst u_a port sleep loads [loads 12 0.0203] bufs $lb fanout 16 wire 0.004]]

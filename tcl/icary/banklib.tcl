@@ -543,8 +543,9 @@ proc ::icary::banklib::header {res info} {
   append t "   least that all nine canaries capture with: the largest of their own figures, to one step).  As in the\n"
   append t "   library, each search first runs the two points its bisection ends on for the committed file's answer\n"
   append t "   and skips its loop when they pass and fail; the answer is the bisection's either way.\n"
-  append t "   Nothing is bounded rather than simulated: max_transition ([$N [lindex [dict get $res slews] end]] ns) and max_capacitance ([$N [lindex [dict get $res loads] end]] pF) are\n"
-  append t "   the tables' last simulated points; nothing is claimed beyond them.  Not given: internal power, leakage and minimum pulse widths (not\n"
+  append t "   Nothing is bounded rather than simulated: max_transition ([$N [lindex [dict get $res slews] end]] ns) is the tables' last simulated slew, and each Q's\n"
+  append t "   max_capacitance the load where its transition reaches it (linear between the two simulated loads, the last [$N [lindex [dict get $res loads] end]] pF at most).\n"
+  append t "   Nothing is claimed beyond them.  Not given: internal power, leakage and minimum pulse widths (not\n"
   append t "   characterised; the library's [dict get $d core] has them for one flip-flop). */\n"
   return $t
 }
@@ -596,7 +597,14 @@ proc ::icary::banklib::fragment {res info} {
       set fn [dict get $ca function]
       append t "${k}function : [$q ($fn)];\n"
       append t "${k}power_down_function : \"(![dict get $ci supply]+VGND)\";\n"
-      append t "${k}max_capacitance : [$N [lindex [dict get $res loads] end]];\n"
+      # where the output stops, as the library's cells (tcl/icary/libtable.tcl)
+      set tabs {}
+      foreach arc [dict get $res arcs] {
+        if {[dict get $arc to] ne $p} continue
+        lappend tabs [dict create related [dict get $arc from] index_1 [dict get $arc index_1] index_2 [dict get $arc index_2] \
+            rise [dict get $arc tables rise_transition] fall [dict get $arc tables fall_transition]]
+      }
+      append t "${k}max_capacitance : [$N [::icary::libtable::maxcap $tabs [lindex [dict get $res slews] end] "$bank pin $p"]];\n"
     }
     append t "${k}related_power_pin : [$q [::icary::char::relpower $ci $cp]];\n"
     append t "${k}related_ground_pin : \"VGND\";\n"

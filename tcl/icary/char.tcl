@@ -1663,8 +1663,20 @@ proc ::icary::char::fragment {res} {
       set fn [dict get $a function]
       append t "${k}function : [_q [expr {$fn in {0 1} ? $fn : "($fn)"}]];\n"
       append t "${k}power_down_function : \"(![dict get $info supply]+VGND)\";\n"
+      # where the output stops: the load at which its transition reaches
+      # the library's max_transition (the worst arc and input slew), or
+      # the tables' last load (tcl/icary/libtable.tcl; issue 47)
       if {$class in {logic seq}} {
-        append t "${k}max_capacitance : [_n [lindex [config loads $cell] end]];\n"
+        set tabs {}
+        foreach arc [dict get $res arcs] {
+          if {[dict get $arc to] ne $p} continue
+          set tb [dict create related [dict get $arc from] index_1 [dict get $arc index_1] index_2 [dict get $arc index_2]]
+          foreach {tab key} {rise_transition rise fall_transition fall} {
+            if {[dict exists $arc tables $tab]} { dict set tb $key [dict get $arc tables $tab] }
+          }
+          lappend tabs $tb
+        }
+        append t "${k}max_capacitance : [_n [::icary::libtable::maxcap $tabs [config max_transition] "$cell pin $p"]];\n"
       }
     }
     append t "${k}related_power_pin : [_q [relpower $info $p]];\n"

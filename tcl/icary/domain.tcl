@@ -11,7 +11,7 @@
 #   ::icary::domain::tree p                  -> always-on buffers for one control net
 #   ::icary::domain::libcell text cell       -> {area a pins {pin {cap c maxcap m}}} (Liberty)
 #   ::icary::domain::libtrans text cell pin  -> an output's transition tables (Liberty)
-#   ::icary::domain::loadlimit tables s lim  -> the load where its transition reaches lim
+#   (the load where a transition reaches a limit: ::icary::libtable::loadlimit)
 #   ::icary::domain::wrapper d               -> the wrapper Verilog
 #   ::icary::domain::keepsdc d               -> the design's SDC lines (nets kept whole)
 #   ::icary::domain::banks banks caps        -> the canary banks' instances, ports, loads (MONITOR=banks)
@@ -432,40 +432,6 @@ proc ::icary::domain::libtrans {text cell pin} {
     dict set out $key $rows
   }
   return $out
-}
-
-# loadlimit --  the largest load (pF) a cell output may drive with its
-#   transition (the worse of rise and fall, linearly interpolated in the
-#   tables at input slew slew, clamped to the table) at most limit ns, up
-#   to the tables' last load; 0 when the first load already passes it.
-#   tables: as libtrans gives them
-proc ::icary::domain::loadlimit {tables slew limit} {
-  set i1 [dict get $tables index_1]
-  set i2 [dict get $tables index_2]
-  # the row at the input slew: between the two rows around it
-  set s [expr {min(max($slew, [lindex $i1 0]), [lindex $i1 end])}]
-  set a 0
-  while {$a < [llength $i1] - 2 && [lindex $i1 $a+1] < $s} { incr a }
-  set f [expr {[lindex $i1 $a+1] == [lindex $i1 $a] ? 0.0 : ($s - [lindex $i1 $a]) / double([lindex $i1 $a+1] - [lindex $i1 $a])}]
-  set row {}
-  foreach k [lsearch -all $i2 *] {
-    set w 0.0
-    foreach key {rise fall} {
-      set v0 [lindex [dict get $tables $key] $a $k]
-      set v1 [lindex [dict get $tables $key] $a+1 $k]
-      set w [expr {max($w, $v0 + $f * ($v1 - $v0))}]
-    }
-    lappend row $w
-  }
-  if {[lindex $row 0] > $limit} { return 0.0 }
-  for {set k 1} {$k < [llength $i2]} {incr k} {
-    set t0 [lindex $row $k-1]; set t1 [lindex $row $k]
-    if {$t1 > $limit} {
-      set l0 [lindex $i2 $k-1]; set l1 [lindex $i2 $k]
-      return [expr {$l0 + ($limit - $t0) / ($t1 - $t0) * ($l1 - $l0)}]
-    }
-  }
-  return [expr {double([lindex $i2 end])}]
 }
 
 # libcell --  from a Liberty text: the cell's area and its pins'

@@ -1,5 +1,5 @@
 # tests/lib/patch.tcl -- test code: apply a planted fault of
-# tests/cases/mutants-domain/ (a file whose first lines say it is a
+# tests/cases/mutants-domain/ or mutants-lib/ (a file whose first lines say it is a
 # deliberate test bug, and which sets `damage`, a dict with its kind) to a
 # copy of a routed domain's file.  The product never holds these damages:
 # make domain's fault checks (mk/domain.mk) run the ordinary checks on the
@@ -27,6 +27,8 @@
 #                           SLEEP in the top cell on VGND, so the headers
 #                           never switch off
 #   period factor F         an SDC: every create_clock period times F
+#   maxcap cell C pin P     a Liberty: C's output P with its tables' last
+#                           load as max_capacitance
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
 package require icary
 source [file join $::icary::root tcl icary glsim.tcl]
@@ -225,7 +227,23 @@ switch -- $kind {
     set t [join $lines \n]
     set what "$n clock period(s) times $f"
   }
-  default { die "unknown damage kind \"$kind\"; one of pinopen retvpwr kitflop gate headerson period" }
+  maxcap {
+    # a Liberty: cell C's output pin P given its tables' last load as
+    # max_capacitance (the last index_2 value of its first table)
+    set c [dict get $damage cell]; set p [dict get $damage pin]
+    set ci [string first "cell (\"$c\")" $t]
+    if {$ci < 0} { die "maxcap: no cell $c in $in" }
+    set pi [string first "pin (\"$p\")" $t $ci]
+    set ce [string first "\n    cell (" $t [expr {$ci + 1}]]
+    if {$pi < 0 || ($ce >= 0 && $pi > $ce)} { die "maxcap: $c has no pin $p in $in" }
+    if {![regexp -start $pi -indices {max_capacitance : ([^;]+);} $t -> mi]} { die "maxcap: $c pin $p has no max_capacitance in $in" }
+    if {![regexp -start $pi {index_2 \("([^"]*)"\)} $t -> i2]} { die "maxcap: $c pin $p has no table in $in" }
+    set last [string trim [lindex [split $i2 ,] end]]
+    set was [string range $t {*}$mi]
+    set t [string replace $t {*}$mi $last]
+    set what "$c pin $p max_capacitance $was -> $last (its tables' last load)"
+  }
+  default { die "unknown damage kind \"$kind\"; one of pinopen retvpwr kitflop gate headerson period maxcap" }
 }
 if {$t eq [::icary::readfile $in]} { die "$kind changed nothing in $in" }
 ::icary::writefile $out.tmp $t
