@@ -10,14 +10,12 @@
 # (KAPWR) instances go there, abutting the tap or the cell before them in the
 # slot, so that each gets KAPWR through the chain of full-width met2 KAPWR
 # tracks from the tap under the strap.
-#   headers (u_hdr_*)      spread evenly over the rows: header i of N goes
-#                          to row floor((i + 1/2) R / N), its first slot with
-#                          room (then the next rows)
-#   the others (u_aon_*, u_iso*, the retention flip-flops)  spread evenly
-#                          over all slots, column by column, the widest
-#                          first, each in the first slot with room from there
-# All are LOCKED: placement cannot move them off their chain.  A cell that
-# fits nowhere is an error, never a silent skip.
+# Which cell goes into which slot is the plan's (ICARY_SLOTS, written by
+# scripts/domain.tcl size, ::icary::domain::pack: the headers spread over
+# the rows, the others widest first over all slots), so that the floorplan
+# the plan sized is the one placed.  All are LOCKED: placement cannot move
+# them off their chain.  A cell the plan does not place is an error, never
+# a silent skip.
 # With the canary banks (ICARY_BANKS, block/macro_place.tcl) the rows are
 # first cut around them; a column gets a tap in each row segment it falls
 # in, and a slot ends at its segment's end; in the banks' band the first
@@ -90,10 +88,6 @@ foreach i [$block getInsts] {
   }
 }
 if {![llength $hdr]} { error "tapcell_psw.tcl: the netlist has no header (u_hdr_*)" }
-set hdr [lmap p [lsort -dictionary -index 0 $hdr] { lindex $p 1 }]
-# the widest first (retention flip-flops), then by name
-set aon [lsort -dictionary -index 0 $aon]
-set aon [lmap {w p} [lsort -integer -decreasing -stride 2 -index 0 [concat {*}[lmap p $aon { list [[[lindex $p 1] getMaster] getWidth] $p }]]] { lindex $p 1 }]
 
 proc ::icary_place {inst row x} {
   $inst setOrient [$row getOrient]
@@ -133,42 +127,45 @@ foreach segsr $rows {
   incr r
 }
 set S [llength $slots]
-# put inst in the first slot with room from index i on (wrapping); the
-# slot's free x moves past it
-proc ::icary_put {inst i} {
-  global slots S
-  set w [[$inst getMaster] getWidth]
-  for {set j 0} {$j < $S} {incr j} {
-    set s [expr {($i + $j) % $S}]
-    lassign [lindex $slots $s] r k row x lim
-    if {$x + $w <= $lim} {
-      ::icary_place $inst $row $x
-      lset slots $s 3 [expr {$x + $w}]
-      return
-    }
+# the locked cells by the one packing of the plan (ICARY_SLOTS, written by
+# scripts/domain.tcl size, ::icary::domain::pack): each line a slot (row
+# from the core's bottom, tap column) and the masters it holds in order;
+# each master's instances are taken in name order (the headers u_hdr_NN
+# first).  A slot the rows do not have, a cell past its slot's end, a
+# master with too few instances or an instance left over is an error.
+if {![info exists ::env(ICARY_SLOTS)] || ![file readable $::env(ICARY_SLOTS)]} {
+  error "tapcell_psw.tcl: ICARY_SLOTS (the plan's packing, scripts/domain.tcl size) is not set or not readable"
+}
+set byslot [dict create]
+foreach s $slots j [lsearch -all $slots *] { dict set byslot "[lindex $s 0],[lindex $s 1]" $j }
+set queue [dict create]
+foreach p [lsort -dictionary -index 0 [concat $hdr $aon]] {
+  lassign $p n i
+  dict lappend queue [[$i getMaster] getName] $i
+}
+set f [open $::env(ICARY_SLOTS)]
+set lines [split [read $f] \n]
+close $f
+set N 0; set M 0
+foreach l $lines {
+  if {[string trim $l] eq "" || [string match "#*" $l]} continue
+  set ms [lassign $l r k]
+  if {![dict exists $byslot "$r,$k"]} { error "tapcell_psw.tcl: the plan's slot row $r column $k is not a slot of these rows ($::env(ICARY_SLOTS))" }
+  set j [dict get $byslot "$r,$k"]
+  foreach m $ms {
+    if {![dict exists $queue $m] || ![llength [dict get $queue $m]]} { error "tapcell_psw.tcl: the plan puts one more $m in row $r column $k than the netlist has" }
+    set q [dict get $queue $m]
+    set inst [lindex $q 0]
+    dict set queue $m [lrange $q 1 end]
+    lassign [lindex $slots $j] - - row x lim
+    set w [[$inst getMaster] getWidth]
+    if {$x + $w > $lim} { error "tapcell_psw.tcl: [$inst getName] ($m) passes the end of its slot, row $r column $k: the plan and the rows disagree" }
+    ::icary_place $inst $row $x
+    lset slots $j 3 [expr {$x + $w}]
+    if {[string match ${lib}__hvthdr_* $m]} { incr N } else { incr M }
   }
-  error "tapcell_psw.tcl: [$inst getName] ([[$inst getMaster] getName]) fits in no tap slot"
 }
-# slots are in row-major order: the first slot of row r (or, where row r
-# has none, of the next row that has one)
-set first {}
-set i 0
-for {set q 0} {$q < $nrows} {incr q} {
-  while {$i < $S && [lindex $slots $i 0] < $q} { incr i }
-  lappend first [expr {$i < $S ? $i : 0}]
-}
-set N [llength $hdr]
-set i 0
-foreach h $hdr {
-  ::icary_put $h [lindex $first [expr {int(floor(($i + 0.5) * $nrows / $N))}]]
-  incr i
-}
-# the others, column-major over the slots
-set order [lmap p [lsort -integer -index 0 [lsort -integer -index 1 [lmap s $slots j [lsearch -all $slots *] { list [lindex $s 1] [lindex $s 0] $j }]]] { lindex $p 2 }]
-set M [llength $aon]
-set i 0
-foreach inst $aon {
-  ::icary_put $inst [lindex $order [expr {($i * $S) / max($M, 1)}]]
-  incr i
+dict for {m q} $queue {
+  if {[llength $q]} { error "tapcell_psw.tcl: [llength $q] $m left out of the plan's slots ([[lindex $q 0] getName] first)" }
 }
 puts "tapcell_psw.tcl: $nrows rows, $ntap taps $::env(TAP_CELL_NAME), $N headers, $M other ICARY cells in $S tap slots (all LOCKED)"

@@ -54,7 +54,7 @@ ORFS_ENV  := env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS
 # CLAMP1, PERIOD, UTIL, CLOCK, RETENTION and LOAD (empty: the spec's default),
 # REF: an ORFS design config of the same design to run beside it, and
 # GLSIM: options of the gate-level simulation (scripts/glsim.tcl)
-DOMAIN_DESIGNS := Circuit432 addcmp32 gcd retacc
+DOMAIN_DESIGNS := Circuit432 addcmp32 gcd retacc regmix
 DOM_Circuit432_VERILOG := tests/fixtures/iscas85/c432.v
 DOM_Circuit432_CLAMP1  := out430 out431 out432
 DOM_Circuit432_PERIOD  :=
@@ -99,10 +99,21 @@ DOM_retacc_GLSIM       := -skip 2 -vectors 300
 # the clamps (bufkapwr_4 and bufkapwr_8, the smallest that drive them within
 # the SDC) keep them driven from KAPWR in standby
 DOM_retacc_LOAD        := nz=0.3 parity=0.6
+# our design with synchronous-reset, enable and asynchronous-reset
+# registers (issue 47), given only VERILOG, TOP, CLOCK and PERIOD: its reset
+# found by make domain itself
+DOM_regmix_VERILOG     := tests/cases/domain/regmix.v
+DOM_regmix_PERIOD      := 5.0
+DOM_regmix_CLOCK       := clk
+# the small designs of issue 48 (tests/cases/domain/), each given only
+# VERILOG, TOP, CLOCK=clk and PERIOD=5.0, through `make domain` as a user
+# runs it: make domains-small -> reports/domains-small.txt (committed; not
+# re-run by make test, which compares each design file's sha1 with it)
+SMALL_DESIGNS := fsm4 shen8 rstmix tiny2
 # the c432 block: reports/block.txt, reports/block-standby.txt
 BLK       := Circuit432
 
-.PHONY: domain domains block block-check block-png
+.PHONY: domain domains domains-small block block-check block-png
 # the command: the summary of an earlier run goes first, then the input is
 # checked (a clear error before anything runs), then the design is built
 domain:
@@ -113,6 +124,11 @@ domain:
 	$(TCLSH) scripts/domain.tcl gate $(DOM)/$(TOP)/summary.txt
 
 domains: $(foreach d,$(DOMAIN_DESIGNS),domain-gate-$(d))
+# (each design run whatever the one before gave; the report lists every
+# verdict, and the target fails when one is not pass)
+domains-small:
+	$(foreach d,$(SMALL_DESIGNS),$(MAKE) --no-print-directory domain VERILOG=tests/cases/domain/$(d).v TOP=$(d) CLOCK=clk PERIOD=5.0 || true;)
+	$(TCLSH) scripts/domain.tcl small reports/domains-small.txt $(foreach d,$(SMALL_DESIGNS),$(d)=tests/cases/domain/$(d).v)
 block: domain-gate-$(BLK) reports/block.txt reports/block-standby.txt
 block-check: domain-gate-$(BLK) reports/block.txt reports/block-standby.txt
 block-png: $(DOM)/$(BLK)/$(BLK)_domain.png
@@ -149,13 +165,13 @@ $(DOM)/$(1)/synth.v: $(DOM)/$(1)/design.txt $(2) block/config.mk $(DOM_LEF) $(DO
 	t1=$$$$(date +%s.%N); echo "synth_wall_s $$$$(echo "$$$$t1 - $$$$t0" | bc)" > $(DOM)/$(1)/synth-run.txt
 	cp $(DOM)/$(1)/synth/results/sky130hs/$(1)/base/1_2_yosys.v $$@.tmp && mv $$@.tmp $$@
 
-$(DOM)/$(1)/sizing.txt $(DOM)/$(1)/design.v $(DOM)/$(1)/wrap.v $(DOM)/$(1)/constraint.sdc $(DOM)/$(1)/plan.mk &: $(DOM)/$(1)/synth.v block/size.tcl $(DOM_SRC) $(DOM_LIB) $(if $(filter banks,$(10)),$(DOM_BANK_VIEWS))
+$(DOM)/$(1)/sizing.txt $(DOM)/$(1)/design.v $(DOM)/$(1)/wrap.v $(DOM)/$(1)/constraint.sdc $(DOM)/$(1)/plan.mk $(DOM)/$(1)/slots.txt &: $(DOM)/$(1)/synth.v block/size.tcl $(DOM_SRC) $(DOM_LIB) $(if $(filter banks,$(10)),$(DOM_BANK_VIEWS))
 	$(TCLSH) scripts/domain.tcl size $(DOM)/$(1) $(DOM)/$(1)/synth.v
 
 # the domain: ORFS from scratch each time an input changes.  TAP_CELL_NAME
 # and KLAYOUT_TECH_FILE must be on the command line (power-switch-facts.md
 # 2b, pitfall a).  The wall time goes to orfs-run.txt.
-$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds: $(DOM)/$(1)/wrap.v $(DOM)/$(1)/design.v $(DOM)/$(1)/constraint.sdc $(DOM)/$(1)/plan.mk \
+$(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds: $(DOM)/$(1)/wrap.v $(DOM)/$(1)/design.v $(DOM)/$(1)/constraint.sdc $(DOM)/$(1)/plan.mk $(DOM)/$(1)/slots.txt \
     $(DOM_ORFS_SRC) $(DOM_LEF) $(DOM_LIB) $(CELL_GDS) $(DOM)/sky130hs_fixed.lyt $(if $(filter banks,$(10)),$(DOM_BANK_VIEWS) $(BANK_GDS) $(BANK_CELL_GDS))
 	rm -rf $(abspath $(DOM))/$(1)/orfs && mkdir -p $(abspath $(DOM))/$(1)/orfs
 	t0=$$$$(date +%s.%N); \

@@ -70,6 +70,16 @@ foreach {st dt r} $times {
 puts $f [format "%-16s %9.1f" total $total]
 close $f
 file rename -force [file join $root build ci-times.txt.tmp] [file join $root build ci-times.txt]
+# committed reports make test reads and does not make again, each with
+# the target that makes it
+set notrerun {
+  reports/domains-small.txt "make domains-small" "the small designs of issue 48 through make domain (make test compares the design files' sha1)"
+  reports/ci-times.txt      "make ci-record"     "the clean-clone CI time (the unmet list's ci_goal and ci_limit rows read it)"
+  reports/bench.txt         "make bench"         "ngspice benchmark of the slowest decks"
+}
+puts "\nnot re-run by make test (committed reports it reads):"
+foreach {f tgt what} $notrerun { puts [format "  %-28s %-20s %s" $f $tgt $what] }
+
 # the unmet list (make unmet, the last stage): printed whole, with its row count
 set unmet [file join $root reports unmet.txt]
 if {"unmet" in $stages && "unmet" ni $failed && [file exists $unmet]} {

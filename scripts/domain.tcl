@@ -428,15 +428,21 @@ proc ::dom::size {outdir synthv} {
   }
   set site [::icary::um [::icary::template::get site_width]]
   set row [::icary::um [::icary::template::get row_height]]
+  # the locked cells for the slots: {master width h|o}, the headers in
+  # their instances' order (u_hdr_00 ...)
   set widths {}
-  dict for {n x} $inst {
+  set locked {}
+  foreach n [lsort -dictionary [dict keys $inst]] {
     if {[string match u_bank* $n]} continue
+    set x [dict get $inst $n]
     set c [string range [dict get $x cell] [string length ${lib}__] end]
     lappend widths [expr {[dict get $areas $c] / $row}]
+    lappend locked [list [dict get $x cell] [expr {[dict get $areas $c] / $row}] [expr {[string match u_hdr_* $n] ? "h" : "o"}]]
   }
   dict for {c k} $flopc {
     set fixed [expr {$fixed + $k * [dict get $areas $c]}]
     lappend widths {*}[lrepeat $k [expr {[dict get $areas $c] / $row}]]
+    lappend locked {*}[lrepeat $k [list ${lib}__$c [expr {[dict get $areas $c] / $row}] o]]
   }
   set tapw [expr {[dict get $areas tapkapwrvgnd_1] / $row}]
   if {[catch {::icary::domain::colpitch $widths $site $tapw [dict get $ds col_pitch_sites] [dict get $ds lu_um]} pitch]} {
@@ -454,7 +460,8 @@ proc ::dom::size {outdir synthv} {
     set bandrows [expr {4 * $nb}]
   }
   set pl [dict create area $area fixed $fixed util $util site $site row $row \
-      offset [dict get $ds col_offset_sites] pitch $pitch tapw $tapw locked $widths \
+      offset [dict get $ds col_offset_sites] pitch $pitch tapw $tapw locked $locked fill [dict get $ds slot_fill_max] \
+      minw [dict get $ds core_min_w] minh [dict get $ds core_min_h] \
       max [dict get $ds max_core_um] mx [dict get $ds core_margin_x] my [dict get $ds core_margin_y] \
       bandw $bandw bandrows $bandrows]
   if {[catch {::icary::domain::plan $pl} plan]} { die [regsub {^make domain: } $plan {}] }
@@ -467,6 +474,9 @@ proc ::dom::size {outdir synthv} {
   set name [one $d design $dfile]
   # (rewritten only when they change: ORFS reruns on a new one)
   _put [file join $outdir design.v] $netlist
+  # the one packing of the locked cells (block/tapcell_psw.tcl places by it)
+  _put [file join $outdir slots.txt] [join [concat [list "# the locked cells in the slots between taps (scripts/domain.tcl size, ::icary::domain::pack): row (from the core's bottom) column master..."] \
+      [lmap s [dict get $plan slots] { join $s " " }]] \n]\n
   _put [file join $outdir wrap.v] [::icary::domain::wrapper $name $top $ports $inst $retnets [dict get $bk ports]]
   # the loads LOAD gives that are not the spec's block load go into the SDC
   set sdcloads {}
@@ -482,6 +492,7 @@ proc ::dom::size {outdir synthv} {
       "export CORE_AREA = [dict get $plan core_area]" \
       "export ICARY_COL_OFFSET_SITES = [dict get $ds col_offset_sites]" \
       "export ICARY_COL_PITCH_SITES  = $pitch" \
+      "export ICARY_SLOTS = [file join $outdir slots.txt]" \
       {*}[expr {$nb ? [list \
         "export ICARY_BANKS = [lsort -decreasing [lmap l [dict get $bk loads] {lindex $l 0}]]" \
         "export MACRO_PLACEMENT_TCL = [file join $root block macro_place.tcl]" \
@@ -511,7 +522,9 @@ proc ::dom::size {outdir synthv} {
       "rows [dict get $plan rows]" "sites_per_row [dict get $plan sites]" "tap_columns [dict get $plan columns]" \
       "taps $ntap" "core_um [join [dict get $plan core] x]" "die_um [join [dict get $plan die] x]" \
       "isolation_cells [expr {$niso0 + $niso1}] (iso0n_1 x$niso0, iso1p_1 x$niso1)" "always_on_buffers $nbuf" \
-      "tap_pitch_sites $pitch" "flops [llength $flops]" \
+      "tap_pitch_sites $pitch" "slot_fill_pct [format %.1f [expr {100.0 * [dict get $plan fill]}]] (limit [format %g [expr {100.0 * [dict get $ds slot_fill_max]}]], spec/signoff.tcl domain slot_fill_max)" \
+      "plan_grown [lindex [dict get $plan grown] 0] columns [lindex [dict get $plan grown] 1] rows (for the locked cells)" \
+      "flops [llength $flops]" \
       "flops_by_type [expr {[dict size $flopc] ? [join [lmap c [lsort [dict keys $flopc]] { string cat $c x [dict get $flopc $c] }] { }] : {none}}]" \
       "ret_groups [llength $retnets]" "banks $nb" "ties $ntie" "band_sites $bandw" "band_rows $bandrows" \
       "buffer_load_limits_pF [join $limits { }] (max_transition $maxtr ns at [join [dict keys $stalibs] {, }])" \
@@ -714,11 +727,51 @@ proc ::dom::gate {summary} {
   puts "make domain: [file tail [file dirname $summary]]: verdict pass ($summary)"
 }
 
+# ---------------------------------------------------------------- small
+# reports/domains-small.txt (make domains-small; issue 48): one line a
+# design of the list, run by make domain given only VERILOG, TOP, CLOCK and
+# PERIOD: its file's sha1 (a test of make test compares it with the file
+# as committed), its floorplan, the checks and the verdict; a design whose
+# run stopped before its summary is a row "no summary", never left out.
+#   OUT, then DESIGN=VERILOG pairs
+proc ::dom::small {out args} {
+  variable root
+  set L [list "# make domain on small designs of our own, given only VERILOG, TOP, CLOCK=clk and PERIOD=5.0 (make domains-small; issue 48)" \
+      "# not re-run by make test: tests/domain.test compares each file's sha1 with this table" \
+      [format "%-8s %-12s %-9s %-6s %-8s %-9s %-5s %-5s %-8s %-13s %-11s %s" design sha1 rows_cols fill_% flops drc_k/m lvs sta glsim standby_tt/ss faults verdict]]
+  set bad 0
+  foreach a $args {
+    lassign [split $a =] top v
+    set sha [string range [lindex [exec sha1sum [file join $root $v]] 0] 0 11]
+    set s [file join $root build domain $top summary.txt]
+    if {![file isfile $s]} {
+      lappend L [format "%-8s %-12s no summary: its run stopped before the checks (build/domain/%s)" $top $sha $top]
+      incr bad
+      continue
+    }
+    set d [kv $s]
+    set G [list apply [list {d k} { expr {[dict exists $d $k] ? [lindex [dict get $d $k] end] : "-"} }] $d]
+    set nf 0; set nc 0
+    dict for {k v} $d { if {[string match fault_* $k]} { incr nf; if {[string match "fail (expected fail)" [lindex $v end]]} { incr nc } } }
+    set verdict [lindex [{*}$G verdict] 0]
+    if {$verdict ne "pass"} { incr bad }
+    lappend L [format "%-8s %-12s %-9s %-6s %-8s %-9s %-5s %-5s %-8s %-13s %-11s %s" $top $sha \
+        "[{*}$G routed_rows]x[{*}$G tap_columns]" [lindex [{*}$G slot_fill_pct] 0] [{*}$G flops] \
+        "[lindex [{*}$G drc_klayout] 0]/[lindex [{*}$G drc_magic] 0]" [lindex [{*}$G lvs] end] [{*}$G sta] \
+        "[{*}$G glsim_mismatches]/[{*}$G glsim_vectors]" \
+        "[{*}$G standby_tt_025C_1v80_reduction_pct]/[{*}$G standby_ss_100C_1v60_reduction_pct]" "$nc/$nf caught" $verdict]
+  }
+  lappend L "designs [llength $args]" "failed $bad"
+  ::icary::writefile $out [join $L \n]\n
+  puts "wrote $out ($bad of [llength $args] failed)"
+  if {$bad} { exit 1 }
+}
+
 # ---------------------------------------------------------------- main
 set cmd [lindex $argv 0]
 set args [lrange $argv 1 end]
-set usage {check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION MONITOR RESET? | size OUTDIR SYNTH_V | summary OUTDIR OUT | report SUMMARY STATS OUT | gate SUMMARY | refsdc SDC DESIGN OUT}
-if {$cmd ni {check size summary report gate refsdc}} { ::dom::die "scripts/domain.tcl: unknown command \"$cmd\"; usage: $usage" }
+set usage {check OUTDIR VERILOG TOP CLAMP1 PERIOD UTIL ?CLOCK RETENTION MONITOR RESET LOAD? | size OUTDIR SYNTH_V | summary OUTDIR OUT | report SUMMARY STATS OUT | gate SUMMARY | refsdc SDC DESIGN OUT | small OUT DESIGN=VERILOG...}
+if {$cmd ni {check size summary report gate refsdc small}} { ::dom::die "scripts/domain.tcl: unknown command \"$cmd\"; usage: $usage" }
 source [file join $::icary::root tcl icary spec.tcl]
 if {[catch {::dom::$cmd {*}$args} msg opts]} {
   if {[string match "wrong # args*" $msg]} { ::dom::die "scripts/domain.tcl $cmd: $msg; usage: $usage" }

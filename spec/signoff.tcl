@@ -43,7 +43,10 @@
 #           design (yosys generic gates, before mapping); core_margin_x/y
 #           the die margin around the core (um); col_offset_sites and
 #           col_pitch_sites the tap columns (sites), lu_um the latch-up
-#           distance a slot between taps is held to; load_max the largest
+#           distance a slot between taps is held to; slot_fill_max the
+#           largest share of the slots' width the locked cells may fill;
+#           core_min_w/core_min_h the least core (um) the power grid needs;
+#           load_max the largest
 #           output load (pF) LOAD may give a design's output
 # pex       the RC netlists' capacitance gate (::icary::pex::check, run on
 #           every extraction and by make pexcheck): every net's capacitance
@@ -141,6 +144,9 @@ set signoff {
     col_pitch_sites 40
     lu_um 15.0
     load_max 0.7
+    slot_fill_max 0.55
+    core_min_w 28.74
+    core_min_h 18.6
     sources {
       activity         "ours: 0.2 toggles per input per period, twice ORFS's default 0.1 (conservative for the switching current)"
       drop_fraction    "issue 20: a virtual-VPWR drop of 5 % of VDD at tt"
@@ -159,6 +165,9 @@ set signoff {
       col_offset_sites "block/config.mk (issue 4)"
       col_pitch_sites  "block/config.mk (issue 4): 19.2 um, within the LU.2 tap distance; wider where a retention flip-flop needs it"
       lu_um            "kit: sky130A.tech (Magic) LU.2 and LU.3, diffusion to tap < 15.0 um; a slot between taps stays under twice it"
+      core_min_w       "block/pdn.tcl: its met4 straps (VGND and VPWR, 1.6 um wide, 11.97 um apart, the first at 13.57 um) need 13.57 + 2 x 1.6 + 11.97 = 28.74 um of core width (tiny2, 4 rows x 80 sites: PDN-0185 on met5 before this)"
+      core_min_h       "block/pdn.tcl: its met5 straps (KAPWR, VGND, VPWR, 1.6 um wide, 5.2 um apart, the first at 3.4 um) need 3.4 + 3 x 1.6 + 2 x 5.2 = 18.6 um of core height (ORFS PDN-0185 on tiny2's 13.32 um core)"
+      slot_fill_max    "ours: the largest share of the slots' width between taps the locked cells (flip-flops, headers, clamps, buffers) may take; past it the core grows. The routed designs converged at 0.07-0.50 (c432, addcmp32, gcd 0.38, retacc 0.50, build of 924308c); regmix at about 0.73 (2 columns x 18 rows, the plan before issue 48) diverged in ORFS global placement (GPL-0305, overflow held at 0.14), and converged at about 0.53-0.64 on 3 and 4 columns (plan.mk edited outside the product, ORFS global placement alone); at 0.55 regmix, fsm4, shen8, rstmix and tiny2 pass make domain (reports/domains-small.txt, reports/domain-regmix.txt)"
       load_max         "ours: an output load LOAD may give (pF); past its clamp's limit an always-on buffer drives it, and the largest, bufkapwr_8, reaches the SDC's max_transition 1.0 ns at 0.776 pF at tt (reports/domain-retacc.txt buffer_load_limits_pF), 0.7 pF plus the wire_cap within it"
     }
   }

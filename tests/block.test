@@ -11,7 +11,8 @@ source [file join [file dirname [file normalize [info script]]] lib testlib.tcl]
 namespace eval ::bt {
   variable lib sky130_icary_sc_hsr
   # the designs make test routes through make domain (mk/domain.mk)
-  variable designs {Circuit432 addcmp32 gcd retacc}
+  variable designs {}
+  regexp -line {^DOMAIN_DESIGNS\s*:=\s*(.*)$} [::icary::readfile [file join $::t::root mk domain.mk]] -> designs
   variable BB [file join $::t::B domain Circuit432]
 }
 set ::bt::made [expr {![catch {::t::need reports/block.txt reports/block-standby.txt \

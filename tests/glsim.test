@@ -359,6 +359,30 @@ endmodule
  sky130_icary_sc_hsr__srdfxtp_1 f1 (.CLK(clk), .D(n1), .SLEEP_B(ret_b), .Q(q[1]));
 endmodule
 }]
+  # a two-stage pipeline without a reset: its outputs are known from the
+  # second clock edge on
+  variable pipe [write pipe2.v {module pipe2 (clk, d, q);
+  input clk;
+  input [1:0] d;
+  output [1:0] q;
+  reg [1:0] p, q;
+  always @(posedge clk) begin p <= d; q <= p; end
+endmodule
+}]
+  variable pipenet [write pipe2_gl.v {module pipe2_gl (clk, d, q, ret_b);
+ input clk;
+ input [1:0] d;
+ output [1:0] q;
+ input ret_b;
+ wire p0;
+ wire p1;
+ sky130_icary_sc_hsr__srdfxtp_1 a0 (.CLK(clk), .D(d[0]), .SLEEP_B(ret_b), .Q(p0));
+ sky130_icary_sc_hsr__srdfxtp_1 a1 (.CLK(clk), .D(d[1]), .SLEEP_B(ret_b), .Q(p1));
+ sky130_icary_sc_hsr__srdfxtp_1 f0 (.CLK(clk), .D(p0), .SLEEP_B(ret_b), .Q(q[0]));
+ sky130_icary_sc_hsr__srdfxtp_1 f1 (.CLK(clk), .D(p1), .SLEEP_B(ret_b), .Q(q[1]));
+endmodule
+}]
+  variable pipebad [write pipe2_bad.v [string map {".D(p0)" ".D(p1)" ".D(p1), .SLEEP_B(ret_b), .Q(q\[1\])" ".D(p0), .SLEEP_B(ret_b), .Q(q\[1\])"} [::icary::readfile [file join $tmp pipe2_gl.v]]]]
   proc seq {net args} {
     variable acc
     variable tmp
@@ -376,10 +400,17 @@ test glsim-5.2 {sequential: the damaged copy (an xor swapped for an or) fails; s
   list [dict get $r ok] [dict get $r vectors] [dict get $r compared] [expr {[dict get $r mismatches] > 0}]
 } -result {0 200 190 1}
 
-test glsim-5.3 {sequential without a reset: outputs x in both sides are mismatches, not a pass} -body {
+test glsim-5.3 {sequential without a reset whose outputs are never known: no vector compared, not a pass; with warmup 0, x on both sides are mismatches} -body {
   set r [::gt::run netlist $::gt::accnnet nettop acc2n_gl rtl $::gt::accn rtltop acc2n vectors 200 seed 3 clock clk outdir [file join $::gt::tmp run_seqn]]
-  list [::gt::pick $r] [lindex [split [::icary::readfile [dict get $r log]] \n] 0]
-} -result {{vectors 200 compared 200 mismatches 200 ok 0} {MISMATCH vector 0 port q rtl xx gl xx inputs 0}}
+  set r0 [::gt::run netlist $::gt::accnnet nettop acc2n_gl rtl $::gt::accn rtltop acc2n vectors 200 seed 3 clock clk warmup 0 outdir [file join $::gt::tmp run_seqn0]]
+  list [::gt::pick $r] [dict get $r warmup] [lindex [split [::icary::readfile [dict get $r log]] \n] 0] \
+       [::gt::pick $r0] [lindex [split [::icary::readfile [dict get $r0 log]] \n] 0]
+} -result {{vectors 200 compared 0 mismatches 0 ok 0} 200 {RESULT vectors 200 compared 0 mismatches 0 warmup 200} {vectors 200 compared 200 mismatches 200 ok 0} {MISMATCH vector 0 port q rtl xx gl xx inputs 0}}
+test glsim-5.3b {sequential without a reset (issue 48, tiny2): compared from the first vector whose RTL outputs are known (a two-stage pipeline: one vector of warm-up); the same netlist with its stages crossed fails} -body {
+  set r [::gt::run netlist $::gt::pipenet nettop pipe2_gl rtl $::gt::pipe rtltop pipe2 vectors 200 seed 3 clock clk outdir [file join $::gt::tmp run_pipe]]
+  set b [::gt::run netlist $::gt::pipebad nettop pipe2_gl rtl $::gt::pipe rtltop pipe2 vectors 200 seed 3 clock clk outdir [file join $::gt::tmp run_pipeb]]
+  list [::gt::pick $r] [dict get $r warmup] [dict get $b ok] [expr {[dict get $b mismatches] > 0}]
+} -result {{vectors 200 compared 199 mismatches 0 ok 1} 1 0 1}
 
 test glsim-5.4 {bad sequential arguments are errors} -body {
   join [list \

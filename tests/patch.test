@@ -78,6 +78,11 @@ test patch-1.2 {gate: a mux-only netlist gets two inputs of its asymmetric funct
   lassign [::pt::run {kind gate} $::pt::mux $::pt::kitlib $::pt::ourlib] rc what o
   list $rc [string match "patch.tcl: _1_ (sky130_fd_sc_hs__mux2_1): inputs * swapped*" $what] [regexp {\.A0\(b\)} $o] [regexp {\.A1\(a\)} $o]
 } -result {0 1 1 1}
+test patch-1.2b {gate: two inputs swapped on escaped names as ORFS writes them ("\\name " with its closing space; fsm4 of issue 48 changed nothing before)} -body {
+  set esc "module m (a, b, s, y);\n  input a;\n  input b;\n  input s;\n  output y;\n  sky130_fd_sc_hs__mux2_1 \\u_dom._1_  (.A0(\\u_dom.a0 ),\n    .A1(\\u_dom.st\[0\] ),\n    .S(s),\n    .X(y));\nendmodule\n"
+  lassign [::pt::run {kind gate} $esc $::pt::kitlib $::pt::ourlib] rc what o
+  list $rc [regexp {\.A0\(\\u_dom\.st\[0\] \)} $o] [regexp {\.A1\(\\u_dom\.a0 \)} $o]
+} -result {0 1 1}
 test patch-1.3 {gate: a netlist of one retention flip-flop gets its D on its own Q; a netlist of a tie alone cannot be damaged} -body {
   lassign [::pt::run {kind gate} $::pt::flop $::pt::kitlib $::pt::ourlib] rc what o
   set tie "module m (y);\n  output y;\n  sky130_icary_sc_hsr__tiehi_1 _1_ (\n    .HI(y)\n  );\nendmodule\n"

@@ -243,5 +243,17 @@ test spec-5.2 {the spec's corners are sections of the kit's combined model libra
   }
 } -result {1 1 1 1 1}
 
+test spec-6.1 {the least core (domain core_min_w, core_min_h) is what block/pdn.tcl's met4 and met5 straps need: offset + the nets' widths + the spacings between them} -body {
+  set p [::icary::readfile [file join $::t::root block pdn.tcl]]
+  set need {}
+  foreach layer {met4 met5} {
+    regexp -line "^add_pdn_stripe -grid grid -layer $layer -width (\\S+) -pitch \\S+ -offset (\\S+) -spacing (\\S+) -nets \\{(\[^\}\]+)\\}" $p -> w o s nets
+    set n [llength $nets]
+    lappend need [format %.2f [expr {$o + $n * $w + ($n - 1) * $s}]]
+  }
+  set d [dict get [::icary::spec::signoff] domain]
+  list $need [format %.2f [dict get $d core_min_w]] [format %.2f [dict get $d core_min_h]]
+} -result {{28.74 18.60} 28.74 18.60}
+
 foreach f [glob -nocomplain -directory $::sp::tmp *] { file delete -force $f }
 ::t::finish

@@ -260,17 +260,26 @@ proc ::icary::domain::_bysize {ron a b} {
 # the locked cells (taps, headers, always-on cells); near square: its width
 # the whole number of tap columns nearest the square's side (offset, then
 # pitch, then the offset's double at the right end: every site within half
-# a pitch of a tap), its rows as many as the area needs.
+# a pitch of a tap), its rows as many as the area needs.  The locked cells
+# then go into the slots between taps (::icary::domain::pack, the one
+# packing block/tapcell_psw.tcl places by): where one fits nowhere, or
+# they fill more than fill of the slots' width, the core grows (a column
+# while it is no wider than tall, else a row) until they fit within it.
 #   area (um2 of the design's cells), fixed (um2 of the locked cells),
 #   util (%), site, row (um), offset, pitch (sites), max (um, the largest
-#   core side), mx, my (die margins, um); bandw, bandrows: a band of
-#   macros (the canary banks) across the core's bottom rows, reaching
-#   bandw sites from its left edge: the core is at least bandw sites wide,
-#   and the band's rows come on top of those the cells need (no cell and
-#   no tap goes there but in the first column, left of the band)
+#   core side), mx, my (die margins, um); locked: the locked cells, each
+#   {master width_um h|o} (h: a header, spread over the rows) or a bare
+#   width; fill: the largest share of the slots' width they may take;
+#   bandw, bandrows: a band of macros (the canary banks) across the core's
+#   bottom rows, reaching bandw sites from its left edge: the core is at
+#   least bandw sites wide, and the band's rows come on top of those the
+#   cells need (no cell and no tap goes there but in the first column, left
+#   of the band); minw, minh: the least core the power grid's straps need
 # Result: rows sites columns core {w h} die {w h} core_area die_area
 # (ORFS's "x0 y0 x1 y1" strings), taps (one a column a row, two a band
-# row)
+# row), slots (::icary::domain::pack, rows counted from the core's bottom
+# row, the band's among them), fill (the share taken), grown (columns and
+# rows added for the locked cells)
 proc ::icary::domain::plan {p} {
   set p [::icary::checkparams "domain plan" {
     area   {type double required 1 min 0 desc "design cell area, um2"}
@@ -284,42 +293,56 @@ proc ::icary::domain::plan {p} {
     mx     {type double required 1 min 0 desc "die margin left and right, um"}
     my     {type double required 1 min 0 desc "die margin top and bottom, um"}
     tapw   {type double default 0.48 min 0 desc "tap width, um"}
-    locked {type list default {} desc "widths of the locked cells, um"}
+    locked {type list default {} desc "the locked cells: {master width h|o} or a width, um"}
+    fill   {type double default 1.0 min 0.01 max 1.0 desc "largest share of the slots' width the locked cells take"}
     bandw  {type int default 0 min 0 desc "the macro band's right edge, sites from the core's left edge"}
     bandrows {type int default 0 min 0 desc "rows the macro band takes at the core's bottom"}
+    minw   {type double default 0 min 0 desc "the least core width, um"}
+    minh   {type double default 0 min 0 desc "the least core height, um"}
   } $p]
   dict with p {}
   set need [expr {$area * 100.0 / $util + $fixed}]
   set side [expr {sqrt($need)}]
+  set cells [lmap c $locked { expr {[llength $c] == 1 ? [list "" $c o] : $c} }]
+  set wide [expr {$pitch * $site - $tapw}]
+  set narrow [expr {2 * $offset * $site - $tapw}]
+  foreach c $cells {
+    lassign $c m x
+    if {$x > $wide + 1e-9} {
+      ::icary::fail {DOMAIN SLOT} [format "make domain: a locked cell%s %.2f um wide does not fit a %.2f um slot between taps %d sites apart" [expr {$m ne "" ? " ($m)" : ""}] $x $wide $pitch]
+    }
+  }
   # columns: width = offset + (k-1) pitch + 2 offset sites
   set k 1
   while {abs(($offset * 3 + $k * $pitch) * $site - $side) < abs(($offset * 3 + ($k - 1) * $pitch) * $site - $side)} { incr k }
-  # the locked cells go into the slots between taps (first fit, widest
-  # first): at least as many full slots as they fill
-  set cap [expr {$pitch * $site - $tapw}]
-  set bins {}
-  foreach x [lsort -real -decreasing $locked] {
-    if {$x > $cap + 1e-9} {
-      ::icary::fail {DOMAIN SLOT} [format "make domain: a locked cell %.2f um wide does not fit a %.2f um slot between taps %d sites apart" $x $cap $pitch]
+  if {[llength $cells] && $k < 2} { set k 2 }
+  # the macro band (the canary banks, bottom left) fits across the core,
+  # and the core is as wide and tall as the power grid needs
+  while {$offset * 3 + ($k - 1) * $pitch < $bandw || ($offset * 3 + ($k - 1) * $pitch) * $site < $minw - 1e-9} { incr k }
+  set rmin [expr {max(0, int(ceil($minh / $row - 1e-9)) - $bandrows)}]
+  set k0 $k
+  while 1 {
+    set sites [expr {$offset * 3 + ($k - 1) * $pitch}]
+    set w [expr {$sites * $site}]
+    set rows [expr {max(2, $rmin, int(ceil($need / ($w * $row) - 1e-9)))}]
+    set h [expr {($rows + $bandrows) * $row}]
+    if {$w > $max + 1e-9 || $h > $max + 1e-9} {
+      if {$k == $k0 && $rows == max(2, [expr {max(0, int(ceil($minh / $row - 1e-9)) - $bandrows)}], int(ceil($need / ($w * $row) - 1e-9)))} {
+        ::icary::fail {DOMAIN TOOLARGE} [format "make domain: the design is too large: its core needs %.0f um2 (%.0f um2 of cells at %g %% and %.0f um2 of locked cells), %.1f x %.1f um; the largest core side allowed is %g um (spec/signoff.tcl domain max_core_um)" $need $area $util $fixed $w $h $max]
+      }
+      ::icary::fail {DOMAIN SLOTS} [format "make domain: the %d locked cells (%.1f um of them) fit the slots between taps within %g %% of their width on no core up to %g um a side (spec/signoff.tcl domain max_core_um, slot_fill_max): the last tried, %d columns x %d rows, %s" \
+          [llength $cells] [::tcl::mathop::+ 0.0 {*}[lmap c $cells { lindex $c 1 }]] [expr {100.0 * $fill}] $max $k $rows $why]
     }
-    set i 0
-    foreach b $bins { if {$b + $x <= $cap + 1e-9} break; incr i }
-    if {$i < [llength $bins]} { lset bins $i [expr {[lindex $bins $i] + $x}] } else { lappend bins $x }
+    set pk [pack $cells $rows $k $wide $narrow]
+    if {[dict get $pk ok] && [dict get $pk fill] <= $fill + 1e-9} break
+    set why [expr {[dict get $pk ok] ? [format "filled %.1f %%" [expr {100.0 * [dict get $pk fill]}]] : [dict get $pk why]}]
+    if {$w <= $rows * $row} { incr k } else { set rmin [expr {$rows + 1}] }
   }
-  if {[llength $bins] && $k < 2} { set k 2 }
-  # the macro band (the canary banks, bottom left) fits across the core
-  while {$offset * 3 + ($k - 1) * $pitch < $bandw} { incr k }
-  set sites [expr {$offset * 3 + ($k - 1) * $pitch}]
-  set w [expr {$sites * $site}]
-  set rows [expr {max(2, int(ceil($need / ($w * $row) - 1e-9)))}]
-  if {[llength $bins]} { set rows [expr {max($rows, int(ceil([llength $bins] / double($k - 1))))}] }
   # the band's rows on top of those: they keep no slot and no tap but the
   # first column's, left of the banks (block/tapcell_psw.tcl)
+  set slots [lmap s [dict get $pk slots] { lreplace $s 0 0 [expr {[lindex $s 0] + $bandrows}] }]
+  set grown [list [expr {$k - $k0}] [expr {$rows - max(2, int(ceil($minh / $row - 1e-9)) - $bandrows, int(ceil($need / ($w * $row) - 1e-9)))}]]
   set rows [expr {$rows + $bandrows}]
-  set h [expr {$rows * $row}]
-  if {$w > $max + 1e-9 || $h > $max + 1e-9} {
-    ::icary::fail {DOMAIN TOOLARGE} [format "make domain: the design is too large: its core needs %.0f um2 (%.0f um2 of cells at %g %% and %.0f um2 of locked cells), %.1f x %.1f um; the largest core side allowed is %g um (spec/signoff.tcl domain max_core_um)" $need $area $util $fixed $w $h $max]
-  }
   # taps: one a column a row, the band's rows two each (the first column's
   # and the one beside it that the banks abut)
   set taps [expr {$rows * $k - $bandrows * ($k - 2)}]
@@ -327,7 +350,67 @@ proc ::icary::domain::plan {p} {
   set dw [format %.2f [expr {$w + 2 * $mx}]]; set dh [format %.2f [expr {$h + 2 * $my}]]
   return [dict create rows $rows sites $sites columns $k core [list $cw $ch] die [list $dw $dh] \
       core_area [format "%.2f %.2f %.2f %.2f" $mx $my [expr {$mx + $w}] [expr {$my + $h}]] \
-      die_area "0 0 $dw $dh" need $need slots_needed [llength $bins] taps $taps]
+      die_area "0 0 $dw $dh" need $need taps $taps slots $slots fill [dict get $pk fill] grown $grown]
+}
+
+# pack --  the locked cells in the slots between taps of R rows and k tap
+# columns (each row: k-1 slots wide um, then one narrow um at the row's
+# right end), widest first: each from its own start (a header i of N: the
+# first slot of row floor((i + 1/2) R / N); the others, by width then
+# master: spread evenly over the slots column by column), into the first
+# slot from there with room, wrapping.  block/
+# tapcell_psw.tcl places the instances by the result.
+# Result: ok 1 slots {{row col master ...} ...} (the slots that hold a
+# cell, in the order filled) fill (their width over the slots'), or ok 0
+# why "<master> <w> um fits in no slot of <n>"
+proc ::icary::domain::pack {cells R k wide narrow} {
+  set S [expr {$R * $k}]
+  set free {}
+  set cont {}
+  for {set r 0} {$r < $R} {incr r} {
+    for {set j 0} {$j < $k} {incr j} { lappend free [expr {$j < $k - 1 ? $wide : $narrow}]; lappend cont {} }
+  }
+  set cap [::tcl::mathop::+ 0.0 {*}$free]
+  # each cell with the slot its search starts from: header i of N the
+  # first slot of row floor((i + 1/2) R / N), the others (widest first, by
+  # master) spread over the slots column by column
+  set hs {}; set os {}
+  foreach c $cells { if {[lindex $c 2] eq "h"} { lappend hs $c } else { lappend os $c } }
+  set os [lsort -real -decreasing -index 1 [lsort -index 0 $os]]
+  set order {}
+  for {set j 0} {$j < $k} {incr j} { for {set r 0} {$r < $R} {incr r} { lappend order [expr {$r * $k + $j}] } }
+  set todo {}
+  set N [llength $hs]
+  set i 0
+  foreach c $hs { lappend todo [list $c [expr {int(floor(($i + 0.5) * $R / $N)) * $k}]]; incr i }
+  set M [llength $os]
+  set i 0
+  foreach c $os { lappend todo [list $c [lindex $order [expr {($i * $S) / max($M, 1)}]]]; incr i }
+  # placed widest first, whatever their kind (a header first into a slot
+  # left a flip-flop no room: issue 48); equal widths in the order above
+  # (lsort is stable)
+  set todo [lsort -real -decreasing -index {0 1} $todo]
+  set used 0.0
+  set filled {}
+  foreach tc $todo {
+    lassign $tc c s0
+    lassign $c m x
+    set done 0
+    for {set q 0} {$q < $S} {incr q} {
+      set s [expr {($s0 + $q) % $S}]
+      if {$x <= [lindex $free $s] + 1e-9} {
+        lset free $s [expr {[lindex $free $s] - $x}]
+        lset cont $s [concat [lindex $cont $s] [list $m]]
+        if {$s ni $filled} { lappend filled $s }
+        set used [expr {$used + $x}]
+        set done 1
+        break
+      }
+    }
+    if {!$done} { return [dict create ok 0 why [format "%s %.2f um fits in no slot of %d" [expr {$m ne "" ? $m : "a cell"}] $x $S]] }
+  }
+  set slots [lmap s $filled { list [expr {$s / $k}] [expr {$s % $k}] {*}[lindex $cont $s] }]
+  return [dict create ok 1 slots $slots fill [expr {$cap > 0 ? $used / $cap : 0.0}]]
 }
 
 # tree --  the always-on buffers driving one control net from a block port:

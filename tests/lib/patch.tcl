@@ -160,7 +160,10 @@ switch -- $kind {
             set np [conn $body $p]; set nq [conn $body $q]
             if {$np eq "" || $nq eq "" || $np eq $nq} continue
             set s [string range $t $a $b]
-            set s [string map [list ".$p\($np\)" ".$p\($nq\)" ".$q\($nq\)" ".$q\($np\)"] $s]
+            # (the connections as written: an escaped name ends in a space)
+            regexp [format {\.%s\(([^)]*)\)} $p] $s -> rp
+            regexp [format {\.%s\(([^)]*)\)} $q] $s -> rq
+            set s [string map [list ".$p\($rp\)" ".$p\($rq\)" ".$q\($rq\)" ".$q\($rp\)"] $s]
             set t [string replace $t $a $b $s]
             set what "$name ($m): inputs $p ($np) and $q ($nq) swapped, its function not symmetric in them"
             break

@@ -92,7 +92,22 @@ An ORFS user can run the same steps one at a time for their own design.
      width is the whole number of tap columns (10 sites, then 40 a column,
      then 20) nearest the square's side, its rows as many as the area needs;
      the die adds 5.28 um left and right and 6.66 um (two rows) top and
-     bottom for the pins. A core side past 250 um is refused.
+     bottom for the pins. `UTIL` is the design's (movable) cells' share of
+     the core left free by the locked cells, not of the whole core. The
+     core is at least 28.74 x 18.6 um (what `block/pdn.tcl`'s met4 and met5
+     straps need). The locked cells are then packed into the slots between
+     taps (`::icary::domain::pack`: widest first, the headers spread over
+     the rows, the rest over all slots); where one fits nowhere, or they
+     take more than 55 % of the slots' width (`slot_fill_max`: at 73 %,
+     regmix's 15 flip-flops walled off two thirds of its core and ORFS's
+     global placement diverged, GPL-0305), the core grows a column (while
+     no wider than tall) or a row until they fit. The packing goes to
+     `slots.txt`, and `block/tapcell_psw.tcl` places by it: the plan and the
+     placement are one. `sizing.txt` gives `slot_fill_pct` and `plan_grown`.
+     A design whose locked cells fit no core within 250 um a side is refused
+     before ORFS, naming the cells, the limit and the last shape tried. If
+     ORFS's global placement still diverges (GPL-0305), lower `UTIL`: the
+     movable cells then get more room between the locked ones.
 4. **ORFS on the wrapper and the synthesised design** (`orfs/`,
    `block/config.mk` with `plan.mk`; `design.v` is `synth.v`, with our
    retention flip-flops in a sequential design):
