@@ -79,13 +79,14 @@ DOM_gcd_REF            := $(FLOW_HOME)/designs/sky130hs/gcd/config.mk
 DOM_gcd_GLSIM          := -vectors 300
 # our sequential design (issue 23): registers with an asynchronous reset
 # (srdfrtp_1) and plain ones, RETENTION=lfb (srlfdfxtp_1), a clamp-to-1
-# output (iso1p_1).  UTIL 30: at the spec's default 45 ORFS's global
-# placement diverged (GPL-0305: 16 locked flip-flops and 5 headers leave the
-# 78-gate design's movable cells no room to spread)
+# output (iso1p_1).  The spec's default UTIL: the plan adds a row for the
+# locked cells' slot fill (slot_fill_max), to the 14 rows x 464 sites that
+# UTIL=30 gave before issue 48, when the default's plan diverged in ORFS
+# global placement (GPL-0305)
 DOM_retacc_VERILOG     := tests/cases/domain/retacc.v
 DOM_retacc_CLAMP1      := nz
 DOM_retacc_PERIOD      := 5.0
-DOM_retacc_UTIL        := 30
+DOM_retacc_UTIL        :=
 DOM_retacc_CLOCK       := clk
 DOM_retacc_RETENTION   := lfb
 # the canary banks as the domain's retention monitor (issue 23): both banks
@@ -181,7 +182,8 @@ $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds: $(DOM)/$(1)/wrap
 	  ICARY_DONT_USE="$$$$(sed -n 's/^dont_use //p' $(DOM)/$(1)/design.txt)" \
 	  ICARY_PLAN=$(abspath $(DOM))/$(1)/plan.mk ICARY_LEF=$(DOM_LEF) ICARY_LIB=$(DOM_LIB) NUM_CORES=$(DOM_CORES) \
 	  TAP_CELL_NAME=$(DOM_TAP) KLAYOUT_TECH_FILE=$(abspath $(DOM))/sky130hs_fixed.lyt \
-	  > $(DOM)/$(1)/orfs.log 2>&1 || { tail -30 $(DOM)/$(1)/orfs.log; exit 1; }; \
+	  > $(DOM)/$(1)/orfs.log 2>&1 || { tail -30 $(DOM)/$(1)/orfs.log; \
+	    if grep -q 'GPL-0305' $(DOM)/$(1)/orfs.log; then echo "make domain: $(1): ORFS global placement diverged (GPL-0305): the design's cells found too little room between the locked ones; give a lower UTIL (now $(if $(5),$(5),the spec's default); block/README.md, Die)"; fi; exit 1; }; \
 	t1=$$$$(date +%s.%N); \
 	{ echo "orfs_wall_s $$$$(echo "$$$$t1 - $$$$t0" | bc)"; echo "cores $(DOM_CORES)"; echo "nproc $$$$(nproc)"; \
 	  echo "lef $(patsubst $(abspath .)/%,%,$(DOM_LEF)) sha1 $$$$(sha1sum < $(DOM_LEF) | cut -c1-12)"; \

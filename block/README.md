@@ -18,7 +18,16 @@ per design. `make test` runs four designs through it
 | ISCAS-85 c432 (`Circuit432`), the block | `tests/fixtures/iscas85/c432.v` | `CLAMP1="out430 out431 out432"` | `reports/domain-Circuit432.txt`, `reports/block.txt`, `reports/block-standby.txt` |
 | 32-bit adder, subtractor and comparator (`addcmp32`), ours | `tests/cases/domain/addcmp32.v` | `PERIOD=8 CLAMP1="gt"` | `reports/domain-addcmp32.txt` |
 | ORFS's gcd, 35 flip-flops (issue 22) | `$FLOW_HOME/designs/src/gcd/gcd.v`, used where it lies | `CLOCK=clk PERIOD=5.0`; beside ORFS's own gcd run | `reports/domain-gcd.txt` |
-| 8-bit accumulator with asynchronous-reset and plain registers (`retacc`), ours (issue 23) | `tests/cases/domain/retacc.v` | `CLOCK=clk PERIOD=5.0 RETENTION=lfb CLAMP1=nz UTIL=30 MONITOR=banks LOAD="nz=0.3 parity=0.6"`: srdfrtp_1 x8, srlfdfxtp_1 x8, iso1p_1, both canary banks, tiehi_1, tielo_1, bufkapwr_4 and bufkapwr_8 on the two loaded outputs | `reports/domain-retacc.txt` |
+| 8-bit accumulator with asynchronous-reset and plain registers (`retacc`), ours (issue 23) | `tests/cases/domain/retacc.v` | `CLOCK=clk PERIOD=5.0 RETENTION=lfb CLAMP1=nz MONITOR=banks LOAD="nz=0.3 parity=0.6"`: srdfrtp_1 x8, srlfdfxtp_1 x8, iso1p_1, both canary banks, tiehi_1, tielo_1, bufkapwr_4 and bufkapwr_8 on the two loaded outputs | `reports/domain-retacc.txt` |
+| synchronous-reset, enable and asynchronous-reset registers (`regmix`), ours (issue 47) | `tests/cases/domain/regmix.v` | `CLOCK=clk PERIOD=5.0` only: the reset `rst` found by make domain | `reports/domain-regmix.txt` |
+
+`make domains-small` (not in `make test`, which checks its committed report
+against the design files) takes four more small designs of ours (issue 48:
+a four-state FSM with a synchronous reset, `fsm4`; a mux-only shift register
+with an enable and an asynchronous reset, `shen8`; reset and plain
+registers past one slot, `rstmix`; ten gates and two flip-flops without a
+reset, `tiny2`) through `make domain VERILOG=tests/cases/domain/<d>.v
+TOP=<d> CLOCK=clk PERIOD=5.0`, as a user would: `reports/domains-small.txt`.
 
 Which routed block uses each library cell and bank is `reports/coverage.txt`
 (`make coverage`, below).
@@ -108,6 +117,17 @@ An ORFS user can run the same steps one at a time for their own design.
      before ORFS, naming the cells, the limit and the last shape tried. If
      ORFS's global placement still diverges (GPL-0305), lower `UTIL`: the
      movable cells then get more room between the locked ones.
+   Why our own tapcell and PDN steps and not ORFS's sky130hs ones: the
+   platform's tapcell places the kit's `tapvpwrvgnd_1`, which ties the
+   nwell to VPWR, here the virtual rail that the headers switch off (our
+   `tapkapwrvgnd_1` ties it to KAPWR); our KAPWR cells (headers, clamps,
+   buffers, retention flip-flops) must sit in the slots beside those taps,
+   on the chain of met2 KAPWR tracks, which the platform's tapcell knows
+   nothing of; and the platform's PDN has no third net: ours adds the KAPWR
+   met2 straps over the tap columns and KAPWR on met5. ORFS's own synthesis,
+   floorplan, placement, clock tree, routing and its sky130hs settings are
+   used as they are (block/config.mk turns global placement's routability
+   mode off; its comment gives why).
 4. **ORFS on the wrapper and the synthesised design** (`orfs/`,
    `block/config.mk` with `plan.mk`; `design.v` is `synth.v`, with our
    retention flip-flops in a sequential design):
@@ -257,7 +277,7 @@ make domain VERILOG="$FLOW_HOME/designs/src/gcd/gcd.v" TOP=gcd CLOCK=clk PERIOD=
 ## The canary banks as the domain's retention monitor (issue 23)
 
 ```
-make domain VERILOG=tests/cases/domain/retacc.v TOP=retacc CLOCK=clk PERIOD=5.0 RETENTION=lfb CLAMP1=nz UTIL=30 MONITOR=banks LOAD="nz=0.3 parity=0.6"
+make domain VERILOG=tests/cases/domain/retacc.v TOP=retacc CLOCK=clk PERIOD=5.0 RETENTION=lfb CLAMP1=nz MONITOR=banks LOAD="nz=0.3 parity=0.6"
 ```
 
 `MONITOR=banks` puts both nine-step canary banks (`bank/banks.tcl`:
