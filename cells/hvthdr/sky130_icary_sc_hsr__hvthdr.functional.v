@@ -2,7 +2,7 @@
  * sky130_icary_sc_hsr__hvthdr: hvt header power switch KAPWR -> virtual VPWR,
  * SLEEP high = off.
  *
- * Verilog simulation functional model (no power pins), written by hand in
+ * Verilog simulation functional model (no power pins), written apart from the layout, in
  * the style of the sky130_fd_sc_* functional models.  The switch has no
  * logic output: without power pins the model is its pin list only.
  */

@@ -1,4 +1,4 @@
-* sky130_icary_sc_hsr__hvthdr_16 -- hand-written LVS schematic.
+* sky130_icary_sc_hsr__hvthdr_16 -- LVS schematic, written apart from the layout.
 * Header switch: 16 pfet_01v8_hvt fingers of 1.12/0.15 from KAPWR to the
 * virtual VPWR, gates on SLEEP; VGND and VNB pass through.
 .subckt sky130_icary_sc_hsr__hvthdr_16 SLEEP KAPWR VPWR VGND VPB VNB

@@ -3,7 +3,7 @@
  *
  *                    X = A & SLEEP_B
  *
- * Verilog simulation functional model (no power pins), written by hand in
+ * Verilog simulation functional model (no power pins), written apart from the layout, in
  * the style of the sky130_fd_sc_* functional models.  SLEEP_B = 0 clamps X to 0.
  * scripts/sim.tcl reads the `assign` of the base module to build the
  * truth-table vectors.

@@ -1,4 +1,4 @@
-* sky130_icary_sc_hsr__iso0n_1 -- hand-written LVS schematic.
+* sky130_icary_sc_hsr__iso0n_1 -- LVS schematic, written apart from the layout.
 * X = A & SLEEP_B on KAPWR: NAND2 (A at the VGND end of the series stack)
 * into an inverter.  VPWR passes through.  Instance names are plain X<n>.
 .subckt sky130_icary_sc_hsr__iso0n_1 A SLEEP_B X KAPWR VPWR VGND VPB VNB

@@ -1,4 +1,4 @@
-* sky130_icary_sc_hsr__iso1p_1 -- hand-written LVS schematic.
+* sky130_icary_sc_hsr__iso1p_1 -- LVS schematic, written apart from the layout.
 * X = A | SLEEP on KAPWR: NOR2 (A at the KAPWR end of the series stack) into
 * an inverter.  VPWR passes through.  Instance names are plain X<n>.
 .subckt sky130_icary_sc_hsr__iso1p_1 A SLEEP X KAPWR VPWR VGND VPB VNB

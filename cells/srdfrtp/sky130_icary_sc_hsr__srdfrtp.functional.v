@@ -5,7 +5,7 @@
  *     Q = IQ;  IQ <= D on the rising edge of CLK while SLEEP_B = 1
  *     IQ = 0 while RESET_B = 0 and SLEEP_B = 1 (RESET_B wins over CLK)
  *
- * Verilog simulation functional model (no power pins), written by hand
+ * Verilog simulation functional model (no power pins), written apart from the layout,
  * in the style of the sky130_fd_sc_* models.  Retention (the slave latch
  * and its clock gate run from KAPWR):
  *   - SLEEP_B = 0 keeps IQ: CLK edges are ignored and so is RESET_B;
