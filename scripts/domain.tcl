@@ -229,6 +229,22 @@ proc ::dom::sdc {period clock keep {loads {}}} {
   return $t
 }
 
+# the load limit of one cell's output X (an always-on buffer or a clamp):
+# its Liberty max_capacitance (lt, read from ourlib), or less where its
+# transition at a corner STA runs (stalibs: corner -> Liberty text) would
+# pass maxtr, at that input slew; and its A pin capacitance
+proc ::dom::_loadlim {lt ourlib stalibs maxtr c} {
+  variable lib
+  set pd [dict get [::icary::domain::libcell $lt ${lib}__$c] pins]
+  if {![dict exists $pd X maxcap]} { die "size: $c has no max_capacitance on X in $ourlib" }
+  set lim [dict get $pd X maxcap]
+  dict for {k text} $stalibs {
+    if {[catch {::icary::domain::libtrans $text ${lib}__$c X} tab]} { die [regsub {^domain: } $tab {}] }
+    set lim [expr {min($lim, [::icary::libtable::loadlimit $tab $maxtr $maxtr])}]
+  }
+  return [list $lim [dict get $pd A cap]]
+}
+
 # ---------------------------------------------------------------- size
 # OpenSTA on the sizing synthesis' netlist: power at the spec's input
 # activity and the latest output arrival.  The switching current is the
@@ -313,15 +329,9 @@ proc ::dom::size {outdir synthv} {
   }
   set limits {}
   foreach c $::icary::domain::buffercells {
-    set pd [dict get [::icary::domain::libcell $lt ${lib}__$c] pins]
-    if {![dict exists $pd X maxcap]} { die "size: $c has no max_capacitance on X in $ourlib" }
-    set lim [dict get $pd X maxcap]
-    dict for {k text} $stalibs {
-      if {[catch {::icary::domain::libtrans $text ${lib}__$c X} tab]} { die [regsub {^domain: } $tab {}] }
-      set lim [expr {min($lim, [::icary::libtable::loadlimit $tab $maxtr $maxtr])}]
-    }
+    lassign [_loadlim $lt $ourlib $stalibs $maxtr $c] lim in
     if {$lim <= 0} { die "size: $c drives no load within the SDC's max_transition $maxtr ns" }
-    dict set bufs $c [dict create in [dict get $pd A cap] maxcap $lim]
+    dict set bufs $c [dict create in $in maxcap $lim]
     lappend limits "$c=[format %.4f $lim]"
   }
   # the clamps' load limits, the same way: past its clamp's, an output's
@@ -329,13 +339,7 @@ proc ::dom::size {outdir synthv} {
   set clampcap [dict create]
   set climits {}
   foreach c {iso0n_1 iso1p_1} {
-    set pd [dict get [::icary::domain::libcell $lt ${lib}__$c] pins]
-    if {![dict exists $pd X maxcap]} { die "size: $c has no max_capacitance on X in $ourlib" }
-    set lim [dict get $pd X maxcap]
-    dict for {k text} $stalibs {
-      if {[catch {::icary::domain::libtrans $text ${lib}__$c X} tab]} { die [regsub {^domain: } $tab {}] }
-      set lim [expr {min($lim, [::icary::libtable::loadlimit $tab $maxtr $maxtr])}]
-    }
+    set lim [lindex [_loadlim $lt $ourlib $stalibs $maxtr $c] 0]
     dict set clampcap $c $lim
     lappend climits "$c=[format %.4f $lim]"
   }

@@ -61,7 +61,7 @@ set rows [list \
   "kit cell missing from the abutment check's list" $R/abutment/fault-kitlist.txt "abutment check" {\ncaught 1} {\n(not checked [^\n]+)} \
 ]
 set text "# Damaged copies made at run time and the check that must catch each (make checks)\n"
-append text [format "%-48s %-26s %-7s %s\n" damage check caught message]
+append text [format "%-48s  %-26s  %-7s %s\n" damage check caught message]
 set missed 0
 foreach {what file check caught msgre} $rows {
   set ok 0
@@ -72,7 +72,7 @@ foreach {what file check caught msgre} $rows {
     set msg [expr {[regexp $msgre $t -> m] ? [string range [string trim $m] 0 70] : "-"}]
   }
   if {!$ok} { incr missed }
-  append text [format "%-48s %-26s %-7s %s\n" $what $check [expr {$ok ? "yes" : "MISSED"}] $msg]
+  append text [format "%-48s  %-26s  %-7s %s\n" $what $check [expr {$ok ? "yes" : "MISSED"}] $msg]
 }
 ::icary::writefile $out $text
 exit [expr {$missed > 0}]

@@ -319,15 +319,19 @@ proc ::icary::domain::plan {p} {
   # the macro band (the canary banks, bottom left) fits across the core,
   # and the core is as wide and tall as the power grid needs
   while {$offset * 3 + ($k - 1) * $pitch < $bandw || ($offset * 3 + ($k - 1) * $pitch) * $site < $minw - 1e-9} { incr k }
-  set rmin [expr {max(0, int(ceil($minh / $row - 1e-9)) - $bandrows)}]
+  # rows: those the area and the power grid need (base), or more where the
+  # locked cells need them (rmin)
+  set rgrid [expr {max(0, int(ceil($minh / $row - 1e-9)) - $bandrows)}]
+  set rmin 0
   set k0 $k
   while 1 {
     set sites [expr {$offset * 3 + ($k - 1) * $pitch}]
     set w [expr {$sites * $site}]
-    set rows [expr {max(2, $rmin, int(ceil($need / ($w * $row) - 1e-9)))}]
+    set base [expr {max(2, $rgrid, int(ceil($need / ($w * $row) - 1e-9)))}]
+    set rows [expr {max($base, $rmin)}]
     set h [expr {($rows + $bandrows) * $row}]
     if {$w > $max + 1e-9 || $h > $max + 1e-9} {
-      if {$k == $k0 && $rows == max(2, [expr {max(0, int(ceil($minh / $row - 1e-9)) - $bandrows)}], int(ceil($need / ($w * $row) - 1e-9)))} {
+      if {$k == $k0 && $rows == $base} {
         ::icary::fail {DOMAIN TOOLARGE} [format "make domain: the design is too large: its core needs %.0f um2 (%.0f um2 of cells at %g %% and %.0f um2 of locked cells), %.1f x %.1f um; the largest core side allowed is %g um (spec/signoff.tcl domain max_core_um)" $need $area $util $fixed $w $h $max]
       }
       ::icary::fail {DOMAIN SLOTS} [format "make domain: the %d locked cells (%.1f um of them) fit the slots between taps within %g %% of their width on no core up to %g um a side (spec/signoff.tcl domain max_core_um, slot_fill_max): the last tried, %d columns x %d rows, %s" \
@@ -341,7 +345,7 @@ proc ::icary::domain::plan {p} {
   # the band's rows on top of those: they keep no slot and no tap but the
   # first column's, left of the banks (block/tapcell_psw.tcl)
   set slots [lmap s [dict get $pk slots] { lreplace $s 0 0 [expr {[lindex $s 0] + $bandrows}] }]
-  set grown [list [expr {$k - $k0}] [expr {$rows - max(2, int(ceil($minh / $row - 1e-9)) - $bandrows, int(ceil($need / ($w * $row) - 1e-9)))}]]
+  set grown [list [expr {$k - $k0}] [expr {$rows - $base}]]
   set rows [expr {$rows + $bandrows}]
   # taps: one a column a row, the band's rows two each (the first column's
   # and the one beside it that the banks abut)
