@@ -36,7 +36,7 @@ help:
 	@echo "make cells      library cells -> build/gds"
 	@echo "make drc lvs    per-layout reports -> build/reports"
 	@echo "make images     PNGs of the cells -> build/images"
-	@echo "make bench      time the slowest ngspice deck of each kind (after make test)"
+	@echo "make bench      time the slowest ngspice deck of each kind (after make test), and make domain on macc (bench-domain)"
 	@echo "make clean      remove build/"
 
 # ---- setup ---------------------------------------------------------------
@@ -187,9 +187,14 @@ docs/template.png: $(B)/gds/row_template.gds scripts/klayout_png.rb
 # ---- benchmark -------------------------------------------------------------
 # the slowest ngspice deck of each kind of the last make test, alone,
 # single-threaded, 3 runs each (outside make test) -> reports/bench.txt
-.PHONY: bench
-bench:
+.PHONY: bench bench-domain
+bench: bench-domain
 	$(TCLSH) scripts/bench.tcl reports/bench.txt 3
+# make domain on our 2,636-gate multiply-accumulate (issue 49), whole, on
+# the two cores BENCH_CPUS -> reports/bench-domain.txt
+BENCH_CPUS ?= 0,1
+bench-domain:
+	$(TCLSH) scripts/bench_domain.tcl reports/bench-domain.txt macc tests/cases/domain/macc.v clk 10 $(BENCH_CPUS)
 
 # ---- tests ---------------------------------------------------------------
 # staged, timed (build/ci-times.txt); ends with "N passed, N failed".

@@ -44,6 +44,7 @@ DOM_BANK_VIEWS = $(foreach b,$(BANKS),lef/$(b).lef $(foreach c,$(DOM_STA_CORNERS
 DOM_BANK_REFS  = $(foreach b,$(BANKS),$(B)/gds/$(b).ref.spice)
 DOM_BANK_LIBS  = $(foreach b,$(BANKS),$(abspath lib/$(b)__$(1).lib))
 DOM_CHECK := $(TCLSH) scripts/block_check.tcl
+DOM_STANDBY_SRC := scripts/block_check.tcl tcl/icary/standby.tcl tcl/icary/leak.tcl tcl/icary/glsim.tcl spec/signoff.tcl lib/$(LIB)__tt_025C_1v80.lib
 DOM_SRC   := scripts/domain.tcl tcl/icary/domain.tcl tcl/icary/libtable.tcl spec/signoff.tcl block/constraint.sdc
 DOM_ORFS_SRC := block/config.mk block/tapcell_psw.tcl block/pdn.tcl block/post_pdn.tcl block/macro_place.tcl block/pre_droute.tcl
 MAGIC_BATCH := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -260,15 +261,33 @@ $(DOM)/$(1)/mut-tenth.sdc: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_
 	$(TCLSH) tests/lib/patch.tcl tests/cases/mutants-domain/tenth.tcl $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.sdc $$@
 $(DOM)/$(1)/mut-sta.txt: $(DOM)/$(1)/mut-tenth.sdc block/sta.tcl scripts/block_check.tcl $(DOM_LIB)
 	$(DOM_CHECK) -expect fail sta $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.v $$< $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.spef "$(DOM_LIB) $(if $(filter banks,$(10)),$(call DOM_BANK_LIBS,$(firstword $(DOM_STA_CORNERS))))" $(1)_domain $$@
-# standby: ngspice on the whole extracted domain; fault: headers held on
-$(DOM)/$(1)/standby-%.txt: $(DOM)/$(1)/ext.spice $(DOM)/$(1)/design.txt scripts/block_check.tcl
+# standby (issue 49): the cell tables (standby-<corner>.txt, the figures),
+# the full transistor-level run (full-<corner>.txt, up to the spec's
+# standby_full_max_devices) and the two compared (xcheck-<corner>.txt)
+$(DOM)/$(1)/standby-%.txt: $(DOM)/$(1)/ext.spice $(DOM)/$(1)/design.txt $(DOM_STANDBY_SRC)
 	$(DOM_CHECK) standby $(DOM)/$(1)/ext.spice $(1)_domain $$* $(abspath $(DOM))/$(1)/standby-$$* $$@ $(DOM)/$(1)/design.txt
-# (the fault: a copy of the extraction with every header's SLEEP on VGND,
-# tests/cases/mutants-domain/headerson.tcl)
-$(DOM)/$(1)/mut-headerson.spice: $(DOM)/$(1)/ext.spice tests/cases/mutants-domain/headerson.tcl tests/lib/patch.tcl
-	$(TCLSH) tests/lib/patch.tcl tests/cases/mutants-domain/headerson.tcl $$< $$@
-$(DOM)/$(1)/mut-standby.txt: $(DOM)/$(1)/mut-headerson.spice $(DOM)/$(1)/design.txt scripts/block_check.tcl
+$(DOM)/$(1)/full-%.txt: $(DOM)/$(1)/ext.spice $(DOM)/$(1)/design.txt $(DOM_STANDBY_SRC)
+	$(DOM_CHECK) standby-full $(DOM)/$(1)/ext.spice $(1)_domain $$* $(abspath $(DOM))/$(1)/full-$$* $$@ $(DOM)/$(1)/design.txt
+$(DOM)/$(1)/xcheck-%.txt: $(DOM)/$(1)/standby-%.txt $(DOM)/$(1)/full-%.txt $(DOM_STANDBY_SRC)
+	$(DOM_CHECK) standby-xcheck $(DOM)/$(1)/standby-$$*.txt $(DOM)/$(1)/full-$$*.txt $$@
+# faults (tests/cases/mutants-domain/, tests/lib/patch.tcl): every header's
+# SLEEP on VGND (headerson), the first retention flip-flop's storage pair
+# one node (loopshort: both methods), the header cell with the most
+# instances with its tables doubled against the full run (tablex2)
+$(DOM)/$(1)/mut-headerson.spice $(DOM)/$(1)/mut-loopshort.spice: $(DOM)/$(1)/mut-%.spice: $(DOM)/$(1)/ext.spice tests/cases/mutants-domain/%.tcl tests/lib/patch.tcl
+	$(TCLSH) tests/lib/patch.tcl tests/cases/mutants-domain/$$*.tcl $$< $$@
+$(DOM)/$(1)/mut-standby.txt: $(DOM)/$(1)/mut-headerson.spice $(DOM)/$(1)/design.txt $(DOM_STANDBY_SRC)
 	$(DOM_CHECK) -expect fail standby $$< $(1)_domain tt_025C_1v80 $(abspath $(DOM))/$(1)/standby-mut $$@ $(DOM)/$(1)/design.txt
+$(DOM)/$(1)/mut-loop.txt: $(DOM)/$(1)/mut-loopshort.spice $(DOM)/$(1)/design.txt $(DOM_STANDBY_SRC)
+	$(DOM_CHECK) -expect fail standby $$< $(1)_domain tt_025C_1v80 $(abspath $(DOM))/$(1)/standby-mutloop $$@ $(DOM)/$(1)/design.txt
+$(DOM)/$(1)/mut-loop-full.txt: $(DOM)/$(1)/mut-loopshort.spice $(DOM)/$(1)/design.txt $(DOM_STANDBY_SRC)
+	$(DOM_CHECK) -expect fail standby-full $$< $(1)_domain tt_025C_1v80 $(abspath $(DOM))/$(1)/full-mutloop $$@ $(DOM)/$(1)/design.txt
+$(DOM)/$(1)/mut-tables-%.txt: $(DOM)/$(1)/standby-tt_025C_1v80.txt tests/cases/mutants-domain/tablex2.tcl tests/lib/patch.tcl
+	$(TCLSH) tests/lib/patch.tcl tests/cases/mutants-domain/tablex2.tcl $(DOM)/$(1)/standby-tt_025C_1v80/tables-$$*.txt $$@
+$(DOM)/$(1)/mut-x2.txt: $(DOM)/$(1)/mut-tables-default.txt $(DOM)/$(1)/mut-tables-tight.txt $(DOM_STANDBY_SRC)
+	$(DOM_CHECK) standby-solve $(DOM)/$(1)/mut-tables-default.txt $(DOM)/$(1)/mut-tables-tight.txt $$@
+$(DOM)/$(1)/mut-xcheck.txt: $(DOM)/$(1)/mut-x2.txt $(DOM)/$(1)/full-tt_025C_1v80.txt $(DOM_STANDBY_SRC)
+	$(DOM_CHECK) -expect fail standby-xcheck $(DOM)/$(1)/mut-x2.txt $(DOM)/$(1)/full-tt_025C_1v80.txt $$@
 
 # gate-level simulation of the routed netlist against the RTL (a fixed
 # seed); fault: the same with one gate's function changed.  Its options
@@ -310,10 +329,10 @@ endif
 
 DOM_RESULTS_$(1) := $(addprefix $(DOM)/$(1)/,layers.txt drc-klayout.txt drc-magic.txt lvs.txt kitflops.txt stats.txt sta.txt figures.txt glsim.txt \
     $(if $(8),ref-figures.txt) \
-    $(foreach c,$(wordlist 2,9,$(DOM_STA_CORNERS)),sta-$(c).txt) $(foreach c,$(DOM_STANDBY_CORNERS),standby-$(c).txt))
+    $(foreach c,$(wordlist 2,9,$(DOM_STA_CORNERS)),sta-$(c).txt) $(foreach c,$(DOM_STANDBY_CORNERS),standby-$(c).txt full-$(c).txt xcheck-$(c).txt))
 # (a design with a CLOCK has flip-flops: SLEEP_B of one on the virtual VPWR)
 DOM_FAULTS_$(1)  := $(addprefix $(DOM)/$(1)/,mut-layers.txt mut-drc-klayout.txt mut-drc-magic.txt mut-lvs-swap.txt \
-    mut-lvs-hdr.txt mut-kitflops.txt mut-sta.txt mut-standby.txt mut-glsim.txt $(if $(6),mut-lvs-retvpwr.txt) \
+    mut-lvs-hdr.txt mut-kitflops.txt mut-sta.txt mut-standby.txt mut-xcheck.txt mut-glsim.txt $(if $(6),mut-lvs-retvpwr.txt mut-loop.txt mut-loop-full.txt) \
     $(if $(filter banks,$(10)),mut-lvs-bankopen.txt))
 # the summary is written whatever its verdict; the gate fails on "verdict fail"
 $(DOM)/$(1)/summary.txt: $(DOM)/$(1)/sizing.txt $$(DOM_RESULTS_$(1)) $$(DOM_FAULTS_$(1)) scripts/domain.tcl

@@ -19,13 +19,17 @@
 #   mutate-gds GDS TOP OUT           damaged copy of the merged GDS (a met1 gap)
 #   stats ODB OUT                    instance counts/areas/rows (openroad)
 #   sta V SDC SPEF LIB TOP OUT       OpenSTA at tt: wns >= 0
-#   standby EXT TOP CORNER OUTDIR OUT DESIGN  ngspice: KAPWR current headers on/off, VPWR off
-#                                    (DESIGN: design.txt of make domain, for the inputs)
+#   standby EXT TOP CORNER OUTDIR OUT DESIGN  KAPWR current headers on/off, VPWR off, from
+#                                    the cell tables (DESIGN: design.txt of make domain)
+#   standby-solve TABLES TIGHT OUT   the same from given tables (a damaged copy)
+#   standby-full EXT TOP CORNER OUTDIR OUT DESIGN  the same by ngspice on the whole domain
+#   standby-xcheck CELLS FULL OUT    the two methods within the spec's tolerances
 #   gate FILES...                    exit 1 unless every verdict is as expected
 #   report OUT PIECES...             reports/block.txt from the result files
 #   report-standby OUT PAPER PIECES...   reports/block-standby.txt
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require icary
+foreach f {glsim.tcl standby.tcl leak.tcl} { source [file join $::icary::root tcl icary $f] }
 
 namespace eval ::blk {
   variable root $::icary::root
@@ -146,9 +150,9 @@ proc ::blk::lvs {ext pwrv hsref top out args} {
     }
     if {[string first "(no matching pin)" $topj] >= 0} { set ok 0; lappend why "json pins unmatched" }
   }
-  # cells compared on the way (hs cells vs themselves, ours vs hand SPICE)
+  # cells compared on the way (hs cells vs themselves, ours vs their schematics)
   set ncells [regexp -all -line {^(Circuits|Netlists) match uniquely\.} $text]
-  set lines [list "layout $ext" "reference $pwrv + $hsref + [llength $refs] ICARY hand schematics" \
+  set lines [list "layout $ext" "reference $pwrv + $hsref + [llength $refs] ICARY schematics (written apart from the layout)" \
       "final $final" "devices $dev" "nets $nets" "subcircuits_matched $ncells" \
       "ms [dict get $r ms]"]
   if {[llength $why]} { lappend lines "reason [join $why {; }]" }
@@ -318,341 +322,125 @@ proc ::blk::sta {v sdc spef lib top out} {
 }
 
 # ---------------------------------------------------------------- standby
-# ngspice on the LVS-extracted netlist of the whole block (devices with
-# their drawn sizes and junction areas; no wiring R/C -- irrelevant for DC).
-# The virtual VPWR net (drain side of the headers) has no pin: it is found
-# as the net on the VPWR port of the header instances and renamed vpwr_virt.
-# Two runs, inputs static, each a DC sweep of one source Vs whose value s
-# counts steps (integers, exact in floating point):
-#   on   sleep=0 sleep_b=VDD: headers on, the rail free.  s = -4..0; the
-#        figures are those of s = 0.
-#   off  sleep=VDD sleep_b=0: headers off.  A plain operating point with the
-#        rail floating is ill-conditioned at gmin 1e-15 (ngspice falls back
-#        to a pseudo-transient and returned non-physical points, e.g. a
-#        negative KAPWR current, that moved with the tolerances).  So the
-#        rail is driven: at s steps of the spec's standby_step_V (0 below
-#        s = 0), up to the spec's standby_off_max_frac of VDD, the most the
-#        rail may float to pass.  Where the rail source's current crosses
-#        zero the rail is at its own floating level (header leakage in =
-#        domain leakage out); meas interpolates the rail voltage and the
-#        KAPWR current there.
-# Retention flip-flops: each one's storage loop (qs, qbs: its hand
-# schematic's names, ports of its extracted subcircuit) is held to a state
-# (qs at VDD, qbs at 0) while s < 0, by a current source of up to 1 mS
-# towards that level scaled by hold = -s/4, and released in four steps: at
-# s = 0 every holding current is exactly 0 and the sweep goes on from the
-# state the loops kept.  Without a starting state an operating point can
-# sit between a loop's two stable states.  This replaces .nodeset, which
-# ngspice applies by walking every node of the matrix for each nodeset at
-# every iteration until the first convergence: 70 nodesets on gcd's 22 700
-# equations cost 0.35 s an iteration (24 ms without); gcd's tt standby
-# took 634 s in the CI record of 24d0b3a.  A release in one step (an ideal switch, ron 100 ohm) left gcd's
-# "on" point in a state drawing 95 uA; the four-step release gives the
-# nodeset run's 1.00084e-07 A to the last digit (measured on gcd's tt
-# extraction of 2f0ff62 with copies of these decks; no test repeats it).
-# Solver: ngspice's default (Sparse), one thread.  The KAPWR current is a
-# sum of pA leakages read as one source's branch current, and carries the
-# linear solve's rounding: with KLU (.option klu) on the same decks the node
-# voltages agree within 0.7 uV and gcd's tt off current is 3.35e-10 A
-# against 3.68e-10 (9 %); KLU factors the off sweep 15 times faster but
-# did not converge on gcd's "on" sweep in 7 minutes (measured on gcd's tt
-# extraction of 2f0ff62 with copies of these decks; no test repeats it).
-# The figures keep Sparse, the solver of the earlier reports.
-# (The fault case, headers that never switch off, is a copy of the
-# extraction with every header's SLEEP on VGND: tests/lib/patch.tcl.)
-proc ::blk::_join {text} { string map [list "\n+" " "] $text }
-# a subcircuit's text in a netlist: {start end text}
-proc ::blk::_body {text name} {
-  set i0 [string first ".subckt $name " $text]
-  set i1 [string first "\n.ends" $text $i0]
-  return [list $i0 $i1 [string range $text $i0 $i1]]
-}
-# the storage loops of the retention flip-flops instantiated in a body:
-# {net KAPWR net VGND ...} (qs held to KAPWR, qbs to VGND)
-proc ::blk::_loops {body ports ext} {
-  set out {}
-  foreach l [split $body \n] {
-    set w [regexp -all -inline {\S+} $l]
-    set m [lindex $w end]
-    if {![string match X* [lindex $w 0]] || ![string match sky130_icary_sc_hsr__sr* $m] || ![dict exists $ports $m]} continue
-    set mp [dict get $ports $m]
-    foreach {pin to} {qs KAPWR qbs VGND} {
-      set k [lsearch -exact $mp $pin]
-      if {$k < 0} { die "standby: $m has no port $pin in $ext (its storage loop)" }
-      lappend out [lindex $w [expr {$k + 1}]] $to
-    }
-  }
-  return $out
-}
-# each loop net renamed <prefix><n> and held towards its level while
-# icary_hold > 0: {renames holding-sources}
-proc ::blk::_holds {loops vdd prefix ren} {
-  set hold {}
-  set n 0
-  foreach {net to} $loops {
-    dict set ren $net $prefix$n
-    set lv [expr {$to eq "KAPWR" ? $vdd : 0}]
-    lappend hold "B${prefix}_hold$n $to $prefix$n I=v(icary_hold)*1e-3*($lv-v($prefix$n))"
-    incr n
-  }
-  return [list $ren $hold]
-}
-# how often ngspice restarted a point of a deck by gmin stepping from no
-# solution (its log): reported beside the figures (a restart can leave a
-# retention loop on its metastable point; standby_itl2 of the spec keeps
-# them away on the designs of make test); a deck with no log counts "-"
-proc ::blk::_restarts {deck} {
-  set log [file rootname $deck].log
-  if {![file isfile $log]} { return - }
-  regexp -all {Starting dynamic gmin stepping} [::icary::readfile $log]
-}
-# a body's lines with whole tokens renamed
-proc ::blk::_rename {body ren} {
-  lmap l [split $body \n] { join [lmap w [split $l " "] { expr {[dict exists $ren $w] ? [dict get $ren $w] : $w} }] " " }
-}
-
-proc ::blk::standby {ext top corner outdir out design} {
-  set outdir [file normalize $outdir]
-  # one thread a ngspice run: with the cores' count of threads, gcd's "off"
-  # point moved in its fourth digit between a run on 2 cores and one on 8
-  set ::env(OMP_NUM_THREADS) 1
-  if {![regexp {^(tt|ss|ff|sf|fs)_(\d+)C_(\d)v(\d\d)$} $corner -> model t v1 v2]} {
-    die "standby: corner $corner is not like tt_025C_1v80"
-  }
+# Two methods (tcl/icary/standby.tcl, tcl/icary/leak.tcl): the cell tables
+# (standby: the figures of make domain, at every size the spec admits) and
+# the full transistor-level run (standby-full: the cross-check, on domains
+# of at most the spec's standby_full_max_devices), compared by
+# standby-xcheck.  A storage pair not held, a restart from no solution or
+# an output against the logic values gives verdict fail with an "error"
+# line naming the flip-flop or cell, never a figure.
+proc ::blk::_spec {} {
   if {[info commands ::icary::spec::signoff] eq ""} { source [file join $::icary::root tcl icary spec.tcl] }
-  set spec [dict get [::icary::spec::signoff] block]
-  foreach k {standby_step_V standby_off_max_frac standby_on_min_frac standby_min_ratio standby_itl2} {
-    set $k [dict get $spec $k]
-  }
-  set temp [scan $t %d]
-  set vdd [expr {$v1 + [scan $v2 %d] / 100.0}]
-  file mkdir $outdir
-  set text [_join [::icary::readfile $ext]]
-  # the kit's diodes (a routed domain's antenna diodes, and the hs cells'
-  # own in the reference): Magic writes a diode's area and perimeter in
-  # pm2 and pm (the hs diode_2: area=6.417e+11 perim=3.24e+06, its 0.64 um2
-  # junction), its MOSFETs' W and L in um, which the models read under
-  # .option scale=1u; in pm the diode is 1e12 times too large and its
-  # leakage swamped the block's (retacc with the canary banks: 148 uA
-  # headers on, through one diode on a monitor output).  Each diode's area
-  # and perimeter are written in um here.
-  set ndiode 0
-  set lines {}
-  foreach l [split $text \n] {
-    if {[regexp {^X\S*\s.*\ysky130_fd_pr__diode_\S+} $l]} {
-      set ok [expr {[regexp {\yarea=(\S+)} $l -> a] && [regexp {\yperim=(\S+)} $l -> p]}]
-      if {!$ok || ![string is double -strict $a] || ![string is double -strict $p]} {
-        die "standby: a diode of $ext without a numeric area and perim: $l"
-      }
-      set l [regsub {\yarea=\S+} $l "area=[format %.6g [expr {$a * 1e-12}]]"]
-      set l [regsub {\yperim=\S+} $l "perim=[format %.6g [expr {$p * 1e-6}]]"]
-      incr ndiode
-    }
-    lappend lines $l
-  }
-  set text [join $lines \n]
-  # subckt port lists
-  set ports [dict create]
-  foreach {- name plist} [regexp -all -inline -line {^\.subckt\s+(\S+)\s+(.*)$} $text] {
-    dict set ports $name [regexp -all -inline {\S+} $plist]
-  }
-  if {![dict exists $ports $top]} { die "standby: no .subckt $top in $ext" }
-  # one pass over the top body's instances: the headers' VPWR nets (all
-  # must be one net, the virtual VPWR) and the retention flip-flops'
-  # storage-loop nets
-  lassign [_body $text $top] i0 i1 body
-  set vnets {}
-  set nhdr 0
-  foreach l [split $body \n] {
-    set w [regexp -all -inline {\S+} $l]
-    set m [lindex $w end]
-    if {[string match sky130_icary_sc_hsr__hvthdr_* $m]} {
-      set k [lsearch -exact [dict get $ports $m] VPWR]
-      lappend vnets [lindex $w [expr {$k + 1}]]
-      incr nhdr
-    }
-  }
-  set loops [_loops $body $ports $ext]
-  set vnets [lsort -unique $vnets]
-  if {$nhdr == 0 || [llength $vnets] != 1} { die "standby: $nhdr headers, VPWR nets {$vnets} (expected one net)" }
-  # a subcircuit below the top that holds retention flip-flops (a canary
-  # bank of make domain MONITOR=banks: nine canaries, each a retention
-  # flip-flop): its loops are held the same way inside it, through a port
-  # icary_hold added to it and to each of its instances in the top
-  set sub [dict create]
-  set nsubloops 0
-  foreach name [dict keys $ports] {
-    if {$name eq $top} continue
-    set sl [_loops [lindex [_body $text $name] 2] $ports $ext]
-    if {![llength $sl]} continue
-    if {"KAPWR" ni [dict get $ports $name] || "VGND" ni [dict get $ports $name]} {
-      die "standby: subcircuit $name holds retention flip-flops but has no port KAPWR and VGND in $ext"
-    }
-    dict set sub $name 1
-    lassign [_body $text $name] j0 j1 sbody
-    lassign [_holds $sl $vdd icary_sloop {}] sren shold
-    set snb [_rename $sbody $sren]
-    set snb [lreplace $snb 0 0 "[lindex $snb 0] icary_hold" {*}$shold]
-    set text [string replace $text $j0 $j1 [join $snb \n]]
-    incr nsubloops [expr {[llength $sl] / 4}]
-  }
-  # (the top's body again: the text before it may have moved) renamed
-  # (whole tokens): the virtual VPWR to vpwr_virt, each storage-loop net
-  # to icary_loop<n>; an instance of a subcircuit with held loops gets the
-  # port icary_hold
-  lassign [_body $text $top] i0 i1 body
-  lassign [_holds $loops $vdd icary_loop [dict create [lindex $vnets 0] vpwr_virt]] ren hold
-  set n [expr {[llength $loops] / 2}]
-  set nb {}
-  foreach l [_rename $body $ren] {
-    set w [regexp -all -inline {\S+} $l]
-    if {[string match X* [lindex $w 0]] && [dict exists $sub [lindex $w end]]} {
-      set l "[join [lrange $w 0 end-1] { }] icary_hold [lindex $w end]"
-    }
-    lappend nb $l
-  }
-  set tp [dict get $ports $top]
-  set nb [lreplace $nb 0 0 ".subckt $top [join $tp { }] vpwr_virt icary_hold" {*}$hold]
-  set net [string replace $text $i0 $i1 [join $nb \n]]
-  set simnet [file join $outdir $top.sim.spice]
-  ::icary::writefile $simnet $net
-  # sources: every input bit of the design (design.txt of make domain), at
-  # a node of a plain name (ngspice reads v(a[0]) as an index)
-  set dk [kv $design]
-  if {![dict exists $dk port]} { die "standby: $design has no port line" }
-  set ins {}
-  foreach q [dict get $dk port] {
-    if {[lindex $q 0] eq "input"} { lappend ins {*}[::icary::domain::bits $q] }
-  }
-  foreach p $ins {
-    if {$p ni $tp} { die "standby: input $p of $design is not a port of $top in $ext" }
-  }
-  foreach p {KAPWR VGND sleep sleep_b} {
-    if {$p ni $tp} { die "standby: $p is not a port of $top in $ext" }
-  }
-  set node [dict create]
-  foreach p $tp { dict set node $p [regsub -all {[^A-Za-z0-9_]} $p _] }
-  # a domain with flip-flops: the clock held low (the retention protocol's CLK)
-  set clock [expr {[dict exists $dk clock] ? [lindex [dict get $dk clock] 0] : ""}]
-  # the section's MOSFET models, binned for the block's devices (the
-  # extracted block holds MOSFETs only; anything else would fail loudly as
-  # an unknown subcircuit): the whole library took 50 s a deck to load
-  set lib [::icary::tools::models $model [list $simnet]]
-  set head "* ICARY block standby: $top at $corner (scripts/block_check.tcl)\n"
-  append head ".include \"$lib\"\n.include \"$simnet\"\n.temp $temp\n"
-  append head ".option gmin=1e-15 noinit itl2=$standby_itl2\n"
-  append head "X1 [join [lmap p $tp { dict get $node $p }] { }] vpwr_virt icary_hold $top\n"
-  append head "VK KAPWR 0 $vdd\nVG VGND 0 0\n"
-  # the sweep's steps; the storage loops held while s < 0, released in
-  # nrel steps (s = -nrel..0; point nrel of a sweep is s = 0)
-  set nrel 4
-  append head "Vs icary_s 0 0\nBhold icary_hold 0 V=max(0,-v(icary_s))/$nrel\n"
-  # static inputs: a fixed pattern (about 2 in 5 inputs high)
-  set pattern {}
-  set k 0
-  foreach p [lsort -dictionary $ins] {
-    set b [expr {$p eq $clock ? 0 : (($k * 7 + 3) % 5) < 2 ? 1 : 0}]
-    append head "V[dict get $node $p] [dict get $node $p] 0 [expr {$b * $vdd}]\n"
-    lappend pattern "$p=$b"
-    incr k
-  }
-  # a domain with retention flip-flops: ret_b = 1 awake, 0 (retain) in standby
-  set ret [expr {"ret_b" in $tp}]
-  # the canary banks' write clock (make domain MONITOR=banks): held low
-  set monclk [expr {"mon_clk" in $tp}]
-  # on: s = -4..0, the figures at s = 0 (checked: the last point, hold 0)
-  set d $head
-  if {$ret} { append d "Vret ret_b 0 $vdd\n" }
-  if {$monclk} { append d "Vmonclk mon_clk 0 0\n" }
-  append d "Vsleep sleep 0 0\nVsleepb sleep_b 0 $vdd\n.control\ndc Vs -$nrel 0 1\n"
-  append d "let n = length(v(icary_s)) - 1\nlet s_end = v(icary_s)\[n\]\nlet hold_end = v(icary_hold)\[n\]\n"
-  append d "let i_on = -i(VK)\[n\]\nlet v_on = v(vpwr_virt)\[n\]\n"
-  append d "echo \"RESULT i_on=\$&i_on v_on=\$&v_on s_end=\$&s_end hold_end=\$&hold_end\"\n.endc\n.end\n"
-  set deck_on [file join $outdir standby_${corner}_on.spice]
-  ::icary::writefile $deck_on $d
-  set r [::icary::tools::ngspice $deck_on {i_on v_on s_end hold_end}]
-  if {[dict get $r s_end] != 0 || [dict get $r hold_end] != 0} {
-    die "standby: the \"on\" sweep of $deck_on ended at s=[dict get $r s_end], hold [dict get $r hold_end] (expected 0, 0)"
-  }
-  set ms $::icary::tools::last_ms(ngspice)
-  set ion [dict get $r i_on]; set von [dict get $r v_on]
-  # off: the rail at s steps (0 while the loops are held), zero crossing of
-  # its source current
-  set top_s [expr {int(round($standby_off_max_frac * $vdd / $standby_step_V))}]
-  set vtop [expr {$top_s * $standby_step_V}]
-  set d $head
-  if {$ret} { append d "Vret ret_b 0 0\n" }
-  if {$monclk} { append d "Vmonclk mon_clk 0 0\n" }
-  append d "Vsleep sleep 0 $vdd\nVsleepb sleep_b 0 0\n"
-  append d "Bv icary_v 0 V=max(0,v(icary_s))*$standby_step_V\nVv vpwr_virt icary_v 0\n"
-  # the sweep stops at the first point past the crossing (stop when: the
-  # rail source's current -i(Vv) turned positive); above it the rail is
-  # never in standby, and on gcd it held 1 400 of the sweep's 1 850 Newton
-  # iterations (a retention loop flips near 0.22 V at tt)
-  append d ".control\nstop when i(Vv) < 0\ndc Vs -$nrel $top_s 1\n"
-  append d "let ik = -i(VK)\nlet iv = -i(Vv)\nlet vr = v(vpwr_virt)\n"
-  append d "meas dc v_off find vr when iv=0 from=0\nmeas dc i_off find ik when iv=0 from=0\n"
-  append d "let iv0 = iv\[$nrel\]\nlet ivn = iv\[length(iv)-1\]\nlet s0 = v(icary_s)\[$nrel\]\nlet hold0 = v(icary_hold)\[$nrel\]\nlet s_end = v(icary_s)\[length(iv)-1\]\n"
-  append d "echo \"RESULT iv_at_0=\$&iv0 iv_at_end=\$&ivn s0=\$&s0 hold0=\$&hold0 s_end=\$&s_end\"\n"
-  append d "echo \"RESULT v_off=\$&v_off i_off=\$&i_off\"\n.endc\n.end\n"
-  set deck_off [file join $outdir standby_${corner}_off.spice]
-  ::icary::writefile $deck_off $d
-  set r [::icary::tools::ngspice $deck_off {iv_at_0 iv_at_end s0 hold0 s_end}]
-  if {[dict get $r s0] != 0 || [dict get $r hold0] != 0} {
-    die "standby: the \"off\" sweep of $deck_off is at s=[dict get $r s0], hold [dict get $r hold0] at its point $nrel (expected 0, 0)"
-  }
-  incr ms $::icary::tools::last_ms(ngspice)
-  set crossing [expr {[dict exists $r v_off] && [dict exists $r i_off]}]
-  # the sweep ends at its top or, stopped, just past a crossing; anything
-  # else (ngspice gave up on a point) is no result
-  set s_end [dict get $r s_end]
-  if {$s_end != $top_s && !($crossing && [dict get $r iv_at_end] > 0)} {
-    die "standby: the \"off\" sweep of $deck_off ended at s=$s_end of $top_s with no crossing (rail source current [dict get $r iv_at_end] A there)"
-  }
-  set lines [list "corner $corner" "model $model" "temp_C $temp" "vdd_V $vdd" "headers $nhdr" \
-      "devices [_devices $net $top]" "loops_held [expr {$n / 2}]" "loops_held_in_subcircuits $nsubloops" \
-      "diodes_pm_to_um $ndiode" "gmin_stepping_on [_restarts $deck_on]" "gmin_stepping_off [_restarts $deck_off]" \
-      "i_kapwr_on_A [format %.4g $ion]" "v_vpwr_on_V [format %.4f $von]"]
-  if {$crossing} {
-    set ioff [dict get $r i_off]; set voff [dict get $r v_off]
-    set red [expr {$ion > 0 ? 100.0 * (1.0 - $ioff / $ion) : 0}]
-    lappend lines "i_kapwr_off_A [format %.4g $ioff]" "v_vpwr_off_V [format %.4f $voff]" \
-        "reduction_pct [format %.2f $red]"
-  } else {
-    lappend lines "i_kapwr_off_A none" "v_vpwr_off_V none" "reduction_pct none" \
-        "off_note no floating level in 0..[format %.2f $vtop] V (rail source current [dict get $r iv_at_0] .. [dict get $r iv_at_end] A)"
-  }
-  lappend lines "inputs [join $pattern { }]" "ms $ms"
-  # pass (limits: spec/signoff.tcl block): headers off cut the KAPWR
-  # current by at least standby_min_ratio and the rail floats below
-  # standby_off_max_frac of VDD; headers on: the rail above
-  # standby_on_min_frac of VDD
-  set ok [expr {$crossing && $ion > 0 && $ioff > 0 && $ioff * $standby_min_ratio < $ion \
-      && $voff < $standby_off_max_frac * $vdd && $von > $standby_on_min_frac * $vdd}]
-  finish $out $lines $ok
+  dict get [::icary::spec::signoff] block
 }
-# number of devices of the flattened top cell
-proc ::blk::_devices {text top} {
-  set cnt [dict create]
-  set cur ""
-  foreach l [split $text \n] {
-    if {[regexp {^\.subckt\s+(\S+)} $l -> cur]} { dict set cnt $cur {dev 0 inst {}}; continue }
-    if {[regexp {^\.ends} $l]} { set cur ""; continue }
-    if {$cur eq "" || ![regexp {^X} $l]} continue
-    set m [lindex [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $l] *=*] end]
-    if {[string match sky130_fd_pr__* $m]} {
-      dict set cnt $cur dev [expr {[dict get $cnt $cur dev] + 1}]
+# the Liberty files whose functions give the logic values: the kit's hs,
+# ours, the banks'
+proc ::blk::_libs {} {
+  variable root
+  set kit [file join $::env(FLOW_HOME) platforms sky130hs lib sky130_fd_sc_hs__tt_025C_1v80.lib]
+  concat [list $kit [file join $root lib sky130_icary_sc_hsr__tt_025C_1v80.lib]] \
+      [lsort [glob -nocomplain -directory [file join $root lib] sky130_icary_sc_hsr__canarybank*__tt_025C_1v80.lib]]
+}
+# the result of a tables file and its tight twin
+proc ::blk::_standby_result {tfile tight out head} {
+  set spec [_spec]
+  set tb [::icary::leak::readtables [::icary::readfile $tfile] [file tail $tfile]]
+  set t2 [::icary::leak::readtables [::icary::readfile $tight] [file tail $tight]]
+  if {[dict get $tb corner] ne [dict get $t2 corner] || [dict get $tb points] != [dict get $t2 points]} {
+    die "standby: $tfile and $tight are not of one corner and grid"
+  }
+  set fig [::icary::leak::solve $tb]
+  set f2 [::icary::leak::solve $t2]
+  set vdd [dict get $tb vdd]
+  set r [::icary::standby::verdict $fig $spec $vdd ""]
+  set L [concat $head [list "corner [dict get $tb corner]" "vdd_V $vdd" "tables [file tail [file dirname $tfile]]/[file tail $tfile]" "states [dict size [dict get $tb keys]]"]]
+  if {[dict exists $tb refine]} { lappend L "refined [join [dict get $tb refine] {, }]" }
+  foreach {k v} [dict get $r lines] { lappend L "$k $v" }
+  # the rounding: the same figures from the tables at the spec's tight
+  # tolerances (standby_tight_reltol, standby_tight_abstol)
+  foreach {k key scale} {i_on spread_i_on_pct rel i_off spread_i_off_pct rel v_off spread_v_off_mV mV} {
+    set a [dict get $fig $k]; set b [dict get $f2 $k]
+    if {$a eq "" || $b eq "" || ($scale eq "rel" && $a == 0)} {
+      lappend L "$key none"
+    } elseif {$scale eq "rel"} {
+      lappend L "$key [format %.3f [expr {100.0 * abs($b - $a) / abs($a)}]]"
     } else {
-      dict set cnt $cur inst [concat [dict get $cnt $cur inst] [list $m]]
+      lappend L "$key [format %.3f [expr {1000.0 * abs($b - $a)}]]"
     }
   }
-  proc ::blk::_n {cnt c} {
-    if {![dict exists $cnt $c]} { return 0 }
-    set n [dict get $cnt $c dev]
-    foreach s [dict get $cnt $c inst] { incr n [_n $cnt $s] }
-    return $n
+  if {[dict exists $tb ms]} { lappend L "ms [expr {[dict get $tb ms] + [dict get $t2 ms]}]" }
+  finish $out $L [dict get $r ok]
+}
+# cells method: EXT TOP CORNER OUTDIR OUT DESIGN
+proc ::blk::standby {ext top corner outdir out design} {
+  set ::env(OMP_NUM_THREADS) 1
+  set outdir [file normalize $outdir]
+  set spec [_spec]
+  lassign [::icary::standby::corner $corner] model temp vdd
+  set p [::icary::standby::prepare $ext $top $vdd]
+  set st [::icary::leak::states $p [kv $design] [_libs]]
+  set head [list "method cells (tcl/icary/leak.tcl)" "headers [dict get $p headers]" \
+      "devices [::icary::standby::devices [dict get $p text] $top]" "instances [dict get $st insts]" \
+      "cell_types [llength [dict get $st cells]]" "loops_held [expr {[llength [dict get $p loops]] / 6}]" \
+      "loops_held_in_subcircuits [dict get $p subloops]" "diodes_pm_to_um [dict get $p diodes]" \
+      "inputs [join [lmap {q b} [::icary::standby::pattern [kv $design] [dict get $p ports $top] off] { string cat $q = $b }] { }]"]
+  set files {}
+  foreach {tag opts} [list default "" tight "reltol=[dict get $spec standby_tight_reltol] abstol=[dict get $spec standby_tight_abstol]"] {
+    if {[catch {::icary::leak::run $st $p $corner $spec $opts [file join $outdir $tag]} t opt]} {
+      # a pair not held, a restart, an output against the logic: no figure
+      if {[lindex [dict get $opt -errorcode] 0] eq "ICARY" && [lindex [dict get $opt -errorcode] 2] in {LOOP RESTART LOGIC}} {
+        finish $out [concat $head [list "corner $corner" "error $t"]] 0
+      }
+      return -options $opt $t
+    }
+    set f [file join $outdir tables-$tag.txt]
+    ::icary::writefile $f $t
+    lappend files $f
   }
-  return [_n $cnt $top]
+  _standby_result {*}$files $out $head
+}
+# a damaged tables copy through the same result: TABLES TIGHT OUT
+proc ::blk::standby_solve {tfile tight out} {
+  _standby_result $tfile $tight $out [list "method cells (tables as given)"]
+}
+# full method: EXT TOP CORNER OUTDIR OUT DESIGN
+proc ::blk::standby_full {ext top corner outdir out design} {
+  set ::env(OMP_NUM_THREADS) 1
+  set spec [_spec]
+  lassign [::icary::standby::corner $corner] model temp vdd
+  set p [::icary::standby::prepare $ext $top $vdd]
+  set n [::icary::standby::devices [dict get $p text] $top]
+  set max [dict get $spec standby_full_max_devices]
+  set head [list "method full (tcl/icary/standby.tcl)" "corner $corner" "vdd_V $vdd" "devices $n"]
+  if {$n > $max} {
+    finish $out [concat $head [list "run no ($n devices > $max, spec/signoff.tcl block standby_full_max_devices)"]] 1
+  }
+  set r [::icary::standby::full $p $corner $spec [kv $design] [file normalize $outdir]]
+  set L [concat $head [list "run yes" "headers [dict get $p headers]" "loops_held [expr {[llength [dict get $p loops]] / 6}]" \
+      "loops_held_in_subcircuits [dict get $p subloops]" "steps_divided_by [dict get $r factor]" \
+      "restarts [dict get $r restarts]"]]
+  foreach {k v} [dict get $r lines] { lappend L "$k $v" }
+  lappend L "ms [dict get $r ms]"
+  finish $out $L [dict get $r ok]
+}
+# the two methods compared: CELLS FULL OUT
+proc ::blk::standby_xcheck {cells full out} {
+  set a [kv $cells]; set b [kv $full]
+  foreach {d f} [list $a $cells $b $full] {
+    if {![dict exists $d method]} { die "standby-xcheck: $f is no standby result (no method line)" }
+  }
+  if {[dict exists $b run] && [string match no* [lindex [dict get $b run] 0]]} {
+    finish $out [list "cells $cells" "full $full" "xcheck not run: full [lindex [dict get $b run] 0]"] 1
+  }
+  set fa [dict create]; set fb [dict create]
+  foreach {k key} {i_on i_kapwr_on_A i_off i_kapwr_off_A v_off v_vpwr_off_V} {
+    dict set fa $k [one $a $key]; dict set fb $k [one $b $key]
+  }
+  set r [::icary::standby::agree $fa $fb [_spec]]
+  set L [list "cells $cells" "full $full"]
+  foreach {k v} [dict get $r lines] { lappend L "$k $v" }
+  foreach w [dict get $r why] { lappend L "reason $w" }
+  finish $out $L [dict get $r ok]
 }
 
 # ---------------------------------------------------------------- reports
@@ -741,24 +529,35 @@ proc ::blk::report {out args} {
   puts "wrote $out"
 }
 
-# reports/block-standby.txt: PIECES are corner=file pairs
+# reports/block-standby.txt: PIECES are corner=file pairs (the cell
+# tables' result; the full run's and the cross-check's beside it in the
+# same folder, full-<corner>.txt and xcheck-<corner>.txt)
 proc ::blk::report_standby {out paper args} {
   set L {}
   lappend L "# ICARY block standby: KAPWR supply current with the headers on and off"
-  lappend L "# ngspice on the LVS-extracted netlist of the whole routed block (kit hs cells,"
-  lappend L "# ICARY cells), sky130 device models, .option gmin=1e-15, inputs static;"
-  lappend L "# written by scripts/block_check.tcl report-standby (make block, make domain)"
+  lappend L "# by the cell tables (tcl/icary/leak.tcl: each cell type's currents against the rail"
+  lappend L "# voltage in the states the static inputs put it in, from the LVS extraction, summed,"
+  lappend L "# the rail solved), beside ngspice on the whole extracted block (tcl/icary/standby.tcl),"
+  lappend L "# sky130 device models, .option gmin=1e-15, inputs static; spread: the same figure at the"
+  lappend L "# spec's tight tolerances; written by scripts/block_check.tcl report-standby (make block)"
   lappend L ""
-  lappend L [format "%-14s %6s %5s %14s %14s %9s %14s %12s" corner temp_C vdd_V I_on_A I_off_A reduct_% V_vpwr_off_V verdict]
+  lappend L [format "%-22s %6s %5s %11s %11s %8s %9s %8s %11s %9s %7s" corner temp_C vdd_V I_on_A I_off_A reduct_% V_off_V spread_% full_I_off full_V_off xcheck]
   foreach a $args {
     lassign [split $a =] c f
     set d [kv $f]
-    lappend L [format "%-14s %6s %5s %14s %14s %9s %14s %12s" $c [one $d temp_C] [one $d vdd_V] \
-        [one $d i_kapwr_on_A] [one $d i_kapwr_off_A] [one $d reduction_pct] [one $d v_vpwr_off_V] [one $d verdict]]
+    lassign [::icary::standby::corner [expr {[dict exists $d corner] ? [one $d corner] : "tt_025C_1v80"}]] - temp -
+    set fu [file join [file dirname $f] full-$c.txt]
+    set xc [file join [file dirname $f] xcheck-$c.txt]
+    set fd [expr {[file exists $fu] ? [kv $fu] : {}}]
+    set xd [expr {[file exists $xc] ? [kv $xc] : {}}]
+    lappend L [format "%-22s %6s %5s %11s %11s %8s %9s %8s %11s %9s %7s" $c $temp [one $d vdd_V] \
+        [one $d i_kapwr_on_A] [one $d i_kapwr_off_A] [one $d reduction_pct] [one $d v_vpwr_off_V] [one $d spread_i_off_pct] \
+        [one $fd i_kapwr_off_A] [one $fd v_vpwr_off_V] [one $xd verdict]]
+    lappend L "  -> [one $d verdict]"
   }
   set d [kv [lindex [split [lindex $args 0] =] 1]]
   lappend L "" "static input pattern: [dict get $d inputs]"
-  lappend L "devices simulated: [one $d devices]; headers: [one $d headers]"
+  lappend L "devices: [one $d devices]; instances: [one $d instances]; cell types: [one $d cell_types]; headers: [one $d headers]; antenna diodes: [one $d diodes_pm_to_um]"
   # the paper is cited by its title (its first non-empty line), never by file name
   if {![file readable $paper]} { die "report-standby: the leakage-monitor paper $paper is missing" }
   set t [::icary::readfile $paper]
@@ -812,7 +611,8 @@ if {[lindex $args 0] eq "-expect"} {
 set cmd [lindex $args 0]
 set args [lrange $args 1 end]
 set map {layers layers drc-klayout drc_klayout drc-magic drc_magic lvs lvs mutate-netlist mutate_netlist kitflops kitflops figures figures
-         mutate-gds mutate_gds stats stats sta sta standby standby report report report-standby report_standby gate gate}
+         mutate-gds mutate_gds stats stats sta sta standby standby standby-solve standby_solve standby-full standby_full
+         standby-xcheck standby_xcheck report report report-standby report_standby gate gate}
 if {![dict exists $map $cmd]} { ::blk::die "unknown command \"$cmd\"; one of: [dict keys $map]" }
 if {[catch {::blk::[dict get $map $cmd] {*}$args} msg opts]} {
   if {[string match "wrong # args*" $msg]} { ::blk::die "$cmd: $msg" }

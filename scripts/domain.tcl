@@ -556,11 +556,20 @@ proc ::dom::summary {outdir out} {
   }
   set spec [::icary::spec::signoff]
   set corners [dict get $spec block standby_corners]
-  foreach c $corners { dict set r standby-$c [kv [file join $outdir standby-$c.txt]] }
+  foreach c $corners {
+    foreach k {standby full xcheck} { dict set r $k-$c [kv [file join $outdir $k-$c.txt]] }
+  }
   set stac [lrange [dict get $spec domain sta_corners] 1 end]
   foreach c $stac { dict set r sta-$c [kv [file join $outdir sta-$c.txt]] }
   set faults {mut-layers mut-drc-klayout mut-drc-magic mut-lvs-swap mut-lvs-hdr mut-kitflops mut-sta mut-standby mut-glsim}
-  if {[one $d clock $dfile] ne ""} { lappend faults mut-lvs-retvpwr }
+  # (the doubled table's cross-check and the loop faults of the full run:
+  # only where the full run runs, standby_full_max_devices)
+  set fullrun [expr {![string match no* [one [dict get $r full-[lindex $corners 0]] run]]}]
+  if {$fullrun} { lappend faults mut-xcheck }
+  if {[one $d clock $dfile] ne ""} {
+    lappend faults mut-lvs-retvpwr mut-loop
+    if {$fullrun} { lappend faults mut-loop-full }
+  }
   if {[one $d monitor $dfile] eq "banks"} { lappend faults mut-lvs-bankopen }
   foreach f $faults { dict set r $f [kv [file join $outdir $f.txt]] }
   # paths as the reader finds them: in the repository, or under $FLOW_HOME
@@ -639,7 +648,16 @@ proc ::dom::summary {outdir out} {
     set sb [dict get $r standby-$c]
     lappend L "standby_${c}_on_A [one $sb i_kapwr_on_A]" "standby_${c}_off_A [one $sb i_kapwr_off_A]" \
         "standby_${c}_reduction_pct [one $sb reduction_pct]" "standby_${c}_vpwr_off_V [one $sb v_vpwr_off_V]" \
-        "standby_$c [one $sb verdict]"
+        "standby_${c}_spread_off_pct [one $sb spread_i_off_pct]" "standby_${c}_states [one $sb states]" \
+        "standby_${c}_antenna_diodes [one $sb diodes_pm_to_um]" "standby_$c [one $sb verdict]"
+    set fu [dict get $r full-$c]
+    if {[string match no* [one $fu run]]} {
+      lappend L "standby_full_$c not run: [lindex [dict get $fu run] 0]"
+    } else {
+      lappend L "standby_full_${c}_off_A [one $fu i_kapwr_off_A]" "standby_full_${c}_vpwr_off_V [one $fu v_vpwr_off_V]" "standby_full_$c [one $fu verdict]"
+    }
+    set xc [dict get $r xcheck-$c]
+    lappend L "standby_xcheck_$c [one $xc verdict][expr {[dict exists $xc xcheck] ? " (not run)" : " (off ratio [one $xc i_off_ratio], rail [one $xc v_off_diff_V] V)"}]"
   }
   set gl [dict get $r glsim]
   lappend L "glsim_vectors [one $gl vectors]" "glsim_mismatches [one $gl mismatches]" "glsim_seed [one $gl seed]" "glsim [one $gl verdict]"
@@ -647,7 +665,7 @@ proc ::dom::summary {outdir out} {
   # its damaged copy to fail)
   if {![dict exists [dict get $r mut-glsim] expect]} { dict set r mut-glsim expect fail }
   if {![dict exists $gl expect]} { dict set r glsim expect pass }
-  foreach k [concat {layers drc-klayout drc-magic lvs kitflops glsim sta} [lmap c $stac {string cat sta- $c}] [lmap c $corners {string cat standby- $c}]] {
+  foreach k [concat {layers drc-klayout drc-magic lvs kitflops glsim sta} [lmap c $stac {string cat sta- $c}] {*}[lmap c $corners {list standby-$c full-$c xcheck-$c}]] {
     set v [one [dict get $r $k] verdict]; set e [one [dict get $r $k] expect]
     if {$v ne "pass" || $e ne "pass"} { set ok 0; lappend why "$k $v" }
   }

@@ -52,6 +52,9 @@ set rows [list \
   "block: a tenth of its period"             $BB/mut-sta.txt                 "OpenSTA"     {verdict fail} {(wns_ns \S+)} \
   "block: headers held on in standby"        $BB/mut-standby.txt             "standby"     {verdict fail} {\n(off_note [^\n]*)} \
   "block: one gate's function changed"       $BB/mut-glsim.txt               "gate-level simulation" {verdict fail} {(mismatches \d+)} \
+  "block: largest off-current cell's tables doubled" $BB/mut-xcheck.txt     "standby cross-check" {verdict fail} {\n(reason [^\n]*)} \
+  "gcd: a storage pair made one node (tables)" $GD/mut-loop.txt             "standby (cell tables)" {verdict fail} {\nerror [^\n]*(storage pair [^\n]*)} \
+  "gcd: a storage pair made one node (full run)" $GD/mut-loop-full.txt      "standby (full run)" {verdict fail} {\nerror [^\n]*(storage pair [^\n]*)} \
   "gcd: a kit flip-flop left unreplaced"     $GD/mut-kitflops.txt            "kit flip-flop check" {verdict fail} {(first [^\n]+)} \
   "gcd: SLEEP_B of a flop on the virtual VPWR" $GD/mut-lvs-retvpwr.txt "netgen LVS" {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \
   "bank thermometer output Q5 left unconnected" $MD/mut-lvs-bankopen.txt    "netgen LVS"  {verdict fail} {(Netlists do not match\.|[^\n]*result[^\n]*)} \

@@ -106,6 +106,13 @@ set signoff {
     standby_on_min_frac 0.98
     standby_step_V 0.02
     standby_itl2 500
+    standby_loop_min_frac 0.8
+    standby_refine {1 4 16}
+    standby_full_max_devices 6000
+    standby_xcheck_i_rel 0.15
+    standby_xcheck_v_abs 0.025
+    standby_tight_reltol 1e-4
+    standby_tight_abstol 1e-14
     sources {
       period            "block/README.md: c432 at 5 ns at tt (issue 4), kept"
       io_fraction       "ORFS's designs (clk_io_pct 0.2)"
@@ -122,6 +129,13 @@ set signoff {
       standby_off_max_frac "ours: with the headers off the virtual VPWR floats below half VDD"
       standby_on_min_frac  "ours: with the headers on the virtual VPWR sits within 2 % of VDD"
       standby_step_V       "ours: the step of the rail source swept in the standby \"off\" run (V); the crossing is interpolated between steps"
+      standby_loop_min_frac "ours: a retention storage pair is held when qs - qbs is at least this fraction of KAPWR (issue 49: 'apart by most of KAPWR'); the held pairs of the designs of make test sit 0.99 and more apart, a pair on its metastable point 0"
+      standby_refine       "ours: the step divisors of a standby sweep whose storage pairs are not all held or that ngspice restarted from no solution: a DC sweep can jump a pair into its other state in one step (retacc's canary c1s2 at ss_100C_1v60: flipped at a step of 0.02 V, held at 0.005 V); held or converged at none is an error"
+      standby_full_max_devices "ours: the full transistor-level standby run (the cross-check) on domains of at most this many devices: the designs of make test hold 1,300 (regmix) to 4,622 (addcmp32) and cost under two minutes a corner; the issue's 11,885-device multiplier took 16 minutes for its tt \"on\" sweep alone"
+      standby_xcheck_i_rel "ours: the cell tables' KAPWR current (on and off) within this fraction of the full run's, each way (ratio within 1/(1+x)..1+x): the tables put a net's high level at the ideal rail or VDD where the full run has the driver's real level; on the designs of make test they agreed within 9 % (addcmp32 tt off, build of this change)"
+      standby_xcheck_v_abs "ours: the floating rail of the two methods within this many volts: they agreed within 18 mV (retacc tt, build of this change); a doubled table of the headers moves the rail by more"
+      standby_tight_reltol "ours: the second tolerance setting of the cell tables (ngspice reltol), beside its default 1e-3: the figure's rounding is the spread of the two, stated beside it (reltol 1e-6 with abstol 1e-16 restarted c432's a211o_1 deck, 1e-5 with 1e-15 retacc's canarybank0 deck; 1e-4 with 1e-14 gave c432's tt figures of 1e-5 with 1e-15 to four digits)"
+      standby_tight_abstol "ours: the second setting's abstol (A), beside ngspice's default 1e-12"
       standby_itl2         "ours: ngspice's iteration limit for one point of a DC sweep (itl2, its default 50): at 50, retacc's ss_100C_1v60 \"off\" sweep (with the canary banks) ran out at one point, ngspice restarted it by gmin stepping from no solution, and retention loops landed on their metastable points (4.3e-05 A); at 500 every point converged from the one before (2.26e-09 A, the figure before the restart)"
     }
   }
@@ -136,7 +150,7 @@ set signoff {
     util_max 55
     period_min 0.5
     period_max 100
-    max_core_um 250
+    max_core_um 300
     max_gates 10000
     core_margin_x 5.28
     core_margin_y 6.66
@@ -158,7 +172,7 @@ set signoff {
       util_max         "ours: place_density 0.60 less room for ORFS's repair buffers and the locked always-on cells"
       period_min       "ours: below 0.5 ns no hs path of two cells meets timing"
       period_max       "ours: 100 ns"
-      max_core_um      "ours: the largest core the flow is run on in 60 minutes of CI (the ngspice standby run grows with the devices)"
+      max_core_um      "ours: the largest core side the flow has been run on: macc (tests/cases/domain/macc.v, 2,636 generic gates) needs 230 x 256 um (make bench-domain, reports/bench-domain.txt); ORFS and the checks grow with the core, the standby sign-off with the cell states (issue 49)"
       max_gates        "ours: a guard before synthesis, 23x the largest design make test runs (addcmp32: 431 generic gates); the exact limit is the die (max_core_um), checked after the sizing synthesis"
       core_margin_x    "block/config.mk (issue 4): 11 sites each side for the pins"
       core_margin_y    "block/config.mk (issue 4): 2 rows each side"

@@ -7,6 +7,7 @@
 # Run: tclsh tests/block.test   (brings the domains up to date first: two
 # ORFS runs, a few minutes on 2 cores, when they are out of date)
 source [file join [file dirname [file normalize [info script]]] lib testlib.tcl]
+if {[info commands ::icary::spec::signoff] eq ""} { source [file join $::t::root tcl icary spec.tcl] }
 
 namespace eval ::bt {
   variable lib sky130_icary_sc_hsr
@@ -140,18 +141,42 @@ foreach d $::bt::designs {
     list [expr {[get $d/mut-sta.txt wns_ns] < 0}] [expr {abs([get $d/mut-sta.txt period_ns] * 10 - [get $d/sta.txt period_ns]) < 1e-6}] [get $d/mut-sta.txt verdict]
   } -result {1 1 fail}
 
-  # ---- standby
+  # ---- standby (issue 49): the cell tables, the full run, the two compared
   foreach c {tt_025C_1v80 ss_100C_1v60} {
     test block-6.$c.$d "$d: standby at $c: headers off cut the KAPWR current >10x, rail floats low" -constraints made -body {
       set f $d/standby-$c.txt
-      list [expr {[get $f i_kapwr_off_A] * 10 < [get $f i_kapwr_on_A]}] \
+      list [lindex [get $f method] 0] [expr {[get $f i_kapwr_off_A] * 10 < [get $f i_kapwr_on_A]}] \
            [expr {[get $f v_vpwr_off_V] < 0.5 * [get $f vdd_V]}] [get $f verdict]
+    } -result {cells 1 1 pass}
+    test block-6.$c.$d.full "$d: standby at $c by the full run: run, every pair held, limits met" -constraints made -body {
+      set f $d/full-$c.txt
+      list [lindex [get $f method] 0] [get $f run] [dict exists [kv $f] error] [expr {[get $f i_kapwr_off_A] * 10 < [get $f i_kapwr_on_A]}] [get $f verdict]
+    } -result {full yes 0 1 pass}
+    test block-6.$c.$d.xcheck "$d: standby at $c: the two methods agree within the spec's tolerances" -constraints made -body {
+      set f $d/xcheck-$c.txt
+      set s [::icary::spec::signoff]
+      set x [dict get $s block standby_xcheck_i_rel]
+      list [expr {max([get $f i_off_ratio], 1.0 / [get $f i_off_ratio]) <= 1 + $x}] \
+           [expr {abs([get $f v_off_diff_V]) <= [dict get $s block standby_xcheck_v_abs]}] [get $f verdict]
     } -result {1 1 pass}
   }
   test block-6.3.$d "$d: fault: headers held on in the \"off\" run -- the rail never floats below half VDD, check fails" -constraints made -body {
     set f $d/mut-standby.txt
-    list [get $f v_vpwr_off_V] [get $f reduction_pct] [string match "no floating level in 0..* V (rail source current -* .. -* A)" [get $f off_note]] [get $f verdict]
+    list [get $f v_vpwr_off_V] [get $f reduction_pct] [string match "no floating level in 0.00..* V (rail current -* .. -* A)" [get $f off_note]] [get $f verdict]
   } -result {none none 1 fail}
+  test block-6.4.$d "$d: fault: the largest part of the off current doubled in the tables -- the cross-check fails" -constraints made -body {
+    set f $d/mut-xcheck.txt
+    list [expr {[get $f i_off_ratio] > 1.0 + [dict get [::icary::spec::signoff] block standby_xcheck_i_rel]}] [get $f verdict]
+  } -result {1 fail}
+  if {[lsearch -exact {gcd retacc regmix} $d] >= 0} {
+    test block-6.5.$d "$d: fault: a storage pair on one node -- both methods fail naming the flip-flop, no figure" -constraints made -body {
+      set a [kv $d/mut-loop.txt]; set b [kv $d/mut-loop-full.txt]
+      set inst [lindex [regexp -inline {^(\S+) } [::icary::readfile [file join $::t::B domain $d mut-loopshort.what]]] 1]
+      list [string match "*$inst*storage pair*metastable*" [lindex [dict get $a error] 0]] \
+           [string match "*$inst*storage pair*metastable*" [lindex [dict get $b error] 0]] \
+           [dict exists $a i_kapwr_off_A] [lindex [dict get $b i_kapwr_on_A] 0] [lindex [dict get $a verdict] 0] [lindex [dict get $b verdict] 0]
+    } -result {1 1 0 none fail fail}
+  }
 }
 
 # ---- committed reports
@@ -183,14 +208,18 @@ test block-8.1 {kitflops, figures, sta: a missing input and a garbled one each e
        [::bt::gate figures $none $j $j top @OUT@ $lib] [::bt::gate figures $j $j $j top @OUT@ $lib] \
        [::bt::gate sta $none $j $j $lib top @OUT@] [::bt::gate sta $j $j $j $lib top @OUT@]
 } -result {{1 0} {1 0} {1 0} {1 0} {1 0} {1 0}}
-test block-8.2 {lvs and standby: a missing input and a garbled one each exit 1 and leave no result} -body {
+test block-8.2 {lvs and the standby commands: a missing input and a garbled one each exit 1 and leave no result} -body {
   set j [file join $::bt::gtmp junk.txt]; set none [file join $::bt::gtmp none.spice]
   set d [file join $::bt::gtmp design.txt]
   ::icary::writefile $d "port input a 0 0\n"
   list [::bt::gate lvs $none $j $j top @OUT@] \
        [::bt::gate standby $none top_domain tt_025C_1v80 [file join $::bt::gtmp sb] @OUT@ $d] \
-       [::bt::gate standby $j top_domain tt_025C_1v80 [file join $::bt::gtmp sb] @OUT@ $d]
-} -result {{1 0} {1 0} {1 0}}
+       [::bt::gate standby $j top_domain tt_025C_1v80 [file join $::bt::gtmp sb] @OUT@ $d] \
+       [::bt::gate standby-full $none top_domain tt_025C_1v80 [file join $::bt::gtmp sbf] @OUT@ $d] \
+       [::bt::gate standby-full $j top_domain tt_025C_1v80 [file join $::bt::gtmp sbf] @OUT@ $d] \
+       [::bt::gate standby-solve $none $none @OUT@] [::bt::gate standby-solve $j $j @OUT@] \
+       [::bt::gate standby-xcheck $none $none @OUT@] [::bt::gate standby-xcheck $j $j @OUT@]
+} -result {{1 0} {1 0} {1 0} {1 0} {1 0} {1 0} {1 0} {1 0} {1 0}}
 
 # ---- the two standby corners of one design run at once give the figures
 # of each run alone (issue 47: tt's and ss's runs had shared one deck).

@@ -116,6 +116,24 @@ test spec-2.9 {signoff: the standby limits -- each missing, not a number, out of
   set r
 } -match glob -result {{spec: *: block: missing standby_min_ratio} {spec: *: block: standby_off_max_frac "half" is not a number in (0, 1]} {spec: *: block: standby_on_min_frac "1.01" is not a number in (0, 1]} {spec: *: block: standby_step_V "0" is not a number in (0, 0.5]} {spec: *: block: no source for standby_min_ratio}}
 
+test spec-2.9.1 {signoff: issue 49's standby values -- each missing, out of its range, without a source, or a refine list not from 1, is an error} -body {
+  set r {}
+  foreach {from to} {
+    "standby_loop_min_frac 0.8\n" ""
+    "standby_loop_min_frac 0.8\n" "standby_loop_min_frac 1.2\n"
+    "standby_xcheck_i_rel 0.15\n" "standby_xcheck_i_rel 0\n"
+    "standby_xcheck_v_abs 0.025\n" "standby_xcheck_v_abs 0.6\n"
+    "standby_full_max_devices 6000\n" "standby_full_max_devices many\n"
+    "standby_tight_reltol 1e-4\n" "standby_tight_reltol 1e-2\n"
+    "      standby_tight_abstol \"ours" "      standby_tight_abst \"ours"
+    "standby_refine {1 4 16}\n" "standby_refine {4 16}\n"
+    "standby_refine {1 4 16}\n" "standby_refine {1 4.5}\n"
+  } {
+    lappend r [lindex [::sp::err { ::icary::spec::signoff [::sp::damaged signoff.tcl $from $to] }] 1]
+  }
+  set r
+} -match glob -result {{spec: *: block: missing standby_loop_min_frac} {spec: *: block: standby_loop_min_frac "1.2" is not a number in (0, 1]} {spec: *: block: standby_xcheck_i_rel "0" is not a number in (0, 10]} {spec: *: block: standby_xcheck_v_abs "0.6" is not a number in (0, 0.5]} {spec: *: block: standby_full_max_devices "many" is not a number in (0, 1e7]} {spec: *: block: standby_tight_reltol "1e-2" is not a number in (0, 1e-3]} {spec: *: block: no source for standby_tight_abstol} {spec: *: block: standby_refine "4 16" is not a list of whole numbers starting at 1} {spec: *: block: standby_refine "1 4.5" is not a list of whole numbers starting at 1}}
+
 test spec-2.10 {signoff: the standby limits just inside their ranges load} -body {
   set f [::sp::damaged signoff.tcl "standby_on_min_frac 0.98\n" "standby_on_min_frac 1\n"]
   dict get [::icary::spec::signoff $f] block standby_on_min_frac

@@ -193,12 +193,18 @@ proc ::icary::spec::signoff {{file ""}} {
              derate_early derate_late max_transition max_capacitance max_fanout place_density} {
     if {![dict exists [dict get $s block] $f]} { _bad $file block "missing $f" }
   }
-  foreach {f lo hi} {standby_min_ratio 1 1e6 standby_off_max_frac 0 1 standby_on_min_frac 0 1 standby_step_V 0 0.5 standby_itl2 0 100000} {
+  foreach {f lo hi} {standby_min_ratio 1 1e6 standby_off_max_frac 0 1 standby_on_min_frac 0 1 standby_step_V 0 0.5 standby_itl2 0 100000
+                     standby_loop_min_frac 0 1 standby_full_max_devices 0 1e7 standby_xcheck_i_rel 0 10 standby_xcheck_v_abs 0 0.5
+                     standby_tight_reltol 0 1e-3 standby_tight_abstol 0 1e-12} {
     if {![dict exists [dict get $s block] $f]} { _bad $file block "missing $f"
     } elseif {![_num [dict get $s block $f]] || [dict get $s block $f] <= $lo || [dict get $s block $f] > $hi} {
       _bad $file block "$f \"[dict get $s block $f]\" is not a number in ($lo, $hi]"
     } elseif {![dict exists [dict get $s block] sources $f]} { _bad $file block "no source for $f" }
   }
+  set rf [expr {[dict exists $s block standby_refine] ? [dict get $s block standby_refine] : {}}]
+  if {![llength $rf] || [lindex $rf 0] != 1 || [llength [lsearch -all -inline -not -regexp $rf {^[1-9][0-9]*$}]]} {
+    _bad $file block "standby_refine \"$rf\" is not a list of whole numbers starting at 1"
+  } elseif {![dict exists $s block sources standby_refine]} { _bad $file block "no source for standby_refine" }
   foreach f {default_max_transition delay slew_lower slew_upper} {
     if {![dict exists [dict get $s liberty] $f]} { _bad $file liberty "missing $f" }
   }

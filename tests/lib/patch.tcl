@@ -26,6 +26,12 @@
 #   headerson               an extracted netlist (ext.spice): every header's
 #                           SLEEP in the top cell on VGND, so the headers
 #                           never switch off
+#   loopshort               an extracted netlist: the first retention
+#                           flip-flop's port qbs on the net of its qs, so its
+#                           storage pair is one node at its metastable point
+#   tablex2                 a standby tables file (tcl/icary/leak.tcl): the
+#                           cell type with the largest part of the "off"
+#                           KAPWR current has every current doubled
 #   period factor F         an SDC: every create_clock period times F
 #   maxcap cell C pin P     a Liberty: C's output P with its tables' last
 #                           load as max_capacitance
@@ -246,7 +252,58 @@ switch -- $kind {
     set t [string replace $t {*}$mi $last]
     set what "$c pin $p max_capacitance $was -> $last (its tables' last load)"
   }
-  default { die "unknown damage kind \"$kind\"; one of pinopen retvpwr kitflop gate headerson period maxcap" }
+  loopshort {
+    # the first retention flip-flop of the top (in netlist order) with its
+    # port qbs on the net of its port qs: its storage pair is one node,
+    # which sits where the pair's two sides meet (its metastable point)
+    set text [string map [list "\n+" " "] $t]
+    set ports [dict create]
+    foreach {- name plist} [regexp -all -inline -line {^\.subckt\s+(\S+)\s+(.*)$} $text] { dict set ports $name [regexp -all -inline {\S+} $plist] }
+    set top [lindex [regexp -inline -line {^\.subckt\s+(\S+_domain)\s} $text] 1]
+    if {$top eq ""} { die "loopshort: no .subckt <design>_domain in $in" }
+    set i0 [string first ".subckt $top " $text]
+    set i1 [string first "\n.ends" $text $i0]
+    set lines {}
+    set what ""
+    foreach l [split [string range $text $i0 $i1] \n] {
+      set w [regexp -all -inline {\S+} $l]
+      set cell [lindex $w end]
+      if {$what eq "" && [string match X* [lindex $w 0]] && [string match sky130_icary_sc_hsr__sr* $cell]} {
+        set kq [lsearch -exact [dict get $ports $cell] qs]
+        set kb [lsearch -exact [dict get $ports $cell] qbs]
+        if {$kq < 0 || $kb < 0} { die "loopshort: $cell has no ports qs and qbs in $in" }
+        set nq [lindex $w [expr {$kq + 1}]]
+        lset w [expr {$kb + 1}] $nq
+        set l [join $w " "]
+        set what "[lindex $w 0] ($cell): its port qbs on the net of qs ($nq), the storage pair one node"
+      }
+      lappend lines $l
+    }
+    if {$what eq ""} { die "loopshort: no retention flip-flop in the top of $in" }
+    set t [string replace $text $i0 $i1 [join $lines \n]]
+  }
+  tablex2 {
+    # one cell type's rows of a standby tables file (tcl/icary/leak.tcl)
+    # doubled: the type with the largest part of the "off" KAPWR current
+    # (::icary::leak::shares); every current row of its states times 2
+    source [file join $::icary::root tcl icary standby.tcl]
+    source [file join $::icary::root tcl icary leak.tcl]
+    set sh [::icary::leak::shares [::icary::leak::readtables $t $in]]
+    if {![llength $sh]} { die "tablex2: $in has no floating point to rank the cells at" }
+    set best [lindex $sh 0]
+    set mine [lmap {- id c} [regexp -all -inline -line {^key (\d+) (\S+) } $t] { expr {$c eq $best ? $id : [continue]} }]
+    set lines {}
+    foreach l [split $t \n] {
+      set w [regexp -all -inline {\S+} $l]
+      if {[lindex $w 0] eq "i" && [lindex $w 1] in $mine} {
+        set l [join [concat [lrange $w 0 2] [lmap x [lrange $w 3 end] { format %.6e [expr {2.0 * $x}] }]] " "]
+      }
+      lappend lines $l
+    }
+    set t [join $lines \n]
+    set what "$best ([format %.3g [lindex $sh 1]] A of the off current): every current of its [llength $mine] states doubled"
+  }
+  default { die "unknown damage kind \"$kind\"; one of pinopen retvpwr kitflop gate headerson loopshort tablex2 period maxcap" }
 }
 if {$t eq [::icary::readfile $in]} { die "$kind changed nothing in $in" }
 ::icary::writefile $out.tmp $t

@@ -163,7 +163,9 @@ An ORFS user can run the same steps one at a time for their own design.
 | Magic DRC | drc(full), counted in context = 0 | the same copy: met1.2 |
 | LVS | netgen (our scripts; ORFS's `make lvs` fails as installed): Magic extraction (`extract no all`) vs the powered netlist from the odb | the header driver's A and X swapped; header `u_hdr_00` on a clamp's control net |
 | STA | OpenSTA, hs tt + our tt Liberty, the routed SPEF: setup and hold >= 0, no max_transition/capacitance/fanout violation | a copy of the SDC with a tenth of the period |
-| standby | ngspice, tt_025C_1v80 and ss_100C_1v60: off current < on/10, rail < VDD/2 | a copy of the extraction with every header's SLEEP on VGND (headers held on) |
+| standby (cell tables) | tt_025C_1v80 and ss_100C_1v60: off current < on/10, rail < VDD/2, rail on > 0.98 VDD, every storage pair held | every header's SLEEP on VGND (headers held on); the first retention flip-flop's storage pair one node (`loopshort`) |
+| standby (full run, up to `standby_full_max_devices`) | the same limits by ngspice on the whole domain | the storage pair one node (`loopshort`) |
+| standby cross-check | the two methods' KAPWR currents within `standby_xcheck_i_rel` each way, rails within `standby_xcheck_v_abs` | the tables with the cell type carrying most of the off current doubled (`tablex2`) |
 
 The damaged copies the product does not make itself are test code
 (`tests/lib/patch.tcl` applying `tests/cases/mutants-domain/<fault>.tcl`,
@@ -184,27 +186,56 @@ extracted from the kit's own hs GDS (`build/domain/hs_ref.spice`), so the hs
 cells are compared with themselves. LVS checks the domain's wiring and our
 cells (each against its schematic, written apart from the layout, in `cells/*/`), not the kit cells.
 
-**Standby.** ngspice runs on the LVS-extracted netlist of the whole domain
-(hs cells with `nfet_01v8_lvt`/`pfet_01v8`, ours with
-`pfet_01v8_hvt`/`nfet_01v8`, sizes and junction areas as drawn, no wire RC)
-with the sky130 models, `.option gmin=1e-15`, and every input held static
-(about 2 in 5 high). The virtual VPWR is found as the net on the headers'
-VPWR ports. "On" is the operating point with the headers on. "Off" is not
-an operating point: with the rail floating, the operating point at gmin
-1e-15 was ill-conditioned, so the rail is driven by a source swept from 0
-in steps of the spec's `standby_step_V` (20 mV) up to the spec's
-`standby_off_max_frac` of VDD (half), the most it may float to pass; where
-the source's current crosses zero the rail sits at its own floating level,
-and `meas` reads the rail voltage and the KAPWR current there; the sweep
-stops at the first point past the crossing (ngspice `stop when`), since
-the rail never rises above it in standby. In a domain
-with retention flip-flops each storage loop starts held at qs = VDD,
-qbs = 0 by a current source released in four steps before the first
-point (`loops_held` in the result), so no operating point sits between a
-loop's two states; `.nodeset` did the same at 0.35 s an iteration on gcd
-(scripts/block_check.tcl says how it was measured). The pass rule's limits
-are the spec's (`spec/signoff.tcl` block: `standby_min_ratio`,
-`standby_off_max_frac`, `standby_on_min_frac`).
+**Standby (issue 49).** Two methods read the LVS-extracted netlist (hs
+cells with `nfet_01v8_lvt`/`pfet_01v8`, ours with `pfet_01v8_hvt`/
+`nfet_01v8`, sizes and junction areas as drawn, no wire RC; the kit's
+antenna diodes with their area and perimeter put in um), with the sky130
+models, `.option gmin=1e-15`, and every input held static (about 2 in 5
+high, the clock low, the reset inactive; `ret_b` low and `sleep` high
+with the headers off).
+
+- *Cell tables* (`tcl/icary/leak.tcl`; the figures of `standby-<corner>.txt`
+  and the reports). Each net's logic value with the headers on and off
+  comes from the cells' Liberty functions (every retention flip-flop and
+  canary holding 1); a net at 1 sits at VDD when its driver's pull-up
+  reaches KAPWR (or it is a port), at the rail when it reaches the virtual
+  VPWR. Each cell type's extracted subcircuit is simulated once per state
+  the domain puts it in, all states of a type in one deck, sweeping the
+  rail: "off" from 0 up in the spec's `standby_step_V` to
+  `standby_off_max_frac` of VDD, "on" from VDD down to
+  `standby_on_min_frac` of VDD. The currents from KAPWR, from the rail and
+  from each input source (counted to the input driver's supply) are summed
+  over the instances; the rail floats where the sum drawn from it crosses
+  zero, and the KAPWR current is read there. The cost grows with the cell
+  types and states, not the devices: c432 (212 states) takes about 6 s a
+  tolerance setting. The same tables at the spec's tight tolerances
+  (`standby_tight_reltol`, `standby_tight_abstol`) give the rounding
+  (`spread_*` in the result), 0.2 % or less on the designs of `make test`.
+  An output whose level contradicts the logic values is an error.
+- *Full run* (`tcl/icary/standby.tcl`; `full-<corner>.txt`), on domains of
+  at most `standby_full_max_devices`: ngspice on the whole domain, "on" the
+  operating point with the headers on, "off" the rail driven by a source
+  swept from 0 in the same steps, the crossing of its current read as the
+  floating level; the sweep stops at the first point past it. Its decks at
+  tighter tolerances (reltol 1e-4, abstol 1e-15) gave addcmp32's tt off
+  current to 8 digits (copies of its decks at this change; no test repeats
+  it).
+- *Cross-check* (`xcheck-<corner>.txt`): the two within the spec's
+  tolerances, each way; a larger domain says "not run" and why.
+
+Both hold each retention storage pair (qs towards KAPWR, qbs towards VGND)
+with a current source released in four steps before the first point, so no
+point sits between a pair's two states, and both require every pair held
+(apart by `standby_loop_min_frac` of KAPWR, on its side) at every point a
+figure is read from: a pair near its metastable point or flipped is an
+error naming the flip-flop, never a figure. A DC sweep can jump a pair to
+its other state in one step (retacc's canary c1s2 in bank 1 at ss 100 C,
+held at 0.36 V and flipped at 0.38 V in 20 mV steps, held throughout in
+5 mV steps): a sweep with a pair not held, or which ngspice restarted from
+no solution, is run again at the spec's finer steps (`standby_refine`),
+and is an error at the finest. A device kind without a model is an error
+naming it before ngspice runs. The limits are the spec's (`spec/signoff.tcl`
+block: `standby_min_ratio`, `standby_off_max_frac`, `standby_on_min_frac`).
 
 ## Sequential designs: our retention flip-flops (issue 22)
 
@@ -377,9 +408,10 @@ cell GDS). What each run costs is in its `summary.txt` (`synth_wall_s`,
 `orfs_wall_s`, and for gcd `ref_wall_s`, ORFS's own gcd run) and, for
 `make test`, in `build/ci-cost.txt` (area `block`, every step of every
 design). gcd costs the most of the four: two ORFS runs (ours and ORFS's
-own) and five standby simulations on 4 156 devices (on and off at tt and
-ss, and the fault's off sweep, which runs to its top: the rail never
-crosses).
+own) and its full standby runs on 4 185 devices (on and off at tt and ss,
+and the storage-pair fault's "on" sweep). `make bench-domain` times `make
+domain` whole on our 2,636-gate multiply-accumulate `macc` on two cores
+(`reports/bench-domain.txt`, a benchmark, not a test).
 In `make test` each design's chain runs in a make of its own
 (`domain-gate-<TOP>`): in one make with everything else, each step of a
 chain waited behind every job queued before it (c432's sizing synthesis
