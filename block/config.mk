@@ -50,6 +50,12 @@ export POST_PDN_TCL     = $(ICARY_ROOT)/block/post_pdn.tcl
 # the dont_touch of the control nets lifted before detailed routing, whose
 # antenna repair may add a diode to one (block/pre_droute.tcl)
 export PRE_DETAIL_ROUTE_TCL = $(ICARY_ROOT)/block/pre_droute.tcl
+# no antenna repair after global routing: there the control nets are still
+# dont_touch (the resizer runs in the same step, and must not buffer them),
+# and OpenROAD stops at a diode for one (ODB-0373 on sleep_ret_5 of our
+# 2,636-gate macc, issue 49); detailed routing's repair, after the hook
+# above, fixes every antenna (SKIP_ANTENNA_REPAIR is the GRT step's only)
+export SKIP_ANTENNA_REPAIR = 1
 # IR-drop analysis off for the supplies: VPB pins of the hs LEF sit inside the
 # VPWR rail and would read as unconnected KAPWR shapes (pitfall b).
 export PWR_NETS_VOLTAGES =

@@ -115,6 +115,24 @@ test patch-2.3 {headerson: each header's SLEEP in the top on VGND; an extraction
   lassign [::pt::run {kind headerson} ".subckt x_domain KAPWR VGND\n.ends\n"] rc2
   list $rc [regexp {X1 KAPWR vv VGND VGND sky130_icary_sc_hsr__hvthdr_4} $o] $rc2
 } -result {0 1 1}
+test patch-2.3b {loopshort: the first retention flip-flop's qbs on its qs net, the rest kept; an extraction without one is an error} -body {
+  set ext [::icary::readfile [file join $::t::root tests fixtures standby mini.spice]]
+  lassign [::pt::run {kind loopshort} $ext] rc w o
+  lassign [::pt::run {kind loopshort} [regsub -all -line {^Xf .*$} $ext ""]] rc2 w2
+  list $rc [regexp {Xf KAPWR KAPWR VGND KAPWR a q sf_qs sf_qs sky130_icary_sc_hsr__srmini} $o] [regexp {Xi1 rail VGND KAPWR VGND a n1 kinv} $o] $rc2 $w2
+} -match glob -result {0 1 1 1 {patch.tcl: loopshort: no retention flip-flop in the top of *}}
+test patch-2.3c {tablex2: the cell type with the largest part of the off current doubled, whichever it is; tables with no floating point are an error} -body {
+  set L {"corner tt_025C_1v80" "vdd 1.8" "points 3" "v_off 0 0.02 0.04" "v_on 1.8 1.79 1.78"}
+  lappend L "key 1 hdr off 1 KR" "i 1 K 1e-9 1e-9 1e-9" "i 1 R -1e-9 -1e-9 -1e-9"
+  lappend L "key 2 big off 1 KR" "i 2 K 5e-9 5e-9 5e-9" "i 2 R 0 1e-9 2e-9"
+  lappend L "key 3 small off 1 KR" "i 3 K 2e-9 2e-9 2e-9" "i 3 R 0 0 0"
+  set t [join $L \n]\n
+  lassign [::pt::run {kind tablex2} $t] rc w o
+  # the other order: small's part made the larger
+  lassign [::pt::run {kind tablex2} [string map {"i 3 K 2e-9 2e-9 2e-9" "i 3 K 9e-9 9e-9 9e-9"} $t]] rc2 w2
+  lassign [::pt::run {kind tablex2} [string map {"i 2 R 0 1e-9 2e-9" "i 2 R 0 0 0"} $t]] rc3
+  list $rc [string match "*: big (*" $w] [regexp {i 2 K 1.000000e-08 1.000000e-08} $o] [regexp {i 3 K 2e-9} $o] $rc2 [string match "*: small (*" $w2] $rc3
+} -result {0 1 1 1 0 1 1}
 test patch-2.4 {a damage file without a kind, or an unknown kind, is an error} -body {
   list [lindex [::pt::run {inst x} $::pt::net] 0] [lindex [::pt::run {kind melt} $::pt::net] 0]
 } -result {1 1}

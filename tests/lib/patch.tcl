@@ -76,6 +76,19 @@ proc setpin {stmt pin net} {
 }
 
 set what ""
+# an extracted netlist's text (continuation lines joined), its subcircuits'
+# ports, its top cell <design>_domain and where that cell's body lies
+proc topcell {t who} {
+  global in
+  set text [string map [list "\n+" " "] $t]
+  set ports [dict create]
+  foreach {- name plist} [regexp -all -inline -line {^\.subckt\s+(\S+)\s+(.*)$} $text] { dict set ports $name [regexp -all -inline {\S+} $plist] }
+  set top [lindex [regexp -inline -line {^\.subckt\s+(\S+_domain)\s} $text] 1]
+  if {$top eq ""} { die "$who: no .subckt <design>_domain in $in" }
+  set i0 [string first ".subckt $top " $text]
+  set i1 [string first "\n.ends" $text $i0]
+  return [list $text $ports $top $i0 $i1]
+}
 switch -- $kind {
   pinopen {
     set x [stmt $t [dict get $damage inst]]
@@ -197,13 +210,7 @@ switch -- $kind {
     if {$what eq ""} { die "gate: no logic cell or flip-flop to damage in $in" }
   }
   headerson {
-    set text [string map [list "\n+" " "] $t]
-    set ports [dict create]
-    foreach {- name plist} [regexp -all -inline -line {^\.subckt\s+(\S+)\s+(.*)$} $text] { dict set ports $name [regexp -all -inline {\S+} $plist] }
-    set top [lindex [regexp -inline -line {^\.subckt\s+(\S+_domain)\s} $text] 1]
-    if {$top eq ""} { die "headerson: no .subckt <design>_domain in $in" }
-    set i0 [string first ".subckt $top " $text]
-    set i1 [string first "\n.ends" $text $i0]
+    lassign [topcell $t headerson] text ports top i0 i1
     set n 0
     set lines {}
     foreach l [split [string range $text $i0 $i1] \n] {
@@ -256,13 +263,7 @@ switch -- $kind {
     # the first retention flip-flop of the top (in netlist order) with its
     # port qbs on the net of its port qs: its storage pair is one node,
     # which sits where the pair's two sides meet (its metastable point)
-    set text [string map [list "\n+" " "] $t]
-    set ports [dict create]
-    foreach {- name plist} [regexp -all -inline -line {^\.subckt\s+(\S+)\s+(.*)$} $text] { dict set ports $name [regexp -all -inline {\S+} $plist] }
-    set top [lindex [regexp -inline -line {^\.subckt\s+(\S+_domain)\s} $text] 1]
-    if {$top eq ""} { die "loopshort: no .subckt <design>_domain in $in" }
-    set i0 [string first ".subckt $top " $text]
-    set i1 [string first "\n.ends" $text $i0]
+    lassign [topcell $t loopshort] text ports top i0 i1
     set lines {}
     set what ""
     foreach l [split [string range $text $i0 $i1] \n] {
