@@ -382,7 +382,7 @@ proc ::blk::standby {ext top corner outdir out design} {
   set head [list "method cells (tcl/icary/leak.tcl)" "headers [dict get $p headers]" \
       "devices [::icary::standby::devices [dict get $p text] $top]" "instances [dict get $st insts]" \
       "cell_types [llength [dict get $st cells]]" "loops_held [expr {[llength [dict get $p loops]] / 6}]" \
-      "loops_held_in_subcircuits [dict get $p subloops]" "diodes_pm_to_um [dict get $p diodes]" \
+      "loops_held_in_subcircuits [dict get $p subloops]" "diodes_pm_to_um [dict get $p diodes]" "antenna_diodes [dict get $p diode_insts]" \
       "inputs [join [lmap {q b} [::icary::standby::pattern [kv $design] [dict get $p ports $top] off] { string cat $q = $b }] { }]"]
   set files {}
   foreach {tag opts} [list default "" tight "reltol=[dict get $spec standby_tight_reltol] abstol=[dict get $spec standby_tight_abstol]"] {
@@ -557,7 +557,7 @@ proc ::blk::report_standby {out paper args} {
   }
   set d [kv [lindex [split [lindex $args 0] =] 1]]
   lappend L "" "static input pattern: [dict get $d inputs]"
-  lappend L "devices: [one $d devices]; instances: [one $d instances]; cell types: [one $d cell_types]; headers: [one $d headers]; antenna diodes: [one $d diodes_pm_to_um]"
+  lappend L "devices: [one $d devices]; instances: [one $d instances]; cell types: [one $d cell_types]; headers: [one $d headers]; antenna diodes: [one $d antenna_diodes]"
   # the paper is cited by its title (its first non-empty line), never by file name
   if {![file readable $paper]} { die "report-standby: the leakage-monitor paper $paper is missing" }
   set t [::icary::readfile $paper]

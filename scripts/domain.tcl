@@ -649,7 +649,7 @@ proc ::dom::summary {outdir out} {
     lappend L "standby_${c}_on_A [one $sb i_kapwr_on_A]" "standby_${c}_off_A [one $sb i_kapwr_off_A]" \
         "standby_${c}_reduction_pct [one $sb reduction_pct]" "standby_${c}_vpwr_off_V [one $sb v_vpwr_off_V]" \
         "standby_${c}_spread_off_pct [one $sb spread_i_off_pct]" "standby_${c}_states [one $sb states]" \
-        "standby_${c}_antenna_diodes [one $sb diodes_pm_to_um]" "standby_$c [one $sb verdict]"
+        "standby_${c}_antenna_diodes [one $sb antenna_diodes]" "standby_$c [one $sb verdict]"
     set fu [dict get $r full-$c]
     if {[string match no* [one $fu run]]} {
       lappend L "standby_full_$c not run: [lindex [dict get $fu run] 0]"

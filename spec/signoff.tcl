@@ -101,6 +101,8 @@ set signoff {
     max_capacitance 1.4
     max_fanout 16
     place_density 0.60
+    slew_margin_pct 30
+    cap_margin_pct 20
     standby_min_ratio 10
     standby_off_max_frac 0.5
     standby_on_min_frac 0.98
@@ -125,6 +127,8 @@ set signoff {
       max_capacitance   "ours: the largest last load index of our cells (char/config.tcl loads, bufkapwr_8 1.40 pF); each pin is also held to its own Liberty max_capacitance"
       max_fanout        "ours"
       place_density     "block/config.mk (issue 4)"
+      slew_margin_pct   "ours: ORFS repair_design fixes slews to this much below the SDC's max_transition (SLEW_MARGIN), for the routed wires it cannot see yet: our 2,636-gate macc routed with 21 pins at up to 1.23 ns against 1.0 without it (issue 49; a retention flip-flop's Q with eight loads)"
+      cap_margin_pct    "ours: the same for max_capacitance (CAP_MARGIN): macc's worst routed pin was 0.17 pF against a kit buffer's 0.15 without it"
       standby_min_ratio    "ours: headers off must cut the KAPWR current at least tenfold"
       standby_off_max_frac "ours: with the headers off the virtual VPWR floats below half VDD"
       standby_on_min_frac  "ours: with the headers on the virtual VPWR sits within 2 % of VDD"
@@ -151,7 +155,7 @@ set signoff {
     period_min 0.5
     period_max 100
     max_core_um 300
-    max_gates 10000
+    max_gates 3000
     core_margin_x 5.28
     core_margin_y 6.66
     col_offset_sites 10
@@ -173,7 +177,7 @@ set signoff {
       period_min       "ours: below 0.5 ns no hs path of two cells meets timing"
       period_max       "ours: 100 ns"
       max_core_um      "ours: the largest core side the flow has been run on: macc (tests/cases/domain/macc.v, 2,636 generic gates) needs 230 x 256 um (make bench-domain, reports/bench-domain.txt); ORFS and the checks grow with the core, the standby sign-off with the cell states (issue 49)"
-      max_gates        "ours: a guard before synthesis, 23x the largest design make test runs (addcmp32: 431 generic gates); the exact limit is the die (max_core_um), checked after the sizing synthesis"
+      max_gates        "ours: a guard before synthesis at the largest size issue 49 asks the flow to sign off (2,500 to 3,000 gates); the largest run is macc, 2,636 generic gates, make bench-domain (reports/bench-domain.txt); the exact limit is the die (max_core_um), checked after the sizing synthesis"
       core_margin_x    "block/config.mk (issue 4): 11 sites each side for the pins"
       core_margin_y    "block/config.mk (issue 4): 2 rows each side"
       col_offset_sites "block/config.mk (issue 4)"

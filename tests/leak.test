@@ -119,8 +119,8 @@ test leak-5.2 {pattern: an input of the design that is no port of the top is an 
 # ---- the netlist: diodes in um, the rail, models
 test leak-6.1 {prepare: the rail is the headers' VPWR net, a diode's pm2 and pm become um2 and um, the storage pairs found} -body {
   set p [::icary::standby::prepare [file join $::lk::F mini.spice] mini_domain 1.8]
-  list [dict get $p vnet] [dict get $p headers] [dict get $p diodes] [regexp {area=0.6417 perim=3.24} [dict get $p text]] [dict get $p loops]
-} -result {rail 1 1 1 {sf_qs KAPWR Xf sf_qbs VGND Xf}}
+  list [dict get $p vnet] [dict get $p headers] [dict get $p diodes] [dict get $p diode_insts] [regexp {area=0.6417 perim=3.24} [dict get $p text]] [dict get $p loops]
+} -result {rail 1 1 1 1 {sf_qs KAPWR Xf sf_qbs VGND Xf}}
 test leak-6.2 {prepare: headers on two nets, or none, are errors} -body {
   set t [::icary::readfile [file join $::lk::F mini.spice]]
   set f [file join $::lk::tmp two.spice]

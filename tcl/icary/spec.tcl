@@ -190,7 +190,7 @@ proc ::icary::spec::signoff {{file ""}} {
     }
   }
   foreach f {sta_corner standby_corners period io_fraction load driving_cell clock_uncertainty
-             derate_early derate_late max_transition max_capacitance max_fanout place_density} {
+             derate_early derate_late max_transition max_capacitance max_fanout place_density slew_margin_pct cap_margin_pct} {
     if {![dict exists [dict get $s block] $f]} { _bad $file block "missing $f" }
   }
   foreach {f lo hi} {standby_min_ratio 1 1e6 standby_off_max_frac 0 1 standby_on_min_frac 0 1 standby_step_V 0 0.5 standby_itl2 0 100000
@@ -315,6 +315,11 @@ proc ::icary::spec::uses {signoff targets {root ""}} {
   set used ""
   regexp -line {^export PLACE_DENSITY\s*=\s*(\S+)} [::icary::readfile [file join $root block config.mk]] -> used
   apply $cmp "block place_density (block/config.mk PLACE_DENSITY)" [dict get $b place_density] $used
+  foreach {f var} {slew_margin_pct SLEW_MARGIN cap_margin_pct CAP_MARGIN} {
+    set used ""
+    regexp -line "^export $var\\s*=\\s*(\\S+)" [::icary::readfile [file join $root block config.mk]] -> used
+    apply $cmp "block $f (block/config.mk $var)" [dict get $b $f] $used
+  }
   set mk [::icary::readfile [file join $root mk domain.mk]]
   set used ""
   regexp -line {^DOM_LIB\s*\?=.*__(\S+)\.lib\)} $mk -> used

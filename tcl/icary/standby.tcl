@@ -106,15 +106,20 @@ proc ::icary::standby::_holds {loops vdd prefix ren} {
 #   {subckt {port ...}}, vnet (the virtual VPWR net: the headers' VPWR),
 #   headers (count), loops ({net KAPWR|VGND inst ...} of the top),
 #   held ({subckt 1} with held loops), subloops (pairs held in them),
-#   diodes (count)
+#   diodes (diode devices rewritten), diode_insts (instances of the top
+#   whose cell holds a diode: the antenna diodes)
 # Errors: no top, no header or headers on more than one net, a diode
 #   without a numeric area and perimeter, a bank without KAPWR and VGND.
 proc ::icary::standby::prepare {ext top vdd} {
   set text [_join [::icary::readfile $ext]]
   set ndiode 0
   set lines {}
+  set cur ""
+  set dcells [dict create]
   foreach l [split $text \n] {
-    if {[regexp {^X\S*\s.*\ysky130_fd_pr__diode_\S+} $l]} {
+    if {[regexp {^\.subckt\s+(\S+)} $l -> cur]} {
+    } elseif {[regexp {^X\S*\s.*\ysky130_fd_pr__diode_\S+} $l]} {
+      if {$cur ne ""} { dict set dcells $cur 1 }
       set ok [expr {[regexp {\yarea=(\S+)} $l -> a] && [regexp {\yperim=(\S+)} $l -> p]}]
       if {!$ok || ![string is double -strict $a] || ![string is double -strict $p]} {
         ::icary::fail {STANDBY DIODE} "standby: a diode of $ext without a numeric area and perim: $l"
@@ -147,6 +152,9 @@ proc ::icary::standby::prepare {ext top vdd} {
     ::icary::fail {STANDBY HEADERS} "standby: $nhdr headers, VPWR nets {$vnets} (expected one net)"
   }
   set loops [_loops $body $ports $ext]
+  # instances of the top whose cell holds a diode (the antenna diodes)
+  set nd 0
+  foreach i [instances $body] { if {[dict exists $dcells [lindex $i 1]]} { incr nd } }
   set held [dict create]
   set nsub 0
   foreach name [dict keys $ports] {
@@ -166,7 +174,7 @@ proc ::icary::standby::prepare {ext top vdd} {
     incr nsub [expr {[llength $sl] / 6}]
   }
   return [dict create text $text ports $ports vnet [lindex $vnets 0] headers $nhdr loops $loops \
-      held $held subloops $nsub diodes $ndiode top $top]
+      held $held subloops $nsub diodes $ndiode diode_insts $nd top $top]
 }
 
 # ::icary::standby::modelcheck --
