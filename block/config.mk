@@ -36,9 +36,9 @@ endif
 export PLACE_DENSITY    = 0.60
 # repair_design fixes slews and loads with room for the routed wires
 # (spec/signoff.tcl block slew_margin_pct, cap_margin_pct; issue 49's macc
-# routed with 21 slew violations without)
-export SLEW_MARGIN      = 30
-export CAP_MARGIN       = 20
+# routed with 21 slew violations without, 11 at 30 %)
+export SLEW_MARGIN      = 40
+export CAP_MARGIN       = 40
 # Global placement without its routability mode: our domains are small and
 # mostly locked cells (taps, headers, clamps, retention flip-flops, the
 # canary banks), and with both the routability and the timing mode

@@ -107,11 +107,11 @@ DOM_retacc_LOAD        := nz=0.3 parity=0.6
 DOM_regmix_VERILOG     := tests/cases/domain/regmix.v
 DOM_regmix_PERIOD      := 5.0
 DOM_regmix_CLOCK       := clk
-# the small designs of issue 48 (tests/cases/domain/), each given only
+# the small designs of issues 48 and 49 (tests/cases/domain/), each given only
 # VERILOG, TOP, CLOCK=clk and PERIOD=5.0, through `make domain` as a user
 # runs it: make domains-small -> reports/domains-small.txt (committed; not
 # re-run by make test, which compares each design file's sha1 with it)
-SMALL_DESIGNS := fsm4 shen8 rstmix tiny2
+SMALL_DESIGNS := fsm4 shen8 rstmix tiny2 par96
 # the c432 block: reports/block.txt, reports/block-standby.txt
 BLK       := Circuit432
 

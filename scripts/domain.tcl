@@ -762,6 +762,7 @@ proc ::dom::small {out args} {
       "# not re-run by make test: tests/domain.test compares each file's sha1 with this table" \
       [format "%-8s %-12s %-9s %-6s %-8s %-9s %-5s %-5s %-8s %-13s %-11s %s" design sha1 rows_cols fill_% flops drc_k/m lvs sta glsim standby_tt/ss faults verdict]]
   set bad 0
+  set why {}
   foreach a $args {
     lassign [split $a =] top v
     set sha [string range [lindex [exec sha1sum [file join $root $v]] 0] 0 11]
@@ -782,8 +783,10 @@ proc ::dom::small {out args} {
         "[lindex [{*}$G drc_klayout] 0]/[lindex [{*}$G drc_magic] 0]" [lindex [{*}$G lvs] end] [{*}$G sta] \
         "[{*}$G glsim_mismatches]/[{*}$G glsim_vectors]" \
         "[{*}$G standby_tt_025C_1v80_reduction_pct]/[{*}$G standby_ss_100C_1v60_reduction_pct]" "$nc/$nf caught" $verdict]
+    if {$verdict ne "pass"} { lappend why "$top: [{*}$G fail_reasons]" }
   }
   lappend L "designs [llength $args]" "failed $bad"
+  foreach w $why { lappend L "  $w" }
   ::icary::writefile $out [join $L \n]\n
   puts "wrote $out ($bad of [llength $args] failed)"
   if {$bad} { exit 1 }

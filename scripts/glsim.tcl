@@ -74,7 +74,7 @@ if {[catch {
   append t "rtlview [dict get $d rtlview]\n"
   append t "mode [expr {[dict get $d clock] eq "" ? "combinational" : "sequential clock [dict get $d clock] reset [expr {[dict get $d reset] eq "" ? "none" : [dict get $d reset]}]"}]\n"
   append t "seed [dict get $d seed]\nvectors_asked [dict get $d vectors]\n"
-  append t "vectors [dict get $r vectors]\nwarmup [dict get $r warmup]\ncompared [dict get $r compared]\nmismatches [dict get $r mismatches]\n"
+  append t "vectors [dict get $r vectors]\nstructured [dict get $r structured]\nwarmup [dict get $r warmup]\ncompared [dict get $r compared]\nmismatches [dict get $r mismatches]\n"
   append t "cells_kit [llength [dict get $r kit]]\ncells_ours [llength [dict get $r ours]]\ncells_empty [llength [dict get $r empty]]\n"
   append t "log [rel [dict get $r log]]\nsim_s [format %.2f [expr {[dict get $r ms] / 1000.0}]]\n"
   append t "verdict [expr {[dict get $r ok] ? "pass" : "fail"}]\n"

@@ -101,8 +101,8 @@ set signoff {
     max_capacitance 1.4
     max_fanout 16
     place_density 0.60
-    slew_margin_pct 30
-    cap_margin_pct 20
+    slew_margin_pct 40
+    cap_margin_pct 40
     standby_min_ratio 10
     standby_off_max_frac 0.5
     standby_on_min_frac 0.98
@@ -127,8 +127,8 @@ set signoff {
       max_capacitance   "ours: the largest last load index of our cells (char/config.tcl loads, bufkapwr_8 1.40 pF); each pin is also held to its own Liberty max_capacitance"
       max_fanout        "ours"
       place_density     "block/config.mk (issue 4)"
-      slew_margin_pct   "ours: ORFS repair_design fixes slews to this much below the SDC's max_transition (SLEW_MARGIN), for the routed wires it cannot see yet: our 2,636-gate macc routed with 21 pins at up to 1.23 ns against 1.0 without it (issue 49; a retention flip-flop's Q with eight loads)"
-      cap_margin_pct    "ours: the same for max_capacitance (CAP_MARGIN): macc's worst routed pin was 0.17 pF against a kit buffer's 0.15 without it"
+      slew_margin_pct   "ours: ORFS repair_design fixes slews to this much below the SDC's max_transition (SLEW_MARGIN), for the routed wires it cannot see yet: our 2,636-gate macc routed with 21 pins at up to 1.23 ns against 1.0 without a margin, 11 at 1.10 ns with 30 %, none with 40 % (issue 49)"
+      cap_margin_pct    "ours: the same for max_capacitance (CAP_MARGIN): macc's worst routed pin was 0.17 pF against a kit buffer's 0.15 with margins of 0 and 20 %, none past with 40 %"
       standby_min_ratio    "ours: headers off must cut the KAPWR current at least tenfold"
       standby_off_max_frac "ours: with the headers off the virtual VPWR floats below half VDD"
       standby_on_min_frac  "ours: with the headers on the virtual VPWR sits within 2 % of VDD"

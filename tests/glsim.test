@@ -236,10 +236,10 @@ module n (x); input x; endmodule}
 # the RTL as yosys reads it (the reading the synthesis starts from): c432.v
 # drives its outputs through `assign PA = out223;` written backwards, an
 # alias to yosys and an undriven port to a simulator (see glsim-4.5)
-test glsim-4.1 {c432's routed domain computes its RTL: 500 vectors from a fixed seed, 0 mismatches} -body {
+test glsim-4.1 {c432's routed domain computes its RTL: 74 structured vectors (36 inputs: all 0, all 1, each bit alone at 1 and at 0) and 500 from a fixed seed, 0 mismatches} -body {
   set r [::gt::run netlist $::gt::net nettop $::gt::top rtl $::gt::rtl rtltop Circuit432 vectors 500 seed 1 rtlview yosys]
   list [::gt::pick $r] [llength [dict get $r ours]] [expr {[llength [dict get $r kit]] > 20}] [::gt::mismatchlines [dict get $r log]]
-} -result {{vectors 500 compared 500 mismatches 0 ok 1} 5 1 0}
+} -result {{vectors 500 compared 574 mismatches 0 ok 1} 5 1 0}
 
 test glsim-4.2 {a damaged copy (the first nand2_1 swapped for a nor2_1, same pins) fails with mismatches, one line each} -body {
   set text [::icary::readfile $::gt::net]
@@ -285,14 +285,27 @@ test glsim-4.5 {an RTL output driven through a backwards assign: an error as wri
   set net [::gt::write bw_gl.v "module bw_gl (a, y, sleep, sleep_b);\n input a;\n output y;\n input sleep;\n input sleep_b;\n sky130_fd_sc_hs__inv_1 u (.A(a), .Y(y));\nendmodule\n"]
   list [::gt::err { ::gt::run netlist $net nettop bw_gl rtl $rtl rtltop bw vectors 20 }] \
       [::gt::pick [::gt::run netlist $net nettop bw_gl rtl $rtl rtltop bw vectors 20 rtlview yosys]]
-} -match glob -result {{1 {ICARY GLSIM IVERILOG} {glsim: iverilog warns on the ports of the tops*output port y is coerced to inout.}} {vectors 20 compared 20 mismatches 0 ok 1}}
+} -match glob -result {{1 {ICARY GLSIM IVERILOG} {glsim: iverilog warns on the ports of the tops*output port y is coerced to inout.}} {vectors 20 compared 24 mismatches 0 ok 1}}
 
 test glsim-4.6 {a hierarchical netlist holding a module of the RTL top's name: an error as written, compared as yosys reads the RTL (its top renamed)} -body {
   set rtl [::gt::write hier.v "module inner (a, y);\n  input a;\n  output y;\n  assign y = ~a;\nendmodule\n"]
   set net [::gt::write hier_gl.v "module inner (a, y);\n input a;\n output y;\n sky130_fd_sc_hs__inv_1 u (.A(a), .Y(y));\nendmodule\nmodule top_gl (a, y, sleep, sleep_b);\n input a;\n output y;\n input sleep;\n input sleep_b;\n inner u_inner (.a(a), .y(y));\nendmodule\n"]
   list [::gt::err { ::gt::run netlist $net nettop top_gl rtl $rtl rtltop inner vectors 20 }] \
       [::gt::pick [::gt::run netlist $net nettop top_gl rtl $rtl rtltop inner vectors 20 rtlview yosys]]
-} -match glob -result {{1 {ICARY GLSIM CLASH} {glsim: module inner is both in the RTL and in the netlist*}} {vectors 20 compared 20 mismatches 0 ok 1}}
+} -match glob -result {{1 {ICARY GLSIM CLASH} {glsim: module inner is both in the RTL and in the netlist*}} {vectors 20 compared 24 mismatches 0 ok 1}}
+
+test glsim-4.6b {structured vectors: a nand4 made a nor4 inside a 16-input NOR tree is caught by them (with one random vector); the good netlist passes} -body {
+  set rtl [::gt::write nor16.v "module nor16 (a, z);\n  input \[15:0\] a;\n  output z;\n  assign z = ~|a;\nendmodule\n"]
+  set body " sky130_fd_sc_hs__nor4_1 u0 (.A(a\[0\]), .B(a\[1\]), .C(a\[2\]), .D(a\[3\]), .Y(n0));\n sky130_fd_sc_hs__nor4_1 u1 (.A(a\[4\]), .B(a\[5\]), .C(a\[6\]), .D(a\[7\]), .Y(n1));\n"
+  append body " sky130_fd_sc_hs__nor4_1 u2 (.A(a\[8\]), .B(a\[9\]), .C(a\[10\]), .D(a\[11\]), .Y(n2));\n sky130_fd_sc_hs__nor4_1 u3 (.A(a\[12\]), .B(a\[13\]), .C(a\[14\]), .D(a\[15\]), .Y(n3));\n"
+  append body " sky130_fd_sc_hs__CELL u4 (.A(n0), .B(n1), .C(n2), .D(n3), .Y(nz));\n sky130_fd_sc_hs__inv_1 u5 (.A(nz), .Y(z));\n"
+  set head "module nor16_gl (a, z, sleep, sleep_b);\n input \[15:0\] a;\n output z;\n input sleep;\n input sleep_b;\n wire n0, n1, n2, n3, nz;\n"
+  set good [::gt::write nor16_gl.v "$head[string map {CELL nand4_1} $body]endmodule\n"]
+  set bad [::gt::write nor16_bad.v "$head[string map {CELL nor4_1} $body]endmodule\n"]
+  set g [::gt::run netlist $good nettop nor16_gl rtl $rtl rtltop nor16 vectors 200 outdir [file join $::gt::tmp run_nor16]]
+  set b [::gt::run netlist $bad nettop nor16_gl rtl $rtl rtltop nor16 vectors 1 seed 7 outdir [file join $::gt::tmp run_nor16b]]
+  list [::gt::pick $g] [dict get $b structured] [dict get $b compared] [dict get $b ok] [expr {[dict get $b mismatches] > 0}]
+} -result {{vectors 200 compared 234 mismatches 0 ok 1} 34 35 0 1}
 
 test glsim-4.7 {the held inputs matter: the domain asleep (sleep 1, sleep_b 0) clamps the outputs (iso0n to 0, iso1p to 1) and fails} -body {
   set r [::gt::run netlist $::gt::net nettop $::gt::top rtl $::gt::rtl rtltop Circuit432 vectors 100 seed 2 rtlview yosys \
@@ -393,24 +406,24 @@ endmodule
 test glsim-5.1 {sequential: reset cycles, then a random input every cycle, outputs compared after each rising edge} -body {
   set r [::gt::seq $::gt::accnet]
   list [::gt::pick $r] [dict get $r ours] [dict get $r kit] [dict get $r empty]
-} -result {{vectors 200 compared 200 mismatches 0 ok 1} {sky130_icary_sc_hsr__srdfrtp_1 sky130_icary_sc_hsr__tapkapwrvgnd_1} {sky130_fd_sc_hs__decap_4 sky130_fd_sc_hs__xor2_1} sky130_fd_sc_hs__fill_1}
+} -result {{vectors 200 compared 206 mismatches 0 ok 1} {sky130_icary_sc_hsr__srdfrtp_1 sky130_icary_sc_hsr__tapkapwrvgnd_1} {sky130_fd_sc_hs__decap_4 sky130_fd_sc_hs__xor2_1} sky130_fd_sc_hs__fill_1}
 
 test glsim-5.2 {sequential: the damaged copy (an xor swapped for an or) fails; skipped cycles are not compared} -body {
   set r [::gt::seq $::gt::accbad skip 10]
   list [dict get $r ok] [dict get $r vectors] [dict get $r compared] [expr {[dict get $r mismatches] > 0}]
-} -result {0 200 190 1}
+} -result {0 200 196 1}
 
 test glsim-5.3 {sequential without a reset whose outputs are never known: no vector compared, not a pass; with warmup 0, x on both sides are mismatches} -body {
   set r [::gt::run netlist $::gt::accnnet nettop acc2n_gl rtl $::gt::accn rtltop acc2n vectors 200 seed 3 clock clk outdir [file join $::gt::tmp run_seqn]]
   set r0 [::gt::run netlist $::gt::accnnet nettop acc2n_gl rtl $::gt::accn rtltop acc2n vectors 200 seed 3 clock clk warmup 0 outdir [file join $::gt::tmp run_seqn0]]
   list [::gt::pick $r] [dict get $r warmup] [lindex [split [::icary::readfile [dict get $r log]] \n] 0] \
        [::gt::pick $r0] [lindex [split [::icary::readfile [dict get $r0 log]] \n] 0]
-} -result {{vectors 200 compared 0 mismatches 0 ok 0} 200 {RESULT vectors 200 compared 0 mismatches 0 warmup 200} {vectors 200 compared 200 mismatches 200 ok 0} {MISMATCH vector 0 port q rtl xx gl xx inputs 0}}
+} -result {{vectors 200 compared 0 mismatches 0 ok 0} 206 {RESULT vectors 200 structured 6 compared 0 mismatches 0 warmup 206} {vectors 200 compared 206 mismatches 206 ok 0} {MISMATCH vector 0 port q rtl xx gl xx inputs 0}}
 test glsim-5.3b {sequential without a reset (issue 48, tiny2): compared from the first vector whose RTL outputs are known (a two-stage pipeline: one vector of warm-up); the same netlist with its stages crossed fails} -body {
   set r [::gt::run netlist $::gt::pipenet nettop pipe2_gl rtl $::gt::pipe rtltop pipe2 vectors 200 seed 3 clock clk outdir [file join $::gt::tmp run_pipe]]
   set b [::gt::run netlist $::gt::pipebad nettop pipe2_gl rtl $::gt::pipe rtltop pipe2 vectors 200 seed 3 clock clk outdir [file join $::gt::tmp run_pipeb]]
   list [::gt::pick $r] [dict get $r warmup] [dict get $b ok] [expr {[dict get $b mismatches] > 0}]
-} -result {{vectors 200 compared 199 mismatches 0 ok 1} 1 0 1}
+} -result {{vectors 200 compared 205 mismatches 0 ok 1} 1 0 1}
 
 test glsim-5.4 {bad sequential arguments are errors} -body {
   join [list \

@@ -154,7 +154,7 @@ set ::sp::cases {
   period 5.001 io_fraction 0.201 load 0.0051 driving_cell sky130_fd_sc_hs__buf_4
   clock_uncertainty 0.101 derate_early 0.949 derate_late 1.051 max_transition 1.001
   max_capacitance 1.401 max_fanout 17 place_density 0.61 sta_corner tt_100C_1v80
-  slew_margin_pct 31 cap_margin_pct 19
+  slew_margin_pct 41 cap_margin_pct 39
 }
 set ::sp::i 0
 foreach {f v} $::sp::cases {

@@ -692,7 +692,10 @@ proc ::icary::glsim::_stmtend {toks i} {
 # Output lines: "MISMATCH vector K port P rtl V gl V inputs H" for each
 #   output port that differs (!==) or is x/z in the netlist at a compared
 #   vector (H: every input but the clock, concatenated in port order, hex),
-#   and "RESULT vectors N compared C mismatches M warmup W" at the end (M
+#   and "RESULT vectors N structured S compared C mismatches M warmup W" at
+#   the end (S: the structured vectors before the random ones, clock
+#   cycles in a sequential run: every data input 0, every one 1, each input
+#   bit alone at 1, each alone at 0; M
 #   counts the MISMATCH lines: vector and port pairs; W the vectors before
 #   the RTL outputs were known, with warmup).
 proc ::icary::glsim::testbench {d} {
@@ -708,6 +711,7 @@ proc ::icary::glsim::testbench {d} {
   set drive {}
   set zero {}
   set inlist {}
+  set inbits {}
   set k 0
   foreach p $inputs {
     lassign $p name w
@@ -722,6 +726,7 @@ proc ::icary::glsim::testbench {d} {
     set parts [lrepeat [expr {($w + 31) / 32}] {$random(seed)}]
     lappend drive "    $s = [expr {[llength $parts] > 1 ? "\{[join $parts {, }]\}" : [lindex $parts 0]}];"
     lappend zero "    $s = 0;"
+    lappend inbits [list $s $w]
   }
   set k 0
   set cmp {}
@@ -749,11 +754,28 @@ proc ::icary::glsim::testbench {d} {
   set rname [expr {$reset ne "" ? "in[lsearch -exact [lmap p $inputs {lindex $p 0}] $reset]" : ""}]
   set cname [expr {$clock ne "" ? "in[lsearch -exact [lmap p $inputs {lindex $p 0}] $clock]" : ""}]
   append t "  initial begin\n    seed = $seed;\n    compared = 0;\n    mismatches = 0;\n    warm = 0;\n    started = 1'b[expr {$warmup && $seq ? 0 : 1}];\n"
+  # structured vectors first (every data input 0, every one 1, each input
+  # bit alone at 1, each alone at 0), then the random ones: a wide AND or
+  # OR tree is exercised by random vectors only at its root's common value
+  # (a 96-input NOR: a nand4 made a nor4 in it went unseen by 500 random
+  # vectors, issue 49).  In a sequential run each is one clock cycle.
+  set nb 0
+  foreach b $inbits { incr nb [lindex $b 1] }
+  set st [expr {$nb ? 2 * $nb + 2 : 0}]
+  set all "\{[join [lmap b $inbits { lindex $b 0 }] {, }]\}"
+  set one "\{\{[expr {max($nb - 1, 1)}]\{1'b0\}\}, 1'b1\}"
+  set sdrive [list "      if (n < $st) begin" \
+      "        $all = (n == 0 || (n >= 2 && n < [expr {$nb + 2}])) ? {$nb\{1'b0\}} : {$nb\{1'b1\}};" \
+      "        if (n >= 2 && n < [expr {$nb + 2}]) $all = $one << (n - 2);" \
+      "        if (n >= [expr {$nb + 2}]) $all = ~($one << (n - [expr {$nb + 2}]));" \
+      "      end else begin" {*}[lmap l $drive {string cat "    " $l}] "      end"]
+  if {!$nb} { set sdrive [lmap l $drive {string cat "  " $l}] }
+  append t "    for (n = 0; n < [expr {$st + $vectors}]; n = n + 1) begin\n[join $sdrive \n]\n"
   if {!$seq} {
-    append t "    for (n = 0; n < $vectors; n = n + 1) begin\n"
-    append t "[join [lmap l $drive {string cat "  " $l}] \n]\n"
     append t "      #10;\n      compare;\n    end\n"
   } else {
+    # (the clock and the reset are set before the vectors)
+    set t [string range $t 0 [string last "    for (n = 0; n < [expr {$st + $vectors}]" $t]-1]
     append t "    $cname = 1'b0;\n"
     append t [join $zero \n]\n
     if {$rname ne ""} {
@@ -761,14 +783,14 @@ proc ::icary::glsim::testbench {d} {
       append t "    for (n = 0; n < $reset_cycles; n = n + 1) begin\n      #5 $cname = 1'b1;\n      #5 $cname = 1'b0;\n    end\n"
       append t "    $rname = 1'b[expr {!$reset_active}];\n"
     }
-    append t "    for (n = 0; n < $vectors; n = n + 1) begin\n"
-    append t "[join [lmap l $drive {string cat "  " $l}] \n]\n"
+    append t "    for (n = 0; n < [expr {$st + $vectors}]; n = n + 1) begin\n[join $sdrive \n]\n"
     set rall "\{[join [lmap c $cmp { lindex $c 1 }] {, }]\}"
     append t "      #5 $cname = 1'b1;\n      #1;\n"
     append t "      if (!started && ^$rall !== 1'bx) started = 1'b1;\n"
     append t "      if (!started) warm = warm + 1;\n      else if (n >= $skip) compare;\n      #4 $cname = 1'b0;\n    end\n"
   }
-  append t "    \$display(\"RESULT vectors %0d compared %0d mismatches %0d warmup %0d\", n, compared, mismatches, warm);\n"
+  append t "    n = n - $st;\n"
+  append t "    \$display(\"RESULT vectors %0d structured $st compared %0d mismatches %0d warmup %0d\", n, compared, mismatches, warm);\n"
   append t "    \$finish;\n  end\nendmodule\n`default_nettype wire\n"
   return $t
 }
@@ -855,7 +877,8 @@ proc ::icary::glsim::_width {msb lsb} {
 #     that yosys reads differently from a simulator, e.g. `assign wire =
 #     output_port;` written backwards, which yosys takes as an alias and a
 #     simulator as a driver of the wire (the port stays z).
-# Results: dict vectors N (applied) compared C mismatches M (output port
+# Results: dict vectors N (random, applied) structured S (before them)
+#   compared C mismatches M (output port
 #   and vector pairs that differ or are unknown) warmup W (vectors before
 #   the RTL outputs were known: a sequential design without a reset, its
 #   default warmup 1) ok 0|1 log <sim.log, one
@@ -1035,18 +1058,19 @@ proc ::icary::glsim::run {d} {
   incr ms [dict get $r ms]
   set res ""
   foreach l [split [dict get $r out] \n] {
-    if {[regexp {^RESULT vectors (\d+) compared (\d+) mismatches (\d+) warmup (\d+)$} $l -> v c m w]} { set res [list $v $c $m $w] }
+    if {[regexp {^RESULT vectors (\d+) structured (\d+) compared (\d+) mismatches (\d+) warmup (\d+)$} $l -> v st c m w]} { set res [list $v $st $c $m $w] }
   }
   if {[dict get $r rc] != 0 || $res eq ""} {
     ::icary::fail {GLSIM VVP} "glsim: the simulation of $nettop against $rtltop ended without its RESULT line (vvp exit [dict get $r rc]; $log):\n[::icary::tools::_tail [dict get $r out]]"
   }
-  lassign $res v c m w
+  lassign $res v st c m w
   set want [dict get $d vectors]
   # every vector applied and every one of them compared (a sequential run
   # skips its first `skip` cycles, and with warmup those before its RTL
-  # outputs are known): at least one compared
-  set cwant [expr {[dict get $d clock] eq "" ? $want : $want - max([dict get $d skip], $w)}]
+  # outputs are known; a combinational one compares its structured vectors
+  # too): at least one compared
+  set cwant [expr {[dict get $d clock] eq "" ? $want + $st : $want + $st - max([dict get $d skip], $w)}]
   set ok [expr {$v == $want && $c == $cwant && $c > 0 && $m == 0}]
-  return [dict create vectors $v compared $c mismatches $m warmup $w ok $ok log $log ms $ms \
+  return [dict create vectors $v structured $st compared $c mismatches $m warmup $w ok $ok log $log ms $ms \
       kit [dict get $cm kit] ours [dict get $cm ours] empty [dict get $cm empty]]
 }

@@ -30,7 +30,7 @@ they lie (`$FLOW_HOME/platforms/sky130hs`); nothing of the kit is copied.
 | release 1 cells | `cells/`, [docs/cells.md](docs/cells.md) | well tap, hvt headers 4/8/16 fingers, always-on buffers x2/x4/x8, isolation clamps to 0 and 1, tie-high/low |
 | views | `lef/`, `lib/`, `cells/*/*.v` | LEF by Magic; Liberty at tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 by our ngspice characteriser (`make lib` writes all five; `make test` regenerates tt_025C_1v80 and ss_100C_1v60 whole and, at the other three, six sample cells whose groups must appear in the committed file byte for byte, and re-simulates every arc off-grid at all five: `char/config.tcl` ci; `make libcheck-all` compares every corner whole); Verilog models |
 | checks | `tcl/icary/{tools,gds,geom,check,sim,char}.tcl`, `scripts/` | Magic drc(full), KLayout `sky130A_mr.drc` (feol, beol, offgrid), netgen LVS against schematics written apart from the layout, cut count, well bias, post-extraction simulation, OpenSTA/yosys, kit XOR, each with damaged copies |
-| header-gated domains | `make domain`, `block/`, `mk/domain.mk`, [block/README.md](block/README.md) | any combinational Verilog design through ORFS behind our headers by one command: headers sized from the design's switching current, clamps on every output, always-on control, our taps, KAPWR; flip-flops become our retention flip-flops; merged GDS DRC/LVS, STA, standby current (cell tables summed and the rail solved, `tcl/icary/leak.tcl`, cross-checked by ngspice on the whole domain up to the spec's `standby_full_max_devices`), gate-level simulation. `make test` runs ISCAS-85 c432 (the block, `reports/block*.txt`), a 32-bit adder and comparator of ours, ORFS's gcd beside ORFS's own gcd run, our accumulator retacc with both canary banks as its retention monitor (`MONITOR=banks`) and two outputs on long wires (`LOAD`), and our register mix regmix given only its file, top, clock and period (`reports/domain-*.txt`); `make domains-small` takes four more small designs of ours through it (`reports/domains-small.txt`); `reports/coverage.txt` lists the routed design that uses each library cell and bank |
+| header-gated domains | `make domain`, `block/`, `mk/domain.mk`, [block/README.md](block/README.md) | any combinational Verilog design through ORFS behind our headers by one command: headers sized from the design's switching current, clamps on every output, always-on control, our taps, KAPWR; flip-flops become our retention flip-flops; merged GDS DRC/LVS, STA, standby current (cell tables summed and the rail solved, `tcl/icary/leak.tcl`, cross-checked by ngspice on the whole domain up to the spec's `standby_full_max_devices`), gate-level simulation. `make test` runs ISCAS-85 c432 (the block, `reports/block*.txt`), a 32-bit adder and comparator of ours, ORFS's gcd beside ORFS's own gcd run, our accumulator retacc with both canary banks as its retention monitor (`MONITOR=banks`) and two outputs on long wires (`LOAD`), and our register mix regmix given only its file, top, clock and period (`reports/domain-*.txt`); `make domains-small` takes five more small designs of ours through it (`reports/domains-small.txt`); `reports/coverage.txt` lists the routed design that uses each library cell and bank |
 | release 2: retention flip-flops | `cells/srdfxtp`, `cells/srdfrtp`, `cells/srlfdfxtp`, [docs/cells.md](docs/cells.md) | retention D flip-flop, its reset variant and the leakage-feedback flip-flop (LFBFF: fast nfet_01v8_lvt / pfet_01v8 slave gate on sleep and feedback devices), slave on KAPWR; every view and check of a release-1 cell; retention voltage by `make retention` (`reports/retention.txt`, run by `make test`): DC continuation at gmin 1e-18, each figure shown converged (gmin, abstol, reltol, step), checked by a second DC method written apart (`tcl/icary/dcop.tcl`, `make dcop`), confirmed by a transient started from the DC solution; the cell's retention voltage is the higher of its two states' figures, the lower one reported as the loop's default state |
 
 | release 2: canary flip-flops | `cells/cells.tcl` (srdfxtpc1s1..4, c0s1..4), [docs/cells.md](docs/cells.md) | srdfxtp_1 with one storage NAND's nfets widened: four steps per polarity losing their state above the core cell in thermometer order at tt 25 C, ss 25 C and ss 100 C (order check and a flipped-ratio damaged copy in `make test`, `reports/retention.txt`) |

@@ -22,12 +22,19 @@ per design. `make test` runs four designs through it
 | synchronous-reset, enable and asynchronous-reset registers (`regmix`), ours (issue 47) | `tests/cases/domain/regmix.v` | `CLOCK=clk PERIOD=5.0` only: the reset `rst` found by make domain | `reports/domain-regmix.txt` |
 
 `make domains-small` (not in `make test`, which checks its committed report
-against the design files) takes four more small designs of ours (issue 48:
+against the design files) takes five more small designs of ours (issue 48:
 a four-state FSM with a synchronous reset, `fsm4`; a mux-only shift register
 with an enable and an asynchronous reset, `shen8`; reset and plain
 registers past one slot, `rstmix`; ten gates and two flip-flops without a
-reset, `tiny2`) through `make domain VERILOG=tests/cases/domain/<d>.v
-TOP=<d> CLOCK=clk PERIOD=5.0`, as a user would: `reports/domains-small.txt`.
+reset, `tiny2`; issue 49: a registered 96-bit parity and all-zero flag,
+`par96`, whose 96-input NOR random vectors exercise poorly) through `make
+domain VERILOG=tests/cases/domain/<d>.v TOP=<d> CLOCK=clk PERIOD=5.0`, as a
+user would: `reports/domains-small.txt`.
+
+`make bench-domain` takes our 2,636-gate multiply-accumulate `macc`
+(`tests/cases/domain/macc.v`, issue 49) through `make domain ... PERIOD=10`
+on two cores and records the time of the whole and of each step
+(`reports/bench-domain.txt`, a benchmark, not a test).
 
 Which routed block uses each library cell and bank is `reports/coverage.txt`
 (`make coverage`, below).
