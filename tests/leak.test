@@ -303,4 +303,32 @@ test leak-10.2 {c432's tables (kit nand2_1 and inv_1, our iso0n_1) against singl
   set r
 } -result {{sky130_fd_sc_hs__nand2_1 1 1} {sky130_fd_sc_hs__inv_1 1 1} {sky130_icary_sc_hsr__iso0n_1 1 1}}
 
+# the kit's antenna diode in a routed domain: c432's extraction with one
+# diode_2 (its subcircuit as make domain extracts it from the kit's GDS, in
+# Magic's pm units) on an input net, through both standby methods
+test leak-11.1 {c432 with a kit antenna diode on in1: both methods run (its model in the decks, pm made um), count it, and give c432's figures within 1 %} -constraints made -body {
+  set hs [::icary::readfile [file join $::t::B domain hs_ref.spice]]
+  if {![regexp {\.subckt sky130_fd_sc_hs__diode_2 [^\n]*\n(?:[^\n]*\n)*?\.ends} $hs dio]} { error "no diode_2 in hs_ref.spice" }
+  set B [file join $::t::B domain Circuit432]
+  set ext [::icary::readfile [file join $B ext.spice]]
+  set p [::icary::standby::prepare [file join $B ext.spice] Circuit432_domain 1.8]
+  set i [string first ".subckt Circuit432_domain " $ext]
+  set j [string first "\n.ends" $ext $i]
+  set line "Xleak_ant in1 VGND KAPWR [dict get $p vnet] VGND sky130_fd_sc_hs__diode_2"
+  set t "$dio\n\n[string range $ext 0 $j]$line[string range $ext $j end]"
+  set f [file join $::lk::tmp ant.spice]
+  ::icary::writefile $f $t
+  set r {}
+  foreach {cmd base} {standby standby-tt_025C_1v80.txt standby-full full-tt_025C_1v80.txt} {
+    set out [file join $::lk::tmp ant-$cmd.txt]
+    exec tclsh [file join $::t::root scripts block_check.tcl] $cmd $f Circuit432_domain tt_025C_1v80 [file join $::lk::tmp ant-$cmd] $out [file join $B design.txt]
+    set a [::icary::kvread $out]
+    set b [::icary::kvread [file join $B $base]]
+    set d [expr {abs([lindex [dict get $a i_kapwr_off_A] 0] / [lindex [dict get $b i_kapwr_off_A] 0] - 1)}]
+    lappend r [lindex [dict get $a verdict] 0] [expr {$d < 0.01}]
+  }
+  set a [::icary::kvread [file join $::lk::tmp ant-standby.txt]]
+  list {*}$r [lindex [dict get $a antenna_diodes] 0] [lindex [dict get $a diodes_pm_to_um] 0]
+} -result {pass 1 pass 1 1 1}
+
 ::t::finish
