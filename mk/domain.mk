@@ -44,7 +44,7 @@ DOM_BANK_VIEWS = $(foreach b,$(BANKS),lef/$(b).lef $(foreach c,$(DOM_STA_CORNERS
 DOM_BANK_REFS  = $(foreach b,$(BANKS),$(B)/gds/$(b).ref.spice)
 DOM_BANK_LIBS  = $(foreach b,$(BANKS),$(abspath lib/$(b)__$(1).lib))
 DOM_CHECK := $(TCLSH) scripts/block_check.tcl
-DOM_STANDBY_SRC := scripts/block_check.tcl tcl/icary/standby.tcl tcl/icary/leak.tcl tcl/icary/glsim.tcl spec/signoff.tcl lib/$(LIB)__tt_025C_1v80.lib
+DOM_STANDBY_SRC := scripts/block_check.tcl tcl/icary/standby.tcl tcl/icary/leak.tcl tcl/icary/glsim.tcl tcl/icary/glsimcells.tcl spec/signoff.tcl lib/$(LIB)__tt_025C_1v80.lib
 DOM_SRC   := scripts/domain.tcl tcl/icary/domain.tcl tcl/icary/libtable.tcl spec/signoff.tcl block/constraint.sdc
 DOM_ORFS_SRC := block/config.mk block/tapcell_psw.tcl block/pdn.tcl block/post_pdn.tcl block/macro_place.tcl block/pre_droute.tcl
 MAGIC_BATCH := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -295,7 +295,7 @@ $(DOM)/$(1)/mut-xcheck.txt: $(DOM)/$(1)/mut-x2.txt $(DOM)/$(1)/full-tt_025C_1v80
 # simulations and nothing else
 $(DOM)/$(1)/glsim-settings.txt: FORCE
 	$$(call WRITE_IF_CHANGED,"glsim $(9)" "clock $(6)" "monitor $(10)")
-$(DOM)/$(1)/glsim.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds $(2) scripts/glsim.tcl tcl/icary/glsim.tcl $(DOM)/$(1)/glsim-settings.txt $(DOM)/$(1)/design.txt
+$(DOM)/$(1)/glsim.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds $(2) scripts/glsim.tcl tcl/icary/glsim.tcl tcl/icary/glsimcells.tcl $(DOM)/$(1)/glsim-settings.txt $(DOM)/$(1)/design.txt
 	$(TCLSH) scripts/glsim.tcl $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.v $(1)_domain "$(2)" $(1) \
 	  $(abspath $(DOM))/$(1)/glsim $$@ $(if $(6),-clock $(6)) -resetfile $(DOM)/$(1)/design.txt $(9) $(if $(filter banks,$(10)),-unobserved "mon1_q mon0_q")
 # (the fault: a copy of the routed netlist with a cell of the design made to
@@ -303,7 +303,7 @@ $(DOM)/$(1)/glsim.txt: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_fina
 $(DOM)/$(1)/mut-gl.v: $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.gds tests/cases/mutants-domain/gate.tcl tests/lib/patch.tcl $(DOM_LIB)
 	$(TCLSH) tests/lib/patch.tcl tests/cases/mutants-domain/gate.tcl $(DOM)/$(1)/orfs/results/sky130hs/$(1)_domain/base/6_final.v $$@ \
 	  $(KIT)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib $(DOM_LIB)
-$(DOM)/$(1)/mut-glsim.txt: $(DOM)/$(1)/mut-gl.v $(2) scripts/glsim.tcl tcl/icary/glsim.tcl $(DOM)/$(1)/glsim-settings.txt $(DOM)/$(1)/design.txt
+$(DOM)/$(1)/mut-glsim.txt: $(DOM)/$(1)/mut-gl.v $(2) scripts/glsim.tcl tcl/icary/glsim.tcl tcl/icary/glsimcells.tcl $(DOM)/$(1)/glsim-settings.txt $(DOM)/$(1)/design.txt
 	$(TCLSH) scripts/glsim.tcl $$< $(1)_domain "$(2)" $(1) $(abspath $(DOM))/$(1)/glsim-mut $$@ $(if $(6),-clock $(6)) -resetfile $(DOM)/$(1)/design.txt $(9) $(if $(filter banks,$(10)),-unobserved "mon1_q mon0_q")
 
 # area, fmax, leakage (OpenSTA), and the same of ORFS's own run (REF)
