@@ -24,7 +24,7 @@ include mk/config.mk
 # appends its report targets to CHECK_TARGETS
 CHECK_TARGETS :=
 .DEFAULT_GOAL := all
--include mk/views.mk mk/sim.mk mk/char.mk mk/kitcal.mk mk/retention.mk mk/dcop.mk mk/mismatch.mk mk/domain.mk mk/bank.mk mk/abutment.mk mk/unmet.mk mk/pex.mk
+-include mk/views.mk mk/sim.mk mk/char.mk mk/kitcal.mk mk/retention.mk mk/dcop.mk mk/mismatch.mk mk/domain.mk mk/bank.mk mk/abutment.mk mk/unmet.mk mk/pex.mk mk/dense.mk
 
 .PHONY: all setup refs primitives cells drc lvs checks mutants wellbias test clean images help
 all: setup refs primitives cells
@@ -36,6 +36,7 @@ help:
 	@echo "make cells      library cells -> build/gds"
 	@echo "make drc lvs    per-layout reports -> build/reports"
 	@echo "make images     PNGs of the cells -> build/images"
+	@echo "make dense      the dense generator's flip-flop tgff (issue 30): DRC and LVS -> build/reports"
 	@echo "make bench      time the slowest ngspice deck of each kind (after make test), and make domain on macc (bench-domain)"
 	@echo "make clean      remove build/"
 

@@ -14,7 +14,7 @@ MODES   := min relaxed
 KINDS   := nfet pfet tap ring via
 # the code that draws layouts: a change here rebuilds every layout (check,
 # tool, simulation and characterisation code does not)
-TCL_SRC := $(addprefix tcl/icary/,util.tcl rules.tcl template.tcl draw.tcl prim.tcl cell.tcl logic.tcl) \
+TCL_SRC := $(addprefix tcl/icary/,util.tcl rules.tcl template.tcl draw.tcl prim.tcl cell.tcl logic.tcl dense.tcl) \
            tech/rules.tcl tech/template.tcl scripts/lib/build.tcl
 CHECK_SRC := $(addprefix tcl/icary/,geom.tcl gds.tcl check.tcl tools.tcl) scripts/check.tcl
 PRIM_GDS := $(foreach k,$(KINDS),$(foreach m,$(MODES),$(B)/gds/prim_$(k)_$(m).gds))

@@ -39,6 +39,7 @@ namespace eval ::icary::rules {
     poly.8     {kind extension value 0.130 layer poly/gate   desc "poly endcap past diff"}
     licon.1    {kind size      value 0.170 layer licon       desc "licon size"}
     licon.2    {kind spacing   value 0.170 layer licon       desc "licon spacing"}
+    licon.4    {kind spacing   value 0.090 layer licon/npc   desc "licon on diff spacing to npc"}
     licon.5a   {kind enclosure value 0.040 layer diff/licon  desc "diff enclosure of licon"}
     licon.5c   {kind enclosure value 0.060 layer diff/licon  desc "diff enclosure of licon, one direction"}
     licon.7    {kind enclosure value 0.120 layer tap/licon   desc "tap enclosure of licon, one direction"}
@@ -83,6 +84,7 @@ namespace eval ::icary::rules {
     hvtp.4     {kind spacing   value 0.180 layer pfet/hvtp   desc "pfet spacing to hvtp"}
     hvtp.3     {kind enclosure value 0.180 layer hvtp/pfet   desc "hvtp enclosure of a pfet_01v8_hvt gate (Magic grows pfethvt by it)"}
     lvtn.3a    {kind spacing   value 0.180 layer lvtn/gate   desc "lvtn spacing to a gate outside it"}
+    lvtn.3b    {kind spacing   value 0.235 layer lvtn/gate   desc "lvtn spacing to a gate outside it, in its source/drain direction"}
     lvtn.4b    {kind enclosure value 0.180 layer lvtn/gate   desc "lvtn enclosure of a _lvt gate (Magic grows nfetlvt by it)"}
     lvtn.9     {kind spacing   value 0.380 layer lvtn/hvtp   desc "lvtn spacing to hvtp"}
   }

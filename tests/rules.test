@@ -62,7 +62,7 @@ proc ::t::literals {file {allowspec 0}} {
 }
 test rules-2.1 {no bare rule numbers in the drawing code} -body {
   set hits {}
-  foreach f [list tcl/icary/draw.tcl tcl/icary/prim.tcl tcl/icary/cell.tcl {*}[glob cells/*/layout.tcl]] {
+  foreach f [list tcl/icary/draw.tcl tcl/icary/prim.tcl tcl/icary/cell.tcl tcl/icary/dense.tcl {*}[glob cells/*/layout.tcl]] {
     lappend hits {*}[::t::literals [file join $::t::root $f] 1]
   }
   set hits

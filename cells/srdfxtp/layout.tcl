@@ -140,3 +140,119 @@ proc ::icary::cells::lfbff {who p} {
   set labels {qs qbs m mb ckn cks sb rb vp vn}
   return [::icary::logic::draw [list pins $pins segments $segs labels $labels]]
 }
+
+# ::icary::cells::tgff -- the transmission-gate retention flip-flop drawn by
+# the dense column generator (tcl/icary/dense.tcl): issue 30's replacement
+# for srdfxtp's NAND latches, not yet a library cell (its canaries, banks,
+# retention figures at every corner and the routed blocks are still to be
+# moved onto it; docs/cells.md, status).  Schematic, written apart from the
+# layout: cells/srdfxtp/tgff.spice.
+#   ckn = !(CLK & SLEEP_B), cks = !ckn          KAPWR  slave clock, forced
+#                                                      to ckn 1 in retention
+#   m   = D through a TG (n: ckn, p: cks)        VPWR   master, open at CLK 0
+#   mb  = !m; m kept by a weak inverter of mb    VPWR   (its pull-down
+#         through an nfet on cks: off while the master is open)
+#   qbs = mb through a TG (n: cks, p: ckn)       KAPWR  slave, open at CLK 1
+#   qs  = !qbs; qbs kept by an inverter of qs    KAPWR  the storage loop
+#         (its pull-down through an nfet on ckn: off while the slave writes)
+#   Q   = !qbs                                   VPWR   output driver
+# With SLEEP_B = 0, ckn = 1 and cks = 0 whatever CLK does: the slave's TG is
+# off and both keeper halves are on, so qs / qbs hold on KAPWR while VPWR
+# is off.  The slave's only inputs from the VPWR domain reach it through
+# that TG (off) -- no KAPWR gate has a VPWR-domain input.
+# Layout: three diffusion runs -- the clock gate (NAND2 + inverter, KAPWR;
+# its CLK and SLEEP_B pads at the cell's left, below them no metal, so a
+# router reaches them on met2 from below), master and slave on one run
+# (VPWR and KAPWR pfets on one pdiff, split by gates), the output inverter
+# (its gate joined to the slave inverter's by a poly bar).  ckn runs on a
+# met2 track above the pads, cks on met1 then met2 below them; m and qbs
+# on met1 loops round the pads between them, mb and qs on met2 at pad
+# height.  The Q driver's pfet is pfet_01v8 (its hvt twin made CLK->Q
+# 20 ps slower); every other pfet pfet_01v8_hvt.
+# Parameters: the storage loop's widths (qs side, the inverter qbs -> qs:
+# wn1/wp1; qbs side, the keeper qs -> qbs: wn2 its nfet stack, wp2 its
+# pfet) and flavours (fn1, fn2), the slave TG's nfet (wt, ft), so that a
+# canary can be drawn by skewing one side; canary/step name a canary.
+proc ::icary::cells::tgff {params} {
+  set who cells::tgff
+  set p [::icary::checkparams $who {
+    wn1 {default 0.55 type double min 0.42 max 0.74 grid 0.005 rule difftap.2 desc "slave inverter qbs -> qs: nfet width (um)"}
+    wp1 {default 1.0 type double min 0.42 max 1.0 grid 0.005 rule difftap.2 desc "slave inverter qbs -> qs: pfet width (um)"}
+    wn2 {default 0.55 type double min 0.42 max 0.74 grid 0.005 rule difftap.2 desc "slave keeper qs -> qbs: nfet stack width (um)"}
+    wp2 {default 0.42 type double min 0.42 max 1.0 grid 0.005 rule difftap.2 desc "slave keeper qs -> qbs: pfet width (um)"}
+    fn1 {default svt type enum values {svt lvt} desc "slave inverter nfet flavour (svt nfet_01v8, lvt nfet_01v8_lvt)"}
+    fn2 {default svt type enum values {svt lvt} desc "slave keeper nfets' flavour (svt nfet_01v8, lvt nfet_01v8_lvt)"}
+    wt {default 0.55 type double min 0.42 max 0.74 grid 0.005 rule difftap.2 desc "slave TG: nfet width (um)"}
+    ft {default svt type enum values {svt lvt} desc "slave TG nfet flavour (svt nfet_01v8, lvt nfet_01v8_lvt)"}
+    wnc {default 0.74 type double min 0.42 max 0.74 grid 0.005 rule difftap.2 desc "clock gate: nfet width (um)"}
+    wpc {default 1.12 type double min 0.42 max 1.12 grid 0.005 rule difftap.2 desc "clock gate: pfet width (um)"}
+    wnm {default 0.55 type double min 0.42 max 0.74 grid 0.005 rule difftap.2 desc "master and slave TGs and inverters: nfet width (um)"}
+    wpm {default 1.0 type double min 0.42 max 1.12 grid 0.005 rule difftap.2 desc "master and slave TGs and inverters: pfet width (um)"}
+    wpk {default 0.42 type double min 0.42 max 1.0 grid 0.005 rule difftap.2 desc "master keeper: pfet width (um)"}
+    wnq {default 0.74 type double min 0.42 max 0.74 grid 0.005 rule difftap.2 desc "output driver: nfet width (um; at most the bar's poly.4 from its ndiff)"}
+    wpq {default 1.12 type double min 0.42 max 1.12 grid 0.005 rule difftap.2 desc "output driver: pfet width (um)"}
+    ylo {default 0.53 type double min 0.5 max 1 grid 0.005 desc "the m and qbs met1 loops' low side: the lowest met1 track clear of the VGND rail (um)"}
+    yhi {default 2.0 type double min 1.9 max 2.1 grid 0.005 desc "their high side and the ckn met2 track, below the KAPWR pads (um)"}
+    yck {default 0.96 type double min 0.9 max 1.1 grid 0.005 desc "the cks track, between the low loops and the pads (um)"}
+    ypad {default 1.34 type double min 1.1 max 1.45 grid 0.005 desc "the pads' contact bottom, clear of the cks track's metal (um)"}
+    ytap {default 1.07 type double min 0.9 max 1.2 grid 0.005 desc "where the clock gate's ckn n strip climbs to the ckn track (um)"}
+    canary {default none type enum values {none 1 0} desc "canary of the core cell: the state it loses early (ladder metadata; the skew itself is wn1/wn2)"}
+    step {default 0 type int min 0 max 9 desc "canary step (1 = nearest the core), 0 for a core cell"}
+  } $params]
+  dict with p {}
+  if {($canary eq "none") != ($step == 0)} {
+    ::icary::fail [list PARAM RANGE step] "$who: parameter step=$step with canary=$canary; allowed: step 0 with canary none, step 1..9 with canary 1 or 0"
+  }
+  # heights (um): met1 loops of m and qbs, the ckn / cks met2 tracks; the
+  # master-slave run's pads in one row (yp: its height, dense::draw's)
+  set lo $ylo
+  set hi $yhi
+  set yk $yck
+  set pady $ypad
+  set yp pad
+  set r1 [list wn $wnc wp $wpc padrow 1 items [list \
+    [list kind strip name c_nn n ckn p KAPWR taps [list [list $ytap m2]] vert2 [list ckn $ytap $hi]] \
+    [list kind col g SLEEP_B pady $pady] \
+    [list kind strip n - p ckn taps [list [list $hi m2]]] \
+    [list kind col g CLK pady $pady] \
+    {kind strip n VGND p KAPWR} \
+    [list kind col g ckn land m2 vert2 $hi pady $pady] \
+    [list kind strip name c_cks n cks p cks taps [list [list $yk m1]]] \
+  ]]
+  set r2 [list wn $wnm wp $wpm padrow 1 items [list \
+    {kind strip n D p D} \
+    [list kind col g ckn side n land m2 vert2 $hi pady $pady] \
+    [list kind strip name s1 n m p - taps [list [list $lo m1]]] \
+    [list kind col name kmc g cks land m2 vert $yk vert2 $yk] \
+    [list kind strip name s2 n - p m taps [list [list $hi m1]]] \
+    [list kind col name kmd g mb wp $wpk land m2] \
+    [list kind strip name s3 n VGND p VPWR vert [list m $lo $hi]] \
+    [list kind col name invm g m land m1] \
+    [list kind strip name s4 n mb p mb taps [list [list $yp m2]]] \
+    [list kind col name tgsn g cks side n wn $wt fn $ft land m2 vert2 $yk] \
+    [list kind strip name s5 n qbs p - taps [list [list $lo m1]]] \
+    [list kind col name ksc g ckn wn $wn2 fn $fn2 land m2 vert2 $hi] \
+    [list kind strip name s6 n - p qbs taps [list [list $hi m1]]] \
+    [list kind col name ksd g qs wn $wn2 wp $wp2 fn $fn2 land m2] \
+    [list kind strip name s7 n VGND p KAPWR vert [list qbs $lo $hi]] \
+    [list kind col name invs g qbs wn $wn1 wp $wp1 fn $fn1 land m1] \
+    [list kind strip name s8 n qs p qs taps [list [list $yp m2]]] \
+  ]]
+  set r3 [list wn $wnq wp $wpq items [list \
+    {kind strip n VGND p VPWR} \
+    {kind col g qbs pad 0 bar invs fp svt} \
+    {kind strip n Q p Q} \
+  ]]
+  set spans [list \
+    [list m1 cks $yk c_cks kmc] [list m2 cks $yk kmc tgsn] \
+    [list m2 ckn $hi c_nn ksc] \
+    [list m1 m $lo s1 s3] [list m1 m $hi s2 s3] [list m1 m $yp invm s3] \
+    [list m2 mb $yp kmd s4] \
+    [list m1 qbs $lo s5 s7] [list m1 qbs $hi s6 s7] [list m1 qbs $yp invs s7] \
+    [list m2 qs $yp ksd s8] \
+  ]
+  # internal nodes named for probing and for the retention benches' initial
+  # state (tcl/icary/retention.tcl sets them with .ic)
+  return [::icary::dense::draw [list runs [list $r1 $r2 $r3] spans $spans \
+    pins {CLK input D input SLEEP_B input Q output} labels {qs qbs m mb ckn cks}]]
+}

@@ -66,6 +66,8 @@ namespace eval ::icary::check {
     lvtn.3a "lvtn to a gate outside it: implant layers, drawn by Magic (DRC checks them)"
     lvtn.4b "lvtn enclosure of a gate: implant layers, drawn by Magic (DRC checks them)"
     lvtn.9 "lvtn to hvtp: implant layers, drawn by Magic (DRC checks them)"
+    lvtn.3b "lvtn to a gate outside it in its source/drain direction: implant layers, drawn by Magic (DRC checks them)"
+    licon.4 "diffusion licon to npc: npc, drawn by Magic (DRC checks them)"
     nsd.1 "nsdm width: implant layers, drawn by Magic (DRC checks them)"
     psd.1 "psdm width: implant layers, drawn by Magic (DRC checks them)"
     nsd.5a "implant enclosure of tap: implant layers, drawn by Magic"

@@ -7,6 +7,6 @@ package ifneeded icary 0.1 [list apply {{dir} {
 }} $dir]
 package ifneeded icary::draw 0.1 [list apply {{dir} {
   package require icary
-  foreach f {draw.tcl prim.tcl cell.tcl logic.tcl} { source [file join $dir $f] }
+  foreach f {draw.tcl prim.tcl cell.tcl logic.tcl dense.tcl} { source [file join $dir $f] }
   package provide icary::draw 0.1
 }} $dir]

@@ -193,8 +193,12 @@ proc ::icary::ret::loopdevs {spice cell nodes} {
 }
 
 # the open loop: devices driving node A (gate B renamed `in`), devices
-# driving B keep their gates; every other gate net on KAPWR.
-proc ::icary::ret::_openloop {devs a b} {
+# driving B keep their gates; every other gate net at its retention value
+# (INIT: net -> 1 on KAPWR, 0 on VGND; a net not named there on KAPWR, as
+# the gating NANDs' outputs of the NAND latches), VPWR off (0 V).  A
+# transmission-gate slave reaches the master through its TG: that TG's
+# gates (cks 0, ckn 1 in the definition) keep it off, as in retention.
+proc ::icary::ret::_openloop {devs a b {init {}}} {
   set out ""
   set i 0
   foreach dv $devs {
@@ -202,10 +206,10 @@ proc ::icary::ret::_openloop {devs a b} {
     if {$g eq $b} {
       set g in
     } elseif {$g ne $a} {
-      set g KAPWR
+      set g [expr {[dict exists $init $g] && ![dict get $init $g] ? 0 : "KAPWR"}]
     }
     set nets [lmap n [list $d $g $s $bulk] {
-      switch -- $n { VPB { set n KAPWR } VNB - VGND { set n 0 } default { set n } }
+      switch -- $n { VPB { set n KAPWR } VNB - VGND - VPWR { set n 0 } default { set n } }
     }]
     append out "XL[incr i] $nets $m $rest\n"
   }
@@ -551,7 +555,7 @@ proc ::icary::ret::_floordeck {cell ci corner rc vret datafile {above ""} {below
   set fhi [_g [expr {$vret + $above}]]
   set s [_head "storage-loop floor: $cell at $corner" $corner "" "" [list $rc]]
   append s "VK KAPWR 0 $fhi\nVF FRAC 0 0\nBIN in 0 V=v(FRAC)*v(KAPWR)\n"
-  append s [_openloop $devs $a $b]
+  append s [_openloop $devs $a $b [expr {[dict exists $ci ret init] ? [dict get $ci ret init] : {}}]]
   append s ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
   append s "dc VF 0 1 [config floor frac_step] VK $flo $fhi $fstep\n"
   append s "wrdata $datafile v(KAPWR) v(in) v($b)\n.endc\n.end\n"

@@ -29,8 +29,17 @@
 #   ::icary::standby::agree a b spec        -> the two methods' cross-check
 
 namespace eval ::icary::standby {
-  # the release of the held storage pairs: s = -nrel..0
+  # the release of the held storage pairs: s = -(nrel + npad)..-npad, the
+  # hold's strength falling as the square of the steps left (its last step
+  # is the smallest); then npad flat points (nothing moves) before the rail
+  # does at s > 0.  ngspice's sweep predicts each point from the two before
+  # it: from a linear release's last step the first rail step of gcd's
+  # ss_100C_1v60 "off" sweep (srdfxtp_1's transmission-gate slaves, their
+  # master side in the dead domain) landed 4 of its pairs on their other
+  # state or their metastable point, and the first flat point regmix's
+  # srdfrtp_1 pairs
   variable nrel 4
+  variable npad 3
 }
 
 # whole-token text helpers ---------------------------------------------------
@@ -74,6 +83,44 @@ proc ::icary::standby::_loops {body ports ext} {
     }
   }
   return $out
+}
+# the master latch node m of each retention flip-flop in a body (cells
+# with ports m and D): {m-net D-net inst ...}.  m is pulled towards D while
+# the holds ramp off, as a start for Newton only: the figures are read
+# with every hold at zero, and m is no storage node (its latch is on
+# VPWR).  With the clock low the open master makes m = D anyway, so the
+# pull agrees with the circuit and is released without a jump.  Without
+# it the transmission-gate master latches of srdfxtp_1 sent ngspice to
+# gmin stepping at gcd's first point; pulled to a rail against D, m
+# snapped on the release and the sweep's predictor, extrapolating the
+# snap, left a storage pair on its metastable point.
+proc ::icary::standby::_aids {body ports} {
+  set out {}
+  foreach l [split $body \n] {
+    set w [regexp -all -inline {\S+} $l]
+    set m [lindex $w end]
+    if {![string match X* [lindex $w 0]] || ![string match sky130_icary_sc_hsr__sr* $m] || ![dict exists $ports $m]} continue
+    set km [lsearch -exact [dict get $ports $m] m]
+    set kd [lsearch -exact [dict get $ports $m] D]
+    if {$km < 0 || $kd < 0} continue
+    lappend out [lindex $w [expr {$km + 1}]] [lindex $w [expr {$kd + 1}]] [lindex $w 0]
+  }
+  return $out
+}
+# aids as holds: each m net and its D net renamed (icary_aidm<n>,
+# icary_aidd<n>) and a current pulling m to v(D) while icary_hold > 0
+proc ::icary::standby::_aidholds {aids ren} {
+  set hold {}
+  set n 0
+  foreach {mnet dnet inst} $aids {
+    if {![dict exists $ren $mnet]} { dict set ren $mnet icary_aidm$n }
+    if {![dict exists $ren $dnet]} { dict set ren $dnet icary_aidd$n }
+    set mm [dict get $ren $mnet]
+    set dd [dict get $ren $dnet]
+    lappend hold "Bicary_aid$n VGND $mm I=v(icary_hold)*1e-3*(v($dd)-v($mm))"
+    incr n
+  }
+  return [list $ren $hold]
 }
 # each loop net renamed <prefix><n> and held towards its level while
 # icary_hold > 0: {renames holding-sources names}; names: {node {inst pin}}
@@ -376,6 +423,8 @@ proc ::icary::standby::pattern {dk tp mode} {
 #   restarts, pattern
 proc ::icary::standby::full {p corner spec dk outdir} {
   variable nrel
+  variable npad
+  set n0 [expr {$nrel + $npad}]
   lassign [corner $corner] model temp vdd
   set step [dict get $spec standby_step_V]
   set top_s [expr {int(round([dict get $spec standby_off_max_frac] * $vdd / $step))}]
@@ -385,6 +434,9 @@ proc ::icary::standby::full {p corner spec dk outdir} {
   set ports [dict get $p ports]
   lassign [_body $text $top] i0 i1 body
   lassign [_holds [dict get $p loops] $vdd icary_loop [dict create [dict get $p vnet] vpwr_virt]] ren hold names
+  lassign [_body $text $top] - - tbody
+  lassign [_aidholds [_aids $tbody $ports] $ren] ren ahold
+  lappend hold {*}$ahold
   # the held storage pairs' nodes as ngspice names them: {node {inst pin}}
   set lnodes {}
   foreach {n w} $names { lappend lnodes "x1.$n" $w }
@@ -416,7 +468,7 @@ proc ::icary::standby::full {p corner spec dk outdir} {
   append head ".option gmin=1e-15 noinit itl2=[dict get $spec standby_itl2]\n"
   append head "X1 [join [lmap q $tp { dict get $node $q }] { }] vpwr_virt icary_hold $top\n"
   append head "VK KAPWR 0 $vdd\nVG VGND 0 0\n"
-  append head "Vs icary_s 0 0\nBhold icary_hold 0 V=max(0,-v(icary_s))/$nrel\n"
+  append head "Vs icary_s 0 0\nBhold icary_hold 0 V=pow(max(0,-v(icary_s)-$npad)/$nrel,2)\n"
   set loopvecs [join [lmap {n -} $lnodes { string cat "v($n)" }] " "]
   set fig [dict create i_on "" v_on "" i_off "" v_off ""]
   set err ""
@@ -433,11 +485,11 @@ proc ::icary::standby::full {p corner spec dk outdir} {
       set data [file join $outdir full_${corner}_$mode.txt]
       file delete -force $data
       if {$mode eq "on"} {
-        append d ".control\nset wr_singlescale\nset wr_vecnames\ndc Vs -$nrel 0 1\n"
+        append d ".control\nset wr_singlescale\nset wr_vecnames\ndc Vs -$n0 0 1\n"
         append d "wrdata $data v(icary_s) i(VK) v(vpwr_virt) $loopvecs\n.endc\n.end\n"
       } else {
         append d "Bv icary_v 0 V=max(0,v(icary_s))*[expr {$step / $f}]\nVv vpwr_virt icary_v 0\n"
-        append d ".control\nset wr_singlescale\nset wr_vecnames\nstop when i(Vv) < 0\ndc Vs -$nrel [expr {$top_s * $f}] 1\n"
+        append d ".control\nset wr_singlescale\nset wr_vecnames\nstop when i(Vv) < 0\ndc Vs -$n0 [expr {$top_s * $f}] 1\n"
         append d "wrdata $data v(icary_s) i(VK) i(Vv) v(vpwr_virt) $loopvecs\n.endc\n.end\n"
       }
       set deck [file join $outdir full_${corner}_$mode.spice]
@@ -462,16 +514,16 @@ proc ::icary::standby::full {p corner spec dk outdir} {
         break
       }
       if {$rerr ne ""} { set err $rerr; continue }
-      if {[lindex $s $nrel] != 0} { ::icary::fail {STANDBY SWEEP} "standby: the \"off\" sweep's point $nrel is at s=[lindex $s $nrel] (expected 0)" }
-      set iv [lmap x [lrange [dict get $dd i(Vv)] $nrel end] { expr {-$x} }]
-      set ik [lmap x [lrange [dict get $dd i(VK)] $nrel end] { expr {-$x} }]
-      set vr [lrange [dict get $dd v(vpwr_virt)] $nrel end]
+      if {[lindex $s $n0] != 0} { ::icary::fail {STANDBY SWEEP} "standby: the \"off\" sweep's point $n0 is at s=[lindex $s $n0] (expected 0)" }
+      set iv [lmap x [lrange [dict get $dd i(Vv)] $n0 end] { expr {-$x} }]
+      set ik [lmap x [lrange [dict get $dd i(VK)] $n0 end] { expr {-$x} }]
+      set vr [lrange [dict get $dd v(vpwr_virt)] $n0 end]
       set c [crossing $iv 1]
       if {[llength $c]} {
         lassign $c i fr
         set err ""
         foreach j [list $i [expr {$i + 1}]] {
-          set err [heldall $dd $lnodes [expr {$j + $nrel}] $vdd $lfrac]
+          set err [heldall $dd $lnodes [expr {$j + $n0}] $vdd $lfrac]
           if {$err ne ""} { set err "$err (steps / $f)"; break }
         }
         if {$err eq ""} {
