@@ -82,10 +82,10 @@ test dense-2.4 {a pad row: every pad of the run at the highest pad any column ne
   list [llength $ys] [expr {[lindex $ys 0] - ([::icary::template::get nmos_band_bottom] + 740) >= [::t::dn::R licon.14]}]
 } -result {1 1}
 
-test dense-3.1 {tgff: 18 sites (8.64 um, 28.8 um2), the issue's 1.5x hs dfxtp_1 allows 25} -body {
+test dense-3.1 {tgff: 21 sites (10.08 um, 33.6 um2), the issue's 1.5x hs dfxtp_1 allows 25} -body {
   set i [::icary::cells::tgff {}]
   list [dict get $i sites] [dict get $i width]
-} -result {18 8640}
+} -result {21 10080}
 
 test dense-3.2 {tgff: the canary's skew moves no pin or cell edge} -body {
   set a [::icary::cells::tgff {}]
@@ -105,6 +105,6 @@ test dense-4.1 {tgff drawn by Magic: no DRC error in either deck between two of 
   set k [::t::report [::t::rpt drc tapped_tgff.klayout]]
   set l [::t::report [::t::rpt lvs tgff]]
   list [dict get $m total] [dict get $k total] [dict get $l match] [dict get $l devices]
-} -result {0 0 1 {22 22}}
+} -result {0 0 1 {26 26}}
 
 ::t::finish

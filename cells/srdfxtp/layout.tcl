@@ -149,24 +149,29 @@ proc ::icary::cells::lfbff {who p} {
 # layout: cells/srdfxtp/tgff.spice.
 #   ckn = !(CLK & SLEEP_B), cks = !ckn          KAPWR  slave clock, forced
 #                                                      to ckn 1 in retention
-#   m   = D through a TG (n: ckn, p: cks)        VPWR   master, open at CLK 0
+#   d1  = !D                                     VPWR   D reaches gates only
+#   m   = d1 through a TG (n: ckn, p: cks)       VPWR   master, open at CLK 0
 #   mb  = !m; m kept by a weak inverter of mb    VPWR   (its pull-down
 #         through an nfet on cks: off while the master is open)
-#   qbs = mb through a TG (n: cks, p: ckn)       KAPWR  slave, open at CLK 1
+#   mbb = !mb                                    VPWR   the slave's source
+#   qbs = mbb through a TG (n: cks, p: ckn)      KAPWR  slave, open at CLK 1
 #   qs  = !qbs; qbs kept by an inverter of qs    KAPWR  the storage loop
 #         (its pull-down through an nfet on ckn: off while the slave writes)
 #   Q   = !qbs                                   VPWR   output driver
 # With SLEEP_B = 0, ckn = 1 and cks = 0 whatever CLK does: the slave's TG is
 # off and both keeper halves are on, so qs / qbs hold on KAPWR while VPWR
 # is off.  The slave's only inputs from the VPWR domain reach it through
-# that TG (off) -- no KAPWR gate has a VPWR-domain input.
+# that TG (off) -- no KAPWR gate has a VPWR-domain input.  D reaches gates
+# only: on a TG, its pfet's diffusion sat in the KAPWR nwell, and a D held
+# high in retention forward-biased it once KAPWR was lowered (the retention
+# sweep's converge check found it: docs/cells.md).
 # Layout: three diffusion runs -- the clock gate (NAND2 + inverter, KAPWR;
 # its CLK and SLEEP_B pads at the cell's left, below them no metal, so a
 # router reaches them on met2 from below), master and slave on one run
 # (VPWR and KAPWR pfets on one pdiff, split by gates), the output inverter
 # (its gate joined to the slave inverter's by a poly bar).  ckn runs on a
-# met2 track above the pads, cks on met1 then met2 below them; m and qbs
-# on met1 loops round the pads between them, mb and qs on met2 at pad
+# met2 track above the pads, cks on a met1 track below them, mb on met1
+# above them; qbs on a met1 loop round the pads, m and qs on met2 at pad
 # height.  The Q driver's pfet is pfet_01v8 (its hvt twin made CLK->Q
 # 20 ps slower); every other pfet pfet_01v8_hvt.
 # Parameters: the storage loop's widths (qs side, the inverter qbs -> qs:
@@ -220,16 +225,22 @@ proc ::icary::cells::tgff {params} {
     [list kind strip name c_cks n cks p cks taps [list [list $yk m1]]] \
   ]]
   set r2 [list wn $wnm wp $wpm padrow 1 items [list \
-    {kind strip n D p D} \
-    [list kind col g ckn side n land m2 vert2 $hi pady $pady] \
-    [list kind strip name s1 n m p - taps [list [list $lo m1]]] \
-    [list kind col name kmc g cks land m2 vert $yk vert2 $yk] \
-    [list kind strip name s2 n - p m taps [list [list $hi m1]]] \
-    [list kind col name kmd g mb wp $wpk land m2] \
-    [list kind strip name s3 n VGND p VPWR vert [list m $lo $hi]] \
-    [list kind col name invm g m land m1] \
-    [list kind strip name s4 n mb p mb taps [list [list $yp m2]]] \
-    [list kind col name tgsn g cks side n wn $wt fn $ft land m2 vert2 $yk] \
+    [list kind strip name s_mb n mb p mb taps [list [list $hi m1]]] \
+    [list kind col name invm g m land m2 pady $pady] \
+    {kind strip n VGND p VPWR} \
+    [list kind col name kmd g mb wp $wpk land m1 vert $hi] \
+    {kind strip n - p m} \
+    [list kind col name kmc g cks side n land m1 vert $yk] \
+    [list kind strip name s_m n m p m taps [list [list $yp m2]]] \
+    [list kind col g ckn side n land m2 vert2 $hi] \
+    {kind strip n - p -} \
+    [list kind col name tgmp g cks side p land m1 vert $yk] \
+    {kind strip n d1 p d1} \
+    {kind col g D} \
+    {kind strip n VGND p VPWR} \
+    [list kind col name invb g mb land m1 vert $hi] \
+    {kind strip n mbb p mbb} \
+    [list kind col name tgsn g cks side n wn $wt fn $ft land m1 vert $yk] \
     [list kind strip name s5 n qbs p - taps [list [list $lo m1]]] \
     [list kind col name ksc g ckn wn $wn2 fn $fn2 land m2 vert2 $hi] \
     [list kind strip name s6 n - p qbs taps [list [list $hi m1]]] \
@@ -244,10 +255,10 @@ proc ::icary::cells::tgff {params} {
     {kind strip n Q p Q} \
   ]]
   set spans [list \
-    [list m1 cks $yk c_cks kmc] [list m2 cks $yk kmc tgsn] \
+    [list m1 cks $yk c_cks tgsn] \
     [list m2 ckn $hi c_nn ksc] \
-    [list m1 m $lo s1 s3] [list m1 m $hi s2 s3] [list m1 m $yp invm s3] \
-    [list m2 mb $yp kmd s4] \
+    [list m2 m $yp invm s_m] \
+    [list m1 mb $hi s_mb invb] \
     [list m1 qbs $lo s5 s7] [list m1 qbs $hi s6 s7] [list m1 qbs $yp invs s7] \
     [list m2 qs $yp ksd s8] \
   ]

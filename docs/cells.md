@@ -264,52 +264,60 @@ gates contacted in the band between the n and p diffusions, one-sided
 columns for the transmission gates' devices, the strips' widths found by
 placing every element at the least x the rules allow (`tests/dense.test`).
 Its circuit: the clock gate as srdfxtp's (`ckn = !(CLK & SLEEP_B)`, `cks =
-!ckn` on KAPWR); the master a transmission gate from D (open while CLK = 0)
-with `mb = !m` and a weak keeper whose pull-down runs through an nfet on cks;
-the slave a transmission gate from mb to qbs (open while CLK = 1 and
-SLEEP_B = 1), `qs = !qbs` and a keeper whose pull-down runs through an nfet
-on ckn (on in retention), on KAPWR; `Q = !qbs` on VPWR with a pfet_01v8
-pull-up. 22 devices against srdfxtp_1's 44; one pfet on each stored node
-besides the slave gate's.
+!ckn` on KAPWR); the master an inverter `d1 = !D` (D reaches gates only), a
+transmission gate from d1 to m (open while CLK = 0), `mb = !m` with a weak
+keeper whose pull-down runs through an nfet on cks, and `mbb = !mb`; the
+slave a transmission gate from mbb to qbs (open while CLK = 1 and SLEEP_B =
+1), `qs = !qbs` and a keeper whose pull-down runs through an nfet on ckn (on
+in retention), on KAPWR; `Q = !qbs` on VPWR with a pfet_01v8 pull-up. 26
+devices against srdfxtp_1's 44; one pfet on each stored node besides the
+slave gate's.
 
-**Size: 18 sites, 8.64 x 3.33 um = 28.8 um2** (srdfxtp_1: 78.3 um2; hs
-dfxtp_1 27.2, so 1.06x; the issue's target 40.8). `make dense` (in `make
+**Size: 21 sites, 10.08 x 3.33 um = 33.6 um2** (srdfxtp_1: 78.3 um2; hs
+dfxtp_1 27.2, so 1.24x; the issue's target 40.8). `make dense` (in `make
 test`) draws it and checks it between two of our taps, normal and flipped:
 no error in the Magic or the KLayout deck, LVS matches its schematic.
 
-**Measured so far, on a working tree where it stood in srdfxtp_1's place
-(not committed; the figures are not from a committed run):** the library's
-characteriser (`make lib`, tt_025C_1v80, 0.1 ns / 10 fF, read by `make
-kitcompare`) gave CLK->Q 349.8 / 308.6 ps (hd dfxtp_1 367.7 / 340.7), D
-capacitance 9.25 fF (D drives the master's transmission gate directly: 5.5x
-hd's), KAPWR leakage in retention 10.5 pW (worst state; hd dfxtp_1 8.44),
-awake leakage 276 pW (the pfet_01v8 Q driver, off). The final pad and track
-arrangement (pins reachable from below on met2) read 342 / 307 ps in a
-stand-alone ngspice bench of the extraction. gcd routed with it in 4.5 min
-with no violation and passed every domain check, its standby figures by
-both methods (`tcl/icary/standby.tcl` pulls each flip-flop's master node m
-towards its D while the storage pairs' holds ramp off, and releases the
-holds smoothly with flat points before the rail moves, which this circuit
-needed).
+**A first layout without the input inverter** (18 sites, 28.8 um2; D on the
+master's transmission gate) was tried on a working tree where it stood in
+srdfxtp_1's place (not committed; the figures are not from a committed
+run). The library's characteriser (`make lib`, tt_025C_1v80, 0.1 ns / 10
+fF, read by `make kitcompare`) gave CLK->Q 349.8 / 308.6 ps (hd dfxtp_1
+367.7 / 340.7), D capacitance 9.25 fF (5.5x hd's), KAPWR leakage in
+retention 10.5 pW (worst state; hd dfxtp_1 8.44), awake leakage 276 pW (the
+pfet_01v8 Q driver, off). gcd routed with it in 4.5 min with no violation
+and passed every domain check, its standby figures by both methods
+(`tcl/icary/standby.tcl` pulls each flip-flop's master node m towards its D
+while the storage pairs' holds ramp off, and releases the holds smoothly
+with flat points before the rail moves, which this circuit needed). The
+retention sweep's converge check then found a fault: the transmission
+gate's pfet put a p+ diffusion on D into the KAPWR nwell, and with D held
+high in retention and KAPWR lowered the junction conducted (canary c0s1 at
+ss_025C, CLK = D = 1.8 V, VPWR off: -5e-7 A into KAPWR at 1.15 V, the stored
+0 lost at 1.03 V). The input inverter removes it: in a stand-alone ngspice
+DC sweep of the extraction (ss, 25 C, VPWR 0 V, SLEEP_B 0 V, CLK = D = 1.6
+V) KAPWR from 1.6 V down to 0.2 V draws current only out of KAPWR and the
+stored 0 holds; in a stand-alone bench of the extraction (tt, 25 C, 0.1 ns
+ramps, 10 fF) CLK->Q reads 346 / 316 ps. Neither figure is from the
+library's characteriser yet.
 
-**What keeps it out of the library yet** (found on that working tree):
-- the retention DC sweep of its canaries does not converge at ss_025C for a
-  stored 0 with CLK and D high in retention (170-185 mV at the dc settings,
-  1.165 V at the converge settings), and a keeper pfet wider than 0.42 um
-  leaves the sweep unconverged at tt;
-- a canary skews the slave inverter, which sits within 2 um of the right
-  edge, so the canaries' edges are no longer the core's (tests/abut.test);
-- the canary ladder: at tt, inputs 0 V, the slave inverter's nfet 0.55 ->
-  0.74 um moves hold-1 90 -> 115 mV and nfet_01v8_lvt there gives 195-210
-  mV; the keeper's nfets alike for hold-0: steps 5 mV apart, the slow
-  corners not yet measured;
+**What keeps it out of the library yet:**
+- the canaries: the ladder's knobs (the slave inverter's / the keeper's
+  nfet width, nfet_01v8_lvt) give steps 5 mV apart at tt, inputs 0 V (the
+  inverter's nfet 0.55 -> 0.74 um moves hold-1 90 -> 115 mV, lvt there
+  195-210 mV; the keeper's alike for hold-0), the slow corners not yet
+  measured; a keeper pfet wider than 0.42 um left the tt retention sweep
+  unconverged; the skewed inverter lies within 2 um of the right edge,
+  so the canaries' edges are no longer the core's (tests/abut.test);
 - the tap pitch of `make domain` (tests/tapfit.test) and the canary banks
-  (8.64 um canaries: the bank's pins then fell on its short sides and a
-  domain with two banks routed met3 within met3.2 of them) follow the
-  flip-flop's width;
-- its retention leakage (10.5 pW) misses hd dfxtp_1's 8.44 pW: junction
-  and gate-induced leakage of pfets in the KAPWR nwell whose drains sit at
-  0 V in retention (the cks inverter's, the keeper's, the Q driver's).
+  follow the flip-flop's width (8.64 um canaries put the bank's pins on
+  its short sides, and a domain with two banks routed met3 within met3.2
+  of them);
+- its retention leakage (10.5 pW in the first layout) misses hd dfxtp_1's
+  8.44 pW: junction and gate-induced leakage of pfets in the KAPWR nwell
+  whose drains sit at 0 V in retention (the cks inverter's, the keeper's,
+  the Q driver's);
+- srdfrtp (reset) and srlfdfxtp (LFBFF) are still NAND latches.
 
 ## Canary flip-flops (release 2)
 
