@@ -33,11 +33,12 @@ namespace eval ::icary::standby {
   # hold's strength falling as the square of the steps left (its last step
   # is the smallest); then npad flat points (nothing moves) before the rail
   # does at s > 0.  ngspice's sweep predicts each point from the two before
-  # it: from a linear release's last step the first rail step of gcd's
-  # ss_100C_1v60 "off" sweep (srdfxtp_1's transmission-gate slaves, their
-  # master side in the dead domain) landed 4 of its pairs on their other
-  # state or their metastable point, and the first flat point regmix's
-  # srdfrtp_1 pairs
+  # it.  Seen on a working tree with the transmission-gate flip-flop tgff in
+  # srdfxtp_1's place (its slave's source in the dead domain): after a
+  # linear release, the first rail step of gcd's ss_100C_1v60 "off" sweep
+  # landed 4 of its pairs on their other state or their metastable point;
+  # with flat points after a linear release, the first flat point did so
+  # to 4 srdfrtp_1 pairs of regmix.
   variable nrel 4
   variable npad 3
 }
@@ -90,10 +91,10 @@ proc ::icary::standby::_loops {body ports ext} {
 # with every hold at zero, and m is no storage node (its latch is on
 # VPWR).  With the clock low the open master makes m = D anyway, so the
 # pull agrees with the circuit and is released without a jump.  Without
-# it the transmission-gate master latches of srdfxtp_1 sent ngspice to
-# gmin stepping at gcd's first point; pulled to a rail against D, m
-# snapped on the release and the sweep's predictor, extrapolating the
-# snap, left a storage pair on its metastable point.
+# it tgff's transmission-gate master latches (on the working tree above)
+# sent ngspice to gmin stepping at gcd's first point; pulled to a rail
+# against D, m snapped on the release and the sweep's predictor,
+# extrapolating the snap, left a storage pair on its metastable point.
 proc ::icary::standby::_aids {body ports} {
   set out {}
   foreach l [split $body \n] {
