@@ -28,6 +28,14 @@ proc ::icary::cells::srdfxtp {params} {
   return [::icary::cells::retff srdfxtp [dict merge {reset 0} $params]]
 }
 
+# a canary names its state and its step together (cells/cells.tcl); a core
+# cell neither (retff and tgff)
+proc ::icary::cells::_canary {who canary step} {
+  if {($canary eq "none") != ($step == 0)} {
+    ::icary::fail [list PARAM RANGE step] "$who: parameter step=$step with canary=$canary; allowed: step 0 with canary none, step 1..9 with canary 1 or 0"
+  }
+}
+
 proc ::icary::cells::retff {who params} {
   set p [::icary::checkparams cells::$who {
     reset {default 0 type bool desc "asynchronous active-low RESET_B"}
@@ -44,9 +52,7 @@ proc ::icary::cells::retff {who params} {
     step {default 0 type int min 0 max 9 desc "canary step (1 = nearest the core cell), 0 for a core cell"}
   } $params]
   dict with p {}
-  if {($canary eq "none") != ($step == 0)} {
-    ::icary::fail [list PARAM RANGE step] "cells::$who: parameter step=$step with canary=$canary; allowed: step 0 with canary none, step 1..9 with canary 1 or 0"
-  }
+  _canary cells::$who $canary $step
   if {$lfb} {
     if {$reset} {
       ::icary::fail [list PARAM RANGE reset] "cells::$who: parameter reset=1 with lfb=1: the leakage-feedback flip-flop has no reset variant; allowed reset 0 with lfb 1"
@@ -205,9 +211,7 @@ proc ::icary::cells::tgff {params} {
     step {default 0 type int min 0 max 9 desc "canary step (1 = nearest the core), 0 for a core cell"}
   } $params]
   dict with p {}
-  if {($canary eq "none") != ($step == 0)} {
-    ::icary::fail [list PARAM RANGE step] "$who: parameter step=$step with canary=$canary; allowed: step 0 with canary none, step 1..9 with canary 1 or 0"
-  }
+  _canary $who $canary $step
   # heights (um): met1 loops of m and qbs, the ckn / cks met2 tracks; the
   # master-slave run's pads in one row (yp: its height, dense::draw's)
   set lo $ylo

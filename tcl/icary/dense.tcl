@@ -237,13 +237,10 @@ proc ::icary::dense::draw {spec} {
   set mh [expr {$cm + 2 * [R m1.5]}]
   set bw [R m1.1]
 
-  # ---- per element: shapes relative to its anchor, and what to paint
+  # ---- per element: shapes relative to its anchor
   set placed {}     ;# absolute shapes for the compaction
-  set elems {}      ;# name -> {x y} anchor (x) for spans
-  set paint {}      ;# {layer x1 y1 x2 y2} | {cut type x y net} | {label ...}
+  set elems {}      ;# name -> the placed item (spans, bars)
   set cuts {}
-  set parts {}      ;# net -> li boxes (pins, labels)
-  set x 0
   set rowc {}
   set edge0 [::icary::cell::edge difftap.3]
   set runno 0
