@@ -152,7 +152,7 @@ proc ::blk::lvs {ext pwrv hsref top out args} {
   }
   # cells compared on the way (hs cells vs themselves, ours vs their schematics)
   set ncells [regexp -all -line {^(Circuits|Netlists) match uniquely\.} $text]
-  set lines [list "layout $ext" "reference $pwrv + $hsref + [llength $refs] ICARY schematics (written apart from the layout)" \
+  set lines [list "layout $ext" "reference $pwrv + $hsref + [llength $refs] ICARY LVS schematics" \
       "final $final" "devices $dev" "nets $nets" "subcircuits_matched $ncells" \
       "ms [dict get $r ms]"]
   if {[llength $why]} { lappend lines "reason [join $why {; }]" }

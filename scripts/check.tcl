@@ -21,13 +21,13 @@ proc layout_mode {gds} {
 }
 
 # The reference netlist of a layout: primitives -> written from their
-# parameters next to the GDS; cells -> the hand schematic; a canary bank ->
+# parameters next to the GDS; cells -> the LVS schematic; a canary bank ->
 # its netlist written from bank/banks.tcl next to its GDS.
 proc reference {gds top} {
   foreach {n f m p} $::icary::cells {
     if {$n eq $top} { return [file join $::icary::root cells $f $n.spice] }
   }
-  # a canary bank's own cell: its hand schematic beside the library's
+  # a canary bank's own cell: its LVS schematic beside the library's
   source [file join $::icary::root tcl icary bank.tcl]
   foreach {n f p} [::icary::bank::cells] {
     if {$n eq $top} { return [file join $::icary::root cells $f $n.spice] }

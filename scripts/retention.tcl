@@ -14,7 +14,7 @@
 #       (char/retention.tcl sizing; RC from build/gds/var_VARIANT.gds)
 #   tclsh scripts/retention.tcl mutant CASE GDS REPORT
 #       a damaged copy (tests/cases/mutants-ret/CASE.tcl, drawn into GDS):
-#       extract, LVS against the cell's hand schematic, the retention run;
+#       extract, LVS against the cell's LVS schematic, the retention run;
 #       report lvs_match, ret_caught and why
 #   tclsh scripts/retention.tcl variants
 #       the sizing variants: NAME CELL PARAMS per line

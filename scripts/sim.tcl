@@ -8,7 +8,7 @@
 #       one deck (cell, corner); report "ok 0|1" then "key value" lines
 #   tclsh scripts/sim.tcl mutant FILE CORNER REPORT
 #       damaged copy (tests/cases/mutants-sim/NAME.tcl): draw it from the
-#       cell's GDS, extract, simulate and LVS it against the hand schematic;
+#       cell's GDS, extract, simulate and LVS it against the LVS schematic;
 #       report "sim_ok 0|1", "lvs_match 0|1", then the simulation values
 #   tclsh scripts/sim.tcl summary REPORTDIR SIM_OUT HEADERS_OUT CORNER...
 #       the committed tables reports/sim.txt and reports/headers.txt
@@ -156,7 +156,7 @@ try {
       append s $seq
       set h "# Header switches, RC-extracted (make sim; tcl/icary/sim.tcl).  Ron at |Vds| = 50 mV,\n"
       append h "# SLEEP = 0; Ion at |Vds| = VDD; Ioff into VPWR at |Vds| = VDD, SLEEP = VDD (gmin 1e-15).\n"
-      append h "# ext/sch = Ron of the extraction / Ron of the hand schematic (intended W) in the\n"
+      append h "# ext/sch = Ron of the extraction / Ron of the LVS schematic (intended W) in the\n"
       append h "# same deck; pass = ext/sch in 0.95..1.5 and Ioff <= 2 x the schematic's.\n"
       append h [format "%-32s %6s %-13s %9s %9s %9s %10s %9s %5s\n" cell W/um corner Ron Ioff Ion/Ioff Ron*W ext/sch pass]
       append h $hdr

@@ -52,7 +52,7 @@ set targets {
     source "issue 31"
   }
   header_ron_ratio {
-    what   "extracted Ron / hand-schematic Ron in the same deck, tt_025C_1v80"
+    what   "extracted Ron / LVS-schematic Ron in the same deck, tt_025C_1v80"
     side max limit 1.10 unit x
     report headers reader headers args {column extsch corner tt_025C_1v80}
     source "issue 31"

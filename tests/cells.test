@@ -16,7 +16,7 @@ proc ::t::cellerr {script} {
   list $rc $msg
 }
 
-test cells-1.1 {every listed cell has a layout proc, a definition and a hand schematic} -body {
+test cells-1.1 {every listed cell has a layout proc, a definition and an LVS schematic written apart from the layout} -body {
   set bad {}
   foreach {n f m p} $::icary::cells {
     if {[info commands ::icary::cells::$f] eq ""} { lappend bad "$n: no proc" }

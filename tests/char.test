@@ -24,7 +24,7 @@ set ::known_warnings {}
 # fast devices (pfet_01v8 leaks about 100 pA per um of width off at tt,
 # 25 C, and more at ss, 100 C: srlfdfxtp_1's one 1.12 um Q pullup; the
 # kit's hs dfxtp_1, drawn in them, leaks 0.37 nW at tt, 25 C and 37 nW at
-# tt, 100 C).  The flavours are read from the cell's hand schematic.
+# tt, 100 C).  The flavours are read from the cell's LVS schematic.
 # the largest believable leakage of a cell (nW): 1 nW, 5 nW with svt
 # pfets or lvt nfets (tt and ss, 25 and 100 C); at a corner where the kit's
 # hs Liberty exists, scaled by how much the kit's own dfxtp_1 leaks there

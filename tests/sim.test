@@ -77,7 +77,7 @@ set i 0
 foreach n $simcells {
   set ci [::icary::sim::cellinfo $n]
   set f [dict get $ci func]
-  test sim-2.[incr i] "$n: module in both models; ports = definition pins, pp ports = hand schematic ports" -body {
+  test sim-2.[incr i] "$n: module in both models; ports = definition pins, pp ports = LVS schematic ports" -body {
     set m [::icary::sim::modules [::icary::sim::model $f]]
     set mp [::icary::sim::modules [::icary::sim::model $f 1]]
     set sch [file join $::t::root cells $f $n.spice]
@@ -243,7 +243,7 @@ test sim-5.5 {damaged copies are drawn at build time: no GDS under tests/cases/m
   glob -nocomplain -directory $::t::root/tests/cases/mutants-sim *.gds *.mag
 } -result {}
 
-# ---- retention models: behaviour on a hand-written scenario
+# ---- retention models: behaviour on a scenario written for the test
 # Each step is {delay_ns action}; "P tag" prints tag and Q (and IQ for the pp
 # model).  The expected letters come from the cell description (preamble of
 # the definitions): x is unknown.

@@ -1,4 +1,4 @@
-* sky130_icary_sc_hsr__srdfrtp_1 -- hand-written LVS schematic: retention
+* sky130_icary_sc_hsr__srdfrtp_1 -- LVS schematic (written apart from the layout): retention
 * master-slave D flip-flop, rising edge, asynchronous active-low RESET_B
 * (master: mb = !(b & m & RESET_B); slave: qbs = !(rb & qs & rs) with
 * rs = !(rst & SLEEP_B), rst = !RESET_B, so a reset in retention is ignored).  Slave clock gate (ckn, cks), slave

@@ -1,4 +1,4 @@
-* sky130_icary_sc_hsr__srdfxtp_1 -- hand-written LVS schematic: retention
+* sky130_icary_sc_hsr__srdfxtp_1 -- LVS schematic (written apart from the layout): retention
 * master-slave D flip-flop, rising edge.  Slave clock gate (ckn, cks), slave
 * gating NANDs (sb, rb) and the storage loop (qs, qbs) on KAPWR; master,
 * master clock (ckm) and the output driver on the virtual VPWR.  Gates:

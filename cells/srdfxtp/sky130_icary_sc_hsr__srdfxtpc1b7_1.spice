@@ -1,4 +1,4 @@
-* sky130_icary_sc_hsr__srdfxtpc1b7_1 -- hand-written LVS schematic: canary of sky130_icary_sc_hsr__srdfxtp_1
+* sky130_icary_sc_hsr__srdfxtpc1b7_1 -- LVS schematic (written apart from the layout): canary of sky130_icary_sc_hsr__srdfxtp_1
 * for state 1, position 7 of the nine-step bank (bank/banks.tcl; not a library
 * cell).  Identical to the core cell's schematic except for the two nfets of
 * the storage-loop NAND qs = !(sb & qbs): sky130_fd_pr__nfet_01v8_lvt w=0.42

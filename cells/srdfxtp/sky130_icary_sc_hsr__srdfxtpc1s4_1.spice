@@ -1,4 +1,4 @@
-* sky130_icary_sc_hsr__srdfxtpc1s4_1 -- hand-written LVS schematic: canary of
+* sky130_icary_sc_hsr__srdfxtpc1s4_1 -- LVS schematic (written apart from the layout): canary of
 * sky130_icary_sc_hsr__srdfxtp_1 for state 1, step 4 of 4.  Identical to the core
 * cell's schematic except for the two nfets of the storage-loop NAND
 * qs = !(sb & qbs), w=0.74 instead of 0.42: that NAND's P/N ratio is lowered so

@@ -3,8 +3,9 @@
  *
  *     Q = IQ;  IQ <= D on the rising edge of CLK while SLEEP_B = 1
  *
- * Verilog simulation functional model with power pins, written by hand
- * in the style of the sky130_fd_sc_* models.  Retention (the slave latch
+ * Verilog simulation functional model with power pins, written from the
+ * cell's function (apart from its layout and Liberty) in the style of the
+ * sky130_fd_sc_* models.  Retention (the slave latch
  * and its clock gate run from KAPWR):
  *   - SLEEP_B = 0 keeps IQ: CLK edges are ignored;
  *   - SLEEP_B rising while CLK is not 0 breaks the protocol (restore with

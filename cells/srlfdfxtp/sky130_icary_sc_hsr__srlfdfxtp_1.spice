@@ -1,4 +1,4 @@
-* sky130_icary_sc_hsr__srlfdfxtp_1 -- hand-written LVS schematic: leakage-
+* sky130_icary_sc_hsr__srlfdfxtp_1 -- LVS schematic (written apart from the layout): leakage-
 * feedback retention D flip-flop (LFBFF), rising edge.  Always-on part on
 * KAPWR in pfet_01v8_hvt 1.12/0.15 and nfet_01v8 0.74/0.15 per finger:
 * slave clock gate (ckn, cks), slave gating NANDs (sb, rb), the holding

@@ -2,8 +2,8 @@
  * sky130_icary_sc_hsr__tapkapwrvgnd: well tap, nwell to KAPWR, substrate to
  * VGND.  No logic.
  *
- * Verilog simulation functional model (no power pins), written by hand in
- * the style of the sky130_fd_sc_* functional models: an empty module, so
+ * Verilog simulation functional model (no power pins), written from the
+ * cell's function in the style of the sky130_fd_sc_* functional models: an empty module, so
  * that a netlist holding taps reads in a simulator.
  */
 

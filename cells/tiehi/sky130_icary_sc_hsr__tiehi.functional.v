@@ -3,8 +3,8 @@
  *
  *                    HI = 1'b1
  *
- * Verilog simulation functional model (no power pins), written by hand in
- * the style of the sky130_fd_sc_* functional models.
+ * Verilog simulation functional model (no power pins), written from the
+ * cell's function in the style of the sky130_fd_sc_* functional models.
  */
 
 `ifndef SKY130_ICARY_SC_HSR__TIEHI_FUNCTIONAL_V

@@ -1,4 +1,4 @@
-* sky130_icary_sc_hsr__tiehi_1 -- hand-written LVS schematic.
+* sky130_icary_sc_hsr__tiehi_1 -- LVS schematic, written apart from the layout.
 * Tie pair on KAPWR: pfet drives HI with its gate on LO, nfet drives LO with
 * its gate on HI; pin HI.  Instance names are plain X<n>.
 .subckt sky130_icary_sc_hsr__tiehi_1 HI KAPWR VPWR VGND VPB VNB

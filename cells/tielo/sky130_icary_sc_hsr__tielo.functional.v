@@ -3,8 +3,8 @@
  *
  *                    LO = 1'b0
  *
- * Verilog simulation functional model (no power pins), written by hand in
- * the style of the sky130_fd_sc_* functional models.
+ * Verilog simulation functional model (no power pins), written from the
+ * cell's function in the style of the sky130_fd_sc_* functional models.
  */
 
 `ifndef SKY130_ICARY_SC_HSR__TIELO_FUNCTIONAL_V

@@ -146,7 +146,7 @@ proc ::icary::bank::functional {} {
   return $s
 }
 
-# the hand schematic of a cell (cells/<func>/<cell>.spice)
+# the LVS schematic (written apart from the layout) of a cell (cells/<func>/<cell>.spice)
 proc ::icary::bank::schematic {cell} {
   set func ""
   set l [libcell $cell]
@@ -155,11 +155,11 @@ proc ::icary::bank::schematic {cell} {
   }
   if {$func eq ""} { ::icary::fail [list BANK CELL $cell] "bank: $cell is neither a library cell nor a bank-only canary" }
   set f [file join $::icary::root cells $func $cell.spice]
-  if {![file readable $f]} { ::icary::fail [list BANK SCHEMATIC $cell] "bank: no hand schematic $f" }
+  if {![file readable $f]} { ::icary::fail [list BANK SCHEMATIC $cell] "bank: no LVS schematic $f" }
   return $f
 }
 
-# SPICE netlist for LVS: the bank's subckt over the cells' hand schematics
+# SPICE netlist for LVS: the bank's subckt over the cells' LVS schematics
 proc ::icary::bank::spice {bank} {
   set s "* $bank -- written by tcl/icary/bank.tcl from bank/banks.tcl (LVS reference)\n"
   set seen {}

@@ -226,7 +226,7 @@ proc ::icary::gds::_checkcell {gds name who} {
 
 # ::icary::gds::flatten --
 #   All geometry of cell top and its descendants as rectangles in nm.
-# Arguments: gds dict from read (or built by hand), name of the top cell.
+# Arguments: gds dict from read (or built as such a dict in code), name of the top cell.
 # Results: dict "layer/dt" -> list of {x1 y1 x2 y2}; polygons are cut into
 #   non-overlapping rectangles, paths into one rectangle per segment (shapes
 #   of different elements may overlap).

@@ -16,7 +16,7 @@
 # flip-flop, latch or state table (the flow replaces kit flip-flops with
 # ours), an output without a function or a function naming a pin that is
 # not an input is an error naming the cell.  Our cells come from their
-# hand-written models, cells/<family>/sky130_icary_sc_hsr__<family>.functional.v
+# our functional models, cells/<family>/sky130_icary_sc_hsr__<family>.functional.v
 # (no power pins), found by module name; a cell of ours without a model
 # (none today) is modelled from our Liberty like a kit cell.  A cell the
 # netlist instantiates with no connection at all and that no Liberty holds

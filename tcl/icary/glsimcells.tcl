@@ -354,7 +354,7 @@ proc ::icary::glsim::model {cell info {used {}}} {
   return $t
 }
 
-# the modules defined in our hand-written models: {module {file f ports {..}} ...}
+# the modules defined in our own functional models (cells/<family>/*.functional.v): {module {file f ports {..}} ...}
 # (the cells' under dir, the canary banks' in bank/ beside it)
 proc ::icary::glsim::_ourmodels {dir} {
   set res [dict create]
@@ -378,7 +378,7 @@ proc ::icary::glsim::_ourmodels {dir} {
 # ::icary::glsim::cellmodels --
 #   The models of the cells a netlist instantiates (the `cells` dict of
 #   ::icary::glsim::netlist: cell -> {pins {..} count n positional 0|1}).
-#   A cell is taken from, in order: our hand-written models (opts
+#   A cell is taken from, in order: our own functional models (cells/<family>/*.functional.v) (opts
 #   cellsdir), then each Liberty file of opts libs (kit first, then ours),
 #   else, if the netlist connects none of its pins, an empty module.
 # Options (dict): libs {liberty files}, cellsdir dir

@@ -393,7 +393,7 @@ proc ::icary::logic::draw {spec} {
       }
       incr j
     }
-    # devices (for the caller's bookkeeping; LVS uses the hand schematic)
+    # devices (for the caller's bookkeeping; LVS uses the schematic written apart from the layout)
     set models [dict create nsvt sky130_fd_pr__nfet_01v8 nlvt sky130_fd_pr__nfet_01v8_lvt \
       phvt sky130_fd_pr__pfet_01v8_hvt psvt sky130_fd_pr__pfet_01v8]
     foreach side {n p} model [list [dict get $models n[dict get $s fn]] [dict get $models p[dict get $s fp]]] w [list [nm [dict get $s wn]] [nm [dict get $s wp]]] {

@@ -60,7 +60,7 @@
 #   retention, broken open at the node pair: the loop transfer out(in) at
 #   each KAPWR; the floor is the lowest KAPWR at which the slope at its
 #   middle fixed point exceeds 1 (bistable).  The junction areas matter:
-#   the same loop from the hand schematic (no areas) merges at 85 mV where
+#   the same loop from the LVS schematic (no areas) merges at 85 mV where
 #   the extracted one still holds 43 mV apart at 75 mV (tt, 25 C).
 # - Currents: each copy's KAPWR current from the sweep, at 1.8 V and at the
 #   retention voltage + 50 mV, inputs at 0 V (the usual retention case).
@@ -134,7 +134,7 @@ proc ::icary::ret::cells {} {
 }
 
 # the definition as ::icary::sim::cellinfo reads it, its retention key
-# checked, and the hand schematic's path
+# checked, and the LVS schematic's path
 proc ::icary::ret::cellinfo {cell} {
   if {$cell ni [lmap {n f m p} [::icary::sim::_cells] {set n}]} {
     ::icary::fail [list RET CELL $cell] "ret::cellinfo: \"$cell\" is not a cell of cells/cells.tcl"

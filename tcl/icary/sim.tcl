@@ -4,7 +4,7 @@
 #
 #   ::icary::sim::corner name              -> {model tt temp 25 vdd 1.8}
 #   ::icary::sim::cellinfo top             -> {func F class C pins {..} power {..}}
-#   ::icary::sim::model func ?pp?          -> path of the hand-written Verilog model
+#   ::icary::sim::model func ?pp?          -> path of the cell family's functional Verilog model
 #   ::icary::sim::assigns func ?file?      -> {out expr ...} of the base module
 #   ::icary::sim::evalexpr expr values     -> 0|1 (Verilog or Liberty syntax)
 #   ::icary::sim::truth top                -> {inputs {..} outputs {..} rows {{in out} ..}}

@@ -3,7 +3,7 @@
 # 0.50 um instead of the qs NAND's (wn1): the cell holds a 1 better than the
 # core cell instead of worse.  The canary order check (step 2 above step 1
 # above the core, at tt_025C, against the ladder's other figures of make
-# retention) must catch it; LVS against the canary's hand schematic does too
+# retention) must catch it; LVS against the canary's LVS schematic does too
 # (the widened devices are the wrong two).
 set base sky130_icary_sc_hsr__srdfxtpc1s2_1
 namespace eval ::icary::cells {}

@@ -3,7 +3,7 @@
 # NAND outputs, the poly contact of the gate it drives, and the mcons onto
 # its met1 track -- the layers each cut joined repainted over the hole.
 # Every qs connection has two or more cuts in the cell, so only this
-# wholesale removal disconnects it.  LVS against the hand schematic and the
+# wholesale removal disconnects it.  LVS against the LVS schematic and the
 # retention test must both catch it (mk/retention.mk).
 set base sky130_icary_sc_hsr__srdfxtp_1
 namespace eval ::icary::cells {}

@@ -82,7 +82,7 @@ and the three headers) whose groups must appear in the committed file byte
 for byte, reads every file with OpenSTA and yosys, and re-simulates every
 arc off the table grid (within 10 %).  `make libcheck-all` compares all
 five whole.  Verilog
-models `cells/*/*.functional{,.pp}.v`, hand-written LVS schematics
+models `cells/*/*.functional{,.pp}.v`, LVS schematics written apart from the layout
 `cells/*/<cell>.spice`.
 
 ## Retention flip-flops (release 2)
@@ -94,7 +94,7 @@ keep the state), `df` D flip-flop, `x` no reset / `r` asynchronous reset
 `_1` drive; `lf` (srlfdfxtp) leakage feedback. Pins as the lp cells: CLK, D, (RESET_B), SLEEP_B, Q; KAPWR, VPWR,
 VGND, VPB, VNB.
 
-**Structure** (static CMOS NANDs from the logic generator; hand schematics
+**Structure** (static CMOS NANDs from the logic generator; LVS schematics written apart from the layout
 `cells/srdf?tp/*.spice`). On **KAPWR**: the slave's clock gate `ckn =
 !(CLK & SLEEP_B)`, `cks = !ckn`; the slave's gating NANDs `sb = !(m & cks)`,
 `rb = !(mb & cks)`; the storage loop `qs = !(sb & qbs)`, `qbs = !(rb & qs [&
@@ -237,7 +237,7 @@ skewed (155 / 10d mV at ss, 25 C): balanced at tt only.
 **Why the retention leakage misses hd dfxtp_1 (x1.9).** It is almost all
 gate-induced drain leakage (GIDL) of pfet_01v8_hvt devices that are off with
 the gate at KAPWR and the drain at 0 V. Measured with ngspice `op` and
-`show m : id igidl` on the hand schematic of srdfxtp_1 at tt 25 C, KAPWR
+`show m : id igidl` on the LVS schematic of srdfxtp_1 at tt 25 C, KAPWR
 1.8 V, SLEEP_B = CLK = D = VPWR = 0 V, gmin 1e-15:
 - **Holding a 1:** the KAPWR current is 6.5 pA, of which 6.0 pA is GIDL. The
   two loop pfets on qbs = 0 (gates rb and qs at 1.8 V) give 2.25 pA each, and
@@ -333,7 +333,7 @@ lowers KAPWR until a canary fails and backs off.
   parameters `canary`/`step` name the cell's place in the ladder and draw
   nothing; the widths do the skewing.  Same function, pins, Verilog model
   (a wrapper module per cell), Liberty characterisation and every check of
-  a library cell; each hand schematic differs from `srdfxtp_1`'s in those
+  a library cell; each LVS schematic differs from `srdfxtp_1`'s in those
   two nfets only.
 - **Widths: 0.46, 0.50, 0.54, 0.70 um** (core 0.42) for both polarities.
   The failure voltage moves with the log of the ratio and flattens at the
@@ -516,7 +516,7 @@ description, `bank/banks.tcl`:
   Step 5 was wn 0.60 um: once the DC sweep was converged in gmin it lost
   its state at ss 25 C at 185 mV, as step 6 does (every width from 0.555
   to 0.70 um does there: a model bin edge; 0.55 alone ties step 4 at tt
-  and ss 100 C); the pfet change separates it at every corner.  Each bank-only cell has a hand schematic and
+  and ss 100 C); the pfet change separates it at every corner.  Each bank-only cell has an LVS schematic (written apart from the layout) and
   its own LVS.
 - **Row.** One hs row: our tap, step 1, tap, ... step 9, tap (216.48 um): every
   diffusion within 11.8 um of a tap.  Rails and the KAPWR met2 track abut
